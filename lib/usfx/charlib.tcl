@@ -1,0 +1,720 @@
+# charlib.tcl -- characterise cells for Liberty: delay and transition tables of timing
+# arcs, and input pin capacitances, from ngspice runs of decks/cell.sp.tpl.
+#
+# Layers:
+#   - pure procs: the cell plan (index constants), pin roles, deck values, the points and
+#     blocks of a run, the measurement of one point (on its waveforms, with measure.tcl),
+#     the tables, the cell dict and the accuracy gate;
+#   - one runner, run_cell, that runs every point of a cell in one usfx::ngspice::run
+#     call; arc, pin_caps and cell are thin wrappers around it.
+#
+# Units: ps, fF, V, degC, um^2. Tables are lists of rows; row i belongs to index_1 point i
+# (input transition, ps), column j to index_2 point j (output load, fF).
+# Errors: {USFX CHAR} for a measurement or result problem, naming the cell, the arc or
+# pin, the point and the deck; {USFX ARGS} for bad arguments; {USFX GATE} for a failed
+# accuracy gate. ngspice errors ({USFX SPICE}) are passed on with the cell and the arc
+# or pin put in front.
+
+package require usfx::util
+package require usfx::kit
+package require usfx::deck
+package require usfx::ngspice
+package require usfx::measure
+
+namespace eval ::usfx::charlib {
+    # Supply ports and the node each is tied to.
+    variable supplies {VPWR vdd VPB vdd KAPWR vdd VGND 0 VNB 0}
+    # Start of every input ramp (ps); the operating point settles before it.
+    variable t0_ps 50
+    # Pin capacitance: input slew (ps, the middle slew index) and output load (fF).
+    variable cap_slew_ps 122.4745
+    variable cap_load_ff 2.0
+    # An output must start and end within this fraction of VDD of its rails.
+    variable rail_tol 0.05
+    # Gate: the median relative error of a characterised table against a reference
+    # table at the same index points may be at most this (percent). The spec's
+    # gate.liberty_median_extracted_pct; a test checks that the two agree. The kit's plain
+    # netlist (no diffusion or wiring capacitance) is held to gate_median_plain_pct
+    # (gate.liberty_median_plain_pct).
+    variable gate_median_pct 10.0
+    variable gate_median_plain_pct 25.0
+    # Input slews of every table (ps): points 2, 4 and 6 of the kit's 7-point index_1.
+    variable slews_ps {23.0506 122.4745 650.7428}
+    # The cells Usfx characterises. loads_ff: points 3, 5 and 7 of the kit's 7-point
+    # index_2 of the cell's output (the last is the kit's max_capacitance).
+    # arcs: related_pin, pin, side (other inputs at their non-controlling logic values).
+    # caps: pin -> side values while that pin ramps.
+    variable plans {
+        lpflow_isobufsrc_1 {
+            inputs  {A SLEEP}
+            outputs {X {(A&!SLEEP)}}
+            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            caps    {A {SLEEP 0} SLEEP {A 1}}
+            loads_ff {2.741377 15.0303 82.40744}
+        }
+        lpflow_clkinvkapwr_1 {
+            inputs  {A}
+            outputs {Y {!A}}
+            arcs    {{related_pin A pin Y side {}}}
+            caps    {A {}}
+            loads_ff {3.630168 26.35624 191.3552}
+        }
+        lpflow_inputisolatch_1 {
+            inputs  {D SLEEP_B}
+            outputs {Q IQ}
+            arcs    {}
+            caps    {D {SLEEP_B 1} SLEEP_B {D 1}}
+            loads_ff {}
+            latch   {enable SLEEP_B data_in D}
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Pure procs
+# ---------------------------------------------------------------------------
+
+# usfx::charlib::plan --
+#   Purpose: the characterisation plan of a cell (short name). Pure.
+#   Result: dict inputs (pin list), outputs (dict pin -> Liberty function), arcs (list of
+#           {related_pin pin side}), caps (dict pin -> side), slews_ps, loads_ff,
+#           optional latch {enable data_in}. {USFX ARGS} for a cell without a plan.
+proc ::usfx::charlib::plan {cell} {
+    variable plans
+    variable slews_ps
+    if {![dict exists $plans $cell]} {
+        ::usfx::fail ARGS "charlib: no plan for cell $cell (plans: [join [dict keys $plans] {, }])"
+    }
+    return [dict merge [dict get $plans $cell] [dict create slews_ps $slews_ps]]
+}
+
+# usfx::charlib::roles --
+#   Purpose: sort a cell's ports into supplies, inputs and outputs. Pure.
+#   Arguments: cell (for messages), ports (subckt port order), outputs (output pins).
+#   Result: dict supplies (port -> node), inputs (list, port order), outputs (list, port
+#           order). An output that is no port is {USFX ARGS}.
+proc ::usfx::charlib::roles {cell ports outputs} {
+    variable supplies
+    foreach o $outputs {
+        if {$o ni $ports} {
+            ::usfx::fail ARGS "charlib: cell $cell: output $o is not a port ([join $ports { }])"
+        }
+    }
+    set sup [dict create]
+    set ins {}
+    set outs {}
+    foreach p $ports {
+        if {[dict exists $supplies $p]} {
+            dict set sup $p [dict get $supplies $p]
+        } elseif {$p in $outputs} {
+            lappend outs $p
+        } else {
+            lappend ins $p
+        }
+    }
+    return [dict create supplies $sup inputs $ins outputs $outs]
+}
+
+# usfx::charlib::node --
+#   Purpose: deck node of a signal pin (pin_NAME, lower case, as ngspice writes it). Pure.
+proc ::usfx::charlib::node {pin} { return "pin_[string tolower $pin]" }
+
+# usfx::charlib::cur_node --
+#   Purpose: deck node whose voltage is the current into an input pin (1 V = 1 A). Pure.
+proc ::usfx::charlib::cur_node {pin} { return "cur_[string tolower $pin]" }
+
+# usfx::charlib::deck_values --
+#   Purpose: the placeholder values of decks/cell.sp.tpl for one cell (all but CONTROL).
+#            Pure.
+#   Arguments: dict with models_file, corner, netlist (path), subckt, cell, ports,
+#              outputs, vdd_v, temp_c, thresholds (as usfx::kit::parse_thresholds).
+#   Result: dict placeholder -> text.
+proc ::usfx::charlib::deck_values {d} {
+    variable t0_ps
+    dict with d {}
+    set r [::usfx::charlib::roles $cell $ports $outputs]
+    set derate [dict get $thresholds slew_derate]
+    foreach edge {rise fall} {
+        set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
+        if {$span <= 0} {
+            ::usfx::fail ARGS "charlib: cell $cell: slew thresholds for $edge are not increasing"
+        }
+        # Full 0-100% ramp per ps of Liberty transition.
+        set full($edge) [expr {100.0 / $span / $derate}]
+    }
+    set pp {}
+    set src {}
+    foreach pin [dict get $r inputs] {
+        set l [string tolower $pin]
+        set n [::usfx::charlib::node $pin]
+        lappend pp ".param r_$l=0 s_$l=0"
+        append src ".param f_$l={r_$l*in_from+(1-r_$l)*s_$l} e_$l={r_$l*in_to+(1-r_$l)*s_$l}\n"
+        append src "Vin_$l $n 0 PWL(0 {f_$l} {t0} {f_$l} {t0+tr} {e_$l})\n"
+        append src "Bcur_$l [::usfx::charlib::cur_node $pin] 0 V={-i(Vin_$l)}\n"
+    }
+    set nodes {}
+    foreach p $ports {
+        if {[dict exists $r supplies $p]} {
+            lappend nodes [dict get $r supplies $p]
+        } else {
+            lappend nodes [::usfx::charlib::node $p]
+        }
+    }
+    set loads {}
+    foreach o [dict get $r outputs] {
+        lappend loads "Cload_[string tolower $o] [::usfx::charlib::node $o] 0 {load_ff*1e-15}"
+    }
+    return [dict create \
+        TITLE "$cell ($subckt)" \
+        MODELS_FILE $models_file CORNER $corner NETLIST $netlist \
+        TEMP_C $temp_c VDD_V $vdd_v \
+        FULL_RISE $full(rise) FULL_FALL $full(fall) T0_PS $t0_ps \
+        PIN_PARAMS [join $pp \n] \
+        SOURCES [string trimright $src] \
+        INSTANCE "Xdut [join $nodes { }] $subckt" \
+        LOADS [join $loads \n]]
+}
+
+# usfx::charlib::params --
+#   Purpose: every deck parameter a block sets, for a cell's inputs. Pure.
+proc ::usfx::charlib::params {inputs} {
+    set p {pt slew_ps load_ff in_from in_to}
+    foreach pin $inputs {
+        set l [string tolower $pin]
+        lappend p r_$l s_$l
+    }
+    return $p
+}
+
+# usfx::charlib::window --
+#   Purpose: simulation end and step of one point. Pure.
+#   Arguments: slew_ps (input transition), load_ff, full (0-100% ramp per ps of slew).
+#   Result: dict tstop_ps tstep_ps. The time after the ramp allows the output to settle
+#           to within rail_tol of its rail (checked on every point); the step follows the
+#           fastest output edge the load allows (within 0.2% of a run at 1/8 the step).
+proc ::usfx::charlib::window {slew_ps load_ff full} {
+    variable t0_ps
+    set ramp [expr {$slew_ps * $full}]
+    set settle [expr {500.0 + 40.0 * $load_ff}]
+    # The output's fastest edge is set by the load (about 15 ps at 3 fF to 300 ps at
+    # 80 fF for the _1 cells), whatever the input slew.
+    set step [expr {min(10.0, max(1.0, (10.0 + 10.0 * $load_ff) / 40.0))}]
+    set stop [expr {$t0_ps + $ramp + $settle}]
+    return [dict create tstop_ps [expr {round(ceil($stop / $step)) * $step}] tstep_ps $step]
+}
+
+# usfx::charlib::points --
+#   Purpose: every simulation point of a cell, numbered from 0. Pure.
+#   Arguments: cell, inputs (input pins), arcs (list of {related_pin pin side index_1_ps
+#              index_2_ff}), caps (dict pin -> side), vdd_v, thresholds, cap_slew_ps,
+#              cap_load_ff.
+#   Result: list of point dicts: pt, kind (arc|cap), item (index in arcs, or the pin),
+#           in_edge (rise|fall), i, j (index_1 and index_2 positions; arcs only), pin
+#           (the ramped pin), slew_ps, load_ff, ramp_ps ({start end} of the input
+#           ramp), values (dict param -> value for the block), tstop_ps, tstep_ps.
+#           A side pin that is not an input, an input without a side value, or a side
+#           value that is not 0 or 1 is {USFX ARGS} naming the cell and arc.
+proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps cap_load_ff} {
+    variable t0_ps
+    set out {}
+    set pt 0
+    set items {}
+    set k 0
+    foreach a $arcs {
+        lappend items arc $k [dict get $a related_pin] [dict get $a side] \
+            [dict get $a index_1_ps] [dict get $a index_2_ff] \
+            "arc [dict get $a related_pin]->[dict get $a pin]"
+        incr k
+    }
+    dict for {pin side} $caps {
+        lappend items cap $pin $pin $side [list $cap_slew_ps] [list $cap_load_ff] "pin $pin capacitance"
+    }
+    foreach {kind item pin side idx1 idx2 what} $items {
+        if {$pin ni $inputs} {
+            ::usfx::fail ARGS "charlib: cell $cell $what: $pin is not an input ([join $inputs { }])"
+        }
+        dict for {sp sv} $side {
+            if {$sp ni $inputs || $sp eq $pin} {
+                ::usfx::fail ARGS "charlib: cell $cell $what: side pin $sp is not another input"
+            }
+            if {$sv ni {0 1}} {
+                ::usfx::fail ARGS "charlib: cell $cell $what: side value of $sp is \"$sv\", not 0 or 1"
+            }
+        }
+        set fixed [dict create]
+        foreach p $inputs {
+            set l [string tolower $p]
+            if {$p eq $pin} {
+                dict set fixed r_$l 1
+                dict set fixed s_$l 0
+            } elseif {[dict exists $side $p]} {
+                dict set fixed r_$l 0
+                dict set fixed s_$l [expr {[dict get $side $p] ? $vdd_v : 0}]
+            } else {
+                ::usfx::fail ARGS "charlib: cell $cell $what: input $p has no side value"
+            }
+        }
+        foreach edge {rise fall} {
+            lassign [expr {$edge eq "rise" ? [list 0 $vdd_v] : [list $vdd_v 0]}] from to
+            set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
+            set full [expr {100.0 / $span / [dict get $thresholds slew_derate]}]
+            set i 0
+            foreach s $idx1 {
+                set j 0
+                foreach c $idx2 {
+                    ::usfx::number "charlib: cell $cell $what: input slew (ps)" $s {0 {}}
+                    ::usfx::number "charlib: cell $cell $what: load (fF)" $c {0 {}}
+                    set vals [dict merge $fixed [dict create pt $pt slew_ps $s load_ff $c \
+                                                     in_from $from in_to $to]]
+                    set ramp [list $t0_ps [expr {$t0_ps + $s * $full}]]
+                    lappend out [dict merge [dict create pt $pt kind $kind item $item \
+                        what $what in_edge $edge i $i j $j pin $pin slew_ps $s load_ff $c \
+                        ramp_ps $ramp values $vals] [::usfx::charlib::window $s $c $full]]
+                    incr pt
+                    incr j
+                }
+                incr i
+            }
+        }
+    }
+    return $out
+}
+
+# usfx::charlib::blocks --
+#   Purpose: usfx::ngspice::run blocks for points: one block per point, every parameter
+#            fixed (the point number pt among them). Pure.
+proc ::usfx::charlib::blocks {points} {
+    return [lmap p $points {
+        dict create fixed [dict get $p values] sweep {} \
+            tstop_ps [dict get $p tstop_ps] tstep_ps [dict get $p tstep_ps]
+    }]
+}
+
+# usfx::charlib::point_name --
+#   Purpose: a point in words for messages. Pure.
+proc ::usfx::charlib::point_name {p} {
+    return "input [dict get $p in_edge] slew_ps=[dict get $p slew_ps] load_ff=[dict get $p load_ff]"
+}
+
+# usfx::charlib::out_edge --
+#   Purpose: the edge an output makes over a waveform: it must start and end within
+#            rail_tol*VDD of opposite rails. Pure.
+#   Arguments: v (V), vdd_v, what (message). Result: rise|fall; {USFX MEAS} otherwise.
+proc ::usfx::charlib::out_edge {v vdd_v what} {
+    variable rail_tol
+    set tol [expr {$rail_tol * $vdd_v}]
+    set a [lindex $v 0]
+    set b [lindex $v end]
+    if {abs($a) <= $tol && abs($b - $vdd_v) <= $tol} { return rise }
+    if {abs($a - $vdd_v) <= $tol && abs($b) <= $tol} { return fall }
+    ::usfx::fail MEAS "$what: output goes from [::usfx::fmt 3 $a] V to [::usfx::fmt 3 $b] V, not rail to rail"
+}
+
+# usfx::charlib::measure_arc --
+#   Purpose: delay and output transition of one arc point from its waveforms. Pure.
+#   Arguments: wave (dict time_ps and node -> V), in_node, out_node, in_edge, vdd_v,
+#              thresholds, what (message).
+#   Result: dict out_edge delay_ps transition_ps. The delay runs from the input's delay
+#           threshold to the output's first crossing of its own; the transition is the
+#           output's first slew (times slew_derate). {USFX MEAS} naming what otherwise.
+proc ::usfx::charlib::measure_arc {wave in_node out_node in_edge vdd_v thresholds what} {
+    set t [dict get $wave time_ps]
+    set vin [dict get $wave $in_node]
+    set vout [dict get $wave $out_node]
+    set oe [::usfx::charlib::out_edge $vout $vdd_v $what]
+    set d [::usfx::measure::delay $t $vin $in_edge $vout $oe $vdd_v $thresholds first $what]
+    set s [::usfx::measure::slew $t $vout $vdd_v $thresholds $oe first $what]
+    return [dict create out_edge $oe delay_ps $d transition_ps $s]
+}
+
+# usfx::charlib::clip --
+#   Purpose: the part of a waveform between two times, with values interpolated linearly
+#            at both ends. Pure.
+#   Arguments: t (ps, increasing), v, ta_ps, tb_ps (ta < tb, inside the waveform).
+#   Result: list {t v} of the clipped waveform; {USFX MEAS} if the window is not inside.
+proc ::usfx::charlib::clip {t v ta tb} {
+    if {$ta >= $tb || $ta < [lindex $t 0] || $tb > [lindex $t end]} {
+        ::usfx::fail MEAS "window [::usfx::fmt 3 $ta]-[::usfx::fmt 3 $tb] ps is not inside the waveform"
+    }
+    set tt {}
+    set vv {}
+    set tp {}
+    set vp {}
+    foreach ti $t vi $v {
+        if {$tp ne ""} {
+            foreach edge [list $ta $tb] {
+                if {$tp < $edge && $ti > $edge} {
+                    lappend tt $edge
+                    lappend vv [expr {$vp + ($vi - $vp) * ($edge - $tp) / ($ti - $tp)}]
+                }
+            }
+        }
+        if {$ti >= $ta && $ti <= $tb} {
+            lappend tt $ti
+            lappend vv $vi
+        }
+        set tp $ti
+        set vp $vi
+    }
+    return [list $tt $vv]
+}
+
+# usfx::charlib::measure_cap --
+#   Purpose: input capacitance of one ramp of a pin: the charge into the pin while its
+#            source ramps (from the ramp's start to its end) divided by the swing. Pure.
+#            The window is the ramp's, so a rising and a falling ramp differ by the
+#            Miller charge the cell's switching moves within it (over the whole run the
+#            two charges would be equal: they join the same two states).
+#   Arguments: wave, cur_node (current into the pin, 1 V = 1 A), in_edge, ramp_ps
+#              ({start end} of the ramp), vdd_v, what.
+#   Result: capacitance in fF (> 0); {USFX MEAS} naming what otherwise.
+proc ::usfx::charlib::measure_cap {wave cur_node in_edge ramp_ps vdd_v what} {
+    if {[catch {
+        lassign [::usfx::charlib::clip [dict get $wave time_ps] [dict get $wave $cur_node] {*}$ramp_ps] t i
+    } msg]} {
+        ::usfx::fail MEAS "$what: $msg"
+    }
+    set q_fc [::usfx::measure::charge $t $i]
+    set c [expr {($in_edge eq "rise" ? $q_fc : -$q_fc) / $vdd_v}]
+    if {$c <= 0} {
+        ::usfx::fail MEAS "$what: charge into the pin [::usfx::fmt 4 $q_fc] fC has the wrong sign"
+    }
+    return $c
+}
+
+# usfx::charlib::assemble --
+#   Purpose: tables and capacitances from measured points. Pure.
+#   Arguments: cell, arcs (as for points), caps (dict pin -> side), points (from
+#              points, each with a key m: the dict measure_arc or measure_cap gave), where
+#              (dict pt -> deck name, for messages).
+#   Result: dict arcs (list of timing dicts in the order of arcs: related_pin timing_sense
+#           timing_type index_1_ps index_2_ff cell_rise cell_fall rise_transition
+#           fall_transition, ps), caps (dict pin -> capacitance_ff rise_capacitance_ff
+#           fall_capacitance_ff). An arc whose output edges disagree (not unate) or do not
+#           flip with the input edge is {USFX CHAR} naming the cell, arc, point and deck.
+proc ::usfx::charlib::assemble {cell arcs caps points where} {
+    set byarc [dict create]
+    set bycap [dict create]
+    foreach p $points {
+        if {[dict get $p kind] eq "arc"} {
+            dict lappend byarc [dict get $p item] $p
+        } else {
+            dict set bycap [dict get $p item] [dict get $p in_edge] [dict get $p m]
+        }
+    }
+    set tout {}
+    set k 0
+    foreach a $arcs {
+        set what "arc [dict get $a related_pin]->[dict get $a pin]"
+        set i1 [dict get $a index_1_ps]
+        set i2 [dict get $a index_2_ff]
+        set sense ""
+        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+            set $tab [lrepeat [llength $i1] [lrepeat [llength $i2] {}]]
+        }
+        foreach p [dict get $byarc $k] {
+            set m [dict get $p m]
+            set ie [dict get $p in_edge]
+            set oe [dict get $m out_edge]
+            set s [expr {$ie eq $oe ? "positive_unate" : "negative_unate"}]
+            if {$sense eq ""} {
+                set sense $s
+            } elseif {$s ne $sense} {
+                ::usfx::fail CHAR "cell $cell $what [::usfx::charlib::point_name $p]: output [dict get $m out_edge]s, so the arc is not $sense (deck [dict get $where [dict get $p pt]])"
+            }
+            lset cell_$oe [dict get $p i] [dict get $p j] [dict get $m delay_ps]
+            lset ${oe}_transition [dict get $p i] [dict get $p j] [dict get $m transition_ps]
+        }
+        lappend tout [dict create related_pin [dict get $a related_pin] \
+            timing_sense $sense timing_type combinational \
+            index_1_ps $i1 index_2_ff $i2 \
+            cell_rise $cell_rise cell_fall $cell_fall \
+            rise_transition $rise_transition fall_transition $fall_transition]
+        incr k
+    }
+    set cout [dict create]
+    dict for {pin -} $caps {
+        set r [dict get $bycap $pin rise]
+        set f [dict get $bycap $pin fall]
+        dict set cout $pin [dict create capacitance_ff [expr {($r + $f) / 2.0}] \
+            rise_capacitance_ff $r fall_capacitance_ff $f]
+    }
+    return [dict create arcs $tout caps $cout]
+}
+
+# usfx::charlib::cell_dict --
+#   Purpose: the cell dict the Liberty writer takes (lib/usfx/liberty.tcl). Pure.
+#   Arguments: -name CELL (Liberty cell name), -area_um2 A, -caps DICT (input pin ->
+#              capacitance dict, in pin order), -outputs LIST (of dicts name, function,
+#              timing: list of timing dicts), -latch DICT ({enable PIN data_in PIN}, or
+#              empty for none).
+#   Result: dict name area_um2 pins [latch]. Inputs come first, then outputs. An output's
+#           max_capacitance_ff is the largest load of its timing tables (absent without
+#           timing).
+proc ::usfx::charlib::cell_dict {args} {
+    set o [::usfx::keys charlib::cell_dict $args {
+        name required area_um2 required caps required outputs required latch {default {}}}]
+    set name [dict get $o name]
+    ::usfx::number "charlib::cell_dict: cell $name area (um^2)" [dict get $o area_um2] {0 {}}
+    set pins {}
+    dict for {pin c} [dict get $o caps] {
+        set pd [dict create name $pin direction input]
+        foreach key {capacitance_ff rise_capacitance_ff fall_capacitance_ff} {
+            if {![dict exists $c $key]} {
+                ::usfx::fail ARGS "charlib::cell_dict: cell $name pin $pin has no $key"
+            }
+            dict set pd $key [dict get $c $key]
+        }
+        lappend pins $pd
+    }
+    foreach out [dict get $o outputs] {
+        foreach key {name function} {
+            if {![dict exists $out $key]} {
+                ::usfx::fail ARGS "charlib::cell_dict: cell $name output has no $key"
+            }
+        }
+        set pd [dict create name [dict get $out name] direction output function [dict get $out function]]
+        set timing {}
+        if {[dict exists $out timing]} { set timing [dict get $out timing] }
+        set loads {}
+        foreach td $timing { lappend loads {*}[dict get $td index_2_ff] }
+        if {[llength $loads]} {
+            dict set pd max_capacitance_ff [tcl::mathfunc::max {*}$loads]
+        }
+        dict set pd timing $timing
+        lappend pins $pd
+    }
+    set cd [dict create name $name area_um2 [dict get $o area_um2] pins $pins]
+    if {[dict get $o latch] ne ""} {
+        dict set cd latch [dict get $o latch]
+    }
+    return $cd
+}
+
+# usfx::charlib::median_rel_error_pct --
+#   Purpose: median of the absolute relative errors of a table against a reference
+#            table of the same shape. Pure.
+#   Arguments: ref, got (lists of rows, or flat lists; same shape).
+#   Result: percent (>= 0). A shape mismatch or a zero reference value is {USFX ARGS}.
+proc ::usfx::charlib::median_rel_error_pct {ref got} {
+    set r [join $ref]
+    set g [join $got]
+    if {[llength $r] != [llength $g] || [llength $r] == 0
+        || [llength $ref] != [llength $got]} {
+        ::usfx::fail ARGS "charlib::median_rel_error_pct: tables differ in shape"
+    }
+    set errs {}
+    foreach a $r b $g {
+        ::usfx::number "charlib::median_rel_error_pct: reference" $a
+        ::usfx::number "charlib::median_rel_error_pct: value" $b
+        if {$a == 0} {
+            ::usfx::fail ARGS "charlib::median_rel_error_pct: reference value 0"
+        }
+        lappend errs [expr {abs(($b - $a) / double($a)) * 100.0}]
+    }
+    set errs [lsort -real $errs]
+    set n [llength $errs]
+    if {$n % 2} { return [lindex $errs [expr {$n / 2}]] }
+    return [expr {([lindex $errs [expr {$n / 2 - 1}]] + [lindex $errs [expr {$n / 2}]]) / 2.0}]
+}
+
+# usfx::charlib::median_gate --
+#   Purpose: the Liberty accuracy gate: median relative error of a table against its
+#            reference at most gate_median_pct. Pure.
+#   Arguments: ref, got (tables), what (names the cell, arc and table), optional
+#              limit_pct (default gate_median_pct).
+#   Result: the median error (percent); {USFX GATE} naming what if above the limit.
+proc ::usfx::charlib::median_gate {ref got what {limit_pct {}}} {
+    variable gate_median_pct
+    if {$limit_pct eq ""} { set limit_pct $gate_median_pct }
+    set e [::usfx::charlib::median_rel_error_pct $ref $got]
+    if {$e > $limit_pct} {
+        ::usfx::fail GATE "$what: median relative error [::usfx::fmt 2 $e]% is above $limit_pct%"
+    }
+    return $e
+}
+
+# ---------------------------------------------------------------------------
+# Runner
+# ---------------------------------------------------------------------------
+
+# usfx::charlib::run_cell --
+#   Purpose: characterise arcs and pin capacitances of one cell in one
+#            usfx::ngspice::run call.
+#   Arguments: -kit KIT (dict from usfx::kit::locate), -netlist PATH (SPICE file holding
+#              the cell's .subckt: the kit's plain netlist or an extracted one), -cell CELL
+#              (short name), -subckt NAME (default LIBRARY__CELL), -ports LIST (subckt
+#              port order), -outputs LIST (output pins), -arcs LIST (dicts related_pin,
+#              pin, side {PIN 0|1 ...}, index_1_ps, index_2_ff), -caps DICT (pin -> side),
+#              -dir RUNDIR, -workers N, -vdd_v V, -temp_c C, -thresholds DICT,
+#              -corner NAME (default tt), -cap_slew_ps, -cap_load_ff.
+#   Result: dict arcs (timing dicts, ps) caps (pin -> capacitance dict, fF), as
+#           assemble. Errors name the cell, arc or pin, point and deck.
+proc ::usfx::charlib::run_cell {args} {
+    variable cap_slew_ps
+    variable cap_load_ff
+    set o [::usfx::keys charlib::run_cell $args [dict create \
+        kit required netlist required cell required subckt {default {}} ports required \
+        outputs required arcs {default {}} caps {default {}} dir required workers {default 2} \
+        vdd_v {default 1.8} temp_c {default 25} thresholds required corner {default tt} \
+        cap_slew_ps [list default $cap_slew_ps] cap_load_ff [list default $cap_load_ff]]]
+    dict with o {}
+    if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
+    if {![file exists $netlist]} {
+        ::usfx::fail ARGS "charlib: cell $cell: no netlist $netlist"
+    }
+    ::usfx::number "charlib: cell $cell: vdd_v" $vdd_v {0 {}}
+    foreach a $arcs {
+        if {[dict get $a pin] ni $outputs} {
+            ::usfx::fail ARGS "charlib: cell $cell arc [dict get $a related_pin]->[dict get $a pin]: [dict get $a pin] is not an output"
+        }
+    }
+    set r [::usfx::charlib::roles $cell $ports $outputs]
+    set inputs [dict get $r inputs]
+    set pts [::usfx::charlib::points $cell $inputs $arcs $caps $vdd_v $thresholds $cap_slew_ps $cap_load_ff]
+    if {![llength $pts]} {
+        ::usfx::fail ARGS "charlib: cell $cell: nothing to characterise"
+    }
+    set values [::usfx::charlib::deck_values [dict create models_file [dict get $kit models_file] \
+        corner $corner netlist [file normalize $netlist] subckt $subckt cell $cell ports $ports \
+        outputs $outputs vdd_v $vdd_v temp_c $temp_c thresholds $thresholds]]
+    set blocks [::usfx::charlib::blocks $pts]
+    set name cell.sp.tpl
+    # Which worker's deck runs each point: run shares blocks the same way.
+    set where [dict create]
+    set w 0
+    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
+        foreach ib $wb { dict set where [lindex $ib 0] "$name w$w/deck.cir" }
+        incr w
+    }
+    set probes {}
+    foreach p $inputs { lappend probes [::usfx::charlib::node $p] [::usfx::charlib::cur_node $p] }
+    foreach p [dict get $r outputs] { lappend probes [::usfx::charlib::node $p] }
+    if {[catch {
+        ::usfx::ngspice::run -dir $dir -name $name -template [::usfx::deck::read $name] \
+            -values $values -blocks $blocks -params [::usfx::charlib::params $inputs] \
+            -probes $probes -meas {} -workers $workers
+    } res opts]} {
+        set prefix "cell $cell"
+        if {[regexp {pt=(\d+)} $res -> n] && $n < [llength $pts]} {
+            set p [lindex $pts $n]
+            append prefix " [dict get $p what] [::usfx::charlib::point_name $p]"
+        }
+        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
+    }
+    set measured {}
+    foreach one $res {
+        set n [expr {int([dict get $one params pt])}]
+        set p [lindex $pts $n]
+        set what "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]"
+        set wave [dict get $one wave]
+        if {[catch {
+            if {[dict get $p kind] eq "arc"} {
+                set a [lindex $arcs [dict get $p item]]
+                ::usfx::charlib::measure_arc $wave [::usfx::charlib::node [dict get $a related_pin]] \
+                    [::usfx::charlib::node [dict get $a pin]] [dict get $p in_edge] $vdd_v $thresholds $what
+            } else {
+                ::usfx::charlib::measure_cap $wave [::usfx::charlib::cur_node [dict get $p pin]] \
+                    [dict get $p in_edge] [dict get $p ramp_ps] $vdd_v $what
+            }
+        } m]} {
+            ::usfx::fail CHAR "$m (deck [dict get $where $n])"
+        }
+        dict set p m $m
+        lset pts $n $p
+    }
+    foreach p $pts {
+        if {![dict exists $p m]} {
+            ::usfx::fail CHAR "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]: no result (deck [dict get $where [dict get $p pt]])"
+        }
+    }
+    return [::usfx::charlib::assemble $cell $arcs $caps $pts $where]
+}
+
+# usfx::charlib::Common (internal) --
+#   The keys shared by arc, pin_caps and cell, and their run_cell arguments.
+proc ::usfx::charlib::Common {} {
+    return {kit required netlist required cell required subckt {default {}} ports required
+        dir required workers {default 2} vdd_v {default 1.8} temp_c {default 25}
+        thresholds required corner {default tt}}
+}
+proc ::usfx::charlib::CommonArgs {o} {
+    set out {}
+    foreach k {kit netlist cell subckt ports dir workers vdd_v temp_c thresholds corner} {
+        lappend out -$k [dict get $o $k]
+    }
+    return $out
+}
+
+# usfx::charlib::arc --
+#   Purpose: characterise one timing arc.
+#   Arguments: the run_cell keys -kit -netlist -cell [-subckt] -ports -dir [-workers]
+#              [-vdd_v] [-temp_c] -thresholds [-corner], and -related_pin A -pin X
+#              -side {PIN 0|1 ...} -index_1_ps {slews} -index_2_ff {loads}.
+#   Result: timing dict related_pin timing_sense timing_type index_1_ps index_2_ff
+#           cell_rise cell_fall rise_transition fall_transition (ps; rows = index_1).
+proc ::usfx::charlib::arc {args} {
+    set o [::usfx::keys charlib::arc $args [dict merge [::usfx::charlib::Common] {
+        related_pin required pin required side {default {}} index_1_ps required index_2_ff required}]]
+    set a [dict create related_pin [dict get $o related_pin] pin [dict get $o pin] \
+        side [dict get $o side] index_1_ps [dict get $o index_1_ps] index_2_ff [dict get $o index_2_ff]]
+    set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
+        -outputs [list [dict get $o pin]] -arcs [list $a]]
+    return [lindex [dict get $r arcs] 0]
+}
+
+# usfx::charlib::pin_caps --
+#   Purpose: input capacitance of one pin (charge into it over a rising and a falling
+#            ramp of -slew_ps, divided by VDD; outputs loaded with -load_ff).
+#   Arguments: the run_cell keys, and -pin P -side {PIN 0|1 ...} -outputs LIST
+#              [-slew_ps] [-load_ff].
+#   Result: dict capacitance_ff (mean) rise_capacitance_ff fall_capacitance_ff.
+proc ::usfx::charlib::pin_caps {args} {
+    variable cap_slew_ps
+    variable cap_load_ff
+    set o [::usfx::keys charlib::pin_caps $args [dict merge [::usfx::charlib::Common] [dict create \
+        pin required side {default {}} outputs required \
+        slew_ps [list default $cap_slew_ps] load_ff [list default $cap_load_ff]]]]
+    set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
+        -outputs [dict get $o outputs] -caps [dict create [dict get $o pin] [dict get $o side]] \
+        -cap_slew_ps [dict get $o slew_ps] -cap_load_ff [dict get $o load_ff]]
+    return [dict get $r caps [dict get $o pin]]
+}
+
+# usfx::charlib::cell --
+#   Purpose: characterise a whole cell by its plan (every arc and pin capacitance in one
+#            ngspice run) and give the Liberty writer's cell dict.
+#   Arguments: the run_cell keys, and -area_um2 A, -name LIBNAME (Liberty cell name,
+#              default the subckt name).
+#   Result: cell dict as cell_dict.
+proc ::usfx::charlib::cell {args} {
+    set o [::usfx::keys charlib::cell $args [dict merge [::usfx::charlib::Common] {
+        area_um2 required name {default {}}}]]
+    set cell [dict get $o cell]
+    set pl [::usfx::charlib::plan $cell]
+    set arcs [lmap a [dict get $pl arcs] {
+        dict merge $a [dict create index_1_ps [dict get $pl slews_ps] index_2_ff [dict get $pl loads_ff]]
+    }]
+    set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
+        -outputs [dict keys [dict get $pl outputs]] -arcs $arcs -caps [dict get $pl caps]]
+    set outs {}
+    dict for {pin fn} [dict get $pl outputs] {
+        set timing {}
+        foreach a $arcs t [dict get $r arcs] {
+            if {[dict get $a pin] eq $pin} { lappend timing $t }
+        }
+        lappend outs [dict create name $pin function $fn timing $timing]
+    }
+    set caps [dict create]
+    foreach pin [dict get $pl inputs] { dict set caps $pin [dict get $r caps $pin] }
+    set name [dict get $o name]
+    if {$name eq ""} {
+        set name [expr {[dict get $o subckt] ne "" ? [dict get $o subckt] : "[dict get $o kit library]__$cell"}]
+    }
+    set latch {}
+    if {[dict exists $pl latch]} { set latch [dict get $pl latch] }
+    return [::usfx::charlib::cell_dict -name $name -area_um2 [dict get $o area_um2] \
+        -caps $caps -outputs $outs -latch $latch]
+}
+
+package provide usfx::charlib 0.1

@@ -1,0 +1,95 @@
+# fit.tcl -- fitting a per-net switch factor and the gates that judge it. Pure procs.
+#
+# A folded curve is the victim's delay (ps) as a function of the switch factor k folded to
+# ground, simulated at a grid of k. The fit looks for the one k per net and view that
+# makes the folded delays match the coupled targets (least squares of relative error),
+# within the factors the folded network can represent.
+
+package require usfx::util
+
+namespace eval ::usfx::fit {}
+
+# usfx::fit::interp --
+#   Purpose: linear interpolation of y(x) on a strictly increasing grid.
+#   Arguments: xs, ys, x, what (message). Result: y at x; {USFX FIT} outside the grid.
+proc ::usfx::fit::interp {xs ys x what} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} {
+        ::usfx::fail FIT "$what: a curve needs two or more points"
+    }
+    set eps 1e-9
+    if {$x < [lindex $xs 0] - $eps || $x > [lindex $xs end] + $eps} {
+        ::usfx::fail FIT "$what: $x is outside [lindex $xs 0]..[lindex $xs end]"
+    }
+    for {set i 1} {$i < $n - 1 && [lindex $xs $i] < $x} {incr i} {}
+    set x0 [lindex $xs [expr {$i - 1}]]
+    set x1 [lindex $xs $i]
+    set y0 [lindex $ys [expr {$i - 1}]]
+    set y1 [lindex $ys $i]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# usfx::fit::factor --
+#   Purpose: the factor that best matches folded delays to coupled targets.
+#   Arguments: -cases LIST: each a dict ks (factor grid), ds (folded delays, ps),
+#              target_ps (coupled delay); -resolution (factor step of the search).
+#              Every case must share the same factor range.
+#   Result: dict factor, rms_pct (rms relative error at the factor, %), worst_pct,
+#           at_bound (1 if the best factor is the grid's first or last: the true
+#           optimum may lie beyond what the folded network can represent).
+proc ::usfx::fit::factor {args} {
+    set o [::usfx::keys fit::factor $args {cases required resolution required}]
+    set cases [dict get $o cases]
+    set res [::usfx::number "fit resolution" [dict get $o resolution] {1e-6 1}]
+    if {![llength $cases]} { ::usfx::fail FIT "fit: no cases" }
+    set ks [dict get [lindex $cases 0] ks]
+    set lo [lindex $ks 0]
+    set hi [lindex $ks end]
+    foreach c $cases {
+        if {[lindex [dict get $c ks] 0] != $lo || [lindex [dict get $c ks] end] != $hi} {
+            ::usfx::fail FIT "fit: cases cover different factor ranges"
+        }
+        if {[dict get $c target_ps] <= 0} {
+            ::usfx::fail FIT "fit: target delay [dict get $c target_ps] ps is not positive"
+        }
+    }
+    set n [expr {int(round(($hi - $lo) / $res))}]
+    set best {}
+    set bestk {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set k [expr {$lo + ($hi - $lo) * $i / double($n)}]
+        set s 0.0
+        foreach c $cases {
+            set d [::usfx::fit::interp [dict get $c ks] [dict get $c ds] $k "fit"]
+            set t [dict get $c target_ps]
+            set s [expr {$s + (($d - $t) / $t) ** 2}]
+        }
+        if {$best eq "" || $s < $best} { set best $s; set bestk $k }
+    }
+    set worst 0.0
+    foreach c $cases {
+        set d [::usfx::fit::interp [dict get $c ks] [dict get $c ds] $bestk "fit"]
+        set t [dict get $c target_ps]
+        set e [expr {100.0 * ($d - $t) / $t}]
+        if {abs($e) > abs($worst)} { set worst $e }
+    }
+    set at_bound [expr {abs($bestk - $lo) < 0.5 * $res || abs($bestk - $hi) < 0.5 * $res}]
+    return [dict create factor $bestk \
+        rms_pct [expr {100.0 * sqrt($best / [llength $cases])}] \
+        worst_pct $worst at_bound $at_bound]
+}
+
+# usfx::fit::within --
+#   Purpose: the accuracy gate "a% or b ps, the larger": is a model value close enough to
+#            its reference?
+#   Arguments: value, reference, pct, ps.
+#   Result: dict pass 0|1, error_ps, error_pct, bound_ps (the larger of the two bounds).
+proc ::usfx::fit::within {value reference pct ps} {
+    set err [expr {double($value) - double($reference)}]
+    set bound [expr {max(abs($reference) * $pct / 100.0, double($ps))}]
+    set epct [expr {$reference != 0 ? 100.0 * $err / abs($reference) : 0.0}]
+    return [dict create pass [expr {abs($err) <= $bound}] error_ps $err \
+        error_pct $epct bound_ps $bound]
+}
+
+package provide usfx::fit 0.1

@@ -1,0 +1,146 @@
+# measure.tcl -- delay, slew and crossing measurements on waveforms. Pure procs on lists.
+#
+# A waveform is two lists of equal length: time_ps (strictly increasing) and volts.
+# Thresholds are percent of VDD as read from the kit's Liberty header. Delays and
+# slews are in ps. A measurement that cannot be made is an error {USFX MEAS} that names
+# what was asked (the caller adds the point); never a default value.
+
+package require usfx::util
+
+namespace eval ::usfx::measure {}
+
+# usfx::measure::crossings --
+#   Purpose: every time a waveform crosses a level, with direction.
+#   Arguments: t (ps), v (V), level (V).
+#   Result: list of {time_ps dir} with dir rise|fall, linear interpolation between samples.
+#           A sample exactly on the level counts once, when the waveform leaves it on the
+#           other side.
+proc ::usfx::measure::crossings {t v level} {
+    if {[llength $t] != [llength $v] || [llength $t] < 2} {
+        ::usfx::fail MEAS "waveform needs at least two samples and equal lengths"
+    }
+    set out {}
+    set side 0
+    set tlast {}
+    set vlast {}
+    foreach ti $t vi $v {
+        set s [expr {$vi > $level ? 1 : ($vi < $level ? -1 : 0)}]
+        if {$s != 0} {
+            if {$side != 0 && $s != $side} {
+                # Crossed between the last sample off the level and this one.
+                set tc [expr {$tlast + ($level - $vlast) * ($ti - $tlast) / ($vi - $vlast)}]
+                lappend out [list $tc [expr {$s > 0 ? "rise" : "fall"}]]
+            }
+            set side $s
+            set tlast $ti
+            set vlast $vi
+        }
+    }
+    return $out
+}
+
+# usfx::measure::cross_time --
+#   Purpose: time of the first or last crossing of a level in a given direction.
+#   Arguments: t, v, level (V), dir (rise|fall|either), which (first|last), what (message).
+#   Result: time in ps; {USFX MEAS} naming what if there is no such crossing.
+proc ::usfx::measure::cross_time {t v level dir which what} {
+    set hits {}
+    foreach c [::usfx::measure::crossings $t $v $level] {
+        if {$dir eq "either" || [lindex $c 1] eq $dir} { lappend hits [lindex $c 0] }
+    }
+    if {![llength $hits]} {
+        ::usfx::fail MEAS "$what: no $dir crossing of [::usfx::fmt 4 $level] V"
+    }
+    return [expr {$which eq "first" ? [lindex $hits 0] : [lindex $hits end]}]
+}
+
+# usfx::measure::levels --
+#   Purpose: the voltages of the delay and slew thresholds for one edge.
+#   Arguments: vdd_v, thresholds (dict from usfx::kit::parse_thresholds), edge rise|fall.
+#   Result: dict delay_v lower_v upper_v (lower/upper are the slew thresholds in V).
+proc ::usfx::measure::levels {vdd_v thresholds edge} {
+    return [dict create \
+        delay_v [expr {$vdd_v * [dict get $thresholds delay_pct_$edge] / 100.0}] \
+        lower_v [expr {$vdd_v * [dict get $thresholds slew_lower_pct_$edge] / 100.0}] \
+        upper_v [expr {$vdd_v * [dict get $thresholds slew_upper_pct_$edge] / 100.0}]]
+}
+
+# usfx::measure::slew --
+#   Purpose: transition time of an edge between the slew thresholds, as Liberty counts
+#            it (times slew_derate_from_library).
+#   Arguments: t, v, vdd_v, thresholds, edge rise|fall, which (first|last: which pair of
+#              crossings; last for a max measurement), what.
+#   Result: ps.
+proc ::usfx::measure::slew {t v vdd_v thresholds edge which what} {
+    set L [::usfx::measure::levels $vdd_v $thresholds $edge]
+    set tl [::usfx::measure::cross_time $t $v [dict get $L lower_v] $edge $which "$what (slew low)"]
+    set tu [::usfx::measure::cross_time $t $v [dict get $L upper_v] $edge $which "$what (slew high)"]
+    set s [expr {$edge eq "rise" ? $tu - $tl : $tl - $tu}]
+    if {$s <= 0} {
+        ::usfx::fail MEAS "$what: slew thresholds crossed out of order"
+    }
+    return [expr {$s * [dict get $thresholds slew_derate]}]
+}
+
+# usfx::measure::delay --
+#   Purpose: delay from an input edge (its first delay-threshold crossing) to an output
+#            edge (its first or last crossing).
+#   Arguments: t, vin, in_edge, vout, out_edge, vdd_v, thresholds, which first|last, what.
+#   Result: ps.
+proc ::usfx::measure::delay {t vin in_edge vout out_edge vdd_v thresholds which what} {
+    set Li [::usfx::measure::levels $vdd_v $thresholds $in_edge]
+    set Lo [::usfx::measure::levels $vdd_v $thresholds $out_edge]
+    set ti [::usfx::measure::cross_time $t $vin [dict get $Li delay_v] $in_edge first "$what (input)"]
+    set to [::usfx::measure::cross_time $t $vout [dict get $Lo delay_v] $out_edge $which "$what (output)"]
+    return [expr {$to - $ti}]
+}
+
+# usfx::measure::victim --
+#   Purpose: a victim edge that may be non-monotonic: its first and last crossing of the
+#            delay threshold in its own direction, and how many times it crosses at all.
+#            Whether a re-crossing is a delay or noise needs the aggressor's timing and is
+#            judged by the caller.
+#   Arguments: t, v, edge (the victim's intended edge), vdd_v, thresholds, what.
+#   Result: dict first_ps last_ps crossings. {USFX MEAS} if it never crosses in its
+#           direction or ends on the wrong side.
+proc ::usfx::measure::victim {t v edge vdd_v thresholds what} {
+    set L [::usfx::measure::levels $vdd_v $thresholds $edge]
+    set cs [::usfx::measure::crossings $t $v [dict get $L delay_v]]
+    set forward [lmap c $cs {expr {[lindex $c 1] eq $edge ? [lindex $c 0] : [continue]}}]
+    if {![llength $forward]} {
+        ::usfx::fail MEAS "$what: the victim never crosses [::usfx::fmt 4 [dict get $L delay_v]] V ($edge)"
+    }
+    if {[lindex $cs end 1] ne $edge} {
+        ::usfx::fail MEAS "$what: the victim ends on the wrong side of [::usfx::fmt 4 [dict get $L delay_v]] V"
+    }
+    return [dict create first_ps [lindex $forward 0] last_ps [lindex $forward end] \
+        crossings [llength $cs]]
+}
+
+# usfx::measure::final_ok --
+#   Purpose: check that a waveform has settled to a rail by its end.
+#   Arguments: v, target_v, tol_v, what. Result: 1, or {USFX MEAS} naming what.
+proc ::usfx::measure::final_ok {v target_v tol_v what} {
+    set last [lindex $v end]
+    if {abs($last - $target_v) > $tol_v} {
+        ::usfx::fail MEAS "$what: ends at [::usfx::fmt 3 $last] V, not settled to [::usfx::fmt 3 $target_v] V"
+    }
+    return 1
+}
+
+# usfx::measure::charge --
+#   Purpose: charge delivered by a source current over the whole waveform (trapezoid).
+#   Arguments: t (ps), i (A). Result: charge in fC (A*ps = 1e-12 C = 1000 fC).
+proc ::usfx::measure::charge {t i} {
+    set q 0.0
+    set tp {}
+    set ip {}
+    foreach ti $t ii $i {
+        if {$tp ne ""} { set q [expr {$q + 0.5 * ($ii + $ip) * ($ti - $tp)}] }
+        set tp $ti
+        set ip $ii
+    }
+    return [expr {$q * 1000.0}]
+}
+
+package provide usfx::measure 0.1

@@ -1,0 +1,354 @@
+# ngspice.tcl -- the one layer that runs ngspice.
+#
+# A job is one deck plus a list of blocks. A block sets some parameters once (fixed) and
+# sweeps up to four more with nested ngspice foreach loops (sweep); every point runs one
+# transient, writes its probe waveforms with wrdata and prints its meas results.
+# Blocks are shared among workers, one ngspice process per worker, each in its own run
+# folder with a .spiceinit that sets num_threads=1. The deck and its models load once per
+# worker. ngspice exits 0 whatever happens, so every point is judged by its own output:
+# a point that is missing, printed an error, failed a meas or wrote no waveform is an
+# error naming the point and the worker's deck; never a default value.
+
+package require usfx::util
+package require usfx::deck
+
+namespace eval ::usfx::ngspice {
+    # Lines that condemn a point when they appear in its part of the log.
+    variable bad_patterns {
+        {(?i)\merror\M}
+        {(?i)\mfailed\M}
+        {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted}
+        {(?i)singular matrix}
+        {No\. of Data Rows : 0}
+        {(?i)\mwarning\M}
+    }
+    variable loopvars {pa pb pc pd}
+}
+
+# usfx::ngspice::spiceinit --
+#   Purpose: text of the .spiceinit written into every run folder. Pure.
+proc ::usfx::ngspice::spiceinit {} {
+    return "* Usfx run folder: one thread per ngspice run, the kit's BSIM compatibility mode\nset num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+}
+
+# usfx::ngspice::block_points --
+#   Purpose: the points of a block in the order the nested loops run them. Pure.
+#   Arguments: block dict (fixed, sweep = list of {param values}).
+#   Result: list of dicts param -> value (fixed and swept together), each with key
+#           "key" = the list of swept values that names the point in the log.
+proc ::usfx::ngspice::block_points {block} {
+    set points [list [dict create]]
+    foreach {param values} [join [dict get $block sweep]] {
+        set next {}
+        foreach p $points {
+            foreach v $values {
+                lappend next [dict merge $p [dict create $param $v]]
+            }
+        }
+        set points $next
+    }
+    set out {}
+    foreach p $points {
+        set key [dict values $p]
+        lappend out [dict merge [dict get $block fixed] $p [dict create key $key]]
+    }
+    return $out
+}
+
+# usfx::ngspice::control_text --
+#   Purpose: the .control lines of one worker. Pure.
+#   Arguments: blocks (list of {index block}), params (every parameter a block must set),
+#              probes (node names to write), meas (list of {name spec} for `meas tran`).
+#   Result: control text. {USFX SPICE} if a block does not set every parameter exactly
+#           once, sweeps more than four, or a swept value is not a plain number.
+proc ::usfx::ngspice::control_text {blocks params probes meas} {
+    variable loopvars
+    set vecs [join [lmap p $probes {string cat "v(" $p ")"}] " "]
+    set out "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+    foreach {index block} [join $blocks] {
+        set fixed [dict get $block fixed]
+        set sweep [dict get $block sweep]
+        if {[llength $sweep] > [llength $loopvars]} {
+            ::usfx::fail SPICE "block $index: sweeps [llength $sweep] parameters, at most [llength $loopvars]"
+        }
+        set set [concat [dict keys $fixed] [lmap s $sweep {lindex $s 0}]]
+        foreach p $params {
+            if {[llength [lsearch -all -exact $set $p]] != 1} {
+                ::usfx::fail SPICE "block $index: parameter $p must be set exactly once"
+            }
+        }
+        foreach p $set {
+            if {$p ni $params} { ::usfx::fail SPICE "block $index: unknown parameter $p" }
+        }
+        append out "* block $index\n"
+        dict for {p v} $fixed {
+            ::usfx::number "block $index: $p" $v
+            append out "alterparam $p=$v\n"
+        }
+        set depth 0
+        set names {}
+        foreach s $sweep {
+            lassign $s p values
+            foreach v $values { ::usfx::number "block $index: $p" $v }
+            set var [lindex $loopvars $depth]
+            append out "[string repeat { } $depth]foreach $var [join $values { }]\n"
+            lappend names $var
+            incr depth
+        }
+        set pad [string repeat " " $depth]
+        set i 0
+        foreach s $sweep {
+            append out "${pad}alterparam [lindex $s 0]=\$[lindex $names $i]\n"
+            incr i
+        }
+        set tag [join [concat b$index [lmap n $names {string cat "\$" $n}]] " "]
+        set file [join [concat b$index [lmap n $names {string cat "\$" $n}]] "+"]
+        append out "${pad}reset\n"
+        append out "${pad}echo USFX_BEGIN $tag\n"
+        append out "${pad}tran [dict get $block tstep_ps]p [dict get $block tstop_ps]p 0 [dict get $block tstep_ps]p\n"
+        foreach m $meas {
+            append out "${pad}meas tran [lindex $m 0] [lindex $m 1]\n"
+        }
+        append out "${pad}wrdata wave+$file $vecs\n"
+        append out "${pad}echo USFX_END $tag\n"
+        append out "${pad}destroy all\n"
+        for {set d [expr {$depth - 1}]} {$d >= 0} {incr d -1} {
+            append out "[string repeat { } $d]end\n"
+        }
+    }
+    append out "quit\n"
+    return $out
+}
+
+# usfx::ngspice::assign --
+#   Purpose: share blocks among workers, largest first onto the least loaded. Pure.
+#   Result: list (one per worker that has work) of lists of {index block}.
+proc ::usfx::ngspice::assign {blocks workers} {
+    set sized {}
+    set i 0
+    foreach b $blocks {
+        lappend sized [list $i [llength [::usfx::ngspice::block_points $b]] $b]
+        incr i
+    }
+    set load [lrepeat $workers 0]
+    set work [lrepeat $workers {}]
+    foreach s [lsort -integer -decreasing -index 1 $sized] {
+        lassign $s index n b
+        set w 0
+        for {set k 1} {$k < $workers} {incr k} {
+            if {[lindex $load $k] < [lindex $load $w]} { set w $k }
+        }
+        lset load $w [expr {[lindex $load $w] + $n}]
+        set list [lindex $work $w]
+        lappend list [list $index $b]
+        lset work $w $list
+    }
+    return [lmap w $work {if {$w eq {}} continue; lsort -integer -index 0 $w}]
+}
+
+# usfx::ngspice::parse_log --
+#   Purpose: cut a worker's log into points and judge each. Pure.
+#   Arguments: log (text), where (deck path for messages), blocks (list of {index block}),
+#              meas (names expected per point).
+#   Result: dict "bINDEX KEY..." -> dict meas {name seconds}.
+#           Errors {USFX SPICE} name the point (its parameters) and the deck.
+proc ::usfx::ngspice::parse_log {log where blocks meas} {
+    variable bad_patterns
+    set sections [dict create]
+    set cur ""
+    foreach line [split $log \n] {
+        if {[regexp {^USFX_BEGIN (.*)$} $line -> tag]} {
+            set cur [string trim $tag]
+            dict set sections $cur {}
+            continue
+        }
+        if {[regexp {^USFX_END (.*)$} $line -> tag]} {
+            if {[string trim $tag] ne $cur} {
+                ::usfx::fail SPICE "$where: log out of order at USFX_END $tag"
+            }
+            dict set sections $cur [list {*}[dict get $sections $cur] USFX_END]
+            set cur ""
+            continue
+        }
+        if {$cur ne ""} {
+            dict lappend sections $cur $line
+        }
+    }
+    set out [dict create]
+    foreach {index block} [join $blocks] {
+        foreach p [::usfx::ngspice::block_points $block] {
+            set tag [join [concat b$index [dict get $p key]] " "]
+            set name [::usfx::ngspice::point_name $p]
+            if {![dict exists $sections $tag]} {
+                ::usfx::fail SPICE "point $name: did not run (deck $where)"
+            }
+            set lines [dict get $sections $tag]
+            if {[lindex $lines end] ne "USFX_END"} {
+                ::usfx::fail SPICE "point $name: did not finish (deck $where)"
+            }
+            foreach line $lines {
+                foreach pat $bad_patterns {
+                    if {[regexp $pat $line]} {
+                        ::usfx::fail SPICE "point $name: ngspice said \"[string trim $line]\" (deck $where)"
+                    }
+                }
+            }
+            set values [dict create]
+            foreach m $meas {
+                set found 0
+                foreach line $lines {
+                    if {[regexp "^${m}\\s+=\\s+(\\S+)" $line -> v]} {
+                        if {![string is double -strict $v]} {
+                            ::usfx::fail SPICE "point $name: meas $m gave \"$v\" (deck $where)"
+                        }
+                        dict set values $m $v
+                        set found 1
+                        break
+                    }
+                }
+                if {!$found} {
+                    ::usfx::fail SPICE "point $name: meas $m did not appear (deck $where)"
+                }
+            }
+            dict set out $tag [dict create meas $values]
+        }
+    }
+    return $out
+}
+
+# usfx::ngspice::point_name --
+#   Purpose: a point's parameters as one readable word list, for messages. Pure.
+proc ::usfx::ngspice::point_name {p} {
+    set words {}
+    dict for {k v} $p {
+        if {$k eq "key"} continue
+        lappend words $k=$v
+    }
+    return [join $words " "]
+}
+
+# usfx::ngspice::parse_wave --
+#   Purpose: read the text of one wrdata file (wr_singlescale, wr_vecnames). Pure.
+#   Arguments: text, probes (node names, in the file's order), where (for messages).
+#   Result: dict time_ps {...} and one key per probe with volts; time strictly increasing.
+proc ::usfx::ngspice::parse_wave {text probes where} {
+    set lines [split [string trim $text] \n]
+    set head [lindex $lines 0]
+    set want [concat time [lmap p $probes {string cat "v(" $p ")"}]]
+    if {[regexp -all -inline {\S+} $head] ne $want} {
+        ::usfx::fail SPICE "$where: waveform header \"$head\" is not \"$want\""
+    }
+    set t {}
+    set cols [lrepeat [llength $probes] {}]
+    foreach line [lrange $lines 1 end] {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != [llength $want]} {
+            ::usfx::fail SPICE "$where: waveform row has [llength $row] values, not [llength $want]"
+        }
+        lappend t [::usfx::s2ps [lindex $row 0]]
+        set i 0
+        foreach v [lrange $row 1 end] {
+            lset cols $i end+1 [expr {double($v)}]
+            incr i
+        }
+    }
+    if {[llength $t] < 2} {
+        ::usfx::fail SPICE "$where: waveform has no data rows"
+    }
+    set out [dict create time_ps $t]
+    foreach p $probes c $cols { dict set out $p $c }
+    return $out
+}
+
+# usfx::ngspice::run --
+#   Purpose: run a job: write one deck per worker, run them in parallel, judge every point.
+#   Arguments: -dir RUNDIR, -name DECKNAME (template name, for messages), -template TEXT,
+#              -values DICT (every placeholder but CONTROL, which is filled here per
+#              worker), -blocks LIST,
+#              -params LIST (every swept/fixed parameter), -probes LIST, -meas LIST of
+#              {name spec}, -workers N.
+#   Result: list of point dicts: params (dict), meas (dict name -> seconds),
+#           wave (dict time_ps and probes in V). Errors as parse_log; a worker that
+#           cannot start is {USFX SPICE} naming its deck.
+proc ::usfx::ngspice::run {args} {
+    set o [::usfx::keys ngspice::run $args {
+        dir required name required template required values required blocks required params required
+        probes required meas required workers required}]
+    dict with o {}
+    set workers [expr {max(1, int($workers))}]
+    set plan [::usfx::ngspice::assign $blocks $workers]
+    file mkdir $dir
+    variable done
+    set done [dict create]
+    set pipes {}
+    set w 0
+    foreach wb $plan {
+        set wdir [file join $dir w$w]
+        file delete -force $wdir
+        file mkdir $wdir
+        set fh [open [file join $wdir .spiceinit] w]
+        puts -nonewline $fh [::usfx::ngspice::spiceinit]
+        close $fh
+        set ctl [::usfx::ngspice::control_text $wb $params $probes $meas]
+        set text [::usfx::deck::expand $name $template [dict merge $values [dict create CONTROL $ctl]]]
+        set fh [open [file join $wdir deck.cir] w]
+        puts -nonewline $fh $text
+        close $fh
+        set cmd [list sh -c "cd [list $wdir] && exec ngspice -b deck.cir > ngspice.log 2>&1"]
+        if {[catch {open |$cmd r} pipe]} {
+            ::usfx::fail SPICE "deck $name worker w$w: ngspice did not start: $pipe"
+        }
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list ::usfx::ngspice::_drain $pipe w$w]
+        lappend pipes $pipe
+        incr w
+    }
+    while {[dict size $done] < [llength $pipes]} {
+        vwait ::usfx::ngspice::done
+    }
+    set results {}
+    set w 0
+    foreach wb $plan {
+        set wdir [file join $dir w$w]
+        set where "$name w$w/deck.cir"
+        set fh [open [file join $wdir ngspice.log]]
+        set log [::read $fh]
+        close $fh
+        set parsed [::usfx::ngspice::parse_log $log $where $wb [lmap m $meas {lindex $m 0}]]
+        foreach {index block} [join $wb] {
+            foreach p [::usfx::ngspice::block_points $block] {
+                set key [dict get $p key]
+                set tag [join [concat b$index $key] " "]
+                set file [file join $wdir wave+[join [concat b$index $key] +]]
+                if {![file exists $file]} {
+                    ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: no waveform written (deck $where)"
+                }
+                set fh [open $file]
+                set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point [::usfx::ngspice::point_name $p] (deck $where)"]
+                close $fh
+                set last [lindex [dict get $wave time_ps] end]
+                if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
+                    ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: transient stopped at $last ps (deck $where)"
+                }
+                dict unset p key
+                lappend results [dict create params $p \
+                    meas [dict get $parsed $tag meas] wave $wave]
+            }
+        }
+        incr w
+    }
+    return $results
+}
+
+proc ::usfx::ngspice::_drain {pipe tag} {
+    variable done
+    read $pipe
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        catch {close $pipe}
+        dict set done $tag 1
+    }
+}
+
+package provide usfx::ngspice 0.1

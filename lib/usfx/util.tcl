@@ -1,0 +1,110 @@
+# util.tcl -- errors, key-argument parsing, units and number formats for Usfx.
+#
+# Units inside Usfx: time ps, capacitance fF, resistance ohm, length um, voltage V.
+# Conversion to SPICE (s, F) and to Liberty/SPEF/SDF units happens only through the
+# procs below, so every boundary names its unit once.
+
+namespace eval ::usfx {
+    namespace export fail keys
+}
+
+# usfx::fail --
+#   Purpose: raise a Usfx error with a machine-readable code.
+#   Arguments: code (one word, e.g. KIT, ARGS, SPICE, MEAS, LVS), message (names the
+#              cell, arc, net, point and deck where they apply).
+#   Result: never returns; error with -errorcode {USFX code}.
+proc ::usfx::fail {code message} {
+    return -code error -level 2 -errorcode [list USFX $code] $message
+}
+
+# usfx::keys --
+#   Purpose: one parser for key arguments, in the manner of OpenSTA's command layer.
+#   Arguments: cmd (name used in messages), argl (list of -key value ...),
+#              spec (dict: key -> {required} | {default VALUE} | {flag}).
+#              Keys are given without the leading dashes; "-key" and "--key" are accepted.
+#   Result: dict key -> value. An unknown key, a key without value or a missing
+#           required key is an error {USFX ARGS} that names it.
+proc ::usfx::keys {cmd argl spec} {
+    set out [dict create]
+    set n [llength $argl]
+    for {set i 0} {$i < $n} {incr i} {
+        set word [lindex $argl $i]
+        if {![regexp {^--?([A-Za-z][A-Za-z0-9_-]*)$} $word -> key]} {
+            ::usfx::fail ARGS "$cmd: unexpected argument \"$word\""
+        }
+        if {![dict exists $spec $key]} {
+            ::usfx::fail ARGS "$cmd: unknown key -$key"
+        }
+        if {[lindex [dict get $spec $key] 0] eq "flag"} {
+            dict set out $key 1
+            continue
+        }
+        incr i
+        if {$i >= $n} {
+            ::usfx::fail ARGS "$cmd: key -$key needs a value"
+        }
+        dict set out $key [lindex $argl $i]
+    }
+    dict for {key how} $spec {
+        if {[dict exists $out $key]} continue
+        switch -- [lindex $how 0] {
+            required { ::usfx::fail ARGS "$cmd: missing -$key" }
+            default  { dict set out $key [lindex $how 1] }
+            flag     { dict set out $key 0 }
+            default  { ::usfx::fail ARGS "$cmd: bad spec for -$key" }
+        }
+    }
+    return $out
+}
+
+# usfx::number --
+#   Purpose: check that a value is a finite real number.
+#   Arguments: what (name for the message, with its unit), value, optional range
+#              {min max} (either may be empty for open), inclusive.
+#   Result: the value as a double; error {USFX ARGS} naming what otherwise.
+proc ::usfx::number {what value {range {}}} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]
+        || [string match -nocase *inf* $value]} {
+        ::usfx::fail ARGS "$what: not a number: \"$value\""
+    }
+    set v [expr {double($value)}]
+    lassign $range lo hi
+    if {$lo ne "" && $v < $lo} { ::usfx::fail ARGS "$what: $value is below $lo" }
+    if {$hi ne "" && $v > $hi} { ::usfx::fail ARGS "$what: $value is above $hi" }
+    return $v
+}
+
+# usfx::oneof --
+#   Purpose: check that a value is one of a fixed set of words.
+#   Result: the value; error {USFX ARGS} naming what and the allowed words otherwise.
+proc ::usfx::oneof {what value allowed} {
+    if {$value ni $allowed} {
+        ::usfx::fail ARGS "$what: \"$value\" is not one of [join $allowed {, }]"
+    }
+    return $value
+}
+
+# Unit conversions: the one place where Usfx changes units.
+#   ps -> s, fF -> F for SPICE; s -> ps, F -> fF back; ps -> ns, fF -> pF for Liberty.
+proc ::usfx::ps2s  {ps} { expr {double($ps) * 1e-12} }
+proc ::usfx::s2ps  {s}  { expr {double($s) * 1e12} }
+proc ::usfx::ff2f  {ff} { expr {double($ff) * 1e-15} }
+proc ::usfx::f2ff  {f}  { expr {double($f) * 1e15} }
+proc ::usfx::ps2ns {ps} { expr {double($ps) * 1e-3} }
+proc ::usfx::ns2ps {ns} { expr {double($ns) * 1e3} }
+proc ::usfx::ff2pf {ff} { expr {double($ff) * 1e-3} }
+proc ::usfx::pf2ff {pf} { expr {double($pf) * 1e3} }
+proc ::usfx::af2ff {af} { expr {double($af) * 1e-3} }
+proc ::usfx::mohm2ohm {mohm} { expr {double($mohm) * 1e-3} }
+
+# usfx::fmt --
+#   Purpose: fixed number formats for writers, so samples compare exactly.
+#   Arguments: digits after the point, value.
+#   Result: the formatted string ("-0.000" is written as "0.000").
+proc ::usfx::fmt {digits value} {
+    set s [format "%.${digits}f" $value]
+    if {[regexp {^-0\.?0*$} $s]} { set s [string range $s 1 end] }
+    return $s
+}
+
+package provide usfx::util 0.1

@@ -1,0 +1,22 @@
+# all.tcl -- run every tests/*.test file and end with "N passed, N failed".
+# Usage: tclsh tests/all.tcl [-file PATTERN] [other tcltest options]
+package require tcltest 2.5
+set here [file dirname [file normalize [info script]]]
+set log [file join [pwd] tests-[pid].log]
+::tcltest::configure -testdir $here -singleproc 1 -outfile $log {*}$argv
+::tcltest::runAllTests
+close $::tcltest::outputChannel
+set fh [open $log]
+set text [read $fh]
+close $fh
+file delete $log
+puts -nonewline $text
+if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $text -> t p s f]} {
+    puts "0 passed, 1 failed"
+    exit 1
+}
+# A test file that fails to source is an error too.
+set broken [regexp -all {Test file error:} $text]
+if {$broken} { incr f $broken }
+puts "$p passed, $f failed"
+exit [expr {$f > 0 ? 1 : 0}]

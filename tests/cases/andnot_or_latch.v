@@ -1,0 +1,12 @@
+// andnot_or_latch.v -- a small design for the Yosys mapping test: an AND-NOT, an OR
+// and a level-sensitive latch (transparent while en is high).
+module andnot_or_latch (a, sleep, b, c, en, d, x, y, q);
+  input a, sleep, b, c, en, d;
+  output x, y;
+  output reg q;
+  assign x = a & ~sleep;
+  assign y = b | c;
+  always @* begin
+    if (en) q = d;
+  end
+endmodule

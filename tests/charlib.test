@@ -271,7 +271,6 @@ test charlib-kit-2 {clkinvkapwr_1: median error of each table against the kit (p
 
 # The check point: the kit's 3rd index_1 point and 4th index_2 point, off our 3x3 grid.
 proc check_point {cell} {
-    set pl [usfx::charlib::plan $cell]
     return [dict get {
         lpflow_isobufsrc_1   {53.1329 6.419012}
         lpflow_clkinvkapwr_1 {53.1329 9.781492}
@@ -309,7 +308,9 @@ proc tolerances {cell out} {
 # of the same ramp; only the numerics differ (measured below 0.1%).
 set ::cap_tol_pct 1.0
 
-# The check deck of a cell: text, and the meas names it prints.
+# The check deck of a cell. Every copy of the cell starts from its own operating point
+# and sees one input edge at t1: copies tr/tf (timing: input rises/falls) and
+# cr_PIN/cf_PIN (capacitance of PIN: rises/falls).
 proc check_deck {cell} {
     set kit [kit]
     set pl [usfx::charlib::plan $cell]
@@ -319,28 +320,35 @@ proc check_deck {cell} {
     set supplies {VPWR vdd VPB vdd KAPWR vdd VGND 0 VNB 0}
     set outs [dict keys [dict get $pl outputs]]
     set t1 200
-    set t2 2200
-    set tstop 4200
-    # 0-100 % ramp length per ps of 20-80 % slew, per edge.
-    foreach e {rise fall} {
-        set f($e) [expr {100.0 / ([dict get $::thr slew_upper_pct_$e] - [dict get $::thr slew_lower_pct_$e]) / [dict get $::thr slew_derate]}]
-        set lo($e) [expr {$vdd * [dict get $::thr slew_lower_pct_$e] / 100.0}]
-        set hi($e) [expr {$vdd * [dict get $::thr slew_upper_pct_$e] / 100.0}]
+    # Output edges at the check point end within 300 ps; capacitance ramps last 204 ps.
+    set tstop 1500
+    # This deck uses one level per threshold for both edges: the kit's are symmetric.
+    foreach k {delay_pct slew_lower_pct slew_upper_pct} {
+        if {[dict get $::thr ${k}_rise] != [dict get $::thr ${k}_fall]} {
+            error "check deck: $k differs for rise and fall"
+        }
     }
+    set full_ramp [expr {100.0 / ([dict get $::thr slew_upper_pct_rise] - [dict get $::thr slew_lower_pct_rise]) / [dict get $::thr slew_derate]}]
+    set lo [expr {$vdd * [dict get $::thr slew_lower_pct_rise] / 100.0}]
+    set hi [expr {$vdd * [dict get $::thr slew_upper_pct_rise] / 100.0}]
     set mid [expr {$vdd * [dict get $::thr delay_pct_rise] / 100.0}]
     set d "* independent check of $cell\n.lib \"[dict get $kit models_file]\" tt\n"
     append d ".include \"[dict get $kit cell_spice]\"\n.temp 25\nVsup vdd 0 $vdd\n"
     set meas {}
-    # Copies: "t" for timing (arcs), "c_PIN" per capacitance pin.
     set copies {}
     foreach a [dict get $pl arcs] {
         lassign [check_point $cell] slew load
-        lappend copies t [dict get $a related_pin] [dict get $a side] $slew $load
+        foreach e {r f} {
+            lappend copies t$e $e [dict get $a related_pin] [dict get $a side] $slew $load
+        }
     }
     dict for {pin side} [dict get $pl caps] {
-        lappend copies c_[string tolower $pin] $pin $side $usfx::charlib::cap_slew_ps $usfx::charlib::cap_load_ff
+        foreach e {r f} {
+            lappend copies c${e}_[string tolower $pin] $e $pin $side \
+                $usfx::charlib::cap_slew_ps $usfx::charlib::cap_load_ff
+        }
     }
-    foreach {tag pin side slew load} $copies {
+    foreach {tag e pin side slew load} $copies {
         set nodes {}
         foreach p $ports {
             if {[dict exists $supplies $p]} {
@@ -351,26 +359,24 @@ proc check_deck {cell} {
         }
         append d "X$tag [join $nodes { }] $full\n"
         foreach o $outs { append d "C$tag ${tag}_[string tolower $o] 0 ${load}f\n" }
-        set r [expr {$slew * $f(rise)}]
-        set fl [expr {$slew * $f(fall)}]
+        set t2 [expr {$t1 + $slew * $full_ramp}]
+        lassign [expr {$e eq "r" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
         set in ${tag}_[string tolower $pin]
-        append d "V$tag $in 0 PWL(0 0 ${t1}p 0 [expr {$t1 + $r}]p $vdd ${t2}p $vdd [expr {$t2 + $fl}]p 0)\n"
+        append d "V$tag $in 0 PWL(0 $v0 ${t1}p $v0 ${t2}p $v1)\n"
         dict for {sp sv} $side {
             append d "V${tag}_[string tolower $sp] ${tag}_[string tolower $sp] 0 [expr {$sv ? $vdd : 0}]\n"
         }
-        if {$tag eq "t"} {
-            set out t_[string tolower [lindex $outs 0]]
+        if {[string match t* $tag]} {
+            set out ${tag}_[string tolower [lindex $outs 0]]
+            # d: input to output at the delay level; s: lower to upper slew level, whose
+            # sign gives the output's direction (negative for a falling output).
             lappend meas \
-                "t_v0 FIND v($out) AT=[expr {$t1 - 10}]p" \
-                "t_v1 FIND v($out) AT=[expr {$t2 - 10}]p" \
-                "t_d_inrise TRIG v($in) VAL=$mid RISE=1 TARG v($out) VAL=$mid CROSS=1" \
-                "t_d_infall TRIG v($in) VAL=$mid FALL=1 TARG v($out) VAL=$mid CROSS=2" \
-                "t_tr_outrise TRIG v($out) VAL=$lo(rise) RISE=1 TARG v($out) VAL=$hi(rise) RISE=1" \
-                "t_tr_outfall TRIG v($out) VAL=$hi(fall) FALL=1 TARG v($out) VAL=$lo(fall) FALL=1"
+                "${tag}_v0 FIND v($out) AT=[expr {$t1 - 10}]p" \
+                "${tag}_v1 FIND v($out) AT=[expr {$tstop - 10}]p" \
+                "${tag}_d TRIG v($in) VAL=$mid CROSS=1 TARG v($out) VAL=$mid CROSS=1" \
+                "${tag}_s TRIG v($out) VAL=$lo CROSS=1 TARG v($out) VAL=$hi CROSS=1"
         } else {
-            lappend meas \
-                "${tag}_qrise INTEG i(V$tag) FROM=${t1}p TO=[expr {$t1 + $r}]p" \
-                "${tag}_qfall INTEG i(V$tag) FROM=${t2}p TO=[expr {$t2 + $fl}]p"
+            lappend meas "${tag}_q INTEG i(V$tag) FROM=${t1}p TO=${t2}p"
         }
     }
     append d ".control\ntran 0.5p ${tstop}p 0 0.5p\n"
@@ -401,24 +407,30 @@ proc check_run {cell} {
     return $out
 }
 # The independent values: dict timing_sense cell_rise cell_fall rise_transition
-# fall_transition (ps) and per pin rise/fall/mean capacitance (fF).
+# fall_transition (ps) and caps: pin -> rise/fall/mean capacitance (fF).
 proc independent {cell} {
     if {[info exists ::indep($cell)]} { return $::indep($cell) }
     set m [check_run $cell]
     set out {}
-    if {[dict exists $m t_v0]} {
-        set pos [expr {[dict get $m t_v1] > [dict get $m t_v0]}]
-        dict set out timing_sense [expr {$pos ? "positive_unate" : "negative_unate"}]
-        dict set out cell_rise [usfx::s2ps [dict get $m [expr {$pos ? "t_d_inrise" : "t_d_infall"}]]]
-        dict set out cell_fall [usfx::s2ps [dict get $m [expr {$pos ? "t_d_infall" : "t_d_inrise"}]]]
-        dict set out rise_transition [expr {[usfx::s2ps [dict get $m t_tr_outrise]] * [dict get $::thr slew_derate]}]
-        dict set out fall_transition [expr {[usfx::s2ps [dict get $m t_tr_outfall]] * [dict get $::thr slew_derate]}]
+    if {[dict exists $m tr_v0]} {
+        foreach tag {tr tf} {
+            set up [expr {[dict get $m ${tag}_v1] > [dict get $m ${tag}_v0]}]
+            set edge [expr {$up ? "rise" : "fall"}]
+            if {[dict exists $out cell_$edge]} {
+                error "check $cell: the output ${edge}s for both input edges"
+            }
+            dict set out cell_$edge [usfx::s2ps [dict get $m ${tag}_d]]
+            dict set out ${edge}_transition [expr {abs([usfx::s2ps [dict get $m ${tag}_s]]) * [dict get $::thr slew_derate]}]
+            if {$tag eq "tr"} {
+                dict set out timing_sense [expr {$up ? "positive_unate" : "negative_unate"}]
+            }
+        }
     }
     dict for {pin -} [dict get [usfx::charlib::plan $cell] caps] {
         set l [string tolower $pin]
         # i(V) runs into the source's + node: the current into the pin is -i(V).
-        set r [expr {-[usfx::f2ff [dict get $m c_${l}_qrise]] / 1.8}]
-        set f [expr {[usfx::f2ff [dict get $m c_${l}_qfall]] / 1.8}]
+        set r [expr {-[usfx::f2ff [dict get $m cr_${l}_q]] / 1.8}]
+        set f [expr {[usfx::f2ff [dict get $m cf_${l}_q]] / 1.8}]
         dict set out caps $pin [dict create rise_capacitance_ff $r fall_capacitance_ff $f \
             capacitance_ff [expr {($r + $f) / 2.0}]]
     }

@@ -108,7 +108,7 @@ test sta-arrival-2 {read_spef -max/-min: each side sees its own parasitics} -bod
 
 test sta-yosys-1 {Yosys maps AND-NOT, OR and latch onto the library's cells} -body {
     set r [usfx::sta::yosys_map -dir [file join $::scratch yosys] -liberty [list $::lib] \
-               -design [list [file join $::usfx_root tests cases andnot_or_latch.v]] \
+               -design [list [file join $::usfx_root designs andnot_or_latch.v]] \
                -top andnot_or_latch]
     set cells [dict get $r cells]
     set names {}
@@ -121,7 +121,7 @@ test sta-yosys-1 {Yosys maps AND-NOT, OR and latch onto the library's cells} -bo
 
 test sta-yosys-2 {a Yosys error fails {USFX YOSYS}} -body {
     catch {usfx::sta::yosys_map -dir [file join $::scratch yosys2] -liberty [list $::lib] \
-               -design [list [file join $::usfx_root tests cases andnot_or_latch.v]] \
+               -design [list [file join $::usfx_root designs andnot_or_latch.v]] \
                -top no_such_module} msg opts
     list [dict get $opts -errorcode] [string match {yosys: *yosys.log: ERROR: *no_such_module*} $msg]
 } -result {{USFX YOSYS} 1}

@@ -26,7 +26,8 @@ namespace eval ::usfx::charlib {
     variable supplies {VPWR vdd VPB vdd KAPWR vdd VGND 0 VNB 0}
     # Start of every input ramp (ps); the operating point settles before it.
     variable t0_ps 50
-    # Pin capacitance: input slew (ps, the middle slew index) and output load (fF).
+    # Pin capacitance: a moderate input slew (ps, the middle slew index) and a small
+    # output load (fF), so the output switches within the ramp as in use.
     variable cap_slew_ps 122.4745
     variable cap_load_ff 2.0
     # An output must start and end within this fraction of VDD of its rails.
@@ -43,7 +44,8 @@ namespace eval ::usfx::charlib {
     # The cells Usfx characterises. loads_ff: points 3, 5 and 7 of the kit's 7-point
     # index_2 of the cell's output (the last is the kit's max_capacitance).
     # arcs: related_pin, pin, side (other inputs at their non-controlling logic values).
-    # caps: pin -> side values while that pin ramps.
+    # caps: pin -> side values while that pin ramps (the output switches with it; the
+    # latch is transparent for D, and SLEEP_B opens it onto D high).
     variable plans {
         lpflow_isobufsrc_1 {
             inputs  {A SLEEP}
@@ -58,6 +60,13 @@ namespace eval ::usfx::charlib {
             arcs    {{related_pin A pin Y side {}}}
             caps    {A {}}
             loads_ff {3.630168 26.35624 191.3552}
+        }
+        lpflow_clkbufkapwr_4 {
+            inputs  {A}
+            outputs {X {A}}
+            arcs    {{related_pin A pin X side {}}}
+            caps    {A {}}
+            loads_ff {5.071831 51.44694 521.8604}
         }
         lpflow_inputisolatch_1 {
             inputs  {D SLEEP_B}
@@ -632,12 +641,14 @@ proc ::usfx::charlib::run_cell {args} {
 }
 
 # usfx::charlib::Common (internal) --
-#   The keys shared by arc, pin_caps and cell, and their run_cell arguments.
+#   Purpose: the key spec shared by arc, pin_caps and cell (usfx::keys form). Pure.
 proc ::usfx::charlib::Common {} {
     return {kit required netlist required cell required subckt {default {}} ports required
         dir required workers {default 2} vdd_v {default 1.8} temp_c {default 25}
         thresholds required corner {default tt}}
 }
+# usfx::charlib::CommonArgs (internal) --
+#   Purpose: the run_cell arguments of the shared keys, from a parsed key dict. Pure.
 proc ::usfx::charlib::CommonArgs {o} {
     set out {}
     foreach k {kit netlist cell subckt ports dir workers vdd_v temp_c thresholds corner} {

@@ -55,6 +55,7 @@ namespace eval ::usfx::config {
         aggressor_driver lpflow_isobufsrc_8
         receiver lpflow_inputisolatch_1
         inverter lpflow_clkinvkapwr_1
+        buffer lpflow_clkbufkapwr_4
         layer met2
         under poly
         segments 10
@@ -75,14 +76,6 @@ namespace eval ::usfx::config {
         refine_points 3
         fold_factors {-0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
         fit_resolution 0.001
-    }
-
-    # Liberty characterisation index: input transitions (ps) and loads (fF) per cell.
-    # Chosen to coincide with points of the kit's tt tables so the two can be compared;
-    # the values are this project's choice, not read from the kit.
-    variable liberty_index {
-        lpflow_isobufsrc_1   {slews_ps {23.0506 122.4745 650.7428} loads_ff {2.741377 15.0303 82.40744}}
-        lpflow_clkinvkapwr_1 {slews_ps {23.0506 122.4745 650.7428} loads_ff {}}
     }
 }
 

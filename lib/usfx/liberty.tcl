@@ -237,7 +237,10 @@ proc ::usfx::liberty::Pin {pdict pins cellname max_tr tvar} {
     append t "            max_transition : $max_tr;\n"
     set timings {}
     if {[dict exists $pdict timing]} { set timings [dict get $pdict timing] }
-    if {$dir eq "output" && [llength $timings] == 0} {
+    # A combinational output needs its arcs. A latch's state output (function IQ or
+    # IQ_N) may have none yet: its enable arcs need a sequence of events to characterise.
+    if {$dir eq "output" && [llength $timings] == 0
+        && ![regexp {^!?IQ(_N)?$} [dict get $pdict function]]} {
         ::usfx::fail LIBERTY "liberty: $where: output pin has no timing arc"
     }
     foreach td $timings {

@@ -1,0 +1,351 @@
+# flow.tcl -- the main job: kit -> layout -> cell models -> wire -> switch-factor study ->
+# models for integrators (Liberty, SPEF max/min, SDF, Verilog) -> OpenSTA and Yosys
+# checks -> gates -> report.
+#
+# Every number comes from this run's own ngspice simulations. The kit's Liberty is read
+# for its header thresholds only.
+
+package require usfx::util
+package require usfx::kit
+package require usfx::config
+package require usfx::layout
+package require usfx::wire
+package require usfx::charlib
+package require usfx::liberty
+package require usfx::study
+package require usfx::spef
+package require usfx::sdf
+package require usfx::verilog
+package require usfx::sta
+package require usfx::sdc
+package require usfx::fit
+package require usfx::report
+
+namespace eval ::usfx::flow {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # Faults a test may plant to prove a gate catches them; none by default.
+    variable faults {cc_pf}
+}
+
+# usfx::flow::cores --
+#   Purpose: how many workers to run: the machine's cores (nproc).
+proc ::usfx::flow::cores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} {
+        ::usfx::fail ARGS "cannot tell the number of cores (nproc): $n"
+    }
+    return $n
+}
+
+# usfx::flow::cells --
+#   Purpose: extract and LVS every cell the job instantiates.
+#   Result: dict short cell name -> dict netlist subckt ports area_um2 (plus layout's keys).
+proc ::usfx::flow::cells {kit job dir workers} {
+    set names [lsort -unique [list [dict get $job victim_driver] [dict get $job aggressor_driver] \
+        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer]]]
+    return [::usfx::layout::extract_all -kit $kit -cells $names -dir $dir -workers $workers]
+}
+
+# usfx::flow::liberty_dict --
+#   Purpose: characterise the cells of the Liberty (victim driver, inverter, receiver) on
+#            their extracted netlists and assemble the library dict.
+proc ::usfx::flow::liberty_dict {kit corner th cells job dir workers} {
+    set lib [dict get $kit library]
+    set out {}
+    # The driver, an inverter and a buffer (ABC wants three classes of combinational
+    # cell), and the receiver latch.
+    foreach c [list [dict get $job victim_driver] [dict get $job inverter] [dict get $job buffer] [dict get $job receiver]] {
+        set e [dict get $cells $c]
+        lappend out [::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] -cell $c \
+            -subckt [dict get $e subckt] -ports [dict get $e ports] -dir [file join $dir $c] \
+            -workers $workers -vdd_v [dict get $corner vdd_v] -temp_c [dict get $corner temp_c] \
+            -thresholds $th -corner [dict get $corner models] -area_um2 [dict get $e area_um2] \
+            -name [dict get $e subckt]]
+    }
+    return [dict create name usfx_${lib}__[dict get $corner pvt] pvt [dict get $corner pvt] \
+        vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] thresholds $th \
+        max_transition_ps [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]] \
+        cells $out]
+}
+
+# usfx::flow::max_cap_ff --
+#   Purpose: the max_capacitance (fF) of a cell's output in a library dict. Pure.
+proc ::usfx::flow::max_cap_ff {libd cell} {
+    foreach c [dict get $libd cells] {
+        if {[dict get $c name] ne $cell} continue
+        foreach p [dict get $c pins] {
+            if {[dict exists $p max_capacitance_ff]} { return [dict get $p max_capacitance_ff] }
+        }
+    }
+    ::usfx::fail ARGS "library has no max_capacitance for $cell"
+}
+
+# usfx::flow::pin_cap_ff --
+#   Purpose: an input pin's capacitance (fF) in a library dict. Pure.
+proc ::usfx::flow::pin_cap_ff {libd cell pin} {
+    foreach c [dict get $libd cells] {
+        if {[dict get $c name] ne $cell} continue
+        foreach p [dict get $c pins] {
+            if {[dict get $p name] eq $pin} { return [dict get $p capacitance_ff] }
+        }
+    }
+    ::usfx::fail ARGS "library has no pin $cell/$pin"
+}
+
+# usfx::flow::names --
+#   Purpose: the netlist names of one pin net of the given length. Pure.
+proc ::usfx::flow::names {len} {
+    set tag [string map {. p} [::usfx::fmt 0 $len]]um
+    return [dict create tag $tag in in_$tag out q_$tag net pin_$tag drv drv_$tag rcv rcv_$tag]
+}
+
+# usfx::flow::verilog_dict --
+#   Purpose: the structural netlist of the macro's pin nets, one per length. Pure.
+proc ::usfx::flow::verilog_dict {job cells} {
+    set ports {}
+    set wires {}
+    set insts {}
+    foreach len [dict get $job lengths_um] {
+        set n [::usfx::flow::names $len]
+        lappend ports [list [dict get $n in] input]
+    }
+    lappend ports {sleep input} {sleep_b input}
+    foreach len [dict get $job lengths_um] {
+        set n [::usfx::flow::names $len]
+        lappend ports [list [dict get $n out] output]
+        lappend wires [dict get $n net]
+        lappend insts [dict create cell [dict get $cells [dict get $job victim_driver] subckt] \
+            inst [dict get $n drv] conns [list A [dict get $n in] SLEEP sleep X [dict get $n net]]]
+        lappend insts [dict create cell [dict get $cells [dict get $job receiver] subckt] \
+            inst [dict get $n rcv] conns [list D [dict get $n net] SLEEP_B sleep_b Q [dict get $n out]]]
+    }
+    return [dict create module usfx_pin_nets ports $ports wires $wires instances $insts]
+}
+
+# usfx::flow::spef_dict --
+#   Purpose: SPEF of the pin nets with a switch factor folded into the ground
+#            capacitance: node caps are the pi-split of (Cg + factor*Cc) per segment. Pure.
+#   Arguments: job, perunit, factors (dict len -> factor), view (max|min), fault ("" or
+#              cc_pf: the planted fault, Cc written in pF where fF is meant).
+proc ::usfx::flow::spef_dict {job perunit factors view fault} {
+    set n [dict get $job segments]
+    set cc [dict get $perunit cc_ff_per_um]
+    if {$fault eq "cc_pf"} { set cc [::usfx::ff2pf $cc] }
+    set nets {}
+    set ports {}
+    foreach len [dict get $job lengths_um] {
+        set nm [::usfx::flow::names $len]
+        lappend ports [list [dict get $nm in] I]
+    }
+    lappend ports {sleep I} {sleep_b I}
+    foreach len [dict get $job lengths_um] {
+        lappend ports [list [dict get [::usfx::flow::names $len] out] O]
+    }
+    foreach len [dict get $job lengths_um] {
+        set nm [::usfx::flow::names $len]
+        set k [dict get $factors $len]
+        set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * $cc) / $n}]
+        set rseg [expr {$len * [dict get $perunit r_ohm_per_um] / $n}]
+        set nodes [list "[dict get $nm drv]:X"]
+        for {set i 1} {$i < $n} {incr i} { lappend nodes $i }
+        lappend nodes "[dict get $nm rcv]:D"
+        set caps {}
+        set res {}
+        for {set i 0} {$i <= $n} {incr i} {
+            lappend caps [list [lindex $nodes $i] [expr {($i == 0 || $i == $n) ? $cseg / 2.0 : $cseg}]]
+            if {$i > 0} { lappend res [list [lindex $nodes [expr {$i - 1}]] [lindex $nodes $i] $rseg] }
+        }
+        lappend nets [dict create name [dict get $nm net] \
+            conns [list [list kind I pin "[dict get $nm drv]:X" dir O] [list kind I pin "[dict get $nm rcv]:D" dir I]] \
+            caps $caps res $res]
+    }
+    return [dict create design usfx_pin_nets vendor Usfx program "usfx ($view view)" version 0.1 \
+        ports $ports nets $nets]
+}
+
+# usfx::flow::sdf_dict --
+#   Purpose: SDF of the pin nets: the driver's A->X delay and the wire's X->D delay, min
+#            from the hold view, max from the setup view (folded runs at the fitted
+#            factors). Pure.
+proc ::usfx::flow::sdf_dict {job cells sdf} {
+    set cellsl {}
+    set ics {}
+    foreach len [dict get $job lengths_um] {
+        set nm [::usfx::flow::names $len]
+        set d [dict get $sdf $len]
+        set io [list from A to X]
+        set wi [list from "[dict get $nm drv]/X" to "[dict get $nm rcv]/D"]
+        foreach edge {rise fall} {
+            lappend io $edge [list [dict get $d $edge min drv_ps] [dict get $d $edge max drv_ps]]
+            lappend wi $edge [list [dict get $d $edge min wire_ps] [dict get $d $edge max wire_ps]]
+        }
+        lappend cellsl [dict create celltype [dict get $cells [dict get $job victim_driver] subckt] \
+            inst [dict get $nm drv] iopaths [list $io]]
+        lappend ics $wi
+    }
+    return [dict create design usfx_pin_nets program Usfx cells $cellsl interconnects $ics]
+}
+
+# usfx::flow::sta_arrivals --
+#   Purpose: OpenSTA's arrival at every receiver pin with the Liberty and one SPEF view,
+#            each pin net's input driven with the given transition (ps).
+#   Result: dict len -> dict min_rise min_fall max_rise max_fall (ps).
+proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job} {
+    set ins [lmap len [dict get $job lengths_um] {dict get [::usfx::flow::names $len] in}]
+    set outs [lmap len [dict get $job lengths_um] {dict get [::usfx::flow::names $len] out}]
+    set sdc [::usfx::sdc::text -ports [dict create inputs [concat $ins sleep sleep_b] outputs $outs]]
+    set cmds "$sdc\nset_input_transition [::usfx::fmt 6 [::usfx::ps2ns $slew_ps]] \[get_ports {[join $ins { }]}\]\n"
+    set pins [lmap len [dict get $job lengths_um] {string cat [dict get [::usfx::flow::names $len] rcv] /D}]
+    set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
+        -commands $cmds -pins $pins]
+    lappend args [expr {$view eq "max" ? "-spef" : "-spef_min"}] $spef
+    if {$view eq "min"} { lappend args -spef $spef }
+    set arr [::usfx::sta::report_arrivals {*}$args]
+    set out [dict create]
+    foreach len [dict get $job lengths_um] {
+        dict set out $len [dict get $arr "[dict get [::usfx::flow::names $len] rcv]/D"]
+    }
+    return $out
+}
+
+# usfx::flow::figures --
+#   Purpose: judge every gate of the job. Pure.
+#   Result: dict figure -> dict pass 0|1 worst detail (text) limit (text) spec (key).
+proc ::usfx::flow::figures {study sta} {
+    set g $::usfx::config::gates
+    set out [dict create]
+    foreach view {setup hold} {
+        set pass 1
+        set worst ""
+        set detail {}
+        foreach c [dict get $study heldout] {
+            if {[dict get $c view] ne $view} continue
+            set w [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
+                [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]
+            if {![dict get $w pass]} { set pass 0 }
+            if {$worst eq "" || abs([dict get $w error_pct]) > abs($worst)} { set worst [dict get $w error_pct] }
+            lappend detail [format "%sum %s: %.1f%%" [dict get $c length_um] [dict get $c edge] [dict get $w error_pct]]
+        }
+        dict set out heldout.$view [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
+            limit "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
+            spec {gate.heldout_delay_pct gate.heldout_delay_ps}]
+    }
+    foreach tri {max min} {
+        set pass 1
+        set worst ""
+        set detail {}
+        foreach p [dict get $study paths] {
+            if {[dict get $p triple] ne $tri} continue
+            set e [expr {100.0 * ([dict get $p sdf_ps] - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
+            if {abs($e) > [dict get $g path_delay_pct]} { set pass 0 }
+            if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+            lappend detail [format "%sum %s: %.1f%%" [dict get $p length_um] [dict get $p edge] $e]
+        }
+        dict set out sdf.$tri [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
+            limit "[dict get $g path_delay_pct]%" spec gate.path_delay_pct]
+    }
+    foreach tri {max min} {
+        set pass 1
+        set worst ""
+        set detail {}
+        foreach p [dict get $study paths] {
+            if {[dict get $p triple] ne $tri} continue
+            set len [dict get $p length_um]
+            set a [dict get $sta $tri $len ${tri}_[dict get $p edge]]
+            set e [expr {100.0 * ($a - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
+            if {abs($e) > [dict get $g path_delay_pct]} { set pass 0 }
+            if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+            lappend detail [format "%sum %s: %.1f%%" $len [dict get $p edge] $e]
+        }
+        dict set out sta.$tri [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
+            limit "[dict get $g path_delay_pct]%" spec gate.path_delay_pct]
+    }
+    return $out
+}
+
+# usfx::flow::run --
+#   Purpose: the main job on the embedded default (usfx::config::job).
+#   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-fault NAME? (a planted
+#              fault for the tests; see usfx::flow::faults), ?-job DICT? (overrides).
+#   Result: dict of everything written and measured (files, study, figures, ...).
+proc ::usfx::flow::run {args} {
+    variable faults
+    set o [::usfx::keys flow::run $args {out required pdk_root required workers required
+        fault {default {}} job {default {}}}]
+    set out [file normalize [dict get $o out]]
+    set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
+    set workers [expr {int($workers)}]
+    set fault [dict get $o fault]
+    if {$fault ne "" && $fault ni $faults} {
+        ::usfx::fail ARGS "flow::run: unknown fault \"$fault\" (known: [join $faults {, }])"
+    }
+    set job [dict merge $::usfx::config::job [dict get $o job]]
+    set corner [::usfx::config::corner [dict get $job corner]]
+    set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
+    set th [::usfx::kit::thresholds $kit [dict get $corner pvt]]
+    set run [file join $out run]
+    file mkdir $run
+
+    # Layout: extraction with parasitic capacitance, LVS against the kit's netlists.
+    set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
+
+    # Cell models: Liberty from this run's characterisation; OpenSTA and Yosys read it.
+    set libd [::usfx::flow::liberty_dict $kit $corner $th $cells $job [file join $run charlib] $workers]
+    set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
+    ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
+    set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
+        -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
+
+    # Wire: per-unit values and the limits of the sample lengths.
+    set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
+    set drv [dict get $cells [dict get $job victim_driver] subckt]
+    set rcv [dict get $cells [dict get $job receiver] subckt]
+    set maxcap [::usfx::flow::max_cap_ff $libd $drv]
+    set pincap [::usfx::flow::pin_cap_ff $libd $rcv D]
+    foreach len [dict get $job lengths_um] {
+        set load [::usfx::wire::limits $pu -length_um $len -factor $::usfx::config::sf_setup_bound -pin_cap_ff $pincap]
+        if {$load > $maxcap} {
+            ::usfx::fail LIMIT "net of $len um: load [::usfx::fmt 2 $load] fF at factor $::usfx::config::sf_setup_bound exceeds $drv max_capacitance [::usfx::fmt 2 $maxcap] fF"
+        }
+    }
+
+    # The switch-factor study.
+    set ctx [::usfx::study::context -kit $kit -job $job -corner $corner -thresholds $th \
+        -perunit $pu -cells $cells]
+    set study [::usfx::study::run $ctx [file join $run study] $workers]
+
+    # Models for integrators.
+    set vd [::usfx::flow::verilog_dict $job $cells]
+    set vfile [::usfx::verilog::write_file [file join $out usfx_pin_nets.v] $vd]
+    set fac [dict create max {} min {}]
+    dict for {len f} [dict get $study spef_factors] {
+        dict set fac max $len [dict get $f max]
+        dict set fac min $len [dict get $f min]
+    }
+    set smax [::usfx::spef::write_file [file join $out usfx_pin_nets_max.spef] \
+        [::usfx::flow::spef_dict $job $pu [dict get $fac max] max $fault]]
+    set smin [::usfx::spef::write_file [file join $out usfx_pin_nets_min.spef] \
+        [::usfx::flow::spef_dict $job $pu [dict get $fac min] min $fault]]
+    set sdff [::usfx::sdf::write_file [file join $out usfx_pin_nets.sdf] \
+        [::usfx::flow::sdf_dict $job $cells [dict get $study sdf]]]
+    ::usfx::sta::read_check -dir [file join $run sta_models] -liberty [list $libfile] \
+        -verilog $vfile -top usfx_pin_nets -spef $smax -spef_min $smin -sdf $sdff
+    set vt [dict get $job victim_slews_ps]
+    set sta [dict create \
+        max [::usfx::flow::sta_arrivals [file join $run sta_max] $libfile $vfile $smax max [tcl::mathfunc::max {*}$vt] $job] \
+        min [::usfx::flow::sta_arrivals [file join $run sta_min] $libfile $vfile $smin min [tcl::mathfunc::min {*}$vt] $job]]
+
+    set figs [::usfx::flow::figures $study $sta]
+    set result [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
+        thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap study $study \
+        sta $sta figures $figs job $job workers $workers fault $fault \
+        files [dict create liberty $libfile verilog $vfile spef_max $smax spef_min $smin sdf $sdff]]
+    # The whole result, for reports written again without running (usfx::report).
+    set fh [open [file join $run result.tcldict] w]
+    puts $fh $result
+    close $fh
+    dict set result files points [::usfx::report::write_points [file join $out points.csv] $result]
+    dict set result files report [::usfx::report::write_report [file join $out report.txt] $result]
+    return $result
+}
+
+package provide usfx::flow 0.1

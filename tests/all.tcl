@@ -2,8 +2,11 @@
 # Usage: tclsh tests/all.tcl [-file PATTERN] [other tcltest options]
 package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
-set log [file join [pwd] tests-[pid].log]
-::tcltest::configure -testdir $here -singleproc 1 -outfile $log {*}$argv
+set tmp [file join [file dirname $here] build tests-tmp]
+file delete -force $tmp
+file mkdir $tmp
+set log [file join $tmp tests-[pid].log]
+::tcltest::configure -testdir $here -tmpdir $tmp -singleproc 1 -outfile $log {*}$argv
 ::tcltest::runAllTests
 close $::tcltest::outputChannel
 set fh [open $log]

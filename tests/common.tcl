@@ -23,3 +23,28 @@ proc ::approx_match {expected actual} {
     return 1
 }
 customMatch approx ::approx_match
+
+# The main job, run once per test process and shared by every test file that needs it.
+# It runs afresh into build/test-job with one worker per core, through bin/usfx run. A developer may point
+# USFX_TEST_JOB at the result.tcldict of an earlier run to skip the run (never in CI).
+proc ::job {} {
+    if {[info exists ::usfx_job]} { return $::usfx_job }
+    package require usfx::flow
+    if {[info exists ::env(USFX_TEST_JOB)] && $::env(USFX_TEST_JOB) ne ""} {
+        if {[info exists ::env(CI)] && $::env(CI) ne ""} {
+            error "USFX_TEST_JOB is set in CI: CI must run the job afresh"
+        }
+        set fh [open $::env(USFX_TEST_JOB)]
+        set ::usfx_job [read $fh]
+        close $fh
+        return $::usfx_job
+    }
+    # The job runs as the README runs it: bin/usfx run.
+    set out [file join $::usfx_root build test-job]
+    file delete -force $out
+    exec tclsh [file join $::usfx_root bin usfx] run --out $out >@ stdout 2>@ stderr
+    set fh [open [file join $out run result.tcldict]]
+    set ::usfx_job [read $fh]
+    close $fh
+    return $::usfx_job
+}

@@ -92,4 +92,14 @@ proc ::usfx::fit::within {value reference pct ps} {
         error_pct $epct bound_ps $bound]
 }
 
+# usfx::fit::within_pct --
+#   Purpose: the relative accuracy gate "within a%": is a model value close enough?
+#   Arguments: value, reference (nonzero), pct.
+#   Result: dict pass 0|1, error_pct.
+proc ::usfx::fit::within_pct {value reference pct} {
+    if {$reference == 0} { ::usfx::fail FIT "within_pct: reference is 0" }
+    set e [expr {100.0 * (double($value) - double($reference)) / abs($reference)}]
+    return [dict create pass [expr {abs($e) <= $pct}] error_pct $e]
+}
+
 package provide usfx::fit 0.1

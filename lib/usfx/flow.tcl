@@ -91,6 +91,18 @@ proc ::usfx::flow::pin_cap_ff {libd cell pin} {
     ::usfx::fail ARGS "library has no pin $cell/$pin"
 }
 
+# usfx::flow::check_load --
+#   Purpose: the limit on a sample net: its folded load may not exceed the driver's
+#            max_capacitance (as characterised). Pure.
+#   Arguments: driver, len (um), factor, load_ff, max_cap_ff.
+#   Result: 1; {USFX LIMIT} naming the net when the load is over the limit.
+proc ::usfx::flow::check_load {driver len factor load_ff max_cap_ff} {
+    if {$load_ff > $max_cap_ff} {
+        ::usfx::fail LIMIT "net of $len um: load [::usfx::fmt 3 $load_ff] fF at factor $factor exceeds $driver max_capacitance [::usfx::fmt 3 $max_cap_ff] fF"
+    }
+    return 1
+}
+
 # usfx::flow::names --
 #   Purpose: the netlist names of one pin net of the given length. Pure.
 proc ::usfx::flow::names {len} {
@@ -229,35 +241,25 @@ proc ::usfx::flow::figures {study sta} {
             limit "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
             spec {gate.heldout_delay_pct gate.heldout_delay_ps}]
     }
-    foreach tri {max min} {
-        set pass 1
-        set worst ""
-        set detail {}
-        foreach p [dict get $study paths] {
-            if {[dict get $p triple] ne $tri} continue
-            set e [expr {100.0 * ([dict get $p sdf_ps] - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
-            if {abs($e) > [dict get $g path_delay_pct]} { set pass 0 }
-            if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
-            lappend detail [format "%sum %s: %.1f%%" [dict get $p length_um] [dict get $p edge] $e]
+    foreach kind {sdf sta} {
+        foreach tri {max min} {
+            set pass 1
+            set worst ""
+            set detail {}
+            foreach p [dict get $study paths] {
+                if {[dict get $p triple] ne $tri} continue
+                set len [dict get $p length_um]
+                set model [expr {$kind eq "sdf" ? [dict get $p sdf_ps]
+                                 : [dict get $sta $tri $len ${tri}_[dict get $p edge]]}]
+                set w [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]
+                if {![dict get $w pass]} { set pass 0 }
+                set e [dict get $w error_pct]
+                if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+                lappend detail [format "%sum %s: %.1f%%" $len [dict get $p edge] $e]
+            }
+            dict set out $kind.$tri [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
+                limit "[dict get $g path_delay_pct]%" spec gate.path_delay_pct]
         }
-        dict set out sdf.$tri [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
-            limit "[dict get $g path_delay_pct]%" spec gate.path_delay_pct]
-    }
-    foreach tri {max min} {
-        set pass 1
-        set worst ""
-        set detail {}
-        foreach p [dict get $study paths] {
-            if {[dict get $p triple] ne $tri} continue
-            set len [dict get $p length_um]
-            set a [dict get $sta $tri $len ${tri}_[dict get $p edge]]
-            set e [expr {100.0 * ($a - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
-            if {abs($e) > [dict get $g path_delay_pct]} { set pass 0 }
-            if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
-            lappend detail [format "%sum %s: %.1f%%" $len [dict get $p edge] $e]
-        }
-        dict set out sta.$tri [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
-            limit "[dict get $g path_delay_pct]%" spec gate.path_delay_pct]
     }
     return $out
 }
@@ -302,16 +304,20 @@ proc ::usfx::flow::run {args} {
     set maxcap [::usfx::flow::max_cap_ff $libd $drv]
     set pincap [::usfx::flow::pin_cap_ff $libd $rcv D]
     foreach len [dict get $job lengths_um] {
-        set load [::usfx::wire::limits $pu -length_um $len -factor $::usfx::config::sf_setup_bound -pin_cap_ff $pincap]
-        if {$load > $maxcap} {
-            ::usfx::fail LIMIT "net of $len um: load [::usfx::fmt 2 $load] fF at factor $::usfx::config::sf_setup_bound exceeds $drv max_capacitance [::usfx::fmt 2 $maxcap] fF"
-        }
+        ::usfx::flow::check_load $drv $len $::usfx::config::sf_setup_bound \
+            [::usfx::wire::limits $pu -length_um $len -factor $::usfx::config::sf_setup_bound -pin_cap_ff $pincap] $maxcap
     }
 
     # The switch-factor study.
     set ctx [::usfx::study::context -kit $kit -job $job -corner $corner -thresholds $th \
         -perunit $pu -cells $cells]
     set study [::usfx::study::run $ctx [file join $run study] $workers]
+
+    # The fitted setup factors must keep the sample nets within the driver's limit too.
+    dict for {len f} [dict get $study spef_factors] {
+        ::usfx::flow::check_load $drv $len [dict get $f max] \
+            [::usfx::wire::limits $pu -length_um $len -factor [dict get $f max] -pin_cap_ff $pincap] $maxcap
+    }
 
     # Models for integrators.
     set vd [::usfx::flow::verilog_dict $job $cells]
@@ -339,12 +345,12 @@ proc ::usfx::flow::run {args} {
         thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap study $study \
         sta $sta figures $figs job $job workers $workers fault $fault \
         files [dict create liberty $libfile verilog $vfile spef_max $smax spef_min $smin sdf $sdff]]
+    dict set result files points [::usfx::report::write_points [file join $out points.csv] $result]
+    dict set result files report [::usfx::report::write_report [file join $out report.txt] $result]
     # The whole result, for reports written again without running (usfx::report).
     set fh [open [file join $run result.tcldict] w]
     puts $fh $result
     close $fh
-    dict set result files points [::usfx::report::write_points [file join $out points.csv] $result]
-    dict set result files report [::usfx::report::write_report [file join $out report.txt] $result]
     return $result
 }
 

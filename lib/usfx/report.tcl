@@ -74,7 +74,8 @@ proc ::usfx::report::table {header rows} {
 # usfx::report::histogram --
 #   Purpose: a text histogram of values in fixed bins. Pure.
 #   Arguments: values, edges (bin edges, increasing), unit (for labels).
-#   Result: one line per bin, with the count and a bar; values outside go to the end bins.
+#   Result: one line per bin, with the count and a bar (40 characters for the fullest
+#           bin); values outside go to the end bins.
 proc ::usfx::report::histogram {values edges unit} {
     set n [expr {[llength $edges] + 1}]
     set counts [lrepeat $n 0]
@@ -84,12 +85,14 @@ proc ::usfx::report::histogram {values edges unit} {
         lset counts $i [expr {[lindex $counts $i] + 1}]
     }
     set out ""
+    set top [tcl::mathfunc::max {*}$counts]
     for {set i 0} {$i < $n} {incr i} {
         set lo [expr {$i == 0 ? "" : [lindex $edges [expr {$i - 1}]]}]
         set hi [expr {$i == $n - 1 ? "" : [lindex $edges $i]}]
         set label [expr {$lo eq "" ? "< $hi" : ($hi eq "" ? ">= $lo" : "$lo .. $hi")}]
+        set bar [expr {$top > 0 ? int(round(40.0 * [lindex $counts $i] / $top)) : 0}]
         append out [format "  %16s %s  %4d %s\n" $label $unit [lindex $counts $i] \
-            [string repeat # [lindex $counts $i]]]
+            [string repeat # $bar]]
     }
     return $out
 }

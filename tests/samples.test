@@ -35,7 +35,7 @@ foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_ne
 }
 
 test samples-compare-1 {the comparison sees a changed number and a changed word} -body {
-    list [samecontent "a 1.000 b" "a 1.000 b"] [samecontent "a 1.002 b" "a 1.000 b"] \
+    list [samecontent "a 1.000 b" "a 1.000 b"] [samecontent "a 100.2 b" "a 100.0 b"] \
         [samecontent "a 1.000 c" "a 1.000 b"] [samecontent "x 20.009" "x 20.0"]
-} -result {{} {token 1: 1.002 != 1.000} {token 2: "c" != "b"} {}}
+} -result {{} {token 1: 100.2 != 100.0} {token 2: "c" != "b"} {}}
 cleanupTests

@@ -38,6 +38,15 @@ test flow-yosys-1 {Yosys maps the small design with the written library: latch, 
     file delete -force [file join [tcltest::temporaryDirectory] flow_yosys]
 } -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_isobufsrc_1}
 
+test flow-plots-1 {the job draws its two plots as PNG} -body {
+    lmap k {plot_setup plot_hold} {
+        set fh [open [dict get $J files $k] rb]
+        set magic [read $fh 8]
+        close $fh
+        expr {$magic eq "\x89PNG\r\n\x1a\n"}
+    }
+} -result {1 1}
+
 test flow-lvs-1 {every extracted cell matched LVS} -body {
     set bad {}
     dict for {c e} [dict get $J cells] {
@@ -187,6 +196,19 @@ test flow-limit-2 {every sample net stays within its driver's max_capacitance at
     }
     set over
 } -result {}
+
+test flow-limit-3 {a transition just above max_transition fails, just below passes} -body {
+    list [usfx::flow::check_slew 100 1499.9 1500.0] \
+        [catch {usfx::flow::check_slew 180 1500.1 1500.0} m] $m
+} -result {1 1 {net of 180 um: transition 1500.1 ps at the receiver pin exceeds max_transition 1500.0 ps}}
+
+test flow-limit-4 {every sample net's receiver-pin transition is within max_transition} -body {
+    set over {}
+    dict for {len s} [dict get $J study max_slew_ps] {
+        if {$s > 1000.0 * [dict get $usfx::config::limits max_transition_ns]} { lappend over $len }
+    }
+    list [dict size [dict get $J study max_slew_ps]] $over
+} -result {2 {}}
 
 # ---------------------------------------------------------------- gates just past their limits
 test flow-gate-path-1 {the path gate (10%): just past on each side fails, just inside passes} -body {

@@ -61,11 +61,6 @@ test measure-cross-9 {starting on the level, leaving up, then falling through} -
     usfx::measure::crossings {0 1 2} {0.5 1 0} 0.5
 } -match approx -result {{1.5 fall}}
 
-# BUG: measure.tcl, usfx::measure::crossings: when a sample lies exactly on the level the
-# crossing time is interpolated between the last sample off the level and the next one,
-# skipping the sample on the level. Input t {0 1 2} v {0 0.5 0.6} level 0.5: the
-# piecewise-linear waveform is at 0.5 V exactly at t = 1 (and above it after), so expected
-# {{1.0 rise}}; got {{1.6666666666666667 rise}}.
 test measure-cross-10 {a sample exactly on the level where the waveform bends: the
         crossing is that sample's time} -body {
     usfx::measure::crossings {0 1 2} {0 0.5 0.6} 0.5

@@ -119,9 +119,6 @@ test ngspice-control-10 {a swept value that is not a number: the message} -body 
     usfx::ngspice::control_text [list [list 3 {fixed {} sweep {{a {1 2x}}} tstep_ps 1 tstop_ps 2}]] {a} {x} {}
 } -returnCodes error -result {block 3: a: not a number: "2x"}
 
-# BUG: ngspice.tcl, usfx::ngspice::control_text: its header promises {USFX SPICE} when "a
-# swept value is not a plain number", but the check goes through usfx::number, which raises
-# {USFX ARGS}. Input: sweep {{a {1 2x}}}; expected -errorcode {USFX SPICE}; got {USFX ARGS}.
 test ngspice-control-11 {a value that is not a number is a {USFX SPICE} error, as documented} -body {
     ng_error { usfx::ngspice::control_text [list [list 3 {fixed {} sweep {{a {1 2x}}} tstep_ps 1 tstop_ps 2}]] {a} {x} {} }
 } -result {{USFX SPICE} {block 3: a: not a number: "2x"}}
@@ -207,10 +204,6 @@ test ngspice-log-8 {a meas that is not a number} -body {
     ng_error { usfx::ngspice::parse_log "[ng_section 1 {{tc                  =  none}}][ng_section 2 {}]" w0/deck.cir $::ng_blocks {tb tc} }
 } -result {{USFX SPICE} {point c=1 a=1: meas tc gave "none" (deck w0/deck.cir)}}
 
-# BUG: ngspice.tcl, usfx::ngspice::parse_log: a meas value is checked with
-# `string is double -strict`, which accepts nan and inf; usfx::number (util.tcl) rejects
-# them. Input: a section with "tc = nan"; expected {USFX SPICE} "meas tc gave "nan"";
-# got a result with tc nan (a non-number taken as a measurement).
 test ngspice-log-9 {a meas of nan is not a number} -body {
     ng_error { usfx::ngspice::parse_log "[ng_section 1 {{tc                  =  nan}}][ng_section 2 {{tc = 1e-9}}]" w0/deck.cir $::ng_blocks {tb tc} }
 } -result {{USFX SPICE} {point c=1 a=1: meas tc gave "nan" (deck w0/deck.cir)}}

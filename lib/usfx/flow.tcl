@@ -20,6 +20,7 @@ package require usfx::sta
 package require usfx::sdc
 package require usfx::fit
 package require usfx::report
+package require usfx::plot
 
 namespace eval ::usfx::flow {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -99,6 +100,17 @@ proc ::usfx::flow::pin_cap_ff {libd cell pin} {
 proc ::usfx::flow::check_load {driver len factor load_ff max_cap_ff} {
     if {$load_ff > $max_cap_ff} {
         ::usfx::fail LIMIT "net of $len um: load [::usfx::fmt 3 $load_ff] fF at factor $factor exceeds $driver max_capacitance [::usfx::fmt 3 $max_cap_ff] fF"
+    }
+    return 1
+}
+
+# usfx::flow::check_slew --
+#   Purpose: the limit on a sample net's transition at the receiver pin: at most the
+#            spec's max_transition. Pure.
+#   Result: 1; {USFX LIMIT} naming the net when the slew is over the limit.
+proc ::usfx::flow::check_slew {len slew_ps max_ps} {
+    if {$slew_ps > $max_ps} {
+        ::usfx::fail LIMIT "net of $len um: transition [::usfx::fmt 1 $slew_ps] ps at the receiver pin exceeds max_transition [::usfx::fmt 1 $max_ps] ps"
     }
     return 1
 }
@@ -313,10 +325,13 @@ proc ::usfx::flow::run {args} {
         -perunit $pu -cells $cells]
     set study [::usfx::study::run $ctx [file join $run study] $workers]
 
-    # The fitted setup factors must keep the sample nets within the driver's limit too.
+    # The fitted setup factors must keep the sample nets within the driver's limit too,
+    # and the receiver pin's transition within the spec's max_transition.
+    set maxtr [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]]
     dict for {len f} [dict get $study spef_factors] {
         ::usfx::flow::check_load $drv $len [dict get $f max] \
             [::usfx::wire::limits $pu -length_um $len -factor [dict get $f max] -pin_cap_ff $pincap] $maxcap
+        ::usfx::flow::check_slew $len [dict get $study max_slew_ps $len] $maxtr
     }
 
     # Models for integrators.
@@ -345,6 +360,9 @@ proc ::usfx::flow::run {args} {
         thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap study $study \
         sta $sta figures $figs job $job workers $workers fault $fault \
         files [dict create liberty $libfile verilog $vfile spef_max $smax spef_min $smin sdf $sdff]]
+    set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study $study -job $job]
+    dict set result files plot_setup [lindex $pngs 0]
+    dict set result files plot_hold [lindex $pngs 1]
     dict set result files points [::usfx::report::write_points [file join $out points.csv] $result]
     dict set result files report [::usfx::report::write_report [file join $out report.txt] $result]
     # The whole result, for reports written again without running (usfx::report).

@@ -23,18 +23,27 @@ proc ::usfx::measure::crossings {t v level} {
     set side 0
     set tlast {}
     set vlast {}
+    set ton {}
     foreach ti $t vi $v {
         set s [expr {$vi > $level ? 1 : ($vi < $level ? -1 : 0)}]
-        if {$s != 0} {
-            if {$side != 0 && $s != $side} {
-                # Crossed between the last sample off the level and this one.
-                set tc [expr {$tlast + ($level - $vlast) * ($ti - $tlast) / ($vi - $vlast)}]
-                lappend out [list $tc [expr {$s > 0 ? "rise" : "fall"}]]
-            }
-            set side $s
-            set tlast $ti
-            set vlast $vi
+        if {$s == 0} {
+            # On the level: remember the first such sample since the last one off it.
+            if {$ton eq ""} { set ton $ti }
+            continue
         }
+        if {$side != 0 && $s != $side} {
+            if {$ton ne ""} {
+                # It crossed by way of samples on the level: the first of them is the time.
+                set tc [expr {double($ton)}]
+            } else {
+                set tc [expr {$tlast + ($level - $vlast) * ($ti - $tlast) / ($vi - $vlast)}]
+            }
+            lappend out [list $tc [expr {$s > 0 ? "rise" : "fall"}]]
+        }
+        set side $s
+        set tlast $ti
+        set vlast $vi
+        set ton {}
     }
     return $out
 }

@@ -83,14 +83,14 @@ proc ::usfx::ngspice::control_text {blocks params probes meas} {
         }
         append out "* block $index\n"
         dict for {p v} $fixed {
-            ::usfx::number "block $index: $p" $v
+            ::usfx::ngspice::plain "block $index: $p" $v
             append out "alterparam $p=$v\n"
         }
         set depth 0
         set names {}
         foreach s $sweep {
             lassign $s p values
-            foreach v $values { ::usfx::number "block $index: $p" $v }
+            foreach v $values { ::usfx::ngspice::plain "block $index: $p" $v }
             set var [lindex $loopvars $depth]
             append out "[string repeat { } $depth]foreach $var [join $values { }]\n"
             lappend names $var
@@ -119,6 +119,16 @@ proc ::usfx::ngspice::control_text {blocks params probes meas} {
     }
     append out "quit\n"
     return $out
+}
+
+# usfx::ngspice::plain --
+#   Purpose: a parameter value must be a plain finite number. Pure.
+#   Result: the value; {USFX SPICE} naming what otherwise.
+proc ::usfx::ngspice::plain {what v} {
+    if {![::usfx::finite $v]} {
+        ::usfx::fail SPICE "$what: not a number: \"$v\""
+    }
+    return $v
 }
 
 # usfx::ngspice::assign --
@@ -199,7 +209,7 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
                 set found 0
                 foreach line $lines {
                     if {[regexp "^${m}\\s+=\\s+(\\S+)" $line -> v]} {
-                        if {![string is double -strict $v]} {
+                        if {![::usfx::finite $v]} {
                             ::usfx::fail SPICE "point $name: meas $m gave \"$v\" (deck $where)"
                         }
                         dict set values $m $v
@@ -246,7 +256,14 @@ proc ::usfx::ngspice::parse_wave {text probes where} {
         if {[llength $row] != [llength $want]} {
             ::usfx::fail SPICE "$where: waveform row has [llength $row] values, not [llength $want]"
         }
-        lappend t [::usfx::s2ps [lindex $row 0]]
+        foreach x $row {
+            if {![::usfx::finite $x]} { ::usfx::fail SPICE "$where: waveform value \"$x\" is not a number" }
+        }
+        set ti [::usfx::s2ps [lindex $row 0]]
+        if {[llength $t] && $ti <= [lindex $t end]} {
+            ::usfx::fail SPICE "$where: waveform time does not increase at [lindex $row 0] s"
+        }
+        lappend t $ti
         set i 0
         foreach v [lrange $row 1 end] {
             lset cols $i end+1 [expr {double($v)}]

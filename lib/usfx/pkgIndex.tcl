@@ -21,6 +21,7 @@ foreach {pkg file} {
     usfx::point    point.tcl
     usfx::flow     flow.tcl
     usfx::report   report.tcl
+    usfx::plot     plot.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }

@@ -212,6 +212,8 @@ proc ::usfx::report::report_text {r} {
     }
     append out [::usfx::report::table {length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]\n
 
+    append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (the coupled delay of the\n"
+    append out "  slowest victim and fastest aggressor input against offset, with the folded delays).\n\n"
     append out "7. Models against the coupled extremes (SDF: folded runs; OpenSTA: Liberty + SPEF)\n"
     set t {}
     foreach p [dict get $study paths] {

@@ -322,9 +322,10 @@ proc ::usfx::study::fold_grid {ctx} {
     foreach k {0 1 2 3} {
         if {[lsearch -exact -real $ks $k] < 0} { ::usfx::fail FIT "the fold factors lack $k" }
     }
+    # Factors at or below the floor cannot be folded (a node capacitance would be <= 0).
     set floor [expr {round([dict get $ctx k_floor] * 1e4) / 1e4}]
-    if {$floor < [lindex $ks 0]} { set ks [linsert $ks 0 $floor] }
-    return $ks
+    set ks [lmap k $ks {expr {$k > $floor ? $k : [continue]}}]
+    return [linsert $ks 0 $floor]
 }
 
 # usfx::study::offsets --
@@ -368,7 +369,8 @@ proc ::usfx::study::offsets {ctx victim aggressor direction count} {
 #   Result: dict rows (one row dict per coupled point, the columns of points.csv),
 #           fits (len -> view -> edge -> fit dict), spef_factors (len -> max|min ->
 #           factor), heldout (check dicts), sdf (len -> edge -> max|min -> delays),
-#           paths (SDF against the coupled extremes), curves, ks.
+#           paths (SDF against the coupled extremes), curves, ks, max_slew_ps (len ->
+#           the slowest 20-80% transition at the receiver pin in the setup view).
 proc ::usfx::study::run {ctx dir workers} {
     set job [dict get $ctx job]
     set lengths [dict get $job lengths_um]
@@ -588,8 +590,20 @@ proc ::usfx::study::run {ctx dir workers} {
             }
         }
     }
+    # The slowest transition at a receiver pin: every folded run at the setup factors.
+    set slews [dict create]
+    foreach len $lengths {
+        set worst 0.0
+        foreach vs [concat $vtrain $vho] {
+            foreach edge $edges {
+                set m [dict get $F [pt folded $len $vs $a0 0 $edge quiet [dict get $fits $len setup $edge factor]]]
+                set worst [expr {max($worst, [dict get $m far_slew_ps])}]
+            }
+        }
+        dict set slews $len $worst
+    }
     return [dict create rows $rows fits $fits spef_factors $spef_factors heldout $checks \
-        sdf $sdf paths $paths curves $curves ks $ks]
+        sdf $sdf paths $paths curves $curves ks $ks max_slew_ps $slews]
 }
 
 # usfx::study::order -- sort order of coupled points in the report. Pure.
@@ -636,6 +650,9 @@ proc ::usfx::study::refine {C len vs as edge d count} {
         ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: every offset run is noise"
     }
     set n [llength $runs]
+    if {$n < 2} {
+        ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: one offset run cannot be refined (the job needs two or more offsets)"
+    }
     set off [lindex $runs $best 0]
     set left [expr {$best > 0 ? [lindex $runs [expr {$best - 1}]] : ""}]
     set right [expr {$best < $n - 1 ? [lindex $runs [expr {$best + 1}]] : ""}]

@@ -63,8 +63,7 @@ proc ::usfx::keys {cmd argl spec} {
 #              {min max} (either may be empty for open), inclusive.
 #   Result: the value as a double; error {USFX ARGS} naming what otherwise.
 proc ::usfx::number {what value {range {}}} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-        || [string match -nocase *inf* $value]} {
+    if {![::usfx::finite $value]} {
         ::usfx::fail ARGS "$what: not a number: \"$value\""
     }
     set v [expr {double($value)}]
@@ -72,6 +71,13 @@ proc ::usfx::number {what value {range {}}} {
     if {$lo ne "" && $v < $lo} { ::usfx::fail ARGS "$what: $value is below $lo" }
     if {$hi ne "" && $v > $hi} { ::usfx::fail ARGS "$what: $value is above $hi" }
     return $v
+}
+
+# usfx::finite --
+#   Purpose: is a word a plain finite decimal number (no hex, no NaN or Inf)? Pure.
+#   Result: 1 or 0.
+proc ::usfx::finite {value} {
+    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
 }
 
 # usfx::oneof --

@@ -1,0 +1,390 @@
+# study.test -- the pure procs of the switch-factor study: instance lines, deck parameters
+# of a point, blocks and grids, run lengths, the fold grid, offsets, refinement, extremes,
+# and the measurements of one point on hand-made waveforms. No ngspice run.
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::usfx_root tests cases net_context.tcl]
+package require usfx::ramp
+
+# The error code and message of a script that must fail.
+proc st_error {script} {
+    if {![catch {uplevel 1 $script} msg opts]} { return "no error" }
+    list [dict get $opts -errorcode] $msg
+}
+# The context of tests/cases/net_context.tcl: VDD 1.80 V, Cg 0.04 fF/um, Cc 0.1 fF/um
+# (-Cg/Cc = -0.4, floor -0.38), job vin_t50 1000 ps, settle 1000 ps + 40 ps/fF.
+set ::st_ctx [net_context]
+proc st_pt {args} { usfx::study::pt {*}$args }
+
+# ---------------------------------------------------------------- instance
+
+test study-instance-1 {isobufsrc: A, SLEEP tied low, power pins, X, in the subckt's order} -body {
+    usfx::study::instance Xvd lpflow_isobufsrc_1 sky130_fd_sc_hd__lpflow_isobufsrc_1 \
+        {A SLEEP VGND VNB VPB VPWR X} vin v0
+} -result {Xvd vin 0 0 0 vdd vdd v0 sky130_fd_sc_hd__lpflow_isobufsrc_1}
+
+test study-instance-2 {inputisolatch: D, SLEEP_B tied high, Q} -body {
+    usfx::study::instance Xvr lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_inputisolatch_1 \
+        {D SLEEP_B VGND VNB VPB VPWR Q} v10 vq
+} -result {Xvr v10 vdd 0 0 vdd vdd vq sky130_fd_sc_hd__lpflow_inputisolatch_1}
+
+test study-instance-3 {another pin order, with KAPWR} -body {
+    usfx::study::instance X1 lpflow_isobufsrc_8 sub {VPWR X KAPWR A VGND SLEEP VNB VPB} in out
+} -result {X1 vdd out vdd in 0 0 0 vdd sub}
+
+test study-instance-4 {a cell without pin roles} -body {
+    st_error { usfx::study::instance X1 lpflow_bleeder_1 sub {SHORT VGND VNB VPB VPWR} in out }
+} -result {{USFX ARGS} {cell lpflow_bleeder_1: Usfx has no pin roles for it in a net deck}}
+
+test study-instance-5 {a pin without a connection} -body {
+    st_error { usfx::study::instance X1 lpflow_isobufsrc_1 sub {A SLEEP Z VGND VNB VPB VPWR X} in out }
+} -result {{USFX ARGS} {cell lpflow_isobufsrc_1: pin Z has no connection in the net deck}}
+
+test study-context-1 {the context's instances: drivers and both receivers} -body {
+    split [dict get $::st_ctx values INSTANCES] \n
+} -result {{Xvd vin 0 0 0 vdd vdd v0 sky130_fd_sc_hd__lpflow_isobufsrc_1} {Xad ain 0 0 0 vdd vdd a0 sky130_fd_sc_hd__lpflow_isobufsrc_8} {Xvr v10 vdd 0 0 vdd vdd vq sky130_fd_sc_hd__lpflow_inputisolatch_1} {Xar a10 vdd 0 0 vdd vdd aq sky130_fd_sc_hd__lpflow_inputisolatch_1}}
+
+test study-context-2 {probes, far nodes, floor} -body {
+    list [dict get $::st_ctx probes] [dict get $::st_ctx far] [dict get $::st_ctx afar] \
+        [dict get $::st_ctx k_floor] [dict get $::st_ctx values SLEW_FULL_FACTOR]
+} -match approx -result {{vin ain v0 v10 a0 a10} v10 a10 -0.38 1.6666666667}
+
+test study-context-3 {a cell without a netlist} -body {
+    st_error { usfx::study::context -kit {models_file m} -job $::usfx::config::job \
+        -corner [usfx::config::corner tt] -thresholds $::net_thresholds -perunit $::net_perunit \
+        -cells [dict remove $::net_cells lpflow_isobufsrc_8] }
+} -result {{USFX ARGS} {study: no netlist for cell lpflow_isobufsrc_8}}
+
+# ---------------------------------------------------------------- deck_params
+
+# Expected vin_from vin_to ain_from ain_to per edge and direction (non-inverting drivers).
+set ::st_levels {
+    rise opposite {0 1.80 1.80 0}
+    rise same     {0 1.80 0 1.80}
+    rise quiet    {0 1.80 0 0}
+    fall opposite {1.80 0 0 1.80}
+    fall same     {1.80 0 1.80 0}
+    fall quiet    {1.80 0 0 0}
+}
+set i 0
+foreach {edge dir levels} $::st_levels {
+    foreach {mode couple sf} {coupled 1 1 folded 0 2.5} {
+        incr i
+        test study-params-$i "deck parameters: $edge $dir $mode" -body {
+            usfx::study::deck_params $::st_ctx [st_pt $mode 180 50 300 -12.5 $edge $dir $sf]
+        } -result [concat {len_um 180 vslew_ps 50 aslew_ps 300 offset_ps -12.5} \
+            [list vin_from [lindex $levels 0] vin_to [lindex $levels 1] \
+                 ain_from [lindex $levels 2] ain_to [lindex $levels 3] couple $couple sf $sf]]
+    }
+}
+
+test study-params-fold-1 {a folded factor at -Cg/Cc cannot be folded} -body {
+    st_error { usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 rise quiet -0.4] }
+} -result {{USFX FOLD} {point mode=folded len_um=100 vslew_ps=50 aslew_ps=20 offset_ps=0 edge=rise direction=quiet sf=-0.4: factor -0.4 leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded}}
+
+test study-params-fold-2 {below -Cg/Cc} -body {
+    usfx::study::deck_params $::st_ctx [st_pt folded 180 400 20 0 fall quiet -1]
+} -returnCodes error -result {point mode=folded len_um=180 vslew_ps=400 aslew_ps=20 offset_ps=0 edge=fall direction=quiet sf=-1: factor -1 leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded}
+
+test study-params-fold-3 {just above -Cg/Cc, and the floor, can be folded} -body {
+    list [dict get [usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 rise quiet -0.399]] sf] \
+        [dict get [usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 rise quiet -0.38]] sf]
+} -result {-0.399 -0.38}
+
+test study-params-fold-4 {the check is for folded points only} -body {
+    dict get [usfx::study::deck_params $::st_ctx [st_pt coupled 100 50 20 0 rise opposite -1]] couple
+} -result 1
+
+test study-params-bad {an unknown edge, direction, mode} -body {
+    list [st_error { usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 up quiet 1] }] \
+        [st_error { usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 rise across 1] }] \
+        [st_error { usfx::study::deck_params $::st_ctx [st_pt glued 100 50 20 0 rise quiet 1] }]
+} -result {{{USFX ARGS} {point edge: "up" is not one of rise, fall}} {{USFX ARGS} {point direction: "across" is not one of opposite, same, quiet}} {{USFX ARGS} {point mode: "glued" is not one of coupled, folded}}}
+
+test study-canon-1 {canon: deck parameters in the deck's order, as doubles} -body {
+    usfx::study::canon [usfx::study::deck_params $::st_ctx [st_pt coupled 100 50 20 -7 fall same 1]]
+} -result {100.0 50.0 20.0 -7.0 1.8 0.0 1.8 0.0 1.0 1.0}
+
+# ---------------------------------------------------------------- grids, blocks
+
+set ::st_keys {len_um vslew_ps aslew_ps offset_ps}
+proc st_ds {rows} {
+    lmap {l v a o} $rows {dict create len_um $l vslew_ps $v aslew_ps $a offset_ps $o}
+}
+# Every point a list of grids covers, as sorted rows.
+proc st_cover {grids} {
+    set out {}
+    foreach g $grids {
+        lassign $g sweep
+        set pts [usfx::ngspice::block_points [dict create fixed {} sweep $sweep]]
+        foreach p $pts { lappend out [dict get $p key] }
+    }
+    lsort $out
+}
+
+test study-grids-1 {a full grid is one sweep} -body {
+    usfx::study::grids [st_ds {100 50 20 0  100 50 20 10  100 400 20 0  100 400 20 10}] $::st_keys
+} -result {{{{len_um 100} {vslew_ps {50 400}} {aslew_ps 20} {offset_ps {0 10}}}}}
+
+test study-grids-2 {three points that are not a grid: split on the first key with two values} -body {
+    usfx::study::grids [st_ds {100 50 20 0  100 50 20 10  100 400 20 0}] $::st_keys
+} -result {{{{len_um 100} {vslew_ps 50} {aslew_ps 20} {offset_ps {0 10}}}} {{{len_um 100} {vslew_ps 400} {aslew_ps 20} {offset_ps 0}}}}
+
+test study-grids-3 {a scattered set: every point exactly once} -body {
+    set rows {100 50 20 0  100 50 20 10  100 50 300 -5  180 50 20 0  180 400 300 7.5
+              180 400 300 12.5  180 400 20 7.5  100 400 20 0}
+    set g [usfx::study::grids [st_ds $rows] $::st_keys]
+    set want [lsort [lmap {l v a o} $rows {list $l $v $a $o}]]
+    list [expr {[st_cover $g] eq $want}] [llength [st_cover $g]]
+} -result {1 8}
+
+test study-grids-4 {duplicate points} -body {
+    st_error { usfx::study::grids [st_ds {100 50 20 0  100 50 20 0}] $::st_keys }
+} -result {{USFX SPICE} {study: duplicate points in a block}}
+
+test study-blocks-1 {points grouped by their fixed parameters, each block with its run length} -body {
+    set dp [lmap p [list [st_pt coupled 100 50 20 0 rise opposite 1] [st_pt coupled 100 50 20 10 rise opposite 1] \
+        [st_pt folded 100 50 20 0 rise quiet 2] [st_pt coupled 180 50 20 0 rise opposite 1] \
+        [st_pt coupled 100 50 20 10 rise opposite 1]] {usfx::study::deck_params $::st_ctx $p}]
+    lmap b [usfx::study::blocks $::st_ctx $dp] {
+        list [dict get $b fixed] [dict get $b sweep] [dict get $b tstep_ps] [dict get $b tstop_ps]
+    }
+} -result {{{vin_from 0 vin_to 1.80 ain_from 0 ain_to 0 couple 0 sf 2} {{len_um 100} {vslew_ps 50} {aslew_ps 20} {offset_ps 0}} 10 3000} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{len_um 100} {vslew_ps 50} {aslew_ps 20} {offset_ps {0 10}}} 10 3400} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{len_um 180} {vslew_ps 50} {aslew_ps 20} {offset_ps 0}} 10 4500}}
+
+# ---------------------------------------------------------------- tstop_ps
+
+# vin_t50 1000 + offset + 1000 + 40 ps/fF * len * (Cg + k Cc), k = 3 coupled, max(1, sf)
+# folded; rounded up to 100 ps.
+test study-tstop-1 {coupled: 100 um 34 fF -> 3360 -> 3400; 180 um 61.2 fF -> 4448 -> 4500} -body {
+    list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{len_um 100}} 0] \
+        [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{len_um {100 180}}} 0]
+} -result {3400 4500}
+
+test study-tstop-2 {folded: grows with the factor (0.5 and 1 the same, 4 longer)} -body {
+    lmap sf {-0.3 0.5 1 4} { usfx::study::tstop_ps $::st_ctx [list couple 0 sf $sf] {{len_um 100}} 0 }
+} -result {2600 2600 2600 3800}
+
+test study-tstop-3 {grows with the latest offset} -body {
+    list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{len_um 100}} 250] \
+        [usfx::study::tstop_ps $::st_ctx {couple 0 sf 4} {{len_um 180}} 250]
+} -result {3700 5500}
+
+# ---------------------------------------------------------------- fold_grid
+
+test study-fold-grid-1 {the job's grid with the floor below it} -body {
+    usfx::study::fold_grid $::st_ctx
+} -result {-0.38 -0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
+
+test study-fold-grid-2 {holds 0 1 2 3 and starts at the floor} -body {
+    set ks [usfx::study::fold_grid $::st_ctx]
+    list [lmap k {0 1 2 3} {expr {[lsearch -exact -real $ks $k] >= 0}}] \
+        [expr {[lindex $ks 0] == round([dict get $::st_ctx k_floor] * 1e4) / 1e4}]
+} -result {{1 1 1 1} 1}
+
+test study-fold-grid-3 {a floor above the grid's lowest factor replaces the factors below it} -body {
+    set ctx [dict replace $::st_ctx k_floor -0.19]
+    usfx::study::fold_grid $ctx
+} -result {-0.19 0 0.5 1 1.5 2 2.5 3 3.5 4}
+
+test study-fold-grid-4 {the job's factors sorted} -body {
+    set ctx [dict replace $::st_ctx job [dict replace [dict get $::st_ctx job] fold_factors {3 1 0 2 -0.1}]]
+    usfx::study::fold_grid $ctx
+} -result {-0.38 -0.1 0 1 2 3}
+
+test study-fold-grid-5 {a grid without 2} -body {
+    set ctx [dict replace $::st_ctx job [dict replace [dict get $::st_ctx job] fold_factors {0 1 3}]]
+    st_error { usfx::study::fold_grid $ctx }
+} -result {{USFX FIT} {the fold factors lack 2}}
+
+# ---------------------------------------------------------------- offsets
+
+# Victim at the receiver pin: 20-80 % slew 240 ps (T_R2 = 200 ps, step 50 ps), 50 % at
+# 300 ps; aggressor slew 60 ps (T_R1 = 50 ps), 50 % at 100 ps after its input.
+set ::st_vic {far_slew_ps 240 far_t50_ps 300}
+set ::st_agg {agg_slew_ps 60 agg_t50_ps 100}
+
+test study-offsets-1 {opposite: centred on the ramp's worst offset moved to the input} -body {
+    set node [usfx::ramp::worst_offset_ps -victim_slew_ps 240 -aggressor_slew_ps 60 \
+        -slew_lower_pct 20 -slew_upper_pct 80]
+    set offs [usfx::study::offsets $::st_ctx $::st_vic $::st_agg opposite 5]
+    list $node [expr {$node + 300 - 100}] $offs
+} -match approx -result {-50.0 150.0 {50.0 100.0 150.0 200.0 250.0}}
+
+test study-offsets-2 {an even count straddles the centre (held-out grids fall between)} -body {
+    usfx::study::offsets $::st_ctx $::st_vic $::st_agg opposite 4
+} -result {75.0 125.0 175.0 225.0}
+
+test study-offsets-3 {same: centred on the middle of the best-case span (-T_R2/2 at the node)} -body {
+    usfx::study::offsets $::st_ctx $::st_vic $::st_agg same 5
+} -result {0.0 50.0 100.0 150.0 200.0}
+
+test study-offsets-4 {count and spacing follow the victim slew; rounded to 0.1 ps} -body {
+    set offs [usfx::study::offsets $::st_ctx {far_slew_ps 100 far_t50_ps 0} {agg_slew_ps 60 agg_t50_ps 0} opposite 3]
+    # T_R2 = 83.333 ps, step 20.833 ps, centre -50 ps.
+    list [llength $offs] $offs
+} -result {3 {-70.8 -50.0 -29.2}}
+
+test study-offsets-5 {one offset is the centre} -body {
+    usfx::study::offsets $::st_ctx $::st_vic $::st_agg opposite 1
+} -result {150.0}
+
+# ---------------------------------------------------------------- refine, extreme
+
+# Coupled results of one slew pair (len 100, vs 50, as 20, rise): rows offset delay noise.
+proc st_C {dir rows} {
+    set C [dict create]
+    foreach {off d noise} $rows {
+        dict set C [usfx::study::pt coupled 100 50 20 $off rise $dir 1] \
+            [dict create delay_first_ps $d delay_last_ps $d crossings 1 noise $noise]
+    }
+    # Another pair, which must not count.
+    dict set C [usfx::study::pt coupled 100 400 20 15 rise $dir 1] \
+        [dict create delay_first_ps 1 delay_last_ps 999 crossings 1 noise 0]
+    return $C
+}
+
+test study-refine-1 {opposite, best inside: between its neighbours, not repeating it} -body {
+    usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 120 0 30 115 0 40 105 0}] 100 50 20 rise opposite 3
+} -result {15.0 25.0}
+
+test study-refine-2 {towards a noise neighbour on the right} -body {
+    usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 120 0 30 500 1}] 100 50 20 rise opposite 3
+} -result {22.5 25.0 27.5}
+
+test study-refine-3 {towards a noise neighbour on the left} -body {
+    usfx::study::refine [st_C opposite {0 900 1 10 130 0 20 120 0}] 100 50 20 rise opposite 3
+} -result {2.5 5.0 7.5}
+
+test study-refine-4 {best at the last offset: one step beyond it} -body {
+    usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 130 0}] 100 50 20 rise opposite 3
+} -result {15.0 25.0}
+
+test study-refine-5 {best at the first offset: one step before it} -body {
+    usfx::study::refine [st_C opposite {0 140 0 10 110 0 20 100 0}] 100 50 20 rise opposite 3
+} -result {-5.0 5.0}
+
+test study-refine-6 {same: towards the smallest first crossing} -body {
+    usfx::study::refine [st_C same {-10 90 0 0 80 0 10 85 0 20 95 0}] 100 50 20 rise same 3
+} -result {-5.0 5.0}
+
+test study-refine-7 {never repeats an offset, run or just made (0.1 ps rounding)} -body {
+    usfx::study::refine [st_C opposite {0 100 0 20 120 0 20.2 500 1}] 100 50 20 rise opposite 3
+} -result {20.1}
+
+test study-refine-8 {the largest noise delay is ignored} -body {
+    usfx::study::refine [st_C opposite {0 100 0 10 900 1 20 120 0 30 110 0}] 100 50 20 rise opposite 1
+} -result {15.0}
+
+test study-refine-9 {every offset noise} -body {
+    st_error { usfx::study::refine [st_C opposite {0 100 1 10 110 1}] 100 50 20 rise opposite 3 }
+} -result {{USFX MEAS} {net len_um=100 vslew_ps=50 aslew_ps=20 edge=rise opposite: every offset run is noise}}
+
+test study-refine-10 {a single run: a Usfx error naming the net, not a Tcl expression error} -body {
+    st_error { usfx::study::refine [st_C opposite {0 100 0}] 100 50 20 rise opposite 3 }
+} -result {{USFX MEAS} {net len_um=100 vslew_ps=50 aslew_ps=20 edge=rise opposite: one offset run cannot be refined (the job needs two or more offsets)}}
+
+proc st_heldout {C {half 0}} {
+    set h [dict create]
+    foreach p [dict keys $C] { dict set h $p $half }
+    return $h
+}
+
+test study-extreme-1 {opposite: the largest non-noise last crossing} -body {
+    set C [st_C opposite {0 100 0 10 900 1 20 120 0 30 110 0}]
+    usfx::study::extreme $C [st_heldout $C] 100 50 20 rise opposite 0
+} -result 120
+
+test study-extreme-2 {opposite takes delay_last_ps, same takes delay_first_ps} -body {
+    set C [dict create \
+        [usfx::study::pt coupled 100 50 20 0 rise opposite 1] {delay_first_ps 90 delay_last_ps 140 crossings 3 noise 0} \
+        [usfx::study::pt coupled 100 50 20 0 rise same 1] {delay_first_ps 70 delay_last_ps 75 crossings 1 noise 0} \
+        [usfx::study::pt coupled 100 50 20 5 rise same 1] {delay_first_ps 72 delay_last_ps 60 crossings 1 noise 0}]
+    list [usfx::study::extreme $C [st_heldout $C] 100 50 20 rise opposite 0] \
+        [usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0]
+} -result {140 70}
+
+test study-extreme-3 {same: the smallest first crossing} -body {
+    set C [st_C same {-10 90 0 0 80 0 10 85 0}]
+    usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0
+} -result 80
+
+test study-extreme-4 {only points of the asked half} -body {
+    set C [st_C opposite {0 100 0 10 130 0}]
+    set h [st_heldout $C]
+    dict set h [usfx::study::pt coupled 100 50 20 10 rise opposite 1] 1
+    list [usfx::study::extreme $C $h 100 50 20 rise opposite 0] [usfx::study::extreme $C $h 100 50 20 rise opposite 1]
+} -result {100 130}
+
+test study-extreme-5 {all noise} -body {
+    set C [st_C opposite {0 100 1 10 130 1}]
+    st_error { usfx::study::extreme $C [st_heldout $C] 100 50 20 rise opposite 0 }
+} -result {{USFX MEAS} {net len_um=100 vslew_ps=50 aslew_ps=20 edge=rise opposite: no usable coupled point (all noise)}}
+
+# ---------------------------------------------------------------- order
+
+test study-order-1 {report order: length, edge, direction, slews, offset (numbers as numbers)} -body {
+    set ps [list [st_pt coupled 180 50 20 0 fall opposite 1] [st_pt coupled 100 50 20 10 rise opposite 1] \
+        [st_pt coupled 100 50 20 -5 rise opposite 1] [st_pt coupled 100 50 20 0 fall same 1] \
+        [st_pt coupled 100 400 20 0 fall opposite 1] [st_pt coupled 100 50 20 0 fall opposite 1]]
+    lmap p [lsort -command usfx::study::order $ps] {
+        dict with p {}
+        list $len_um $edge $direction $vslew_ps $offset_ps
+    }
+} -result {{100 fall opposite 50 0} {100 fall opposite 400 0} {100 fall same 50 0} {100 rise opposite 50 -5} {100 rise opposite 50 10} {180 fall opposite 50 0}}
+
+# ---------------------------------------------------------------- measure_point
+
+# Waveforms from piecewise-linear points (times on the 10 ps grid), sampled every 10 ps
+# from 0 to 2000 ps.
+proc st_pwl {pts} {
+    set out {}
+    for {set t 0} {$t <= 2000} {incr t 10} {
+        set v [lindex $pts 1]
+        foreach {t0 v0} $pts {t1 v1} [lrange $pts 2 end] {
+            if {$t1 eq ""} { if {$t >= $t0} { set v $v0 }; break }
+            if {$t >= $t0 && $t <= $t1} { set v [expr {$v0 + ($v1 - $v0) * ($t - $t0) / double($t1 - $t0)}]; break }
+        }
+        lappend out $v
+    }
+    return $out
+}
+proc st_wave {vin v0 v10 ain a10} {
+    set t {}
+    for {set i 0} {$i <= 2000} {incr i 10} { lappend t $i }
+    dict create time_ps $t vin [st_pwl $vin] ain [st_pwl $ain] v0 [st_pwl $v0] \
+        v10 [st_pwl $v10] a0 [st_pwl $a10] a10 [st_pwl $a10]
+}
+# Victim input 50 % at 1000 ps, driver pin at 1100 ps.
+set ::st_vin {0 0 950 0 1050 1.8}
+set ::st_v0  {0 0 1050 0 1150 1.8}
+
+test study-mpoint-1 {a quiet folded rise: delays from the input's 50 %, slew at the receiver} -body {
+    set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8} {0 0} {0 0}]
+    usfx::study::measure_point $::st_ctx [st_pt folded 100 50 20 0 rise quiet 1] $w
+} -match approx -result {delay_first_ps 200.0 delay_last_ps 200.0 crossings 1 noise 0 drv_first_ps 100.0 drv_last_ps 100.0 far_t50_ps 200.0 far_slew_ps 120.0}
+
+test study-mpoint-2 {opposite: pushed back after its first crossing by a late aggressor is noise} -body {
+    # Victim at the receiver: 50 % rising at 1200, falling at 1350, rising at 1450.
+    # Aggressor falls: input 50 % at 1200; receiver pin leaves 80 % at 1290 (> 1200).
+    set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} \
+        {0 1.8 1150 1.8 1250 0} {0 1.8 1250 1.8 1450 0}]
+    usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 200 rise opposite 1] $w
+} -match approx -result {delay_first_ps 200.0 delay_last_ps 450.0 crossings 3 noise 1 drv_first_ps 100.0 drv_last_ps 100.0 far_t50_ps 450.0 far_slew_ps 60.0 agg_t50_ps 150.0 agg_slew_ps 120.0 agg_start_ps 290.0}
+
+test study-mpoint-3 {opposite: the aggressor started before the first crossing: a slow delay} -body {
+    set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} \
+        {0 1.8 1150 1.8 1250 0} {0 1.8 1100 1.8 1300 0}]
+    set m [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 200 rise opposite 1] $w]
+    lmap k {noise delay_last_ps agg_t50_ps agg_start_ps} {dict get $m $k}
+} -match approx -result {0 450.0 0.0 140.0}
+
+test study-mpoint-4 {a folded victim that crosses 50 % three times} -body {
+    set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} {0 0} {0 0}]
+    st_error { usfx::study::measure_point $::st_ctx [st_pt folded 100 50 20 0 rise quiet 3] $w }
+} -result {{USFX MEAS} {point mode=folded len_um=100 vslew_ps=50 aslew_ps=20 offset_ps=0 edge=rise direction=quiet sf=3: a folded victim crosses 50% 3 times}}
+
+test study-mpoint-5 {a victim that has not settled by the end} -body {
+    set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 2000 1.5} {0 0} {0 0}]
+    st_error { usfx::study::measure_point $::st_ctx [st_pt folded 100 50 20 0 rise quiet 1] $w }
+} -result {{USFX MEAS} {point mode=folded len_um=100 vslew_ps=50 aslew_ps=20 offset_ps=0 edge=rise direction=quiet sf=1 victim receiver pin: ends at 1.500 V, not settled to 1.800 V}}
+
+cleanupTests

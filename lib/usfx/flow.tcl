@@ -122,27 +122,32 @@ proc ::usfx::flow::names {len} {
     return [dict create tag $tag in in_$tag out q_$tag net pin_$tag drv drv_$tag rcv rcv_$tag]
 }
 
+# usfx::flow::ports --
+#   Purpose: the ports of the pin-net netlist: one input and one output per length, and
+#            the shared SLEEP and SLEEP_B inputs. Pure.
+#   Result: list of {name input|output}.
+proc ::usfx::flow::ports {job} {
+    set lens [dict get $job lengths_um]
+    set ports [lmap len $lens {list [dict get [::usfx::flow::names $len] in] input}]
+    lappend ports {sleep input} {sleep_b input}
+    foreach len $lens { lappend ports [list [dict get [::usfx::flow::names $len] out] output] }
+    return $ports
+}
+
 # usfx::flow::verilog_dict --
 #   Purpose: the structural netlist of the macro's pin nets, one per length. Pure.
 proc ::usfx::flow::verilog_dict {job cells} {
-    set ports {}
     set wires {}
     set insts {}
     foreach len [dict get $job lengths_um] {
         set n [::usfx::flow::names $len]
-        lappend ports [list [dict get $n in] input]
-    }
-    lappend ports {sleep input} {sleep_b input}
-    foreach len [dict get $job lengths_um] {
-        set n [::usfx::flow::names $len]
-        lappend ports [list [dict get $n out] output]
         lappend wires [dict get $n net]
         lappend insts [dict create cell [dict get $cells [dict get $job victim_driver] subckt] \
             inst [dict get $n drv] conns [list A [dict get $n in] SLEEP sleep X [dict get $n net]]]
         lappend insts [dict create cell [dict get $cells [dict get $job receiver] subckt] \
             inst [dict get $n rcv] conns [list D [dict get $n net] SLEEP_B sleep_b Q [dict get $n out]]]
     }
-    return [dict create module usfx_pin_nets ports $ports wires $wires instances $insts]
+    return [dict create module usfx_pin_nets ports [::usfx::flow::ports $job] wires $wires instances $insts]
 }
 
 # usfx::flow::spef_dict --
@@ -155,15 +160,9 @@ proc ::usfx::flow::spef_dict {job perunit factors view fault} {
     set cc [dict get $perunit cc_ff_per_um]
     if {$fault eq "cc_pf"} { set cc [::usfx::ff2pf $cc] }
     set nets {}
-    set ports {}
-    foreach len [dict get $job lengths_um] {
-        set nm [::usfx::flow::names $len]
-        lappend ports [list [dict get $nm in] I]
-    }
-    lappend ports {sleep I} {sleep_b I}
-    foreach len [dict get $job lengths_um] {
-        lappend ports [list [dict get [::usfx::flow::names $len] out] O]
-    }
+    set ports [lmap p [::usfx::flow::ports $job] {
+        list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
+    }]
     foreach len [dict get $job lengths_um] {
         set nm [::usfx::flow::names $len]
         set k [dict get $factors $len]

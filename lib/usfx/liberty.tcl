@@ -391,12 +391,7 @@ proc ::usfx::liberty::text {lib} {
 #   Arguments: path, lib (LIBDICT).
 #   Result: the path. Errors as usfx::liberty::text; nothing is written then.
 proc ::usfx::liberty::write_file {path lib} {
-    set text [::usfx::liberty::text $lib]
-    set fh [open $path w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-    return $path
+    return [::usfx::write_text $path [::usfx::liberty::text $lib]]
 }
 
 package provide usfx::liberty 0.1

@@ -36,17 +36,10 @@ proc ::usfx::report::points_text {driver rows} {
 
 # usfx::report::write_points -- write points.csv; returns the path.
 proc ::usfx::report::write_points {path result} {
-    return [::usfx::report::Write $path [::usfx::report::points_text \
+    return [::usfx::write_text $path [::usfx::report::points_text \
         [dict get $result job victim_driver] [dict get $result study rows]]]
 }
 
-proc ::usfx::report::Write {path text} {
-    set fh [open $path w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
 
 # usfx::report::table --
 #   Purpose: a plain text table with right-aligned columns. Pure.
@@ -240,7 +233,7 @@ proc ::usfx::report::report_text {r} {
 
 # usfx::report::write_report -- write report.txt; returns the path.
 proc ::usfx::report::write_report {path result} {
-    return [::usfx::report::Write $path [::usfx::report::report_text $result]]
+    return [::usfx::write_text $path [::usfx::report::report_text $result]]
 }
 
 package provide usfx::report 0.1

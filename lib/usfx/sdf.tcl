@@ -181,12 +181,7 @@ proc ::usfx::sdf::text {sdf} {
 #   Arguments: path, sdf (SDFDICT).
 #   Result: the path. Errors as usfx::sdf::text; nothing is written then.
 proc ::usfx::sdf::write_file {path sdf} {
-    set text [::usfx::sdf::text $sdf]
-    set fh [open $path w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-    return $path
+    return [::usfx::write_text $path [::usfx::sdf::text $sdf]]
 }
 
 package provide usfx::sdf 0.1

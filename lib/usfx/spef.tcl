@@ -206,12 +206,7 @@ proc ::usfx::spef::text {spef} {
 #   Arguments: path, spef (SPEFDICT).
 #   Result: the path. Errors as usfx::spef::text; nothing is written then.
 proc ::usfx::spef::write_file {path spef} {
-    set text [::usfx::spef::text $spef]
-    set fh [open $path w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-    return $path
+    return [::usfx::write_text $path [::usfx::spef::text $spef]]
 }
 
 package provide usfx::spef 0.1

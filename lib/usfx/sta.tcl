@@ -38,15 +38,6 @@ proc ::usfx::sta::Exe {name code} {
     return [lindex $path 0]
 }
 
-# usfx::sta::WriteText --
-#   Purpose: write a text file (LF line ends).
-proc ::usfx::sta::WriteText {path text} {
-    set fh [open $path w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-}
-
 # usfx::sta::ReadText --
 #   Purpose: the text of a file ("" if it does not exist).
 proc ::usfx::sta::ReadText {path} {
@@ -175,7 +166,7 @@ proc ::usfx::sta::read_check {args} {
     file mkdir $dir
     set script [file join $dir sta.tcl]
     set log [file join $dir sta.log]
-    WriteText $script [Script $o]
+    ::usfx::write_text $script [Script $o]
     set how [Run $dir $log [list $exe -no_init -no_splash -threads 1 -exit $script] {}]
     set text [ReadText $log]
     set bad [FirstBadLine $text]
@@ -288,7 +279,7 @@ proc ::usfx::sta::yosys_map {args} {
     set stat [file join $dir stat.json]
     set netlist [file join $dir mapped.v]
     file delete -force $stat $netlist
-    WriteText $script [YosysScript [dict get $o liberty] [dict get $o design] \
+    ::usfx::write_text $script [YosysScript [dict get $o liberty] [dict get $o design] \
                            [dict get $o top] $stat $netlist]
     set env [dict create TMPDIR /tmp]
     if {![info exists ::env(TERM)] || $::env(TERM) in {"" dumb}} {

@@ -113,4 +113,15 @@ proc ::usfx::fmt {digits value} {
     return $s
 }
 
+# usfx::write_text --
+#   Purpose: write a text file with LF line ends (the one writer of output files).
+#   Arguments: path, text. Result: the path.
+proc ::usfx::write_text {path text} {
+    set fh [open $path w]
+    fconfigure $fh -translation lf
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
 package provide usfx::util 0.1

@@ -110,12 +110,7 @@ proc ::usfx::verilog::text {v} {
 #   Arguments: path, v (VDICT).
 #   Result: the path. Errors as usfx::verilog::text; nothing is written then.
 proc ::usfx::verilog::write_file {path v} {
-    set text [::usfx::verilog::text $v]
-    set fh [open $path w]
-    fconfigure $fh -translation lf
-    puts -nonewline $fh $text
-    close $fh
-    return $path
+    return [::usfx::write_text $path [::usfx::verilog::text $v]]
 }
 
 package provide usfx::verilog 0.1

@@ -17,10 +17,10 @@
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_1")
-    (INSTANCE drv_180um)
+    (INSTANCE drv_160um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (119.681::1219.232) (131.860::498.911))
+        (IOPATH A X (118.955::1105.025) (131.601::477.083))
       )
     )
   )
@@ -30,7 +30,7 @@
     (DELAY
       (ABSOLUTE
         (INTERCONNECT drv_100um/X rcv_100um/D (0.191::1.907) (0.152::1.658))
-        (INTERCONNECT drv_180um/X rcv_180um/D (0.349::5.862) (0.291::5.232))
+        (INTERCONNECT drv_160um/X rcv_160um/D (0.309::4.673) (0.255::4.149))
       )
     )
   )

@@ -15,11 +15,11 @@
 
 *PORTS
 in_100um I
-in_180um I
+in_160um I
 sleep I
 sleep_b I
 q_100um O
-q_180um O
+q_160um O
 
 *D_NET pin_100um 38.556064
 *CONN
@@ -50,31 +50,31 @@ q_180um O
 10 pin_100um:9 rcv_100um:D 8.9286
 *END
 
-*D_NET pin_180um 68.889552
+*D_NET pin_160um 61.307885
 *CONN
-*I drv_180um:X O
-*I rcv_180um:D I
+*I drv_160um:X O
+*I rcv_160um:D I
 *CAP
-1 drv_180um:X 3.444478
-2 pin_180um:1 6.888955
-3 pin_180um:2 6.888955
-4 pin_180um:3 6.888955
-5 pin_180um:4 6.888955
-6 pin_180um:5 6.888955
-7 pin_180um:6 6.888955
-8 pin_180um:7 6.888955
-9 pin_180um:8 6.888955
-10 pin_180um:9 6.888955
-11 rcv_180um:D 3.444478
+1 drv_160um:X 3.065394
+2 pin_160um:1 6.130788
+3 pin_160um:2 6.130788
+4 pin_160um:3 6.130788
+5 pin_160um:4 6.130788
+6 pin_160um:5 6.130788
+7 pin_160um:6 6.130788
+8 pin_160um:7 6.130788
+9 pin_160um:8 6.130788
+10 pin_160um:9 6.130788
+11 rcv_160um:D 3.065394
 *RES
-1 drv_180um:X pin_180um:1 16.0714
-2 pin_180um:1 pin_180um:2 16.0714
-3 pin_180um:2 pin_180um:3 16.0714
-4 pin_180um:3 pin_180um:4 16.0714
-5 pin_180um:4 pin_180um:5 16.0714
-6 pin_180um:5 pin_180um:6 16.0714
-7 pin_180um:6 pin_180um:7 16.0714
-8 pin_180um:7 pin_180um:8 16.0714
-9 pin_180um:8 pin_180um:9 16.0714
-10 pin_180um:9 rcv_180um:D 16.0714
+1 drv_160um:X pin_160um:1 14.2857
+2 pin_160um:1 pin_160um:2 14.2857
+3 pin_160um:2 pin_160um:3 14.2857
+4 pin_160um:3 pin_160um:4 14.2857
+5 pin_160um:4 pin_160um:5 14.2857
+6 pin_160um:5 pin_160um:6 14.2857
+7 pin_160um:6 pin_160um:7 14.2857
+8 pin_160um:7 pin_160um:8 14.2857
+9 pin_160um:8 pin_160um:9 14.2857
+10 pin_160um:9 rcv_160um:D 14.2857
 *END

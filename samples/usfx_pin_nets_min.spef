@@ -15,11 +15,11 @@
 
 *PORTS
 in_100um I
-in_180um I
+in_160um I
 sleep I
 sleep_b I
 q_100um O
-q_180um O
+q_160um O
 
 *D_NET pin_100um 0.226519
 *CONN
@@ -50,31 +50,31 @@ q_180um O
 10 pin_100um:9 rcv_100um:D 8.9286
 *END
 
-*D_NET pin_180um 0.407734
+*D_NET pin_160um 0.362430
 *CONN
-*I drv_180um:X O
-*I rcv_180um:D I
+*I drv_160um:X O
+*I rcv_160um:D I
 *CAP
-1 drv_180um:X 0.020387
-2 pin_180um:1 0.040773
-3 pin_180um:2 0.040773
-4 pin_180um:3 0.040773
-5 pin_180um:4 0.040773
-6 pin_180um:5 0.040773
-7 pin_180um:6 0.040773
-8 pin_180um:7 0.040773
-9 pin_180um:8 0.040773
-10 pin_180um:9 0.040773
-11 rcv_180um:D 0.020387
+1 drv_160um:X 0.018122
+2 pin_160um:1 0.036243
+3 pin_160um:2 0.036243
+4 pin_160um:3 0.036243
+5 pin_160um:4 0.036243
+6 pin_160um:5 0.036243
+7 pin_160um:6 0.036243
+8 pin_160um:7 0.036243
+9 pin_160um:8 0.036243
+10 pin_160um:9 0.036243
+11 rcv_160um:D 0.018122
 *RES
-1 drv_180um:X pin_180um:1 16.0714
-2 pin_180um:1 pin_180um:2 16.0714
-3 pin_180um:2 pin_180um:3 16.0714
-4 pin_180um:3 pin_180um:4 16.0714
-5 pin_180um:4 pin_180um:5 16.0714
-6 pin_180um:5 pin_180um:6 16.0714
-7 pin_180um:6 pin_180um:7 16.0714
-8 pin_180um:7 pin_180um:8 16.0714
-9 pin_180um:8 pin_180um:9 16.0714
-10 pin_180um:9 rcv_180um:D 16.0714
+1 drv_160um:X pin_160um:1 14.2857
+2 pin_160um:1 pin_160um:2 14.2857
+3 pin_160um:2 pin_160um:3 14.2857
+4 pin_160um:3 pin_160um:4 14.2857
+5 pin_160um:4 pin_160um:5 14.2857
+6 pin_160um:5 pin_160um:6 14.2857
+7 pin_160um:6 pin_160um:7 14.2857
+8 pin_160um:7 pin_160um:8 14.2857
+9 pin_160um:8 pin_160um:9 14.2857
+10 pin_160um:9 rcv_160um:D 14.2857
 *END

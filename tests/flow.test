@@ -78,7 +78,7 @@ test flow-points-2 {the sample covers both lengths, edges, directions, training 
         dict set keys [list [dict get $r length_um] [dict get $r edge] [dict get $r direction] [dict get $r heldout]] 1
     }
     lsort [dict keys $keys]
-} -result {{100.0 fall opposite 0} {100.0 fall opposite 1} {100.0 fall same 0} {100.0 fall same 1} {100.0 rise opposite 0} {100.0 rise opposite 1} {100.0 rise same 0} {100.0 rise same 1} {180.0 fall opposite 0} {180.0 fall opposite 1} {180.0 fall same 0} {180.0 fall same 1} {180.0 rise opposite 0} {180.0 rise opposite 1} {180.0 rise same 0} {180.0 rise same 1}}
+} -result {{100.0 fall opposite 0} {100.0 fall opposite 1} {100.0 fall same 0} {100.0 fall same 1} {100.0 rise opposite 0} {100.0 rise opposite 1} {100.0 rise same 0} {100.0 rise same 1} {160.0 fall opposite 0} {160.0 fall opposite 1} {160.0 fall same 0} {160.0 fall same 1} {160.0 rise opposite 0} {160.0 rise opposite 1} {160.0 rise same 0} {160.0 rise same 1}}
 
 test flow-points-3 {folded delays grow with the factor on every row} -body {
     set bad 0

@@ -63,7 +63,7 @@ namespace eval ::usfx::config {
         settle_base_ps 1000
         settle_ps_per_ff 40
         vin_t50_ps 1000
-        lengths_um {100 180}
+        lengths_um {100 160}
         victim_slews_ps {50 400}
         aggressor_slews_ps {20 300}
         offsets 5

@@ -36,15 +36,15 @@ its header; `ramp` prints the exact linear-ramp factor. Units: um, ps; slews are
 
 ## What the default job answers (samples/report.txt)
 
-Net: `lpflow_isobufsrc_1` (SLEEP low) -> met2 at minimum width, 10 pi segments, 100 and 180 um
+Net: `lpflow_isobufsrc_1` (SLEEP low) -> met2 at minimum width, 10 pi segments, 100 and 160 um
 -> `lpflow_inputisolatch_1` (transparent), beside a met2 aggressor at minimum spacing driven
 from the same side by `lpflow_isobufsrc_8`. Cc/Cg = 2.5.
 
 - Setup (opposite switching, last 50% crossing): the fitted factor is 3.0 for the rising
-  victim and 2.6 for the falling one. Folding 2Cc underestimates the worst delay by 14% on
-  average and up to 26%; 3Cc is within 4% on average (up to 15% pessimistic). The fitted
-  factors hold within 0.1% at slews and offsets the fit never saw, and OpenSTA on the max
-  SPEF lands within 2.3% of the worst coupled run.
+  victim and 2.6 for the falling one. Over the opposite-direction points, folding 2Cc
+  underestimates the delay by 14.5% on average and up to 26%; 3Cc is 4.2% pessimistic on
+  average (up to 15%). The fitted factors hold within 0.1% at slews and offsets the fit never
+  saw, and OpenSTA on the max SPEF lands within 2% of the worst coupled run.
 - Hold (same direction, first crossing): the coupled delays want a factor below -Cg/Cc, which
   no ground capacitance can carry (ngspice hangs on a node capacitance <= 0; OpenSTA zeroes
   such a net). The min SPEF stops at -0.373 and stays 8-23% optimistic-for-hold: a gap.
@@ -73,12 +73,13 @@ with ../shared/spec/usfx.spec.
 
 `bin/usfx run` writes into results/ (ignored by git): the Liberty
 `usfx_sky130_fd_sc_hd__tt_025C_1v80.lib`, `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`,
-`usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`, `report.txt`, `points.csv` (one row per coupled
+`usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`, `report.txt`, two plots
+(`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`), `points.csv` (one row per coupled
 point: the coupled delay, the folds at 0-3, the exact and the fitted factor with their delays,
 held-out and noise flags), and `run/` with every simulation folder. samples/ holds the small
 outputs of the default run; tests/samples.test compares a fresh run with them. After a change
 that moves the numbers on purpose, refresh them with
-`bin/usfx run && cp results/*.lib results/*.v results/*.spef results/*.sdf results/report.txt results/points.csv samples/`
+`bin/usfx run && cp results/*.lib results/*.v results/*.spef results/*.sdf results/*.png results/report.txt results/points.csv samples/`
 (the .spef files need `git add -f`).
 
 ## Conventions

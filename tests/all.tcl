@@ -6,7 +6,10 @@ set tmp [file join [file dirname $here] build tests-tmp]
 file delete -force $tmp
 file mkdir $tmp
 set log [file join $tmp tests-[pid].log]
-::tcltest::configure -testdir $here -tmpdir $tmp -singleproc 1 -outfile $log {*}$argv
+# Each test file runs in a process of its own, so one that crashes cannot take the others
+# down; the main job they share runs once per session (see ::job in common.tcl).
+set ::env(USFX_TEST_SESSION) [pid]-[clock milliseconds]
+::tcltest::configure -testdir $here -tmpdir $tmp -singleproc 0 -outfile $log {*}$argv
 ::tcltest::runAllTests
 close $::tcltest::outputChannel
 set fh [open $log]

@@ -24,26 +24,38 @@ proc ::approx_match {expected actual} {
 }
 customMatch approx ::approx_match
 
-# The main job, run once per test process and shared by every test file that needs it.
-# It runs afresh into build/test-job with one worker per core, through bin/usfx run. A developer may point
-# USFX_TEST_JOB at the result.tcldict of an earlier run to skip the run (never in CI).
+# The main job, shared by every test file that needs it: it runs afresh, once per test
+# session (tests/all.tcl sets USFX_TEST_SESSION), into build/test-job with one worker per
+# core, through bin/usfx run as the README runs it; later files of the session read its
+# result. A developer may point USFX_TEST_JOB at the result.tcldict of an earlier run to
+# skip the run (never in CI).
 proc ::job {} {
     if {[info exists ::usfx_job]} { return $::usfx_job }
-    package require usfx::flow
     if {[info exists ::env(USFX_TEST_JOB)] && $::env(USFX_TEST_JOB) ne ""} {
         if {[info exists ::env(CI)] && $::env(CI) ne ""} {
             error "USFX_TEST_JOB is set in CI: CI must run the job afresh"
         }
-        set fh [open $::env(USFX_TEST_JOB)]
-        set ::usfx_job [read $fh]
-        close $fh
-        return $::usfx_job
+        set result $::env(USFX_TEST_JOB)
+    } else {
+        set out [file join $::usfx_root build test-job]
+        set result [file join $out run result.tcldict]
+        set stamp [file join $::usfx_root build test-job.session]
+        set session [expr {[info exists ::env(USFX_TEST_SESSION)] ? $::env(USFX_TEST_SESSION) : "none"}]
+        set have ""
+        if {[file exists $stamp]} {
+            set fh [open $stamp]
+            set have [string trim [read $fh]]
+            close $fh
+        }
+        if {$session eq "none" || $have ne $session || ![file exists $result]} {
+            file delete -force $out $stamp
+            exec tclsh [file join $::usfx_root bin usfx] run --out $out >@ stdout 2>@ stderr
+            set fh [open $stamp w]
+            puts $fh $session
+            close $fh
+        }
     }
-    # The job runs as the README runs it: bin/usfx run.
-    set out [file join $::usfx_root build test-job]
-    file delete -force $out
-    exec tclsh [file join $::usfx_root bin usfx] run --out $out >@ stdout 2>@ stderr
-    set fh [open [file join $out run result.tcldict]]
+    set fh [open $result]
     set ::usfx_job [read $fh]
     close $fh
     return $::usfx_job

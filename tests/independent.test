@@ -13,12 +13,14 @@
 # held-out gate 5% or 2 ps). The two paths model the same circuit with the same models,
 # so the only differences are the time step (10 ps against 2 ps), the linear
 # interpolation of crossings between time points, and the rounding of the written files
-# (0.01 ps in points.csv, 0.001 ps in the SDF, 6 digits in the SPEF): measured, they stay
-# below 0.1 ps. The errors this check exists to catch are far larger: a factor of 2 is
-# 100%, a swapped rise/fall 5% or more on these nets, a first crossing for a last one
-# hundreds of ps, a missing coupling 15% or more; the mutation tests at the end prove
-# each of them fails the comparison. The SDF's INTERCONNECT entries (the wire alone,
-# 0.1 to 6 ps) are held to 2% or 0.05 ps.
+# (0.01 ps in points.csv, 0.001 ps in the SDF, 6 decimals of fF in the SPEF). Measured on
+# the default job: at most 0.4 ps (0.4%), the largest on the 50 ps input slews of the
+# min view, where a 10 ps step is coarsest. The errors this check exists to catch are
+# far larger: a factor of 2 is 100%, a swapped rise/fall 8% or more on these nets, a
+# first crossing for a last hundreds of ps, a missing coupling 30% or more; the mutation
+# tests at the end prove that each of them fails the comparison. The SDF's INTERCONNECT
+# entries (the wire alone, 0.15 to 6 ps) are held to 2% or 0.05 ps (measured: 0.01 ps),
+# so that a factor of 2 on them fails too.
 source [file join [file dirname [info script]] common.tcl]
 
 testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
@@ -28,6 +30,7 @@ testConstraint shared [file isdirectory [file join $::usfx_shared references sky
 testConstraint indep [expr {[testConstraint kit] && [testConstraint ngspice] && [testConstraint shared]}]
 
 namespace eval ::indep {
+    variable failed_before $::tcltest::numTests(Failed)
     # The tt corner of the job (Liberty PVT tt_025C_1v80): supply and temperature.
     variable vdd_v 1.8
     variable temp_c 25
@@ -49,6 +52,7 @@ namespace eval ::indep {
 
 # ------------------------------------------------------------------ small helpers
 
+# A file's text.
 proc ::indep::read {path} {
     set fh [open $path]
     set text [::read $fh]
@@ -154,7 +158,7 @@ proc ::indep::perunit {layer under} {
 
 # ------------------------------------------------------------- the job's outputs
 
-proc ::indep::job {} { ::job }
+# One key of the job's configuration (lengths, slews, cells, segments, ...).
 proc ::indep::cfg {key} { dict get [::job] job $key }
 
 # points.csv as a list of row dicts (values as written).
@@ -180,19 +184,22 @@ proc ::indep::rows {} {
 #             among non-noise rows (the setup extreme),
 #   same.EDGE the same-direction training row with the smallest delay_coupled_ps
 #             (the hold extreme),
-#   held      the held-out same-direction row with the smallest delay_coupled_ps.
+#   held      the held-out same-direction row with the smallest delay_coupled_ps,
+#   noise     the opposite-direction training row marked noise with the smallest
+#             delay_coupled_ps: the job marks noise only where the victim crosses 50% more
+#             than once, so its first and last crossings differ.
 # Ties go to the first row in the file.
 proc ::indep::picks {} {
     variable picks
     if {[info exists picks]} { return $picks }
     set picks [dict create]
-    foreach {name dir held sense} {opp.rise opposite 0 max opp.fall opposite 0 max
-            same.rise same 0 min same.fall same 0 min held same 1 min} {
+    foreach {name dir held noise sense} {opp.rise opposite 0 0 max opp.fall opposite 0 0 max
+            same.rise same 0 0 min same.fall same 0 0 min held same 1 0 min noise opposite 0 1 min} {
         set edge [lindex [split $name .] 1]
         set best ""
         foreach r [::indep::rows] {
             if {[dict get $r direction] ne $dir || [dict get $r heldout] != $held
-                || [dict get $r noise] != 0} continue
+                || [dict get $r noise] != $noise} continue
             if {$edge in {rise fall} && [dict get $r edge] ne $edge} continue
             set v [dict get $r delay_coupled_ps]
             if {$best eq "" || ($sense eq "max" ? $v > [dict get $best delay_coupled_ps]
@@ -327,6 +334,7 @@ proc ::indep::inst {name cell conns} {
     return "$name [join $nodes] $sub"
 }
 
+# Deck head: the kit's models (tt), the extracted netlists the job simulated, temperature.
 proc ::indep::head {title cells} {
     set t "* $title\n"
     append t ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt\n"
@@ -346,7 +354,6 @@ proc ::indep::ramp {t50_ps slew_ps} {
 # Deck of one victim net alone: driver -> N-resistor chain with a ground cap on every
 # node -> receiver. Parameters r1..rN (ohm), c0..cN (F), tv0 tv1 vfrom vto (victim input).
 proc ::indep::net_deck {n} {
-    set j [::job]
     set drv [::indep::cfg victim_driver]
     set rcv [::indep::cfg receiver]
     set t [::indep::head "Usfx independent check: victim net alone" [list $drv $rcv]]
@@ -396,10 +403,12 @@ proc ::indep::iota {a b} {
     return $out
 }
 
-# Run length (ps): the victim input's 50% time, a late aggressor, the input ramp, and a
-# settling time of 600 ps plus 40 ps per fF of the victim's largest load.
+# Run length (ps): past the victim input's full ramp and a late aggressor, a settling time
+# of 600 ps plus 40 ps per fF of the victim's largest load. (Every point is checked to
+# have settled at the end.)
 proc ::indep::tstop {slew_ps offset_ps load_ff} {
-    set t [expr {[::indep::cfg vin_t50_ps] + max(0.0, $offset_ps) + $slew_ps / 0.6 + 600 + 40.0 * $load_ff}]
+    set end [expr {[lindex [::indep::ramp [::indep::cfg vin_t50_ps] $slew_ps] 1] * 1e12}]
+    set t [expr {$end + max(0.0, $offset_ps) + 600 + 40.0 * $load_ff}]
     expr {int(ceil($t / 100.0)) * 100}
 }
 
@@ -424,7 +433,8 @@ proc ::indep::control {id p} {
     return $t
 }
 
-# Points of the victim net alone, from per-unit values and a factor, or from SPEF caps.
+# A point of the victim net alone with a factor folded to ground: N pi segments of
+# len * (cg + sf * cc) / N, half of it at each end node (len um, vs ps, sf).
 proc ::indep::folded {len vs edge sf} {
     set pu [::indep::pu]
     set n [::indep::cfg segments]
@@ -434,6 +444,8 @@ proc ::indep::folded {len vs edge sf} {
     set c [lmap i [::indep::iota 0 $n] {expr {$i == 0 || $i == $n ? $cseg / 2.0 : $cseg}}]
     ::indep::net_point $vs $edge $r $c
 }
+# A point of the victim net alone from its resistors r (ohm, from the driver) and node
+# caps c (fF, driver node first): dict kind n edge params tstop_ps.
 proc ::indep::net_point {vs edge r c} {
     set n [llength $r]
     lassign [::indep::ramp [::indep::cfg vin_t50_ps] $vs] tv0 tv1
@@ -441,10 +453,12 @@ proc ::indep::net_point {vs edge r c} {
     set params [dict create]
     foreach i [::indep::iota 1 $n] x $r { dict set params r$i $x }
     foreach i [::indep::iota 0 $n] x $c { dict set params c$i [format %.6e [expr {$x * 1e-15}]] }
-    dict set params tv0 $tv0 tv1 $tv1 vfrom $vf vto $vt
-    set load [tcl::mathfunc::max {*}[list 1.0 [expr {[::tcl::mathop::+ {*}$c]}]]]
+    set params [dict merge $params [dict create tv0 $tv0 tv1 $tv1 vfrom $vf vto $vt]]
+    set load [expr {max(1.0, [::tcl::mathop::+ {*}$c])}]
     dict create kind net n $n edge $edge params $params tstop_ps [::indep::tstop $vs 0 $load]
 }
+# The coupled point of a row of points.csv: both wires N pi segments, the aggressor's
+# input edge opposite or equal to the victim's, its 50% offset_ps after the victim's.
 proc ::indep::coupled {row} {
     set pu [::indep::pu]
     set n [::indep::cfg segments]
@@ -465,6 +479,7 @@ proc ::indep::coupled {row} {
         tstop_ps [::indep::tstop $victim_slew_ps $offset_ps $load]
 }
 
+# The per-unit values of the job's layer over its under-layer, derived here (cached).
 proc ::indep::pu {} {
     variable pu
     if {![info exists pu]} {
@@ -560,12 +575,12 @@ proc ::indep::simulate {points} {
     }
     return $out
 }
+# fileevent handler: a finished ngspice process.
 proc ::indep::reap {pipe name ids} {
     ::read $pipe
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
         catch {close $pipe}
-        fileevent $pipe readable {}
         lappend ::indep::done $name $ids
     }
 }
@@ -580,11 +595,10 @@ proc ::indep::plan {} {
     variable plan
     if {[info exists plan]} { return $plan }
     set pts [dict create]
-    set uses [dict create]
     dict for {name r} [::indep::picks] {
         dict set pts row.$name [::indep::coupled $r]
-        set sfs [expr {$name eq "held" ? [list [dict get $r sf_fit]]
-            : [list 0 3 [dict get $r sf_fit]]}]
+        set sfs [switch -- $name { held {list fit} noise {list} default {list 0 3 fit} }]
+        set sfs [lmap sf $sfs {expr {$sf eq "fit" ? [dict get $r sf_fit] : $sf}}]
         foreach sf $sfs {
             set id [::indep::fid [dict get $r length_um] [dict get $r victim_slew_ps] [dict get $r edge] $sf]
             dict set pts $id [::indep::folded [dict get $r length_um] [dict get $r victim_slew_ps] [dict get $r edge] $sf]
@@ -612,9 +626,11 @@ proc ::indep::plan {} {
     dict set pts spef.halved [::indep::net_point $vslew $edge [dict get $ch max r] \
         [lmap x [dict get $ch max c] {expr {$x / 2.0}}]]
     dict set pts spef.minformax [::indep::net_point $vslew $edge [dict get $ch min r] [dict get $ch min c]]
+    dict set pts [::indep::fid $len $vslew $edge 0] [::indep::folded $len $vslew $edge 0]
     set plan $pts
     return $plan
 }
+# The ID of a folded point: net.LEN.VS.EDGE.SF (m for a minus sign).
 proc ::indep::fid {len vs edge sf} {
     return net.[expr {int($len)}].[expr {int($vs)}].$edge.[string map {- m} [format %.4f $sf]]
 }
@@ -653,14 +669,24 @@ proc ::indep::spef_cases {} {
     return $out
 }
 
+# Every simulated point, run once per test process; a failure is kept and raised again
+# by every test that asks.
 proc ::indep::results {} {
     variable results
+    variable failure
+    if {[info exists failure]} { return -code error -errorcode $failure(code) $failure(msg) }
     if {![info exists results]} {
         file mkdir $::indep::scratch
-        set results [::indep::simulate [::indep::plan]]
+        if {[catch {::indep::simulate [::indep::plan]} msg opts]} {
+            set failure(msg) $msg
+            set failure(code) [dict get $opts -errorcode]
+            return -code error -errorcode $failure(code) $msg
+        }
+        set results $msg
     }
     return $results
 }
+# One measurement of one simulated point: dfirst dlast ddrv (ps) or vend (V).
 proc ::indep::sim {id key} { dict get [::indep::results] $id $key }
 # The measured delay of a row: last crossing for opposite, first for same.
 proc ::indep::rowsim {name} {
@@ -697,7 +723,7 @@ test indep-setup-1 {the job ran the corner and thresholds this file assumes; cel
     set bad
 } -result {}
 
-test indep-coupled-1 {delay_coupled_ps of the setup, hold and held-out extremes: last crossing for opposite, first for same} -constraints indep -body {
+test indep-coupled-1 {delay_coupled_ps of the setup, hold, held-out and noise rows: last crossing for opposite, first for same} -constraints indep -body {
     set bad {}
     dict for {name r} [::indep::picks] {
         lappend bad [::indep::check "$name delay_coupled_ps" [dict get $r delay_coupled_ps] [::indep::rowsim $name]]
@@ -708,6 +734,7 @@ test indep-coupled-1 {delay_coupled_ps of the setup, hold and held-out extremes:
 test indep-folded-1 {delay_sf0_ps, delay_sf3_ps and delay_fit_ps of the chosen rows (victim alone, factor folded to ground)} -constraints indep -body {
     set bad {}
     dict for {name r} [::indep::picks] {
+        if {$name eq "noise"} continue
         dict with r {}
         set cols [expr {$name eq "held" ? [list delay_fit_ps $sf_fit] : [list delay_sf0_ps 0 delay_sf3_ps 3 delay_fit_ps $sf_fit]}]
         foreach {col sf} $cols {
@@ -770,8 +797,9 @@ test indep-spef-1 {the SPEF node caps carry the fitted factor: max the larger se
             if {abs([dict get $net total_ff] - $c) > 1e-3 * $c} { lappend bad "$view $tag: D_NET total [dict get $net total_ff], caps $c" }
             # The pi split: half a segment's cap at each end.
             set cs [dict get $ch c]
-            if {abs(2.0 * [lindex $cs 0] - [lindex $cs 1]) > 1e-5 * [lindex $cs 1]
-                || abs(2.0 * [lindex $cs end] - [lindex $cs 1]) > 1e-5 * [lindex $cs 1]} {
+            # (The SPEF writes 6 decimals of fF.)
+            if {abs(2.0 * [lindex $cs 0] - [lindex $cs 1]) > 1e-5 * [lindex $cs 1] + 2e-6
+                || abs(2.0 * [lindex $cs end] - [lindex $cs 1]) > 1e-5 * [lindex $cs 1] + 2e-6} {
                 lappend bad "$view $tag: end caps are not half a segment"
             }
         }
@@ -800,6 +828,7 @@ test indep-mutation-1 {a factor of 2 (or a half) on any compared value fails} -c
         foreach m {2.0 0.5} {
             if {[::indep::agree [expr {$m * [dict get $r delay_coupled_ps]}] $sim]} { lappend pass "$name x$m" }
         }
+        if {$name eq "noise"} continue
         set f [::indep::sim [::indep::fid [dict get $r length_um] [dict get $r victim_slew_ps] [dict get $r edge] [dict get $r sf_fit]] dfirst]
         foreach m {2.0 0.5} {
             if {[::indep::agree [expr {$m * [dict get $r delay_fit_ps]}] $f]} { lappend pass "$name fit x$m" }
@@ -828,15 +857,11 @@ test indep-mutation-2 {a swapped edge fails: each row's value against the other 
     set pass
 } -result {}
 
-test indep-mutation-3 {first crossing for last fails on the setup extremes; the victim is non-monotonic there} -constraints indep -body {
-    set out {}
-    foreach name {opp.rise opp.fall} {
-        set r [dict get [::indep::picks] $name]
-        lappend out $name [::indep::agree [dict get $r delay_coupled_ps] [::indep::sim row.$name dlast]] \
-            [::indep::agree [dict get $r delay_coupled_ps] [::indep::sim row.$name dfirst]]
-    }
-    set out
-} -result {opp.rise 1 0 opp.fall 1 0}
+test indep-mutation-3 {first crossing for last fails: the noise row's victim crosses 50% twice, the job's value is the last} -constraints indep -body {
+    set r [dict get [::indep::picks] noise]
+    list [::indep::agree [dict get $r delay_coupled_ps] [::indep::sim row.noise dlast]] \
+        [::indep::agree [dict get $r delay_coupled_ps] [::indep::sim row.noise dfirst]]
+} -result {1 0}
 
 test indep-mutation-4 {a missing coupling fails: the coupled extremes against the wire without coupling caps (factor 0)} -constraints indep -body {
     set pass {}
@@ -880,5 +905,32 @@ test indep-mutation-6 {a SPEF with its caps halved, with the min view's factor, 
         [::indep::agree $want [::indep::sim [::indep::fid $len $vslew $edge 0] dfirst]]
 } -result {1 0 0 0}
 
-file delete -force $::indep::scratch
+test indep-mutation-7 {an SDF INTERCONNECT doubled or halved fails} -constraints indep -body {
+    set sdf [::indep::sdf]
+    set vs [::indep::cfg victim_slews_ps]
+    set pass {}
+    foreach len [::indep::cfg lengths_um] {
+        set inst drv_[expr {int($len)}]um
+        foreach edge {rise fall} {
+            foreach {tri i vslew dir} [list max 1 [tcl::mathfunc::max {*}$vs] opposite min 0 [tcl::mathfunc::min {*}$vs] same] {
+                set id [::indep::fid $len $vslew $edge [::indep::fit $len $edge $dir]]
+                set sim [expr {[::indep::sim $id dfirst] - [::indep::sim $id ddrv]}]
+                set wi [lindex [dict get $sdf wire $inst/X $edge] $i]
+                foreach m {2.0 0.5} {
+                    if {[::indep::agree [expr {$m * $wi}] $sim $::indep::wire_tol_pct $::indep::wire_tol_ps]} {
+                        lappend pass "$len $edge $tri x$m"
+                    }
+                }
+            }
+        }
+    }
+    set pass
+} -result {}
+
+# The run folders stay for a look when a test of this file failed.
+if {$::tcltest::numTests(Failed) == $::indep::failed_before} {
+    file delete -force $::indep::scratch
+} else {
+    puts "independent.test: ngspice run folders kept in $::indep::scratch"
+}
 cleanupTests

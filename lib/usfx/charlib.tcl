@@ -556,7 +556,7 @@ proc ::usfx::charlib::median_gate {ref got what {limit_pct {}}} {
 #              port order), -outputs LIST (output pins), -arcs LIST (dicts related_pin,
 #              pin, side {PIN 0|1 ...}, index_1_ps, index_2_ff), -caps DICT (pin -> side),
 #              -dir RUNDIR, -workers N, -vdd_v V, -temp_c C, -thresholds DICT,
-#              -corner NAME (default tt), -cap_slew_ps, -cap_load_ff.
+#              -corner NAME (the models section), -cap_slew_ps, -cap_load_ff.
 #   Result: dict arcs (timing dicts, ps) caps (pin -> capacitance dict, fF), as
 #           assemble. Errors name the cell, arc or pin, point and deck.
 proc ::usfx::charlib::run_cell {args} {
@@ -564,8 +564,8 @@ proc ::usfx::charlib::run_cell {args} {
     variable cap_load_ff
     set o [::usfx::keys charlib::run_cell $args [dict create \
         kit required netlist required cell required subckt {default {}} ports required \
-        outputs required arcs {default {}} caps {default {}} dir required workers {default 2} \
-        vdd_v {default 1.8} temp_c {default 25} thresholds required corner {default tt} \
+        outputs required arcs {default {}} caps {default {}} dir required workers required \
+        vdd_v required temp_c required thresholds required corner required \
         cap_slew_ps [list default $cap_slew_ps] cap_load_ff [list default $cap_load_ff]]]
     dict with o {}
     if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
@@ -644,8 +644,8 @@ proc ::usfx::charlib::run_cell {args} {
 #   Purpose: the key spec shared by arc, pin_caps and cell (usfx::keys form). Pure.
 proc ::usfx::charlib::Common {} {
     return {kit required netlist required cell required subckt {default {}} ports required
-        dir required workers {default 2} vdd_v {default 1.8} temp_c {default 25}
-        thresholds required corner {default tt}}
+        dir required workers required vdd_v required temp_c required
+        thresholds required corner required}
 }
 # usfx::charlib::CommonArgs (internal) --
 #   Purpose: the run_cell arguments of the shared keys, from a parsed key dict. Pure.

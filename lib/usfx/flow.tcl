@@ -230,46 +230,57 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job} {
     return $out
 }
 
+# usfx::flow::figure --
+#   Purpose: one figure from the gate results of its checks. Pure.
+#   Arguments: checks (list of {label gate}, gate a dict with pass and error_pct), limit
+#              (text), spec (keys).
+#   Result: dict pass (all checks pass) worst_pct (the largest error by size) detail
+#           limit spec.
+proc ::usfx::flow::figure {checks limit spec} {
+    set pass 1
+    set worst ""
+    set detail {}
+    foreach c $checks {
+        lassign $c label w
+        if {![dict get $w pass]} { set pass 0 }
+        set e [dict get $w error_pct]
+        if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+        lappend detail [format "%s: %.1f%%" $label $e]
+    }
+    return [dict create pass $pass worst_pct $worst detail [join $detail {, }] limit $limit spec $spec]
+}
+
 # usfx::flow::figures --
 #   Purpose: judge every gate of the job. Pure.
-#   Result: dict figure -> dict pass 0|1 worst detail (text) limit (text) spec (key).
+#   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
 proc ::usfx::flow::figures {study sta} {
     set g $::usfx::config::gates
     set out [dict create]
     foreach view {setup hold} {
-        set pass 1
-        set worst ""
-        set detail {}
+        set checks {}
         foreach c [dict get $study heldout] {
             if {[dict get $c view] ne $view} continue
-            set w [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
-                [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]
-            if {![dict get $w pass]} { set pass 0 }
-            if {$worst eq "" || abs([dict get $w error_pct]) > abs($worst)} { set worst [dict get $w error_pct] }
-            lappend detail [format "%sum %s: %.1f%%" [dict get $c length_um] [dict get $c edge] [dict get $w error_pct]]
+            lappend checks [list "[dict get $c length_um]um [dict get $c edge]" \
+                [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
+                    [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
         }
-        dict set out heldout.$view [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
-            limit "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
-            spec {gate.heldout_delay_pct gate.heldout_delay_ps}]
+        dict set out heldout.$view [::usfx::flow::figure $checks \
+            "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
+            {gate.heldout_delay_pct gate.heldout_delay_ps}]
     }
     foreach kind {sdf sta} {
         foreach tri {max min} {
-            set pass 1
-            set worst ""
-            set detail {}
+            set checks {}
             foreach p [dict get $study paths] {
                 if {[dict get $p triple] ne $tri} continue
                 set len [dict get $p length_um]
                 set model [expr {$kind eq "sdf" ? [dict get $p sdf_ps]
                                  : [dict get $sta $tri $len ${tri}_[dict get $p edge]]}]
-                set w [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]
-                if {![dict get $w pass]} { set pass 0 }
-                set e [dict get $w error_pct]
-                if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
-                lappend detail [format "%sum %s: %.1f%%" $len [dict get $p edge] $e]
+                lappend checks [list "${len}um [dict get $p edge]" \
+                    [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]]
             }
-            dict set out $kind.$tri [dict create pass $pass worst_pct $worst detail [join $detail {, }] \
-                limit "[dict get $g path_delay_pct]%" spec gate.path_delay_pct]
+            dict set out $kind.$tri [::usfx::flow::figure $checks \
+                "[dict get $g path_delay_pct]%" gate.path_delay_pct]
         }
     }
     return $out

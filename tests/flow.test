@@ -115,6 +115,10 @@ test flow-points-5 {opposite switching slows the victim past a quiet neighbour (
     list [dict size $worst] $bad
 } -result {20 0}
 
+test flow-offsets-1 {every slew pair's extreme is bracketed by the offsets the job ran} -body {
+    dict get $J study unbracketed
+} -result {}
+
 # ---------------------------------------------------------------- figures and the gap list
 proc gap_ids {} {
     set ids {}

@@ -841,7 +841,13 @@ test indep-mutation-2 {a swapped edge fails: each row's value against the other 
     set pass {}
     set p [::indep::picks]
     foreach {a b} {opp.rise opp.fall opp.fall opp.rise same.rise same.fall same.fall same.rise} {
-        if {[::indep::agree [dict get $p $b delay_coupled_ps] [::indep::rowsim $a]]} { lappend pass "$a coupled" }
+        # The smallest same-direction delays of the two edges may coincide: both sit at
+        # the bound where the receiver pin would cross ahead of the driver pin (noise).
+        # A swap between equal values cannot be seen, so it is checked where they differ.
+        set apart [expr {![::indep::agree [dict get $p $b delay_coupled_ps] [dict get $p $a delay_coupled_ps] \
+            [expr {2 * $::indep::tol_pct}] [expr {2 * $::indep::tol_ps}]]}]
+        if {($apart || [string match opp.* $a])
+            && [::indep::agree [dict get $p $b delay_coupled_ps] [::indep::rowsim $a]]} { lappend pass "$a coupled" }
         # Folded at the same length, slew and factor: only the edge differs.
         set r [dict get $p $a]
         dict with r {}

@@ -254,13 +254,20 @@ test study-refine-3 {towards a noise neighbour on the left} -body {
     usfx::study::refine [st_C opposite {0 900 1 10 130 0 20 120 0}] 100 50 20 rise opposite 3
 } -result {2.5 5.0 7.5}
 
-test study-refine-4 {best at the last offset: one step beyond it} -body {
+test study-refine-4 {best at the last offset: march outwards at 1, 2, 4 steps} -body {
     usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 130 0}] 100 50 20 rise opposite 3
-} -result {15.0 25.0}
+} -result {30.0 40.0 60.0}
 
-test study-refine-5 {best at the first offset: one step before it} -body {
+test study-refine-5 {best at the first offset: march outwards at 1, 2, 4 steps} -body {
     usfx::study::refine [st_C opposite {0 140 0 10 110 0 20 100 0}] 100 50 20 rise opposite 3
-} -result {-5.0 5.0}
+} -result {-10.0 -20.0 -40.0}
+
+test study-bracketed-1 {bracketed: neighbours on both sides, or a noise neighbour; not at an open end} -body {
+    list [usfx::study::bracketed [st_C opposite {0 100 0 10 130 0 20 110 0}] 100 50 20 rise opposite] \
+        [usfx::study::bracketed [st_C opposite {0 100 0 10 130 0 20 900 1}] 100 50 20 rise opposite] \
+        [usfx::study::bracketed [st_C opposite {0 100 0 10 110 0 20 130 0}] 100 50 20 rise opposite] \
+        [usfx::study::bracketed [st_C same {0 80 0 10 90 0 20 95 0}] 100 50 20 rise same]
+} -result {1 1 0 0}
 
 test study-refine-6 {same: towards the smallest first crossing} -body {
     usfx::study::refine [st_C same {-10 90 0 0 80 0 10 85 0 20 95 0}] 100 50 20 rise same 3
@@ -304,6 +311,11 @@ test study-extreme-2 {opposite takes delay_last_ps, same takes delay_first_ps} -
 
 test study-extreme-3 {same: the smallest first crossing} -body {
     set C [st_C same {-10 90 0 0 80 0 10 85 0}]
+    usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0
+} -result 80
+
+test study-extreme-5 {same: a noise point (a glitch across 50% ahead of the driver) is left out} -body {
+    set C [st_C same {-20 15 1 -10 90 0 0 80 0 10 85 0}]
     usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0
 } -result 80
 
@@ -376,6 +388,24 @@ test study-mpoint-3 {opposite: the aggressor started before the first crossing: 
     set m [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 200 rise opposite 1] $w]
     lmap k {noise delay_last_ps agg_t50_ps agg_start_ps} {dict get $m $k}
 } -match approx -result {0 450.0 0.0 140.0}
+
+test study-mpoint-6 {same: dragged across 50 % ahead of its driver and pulled back is noise} -body {
+    # Victim at the receiver: rises across 50 % at 1050 (the rising aggressor drags it),
+    # falls back at 1150, rises for good at 1250. Aggressor rises early.
+    set w [st_wave $::st_vin $::st_v0 {0 0 1000 0 1100 1.8 1200 0 1300 1.8} \
+        {0 0 900 0 1000 1.8} {0 0 950 0 1050 1.8}]
+    set m [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 -50 rise same 1] $w]
+    lmap k {crossings noise delay_first_ps} {dict get $m $k}
+} -match approx -result {3 1 50.0}
+
+test study-mpoint-7 {same: the receiver pin crossing before the driver pin is noise, after it a delay} -body {
+    # Driver pin crosses 50 % at 1100. Receiver: once, at 1090 (dragged ahead) or 1110.
+    set m1 [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 -50 rise same 1] \
+        [st_wave $::st_vin $::st_v0 {0 0 1080 0 1100 1.8} {0 0 900 0 1000 1.8} {0 0 950 0 1050 1.8}]]
+    set m2 [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 -50 rise same 1] \
+        [st_wave $::st_vin $::st_v0 {0 0 1100 0 1120 1.8} {0 0 900 0 1000 1.8} {0 0 950 0 1050 1.8}]]
+    list [dict get $m1 crossings] [dict get $m1 noise] [dict get $m2 noise] [dict get $m2 delay_first_ps]
+} -match approx -result {1 1 0 110.0}
 
 test study-mpoint-4 {a folded victim that crosses 50 % three times} -body {
     set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} {0 0} {0 0}]

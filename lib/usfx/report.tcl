@@ -117,6 +117,26 @@ proc ::usfx::report::method_errors {rows direction} {
     return $out
 }
 
+# usfx::report::extremes --
+#   Purpose: the row each view must bound, one per slew pair: the largest coupled delay of
+#            the opposite-direction rows, the smallest of the same-direction rows, noise
+#            rows left out. Pure.
+proc ::usfx::report::extremes {rows} {
+    set best [dict create]
+    foreach r $rows {
+        if {[dict get $r noise]} continue
+        set k [list [dict get $r length_um] [dict get $r edge] [dict get $r direction] \
+            [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
+        set c [dict get $r delay_coupled_ps]
+        if {![dict exists $best $k]
+            || ([dict get $r direction] eq "opposite" ? $c > [dict get $best $k delay_coupled_ps]
+                                                      : $c < [dict get $best $k delay_coupled_ps])} {
+            dict set best $k $r
+        }
+    }
+    return [dict values $best]
+}
+
 # usfx::report::report_text --
 #   Purpose: the short text report of a main job. Pure.
 proc ::usfx::report::report_text {r} {
@@ -179,9 +199,17 @@ proc ::usfx::report::report_text {r} {
 
     set nc [llength $rows]
     set nn [llength [lmap x $rows {expr {[dict get $x noise] ? 1 : [continue]}}]]
+    set ext [::usfx::report::extremes $rows]
     append out "5. Methods against the coupled runs ($nc coupled points, $nn of them noise and left out)\n"
+    append out "  At each slew pair's extreme offset (the delay a view must bound; [llength $ext] pairs):\n"
     foreach d {opposite same} {
         append out "  $d direction (delay = [expr {$d eq "opposite" ? "last" : "first"}] 50% crossing at the receiver pin)\n"
+        append out [::usfx::report::table {method pairs mean_abs_pct max_abs_pct mean_signed_pct} \
+            [::usfx::report::method_errors $ext $d]]
+    }
+    append out "  Over every offset run (the search runs many offsets far from the extreme):\n"
+    foreach d {opposite same} {
+        append out "  $d direction\n"
         append out [::usfx::report::table {method points mean_abs_pct max_abs_pct mean_signed_pct} \
             [::usfx::report::method_errors $rows $d]]
     }
@@ -194,6 +222,10 @@ proc ::usfx::report::report_text {r} {
     }
     append out [::usfx::report::histogram $errs {-5 0 5 10 20 40 80} %]\n
 
+    set ub [dict get $study unbracketed]
+    append out "  Offset search: [expr {[llength $ub] ? "[llength $ub] slew pairs end with their extreme at the edge of the offsets run:" : "every slew pair's extreme is bracketed by the offsets run."}]\n"
+    foreach u $ub { append out "    $u\n" }
+    append out \n
     append out "6. Held-out check (fitted factors at slews and offsets the fit never saw)\n"
     set t {}
     foreach c [dict get $study heldout] {

@@ -292,13 +292,22 @@ proc ::usfx::study::measure_point {ctx p w} {
         dict set out agg_t50_ps [expr {$taf - $tai}]
         dict set out agg_slew_ps [::usfx::measure::slew $t $afar $vdd $th $aedge last "$what aggressor receiver pin"]
         # The aggressor's edge starts at the receiver pin when it leaves its rail by the
-        # slew threshold. A victim that crosses 50% more than once is noise when that start
-        # came after its first crossing (it had switched; the aggressor pushed it back),
-        # and a slow non-monotonic delay otherwise (max delay = last crossing).
+        # slew threshold. A victim that crosses 50% more than once is noise, a functional
+        # failure rather than a delay:
+        #  - opposite: when that start came after its first crossing (it had switched; the
+        #    aggressor pushed it back); otherwise it is a slow non-monotonic edge and the
+        #    max delay is its last crossing;
+        #  - same: always (the aggressor dragged it across 50% ahead of its own driver,
+        #    which pulled it back: the first crossing is a glitch, not an early arrival).
+        # A same-direction victim is noise too when its receiver pin crosses 50% before its
+        # driver's output pin does: the new value there came from the aggressor, not from
+        # the victim's driver (an early enough aggressor makes that "delay" negative).
         set start_v [expr {$aedge eq "rise" ? [dict get $La lower_v] : [dict get $La upper_v]}]
         set tas [::usfx::measure::cross_time $t $afar $start_v $aedge first "$what aggressor receiver pin start"]
         dict set out agg_start_ps [expr {$tas - $tin}]
-        if {[dict get $v crossings] > 1 && $tas > [dict get $v first_ps]} {
+        if {[dict get $p direction] eq "same"} {
+            if {[dict get $v crossings] > 1 || [dict get $v first_ps] < $d0f} { dict set out noise 1 }
+        } elseif {[dict get $v crossings] > 1 && $tas > [dict get $v first_ps]} {
             dict set out noise 1
         }
     }
@@ -370,7 +379,8 @@ proc ::usfx::study::offsets {ctx victim aggressor direction count} {
 #           fits (len -> view -> edge -> fit dict), spef_factors (len -> max|min ->
 #           factor), heldout (check dicts), sdf (len -> edge -> max|min -> delays),
 #           paths (SDF against the coupled extremes), curves, ks, max_slew_ps (len ->
-#           the slowest 20-80% transition at the receiver pin in the setup view).
+#           the slowest 20-80% transition at the receiver pin in the setup view),
+#           unbracketed (slew pairs whose extreme is at an end of the offsets run).
 proc ::usfx::study::run {ctx dir workers} {
     set job [dict get $ctx job]
     set lengths [dict get $job lengths_um]
@@ -455,6 +465,15 @@ proc ::usfx::study::run {ctx dir workers} {
             dict with pr {}
             lappend todo {*}[lmap off [::usfx::study::refine $C $len $vs $as $edge $d \
                 [dict get $job refine_points]] {pt coupled $len $vs $as $off $edge $d 1}]
+        }
+    }
+    # Pairs whose extreme is still at an end of the offsets run: the true extreme may lie
+    # beyond; the report lists them and a test holds the default job to none.
+    set unbracketed {}
+    foreach pr $pairs {
+        dict with pr {}
+        if {![::usfx::study::bracketed $C $len $vs $as $edge $d]} {
+            lappend unbracketed "len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d"
         }
     }
     set heldout [dict create]
@@ -603,7 +622,8 @@ proc ::usfx::study::run {ctx dir workers} {
         dict set slews $len $worst
     }
     return [dict create rows $rows fits $fits spef_factors $spef_factors heldout $checks \
-        sdf $sdf paths $paths curves $curves ks $ks max_slew_ps $slews]
+        sdf $sdf paths $paths curves $curves ks $ks max_slew_ps $slews \
+        unbracketed $unbracketed]
 }
 
 # usfx::study::order -- sort order of coupled points in the report. Pure.
@@ -617,15 +637,13 @@ proc ::usfx::study::order {a b} {
     return 0
 }
 
-# usfx::study::refine --
-#   Purpose: the next offsets to run for one slew pair, to close in on its extreme: the
-#            largest non-noise last-crossing delay (opposite) or the smallest first-
-#            crossing delay (same). Around the best offset so far: towards a noise
-#            neighbour if it has one (the worst delay sits at the edge of noise), else
-#            between its two neighbours (one step beyond when it is at an end). Returns
-#            `count` offsets evenly inside that interval, rounded to 0.1 ps, none already
-#            run. Pure.
-proc ::usfx::study::refine {C len vs as edge d count} {
+# usfx::study::runs --
+#   Purpose: the coupled runs of one slew pair so far, by offset, and the best of them:
+#            the largest non-noise last-crossing delay (opposite) or the smallest first-
+#            crossing delay (same). Pure.
+#   Result: dict runs (list of {offset_ps delay_ps noise}, sorted) best (its index).
+#           {USFX MEAS} naming the net when every run is noise.
+proc ::usfx::study::runs {C len vs as edge d} {
     set runs {}
     dict for {p m} $C {
         if {[dict get $p len_um] != $len || [dict get $p vslew_ps] != $vs
@@ -649,6 +667,37 @@ proc ::usfx::study::refine {C len vs as edge d count} {
     if {$best < 0} {
         ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: every offset run is noise"
     }
+    return [dict create runs $runs best $best]
+}
+
+# usfx::study::bracketed --
+#   Purpose: is the best run of a slew pair bracketed: a run on each side of it, or a
+#            noise run next to it (the worst delay sits at the edge of noise)? Pure.
+#   Result: 1 or 0.
+proc ::usfx::study::bracketed {C len vs as edge d} {
+    set r [::usfx::study::runs $C $len $vs $as $edge $d]
+    set best [dict get $r best]
+    set n [llength [dict get $r runs]]
+    if {$best > 0 && $best < $n - 1} { return 1 }
+    foreach k [list [expr {$best - 1}] [expr {$best + 1}]] {
+        if {$k >= 0 && $k < $n && [lindex [dict get $r runs] $k 2]} { return 1 }
+    }
+    return 0
+}
+
+# usfx::study::refine --
+#   Purpose: the next offsets to run for one slew pair, to close in on its extreme
+#            (see usfx::study::runs). Around the best offset so far: towards a noise
+#            neighbour if it has one (the worst delay sits at the edge of noise), else
+#            between its two neighbours: `count` offsets evenly inside that interval.
+#            When the best is at an end of what has run, the extreme may lie beyond: the
+#            next `count` offsets march outwards at 1, 2, 4, ... times the step to its
+#            neighbour, so a few rounds reach far.
+#            Offsets are rounded to 0.1 ps; none is one already run. Pure.
+proc ::usfx::study::refine {C len vs as edge d count} {
+    set r [::usfx::study::runs $C $len $vs $as $edge $d]
+    set runs [dict get $r runs]
+    set best [dict get $r best]
     set n [llength $runs]
     if {$n < 2} {
         ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: one offset run cannot be refined (the job needs two or more offsets)"
@@ -656,18 +705,29 @@ proc ::usfx::study::refine {C len vs as edge d count} {
     set off [lindex $runs $best 0]
     set left [expr {$best > 0 ? [lindex $runs [expr {$best - 1}]] : ""}]
     set right [expr {$best < $n - 1 ? [lindex $runs [expr {$best + 1}]] : ""}]
+    set new {}
     if {$right ne "" && [lindex $right 2]} {
         set lo $off; set hi [lindex $right 0]
     } elseif {$left ne "" && [lindex $left 2]} {
         set lo [lindex $left 0]; set hi $off
+    } elseif {$left eq ""} {
+        set h [expr {[lindex $right 0] - $off}]
+        for {set j 0} {$j < $count} {incr j} { lappend new [expr {$off - $h * 2 ** $j}] }
+    } elseif {$right eq ""} {
+        set h [expr {$off - [lindex $left 0]}]
+        for {set j 0} {$j < $count} {incr j} { lappend new [expr {$off + $h * 2 ** $j}] }
     } else {
-        set lo [expr {$left ne "" ? [lindex $left 0] : 2 * $off - [lindex $right 0]}]
-        set hi [expr {$right ne "" ? [lindex $right 0] : 2 * $off - [lindex $left 0]}]
+        set lo [lindex $left 0]; set hi [lindex $right 0]
     }
-    set done [lmap r $runs {lindex $r 0}]
+    if {![llength $new]} {
+        for {set j 1} {$j <= $count} {incr j} {
+            lappend new [expr {$lo + ($hi - $lo) * $j / ($count + 1.0)}]
+        }
+    }
+    set done [lmap x $runs {lindex $x 0}]
     set out {}
-    for {set j 1} {$j <= $count} {incr j} {
-        set o [expr {round(10.0 * ($lo + ($hi - $lo) * $j / ($count + 1.0))) / 10.0}]
+    foreach o $new {
+        set o [expr {round(10.0 * $o) / 10.0}]
         if {[lsearch -exact -real $done $o] < 0 && [lsearch -exact -real $out $o] < 0} {
             lappend out $o
         }
@@ -692,12 +752,8 @@ proc ::usfx::study::extreme {C heldout len vs as edge d half} {
         if {[dict get $p len_um] != $len || [dict get $p vslew_ps] != $vs
             || [dict get $p aslew_ps] != $as || [dict get $p edge] ne $edge
             || [dict get $p direction] ne $d || [dict get $heldout $p] != $half} continue
-        if {$d eq "opposite"} {
-            if {[dict get $m noise]} continue
-            lappend vals [dict get $m delay_last_ps]
-        } else {
-            lappend vals [dict get $m delay_first_ps]
-        }
+        if {[dict get $m noise]} continue
+        lappend vals [dict get $m [expr {$d eq "opposite" ? "delay_last_ps" : "delay_first_ps"}]]
     }
     if {![llength $vals]} {
         ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: no usable coupled point (all noise)"

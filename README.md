@@ -41,13 +41,18 @@ Net: `lpflow_isobufsrc_1` (SLEEP low) -> met2 at minimum width, 10 pi segments, 
 from the same side by `lpflow_isobufsrc_8`. Cc/Cg = 2.5.
 
 - Setup (opposite switching, last 50% crossing): the fitted factor is 3.0 for the rising
-  victim and 2.6 for the falling one. Over the opposite-direction points, folding 2Cc
-  underestimates the delay by 14.5% on average and up to 26%; 3Cc is 4.2% pessimistic on
-  average (up to 15%). The fitted factors hold within 0.1% at slews and offsets the fit never
-  saw, and OpenSTA on the max SPEF lands within 2% of the worst coupled run.
-- Hold (same direction, first crossing): the coupled delays want a factor below -Cg/Cc, which
-  no ground capacitance can carry (ngspice hangs on a node capacitance <= 0; OpenSTA zeroes
-  such a net). The min SPEF stops at -0.373 and stays 8-23% optimistic-for-hold: a gap.
+  victim and 2.6 for the falling one. At each slew pair's worst offset, folding 2Cc
+  underestimates the delay by 16% on average and up to 26%; 3Cc is 2.9% pessimistic on
+  average (up to 7%). The fitted factors hold within 0.1% at slews and offsets the fit never
+  saw, and OpenSTA on the max SPEF lands within 2% of the worst coupled run. The weak
+  isobufsrc_1 pull-up is the extreme case: a fast aggressor ending as it crosses 50% knocks
+  it back, and it recovers at about twice its quiet delay.
+- Hold (same direction, first crossing): the strong aggressor drags the weak victim along;
+  its best delay (about 95 ps at every length and edge, against 130-180 ps folded at the
+  lowest factor) wants a factor below -Cg/Cc, which no ground capacitance can carry (ngspice
+  hangs on a node capacitance <= 0; OpenSTA zeroes such a net). The min SPEF stops at
+  -0.373 and stays 21-41% optimistic for hold: GAPS rows. A receiver-pin crossing ahead of
+  the driver's own output pin is counted as noise, not as an early arrival.
 
 ## The tree, in the order of the flow
 

@@ -14,7 +14,7 @@ exponential-waveform factors come next). The figures Usfx is held to are in
 
 ## Set-up and use: two commands
 
-On a fresh machine of the project's kind (Tcl, ngspice, Magic, Netgen, OpenSTA, Yosys and
+On a fresh machine of the project's kind (Tcl, ngspice, Magic, Netgen, OpenSTA, Yosys, gnuplot and
 the kit under `$PDK_ROOT`):
 
     bash tests/run        # installs what is missing (Debian packages), runs every test
@@ -48,7 +48,7 @@ from the same side by `lpflow_isobufsrc_8`. Cc/Cg = 2.5.
   isobufsrc_1 pull-up is the extreme case: a fast aggressor ending as it crosses 50% knocks
   it back, and it recovers at about twice its quiet delay.
 - Hold (same direction, first crossing): the strong aggressor drags the weak victim along;
-  its best delay (about 95 ps at every length and edge, against 130-180 ps folded at the
+  its best delay (about 95 ps at every length and edge, against 117-178 ps folded at the
   lowest factor) wants a factor below -Cg/Cc, which no ground capacitance can carry (ngspice
   hangs on a node capacitance <= 0; OpenSTA zeroes such a net). The min SPEF stops at
   -0.373 and stays 21-41% optimistic for hold: GAPS rows. A receiver-pin crossing ahead of
@@ -68,7 +68,7 @@ from the same side by `lpflow_isobufsrc_8`. Cc/Cg = 2.5.
 | cells | lib/usfx/charlib.tcl | Liberty tables and pin capacitances from ngspice |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
-| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, bin/usfx | the embedded default, the command line, report.txt and points.csv |
+| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, plot.tcl, bin/usfx | the embedded default, the command line, report.txt, points.csv and the PNG plots (gnuplot) |
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file). Inputs the
 project writes itself are in tests/cases/. tests/spec.test compares the values the code uses

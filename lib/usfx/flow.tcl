@@ -289,12 +289,12 @@ proc ::usfx::flow::figures {study sta} {
 # usfx::flow::run --
 #   Purpose: the main job on the embedded default (usfx::config::job).
 #   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-fault NAME? (a planted
-#              fault for the tests; see usfx::flow::faults), ?-job DICT? (overrides).
+#              fault for the tests; see usfx::flow::faults).
 #   Result: dict of everything written and measured (files, study, figures, ...).
 proc ::usfx::flow::run {args} {
     variable faults
     set o [::usfx::keys flow::run $args {out required pdk_root required workers required
-        fault {default {}} job {default {}}}]
+        fault {default {}}}]
     set out [file normalize [dict get $o out]]
     set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
     set workers [expr {int($workers)}]
@@ -302,7 +302,7 @@ proc ::usfx::flow::run {args} {
     if {$fault ne "" && $fault ni $faults} {
         ::usfx::fail ARGS "flow::run: unknown fault \"$fault\" (known: [join $faults {, }])"
     }
-    set job [dict merge $::usfx::config::job [dict get $o job]]
+    set job $::usfx::config::job
     set corner [::usfx::config::corner [dict get $job corner]]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
     set th [::usfx::kit::thresholds $kit [dict get $corner pvt]]

@@ -13,19 +13,22 @@
 .param r_ohm_per_um={{R_OHM_PER_UM}} cg_ff_per_um={{CG_FF_PER_UM}} cc_ff_per_um={{CC_FF_PER_UM}}
 .param slew_full={{SLEW_FULL_FACTOR}} vin_t50_ps={{VIN_T50_PS}}
 * Swept by the control loop (alterparam); these are only start values.
-.param len_um=100 vslew_ps=100 aslew_ps=100 offset_ps=0
+.param length_um=100 victim_slew_ps=100 aggressor_slew_ps=100 offset_ps=0
 .param vin_from=0 vin_to=0 ain_from=0 ain_to=0 couple=1 sf=1
 
-.param r_seg={r_ohm_per_um*len_um/nseg}
-.param cg_seg={cg_ff_per_um*len_um/nseg*1e-15}
-.param cc_seg={cc_ff_per_um*len_um/nseg*1e-15}
+.param r_seg={r_ohm_per_um*length_um/nseg}
+.param cg_seg={cg_ff_per_um*length_um/nseg*1e-15}
+.param cc_seg={cc_ff_per_um*length_um/nseg*1e-15}
 .param cgv_seg={cg_seg + (1-couple)*sf*cc_seg}
 .param cga_seg={cg_seg + (1-couple)*cc_seg}
 .param ccx_seg={couple*cc_seg}
-.param tv0={(vin_t50_ps - 0.5*slew_full*vslew_ps)*1e-12}
-.param tvr={slew_full*vslew_ps*1e-12}
-.param ta0={(vin_t50_ps + offset_ps - 0.5*slew_full*aslew_ps)*1e-12}
-.param tar={slew_full*aslew_ps*1e-12}
+* The earlier input's 50% time is vin_t50_ps: an aggressor ahead of the victim
+* (offset < 0) moves both inputs later by -offset, so every ramp starts after 0.
+.param tshift={max(0, -offset_ps)}
+.param tv0={(vin_t50_ps + tshift - 0.5*slew_full*victim_slew_ps)*1e-12}
+.param tvr={slew_full*victim_slew_ps*1e-12}
+.param ta0={(vin_t50_ps + tshift + offset_ps - 0.5*slew_full*aggressor_slew_ps)*1e-12}
+.param tar={slew_full*aggressor_slew_ps*1e-12}
 
 Vdd vdd 0 {vdd_v}
 Vvin vin 0 PWL(0 {vin_from} {tv0} {vin_from} {tv0+tvr} {vin_to})

@@ -14,67 +14,315 @@
 *L_UNIT 1 HENRY
 
 *PORTS
-in_100um I
-in_160um I
+in_inputiso0p_1_140um I
+in_inputiso0p_1_285um I
+in_inputiso1p_1_140um I
+in_inputiso1p_1_285um I
+in_isobufsrc_1_70um I
+in_isobufsrc_1_140um I
+in_isobufsrc_8_525um I
+in_isobufsrc_8_1055um I
+in_clkbufkapwr_4_525um I
+in_clkbufkapwr_4_1055um I
 sleep I
 sleep_b I
-q_100um O
-q_160um O
+q_inputiso0p_1_140um O
+q_inputiso0p_1_285um O
+q_inputiso1p_1_140um O
+q_inputiso1p_1_285um O
+q_isobufsrc_1_70um O
+q_isobufsrc_1_140um O
+q_isobufsrc_8_525um O
+q_isobufsrc_8_1055um O
+q_clkbufkapwr_4_525um O
+q_clkbufkapwr_4_1055um O
 
-*D_NET pin_100um 0.226519
+*D_NET pin_inputiso0p_1_140um 0.317126
 *CONN
-*I drv_100um:X O
-*I rcv_100um:D I
+*I drv_inputiso0p_1_140um:X O
+*I rcv_inputiso0p_1_140um:D I
 *CAP
-1 drv_100um:X 0.011326
-2 pin_100um:1 0.022652
-3 pin_100um:2 0.022652
-4 pin_100um:3 0.022652
-5 pin_100um:4 0.022652
-6 pin_100um:5 0.022652
-7 pin_100um:6 0.022652
-8 pin_100um:7 0.022652
-9 pin_100um:8 0.022652
-10 pin_100um:9 0.022652
-11 rcv_100um:D 0.011326
+1 drv_inputiso0p_1_140um:X 0.015856
+2 pin_inputiso0p_1_140um:1 0.031713
+3 pin_inputiso0p_1_140um:2 0.031713
+4 pin_inputiso0p_1_140um:3 0.031713
+5 pin_inputiso0p_1_140um:4 0.031713
+6 pin_inputiso0p_1_140um:5 0.031713
+7 pin_inputiso0p_1_140um:6 0.031713
+8 pin_inputiso0p_1_140um:7 0.031713
+9 pin_inputiso0p_1_140um:8 0.031713
+10 pin_inputiso0p_1_140um:9 0.031713
+11 rcv_inputiso0p_1_140um:D 0.015856
 *RES
-1 drv_100um:X pin_100um:1 8.9286
-2 pin_100um:1 pin_100um:2 8.9286
-3 pin_100um:2 pin_100um:3 8.9286
-4 pin_100um:3 pin_100um:4 8.9286
-5 pin_100um:4 pin_100um:5 8.9286
-6 pin_100um:5 pin_100um:6 8.9286
-7 pin_100um:6 pin_100um:7 8.9286
-8 pin_100um:7 pin_100um:8 8.9286
-9 pin_100um:8 pin_100um:9 8.9286
-10 pin_100um:9 rcv_100um:D 8.9286
+1 drv_inputiso0p_1_140um:X pin_inputiso0p_1_140um:1 12.5000
+2 pin_inputiso0p_1_140um:1 pin_inputiso0p_1_140um:2 12.5000
+3 pin_inputiso0p_1_140um:2 pin_inputiso0p_1_140um:3 12.5000
+4 pin_inputiso0p_1_140um:3 pin_inputiso0p_1_140um:4 12.5000
+5 pin_inputiso0p_1_140um:4 pin_inputiso0p_1_140um:5 12.5000
+6 pin_inputiso0p_1_140um:5 pin_inputiso0p_1_140um:6 12.5000
+7 pin_inputiso0p_1_140um:6 pin_inputiso0p_1_140um:7 12.5000
+8 pin_inputiso0p_1_140um:7 pin_inputiso0p_1_140um:8 12.5000
+9 pin_inputiso0p_1_140um:8 pin_inputiso0p_1_140um:9 12.5000
+10 pin_inputiso0p_1_140um:9 rcv_inputiso0p_1_140um:D 12.5000
 *END
 
-*D_NET pin_160um 0.362430
+*D_NET pin_inputiso0p_1_285um 0.645579
 *CONN
-*I drv_160um:X O
-*I rcv_160um:D I
+*I drv_inputiso0p_1_285um:X O
+*I rcv_inputiso0p_1_285um:D I
 *CAP
-1 drv_160um:X 0.018122
-2 pin_160um:1 0.036243
-3 pin_160um:2 0.036243
-4 pin_160um:3 0.036243
-5 pin_160um:4 0.036243
-6 pin_160um:5 0.036243
-7 pin_160um:6 0.036243
-8 pin_160um:7 0.036243
-9 pin_160um:8 0.036243
-10 pin_160um:9 0.036243
-11 rcv_160um:D 0.018122
+1 drv_inputiso0p_1_285um:X 0.032279
+2 pin_inputiso0p_1_285um:1 0.064558
+3 pin_inputiso0p_1_285um:2 0.064558
+4 pin_inputiso0p_1_285um:3 0.064558
+5 pin_inputiso0p_1_285um:4 0.064558
+6 pin_inputiso0p_1_285um:5 0.064558
+7 pin_inputiso0p_1_285um:6 0.064558
+8 pin_inputiso0p_1_285um:7 0.064558
+9 pin_inputiso0p_1_285um:8 0.064558
+10 pin_inputiso0p_1_285um:9 0.064558
+11 rcv_inputiso0p_1_285um:D 0.032279
 *RES
-1 drv_160um:X pin_160um:1 14.2857
-2 pin_160um:1 pin_160um:2 14.2857
-3 pin_160um:2 pin_160um:3 14.2857
-4 pin_160um:3 pin_160um:4 14.2857
-5 pin_160um:4 pin_160um:5 14.2857
-6 pin_160um:5 pin_160um:6 14.2857
-7 pin_160um:6 pin_160um:7 14.2857
-8 pin_160um:7 pin_160um:8 14.2857
-9 pin_160um:8 pin_160um:9 14.2857
-10 pin_160um:9 rcv_160um:D 14.2857
+1 drv_inputiso0p_1_285um:X pin_inputiso0p_1_285um:1 25.4464
+2 pin_inputiso0p_1_285um:1 pin_inputiso0p_1_285um:2 25.4464
+3 pin_inputiso0p_1_285um:2 pin_inputiso0p_1_285um:3 25.4464
+4 pin_inputiso0p_1_285um:3 pin_inputiso0p_1_285um:4 25.4464
+5 pin_inputiso0p_1_285um:4 pin_inputiso0p_1_285um:5 25.4464
+6 pin_inputiso0p_1_285um:5 pin_inputiso0p_1_285um:6 25.4464
+7 pin_inputiso0p_1_285um:6 pin_inputiso0p_1_285um:7 25.4464
+8 pin_inputiso0p_1_285um:7 pin_inputiso0p_1_285um:8 25.4464
+9 pin_inputiso0p_1_285um:8 pin_inputiso0p_1_285um:9 25.4464
+10 pin_inputiso0p_1_285um:9 rcv_inputiso0p_1_285um:D 25.4464
+*END
+
+*D_NET pin_inputiso1p_1_140um 0.317126
+*CONN
+*I drv_inputiso1p_1_140um:X O
+*I rcv_inputiso1p_1_140um:D I
+*CAP
+1 drv_inputiso1p_1_140um:X 0.015856
+2 pin_inputiso1p_1_140um:1 0.031713
+3 pin_inputiso1p_1_140um:2 0.031713
+4 pin_inputiso1p_1_140um:3 0.031713
+5 pin_inputiso1p_1_140um:4 0.031713
+6 pin_inputiso1p_1_140um:5 0.031713
+7 pin_inputiso1p_1_140um:6 0.031713
+8 pin_inputiso1p_1_140um:7 0.031713
+9 pin_inputiso1p_1_140um:8 0.031713
+10 pin_inputiso1p_1_140um:9 0.031713
+11 rcv_inputiso1p_1_140um:D 0.015856
+*RES
+1 drv_inputiso1p_1_140um:X pin_inputiso1p_1_140um:1 12.5000
+2 pin_inputiso1p_1_140um:1 pin_inputiso1p_1_140um:2 12.5000
+3 pin_inputiso1p_1_140um:2 pin_inputiso1p_1_140um:3 12.5000
+4 pin_inputiso1p_1_140um:3 pin_inputiso1p_1_140um:4 12.5000
+5 pin_inputiso1p_1_140um:4 pin_inputiso1p_1_140um:5 12.5000
+6 pin_inputiso1p_1_140um:5 pin_inputiso1p_1_140um:6 12.5000
+7 pin_inputiso1p_1_140um:6 pin_inputiso1p_1_140um:7 12.5000
+8 pin_inputiso1p_1_140um:7 pin_inputiso1p_1_140um:8 12.5000
+9 pin_inputiso1p_1_140um:8 pin_inputiso1p_1_140um:9 12.5000
+10 pin_inputiso1p_1_140um:9 rcv_inputiso1p_1_140um:D 12.5000
+*END
+
+*D_NET pin_inputiso1p_1_285um 0.645579
+*CONN
+*I drv_inputiso1p_1_285um:X O
+*I rcv_inputiso1p_1_285um:D I
+*CAP
+1 drv_inputiso1p_1_285um:X 0.032279
+2 pin_inputiso1p_1_285um:1 0.064558
+3 pin_inputiso1p_1_285um:2 0.064558
+4 pin_inputiso1p_1_285um:3 0.064558
+5 pin_inputiso1p_1_285um:4 0.064558
+6 pin_inputiso1p_1_285um:5 0.064558
+7 pin_inputiso1p_1_285um:6 0.064558
+8 pin_inputiso1p_1_285um:7 0.064558
+9 pin_inputiso1p_1_285um:8 0.064558
+10 pin_inputiso1p_1_285um:9 0.064558
+11 rcv_inputiso1p_1_285um:D 0.032279
+*RES
+1 drv_inputiso1p_1_285um:X pin_inputiso1p_1_285um:1 25.4464
+2 pin_inputiso1p_1_285um:1 pin_inputiso1p_1_285um:2 25.4464
+3 pin_inputiso1p_1_285um:2 pin_inputiso1p_1_285um:3 25.4464
+4 pin_inputiso1p_1_285um:3 pin_inputiso1p_1_285um:4 25.4464
+5 pin_inputiso1p_1_285um:4 pin_inputiso1p_1_285um:5 25.4464
+6 pin_inputiso1p_1_285um:5 pin_inputiso1p_1_285um:6 25.4464
+7 pin_inputiso1p_1_285um:6 pin_inputiso1p_1_285um:7 25.4464
+8 pin_inputiso1p_1_285um:7 pin_inputiso1p_1_285um:8 25.4464
+9 pin_inputiso1p_1_285um:8 pin_inputiso1p_1_285um:9 25.4464
+10 pin_inputiso1p_1_285um:9 rcv_inputiso1p_1_285um:D 25.4464
+*END
+
+*D_NET pin_isobufsrc_1_70um 0.158563
+*CONN
+*I drv_isobufsrc_1_70um:X O
+*I rcv_isobufsrc_1_70um:D I
+*CAP
+1 drv_isobufsrc_1_70um:X 0.007928
+2 pin_isobufsrc_1_70um:1 0.015856
+3 pin_isobufsrc_1_70um:2 0.015856
+4 pin_isobufsrc_1_70um:3 0.015856
+5 pin_isobufsrc_1_70um:4 0.015856
+6 pin_isobufsrc_1_70um:5 0.015856
+7 pin_isobufsrc_1_70um:6 0.015856
+8 pin_isobufsrc_1_70um:7 0.015856
+9 pin_isobufsrc_1_70um:8 0.015856
+10 pin_isobufsrc_1_70um:9 0.015856
+11 rcv_isobufsrc_1_70um:D 0.007928
+*RES
+1 drv_isobufsrc_1_70um:X pin_isobufsrc_1_70um:1 6.2500
+2 pin_isobufsrc_1_70um:1 pin_isobufsrc_1_70um:2 6.2500
+3 pin_isobufsrc_1_70um:2 pin_isobufsrc_1_70um:3 6.2500
+4 pin_isobufsrc_1_70um:3 pin_isobufsrc_1_70um:4 6.2500
+5 pin_isobufsrc_1_70um:4 pin_isobufsrc_1_70um:5 6.2500
+6 pin_isobufsrc_1_70um:5 pin_isobufsrc_1_70um:6 6.2500
+7 pin_isobufsrc_1_70um:6 pin_isobufsrc_1_70um:7 6.2500
+8 pin_isobufsrc_1_70um:7 pin_isobufsrc_1_70um:8 6.2500
+9 pin_isobufsrc_1_70um:8 pin_isobufsrc_1_70um:9 6.2500
+10 pin_isobufsrc_1_70um:9 rcv_isobufsrc_1_70um:D 6.2500
+*END
+
+*D_NET pin_isobufsrc_1_140um 0.317126
+*CONN
+*I drv_isobufsrc_1_140um:X O
+*I rcv_isobufsrc_1_140um:D I
+*CAP
+1 drv_isobufsrc_1_140um:X 0.015856
+2 pin_isobufsrc_1_140um:1 0.031713
+3 pin_isobufsrc_1_140um:2 0.031713
+4 pin_isobufsrc_1_140um:3 0.031713
+5 pin_isobufsrc_1_140um:4 0.031713
+6 pin_isobufsrc_1_140um:5 0.031713
+7 pin_isobufsrc_1_140um:6 0.031713
+8 pin_isobufsrc_1_140um:7 0.031713
+9 pin_isobufsrc_1_140um:8 0.031713
+10 pin_isobufsrc_1_140um:9 0.031713
+11 rcv_isobufsrc_1_140um:D 0.015856
+*RES
+1 drv_isobufsrc_1_140um:X pin_isobufsrc_1_140um:1 12.5000
+2 pin_isobufsrc_1_140um:1 pin_isobufsrc_1_140um:2 12.5000
+3 pin_isobufsrc_1_140um:2 pin_isobufsrc_1_140um:3 12.5000
+4 pin_isobufsrc_1_140um:3 pin_isobufsrc_1_140um:4 12.5000
+5 pin_isobufsrc_1_140um:4 pin_isobufsrc_1_140um:5 12.5000
+6 pin_isobufsrc_1_140um:5 pin_isobufsrc_1_140um:6 12.5000
+7 pin_isobufsrc_1_140um:6 pin_isobufsrc_1_140um:7 12.5000
+8 pin_isobufsrc_1_140um:7 pin_isobufsrc_1_140um:8 12.5000
+9 pin_isobufsrc_1_140um:8 pin_isobufsrc_1_140um:9 12.5000
+10 pin_isobufsrc_1_140um:9 rcv_isobufsrc_1_140um:D 12.5000
+*END
+
+*D_NET pin_isobufsrc_8_525um 1.189224
+*CONN
+*I drv_isobufsrc_8_525um:X O
+*I rcv_isobufsrc_8_525um:D I
+*CAP
+1 drv_isobufsrc_8_525um:X 0.059461
+2 pin_isobufsrc_8_525um:1 0.118922
+3 pin_isobufsrc_8_525um:2 0.118922
+4 pin_isobufsrc_8_525um:3 0.118922
+5 pin_isobufsrc_8_525um:4 0.118922
+6 pin_isobufsrc_8_525um:5 0.118922
+7 pin_isobufsrc_8_525um:6 0.118922
+8 pin_isobufsrc_8_525um:7 0.118922
+9 pin_isobufsrc_8_525um:8 0.118922
+10 pin_isobufsrc_8_525um:9 0.118922
+11 rcv_isobufsrc_8_525um:D 0.059461
+*RES
+1 drv_isobufsrc_8_525um:X pin_isobufsrc_8_525um:1 46.8750
+2 pin_isobufsrc_8_525um:1 pin_isobufsrc_8_525um:2 46.8750
+3 pin_isobufsrc_8_525um:2 pin_isobufsrc_8_525um:3 46.8750
+4 pin_isobufsrc_8_525um:3 pin_isobufsrc_8_525um:4 46.8750
+5 pin_isobufsrc_8_525um:4 pin_isobufsrc_8_525um:5 46.8750
+6 pin_isobufsrc_8_525um:5 pin_isobufsrc_8_525um:6 46.8750
+7 pin_isobufsrc_8_525um:6 pin_isobufsrc_8_525um:7 46.8750
+8 pin_isobufsrc_8_525um:7 pin_isobufsrc_8_525um:8 46.8750
+9 pin_isobufsrc_8_525um:8 pin_isobufsrc_8_525um:9 46.8750
+10 pin_isobufsrc_8_525um:9 rcv_isobufsrc_8_525um:D 46.8750
+*END
+
+*D_NET pin_isobufsrc_8_1055um 2.389774
+*CONN
+*I drv_isobufsrc_8_1055um:X O
+*I rcv_isobufsrc_8_1055um:D I
+*CAP
+1 drv_isobufsrc_8_1055um:X 0.119489
+2 pin_isobufsrc_8_1055um:1 0.238977
+3 pin_isobufsrc_8_1055um:2 0.238977
+4 pin_isobufsrc_8_1055um:3 0.238977
+5 pin_isobufsrc_8_1055um:4 0.238977
+6 pin_isobufsrc_8_1055um:5 0.238977
+7 pin_isobufsrc_8_1055um:6 0.238977
+8 pin_isobufsrc_8_1055um:7 0.238977
+9 pin_isobufsrc_8_1055um:8 0.238977
+10 pin_isobufsrc_8_1055um:9 0.238977
+11 rcv_isobufsrc_8_1055um:D 0.119489
+*RES
+1 drv_isobufsrc_8_1055um:X pin_isobufsrc_8_1055um:1 94.1964
+2 pin_isobufsrc_8_1055um:1 pin_isobufsrc_8_1055um:2 94.1964
+3 pin_isobufsrc_8_1055um:2 pin_isobufsrc_8_1055um:3 94.1964
+4 pin_isobufsrc_8_1055um:3 pin_isobufsrc_8_1055um:4 94.1964
+5 pin_isobufsrc_8_1055um:4 pin_isobufsrc_8_1055um:5 94.1964
+6 pin_isobufsrc_8_1055um:5 pin_isobufsrc_8_1055um:6 94.1964
+7 pin_isobufsrc_8_1055um:6 pin_isobufsrc_8_1055um:7 94.1964
+8 pin_isobufsrc_8_1055um:7 pin_isobufsrc_8_1055um:8 94.1964
+9 pin_isobufsrc_8_1055um:8 pin_isobufsrc_8_1055um:9 94.1964
+10 pin_isobufsrc_8_1055um:9 rcv_isobufsrc_8_1055um:D 94.1964
+*END
+
+*D_NET pin_clkbufkapwr_4_525um 1.189224
+*CONN
+*I drv_clkbufkapwr_4_525um:X O
+*I rcv_clkbufkapwr_4_525um:D I
+*CAP
+1 drv_clkbufkapwr_4_525um:X 0.059461
+2 pin_clkbufkapwr_4_525um:1 0.118922
+3 pin_clkbufkapwr_4_525um:2 0.118922
+4 pin_clkbufkapwr_4_525um:3 0.118922
+5 pin_clkbufkapwr_4_525um:4 0.118922
+6 pin_clkbufkapwr_4_525um:5 0.118922
+7 pin_clkbufkapwr_4_525um:6 0.118922
+8 pin_clkbufkapwr_4_525um:7 0.118922
+9 pin_clkbufkapwr_4_525um:8 0.118922
+10 pin_clkbufkapwr_4_525um:9 0.118922
+11 rcv_clkbufkapwr_4_525um:D 0.059461
+*RES
+1 drv_clkbufkapwr_4_525um:X pin_clkbufkapwr_4_525um:1 46.8750
+2 pin_clkbufkapwr_4_525um:1 pin_clkbufkapwr_4_525um:2 46.8750
+3 pin_clkbufkapwr_4_525um:2 pin_clkbufkapwr_4_525um:3 46.8750
+4 pin_clkbufkapwr_4_525um:3 pin_clkbufkapwr_4_525um:4 46.8750
+5 pin_clkbufkapwr_4_525um:4 pin_clkbufkapwr_4_525um:5 46.8750
+6 pin_clkbufkapwr_4_525um:5 pin_clkbufkapwr_4_525um:6 46.8750
+7 pin_clkbufkapwr_4_525um:6 pin_clkbufkapwr_4_525um:7 46.8750
+8 pin_clkbufkapwr_4_525um:7 pin_clkbufkapwr_4_525um:8 46.8750
+9 pin_clkbufkapwr_4_525um:8 pin_clkbufkapwr_4_525um:9 46.8750
+10 pin_clkbufkapwr_4_525um:9 rcv_clkbufkapwr_4_525um:D 46.8750
+*END
+
+*D_NET pin_clkbufkapwr_4_1055um 2.389774
+*CONN
+*I drv_clkbufkapwr_4_1055um:X O
+*I rcv_clkbufkapwr_4_1055um:D I
+*CAP
+1 drv_clkbufkapwr_4_1055um:X 0.119489
+2 pin_clkbufkapwr_4_1055um:1 0.238977
+3 pin_clkbufkapwr_4_1055um:2 0.238977
+4 pin_clkbufkapwr_4_1055um:3 0.238977
+5 pin_clkbufkapwr_4_1055um:4 0.238977
+6 pin_clkbufkapwr_4_1055um:5 0.238977
+7 pin_clkbufkapwr_4_1055um:6 0.238977
+8 pin_clkbufkapwr_4_1055um:7 0.238977
+9 pin_clkbufkapwr_4_1055um:8 0.238977
+10 pin_clkbufkapwr_4_1055um:9 0.238977
+11 rcv_clkbufkapwr_4_1055um:D 0.119489
+*RES
+1 drv_clkbufkapwr_4_1055um:X pin_clkbufkapwr_4_1055um:1 94.1964
+2 pin_clkbufkapwr_4_1055um:1 pin_clkbufkapwr_4_1055um:2 94.1964
+3 pin_clkbufkapwr_4_1055um:2 pin_clkbufkapwr_4_1055um:3 94.1964
+4 pin_clkbufkapwr_4_1055um:3 pin_clkbufkapwr_4_1055um:4 94.1964
+5 pin_clkbufkapwr_4_1055um:4 pin_clkbufkapwr_4_1055um:5 94.1964
+6 pin_clkbufkapwr_4_1055um:5 pin_clkbufkapwr_4_1055um:6 94.1964
+7 pin_clkbufkapwr_4_1055um:6 pin_clkbufkapwr_4_1055um:7 94.1964
+8 pin_clkbufkapwr_4_1055um:7 pin_clkbufkapwr_4_1055um:8 94.1964
+9 pin_clkbufkapwr_4_1055um:8 pin_clkbufkapwr_4_1055um:9 94.1964
+10 pin_clkbufkapwr_4_1055um:9 rcv_clkbufkapwr_4_1055um:D 94.1964
 *END

@@ -37,10 +37,22 @@ test cli-ramp-7 {a bad direction is named} -body {
 test cli-cmd-1 {an unknown command} -body {
     usfx fly
 } -result {1 {usfx: usage: usfx run|point|ramp ... (unknown command "fly")}}
-test cli-point-1 {a driver of the study without a net deck yet is refused by name} -body {
-    usfx point --driver lpflow_inputiso0p_1 --length 100 --victim-slew 50 --aggressor-slew 20 \
-        --offset 200 --direction opposite
-} -result {1 {usfx: point: driver lpflow_inputiso0p_1 has no net deck yet (now: lpflow_isobufsrc_1, lpflow_isobufsrc_8)}}
+test cli-point-1 {every driver of the study has a net deck: clkbufkapwr_4 (no SLEEP pin, KAPWR at VPWR), a falling victim} -body {
+    lassign [usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 --aggressor-slew 20 \
+        --offset 100 --direction opposite --edge fall --out [file join [tcltest::temporaryDirectory] cli_point_clkbuf]] rc out
+    set lines [split [string trim $out] \n]
+    set d [dict create]
+    foreach a [split [lindex $lines end-1] ,] b [split [lindex $lines end] ,] { dict set d $a $b }
+    list $rc [dict get $d driver] [dict get $d edge] \
+        [expr {[dict get $d delay_sf0_ps] < [dict get $d delay_sf1_ps] && [dict get $d delay_sf1_ps] < [dict get $d delay_sf3_ps]}] \
+        [expr {[dict get $d sf_exact] >= -1 && [dict get $d sf_exact] <= 3}]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] cli_point_clkbuf]
+} -result {0 lpflow_clkbufkapwr_4 fall 1 1}
+test cli-run-1 {an unknown sample and an unknown key of run are refused by name} -body {
+    list [usfx run --sample nightly --out [file join [tcltest::temporaryDirectory] cli_run]] \
+        [usfx run --speed 3]
+} -result {{1 {usfx: job: unknown sample "nightly" (known: ci)}} {1 {usfx: usfx run: unknown key -speed}}}
 test cli-point-2 {a cell that is no driver of the study} -body {
     usfx point --driver lpflow_bleeder_1 --length 100 --victim-slew 50 --aggressor-slew 20 \
         --offset 200 --direction opposite

@@ -24,10 +24,12 @@ proc ::approx_match {expected actual} {
 }
 customMatch approx ::approx_match
 
-# The main job, shared by every test file that needs it: it runs afresh, once per test
-# session (tests/all.tcl sets USFX_TEST_SESSION), into build/test-job with one worker per
-# core, through bin/usfx run as the README runs it; later files of the session read its
-# result. A developer may point USFX_TEST_JOB at the result.tcldict of an earlier run to
+# The main job's fixed CI sample (usfx::config::ci_sample: every driver at one length
+# and one slew pair, both edges and directions, with the held-out pair), shared by every
+# test file that needs it: it runs afresh, once per test session (tests/all.tcl sets
+# USFX_TEST_SESSION), into build/test-job with one worker per core, through
+# `bin/usfx run --sample ci`; later files of the session read its result. A developer may
+# point USFX_TEST_JOB at the result.tcldict of an earlier run to
 # skip the run (never in CI).
 proc ::job {} {
     if {[info exists ::usfx_job]} { return $::usfx_job }
@@ -49,7 +51,7 @@ proc ::job {} {
         }
         if {$session eq "none" || $have ne $session || ![file exists $result]} {
             file delete -force $out $stamp
-            exec tclsh [file join $::usfx_root bin usfx] run --out $out >@ stdout 2>@ stderr
+            exec tclsh [file join $::usfx_root bin usfx] run --sample ci --out $out >@ stdout 2>@ stderr
             set fh [open $stamp w]
             puts $fh $session
             close $fh

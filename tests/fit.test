@@ -155,4 +155,20 @@ test fit-within-4 {a negative reference: the bound uses its magnitude} -body {
     usfx::fit::within -105 -100 5 2
 } -match approx -result {pass 1 error_ps -5.0 error_pct -5.0 bound_ps 5.0}
 
+test fit-extrapolate-1 {inside the grid as interp; beyond either end along the end segment} -body {
+    list [usfx::fit::extrapolate {0 1 2} {100 200 250} 1.5] [usfx::fit::extrapolate {0 1 2} {100 200 250} -0.5] \
+        [usfx::fit::extrapolate {0 1 2} {100 200 250} 3]
+} -match approx -result {225.0 50.0 300.0}
+
+test fit-wanted-1 {a target below the whole curve: the fit sits at the grid's floor, wanted goes below it} -body {
+    set c [list [dict create ks {-0.4 0 1 2} ds {80 100 150 200} target_ps 70]]
+    set f [usfx::fit::factor -cases $c -resolution 0.001]
+    list [dict get $f factor] [dict get $f at_bound] [usfx::fit::wanted -cases $c -resolution 0.001]
+} -match approx -result {-0.4 1 -0.6}
+
+test fit-wanted-2 {a target inside the grid: wanted is the fit} -body {
+    set c [list [dict create ks {-0.4 0 1 2} ds {80 100 150 200} target_ps 175]]
+    list [dict get [usfx::fit::factor -cases $c -resolution 0.001] factor] [usfx::fit::wanted -cases $c -resolution 0.001]
+} -match approx -result {1.5 1.5}
+
 cleanupTests

@@ -28,15 +28,24 @@ test flow-sta-1 {OpenSTA reads the Liberty, the netlist, both SPEF and the SDF: 
     file delete -force [file join [tcltest::temporaryDirectory] flow_sta]
 } -result 0
 
-test flow-yosys-1 {Yosys maps the small design with the written library: latch, AND-NOT, inverter} -body {
+test flow-yosys-1 {Yosys maps the small design with the written library: the latch and an AND-NOT of the library, every cell one of it} -body {
     set f [dict get $J files]
     set y [usfx::sta::yosys_map -dir [file join [tcltest::temporaryDirectory] flow_yosys] \
         -liberty [list [dict get $f liberty]] \
         -design [list [file join $::usfx_root designs andnot_or_latch.v]] -top andnot_or_latch]
-    lsort [dict keys [dict get $y cells]]
+    set cells [dict keys [dict get $y cells]]
+    set fn [dict create]
+    foreach c [dict get $J liberty cells] {
+        foreach p [dict get $c pins] {
+            if {[dict exists $p function]} { dict set fn [dict get $c name] [dict get $p function] }
+        }
+    }
+    set fns [lmap c $cells {expr {[dict exists $fn $c] ? [dict get $fn $c] : [continue]}}]
+    list [expr {"sky130_fd_sc_hd__lpflow_inputisolatch_1" in $cells}] [expr {"(A&!SLEEP)" in $fns}] \
+        [expr {[llength $fns] == [llength $cells]}]
 } -cleanup {
     file delete -force [file join [tcltest::temporaryDirectory] flow_yosys]
-} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_isobufsrc_1}
+} -result {1 1 1}
 
 test flow-plots-1 {the job draws its two plots as PNG} -body {
     lmap k {plot_setup plot_hold} {
@@ -47,13 +56,13 @@ test flow-plots-1 {the job draws its two plots as PNG} -body {
     }
 } -result {1 1}
 
-test flow-lvs-1 {every extracted cell matched LVS} -body {
+test flow-lvs-1 {every extracted cell matched LVS: the five drivers, the receiver, the inverter} -body {
     set bad {}
     dict for {c e} [dict get $J cells] {
         if {[dict get $e lvs] ne "match"} { lappend bad $c }
     }
-    list [dict size [dict get $J cells]] $bad
-} -result {5 {}}
+    list [lsort [dict keys [dict get $J cells]]] $bad
+} -result {{lpflow_clkbufkapwr_4 lpflow_clkinvkapwr_1 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_inputisolatch_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8} {}}
 
 test flow-thresholds-1 {the job measured with the kit header's thresholds} -body {
     dict get $J thresholds
@@ -72,13 +81,19 @@ test flow-points-1 {points.csv has the issue's columns, in order, then edge and 
     set head
 } -result {driver length_um victim_slew_ps aggressor_slew_ps offset_ps direction edge delay_coupled_ps delay_sf0_ps delay_sf1_ps delay_sf2_ps delay_sf3_ps sf_exact delay_exact_ps sf_fit delay_fit_ps heldout noise}
 
-test flow-points-2 {the sample covers both lengths, edges, directions, training and held-out} -body {
-    set keys {}
+test flow-points-2 {the CI sample holds every driver at one length and one training slew pair, both edges and directions, and the held-out pair} -body {
+    set keys [dict create]
+    set lens [dict create]
     foreach r $rows {
-        dict set keys [list [dict get $r length_um] [dict get $r edge] [dict get $r direction] [dict get $r heldout]] 1
+        dict set keys [list [dict get $r driver] [dict get $r edge] [dict get $r direction] [dict get $r heldout] \
+            [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]] 1
+        dict set lens [dict get $r driver] [dict get $r length_um] 1
     }
-    lsort [dict keys $keys]
-} -result {{100.0 fall opposite 0} {100.0 fall opposite 1} {100.0 fall same 0} {100.0 fall same 1} {100.0 rise opposite 0} {100.0 rise opposite 1} {100.0 rise same 0} {100.0 rise same 1} {160.0 fall opposite 0} {160.0 fall opposite 1} {160.0 fall same 0} {160.0 fall same 1} {160.0 rise opposite 0} {160.0 rise opposite 1} {160.0 rise same 0} {160.0 rise same 1}}
+    set per [dict create]
+    dict for {k -} $keys { dict incr per [lindex $k 0] }
+    list [dict keys $per] [lsort -unique [dict values $per]] [lsort -unique [lmap {d l} $lens {dict size $l}]] \
+        [lsort -unique [lmap k [dict keys $keys] {lrange $k 3 5}]]
+} -result {{lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} 8 1 {{0 400.0 20.0} {1 150.0 100.0}}}
 
 test flow-points-3 {folded delays grow with the factor on every row} -body {
     set bad 0
@@ -101,23 +116,140 @@ test flow-points-4 {exact factors lie within the ramp bounds [-1, 3]; empty exac
     set bad
 } -result 0
 
-test flow-points-5 {opposite switching slows the victim past a quiet neighbour (factor 1) at its worst offset} -body {
+test flow-points-5 {opposite switching at each pair's worst offset: between the folds at 0 and at the grid's top, and past the habit (2) on every rising victim} -body {
     set worst [dict create]
     foreach r $rows {
         if {[dict get $r direction] ne "opposite" || [dict get $r noise]} continue
-        set k [list [dict get $r length_um] [dict get $r edge] [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
-        if {![dict exists $worst $k] || [dict get $r delay_coupled_ps] > [lindex [dict get $worst $k] 0]} {
-            dict set worst $k [list [dict get $r delay_coupled_ps] [dict get $r delay_sf2_ps]]
+        set k [list [dict get $r driver] [dict get $r length_um] [dict get $r edge] [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
+        if {![dict exists $worst $k] || [dict get $r delay_coupled_ps] > [dict get $worst $k delay_coupled_ps]} {
+            dict set worst $k $r
         }
     }
-    set bad 0
-    dict for {k v} $worst { if {[lindex $v 0] <= [lindex $v 1]} { incr bad } }
+    set bad {}
+    dict for {k r} $worst {
+        set c [dict get $r delay_coupled_ps]
+        # The study's curves are keyed by the job's numbers (points.csv writes them with a decimal).
+        set byl [dict get $J study curves [dict get $r driver]]
+        set len [lindex [lmap l [dict keys $byl] {expr {$l == [dict get $r length_um] ? $l : [continue]}}] 0]
+        set vs [lindex [lmap v [dict keys [dict get $byl $len]] {expr {$v == [dict get $r victim_slew_ps] ? $v : [continue]}}] 0]
+        set curve [dict get $byl $len $vs [dict get $r edge]]
+        if {$c <= [dict get $r delay_sf0_ps] || $c >= [lindex [dict get $curve ds] end]} { lappend bad $k }
+        if {[dict get $r edge] eq "rise" && $c <= [dict get $r delay_sf2_ps]} { lappend bad "$k below 2" }
+    }
     list [dict size $worst] $bad
-} -result {20 0}
+} -result {20 {}}
 
 test flow-offsets-1 {every slew pair's extreme is bracketed by the offsets the job ran} -body {
     dict get $J study unbracketed
 } -result {}
+
+# ---------------------------------------------------------------- the switch-factor table
+set tcsv [split [string trim [readfile [dict get $J files switch_factors]]] \n]
+set thead [split [lindex $tcsv 0] ,]
+set trows [lmap line [lrange $tcsv 1 end] {
+    set d [dict create]
+    foreach k $thead v [split $line ,] { dict set d $k $v }
+    set d
+}]
+
+test flow-table-1 {switch_factors.csv: its columns, one row per driver x length x edge x view} -body {
+    set keys [lsort -unique [lmap r $trows {list [dict get $r driver] [dict get $r length_um] [dict get $r edge] [dict get $r view]}]]
+    list $thead [llength $trows] [llength $keys]
+} -result {{driver length_um edge view factor floor wanted_factor fit_rms_pct fit_worst_pct err_sf2_pct err_sf3_pct err_exact_pct worst_victim_slew_ps worst_aggressor_slew_ps worst_offset_ps delay_coupled_ps delay_folded_ps err_folded_pct noise_points coupled_points} 20 20}
+
+test flow-table-2 {each row agrees with points.csv: the factor is the rows' sf_fit (or below_floor at the floor), the 2 and 3 errors and the worst point are the training extremes', the noise count the rows'} -body {
+    set bad {}
+    set floor [lindex [dict get $J study ks] 0]
+    foreach t $trows {
+        dict with t {}
+        set dir [expr {$view eq "setup" ? "opposite" : "same"}]
+        set mine [lmap r $rows {expr {[dict get $r driver] eq $driver && [dict get $r length_um] == $length_um
+            && [dict get $r edge] eq $edge && [dict get $r direction] eq $dir ? $r : [continue]}}]
+        set sff [lsort -unique [lmap r $mine {dict get $r sf_fit}]]
+        if {$factor eq "below_floor"} {
+            if {abs($sff - $floor) > 1e-3} { lappend bad "$driver $length_um $edge $view: below_floor but sf_fit $sff" }
+            if {$wanted_factor >= $floor} { lappend bad "$driver $length_um $edge $view: wants $wanted_factor, not below the floor" }
+        } elseif {abs($sff - $factor) > 1e-9} { lappend bad "$driver $length_um $edge $view: factor $factor, sf_fit $sff" }
+        set ext {}
+        foreach r $mine {
+            if {[dict get $r noise] || [dict get $r heldout]} continue
+            if {$ext eq "" || ($view eq "setup" ? [dict get $r delay_coupled_ps] > [dict get $ext delay_coupled_ps]
+                                                : [dict get $r delay_coupled_ps] < [dict get $ext delay_coupled_ps])} { set ext $r }
+        }
+        set c [dict get $ext delay_coupled_ps]
+        foreach {col k} {err_sf2_pct 2 err_sf3_pct 3} {
+            set e [expr {100.0 * ([dict get $ext delay_sf${k}_ps] - $c) / $c}]
+            if {abs($e - [set $col]) > 0.02} { lappend bad "$driver $length_um $edge $view: $col [set $col], points.csv $e" }
+        }
+        # The worst point: a training row at the extreme (ties within points.csv's 0.01 ps
+        # rounding may pick either), at its offset, with its delays.
+        set at [lmap r $mine {expr {![dict get $r noise] && ![dict get $r heldout]
+            && abs([dict get $r delay_coupled_ps] - $c) <= 0.011 && [dict get $r offset_ps] == $worst_offset_ps ? $r : [continue]}}]
+        if {![llength $at] || abs($delay_coupled_ps - [dict get [lindex $at 0] delay_coupled_ps]) > 0.01
+            || abs($delay_folded_ps - [dict get [lindex $at 0] delay_fit_ps]) > 0.01} {
+            lappend bad "$driver $length_um $edge $view: worst point differs from points.csv"
+        }
+        set n [llength [lmap r $mine {expr {[dict get $r noise] ? 1 : [continue]}}]]
+        if {$n != $noise_points || [llength $mine] != $coupled_points} { lappend bad "$driver $length_um $edge $view: noise $noise_points/$coupled_points, points.csv $n/[llength $mine]" }
+    }
+    set bad
+} -result {}
+
+test flow-table-3 {report.txt opens with the switch-factor table and one plain sentence per driver} -body {
+    set text [readfile [dict get $J files report]]
+    set first [lindex [regexp -all -inline -line {^\d+\. .*$} $text] 0]
+    set sentences [lmap d [dict get $J job drivers] {
+        regexp -- "\n  $d \\(\[0-9 and]+ um\\): for setup assume a switch factor of \[0-9.]+ " $text
+    }]
+    list $first $sentences
+} -result {{1. Switch factors (switch_factors.csv; one row per driver, length, edge and view)} {1 1 1 1 1}}
+
+test flow-table-4 {the sentence: the setup factor to assume is the largest fit rounded up to 0.1; below the floor it says no fold is safe for hold} -body {
+    set rows [list \
+        {view setup edge fall factor 2.579 fold_factor 2.579 wanted_factor 2.579 err_sf2_pct -8.5 err_sf3_pct 6.2} \
+        {view setup edge rise factor 3.000 fold_factor 3.000 wanted_factor 3.000 err_sf2_pct -24.6 err_sf3_pct 0.1} \
+        {view setup edge rise factor 2.979 fold_factor 2.979 wanted_factor 2.979 err_sf2_pct -25.8 err_sf3_pct 0.6} \
+        {view hold factor below_floor fold_factor -0.373 floor -0.373 wanted_factor -0.512 fit_worst_pct 25.4}]
+    usfx::report::sentence lpflow_x {100 160} $rows
+} -result {lpflow_x (100 and 160 um): for setup assume a switch factor of 3.0 (fitted, over its lengths: rise 2.98 to 3.00, fall 2.58); the habit, 2, is up to 26% optimistic at the worst offset and 3 at most 6% pessimistic; for hold no folded factor is safe: the coupled runs want -0.51, below the floor -0.373 a ground capacitance can carry, and the floor is still up to 25% optimistic; time hold on the best coupled delays (points.csv), not on a folded SPEF.}
+
+test flow-table-5 {assume: rounds up to 0.1, never below the largest fit} -body {
+    list [usfx::report::assume {2.579 3.000}] [usfx::report::assume {2.601}] [usfx::report::assume {2.6}]
+} -result {3.0 2.7 2.6}
+
+# ---------------------------------------------------------------- sample lengths
+
+test flow-lengths-1 {each driver's lengths follow its own limits: 40% of min(L_cap, L_tr), rounded down to 5 um, recomputed here from the job's Liberty and sweep} -body {
+    set pu [dict get $J perunit]
+    set pin [usfx::flow::pin_cap_ff [dict get $J liberty] [dict get $J cells [dict get $J job receiver] subckt] D]
+    set maxtr [expr {1000.0 * [dict get $J job limits max_transition_ns]}]
+    set bad {}
+    dict for {drv l} [dict get $J limits] {
+        set mc [usfx::flow::max_cap_ff [dict get $J liberty] [dict get $J cells $drv subckt]]
+        set lcap [expr {($mc - $pin) / ([dict get $pu cg_ff_per_um] + 3.0 * [dict get $pu cc_ff_per_um])}]
+        set ltr ""
+        foreach a [lrange [dict get $l sweep] 0 end-1] b [lrange [dict get $l sweep] 1 end] {
+            lassign $a la sa
+            lassign $b lb sb
+            if {$sb > $maxtr && $ltr eq ""} { set ltr [expr {$la + ($lb - $la) * ($maxtr - $sa) / ($sb - $sa)}] }
+        }
+        set lmax [expr {$ltr eq "" ? $lcap : min($lcap, $ltr)}]
+        set want [expr {int(floor(0.4 * $lmax / 5.0)) * 5}]
+        if {abs($lcap - [dict get $l lcap_um]) > 1e-6 * $lcap || [dict get $l lengths_um] ne $want} {
+            lappend bad "$drv: L_cap [dict get $l lcap_um] (here $lcap), lengths [dict get $l lengths_um] (here $want)"
+        }
+        if {[lindex [dict get $l sweep] end 0] < $lcap - 0.05} { lappend bad "$drv: the sweep stops short of L_cap" }
+    }
+    list [dict size [dict get $J limits]] $bad
+} -result {5 {}}
+
+test flow-lengths-2 {the nets the study ran are the rule's} -body {
+    set want {}
+    foreach drv [dict get $J job drivers] {
+        foreach len [dict get $J limits $drv lengths_um] { lappend want [list $drv $len] }
+    }
+    expr {$want eq [dict get $J nets]}
+} -result 1
 
 # ---------------------------------------------------------------- figures and the gap list
 proc gap_ids {} {
@@ -145,9 +277,22 @@ test flow-gaps-2 {a figure the job judges unmet is in GAPS, and a met one is not
     set wrong
 } -result {}
 
-test flow-gaps-3 {the figures the job judges are the ones the study has: held-out, SDF, OpenSTA, each view} -body {
+test flow-gaps-3 {the figures the job judges: the held-out check per view and driver, SDF and OpenSTA per side} -body {
     lsort [dict keys [dict get $J figures]]
-} -result {heldout.hold heldout.setup sdf.max sdf.min sta.max sta.min}
+} -result {heldout.hold.lpflow_clkbufkapwr_4 heldout.hold.lpflow_inputiso0p_1 heldout.hold.lpflow_inputiso1p_1 heldout.hold.lpflow_isobufsrc_1 heldout.hold.lpflow_isobufsrc_8 heldout.setup.lpflow_clkbufkapwr_4 heldout.setup.lpflow_inputiso0p_1 heldout.setup.lpflow_inputiso1p_1 heldout.setup.lpflow_isobufsrc_1 heldout.setup.lpflow_isobufsrc_8 sdf.max sdf.min sta.max sta.min}
+
+test flow-gaps-6 {the full matrix's figures (samples/report.txt) agree with GAPS too: unmet ones have a row, met ones none} -body {
+    set text [readfile [file join $::usfx_root samples report.txt]]
+    set at [string first "Figures\n" $text]
+    set wrong {}
+    set n 0
+    foreach line [split [string range $text $at end] \n] {
+        if {![regexp {^\s+(\S+)\s+(met|NOT MET)\s} $line -> f status]} continue
+        incr n
+        if {($status eq "met") == ($f in [gap_ids])} { lappend wrong "$f $status" }
+    }
+    list [expr {$n > 0}] $wrong
+} -result {1 {}}
 
 test flow-gaps-4 {Liberty against the kit's shipped tt tables: a table outside 10% median is the GAPS row liberty.extracted} -body {
     set kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
@@ -171,8 +316,8 @@ test flow-gaps-4 {Liberty against the kit's shipped tt tables: a table outside 1
     }
     list $n [expr {[llength $fails] > 0}] [expr {"liberty.extracted" in [gap_ids]}]
 } -setup {
-    set limit [dict get $usfx::config::gates liberty_median_extracted_pct]
-} -result {12 1 1}
+    set limit [dict get $J job gates liberty_median_extracted_pct]
+} -result {24 1 1}
 
 test flow-gaps-5 {the rows for work not built yet: no glitch figure and no ss/ff corner exist} -body {
     list [dict exists [dict get $J figures] glitch.peak] \
@@ -184,46 +329,51 @@ test flow-gaps-5 {the rows for work not built yet: no glitch figure and no ss/ff
 test flow-limit-1 {a sample net's load just above the driver's max_capacitance fails, just below passes} -body {
     list [usfx::flow::check_load drv 100 3 82.407 82.408] \
         [catch {usfx::flow::check_load drv 100 3 82.409 82.408} m] $m
-} -result {1 1 {net of 100 um: load 82.409 fF at factor 3 exceeds drv max_capacitance 82.408 fF}}
+} -result {1 1 {net of drv, 100 um: load 82.409 fF at factor 3 exceeds its max_capacitance 82.408 fF}}
 
 test flow-limit-2 {every sample net stays within its driver's max_capacitance at the setup bound and the fit} -body {
     set pu [dict get $J perunit]
-    set drv [dict get $J cells [dict get $J job victim_driver] subckt]
     set rcv [dict get $J cells [dict get $J job receiver] subckt]
-    set maxcap [usfx::flow::max_cap_ff [dict get $J liberty] $drv]
     set pin [usfx::flow::pin_cap_ff [dict get $J liberty] $rcv D]
     set over {}
-    dict for {len f} [dict get $J study spef_factors] {
-        foreach k [list 3 [dict get $f max]] {
-            if {[usfx::wire::limits $pu -length_um $len -factor $k -pin_cap_ff $pin] > $maxcap} { lappend over $len/$k }
+    dict for {drv byl} [dict get $J study spef_factors] {
+        set maxcap [usfx::flow::max_cap_ff [dict get $J liberty] [dict get $J cells $drv subckt]]
+        dict for {len f} $byl {
+            foreach k [list 3 [dict get $f max]] {
+                if {[usfx::wire::limits $pu -length_um $len -factor $k -pin_cap_ff $pin] > $maxcap} { lappend over $drv/$len/$k }
+            }
         }
     }
     set over
 } -result {}
 
 test flow-limit-3 {a transition just above max_transition fails, just below passes} -body {
-    list [usfx::flow::check_slew 100 1499.9 1500.0] \
-        [catch {usfx::flow::check_slew 180 1500.1 1500.0} m] $m
-} -result {1 1 {net of 180 um: transition 1500.1 ps at the receiver pin exceeds max_transition 1500.0 ps}}
+    list [usfx::flow::check_slew drv 100 1499.9 1500.0] \
+        [catch {usfx::flow::check_slew drv 180 1500.1 1500.0} m] $m
+} -result {1 1 {net of drv, 180 um: transition 1500.1 ps at the receiver pin exceeds max_transition 1500.0 ps}}
 
 test flow-limit-4 {every sample net's receiver-pin transition is within max_transition} -body {
     set over {}
-    dict for {len s} [dict get $J study max_slew_ps] {
-        if {$s > 1000.0 * [dict get $usfx::config::limits max_transition_ns]} { lappend over $len }
+    set n 0
+    dict for {drv byl} [dict get $J study max_slew_ps] {
+        dict for {len s} $byl {
+            incr n
+            if {$s > 1000.0 * [dict get $J job limits max_transition_ns]} { lappend over $drv/$len }
+        }
     }
-    list [dict size [dict get $J study max_slew_ps]] $over
-} -result {2 {}}
+    list $n $over
+} -result {5 {}}
 
 # ---------------------------------------------------------------- gates just past their limits
 test flow-gate-path-1 {the path gate (10%): just past on each side fails, just inside passes} -body {
-    set g [dict get $usfx::config::gates path_delay_pct]
+    set g [dict get $J job gates path_delay_pct]
     lmap v [list [expr {100 + $g + 1e-6}] [expr {100 + $g - 1e-6}] [expr {100 - $g - 1e-6}] [expr {100 - $g + 1e-6}]] {
         dict get [usfx::fit::within_pct $v 100.0 $g] pass
     }
 } -result {0 1 0 1}
 
 test flow-gate-heldout-1 {the held-out gate (5% or 2 ps): relative bound just past on each side} -body {
-    set g $usfx::config::gates
+    set g [dict get $J job gates]
     set p [dict get $g heldout_delay_pct]
     set a [dict get $g heldout_delay_ps]
     set ref 1000.0
@@ -234,7 +384,7 @@ test flow-gate-heldout-1 {the held-out gate (5% or 2 ps): relative bound just pa
 } -result {0 1 0 1}
 
 test flow-gate-heldout-2 {the held-out gate (5% or 2 ps): absolute bound just past on each side} -body {
-    set g $usfx::config::gates
+    set g [dict get $J job gates]
     set p [dict get $g heldout_delay_pct]
     set a [dict get $g heldout_delay_ps]
     set ref 20.0
@@ -245,10 +395,10 @@ test flow-gate-heldout-2 {the held-out gate (5% or 2 ps): absolute bound just pa
 
 test flow-figures-1 {figures judge a model 10.01% off as unmet and 9.99% as met} -body {
     set study [dict create heldout {} paths [list \
-        [dict create length_um 100 edge rise triple max sdf_ps 110.01 coupled_ps 100.0] \
-        [dict create length_um 100 edge rise triple min sdf_ps 90.01 coupled_ps 100.0]]]
-    set sta [dict create max {100 {max_rise 89.99}} min {100 {min_rise 109.99}}]
-    set f [usfx::flow::figures $study $sta]
+        [dict create driver d length_um 100 edge rise triple max sdf_ps 110.01 coupled_ps 100.0] \
+        [dict create driver d length_um 100 edge rise triple min sdf_ps 90.01 coupled_ps 100.0]]]
+    set sta [dict create max {d {100 {max_rise 89.99}}} min {d {100 {min_rise 109.99}}}]
+    set f [usfx::flow::figures [dict get $J job] $study $sta]
     lmap k {sdf.max sdf.min sta.max sta.min} {dict get $f $k pass}
 } -result {0 1 0 1}
 
@@ -257,28 +407,39 @@ test flow-fault-1 {Cc written in pF instead of fF is caught on each net by its d
     set d [file join [tcltest::temporaryDirectory] fault_cc_pf]
     file mkdir $d
     set job [dict get $J job]
+    set nets [dict get $J nets]
     set fac [dict create]
-    dict for {len f} [dict get $J study spef_factors] { dict set fac $len [dict get $f max] }
+    dict for {drv byl} [dict get $J study spef_factors] {
+        dict for {len f} $byl { dict set fac $drv $len [dict get $f max] }
+    }
     set spef [usfx::spef::write_file [file join $d max.spef] \
-        [usfx::flow::spef_dict $job [dict get $J perunit] $fac max cc_pf]]
+        [usfx::flow::spef_dict $job $nets [dict get $J perunit] $fac max cc_pf]]
     set vt [dict get $job victim_slews_ps]
     set arr [usfx::flow::sta_arrivals [file join $d sta] [dict get $J files liberty] \
-        [dict get $J files verilog] $spef max [tcl::mathfunc::max {*}$vt] $job]
-    set f [usfx::flow::figures [dict get $J study] [dict create max $arr min [dict get $J sta min]]]
-    set caught {}
+        [dict get $J files verilog] $spef max [tcl::mathfunc::max {*}$vt] $job $nets]
+    set f [usfx::flow::figures $job [dict get $J study] [dict create max $arr min [dict get $J sta min]]]
+    set missed {}
     foreach p [dict get $J study paths] {
         if {[dict get $p triple] ne "max"} continue
-        set e [expr {100.0 * ([dict get $arr [dict get $p length_um] max_[dict get $p edge]] - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
-        lappend caught [expr {abs($e) > [dict get $usfx::config::gates path_delay_pct]}]
+        set e [expr {100.0 * ([dict get $arr [dict get $p driver] [dict get $p length_um] max_[dict get $p edge]] - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
+        if {abs($e) <= [dict get $job gates path_delay_pct]} { lappend missed "[dict get $p driver] [dict get $p edge]" }
     }
-    list [dict get $f sta.max pass] $caught
+    list [dict get $f sta.max pass] $missed
 } -cleanup {
     file delete -force $d
-} -result {0 {1 1 1 1}}
+} -result {0 {}}
 
-test flow-fault-2 {without the fault the same path meets the gate} -body {
-    dict get $J figures sta.max pass
-} -result 1
+test flow-fault-2 {without the fault the max paths outside the gate are only the sta.max GAPS row's (the strong drivers' falling edge), so the fault is caught on the others by it alone} -body {
+    set out {}
+    foreach p [dict get $J study paths] {
+        if {[dict get $p triple] ne "max"} continue
+        set a [dict get $J sta max [dict get $p driver] [dict get $p length_um] max_[dict get $p edge]]
+        if {abs(100.0 * ($a - [dict get $p coupled_ps]) / [dict get $p coupled_ps]) > [dict get $J job gates path_delay_pct]} {
+            lappend out "[dict get $p driver] [dict get $p edge]"
+        }
+    }
+    lsort $out
+} -result {{lpflow_clkbufkapwr_4 fall} {lpflow_isobufsrc_8 fall}}
 
 test flow-fault-3 {an unknown fault name is refused} -body {
     usfx::flow::run -out x -pdk_root x -workers 1 -fault cc_nf

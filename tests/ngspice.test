@@ -53,13 +53,13 @@ test ngspice-control-1 {the control text of one block with two sweeps} -body {
 set wr_vecnames
 option numdgt=9
 * block 4
-alterparam c=1
 foreach pa 1 2
  foreach pb 3 4
+  echo USFX_BEGIN b4 $pa $pb
+  alterparam c=1
   alterparam a=$pa
   alterparam b=$pb
   reset
-  echo USFX_BEGIN b4 $pa $pb
   tran 10p 2000p 0 10p
   meas tran m1 WHEN v(x)=0.5 RISE=1
   wrdata wave+b4+$pa+$pb v(x) v(y)
@@ -76,9 +76,9 @@ test ngspice-control-2 {a block without sweep: no loop, tag b0} -body {
 set wr_vecnames
 option numdgt=9
 * block 0
+echo USFX_BEGIN b0
 alterparam a=1
 reset
-echo USFX_BEGIN b0
 tran 5p 50p 0 5p
 wrdata wave+b0 v(x)
 echo USFX_END b0
@@ -154,6 +154,12 @@ test ngspice-assign-2 {every block once, with its own dict} -body {
 test ngspice-assign-3 {more workers than blocks: only workers with work} -body {
     llength [usfx::ngspice::assign [lmap n {3 1} {ng_block $n}] 4]
 } -result 2
+
+test ngspice-assign-5 {blocks weigh by points times time steps: one long run against many short ones} -body {
+    set long [dict create fixed {b 0} sweep {{a {1 2}}} tstep_ps 10 tstop_ps 20000]
+    set blocks [list $long {*}[lmap n {5 5 5} {ng_block $n}]]
+    lmap w [usfx::ngspice::assign $blocks 2] {lmap ib $w {lindex $ib 0}}
+} -result {0 {1 2 3}}
 
 test ngspice-assign-4 {one worker takes every block, in index order} -body {
     lmap ib [lindex [usfx::ngspice::assign [lmap n {1 4 2} {ng_block $n}] 1] 0] {lindex $ib 0}
@@ -349,6 +355,13 @@ test ngspice-run-4 {a template placeholder without a value is a deck error befor
         -blocks [list {fixed {c_ff 100 dr_ohm 0 r_ohm 1} sweep {} tstep_ps 10 tstop_ps 100}] \
         -params {r_ohm dr_ohm c_ff} -probes {a b} -meas {} -workers 1 }
 } -result {{USFX DECK} {deck rc.sp.tpl: placeholder {{VHI_V}} has no value}}
+
+test ngspice-run-5 {what ngspice says while a point's parameters are set (an unknown name) condemns that point: every alterparam is inside its section of the log} -constraints ngspice -body {
+    usfx::ngspice::run -dir [file join $::scratch unknown] -name rc.sp.tpl \
+        -template [ng_rc_template] -values {TITLE unknown VHI_V 1} \
+        -blocks [list {fixed {c_ff 100 dr_ohm 0 bogus_ohm 5} sweep {{r_ohm {1000 2000}}} tstep_ps 10 tstop_ps 1000}] \
+        -params {r_ohm dr_ohm c_ff bogus_ohm} -probes {a b} -meas {} -workers 1
+} -returnCodes error -match glob -result {point c_ff=100 dr_ohm=0 bogus_ohm=5 r_ohm=1000: ngspice said "*bogus_ohm*" (deck rc.sp.tpl w0/deck.cir)}
 
 file delete -force $::scratch
 cleanupTests

@@ -89,7 +89,7 @@ set ::code [dict create]
 proc code {key where value} { dict set ::code $key [list $where $value] }
 
 set cfg ::usfx::config
-set kitname [dict get [set ${cfg}::job] kit]
+set kitname [dict get [usfx::config::job] kit]
 code kit "config job kit" $kitname
 foreach k {library models_file} {
     code $k "usfx::kit::known $kitname $k" [dict get $::usfx::kit::known $kitname $k]
@@ -284,7 +284,21 @@ test spec-complete-4 {the groups below cover every key of the table} -body {
 # choice). A new config variable fails until it is placed in one of the two lists.
 set ::config_compared {corners corners_now corners_next thresholds_expected drivers receiver
     weak_hold sf_setup_bound sf_hold_bound sf_fixed gates ci_max_minutes sdc derate limits measure}
-set ::config_not_in_spec {job liberty_index}
+set ::config_not_in_spec {default_job ci_sample liberty_index}
+
+test spec-job-1 {the job dict every stage takes carries the compared figures unchanged (no module reads usfx::config's variables)} -body {
+    set j [usfx::config::job]
+    set bad {}
+    foreach v {gates limits sdc derate measure sf_setup_bound sf_hold_bound sf_fixed} {
+        if {[dict get $j $v] ne [set ::usfx::config::$v]} { lappend bad $v }
+    }
+    if {[dict get $j study_drivers] ne $::usfx::config::drivers} { lappend bad drivers }
+    if {[dict get $j corner_settings] ne [dict get $::usfx::config::corners [dict get $j corner]]} { lappend bad corner }
+    if {[dict get $j drivers] ne $::usfx::config::drivers} { lappend bad "default job drivers" }
+    if {[dict get $j receiver] ne $::usfx::config::receiver} { lappend bad receiver }
+    if {[dict get $j length_factor] != $::usfx::config::sf_setup_bound} { lappend bad length_factor }
+    set bad
+} -result {}
 
 test spec-complete-5 {every variable of usfx::config is compared or named as outside the spec} -body {
     lmap v [lsort [info vars ::usfx::config::*]] {
@@ -304,11 +318,11 @@ dict for {name pats} $::groups {
 
 # Thresholds of the kit's shipped Liberty header (tt PVT), read by usfx::kit::thresholds.
 testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && ![catch {
-    usfx::kit::locate -name [dict get $::usfx::config::job kit] -pdk_root $::env(PDK_ROOT)
+    usfx::kit::locate -name [dict get [usfx::config::job] kit] -pdk_root $::env(PDK_ROOT)
 }]}]
 
 test spec-threshold-2 {the kit's tt Liberty header gives the spec's thresholds} -constraints kit -body {
-    set kit [usfx::kit::locate -name [dict get $::usfx::config::job kit] -pdk_root $::env(PDK_ROOT)]
+    set kit [usfx::kit::locate -name [dict get [usfx::config::job] kit] -pdk_root $::env(PDK_ROOT)]
     set th [usfx::kit::thresholds $kit [dict get $::usfx::config::corners tt pvt]]
     set bad {}
     foreach {key from} {threshold.delay_pct delay_pct threshold.slew_lower_pct slew_lower_pct
@@ -385,7 +399,8 @@ proc sdc_compare {text} {
 }
 
 set ::ports {inputs {a sleep en} outputs {q}}
-set ::sdc_text [usfx::sdc::text -ports $::ports]
+set ::spec_job [usfx::config::job]
+set ::sdc_text [usfx::sdc::text -job $::spec_job -ports $::ports]
 set ::sdc_config [list $::usfx::config::sdc $::usfx::config::derate $::usfx::config::limits]
 
 test spec-sdctext-1 {the figures in the SDC text agree with the spec} -body {
@@ -427,7 +442,7 @@ set_max_transition 1.500 [current_design]
 }
 
 test sdc-text-2 {no ports: clock, derates and limit only} -body {
-    usfx::sdc::text -ports {inputs {} outputs {}}
+    usfx::sdc::text -job $::spec_job -ports {inputs {} outputs {}}
 } -result {# SDC written by Usfx (lib/usfx/sdc.tcl). Units: ns (the Liberty's time_unit).
 create_clock -name vclk -period 10.000
 set_timing_derate -late 1.000
@@ -440,19 +455,19 @@ test sdc-text-3 {-ports is required} -body {
 } -returnCodes error -result {usfx::sdc::text: missing -ports}
 
 test sdc-text-4 {-ports needs both keys} -body {
-    usfx::sdc::text -ports {inputs {a}}
+    usfx::sdc::text -job $::spec_job -ports {inputs {a}}
 } -returnCodes error -result {usfx::sdc::text: -ports has no key outputs}
 
 test sdc-text-5 {-ports with an unknown key} -body {
-    usfx::sdc::text -ports {inputs {a} outputs {} inouts {b}}
+    usfx::sdc::text -job $::spec_job -ports {inputs {a} outputs {} inouts {b}}
 } -returnCodes error -result {usfx::sdc::text: -ports has unknown key inouts (keys: inputs, outputs)}
 
 test sdc-text-6 {a bus bit is not a plain port name} -body {
-    usfx::sdc::text -ports {inputs {d[0]} outputs {}}
+    usfx::sdc::text -job $::spec_job -ports {inputs {d[0]} outputs {}}
 } -returnCodes error -result {usfx::sdc::text: port "d[0]" is not a plain name (letters, digits, _)}
 
 test sdc-text-7 {a port named twice} -body {
-    usfx::sdc::text -ports {inputs {a} outputs {q a}}
+    usfx::sdc::text -job $::spec_job -ports {inputs {a} outputs {q a}}
 } -returnCodes error -result {usfx::sdc::text: port a is named twice (in inputs and outputs)}
 
 test sdc-text-8 {a config value the fixed format would round is refused} -body {
@@ -516,7 +531,7 @@ test sdc-sta-2 {OpenSTA takes the derates (a derate of 1.05 is written back)} -c
 } -result {1 1}
 
 test sdc-sta-3 {a port the design lacks fails the log check} -constraints sta -body {
-    catch {read_sdc sta3 [usfx::sdc::text -ports {inputs {a nosuch} outputs {q}}]} msg opts
+    catch {read_sdc sta3 [usfx::sdc::text -job $::spec_job -ports {inputs {a nosuch} outputs {q}}]} msg opts
     list [dict get $opts -errorcode] [string match -nocase {sta: *sta.log: Warning*nosuch*} $msg]
 } -result {{USFX STA} 1}
 

@@ -13,7 +13,9 @@ proc st_error {script} {
 # The context of tests/cases/net_context.tcl: VDD 1.80 V, Cg 0.04 fF/um, Cc 0.1 fF/um
 # (-Cg/Cc = -0.4, floor -0.38), job vin_t50 1000 ps, settle 1000 ps + 40 ps/fF.
 set ::st_ctx [net_context]
-proc st_pt {args} { usfx::study::pt {*}$args }
+set ::st_job [dict get $::st_ctx job]
+# A point of the isobufsrc_1 net (the context's driver): mode len vs as off edge dir sf.
+proc st_pt {args} { usfx::study::pt lpflow_isobufsrc_1 {*}$args }
 
 # ---------------------------------------------------------------- instance
 
@@ -49,8 +51,8 @@ test study-context-2 {probes, far nodes, floor} -body {
 } -match approx -result {{vin ain v0 v10 a0 a10} v10 a10 -0.38 1.6666666667}
 
 test study-context-3 {a cell without a netlist} -body {
-    st_error { usfx::study::context -kit {models_file m} -job $::usfx::config::job \
-        -corner [usfx::config::corner tt] -thresholds $::net_thresholds -perunit $::net_perunit \
+    st_error { usfx::study::context -kit {models_file m} -job $::st_job -driver lpflow_isobufsrc_1 \
+        -thresholds $::net_thresholds -perunit $::net_perunit -settle_ps_per_ff 40 \
         -cells [dict remove $::net_cells lpflow_isobufsrc_8] }
 } -result {{USFX ARGS} {study: no netlist for cell lpflow_isobufsrc_8}}
 
@@ -71,7 +73,7 @@ foreach {edge dir levels} $::st_levels {
         incr i
         test study-params-$i "deck parameters: $edge $dir $mode" -body {
             usfx::study::deck_params $::st_ctx [st_pt $mode 180 50 300 -12.5 $edge $dir $sf]
-        } -result [concat {len_um 180 vslew_ps 50 aslew_ps 300 offset_ps -12.5} \
+        } -result [concat {length_um 180 victim_slew_ps 50 aggressor_slew_ps 300 offset_ps -12.5} \
             [list vin_from [lindex $levels 0] vin_to [lindex $levels 1] \
                  ain_from [lindex $levels 2] ain_to [lindex $levels 3] couple $couple sf $sf]]
     }
@@ -79,11 +81,11 @@ foreach {edge dir levels} $::st_levels {
 
 test study-params-fold-1 {a folded factor at -Cg/Cc cannot be folded} -body {
     st_error { usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 rise quiet -0.4] }
-} -result {{USFX FOLD} {point mode=folded len_um=100 vslew_ps=50 aslew_ps=20 offset_ps=0 edge=rise direction=quiet sf=-0.4: factor -0.4 leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded}}
+} -result {{USFX FOLD} {point driver=lpflow_isobufsrc_1 mode=folded length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 offset_ps=0 edge=rise direction=quiet sf=-0.4: factor -0.4 leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded}}
 
 test study-params-fold-2 {below -Cg/Cc} -body {
     usfx::study::deck_params $::st_ctx [st_pt folded 180 400 20 0 fall quiet -1]
-} -returnCodes error -result {point mode=folded len_um=180 vslew_ps=400 aslew_ps=20 offset_ps=0 edge=fall direction=quiet sf=-1: factor -1 leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded}
+} -returnCodes error -result {point driver=lpflow_isobufsrc_1 mode=folded length_um=180 victim_slew_ps=400 aggressor_slew_ps=20 offset_ps=0 edge=fall direction=quiet sf=-1: factor -1 leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded}
 
 test study-params-fold-3 {just above -Cg/Cc, and the floor, can be folded} -body {
     list [dict get [usfx::study::deck_params $::st_ctx [st_pt folded 100 50 20 0 rise quiet -0.399]] sf] \
@@ -106,9 +108,9 @@ test study-canon-1 {canon: deck parameters in the deck's order, as doubles} -bod
 
 # ---------------------------------------------------------------- grids, blocks
 
-set ::st_keys {len_um vslew_ps aslew_ps offset_ps}
+set ::st_keys {length_um victim_slew_ps aggressor_slew_ps offset_ps}
 proc st_ds {rows} {
-    lmap {l v a o} $rows {dict create len_um $l vslew_ps $v aslew_ps $a offset_ps $o}
+    lmap {l v a o} $rows {dict create length_um $l victim_slew_ps $v aggressor_slew_ps $a offset_ps $o}
 }
 # Every point a list of grids covers, as sorted rows.
 proc st_cover {grids} {
@@ -123,11 +125,11 @@ proc st_cover {grids} {
 
 test study-grids-1 {a full grid is one sweep} -body {
     usfx::study::grids [st_ds {100 50 20 0  100 50 20 10  100 400 20 0  100 400 20 10}] $::st_keys
-} -result {{{{len_um 100} {vslew_ps {50 400}} {aslew_ps 20} {offset_ps {0 10}}}}}
+} -result {{{{length_um 100} {victim_slew_ps {50 400}} {aggressor_slew_ps 20} {offset_ps {0 10}}}}}
 
 test study-grids-2 {three points that are not a grid: split on the first key with two values} -body {
     usfx::study::grids [st_ds {100 50 20 0  100 50 20 10  100 400 20 0}] $::st_keys
-} -result {{{{len_um 100} {vslew_ps 50} {aslew_ps 20} {offset_ps {0 10}}}} {{{len_um 100} {vslew_ps 400} {aslew_ps 20} {offset_ps 0}}}}
+} -result {{{{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps {0 10}}}} {{{length_um 100} {victim_slew_ps 400} {aggressor_slew_ps 20} {offset_ps 0}}}}
 
 test study-grids-3 {a scattered set: every point exactly once} -body {
     set rows {100 50 20 0  100 50 20 10  100 50 300 -5  180 50 20 0  180 400 300 7.5
@@ -148,51 +150,48 @@ test study-blocks-1 {points grouped by their fixed parameters, each block with i
     lmap b [usfx::study::blocks $::st_ctx $dp] {
         list [dict get $b fixed] [dict get $b sweep] [dict get $b tstep_ps] [dict get $b tstop_ps]
     }
-} -result {{{vin_from 0 vin_to 1.80 ain_from 0 ain_to 0 couple 0 sf 2} {{len_um 100} {vslew_ps 50} {aslew_ps 20} {offset_ps 0}} 10 3000} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{len_um 100} {vslew_ps 50} {aslew_ps 20} {offset_ps {0 10}}} 10 3400} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{len_um 180} {vslew_ps 50} {aslew_ps 20} {offset_ps 0}} 10 4500}}
+} -result {{{vin_from 0 vin_to 1.80 ain_from 0 ain_to 0 couple 0 sf 2} {{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps 0}} 10 3005.0} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps {0 10}}} 10 3405.0} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{length_um 180} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps 0}} 10 4505.0}}
 
 # ---------------------------------------------------------------- tstop_ps
 
 # vin_t50 1000 + offset + 1000 + 40 ps/fF * len * (Cg + k Cc), k = 3 coupled, max(1, sf)
-# folded; rounded up to 100 ps.
+# folded; rounded up to 100 ps, plus half the 10 ps step.
 test study-tstop-1 {coupled: 100 um 34 fF -> 3360 -> 3400; 180 um 61.2 fF -> 4448 -> 4500} -body {
-    list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{len_um 100}} 0] \
-        [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{len_um {100 180}}} 0]
-} -result {3400 4500}
+    list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{length_um 100}} 0] \
+        [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{length_um {100 180}}} 0]
+} -result {3405.0 4505.0}
 
 test study-tstop-2 {folded: grows with the factor (0.5 and 1 the same, 4 longer)} -body {
-    lmap sf {-0.3 0.5 1 4} { usfx::study::tstop_ps $::st_ctx [list couple 0 sf $sf] {{len_um 100}} 0 }
-} -result {2600 2600 2600 3800}
+    lmap sf {-0.3 0.5 1 4} { usfx::study::tstop_ps $::st_ctx [list couple 0 sf $sf] {{length_um 100}} 0 }
+} -result {2605.0 2605.0 2605.0 3805.0}
 
 test study-tstop-3 {grows with the latest offset} -body {
-    list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{len_um 100}} 250] \
-        [usfx::study::tstop_ps $::st_ctx {couple 0 sf 4} {{len_um 180}} 250]
-} -result {3700 5500}
+    list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{length_um 100}} 250] \
+        [usfx::study::tstop_ps $::st_ctx {couple 0 sf 4} {{length_um 180}} 250]
+} -result {3705.0 5505.0}
 
 # ---------------------------------------------------------------- fold_grid
 
 test study-fold-grid-1 {the job's grid with the floor below it} -body {
-    usfx::study::fold_grid $::st_ctx
+    usfx::study::fold_grid $::st_job [dict get $::st_ctx k_floor]
 } -result {-0.38 -0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
 
 test study-fold-grid-2 {holds 0 1 2 3 and starts at the floor} -body {
-    set ks [usfx::study::fold_grid $::st_ctx]
+    set ks [usfx::study::fold_grid $::st_job [dict get $::st_ctx k_floor]]
     list [lmap k {0 1 2 3} {expr {[lsearch -exact -real $ks $k] >= 0}}] \
         [expr {[lindex $ks 0] == round([dict get $::st_ctx k_floor] * 1e4) / 1e4}]
 } -result {{1 1 1 1} 1}
 
 test study-fold-grid-3 {a floor above the grid's lowest factor replaces the factors below it} -body {
-    set ctx [dict replace $::st_ctx k_floor -0.19]
-    usfx::study::fold_grid $ctx
+    usfx::study::fold_grid $::st_job -0.19
 } -result {-0.19 0 0.5 1 1.5 2 2.5 3 3.5 4}
 
 test study-fold-grid-4 {the job's factors sorted} -body {
-    set ctx [dict replace $::st_ctx job [dict replace [dict get $::st_ctx job] fold_factors {3 1 0 2 -0.1}]]
-    usfx::study::fold_grid $ctx
+    usfx::study::fold_grid [dict replace $::st_job fold_factors {3 1 0 2 -0.1}] [dict get $::st_ctx k_floor]
 } -result {-0.38 -0.1 0 1 2 3}
 
 test study-fold-grid-5 {a grid without 2} -body {
-    set ctx [dict replace $::st_ctx job [dict replace [dict get $::st_ctx job] fold_factors {0 1 3}]]
-    st_error { usfx::study::fold_grid $ctx }
+    st_error { usfx::study::fold_grid [dict replace $::st_job fold_factors {0 1 3}] [dict get $::st_ctx k_floor] }
 } -result {{USFX FIT} {the fold factors lack 2}}
 
 # ---------------------------------------------------------------- offsets
@@ -229,119 +228,145 @@ test study-offsets-5 {one offset is the centre} -body {
 
 # ---------------------------------------------------------------- refine, extreme
 
-# Coupled results of one slew pair (len 100, vs 50, as 20, rise): rows offset delay noise.
-proc st_C {dir rows} {
-    set C [dict create]
-    foreach {off d noise} $rows {
-        dict set C [usfx::study::pt coupled 100 50 20 $off rise $dir 1] \
-            [dict create delay_first_ps $d delay_last_ps $d crossings 1 noise $noise]
-    }
-    # Another pair, which must not count.
-    dict set C [usfx::study::pt coupled 100 400 20 15 rise $dir 1] \
-        [dict create delay_first_ps 1 delay_last_ps 999 crossings 1 noise 0]
-    return $C
+# The runs of one slew pair, sorted by offset: rows offset delay noise -> {offset delay noise}.
+proc st_R {rows} {
+    set out {}
+    foreach {off d noise} $rows { lappend out [list $off $d $noise] }
+    lsort -real -index 0 $out
 }
+set ::st_what "net lpflow_isobufsrc_1 length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 edge=rise opposite"
+proc st_refine {view rows count} { usfx::study::refine $::st_job $view [st_R $rows] $count $::st_what }
 
-test study-refine-1 {opposite, best inside: between its neighbours, not repeating it} -body {
-    usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 120 0 30 115 0 40 105 0}] 100 50 20 rise opposite 3
+test study-refine-1 {setup, best inside: between its neighbours, not repeating it} -body {
+    st_refine setup {0 100 0 10 110 0 20 120 0 30 115 0 40 105 0} 3
 } -result {15.0 25.0}
 
 test study-refine-2 {towards a noise neighbour on the right} -body {
-    usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 120 0 30 500 1}] 100 50 20 rise opposite 3
+    st_refine setup {0 100 0 10 110 0 20 120 0 30 500 1} 3
 } -result {22.5 25.0 27.5}
 
 test study-refine-3 {towards a noise neighbour on the left} -body {
-    usfx::study::refine [st_C opposite {0 900 1 10 130 0 20 120 0}] 100 50 20 rise opposite 3
+    st_refine setup {0 900 1 10 130 0 20 120 0} 3
 } -result {2.5 5.0 7.5}
 
 test study-refine-4 {best at the last offset: march outwards at 1, 2, 4 steps} -body {
-    usfx::study::refine [st_C opposite {0 100 0 10 110 0 20 130 0}] 100 50 20 rise opposite 3
+    st_refine setup {0 100 0 10 110 0 20 130 0} 3
 } -result {30.0 40.0 60.0}
 
 test study-refine-5 {best at the first offset: march outwards at 1, 2, 4 steps} -body {
-    usfx::study::refine [st_C opposite {0 140 0 10 110 0 20 100 0}] 100 50 20 rise opposite 3
+    st_refine setup {0 140 0 10 110 0 20 100 0} 3
 } -result {-10.0 -20.0 -40.0}
 
 test study-bracketed-1 {bracketed: neighbours on both sides, or a noise neighbour; not at an open end} -body {
-    list [usfx::study::bracketed [st_C opposite {0 100 0 10 130 0 20 110 0}] 100 50 20 rise opposite] \
-        [usfx::study::bracketed [st_C opposite {0 100 0 10 130 0 20 900 1}] 100 50 20 rise opposite] \
-        [usfx::study::bracketed [st_C opposite {0 100 0 10 110 0 20 130 0}] 100 50 20 rise opposite] \
-        [usfx::study::bracketed [st_C same {0 80 0 10 90 0 20 95 0}] 100 50 20 rise same]
+    list [usfx::study::bracketed $::st_job setup [st_R {0 100 0 10 130 0 20 110 0}] x] \
+        [usfx::study::bracketed $::st_job setup [st_R {0 100 0 10 130 0 20 900 1}] x] \
+        [usfx::study::bracketed $::st_job setup [st_R {0 100 0 10 110 0 20 130 0}] x] \
+        [usfx::study::bracketed $::st_job hold [st_R {0 80 0 10 90 0 20 95 0}] x]
 } -result {1 1 0 0}
 
-test study-refine-6 {same: towards the smallest first crossing} -body {
-    usfx::study::refine [st_C same {-10 90 0 0 80 0 10 85 0 20 95 0}] 100 50 20 rise same 3
+test study-refine-6 {hold: towards the smallest delay} -body {
+    st_refine hold {-10 90 0 0 80 0 10 85 0 20 95 0} 3
 } -result {-5.0 5.0}
 
 test study-refine-7 {never repeats an offset, run or just made (0.1 ps rounding)} -body {
-    usfx::study::refine [st_C opposite {0 100 0 20 120 0 20.2 500 1}] 100 50 20 rise opposite 3
+    st_refine setup {0 100 0 20 120 0 20.2 500 1} 3
 } -result {20.1}
 
 test study-refine-8 {the largest noise delay is ignored} -body {
-    usfx::study::refine [st_C opposite {0 100 0 10 900 1 20 120 0 30 110 0}] 100 50 20 rise opposite 1
+    st_refine setup {0 100 0 10 900 1 20 120 0 30 110 0} 1
 } -result {15.0}
 
 test study-refine-9 {every offset noise} -body {
-    st_error { usfx::study::refine [st_C opposite {0 100 1 10 110 1}] 100 50 20 rise opposite 3 }
-} -result {{USFX MEAS} {net len_um=100 vslew_ps=50 aslew_ps=20 edge=rise opposite: every offset run is noise}}
+    st_error { st_refine setup {0 100 1 10 110 1} 3 }
+} -result {{USFX MEAS} {net lpflow_isobufsrc_1 length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 edge=rise opposite: every offset run is noise}}
 
 test study-refine-10 {a single run: a Usfx error naming the net, not a Tcl expression error} -body {
-    st_error { usfx::study::refine [st_C opposite {0 100 0}] 100 50 20 rise opposite 3 }
-} -result {{USFX MEAS} {net len_um=100 vslew_ps=50 aslew_ps=20 edge=rise opposite: one offset run cannot be refined (the job needs two or more offsets)}}
+    st_error { st_refine setup {0 100 0} 3 }
+} -result {{USFX MEAS} {net lpflow_isobufsrc_1 length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 edge=rise opposite: one offset run cannot be refined (the job needs two or more offsets)}}
 
-proc st_heldout {C {half 0}} {
-    set h [dict create]
-    foreach p [dict keys $C] { dict set h $p $half }
-    return $h
-}
-
-test study-extreme-1 {opposite: the largest non-noise last crossing} -body {
-    set C [st_C opposite {0 100 0 10 900 1 20 120 0 30 110 0}]
-    usfx::study::extreme $C [st_heldout $C] 100 50 20 rise opposite 0
+test study-extreme-1 {setup: the largest non-noise delay} -body {
+    usfx::study::extreme $::st_job setup [st_R {0 100 0 10 900 1 20 120 0 30 110 0}] x
 } -result 120
 
-test study-extreme-2 {opposite takes delay_last_ps, same takes delay_first_ps} -body {
-    set C [dict create \
-        [usfx::study::pt coupled 100 50 20 0 rise opposite 1] {delay_first_ps 90 delay_last_ps 140 crossings 3 noise 0} \
-        [usfx::study::pt coupled 100 50 20 0 rise same 1] {delay_first_ps 70 delay_last_ps 75 crossings 1 noise 0} \
-        [usfx::study::pt coupled 100 50 20 5 rise same 1] {delay_first_ps 72 delay_last_ps 60 crossings 1 noise 0}]
-    list [usfx::study::extreme $C [st_heldout $C] 100 50 20 rise opposite 0] \
-        [usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0]
-} -result {140 70}
-
-test study-extreme-3 {same: the smallest first crossing} -body {
-    set C [st_C same {-10 90 0 0 80 0 10 85 0}]
-    usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0
+test study-extreme-3 {hold: the smallest} -body {
+    usfx::study::extreme $::st_job hold [st_R {-10 90 0 0 80 0 10 85 0}] x
 } -result 80
 
-test study-extreme-5 {same: a noise point (a glitch across 50% ahead of the driver) is left out} -body {
-    set C [st_C same {-20 15 1 -10 90 0 0 80 0 10 85 0}]
-    usfx::study::extreme $C [st_heldout $C] 100 50 20 rise same 0
+test study-extreme-5 {hold: a noise point (a glitch across 50% ahead of the driver) is left out} -body {
+    usfx::study::extreme $::st_job hold [st_R {-20 15 1 -10 90 0 0 80 0 10 85 0}] x
 } -result 80
 
-test study-extreme-4 {only points of the asked half} -body {
-    set C [st_C opposite {0 100 0 10 130 0}]
-    set h [st_heldout $C]
-    dict set h [usfx::study::pt coupled 100 50 20 10 rise opposite 1] 1
-    list [usfx::study::extreme $C $h 100 50 20 rise opposite 0] [usfx::study::extreme $C $h 100 50 20 rise opposite 1]
-} -result {100 130}
+test study-extreme-6 {all noise} -body {
+    st_error { usfx::study::extreme $::st_job setup [st_R {0 100 1 10 130 1}] $::st_what }
+} -result {{USFX MEAS} {net lpflow_isobufsrc_1 length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 edge=rise opposite: every offset run is noise}}
 
-test study-extreme-5 {all noise} -body {
-    set C [st_C opposite {0 100 1 10 130 1}]
-    st_error { usfx::study::extreme $C [st_heldout $C] 100 50 20 rise opposite 0 }
-} -result {{USFX MEAS} {net len_um=100 vslew_ps=50 aslew_ps=20 edge=rise opposite: no usable coupled point (all noise)}}
+test study-pairs-1 {by_pair: reduced points grouped by slew pair, sorted by offset; the pair's key from its point} -body {
+    set R [dict create \
+        [st_pt coupled 100 50 20 10 rise opposite 1] {delay_coupled_ps 120 noise 0} \
+        [st_pt coupled 100 50 20 -5 rise opposite 1] {delay_coupled_ps 110 noise 1} \
+        [st_pt coupled 100 400 20 0 rise opposite 1] {delay_coupled_ps 300 noise 0}]
+    set b [usfx::study::by_pair $R]
+    list [dict size $b] [dict get $b [usfx::study::pair lpflow_isobufsrc_1 100 rise opposite 50 20]]
+} -result {2 {{-5 110 1} {10 120 0}}}
+
+# ---------------------------------------------------------------- the view rule
+
+test study-views-1 {the view rule, from the job's measurement keys (the spec's measure.*)} -body {
+    usfx::study::views $::st_job
+} -result {setup {direction opposite crossing last extreme max triple max} hold {direction same crossing first extreme min triple min}}
+
+test study-views-2 {view_of, beyond} -body {
+    list [usfx::study::view_of $::st_job opposite] [usfx::study::view_of $::st_job same] \
+        [usfx::study::beyond $::st_job setup 2 1] [usfx::study::beyond $::st_job hold 2 1] \
+        [st_error { usfx::study::view_of $::st_job quiet }]
+} -result {setup hold 1 0 {{USFX ARGS} {no view bounds direction "quiet"}}}
+
+# A raw measurement: first and last crossings, their count, the driver pin, the
+# aggressor's start at the receiver pin.
+proc st_m {first last n drv start} {
+    dict create delay_first_ps $first delay_last_ps $last crossings $n drv_first_ps $drv agg_start_ps $start
+}
+
+test study-classify-1 {setup takes the last crossing, hold the first} -body {
+    list [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise opposite 1] [st_m 90 140 3 50 20]] \
+        [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise same 1] [st_m 70 75 1 50 20]]
+} -result {{view setup delay_coupled_ps 140 noise 0} {view hold delay_coupled_ps 70 noise 0}}
+
+test study-classify-2 {opposite: pushed back after the first crossing by a later aggressor is noise; a slow non-monotonic edge is not} -body {
+    list [dict get [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise opposite 1] [st_m 90 140 3 50 95]] noise] \
+        [dict get [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise opposite 1] [st_m 90 140 3 50 85]] noise] \
+        [dict get [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise opposite 1] [st_m 90 90 1 50 95]] noise]
+} -result {1 0 0}
+
+test study-classify-3 {same: any re-crossing, or the receiver pin ahead of the driver pin, is noise} -body {
+    list [dict get [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise same 1] [st_m 70 90 3 50 0]] noise] \
+        [dict get [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise same 1] [st_m 49 49 1 50 0]] noise] \
+        [dict get [usfx::study::classify $::st_job [st_pt coupled 100 50 20 0 rise same 1] [st_m 51 51 1 50 0]] noise]
+} -result {1 1 0}
 
 # ---------------------------------------------------------------- order
 
-test study-order-1 {report order: length, edge, direction, slews, offset (numbers as numbers)} -body {
+test study-order-1 {report order: driver (the job's order), length, edge, direction, slews, offset (numbers as numbers)} -body {
     set ps [list [st_pt coupled 180 50 20 0 fall opposite 1] [st_pt coupled 100 50 20 10 rise opposite 1] \
         [st_pt coupled 100 50 20 -5 rise opposite 1] [st_pt coupled 100 50 20 0 fall same 1] \
-        [st_pt coupled 100 400 20 0 fall opposite 1] [st_pt coupled 100 50 20 0 fall opposite 1]]
-    lmap p [lsort -command usfx::study::order $ps] {
+        [st_pt coupled 100 400 20 0 fall opposite 1] [st_pt coupled 100 50 20 0 fall opposite 1] \
+        [usfx::study::pt lpflow_inputiso0p_1 coupled 300 50 20 0 rise opposite 1]]
+    lmap p [lsort -command [list usfx::study::order [dict get $::st_job drivers]] $ps] {
         dict with p {}
-        list $len_um $edge $direction $vslew_ps $offset_ps
+        list [usfx::study::short $driver] $length_um $edge $direction $victim_slew_ps $offset_ps
     }
-} -result {{100 fall opposite 50 0} {100 fall opposite 400 0} {100 fall same 50 0} {100 rise opposite 50 -5} {100 rise opposite 50 10} {180 fall opposite 50 0}}
+} -result {{inputiso0p_1 300 rise opposite 50 0} {isobufsrc_1 100 fall opposite 50 0} {isobufsrc_1 100 fall opposite 400 0} {isobufsrc_1 100 fall same 50 0} {isobufsrc_1 100 rise opposite 50 -5} {isobufsrc_1 100 rise opposite 50 10} {isobufsrc_1 180 fall opposite 50 0}}
+
+# ---------------------------------------------------------------- plan
+
+test study-plan-1 {the plan of a two-driver, one-length job: folded points, pairs (training and held-out)} -body {
+    set job [usfx::config::job {drivers {lpflow_isobufsrc_1 lpflow_clkbufkapwr_4} lengths {um {50}}
+        victim_slews_ps {400} aggressor_slews_ps {20} edges {rise} directions {opposite same}}]
+    set P [usfx::study::plan $job {{lpflow_isobufsrc_1 50} {lpflow_clkbufkapwr_4 80}} -0.38]
+    set held [lmap {k v} [dict get $P pairs] {set v}]
+    list [llength [dict get $P ks]] [llength [dict get $P folded]] [dict size [dict get $P pairs]] \
+        [lsort -unique $held] [lindex [dict keys [dict get $P pairs]] 0]
+} -result {11 52 8 {0 1} {driver lpflow_isobufsrc_1 length_um 50 edge rise direction opposite victim_slew_ps 400 aggressor_slew_ps 20}}
 
 # ---------------------------------------------------------------- measure_point
 
@@ -365,6 +390,11 @@ proc st_wave {vin v0 v10 ain a10} {
     dict create time_ps $t vin [st_pwl $vin] ain [st_pwl $ain] v0 [st_pwl $v0] \
         v10 [st_pwl $v10] a0 [st_pwl $a10] a10 [st_pwl $a10]
 }
+# measure_point, then the reduce stage (classify) on the same point.
+proc st_reduced {p w} {
+    set m [usfx::study::measure_point $::st_ctx $p $w]
+    dict merge $m [usfx::study::classify $::st_job $p $m]
+}
 # Victim input 50 % at 1000 ps, driver pin at 1100 ps.
 set ::st_vin {0 0 950 0 1050 1.8}
 set ::st_v0  {0 0 1050 0 1150 1.8}
@@ -372,20 +402,20 @@ set ::st_v0  {0 0 1050 0 1150 1.8}
 test study-mpoint-1 {a quiet folded rise: delays from the input's 50 %, slew at the receiver} -body {
     set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8} {0 0} {0 0}]
     usfx::study::measure_point $::st_ctx [st_pt folded 100 50 20 0 rise quiet 1] $w
-} -match approx -result {delay_first_ps 200.0 delay_last_ps 200.0 crossings 1 noise 0 drv_first_ps 100.0 drv_last_ps 100.0 far_t50_ps 200.0 far_slew_ps 120.0}
+} -match approx -result {delay_first_ps 200.0 delay_last_ps 200.0 crossings 1 drv_first_ps 100.0 drv_last_ps 100.0 far_t50_ps 200.0 far_slew_ps 120.0}
 
 test study-mpoint-2 {opposite: pushed back after its first crossing by a late aggressor is noise} -body {
     # Victim at the receiver: 50 % rising at 1200, falling at 1350, rising at 1450.
     # Aggressor falls: input 50 % at 1200; receiver pin leaves 80 % at 1290 (> 1200).
     set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} \
         {0 1.8 1150 1.8 1250 0} {0 1.8 1250 1.8 1450 0}]
-    usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 200 rise opposite 1] $w
-} -match approx -result {delay_first_ps 200.0 delay_last_ps 450.0 crossings 3 noise 1 drv_first_ps 100.0 drv_last_ps 100.0 far_t50_ps 450.0 far_slew_ps 60.0 agg_t50_ps 150.0 agg_slew_ps 120.0 agg_start_ps 290.0}
+    st_reduced [st_pt coupled 100 50 20 200 rise opposite 1] $w
+} -match approx -result {delay_first_ps 200.0 delay_last_ps 450.0 crossings 3 drv_first_ps 100.0 drv_last_ps 100.0 far_t50_ps 450.0 far_slew_ps 60.0 agg_t50_ps 150.0 agg_slew_ps 120.0 agg_start_ps 290.0 view setup delay_coupled_ps 450.0 noise 1}
 
 test study-mpoint-3 {opposite: the aggressor started before the first crossing: a slow delay} -body {
     set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} \
         {0 1.8 1150 1.8 1250 0} {0 1.8 1100 1.8 1300 0}]
-    set m [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 200 rise opposite 1] $w]
+    set m [st_reduced [st_pt coupled 100 50 20 200 rise opposite 1] $w]
     lmap k {noise delay_last_ps agg_t50_ps agg_start_ps} {dict get $m $k}
 } -match approx -result {0 450.0 0.0 140.0}
 
@@ -394,15 +424,15 @@ test study-mpoint-6 {same: dragged across 50 % ahead of its driver and pulled ba
     # falls back at 1150, rises for good at 1250. Aggressor rises early.
     set w [st_wave $::st_vin $::st_v0 {0 0 1000 0 1100 1.8 1200 0 1300 1.8} \
         {0 0 900 0 1000 1.8} {0 0 950 0 1050 1.8}]
-    set m [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 -50 rise same 1] $w]
+    set m [st_reduced [st_pt coupled 100 50 20 -50 rise same 1] $w]
     lmap k {crossings noise delay_first_ps} {dict get $m $k}
 } -match approx -result {3 1 50.0}
 
 test study-mpoint-7 {same: the receiver pin crossing before the driver pin is noise, after it a delay} -body {
     # Driver pin crosses 50 % at 1100. Receiver: once, at 1090 (dragged ahead) or 1110.
-    set m1 [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 -50 rise same 1] \
+    set m1 [st_reduced [st_pt coupled 100 50 20 -50 rise same 1] \
         [st_wave $::st_vin $::st_v0 {0 0 1080 0 1100 1.8} {0 0 900 0 1000 1.8} {0 0 950 0 1050 1.8}]]
-    set m2 [usfx::study::measure_point $::st_ctx [st_pt coupled 100 50 20 -50 rise same 1] \
+    set m2 [st_reduced [st_pt coupled 100 50 20 -50 rise same 1] \
         [st_wave $::st_vin $::st_v0 {0 0 1100 0 1120 1.8} {0 0 900 0 1000 1.8} {0 0 950 0 1050 1.8}]]
     list [dict get $m1 crossings] [dict get $m1 noise] [dict get $m2 noise] [dict get $m2 delay_first_ps]
 } -match approx -result {1 1 0 110.0}
@@ -410,11 +440,11 @@ test study-mpoint-7 {same: the receiver pin crossing before the driver pin is no
 test study-mpoint-4 {a folded victim that crosses 50 % three times} -body {
     set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 1300 1.8 1400 0 1500 1.8} {0 0} {0 0}]
     st_error { usfx::study::measure_point $::st_ctx [st_pt folded 100 50 20 0 rise quiet 3] $w }
-} -result {{USFX MEAS} {point mode=folded len_um=100 vslew_ps=50 aslew_ps=20 offset_ps=0 edge=rise direction=quiet sf=3: a folded victim crosses 50% 3 times}}
+} -result {{USFX MEAS} {point driver=lpflow_isobufsrc_1 mode=folded length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 offset_ps=0 edge=rise direction=quiet sf=3: a folded victim crosses 50% 3 times}}
 
 test study-mpoint-5 {a victim that has not settled by the end} -body {
     set w [st_wave $::st_vin $::st_v0 {0 0 1100 0 2000 1.5} {0 0} {0 0}]
     st_error { usfx::study::measure_point $::st_ctx [st_pt folded 100 50 20 0 rise quiet 1] $w }
-} -result {{USFX MEAS} {point mode=folded len_um=100 vslew_ps=50 aslew_ps=20 offset_ps=0 edge=rise direction=quiet sf=1 victim receiver pin: ends at 1.500 V, not settled to 1.800 V}}
+} -result {{USFX MEAS} {point driver=lpflow_isobufsrc_1 mode=folded length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 offset_ps=0 edge=rise direction=quiet sf=1 victim receiver pin: ends at 1.500 V, not settled to 1.800 V}}
 
 cleanupTests

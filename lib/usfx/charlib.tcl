@@ -1,10 +1,19 @@
 # charlib.tcl -- characterise cells for Liberty: delay and transition tables of timing
 # arcs, and input pin capacitances, from ngspice runs of decks/cell.sp.tpl.
 #
+# max_capacitance (the rule is written, and applied, in one place: max_capacitance): for
+# each output with timing arcs, the smallest load at which the output transition
+# (rise_transition or fall_transition, whichever reaches it first, over every arc of that
+# output) at the largest index_1 slew of the tables reaches the library's max_transition.
+# It is measured in the same ngspice run as the tables (points of kind maxcap: a geometric
+# load sweep from index_2's top / 4 to its top * 2 at ratio 2^(1/8), both input edges, at
+# the largest slew), interpolated linearly between the first bracketing pair of loads and
+# rounded down to 0.001 fF. No bracket in the sweep is an error, never a default.
+#
 # Layers:
 #   - pure procs: the cell plan (index constants), pin roles, deck values, the points and
 #     blocks of a run, the measurement of one point (on its waveforms, with measure.tcl),
-#     the tables, the cell dict and the accuracy gate;
+#     the tables, the max_capacitance rule, the cell dict and the accuracy gate;
 #   - one runner, run_cell, that runs every point of a cell in one usfx::ngspice::run
 #     call; arc, pin_caps and cell are thin wrappers around it.
 #
@@ -41,11 +50,30 @@ namespace eval ::usfx::charlib {
     variable gate_median_plain_pct 25.0
     # Input slews of every table (ps): points 2, 4 and 6 of the kit's 7-point index_1.
     variable slews_ps {23.0506 122.4745 650.7428}
+    # max_capacitance sweep (see max_capacitance for the rule): loads from index_2's top
+    # / 2^maxcap_octaves_below to top * 2^maxcap_octaves_above, maxcap_per_octave loads
+    # per octave (ratio 2^(1/8)): 25 loads, both input edges, at the largest slew.
+    variable maxcap_octaves_below 2
+    variable maxcap_octaves_above 1
+    variable maxcap_per_octave 8
+    # Settling of a sweep point after its input ramp (ps): 500 plus maxcap_settle_top_ps
+    # scaled by load / top, whatever the limit (the sweep is the same for any
+    # max_transition). The output ends within rail_tol of its rail about 1.8 of its 20-80%
+    # transitions after the ramp (measured 1.77-1.80 at 2x top on the plain netlists of
+    # the six cells), and the kit sizes index_2 so that the transition at its top, at the
+    # largest slew, is near its max_transition (1.1-1.8 ns on the plain netlists): 4500 ps
+    # covers transitions up to 2.5 ns at the top (5 ns at 2x top). A point that has not
+    # settled is an error naming it (out_edge), not a value.
+    variable maxcap_settle_top_ps 4500.0
+    # max_capacitance is rounded down to this (fF).
+    variable maxcap_round_ff 0.001
     # The cells Usfx characterises. loads_ff: points 3, 5 and 7 of the kit's 7-point
-    # index_2 of the cell's output (the last is the kit's max_capacitance).
+    # index_2 of the cell's output (the last is the kit's max_capacitance; Usfx's own
+    # max_capacitance is characterised, see max_capacitance).
     # arcs: related_pin, pin, side (other inputs at their non-controlling logic values).
     # caps: pin -> side values while that pin ramps (the output switches with it; the
-    # latch is transparent for D, and SLEEP_B opens it onto D high).
+    # latch is transparent for D, and SLEEP_B opens it onto D high; inputiso1p's SLEEP
+    # ramps with A low, so X follows SLEEP).
     variable plans {
         lpflow_isobufsrc_1 {
             inputs  {A SLEEP}
@@ -53,6 +81,27 @@ namespace eval ::usfx::charlib {
             arcs    {{related_pin A pin X side {SLEEP 0}}}
             caps    {A {SLEEP 0} SLEEP {A 1}}
             loads_ff {2.741377 15.0303 82.40744}
+        }
+        lpflow_isobufsrc_8 {
+            inputs  {A SLEEP}
+            outputs {X {(A&!SLEEP)}}
+            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            caps    {A {SLEEP 0} SLEEP {A 1}}
+            loads_ff {4.718581 44.53001 420.2369}
+        }
+        lpflow_inputiso0p_1 {
+            inputs  {A SLEEP}
+            outputs {X {(A&!SLEEP)}}
+            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            caps    {A {SLEEP 0} SLEEP {A 1}}
+            loads_ff {3.485536 24.29792 169.3825}
+        }
+        lpflow_inputiso1p_1 {
+            inputs  {A SLEEP}
+            outputs {X {(A|SLEEP)}}
+            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            caps    {A {SLEEP 0} SLEEP {A 0}}
+            loads_ff {3.453849 23.85815 164.8049}
         }
         lpflow_clkinvkapwr_1 {
             inputs  {A}
@@ -197,48 +246,113 @@ proc ::usfx::charlib::params {inputs} {
 
 # usfx::charlib::window --
 #   Purpose: simulation end and step of one point. Pure.
-#   Arguments: slew_ps (input transition), load_ff, full (0-100% ramp per ps of slew).
-#   Result: dict tstop_ps tstep_ps. The time after the ramp allows the output to settle
+#   Arguments: slew_ps (input transition), load_ff, full (0-100% ramp per ps of slew),
+#              optional settle_ps (time after the ramp; default by load, as below).
+#   Result: dict tstop_ps tstep_ps (tstop half a step past a whole number of steps). The
+#           time after the ramp allows the output to settle
 #           to within rail_tol of its rail (checked on every point); the step follows the
 #           fastest output edge the load allows (within 0.2% of a run at 1/8 the step).
-proc ::usfx::charlib::window {slew_ps load_ff full} {
+proc ::usfx::charlib::window {slew_ps load_ff full {settle_ps {}}} {
     variable t0_ps
     set ramp [expr {$slew_ps * $full}]
-    set settle [expr {500.0 + 40.0 * $load_ff}]
+    if {$settle_ps eq ""} {
+        set settle [expr {500.0 + 40.0 * $load_ff}]
+    } else {
+        set settle [::usfx::number "charlib::window: settle (ps)" $settle_ps {0 {}}]
+    }
     # The output's fastest edge is set by the load (about 15 ps at 3 fF to 300 ps at
     # 80 fF for the _1 cells), whatever the input slew.
     set step [expr {min(10.0, max(1.0, (10.0 + 10.0 * $load_ff) / 40.0))}]
     set stop [expr {$t0_ps + $ramp + $settle}]
-    return [dict create tstop_ps [expr {round(ceil($stop / $step)) * $step}] tstep_ps $step]
+    # Half a step past a whole number of steps: ngspice 45 can fail "Timestep too small"
+    # at the very end of a run whose stop time is a whole number of maximum steps (see
+    # usfx::study::tstop_ps).
+    return [dict create tstop_ps [expr {round(ceil($stop / $step)) * $step + 0.5 * $step}] tstep_ps $step]
+}
+
+# usfx::charlib::maxcap_loads --
+#   Purpose: the load sweep of the max_capacitance search of an output whose tables end at
+#            top_ff (index_2's top): geometric from top / 2^maxcap_octaves_below to
+#            top * 2^maxcap_octaves_above, maxcap_per_octave loads an octave. Pure.
+#   Arguments: top_ff (fF, > 0).
+#   Result: list of loads (fF, increasing, 6 significant digits; 25 loads by default).
+proc ::usfx::charlib::maxcap_loads {top_ff} {
+    variable maxcap_octaves_below
+    variable maxcap_octaves_above
+    variable maxcap_per_octave
+    ::usfx::number "charlib::maxcap_loads: top load (fF)" $top_ff {0 {}}
+    if {$top_ff <= 0} { ::usfx::fail ARGS "charlib::maxcap_loads: top load $top_ff fF is not positive" }
+    set out {}
+    for {set k [expr {-$maxcap_octaves_below * $maxcap_per_octave}]} \
+        {$k <= $maxcap_octaves_above * $maxcap_per_octave} {incr k} {
+        lappend out [expr {double([format %.6g [expr {$top_ff * 2.0 ** ($k / double($maxcap_per_octave))}]])}]
+    }
+    return $out
+}
+
+# usfx::charlib::maxcap_settle_ps --
+#   Purpose: the settling time after the input ramp of a max_capacitance sweep point
+#            (ps): 500 + maxcap_settle_top_ps * load_ff / top_ff (fF). Pure.
+proc ::usfx::charlib::maxcap_settle_ps {load_ff top_ff} {
+    variable maxcap_settle_top_ps
+    return [expr {500.0 + $maxcap_settle_top_ps * $load_ff / double($top_ff)}]
 }
 
 # usfx::charlib::points --
 #   Purpose: every simulation point of a cell, numbered from 0. Pure.
 #   Arguments: cell, inputs (input pins), arcs (list of {related_pin pin side index_1_ps
 #              index_2_ff}), caps (dict pin -> side), vdd_v, thresholds, cap_slew_ps,
-#              cap_load_ff.
-#   Result: list of point dicts: pt, kind (arc|cap), item (index in arcs, or the pin),
-#           in_edge (rise|fall), i, j (index_1 and index_2 positions; arcs only), pin
-#           (the ramped pin), slew_ps, load_ff, ramp_ps ({start end} of the input
-#           ramp), values (dict param -> value for the block), tstop_ps, tstep_ps.
+#              cap_load_ff, max_transition_ps (ps; empty for no max_capacitance sweep).
+#   Result: list of point dicts: pt, kind (arc|cap|maxcap), item (index in arcs, or the
+#           pin), in_edge (rise|fall), i, j (index_1 and index_2 positions for arcs; for
+#           maxcap i is the largest slew's index_1 position and j the position in the
+#           sweep, maxcap_loads of index_2's top), pin (the ramped pin), slew_ps, load_ff,
+#           ramp_ps ({start end} of the input ramp), values (dict param -> value for the
+#           block), tstop_ps, tstep_ps. Arc points come first, then capacitance points,
+#           then the max_capacitance sweep of each arc (when max_transition_ps is given).
 #           A side pin that is not an input, an input without a side value, or a side
 #           value that is not 0 or 1 is {USFX ARGS} naming the cell and arc.
-proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps cap_load_ff} {
+proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps cap_load_ff max_transition_ps} {
     variable t0_ps
+    if {$max_transition_ps ne ""} {
+        ::usfx::number "charlib: cell $cell: max_transition (ps)" $max_transition_ps {0 {}}
+        if {$max_transition_ps <= 0} {
+            ::usfx::fail ARGS "charlib: cell $cell: max_transition $max_transition_ps ps is not positive"
+        }
+    }
     set out {}
     set pt 0
     set items {}
     set k 0
     foreach a $arcs {
-        lappend items arc $k [dict get $a related_pin] [dict get $a side] \
-            [dict get $a index_1_ps] [dict get $a index_2_ff] \
-            "arc [dict get $a related_pin]->[dict get $a pin]"
+        lappend items [dict create kind arc item $k pin [dict get $a related_pin] \
+            side [dict get $a side] idx1 [dict get $a index_1_ps] idx2 [dict get $a index_2_ff] \
+            what "arc [dict get $a related_pin]->[dict get $a pin]"]
         incr k
     }
     dict for {pin side} $caps {
-        lappend items cap $pin $pin $side [list $cap_slew_ps] [list $cap_load_ff] "pin $pin capacitance"
+        lappend items [dict create kind cap item $pin pin $pin side $side \
+            idx1 [list $cap_slew_ps] idx2 [list $cap_load_ff] what "pin $pin capacitance"]
     }
-    foreach {kind item pin side idx1 idx2 what} $items {
+    if {$max_transition_ps ne ""} {
+        set k 0
+        foreach a $arcs {
+            set i1 [dict get $a index_1_ps]
+            set i2 [dict get $a index_2_ff]
+            set what "arc [dict get $a related_pin]->[dict get $a pin] max_capacitance sweep"
+            foreach v [concat $i1 $i2] {
+                ::usfx::number "charlib: cell $cell $what: index value" $v {0 {}}
+            }
+            set top [tcl::mathfunc::max {*}$i2]
+            set slew [tcl::mathfunc::max {*}$i1]
+            lappend items [dict create kind maxcap item $k pin [dict get $a related_pin] \
+                side [dict get $a side] idx1 [list $slew] idx2 [::usfx::charlib::maxcap_loads $top] \
+                what $what top $top i [lsearch -exact -real $i1 $slew]]
+            incr k
+        }
+    }
+    foreach it $items {
+        dict with it {}
         if {$pin ni $inputs} {
             ::usfx::fail ARGS "charlib: cell $cell $what: $pin is not an input ([join $inputs { }])"
         }
@@ -267,7 +381,7 @@ proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps
             lassign [expr {$edge eq "rise" ? [list 0 $vdd_v] : [list $vdd_v 0]}] from to
             set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
             set full [expr {100.0 / $span / [dict get $thresholds slew_derate]}]
-            set i 0
+            set ii 0
             foreach s $idx1 {
                 set j 0
                 foreach c $idx2 {
@@ -276,13 +390,21 @@ proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps
                     set vals [dict merge $fixed [dict create pt $pt slew_ps $s load_ff $c \
                                                      in_from $from in_to $to]]
                     set ramp [list $t0_ps [expr {$t0_ps + $s * $full}]]
+                    if {$kind eq "maxcap"} {
+                        set win [::usfx::charlib::window $s $c $full \
+                            [::usfx::charlib::maxcap_settle_ps $c $top]]
+                        set pi $i
+                    } else {
+                        set win [::usfx::charlib::window $s $c $full]
+                        set pi $ii
+                    }
                     lappend out [dict merge [dict create pt $pt kind $kind item $item \
-                        what $what in_edge $edge i $i j $j pin $pin slew_ps $s load_ff $c \
-                        ramp_ps $ramp values $vals] [::usfx::charlib::window $s $c $full]]
+                        what $what in_edge $edge i $pi j $j pin $pin slew_ps $s load_ff $c \
+                        ramp_ps $ramp values $vals] $win]
                     incr pt
                     incr j
                 }
-                incr i
+                incr ii
             }
         }
     }
@@ -392,26 +514,35 @@ proc ::usfx::charlib::measure_cap {wave cur_node in_edge ramp_ps vdd_v what} {
 }
 
 # usfx::charlib::assemble --
-#   Purpose: tables and capacitances from measured points. Pure.
+#   Purpose: tables, capacitances and max_capacitance from measured points. Pure.
 #   Arguments: cell, arcs (as for points), caps (dict pin -> side), points (from
 #              points, each with a key m: the dict measure_arc or measure_cap gave), where
-#              (dict pt -> deck name, for messages).
+#              (dict pt -> deck name, for messages), max_transition_ps (ps; empty when
+#              the points hold no max_capacitance sweep).
 #   Result: dict arcs (list of timing dicts in the order of arcs: related_pin timing_sense
 #           timing_type index_1_ps index_2_ff cell_rise cell_fall rise_transition
 #           fall_transition, ps), caps (dict pin -> capacitance_ff rise_capacitance_ff
-#           fall_capacitance_ff). An arc whose output edges disagree (not unate) or do not
-#           flip with the input edge is {USFX CHAR} naming the cell, arc, point and deck.
-proc ::usfx::charlib::assemble {cell arcs caps points where} {
+#           fall_capacitance_ff), max_caps (dict output pin -> max_capacitance_ff
+#           max_capacitance_at, as max_capacitance; empty without max_transition_ps). An
+#           arc whose output edges disagree (not unate) or do not flip with the input edge,
+#           in its tables or in its sweep, is {USFX CHAR} naming the cell, arc, point and
+#           deck.
+proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
     set byarc [dict create]
+    set bysweep [dict create]
     set bycap [dict create]
     foreach p $points {
-        if {[dict get $p kind] eq "arc"} {
-            dict lappend byarc [dict get $p item] $p
-        } else {
-            dict set bycap [dict get $p item] [dict get $p in_edge] [dict get $p m]
+        switch -- [dict get $p kind] {
+            arc    { dict lappend byarc [dict get $p item] $p }
+            maxcap { dict lappend bysweep [dict get $p item] $p }
+            default { dict set bycap [dict get $p item] [dict get $p in_edge] [dict get $p m] }
         }
     }
+    if {$max_transition_ps eq "" && [dict size $bysweep]} {
+        ::usfx::fail ARGS "charlib: cell $cell: max_capacitance sweep points without a max_transition"
+    }
     set tout {}
+    set curves [dict create]
     set k 0
     foreach a $arcs {
         set what "arc [dict get $a related_pin]->[dict get $a pin]"
@@ -421,7 +552,13 @@ proc ::usfx::charlib::assemble {cell arcs caps points where} {
         foreach tab {cell_rise cell_fall rise_transition fall_transition} {
             set $tab [lrepeat [llength $i1] [lrepeat [llength $i2] {}]]
         }
-        foreach p [dict get $byarc $k] {
+        set sweep {}
+        if {[dict exists $bysweep $k]} { set sweep [dict get $bysweep $k] }
+        if {$max_transition_ps ne "" && ![llength $sweep]} {
+            ::usfx::fail CHAR "cell $cell $what: no max_capacitance sweep"
+        }
+        set sweep_edges [dict create]
+        foreach p [concat [dict get $byarc $k] $sweep] {
             set m [dict get $p m]
             set ie [dict get $p in_edge]
             set oe [dict get $m out_edge]
@@ -429,10 +566,26 @@ proc ::usfx::charlib::assemble {cell arcs caps points where} {
             if {$sense eq ""} {
                 set sense $s
             } elseif {$s ne $sense} {
-                ::usfx::fail CHAR "cell $cell $what [::usfx::charlib::point_name $p]: output [dict get $m out_edge]s, so the arc is not $sense (deck [dict get $where [dict get $p pt]])"
+                set pw [expr {[dict get $p kind] eq "maxcap" ? "$what max_capacitance sweep" : $what}]
+                ::usfx::fail CHAR "cell $cell $pw [::usfx::charlib::point_name $p]: output [dict get $m out_edge]s, so the arc is not $sense (deck [dict get $where [dict get $p pt]])"
+            }
+            if {[dict get $p kind] eq "maxcap"} {
+                dict set sweep_edges $oe [dict get $p j] [list [dict get $p load_ff] [dict get $m transition_ps] [dict get $p slew_ps]]
+                continue
             }
             lset cell_$oe [dict get $p i] [dict get $p j] [dict get $m delay_ps]
             lset ${oe}_transition [dict get $p i] [dict get $p j] [dict get $m transition_ps]
+        }
+        dict for {oe byj} $sweep_edges {
+            set loads {}
+            set trans {}
+            foreach j [lsort -integer [dict keys $byj]] {
+                lassign [dict get $byj $j] c t slew
+                lappend loads $c
+                lappend trans $t
+            }
+            dict lappend curves [dict get $a pin] [dict create related_pin [dict get $a related_pin] \
+                edge $oe slew_ps $slew loads_ff $loads transition_ps $trans]
         }
         lappend tout [dict create related_pin [dict get $a related_pin] \
             timing_sense $sense timing_type combinational \
@@ -448,18 +601,128 @@ proc ::usfx::charlib::assemble {cell arcs caps points where} {
         dict set cout $pin [dict create capacitance_ff [expr {($r + $f) / 2.0}] \
             rise_capacitance_ff $r fall_capacitance_ff $f]
     }
-    return [dict create arcs $tout caps $cout]
+    set mout [dict create]
+    dict for {pin cs} $curves {
+        dict set mout $pin [::usfx::charlib::max_capacitance $cell $pin $cs $max_transition_ps]
+    }
+    return [dict create arcs $tout caps $cout max_caps $mout]
+}
+
+# usfx::charlib::round_down --
+#   Purpose: x rounded down to a multiple of step, where step is 1/q for a whole q (0.001:
+#            q = 1000), without the float error of x * q (82.407 stays 82.407). Pure.
+#   Result: the multiple (n / q), as a double; {USFX ARGS} for another step.
+proc ::usfx::charlib::round_down {x step} {
+    set q [expr {round(1.0 / $step)}]
+    if {$q < 1 || abs($q * $step - 1.0) > 1e-12} {
+        ::usfx::fail ARGS "charlib::round_down: step $step is not 1/n for a whole n"
+    }
+    set n [expr {entier(floor($x * $q))}]
+    while {($n + 1) / double($q) <= $x} { incr n }
+    while {$n / double($q) > $x} { incr n -1 }
+    return [expr {$n / double($q)}]
+}
+
+# usfx::charlib::max_capacitance --
+#   Purpose: THE max_capacitance rule of Usfx (the one place it is written and applied).
+#            Pure. For an output with timing arcs, max_capacitance is the smallest load at
+#            which the output transition (rise_transition or fall_transition, whichever
+#            reaches it first, over every arc of that output) at the largest index_1 slew
+#            of the tables reaches the library's max_transition. Each curve (one arc, one
+#            output edge, transition against load over the sweep) is taken as linear
+#            between its sweep points: its load is interpolated linearly in the first
+#            bracketing pair (transition below the limit at one load, at or above it at
+#            the next; a sweep point exactly at the limit is that load). The smallest load
+#            over the curves is rounded down to maxcap_round_ff (0.001 fF). No bracket is
+#            an error, never a default: a curve already at or over the limit at its
+#            lowest load (max_capacitance below the sweep), or no curve reaching it up to
+#            the highest load (above the sweep).
+#   Arguments: cell, pin (output, for messages), curves (list of dicts related_pin, edge
+#              (rise|fall: the output transition), slew_ps, loads_ff (increasing),
+#              transition_ps (one per load, ps)), max_transition_ps (ps).
+#   Result: dict max_capacitance_ff (fF) max_capacitance_at (dict slew_ps, edge: the
+#           output transition that reached the limit, related_pin). {USFX CHAR} naming
+#           the cell, the output and the sweep range when there is no bracket; {USFX ARGS}
+#           for malformed curves.
+proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps} {
+    variable maxcap_round_ff
+    set where "cell $cell output $pin"
+    set lim [::usfx::number "$where: max_transition (ps)" $max_transition_ps {0 {}}]
+    if {![llength $curves]} {
+        ::usfx::fail ARGS "$where: max_capacitance: no transition sweep"
+    }
+    set lo {}
+    set hi {}
+    foreach c $curves {
+        foreach key {related_pin edge slew_ps loads_ff transition_ps} {
+            if {![dict exists $c $key]} { ::usfx::fail ARGS "$where: max_capacitance: a curve has no $key" }
+        }
+        set loads [dict get $c loads_ff]
+        set trans [dict get $c transition_ps]
+        if {[llength $loads] < 2 || [llength $loads] != [llength $trans]} {
+            ::usfx::fail ARGS "$where: max_capacitance: a curve needs as many transitions as loads, at least 2"
+        }
+        set prev {}
+        foreach x $loads t $trans {
+            ::usfx::number "$where: max_capacitance: load (fF)" $x
+            ::usfx::number "$where: max_capacitance: transition (ps)" $t
+            if {$prev ne "" && $x <= $prev} {
+                ::usfx::fail ARGS "$where: max_capacitance: loads do not increase at $x fF"
+            }
+            set prev $x
+        }
+        set lo [expr {$lo eq "" ? [lindex $loads 0] : min($lo, [lindex $loads 0])}]
+        set hi [expr {$hi eq "" ? [lindex $loads end] : max($hi, [lindex $loads end])}]
+    }
+    set range "sweep [::usfx::fmt 3 $lo]-[::usfx::fmt 3 $hi] fF"
+    set best {}
+    set top {}
+    foreach c $curves {
+        dict with c {}
+        set name "$edge transition (arc $related_pin->$pin, slew [::usfx::fmt 1 $slew_ps] ps)"
+        if {[lindex $transition_ps 0] >= $lim} {
+            ::usfx::fail CHAR "$where: max_capacitance is below the sweep: the $name is already [::usfx::fmt 1 [lindex $transition_ps 0]] ps at the lowest load [::usfx::fmt 3 [lindex $loads_ff 0]] fF, at or over max_transition [::usfx::fmt 1 $lim] ps ($range)"
+        }
+        if {$top eq "" || [lindex $transition_ps end] > [lindex $top 0]} {
+            set top [list [lindex $transition_ps end] $name]
+        }
+        for {set j 1} {$j < [llength $loads_ff]} {incr j} {
+            set t1 [lindex $transition_ps $j]
+            if {$t1 < $lim} continue
+            set c1 [lindex $loads_ff $j]
+            if {$t1 == $lim} {
+                set x $c1
+            } else {
+                set c0 [lindex $loads_ff $j-1]
+                set t0 [lindex $transition_ps $j-1]
+                set x [expr {$c0 + ($lim - $t0) / ($t1 - $t0) * ($c1 - $c0)}]
+            }
+            if {$best eq "" || $x < [lindex $best 0]} {
+                set best [list $x [dict create slew_ps $slew_ps edge $edge related_pin $related_pin]]
+            }
+            break
+        }
+    }
+    if {$best eq ""} {
+        ::usfx::fail CHAR "$where: max_capacitance is above the sweep: no output transition reaches max_transition [::usfx::fmt 1 $lim] ps up to the highest load [::usfx::fmt 3 $hi] fF (largest: the [lindex $top 1], [::usfx::fmt 1 [lindex $top 0]] ps; $range)"
+    }
+    return [dict create max_capacitance_ff [::usfx::charlib::round_down [lindex $best 0] $maxcap_round_ff] \
+        max_capacitance_at [lindex $best 1]]
 }
 
 # usfx::charlib::cell_dict --
 #   Purpose: the cell dict the Liberty writer takes (lib/usfx/liberty.tcl). Pure.
 #   Arguments: -name CELL (Liberty cell name), -area_um2 A, -caps DICT (input pin ->
 #              capacitance dict, in pin order), -outputs LIST (of dicts name, function,
-#              timing: list of timing dicts), -latch DICT ({enable PIN data_in PIN}, or
-#              empty for none).
-#   Result: dict name area_um2 pins [latch]. Inputs come first, then outputs. An output's
-#           max_capacitance_ff is the largest load of its timing tables (absent without
-#           timing).
+#              timing: list of timing dicts, and for an output with timing
+#              max_capacitance_ff (fF, > 0) and max_capacitance_at (dict slew_ps edge
+#              related_pin), as max_capacitance gives them), -latch DICT ({enable PIN
+#              data_in PIN}, or empty for none).
+#   Result: dict name area_um2 pins [latch]. Inputs come first, then outputs; an output
+#           pin dict holds name direction function [max_capacitance_ff
+#           max_capacitance_at] timing. An output with timing but no max_capacitance_ff
+#           or max_capacitance_at is {USFX ARGS}; without timing they are written only
+#           when given.
 proc ::usfx::charlib::cell_dict {args} {
     set o [::usfx::keys charlib::cell_dict $args {
         name required area_um2 required caps required outputs required latch {default {}}}]
@@ -485,10 +748,21 @@ proc ::usfx::charlib::cell_dict {args} {
         set pd [dict create name [dict get $out name] direction output function [dict get $out function]]
         set timing {}
         if {[dict exists $out timing]} { set timing [dict get $out timing] }
-        set loads {}
-        foreach td $timing { lappend loads {*}[dict get $td index_2_ff] }
-        if {[llength $loads]} {
-            dict set pd max_capacitance_ff [tcl::mathfunc::max {*}$loads]
+        foreach key {max_capacitance_ff max_capacitance_at} {
+            if {[llength $timing] && ![dict exists $out $key]} {
+                ::usfx::fail ARGS "charlib::cell_dict: cell $name output [dict get $out name] has timing but no $key"
+            }
+        }
+        if {[dict exists $out max_capacitance_ff]} {
+            set mc [dict get $out max_capacitance_ff]
+            ::usfx::number "charlib::cell_dict: cell $name output [dict get $out name] max_capacitance (fF)" $mc {0 {}}
+            if {$mc <= 0} {
+                ::usfx::fail ARGS "charlib::cell_dict: cell $name output [dict get $out name] max_capacitance $mc fF is not positive"
+            }
+            dict set pd max_capacitance_ff $mc
+        }
+        if {[dict exists $out max_capacitance_at]} {
+            dict set pd max_capacitance_at [dict get $out max_capacitance_at]
         }
         dict set pd timing $timing
         lappend pins $pd
@@ -556,9 +830,12 @@ proc ::usfx::charlib::median_gate {ref got what {limit_pct {}}} {
 #              port order), -outputs LIST (output pins), -arcs LIST (dicts related_pin,
 #              pin, side {PIN 0|1 ...}, index_1_ps, index_2_ff), -caps DICT (pin -> side),
 #              -dir RUNDIR, -workers N, -vdd_v V, -temp_c C, -thresholds DICT,
-#              -corner NAME (the models section), -cap_slew_ps, -cap_load_ff.
-#   Result: dict arcs (timing dicts, ps) caps (pin -> capacitance dict, fF), as
-#           assemble. Errors name the cell, arc or pin, point and deck.
+#              -corner NAME (the models section), -max_transition_ps PS (the library's
+#              max_transition: every arc's max_capacitance sweep runs in the same call;
+#              empty, given on purpose, for none), -cap_slew_ps, -cap_load_ff.
+#   Result: dict arcs (timing dicts, ps) caps (pin -> capacitance dict, fF) max_caps
+#           (output pin -> max_capacitance_ff max_capacitance_at), as assemble. Errors
+#           name the cell, arc or pin, point and deck.
 proc ::usfx::charlib::run_cell {args} {
     variable cap_slew_ps
     variable cap_load_ff
@@ -566,6 +843,7 @@ proc ::usfx::charlib::run_cell {args} {
         kit required netlist required cell required subckt {default {}} ports required \
         outputs required arcs {default {}} caps {default {}} dir required workers required \
         vdd_v required temp_c required thresholds required corner required \
+        max_transition_ps required \
         cap_slew_ps [list default $cap_slew_ps] cap_load_ff [list default $cap_load_ff]]]
     dict with o {}
     if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
@@ -580,7 +858,7 @@ proc ::usfx::charlib::run_cell {args} {
     }
     set r [::usfx::charlib::roles $cell $ports $outputs]
     set inputs [dict get $r inputs]
-    set pts [::usfx::charlib::points $cell $inputs $arcs $caps $vdd_v $thresholds $cap_slew_ps $cap_load_ff]
+    set pts [::usfx::charlib::points $cell $inputs $arcs $caps $vdd_v $thresholds $cap_slew_ps $cap_load_ff $max_transition_ps]
     if {![llength $pts]} {
         ::usfx::fail ARGS "charlib: cell $cell: nothing to characterise"
     }
@@ -618,7 +896,7 @@ proc ::usfx::charlib::run_cell {args} {
         set what "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]"
         set wave [dict get $one wave]
         if {[catch {
-            if {[dict get $p kind] eq "arc"} {
+            if {[dict get $p kind] in {arc maxcap}} {
                 set a [lindex $arcs [dict get $p item]]
                 ::usfx::charlib::measure_arc $wave [::usfx::charlib::node [dict get $a related_pin]] \
                     [::usfx::charlib::node [dict get $a pin]] [dict get $p in_edge] $vdd_v $thresholds $what
@@ -637,7 +915,7 @@ proc ::usfx::charlib::run_cell {args} {
             ::usfx::fail CHAR "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]: no result (deck [dict get $where [dict get $p pt]])"
         }
     }
-    return [::usfx::charlib::assemble $cell $arcs $caps $pts $where]
+    return [::usfx::charlib::assemble $cell $arcs $caps $pts $where $max_transition_ps]
 }
 
 # usfx::charlib::Common (internal) --
@@ -664,13 +942,14 @@ proc ::usfx::charlib::CommonArgs {o} {
 #              -side {PIN 0|1 ...} -index_1_ps {slews} -index_2_ff {loads}.
 #   Result: timing dict related_pin timing_sense timing_type index_1_ps index_2_ff
 #           cell_rise cell_fall rise_transition fall_transition (ps; rows = index_1).
+#           No max_capacitance sweep (a pin's limit, see cell).
 proc ::usfx::charlib::arc {args} {
     set o [::usfx::keys charlib::arc $args [dict merge [::usfx::charlib::Common] {
         related_pin required pin required side {default {}} index_1_ps required index_2_ff required}]]
     set a [dict create related_pin [dict get $o related_pin] pin [dict get $o pin] \
         side [dict get $o side] index_1_ps [dict get $o index_1_ps] index_2_ff [dict get $o index_2_ff]]
     set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
-        -outputs [list [dict get $o pin]] -arcs [list $a]]
+        -outputs [list [dict get $o pin]] -arcs [list $a] -max_transition_ps {}]
     return [lindex [dict get $r arcs] 0]
 }
 
@@ -688,7 +967,7 @@ proc ::usfx::charlib::pin_caps {args} {
         slew_ps [list default $cap_slew_ps] load_ff [list default $cap_load_ff]]]]
     set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
         -outputs [dict get $o outputs] -caps [dict create [dict get $o pin] [dict get $o side]] \
-        -cap_slew_ps [dict get $o slew_ps] -cap_load_ff [dict get $o load_ff]]
+        -max_transition_ps {} -cap_slew_ps [dict get $o slew_ps] -cap_load_ff [dict get $o load_ff]]
     return [dict get $r caps [dict get $o pin]]
 }
 
@@ -696,25 +975,35 @@ proc ::usfx::charlib::pin_caps {args} {
 #   Purpose: characterise a whole cell by its plan (every arc and pin capacitance in one
 #            ngspice run) and give the Liberty writer's cell dict.
 #   Arguments: the run_cell keys, and -area_um2 A, -name LIBNAME (Liberty cell name,
-#              default the subckt name).
-#   Result: cell dict as cell_dict.
+#              default the subckt name), -max_transition_ps PS (required: the library's
+#              max_transition, from which every output's max_capacitance is characterised;
+#              see max_capacitance).
+#   Result: cell dict as cell_dict; each output with timing carries max_capacitance_ff
+#           and max_capacitance_at.
 proc ::usfx::charlib::cell {args} {
     set o [::usfx::keys charlib::cell $args [dict merge [::usfx::charlib::Common] {
-        area_um2 required name {default {}}}]]
+        area_um2 required name {default {}} max_transition_ps required}]]
+    ::usfx::number "charlib::cell: max_transition (ps)" [dict get $o max_transition_ps] {0 {}}
     set cell [dict get $o cell]
     set pl [::usfx::charlib::plan $cell]
     set arcs [lmap a [dict get $pl arcs] {
         dict merge $a [dict create index_1_ps [dict get $pl slews_ps] index_2_ff [dict get $pl loads_ff]]
     }]
     set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
-        -outputs [dict keys [dict get $pl outputs]] -arcs $arcs -caps [dict get $pl caps]]
+        -outputs [dict keys [dict get $pl outputs]] -arcs $arcs -caps [dict get $pl caps] \
+        -max_transition_ps [dict get $o max_transition_ps]]
     set outs {}
     dict for {pin fn} [dict get $pl outputs] {
         set timing {}
         foreach a $arcs t [dict get $r arcs] {
             if {[dict get $a pin] eq $pin} { lappend timing $t }
         }
-        lappend outs [dict create name $pin function $fn timing $timing]
+        set od [dict create name $pin function $fn]
+        if {[dict exists $r max_caps $pin]} {
+            set od [dict merge $od [dict get $r max_caps $pin]]
+        }
+        dict set od timing $timing
+        lappend outs $od
     }
     set caps [dict create]
     foreach pin [dict get $pl inputs] { dict set caps $pin [dict get $r caps $pin] }

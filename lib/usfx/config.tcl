@@ -46,12 +46,16 @@ namespace eval ::usfx::config {
     # Measurement conventions: which crossing of a non-monotonic victim counts.
     variable measure {max_delay_crossing last min_delay_crossing first}
 
-    # The default job: one macro pin net, driver -> coupled met2 -> receiver, beside one
-    # aggressor driven from the same side.
-    variable job {
+    # The default job: the boundary matrix. Every driver of the study drives a victim pin
+    # net (driver -> coupled met2 -> receiver) beside one aggressor driven from the same
+    # side; each driver's sample lengths follow from its own limits (see lengths.tcl):
+    # the fractions of the longest run whose load at factor length_factor stays within the
+    # driver's characterised max_capacitance and whose receiver-pin transition stays
+    # within max_transition. `bin/usfx run` runs it; usfx::config::job validates it.
+    variable default_job {
         kit sky130A
         corner tt
-        victim_driver lpflow_isobufsrc_1
+        drivers {lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4}
         aggressor_driver lpflow_isobufsrc_8
         receiver lpflow_inputisolatch_1
         inverter lpflow_clkinvkapwr_1
@@ -62,8 +66,11 @@ namespace eval ::usfx::config {
         tstep_ps 10
         settle_base_ps 1000
         settle_ps_per_ff 40
+        settle_transitions 2
         vin_t50_ps 1000
-        lengths_um {100 160}
+        lengths {fractions {0.4 0.8}}
+        length_factor 3
+        length_sweep_points 12
         victim_slews_ps {50 400}
         aggressor_slews_ps {20 300}
         offsets 5
@@ -77,6 +84,135 @@ namespace eval ::usfx::config {
         fold_factors {-0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
         fit_resolution 0.001
     }
+
+    # The fixed sample CI runs (tests/common.tcl): every driver at one length (the first
+    # fraction of the default job's rule, so its nets are nets of the full matrix) and one
+    # training slew pair (both edges, both directions), with the held-out pair. Its points
+    # are points of the full matrix: tests/samples.test compares them with samples/.
+    variable ci_sample {
+        lengths {fractions {0.4}}
+        victim_slews_ps {400}
+        aggressor_slews_ps {20}
+    }
+}
+
+# usfx::config::job --
+#   Purpose: the one job dict every stage of a run takes: the default job with the given
+#            keys replaced, validated once, with the figures the code holds itself to
+#            (corner settings, gates, limits, SDC, derates, measurement rule, switch-factor
+#            bounds) added, so that no other module reads ::usfx::config.
+#   Arguments: override (dict of default-job keys to replace; may be empty).
+#   Result: the job dict (see validate); {USFX ARGS} naming a bad or unknown key.
+proc ::usfx::config::job {{override {}}} {
+    variable default_job
+    foreach key [dict keys $override] {
+        if {![dict exists $default_job $key]} {
+            ::usfx::fail ARGS "job: unknown key $key"
+        }
+    }
+    set job [::usfx::config::validate [dict merge $default_job $override]]
+    variable gates
+    variable limits
+    variable sdc
+    variable derate
+    variable measure
+    variable sf_setup_bound
+    variable sf_hold_bound
+    variable sf_fixed
+    variable drivers
+    dict set job corner_settings [::usfx::config::corner [dict get $job corner]]
+    foreach v {gates limits sdc derate measure sf_setup_bound sf_hold_bound sf_fixed} {
+        dict set job $v [set $v]
+    }
+    dict set job study_drivers $drivers
+    return $job
+}
+
+# usfx::config::sample --
+#   Purpose: the keys a named sample replaces in the default job ("" is the default job
+#            itself; ci is the fixed sample CI runs).
+#   Result: dict; {USFX ARGS} naming an unknown sample.
+proc ::usfx::config::sample {name} {
+    variable ci_sample
+    switch -- $name {
+        ""      { return {} }
+        ci      { return $ci_sample }
+        default { ::usfx::fail ARGS "job: unknown sample \"$name\" (known: ci)" }
+    }
+}
+
+# usfx::config::validate --
+#   Purpose: check a job dict's keys and values once, before any stage runs. Pure.
+#   Arguments: job (dict with exactly the keys of default_job).
+#   Result: the job; {USFX ARGS} "job: KEY ..." naming the first bad key and value.
+proc ::usfx::config::validate {job} {
+    variable default_job
+    variable drivers
+    foreach key [dict keys $default_job] {
+        if {![dict exists $job $key]} { ::usfx::fail ARGS "job: missing key $key" }
+    }
+    foreach key [dict keys $job] {
+        if {![dict exists $default_job $key]} { ::usfx::fail ARGS "job: unknown key $key" }
+    }
+    dict with job {}
+    if {![llength $drivers]} { ::usfx::fail ARGS "job: drivers is empty" }
+    foreach d $drivers {
+        if {$d ni $::usfx::config::drivers} {
+            ::usfx::fail ARGS "job: drivers: $d is not a driver of the study ([join $::usfx::config::drivers {, }])"
+        }
+    }
+    if {[llength [lsort -unique $drivers]] != [llength $drivers]} {
+        ::usfx::fail ARGS "job: drivers: a driver is named twice"
+    }
+    foreach key {segments offsets heldout_offsets refine_rounds refine_points length_sweep_points} {
+        Count $key [set $key]
+    }
+    if {$offsets < 2} { ::usfx::fail ARGS "job: offsets: $offsets is below 2 (the search refines between runs)" }
+    foreach key {tstep_ps settle_base_ps settle_ps_per_ff settle_transitions vin_t50_ps fit_resolution length_factor} {
+        Positive $key [set $key]
+    }
+    foreach key {victim_slews_ps aggressor_slews_ps heldout_victim_slews_ps heldout_aggressor_slews_ps} {
+        if {![llength [set $key]]} { ::usfx::fail ARGS "job: $key is empty" }
+        foreach v [set $key] { Positive $key $v }
+    }
+    foreach vs $heldout_victim_slews_ps {
+        foreach as $heldout_aggressor_slews_ps {
+            if {[lsearch -exact -real $victim_slews_ps $vs] >= 0 && [lsearch -exact -real $aggressor_slews_ps $as] >= 0} {
+                ::usfx::fail ARGS "job: the held-out slew pair $vs/$as ps is also a training pair"
+            }
+        }
+    }
+    foreach v $fold_factors {
+        if {![::usfx::finite $v]} { ::usfx::fail ARGS "job: fold_factors: not a number: \"$v\"" }
+    }
+    foreach e $edges { ::usfx::oneof "job: edges" $e {rise fall} }
+    foreach d $directions { ::usfx::oneof "job: directions" $d {opposite same} }
+    if {![llength $edges] || ![llength $directions]} { ::usfx::fail ARGS "job: edges and directions must not be empty" }
+    if {[llength $lengths] != 2 || [lindex $lengths 0] ni {fractions um}} {
+        ::usfx::fail ARGS "job: lengths: \"$lengths\" is neither {fractions {F ...}} nor {um {L ...}}"
+    }
+    lassign $lengths how vals
+    if {![llength $vals]} { ::usfx::fail ARGS "job: lengths: no $how given" }
+    foreach v $vals {
+        Positive "lengths $how" $v
+        if {$how eq "fractions" && $v > 1} { ::usfx::fail ARGS "job: lengths fractions: $v is above 1" }
+    }
+    return $job
+}
+
+# usfx::config::Count, Positive (internal) -- a job value must be an integer >= 1, or a
+#   number > 0. Result: the value; {USFX ARGS} naming the key otherwise.
+proc ::usfx::config::Count {key v} {
+    if {![string is integer -strict $v] || $v < 1} {
+        ::usfx::fail ARGS "job: $key: \"$v\" is not an integer >= 1"
+    }
+    return $v
+}
+proc ::usfx::config::Positive {key v} {
+    if {![::usfx::finite $v] || $v <= 0} {
+        ::usfx::fail ARGS "job: $key: \"$v\" is not a number above 0"
+    }
+    return $v
 }
 
 # usfx::config::corner --

@@ -53,19 +53,7 @@ proc ::usfx::fit::factor {args} {
             ::usfx::fail FIT "fit: target delay [dict get $c target_ps] ps is not positive"
         }
     }
-    set n [expr {int(round(($hi - $lo) / $res))}]
-    set best {}
-    set bestk {}
-    for {set i 0} {$i <= $n} {incr i} {
-        set k [expr {$lo + ($hi - $lo) * $i / double($n)}]
-        set s 0.0
-        foreach c $cases {
-            set d [::usfx::fit::interp [dict get $c ks] [dict get $c ds] $k "fit"]
-            set t [dict get $c target_ps]
-            set s [expr {$s + (($d - $t) / $t) ** 2}]
-        }
-        if {$best eq "" || $s < $best} { set best $s; set bestk $k }
-    }
+    lassign [::usfx::fit::Search $cases $lo $hi $res 0] bestk best
     set worst 0.0
     foreach c $cases {
         set d [::usfx::fit::interp [dict get $c ks] [dict get $c ds] $bestk "fit"]
@@ -77,6 +65,67 @@ proc ::usfx::fit::factor {args} {
     return [dict create factor $bestk \
         rms_pct [expr {100.0 * sqrt($best / [llength $cases])}] \
         worst_pct $worst at_bound $at_bound]
+}
+
+# usfx::fit::extrapolate --
+#   Purpose: y(x) on a strictly increasing grid, linear inside and continued linearly
+#            beyond either end along the end segment's slope. Pure.
+#   Arguments: xs, ys, x. Result: y at x.
+proc ::usfx::fit::extrapolate {xs ys x} {
+    if {$x < [lindex $xs 0]} {
+        lassign [lrange $xs 0 1] x0 x1
+        lassign [lrange $ys 0 1] y0 y1
+    } elseif {$x > [lindex $xs end]} {
+        lassign [lrange $xs end-1 end] x0 x1
+        lassign [lrange $ys end-1 end] y0 y1
+    } else {
+        return [::usfx::fit::interp $xs $ys $x "extrapolate"]
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# usfx::fit::wanted --
+#   Purpose: the factor the coupled targets want when the best fold lies at an end of the
+#            grid: the same least-squares search as factor, over the grid's range widened
+#            by its own span on each side, each curve continued linearly beyond its ends
+#            (extrapolate). Below the grid's floor no ground capacitance can carry it: the
+#            number says how far the coupled runs are from any fold, not a factor to fold.
+#   Arguments: -cases, -resolution (as factor).
+#   Result: the factor (the widened range's end when even that is not enough).
+proc ::usfx::fit::wanted {args} {
+    set o [::usfx::keys fit::wanted $args {cases required resolution required}]
+    set cases [dict get $o cases]
+    set res [::usfx::number "fit resolution" [dict get $o resolution] {1e-6 1}]
+    if {![llength $cases]} { ::usfx::fail FIT "fit: no cases" }
+    set ks [dict get [lindex $cases 0] ks]
+    set span [expr {[lindex $ks end] - [lindex $ks 0]}]
+    set lo [expr {[lindex $ks 0] - $span}]
+    set hi [expr {[lindex $ks end] + $span}]
+    return [lindex [::usfx::fit::Search $cases $lo $hi $res 1] 0]
+}
+
+# usfx::fit::Search (internal) --
+#   Purpose: the least-squares search both fits share: the factor on a grid of step res
+#            over [lo, hi] with the smallest sum of squared relative errors of the cases'
+#            curves (interpolated; continued linearly beyond their ends when extend is 1)
+#            against their targets. Pure.
+#   Result: list {factor sum}.
+proc ::usfx::fit::Search {cases lo hi res extend} {
+    set n [expr {int(round(($hi - $lo) / $res))}]
+    set best {}
+    set bestk {}
+    for {set i 0} {$i <= $n} {incr i} {
+        set k [expr {$lo + ($hi - $lo) * $i / double($n)}]
+        set s 0.0
+        foreach c $cases {
+            set d [expr {$extend ? [::usfx::fit::extrapolate [dict get $c ks] [dict get $c ds] $k]
+                                 : [::usfx::fit::interp [dict get $c ks] [dict get $c ds] $k "fit"]}]
+            set t [dict get $c target_ps]
+            set s [expr {$s + (($d - $t) / $t) ** 2}]
+        }
+        if {$best eq "" || $s < $best} { set best $s; set bestk $k }
+    }
+    return [list $bestk $best]
 }
 
 # usfx::fit::within --

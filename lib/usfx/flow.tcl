@@ -13,6 +13,7 @@ package require usfx::wire
 package require usfx::charlib
 package require usfx::liberty
 package require usfx::study
+package require usfx::lengths
 package require usfx::spef
 package require usfx::sdf
 package require usfx::verilog
@@ -41,31 +42,42 @@ proc ::usfx::flow::cores {} {
 #   Purpose: extract and LVS every cell the job instantiates.
 #   Result: dict short cell name -> dict netlist subckt ports area_um2 (plus layout's keys).
 proc ::usfx::flow::cells {kit job dir workers} {
-    set names [lsort -unique [list [dict get $job victim_driver] [dict get $job aggressor_driver] \
-        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer]]]
+    set names [lsort -unique [concat [dict get $job drivers] [list [dict get $job aggressor_driver] \
+        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer]]]]
     return [::usfx::layout::extract_all -kit $kit -cells $names -dir $dir -workers $workers]
 }
 
-# usfx::flow::liberty_dict --
-#   Purpose: characterise the cells of the Liberty (victim driver, inverter, receiver) on
-#            their extracted netlists and assemble the library dict.
-proc ::usfx::flow::liberty_dict {kit corner th cells job dir workers} {
-    set lib [dict get $kit library]
+# usfx::flow::liberty_cells --
+#   Purpose: the cells of the Liberty, in order: the victim drivers, an inverter and a
+#            buffer (ABC wants three classes of combinational cell), the receiver latch.
+#            Pure.
+proc ::usfx::flow::liberty_cells {job} {
     set out {}
-    # The driver, an inverter and a buffer (ABC wants three classes of combinational
-    # cell), and the receiver latch.
-    foreach c [list [dict get $job victim_driver] [dict get $job inverter] [dict get $job buffer] [dict get $job receiver]] {
+    foreach c [concat [dict get $job drivers] [list [dict get $job inverter] [dict get $job buffer] [dict get $job receiver]]] {
+        if {$c ni $out} { lappend out $c }
+    }
+    return $out
+}
+
+# usfx::flow::liberty_dict --
+#   Purpose: characterise the cells of the Liberty on their extracted netlists and
+#            assemble the library dict.
+proc ::usfx::flow::liberty_dict {kit job th cells dir workers} {
+    set corner [dict get $job corner_settings]
+    set lib [dict get $kit library]
+    set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
+    set out {}
+    foreach c [::usfx::flow::liberty_cells $job] {
         set e [dict get $cells $c]
         lappend out [::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] -cell $c \
             -subckt [dict get $e subckt] -ports [dict get $e ports] -dir [file join $dir $c] \
             -workers $workers -vdd_v [dict get $corner vdd_v] -temp_c [dict get $corner temp_c] \
             -thresholds $th -corner [dict get $corner models] -area_um2 [dict get $e area_um2] \
-            -name [dict get $e subckt]]
+            -name [dict get $e subckt] -max_transition_ps $maxtr]
     }
     return [dict create name usfx_${lib}__[dict get $corner pvt] pvt [dict get $corner pvt] \
         vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] thresholds $th \
-        max_transition_ps [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]] \
-        cells $out]
+        max_transition_ps $maxtr cells $out]
 }
 
 # usfx::flow::max_cap_ff --
@@ -99,7 +111,7 @@ proc ::usfx::flow::pin_cap_ff {libd cell pin} {
 #   Result: 1; {USFX LIMIT} naming the net when the load is over the limit.
 proc ::usfx::flow::check_load {driver len factor load_ff max_cap_ff} {
     if {$load_ff > $max_cap_ff} {
-        ::usfx::fail LIMIT "net of $len um: load [::usfx::fmt 3 $load_ff] fF at factor $factor exceeds $driver max_capacitance [::usfx::fmt 3 $max_cap_ff] fF"
+        ::usfx::fail LIMIT "net of $driver, $len um: load [::usfx::fmt 3 $load_ff] fF at factor $factor exceeds its max_capacitance [::usfx::fmt 3 $max_cap_ff] fF"
     }
     return 1
 }
@@ -108,100 +120,130 @@ proc ::usfx::flow::check_load {driver len factor load_ff max_cap_ff} {
 #   Purpose: the limit on a sample net's transition at the receiver pin: at most the
 #            spec's max_transition. Pure.
 #   Result: 1; {USFX LIMIT} naming the net when the slew is over the limit.
-proc ::usfx::flow::check_slew {len slew_ps max_ps} {
+proc ::usfx::flow::check_slew {driver len slew_ps max_ps} {
     if {$slew_ps > $max_ps} {
-        ::usfx::fail LIMIT "net of $len um: transition [::usfx::fmt 1 $slew_ps] ps at the receiver pin exceeds max_transition [::usfx::fmt 1 $max_ps] ps"
+        ::usfx::fail LIMIT "net of $driver, $len um: transition [::usfx::fmt 1 $slew_ps] ps at the receiver pin exceeds max_transition [::usfx::fmt 1 $max_ps] ps"
     }
     return 1
 }
 
 # usfx::flow::names --
-#   Purpose: the netlist names of one pin net of the given length. Pure.
-proc ::usfx::flow::names {len} {
-    set tag [string map {. p} [::usfx::fmt 0 $len]]um
+#   Purpose: the netlist names of one pin net: driver and length. Pure.
+proc ::usfx::flow::names {driver len} {
+    set tag [::usfx::study::short $driver]_[string map {. p} [::usfx::fmt 0 $len]]um
     return [dict create tag $tag in in_$tag out q_$tag net pin_$tag drv drv_$tag rcv rcv_$tag]
 }
 
+# usfx::flow::ties --
+#   Purpose: the ports a cell's tied control pins go to in the pin-net netlist (SLEEP ->
+#            sleep, SLEEP_B -> sleep_b), from the net deck's pin roles. Pure.
+#   Result: list of pin port pairs.
+proc ::usfx::flow::ties {cell} {
+    set out {}
+    foreach pin [dict keys [dict get $::usfx::study::roles $cell ties]] {
+        lappend out $pin [string tolower $pin]
+    }
+    return $out
+}
+
 # usfx::flow::ports --
-#   Purpose: the ports of the pin-net netlist: one input and one output per length, and
-#            the shared SLEEP and SLEEP_B inputs. Pure.
+#   Purpose: the ports of the pin-net netlist: one input and one output per net, and the
+#            shared control inputs (sleep, sleep_b) the cells use. Pure.
 #   Result: list of {name input|output}.
-proc ::usfx::flow::ports {job} {
-    set lens [dict get $job lengths_um]
-    set ports [lmap len $lens {list [dict get [::usfx::flow::names $len] in] input}]
-    lappend ports {sleep input} {sleep_b input}
-    foreach len $lens { lappend ports [list [dict get [::usfx::flow::names $len] out] output] }
+proc ::usfx::flow::ports {job nets} {
+    set ports [lmap net $nets {list [dict get [::usfx::flow::names {*}$net] in] input}]
+    set ctl {}
+    foreach net $nets {
+        foreach {- port} [::usfx::flow::ties [lindex $net 0]] { if {$port ni $ctl} { lappend ctl $port } }
+    }
+    foreach {- port} [::usfx::flow::ties [dict get $job receiver]] { if {$port ni $ctl} { lappend ctl $port } }
+    foreach port $ctl { lappend ports [list $port input] }
+    foreach net $nets { lappend ports [list [dict get [::usfx::flow::names {*}$net] out] output] }
     return $ports
 }
 
 # usfx::flow::verilog_dict --
-#   Purpose: the structural netlist of the macro's pin nets, one per length. Pure.
-proc ::usfx::flow::verilog_dict {job cells} {
+#   Purpose: the structural netlist of the macro's pin nets, one per net. Pure.
+proc ::usfx::flow::verilog_dict {job nets cells} {
     set wires {}
     set insts {}
-    foreach len [dict get $job lengths_um] {
-        set n [::usfx::flow::names $len]
+    set rcv [dict get $job receiver]
+    set rr [dict get $::usfx::study::roles $rcv]
+    foreach net $nets {
+        lassign $net drv len
+        set n [::usfx::flow::names $drv $len]
+        set dr [dict get $::usfx::study::roles $drv]
         lappend wires [dict get $n net]
-        lappend insts [dict create cell [dict get $cells [dict get $job victim_driver] subckt] \
-            inst [dict get $n drv] conns [list A [dict get $n in] SLEEP sleep X [dict get $n net]]]
-        lappend insts [dict create cell [dict get $cells [dict get $job receiver] subckt] \
-            inst [dict get $n rcv] conns [list D [dict get $n net] SLEEP_B sleep_b Q [dict get $n out]]]
+        lappend insts [dict create cell [dict get $cells $drv subckt] inst [dict get $n drv] \
+            conns [concat [list [dict get $dr input] [dict get $n in]] [::usfx::flow::ties $drv] \
+                [list [dict get $dr output] [dict get $n net]]]]
+        lappend insts [dict create cell [dict get $cells $rcv subckt] inst [dict get $n rcv] \
+            conns [concat [list [dict get $rr input] [dict get $n net]] [::usfx::flow::ties $rcv] \
+                [list [dict get $rr output] [dict get $n out]]]]
     }
-    return [dict create module usfx_pin_nets ports [::usfx::flow::ports $job] wires $wires instances $insts]
+    return [dict create module usfx_pin_nets ports [::usfx::flow::ports $job $nets] wires $wires instances $insts]
 }
 
 # usfx::flow::spef_dict --
 #   Purpose: SPEF of the pin nets with a switch factor folded into the ground
 #            capacitance: node caps are the pi-split of (Cg + factor*Cc) per segment. Pure.
-#   Arguments: job, perunit, factors (dict len -> factor), view (max|min), fault ("" or
-#              cc_pf: the planted fault, Cc written in pF where fF is meant).
-proc ::usfx::flow::spef_dict {job perunit factors view fault} {
+#   Arguments: job, nets, perunit, factors (dict driver -> len -> factor), view
+#              (max|min), fault ("" or cc_pf: the planted fault, Cc written in pF where
+#              fF is meant).
+proc ::usfx::flow::spef_dict {job nets perunit factors view fault} {
     set n [dict get $job segments]
     set cc [dict get $perunit cc_ff_per_um]
     if {$fault eq "cc_pf"} { set cc [::usfx::ff2pf $cc] }
-    set nets {}
-    set ports [lmap p [::usfx::flow::ports $job] {
+    set out {}
+    set ports [lmap p [::usfx::flow::ports $job $nets] {
         list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
     }]
-    foreach len [dict get $job lengths_um] {
-        set nm [::usfx::flow::names $len]
-        set k [dict get $factors $len]
+    set rr [dict get $::usfx::study::roles [dict get $job receiver]]
+    foreach net $nets {
+        lassign $net drv len
+        set nm [::usfx::flow::names $drv $len]
+        set dpin "[dict get $nm drv]:[dict get $::usfx::study::roles $drv output]"
+        set rpin "[dict get $nm rcv]:[dict get $rr input]"
+        set k [dict get $factors $drv $len]
         set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * $cc) / $n}]
         set rseg [expr {$len * [dict get $perunit r_ohm_per_um] / $n}]
-        set nodes [list "[dict get $nm drv]:X"]
+        set nodes [list $dpin]
         for {set i 1} {$i < $n} {incr i} { lappend nodes $i }
-        lappend nodes "[dict get $nm rcv]:D"
+        lappend nodes $rpin
         set caps {}
         set res {}
         for {set i 0} {$i <= $n} {incr i} {
             lappend caps [list [lindex $nodes $i] [expr {($i == 0 || $i == $n) ? $cseg / 2.0 : $cseg}]]
             if {$i > 0} { lappend res [list [lindex $nodes [expr {$i - 1}]] [lindex $nodes $i] $rseg] }
         }
-        lappend nets [dict create name [dict get $nm net] \
-            conns [list [list kind I pin "[dict get $nm drv]:X" dir O] [list kind I pin "[dict get $nm rcv]:D" dir I]] \
+        lappend out [dict create name [dict get $nm net] \
+            conns [list [list kind I pin $dpin dir O] [list kind I pin $rpin dir I]] \
             caps $caps res $res]
     }
     return [dict create design usfx_pin_nets vendor Usfx program "usfx ($view view)" version 0.1 \
-        ports $ports nets $nets]
+        ports $ports nets $out]
 }
 
 # usfx::flow::sdf_dict --
-#   Purpose: SDF of the pin nets: the driver's A->X delay and the wire's X->D delay, min
-#            from the hold view, max from the setup view (folded runs at the fitted
+#   Purpose: SDF of the pin nets: the driver's input->output delay and the wire's delay,
+#            min from the hold view, max from the setup view (folded runs at the fitted
 #            factors). Pure.
-proc ::usfx::flow::sdf_dict {job cells sdf} {
+proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     set cellsl {}
     set ics {}
-    foreach len [dict get $job lengths_um] {
-        set nm [::usfx::flow::names $len]
-        set d [dict get $sdf $len]
-        set io [list from A to X]
-        set wi [list from "[dict get $nm drv]/X" to "[dict get $nm rcv]/D"]
+    set rr [dict get $::usfx::study::roles [dict get $job receiver]]
+    foreach net $nets {
+        lassign $net drv len
+        set nm [::usfx::flow::names $drv $len]
+        set dr [dict get $::usfx::study::roles $drv]
+        set d [dict get $sdf $drv $len]
+        set io [list from [dict get $dr input] to [dict get $dr output]]
+        set wi [list from "[dict get $nm drv]/[dict get $dr output]" to "[dict get $nm rcv]/[dict get $rr input]"]
         foreach edge {rise fall} {
             lappend io $edge [list [dict get $d $edge min drv_ps] [dict get $d $edge max drv_ps]]
             lappend wi $edge [list [dict get $d $edge min wire_ps] [dict get $d $edge max wire_ps]]
         }
-        lappend cellsl [dict create celltype [dict get $cells [dict get $job victim_driver] subckt] \
+        lappend cellsl [dict create celltype [dict get $cells $drv subckt] \
             inst [dict get $nm drv] iopaths [list $io]]
         lappend ics $wi
     }
@@ -211,21 +253,27 @@ proc ::usfx::flow::sdf_dict {job cells sdf} {
 # usfx::flow::sta_arrivals --
 #   Purpose: OpenSTA's arrival at every receiver pin with the Liberty and one SPEF view,
 #            each pin net's input driven with the given transition (ps).
-#   Result: dict len -> dict min_rise min_fall max_rise max_fall (ps).
-proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job} {
-    set ins [lmap len [dict get $job lengths_um] {dict get [::usfx::flow::names $len] in}]
-    set outs [lmap len [dict get $job lengths_um] {dict get [::usfx::flow::names $len] out}]
-    set sdc [::usfx::sdc::text -ports [dict create inputs [concat $ins sleep sleep_b] outputs $outs]]
+#   Result: dict driver -> len -> dict min_rise min_fall max_rise max_fall (ps).
+proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets} {
+    set ins {}
+    set outs {}
+    set ctl {}
+    foreach p [::usfx::flow::ports $job $nets] {
+        lassign $p name pdir
+        if {$pdir eq "output"} { lappend outs $name } elseif {[string match in_* $name]} { lappend ins $name } else { lappend ctl $name }
+    }
+    set sdc [::usfx::sdc::text -ports [dict create inputs [concat $ins $ctl] outputs $outs] -job $job]
     set cmds "$sdc\nset_input_transition [::usfx::fmt 6 [::usfx::ps2ns $slew_ps]] \[get_ports {[join $ins { }]}\]\n"
-    set pins [lmap len [dict get $job lengths_um] {string cat [dict get [::usfx::flow::names $len] rcv] /D}]
+    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set pins [lmap net $nets {string cat [dict get [::usfx::flow::names {*}$net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
         -commands $cmds -pins $pins]
     lappend args [expr {$view eq "max" ? "-spef" : "-spef_min"}] $spef
     if {$view eq "min"} { lappend args -spef $spef }
     set arr [::usfx::sta::report_arrivals {*}$args]
     set out [dict create]
-    foreach len [dict get $job lengths_um] {
-        dict set out $len [dict get $arr "[dict get [::usfx::flow::names $len] rcv]/D"]
+    foreach net $nets pin $pins {
+        dict set out {*}$net [dict get $arr $pin]
     }
     return $out
 }
@@ -251,34 +299,40 @@ proc ::usfx::flow::figure {checks limit spec} {
 }
 
 # usfx::flow::figures --
-#   Purpose: judge every gate of the job. Pure.
+#   Purpose: judge every gate of the job. Pure. The held-out checks are a figure per view
+#            and driver (heldout.VIEW.DRIVER); the models' paths one per model and side.
 #   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
-proc ::usfx::flow::figures {study sta} {
-    set g $::usfx::config::gates
+proc ::usfx::flow::figures {job study sta} {
+    set g [dict get $job gates]
     set out [dict create]
-    foreach view {setup hold} {
-        set checks {}
-        foreach c [dict get $study heldout] {
-            if {[dict get $c view] ne $view} continue
-            lappend checks [list "[dict get $c length_um]um [dict get $c edge]" \
-                [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
-                    [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
+    foreach drv [dict get $job drivers] {
+        foreach view {setup hold} {
+            set checks {}
+            foreach c [dict get $study heldout] {
+                if {[dict get $c view] ne $view || [dict get $c driver] ne $drv} continue
+                lappend checks [list "[dict get $c length_um]um [dict get $c edge]" \
+                    [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
+                        [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
+            }
+            if {![llength $checks]} continue
+            dict set out heldout.$view.$drv [::usfx::flow::figure $checks \
+                "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
+                {gate.heldout_delay_pct gate.heldout_delay_ps}]
         }
-        dict set out heldout.$view [::usfx::flow::figure $checks \
-            "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
-            {gate.heldout_delay_pct gate.heldout_delay_ps}]
     }
     foreach kind {sdf sta} {
         foreach tri {max min} {
             set checks {}
             foreach p [dict get $study paths] {
                 if {[dict get $p triple] ne $tri} continue
+                set drv [dict get $p driver]
                 set len [dict get $p length_um]
                 set model [expr {$kind eq "sdf" ? [dict get $p sdf_ps]
-                                 : [dict get $sta $tri $len ${tri}_[dict get $p edge]]}]
-                lappend checks [list "${len}um [dict get $p edge]" \
+                                 : [dict get $sta $tri $drv $len ${tri}_[dict get $p edge]]}]
+                lappend checks [list "[::usfx::study::short $drv] ${len}um [dict get $p edge]" \
                     [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]]
             }
+            if {![llength $checks]} continue
             dict set out $kind.$tri [::usfx::flow::figure $checks \
                 "[dict get $g path_delay_pct]%" gate.path_delay_pct]
         }
@@ -286,15 +340,67 @@ proc ::usfx::flow::figures {study sta} {
     return $out
 }
 
+# usfx::flow::contexts --
+#   Purpose: the net deck context of every victim driver of the job. Pure but for the
+#            template read. A victim's settling time per fF of load follows its driver's
+#            strength: settle_transitions times max_transition per its characterised
+#            max_capacitance (at max_capacitance its slowest edge takes max_transition).
+#            Every point is still checked to have settled.
+proc ::usfx::flow::contexts {kit job th pu cells libd} {
+    set ctxs [dict create]
+    set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
+    foreach drv [dict get $job drivers] {
+        set mc [::usfx::flow::max_cap_ff $libd [dict get $cells $drv subckt]]
+        dict set ctxs $drv [::usfx::study::context -kit $kit -job $job -driver $drv \
+            -thresholds $th -perunit $pu -cells $cells \
+            -settle_ps_per_ff [expr {[dict get $job settle_transitions] * $maxtr / $mc}]]
+    }
+    return $ctxs
+}
+
+# usfx::flow::nets --
+#   Purpose: the nets of the study: each driver at its sample lengths, from the rule
+#            (usfx::lengths::limits) or as the job names them; both checked against the
+#            driver's max_capacitance at the rule's factor.
+#   Result: dict nets (list of {driver length_um}) limits (lengths::limits' dict, or
+#           empty for named lengths).
+proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
+    set rcv [dict get $cells [dict get $job receiver] subckt]
+    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set pincap [::usfx::flow::pin_cap_ff $libd $rcv $rin]
+    set maxcap [dict create]
+    foreach drv [dict get $job drivers] {
+        dict set maxcap $drv [::usfx::flow::max_cap_ff $libd [dict get $cells $drv subckt]]
+    }
+    lassign [dict get $job lengths] how vals
+    set limits [dict create]
+    if {$how eq "fractions"} {
+        set limits [::usfx::lengths::limits -job $job -perunit $pu -ctxs $ctxs -max_cap_ff $maxcap \
+            -pin_cap_ff $pincap -dir $dir -workers $workers]
+    }
+    set nets {}
+    set f [dict get $job length_factor]
+    foreach drv [dict get $job drivers] {
+        set lens [expr {$how eq "fractions" ? [dict get $limits $drv lengths_um] : $vals}]
+        foreach len $lens {
+            ::usfx::flow::check_load $drv $len $f \
+                [::usfx::wire::limits $pu -length_um $len -factor $f -pin_cap_ff $pincap] [dict get $maxcap $drv]
+            lappend nets [list $drv $len]
+        }
+    }
+    return [dict create nets $nets limits $limits pin_cap_ff $pincap max_cap_ff $maxcap]
+}
+
 # usfx::flow::run --
-#   Purpose: the main job on the embedded default (usfx::config::job).
-#   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-fault NAME? (a planted
-#              fault for the tests; see usfx::flow::faults).
+#   Purpose: the main job (usfx::config::job with the given keys replaced).
+#   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-job DICT? (keys of the
+#              default job to replace, e.g. the CI sample), ?-fault NAME? (a planted fault
+#              for the tests; see usfx::flow::faults).
 #   Result: dict of everything written and measured (files, study, figures, ...).
 proc ::usfx::flow::run {args} {
     variable faults
     set o [::usfx::keys flow::run $args {out required pdk_root required workers required
-        fault {default {}}}]
+        job {default {}} fault {default {}}}]
     set out [file normalize [dict get $o out]]
     set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
     set workers [expr {int($workers)}]
@@ -302,10 +408,9 @@ proc ::usfx::flow::run {args} {
     if {$fault ne "" && $fault ni $faults} {
         ::usfx::fail ARGS "flow::run: unknown fault \"$fault\" (known: [join $faults {, }])"
     }
-    set job $::usfx::config::job
-    set corner [::usfx::config::corner [dict get $job corner]]
+    set job [::usfx::config::job [dict get $o job]]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
-    set th [::usfx::kit::thresholds $kit [dict get $corner pvt]]
+    set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set run [file join $out run]
     file mkdir $run
 
@@ -313,67 +418,65 @@ proc ::usfx::flow::run {args} {
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
 
     # Cell models: Liberty from this run's characterisation; OpenSTA and Yosys read it.
-    set libd [::usfx::flow::liberty_dict $kit $corner $th $cells $job [file join $run charlib] $workers]
+    set libd [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
     set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
     ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
     set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
         -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
 
-    # Wire: per-unit values and the limits of the sample lengths.
+    # Wire and nets: per-unit values; each driver's sample lengths from its limits.
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
-    set drv [dict get $cells [dict get $job victim_driver] subckt]
-    set rcv [dict get $cells [dict get $job receiver] subckt]
-    set maxcap [::usfx::flow::max_cap_ff $libd $drv]
-    set pincap [::usfx::flow::pin_cap_ff $libd $rcv D]
-    foreach len [dict get $job lengths_um] {
-        ::usfx::flow::check_load $drv $len $::usfx::config::sf_setup_bound \
-            [::usfx::wire::limits $pu -length_um $len -factor $::usfx::config::sf_setup_bound -pin_cap_ff $pincap] $maxcap
-    }
+    set ctxs [::usfx::flow::contexts $kit $job $th $pu $cells $libd]
+    set nl [::usfx::flow::nets $job $pu $libd $cells $ctxs [file join $run study] $workers]
+    set nets [dict get $nl nets]
 
     # The switch-factor study.
-    set ctx [::usfx::study::context -kit $kit -job $job -corner $corner -thresholds $th \
-        -perunit $pu -cells $cells]
-    set study [::usfx::study::run $ctx [file join $run study] $workers]
+    set study [::usfx::study::run $job $nets $ctxs [file join $run study] $workers]
 
     # The fitted setup factors must keep the sample nets within the driver's limit too,
     # and the receiver pin's transition within the spec's max_transition.
-    set maxtr [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]]
-    dict for {len f} [dict get $study spef_factors] {
-        ::usfx::flow::check_load $drv $len [dict get $f max] \
-            [::usfx::wire::limits $pu -length_um $len -factor [dict get $f max] -pin_cap_ff $pincap] $maxcap
-        ::usfx::flow::check_slew $len [dict get $study max_slew_ps $len] $maxtr
+    set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
+    foreach net $nets {
+        lassign $net drv len
+        set k [dict get $study spef_factors $drv $len max]
+        ::usfx::flow::check_load $drv $len $k \
+            [::usfx::wire::limits $pu -length_um $len -factor $k -pin_cap_ff [dict get $nl pin_cap_ff]] \
+            [dict get $nl max_cap_ff $drv]
+        ::usfx::flow::check_slew $drv $len [dict get $study max_slew_ps $drv $len] $maxtr
     }
 
     # Models for integrators.
-    set vd [::usfx::flow::verilog_dict $job $cells]
+    set vd [::usfx::flow::verilog_dict $job $nets $cells]
     set vfile [::usfx::verilog::write_file [file join $out usfx_pin_nets.v] $vd]
     set fac [dict create max {} min {}]
-    dict for {len f} [dict get $study spef_factors] {
-        dict set fac max $len [dict get $f max]
-        dict set fac min $len [dict get $f min]
+    foreach net $nets {
+        lassign $net drv len
+        foreach tri {max min} { dict set fac $tri $drv $len [dict get $study spef_factors $drv $len $tri] }
     }
     set smax [::usfx::spef::write_file [file join $out usfx_pin_nets_max.spef] \
-        [::usfx::flow::spef_dict $job $pu [dict get $fac max] max $fault]]
+        [::usfx::flow::spef_dict $job $nets $pu [dict get $fac max] max $fault]]
     set smin [::usfx::spef::write_file [file join $out usfx_pin_nets_min.spef] \
-        [::usfx::flow::spef_dict $job $pu [dict get $fac min] min $fault]]
+        [::usfx::flow::spef_dict $job $nets $pu [dict get $fac min] min $fault]]
     set sdff [::usfx::sdf::write_file [file join $out usfx_pin_nets.sdf] \
-        [::usfx::flow::sdf_dict $job $cells [dict get $study sdf]]]
+        [::usfx::flow::sdf_dict $job $nets $cells [dict get $study sdf]]]
     ::usfx::sta::read_check -dir [file join $run sta_models] -liberty [list $libfile] \
         -verilog $vfile -top usfx_pin_nets -spef $smax -spef_min $smin -sdf $sdff
     set vt [dict get $job victim_slews_ps]
     set sta [dict create \
-        max [::usfx::flow::sta_arrivals [file join $run sta_max] $libfile $vfile $smax max [tcl::mathfunc::max {*}$vt] $job] \
-        min [::usfx::flow::sta_arrivals [file join $run sta_min] $libfile $vfile $smin min [tcl::mathfunc::min {*}$vt] $job]]
+        max [::usfx::flow::sta_arrivals [file join $run sta_max] $libfile $vfile $smax max [tcl::mathfunc::max {*}$vt] $job $nets] \
+        min [::usfx::flow::sta_arrivals [file join $run sta_min] $libfile $vfile $smin min [tcl::mathfunc::min {*}$vt] $job $nets]]
 
-    set figs [::usfx::flow::figures $study $sta]
+    set figs [::usfx::flow::figures $job $study $sta]
     set result [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
-        thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap study $study \
-        sta $sta figures $figs job $job workers $workers fault $fault \
+        thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap nets $nets \
+        limits [dict get $nl limits] study $study sta $sta figures $figs job $job \
+        workers $workers fault $fault \
         files [dict create liberty $libfile verilog $vfile spef_max $smax spef_min $smin sdf $sdff]]
     set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study $study -job $job]
     dict set result files plot_setup [lindex $pngs 0]
     dict set result files plot_hold [lindex $pngs 1]
     dict set result files points [::usfx::report::write_points [file join $out points.csv] $result]
+    dict set result files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $result]
     dict set result files report [::usfx::report::write_report [file join $out report.txt] $result]
     # The whole result, for reports written again without running (usfx::report).
     set fh [open [file join $run result.tcldict] w]

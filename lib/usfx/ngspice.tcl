@@ -82,10 +82,6 @@ proc ::usfx::ngspice::control_text {blocks params probes meas} {
             if {$p ni $params} { ::usfx::fail SPICE "block $index: unknown parameter $p" }
         }
         append out "* block $index\n"
-        dict for {p v} $fixed {
-            ::usfx::ngspice::plain "block $index: $p" $v
-            append out "alterparam $p=$v\n"
-        }
         set depth 0
         set names {}
         foreach s $sweep {
@@ -97,15 +93,21 @@ proc ::usfx::ngspice::control_text {blocks params probes meas} {
             incr depth
         }
         set pad [string repeat " " $depth]
+        set tag [join [concat b$index [lmap n $names {string cat "\$" $n}]] " "]
+        set file [join [concat b$index [lmap n $names {string cat "\$" $n}]] "+"]
+        # Everything a point does is inside its section of the log, so that what ngspice
+        # says while setting its parameters (an unknown name, a bad PWL) condemns it.
+        append out "${pad}echo USFX_BEGIN $tag\n"
+        dict for {p v} $fixed {
+            ::usfx::ngspice::plain "block $index: $p" $v
+            append out "${pad}alterparam $p=$v\n"
+        }
         set i 0
         foreach s $sweep {
             append out "${pad}alterparam [lindex $s 0]=\$[lindex $names $i]\n"
             incr i
         }
-        set tag [join [concat b$index [lmap n $names {string cat "\$" $n}]] " "]
-        set file [join [concat b$index [lmap n $names {string cat "\$" $n}]] "+"]
         append out "${pad}reset\n"
-        append out "${pad}echo USFX_BEGIN $tag\n"
         append out "${pad}tran [dict get $block tstep_ps]p [dict get $block tstop_ps]p 0 [dict get $block tstep_ps]p\n"
         foreach m $meas {
             append out "${pad}meas tran [lindex $m 0] [lindex $m 1]\n"
@@ -131,19 +133,27 @@ proc ::usfx::ngspice::plain {what v} {
     return $v
 }
 
+# usfx::ngspice::cost --
+#   Purpose: the work of a block: its points times its time steps (tstop / tstep), which
+#            is what a transient's cost follows (see ../shared/notes/ngspice-here.md). Pure.
+proc ::usfx::ngspice::cost {block} {
+    return [expr {[llength [::usfx::ngspice::block_points $block]] * double([dict get $block tstop_ps]) / [dict get $block tstep_ps]}]
+}
+
 # usfx::ngspice::assign --
-#   Purpose: share blocks among workers, largest first onto the least loaded. Pure.
+#   Purpose: share blocks among workers, the costliest first onto the least loaded
+#            (cost: usfx::ngspice::cost). Pure.
 #   Result: list (one per worker that has work) of lists of {index block}.
 proc ::usfx::ngspice::assign {blocks workers} {
     set sized {}
     set i 0
     foreach b $blocks {
-        lappend sized [list $i [llength [::usfx::ngspice::block_points $b]] $b]
+        lappend sized [list $i [::usfx::ngspice::cost $b] $b]
         incr i
     }
-    set load [lrepeat $workers 0]
+    set load [lrepeat $workers 0.0]
     set work [lrepeat $workers {}]
-    foreach s [lsort -integer -decreasing -index 1 $sized] {
+    foreach s [lsort -real -decreasing -index 1 $sized] {
         lassign $s index n b
         set w 0
         for {set k 1} {$k < $workers} {incr k} {
@@ -293,77 +303,144 @@ proc ::usfx::ngspice::run {args} {
         dir required name required template required values required blocks required params required
         probes required meas required workers required}]
     dict with o {}
+    set deck [dict create tag "" name $name template $template values $values blocks $blocks]
+    return [lindex [::usfx::ngspice::run_decks -dir $dir -decks [list $deck] -params $params \
+        -probes $probes -meas $meas -workers $workers] 0]
+}
+
+# usfx::ngspice::run_decks --
+#   Purpose: run several decks that share parameters and probes (e.g. one net deck per
+#            victim driver) on one pool of workers: each deck's blocks are shared among
+#            its own worker folders (at least one, more in proportion to its points), and
+#            at most `workers` ngspice processes run at once. Every point is judged by its
+#            own output, as in run.
+#   Arguments: -dir RUNDIR, -decks LIST (dicts tag (sub-folder name; "" for none), name,
+#              template, values, blocks), -params, -probes, -meas, -workers N.
+#   Result: list, one per deck in order, of point lists as run gives.
+proc ::usfx::ngspice::run_decks {args} {
+    set o [::usfx::keys ngspice::run_decks $args {
+        dir required decks required params required probes required meas required workers required}]
+    dict with o {}
     set workers [expr {max(1, int($workers))}]
-    set plan [::usfx::ngspice::assign $blocks $workers]
-    file mkdir $dir
-    variable done
-    set done [dict create]
-    set pipes {}
-    set w 0
-    foreach wb $plan {
-        set wdir [file join $dir w$w]
-        file delete -force $wdir
-        file mkdir $wdir
-        set fh [open [file join $wdir .spiceinit] w]
-        puts -nonewline $fh [::usfx::ngspice::spiceinit]
-        close $fh
-        set ctl [::usfx::ngspice::control_text $wb $params $probes $meas]
-        set text [::usfx::deck::expand $name $template [dict merge $values [dict create CONTROL $ctl]]]
-        set fh [open [file join $wdir deck.cir] w]
-        puts -nonewline $fh $text
-        close $fh
-        set cmd [list sh -c "cd [list $wdir] && exec ngspice -b deck.cir > ngspice.log 2>&1"]
-        if {[catch {open |$cmd r} pipe]} {
-            ::usfx::fail SPICE "deck $name worker w$w: ngspice did not start: $pipe"
-        }
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list ::usfx::ngspice::_drain $pipe w$w]
-        lappend pipes $pipe
-        incr w
+    set total 0.0
+    foreach d $decks {
+        foreach b [dict get $d blocks] { set total [expr {$total + [::usfx::ngspice::cost $b]}] }
     }
-    while {[dict size $done] < [llength $pipes]} {
+    # Tasks: {deck index, worker folder, blocks}; a deck gets folders in proportion to its
+    # share of the work (usfx::ngspice::cost).
+    set tasks {}
+    set k 0
+    foreach d $decks {
+        set n 0.0
+        foreach b [dict get $d blocks] { set n [expr {$n + [::usfx::ngspice::cost $b]}] }
+        set share [expr {$total > 0 ? max(1, int(round(double($workers) * $n / $total))) : 1}]
+        set w 0
+        foreach wb [::usfx::ngspice::assign [dict get $d blocks] $share] {
+            set wdir [file join $dir {*}[expr {[dict get $d tag] eq "" ? {} : [list [dict get $d tag]]}] w$w]
+            set where "[dict get $d name] [string range $wdir [string length $dir/] end]/deck.cir"
+            set size 0.0
+            foreach ib $wb { set size [expr {$size + [::usfx::ngspice::cost [lindex $ib 1]]}] }
+            lappend tasks [dict create deck $k wdir $wdir where $where blocks $wb size $size]
+            incr w
+        }
+        incr k
+    }
+    # Largest tasks first, so the pool ends together.
+    set tasks [lsort -command {apply {{a b} {expr {[dict get $b size] > [dict get $a size] ? 1 : ([dict get $b size] < [dict get $a size] ? -1 : 0)}}}} $tasks]
+    foreach t $tasks {
+        set d [lindex $decks [dict get $t deck]]
+        ::usfx::ngspice::write_worker [dict get $t wdir] [dict get $d name] [dict get $d template] \
+            [dict get $d values] [dict get $t blocks] $params $probes $meas
+    }
+    ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers
+    set results [lrepeat [llength $decks] {}]
+    foreach t $tasks {
+        set r [::usfx::ngspice::collect [dict get $t wdir] [dict get $t where] [dict get $t blocks] $probes $meas]
+        set i [dict get $t deck]
+        lset results $i [concat [lindex $results $i] $r]
+    }
+    return $results
+}
+
+# usfx::ngspice::write_worker --
+#   Purpose: a worker folder: .spiceinit (one thread) and the deck with its control lines.
+proc ::usfx::ngspice::write_worker {wdir name template values blocks params probes meas} {
+    file delete -force $wdir
+    file mkdir $wdir
+    set fh [open [file join $wdir .spiceinit] w]
+    puts -nonewline $fh [::usfx::ngspice::spiceinit]
+    close $fh
+    set ctl [::usfx::ngspice::control_text $blocks $params $probes $meas]
+    set text [::usfx::deck::expand $name $template [dict merge $values [dict create CONTROL $ctl]]]
+    set fh [open [file join $wdir deck.cir] w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# usfx::ngspice::pool --
+#   Purpose: run `ngspice -b deck.cir` in each folder, at most `workers` at once; each
+#            writes ngspice.log in its folder. Returns when all have ended.
+#            {USFX SPICE} naming the folder if one cannot start.
+proc ::usfx::ngspice::pool {wdirs workers} {
+    variable done
+    variable running 0
+    set done [dict create]
+    set queue $wdirs
+    while {[llength $queue] || $running > 0} {
+        while {[llength $queue] && $running < $workers} {
+            set wdir [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set cmd [list sh -c "cd [list $wdir] && exec ngspice -b deck.cir > ngspice.log 2>&1"]
+            if {[catch {open |$cmd r} pipe]} {
+                ::usfx::fail SPICE "deck in [file tail $wdir]: ngspice did not start: $pipe"
+            }
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list ::usfx::ngspice::_drain $pipe $wdir]
+            incr running
+        }
         vwait ::usfx::ngspice::done
     }
+}
+
+# usfx::ngspice::collect --
+#   Purpose: judge every point of one worker folder by its log and read its waveforms.
+#   Result: list of point dicts as run gives.
+proc ::usfx::ngspice::collect {wdir where wb probes meas} {
+    set fh [open [file join $wdir ngspice.log]]
+    set log [::read $fh]
+    close $fh
+    set parsed [::usfx::ngspice::parse_log $log $where $wb [lmap m $meas {lindex $m 0}]]
     set results {}
-    set w 0
-    foreach wb $plan {
-        set wdir [file join $dir w$w]
-        set where "$name w$w/deck.cir"
-        set fh [open [file join $wdir ngspice.log]]
-        set log [::read $fh]
-        close $fh
-        set parsed [::usfx::ngspice::parse_log $log $where $wb [lmap m $meas {lindex $m 0}]]
-        foreach {index block} [join $wb] {
-            foreach p [::usfx::ngspice::block_points $block] {
-                set key [dict get $p key]
-                set tag [join [concat b$index $key] " "]
-                set file [file join $wdir wave+[join [concat b$index $key] +]]
-                if {![file exists $file]} {
-                    ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: no waveform written (deck $where)"
-                }
-                set fh [open $file]
-                set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point [::usfx::ngspice::point_name $p] (deck $where)"]
-                close $fh
-                set last [lindex [dict get $wave time_ps] end]
-                if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
-                    ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: transient stopped at $last ps (deck $where)"
-                }
-                dict unset p key
-                lappend results [dict create params $p \
-                    meas [dict get $parsed $tag meas] wave $wave]
+    foreach {index block} [join $wb] {
+        foreach p [::usfx::ngspice::block_points $block] {
+            set key [dict get $p key]
+            set tag [join [concat b$index $key] " "]
+            set file [file join $wdir wave+[join [concat b$index $key] +]]
+            if {![file exists $file]} {
+                ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: no waveform written (deck $where)"
             }
+            set fh [open $file]
+            set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point [::usfx::ngspice::point_name $p] (deck $where)"]
+            close $fh
+            set last [lindex [dict get $wave time_ps] end]
+            if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
+                ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: transient stopped at $last ps (deck $where)"
+            }
+            dict unset p key
+            lappend results [dict create params $p meas [dict get $parsed $tag meas] wave $wave]
         }
-        incr w
     }
     return $results
 }
 
 proc ::usfx::ngspice::_drain {pipe tag} {
     variable done
+    variable running
     read $pipe
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
         catch {close $pipe}
+        incr running -1
         dict set done $tag 1
     }
 }

@@ -18,6 +18,7 @@ foreach {pkg file} {
     usfx::sta      sta.tcl
     usfx::config   config.tcl
     usfx::study    study.tcl
+    usfx::lengths  lengths.tcl
     usfx::point    point.tcl
     usfx::flow     flow.tcl
     usfx::report   report.tcl

@@ -5,17 +5,18 @@
 # proc runs gnuplot.
 
 package require usfx::util
+package require usfx::study
 
 namespace eval ::usfx::plot {}
 
 # usfx::plot::series --
 #   Purpose: the coupled points of one slew pair, sorted by offset. Pure.
-#   Arguments: rows (points.csv row dicts), len, edge, direction, vslew, aslew.
+#   Arguments: rows (points.csv row dicts), driver, len, edge, direction, vslew, aslew.
 #   Result: list of {offset_ps delay_ps noise}.
-proc ::usfx::plot::series {rows len edge direction vslew aslew} {
+proc ::usfx::plot::series {rows driver len edge direction vslew aslew} {
     set out {}
     foreach r $rows {
-        if {[dict get $r length_um] != $len || [dict get $r edge] ne $edge
+        if {[dict get $r driver] ne $driver || [dict get $r length_um] != $len || [dict get $r edge] ne $edge
             || [dict get $r direction] ne $direction || [dict get $r victim_slew_ps] != $vslew
             || [dict get $r aggressor_slew_ps] != $aslew} continue
         lappend out [list [dict get $r offset_ps] [dict get $r delay_coupled_ps] [dict get $r noise]]
@@ -24,24 +25,30 @@ proc ::usfx::plot::series {rows len edge direction vslew aslew} {
 }
 
 # usfx::plot::script --
-#   Purpose: the gnuplot script of one figure: a 2x2 grid (lengths x edges), each panel
-#            the coupled delay against offset (noise points apart) and horizontal lines at
-#            the folded delays. Pure.
-#   Arguments: png (output path), title, panels (list of dicts: title, data (path of the
-#              data file: offset delay noise), lines (list of {label delay_ps})).
+#   Purpose: the gnuplot script of one figure: a grid of panels (one row per driver, one
+#            column per edge), each the coupled delay against offset (noise points apart)
+#            and dashed horizontal lines at the folded delays. Pure.
+#   Arguments: png (output path), title, rows, cols (grid), panels (list of dicts: title,
+#              data (path of the data file: offset delay noise), lines (list of {label
+#              delay_ps})).
 #   Result: script text.
-proc ::usfx::plot::script {png title panels} {
-    set s "set terminal png size 1200,900 font ',10' noenhanced\nset output '$png'\n"
-    append s "set multiplot layout 2,2 title '$title'\n"
+proc ::usfx::plot::script {png title rows cols panels} {
+    set h [expr {max(500, 320 * $rows)}]
+    set s "set terminal pngcairo size 1400,$h font ',9' noenhanced dashed\nset output '$png'\n"
+    append s "set multiplot layout $rows,$cols title '$title'\n"
     append s "set xlabel 'aggressor offset (ps, input 50% minus victim input 50%)'\n"
     append s "set ylabel 'victim delay to receiver pin (ps)'\nset key outside right\nset grid\n"
+    # Colours that stay apart on white: folds k = 0..3 and the fitted factor.
+    set colours {#0072b2 #009e73 #e69f00 #cc79a7 #d55e00 #56b4e9}
     foreach p $panels {
         append s "set title '[dict get $p title]'\nunset arrow\nunset label\n"
-        set plots [list "'[dict get $p data]' using 1:(\$3==0?\$2:1/0) with linespoints pt 7 title 'coupled'" \
-            "'[dict get $p data]' using 1:(\$3==1?\$2:1/0) with points pt 6 title 'noise (left out)'"]
+        set plots [list "'[dict get $p data]' using 1:(\$3==0?\$2:1/0) with linespoints pt 7 lc rgb '#000000' title 'coupled'" \
+            "'[dict get $p data]' using 1:(\$3==1?\$2:1/0) with points pt 6 lc rgb '#999999' title 'noise (left out)'"]
+        set i 0
         foreach l [dict get $p lines] {
             lassign $l label d
-            lappend plots "[::usfx::fmt 3 $d] with lines dt 2 title '$label'"
+            lappend plots "[::usfx::fmt 3 $d] with lines dt 2 lw 1.5 lc rgb '[lindex $colours $i]' title '$label'"
+            incr i
         }
         append s "plot [join $plots {, }]\n"
     }
@@ -51,9 +58,11 @@ proc ::usfx::plot::script {png title panels} {
 
 # usfx::plot::figures --
 #   Purpose: write the data and scripts of the study's figures and run gnuplot on them.
+#            One PNG per view, a panel per driver and edge at the driver's longest net,
+#            the slowest training victim slew and the fastest training aggressor slew.
 #   Arguments: -dir DIR (run folder for data and scripts), -out DIR (where the PNGs go),
 #              -study STUDY (from usfx::study::run), -job JOB.
-#   Result: list of PNG paths. {USFX TOOL} if gnuplot is missing or fails.
+#   Result: list of PNG paths (setup, hold). {USFX TOOL} if gnuplot is missing or fails.
 proc ::usfx::plot::figures {args} {
     set o [::usfx::keys plot::figures $args {dir required out required study required job required}]
     dict with o {}
@@ -64,37 +73,45 @@ proc ::usfx::plot::figures {args} {
     set vs [tcl::mathfunc::max {*}[dict get $job victim_slews_ps]]
     set as [tcl::mathfunc::min {*}[dict get $job aggressor_slews_ps]]
     set pngs {}
-    foreach view {setup hold} d {opposite same} {
+    foreach view {setup hold} {
+        set d [::usfx::study::rule $job $view direction]
         set panels {}
-        foreach len [dict get $job lengths_um] {
+        set longest [dict create]
+        foreach net [dict get $study nets] {
+            lassign $net drv len
+            if {![dict exists $longest $drv] || $len > [dict get $longest $drv]} { dict set longest $drv $len }
+        }
+        dict for {drv len} $longest {
             foreach edge [dict get $job edges] {
-                set data [file join $dir ${view}_${len}_${edge}.dat]
+                set data [file join $dir ${view}_${drv}_${len}_${edge}.dat]
                 set fh [open $data w]
-                puts $fh "# offset_ps delay_ps noise ($d direction, victim $edge, $len um)"
-                foreach s [::usfx::plot::series $rows $len $edge $d $vs $as] { puts $fh [join $s " "] }
+                puts $fh "# offset_ps delay_ps noise ($d direction, $drv victim $edge, $len um)"
+                foreach s [::usfx::plot::series $rows $drv $len $edge $d $vs $as] { puts $fh [join $s " "] }
                 close $fh
-                set curve [dict get $study curves $len $vs $edge]
+                set curve [dict get $study curves $drv $len $vs $edge]
                 set lines {}
-                foreach k {0 1 2 3} {
+                foreach k [dict get $job sf_fixed] {
                     set i [lsearch -exact -real [dict get $curve ks] $k]
-                    lappend lines [list "folded k=$k" [lindex [dict get $curve ds] $i]]
+                    lappend lines [list "folded, switch factor $k" [lindex [dict get $curve ds] $i]]
                 }
-                set f [dict get $study fits $len $view $edge]
-                foreach r $rows {
-                    if {[dict get $r length_um] == $len && [dict get $r edge] eq $edge
-                        && [dict get $r direction] eq $d && [dict get $r victim_slew_ps] == $vs} {
-                        lappend lines [list "fitted k=[::usfx::fmt 3 [dict get $f factor]]" [dict get $r delay_fit_ps]]
-                        break
+                if {$d in [dict get $job directions]} {
+                    set f [dict get $study fits $drv $len $view $edge]
+                    foreach r $rows {
+                        if {[dict get $r driver] eq $drv && [dict get $r length_um] == $len && [dict get $r edge] eq $edge
+                            && [dict get $r direction] eq $d && [dict get $r victim_slew_ps] == $vs} {
+                            lappend lines [list "folded, fitted switch factor [::usfx::fmt 3 [dict get $f factor]]" [dict get $r delay_fit_ps]]
+                            break
+                        }
                     }
                 }
-                lappend panels [dict create title "$len um, victim $edge" data $data lines $lines]
+                lappend panels [dict create title "$drv, $len um, victim $edge" data $data lines $lines]
             }
         }
         set png [file join $out ${view}_delay_vs_offset.png]
-        set title "$view view: [dict get $job victim_driver] victim, [dict get $job aggressor_driver] aggressor $d, victim slew $vs ps, aggressor slew $as ps"
+        set title "$view view: victim beside [dict get $job aggressor_driver] switching $d, victim slew $vs ps, aggressor slew $as ps"
         set gp [file join $dir $view.gp]
         set fh [open $gp w]
-        puts -nonewline $fh [::usfx::plot::script $png $title $panels]
+        puts -nonewline $fh [::usfx::plot::script $png $title [dict size $longest] [llength [dict get $job edges]] $panels]
         close $fh
         if {[catch {exec {*}$exe $gp 2>@1} msg]} {
             ::usfx::fail TOOL "plot: gnuplot failed on $gp: $msg"

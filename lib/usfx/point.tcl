@@ -18,25 +18,23 @@ namespace eval ::usfx::point {
 }
 
 # usfx::point::run --
-#   Purpose: simulate one point of the default net with another driver, length, slews,
-#            offset and direction.
+#   Purpose: simulate one point of a victim net: any driver of the study, length, slews,
+#            offset and direction, through the study's own stages (plan a one-net job,
+#            simulate, reduce, exact factor).
 #   Arguments: -pdk_root -out DIR -workers N -driver CELL -length_um -vslew_ps -aslew_ps
 #              -offset_ps -direction opposite|same -edge rise|fall -factor K (or empty:
 #              no extra fold).
-#   Result: dict with the columns of usfx::point::columns (delay_coupled_ps is the last
-#           50% crossing for opposite, the first for same; factor and delay_folded_ps
-#           only with a factor).
+#   Result: dict with the columns of usfx::point::columns (delay_coupled_ps by the view
+#           rule: the last 50% crossing for opposite, the first for same; factor and
+#           delay_folded_ps only with a factor).
 proc ::usfx::point::run {args} {
     set o [::usfx::keys point::run $args {pdk_root required out required workers required
         driver required length_um required vslew_ps required aslew_ps required
         offset_ps required direction required edge required factor required}]
     dict with o {}
-    set roles [dict keys $::usfx::study::roles]
-    if {$driver ni $::usfx::config::drivers} {
-        ::usfx::fail ARGS "point: driver $driver is not a driver of the study ([join $::usfx::config::drivers {, }])"
-    }
-    if {$driver ni $roles} {
-        ::usfx::fail ARGS "point: driver $driver has no net deck yet (now: [join [lsearch -all -inline $roles *isobufsrc*] {, }])"
+    set drivers [dict get [::usfx::config::job] study_drivers]
+    if {$driver ni $drivers} {
+        ::usfx::fail ARGS "point: driver $driver is not a driver of the study ([join $drivers {, }])"
     }
     set len [::usfx::number "point: length (um)" $length_um {0 {}}]
     if {$len <= 0} { ::usfx::fail ARGS "point: length (um) $length_um is not above 0" }
@@ -46,41 +44,38 @@ proc ::usfx::point::run {args} {
     ::usfx::oneof "point: direction" $direction {opposite same}
     ::usfx::oneof "point: edge" $edge {rise fall}
     if {$factor ne ""} { ::usfx::number "point: factor" $factor }
-    set job [dict merge $::usfx::config::job [dict create victim_driver $driver lengths_um [list $length_um]]]
-    set corner [::usfx::config::corner [dict get $job corner]]
+    set job [::usfx::config::job [dict create drivers [list $driver] lengths [list um [list $length_um]] \
+        victim_slews_ps [list $vslew_ps] aggressor_slews_ps [list $aslew_ps] \
+        edges [list $edge] directions [list $direction]]]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root $pdk_root]
-    set th [::usfx::kit::thresholds $kit [dict get $corner pvt]]
+    set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set out [file normalize $out]
     set names [lsort -unique [list $driver [dict get $job aggressor_driver] [dict get $job receiver]]]
     set cells [::usfx::layout::extract_all -kit $kit -cells $names -dir [file join $out layout] -workers $workers]
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
-    set ctx [::usfx::study::context -kit $kit -job $job -corner $corner -thresholds $th \
-        -perunit $pu -cells $cells]
-    set a0 $aslew_ps
-    set pts [list [::usfx::study::pt coupled $length_um $vslew_ps $aslew_ps $offset_ps $edge $direction 1] \
-        [::usfx::study::pt folded $length_um $vslew_ps $aslew_ps 0 $edge $direction 1]]
-    foreach k {0 1 2 3} { lappend pts [::usfx::study::pt folded $length_um $vslew_ps $a0 0 $edge quiet $k] }
-    if {$factor ne ""} { lappend pts [::usfx::study::pt folded $length_um $vslew_ps $a0 0 $edge quiet $factor] }
-    set M [::usfx::study::simulate $ctx [lsort -unique $pts] [file join $out study] $workers point]
-    set c [dict get $M [lindex $pts 0]]
-    set a [dict get $M [lindex $pts 1]]
-    set q [dict get $M [::usfx::study::pt folded $length_um $vslew_ps $a0 0 $edge quiet 1]]
-    set sfe [::usfx::ramp::factor -victim_slew_ps [dict get $q far_slew_ps] \
-        -aggressor_slew_ps [dict get $a agg_slew_ps] \
-        -offset_ps [expr {$offset_ps + [dict get $a agg_t50_ps] - [dict get $q far_t50_ps]}] \
-        -direction $direction -slew_lower_pct [dict get $th slew_lower_pct_rise] \
-        -slew_upper_pct [dict get $th slew_upper_pct_rise]]
+    # No Liberty is characterised here: the victim settles by the job's conservative
+    # settle_ps_per_ff (the weakest driver's), checked on every point.
+    set ctxs [dict create $driver [::usfx::study::context -kit $kit -job $job -driver $driver \
+        -thresholds $th -perunit $pu -cells $cells -settle_ps_per_ff [dict get $job settle_ps_per_ff]]]
+    set pt ::usfx::study::pt
+    set cp [$pt $driver coupled $length_um $vslew_ps $aslew_ps $offset_ps $edge $direction 1]
+    set ap [$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge $direction 1]
+    set fold [lmap k [dict get $job sf_fixed] {$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge quiet $k}]
+    set pts [concat [list $cp $ap] $fold]
+    if {$factor ne ""} { lappend pts [$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge quiet $factor] }
+    set M [::usfx::study::simulate $ctxs [lsort -unique $pts] [file join $out study] $workers point]
+    set c [dict get [::usfx::study::reduce $job [dict create $cp [dict get $M $cp]]] $cp]
+    set q [dict get $M [$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge quiet 1]]
     set row [dict create driver $driver length_um $length_um victim_slew_ps $vslew_ps \
         aggressor_slew_ps $aslew_ps offset_ps $offset_ps direction $direction edge $edge \
-        delay_coupled_ps [dict get $c [expr {$direction eq "opposite" ? "delay_last_ps" : "delay_first_ps"}]] \
-        noise [dict get $c noise]]
-    foreach k {0 1 2 3} {
-        dict set row delay_sf${k}_ps [dict get $M [::usfx::study::pt folded $length_um $vslew_ps $a0 0 $edge quiet $k] delay_first_ps]
+        delay_coupled_ps [dict get $c delay_coupled_ps] noise [dict get $c noise]]
+    foreach k [dict get $job sf_fixed] {
+        dict set row delay_sf${k}_ps [dict get $M [$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge quiet $k] delay_first_ps]
     }
-    dict set row sf_exact $sfe
+    dict set row sf_exact [::usfx::study::exact_factor $th $cp $q [dict get $M $ap]]
     if {$factor ne ""} {
         dict set row factor $factor
-        dict set row delay_folded_ps [dict get $M [::usfx::study::pt folded $length_um $vslew_ps $a0 0 $edge quiet $factor] delay_first_ps]
+        dict set row delay_folded_ps [dict get $M [$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge quiet $factor] delay_first_ps]
     }
     return $row
 }

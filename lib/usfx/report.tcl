@@ -3,6 +3,8 @@
 
 package require usfx::util
 package require usfx::wire
+package require usfx::study
+package require usfx::lengths
 
 namespace eval ::usfx::report {
     # points.csv: column name and number of decimals ("" for words and integers).
@@ -12,21 +14,39 @@ namespace eval ::usfx::report {
         delay_sf2_ps 2 delay_sf3_ps 2 sf_exact 4 delay_exact_ps 2 sf_fit 3
         delay_fit_ps 2 heldout "" noise ""
     }
+    # switch_factors.csv: factor is the fitted factor, or below_floor / above_grid when
+    # the fit sits at an end of the fold grid (then floor is what the folds carry and
+    # wanted_factor what the coupled runs want, extrapolated).
+    variable table_columns {
+        driver "" length_um 1 edge "" view "" factor 3 floor 3 wanted_factor 3
+        fit_rms_pct 2 fit_worst_pct 2 err_sf2_pct 2 err_sf3_pct 2 err_exact_pct 2
+        worst_victim_slew_ps 1 worst_aggressor_slew_ps 1 worst_offset_ps 1
+        delay_coupled_ps 2 delay_folded_ps 2 err_folded_pct 2 noise_points "" coupled_points ""
+    }
 }
 
 # usfx::report::points_text --
 #   Purpose: the CSV of the coupled points, one row per point. Pure.
-#   Arguments: driver (victim driver cell), rows (row dicts from usfx::study::run).
+#   Arguments: rows (row dicts from usfx::study::run, each with its driver).
 #   Result: CSV text with a header line. An empty delay_exact_ps means the exact factor
 #           is below what a folded wire can carry (a node capacitance would be <= 0).
-proc ::usfx::report::points_text {driver rows} {
+proc ::usfx::report::points_text {rows} {
     variable columns
+    return [::usfx::report::csv $columns $rows]
+}
+
+# usfx::report::csv --
+#   Purpose: CSV text of row dicts: a header of the column names, then one line per row,
+#            numbers with the column's decimals (words, and empty cells, as they are).
+#            Pure.
+#   Arguments: columns (name -> decimals, "" for words and integers), rows.
+proc ::usfx::report::csv {columns rows} {
     set out [join [dict keys $columns] ,]\n
     foreach r $rows {
         set cells {}
         dict for {col digits} $columns {
-            set v [expr {$col eq "driver" ? $driver : [dict get $r $col]}]
-            if {$digits ne "" && $v ne ""} { set v [::usfx::fmt $digits $v] }
+            set v [dict get $r $col]
+            if {$digits ne "" && [::usfx::finite $v]} { set v [::usfx::fmt $digits $v] }
             lappend cells $v
         }
         append out [join $cells ,]\n
@@ -36,10 +56,21 @@ proc ::usfx::report::points_text {driver rows} {
 
 # usfx::report::write_points -- write points.csv; returns the path.
 proc ::usfx::report::write_points {path result} {
-    return [::usfx::write_text $path [::usfx::report::points_text \
-        [dict get $result job victim_driver] [dict get $result study rows]]]
+    return [::usfx::write_text $path [::usfx::report::points_text [dict get $result study rows]]]
 }
 
+# usfx::report::table_text --
+#   Purpose: switch_factors.csv: the switch-factor table, one row per driver x length x
+#            edge x view (see usfx::study::table). Pure.
+proc ::usfx::report::table_text {table} {
+    variable table_columns
+    return [::usfx::report::csv $table_columns $table]
+}
+
+# usfx::report::write_table -- write switch_factors.csv; returns the path.
+proc ::usfx::report::write_table {path result} {
+    return [::usfx::write_text $path [::usfx::report::table_text [dict get $result study table]]]
+}
 
 # usfx::report::table --
 #   Purpose: a plain text table with right-aligned columns. Pure.
@@ -118,50 +149,173 @@ proc ::usfx::report::method_errors {rows direction} {
 }
 
 # usfx::report::extremes --
-#   Purpose: the row each view must bound, one per slew pair: the largest coupled delay of
-#            the opposite-direction rows, the smallest of the same-direction rows, noise
-#            rows left out. Pure.
-proc ::usfx::report::extremes {rows} {
+#   Purpose: the row each view must bound, one per net and slew pair: the view's extreme
+#            coupled delay (usfx::study::beyond), noise rows left out. Pure.
+proc ::usfx::report::extremes {job rows} {
     set best [dict create]
     foreach r $rows {
         if {[dict get $r noise]} continue
-        set k [list [dict get $r length_um] [dict get $r edge] [dict get $r direction] \
+        set k [list [dict get $r driver] [dict get $r length_um] [dict get $r edge] [dict get $r direction] \
             [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
-        set c [dict get $r delay_coupled_ps]
-        if {![dict exists $best $k]
-            || ([dict get $r direction] eq "opposite" ? $c > [dict get $best $k delay_coupled_ps]
-                                                      : $c < [dict get $best $k delay_coupled_ps])} {
+        if {![dict exists $best $k] || [::usfx::study::beyond $job [dict get $r view] \
+                [dict get $r delay_coupled_ps] [dict get $best $k delay_coupled_ps]]} {
             dict set best $k $r
         }
     }
     return [dict values $best]
 }
 
+# usfx::report::assume --
+#   Purpose: the setup factor to tell an integrator: the largest fitted setup factor of
+#            the driver's nets and edges, rounded up to 0.1 (never below what any net
+#            wants). Pure.
+proc ::usfx::report::assume {factors} {
+    return [expr {ceil(10.0 * [tcl::mathfunc::max {*}$factors] - 1e-9) / 10.0}]
+}
+
+# usfx::report::sentence --
+#   Purpose: one plain sentence per driver for an integrator: which factor to assume for
+#            setup, what to use for hold, and how wrong the habit (2) is. Pure.
+#   Arguments: driver, lengths (um), rows (the driver's switch-factor table rows).
+proc ::usfx::report::sentence {driver lengths rows} {
+    set su [lmap r $rows {expr {[dict get $r view] eq "setup" ? $r : [continue]}}]
+    set ho [lmap r $rows {expr {[dict get $r view] eq "hold" ? $r : [continue]}}]
+    set lens "[join $lengths { and }] um"
+    set parts {}
+    if {[llength $su]} {
+        set fits [lmap r $su {expr {[dict get $r factor] eq "above_grid" ? [dict get $r wanted_factor] : [dict get $r fold_factor]}}]
+        set e2 [tcl::mathfunc::min {*}[lmap r $su {dict get $r err_sf2_pct}]]
+        set e3 [tcl::mathfunc::max {*}[lmap r $su {dict get $r err_sf3_pct}]]
+        set byedge {}
+        foreach edge {rise fall} {
+            set fe [lmap r $su f $fits {expr {[dict get $r edge] eq $edge ? $f : [continue]}}]
+            if {![llength $fe]} continue
+            set lo [::usfx::fmt 2 [tcl::mathfunc::min {*}$fe]]
+            set hi [::usfx::fmt 2 [tcl::mathfunc::max {*}$fe]]
+            lappend byedge "$edge [expr {$lo eq $hi ? $lo : "$lo to $hi"}]"
+        }
+        set s "for setup assume a switch factor of [::usfx::fmt 1 [::usfx::report::assume $fits]]"
+        append s " (fitted, over its lengths: [join $byedge {, }]);"
+        append s [expr {$e2 < 0 ? " the habit, 2, is up to [::usfx::fmt 0 [expr {-$e2}]]% optimistic at the worst offset"
+                                 : " the habit, 2, is pessimistic everywhere (by [::usfx::fmt 0 $e2]% or more)"}]
+        append s " and 3 at most [::usfx::fmt 0 [expr {abs($e3)}]]% [expr {$e3 >= 0 ? "pessimistic" : "optimistic"}]"
+        lappend parts $s
+    }
+    if {[llength $ho]} {
+        set below [lmap r $ho {expr {[dict get $r factor] eq "below_floor" ? $r : [continue]}}]
+        if {[llength $below]} {
+            set want [tcl::mathfunc::min {*}[lmap r $below {dict get $r wanted_factor}]]
+            set worst [tcl::mathfunc::max {*}[lmap r $below {dict get $r fit_worst_pct}]]
+            lappend parts "for hold no folded factor is safe: the coupled runs want [::usfx::fmt 2 $want], below the\
+                floor [::usfx::fmt 3 [dict get [lindex $below 0] floor]] a ground capacitance can carry, and the floor is still up to\
+                [::usfx::fmt 0 $worst]% optimistic; time hold on the best coupled delays (points.csv), not on a folded SPEF"
+        } else {
+            set fs [lmap r $ho {dict get $r fold_factor}]
+            lappend parts "for hold assume [::usfx::fmt 2 [expr {floor(100.0 * [tcl::mathfunc::min {*}$fs] + 1e-9) / 100.0}]]"
+        }
+    }
+    return "$driver ($lens): [join $parts {; }]."
+}
+
+# usfx::report::wrap -- a paragraph wrapped at 92 columns, indented. Pure.
+proc ::usfx::report::wrap {text indent} {
+    set out ""
+    set line $indent
+    foreach w [split $text " "] {
+        if {$w eq ""} continue
+        if {[string length $line] + [string length $w] + 1 > 92 && [string trim $line] ne ""} {
+            append out [string trimright $line]\n
+            set line "$indent  "
+        }
+        append line "$w "
+    }
+    append out [string trimright $line]\n
+    return $out
+}
+
+# usfx::report::cell -- a table cell: a number with the given decimals, a word as it is.
+#   Pure.
+proc ::usfx::report::cell {digits v} {
+    if {[::usfx::finite $v]} { return [::usfx::fmt $digits $v] }
+    return $v
+}
+
 # usfx::report::report_text --
-#   Purpose: the short text report of a main job. Pure.
+#   Purpose: the short text report of a main job: the answer first. Pure.
 proc ::usfx::report::report_text {r} {
     set job [dict get $r job]
     set study [dict get $r study]
     set rows [dict get $study rows]
     set th [dict get $r thresholds]
-    set out "Usfx report: coupling (switch) factors on a macro pin net\n"
+    set drivers [dict get $job drivers]
+    set out "Usfx report: coupling (switch) factors on the macro's pin nets\n"
     append out "kit [dict get $r kit], corner [dict get $r corner]; thresholds from the kit's Liberty header:\n"
     append out "  delay [::usfx::fmt 0 [dict get $th delay_pct_rise]]%, slew [::usfx::fmt 0 [dict get $th slew_lower_pct_rise]]-[::usfx::fmt 0 [dict get $th slew_upper_pct_rise]]%, slew derate [::usfx::fmt 2 [dict get $th slew_derate]]\n"
-    append out "net: [dict get $job victim_driver] -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver]\n"
-    append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, same side\n\n"
+    append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
+    append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, driven from the same side\n\n"
 
-    append out "1. Layout (Magic extraction with parasitic capacitance; Netgen LVS against the kit)\n"
+    append out "1. Switch factors (switch_factors.csv; one row per driver, length, edge and view)\n"
+    set t {}
+    foreach x [dict get $study table] {
+        set ee [dict get $x err_exact_pct]
+        lappend t [list [::usfx::study::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] \
+            [dict get $x edge] [dict get $x view] \
+            [::usfx::report::cell 3 [dict get $x factor]] \
+            [::usfx::fmt 3 [dict get $x wanted_factor]] [::usfx::fmt 2 [dict get $x fit_rms_pct]] \
+            [::usfx::fmt 2 [dict get $x fit_worst_pct]] [::usfx::fmt 1 [dict get $x err_sf2_pct]] \
+            [::usfx::fmt 1 [dict get $x err_sf3_pct]] [::usfx::report::cell 1 $ee] \
+            [::usfx::fmt 1 [dict get $x worst_offset_ps]] "[dict get $x noise_points]/[dict get $x coupled_points]"]
+    }
+    append out [::usfx::report::table {driver len_um edge view factor wanted rms_pct worst_pct sf2_pct sf3_pct exact_pct worst_off_ps noise} $t]
+    append out "  factor: least squares over the training slew pairs' extremes (setup: the largest last\n"
+    append out "  50% crossing over offsets, opposite switching; hold: the smallest first crossing, same\n"
+    append out "  direction; noise left out). below_floor: the fit sits at the lowest factor a folded wire can\n"
+    append out "  carry (Cg + k*Cc > 0 at every node, k >= [::usfx::fmt 3 [lindex [dict get $study ks] 0]]); wanted is then the factor the\n"
+    append out "  coupled runs want, with the folded curves continued linearly below it. sf2/sf3/exact: the\n"
+    append out "  worst error (by size, signed; negative = optimistic) at those extremes of the folds at 2\n"
+    append out "  and 3 and of the paper's exact ramp factor. worst_off_ps: the offset of the extreme where\n"
+    append out "  the row's fold is furthest off. noise: coupled points classed as noise, of all run.\n\n"
+    foreach drv $drivers {
+        set dr [lmap x [dict get $study table] {expr {[dict get $x driver] eq $drv ? $x : [continue]}}]
+        set lens [lsort -unique -integer [lmap x $dr {expr {int([dict get $x length_um])}}]]
+        append out [::usfx::report::wrap [::usfx::report::sentence $drv $lens $dr] "  "]
+    }
+    append out \n
+
+    append out "2. Sample lengths (each driver's own limits)\n"
+    if {[dict size [dict get $r limits]]} {
+        append out [::usfx::report::wrap "Rule: L_cap is the longest run whose load at factor\
+            [dict get $job length_factor] (L*(Cg + [dict get $job length_factor]*Cc) + the receiver's D pin) stays within the driver's\
+            characterised max_capacitance; L_tr the longest whose receiver-pin transition (20-80%, the slower edge, at\
+            factor [dict get $job length_factor], victim input slew\
+            [::usfx::fmt 0 [dict get [lindex [dict values [dict get $r limits]] 0] victim_slew_ps]] ps) stays within\
+            max_transition [::usfx::fmt 0 [::usfx::ns2ps [dict get $job limits max_transition_ns]]] ps, interpolated on a sweep\
+            of [dict get $job length_sweep_points] folded runs up to L_cap; the sample lengths are\
+            [join [lmap f [lindex [dict get $job lengths] 1] {string cat [::usfx::fmt 0 [expr {100 * $f}]] %}] { and }] of\
+            min(L_cap, L_tr), rounded down to $::usfx::lengths::step_um um." "  "]
+        set t {}
+        dict for {drv l} [dict get $r limits] {
+            lappend t [list $drv [::usfx::fmt 2 [dict get $l max_cap_ff]] [::usfx::fmt 1 [dict get $l lcap_um]] \
+                [::usfx::report::cell 1 [expr {[dict exists $l ltr_um] ? [dict get $l ltr_um] : "> L_cap"}]] \
+                [dict get $l limit] [join [dict get $l lengths_um] " "]]
+        }
+        append out [::usfx::report::table {driver max_cap_ff L_cap_um L_tr_um limited_by lengths_um} $t]\n
+    } else {
+        append out "  The job names its lengths: [join [lindex [dict get $job lengths] 1] {, }] um (checked against each driver's max_capacitance).\n\n"
+    }
+
+    append out "3. Layout (Magic extraction with parasitic capacitance; Netgen LVS against the kit)\n"
     set t {}
     dict for {c e} [dict get $r cells] {
         lappend t [list $c [dict get $e devices] [dict get $e cap_count] [::usfx::fmt 3 [dict get $e area_um2]] [dict get $e lvs]]
     }
     append out [::usfx::report::table {cell transistors parasitic_caps area_um2 lvs} $t]\n
 
-    append out "2. Wire (per unit length)\n"
-    foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out "  $line\n" }
+    append out "4. Wire (per unit length)\n"
+    foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out [::usfx::report::wrap $line "  "] }
     append out \n
 
-    append out "3. Cell models ([file tail [dict get $r files liberty]]; OpenSTA reads it clean; Yosys maps designs/andnot_or_latch.v)\n"
+    append out "5. Cell models ([file tail [dict get $r files liberty]]; OpenSTA reads it clean; Yosys maps designs/andnot_or_latch.v)\n"
     set t {}
     foreach c [dict get $r liberty cells] {
         foreach p [dict get $c pins] {
@@ -169,7 +323,7 @@ proc ::usfx::report::report_text {r} {
                 lappend t [list [dict get $c name] [dict get $p name] input \
                     [::usfx::fmt 3 [dict get $p capacitance_ff]] - -]
             } else {
-                set mc [expr {[dict exists $p max_capacitance_ff] ? [::usfx::fmt 2 [dict get $p max_capacitance_ff]] : "-"}]
+                set mc [::usfx::report::cell 2 [expr {[dict exists $p max_capacitance_ff] ? [dict get $p max_capacitance_ff] : "-"}]]
                 set senses [lmap tm [dict get $p timing] {string cat [dict get $tm related_pin] ":" [dict get $tm timing_sense]}]
                 lappend t [list [dict get $c name] [dict get $p name] output - $mc [expr {[llength $senses] ? [join $senses] : "-"}]]
             }
@@ -178,81 +332,82 @@ proc ::usfx::report::report_text {r} {
     append out [::usfx::report::table {cell pin dir cap_ff max_cap_ff arcs} $t]
     append out "  Yosys cells: [dict get $r yosys cells]\n\n"
 
-    append out "4. Fitted switch factors (one per net, view and edge; least squares on the training points)\n"
+    append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
+    append out "  min the smaller hold factor)\n"
     set t {}
-    dict for {len v} [dict get $study fits] {
-        dict for {view e} $v {
-            dict for {edge f} $e {
-                lappend t [list $len $view $edge [::usfx::fmt 3 [dict get $f factor]] \
-                    [::usfx::fmt 2 [dict get $f rms_pct]] [::usfx::fmt 2 [dict get $f worst_pct]] \
-                    [expr {[dict get $f at_bound] ? "yes" : "no"}]]
-            }
+    dict for {drv byl} [dict get $study spef_factors] {
+        dict for {len f} $byl {
+            lappend t [list $drv $len [::usfx::fmt 3 [dict get $f max]] [::usfx::fmt 3 [dict get $f min]]]
         }
     }
-    append out [::usfx::report::table {length_um view edge factor rms_pct worst_pct at_bound} $t]
-    append out "  SPEF: max view folds the larger setup factor of the two edges, min view the smaller hold factor.\n"
-    dict for {len f} [dict get $study spef_factors] {
-        append out "    $len um: max [::usfx::fmt 3 [dict get $f max]], min [::usfx::fmt 3 [dict get $f min]]\n"
-    }
-    append out "  at_bound = yes: the best factor is the lowest a folded wire can carry (Cg + k*Cc > 0 at\n"
-    append out "  every node, k >= [::usfx::fmt 3 [lindex [dict get $study ks] 0]]); the coupled delays want less.\n\n"
+    append out [::usfx::report::table {driver length_um max min} $t]\n
 
     set nc [llength $rows]
     set nn [llength [lmap x $rows {expr {[dict get $x noise] ? 1 : [continue]}}]]
-    set ext [::usfx::report::extremes $rows]
-    append out "5. Methods against the coupled runs ($nc coupled points, $nn of them noise and left out)\n"
+    set ext [::usfx::report::extremes $job $rows]
+    append out "7. Methods against the coupled runs ($nc coupled points, $nn of them noise and left out)\n"
     append out "  At each slew pair's extreme offset (the delay a view must bound; [llength $ext] pairs):\n"
-    foreach d {opposite same} {
-        append out "  $d direction (delay = [expr {$d eq "opposite" ? "last" : "first"}] 50% crossing at the receiver pin)\n"
-        append out [::usfx::report::table {method pairs mean_abs_pct max_abs_pct mean_signed_pct} \
-            [::usfx::report::method_errors $ext $d]]
+    foreach d [dict get $job directions] {
+        set view [::usfx::study::view_of $job $d]
+        append out "  $d direction ($view; delay = [::usfx::study::rule $job $view crossing] 50% crossing at the receiver pin)\n"
+        set t {}
+        foreach drv $drivers {
+            foreach m [::usfx::report::method_errors [lmap x $ext {expr {[dict get $x driver] eq $drv ? $x : [continue]}}] $d] {
+                lappend t [concat [list [::usfx::study::short $drv]] $m]
+            }
+        }
+        append out [::usfx::report::table {driver method pairs mean_abs_pct max_abs_pct mean_signed_pct} $t]
     }
-    append out "  Over every offset run (the search runs many offsets far from the extreme):\n"
-    foreach d {opposite same} {
+    append out "  Over every offset run (the search runs many offsets far from the extreme), all drivers:\n"
+    foreach d [dict get $job directions] {
         append out "  $d direction\n"
         append out [::usfx::report::table {method points mean_abs_pct max_abs_pct mean_signed_pct} \
             [::usfx::report::method_errors $rows $d]]
     }
-    append out "  Fitted factor, error of the fitted fold against each coupled point's delay (%),\n"
-    append out "  opposite direction: points at the extreme offsets are the ones the setup view must bound.\n"
-    set errs {}
-    foreach x $rows {
-        if {[dict get $x direction] ne "opposite" || [dict get $x noise]} continue
-        lappend errs [expr {100.0 * ([dict get $x delay_fit_ps] - [dict get $x delay_coupled_ps]) / [dict get $x delay_coupled_ps]}]
+    if {"opposite" in [dict get $job directions]} {
+        append out "  Fitted factor, error of the fitted fold against each coupled point's delay (%),\n"
+        append out "  opposite direction, all drivers: points at the extreme offsets are the ones the setup view must bound.\n"
+        set errs {}
+        foreach x $rows {
+            if {[dict get $x direction] ne "opposite" || [dict get $x noise]} continue
+            lappend errs [expr {100.0 * ([dict get $x delay_fit_ps] - [dict get $x delay_coupled_ps]) / [dict get $x delay_coupled_ps]}]
+        }
+        append out [::usfx::report::histogram $errs {-5 0 5 10 20 40 80} %]\n
     }
-    append out [::usfx::report::histogram $errs {-5 0 5 10 20 40 80} %]\n
 
     set ub [dict get $study unbracketed]
     append out "  Offset search: [expr {[llength $ub] ? "[llength $ub] slew pairs end with their extreme at the edge of the offsets run:" : "every slew pair's extreme is bracketed by the offsets run."}]\n"
     foreach u $ub { append out "    $u\n" }
     append out \n
-    append out "6. Held-out check (fitted factors at slews and offsets the fit never saw)\n"
+    append out "8. Held-out check (fitted factors at slews and offsets the fit never saw)\n"
     set t {}
     foreach c [dict get $study heldout] {
-        lappend t [list [dict get $c length_um] [dict get $c edge] [dict get $c view] \
+        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c length_um] [dict get $c edge] [dict get $c view] \
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 3 [dict get $c factor]] [::usfx::fmt 1 [dict get $c coupled_ps]] \
             [::usfx::fmt 1 [dict get $c model_ps]] \
             [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
     }
-    append out [::usfx::report::table {length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]\n
+    append out [::usfx::report::table {driver length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]\n
 
-    append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (the coupled delay of the\n"
-    append out "  slowest victim and fastest aggressor input against offset, with the folded delays).\n\n"
-    append out "7. Models against the coupled extremes (SDF: folded runs; OpenSTA: Liberty + SPEF)\n"
+    append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (per driver and edge, its longest\n"
+    append out "  net: the coupled delay of the slowest victim and fastest aggressor input against offset,\n"
+    append out "  with the folded delays).\n\n"
+    append out "9. Models against the coupled extremes (SDF: folded runs; OpenSTA: Liberty + SPEF)\n"
     set t {}
     foreach p [dict get $study paths] {
+        set drv [dict get $p driver]
         set len [dict get $p length_um]
         set tri [dict get $p triple]
-        set a [dict get $r sta $tri $len ${tri}_[dict get $p edge]]
+        set a [dict get $r sta $tri $drv $len ${tri}_[dict get $p edge]]
         set c [dict get $p coupled_ps]
-        lappend t [list $len [dict get $p edge] $tri [::usfx::fmt 1 $c] [::usfx::fmt 1 [dict get $p sdf_ps]] \
+        lappend t [list [::usfx::study::short $drv] $len [dict get $p edge] $tri [::usfx::fmt 1 $c] [::usfx::fmt 1 [dict get $p sdf_ps]] \
             [::usfx::fmt 1 [expr {100.0 * ([dict get $p sdf_ps] - $c) / $c}]] [::usfx::fmt 1 $a] \
             [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]]
     }
-    append out [::usfx::report::table {length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct} $t]\n
+    append out [::usfx::report::table {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct} $t]\n
 
-    append out "8. Figures\n"
+    append out "10. Figures\n"
     set t {}
     dict for {f v} [dict get $r figures] {
         lappend t [list $f [expr {[dict get $v pass] ? "met" : "NOT MET"}] \

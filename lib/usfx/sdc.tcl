@@ -1,7 +1,7 @@
 # sdc.tcl -- the SDC the STA scripts use to time the macro pin nets.
 #
-# Built only from usfx::config (variables sdc, derate, limits); nothing is read from
-# ../shared. The text is:
+# Built only from the job's sign-off constraints (usfx::config::job: sdc, derate, limits,
+# from usfx::config's variables of those names); nothing is read from ../shared. The text is:
 #   create_clock      a virtual clock (no source pin): name and period from config sdc
 #   set_input_delay   one line per input port, relative to the virtual clock
 #   set_output_delay  one line per output port, relative to the virtual clock
@@ -16,7 +16,6 @@
 # bit "d[0]" would be a glob character class there.
 
 package require usfx::util
-package require usfx::config
 
 namespace eval ::usfx::sdc {
     # Digits after the point for times (ns) and derates.
@@ -133,15 +132,18 @@ proc ::usfx::sdc::Text {sdc derate limits ports} {
 }
 
 # usfx::sdc::text --
-#   Purpose: the SDC for the STA scripts that time the macro pin nets, from usfx::config.
+#   Purpose: the SDC for the STA scripts that time the macro pin nets, from the job's
+#            sign-off constraints (usfx::config::job: sdc, derate, limits).
 #   Arguments: -ports DICT (required): dict inputs {PORT ...} outputs {PORT ...}; either
 #              list may be empty; names plain (letters, digits, _), each port once.
+#              -job JOB (required): the job dict.
 #   Result: SDC text (see the file comment): virtual clock, input and output delays,
 #           late and early derates, max transition. Times ns (3 digits), derates 3 digits.
 #           {USFX ARGS} for a bad key, port or config value, naming it.
 proc ::usfx::sdc::text {args} {
-    set o [::usfx::keys usfx::sdc::text $args {ports required}]
-    return [Text $::usfx::config::sdc $::usfx::config::derate $::usfx::config::limits \
+    set o [::usfx::keys usfx::sdc::text $args {ports required job required}]
+    set job [dict get $o job]
+    return [Text [dict get $job sdc] [dict get $job derate] [dict get $job limits] \
                 [dict get $o ports]]
 }
 

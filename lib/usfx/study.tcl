@@ -1,11 +1,25 @@
-# study.tcl -- the switch-factor study of one macro pin net: coupled runs, folded runs at
-# fixed, exact and fitted factors, the per-net fit and the held-out check.
+# study.tcl -- the switch-factor study of the boundary matrix: every victim driver of the
+# job, each at its sample lengths, beside one aggressor.
 #
-# A point is a dict: len_um vslew_ps aslew_ps offset_ps (ps, aggressor input 50% minus
-# victim input 50%), edge (the victim's edge at the wire: rise|fall), direction
-# (opposite|same|quiet: the aggressor's edge relative to the victim's), mode
-# (coupled|folded), sf (the factor folded to ground on the victim; coupled runs carry 1).
-# Slews are 20-80% input transitions (ps) at the driver inputs, as in Liberty.
+# A study is stages passing one state dict S that starts from the validated job dict:
+#   plan      the nets, the folded points (quiet victims on a factor grid, lone
+#             aggressors) and the slew pairs whose offsets the search will run (pure);
+#   simulate  the runner: points -> raw measurements, one ngspice session per worker,
+#             every point judged by its own output (net decks, one per victim driver);
+#   reduce    each coupled point's view, delay and noise class: the view rule and the
+#             noise classification live in ONE place, usfx::study::classify;
+#   search    the offset rounds of every slew pair (simulate + reduce + refine);
+#   fit       one factor per net, view and edge on the training pairs' extremes, and the
+#             exact linear-ramp factor of every coupled point;
+#   check     folded runs at the fitted and exact factors, the held-out checks, the
+#             points table, the switch-factor table and the delays the models carry.
+#
+# One vocabulary for a point, everywhere (code, points.csv, report): driver length_um
+# victim_slew_ps aggressor_slew_ps offset_ps (ps, aggressor input 50% minus victim input
+# 50%) edge (the victim's edge at the wire: rise|fall) direction (opposite|same|quiet: the
+# aggressor's edge relative to the victim's) mode (coupled|folded) sf (the factor folded
+# to ground on the victim; coupled runs carry 1). Slews are 20-80% input transitions (ps)
+# at the driver inputs, as in Liberty. The net deck's parameters carry the same names.
 
 package require usfx::util
 package require usfx::deck
@@ -17,15 +31,104 @@ package require usfx::fit
 
 namespace eval ::usfx::study {
     # Every parameter the net deck's control loop sets.
-    variable params {len_um vslew_ps aslew_ps offset_ps vin_from vin_to ain_from ain_to couple sf}
-    variable sweep_keys {len_um vslew_ps aslew_ps offset_ps}
+    variable params {length_um victim_slew_ps aggressor_slew_ps offset_ps vin_from vin_to ain_from ain_to couple sf}
+    variable sweep_keys {length_um victim_slew_ps aggressor_slew_ps offset_ps}
+    # The keys of a point, in their one order (points are dict keys).
+    variable point_keys {driver mode length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction sf}
     # Pins of the cells the net deck instantiates: signal roles and tied inputs
-    # (1 = VDD, 0 = ground). Power pins VPWR VPB KAPWR go to VDD, VGND VNB to ground.
+    # (1 = VDD, 0 = ground) so that data passes (SLEEP low; the latch transparent).
+    # Power pins VPWR VPB KAPWR go to VDD, VGND VNB to ground. Every driver is
+    # non-inverting: the input edge is the wire's edge.
     variable roles {
-        lpflow_isobufsrc_1     {input A output X ties {SLEEP 0} sense positive_unate}
-        lpflow_isobufsrc_8     {input A output X ties {SLEEP 0} sense positive_unate}
-        lpflow_inputisolatch_1 {input D output Q ties {SLEEP_B 1} sense positive_unate}
+        lpflow_inputiso0p_1    {input A output X ties {SLEEP 0}}
+        lpflow_inputiso1p_1    {input A output X ties {SLEEP 0}}
+        lpflow_isobufsrc_1     {input A output X ties {SLEEP 0}}
+        lpflow_isobufsrc_8     {input A output X ties {SLEEP 0}}
+        lpflow_clkbufkapwr_4   {input A output X ties {}}
+        lpflow_inputisolatch_1 {input D output Q ties {SLEEP_B 1}}
     }
+}
+
+# ---------------------------------------------------------------- the view rule
+
+# usfx::study::views --
+#   Purpose: the view rule, in one place: which direction each view bounds, which 50%
+#            crossing of a non-monotonic victim is its delay (the job's measure keys, from
+#            the spec: max delay = last crossing, min delay = first), which extreme over
+#            offsets it must bound, and which side of the models (SPEF/SDF) carries it.
+#            Pure.
+#   Result: dict view -> dict direction crossing extreme triple.
+proc ::usfx::study::views {job} {
+    set m [dict get $job measure]
+    return [dict create \
+        setup [dict create direction opposite crossing [dict get $m max_delay_crossing] extreme max triple max] \
+        hold  [dict create direction same crossing [dict get $m min_delay_crossing] extreme min triple min]]
+}
+
+# usfx::study::view_of -- the view a switching direction belongs to. Pure.
+proc ::usfx::study::view_of {job direction} {
+    dict for {v r} [::usfx::study::views $job] {
+        if {[dict get $r direction] eq $direction} { return $v }
+    }
+    ::usfx::fail ARGS "no view bounds direction \"$direction\""
+}
+
+# usfx::study::rule -- one key of a view's rule (direction crossing extreme triple). Pure.
+proc ::usfx::study::rule {job view key} {
+    return [dict get [::usfx::study::views $job] $view $key]
+}
+
+# usfx::study::beyond --
+#   Purpose: is delay a beyond delay b in the view's direction (larger for max, smaller
+#            for min)? Pure.
+proc ::usfx::study::beyond {job view a b} {
+    return [expr {[rule $job $view extreme] eq "max" ? $a > $b : $a < $b}]
+}
+
+# usfx::study::classify --
+#   Purpose: the delay and noise class of a coupled point from its raw measurement: the
+#            one place that applies the view rule and the noise classification. Pure.
+#            The delay is the view's crossing (last for setup, first for hold) from the
+#            victim input's 50% to the receiver pin's 50%. A victim that crosses 50% more
+#            than once is noise, a functional failure rather than a delay:
+#             - opposite: when the aggressor's edge started at the receiver pin (left its
+#               rail by the slew threshold) after the victim's first crossing: it had
+#               switched and was pushed back; otherwise it is a slow non-monotonic edge;
+#             - same: always (the aggressor dragged it across 50% ahead of its driver,
+#               which pulled it back).
+#            A same-direction victim is noise too when its receiver pin crosses 50%
+#            before its driver's output pin: the new value there came from the aggressor.
+#   Arguments: job, p (point), m (measure_point's dict).
+#   Result: dict view delay_coupled_ps noise (0|1).
+proc ::usfx::study::classify {job p m} {
+    set view [view_of $job [dict get $p direction]]
+    set delay [dict get $m delay_[rule $job $view crossing]_ps]
+    set noise 0
+    if {[dict get $p direction] eq "same"} {
+        if {[dict get $m crossings] > 1 || [dict get $m delay_first_ps] < [dict get $m drv_first_ps]} {
+            set noise 1
+        }
+    } elseif {[dict get $m crossings] > 1 && [dict get $m agg_start_ps] > [dict get $m delay_first_ps]} {
+        set noise 1
+    }
+    return [dict create view $view delay_coupled_ps $delay noise $noise]
+}
+
+# ---------------------------------------------------------------- points and decks
+
+# usfx::study::pt --
+#   Purpose: make a point dict with its keys in the one fixed order (points are dict keys).
+proc ::usfx::study::pt {driver mode len vs as off edge dir sf} {
+    return [dict create driver $driver mode $mode length_um $len victim_slew_ps $vs \
+        aggressor_slew_ps $as offset_ps $off edge $edge direction $dir sf $sf]
+}
+
+# usfx::study::short --
+#   Purpose: a driver's short name in netlist names and tables (the library's lpflow_
+#            prefix dropped). Pure.
+proc ::usfx::study::short {driver} {
+    regsub {^lpflow_} $driver {} s
+    return $s
 }
 
 # usfx::study::instance --
@@ -58,19 +161,21 @@ proc ::usfx::study::instance {name cell subckt ports in_node out_node} {
 }
 
 # usfx::study::context --
-#   Purpose: everything the net deck needs, computed once.
-#   Arguments: -kit K -job JOB (dict, see usfx::config::job) -corner C (dict from
-#              usfx::config::corner) -thresholds T -perunit PU (usfx::wire::perunit)
-#              -cells DICT (short cell name -> dict netlist subckt ports).
-#   Result: dict with template, values (placeholders), vdd_v, thresholds, perunit,
-#           segments, probes, k_floor (the lowest factor the folded wire can carry with
-#           every node capacitance still positive, 5% of Cg left).
+#   Purpose: everything the net deck of one victim driver needs, computed once.
+#   Arguments: -kit K -job JOB (usfx::config::job) -driver CELL (a victim driver)
+#              -thresholds T -perunit PU (usfx::wire::perunit) -cells DICT (short cell
+#              name -> dict netlist subckt ports) -settle_ps_per_ff S (how long the
+#              victim's load takes to settle, ps per fF; see tstop_ps).
+#   Result: dict driver, template, values (placeholders), vdd_v, thresholds, perunit,
+#           segments, probes, far, afar, k_floor (the lowest factor the folded wire can
+#           carry with every node capacitance still positive, 5% of Cg left), job.
 proc ::usfx::study::context {args} {
-    set o [::usfx::keys study::context $args {kit required job required corner required
-        thresholds required perunit required cells required}]
+    set o [::usfx::keys study::context $args {kit required job required driver required
+        thresholds required perunit required cells required settle_ps_per_ff required}]
     dict with o {}
+    set corner [dict get $job corner_settings]
     set n [dict get $job segments]
-    set need [list [dict get $job victim_driver] [dict get $job aggressor_driver] [dict get $job receiver]]
+    set need [list $driver [dict get $job aggressor_driver] [dict get $job receiver]]
     foreach c $need {
         if {![dict exists $cells $c]} { ::usfx::fail ARGS "study: no netlist for cell $c" }
     }
@@ -80,7 +185,7 @@ proc ::usfx::study::context {args} {
     }
     set inst {}
     foreach {name cell in out} [list \
-        Xvd [dict get $job victim_driver] vin v0 \
+        Xvd $driver vin v0 \
         Xad [dict get $job aggressor_driver] ain a0 \
         Xvr [dict get $job receiver] v$n vq \
         Xar [dict get $job receiver] a$n aq] {
@@ -90,7 +195,7 @@ proc ::usfx::study::context {args} {
     set lo [dict get $thresholds slew_lower_pct_rise]
     set hi [dict get $thresholds slew_upper_pct_rise]
     set values [dict create \
-        TITLE "[dict get $job victim_driver] victim beside [dict get $job aggressor_driver], [dict get $job layer] over [dict get $job under]" \
+        TITLE "$driver victim beside [dict get $job aggressor_driver], [dict get $job layer] over [dict get $job under]" \
         MODELS_FILE [dict get $kit models_file] \
         CORNER [dict get $corner models] \
         INCLUDES [join $includes \n] \
@@ -105,7 +210,9 @@ proc ::usfx::study::context {args} {
         INSTANCES [join $inst \n] \
         WIRE [join [::usfx::wire::pair_netlist -segments $n -victim_prefix v -aggressor_prefix a] \n]]
     set k_floor [expr {-0.95 * [dict get $perunit cg_ff_per_um] / [dict get $perunit cc_ff_per_um]}]
-    return [dict create template [::usfx::deck::read net.sp.tpl] values $values \
+    ::usfx::number "study::context: $driver settle_ps_per_ff" $settle_ps_per_ff {0 {}}
+    return [dict create driver $driver template [::usfx::deck::read net.sp.tpl] values $values \
+        settle_ps_per_ff $settle_ps_per_ff \
         vdd_v [dict get $corner vdd_v] thresholds $thresholds perunit $perunit \
         segments $n probes [list vin ain v0 v$n a0 a$n] far v$n afar a$n \
         k_floor $k_floor job $job]
@@ -119,7 +226,9 @@ proc ::usfx::study::deck_params {ctx p} {
     ::usfx::oneof "point edge" $edge {rise fall}
     ::usfx::oneof "point direction" [dict get $p direction] {opposite same quiet}
     ::usfx::oneof "point mode" [dict get $p mode] {coupled folded}
-    # The drivers of a net deck are non-inverting: the input edge is the wire's edge.
+    if {[dict get $p driver] ne [dict get $ctx driver]} {
+        ::usfx::fail ARGS "point [::usfx::study::name $p]: not a point of the [dict get $ctx driver] net deck"
+    }
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] vf vt
     switch -- [dict get $p direction] {
         opposite { lassign [list $vt $vf] af at }
@@ -130,16 +239,17 @@ proc ::usfx::study::deck_params {ctx p} {
     if {[dict get $p mode] eq "folded" && $sf <= -[dict get $ctx perunit cg_ff_per_um] / [dict get $ctx perunit cc_ff_per_um]} {
         ::usfx::fail FOLD "point [::usfx::study::name $p]: factor $sf leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded"
     }
-    return [dict create len_um [dict get $p len_um] vslew_ps [dict get $p vslew_ps] \
-        aslew_ps [dict get $p aslew_ps] offset_ps [dict get $p offset_ps] \
+    return [dict create length_um [dict get $p length_um] victim_slew_ps [dict get $p victim_slew_ps] \
+        aggressor_slew_ps [dict get $p aggressor_slew_ps] offset_ps [dict get $p offset_ps] \
         vin_from $vf vin_to $vt ain_from $af ain_to $at \
         couple [expr {[dict get $p mode] eq "coupled" ? 1 : 0}] sf $sf]
 }
 
 # usfx::study::name -- a point as readable words, for messages. Pure.
 proc ::usfx::study::name {p} {
+    variable point_keys
     set w {}
-    foreach k {mode len_um vslew_ps aslew_ps offset_ps edge direction sf} {
+    foreach k $point_keys {
         if {[dict exists $p $k]} { lappend w $k=[dict get $p $k] }
     }
     return [join $w " "]
@@ -161,8 +271,10 @@ proc ::usfx::study::blocks {ctx dparams} {
     dict for {fixed ds} $groups {
         foreach sub [::usfx::study::grids $ds $sweep_keys] {
             lassign $sub sweep
+            # The deck puts the earlier input's 50% at vin_t50_ps: the later one is
+            # |offset| after it.
             set offs [lindex [lsearch -inline -index 0 $sweep offset_ps] 1]
-            set maxoff [tcl::mathfunc::max 0 {*}$offs]
+            set maxoff [tcl::mathfunc::max 0 {*}[lmap o $offs {expr {abs($o)}}]]
             set tstop [::usfx::study::tstop_ps $ctx $fixed $sweep $maxoff]
             lappend out [dict create fixed $fixed sweep $sweep \
                 tstep_ps [dict get $job tstep_ps] tstop_ps $tstop]
@@ -172,20 +284,26 @@ proc ::usfx::study::blocks {ctx dparams} {
 }
 
 # usfx::study::tstop_ps --
-#   Purpose: how long a block's transients run: the victim input's 50% time, the latest
-#            offset, and a settling time that grows with the victim's folded load
-#            (settle_base_ps + settle_ps_per_ff * load). Pure. Every point is checked
-#            afterwards to have settled; this only sizes the run.
+#   Purpose: how long a block's transients run: the earlier input's 50% time, the
+#            latest offset from it (|offset|), and a settling time that grows with the
+#            victim's folded load (settle_base_ps + the context's settle_ps_per_ff * load:
+#            the flow sizes it from the driver's characterised max_capacitance, see
+#            usfx::flow::contexts), rounded up to 100 ps, plus half a
+#            time step. Pure. Every point is checked afterwards to have settled; this only
+#            sizes the run. The half step: ngspice 45 fails "Timestep too small" at the very
+#            end of some runs whose stop time is a whole number of maximum steps (its time,
+#            summed step by step, stops a hair short of the end; seen on 13.5 ns runs of
+#            isobufsrc_8 nets); half a step more leaves a normal last step.
 proc ::usfx::study::tstop_ps {ctx fixed sweep maxoff} {
     set job [dict get $ctx job]
     set pu [dict get $ctx perunit]
-    set lens [lindex [lsearch -inline -index 0 $sweep len_um] 1]
+    set lens [lindex [lsearch -inline -index 0 $sweep length_um] 1]
     set len [tcl::mathfunc::max {*}$lens]
     set sf [expr {[dict get $fixed couple] ? 3.0 : max(1.0, [dict get $fixed sf])}]
     set load [expr {$len * ([dict get $pu cg_ff_per_um] + $sf * [dict get $pu cc_ff_per_um])}]
     set t [expr {[dict get $job vin_t50_ps] + $maxoff + [dict get $job settle_base_ps]
-        + [dict get $job settle_ps_per_ff] * $load}]
-    return [expr {int(ceil($t / 100.0)) * 100}]
+        + [dict get $ctx settle_ps_per_ff] * $load}]
+    return [expr {int(ceil($t / 100.0)) * 100 + 0.5 * [dict get $job tstep_ps]}]
 }
 
 # usfx::study::grids --
@@ -214,49 +332,72 @@ proc ::usfx::study::grids {ds keys} {
     ::usfx::fail SPICE "study: duplicate points in a block"
 }
 
-# usfx::study::simulate --
-#   Purpose: run a list of points (duplicates run once) and measure each.
-#   Arguments: ctx, points, -dir, -workers, -tag (name of the run folder).
-#   Result: dict point -> measured dict (see measure_point).
-proc ::usfx::study::simulate {ctx points dir workers tag} {
-    variable params
-    set dps [dict create]
-    foreach p $points {
-        dict set dps $p [::usfx::study::deck_params $ctx $p]
-    }
-    set blocks [::usfx::study::blocks $ctx [dict values $dps]]
-    set res [::usfx::ngspice::run -dir [file join $dir $tag] -name net.sp.tpl \
-        -template [dict get $ctx template] -values [dict get $ctx values] \
-        -blocks $blocks -params $params -probes [dict get $ctx probes] -meas {} \
-        -workers $workers]
-    set byparams [dict create]
-    foreach r $res {
-        dict set byparams [::usfx::study::canon [dict get $r params]] [dict get $r wave]
-    }
-    set out [dict create]
-    foreach p $points {
-        set key [::usfx::study::canon [dict get $dps $p]]
-        if {![dict exists $byparams $key]} {
-            ::usfx::fail SPICE "point [::usfx::study::name $p]: no result came back"
-        }
-        dict set out $p [::usfx::study::measure_point $ctx $p [dict get $byparams $key]]
-    }
-    return $out
-}
-
 # usfx::study::canon -- deck parameters in a fixed order with numbers normalised. Pure.
 proc ::usfx::study::canon {d} {
     variable params
     return [lmap k $params {expr {double([dict get $d $k])}}]
 }
 
+# ---------------------------------------------------------------- simulate
+
+# usfx::study::simulate --
+#   Purpose: the runner stage: run a list of points (duplicates run once) on the net decks
+#            of their drivers, sharing one pool of workers, and measure each.
+#   Arguments: ctxs (dict driver -> context), points, dir, workers, tag (run folder).
+#   Result: dict point -> raw measurement (see measure_point).
+proc ::usfx::study::simulate {ctxs points dir workers tag} {
+    variable params
+    set dps [dict create]
+    set bydrv [dict create]
+    foreach p $points {
+        set drv [dict get $p driver]
+        if {![dict exists $ctxs $drv]} {
+            ::usfx::fail ARGS "point [::usfx::study::name $p]: no net deck for driver $drv"
+        }
+        set d [::usfx::study::deck_params [dict get $ctxs $drv] $p]
+        dict set dps $p $d
+        dict lappend bydrv $drv $d
+    }
+    set decks {}
+    set drivers [dict keys $bydrv]
+    foreach drv $drivers {
+        set ctx [dict get $ctxs $drv]
+        lappend decks [dict create tag [expr {[llength $drivers] > 1 ? $drv : ""}] \
+            name net.sp.tpl template [dict get $ctx template] values [dict get $ctx values] \
+            blocks [::usfx::study::blocks $ctx [dict get $bydrv $drv]]]
+    }
+    set res [::usfx::ngspice::run_decks -dir [file join $dir $tag] -decks $decks \
+        -params $params -probes [dict get [lindex [dict values $ctxs] 0] probes] -meas {} \
+        -workers $workers]
+    set byparams [dict create]
+    foreach drv $drivers r $res {
+        foreach one $r {
+            dict set byparams $drv [::usfx::study::canon [dict get $one params]] [dict get $one wave]
+        }
+    }
+    set out [dict create]
+    foreach p $points {
+        set drv [dict get $p driver]
+        set key [::usfx::study::canon [dict get $dps $p]]
+        if {![dict exists $byparams $drv $key]} {
+            ::usfx::fail SPICE "point [::usfx::study::name $p]: no result came back"
+        }
+        dict set out $p [::usfx::study::measure_point [dict get $ctxs $drv] $p [dict get $byparams $drv $key]]
+    }
+    return $out
+}
+
 # usfx::study::measure_point --
-#   Purpose: the measurements of one point from its waveforms. Pure.
+#   Purpose: the raw measurements of one point from its waveforms. Pure.
 #   Result: dict delay_first_ps delay_last_ps (victim input 50% to receiver-pin 50%,
-#           first and last crossing), crossings, noise, drv_first_ps drv_last_ps (to the
+#           first and last crossing), crossings, drv_first_ps drv_last_ps (to the
 #           driver's output pin), far_t50_ps far_slew_ps (victim receiver pin, last
-#           crossing, times from the victim input 50%), agg_t50_ps agg_slew_ps
-#           (aggressor receiver pin, from the aggressor input 50%) when it switches.
+#           crossing, times from the victim input 50%), and, when the aggressor switches,
+#           agg_t50_ps agg_slew_ps (aggressor receiver pin, from the aggressor input 50%)
+#           and agg_start_ps (when the aggressor's edge leaves its rail by the slew
+#           threshold at its receiver pin, from the victim input 50%). A folded victim
+#           that crosses 50% more than once, or any victim that has not settled, is
+#           {USFX MEAS} naming the point.
 proc ::usfx::study::measure_point {ctx p w} {
     set t [dict get $w time_ps]
     set vdd [dict get $ctx vdd_v]
@@ -278,7 +419,7 @@ proc ::usfx::study::measure_point {ctx p w} {
     set out [dict create \
         delay_first_ps [expr {[dict get $v first_ps] - $tin}] \
         delay_last_ps [expr {[dict get $v last_ps] - $tin}] \
-        crossings [dict get $v crossings] noise 0 \
+        crossings [dict get $v crossings] \
         drv_first_ps [expr {$d0f - $tin}] drv_last_ps [expr {$d0l - $tin}] \
         far_t50_ps [expr {[dict get $v last_ps] - $tin}] \
         far_slew_ps [::usfx::measure::slew $t $far $vdd $th $edge last "$what victim receiver pin"]]
@@ -291,417 +432,219 @@ proc ::usfx::study::measure_point {ctx p w} {
         set taf [::usfx::measure::cross_time $t $afar [dict get $La delay_v] $aedge last "$what aggressor receiver pin"]
         dict set out agg_t50_ps [expr {$taf - $tai}]
         dict set out agg_slew_ps [::usfx::measure::slew $t $afar $vdd $th $aedge last "$what aggressor receiver pin"]
-        # The aggressor's edge starts at the receiver pin when it leaves its rail by the
-        # slew threshold. A victim that crosses 50% more than once is noise, a functional
-        # failure rather than a delay:
-        #  - opposite: when that start came after its first crossing (it had switched; the
-        #    aggressor pushed it back); otherwise it is a slow non-monotonic edge and the
-        #    max delay is its last crossing;
-        #  - same: always (the aggressor dragged it across 50% ahead of its own driver,
-        #    which pulled it back: the first crossing is a glitch, not an early arrival).
-        # A same-direction victim is noise too when its receiver pin crosses 50% before its
-        # driver's output pin does: the new value there came from the aggressor, not from
-        # the victim's driver (an early enough aggressor makes that "delay" negative).
         set start_v [expr {$aedge eq "rise" ? [dict get $La lower_v] : [dict get $La upper_v]}]
         set tas [::usfx::measure::cross_time $t $afar $start_v $aedge first "$what aggressor receiver pin start"]
         dict set out agg_start_ps [expr {$tas - $tin}]
-        if {[dict get $p direction] eq "same"} {
-            if {[dict get $v crossings] > 1 || [dict get $v first_ps] < $d0f} { dict set out noise 1 }
-        } elseif {[dict get $v crossings] > 1 && $tas > [dict get $v first_ps]} {
-            dict set out noise 1
-        }
     }
     return $out
 }
 
-package provide usfx::study 0.1
-
-# usfx::study::pt --
-#   Purpose: make a point dict with its keys in the one fixed order (points are dict keys).
-proc ::usfx::study::pt {mode len vs as off edge dir sf} {
-    return [dict create mode $mode len_um $len vslew_ps $vs aslew_ps $as \
-        offset_ps $off edge $edge direction $dir sf $sf]
-}
+# ---------------------------------------------------------------- plan
 
 # usfx::study::fold_grid --
 #   Purpose: the factors every folded curve is simulated at: the job's grid, with the
 #            folded wire's floor added below it when the floor is lower. Pure.
-proc ::usfx::study::fold_grid {ctx} {
-    set ks [lsort -real [dict get $ctx job fold_factors]]
-    foreach k {0 1 2 3} {
+proc ::usfx::study::fold_grid {job k_floor} {
+    set ks [lsort -real [dict get $job fold_factors]]
+    foreach k [dict get $job sf_fixed] {
         if {[lsearch -exact -real $ks $k] < 0} { ::usfx::fail FIT "the fold factors lack $k" }
     }
     # Factors at or below the floor cannot be folded (a node capacitance would be <= 0).
-    set floor [expr {round([dict get $ctx k_floor] * 1e4) / 1e4}]
+    set floor [expr {round($k_floor * 1e4) / 1e4}]
     set ks [lmap k $ks {expr {$k > $floor ? $k : [continue]}}]
     return [linsert $ks 0 $floor]
 }
 
-# usfx::study::offsets --
-#   Purpose: the offsets (ps, at the driver inputs) to run for one slew pair, placed from
-#            the linear-ramp theory on the quiet (folded) waveforms at the receiver pins:
-#            opposite: centred where the aggressor's edge ends as the victim crosses 50%
-#            (the paper's worst case); same: centred on the middle of the span where the
-#            whole aggressor edge lies inside the victim's 0-50% window (the best case).
-#            Step = a quarter of the victim's 0-50% time. Pure.
-#   Arguments: ctx, victim (measured folded victim: far_t50_ps far_slew_ps), aggressor
-#              (agg_t50_ps agg_slew_ps), direction, count (held-out grids take one point
-#              fewer, so their points fall between the training grid's).
-#   Result: list of offsets (ps, rounded to 0.1 ps).
-proc ::usfx::study::offsets {ctx victim aggressor direction count} {
-    set th [dict get $ctx thresholds]
-    set lo [dict get $th slew_lower_pct_rise]
-    set hi [dict get $th slew_upper_pct_rise]
-    set full [expr {100.0 / ($hi - $lo)}]
-    set tr2 [expr {0.5 * $full * [dict get $victim far_slew_ps]}]
-    set tr1 [expr {0.5 * $full * [dict get $aggressor agg_slew_ps]}]
-    set keys [list -victim_slew_ps [dict get $victim far_slew_ps] \
-        -aggressor_slew_ps [dict get $aggressor agg_slew_ps] -slew_lower_pct $lo -slew_upper_pct $hi]
-    if {$direction eq "opposite"} {
-        set node [::usfx::ramp::worst_offset_ps {*}$keys]
-    } else {
-        set node [expr {0.5 * (-$tr1 + [::usfx::ramp::best_offset_ps {*}$keys])}]
-    }
-    # Node offset -> input offset: the aggressor's input leads its receiver pin by agg_t50.
-    set c [expr {$node + [dict get $victim far_t50_ps] - [dict get $aggressor agg_t50_ps]}]
-    set h [expr {$tr2 / 4.0}]
-    set out {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend out [expr {round(10.0 * ($c + ($i - ($count - 1) / 2.0) * $h)) / 10.0}]
-    }
-    return $out
+# usfx::study::pair --
+#   Purpose: the key of a slew pair (the coupled points of one net, edge, direction and
+#            victim and aggressor slews, over offsets), in one fixed order. Pure.
+proc ::usfx::study::pair {driver len edge dir vs as} {
+    return [dict create driver $driver length_um $len edge $edge direction $dir \
+        victim_slew_ps $vs aggressor_slew_ps $as]
 }
 
-# usfx::study::run --
-#   Purpose: the whole study of one net (one victim driver, every length of the job).
-#   Arguments: ctx (usfx::study::context), dir (run folder), workers.
-#   Result: dict rows (one row dict per coupled point, the columns of points.csv),
-#           fits (len -> view -> edge -> fit dict), spef_factors (len -> max|min ->
-#           factor), heldout (check dicts), sdf (len -> edge -> max|min -> delays),
-#           paths (SDF against the coupled extremes), curves, ks, max_slew_ps (len ->
-#           the slowest 20-80% transition at the receiver pin in the setup view),
-#           unbracketed (slew pairs whose extreme is at an end of the offsets run).
-proc ::usfx::study::run {ctx dir workers} {
-    set job [dict get $ctx job]
-    set lengths [dict get $job lengths_um]
-    set vtrain [dict get $job victim_slews_ps]
-    set atrain [dict get $job aggressor_slews_ps]
-    set vho [dict get $job heldout_victim_slews_ps]
-    set aho [dict get $job heldout_aggressor_slews_ps]
-    set edges [dict get $job edges]
-    set dirs [dict get $job directions]
-    set ks [::usfx::study::fold_grid $ctx]
-    set a0 [lindex $atrain 0]
-    set v0 [lindex $vtrain 0]
+# usfx::study::pair_of -- the slew pair a coupled point belongs to. Pure.
+proc ::usfx::study::pair_of {p} {
+    dict with p {}
+    return [::usfx::study::pair $driver $length_um $edge $direction $victim_slew_ps $aggressor_slew_ps]
+}
 
-    # 1. Folded curves with a quiet aggressor, and the aggressor alone (folded, victim at 1).
-    set pts {}
-    foreach len $lengths {
-        foreach vs [concat $vtrain $vho] {
-            foreach edge $edges {
-                foreach k $ks { lappend pts [pt folded $len $vs $a0 0 $edge quiet $k] }
-            }
-        }
-        foreach as [concat $atrain $aho] {
-            foreach edge $edges {
-                foreach d $dirs { lappend pts [pt folded $len $v0 $as 0 $edge $d 1] }
-            }
-        }
-    }
-    set M [::usfx::study::simulate $ctx $pts $dir $workers folded]
-    set curves [dict create]
-    set quiet [dict create]
-    set aggr [dict create]
-    foreach len $lengths {
-        foreach vs [concat $vtrain $vho] {
-            foreach edge $edges {
-                set ds [lmap k $ks {dict get $M [pt folded $len $vs $a0 0 $edge quiet $k] delay_first_ps}]
-                dict set curves $len $vs $edge [dict create ks $ks ds $ds]
-                foreach k {0 1} {
-                    dict set quiet $len $vs $edge $k [dict get $M [pt folded $len $vs $a0 0 $edge quiet [kval $ks $k]]]
-                }
-            }
-        }
-        foreach as [concat $atrain $aho] {
-            foreach edge $edges {
-                foreach d $dirs {
-                    dict set aggr $len $as $edge $d [dict get $M [pt folded $len $v0 $as 0 $edge $d 1]]
-                }
-            }
-        }
-    }
+# usfx::study::pair_name -- a slew pair in words, for messages. Pure.
+proc ::usfx::study::pair_name {pr} {
+    dict with pr {}
+    return "net $driver length_um=$length_um victim_slew_ps=$victim_slew_ps aggressor_slew_ps=$aggressor_slew_ps edge=$edge $direction"
+}
 
-    # 2. Coupled points: a grid of offsets per slew pair, then a count-limited refinement
-    #    of the extreme (see usfx::study::refine).
-    set pairs {}
-    foreach len $lengths {
-        foreach edge $edges {
-            foreach d $dirs {
-                foreach {vss ass half} [list $vtrain $atrain 0 $vho $aho 1] {
+# usfx::study::quiet_aslew, lone_vslew --
+#   Purpose: the slews the folded runs carry where they do not matter, the same in every
+#            job with the same slews (so a sample's points are the full job's): a quiet
+#            aggressor's slew parameter (its input does not move) is the smallest
+#            aggressor slew of the job; the victim beside a lone aggressor (folded, not
+#            coupled to it) ramps at the largest victim slew. Pure.
+proc ::usfx::study::quiet_aslew {job} {
+    return [tcl::mathfunc::min {*}[dict get $job aggressor_slews_ps] {*}[dict get $job heldout_aggressor_slews_ps]]
+}
+proc ::usfx::study::lone_vslew {job} {
+    return [tcl::mathfunc::max {*}[dict get $job victim_slews_ps] {*}[dict get $job heldout_victim_slews_ps]]
+}
+
+# usfx::study::plan --
+#   Purpose: the plan of the whole matrix. Pure.
+#   Arguments: job, nets (list of {driver length_um}), k_floor.
+#   Result: dict job nets ks (fold grid), folded (the quiet-victim and lone-aggressor
+#           points), pairs (dict pair -> heldout 0|1, every slew pair of every net, edge
+#           and direction: training pairs from the job's training slews, held-out pairs
+#           from its held-out slews).
+proc ::usfx::study::plan {job nets k_floor} {
+    set vt [dict get $job victim_slews_ps]
+    set at [dict get $job aggressor_slews_ps]
+    set vh [dict get $job heldout_victim_slews_ps]
+    set ah [dict get $job heldout_aggressor_slews_ps]
+    set ks [::usfx::study::fold_grid $job $k_floor]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set v0 [::usfx::study::lone_vslew $job]
+    set folded {}
+    set pairs [dict create]
+    foreach net $nets {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            foreach vs [concat $vt $vh] {
+                foreach k $ks { lappend folded [pt $drv folded $len $vs $a0 0 $edge quiet $k] }
+            }
+            foreach as [concat $at $ah] {
+                foreach d [dict get $job directions] { lappend folded [pt $drv folded $len $v0 $as 0 $edge $d 1] }
+            }
+            foreach d [dict get $job directions] {
+                foreach {vss ass half} [list $vt $at 0 $vh $ah 1] {
                     foreach vs $vss {
                         foreach as $ass {
-                            set n [expr {$half ? [dict get $job heldout_offsets] : [dict get $job offsets]}]
-                            set kc [expr {$d eq "opposite" ? 1 : 0}]
-                            set offs [::usfx::study::offsets $ctx [dict get $quiet $len $vs $edge $kc] \
-                                [dict get $aggr $len $as $edge $d] $d $n]
-                            lappend pairs [dict create len $len vs $vs as $as edge $edge d $d \
-                                half $half offsets $offs]
+                            dict set pairs [pair $drv $len $edge $d $vs $as] $half
                         }
                     }
                 }
             }
         }
     }
-    set C [dict create]
-    set todo [concat {*}[lmap pr $pairs {
-        dict with pr {}
-        lmap off $offsets {pt coupled $len $vs $as $off $edge $d 1}
-    }]]
-    for {set round 0} {1} {incr round} {
-        set C [dict merge $C [::usfx::study::simulate $ctx $todo $dir $workers coupled$round]]
-        if {$round >= [dict get $job refine_rounds]} break
-        set todo {}
-        foreach pr $pairs {
-            dict with pr {}
-            lappend todo {*}[lmap off [::usfx::study::refine $C $len $vs $as $edge $d \
-                [dict get $job refine_points]] {pt coupled $len $vs $as $off $edge $d 1}]
-        }
-    }
-    # Pairs whose extreme is still at an end of the offsets run: the true extreme may lie
-    # beyond; the report lists them and a test holds the default job to none.
-    set unbracketed {}
-    foreach pr $pairs {
-        dict with pr {}
-        if {![::usfx::study::bracketed $C $len $vs $as $edge $d]} {
-            lappend unbracketed "len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d"
-        }
-    }
-    set heldout [dict create]
-    foreach pr $pairs {
-        dict with pr {}
-        dict for {p m} $C {
-            if {[dict get $p len_um] == $len && [dict get $p vslew_ps] == $vs
-                && [dict get $p aslew_ps] == $as && [dict get $p edge] eq $edge
-                && [dict get $p direction] eq $d} {
-                dict set heldout $p $half
-            }
-        }
-    }
-
-    # 3. The exact linear-ramp factor of each coupled point, from the quiet waveforms at
-    #    the receiver pins (victim at factor 1, aggressor alone).
-    set th [dict get $ctx thresholds]
-    set exact [dict create]
-    set fpts {}
-    dict for {p m} $C {
-        dict with p {}
-        set v [dict get $quiet $len_um $vslew_ps $edge 1]
-        set a [dict get $aggr $len_um $aslew_ps $edge $direction]
-        set node_off [expr {$offset_ps + [dict get $a agg_t50_ps] - [dict get $v far_t50_ps]}]
-        set sf [::usfx::ramp::factor -victim_slew_ps [dict get $v far_slew_ps] \
-            -aggressor_slew_ps [dict get $a agg_slew_ps] -offset_ps $node_off \
-            -direction $direction -slew_lower_pct [dict get $th slew_lower_pct_rise] \
-            -slew_upper_pct [dict get $th slew_upper_pct_rise]]
-        set sf [expr {round($sf * 1e4) / 1e4}]
-        dict set exact $p $sf
-        if {$sf > [dict get $ctx k_floor]} {
-            lappend fpts [pt folded $len_um $vslew_ps $a0 0 $edge quiet $sf]
-        }
-    }
-
-    # 4. Fit one factor per net, view and edge on the training pairs.
-    set fits [dict create]
-    foreach len $lengths {
-        foreach view {setup hold} d {opposite same} {
-            foreach edge $edges {
-                set cases {}
-                foreach vs $vtrain {
-                    foreach as $atrain {
-                        set c [dict get $curves $len $vs $edge]
-                        dict set c target_ps [::usfx::study::extreme $C $heldout $len $vs $as $edge $d 0]
-                        lappend cases $c
-                    }
-                }
-                set f [::usfx::fit::factor -cases $cases -resolution [dict get $job fit_resolution]]
-                dict set f factor [expr {round([dict get $f factor] * 1e3) / 1e3}]
-                dict set fits $len $view $edge $f
-                foreach vs [concat $vtrain $vho] {
-                    lappend fpts [pt folded $len $vs $a0 0 $edge quiet [dict get $f factor]]
-                }
-            }
-        }
-    }
-    # One factor per net and view goes into each SPEF (capacitance knows no edge): the
-    # larger setup factor for max, the smaller hold factor for min.
-    set spef_factors [dict create]
-    foreach len $lengths {
-        set su [lmap e $edges {dict get $fits $len setup $e factor}]
-        set ho [lmap e $edges {dict get $fits $len hold $e factor}]
-        dict set spef_factors $len max [tcl::mathfunc::max {*}$su]
-        dict set spef_factors $len min [tcl::mathfunc::min {*}$ho]
-    }
-
-    # 5. Folded runs at the exact and fitted factors.
-    set F [::usfx::study::simulate $ctx [lsort -unique $fpts] $dir $workers fitted]
-
-    # 6. Rows, held-out checks, SDF delays.
-    set rows {}
-    foreach p [lsort -command ::usfx::study::order [dict keys $C]] {
-        dict with p {}
-        set m [dict get $C $p]
-        set view [expr {$direction eq "opposite" ? "setup" : "hold"}]
-        set sfe [dict get $exact $p]
-        set ep [pt folded $len_um $vslew_ps $a0 0 $edge quiet $sfe]
-        set sff [dict get $fits $len_um $view $edge factor]
-        set row [dict create length_um $len_um victim_slew_ps $vslew_ps aggressor_slew_ps $aslew_ps \
-            offset_ps $offset_ps direction $direction edge $edge \
-            delay_coupled_ps [dict get $m [expr {$direction eq "opposite" ? "delay_last_ps" : "delay_first_ps"}]]]
-        foreach k {0 1 2 3} {
-            dict set row delay_sf${k}_ps [lindex [dict get $curves $len_um $vslew_ps $edge ds] [lsearch -exact -real $ks $k]]
-        }
-        dict set row sf_exact $sfe
-        dict set row delay_exact_ps [expr {[dict exists $F $ep] ? [dict get $F $ep delay_first_ps] : ""}]
-        dict set row sf_fit $sff
-        dict set row delay_fit_ps [dict get $F [pt folded $len_um $vslew_ps $a0 0 $edge quiet $sff] delay_first_ps]
-        dict set row heldout [dict get $heldout $p]
-        dict set row noise [dict get $m noise]
-        lappend rows $row
-    }
-    set checks {}
-    foreach len $lengths {
-        foreach edge $edges {
-            foreach vs $vho {
-                foreach as $aho {
-                    foreach view {setup hold} d {opposite same} {
-                        set sff [dict get $fits $len $view $edge factor]
-                        lappend checks [dict create length_um $len edge $edge victim_slew_ps $vs \
-                            aggressor_slew_ps $as view $view factor $sff \
-                            coupled_ps [::usfx::study::extreme $C $heldout $len $vs $as $edge $d 1] \
-                            model_ps [dict get $F [pt folded $len $vs $a0 0 $edge quiet $sff] delay_first_ps]]
-                    }
-                }
-            }
-        }
-    }
-    set sdf [dict create]
-    set paths {}
-    set vmax [tcl::mathfunc::max {*}$vtrain]
-    set vmin [tcl::mathfunc::min {*}$vtrain]
-    foreach len $lengths {
-        foreach edge $edges {
-            foreach view {setup hold} tri {max min} vs [list $vmax $vmin] d {opposite same} {
-                set sff [dict get $fits $len $view $edge factor]
-                set m [dict get $F [pt folded $len $vs $a0 0 $edge quiet $sff]]
-                set drv [dict get $m drv_first_ps]
-                dict set sdf $len $edge $tri [dict create drv_ps $drv \
-                    wire_ps [expr {[dict get $m delay_first_ps] - $drv}] \
-                    total_ps [dict get $m delay_first_ps] victim_slew_ps $vs factor $sff]
-                set all {}
-                foreach r $rows {
-                    if {[dict get $r length_um] == $len && [dict get $r edge] eq $edge
-                        && [dict get $r direction] eq $d && ![dict get $r noise]} {
-                        lappend all [dict get $r delay_coupled_ps]
-                    }
-                }
-                set ext [expr {$tri eq "max" ? [tcl::mathfunc::max {*}$all] : [tcl::mathfunc::min {*}$all]}]
-                lappend paths [dict create length_um $len edge $edge triple $tri \
-                    sdf_ps [dict get $m delay_first_ps] coupled_ps $ext]
-            }
-        }
-    }
-    # The slowest transition at a receiver pin: every folded run at the setup factors.
-    set slews [dict create]
-    foreach len $lengths {
-        set worst 0.0
-        foreach vs [concat $vtrain $vho] {
-            foreach edge $edges {
-                set m [dict get $F [pt folded $len $vs $a0 0 $edge quiet [dict get $fits $len setup $edge factor]]]
-                set worst [expr {max($worst, [dict get $m far_slew_ps])}]
-            }
-        }
-        dict set slews $len $worst
-    }
-    return [dict create rows $rows fits $fits spef_factors $spef_factors heldout $checks \
-        sdf $sdf paths $paths curves $curves ks $ks max_slew_ps $slews \
-        unbracketed $unbracketed]
+    return [dict create job $job nets $nets ks $ks k_floor $k_floor folded $folded pairs $pairs]
 }
 
-# usfx::study::order -- sort order of coupled points in the report. Pure.
-proc ::usfx::study::order {a b} {
-    foreach k {len_um edge direction vslew_ps aslew_ps offset_ps} {
-        set x [dict get $a $k]
-        set y [dict get $b $k]
-        set c [expr {[string is double -strict $x] ? ($x < $y ? -1 : ($x > $y ? 1 : 0)) : [string compare $x $y]}]
-        if {$c} { return $c }
+# ---------------------------------------------------------------- reduce
+
+# usfx::study::reduce_folded --
+#   Purpose: the folded curves (delay against factor, quiet aggressor), the quiet victims
+#            at factors 0 and 1, and the lone aggressors, from the folded runs. Pure.
+#   Result: S with curves (driver len vs edge -> dict ks ds), quiet (driver len vs edge
+#           k -> measurement), aggr (driver len as edge direction -> measurement).
+proc ::usfx::study::reduce_folded {S M} {
+    set job [dict get $S job]
+    set ks [dict get $S ks]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set v0 [::usfx::study::lone_vslew $job]
+    set curves [dict create]
+    set quiet [dict create]
+    set aggr [dict create]
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            foreach vs [concat [dict get $job victim_slews_ps] [dict get $job heldout_victim_slews_ps]] {
+                set ds [lmap k $ks {dict get $M [pt $drv folded $len $vs $a0 0 $edge quiet $k] delay_first_ps}]
+                dict set curves $drv $len $vs $edge [dict create ks $ks ds $ds]
+                foreach k {0 1} {
+                    dict set quiet $drv $len $vs $edge $k [dict get $M [pt $drv folded $len $vs $a0 0 $edge quiet [kval $ks $k]]]
+                }
+            }
+            foreach as [concat [dict get $job aggressor_slews_ps] [dict get $job heldout_aggressor_slews_ps]] {
+                foreach d [dict get $job directions] {
+                    dict set aggr $drv $len $as $edge $d [dict get $M [pt $drv folded $len $v0 $as 0 $edge $d 1]]
+                }
+            }
+        }
     }
-    return 0
+    return [dict merge $S [dict create curves $curves quiet $quiet aggr $aggr]]
 }
 
-# usfx::study::runs --
-#   Purpose: the coupled runs of one slew pair so far, by offset, and the best of them:
-#            the largest non-noise last-crossing delay (opposite) or the smallest first-
-#            crossing delay (same). Pure.
-#   Result: dict runs (list of {offset_ps delay_ps noise}, sorted) best (its index).
-#           {USFX MEAS} naming the net when every run is noise.
-proc ::usfx::study::runs {C len vs as edge d} {
-    set runs {}
-    dict for {p m} $C {
-        if {[dict get $p len_um] != $len || [dict get $p vslew_ps] != $vs
-            || [dict get $p aslew_ps] != $as || [dict get $p edge] ne $edge
-            || [dict get $p direction] ne $d} continue
-        set val [dict get $m [expr {$d eq "opposite" ? "delay_last_ps" : "delay_first_ps"}]]
-        lappend runs [list [dict get $p offset_ps] $val [dict get $m noise]]
+# usfx::study::reduce --
+#   Purpose: the reduce stage of coupled points: each point's raw measurement with its
+#            view, coupled delay and noise class (usfx::study::classify). Pure.
+#   Result: dict point -> measurement + view delay_coupled_ps noise.
+proc ::usfx::study::reduce {job M} {
+    set out [dict create]
+    dict for {p m} $M {
+        dict set out $p [dict merge $m [::usfx::study::classify $job $p $m]]
     }
-    set runs [lsort -real -index 0 $runs]
+    return $out
+}
+
+# usfx::study::by_pair --
+#   Purpose: the reduced coupled points grouped by slew pair. Pure.
+#   Result: dict pair -> list of {offset_ps delay_coupled_ps noise}, sorted by offset.
+proc ::usfx::study::by_pair {R} {
+    set out [dict create]
+    dict for {p r} $R {
+        dict lappend out [pair_of $p] [list [dict get $p offset_ps] [dict get $r delay_coupled_ps] [dict get $r noise]]
+    }
+    dict for {k v} $out { dict set out $k [lsort -real -index 0 $v] }
+    return $out
+}
+
+# ---------------------------------------------------------------- search
+
+# usfx::study::best --
+#   Purpose: the index of the extreme run of one slew pair: the view's extreme among the
+#            non-noise runs (largest setup delay, smallest hold delay). Pure.
+#   Arguments: job, view, runs (sorted {offset delay noise}), what (the pair, for
+#              messages). Result: index; {USFX MEAS} naming the pair when all are noise.
+proc ::usfx::study::best {job view runs what} {
     set best -1
     set i 0
     foreach r $runs {
         lassign $r off val noise
-        if {!$noise} {
-            if {$best < 0 || ($d eq "opposite" ? $val > [lindex $runs $best 1] : $val < [lindex $runs $best 1])} {
-                set best $i
-            }
+        if {!$noise && ($best < 0 || [beyond $job $view $val [lindex $runs $best 1]])} {
+            set best $i
         }
         incr i
     }
     if {$best < 0} {
-        ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: every offset run is noise"
+        ::usfx::fail MEAS "$what: every offset run is noise"
     }
-    return [dict create runs $runs best $best]
+    return $best
+}
+
+# usfx::study::extreme -- the delay a view must bound for one slew pair: its best run's
+#   delay (see best). Pure.
+proc ::usfx::study::extreme {job view runs what} {
+    return [lindex $runs [::usfx::study::best $job $view $runs $what] 1]
 }
 
 # usfx::study::bracketed --
 #   Purpose: is the best run of a slew pair bracketed: a run on each side of it, or a
 #            noise run next to it (the worst delay sits at the edge of noise)? Pure.
 #   Result: 1 or 0.
-proc ::usfx::study::bracketed {C len vs as edge d} {
-    set r [::usfx::study::runs $C $len $vs $as $edge $d]
-    set best [dict get $r best]
-    set n [llength [dict get $r runs]]
+proc ::usfx::study::bracketed {job view runs what} {
+    set best [::usfx::study::best $job $view $runs $what]
+    set n [llength $runs]
     if {$best > 0 && $best < $n - 1} { return 1 }
     foreach k [list [expr {$best - 1}] [expr {$best + 1}]] {
-        if {$k >= 0 && $k < $n && [lindex [dict get $r runs] $k 2]} { return 1 }
+        if {$k >= 0 && $k < $n && [lindex $runs $k 2]} { return 1 }
     }
     return 0
 }
 
 # usfx::study::refine --
 #   Purpose: the next offsets to run for one slew pair, to close in on its extreme
-#            (see usfx::study::runs). Around the best offset so far: towards a noise
-#            neighbour if it has one (the worst delay sits at the edge of noise), else
-#            between its two neighbours: `count` offsets evenly inside that interval.
-#            When the best is at an end of what has run, the extreme may lie beyond: the
-#            next `count` offsets march outwards at 1, 2, 4, ... times the step to its
-#            neighbour, so a few rounds reach far.
-#            Offsets are rounded to 0.1 ps; none is one already run. Pure.
-proc ::usfx::study::refine {C len vs as edge d count} {
-    set r [::usfx::study::runs $C $len $vs $as $edge $d]
-    set runs [dict get $r runs]
-    set best [dict get $r best]
+#            (see best). Around the best offset so far: towards a noise neighbour if it
+#            has one (the worst delay sits at the edge of noise), else between its two
+#            neighbours: `count` offsets evenly inside that interval. When the best is at
+#            an end of what has run, the extreme may lie beyond: the next `count` offsets
+#            march outwards at 1, 2, 4, ... times the step to its neighbour, so a few
+#            rounds reach far. Offsets are rounded to 0.1 ps; none is one already run.
+#            Pure.
+proc ::usfx::study::refine {job view runs count what} {
     set n [llength $runs]
     if {$n < 2} {
-        ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: one offset run cannot be refined (the job needs two or more offsets)"
+        ::usfx::fail MEAS "$what: one offset run cannot be refined (the job needs two or more offsets)"
     }
+    set best [::usfx::study::best $job $view $runs $what]
     set off [lindex $runs $best 0]
     set left [expr {$best > 0 ? [lindex $runs [expr {$best - 1}]] : ""}]
     set right [expr {$best < $n - 1 ? [lindex $runs [expr {$best + 1}]] : ""}]
@@ -735,6 +678,90 @@ proc ::usfx::study::refine {C len vs as edge d count} {
     return $out
 }
 
+# usfx::study::offsets --
+#   Purpose: the offsets (ps, at the driver inputs) to run first for one slew pair,
+#            placed from the linear-ramp theory on the quiet (folded) waveforms at the
+#            receiver pins: opposite: centred where the aggressor's edge ends as the victim
+#            crosses 50% (the paper's worst case); same: centred on the middle of the span
+#            where the whole aggressor edge lies inside the victim's 0-50% window (the
+#            best case). Step = a quarter of the victim's 0-50% time. Pure.
+#   Arguments: ctx (for its thresholds), victim (measured folded victim: far_t50_ps
+#              far_slew_ps), aggressor (agg_t50_ps agg_slew_ps), direction, count
+#              (held-out grids take one point fewer, so their points fall between the
+#              training grid's).
+#   Result: list of offsets (ps, rounded to 0.1 ps).
+proc ::usfx::study::offsets {ctx victim aggressor direction count} {
+    set th [dict get $ctx thresholds]
+    set lo [dict get $th slew_lower_pct_rise]
+    set hi [dict get $th slew_upper_pct_rise]
+    set full [expr {100.0 / ($hi - $lo)}]
+    set tr2 [expr {0.5 * $full * [dict get $victim far_slew_ps]}]
+    set tr1 [expr {0.5 * $full * [dict get $aggressor agg_slew_ps]}]
+    set keys [list -victim_slew_ps [dict get $victim far_slew_ps] \
+        -aggressor_slew_ps [dict get $aggressor agg_slew_ps] -slew_lower_pct $lo -slew_upper_pct $hi]
+    if {$direction eq "opposite"} {
+        set node [::usfx::ramp::worst_offset_ps {*}$keys]
+    } else {
+        set node [expr {0.5 * (-$tr1 + [::usfx::ramp::best_offset_ps {*}$keys])}]
+    }
+    # Node offset -> input offset: the aggressor's input leads its receiver pin by agg_t50.
+    set c [expr {$node + [dict get $victim far_t50_ps] - [dict get $aggressor agg_t50_ps]}]
+    set h [expr {$tr2 / 4.0}]
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend out [expr {round(10.0 * ($c + ($i - ($count - 1) / 2.0) * $h)) / 10.0}]
+    }
+    return $out
+}
+
+# usfx::study::search --
+#   Purpose: the offset search of every slew pair: a grid from the ramp theory, then
+#            refine_rounds rounds of refine_points offsets each around the extreme (a
+#            count, never a time). Each round is simulate + reduce.
+#   Result: S with R (dict coupled point -> reduced measurement), runs (pair -> sorted
+#           runs), unbracketed (names of pairs whose extreme is at an end of the offsets
+#           run).
+proc ::usfx::study::search {S ctxs dir workers} {
+    set job [dict get $S job]
+    set todo {}
+    dict for {pr half} [dict get $S pairs] {
+        dict with pr {}
+        set n [expr {$half ? [dict get $job heldout_offsets] : [dict get $job offsets]}]
+        set kc [expr {$direction eq "opposite" ? 1 : 0}]
+        set offs [::usfx::study::offsets [dict get $ctxs $driver] \
+            [dict get $S quiet $driver $length_um $victim_slew_ps $edge $kc] \
+            [dict get $S aggr $driver $length_um $aggressor_slew_ps $edge $direction] $direction $n]
+        foreach off $offs {
+            lappend todo [pt $driver coupled $length_um $victim_slew_ps $aggressor_slew_ps $off $edge $direction 1]
+        }
+    }
+    set R [dict create]
+    for {set round 0} {1} {incr round} {
+        set R [dict merge $R [::usfx::study::reduce $job [::usfx::study::simulate $ctxs $todo $dir $workers coupled$round]]]
+        set runs [::usfx::study::by_pair $R]
+        if {$round >= [dict get $job refine_rounds]} break
+        set todo {}
+        dict for {pr -} [dict get $S pairs] {
+            dict with pr {}
+            set view [view_of $job $direction]
+            foreach off [::usfx::study::refine $job $view [dict get $runs $pr] \
+                    [dict get $job refine_points] [pair_name $pr]] {
+                lappend todo [pt $driver coupled $length_um $victim_slew_ps $aggressor_slew_ps $off $edge $direction 1]
+            }
+        }
+    }
+    set unbracketed {}
+    dict for {pr -} [dict get $S pairs] {
+        set view [view_of $job [dict get $pr direction]]
+        if {![::usfx::study::bracketed $job $view [dict get $runs $pr] [pair_name $pr]]} {
+            lappend unbracketed [pair_name $pr]
+        }
+    }
+    return [dict merge $S [dict create R $R runs $runs unbracketed $unbracketed]]
+}
+
+# ---------------------------------------------------------------- fit
+
 # usfx::study::kval -- the grid factor equal to k (the grid holds 0, 1, 2, 3). Pure.
 proc ::usfx::study::kval {ks k} {
     set i [lsearch -exact -real $ks $k]
@@ -742,21 +769,346 @@ proc ::usfx::study::kval {ks k} {
     return [lindex $ks $i]
 }
 
-# usfx::study::extreme --
-#   Purpose: the coupled delay a view must bound for one slew pair: the largest last
-#            crossing over offsets (opposite; noise points excluded) or the smallest
-#            first crossing (same). Pure.
-proc ::usfx::study::extreme {C heldout len vs as edge d half} {
-    set vals {}
-    dict for {p m} $C {
-        if {[dict get $p len_um] != $len || [dict get $p vslew_ps] != $vs
-            || [dict get $p aslew_ps] != $as || [dict get $p edge] ne $edge
-            || [dict get $p direction] ne $d || [dict get $heldout $p] != $half} continue
-        if {[dict get $m noise]} continue
-        lappend vals [dict get $m [expr {$d eq "opposite" ? "delay_last_ps" : "delay_first_ps"}]]
-    }
-    if {![llength $vals]} {
-        ::usfx::fail MEAS "net len_um=$len vslew_ps=$vs aslew_ps=$as edge=$edge $d: no usable coupled point (all noise)"
-    }
-    return [expr {$d eq "opposite" ? [tcl::mathfunc::max {*}$vals] : [tcl::mathfunc::min {*}$vals]}]
+# usfx::study::exact_factor --
+#   Purpose: the paper's exact linear-ramp factor of one coupled point, from the quiet
+#            victim (factor 1) and the lone aggressor at the receiver pins: their 20-80%
+#            slews and the offset of their 50% crossings there. Pure.
+#   Arguments: th (thresholds), p (coupled point), victim (quiet victim measurement),
+#              aggressor (lone aggressor measurement).
+#   Result: the factor, rounded to 1e-4.
+proc ::usfx::study::exact_factor {th p victim aggressor} {
+    set node_off [expr {[dict get $p offset_ps] + [dict get $aggressor agg_t50_ps] - [dict get $victim far_t50_ps]}]
+    set sf [::usfx::ramp::factor -victim_slew_ps [dict get $victim far_slew_ps] \
+        -aggressor_slew_ps [dict get $aggressor agg_slew_ps] -offset_ps $node_off \
+        -direction [dict get $p direction] -slew_lower_pct [dict get $th slew_lower_pct_rise] \
+        -slew_upper_pct [dict get $th slew_upper_pct_rise]]
+    return [expr {round($sf * 1e4) / 1e4}]
 }
+
+# usfx::study::fit --
+#   Purpose: the fit stage: the exact factor of every coupled point, and one factor per
+#            net, view and edge: the least-squares factor of the folded curves against
+#            the training pairs' extremes (usfx::fit::factor), rounded to 1e-3, with the
+#            factor the coupled runs want when the fit sits at an end of the grid
+#            (usfx::fit::wanted). One factor per net and view goes into each SPEF
+#            (capacitance knows no edge): the larger setup factor for max, the smaller
+#            hold factor for min. Pure.
+#   Result: S with exact (point -> factor), fits (driver len view edge -> fit dict with
+#           status fit|below_floor|above_grid and wanted), spef_factors (driver len ->
+#           max|min -> factor).
+proc ::usfx::study::fit {S th} {
+    set job [dict get $S job]
+    set exact [dict create]
+    dict for {p r} [dict get $S R] {
+        dict with p {}
+        dict set exact $p [::usfx::study::exact_factor $th $p \
+            [dict get $S quiet $driver $length_um $victim_slew_ps $edge 1] \
+            [dict get $S aggr $driver $length_um $aggressor_slew_ps $edge $direction]]
+    }
+    set fits [dict create]
+    set spef [dict create]
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach view {setup hold} {
+            set d [rule $job $view direction]
+            if {$d ni [dict get $job directions]} continue
+            foreach edge [dict get $job edges] {
+                set cases {}
+                foreach vs [dict get $job victim_slews_ps] {
+                    foreach as [dict get $job aggressor_slews_ps] {
+                        set pr [pair $drv $len $edge $d $vs $as]
+                        set c [dict get $S curves $drv $len $vs $edge]
+                        dict set c target_ps [extreme $job $view [dict get $S runs $pr] [pair_name $pr]]
+                        lappend cases $c
+                    }
+                }
+                set f [::usfx::fit::factor -cases $cases -resolution [dict get $job fit_resolution]]
+                dict set f factor [expr {round([dict get $f factor] * 1e3) / 1e3}]
+                set ks [dict get $S ks]
+                set status fit
+                set wanted [dict get $f factor]
+                if {[dict get $f at_bound]} {
+                    set status [expr {abs([dict get $f factor] - [lindex $ks 0]) < abs([dict get $f factor] - [lindex $ks end]) ? "below_floor" : "above_grid"}]
+                    set wanted [expr {round([::usfx::fit::wanted -cases $cases \
+                        -resolution [dict get $job fit_resolution]] * 1e3) / 1e3}]
+                }
+                dict set f status $status
+                dict set f wanted $wanted
+                dict set fits $drv $len $view $edge $f
+            }
+            set fs [lmap e [dict get $job edges] {dict get $fits $drv $len $view $e factor}]
+            dict set spef $drv $len [rule $job $view triple] \
+                [tcl::mathfunc::[rule $job $view extreme] {*}$fs]
+        }
+    }
+    return [dict merge $S [dict create exact $exact fits $fits spef_factors $spef]]
+}
+
+# ---------------------------------------------------------------- check
+
+# usfx::study::fold_points --
+#   Purpose: the folded runs the check stage needs: every coupled point's exact factor
+#            (where a folded wire can carry it) and every net's fitted factors at every
+#            victim slew. Pure.
+proc ::usfx::study::fold_points {S} {
+    set job [dict get $S job]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set pts {}
+    dict for {p sfe} [dict get $S exact] {
+        dict with p {}
+        # Factors at or below the floor cannot be folded (a node capacitance would be <= 0).
+        if {$sfe > [dict get $S k_floor]} { lappend pts [pt $driver folded $length_um $victim_slew_ps $a0 0 $edge quiet $sfe] }
+    }
+    dict for {drv byl} [dict get $S fits] {
+        dict for {len byv} $byl {
+            dict for {view bye} $byv {
+                dict for {edge f} $bye {
+                    foreach vs [concat [dict get $job victim_slews_ps] [dict get $job heldout_victim_slews_ps]] {
+                        lappend pts [pt $drv folded $len $vs $a0 0 $edge quiet [dict get $f factor]]
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $pts]
+}
+
+# usfx::study::order -- sort order of coupled points in the report: driver (the job's
+#   order), length, edge, direction, slews, offset. Pure.
+proc ::usfx::study::order {drivers a b} {
+    set c [expr {[lsearch -exact $drivers [dict get $a driver]] - [lsearch -exact $drivers [dict get $b driver]]}]
+    if {$c} { return $c }
+    foreach k {length_um edge direction victim_slew_ps aggressor_slew_ps offset_ps} {
+        set x [dict get $a $k]
+        set y [dict get $b $k]
+        set c [expr {[string is double -strict $x] ? ($x < $y ? -1 : ($x > $y ? 1 : 0)) : [string compare $x $y]}]
+        if {$c} { return $c }
+    }
+    return 0
+}
+
+# usfx::study::check --
+#   Purpose: the check stage from the folded runs at the exact and fitted factors (F):
+#            the points table, the held-out checks, the switch-factor table, and the
+#            delays and slews the models carry. Pure.
+#   Result: S with rows, heldout, table, sdf, paths, max_slew_ps.
+proc ::usfx::study::check {S F} {
+    set job [dict get $S job]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set ks [dict get $S ks]
+    set rows {}
+    foreach p [lsort -command [list ::usfx::study::order [dict get $job drivers]] [dict keys [dict get $S R]]] {
+        dict with p {}
+        set r [dict get $S R $p]
+        set view [dict get $r view]
+        set sfe [dict get $S exact $p]
+        set ep [pt $driver folded $length_um $victim_slew_ps $a0 0 $edge quiet $sfe]
+        set sff [dict get $S fits $driver $length_um $view $edge factor]
+        set row [dict create driver $driver length_um $length_um victim_slew_ps $victim_slew_ps \
+            aggressor_slew_ps $aggressor_slew_ps offset_ps $offset_ps direction $direction edge $edge \
+            delay_coupled_ps [dict get $r delay_coupled_ps]]
+        foreach k {0 1 2 3} {
+            dict set row delay_sf${k}_ps [lindex [dict get $S curves $driver $length_um $victim_slew_ps $edge ds] [lsearch -exact -real $ks $k]]
+        }
+        dict set row sf_exact $sfe
+        dict set row delay_exact_ps [expr {[dict exists $F $ep] ? [dict get $F $ep delay_first_ps] : ""}]
+        dict set row sf_fit $sff
+        dict set row delay_fit_ps [dict get $F [pt $driver folded $length_um $victim_slew_ps $a0 0 $edge quiet $sff] delay_first_ps]
+        dict set row heldout [dict get $S pairs [pair_of $p]]
+        dict set row noise [dict get $r noise]
+        dict set row view $view
+        lappend rows $row
+    }
+    dict set S rows $rows
+    dict set S heldout [::usfx::study::heldout_checks $S $F]
+    dict set S table [::usfx::study::table $S $rows]
+    return [dict merge $S [::usfx::study::model_delays $S $F $rows]]
+}
+
+# usfx::study::heldout_checks --
+#   Purpose: the fitted factors at slews and offsets the fit never saw: for every net,
+#            edge, view and held-out slew pair, the folded delay at the fitted factor
+#            against the pair's coupled extreme. Pure.
+#   Result: list of dicts driver length_um edge victim_slew_ps aggressor_slew_ps view
+#           factor coupled_ps model_ps.
+proc ::usfx::study::heldout_checks {S F} {
+    set job [dict get $S job]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set out {}
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            foreach vs [dict get $job heldout_victim_slews_ps] {
+                foreach as [dict get $job heldout_aggressor_slews_ps] {
+                    foreach view {setup hold} {
+                        set d [rule $job $view direction]
+                        if {$d ni [dict get $job directions]} continue
+                        set pr [pair $drv $len $edge $d $vs $as]
+                        set sff [dict get $S fits $drv $len $view $edge factor]
+                        lappend out [dict create driver $drv length_um $len edge $edge \
+                            victim_slew_ps $vs aggressor_slew_ps $as view $view factor $sff \
+                            coupled_ps [extreme $job $view [dict get $S runs $pr] [pair_name $pr]] \
+                            model_ps [dict get $F [pt $drv folded $len $vs $a0 0 $edge quiet $sff] delay_first_ps]]
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# usfx::study::table --
+#   Purpose: the switch-factor table, one row per driver x length x edge x view, from the
+#            points table and the fits. Pure. Each row: the fitted factor (or the word
+#            below_floor / above_grid, with the floor and the factor the coupled runs
+#            want), the fit's rms and worst % error, and at the training pairs' extremes
+#            the worst (largest by size, signed) % error of the folds at 2 and 3 and of
+#            the exact factor (below_floor when no extreme's exact factor can be folded);
+#            the worst point (the training extreme where the row's fold, fitted or floor,
+#            is furthest off: its slews, offset, coupled and folded delay); and the
+#            number of coupled points classed as noise, of all coupled points.
+#   Result: list of row dicts (keys as switch_factors.csv).
+proc ::usfx::study::table {S rows} {
+    set job [dict get $S job]
+    set floor [lindex [dict get $S ks] 0]
+    set out {}
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            foreach view {setup hold} {
+                set d [rule $job $view direction]
+                if {$d ni [dict get $job directions]} continue
+                set f [dict get $S fits $drv $len $view $edge]
+                # The training extremes: one row of points.csv per training pair.
+                set ext [dict create]
+                set noise 0
+                set count 0
+                foreach r $rows {
+                    if {[dict get $r driver] ne $drv || [dict get $r length_um] != $len
+                        || [dict get $r edge] ne $edge || [dict get $r direction] ne $d} continue
+                    incr count
+                    if {[dict get $r noise]} { incr noise; continue }
+                    if {[dict get $r heldout]} continue
+                    set k [list [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
+                    if {![dict exists $ext $k] || [beyond $job $view [dict get $r delay_coupled_ps] [dict get $ext $k delay_coupled_ps]]} {
+                        dict set ext $k $r
+                    }
+                }
+                set e2 ""; set e3 ""; set ee ""; set worst ""
+                dict for {k r} $ext {
+                    set c [dict get $r delay_coupled_ps]
+                    set e2 [::usfx::study::larger $e2 [expr {100.0 * ([dict get $r delay_sf2_ps] - $c) / $c}]]
+                    set e3 [::usfx::study::larger $e3 [expr {100.0 * ([dict get $r delay_sf3_ps] - $c) / $c}]]
+                    if {[dict get $r delay_exact_ps] ne ""} {
+                        set ee [::usfx::study::larger $ee [expr {100.0 * ([dict get $r delay_exact_ps] - $c) / $c}]]
+                    }
+                    set ef [expr {100.0 * ([dict get $r delay_fit_ps] - $c) / $c}]
+                    if {$worst eq "" || abs($ef) > abs([lindex $worst 0])} { set worst [list $ef $r] }
+                }
+                lassign $worst ef r
+                lappend out [dict create driver $drv length_um $len edge $edge view $view \
+                    factor [expr {[dict get $f status] eq "fit" ? [dict get $f factor] : [dict get $f status]}] \
+                    floor $floor wanted_factor [dict get $f wanted] \
+                    fit_rms_pct [dict get $f rms_pct] fit_worst_pct [dict get $f worst_pct] \
+                    err_sf2_pct $e2 err_sf3_pct $e3 \
+                    err_exact_pct [expr {$ee eq "" ? "below_floor" : $ee}] \
+                    worst_victim_slew_ps [dict get $r victim_slew_ps] \
+                    worst_aggressor_slew_ps [dict get $r aggressor_slew_ps] \
+                    worst_offset_ps [dict get $r offset_ps] \
+                    delay_coupled_ps [dict get $r delay_coupled_ps] delay_folded_ps [dict get $r delay_fit_ps] \
+                    err_folded_pct $ef fold_factor [dict get $f factor] \
+                    noise_points $noise coupled_points $count]
+            }
+        }
+    }
+    return $out
+}
+
+# usfx::study::larger -- the one of two signed values that is larger by size ("" is
+#   none). Pure.
+proc ::usfx::study::larger {a b} {
+    if {$a eq "" || abs($b) > abs($a)} { return $b }
+    return $a
+}
+
+# usfx::study::model_delays --
+#   Purpose: what the SDF carries (the driver's delay and the wire's, per net and edge,
+#            max from the setup view at the slowest training victim slew, min from the
+#            hold view at the fastest; folded runs at the fitted factors), the models'
+#            paths against the coupled extremes at the same victim slew (over every
+#            aggressor slew and offset run), and the slowest receiver-pin
+#            transition of each net in the setup view. Pure.
+#   Result: dict sdf (driver len edge triple -> drv_ps wire_ps total_ps victim_slew_ps
+#           factor), paths (list of driver length_um edge triple sdf_ps coupled_ps),
+#           max_slew_ps (driver len -> ps).
+proc ::usfx::study::model_delays {S F rows} {
+    set job [dict get $S job]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set vt [dict get $job victim_slews_ps]
+    set sdf [dict create]
+    set paths {}
+    set slews [dict create]
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            foreach view {setup hold} vs [list [tcl::mathfunc::max {*}$vt] [tcl::mathfunc::min {*}$vt]] {
+                set d [rule $job $view direction]
+                if {$d ni [dict get $job directions]} continue
+                set tri [rule $job $view triple]
+                set sff [dict get $S fits $drv $len $view $edge factor]
+                set m [dict get $F [pt $drv folded $len $vs $a0 0 $edge quiet $sff]]
+                set dd [dict get $m drv_first_ps]
+                dict set sdf $drv $len $edge $tri [dict create drv_ps $dd \
+                    wire_ps [expr {[dict get $m delay_first_ps] - $dd}] \
+                    total_ps [dict get $m delay_first_ps] victim_slew_ps $vs factor $sff]
+                # Like with like: the coupled extreme at the victim slew the model carries.
+                set ext ""
+                foreach r $rows {
+                    if {[dict get $r driver] eq $drv && [dict get $r length_um] == $len && [dict get $r edge] eq $edge
+                        && [dict get $r direction] eq $d && ![dict get $r noise]
+                        && [dict get $r victim_slew_ps] == $vs
+                        && ($ext eq "" || [beyond $job $view [dict get $r delay_coupled_ps] $ext])} {
+                        set ext [dict get $r delay_coupled_ps]
+                    }
+                }
+                lappend paths [dict create driver $drv length_um $len edge $edge triple $tri \
+                    sdf_ps [dict get $m delay_first_ps] coupled_ps $ext]
+            }
+        }
+        set worst 0.0
+        if {"opposite" in [dict get $job directions]} {
+            foreach vs [concat $vt [dict get $job heldout_victim_slews_ps]] {
+                foreach edge [dict get $job edges] {
+                    set m [dict get $F [pt $drv folded $len $vs $a0 0 $edge quiet [dict get $S fits $drv $len setup $edge factor]]]
+                    set worst [expr {max($worst, [dict get $m far_slew_ps])}]
+                }
+            }
+        }
+        dict set slews $drv $len $worst
+    }
+    return [dict create sdf $sdf paths $paths max_slew_ps $slews]
+}
+
+# ---------------------------------------------------------------- the stages together
+
+# usfx::study::run --
+#   Purpose: the whole study of the matrix: plan -> simulate and reduce (folded runs,
+#            offset search) -> fit -> check.
+#   Arguments: job (usfx::config::job), nets (list of {driver length_um}), ctxs (dict
+#              driver -> usfx::study::context), dir (run folder), workers.
+#   Result: S: job nets ks curves quiet aggr pairs R runs unbracketed exact fits
+#           spef_factors rows heldout table sdf paths max_slew_ps (see the stages).
+proc ::usfx::study::run {job nets ctxs dir workers} {
+    set ctx0 [lindex [dict values $ctxs] 0]
+    set S [::usfx::study::plan $job $nets [dict get $ctx0 k_floor]]
+    set S [::usfx::study::reduce_folded $S \
+        [::usfx::study::simulate $ctxs [dict get $S folded] $dir $workers folded]]
+    set S [::usfx::study::search $S $ctxs $dir $workers]
+    set S [::usfx::study::fit $S [dict get $ctx0 thresholds]]
+    set F [::usfx::study::simulate $ctxs [::usfx::study::fold_points $S] $dir $workers fitted]
+    set S [::usfx::study::check $S $F]
+    # The raw coupled measurements are in rows; the folded lists are not kept.
+    return [dict remove $S folded R]
+}
+
+package provide usfx::study 0.1

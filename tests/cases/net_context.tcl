@@ -19,13 +19,14 @@ set ::net_thresholds {delay_pct_rise 50.0 delay_pct_fall 50.0 slew_lower_pct_ris
 set ::net_perunit {r_ohm_per_um 0.9 cg_ff_per_um 0.04 cc_ff_per_um 0.1}
 
 # net_context --
-#   Purpose: usfx::study::context on the fake inputs above.
-#   Arguments: job (default: the embedded default job), perunit (default: above).
-#   Result: the context dict.
+#   Purpose: usfx::study::context of the isobufsrc_1 victim on the fake inputs above.
+#   Arguments: job (default: the embedded default job, usfx::config::job), perunit
+#              (default: above).
+#   Result: the context dict (the victim settles at 40 ps per fF).
 proc ::net_context {{job ""} {perunit ""}} {
-    if {$job eq ""} { set job $::usfx::config::job }
+    if {$job eq ""} { set job [usfx::config::job] }
     if {$perunit eq ""} { set perunit $::net_perunit }
     return [usfx::study::context -kit {models_file models/sky130.lib.spice} -job $job \
-        -corner [usfx::config::corner tt] -thresholds $::net_thresholds \
-        -perunit $perunit -cells $::net_cells]
+        -driver lpflow_isobufsrc_1 -thresholds $::net_thresholds \
+        -perunit $perunit -cells $::net_cells -settle_ps_per_ff 40]
 }

@@ -5,8 +5,11 @@ macro fenced with `sky130_fd_sc_hd` lpflow isolation cells? The habit is 2, fold
 ground in the shipped SPEF. Kahng, Muddu and Sarto (../shared/references) show that linear
 ramps allow up to 3C for a slow victim and -C for same-direction switching, and more with
 exponential waveforms. Usfx settles it on the macro's own boundary cells with its own ngspice
-runs on extracted layouts, and ships the answer as models OpenSTA and Yosys read: Liberty for
-the cells, SPEF (max and min, the fitted factor folded in), SDF and Verilog for the pin nets.
+runs on extracted layouts, for every driver of the boundary (the matrix: lpflow_inputiso0p_1,
+lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, each at
+two lengths set by its own limits), and ships the answer as a switch-factor table and as
+models OpenSTA and Yosys read: Liberty for the cells, SPEF (max and min, the fitted factor
+folded in), SDF and Verilog for the pin nets.
 
 Kit sky130A under `$PDK_ROOT`, corner tt now (ss, ff, switching windows through OpenSTA and
 exponential-waveform factors come next). The figures Usfx is held to are in
@@ -17,42 +20,56 @@ exponential-waveform factors come next). The figures Usfx is held to are in
 On a fresh machine of the project's kind (Tcl, ngspice, Magic, Netgen, OpenSTA, Yosys, gnuplot and
 the kit under `$PDK_ROOT`):
 
+    bin/usfx run          # the main job: the full matrix on the embedded default; results in results/
     bash tests/run        # installs what is missing (Debian packages), runs every test
-    bin/usfx run          # the main job on the embedded default net; results in results/
 
 `tests/run` ends with `N passed, N failed`; `.ci/run` prints the gap list and calls it. The
-tests run the main job afresh (into `build/test-job`), so they also write the models.
+tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
+every driver at the shorter of its two lengths, one training slew pair and the held-out pair,
+both edges and directions), so they also write the models; its points are points of the full
+matrix, and tests/samples.test compares them with samples/. Measured here: {{TIMES}}
 
 Other commands:
 
-    bin/usfx point --driver lpflow_isobufsrc_1 --length 100 --victim-slew 50 \
-        --aggressor-slew 20 --offset 200 --direction opposite [--edge rise|fall] [--factor 2.5]
+    bin/usfx run --sample ci [--out DIR] [--workers N]
+    bin/usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 \
+        --aggressor-slew 20 --offset 100 --direction opposite [--edge rise|fall] [--factor 2.5]
     bin/usfx ramp --victim-slew 1200 --aggressor-slew 120 --offset -100 --direction opposite
 
-`point` simulates one point coupled and folded at 0, 1, 2, 3 (and K) and prints a CSV row with
-its header; `ramp` prints the exact linear-ramp factor. Units: um, ps; slews are 20-80%
-(the kit's Liberty header thresholds); offset = aggressor input 50% time minus victim input
-50% time. Errors are one line, `usfx: ...`, exit 1 (an unknown kit says `nokit`).
+`point` simulates one point of any driver's net through the study's stages, coupled and
+folded at 0, 1, 2, 3 (and K), and prints a CSV row with its header; `ramp` prints the exact
+linear-ramp factor. Units: um, ps; slews are 20-80% (the kit's Liberty header thresholds);
+offset = aggressor input 50% time minus victim input 50% time. Errors are one line,
+`usfx: ...`, exit 1 (an unknown kit says `nokit`).
 
-## What the default job answers (samples/report.txt)
+## What the default job answers (samples/report.txt, samples/switch_factors.csv)
 
-Net: `lpflow_isobufsrc_1` (SLEEP low) -> met2 at minimum width, 10 pi segments, 100 and 160 um
--> `lpflow_inputisolatch_1` (transparent), beside a met2 aggressor at minimum spacing driven
-from the same side by `lpflow_isobufsrc_8`. Cc/Cg = 2.5.
+Each victim driver -> met2 at minimum width, 10 pi segments -> `lpflow_inputisolatch_1`
+(transparent), beside a met2 aggressor at minimum spacing driven from the same side by
+`lpflow_isobufsrc_8`; Cc/Cg = 2.5. Each driver's lengths are 40% and 80% of its longest run
+within its characterised max_capacitance at factor 3 and the receiver's max_transition (the
+transition binds for all five): inputiso0p_1 and inputiso1p_1 140/285 um, isobufsrc_1 70/140
+um, isobufsrc_8 and clkbufkapwr_4 525/1055 um.
 
-- Setup (opposite switching, last 50% crossing): the fitted factor is 3.0 for the rising
-  victim and 2.6 for the falling one. At each slew pair's worst offset, folding 2Cc
-  underestimates the delay by 16% on average and up to 26%; 3Cc is 2.9% pessimistic on
-  average (up to 7%). The fitted factors hold within 0.1% at slews and offsets the fit never
-  saw, and OpenSTA on the max SPEF lands within 2% of the worst coupled run. The weak
-  isobufsrc_1 pull-up is the extreme case: a fast aggressor ending as it crosses 50% knocks
-  it back, and it recovers at about twice its quiet delay.
-- Hold (same direction, first crossing): the strong aggressor drags the weak victim along;
-  its best delay (about 95 ps at every length and edge, against 117-178 ps folded at the
-  lowest factor) wants a factor below -Cg/Cc, which no ground capacitance can carry (ngspice
-  hangs on a node capacitance <= 0; OpenSTA zeroes such a net). The min SPEF stops at
-  -0.373 and stays 21-41% optimistic for hold: GAPS rows. A receiver-pin crossing ahead of
-  the driver's own output pin is counted as noise, not as an early arrival.
+- Setup (opposite switching, last 50% crossing): assume 3 on every driver. The fitted factor
+  is 2.96-3.03 for a rising victim on the weak drivers (inputiso0p_1, inputiso1p_1,
+  isobufsrc_1) and 2.55-2.66 falling; on the strong drivers (isobufsrc_8, clkbufkapwr_4) 2.75-2.92
+  rising but only 0.90-1.66 falling, where their strong pull-down outruns the slower rising
+  aggressor at the far end. At each slew pair's worst offset the habit, 2Cc, is up to 20-26%
+  optimistic on every driver; 3Cc is at most 6-8% pessimistic on the weak drivers and up to
+  60% on the strong drivers' falling edge. The fitted factors hold within 0.4% at slews and
+  offsets the fit never saw; the SDF max within 0.3%. OpenSTA on the max SPEF is within 3.7%,
+  except the strong drivers' falling edge (up to 30% pessimistic): a SPEF carries one factor
+  per net, the larger of the two edges (GAPS sta.max).
+- Hold (same direction, first crossing): the strong aggressor drags the victim along. For the
+  falling victim on every driver, and the rising one on the weak drivers, the best delay wants
+  a factor of -0.42 to -0.91, below the -0.373 floor a ground capacitance can carry (ngspice
+  hangs on a node capacitance <= 0; OpenSTA zeroes such a net); the floor stays up to 37%
+  optimistic. The strong drivers' rising victim fits -0.14 to -0.21 within 0.4%. GAPS rows
+  name each driver. A receiver-pin crossing ahead of the driver's own output pin is counted
+  as noise, not as an early arrival.
+- The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
+  aggressor: it is 26-28% optimistic at the setup extremes of the weak drivers.
 
 ## The tree, in the order of the flow
 
@@ -64,11 +81,13 @@ from the same side by `lpflow_isobufsrc_8`. Cc/Cg = 2.5.
 | decks | decks/net.sp.tpl, decks/cell.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
 | runner | lib/usfx/ngspice.tcl | one ngspice per worker, nested foreach/alterparam, every point judged by its own output |
 | measure | lib/usfx/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
-| methods | lib/usfx/ramp.tcl, study.tcl, fit.tcl | exact ramp factor, coupled and folded runs, offset search, per-net fit, held-out check |
-| cells | lib/usfx/charlib.tcl | Liberty tables and pin capacitances from ngspice |
+| lengths | lib/usfx/lengths.tcl | each driver's sample lengths from its max_capacitance and the receiver's max_transition |
+| study | lib/usfx/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
+| methods | lib/usfx/ramp.tcl, fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
+| cells | lib/usfx/charlib.tcl | Liberty tables, pin capacitances and max_capacitance (from max_transition) from ngspice |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
-| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, plot.tcl, bin/usfx | the embedded default, the command line, report.txt, points.csv and the PNG plots (gnuplot) |
+| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the command line, report.txt, switch_factors.csv, points.csv and the PNG plots (gnuplot) |
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file). Inputs the
 project writes itself are in tests/cases/. tests/spec.test compares the values the code uses
@@ -77,14 +96,22 @@ with ../shared/spec/usfx.spec.
 ## Results
 
 `bin/usfx run` writes into results/ (ignored by git): the Liberty
-`usfx_sky130_fd_sc_hd__tt_025C_1v80.lib`, `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`,
-`usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`, `report.txt`, two plots
-(`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`), `points.csv` (one row per coupled
-point: the coupled delay, the folds at 0-3, the exact and the fitted factor with their delays,
-held-out and noise flags), and `run/` with every simulation folder. samples/ holds the small
-outputs of the default run; tests/samples.test compares a fresh run with them. After a change
-that moves the numbers on purpose, refresh them with
-`bin/usfx run && cp results/*.lib results/*.v results/*.spef results/*.sdf results/*.png results/report.txt results/points.csv samples/`
+`usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch),
+`usfx_pin_nets.v`, `usfx_pin_nets_max.spef`, `usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`
+(every pin net of the matrix, named `pin_<driver>_<length>um`), `switch_factors.csv` (one row
+per driver, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
+runs want, the fit's errors, the errors of 2, 3 and the exact factor at the extremes, the worst
+offset, the noise count), `report.txt` (the table and one sentence per driver first), two plots
+(`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`, a panel per driver and edge),
+`points.csv` (one row per coupled point: the coupled delay, the folds at 0-3, the exact and the
+fitted factor with their delays, held-out and noise flags), and `run/` with every simulation
+folder. samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI
+sample; tests/samples.test compares a fresh CI sample with both. After a change that moves the
+numbers on purpose, refresh them with
+
+    bin/usfx run && cp results/*.lib results/*.v results/*.spef results/*.sdf results/*.png results/*.csv results/report.txt samples/
+    bin/usfx run --sample ci --out build/ci && cp build/ci/*.lib build/ci/*.v build/ci/*.spef build/ci/*.sdf build/ci/*.csv build/ci/report.txt samples/ci/
+
 (the .spef files need `git add -f`).
 
 ## Conventions

@@ -27,7 +27,10 @@ the kit under `$PDK_ROOT`):
 tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
 every driver at the shorter of its two lengths, one training slew pair and the held-out pair,
 both edges and directions), so they also write the models; its points are points of the full
-matrix, and tests/samples.test compares them with samples/. Measured here: {{TIMES}}
+matrix, and tests/samples.test compares them with samples/. Measured here: the full matrix (`bin/usfx run`, 2609 coupled points) takes 7.5
+minutes on 7 workers of an 8-core machine (29 CPU-minutes); `taskset -c 0,1 bash .ci/run` on a
+clean clone with an empty HOME takes 8.7 minutes (620 tests; the CI sample's job runs once
+and every test file shares it).
 
 Other commands:
 

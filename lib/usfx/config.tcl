@@ -52,6 +52,10 @@ namespace eval ::usfx::config {
     # the fractions of the longest run whose load at factor length_factor stays within the
     # driver's characterised max_capacitance and whose receiver-pin transition stays
     # within max_transition. `bin/usfx run` runs it; usfx::config::job validates it.
+    # Settling of a net run after its last input: settle_base_ps plus, per fF of the
+    # victim's load, settle_transitions x max_transition / the driver's characterised
+    # max_capacitance (the flow), or settle_ps_per_ff where no Liberty is characterised
+    # (`usfx point`; the weakest driver's value). Every point is checked to have settled.
     variable default_job {
         kit sky130A
         corner tt

@@ -60,7 +60,7 @@ foreach pa 1 2
   alterparam a=$pa
   alterparam b=$pb
   reset
-  tran 10p 2000p 0 10p
+  tran 10p 2005.0p 0 10p
   meas tran m1 WHEN v(x)=0.5 RISE=1
   wrdata wave+b4+$pa+$pb v(x) v(y)
   echo USFX_END b4 $pa $pb
@@ -79,7 +79,7 @@ option numdgt=9
 echo USFX_BEGIN b0
 alterparam a=1
 reset
-tran 5p 50p 0 5p
+tran 5p 52.5p 0 5p
 wrdata wave+b0 v(x)
 echo USFX_END b0
 destroy all

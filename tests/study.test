@@ -150,25 +150,25 @@ test study-blocks-1 {points grouped by their fixed parameters, each block with i
     lmap b [usfx::study::blocks $::st_ctx $dp] {
         list [dict get $b fixed] [dict get $b sweep] [dict get $b tstep_ps] [dict get $b tstop_ps]
     }
-} -result {{{vin_from 0 vin_to 1.80 ain_from 0 ain_to 0 couple 0 sf 2} {{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps 0}} 10 3005.0} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps {0 10}}} 10 3405.0} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{length_um 180} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps 0}} 10 4505.0}}
+} -result {{{vin_from 0 vin_to 1.80 ain_from 0 ain_to 0 couple 0 sf 2} {{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps 0}} 10 3000} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{length_um 100} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps {0 10}}} 10 3400} {{vin_from 0 vin_to 1.80 ain_from 1.80 ain_to 0 couple 1 sf 1} {{length_um 180} {victim_slew_ps 50} {aggressor_slew_ps 20} {offset_ps 0}} 10 4500}}
 
 # ---------------------------------------------------------------- tstop_ps
 
 # vin_t50 1000 + offset + 1000 + 40 ps/fF * len * (Cg + k Cc), k = 3 coupled, max(1, sf)
-# folded; rounded up to 100 ps, plus half the 10 ps step.
+# folded; rounded up to 100 ps.
 test study-tstop-1 {coupled: 100 um 34 fF -> 3360 -> 3400; 180 um 61.2 fF -> 4448 -> 4500} -body {
     list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{length_um 100}} 0] \
         [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{length_um {100 180}}} 0]
-} -result {3405.0 4505.0}
+} -result {3400 4500}
 
 test study-tstop-2 {folded: grows with the factor (0.5 and 1 the same, 4 longer)} -body {
     lmap sf {-0.3 0.5 1 4} { usfx::study::tstop_ps $::st_ctx [list couple 0 sf $sf] {{length_um 100}} 0 }
-} -result {2605.0 2605.0 2605.0 3805.0}
+} -result {2600 2600 2600 3800}
 
 test study-tstop-3 {grows with the latest offset} -body {
     list [usfx::study::tstop_ps $::st_ctx {couple 1 sf 1} {{length_um 100}} 250] \
         [usfx::study::tstop_ps $::st_ctx {couple 0 sf 4} {{length_um 180}} 250]
-} -result {3705.0 5505.0}
+} -result {3700 5500}
 
 # ---------------------------------------------------------------- fold_grid
 

@@ -248,8 +248,7 @@ proc ::usfx::charlib::params {inputs} {
 #   Purpose: simulation end and step of one point. Pure.
 #   Arguments: slew_ps (input transition), load_ff, full (0-100% ramp per ps of slew),
 #              optional settle_ps (time after the ramp; default by load, as below).
-#   Result: dict tstop_ps tstep_ps (tstop half a step past a whole number of steps). The
-#           time after the ramp allows the output to settle
+#   Result: dict tstop_ps tstep_ps. The time after the ramp allows the output to settle
 #           to within rail_tol of its rail (checked on every point); the step follows the
 #           fastest output edge the load allows (within 0.2% of a run at 1/8 the step).
 proc ::usfx::charlib::window {slew_ps load_ff full {settle_ps {}}} {
@@ -264,10 +263,7 @@ proc ::usfx::charlib::window {slew_ps load_ff full {settle_ps {}}} {
     # 80 fF for the _1 cells), whatever the input slew.
     set step [expr {min(10.0, max(1.0, (10.0 + 10.0 * $load_ff) / 40.0))}]
     set stop [expr {$t0_ps + $ramp + $settle}]
-    # Half a step past a whole number of steps: ngspice 45 can fail "Timestep too small"
-    # at the very end of a run whose stop time is a whole number of maximum steps (see
-    # usfx::study::tstop_ps).
-    return [dict create tstop_ps [expr {round(ceil($stop / $step)) * $step + 0.5 * $step}] tstep_ps $step]
+    return [dict create tstop_ps [expr {round(ceil($stop / $step)) * $step}] tstep_ps $step]
 }
 
 # usfx::charlib::maxcap_loads --

@@ -38,21 +38,7 @@ proc ::usfx::fit::interp {xs ys x what} {
 #           at_bound (1 if the best factor is the grid's first or last: the true
 #           optimum may lie beyond what the folded network can represent).
 proc ::usfx::fit::factor {args} {
-    set o [::usfx::keys fit::factor $args {cases required resolution required}]
-    set cases [dict get $o cases]
-    set res [::usfx::number "fit resolution" [dict get $o resolution] {1e-6 1}]
-    if {![llength $cases]} { ::usfx::fail FIT "fit: no cases" }
-    set ks [dict get [lindex $cases 0] ks]
-    set lo [lindex $ks 0]
-    set hi [lindex $ks end]
-    foreach c $cases {
-        if {[lindex [dict get $c ks] 0] != $lo || [lindex [dict get $c ks] end] != $hi} {
-            ::usfx::fail FIT "fit: cases cover different factor ranges"
-        }
-        if {[dict get $c target_ps] <= 0} {
-            ::usfx::fail FIT "fit: target delay [dict get $c target_ps] ps is not positive"
-        }
-    }
+    lassign [::usfx::fit::Inputs fit::factor $args] cases res lo hi
     lassign [::usfx::fit::Search $cases $lo $hi $res 0] bestk best
     set worst 0.0
     foreach c $cases {
@@ -93,15 +79,33 @@ proc ::usfx::fit::extrapolate {xs ys x} {
 #   Arguments: -cases, -resolution (as factor).
 #   Result: the factor (the widened range's end when even that is not enough).
 proc ::usfx::fit::wanted {args} {
-    set o [::usfx::keys fit::wanted $args {cases required resolution required}]
+    lassign [::usfx::fit::Inputs fit::wanted $args] cases res lo hi
+    set span [expr {$hi - $lo}]
+    return [lindex [::usfx::fit::Search $cases [expr {$lo - $span}] [expr {$hi + $span}] $res 1] 0]
+}
+
+# usfx::fit::Inputs (internal) --
+#   Purpose: the keys both fits take, checked once: -cases (each a dict ks ds target_ps,
+#            every case on the same factor range, every target above 0) and -resolution.
+#   Result: list {cases resolution lo hi} (lo, hi: the cases' factor range).
+#           {USFX ARGS} for a bad key, {USFX FIT} for bad cases.
+proc ::usfx::fit::Inputs {cmd argl} {
+    set o [::usfx::keys $cmd $argl {cases required resolution required}]
     set cases [dict get $o cases]
     set res [::usfx::number "fit resolution" [dict get $o resolution] {1e-6 1}]
     if {![llength $cases]} { ::usfx::fail FIT "fit: no cases" }
     set ks [dict get [lindex $cases 0] ks]
-    set span [expr {[lindex $ks end] - [lindex $ks 0]}]
-    set lo [expr {[lindex $ks 0] - $span}]
-    set hi [expr {[lindex $ks end] + $span}]
-    return [lindex [::usfx::fit::Search $cases $lo $hi $res 1] 0]
+    set lo [lindex $ks 0]
+    set hi [lindex $ks end]
+    foreach c $cases {
+        if {[lindex [dict get $c ks] 0] != $lo || [lindex [dict get $c ks] end] != $hi} {
+            ::usfx::fail FIT "fit: cases cover different factor ranges"
+        }
+        if {[dict get $c target_ps] <= 0} {
+            ::usfx::fail FIT "fit: target delay [dict get $c target_ps] ps is not positive"
+        }
+    }
+    return [list $cases $res $lo $hi]
 }
 
 # usfx::fit::Search (internal) --

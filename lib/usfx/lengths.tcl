@@ -111,16 +111,16 @@ proc ::usfx::lengths::limits {args} {
     set f [dict get $job length_factor]
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
     set lcap [dict create]
-    set pts {}
+    set pts [dict create]
     foreach drv [dict get $job drivers] {
         dict set lcap $drv [cap_limit_um $drv $perunit [dict get $max_cap_ff $drv] $pin_cap_ff $f]
-        lappend pts {*}[sweep_points $job $drv [dict get $lcap $drv]]
+        dict set pts $drv [sweep_points $job $drv [dict get $lcap $drv]]
     }
-    set M [::usfx::study::simulate $ctxs $pts $dir $workers lengths]
+    set M [::usfx::study::simulate $ctxs [concat {*}[dict values $pts]] $dir $workers lengths]
     set out [dict create]
     foreach drv [dict get $job drivers] {
         set byl [dict create]
-        foreach p [sweep_points $job $drv [dict get $lcap $drv]] {
+        foreach p [dict get $pts $drv] {
             set l [dict get $p length_um]
             set s [dict get $M $p far_slew_ps]
             if {![dict exists $byl $l] || $s > [dict get $byl $l]} { dict set byl $l $s }
@@ -140,7 +140,7 @@ proc ::usfx::lengths::limits {args} {
         }
         dict set r lengths_um [pick $drv [lindex [dict get $job lengths] 1] [dict get $r lmax_um]]
         dict set r sweep $sweep
-        dict set r victim_slew_ps [dict get [lindex [sweep_points $job $drv 1] 0] victim_slew_ps]
+        dict set r victim_slew_ps [::usfx::study::lone_vslew $job]
         dict set out $drv $r
     }
     return $out

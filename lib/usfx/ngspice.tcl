@@ -108,7 +108,13 @@ proc ::usfx::ngspice::control_text {blocks params probes meas} {
             incr i
         }
         append out "${pad}reset\n"
-        append out "${pad}tran [dict get $block tstep_ps]p [dict get $block tstop_ps]p 0 [dict get $block tstep_ps]p\n"
+        # The transient runs half a step past tstop_ps: ngspice 45 can fail "Timestep too
+        # small" at the very end of a run whose stop is a whole number of maximum steps (its
+        # time, summed step by step, stops a hair short of the end; seen on 13.5 ns net runs
+        # at 10 ps); half a step more leaves a normal last step. The waveform still must
+        # reach tstop_ps (collect).
+        set stop [expr {[dict get $block tstop_ps] + 0.5 * [dict get $block tstep_ps]}]
+        append out "${pad}tran [dict get $block tstep_ps]p ${stop}p 0 [dict get $block tstep_ps]p\n"
         foreach m $meas {
             append out "${pad}meas tran [lindex $m 0] [lindex $m 1]\n"
         }

@@ -288,12 +288,9 @@ proc ::usfx::study::blocks {ctx dparams} {
 #            latest offset from it (|offset|), and a settling time that grows with the
 #            victim's folded load (settle_base_ps + the context's settle_ps_per_ff * load:
 #            the flow sizes it from the driver's characterised max_capacitance, see
-#            usfx::flow::contexts), rounded up to 100 ps, plus half a
-#            time step. Pure. Every point is checked afterwards to have settled; this only
-#            sizes the run. The half step: ngspice 45 fails "Timestep too small" at the very
-#            end of some runs whose stop time is a whole number of maximum steps (its time,
-#            summed step by step, stops a hair short of the end; seen on 13.5 ns runs of
-#            isobufsrc_8 nets); half a step more leaves a normal last step.
+#            usfx::flow::contexts), rounded up to 100 ps. Pure. Every point is checked
+#            afterwards to have settled; this only sizes the run (the runner adds half a
+#            step, see usfx::ngspice::control_text).
 proc ::usfx::study::tstop_ps {ctx fixed sweep maxoff} {
     set job [dict get $ctx job]
     set pu [dict get $ctx perunit]
@@ -303,7 +300,7 @@ proc ::usfx::study::tstop_ps {ctx fixed sweep maxoff} {
     set load [expr {$len * ([dict get $pu cg_ff_per_um] + $sf * [dict get $pu cc_ff_per_um])}]
     set t [expr {[dict get $job vin_t50_ps] + $maxoff + [dict get $job settle_base_ps]
         + [dict get $ctx settle_ps_per_ff] * $load}]
-    return [expr {int(ceil($t / 100.0)) * 100 + 0.5 * [dict get $job tstep_ps]}]
+    return [expr {int(ceil($t / 100.0)) * 100}]
 }
 
 # usfx::study::grids --

@@ -218,7 +218,7 @@ test ngspice-log-9 {a meas of nan is not a number} -body {
 set ::ng_bad {
     error   {Error: measure  tb  when(WHEN) : out of interval}
     failed  {meas tran tb when v(b)=5 rise=1 failed!}
-    step    {doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node "v3"}
+    step    {doAnalyses: TRAN:  Timestep too small; time = 5.2e-11, timestep = 1.25e-22: trouble with node "v3"}
     aborted {tran simulation(s) aborted}
     singular {singular matrix:  check nodes v1 and v1}
     rows0   {No. of Data Rows : 0}
@@ -244,7 +244,22 @@ test ngspice-log-words {words that only contain the patterns do not condemn a po
     dict keys [usfx::ngspice::parse_log "[ng_section 1 {{No. of Data Rows : 1001} {errors_ps = 3}}][ng_section 2 {}]" w0/deck.cir $::ng_blocks {tb}]
 } -result {{b0 1} {b0 2}}
 
+# ngspice 45's end-of-run artifact: "Timestep too small" at (or past) the point's tstop_ps
+# (100 ps in ng_blocks), then "simulation(s) aborted"; dropped there, condemning earlier.
+test ngspice-log-end-1 {the artifact at tstop is not a failure; the same lines 0.1 ps earlier are} -body {
+    set at {{doAnalyses: TRAN:  Timestep too small; time = 1.0e-10, timestep = 1.25e-24: trouble with node "v"} {tran simulation(s) aborted}}
+    set early {{doAnalyses: TRAN:  Timestep too small; time = 9.99e-11, timestep = 1.25e-24: trouble with node "v"} {tran simulation(s) aborted}}
+    list [dict keys [usfx::ngspice::parse_log "[ng_section 1 $at][ng_section 2 {}]" w0/deck.cir $::ng_blocks {tb}]] \
+        [ng_error { usfx::ngspice::parse_log "[ng_section 1 $early][ng_section 2 {}]" w0/deck.cir $::ng_blocks {tb} }]
+} -result {{{b0 1} {b0 2}} {{USFX SPICE} {point c=1 a=1: ngspice said "doAnalyses: TRAN:  Timestep too small; time = 9.99e-11, timestep = 1.25e-24: trouble with node "v"" (deck w0/deck.cir)}}}
+test ngspice-log-end-2 {an abort without the artifact before it still condemns the point} -body {
+    ng_error { usfx::ngspice::parse_log "[ng_section 1 {{tran simulation(s) aborted}}][ng_section 2 {}]" w0/deck.cir $::ng_blocks {tb} }
+} -result {{USFX SPICE} {point c=1 a=1: ngspice said "tran simulation(s) aborted" (deck w0/deck.cir)}}
+
 # ---------------------------------------------------------------- parse_wave
+test ngspice-wave-7 {rows past until_ps are not read (a repeated time in the half step past tstop)} -body {
+    usfx::ngspice::parse_wave "time v(a)\n0 0\n1e-11 1\n1.5e-11 2\n1.5e-11 2\n" {a} w 10
+} -match approx -result {time_ps {0.0 10.0} a {0.0 1.0}}
 
 test ngspice-wave-1 {a wrdata file: times in ps, one list per probe} -body {
     usfx::ngspice::parse_wave " time  v(a)  v(b) \n 0.000000000e+00 0.0 0.0 \n 1.0e-11 0.5 0.25\n 2.5e-11 1.0 0.75\n" {a b} w

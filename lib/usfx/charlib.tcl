@@ -1,24 +1,31 @@
-# charlib.tcl -- characterise cells for Liberty: delay and transition tables of timing
-# arcs, and input pin capacitances, from ngspice runs of decks/cell.sp.tpl.
+# charlib.tcl -- characterise cells for Liberty, from ngspice runs: delay and transition
+# tables of every combinational arc (decks/cell.sp.tpl), input pin capacitances,
+# max_capacitance, and, through usfx::seqchar (decks/latch.sp.tpl) and usfx::leakage
+# (decks/leak.sp.tpl), a latch's sequential arcs and every cell's leakage_power.
+#
+# Index: every table lies on the kit's own index breakpoints, read from the kit's Liberty
+# by usfx::kit::breakpoints (never a value of it); the flow passes them, or a fixed subset
+# of them (the CI sample), to cell.
 #
 # max_capacitance (the rule is written, and applied, in one place: max_capacitance): for
-# each output with timing arcs, the smallest load at which the output transition
-# (rise_transition or fall_transition, whichever reaches it first, over every arc of that
-# output) at the largest index_1 slew of the tables reaches the library's max_transition.
-# It is measured in the same ngspice run as the tables (points of kind maxcap: a geometric
-# load sweep from index_2's top / 4 to its top * 2 at ratio 2^(1/8), both input edges, at
-# the largest slew), interpolated linearly between the first bracketing pair of loads and
-# rounded down to 0.001 fF. No bracket in the sweep is an error, never a default.
+# each output with timing arcs, the smallest load at which any output transition of that
+# output reaches the library's max_transition, over a fine load sweep at the largest
+# index_1 slew (points of kind maxcap, in the same ngspice run as the tables: index_2's top
+# / 4 up to its top at ratio 2^(1/8), both input edges) and over every row of the
+# transition tables, interpolated linearly between the first bracketing pair of loads,
+# never above index_2's top, rounded down to 0.001 fF. A curve over the limit at its lowest
+# load is an error, never a default.
 #
 # Layers:
-#   - pure procs: the cell plan (index constants), pin roles, deck values, the points and
+#   - pure procs: the cell plan, pin roles and pg pins, deck values, the points and
 #     blocks of a run, the measurement of one point (on its waveforms, with measure.tcl),
 #     the tables, the max_capacitance rule, the cell dict and the accuracy gate;
 #   - one runner, run_cell, that runs every point of a cell in one usfx::ngspice::run
-#     call; arc, pin_caps and cell are thin wrappers around it.
+#     call; arc, pin_caps and cell are thin wrappers around it (cell also calls
+#     usfx::seqchar::latch for a latch and usfx::leakage::cell for every cell).
 #
-# Units: ps, fF, V, degC, um^2. Tables are lists of rows; row i belongs to index_1 point i
-# (input transition, ps), column j to index_2 point j (output load, fF).
+# Units: ps, fF, V, degC, um^2, nW. Tables are lists of rows; row i belongs to index_1
+# point i (input transition, ps), column j to index_2 point j (output load, fF).
 # Errors: {USFX CHAR} for a measurement or result problem, naming the cell, the arc or
 # pin, the point and the deck; {USFX ARGS} for bad arguments; {USFX GATE} for a failed
 # accuracy gate. ngspice errors ({USFX SPICE}) are passed on with the cell and the arc
@@ -48,82 +55,97 @@ namespace eval ::usfx::charlib {
     # (gate.liberty_median_plain_pct).
     variable gate_median_pct 10.0
     variable gate_median_plain_pct 25.0
-    # Input slews of every table (ps): points 2, 4 and 6 of the kit's 7-point index_1.
-    variable slews_ps {23.0506 122.4745 650.7428}
     # max_capacitance sweep (see max_capacitance for the rule): loads from index_2's top
-    # / 2^maxcap_octaves_below to top * 2^maxcap_octaves_above, maxcap_per_octave loads
-    # per octave (ratio 2^(1/8)): 25 loads, both input edges, at the largest slew.
+    # / 2^maxcap_octaves_below up to the top, maxcap_per_octave loads per octave (ratio
+    # 2^(1/8)): 17 loads, both input edges, at the largest index_1 slew. Nothing above
+    # index_2's top is swept: max_capacitance never exceeds it (the tables would be
+    # extrapolated there).
     variable maxcap_octaves_below 2
-    variable maxcap_octaves_above 1
     variable maxcap_per_octave 8
     # Settling of a sweep point after its input ramp (ps): 500 plus maxcap_settle_top_ps
-    # scaled by load / top, whatever the limit (the sweep is the same for any
-    # max_transition). The output ends within rail_tol of its rail about 1.8 of its 20-80%
-    # transitions after the ramp (measured 1.77-1.80 at 2x top on the plain netlists of
-    # the six cells), and the kit sizes index_2 so that the transition at its top, at the
-    # largest slew, is near its max_transition (1.1-1.8 ns on the plain netlists): 4500 ps
-    # covers transitions up to 2.5 ns at the top (5 ns at 2x top). A point that has not
-    # settled is an error naming it (out_edge), not a value.
+    # scaled by load / top. The output ends within rail_tol of its rail about 1.8 of its
+    # 20-80% transitions after the ramp (measured 1.77-1.80 on the plain netlists of the six
+    # cells), and the kit sizes index_2 so that the transition at its top, at the largest
+    # slew, is near its max_transition (1.1-1.8 ns): 4500 ps covers transitions up to 2.5 ns
+    # at the top. A point that has not settled is an error naming it (out_edge), not a value.
     variable maxcap_settle_top_ps 4500.0
     # max_capacitance is rounded down to this (fF).
     variable maxcap_round_ff 0.001
-    # The cells Usfx characterises. loads_ff: points 3, 5 and 7 of the kit's 7-point
-    # index_2 of the cell's output (the last is the kit's max_capacitance; Usfx's own
-    # max_capacitance is characterised, see max_capacitance).
-    # arcs: related_pin, pin, side (other inputs at their non-controlling logic values).
+    # Sequential arcs of a latch (usfx::seqchar): the load on the output during the
+    # constraint and pulse-width runs (fF: index_2's third kit point of the latch's Q, a
+    # fan-out of about two inputs), the push-out criterion (the kit header's
+    # violation_delay_degrade_pct) and the bisection rounds (a count).
+    variable seq_load_ff 3.43455
+    variable seq_degrade_pct 10.0
+    variable seq_rounds 12
+    # Supply pins: their pg_type and, for the power and ground rails, their bias pin.
+    # Signal pins relate to KAPWR where the cell has it (the kapwr cells' keep-alive rail
+    # powers their logic), else to VPWR; to VGND always.
+    variable pg_roles {
+        KAPWR {pg_type backup_power}
+        VGND  {pg_type primary_ground related_bias_pin VNB}
+        VNB   {pg_type pwell physical_connection device_layer}
+        VPB   {pg_type nwell physical_connection device_layer}
+        VPWR  {pg_type primary_power related_bias_pin VPB}
+    }
+    # The cells Usfx characterises. Every table lies on the kit's own index breakpoints
+    # (usfx::kit::breakpoints; the flow passes them, or a subset of them, to cell).
+    # arcs: related_pin, pin, side (the other inputs at their non-controlling logic values:
+    # every input that can switch the output has its arc).
     # caps: pin -> side values while that pin ramps (the output switches with it; the
     # latch is transparent for D, and SLEEP_B opens it onto D high; inputiso1p's SLEEP
-    # ramps with A low, so X follows SLEEP).
+    # ramps with A low, so X follows SLEEP; the bleeder's SHORT turns its stack on).
+    # latch: the Liberty latch group; seq: the latch's pins for usfx::seqchar.
     variable plans {
         lpflow_isobufsrc_1 {
             inputs  {A SLEEP}
             outputs {X {(A&!SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}}
             caps    {A {SLEEP 0} SLEEP {A 1}}
-            loads_ff {2.741377 15.0303 82.40744}
         }
         lpflow_isobufsrc_8 {
             inputs  {A SLEEP}
             outputs {X {(A&!SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}}
             caps    {A {SLEEP 0} SLEEP {A 1}}
-            loads_ff {4.718581 44.53001 420.2369}
         }
         lpflow_inputiso0p_1 {
             inputs  {A SLEEP}
             outputs {X {(A&!SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}}
             caps    {A {SLEEP 0} SLEEP {A 1}}
-            loads_ff {3.485536 24.29792 169.3825}
         }
         lpflow_inputiso1p_1 {
             inputs  {A SLEEP}
             outputs {X {(A|SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}}}
+            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 0}}}
             caps    {A {SLEEP 0} SLEEP {A 0}}
-            loads_ff {3.453849 23.85815 164.8049}
         }
         lpflow_clkinvkapwr_1 {
             inputs  {A}
             outputs {Y {!A}}
             arcs    {{related_pin A pin Y side {}}}
             caps    {A {}}
-            loads_ff {3.630168 26.35624 191.3552}
         }
         lpflow_clkbufkapwr_4 {
             inputs  {A}
             outputs {X {A}}
             arcs    {{related_pin A pin X side {}}}
             caps    {A {}}
-            loads_ff {5.071831 51.44694 521.8604}
         }
         lpflow_inputisolatch_1 {
             inputs  {D SLEEP_B}
             outputs {Q IQ}
-            arcs    {}
+            arcs    {{related_pin D pin Q side {SLEEP_B 1}}}
             caps    {D {SLEEP_B 1} SLEEP_B {D 1}}
-            loads_ff {}
             latch   {enable SLEEP_B data_in D}
+            seq     {enable SLEEP_B data D output Q}
+        }
+        lpflow_bleeder_1 {
+            inputs  {SHORT}
+            outputs {}
+            arcs    {}
+            caps    {SHORT {}}
         }
     }
 }
@@ -135,15 +157,35 @@ namespace eval ::usfx::charlib {
 # usfx::charlib::plan --
 #   Purpose: the characterisation plan of a cell (short name). Pure.
 #   Result: dict inputs (pin list), outputs (dict pin -> Liberty function), arcs (list of
-#           {related_pin pin side}), caps (dict pin -> side), slews_ps, loads_ff,
-#           optional latch {enable data_in}. {USFX ARGS} for a cell without a plan.
+#           {related_pin pin side}), caps (dict pin -> side), optional latch {enable
+#           data_in} and seq {enable data output}. {USFX ARGS} for a cell without a plan.
 proc ::usfx::charlib::plan {cell} {
     variable plans
-    variable slews_ps
     if {![dict exists $plans $cell]} {
         ::usfx::fail ARGS "charlib: no plan for cell $cell (plans: [join [dict keys $plans] {, }])"
     }
-    return [dict merge [dict get $plans $cell] [dict create slews_ps $slews_ps]]
+    return [dict get $plans $cell]
+}
+
+# usfx::charlib::pg_pins --
+#   Purpose: the pg_pin groups of a cell from its supply ports, in the kit's order
+#            (alphabetical), and the rails its signal pins relate to. Pure.
+#   Arguments: cell (for messages), ports (subckt port order).
+#   Result: dict pg_pins (list of dicts name pg_type voltage_name [related_bias_pin]
+#           [physical_connection]), related_power_pin, related_ground_pin. A cell with no
+#           VPWR/KAPWR or no VGND is {USFX ARGS}.
+proc ::usfx::charlib::pg_pins {cell ports} {
+    variable pg_roles
+    set out {}
+    foreach p [lsort $ports] {
+        if {![dict exists $pg_roles $p]} continue
+        lappend out [dict merge [dict create name $p] [dict get $pg_roles $p] [dict create voltage_name $p]]
+    }
+    set power [expr {"KAPWR" in $ports ? "KAPWR" : ("VPWR" in $ports ? "VPWR" : "")}]
+    if {$power eq "" || "VGND" ni $ports} {
+        ::usfx::fail ARGS "charlib: cell $cell: ports ([join $ports { }]) lack a power (VPWR or KAPWR) or ground (VGND) rail"
+    }
+    return [dict create pg_pins $out related_power_pin $power related_ground_pin VGND]
 }
 
 # usfx::charlib::roles --
@@ -268,21 +310,21 @@ proc ::usfx::charlib::window {slew_ps load_ff full {settle_ps {}}} {
 
 # usfx::charlib::maxcap_loads --
 #   Purpose: the load sweep of the max_capacitance search of an output whose tables end at
-#            top_ff (index_2's top): geometric from top / 2^maxcap_octaves_below to
-#            top * 2^maxcap_octaves_above, maxcap_per_octave loads an octave. Pure.
+#            top_ff (index_2's top): geometric from top / 2^maxcap_octaves_below up to top,
+#            maxcap_per_octave loads an octave. Pure.
 #   Arguments: top_ff (fF, > 0).
-#   Result: list of loads (fF, increasing, 6 significant digits; 25 loads by default).
+#   Result: list of loads (fF, increasing, 6 significant digits, the last = top_ff; 17
+#           loads by default).
 proc ::usfx::charlib::maxcap_loads {top_ff} {
     variable maxcap_octaves_below
-    variable maxcap_octaves_above
     variable maxcap_per_octave
     ::usfx::number "charlib::maxcap_loads: top load (fF)" $top_ff {0 {}}
     if {$top_ff <= 0} { ::usfx::fail ARGS "charlib::maxcap_loads: top load $top_ff fF is not positive" }
     set out {}
-    for {set k [expr {-$maxcap_octaves_below * $maxcap_per_octave}]} \
-        {$k <= $maxcap_octaves_above * $maxcap_per_octave} {incr k} {
+    for {set k [expr {-$maxcap_octaves_below * $maxcap_per_octave}]} {$k < 0} {incr k} {
         lappend out [expr {double([format %.6g [expr {$top_ff * 2.0 ** ($k / double($maxcap_per_octave))}]])}]
     }
+    lappend out [expr {double($top_ff)}]
     return $out
 }
 
@@ -599,9 +641,31 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
     }
     set mout [dict create]
     dict for {pin cs} $curves {
-        dict set mout $pin [::usfx::charlib::max_capacitance $cell $pin $cs $max_transition_ps]
+        dict set mout $pin [::usfx::charlib::output_limit $cell $pin $cs \
+            [lmap a $arcs t $tout {if {[dict get $a pin] ne $pin} continue; set t}] $max_transition_ps]
     }
-    return [dict create arcs $tout caps $cout max_caps $mout]
+    return [dict create arcs $tout caps $cout sweeps $curves max_caps $mout]
+}
+
+# usfx::charlib::output_limit --
+#   Purpose: max_capacitance of one output from its sweep curves and the transition
+#            tables of its delay arcs (max_capacitance's rule; the top is the largest
+#            index_2 load of those arcs). Pure.
+#   Arguments: cell, pin, sweeps (curve dicts of the max_capacitance sweep), timings (the
+#              output's delay timing dicts), max_transition_ps.
+#   Result: as max_capacitance.
+proc ::usfx::charlib::output_limit {cell pin sweeps timings max_transition_ps} {
+    set curves $sweeps
+    set top {}
+    foreach t $timings {
+        lappend curves {*}[::usfx::charlib::table_curves $t]
+        set m [tcl::mathfunc::max {*}[dict get $t index_2_ff]]
+        if {$top eq "" || $m > $top} { set top $m }
+    }
+    if {$top eq ""} {
+        ::usfx::fail ARGS "charlib: cell $cell output $pin: max_capacitance needs the output's tables"
+    }
+    return [::usfx::charlib::max_capacitance $cell $pin $curves $max_transition_ps $top]
 }
 
 # usfx::charlib::round_down --
@@ -622,33 +686,36 @@ proc ::usfx::charlib::round_down {x step} {
 # usfx::charlib::max_capacitance --
 #   Purpose: THE max_capacitance rule of Usfx (the one place it is written and applied).
 #            Pure. For an output with timing arcs, max_capacitance is the smallest load at
-#            which the output transition (rise_transition or fall_transition, whichever
-#            reaches it first, over every arc of that output) at the largest index_1 slew
-#            of the tables reaches the library's max_transition. Each curve (one arc, one
-#            output edge, transition against load over the sweep) is taken as linear
-#            between its sweep points: its load is interpolated linearly in the first
-#            bracketing pair (transition below the limit at one load, at or above it at
-#            the next; a sweep point exactly at the limit is that load). The smallest load
-#            over the curves is rounded down to maxcap_round_ff (0.001 fF). No bracket is
-#            an error, never a default: a curve already at or over the limit at its
-#            lowest load (max_capacitance below the sweep), or no curve reaching it up to
-#            the highest load (above the sweep).
+#            which any output transition of that output (rise_transition or
+#            fall_transition, of any arc) reaches the library's max_transition: over the
+#            max_capacitance sweep at the largest index_1 slew and over every row (every
+#            index_1 slew) of the transition tables, so that no table point inside
+#            max_capacitance and max_transition has a transition above max_transition. It
+#            never exceeds index_2's top: the tables hold nothing above it, and a limit
+#            there would be extrapolated (max_capacitance_at then says limit index_2).
+#            Each curve (transition against load, one arc, one output edge, one slew) is
+#            linear between its points: its load is interpolated linearly in the first
+#            bracketing pair (below the limit at one load, at or above it at the next; a
+#            point exactly at the limit is that load). The smallest load over the curves
+#            and index_2's top is rounded down to maxcap_round_ff (0.001 fF). A curve already
+#            at or over the limit at its lowest load is an error (max_capacitance below
+#            the sweep or the table), never a default.
 #   Arguments: cell, pin (output, for messages), curves (list of dicts related_pin, edge
 #              (rise|fall: the output transition), slew_ps, loads_ff (increasing),
-#              transition_ps (one per load, ps)), max_transition_ps (ps).
-#   Result: dict max_capacitance_ff (fF) max_capacitance_at (dict slew_ps, edge: the
-#           output transition that reached the limit, related_pin). {USFX CHAR} naming
-#           the cell, the output and the sweep range when there is no bracket; {USFX ARGS}
-#           for malformed curves.
-proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps} {
+#              transition_ps (one per load, ps)), max_transition_ps (ps), top_ff (index_2's
+#              top, fF).
+#   Result: dict max_capacitance_ff (fF) max_capacitance_at (dict limit max_transition
+#           slew_ps edge related_pin: the transition that reached it; or dict limit
+#           index_2 load_ff: the table's top). {USFX CHAR} naming the cell, the output and
+#           the curve when a curve starts over the limit; {USFX ARGS} for malformed curves.
+proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff} {
     variable maxcap_round_ff
     set where "cell $cell output $pin"
     set lim [::usfx::number "$where: max_transition (ps)" $max_transition_ps {0 {}}]
+    ::usfx::number "$where: index_2 top (fF)" $top_ff {0 {}}
     if {![llength $curves]} {
         ::usfx::fail ARGS "$where: max_capacitance: no transition sweep"
     }
-    set lo {}
-    set hi {}
     foreach c $curves {
         foreach key {related_pin edge slew_ps loads_ff transition_ps} {
             if {![dict exists $c $key]} { ::usfx::fail ARGS "$where: max_capacitance: a curve has no $key" }
@@ -667,20 +734,13 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps} {
             }
             set prev $x
         }
-        set lo [expr {$lo eq "" ? [lindex $loads 0] : min($lo, [lindex $loads 0])}]
-        set hi [expr {$hi eq "" ? [lindex $loads end] : max($hi, [lindex $loads end])}]
     }
-    set range "sweep [::usfx::fmt 3 $lo]-[::usfx::fmt 3 $hi] fF"
-    set best {}
-    set top {}
+    set best [list $top_ff [dict create limit index_2 load_ff $top_ff]]
     foreach c $curves {
         dict with c {}
         set name "$edge transition (arc $related_pin->$pin, slew [::usfx::fmt 1 $slew_ps] ps)"
         if {[lindex $transition_ps 0] >= $lim} {
-            ::usfx::fail CHAR "$where: max_capacitance is below the sweep: the $name is already [::usfx::fmt 1 [lindex $transition_ps 0]] ps at the lowest load [::usfx::fmt 3 [lindex $loads_ff 0]] fF, at or over max_transition [::usfx::fmt 1 $lim] ps ($range)"
-        }
-        if {$top eq "" || [lindex $transition_ps end] > [lindex $top 0]} {
-            set top [list [lindex $transition_ps end] $name]
+            ::usfx::fail CHAR "$where: max_capacitance is below the sweep: the $name is already [::usfx::fmt 1 [lindex $transition_ps 0]] ps at the lowest load [::usfx::fmt 3 [lindex $loads_ff 0]] fF, at or over max_transition [::usfx::fmt 1 $lim] ps"
         }
         for {set j 1} {$j < [llength $loads_ff]} {incr j} {
             set t1 [lindex $transition_ps $j]
@@ -693,17 +753,32 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps} {
                 set t0 [lindex $transition_ps $j-1]
                 set x [expr {$c0 + ($lim - $t0) / ($t1 - $t0) * ($c1 - $c0)}]
             }
-            if {$best eq "" || $x < [lindex $best 0]} {
-                set best [list $x [dict create slew_ps $slew_ps edge $edge related_pin $related_pin]]
+            if {$x < [lindex $best 0]} {
+                set best [list $x [dict create limit max_transition slew_ps $slew_ps edge $edge related_pin $related_pin]]
             }
             break
         }
     }
-    if {$best eq ""} {
-        ::usfx::fail CHAR "$where: max_capacitance is above the sweep: no output transition reaches max_transition [::usfx::fmt 1 $lim] ps up to the highest load [::usfx::fmt 3 $hi] fF (largest: the [lindex $top 1], [::usfx::fmt 1 [lindex $top 0]] ps; $range)"
-    }
     return [dict create max_capacitance_ff [::usfx::charlib::round_down [lindex $best 0] $maxcap_round_ff] \
         max_capacitance_at [lindex $best 1]]
+}
+
+# usfx::charlib::table_curves --
+#   Purpose: the rows of a delay arc's transition tables as max_capacitance curves (one
+#            per index_1 slew and output edge). Pure.
+#   Arguments: timing (a delay timing dict: related_pin index_1_ps index_2_ff
+#              rise_transition fall_transition).
+#   Result: list of curve dicts as max_capacitance takes them.
+proc ::usfx::charlib::table_curves {timing} {
+    set out {}
+    foreach edge {rise fall} {
+        foreach s [dict get $timing index_1_ps] row [dict get $timing ${edge}_transition] {
+            if {[llength [dict get $timing index_2_ff]] < 2} continue
+            lappend out [dict create related_pin [dict get $timing related_pin] edge $edge \
+                slew_ps $s loads_ff [dict get $timing index_2_ff] transition_ps $row]
+        }
+    }
+    return $out
 }
 
 # usfx::charlib::cell_dict --
@@ -711,29 +786,47 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps} {
 #   Arguments: -name CELL (Liberty cell name), -area_um2 A, -caps DICT (input pin ->
 #              capacitance dict, in pin order), -outputs LIST (of dicts name, function,
 #              timing: list of timing dicts, and for an output with timing
-#              max_capacitance_ff (fF, > 0) and max_capacitance_at (dict slew_ps edge
-#              related_pin), as max_capacitance gives them), -latch DICT ({enable PIN
-#              data_in PIN}, or empty for none).
-#   Result: dict name area_um2 pins [latch]. Inputs come first, then outputs; an output
-#           pin dict holds name direction function [max_capacitance_ff
-#           max_capacitance_at] timing. An output with timing but no max_capacitance_ff
-#           or max_capacitance_at is {USFX ARGS}; without timing they are written only
-#           when given.
+#              max_capacitance_ff (fF, > 0) and max_capacitance_at, as max_capacitance
+#              gives them), -latch DICT ({enable PIN data_in PIN}, or empty for none),
+#              -pg DICT (pg_pins related_power_pin related_ground_pin, as pg_pins gives),
+#              -leakage DICT (leakage: list of {when W value_nw P}, cell_leakage_power_nw),
+#              -input_timing DICT (input pin -> list of constraint timing dicts; may be
+#              empty).
+#   Result: dict name area_um2 pg_pins leakage cell_leakage_power_nw pins [latch]. Inputs
+#           come first, then outputs; every signal pin relates to the cell's power and
+#           ground rails; a latch's enable is a clock (clock true). An output with timing
+#           but no max_capacitance_ff or max_capacitance_at is {USFX ARGS}; without timing
+#           they are written only when given.
 proc ::usfx::charlib::cell_dict {args} {
     set o [::usfx::keys charlib::cell_dict $args {
-        name required area_um2 required caps required outputs required latch {default {}}}]
+        name required area_um2 required caps required outputs required latch {default {}}
+        pg required leakage required input_timing {default {}}}]
     set name [dict get $o name]
     ::usfx::number "charlib::cell_dict: cell $name area (um^2)" [dict get $o area_um2] {0 {}}
+    set pg [dict get $o pg]
+    set rails [dict create related_power_pin [dict get $pg related_power_pin] \
+        related_ground_pin [dict get $pg related_ground_pin]]
+    set enable [expr {[dict get $o latch] ne "" ? [dict get $o latch enable] : ""}]
     set pins {}
     dict for {pin c} [dict get $o caps] {
         set pd [dict create name $pin direction input]
+        if {$pin eq $enable} { dict set pd clock true }
         foreach key {capacitance_ff rise_capacitance_ff fall_capacitance_ff} {
             if {![dict exists $c $key]} {
                 ::usfx::fail ARGS "charlib::cell_dict: cell $name pin $pin has no $key"
             }
             dict set pd $key [dict get $c $key]
         }
+        set pd [dict merge $pd $rails]
+        if {[dict exists [dict get $o input_timing] $pin]} {
+            dict set pd timing [dict get $o input_timing $pin]
+        }
         lappend pins $pd
+    }
+    foreach pin [dict keys [dict get $o input_timing]] {
+        if {![dict exists [dict get $o caps] $pin]} {
+            ::usfx::fail ARGS "charlib::cell_dict: cell $name: constraint arcs on $pin, which is not an input"
+        }
     }
     foreach out [dict get $o outputs] {
         foreach key {name function} {
@@ -760,10 +853,13 @@ proc ::usfx::charlib::cell_dict {args} {
         if {[dict exists $out max_capacitance_at]} {
             dict set pd max_capacitance_at [dict get $out max_capacitance_at]
         }
+        set pd [dict merge $pd $rails]
         dict set pd timing $timing
         lappend pins $pd
     }
-    set cd [dict create name $name area_um2 [dict get $o area_um2] pins $pins]
+    set cd [dict create name $name area_um2 [dict get $o area_um2] pg_pins [dict get $pg pg_pins] \
+        leakage [dict get $o leakage leakage] \
+        cell_leakage_power_nw [dict get $o leakage cell_leakage_power_nw] pins $pins]
     if {[dict get $o latch] ne ""} {
         dict set cd latch [dict get $o latch]
     }
@@ -923,9 +1019,12 @@ proc ::usfx::charlib::Common {} {
 }
 # usfx::charlib::CommonArgs (internal) --
 #   Purpose: the run_cell arguments of the shared keys, from a parsed key dict. Pure.
-proc ::usfx::charlib::CommonArgs {o} {
+#   Arguments: o (parsed keys), optional keys (the keys to pass; default all shared ones),
+#              optional over (dict key -> value replacing o's).
+proc ::usfx::charlib::CommonArgs {o {keys {kit netlist cell subckt ports dir workers vdd_v temp_c thresholds corner}} {over {}}} {
+    set o [dict merge $o $over]
     set out {}
-    foreach k {kit netlist cell subckt ports dir workers vdd_v temp_c thresholds corner} {
+    foreach k $keys {
         lappend out -$k [dict get $o $k]
     }
     return $out
@@ -968,49 +1067,92 @@ proc ::usfx::charlib::pin_caps {args} {
 }
 
 # usfx::charlib::cell --
-#   Purpose: characterise a whole cell by its plan (every arc and pin capacitance in one
-#            ngspice run) and give the Liberty writer's cell dict.
+#   Purpose: characterise a whole cell by its plan and give the Liberty writer's cell
+#            dict: every combinational arc, pin capacitance and max_capacitance sweep in
+#            one ngspice run; a latch's sequential arcs (usfx::seqchar::latch); the
+#            leakage of every state (usfx::leakage::cell); its pg pins.
 #   Arguments: the run_cell keys, and -area_um2 A, -name LIBNAME (Liberty cell name,
 #              default the subckt name), -max_transition_ps PS (required: the library's
-#              max_transition, from which every output's max_capacitance is characterised;
-#              see max_capacitance).
+#              max_transition, from which every output's max_capacitance is
+#              characterised; see max_capacitance), -index_1_ps LIST (input transitions)
+#              and -index_2_ff LIST (loads) of every delay table (required for a cell with
+#              outputs: the kit's breakpoints or a subset), and for a latch
+#              -constraint_index_ps LIST (setup/hold: enable and data transitions) and
+#              -mpw_index_ps LIST (min_pulse_width: enable transitions).
 #   Result: cell dict as cell_dict; each output with timing carries max_capacitance_ff
 #           and max_capacitance_at.
 proc ::usfx::charlib::cell {args} {
+    variable seq_load_ff
+    variable seq_degrade_pct
+    variable seq_rounds
+    package require usfx::seqchar
+    package require usfx::leakage
     set o [::usfx::keys charlib::cell $args [dict merge [::usfx::charlib::Common] {
-        area_um2 required name {default {}} max_transition_ps required}]]
-    ::usfx::number "charlib::cell: max_transition (ps)" [dict get $o max_transition_ps] {0 {}}
+        area_um2 required name {default {}} max_transition_ps required
+        index_1_ps required index_2_ff required constraint_index_ps {default {}}
+        mpw_index_ps {default {}}}]]
+    set maxtr [::usfx::number "charlib::cell: max_transition (ps)" [dict get $o max_transition_ps] {0 {}}]
     set cell [dict get $o cell]
     set pl [::usfx::charlib::plan $cell]
+    set outputs [dict keys [dict get $pl outputs]]
+    if {[llength $outputs] && (![llength [dict get $o index_1_ps]] || ![llength [dict get $o index_2_ff]])} {
+        ::usfx::fail ARGS "charlib::cell: cell $cell: the tables' index_1_ps and index_2_ff are empty"
+    }
     set arcs [lmap a [dict get $pl arcs] {
-        dict merge $a [dict create index_1_ps [dict get $pl slews_ps] index_2_ff [dict get $pl loads_ff]]
+        dict merge $a [dict create index_1_ps [dict get $o index_1_ps] index_2_ff [dict get $o index_2_ff]]
     }]
     set r [::usfx::charlib::run_cell {*}[::usfx::charlib::CommonArgs $o] \
-        -outputs [dict keys [dict get $pl outputs]] -arcs $arcs -caps [dict get $pl caps] \
-        -max_transition_ps [dict get $o max_transition_ps]]
+        -outputs $outputs -arcs $arcs -caps [dict get $pl caps] \
+        -max_transition_ps [expr {[llength $arcs] ? $maxtr : ""}]]
+    set subckt [dict get $o subckt]
+    if {$subckt eq ""} { set subckt [dict get $o kit library]__$cell }
+    set timing [dict create]
+    foreach a $arcs t [dict get $r arcs] { dict lappend timing [dict get $a pin] $t }
+    set input_timing [dict create]
+    if {[dict exists $pl seq]} {
+        set sq [dict get $pl seq]
+        foreach key {constraint_index_ps mpw_index_ps} {
+            if {![llength [dict get $o $key]]} {
+                ::usfx::fail ARGS "charlib::cell: cell $cell is a latch: -$key is empty"
+            }
+        }
+        set s [::usfx::seqchar::latch {*}[::usfx::charlib::CommonArgs $o \
+                {kit netlist cell subckt ports dir workers vdd_v temp_c thresholds corner} \
+                [dict create subckt $subckt dir [file join [dict get $o dir] seq]]] \
+            -enable [dict get $sq enable] -data [dict get $sq data] -output [dict get $sq output] \
+            -index_1_ps [dict get $o index_1_ps] -index_2_ff [dict get $o index_2_ff] \
+            -constraint_index_ps [dict get $o constraint_index_ps] -mpw_index_ps [dict get $o mpw_index_ps] \
+            -constraint_load_ff $seq_load_ff -degrade_pct $seq_degrade_pct -rounds $seq_rounds]
+        dict lappend timing [dict get $sq output] [dict get $s enable_arc]
+        dict set input_timing [dict get $sq data] [list [dict get $s setup] [dict get $s hold]]
+        dict set input_timing [dict get $sq enable] [list [dict get $s mpw]]
+    }
     set outs {}
     dict for {pin fn} [dict get $pl outputs] {
-        set timing {}
-        foreach a $arcs t [dict get $r arcs] {
-            if {[dict get $a pin] eq $pin} { lappend timing $t }
-        }
         set od [dict create name $pin function $fn]
-        if {[dict exists $r max_caps $pin]} {
-            set od [dict merge $od [dict get $r max_caps $pin]]
+        set ts [expr {[dict exists $timing $pin] ? [dict get $timing $pin] : {}}]
+        if {[llength $ts]} {
+            set od [dict merge $od [::usfx::charlib::output_limit $cell $pin \
+                [dict get $r sweeps $pin] $ts $maxtr]]
         }
-        dict set od timing $timing
+        dict set od timing $ts
         lappend outs $od
     }
     set caps [dict create]
     foreach pin [dict get $pl inputs] { dict set caps $pin [dict get $r caps $pin] }
+    set latch [expr {[dict exists $pl latch] ? [dict get $pl latch] : {}}]
+    set leak [::usfx::leakage::cell {*}[::usfx::charlib::CommonArgs $o \
+            {kit netlist cell subckt ports dir workers vdd_v temp_c corner} \
+            [dict create subckt $subckt dir [file join [dict get $o dir] leakage] workers 1]] \
+        -outputs $outputs \
+        -states [::usfx::leakage::states -inputs [dict get $pl inputs] \
+                     -latch [expr {[dict exists $pl seq] ? [dict create enable [dict get $pl seq enable] \
+                         data_in [dict get $pl seq data] output [dict get $pl seq output]] : {}}]]]
     set name [dict get $o name]
-    if {$name eq ""} {
-        set name [expr {[dict get $o subckt] ne "" ? [dict get $o subckt] : "[dict get $o kit library]__$cell"}]
-    }
-    set latch {}
-    if {[dict exists $pl latch]} { set latch [dict get $pl latch] }
+    if {$name eq ""} { set name $subckt }
     return [::usfx::charlib::cell_dict -name $name -area_um2 [dict get $o area_um2] \
-        -caps $caps -outputs $outs -latch $latch]
+        -caps $caps -outputs $outs -latch $latch -pg [::usfx::charlib::pg_pins $cell [dict get $o ports]] \
+        -leakage $leak -input_timing $input_timing]
 }
 
 package provide usfx::charlib 0.1

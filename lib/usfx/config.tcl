@@ -46,6 +46,12 @@ namespace eval ::usfx::config {
     # Measurement conventions: which crossing of a non-monotonic victim counts.
     variable measure {max_delay_crossing last min_delay_crossing first}
 
+    # The Liberty's index points (liberty_grid): for each index, "all" the kit's own
+    # breakpoints (usfx::kit::breakpoints: 7 x 7 delay tables, 3 x 3 setup/hold, 3
+    # pulse-width points), or the 1-based positions of a fixed subset of them. The CI
+    # sample takes a subset that keeps the largest slew and load, so its max_capacitance
+    # is the full job's, and tests/samples.test compares its values with the committed
+    # full Liberty at those points.
     # The default job: the boundary matrix. Every driver of the study drives a victim pin
     # net (driver -> coupled met2 -> receiver) beside one aggressor driven from the same
     # side; each driver's sample lengths follow from its own limits (see lengths.tcl):
@@ -64,6 +70,8 @@ namespace eval ::usfx::config {
         receiver lpflow_inputisolatch_1
         inverter lpflow_clkinvkapwr_1
         buffer lpflow_clkbufkapwr_4
+        weak_hold lpflow_bleeder_1
+        liberty_grid {index_1 all index_2 all constraint all mpw all}
         layer met2
         under poly
         segments 10
@@ -97,6 +105,7 @@ namespace eval ::usfx::config {
         lengths {fractions {0.4}}
         victim_slews_ps {400}
         aggressor_slews_ps {20}
+        liberty_grid {index_1 {1 4 7} index_2 {1 4 7} constraint {1 3} mpw {1 3}}
     }
 }
 
@@ -167,6 +176,20 @@ proc ::usfx::config::validate {job} {
     }
     if {[llength [lsort -unique $drivers]] != [llength $drivers]} {
         ::usfx::fail ARGS "job: drivers: a driver is named twice"
+    }
+    if {[llength $liberty_grid] % 2 || [lsort [dict keys $liberty_grid]] ne {constraint index_1 index_2 mpw}} {
+        ::usfx::fail ARGS "job: liberty_grid: \"$liberty_grid\" does not give exactly index_1, index_2, constraint and mpw"
+    }
+    dict for {k v} $liberty_grid {
+        if {$v eq "all"} continue
+        if {![llength $v]} { ::usfx::fail ARGS "job: liberty_grid $k: no positions" }
+        set prev 0
+        foreach n $v {
+            if {![string is integer -strict $n] || $n <= $prev} {
+                ::usfx::fail ARGS "job: liberty_grid $k: \"$v\" is neither all nor increasing positions from 1"
+            }
+            set prev $n
+        }
     }
     foreach key {segments offsets heldout_offsets refine_rounds refine_points length_sweep_points} {
         Count $key [set $key]

@@ -43,25 +43,90 @@ proc ::usfx::flow::cores {} {
 #   Result: dict short cell name -> dict netlist subckt ports area_um2 (plus layout's keys).
 proc ::usfx::flow::cells {kit job dir workers} {
     set names [lsort -unique [concat [dict get $job drivers] [list [dict get $job aggressor_driver] \
-        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer]]]]
+        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer] [dict get $job weak_hold]]]]
     return [::usfx::layout::extract_all -kit $kit -cells $names -dir $dir -workers $workers]
 }
 
 # usfx::flow::liberty_cells --
 #   Purpose: the cells of the Liberty, in order: the victim drivers, an inverter and a
-#            buffer (ABC wants three classes of combinational cell), the receiver latch.
-#            Pure.
+#            buffer (ABC wants three classes of combinational cell), the receiver latch,
+#            the weak hold (the bleeder). Pure.
 proc ::usfx::flow::liberty_cells {job} {
     set out {}
-    foreach c [concat [dict get $job drivers] [list [dict get $job inverter] [dict get $job buffer] [dict get $job receiver]]] {
+    foreach c [concat [dict get $job drivers] [list [dict get $job inverter] [dict get $job buffer] \
+                   [dict get $job receiver] [dict get $job weak_hold]]] {
         if {$c ni $out} { lappend out $c }
     }
     return $out
 }
 
+# usfx::flow::pick --
+#   Purpose: the points of an index at the job's liberty_grid positions ("all", or 1-based
+#            positions). Pure.
+#   Result: list; {USFX ARGS} naming what for a position past the index.
+proc ::usfx::flow::pick {index positions what} {
+    if {$positions eq "all"} { return $index }
+    return [lmap n $positions {
+        if {$n > [llength $index]} {
+            ::usfx::fail ARGS "job: liberty_grid: $what has [llength $index] points, no position $n"
+        }
+        lindex $index [expr {$n - 1}]
+    }]
+}
+
+# usfx::flow::grid --
+#   Purpose: the index points of one cell's tables: the kit's breakpoints of its first
+#            arc (usfx::kit::breakpoints), and for a latch those of its setup_falling and
+#            min_pulse_width tables, at the job's liberty_grid positions.
+#   Result: dict index_1_ps index_2_ff [constraint_index_ps mpw_index_ps] (empty lists for
+#           a cell without outputs).
+proc ::usfx::flow::grid {kit job cell} {
+    set pl [::usfx::charlib::plan $cell]
+    set g [dict get $job liberty_grid]
+    set pvt [dict get $job corner_settings pvt]
+    set out [dict create index_1_ps {} index_2_ff {}]
+    if {[llength [dict get $pl arcs]]} {
+        set a [lindex [dict get $pl arcs] 0]
+        set bp [::usfx::kit::breakpoints -kit $kit -pvt $pvt -cell $cell -pin [dict get $a pin] \
+            -timing_type combinational -related_pin [dict get $a related_pin]]
+        dict set out index_1_ps [::usfx::flow::pick [dict get $bp index_1_ps] [dict get $g index_1] "$cell index_1"]
+        dict set out index_2_ff [::usfx::flow::pick [dict get $bp index_2_ff] [dict get $g index_2] "$cell index_2"]
+    }
+    if {[dict exists $pl seq]} {
+        set sq [dict get $pl seq]
+        set bp [::usfx::kit::breakpoints -kit $kit -pvt $pvt -cell $cell -pin [dict get $sq data] \
+            -timing_type setup_falling -related_pin [dict get $sq enable]]
+        if {[dict get $bp index_1_ps] ne [dict get $bp index_2_ps]} {
+            ::usfx::fail ARGS "cell $cell: the kit's setup_falling indexes differ ([dict get $bp index_1_ps] / [dict get $bp index_2_ps]); Usfx takes one list for both"
+        }
+        dict set out constraint_index_ps [::usfx::flow::pick [dict get $bp index_1_ps] [dict get $g constraint] "$cell constraint index"]
+        set bp [::usfx::kit::breakpoints -kit $kit -pvt $pvt -cell $cell -pin [dict get $sq enable] \
+            -timing_type min_pulse_width]
+        dict set out mpw_index_ps [::usfx::flow::pick [dict get $bp index_1_ps] [dict get $g mpw] "$cell min_pulse_width index"]
+    }
+    return $out
+}
+
+# usfx::flow::voltage_map --
+#   Purpose: the library's voltage_map: every rail the cells' pg pins name, at the
+#            corner's supply (power, backup power, n-well) or 0 V (ground, p-well), in
+#            name order. Pure.
+proc ::usfx::flow::voltage_map {cells vdd_v} {
+    set names {}
+    foreach c $cells {
+        foreach p [dict get $c pg_pins] {
+            if {[dict get $p voltage_name] ni $names} { lappend names [dict get $p voltage_name] }
+            dict set type [dict get $p voltage_name] [dict get $p pg_type]
+        }
+    }
+    return [lmap n [lsort $names] {
+        list $n [expr {[dict get $type $n] in {primary_ground pwell} ? 0.0 : $vdd_v}]
+    }]
+}
+
 # usfx::flow::liberty_dict --
-#   Purpose: characterise the cells of the Liberty on their extracted netlists and
-#            assemble the library dict.
+#   Purpose: characterise the cells of the Liberty on their extracted netlists, on the
+#            kit's index points (or the job's subset of them), and assemble the library dict.
 proc ::usfx::flow::liberty_dict {kit job th cells dir workers} {
     set corner [dict get $job corner_settings]
     set lib [dict get $kit library]
@@ -73,11 +138,19 @@ proc ::usfx::flow::liberty_dict {kit job th cells dir workers} {
             -subckt [dict get $e subckt] -ports [dict get $e ports] -dir [file join $dir $c] \
             -workers $workers -vdd_v [dict get $corner vdd_v] -temp_c [dict get $corner temp_c] \
             -thresholds $th -corner [dict get $corner models] -area_um2 [dict get $e area_um2] \
-            -name [dict get $e subckt] -max_transition_ps $maxtr]
+            -name [dict get $e subckt] -max_transition_ps $maxtr {*}[::usfx::flow::Dashed [::usfx::flow::grid $kit $job $c]]]
     }
     return [dict create name usfx_${lib}__[dict get $corner pvt] pvt [dict get $corner pvt] \
         vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] thresholds $th \
-        max_transition_ps $maxtr cells $out]
+        max_transition_ps $maxtr voltage_map [::usfx::flow::voltage_map $out [dict get $corner vdd_v]] \
+        cells $out]
+}
+
+# usfx::flow::Dashed (internal) -- a dict as key arguments (-key value ...). Pure.
+proc ::usfx::flow::Dashed {d} {
+    set out {}
+    dict for {k v} $d { lappend out -$k $v }
+    return $out
 }
 
 # usfx::flow::max_cap_ff --

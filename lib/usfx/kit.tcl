@@ -123,4 +123,93 @@ proc ::usfx::kit::thresholds {kit pvt} {
     return [::usfx::kit::parse_thresholds $text [file tail $path]]
 }
 
+# usfx::kit::liberty_text --
+#   Purpose: the whole text of the kit's Liberty for one PVT, read once per process.
+proc ::usfx::kit::liberty_text {kit pvt} {
+    variable texts
+    set path [::usfx::kit::liberty $kit $pvt]
+    if {![info exists texts($path)]} {
+        set fh [open $path]
+        set texts($path) [read $fh]
+        close $fh
+    }
+    return $texts($path)
+}
+
+# usfx::kit::Group --
+#   Purpose: the body of the first group `KIND ("NAME") {...}` (NAME empty: `KIND () {`)
+#            at or after index from in text, braces balanced. Pure.
+#   Result: list {body start end} (indexes of the body's braces in text), or {} if none.
+proc ::usfx::kit::Group {text kind name {from 0}} {
+    set q [regsub -all {\W} $name {\\&}]
+    set re [expr {$name eq "" ? "\\m$kind\\s*\\(\\s*\\)\\s*\\x7b"
+                                : "\\m$kind\\s*\\(\\s*\"?$q\"?\\s*\\)\\s*\\x7b"}]
+    if {![regexp -indices -start $from $re $text at]} { return {} }
+    set open [lindex $at 1]
+    set depth 0
+    set i $open
+    while {1} {
+        set i [::usfx::kit::NextBrace $text $i]
+        if {$i < 0} { return {} }
+        if {[string index $text $i] eq "\x7b"} { incr depth } else { incr depth -1 }
+        if {$depth == 0} { return [list [string range $text $open+1 $i-1] $open $i] }
+        incr i
+    }
+}
+proc ::usfx::kit::NextBrace {text i} {
+    set a [string first "\x7b" $text $i]
+    set b [string first "\x7d" $text $i]
+    if {$a < 0} { return $b }
+    if {$b < 0} { return $a }
+    return [expr {min($a, $b)}]
+}
+
+# usfx::kit::breakpoints --
+#   Purpose: the index breakpoints of one timing table of a cell in the kit's shipped
+#            Liberty (its breakpoints only: no table value is read). Used so that Usfx's
+#            tables lie on the kit's own index points.
+#   Arguments: -kit KIT -pvt PVT -cell CELL (short name) -pin PIN (the pin holding the
+#              timing group) -timing_type TYPE (combinational, rising_edge, setup_falling,
+#              hold_falling, min_pulse_width, ...) [-related_pin PIN] (default any).
+#   Result: dict index_1_ps and, for a delay arc, index_2_ff (load, fF), for a 2-D
+#           constraint index_2_ps (constrained-pin transition, ps); a 1-D table has no
+#           index_2. {USFX KIT} naming the cell, pin and timing type when absent.
+proc ::usfx::kit::breakpoints {args} {
+    set o [::usfx::keys kit::breakpoints $args {kit required pvt required cell required
+        pin required timing_type required related_pin {default {}}}]
+    dict with o {}
+    set text [::usfx::kit::liberty_text $kit $pvt]
+    set full [dict get $kit library]__$cell
+    set where "kit [dict get $kit name] Liberty $pvt: cell $cell pin $pin $timing_type"
+    set c [::usfx::kit::Group $text cell $full]
+    if {![llength $c]} { ::usfx::fail KIT "$where: no such cell" }
+    set p [::usfx::kit::Group [lindex $c 0] pin $pin]
+    if {![llength $p]} { ::usfx::fail KIT "$where: no such pin" }
+    set body [lindex $p 0]
+    set from 0
+    while {[llength [set t [::usfx::kit::Group $body timing "" $from]]]} {
+        set from [expr {[lindex $t 2] + 1}]
+        set tt [lindex $t 0]
+        if {![regexp "timing_type\\s*:\\s*\"?$timing_type\"?\\s*;" $tt]} continue
+        if {$related_pin ne "" && ![regexp "related_pin\\s*:\\s*\"$related_pin\"" $tt]} continue
+        foreach tab {cell_rise rise_constraint fall_constraint} {
+            if {![regexp -indices "\\m$tab\\s*\\(" $tt at]} continue
+            set out [dict create index_1_ps [::usfx::kit::Numbers $tt [lindex $at 0] index_1 1000.0 $where]]
+            if {[regexp -start [lindex $at 0] {index_2\s*\(} $tt]
+                && [string first index_2 $tt [lindex $at 0]] < [string first values $tt [lindex $at 0]]} {
+                set key [expr {$tab eq "cell_rise" ? "index_2_ff" : "index_2_ps"}]
+                dict set out $key [::usfx::kit::Numbers $tt [lindex $at 0] index_2 1000.0 $where]
+            }
+            return $out
+        }
+    }
+    ::usfx::fail KIT "$where: no such timing group"
+}
+proc ::usfx::kit::Numbers {text from attr scale where} {
+    if {![regexp -start $from "\\m$attr\\s*\\(\\s*\"(\[^\"\]*)\"" $text -> body]} {
+        ::usfx::fail KIT "$where: no $attr"
+    }
+    return [lmap v [split $body ,] {expr {double([format %.10g [expr {double([string trim $v]) * $scale}]])}}]
+}
+
 package provide usfx::kit 0.1

@@ -213,6 +213,7 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
             if {[lindex $lines end] ne "USFX_END"} {
                 ::usfx::fail SPICE "point $name: did not finish (deck $where)"
             }
+            set lines [::usfx::ngspice::end_artifact $lines [dict get $block tstop_ps]]
             foreach line $lines {
                 foreach pat $bad_patterns {
                     if {[regexp $pat $line]} {
@@ -243,6 +244,35 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
     return $out
 }
 
+# usfx::ngspice::end_artifact --
+#   Purpose: drop ngspice 45's end-of-run artifact from a point's log lines. Pure. The
+#            transient runs half a step past tstop_ps (control_text); ngspice can still end
+#            it with "Timestep too small; time = T" at T at or past tstop_ps, its own stop
+#            (a last step of 1e-24 s left by its time sum), followed by "tran
+#            simulation(s) aborted". Seen at 1 ps steps on 3080.5 ps runs and at 10 ps on
+#            13.5 ns ones, with the waveform complete. That pair of lines is dropped when T
+#            is at or past tstop_ps; any earlier failure stays and condemns the point (and
+#            collect still checks that the waveform reaches tstop_ps).
+#   Arguments: lines (the point's log lines), tstop_ps (the end the point needs, ps).
+#   Result: the lines without the artifact.
+proc ::usfx::ngspice::end_artifact {lines tstop_ps} {
+    set out {}
+    set drop 0
+    foreach line $lines {
+        if {[regexp {(?i)timestep too small; time = (\S+),} $line -> t]
+            && [::usfx::finite $t] && [::usfx::s2ps $t] >= $tstop_ps} {
+            set drop 1
+            continue
+        }
+        if {$drop && [regexp {(?i)simulation\(s\) aborted} $line]} {
+            set drop 0
+            continue
+        }
+        lappend out $line
+    }
+    return $out
+}
+
 # usfx::ngspice::point_name --
 #   Purpose: a point's parameters as one readable word list, for messages. Pure.
 proc ::usfx::ngspice::point_name {p} {
@@ -256,9 +286,12 @@ proc ::usfx::ngspice::point_name {p} {
 
 # usfx::ngspice::parse_wave --
 #   Purpose: read the text of one wrdata file (wr_singlescale, wr_vecnames). Pure.
-#   Arguments: text, probes (node names, in the file's order), where (for messages).
+#   Arguments: text, probes (node names, in the file's order), where (for messages),
+#              optional until_ps: rows past it are not read (the half step a run goes past
+#              its tstop_ps, where ngspice 45's end-of-run artifact can repeat a time; see
+#              end_artifact).
 #   Result: dict time_ps {...} and one key per probe with volts; time strictly increasing.
-proc ::usfx::ngspice::parse_wave {text probes where} {
+proc ::usfx::ngspice::parse_wave {text probes where {until_ps {}}} {
     set lines [split [string trim $text] \n]
     set head [lindex $lines 0]
     set want [concat time [lmap p $probes {string cat "v(" $p ")"}]]
@@ -276,6 +309,7 @@ proc ::usfx::ngspice::parse_wave {text probes where} {
             if {![::usfx::finite $x]} { ::usfx::fail SPICE "$where: waveform value \"$x\" is not a number" }
         }
         set ti [::usfx::s2ps [lindex $row 0]]
+        if {$until_ps ne "" && $ti > $until_ps} break
         if {[llength $t] && $ti <= [lindex $t end]} {
             ::usfx::fail SPICE "$where: waveform time does not increase at [lindex $row 0] s"
         }
@@ -426,7 +460,8 @@ proc ::usfx::ngspice::collect {wdir where wb probes meas} {
                 ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: no waveform written (deck $where)"
             }
             set fh [open $file]
-            set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point [::usfx::ngspice::point_name $p] (deck $where)"]
+            set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point [::usfx::ngspice::point_name $p] (deck $where)" \
+                [dict get $block tstop_ps]]
             close $fh
             set last [lindex [dict get $wave time_ps] end]
             if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {

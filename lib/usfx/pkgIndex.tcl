@@ -10,6 +10,8 @@ foreach {pkg file} {
     usfx::ramp     ramp.tcl
     usfx::fit      fit.tcl
     usfx::charlib  charlib.tcl
+    usfx::seqchar  seqchar.tcl
+    usfx::leakage  leakage.tcl
     usfx::liberty  liberty.tcl
     usfx::spef     spef.tcl
     usfx::sdf      sdf.tcl

@@ -240,6 +240,96 @@ proc ::usfx::report::cell {digits v} {
     return $v
 }
 
+# usfx::report::cells_text --
+#   Purpose: section 5 of the report, the cell models: every pin with its capacitance,
+#            max_capacitance and what limits it, every arc with its type and sense, the
+#            latch's constraints with their criterion, and the leakage. Pure.
+#   Arguments: libd (the library dict), file (the Liberty's name), ycells (Yosys's cells).
+proc ::usfx::report::cells_text {libd file ycells} {
+    set grid {}
+    foreach c [dict get $libd cells] {
+        foreach p [dict get $c pins] {
+            foreach tm [expr {[dict exists $p timing] ? [dict get $p timing] : {}}] {
+                if {[dict exists $tm index_2_ff] && $grid eq ""} {
+                    set grid "[llength [dict get $tm index_1_ps]] x [llength [dict get $tm index_2_ff]]"
+                }
+            }
+        }
+    }
+    set out "5. Cell models ($file; OpenSTA reads it clean; Yosys maps designs/andnot_or_latch.v)\n"
+    append out [::usfx::report::wrap "Every table lies on the kit's own index breakpoints ($grid delay tables: input\
+        transition x load), read from the kit's Liberty (its breakpoints, never its values); max_capacitance is the\
+        smallest load where any output transition reaches max_transition\
+        ([::usfx::fmt 0 [dict get $libd max_transition_ps]] ps) over the tables and a fine load sweep at the largest\
+        slew, and never above the tables' largest load (limited_by index_2)." "  "]
+    set t {}
+    foreach c [dict get $libd cells] {
+        foreach p [dict get $c pins] {
+            set arcs [lmap tm [expr {[dict exists $p timing] ? [dict get $p timing] : {}}] {
+                string cat [dict get $tm related_pin] ":" [dict get $tm timing_type] \
+                    [expr {[dict exists $tm timing_sense] ? ":[dict get $tm timing_sense]" : ""}]
+            }]
+            set arcs [expr {[llength $arcs] ? [join $arcs] : "-"}]
+            if {[dict get $p direction] eq "input"} {
+                lappend t [list [dict get $c name] [dict get $p name] input \
+                    [::usfx::fmt 3 [dict get $p capacitance_ff]] - - $arcs]
+            } else {
+                set mc -
+                set by -
+                if {[dict exists $p max_capacitance_ff]} {
+                    set mc [::usfx::fmt 3 [dict get $p max_capacitance_ff]]
+                    set at [dict get $p max_capacitance_at]
+                    set by [expr {[dict get $at limit] eq "index_2" ? "index_2"
+                        : "[dict get $at related_pin]:[dict get $at edge]@[::usfx::fmt 0 [dict get $at slew_ps]]ps"}]
+                }
+                lappend t [list [dict get $c name] [dict get $p name] output - $mc $by $arcs]
+            }
+        }
+    }
+    append out [::usfx::report::table {cell pin dir cap_ff max_cap_ff limited_by arcs} $t]
+    foreach c [dict get $libd cells] {
+        foreach p [dict get $c pins] {
+            if {[dict get $p direction] ne "input" || ![dict exists $p timing]} continue
+            foreach tm [dict get $p timing] {
+                set type [dict get $tm timing_type]
+                if {$type eq "min_pulse_width"} {
+                    append out "  [dict get $c name] $type of [dict get $p name] (high pulse, 50%-50%, ps) at [dict get $tm related_pin] transitions\
+                        [join [lmap v [dict get $tm index_1_ps] {::usfx::fmt 0 $v}] {, }] ps:\
+                        [join [lmap v [dict get $tm rise_constraint] {::usfx::fmt 1 $v}] {, }]\n"
+                    continue
+                }
+                append out "  [dict get $c name] $type of [dict get $p name] against [dict get $tm related_pin] (ps; rows: [dict get $tm related_pin] transition, columns: [dict get $p name] transition)\n"
+                set t {}
+                foreach kind {rise_constraint fall_constraint} {
+                    foreach s1 [dict get $tm index_1_ps] row [dict get $tm $kind] {
+                        lappend t [concat [list $kind [::usfx::fmt 0 $s1]] [lmap v $row {::usfx::fmt 1 $v}]]
+                    }
+                }
+                append out [::usfx::report::table [concat {table related_ps} [lmap v [dict get $tm index_2_ps] {string cat d_ [::usfx::fmt 0 $v]}]] $t]
+            }
+        }
+    }
+    append out [::usfx::report::wrap "Criterion of the latch's constraints (the kit header's\
+        violation_delay_degrade_pct 10, lib/usfx/seqchar.tcl): setup is the smallest time from the data's 50% to the\
+        enable's closing 50% at which the data->Q delay is at most 10% longer than with the latch left open; hold is\
+        the smallest time from the closing 50% to the data's 50% at which Q stays within 10% of VDD of the value it\
+        holds (a closing edge has no output transition to push out); min_pulse_width is the narrowest enable pulse\
+        whose enable->Q delay is at most 10% longer than a long pulse's, never below a full ramp (found by\
+        bisection)." "  "]
+    set t {}
+    foreach c [dict get $libd cells] {
+        set vals [lmap l [dict get $c leakage] {dict get $l value_nw}]
+        if {![llength $vals]} continue
+        lappend t [list [dict get $c name] [llength $vals] [format %.4g [tcl::mathfunc::min {*}$vals]] \
+            [format %.4g [tcl::mathfunc::max {*}$vals]] [format %.4g [dict get $c cell_leakage_power_nw]]]
+    }
+    append out "  Leakage (nW, DC operating point of every input state, supplies' power; the latch's\n"
+    append out "  closed states held at each Q; cell_leakage_power the mean):\n"
+    append out [::usfx::report::table {cell states min_nw max_nw cell_leakage_nw} $t]
+    append out "  Yosys cells: $ycells\n\n"
+    return $out
+}
+
 # usfx::report::report_text --
 #   Purpose: the short text report of a main job: the answer first. Pure.
 proc ::usfx::report::report_text {r} {
@@ -315,23 +405,7 @@ proc ::usfx::report::report_text {r} {
     foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out [::usfx::report::wrap $line "  "] }
     append out \n
 
-    append out "5. Cell models ([file tail [dict get $r files liberty]]; OpenSTA reads it clean; Yosys maps designs/andnot_or_latch.v)\n"
-    set t {}
-    foreach c [dict get $r liberty cells] {
-        foreach p [dict get $c pins] {
-            if {[dict get $p direction] eq "input"} {
-                lappend t [list [dict get $c name] [dict get $p name] input \
-                    [::usfx::fmt 3 [dict get $p capacitance_ff]] - -]
-            } else {
-                set mc [::usfx::report::cell 2 [expr {[dict exists $p max_capacitance_ff] ? [dict get $p max_capacitance_ff] : "-"}]]
-                set senses [lmap tm [dict get $p timing] {string cat [dict get $tm related_pin] ":" [dict get $tm timing_sense]}]
-                lappend t [list [dict get $c name] [dict get $p name] output - $mc [expr {[llength $senses] ? [join $senses] : "-"}]]
-            }
-        }
-    }
-    append out [::usfx::report::table {cell pin dir cap_ff max_cap_ff arcs} $t]
-    append out "  Yosys cells: [dict get $r yosys cells]\n\n"
-
+    append out [::usfx::report::cells_text [dict get $r liberty] [file tail [dict get $r files liberty]] [dict get $r yosys cells]]
     append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
     append out "  min the smaller hold factor)\n"
     set t {}

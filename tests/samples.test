@@ -105,6 +105,120 @@ test samples-matrix-3 {samples/ holds the full matrix: every driver at two lengt
     list [dict keys $per] [lsort -unique [dict values $per]] [lsort [dict keys $pairs]]
 } -result {{lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} 2 {{150.0 100.0} {400.0 20.0} {400.0 300.0} {50.0 20.0} {50.0 300.0}}}
 
+# The CI sample characterises a fixed subset of the Liberty's points (config ci_sample
+# liberty_grid): every value it writes must be the full matrix's committed Liberty's value
+# at the same index points (numbers within rel 1e-3 or abs 0.01 in ps, fF or nW).
+source [file join [file dirname [info script]] libread.tcl]
+
+# near --
+#   Numbers a and b agree (rel 1e-3 or abs 0.01).
+proc near {a b} { expr {abs($a - $b) <= max(0.01, 1e-3 * abs($b))} }
+# at --
+#   The position of x in an index (within rel 1e-6), or -1.
+proc at {index x} {
+    set k 0
+    foreach v $index {
+        if {abs($v - $x) <= 1e-6 * abs($x)} { return $k }
+        incr k
+    }
+    return -1
+}
+# subset_disagreements --
+#   Every value of the library sub that is not the value of the library full at the same
+#   index points: list of "cell pin what: got X, full Y" (or a missing cell, pin, arc or
+#   index point).
+proc subset_disagreements {sub full} {
+    set bad {}
+    dict for {cn c} [dict get $sub cells] {
+        if {![dict exists $full cells $cn]} { lappend bad "cell $cn: not in the full Liberty"; continue }
+        set fc [dict get $full cells $cn]
+        foreach k {area_um2 cell_leakage_nw} {
+            if {[dict exists $c $k] && ![near [dict get $c $k] [dict get $fc $k]]} {
+                lappend bad "$cn $k: got [dict get $c $k], full [dict get $fc $k]"
+            }
+        }
+        foreach l [dict get $c leakage] fl [dict get $fc leakage] {
+            if {[dict get $l when] ne [dict get $fl when] || ![near [dict get $l value_nw] [dict get $fl value_nw]]} {
+                lappend bad "$cn leakage [dict get $l when]: got [dict get $l value_nw], full [dict get $fl when] [dict get $fl value_nw]"
+            }
+        }
+        foreach p [dict get $c pins] {
+            set pn [dict get $p name]
+            set fp [libread::pin_of $fc $pn]
+            foreach k {capacitance_ff rise_capacitance_ff fall_capacitance_ff max_capacitance_ff} {
+                if {[dict exists $p $k] && ![near [dict get $p $k] [dict get $fp $k]]} {
+                    lappend bad "$cn $pn $k: got [dict get $p $k], full [dict get $fp $k]"
+                }
+            }
+            foreach t [dict get $p timing] {
+                set what "$cn $pn arc [dict get $t related_pin] [dict get $t timing_type]"
+                set ft {}
+                foreach x [dict get $fp timing] {
+                    if {[dict get $x related_pin] eq [dict get $t related_pin]
+                        && [dict get $x timing_type] eq [dict get $t timing_type]} { set ft $x }
+                }
+                if {$ft eq ""} { lappend bad "$what: not in the full Liberty"; continue }
+                foreach k {timing_sense} {
+                    if {[dict exists $t $k] && [dict get $t $k] ne [dict get $ft $k]} {
+                        lappend bad "$what $k: [dict get $t $k], full [dict get $ft $k]"
+                    }
+                }
+                set i2 [expr {[dict exists $t index_2_ff] ? "index_2_ff" : "index_2_ps"}]
+                foreach tab {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
+                    if {![dict exists $t $tab]} continue
+                    set two [dict exists $t $i2]
+                    foreach x [dict get $t index_1_ps] row [dict get $t $tab] {
+                        set i [at [dict get $ft index_1_ps] $x]
+                        if {$i < 0} { lappend bad "$what $tab: index_1 $x ps is no point of the full table"; continue }
+                        if {!$two} {
+                            set v [lindex [dict get $ft $tab] $i]
+                            if {![near $row $v]} { lappend bad "$what $tab at $x: got $row, full $v" }
+                            continue
+                        }
+                        foreach y [dict get $t $i2] v $row {
+                            set j [at [dict get $ft $i2] $y]
+                            if {$j < 0} { lappend bad "$what $tab: index_2 $y is no point of the full table"; continue }
+                            set fv [lindex [dict get $ft $tab] $i $j]
+                            if {![near $v $fv]} { lappend bad "$what $tab at $x, $y: got $v, full $fv" }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $bad
+}
+set ::full_lib [file join $::usfx_root samples usfx_sky130_fd_sc_hd__tt_025C_1v80.lib]
+
+test samples-liberty-1 {the CI sample's Liberty holds a subset of the full Liberty's points, every value the full one's} -body {
+    set sub [libread::read [dict get $J files liberty]]
+    set full [libread::read $::full_lib]
+    set n 0
+    dict for {cn c} [dict get $sub cells] {
+        foreach p [dict get $c pins] { incr n [llength [dict get $p timing]] }
+    }
+    list [dict size [dict get $sub cells]] [expr {$n > 0}] [subset_disagreements $sub $full]
+} -result {8 1 {}}
+test samples-liberty-2 {the subset comparison sees a moved value, a point the full table lacks and a changed sense} -body {
+    set full [libread::read $::full_lib]
+    set cn [lindex [dict keys [dict get $full cells]] 0]
+    set c [dict get $full cells $cn]
+    set pins [dict get $c pins]
+    set k [lsearch -index 3 $pins output]
+    set p [lindex $pins $k]
+    set t [lindex [dict get $p timing] 0]
+    set rows [dict get $t cell_rise]
+    lset rows 0 0 [expr {[lindex $rows 0 0] * 1.002}]
+    set moved [dict replace $t cell_rise $rows]
+    set lacks [dict replace $t index_1_ps [lreplace [dict get $t index_1_ps] 0 0 [expr {[lindex [dict get $t index_1_ps] 0] * 1.01}]]]
+    set sense [dict replace $t timing_sense [expr {[dict get $t timing_sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
+    lmap bad [list $moved $lacks $sense] {
+        set q [dict replace $p timing [list $bad]]
+        set one [dict replace $c pins [list $q]]
+        llength [subset_disagreements [dict create cells [dict create $cn $one]] $full]
+    }
+} -result {1 4 1}
+
 test samples-compare-1 {the comparison sees a changed number and a changed word} -body {
     list [samecontent "a 1.000 b" "a 1.000 b"] [samecontent "a 100.2 b" "a 100.0 b"] \
         [samecontent "a 1.000 c" "a 1.000 b"] [samecontent "x 20.009" "x 20.0"]

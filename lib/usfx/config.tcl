@@ -105,7 +105,7 @@ namespace eval ::usfx::config {
         lengths {fractions {0.4}}
         victim_slews_ps {400}
         aggressor_slews_ps {20}
-        liberty_grid {index_1 {1 4 7} index_2 {1 4 7} constraint {1 3} mpw {1 3}}
+        liberty_grid {index_1 {1 4 7} index_2 {1 4 7} constraint {2} mpw {2}}
     }
 }
 

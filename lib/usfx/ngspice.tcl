@@ -418,7 +418,7 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
 }
 
 # usfx::ngspice::pool --
-#   Purpose: run `ngspice -b deck.cir` in each folder, at most `workers` at once; each
+#   Purpose: run `ngspice -b deck.cir` (line-buffered) in each folder, at most `workers` at once; each
 #            writes ngspice.log in its folder. Returns when all have ended.
 #            {USFX SPICE} naming the folder if one cannot start.
 proc ::usfx::ngspice::pool {wdirs workers} {
@@ -430,7 +430,10 @@ proc ::usfx::ngspice::pool {wdirs workers} {
         while {[llength $queue] && $running < $workers} {
             set wdir [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set cmd [list sh -c "cd [list $wdir] && exec ngspice -b deck.cir > ngspice.log 2>&1"]
+            # Line-buffered output (coreutils' stdbuf): ngspice writes its echo markers to
+            # stdout and its warnings to stderr; with stdout block-buffered into the log, a
+            # warning could land in an earlier point's section and condemn the wrong point.
+            set cmd [list sh -c "cd [list $wdir] && exec stdbuf -oL -eL ngspice -b deck.cir > ngspice.log 2>&1"]
             if {[catch {open |$cmd r} pipe]} {
                 ::usfx::fail SPICE "deck in [file tail $wdir]: ngspice did not start: $pipe"
             }

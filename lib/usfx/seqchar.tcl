@@ -48,15 +48,16 @@
 #     Q falling).
 #   - Search [ranges, grid, bracket, coarse_result, narrow]: every setup, hold and
 #     pulse-width search (one per related transition, constrained transition and D
-#     edge) is a bracket [lo, hi] in which lo fails and hi passes. Round 0 runs, in ONE usfx::ngspice::run call, the
-#     enable arc's points, the references and coarse_intervals + 1 evenly spaced offsets
-#     of every search (lo and hi among them): lo passing (but a triangle) or hi failing is
-#     an error {USFX CHAR} naming the cell, arc, search, offset and deck, and so is a
-#     coarse grid whose verdicts do not change once from fail to pass; the bracket becomes
-#     the adjacent fail/pass pair. Each of the -rounds further rounds (a count) runs the
-#     midpoint of every open search, all in one usfx::ngspice::run call, and keeps the half
-#     that still brackets. The value is the final hi (the smallest passing offset found);
-#     the final bracket width is the resolution (result key search).
+#     edge) is a bracket [lo, hi] in which lo fails and hi passes. Round 0 runs, in ONE
+#     usfx::ngspice::run call, the enable arc's points, the references and
+#     coarse_intervals + 1 evenly spaced offsets of every search (lo and hi among them):
+#     lo passing (but a triangle) or hi failing is an error {USFX CHAR} naming the cell,
+#     arc, search, offset and deck, and so is a coarse grid whose verdicts do not change
+#     once from fail to pass; the bracket becomes the adjacent fail/pass pair. Each of the
+#     -rounds further rounds (a count) runs the midpoint of every open search, all in one
+#     usfx::ngspice::run call, and keeps the half that still brackets. The value is the
+#     final hi (the smallest passing offset found); the final bracket width is the
+#     resolution (result key search).
 #   - Time step [step_ps]: usfx::charlib::window's step for the load, times step_scale
 #     (1; 0.5 halves it for the step check). Measured on the kit's plain netlist at 5 fF
 #     (1.5 ps against 0.75 ps; transitions 10 and 500 ps, 10 rounds): no setup or hold

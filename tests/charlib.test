@@ -278,12 +278,14 @@ test charlib-maxcap-5 {no curve reaches max_transition up to index_2's top: the 
     list [usfx::charlib::max_capacitance c X [list [curve rise {50 60 70} {1200 1300 1499.9}]] 1500 70] \
          [usfx::charlib::max_capacitance c X [list [curve rise {50 60 70} {1200 1400 1600}]] 1500 62.5]
 } -result {{max_capacitance_ff 70.0 max_capacitance_at {limit index_2 load_ff 70}} {max_capacitance_ff 62.5 max_capacitance_at {limit index_2 load_ff 62.5}}}
-test charlib-maxcap-7 {a table row at a smaller slew that reaches max_transition first lowers max_capacitance} -body {
+test charlib-maxcap-7 {a table point inside the limits over max_transition (a smaller slew) lowers max_capacitance just below its load} -body {
     set t {related_pin A index_1_ps {500 1500} index_2_ff {10 50 100}
         rise_transition {{300 1600 2400} {400 1400 2200}} fall_transition {{100 200 300} {100 200 300}}}
-    # the 1500 ps sweep reaches 1500 ps at 60 fF; the 500 ps row at 10 + 40 * 1200/1300 fF.
-    usfx::charlib::output_limit c X [list [curve rise {50 60 70} {1400 1500 1600}]] [list $t] 1500
-} -result {max_capacitance_ff 46.923 max_capacitance_at {limit max_transition slew_ps 500 edge rise related_pin A}}
+    # the 1500 ps sweep reaches 1500 ps at 60 fF; the 500 ps row is over it at 50 fF.
+    list [usfx::charlib::output_limit c X [list [curve rise {50 60 70} {1400 1500 1600}]] [list $t] 1500] \
+         [usfx::charlib::output_limit c X [list [curve rise {50 60 70} {1400 1500 1600}]] \
+              [list [dict replace $t rise_transition {{300 1500 2400} {400 1400 2200}}]] 1500]
+} -result {{max_capacitance_ff 49.999 max_capacitance_at {limit table slew_ps 500 edge rise related_pin A load_ff 50}} {max_capacitance_ff 60.0 max_capacitance_at {limit max_transition slew_ps 1500 edge rise related_pin A}}}
 test charlib-maxcap-6 {rounding down to 0.001 fF keeps exact multiples} -body {
     list [usfx::charlib::round_down 82.4079999 0.001] [usfx::charlib::round_down 82.407 0.001] \
         [usfx::charlib::round_down 0.3 0.001] [usfx::charlib::round_down 221.1 0.001]

@@ -56,13 +56,13 @@ test flow-plots-1 {the job draws its two plots as PNG} -body {
     }
 } -result {1 1}
 
-test flow-lvs-1 {every extracted cell matched LVS: the five drivers, the receiver, the inverter} -body {
+test flow-lvs-1 {every extracted cell matched LVS: the five drivers, the receiver, the inverter, the bleeder} -body {
     set bad {}
     dict for {c e} [dict get $J cells] {
         if {[dict get $e lvs] ne "match"} { lappend bad $c }
     }
     list [lsort [dict keys [dict get $J cells]]] $bad
-} -result {{lpflow_clkbufkapwr_4 lpflow_clkinvkapwr_1 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_inputisolatch_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8} {}}
+} -result {{lpflow_bleeder_1 lpflow_clkbufkapwr_4 lpflow_clkinvkapwr_1 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_inputisolatch_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8} {}}
 
 test flow-thresholds-1 {the job measured with the kit header's thresholds} -body {
     dict get $J thresholds
@@ -303,6 +303,9 @@ test flow-gaps-4 {Liberty against the kit's shipped tt tables: a table outside 1
         foreach p [dict get $c pins] {
             if {[dict get $p direction] ne "output"} continue
             foreach t [dict get $p timing] {
+                # The kit reader compares combinational arcs (every arc but the latch's
+                # rising_edge, whose kit tables come in issue 9).
+                if {[dict get $t timing_type] ne "combinational"} continue
                 foreach tab {cell_rise cell_fall rise_transition fall_transition} {
                     set kt [kitlib::table $lt [dict get $c name] [dict get $p name] [dict get $t related_pin] $tab]
                     set ref [kitlib::at $kt [dict get $t index_1_ps] [dict get $t index_2_ff]]
@@ -317,7 +320,7 @@ test flow-gaps-4 {Liberty against the kit's shipped tt tables: a table outside 1
     list $n [expr {[llength $fails] > 0}] [expr {"liberty.extracted" in [gap_ids]}]
 } -setup {
     set limit [dict get $J job gates liberty_median_extracted_pct]
-} -result {24 1 1}
+} -result {44 1 1}
 
 test flow-gaps-5 {the rows for work not built yet: no glitch figure and no ss/ff corner exist} -body {
     list [dict exists [dict get $J figures] glitch.peak] \

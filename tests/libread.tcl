@@ -53,7 +53,7 @@ proc ::libread::unquote {tok} {
 #   Result: dict attrs (simple attribute -> value; a repeated one is an error), complex
 #           (complex attribute -> list of argument lists: voltage_map and define repeat)
 #           and groups (list of dict kind args attrs complex groups).
-proc ::libread::group {toks posVar {where library}} {
+proc ::libread::group {toks posVar {where {}}} {
     upvar 1 $posVar i
     set attrs [dict create]
     set complex [dict create]
@@ -84,14 +84,14 @@ proc ::libread::group {toks posVar {where library}} {
             incr j
             if {[lindex $toks $j] eq "\x7b"} {
                 set i [expr {$j + 1}]
-                set body [group $toks i "$where $w ([join $args {, }])"]
+                set body [group $toks i [string trim "$where $w ([join $args {, }])"]]
                 lappend groups [dict merge [dict create kind $w args $args] $body]
             } else {
                 dict lappend complex $w $args
                 set i [expr {[lindex $toks $j] eq ";" ? $j + 1 : $j}]
             }
         } else {
-            error "liberty: $where: cannot read \"$w $sep\""
+            error "liberty: [expr {$where eq "" ? "top level" : $where}]: cannot read \"$w $sep\""
         }
     }
     return [dict create attrs $attrs complex $complex groups $groups]

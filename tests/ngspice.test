@@ -258,7 +258,11 @@ test ngspice-log-end-2 {an abort without the artifact before it still condemns t
 
 # ---------------------------------------------------------------- parse_wave
 test ngspice-wave-7 {rows past until_ps are not read (a repeated time in the half step past tstop)} -body {
-    usfx::ngspice::parse_wave "time v(a)\n0 0\n1e-11 1\n1.5e-11 2\n1.5e-11 2\n" {a} w 10
+    set w [usfx::ngspice::parse_wave "time v(a)\n0 0\n1.0000000000000001e-11 1\n1.5e-11 2\n1.5e-11 2\n" {a} w 10]
+    concat [dict keys $w] [dict get $w time_ps] [dict get $w a]
+} -match approx -result {time_ps a 0.0 10.0 0.0 1.0}
+test ngspice-wave-8 {a row 2 fs past until_ps is not read} -body {
+    usfx::ngspice::parse_wave "time v(a)\n0 0\n1e-11 1\n1.0002e-11 2\n" {a} w 10
 } -match approx -result {time_ps {0.0 10.0} a {0.0 1.0}}
 
 test ngspice-wave-1 {a wrdata file: times in ps, one list per probe} -body {

@@ -219,6 +219,58 @@ test samples-liberty-2 {the subset comparison sees a moved value, a point the fu
     }
 } -result {1 4 1}
 
+# The full Liberty's limits: every delay table reaches max_transition in index_1 and the
+# output's max_capacitance in index_2 (nothing inside the limits is extrapolated), and no
+# output transition at a table point inside both limits exceeds max_transition.
+proc limit_violations {lib} {
+    set bad {}
+    set maxtr [dict get $lib max_transition_ps]
+    dict for {cn c} [dict get $lib cells] {
+        foreach p [dict get $c pins] {
+            if {[dict get $p direction] ne "output"} continue
+            set mc [dict get $p max_capacitance_ff]
+            foreach t [dict get $p timing] {
+                set w "$cn [dict get $p name] arc [dict get $t related_pin]"
+                if {[lindex [dict get $t index_1_ps] end] < $maxtr} { lappend bad "$w: index_1 ends below max_transition" }
+                if {[lindex [dict get $t index_2_ff] end] < $mc} { lappend bad "$w: index_2 ends below max_capacitance" }
+                foreach tab {rise_transition fall_transition} {
+                    foreach x [dict get $t index_1_ps] row [dict get $t $tab] {
+                        foreach y [dict get $t index_2_ff] v $row {
+                            if {$x <= $maxtr && $y <= $mc && $v > $maxtr} {
+                                lappend bad "$w $tab at $x ps, $y fF: $v ps"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $bad
+}
+test samples-liberty-3 {the full Liberty: nothing inside max_transition and max_capacitance is extrapolated or over max_transition} -body {
+    set full [libread::read $::full_lib]
+    set n 0
+    dict for {cn c} [dict get $full cells] {
+        foreach p [dict get $c pins] {
+            foreach t [dict get $p timing] {
+                if {[dict exists $t index_2_ff]} { incr n [llength [join [dict get $t cell_rise]]] }
+            }
+        }
+    }
+    list [expr {$n >= 12 * 49}] [limit_violations $full]
+} -result {1 {}}
+test samples-liberty-4 {the limit check sees a transition just over max_transition inside the limits, and max_capacitance past index_2} -body {
+    set lib [dict create max_transition_ps 1500 cells [dict create c [dict create pins [list \
+        [dict create name X direction output max_capacitance_ff 50 timing [list [dict create related_pin A \
+            index_1_ps {100 1500} index_2_ff {10 40 60} cell_rise {{1 1 1} {1 1 1}} \
+            rise_transition {{100 200 300} {900 1500.001 1700}} fall_transition {{1 1 1} {1 1 1}}]]]]]]]
+    set lib2 [dict replace $lib cells [dict create c [dict create pins [list \
+        [dict create name X direction output max_capacitance_ff 61 timing [list [dict create related_pin A \
+            index_1_ps {100 1500} index_2_ff {10 40 60} cell_rise {{1 1 1} {1 1 1}} \
+            rise_transition {{100 200 300} {900 1400 1499}} fall_transition {{1 1 1} {1 1 1}}]]]]]]]
+    list [limit_violations $lib] [limit_violations $lib2]
+} -result {{{c X arc A rise_transition at 1500 ps, 40 fF: 1500.001 ps}} {{c X arc A: index_2 ends below max_capacitance}}}
+
 test samples-compare-1 {the comparison sees a changed number and a changed word} -body {
     list [samecontent "a 1.000 b" "a 1.000 b"] [samecontent "a 100.2 b" "a 100.0 b"] \
         [samecontent "a 1.000 c" "a 1.000 b"] [samecontent "x 20.009" "x 20.0"]

@@ -11,10 +11,10 @@
 # each output with timing arcs, the smallest load at which any output transition of that
 # output reaches the library's max_transition, over a fine load sweep at the largest
 # index_1 slew (points of kind maxcap, in the same ngspice run as the tables: index_2's top
-# / 4 up to its top at ratio 2^(1/8), both input edges) and over every row of the
-# transition tables, interpolated linearly between the first bracketing pair of loads,
-# never above index_2's top, rounded down to 0.001 fF. A curve over the limit at its lowest
-# load is an error, never a default.
+# / 4 up to its top at ratio 2^(1/8), both input edges), interpolated linearly between the
+# first bracketing pair of loads, never above index_2's top, lowered below any table
+# point inside the limits whose transition is above max_transition, rounded down to 0.001
+# fF. A curve over the limit at its lowest load is an error, never a default.
 #
 # Layers:
 #   - pure procs: the cell plan, pin roles and pg pins, deck values, the points and
@@ -655,17 +655,15 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
 #              output's delay timing dicts), max_transition_ps.
 #   Result: as max_capacitance.
 proc ::usfx::charlib::output_limit {cell pin sweeps timings max_transition_ps} {
-    set curves $sweeps
     set top {}
     foreach t $timings {
-        lappend curves {*}[::usfx::charlib::table_curves $t]
         set m [tcl::mathfunc::max {*}[dict get $t index_2_ff]]
         if {$top eq "" || $m > $top} { set top $m }
     }
     if {$top eq ""} {
         ::usfx::fail ARGS "charlib: cell $cell output $pin: max_capacitance needs the output's tables"
     }
-    return [::usfx::charlib::max_capacitance $cell $pin $curves $max_transition_ps $top]
+    return [::usfx::charlib::max_capacitance $cell $pin $sweeps $max_transition_ps $top $timings]
 }
 
 # usfx::charlib::round_down --
@@ -687,28 +685,30 @@ proc ::usfx::charlib::round_down {x step} {
 #   Purpose: THE max_capacitance rule of Usfx (the one place it is written and applied).
 #            Pure. For an output with timing arcs, max_capacitance is the smallest load at
 #            which any output transition of that output (rise_transition or
-#            fall_transition, of any arc) reaches the library's max_transition: over the
-#            max_capacitance sweep at the largest index_1 slew and over every row (every
-#            index_1 slew) of the transition tables, so that no table point inside
-#            max_capacitance and max_transition has a transition above max_transition. It
-#            never exceeds index_2's top: the tables hold nothing above it, and a limit
-#            there would be extrapolated (max_capacitance_at then says limit index_2).
-#            Each curve (transition against load, one arc, one output edge, one slew) is
-#            linear between its points: its load is interpolated linearly in the first
-#            bracketing pair (below the limit at one load, at or above it at the next; a
-#            point exactly at the limit is that load). The smallest load over the curves
-#            and index_2's top is rounded down to maxcap_round_ff (0.001 fF). A curve already
-#            at or over the limit at its lowest load is an error (max_capacitance below
-#            the sweep or the table), never a default.
+#            fall_transition, of any arc) at the largest index_1 slew reaches the library's
+#            max_transition, over the max_capacitance sweep (curves). It never exceeds
+#            index_2's top: the tables hold nothing above it, and a limit there would be
+#            extrapolated (max_capacitance_at then says limit index_2). And no table point
+#            inside the limits may have a transition above max_transition: where one does
+#            (a smaller slew whose transition is the larger), max_capacitance is lowered
+#            to just below that point's load (max_capacitance_at says limit table). Each
+#            curve (transition against load, one arc, one output edge) is linear between
+#            its points: its load is interpolated linearly in the first bracketing pair
+#            (below the limit at one load, at or above it at the next; a point exactly at
+#            the limit is that load). The result is rounded down to maxcap_round_ff (0.001
+#            fF). A curve already at or over the limit at its lowest load is an error
+#            (max_capacitance below the sweep), never a default.
 #   Arguments: cell, pin (output, for messages), curves (list of dicts related_pin, edge
 #              (rise|fall: the output transition), slew_ps, loads_ff (increasing),
 #              transition_ps (one per load, ps)), max_transition_ps (ps), top_ff (index_2's
-#              top, fF).
+#              top, fF), optional timings (the output's delay timing dicts: their table
+#              points are checked as above).
 #   Result: dict max_capacitance_ff (fF) max_capacitance_at (dict limit max_transition
-#           slew_ps edge related_pin: the transition that reached it; or dict limit
-#           index_2 load_ff: the table's top). {USFX CHAR} naming the cell, the output and
-#           the curve when a curve starts over the limit; {USFX ARGS} for malformed curves.
-proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff} {
+#           slew_ps edge related_pin: the transition that reached it; limit index_2
+#           load_ff: the table's top; limit table slew_ps edge related_pin load_ff: a table
+#           point over max_transition). {USFX CHAR} naming the cell, the output and the
+#           curve when a curve starts over the limit; {USFX ARGS} for malformed curves.
+proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff {timings {}}} {
     variable maxcap_round_ff
     set where "cell $cell output $pin"
     set lim [::usfx::number "$where: max_transition (ps)" $max_transition_ps {0 {}}]
@@ -759,26 +759,23 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff}
             break
         }
     }
-    return [dict create max_capacitance_ff [::usfx::charlib::round_down [lindex $best 0] $maxcap_round_ff] \
-        max_capacitance_at [lindex $best 1]]
-}
-
-# usfx::charlib::table_curves --
-#   Purpose: the rows of a delay arc's transition tables as max_capacitance curves (one
-#            per index_1 slew and output edge). Pure.
-#   Arguments: timing (a delay timing dict: related_pin index_1_ps index_2_ff
-#              rise_transition fall_transition).
-#   Result: list of curve dicts as max_capacitance takes them.
-proc ::usfx::charlib::table_curves {timing} {
-    set out {}
-    foreach edge {rise fall} {
-        foreach s [dict get $timing index_1_ps] row [dict get $timing ${edge}_transition] {
-            if {[llength [dict get $timing index_2_ff]] < 2} continue
-            lappend out [dict create related_pin [dict get $timing related_pin] edge $edge \
-                slew_ps $s loads_ff [dict get $timing index_2_ff] transition_ps $row]
+    set mc [::usfx::charlib::round_down [lindex $best 0] $maxcap_round_ff]
+    set at [lindex $best 1]
+    foreach t $timings {
+        foreach edge {rise fall} {
+            foreach s [dict get $t index_1_ps] row [dict get $t ${edge}_transition] {
+                if {$s > $lim} continue
+                foreach y [dict get $t index_2_ff] v $row {
+                    if {$v > $lim && $y <= $mc} {
+                        set mc [::usfx::charlib::round_down [expr {$y - $maxcap_round_ff}] $maxcap_round_ff]
+                        set at [dict create limit table slew_ps $s edge $edge \
+                            related_pin [dict get $t related_pin] load_ff $y]
+                    }
+                }
+            }
         }
     }
-    return $out
+    return [dict create max_capacitance_ff $mc max_capacitance_at $at]
 }
 
 # usfx::charlib::cell_dict --

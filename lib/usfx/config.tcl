@@ -50,14 +50,20 @@ namespace eval ::usfx::config {
     # breakpoints (usfx::kit::breakpoints: 7 x 7 delay tables, 3 x 3 setup/hold, 3
     # pulse-width points), or the 1-based positions of a fixed subset of them. The CI
     # sample takes a subset that keeps the largest slew and load, so its max_capacitance
-    # is the full job's, and tests/samples.test compares its values with the committed
-    # full Liberty at those points.
+    # is the full job's, and the slews and loads the study's nets run at (index_1 points
+    # 2, 4, 6 and 7, index_2 points 3, 5 and 7: OpenSTA interpolates the CI sample's models
+    # there as closely as the full job's); tests/samples.test compares its values with the
+    # committed full Liberty at those points.
     # The default job: the boundary matrix. Every driver of the study drives a victim pin
     # net (driver -> coupled met2 -> receiver) beside one aggressor driven from the same
     # side; each driver's sample lengths follow from its own limits (see lengths.tcl):
     # the fractions of the longest run whose load at factor length_factor stays within the
     # driver's characterised max_capacitance and whose receiver-pin transition stays
     # within max_transition. `bin/usfx run` runs it; usfx::config::job validates it.
+    # model_tstep_ps: the step of the runs whose delays the SDF carries (the driver's and
+    # the wire's; study::model_points). The wire's is a difference of two crossings, under
+    # 1 ps in the hold view of a strong driver: on isobufsrc_8's 430 um net at the hold
+    # floor it is 0.861 ps at the study's 10 ps step, 0.797 ps at 2 ps and 0.793 ps at 0.5 ps.
     # Settling of a net run after its last input: settle_base_ps plus, per fF of the
     # victim's load, settle_transitions x max_transition / the driver's characterised
     # max_capacitance (the flow), or settle_ps_per_ff where no Liberty is characterised
@@ -76,6 +82,7 @@ namespace eval ::usfx::config {
         under poly
         segments 10
         tstep_ps 10
+        model_tstep_ps 2
         settle_base_ps 1000
         settle_ps_per_ff 40
         settle_transitions 2
@@ -105,7 +112,7 @@ namespace eval ::usfx::config {
         lengths {fractions {0.4}}
         victim_slews_ps {400}
         aggressor_slews_ps {20}
-        liberty_grid {index_1 {1 4 7} index_2 {1 4 7} constraint {2} mpw {2}}
+        liberty_grid {index_1 {2 4 6 7} index_2 {3 5 7} constraint {2} mpw {2}}
     }
 }
 
@@ -195,7 +202,7 @@ proc ::usfx::config::validate {job} {
         Count $key [set $key]
     }
     if {$offsets < 2} { ::usfx::fail ARGS "job: offsets: $offsets is below 2 (the search refines between runs)" }
-    foreach key {tstep_ps settle_base_ps settle_ps_per_ff settle_transitions vin_t50_ps fit_resolution length_factor} {
+    foreach key {tstep_ps model_tstep_ps settle_base_ps settle_ps_per_ff settle_transitions vin_t50_ps fit_resolution length_factor} {
         Positive $key [set $key]
     }
     foreach key {victim_slews_ps aggressor_slews_ps heldout_victim_slews_ps heldout_aggressor_slews_ps} {

@@ -323,6 +323,27 @@ proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     return [dict create design usfx_pin_nets program Usfx cells $cellsl interconnects $ics]
 }
 
+# usfx::flow::case_analysis --
+#   Purpose: OpenSTA commands holding each shared control port at the value the study ties
+#            its pin to (study::roles ties: SLEEP 0, SLEEP_B 1). Pure.
+#   Result: text, one set_case_analysis per port, in port order.
+proc ::usfx::flow::case_analysis {job nets} {
+    set vals [dict create]
+    foreach cell [concat [lmap n $nets {lindex $n 0}] [list [dict get $job receiver]]] {
+        dict for {pin v} [dict get $::usfx::study::roles $cell ties] {
+            dict set vals [string tolower $pin] $v
+        }
+    }
+    set out ""
+    foreach p [::usfx::flow::ports $job $nets] {
+        set name [lindex $p 0]
+        if {[dict exists $vals $name]} {
+            append out "set_case_analysis [dict get $vals $name] \[get_ports $name\]\n"
+        }
+    }
+    return $out
+}
+
 # usfx::flow::sta_arrivals --
 #   Purpose: OpenSTA's arrival at every receiver pin with the Liberty and one SPEF view,
 #            each pin net's input driven with the given transition (ps).
@@ -337,6 +358,9 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets} {
     }
     set sdc [::usfx::sdc::text -ports [dict create inputs [concat $ins $ctl] outputs $outs] -job $job]
     set cmds "$sdc\nset_input_transition [::usfx::fmt 6 [::usfx::ps2ns $slew_ps]] \[get_ports {[join $ins { }]}\]\n"
+    # The control inputs at the values the study holds them (SLEEP low, SLEEP_B high): the
+    # arrival at a receiver pin is its net's data path, not an isolation control's arc.
+    append cmds [::usfx::flow::case_analysis $job $nets]
     set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
     set pins [lmap net $nets {string cat [dict get [::usfx::flow::names {*}$net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \

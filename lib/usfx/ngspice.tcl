@@ -309,7 +309,8 @@ proc ::usfx::ngspice::parse_wave {text probes where {until_ps {}}} {
             if {![::usfx::finite $x]} { ::usfx::fail SPICE "$where: waveform value \"$x\" is not a number" }
         }
         set ti [::usfx::s2ps [lindex $row 0]]
-        if {$until_ps ne "" && $ti > $until_ps} break
+        # 1 fs of slack: a row at until_ps itself reads back a hair past it (4.0e-09 s).
+        if {$until_ps ne "" && $ti > $until_ps + 1e-3} break
         if {[llength $t] && $ti <= [lindex $t end]} {
             ::usfx::fail SPICE "$where: waveform time does not increase at [lindex $row 0] s"
         }

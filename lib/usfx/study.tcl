@@ -886,10 +886,11 @@ proc ::usfx::study::order {drivers a b} {
 
 # usfx::study::check --
 #   Purpose: the check stage from the folded runs at the exact and fitted factors (F):
-#            the points table, the held-out checks, the switch-factor table, and the
-#            delays and slews the models carry. Pure.
+#            the points table, the held-out checks, the switch-factor table, and, from
+#            the model runs (Mo, model_points at the job's model_tstep_ps), the delays and
+#            slews the models carry. Pure.
 #   Result: S with rows, heldout, table, sdf, paths, max_slew_ps.
-proc ::usfx::study::check {S F} {
+proc ::usfx::study::check {S F Mo} {
     set job [dict get $S job]
     set a0 [::usfx::study::quiet_aslew $job]
     set ks [dict get $S ks]
@@ -919,7 +920,37 @@ proc ::usfx::study::check {S F} {
     dict set S rows $rows
     dict set S heldout [::usfx::study::heldout_checks $S $F]
     dict set S table [::usfx::study::table $S $rows]
-    return [dict merge $S [::usfx::study::model_delays $S $F $rows]]
+    return [dict merge $S [::usfx::study::model_delays $S $F $Mo $rows]]
+}
+
+# usfx::study::model_points --
+#   Purpose: the folded runs the SDF carries: every net and edge at its fitted factor,
+#            the setup view at the slowest training victim slew, the hold view at the
+#            fastest (model_delays reads them). Pure.
+proc ::usfx::study::model_points {S} {
+    set job [dict get $S job]
+    set a0 [::usfx::study::quiet_aslew $job]
+    set vt [dict get $job victim_slews_ps]
+    set pts {}
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            foreach view {setup hold} vs [list [tcl::mathfunc::max {*}$vt] [tcl::mathfunc::min {*}$vt]] {
+                if {[rule $job $view direction] ni [dict get $job directions]} continue
+                lappend pts [pt $drv folded $len $vs $a0 0 $edge quiet [dict get $S fits $drv $len $view $edge factor]]
+            }
+        }
+    }
+    return [lsort -unique $pts]
+}
+
+# usfx::study::fine --
+#   Purpose: the net deck contexts with the job's model_tstep_ps as their step (the runs
+#            the SDF carries). Pure.
+proc ::usfx::study::fine {ctxs} {
+    dict map {drv ctx} $ctxs {
+        dict set ctx job tstep_ps [dict get $ctx job model_tstep_ps]
+    }
 }
 
 # usfx::study::heldout_checks --
@@ -1031,14 +1062,14 @@ proc ::usfx::study::larger {a b} {
 # usfx::study::model_delays --
 #   Purpose: what the SDF carries (the driver's delay and the wire's, per net and edge,
 #            max from the setup view at the slowest training victim slew, min from the
-#            hold view at the fastest; folded runs at the fitted factors), the models'
-#            paths against the coupled extremes at the same victim slew (over every
-#            aggressor slew and offset run), and the slowest receiver-pin
-#            transition of each net in the setup view. Pure.
+#            hold view at the fastest; folded runs at the fitted factors in Mo, at the
+#            job's model_tstep_ps), the models' paths against the coupled extremes at the
+#            same victim slew (over every aggressor slew and offset run), and the slowest
+#            receiver-pin transition of each net in the setup view (from F). Pure.
 #   Result: dict sdf (driver len edge triple -> drv_ps wire_ps total_ps victim_slew_ps
 #           factor), paths (list of driver length_um edge triple sdf_ps coupled_ps),
 #           max_slew_ps (driver len -> ps).
-proc ::usfx::study::model_delays {S F rows} {
+proc ::usfx::study::model_delays {S F Mo rows} {
     set job [dict get $S job]
     set a0 [::usfx::study::quiet_aslew $job]
     set vt [dict get $job victim_slews_ps]
@@ -1053,7 +1084,7 @@ proc ::usfx::study::model_delays {S F rows} {
                 if {$d ni [dict get $job directions]} continue
                 set tri [rule $job $view triple]
                 set sff [dict get $S fits $drv $len $view $edge factor]
-                set m [dict get $F [pt $drv folded $len $vs $a0 0 $edge quiet $sff]]
+                set m [dict get $Mo [pt $drv folded $len $vs $a0 0 $edge quiet $sff]]
                 set dd [dict get $m drv_first_ps]
                 dict set sdf $drv $len $edge $tri [dict create drv_ps $dd \
                     wire_ps [expr {[dict get $m delay_first_ps] - $dd}] \
@@ -1103,7 +1134,8 @@ proc ::usfx::study::run {job nets ctxs dir workers} {
     set S [::usfx::study::search $S $ctxs $dir $workers]
     set S [::usfx::study::fit $S [dict get $ctx0 thresholds]]
     set F [::usfx::study::simulate $ctxs [::usfx::study::fold_points $S] $dir $workers fitted]
-    set S [::usfx::study::check $S $F]
+    set Mo [::usfx::study::simulate [::usfx::study::fine $ctxs] [::usfx::study::model_points $S] $dir $workers models]
+    set S [::usfx::study::check $S $F $Mo]
     # The raw coupled measurements are in rows; the folded lists are not kept.
     return [dict remove $S folded R]
 }

@@ -78,28 +78,31 @@ um, isobufsrc_8 and clkbufkapwr_4 525/1055 um.
 
 | step | code | what |
 |---|---|---|
-| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds of the kit's Liberty |
+| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty (never its values) |
 | layout | lib/usfx/layout.tcl, decks/layout/ | Magic extraction with parasitic capacitance; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); pi-segment netlists |
-| decks | decks/net.sp.tpl, decks/cell.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
-| runner | lib/usfx/ngspice.tcl | one ngspice per worker, nested foreach/alterparam, every point judged by its own output |
+| decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
+| runner | lib/usfx/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
 | measure | lib/usfx/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
 | lengths | lib/usfx/lengths.tcl | each driver's sample lengths from its max_capacitance and the receiver's max_transition |
 | study | lib/usfx/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
 | methods | lib/usfx/ramp.tcl, fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
-| cells | lib/usfx/charlib.tcl | Liberty tables, pin capacitances and max_capacitance (from max_transition) from ngspice |
+| cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points; pg pins |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
 | job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the command line, report.txt, switch_factors.csv, points.csv and the PNG plots (gnuplot) |
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file). Inputs the
 project writes itself are in tests/cases/. tests/spec.test compares the values the code uses
-with ../shared/spec/usfx.spec.
+with ../shared/spec/usfx.spec. tests/libcheck.test compares every entry type of the written
+Liberty (the CI sample's, and the committed full one at points the CI sample does not hold)
+with independent ngspice runs of its own decks on the same extracted netlists.
 
 ## Results
 
 `bin/usfx run` writes into results/ (ignored by git): the Liberty
-`usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch),
+`usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch with its
+setup, hold and pulse-width checks, the bleeder; see report section 5),
 `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`, `usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`
 (every pin net of the matrix, named `pin_<driver>_<length>um`), `switch_factors.csv` (one row
 per driver, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
@@ -119,10 +122,10 @@ numbers on purpose, refresh them with
 
 ## Conventions
 
-Units inside: ps, fF, ohm, um, V; conversions only in lib/usfx/util.tcl. Errors carry
+Units inside: ps, fF, ohm, um, V, nW; conversions only in lib/usfx/util.tcl. Errors carry
 `-errorcode {USFX CODE}` and name the cell, arc, net, point and deck. Measurement and fitting
 are pure procs; only ngspice.tcl, layout.tcl and sta.tcl run tools. Every number comes from
-this project's own ngspice runs: the kit's Liberty is read for its header thresholds, and by
-the tests that compare against it. Work is limited by counts (points, rounds), never by
+this project's own ngspice runs: the kit's Liberty is read for its header thresholds and its
+index breakpoints, and by the tests that compare against it. Work is limited by counts (points, rounds), never by
 seconds. One thread per ngspice (`set num_threads=1`), one run folder per worker, workers =
 cores.

@@ -11,7 +11,7 @@
     (INSTANCE drv_inputiso0p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (113.093::583.885) (150.241::482.527))
+        (IOPATH A X (112.783::583.828) (150.444::482.503))
       )
     )
   )
@@ -20,7 +20,7 @@
     (INSTANCE drv_inputiso0p_1_285um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (115.775::978.384) (152.284::639.704))
+        (IOPATH A X (115.547::978.345) (152.487::639.696))
       )
     )
   )
@@ -29,7 +29,7 @@
     (INSTANCE drv_inputiso1p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (85.583::552.481) (218.873::570.386))
+        (IOPATH A X (85.288::552.423) (219.045::570.372))
       )
     )
   )
@@ -38,7 +38,7 @@
     (INSTANCE drv_inputiso1p_1_285um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (91.689::947.042) (221.604::730.085))
+        (IOPATH A X (91.350::947.001) (221.796::730.078))
       )
     )
   )
@@ -47,7 +47,7 @@
     (INSTANCE drv_isobufsrc_1_70um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (115.708::588.414) (130.416::377.121))
+        (IOPATH A X (115.486::588.362) (130.571::377.074))
       )
     )
   )
@@ -56,25 +56,25 @@
     (INSTANCE drv_isobufsrc_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (118.223::990.650) (131.341::455.200))
+        (IOPATH A X (117.992::990.605) (131.497::455.160))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_8")
-    (INSTANCE drv_isobufsrc_8_525um)
+    (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (145.110::563.539) (144.826::347.351))
+        (IOPATH A X (138.973::507.788) (145.022::343.834))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_8")
-    (INSTANCE drv_isobufsrc_8_1055um)
+    (INSTANCE drv_isobufsrc_8_865um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (176.730::828.896) (145.859::355.266))
+        (IOPATH A X (165.971::742.023) (145.789::353.904))
       )
     )
   )
@@ -83,7 +83,7 @@
     (INSTANCE drv_clkbufkapwr_4_525um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (134.342::563.665) (134.898::453.191))
+        (IOPATH A X (134.293::563.613) (135.067::453.153))
       )
     )
   )
@@ -92,7 +92,7 @@
     (INSTANCE drv_clkbufkapwr_4_1055um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (161.894::823.484) (137.880::543.429))
+        (IOPATH A X (161.876::823.444) (138.006::543.404))
       )
     )
   )
@@ -101,16 +101,16 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.241::3.634) (0.218::3.186))
-        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (0.525::14.389) (0.494::12.953))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.232::3.640) (0.219::3.237))
-        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (0.598::14.391) (0.494::13.022))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.121::0.973) (0.104::0.832))
-        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.269::3.619) (0.220::3.181))
-        (INTERCONNECT drv_isobufsrc_8_525um/X rcv_isobufsrc_8_525um/D (3.507::47.300) (1.160::20.820))
-        (INTERCONNECT drv_isobufsrc_8_1055um/X rcv_isobufsrc_8_1055um/D (16.269::182.794) (2.526::68.525))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (3.719::47.908) (1.085::29.631))
-        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (15.595::184.800) (2.543::111.603))
+        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.244::3.641) (0.223::3.188))
+        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (0.535::14.388) (0.491::12.949))
+        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.242::3.643) (0.222::3.236))
+        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (0.598::14.389) (0.495::13.019))
+        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.125::0.971) (0.106::0.833))
+        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.259::3.619) (0.221::3.190))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (2.202::32.145) (0.787::14.767))
+        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (10.543::124.464) (1.936::48.556))
+        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (3.695::47.908) (1.024::29.628))
+        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (15.610::184.805) (2.598::111.598))
       )
     )
   )

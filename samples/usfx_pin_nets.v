@@ -1,13 +1,13 @@
 // Verilog written by Usfx (lib/usfx/verilog.tcl).
-module usfx_pin_nets (in_inputiso0p_1_140um, in_inputiso0p_1_285um, in_inputiso1p_1_140um, in_inputiso1p_1_285um, in_isobufsrc_1_70um, in_isobufsrc_1_140um, in_isobufsrc_8_525um, in_isobufsrc_8_1055um, in_clkbufkapwr_4_525um, in_clkbufkapwr_4_1055um, sleep, sleep_b, q_inputiso0p_1_140um, q_inputiso0p_1_285um, q_inputiso1p_1_140um, q_inputiso1p_1_285um, q_isobufsrc_1_70um, q_isobufsrc_1_140um, q_isobufsrc_8_525um, q_isobufsrc_8_1055um, q_clkbufkapwr_4_525um, q_clkbufkapwr_4_1055um);
+module usfx_pin_nets (in_inputiso0p_1_140um, in_inputiso0p_1_285um, in_inputiso1p_1_140um, in_inputiso1p_1_285um, in_isobufsrc_1_70um, in_isobufsrc_1_140um, in_isobufsrc_8_430um, in_isobufsrc_8_865um, in_clkbufkapwr_4_525um, in_clkbufkapwr_4_1055um, sleep, sleep_b, q_inputiso0p_1_140um, q_inputiso0p_1_285um, q_inputiso1p_1_140um, q_inputiso1p_1_285um, q_isobufsrc_1_70um, q_isobufsrc_1_140um, q_isobufsrc_8_430um, q_isobufsrc_8_865um, q_clkbufkapwr_4_525um, q_clkbufkapwr_4_1055um);
   input in_inputiso0p_1_140um;
   input in_inputiso0p_1_285um;
   input in_inputiso1p_1_140um;
   input in_inputiso1p_1_285um;
   input in_isobufsrc_1_70um;
   input in_isobufsrc_1_140um;
-  input in_isobufsrc_8_525um;
-  input in_isobufsrc_8_1055um;
+  input in_isobufsrc_8_430um;
+  input in_isobufsrc_8_865um;
   input in_clkbufkapwr_4_525um;
   input in_clkbufkapwr_4_1055um;
   input sleep;
@@ -18,8 +18,8 @@ module usfx_pin_nets (in_inputiso0p_1_140um, in_inputiso0p_1_285um, in_inputiso1
   output q_inputiso1p_1_285um;
   output q_isobufsrc_1_70um;
   output q_isobufsrc_1_140um;
-  output q_isobufsrc_8_525um;
-  output q_isobufsrc_8_1055um;
+  output q_isobufsrc_8_430um;
+  output q_isobufsrc_8_865um;
   output q_clkbufkapwr_4_525um;
   output q_clkbufkapwr_4_1055um;
   wire pin_inputiso0p_1_140um;
@@ -28,8 +28,8 @@ module usfx_pin_nets (in_inputiso0p_1_140um, in_inputiso0p_1_285um, in_inputiso1
   wire pin_inputiso1p_1_285um;
   wire pin_isobufsrc_1_70um;
   wire pin_isobufsrc_1_140um;
-  wire pin_isobufsrc_8_525um;
-  wire pin_isobufsrc_8_1055um;
+  wire pin_isobufsrc_8_430um;
+  wire pin_isobufsrc_8_865um;
   wire pin_clkbufkapwr_4_525um;
   wire pin_clkbufkapwr_4_1055um;
   sky130_fd_sc_hd__lpflow_inputiso0p_1 drv_inputiso0p_1_140um (.A(in_inputiso0p_1_140um), .SLEEP(sleep), .X(pin_inputiso0p_1_140um));
@@ -44,10 +44,10 @@ module usfx_pin_nets (in_inputiso0p_1_140um, in_inputiso0p_1_285um, in_inputiso1
   sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_1_70um (.D(pin_isobufsrc_1_70um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_1_70um));
   sky130_fd_sc_hd__lpflow_isobufsrc_1 drv_isobufsrc_1_140um (.A(in_isobufsrc_1_140um), .SLEEP(sleep), .X(pin_isobufsrc_1_140um));
   sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_1_140um (.D(pin_isobufsrc_1_140um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_1_140um));
-  sky130_fd_sc_hd__lpflow_isobufsrc_8 drv_isobufsrc_8_525um (.A(in_isobufsrc_8_525um), .SLEEP(sleep), .X(pin_isobufsrc_8_525um));
-  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_8_525um (.D(pin_isobufsrc_8_525um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_8_525um));
-  sky130_fd_sc_hd__lpflow_isobufsrc_8 drv_isobufsrc_8_1055um (.A(in_isobufsrc_8_1055um), .SLEEP(sleep), .X(pin_isobufsrc_8_1055um));
-  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_8_1055um (.D(pin_isobufsrc_8_1055um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_8_1055um));
+  sky130_fd_sc_hd__lpflow_isobufsrc_8 drv_isobufsrc_8_430um (.A(in_isobufsrc_8_430um), .SLEEP(sleep), .X(pin_isobufsrc_8_430um));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_8_430um (.D(pin_isobufsrc_8_430um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_8_430um));
+  sky130_fd_sc_hd__lpflow_isobufsrc_8 drv_isobufsrc_8_865um (.A(in_isobufsrc_8_865um), .SLEEP(sleep), .X(pin_isobufsrc_8_865um));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_8_865um (.D(pin_isobufsrc_8_865um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_8_865um));
   sky130_fd_sc_hd__lpflow_clkbufkapwr_4 drv_clkbufkapwr_4_525um (.A(in_clkbufkapwr_4_525um), .X(pin_clkbufkapwr_4_525um));
   sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_clkbufkapwr_4_525um (.D(pin_clkbufkapwr_4_525um), .SLEEP_B(sleep_b), .Q(q_clkbufkapwr_4_525um));
   sky130_fd_sc_hd__lpflow_clkbufkapwr_4 drv_clkbufkapwr_4_1055um (.A(in_clkbufkapwr_4_1055um), .X(pin_clkbufkapwr_4_1055um));

@@ -20,8 +20,8 @@ in_inputiso1p_1_140um I
 in_inputiso1p_1_285um I
 in_isobufsrc_1_70um I
 in_isobufsrc_1_140um I
-in_isobufsrc_8_525um I
-in_isobufsrc_8_1055um I
+in_isobufsrc_8_430um I
+in_isobufsrc_8_865um I
 in_clkbufkapwr_4_525um I
 in_clkbufkapwr_4_1055um I
 sleep I
@@ -32,8 +32,8 @@ q_inputiso1p_1_140um O
 q_inputiso1p_1_285um O
 q_isobufsrc_1_70um O
 q_isobufsrc_1_140um O
-q_isobufsrc_8_525um O
-q_isobufsrc_8_1055um O
+q_isobufsrc_8_430um O
+q_isobufsrc_8_865um O
 q_clkbufkapwr_4_525um O
 q_clkbufkapwr_4_1055um O
 
@@ -211,62 +211,62 @@ q_clkbufkapwr_4_1055um O
 10 pin_isobufsrc_1_140um:9 rcv_isobufsrc_1_140um:D 12.5000
 *END
 
-*D_NET pin_isobufsrc_8_525um 195.856838
+*D_NET pin_isobufsrc_8_430um 162.028576
 *CONN
-*I drv_isobufsrc_8_525um:X O
-*I rcv_isobufsrc_8_525um:D I
+*I drv_isobufsrc_8_430um:X O
+*I rcv_isobufsrc_8_430um:D I
 *CAP
-1 drv_isobufsrc_8_525um:X 9.792842
-2 pin_isobufsrc_8_525um:1 19.585684
-3 pin_isobufsrc_8_525um:2 19.585684
-4 pin_isobufsrc_8_525um:3 19.585684
-5 pin_isobufsrc_8_525um:4 19.585684
-6 pin_isobufsrc_8_525um:5 19.585684
-7 pin_isobufsrc_8_525um:6 19.585684
-8 pin_isobufsrc_8_525um:7 19.585684
-9 pin_isobufsrc_8_525um:8 19.585684
-10 pin_isobufsrc_8_525um:9 19.585684
-11 rcv_isobufsrc_8_525um:D 9.792842
+1 drv_isobufsrc_8_430um:X 8.101429
+2 pin_isobufsrc_8_430um:1 16.202858
+3 pin_isobufsrc_8_430um:2 16.202858
+4 pin_isobufsrc_8_430um:3 16.202858
+5 pin_isobufsrc_8_430um:4 16.202858
+6 pin_isobufsrc_8_430um:5 16.202858
+7 pin_isobufsrc_8_430um:6 16.202858
+8 pin_isobufsrc_8_430um:7 16.202858
+9 pin_isobufsrc_8_430um:8 16.202858
+10 pin_isobufsrc_8_430um:9 16.202858
+11 rcv_isobufsrc_8_430um:D 8.101429
 *RES
-1 drv_isobufsrc_8_525um:X pin_isobufsrc_8_525um:1 46.8750
-2 pin_isobufsrc_8_525um:1 pin_isobufsrc_8_525um:2 46.8750
-3 pin_isobufsrc_8_525um:2 pin_isobufsrc_8_525um:3 46.8750
-4 pin_isobufsrc_8_525um:3 pin_isobufsrc_8_525um:4 46.8750
-5 pin_isobufsrc_8_525um:4 pin_isobufsrc_8_525um:5 46.8750
-6 pin_isobufsrc_8_525um:5 pin_isobufsrc_8_525um:6 46.8750
-7 pin_isobufsrc_8_525um:6 pin_isobufsrc_8_525um:7 46.8750
-8 pin_isobufsrc_8_525um:7 pin_isobufsrc_8_525um:8 46.8750
-9 pin_isobufsrc_8_525um:8 pin_isobufsrc_8_525um:9 46.8750
-10 pin_isobufsrc_8_525um:9 rcv_isobufsrc_8_525um:D 46.8750
+1 drv_isobufsrc_8_430um:X pin_isobufsrc_8_430um:1 38.3929
+2 pin_isobufsrc_8_430um:1 pin_isobufsrc_8_430um:2 38.3929
+3 pin_isobufsrc_8_430um:2 pin_isobufsrc_8_430um:3 38.3929
+4 pin_isobufsrc_8_430um:3 pin_isobufsrc_8_430um:4 38.3929
+5 pin_isobufsrc_8_430um:4 pin_isobufsrc_8_430um:5 38.3929
+6 pin_isobufsrc_8_430um:5 pin_isobufsrc_8_430um:6 38.3929
+7 pin_isobufsrc_8_430um:6 pin_isobufsrc_8_430um:7 38.3929
+8 pin_isobufsrc_8_430um:7 pin_isobufsrc_8_430um:8 38.3929
+9 pin_isobufsrc_8_430um:8 pin_isobufsrc_8_430um:9 38.3929
+10 pin_isobufsrc_8_430um:9 rcv_isobufsrc_8_430um:D 38.3929
 *END
 
-*D_NET pin_isobufsrc_8_1055um 376.675001
+*D_NET pin_isobufsrc_8_865um 313.261092
 *CONN
-*I drv_isobufsrc_8_1055um:X O
-*I rcv_isobufsrc_8_1055um:D I
+*I drv_isobufsrc_8_865um:X O
+*I rcv_isobufsrc_8_865um:D I
 *CAP
-1 drv_isobufsrc_8_1055um:X 18.833750
-2 pin_isobufsrc_8_1055um:1 37.667500
-3 pin_isobufsrc_8_1055um:2 37.667500
-4 pin_isobufsrc_8_1055um:3 37.667500
-5 pin_isobufsrc_8_1055um:4 37.667500
-6 pin_isobufsrc_8_1055um:5 37.667500
-7 pin_isobufsrc_8_1055um:6 37.667500
-8 pin_isobufsrc_8_1055um:7 37.667500
-9 pin_isobufsrc_8_1055um:8 37.667500
-10 pin_isobufsrc_8_1055um:9 37.667500
-11 rcv_isobufsrc_8_1055um:D 18.833750
+1 drv_isobufsrc_8_865um:X 15.663055
+2 pin_isobufsrc_8_865um:1 31.326109
+3 pin_isobufsrc_8_865um:2 31.326109
+4 pin_isobufsrc_8_865um:3 31.326109
+5 pin_isobufsrc_8_865um:4 31.326109
+6 pin_isobufsrc_8_865um:5 31.326109
+7 pin_isobufsrc_8_865um:6 31.326109
+8 pin_isobufsrc_8_865um:7 31.326109
+9 pin_isobufsrc_8_865um:8 31.326109
+10 pin_isobufsrc_8_865um:9 31.326109
+11 rcv_isobufsrc_8_865um:D 15.663055
 *RES
-1 drv_isobufsrc_8_1055um:X pin_isobufsrc_8_1055um:1 94.1964
-2 pin_isobufsrc_8_1055um:1 pin_isobufsrc_8_1055um:2 94.1964
-3 pin_isobufsrc_8_1055um:2 pin_isobufsrc_8_1055um:3 94.1964
-4 pin_isobufsrc_8_1055um:3 pin_isobufsrc_8_1055um:4 94.1964
-5 pin_isobufsrc_8_1055um:4 pin_isobufsrc_8_1055um:5 94.1964
-6 pin_isobufsrc_8_1055um:5 pin_isobufsrc_8_1055um:6 94.1964
-7 pin_isobufsrc_8_1055um:6 pin_isobufsrc_8_1055um:7 94.1964
-8 pin_isobufsrc_8_1055um:7 pin_isobufsrc_8_1055um:8 94.1964
-9 pin_isobufsrc_8_1055um:8 pin_isobufsrc_8_1055um:9 94.1964
-10 pin_isobufsrc_8_1055um:9 rcv_isobufsrc_8_1055um:D 94.1964
+1 drv_isobufsrc_8_865um:X pin_isobufsrc_8_865um:1 77.2321
+2 pin_isobufsrc_8_865um:1 pin_isobufsrc_8_865um:2 77.2321
+3 pin_isobufsrc_8_865um:2 pin_isobufsrc_8_865um:3 77.2321
+4 pin_isobufsrc_8_865um:3 pin_isobufsrc_8_865um:4 77.2321
+5 pin_isobufsrc_8_865um:4 pin_isobufsrc_8_865um:5 77.2321
+6 pin_isobufsrc_8_865um:5 pin_isobufsrc_8_865um:6 77.2321
+7 pin_isobufsrc_8_865um:6 pin_isobufsrc_8_865um:7 77.2321
+8 pin_isobufsrc_8_865um:7 pin_isobufsrc_8_865um:8 77.2321
+9 pin_isobufsrc_8_865um:8 pin_isobufsrc_8_865um:9 77.2321
+10 pin_isobufsrc_8_865um:9 rcv_isobufsrc_8_865um:D 77.2321
 *END
 
 *D_NET pin_clkbufkapwr_4_525um 197.765928

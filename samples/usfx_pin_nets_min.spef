@@ -20,8 +20,8 @@ in_inputiso1p_1_140um I
 in_inputiso1p_1_285um I
 in_isobufsrc_1_70um I
 in_isobufsrc_1_140um I
-in_isobufsrc_8_525um I
-in_isobufsrc_8_1055um I
+in_isobufsrc_8_430um I
+in_isobufsrc_8_865um I
 in_clkbufkapwr_4_525um I
 in_clkbufkapwr_4_1055um I
 sleep I
@@ -32,8 +32,8 @@ q_inputiso1p_1_140um O
 q_inputiso1p_1_285um O
 q_isobufsrc_1_70um O
 q_isobufsrc_1_140um O
-q_isobufsrc_8_525um O
-q_isobufsrc_8_1055um O
+q_isobufsrc_8_430um O
+q_isobufsrc_8_865um O
 q_clkbufkapwr_4_525um O
 q_clkbufkapwr_4_1055um O
 
@@ -211,62 +211,62 @@ q_clkbufkapwr_4_1055um O
 10 pin_isobufsrc_1_140um:9 rcv_isobufsrc_1_140um:D 12.5000
 *END
 
-*D_NET pin_isobufsrc_8_525um 1.189224
+*D_NET pin_isobufsrc_8_430um 0.974031
 *CONN
-*I drv_isobufsrc_8_525um:X O
-*I rcv_isobufsrc_8_525um:D I
+*I drv_isobufsrc_8_430um:X O
+*I rcv_isobufsrc_8_430um:D I
 *CAP
-1 drv_isobufsrc_8_525um:X 0.059461
-2 pin_isobufsrc_8_525um:1 0.118922
-3 pin_isobufsrc_8_525um:2 0.118922
-4 pin_isobufsrc_8_525um:3 0.118922
-5 pin_isobufsrc_8_525um:4 0.118922
-6 pin_isobufsrc_8_525um:5 0.118922
-7 pin_isobufsrc_8_525um:6 0.118922
-8 pin_isobufsrc_8_525um:7 0.118922
-9 pin_isobufsrc_8_525um:8 0.118922
-10 pin_isobufsrc_8_525um:9 0.118922
-11 rcv_isobufsrc_8_525um:D 0.059461
+1 drv_isobufsrc_8_430um:X 0.048702
+2 pin_isobufsrc_8_430um:1 0.097403
+3 pin_isobufsrc_8_430um:2 0.097403
+4 pin_isobufsrc_8_430um:3 0.097403
+5 pin_isobufsrc_8_430um:4 0.097403
+6 pin_isobufsrc_8_430um:5 0.097403
+7 pin_isobufsrc_8_430um:6 0.097403
+8 pin_isobufsrc_8_430um:7 0.097403
+9 pin_isobufsrc_8_430um:8 0.097403
+10 pin_isobufsrc_8_430um:9 0.097403
+11 rcv_isobufsrc_8_430um:D 0.048702
 *RES
-1 drv_isobufsrc_8_525um:X pin_isobufsrc_8_525um:1 46.8750
-2 pin_isobufsrc_8_525um:1 pin_isobufsrc_8_525um:2 46.8750
-3 pin_isobufsrc_8_525um:2 pin_isobufsrc_8_525um:3 46.8750
-4 pin_isobufsrc_8_525um:3 pin_isobufsrc_8_525um:4 46.8750
-5 pin_isobufsrc_8_525um:4 pin_isobufsrc_8_525um:5 46.8750
-6 pin_isobufsrc_8_525um:5 pin_isobufsrc_8_525um:6 46.8750
-7 pin_isobufsrc_8_525um:6 pin_isobufsrc_8_525um:7 46.8750
-8 pin_isobufsrc_8_525um:7 pin_isobufsrc_8_525um:8 46.8750
-9 pin_isobufsrc_8_525um:8 pin_isobufsrc_8_525um:9 46.8750
-10 pin_isobufsrc_8_525um:9 rcv_isobufsrc_8_525um:D 46.8750
+1 drv_isobufsrc_8_430um:X pin_isobufsrc_8_430um:1 38.3929
+2 pin_isobufsrc_8_430um:1 pin_isobufsrc_8_430um:2 38.3929
+3 pin_isobufsrc_8_430um:2 pin_isobufsrc_8_430um:3 38.3929
+4 pin_isobufsrc_8_430um:3 pin_isobufsrc_8_430um:4 38.3929
+5 pin_isobufsrc_8_430um:4 pin_isobufsrc_8_430um:5 38.3929
+6 pin_isobufsrc_8_430um:5 pin_isobufsrc_8_430um:6 38.3929
+7 pin_isobufsrc_8_430um:6 pin_isobufsrc_8_430um:7 38.3929
+8 pin_isobufsrc_8_430um:7 pin_isobufsrc_8_430um:8 38.3929
+9 pin_isobufsrc_8_430um:8 pin_isobufsrc_8_430um:9 38.3929
+10 pin_isobufsrc_8_430um:9 rcv_isobufsrc_8_430um:D 38.3929
 *END
 
-*D_NET pin_isobufsrc_8_1055um 2.389774
+*D_NET pin_isobufsrc_8_865um 1.959388
 *CONN
-*I drv_isobufsrc_8_1055um:X O
-*I rcv_isobufsrc_8_1055um:D I
+*I drv_isobufsrc_8_865um:X O
+*I rcv_isobufsrc_8_865um:D I
 *CAP
-1 drv_isobufsrc_8_1055um:X 0.119489
-2 pin_isobufsrc_8_1055um:1 0.238977
-3 pin_isobufsrc_8_1055um:2 0.238977
-4 pin_isobufsrc_8_1055um:3 0.238977
-5 pin_isobufsrc_8_1055um:4 0.238977
-6 pin_isobufsrc_8_1055um:5 0.238977
-7 pin_isobufsrc_8_1055um:6 0.238977
-8 pin_isobufsrc_8_1055um:7 0.238977
-9 pin_isobufsrc_8_1055um:8 0.238977
-10 pin_isobufsrc_8_1055um:9 0.238977
-11 rcv_isobufsrc_8_1055um:D 0.119489
+1 drv_isobufsrc_8_865um:X 0.097969
+2 pin_isobufsrc_8_865um:1 0.195939
+3 pin_isobufsrc_8_865um:2 0.195939
+4 pin_isobufsrc_8_865um:3 0.195939
+5 pin_isobufsrc_8_865um:4 0.195939
+6 pin_isobufsrc_8_865um:5 0.195939
+7 pin_isobufsrc_8_865um:6 0.195939
+8 pin_isobufsrc_8_865um:7 0.195939
+9 pin_isobufsrc_8_865um:8 0.195939
+10 pin_isobufsrc_8_865um:9 0.195939
+11 rcv_isobufsrc_8_865um:D 0.097969
 *RES
-1 drv_isobufsrc_8_1055um:X pin_isobufsrc_8_1055um:1 94.1964
-2 pin_isobufsrc_8_1055um:1 pin_isobufsrc_8_1055um:2 94.1964
-3 pin_isobufsrc_8_1055um:2 pin_isobufsrc_8_1055um:3 94.1964
-4 pin_isobufsrc_8_1055um:3 pin_isobufsrc_8_1055um:4 94.1964
-5 pin_isobufsrc_8_1055um:4 pin_isobufsrc_8_1055um:5 94.1964
-6 pin_isobufsrc_8_1055um:5 pin_isobufsrc_8_1055um:6 94.1964
-7 pin_isobufsrc_8_1055um:6 pin_isobufsrc_8_1055um:7 94.1964
-8 pin_isobufsrc_8_1055um:7 pin_isobufsrc_8_1055um:8 94.1964
-9 pin_isobufsrc_8_1055um:8 pin_isobufsrc_8_1055um:9 94.1964
-10 pin_isobufsrc_8_1055um:9 rcv_isobufsrc_8_1055um:D 94.1964
+1 drv_isobufsrc_8_865um:X pin_isobufsrc_8_865um:1 77.2321
+2 pin_isobufsrc_8_865um:1 pin_isobufsrc_8_865um:2 77.2321
+3 pin_isobufsrc_8_865um:2 pin_isobufsrc_8_865um:3 77.2321
+4 pin_isobufsrc_8_865um:3 pin_isobufsrc_8_865um:4 77.2321
+5 pin_isobufsrc_8_865um:4 pin_isobufsrc_8_865um:5 77.2321
+6 pin_isobufsrc_8_865um:5 pin_isobufsrc_8_865um:6 77.2321
+7 pin_isobufsrc_8_865um:6 pin_isobufsrc_8_865um:7 77.2321
+8 pin_isobufsrc_8_865um:7 pin_isobufsrc_8_865um:8 77.2321
+9 pin_isobufsrc_8_865um:8 pin_isobufsrc_8_865um:9 77.2321
+10 pin_isobufsrc_8_865um:9 rcv_isobufsrc_8_865um:D 77.2321
 *END
 
 *D_NET pin_clkbufkapwr_4_525um 1.189224

@@ -102,9 +102,9 @@ test charlib-pg-2 {a cell without a ground rail} -body {
 test charlib-roles-1 {supplies, inputs and outputs in port order} -body {
     usfx::charlib::roles c {A KAPWR VGND VNB VPB VPWR Y} Y
 } -result {supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd} inputs A outputs Y}
-test charlib-roles-2 {an output that is no port} -body {
-    usfx::charlib::roles c {A VGND VPWR Y} X
-} -returnCodes error -result {charlib: cell c: output X is not a port (A VGND VPWR Y)}
+test charlib-roles-2 {an output that is no port, or a supply} -body {
+    list [catch {usfx::charlib::roles c {A VGND VPWR Y} X} m1] $m1 [catch {usfx::charlib::roles c {A VGND VPWR Y} VPWR} m2] $m2
+} -result {1 {charlib: cell c: output X is not a signal port (A VGND VPWR Y)} 1 {charlib: cell c: output VPWR is not a signal port (A VGND VPWR Y)}}
 
 test charlib-deck-1 {deck values: instance in port order, sources, loads, ramp factors} -body {
     set v [usfx::charlib::deck_values [dict create models_file M corner tt netlist N \

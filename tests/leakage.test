@@ -78,13 +78,13 @@ test leakage-logic-2 {a pin without a value; text that is not an expression} -bo
 } -result {{{USFX ARGS} {cell c output X: function "(A&!SLEEP)" names SLEEP, which has no value}} {{USFX ARGS} {cell c output X: function "A B" is not an expression}} {{USFX ARGS} {cell c output X: function "A'": cannot read "'"}}}
 
 test leakage-roles-1 {each supply port is its own, at vdd or 0; inputs and outputs in port order} -body {
-    list [usfx::leakage::roles c {A KAPWR VGND VNB VPB VPWR Y} Y] \
-        [usfx::leakage::roles c {SHORT VGND VNB VPB VPWR} {}]
+    list [usfx::charlib::roles c {A KAPWR VGND VNB VPB VPWR Y} Y] \
+        [usfx::charlib::roles c {SHORT VGND VNB VPB VPWR} {}]
 } -result {{supplies {KAPWR vdd VGND 0 VNB 0 VPB vdd VPWR vdd} inputs A outputs Y} {supplies {VGND 0 VNB 0 VPB vdd VPWR vdd} inputs SHORT outputs {}}}
 test leakage-roles-2 {an output that is a supply or no port} -body {
-    list [leak_error { usfx::leakage::roles c {A VGND VPWR X} VPWR }] \
-        [leak_error { usfx::leakage::roles c {A VGND VPWR X} Y }]
-} -result {{{USFX ARGS} {leakage: cell c: output VPWR is not a signal port (A VGND VPWR X)}} {{USFX ARGS} {leakage: cell c: output Y is not a signal port (A VGND VPWR X)}}}
+    list [leak_error { usfx::charlib::roles c {A VGND VPWR X} VPWR }] \
+        [leak_error { usfx::charlib::roles c {A VGND VPWR X} Y }]
+} -result {{{USFX ARGS} {charlib: cell c: output VPWR is not a signal port (A VGND VPWR X)}} {{USFX ARGS} {charlib: cell c: output Y is not a signal port (A VGND VPWR X)}}}
 
 # ---------------------------------------------------------------------------
 # The power sum and its sign convention
@@ -230,7 +230,7 @@ proc leak_cell {cell outputs latch} {
     set text [read $fh]
     close $fh
     set ports [usfx::layout::subckt_ports $text [dict get $k library]__$cell spice $cell]
-    set inputs [dict get [usfx::leakage::roles $cell $ports $outputs] inputs]
+    set inputs [dict get [usfx::charlib::roles $cell $ports $outputs] inputs]
     usfx::leakage::cell -kit $k -netlist [dict get $k cell_spice] -cell $cell -ports $ports \
         -outputs $outputs -states [usfx::leakage::states -inputs $inputs -latch $latch] \
         -dir [file join $::scratch $cell] -workers 2 -vdd_v 1.8 -temp_c 25 -corner tt

@@ -271,6 +271,15 @@ test samples-liberty-4 {the limit check sees a transition just over max_transiti
     list [limit_violations $lib] [limit_violations $lib2]
 } -result {{{c X arc A rise_transition at 1500 ps, 40 fF: 1500.001 ps}} {{c X arc A: index_2 ends below max_capacitance}}}
 
+test samples-liberty-5 {OpenSTA reads the committed full Liberty with no error or warning, and Yosys maps designs/ with it} -body {
+    package require usfx::sta
+    set d [file join $::usfx_root build tests-tmp samples-sta]
+    usfx::sta::read_check -dir [file join $d sta] -liberty [list $::full_lib]
+    set y [usfx::sta::yosys_map -dir [file join $d yosys] -liberty [list $::full_lib] \
+        -design [list [file join $::usfx_root designs andnot_or_latch.v]] -top andnot_or_latch]
+    lsort [dict keys [dict get $y cells]]
+} -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_isobufsrc_1}
+
 test samples-compare-1 {the comparison sees a changed number and a changed word} -body {
     list [samecontent "a 1.000 b" "a 1.000 b"] [samecontent "a 100.2 b" "a 100.0 b"] \
         [samecontent "a 1.000 c" "a 1.000 b"] [samecontent "x 20.009" "x 20.0"]

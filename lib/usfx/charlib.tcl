@@ -191,13 +191,14 @@ proc ::usfx::charlib::pg_pins {cell ports} {
 # usfx::charlib::roles --
 #   Purpose: sort a cell's ports into supplies, inputs and outputs. Pure.
 #   Arguments: cell (for messages), ports (subckt port order), outputs (output pins).
-#   Result: dict supplies (port -> node), inputs (list, port order), outputs (list, port
-#           order). An output that is no port is {USFX ARGS}.
+#   Result: dict supplies (port -> node: vdd or 0, port order), inputs (list, port order),
+#           outputs (list, port order). An output that is no port, or a supply, is
+#           {USFX ARGS}.
 proc ::usfx::charlib::roles {cell ports outputs} {
     variable supplies
     foreach o $outputs {
-        if {$o ni $ports} {
-            ::usfx::fail ARGS "charlib: cell $cell: output $o is not a port ([join $ports { }])"
+        if {$o ni $ports || [dict exists $supplies $o]} {
+            ::usfx::fail ARGS "charlib: cell $cell: output $o is not a signal port ([join $ports { }])"
         }
     }
     set sup [dict create]

@@ -6,7 +6,7 @@
 #     first the most significant). A latch's states with the enable low are split by the
 #     held output value (0 and 1); with the enable high the output equals the data input.
 #   - Supplies: every supply port has its own DC source (VPWR, VPB, KAPWR at vdd_v; VGND,
-#     VNB at 0 V; the table supplies), so that its current is seen.
+#     VNB at 0 V; usfx::charlib's supplies), so that its current is seen.
 #     The leakage power of a state is the power the supplies deliver: the sum over the
 #     supply sources of V * I_delivered (I_delivered: out of the source's + terminal into
 #     the cell). The 0 V sources add nothing, whatever they carry; their currents are kept
@@ -50,13 +50,11 @@ package require usfx::kit
 package require usfx::deck
 package require usfx::ngspice
 package require usfx::layout
-# usfx::charlib requires this package (its cell calls usfx::leakage::cell), so this one
-# must not require it when it loads: functions requires it when it runs.
+# usfx::charlib requires this package only when its cell runs, so this one requires
+# usfx::charlib when it loads (port roles, plans).
+package require usfx::charlib
 
 namespace eval ::usfx::leakage {
-    # Supply ports: each has its own source, at vdd_v (vdd) or 0 V (0). The ports are
-    # usfx::charlib's supplies; there they share one node, here each has its own.
-    variable supplies {VPWR vdd VPB vdd KAPWR vdd VGND 0 VNB 0}
     # ngspice options of the deck (see the header).
     variable gmin_s 1e-18
     variable abstol_a 1e-15
@@ -194,37 +192,8 @@ proc ::usfx::leakage::logic {fn values what} {
 #            usfx::charlib when first run).
 #   Result: dict output pin -> function.
 proc ::usfx::leakage::functions {cell} {
-    package require usfx::charlib
     if {![dict exists $::usfx::charlib::plans $cell]} { return {} }
     return [dict get [::usfx::charlib::plan $cell] outputs]
-}
-
-# usfx::leakage::roles --
-#   Purpose: sort a cell's ports into supplies, inputs and outputs. Pure.
-#   Arguments: cell (for messages), ports (subckt port order), outputs (output pins).
-#   Result: dict supplies (port -> vdd|0, port order), inputs (list, port order),
-#           outputs (list, port order). An output that is no port or a supply is
-#           {USFX ARGS}.
-proc ::usfx::leakage::roles {cell ports outputs} {
-    variable supplies
-    foreach o $outputs {
-        if {$o ni $ports || [dict exists $supplies $o]} {
-            ::usfx::fail ARGS "leakage: cell $cell: output $o is not a signal port ([join $ports { }])"
-        }
-    }
-    set sup [dict create]
-    set ins {}
-    set outs {}
-    foreach p $ports {
-        if {[dict exists $supplies $p]} {
-            dict set sup $p [dict get $supplies $p]
-        } elseif {$p in $outputs} {
-            lappend outs $p
-        } else {
-            lappend ins $p
-        }
-    }
-    return [dict create supplies $sup inputs $ins outputs $outs]
 }
 
 # usfx::leakage::power_nw --
@@ -265,7 +234,7 @@ proc ::usfx::leakage::output_driver {text subckt cell pin} {
     set sub [::usfx::layout::subckt_text $text $subckt netlist $cell]
     set lines [::usfx::layout::join_lines $sub]
     set ports [::usfx::layout::subckt_ports $text $subckt netlist $cell]
-    set sup [dict get [::usfx::leakage::roles $cell $ports {}] supplies]
+    set sup [dict get [::usfx::charlib::roles $cell $ports {}] supplies]
     set gates {}
     set kinds {}
     foreach line [lrange $lines 1 end] {
@@ -315,7 +284,7 @@ proc ::usfx::leakage::deck_values {d} {
     variable gmin_s
     variable abstol_a
     dict with d {}
-    set r [::usfx::leakage::roles $cell $ports $outputs]
+    set r [::usfx::charlib::roles $cell $ports $outputs]
     set pp {}
     set ins {}
     foreach pin [dict get $r inputs] {
@@ -492,7 +461,7 @@ proc ::usfx::leakage::cell {args} {
     if {$have ne $ports} {
         ::usfx::fail ARGS "leakage: cell $cell: ports {$ports} are not the netlist's {$have}"
     }
-    set r [::usfx::leakage::roles $cell $ports $outputs]
+    set r [::usfx::charlib::roles $cell $ports $outputs]
     set inputs [dict get $r inputs]
     if {![llength $states]} {
         ::usfx::fail ARGS "leakage: cell $cell: no states"

@@ -70,9 +70,8 @@
 # points, judges, searches, assembly) and one runner, latch, that calls
 # usfx::ngspice::run once per round.
 #
-# usfx::charlib requires this package when it loads (its cell calls latch), so this file
-# does not require usfx::charlib when it loads (that would be a circular package
-# dependency): the procs that use charlib's procs require it when they run (Uses).
+# usfx::charlib requires this package only when its cell runs, so this file requires
+# usfx::charlib when it loads (deck values, window, measurements).
 #
 # Units: ps, fF, V, degC. Tables are lists of rows, row i = index_1 point i.
 # Errors: {USFX CHAR} for a measurement or search problem, naming the cell, the arc, the
@@ -83,6 +82,7 @@ package require usfx::util
 package require usfx::deck
 package require usfx::ngspice
 package require usfx::measure
+package require usfx::charlib
 
 namespace eval ::usfx::seqchar {
     # Start of the first input ramp of every run (ps); the operating point settles before.
@@ -116,10 +116,6 @@ namespace eval ::usfx::seqchar {
     variable offset_names {setup setup_ps hold hold_ps mpw width_ps mpwref width_ps}
     variable arc_types {setup setup_falling hold hold_falling mpw min_pulse_width}
 }
-
-# usfx::seqchar::Uses (internal) --
-#   Purpose: load usfx::charlib when a proc that uses it first runs (see the header).
-proc ::usfx::seqchar::Uses {} { package require usfx::charlib }
 
 # ---------------------------------------------------------------------------
 # Pure procs: stimulus, breakpoints, deck values, points
@@ -325,7 +321,6 @@ proc ::usfx::seqchar::params {} {
 #           of transition) apart: list {values full}.
 proc ::usfx::seqchar::deck_values {d enable data} {
     variable edges
-    ::usfx::seqchar::Uses
     set cv [::usfx::charlib::deck_values $d]
     set start {}
     set src {}
@@ -354,7 +349,6 @@ proc ::usfx::seqchar::deck_values {d enable data} {
 #            times step_scale. Pure.
 proc ::usfx::seqchar::step_ps {load_ff} {
     variable step_scale
-    ::usfx::seqchar::Uses
     return [expr {[dict get [::usfx::charlib::window 0 $load_ff 1.0] tstep_ps] * $step_scale}]
 }
 
@@ -366,7 +360,6 @@ proc ::usfx::seqchar::step_ps {load_ff} {
 #           tstop_ps tstep_ps, and p's keys. The run ends usfx::charlib::window's settling
 #           time (500 + 40 * load_ff ps) after the last input edge.
 proc ::usfx::seqchar::point {pt kind p full vdd_v what} {
-    ::usfx::seqchar::Uses
     set stim [::usfx::seqchar::stimulus $kind $p $full $vdd_v]
     set load [dict get $p load_ff]
     # window: its "ramp" is the whole stimulus from charlib's t0 (full = 1).
@@ -395,7 +388,6 @@ proc ::usfx::seqchar::blocks {points} {
 # usfx::seqchar::rail_tol_v --
 #   Purpose: the settling tolerance (V): usfx::charlib::rail_tol of VDD. Pure.
 proc ::usfx::seqchar::rail_tol_v {vdd_v} {
-    ::usfx::seqchar::Uses
     return [expr {$::usfx::charlib::rail_tol * $vdd_v}]
 }
 
@@ -479,7 +471,6 @@ proc ::usfx::seqchar::Level {vdd_v thresholds edge} {
 #           crossing, first slew). {USFX MEAS} when Q does not hold before the enable
 #           rises, makes another edge than v's, or crosses its 50% more than once.
 proc ::usfx::seqchar::judge_arc {wave en_node q_node v held_until_ps vdd_v thresholds what} {
-    ::usfx::seqchar::Uses
     set t [dict get $wave time_ps]
     set vq [dict get $wave $q_node]
     ::usfx::seqchar::held $t $vq $v $held_until_ps $vdd_v $what
@@ -935,7 +926,6 @@ proc ::usfx::seqchar::RunRound {cell dir round values pts probes workers} {
 proc ::usfx::seqchar::latch {args} {
     variable coarse_intervals
     variable mpw_long_ps
-    ::usfx::seqchar::Uses
     set o [::usfx::keys seqchar::latch $args {
         kit required netlist required cell required subckt required ports required
         enable required data required output required dir required workers required

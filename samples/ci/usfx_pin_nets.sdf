@@ -11,7 +11,7 @@
     (INSTANCE drv_inputiso0p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (178.768::583.067) (308.718::482.629))
+        (IOPATH A X (178.546::583.010) (308.845::482.605))
       )
     )
   )
@@ -20,7 +20,7 @@
     (INSTANCE drv_inputiso1p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (151.028::551.662) (367.147::570.386))
+        (IOPATH A X (150.816::551.605) (367.182::570.372))
       )
     )
   )
@@ -29,16 +29,16 @@
     (INSTANCE drv_isobufsrc_1_70um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (174.025::587.691) (282.699::377.465))
+        (IOPATH A X (173.798::587.637) (282.726::377.420))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_8")
-    (INSTANCE drv_isobufsrc_8_525um)
+    (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (229.111::563.434) (301.323::346.755))
+        (IOPATH A X (223.112::507.701) (301.202::343.436))
       )
     )
   )
@@ -47,7 +47,7 @@
     (INSTANCE drv_clkbufkapwr_4_525um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (231.403::563.563) (288.419::454.427))
+        (IOPATH A X (231.330::563.511) (288.530::454.389))
       )
     )
   )
@@ -56,11 +56,11 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.244::3.629) (0.225::3.188))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.241::3.636) (0.229::3.237))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.128::0.968) (0.102::0.835))
-        (INTERCONNECT drv_isobufsrc_8_525um/X rcv_isobufsrc_8_525um/D (2.728::47.286) (1.009::20.447))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (2.803::47.893) (1.051::29.887))
+        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.243::3.634) (0.222::3.190))
+        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.242::3.636) (0.222::3.236))
+        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.126::0.969) (0.106::0.836))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (1.676::32.136) (0.797::14.585))
+        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (2.778::47.894) (1.031::29.883))
       )
     )
   )

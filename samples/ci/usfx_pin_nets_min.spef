@@ -17,14 +17,14 @@
 in_inputiso0p_1_140um I
 in_inputiso1p_1_140um I
 in_isobufsrc_1_70um I
-in_isobufsrc_8_525um I
+in_isobufsrc_8_430um I
 in_clkbufkapwr_4_525um I
 sleep I
 sleep_b I
 q_inputiso0p_1_140um O
 q_inputiso1p_1_140um O
 q_isobufsrc_1_70um O
-q_isobufsrc_8_525um O
+q_isobufsrc_8_430um O
 q_clkbufkapwr_4_525um O
 
 *D_NET pin_inputiso0p_1_140um 0.317126
@@ -114,33 +114,33 @@ q_clkbufkapwr_4_525um O
 10 pin_isobufsrc_1_70um:9 rcv_isobufsrc_1_70um:D 6.2500
 *END
 
-*D_NET pin_isobufsrc_8_525um 1.189224
+*D_NET pin_isobufsrc_8_430um 0.974031
 *CONN
-*I drv_isobufsrc_8_525um:X O
-*I rcv_isobufsrc_8_525um:D I
+*I drv_isobufsrc_8_430um:X O
+*I rcv_isobufsrc_8_430um:D I
 *CAP
-1 drv_isobufsrc_8_525um:X 0.059461
-2 pin_isobufsrc_8_525um:1 0.118922
-3 pin_isobufsrc_8_525um:2 0.118922
-4 pin_isobufsrc_8_525um:3 0.118922
-5 pin_isobufsrc_8_525um:4 0.118922
-6 pin_isobufsrc_8_525um:5 0.118922
-7 pin_isobufsrc_8_525um:6 0.118922
-8 pin_isobufsrc_8_525um:7 0.118922
-9 pin_isobufsrc_8_525um:8 0.118922
-10 pin_isobufsrc_8_525um:9 0.118922
-11 rcv_isobufsrc_8_525um:D 0.059461
+1 drv_isobufsrc_8_430um:X 0.048702
+2 pin_isobufsrc_8_430um:1 0.097403
+3 pin_isobufsrc_8_430um:2 0.097403
+4 pin_isobufsrc_8_430um:3 0.097403
+5 pin_isobufsrc_8_430um:4 0.097403
+6 pin_isobufsrc_8_430um:5 0.097403
+7 pin_isobufsrc_8_430um:6 0.097403
+8 pin_isobufsrc_8_430um:7 0.097403
+9 pin_isobufsrc_8_430um:8 0.097403
+10 pin_isobufsrc_8_430um:9 0.097403
+11 rcv_isobufsrc_8_430um:D 0.048702
 *RES
-1 drv_isobufsrc_8_525um:X pin_isobufsrc_8_525um:1 46.8750
-2 pin_isobufsrc_8_525um:1 pin_isobufsrc_8_525um:2 46.8750
-3 pin_isobufsrc_8_525um:2 pin_isobufsrc_8_525um:3 46.8750
-4 pin_isobufsrc_8_525um:3 pin_isobufsrc_8_525um:4 46.8750
-5 pin_isobufsrc_8_525um:4 pin_isobufsrc_8_525um:5 46.8750
-6 pin_isobufsrc_8_525um:5 pin_isobufsrc_8_525um:6 46.8750
-7 pin_isobufsrc_8_525um:6 pin_isobufsrc_8_525um:7 46.8750
-8 pin_isobufsrc_8_525um:7 pin_isobufsrc_8_525um:8 46.8750
-9 pin_isobufsrc_8_525um:8 pin_isobufsrc_8_525um:9 46.8750
-10 pin_isobufsrc_8_525um:9 rcv_isobufsrc_8_525um:D 46.8750
+1 drv_isobufsrc_8_430um:X pin_isobufsrc_8_430um:1 38.3929
+2 pin_isobufsrc_8_430um:1 pin_isobufsrc_8_430um:2 38.3929
+3 pin_isobufsrc_8_430um:2 pin_isobufsrc_8_430um:3 38.3929
+4 pin_isobufsrc_8_430um:3 pin_isobufsrc_8_430um:4 38.3929
+5 pin_isobufsrc_8_430um:4 pin_isobufsrc_8_430um:5 38.3929
+6 pin_isobufsrc_8_430um:5 pin_isobufsrc_8_430um:6 38.3929
+7 pin_isobufsrc_8_430um:6 pin_isobufsrc_8_430um:7 38.3929
+8 pin_isobufsrc_8_430um:7 pin_isobufsrc_8_430um:8 38.3929
+9 pin_isobufsrc_8_430um:8 pin_isobufsrc_8_430um:9 38.3929
+10 pin_isobufsrc_8_430um:9 rcv_isobufsrc_8_430um:D 38.3929
 *END
 
 *D_NET pin_clkbufkapwr_4_525um 1.189224

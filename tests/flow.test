@@ -432,7 +432,7 @@ test flow-fault-1 {Cc written in pF instead of fF is caught on each net by its d
     file delete -force $d
 } -result {0 {}}
 
-test flow-fault-2 {without the fault the max paths outside the gate are only the sta.max GAPS row's (the strong drivers' falling edge), so the fault is caught on the others by it alone} -body {
+test flow-fault-2 {without the fault the max paths outside the gate are only the sta.max GAPS row's (in the CI sample clkbufkapwr_4's falling edge; isobufsrc_8's, +9%, is inside at 430 um), so the fault is caught on the others by it alone} -body {
     set out {}
     foreach p [dict get $J study paths] {
         if {[dict get $p triple] ne "max"} continue
@@ -442,7 +442,7 @@ test flow-fault-2 {without the fault the max paths outside the gate are only the
         }
     }
     lsort $out
-} -result {{lpflow_clkbufkapwr_4 fall} {lpflow_isobufsrc_8 fall}}
+} -result {{lpflow_clkbufkapwr_4 fall}}
 
 test flow-fault-3 {an unknown fault name is refused} -body {
     usfx::flow::run -out x -pdk_root x -workers 1 -fault cc_nf

@@ -50,27 +50,38 @@ offset = aggressor input 50% time minus victim input 50% time. Errors are one li
 Each victim driver -> met2 at minimum width, 10 pi segments -> `lpflow_inputisolatch_1`
 (transparent), beside a met2 aggressor at minimum spacing driven from the same side by
 `lpflow_isobufsrc_8`; Cc/Cg = 2.5. Each driver's lengths are 40% and 80% of its longest run
-within its characterised max_capacitance at factor 3 and the receiver's max_transition (the
-transition binds for all five): inputiso0p_1 and inputiso1p_1 140/285 um, isobufsrc_1 70/140
-um, isobufsrc_8 and clkbufkapwr_4 525/1055 um.
+within its characterised max_capacitance at factor 3 and the receiver's max_transition:
+inputiso0p_1 and inputiso1p_1 140/285 um and clkbufkapwr_4 525/1055 um (the transition binds),
+isobufsrc_1 70/140 um and isobufsrc_8 430/865 um (max_capacitance binds: isobufsrc_8's is its
+tables' last load, 420 fF, where the tables end).
 
 - Setup (opposite switching, last 50% crossing): assume 3 on every driver. The fitted factor
   is 2.96-3.03 for a rising victim on the weak drivers (inputiso0p_1, inputiso1p_1,
-  isobufsrc_1) and 2.55-2.66 falling; on the strong drivers (isobufsrc_8, clkbufkapwr_4) 2.75-2.92
-  rising but only 0.90-1.66 falling, where their strong pull-down outruns the slower rising
-  aggressor at the far end. At each slew pair's worst offset the habit, 2Cc, is up to 20-26%
+  isobufsrc_1) and 2.55-2.66 falling; on the strong drivers (isobufsrc_8, clkbufkapwr_4) 2.76-2.92
+  rising but only 0.95-1.66 falling, where their strong pull-down outruns the slower rising
+  aggressor at the far end. At each slew pair's worst offset the habit, 2Cc, is up to 21-26%
   optimistic on every driver; 3Cc is at most 6-8% pessimistic on the weak drivers and up to
-  60% on the strong drivers' falling edge. The fitted factors hold within 0.4% at slews and
-  offsets the fit never saw; the SDF max within 0.3%. OpenSTA on the max SPEF is within 3.7%,
-  except the strong drivers' falling edge (up to 30% pessimistic): a SPEF carries one factor
+  53% on the strong drivers' falling edge. The fitted factors hold within 0.6% at slews and
+  offsets the fit never saw; the SDF max within 0.3%. OpenSTA on the max SPEF is within 4.6%,
+  except the strong drivers' falling edge (12-31% pessimistic): a SPEF carries one factor
   per net, the larger of the two edges (GAPS sta.max).
 - Hold (same direction, first crossing): the strong aggressor drags the victim along. For the
   falling victim on every driver, and the rising one on the weak drivers, the best delay wants
-  a factor of -0.42 to -0.91, below the -0.373 floor a ground capacitance can carry (ngspice
-  hangs on a node capacitance <= 0; OpenSTA zeroes such a net); the floor stays up to 37%
-  optimistic. The strong drivers' rising victim fits -0.14 to -0.21 within 0.4%. GAPS rows
+  a factor of -0.38 to -0.91, below the -0.373 floor a ground capacitance can carry (ngspice
+  hangs on a node capacitance <= 0; OpenSTA zeroes such a net); the floor stays up to 38%
+  optimistic. The strong drivers' rising victim fits -0.15 to -0.23 within 0.4%. GAPS rows
   name each driver. A receiver-pin crossing ahead of the driver's own output pin is counted
   as noise, not as an early arrival.
+- Cell models (report section 5, samples/usfx_sky130_fd_sc_hd__tt_025C_1v80.lib): eight cells
+  from their extracted, LVS-clean layouts, every arc on the kit's own 7 x 7 index points (A->X
+  and SLEEP->X of the isolation cells, SLEEP->X negative_unate where X = A&!SLEEP, positive_unate
+  for inputiso1p_1's A|SLEEP; the latch's D->Q and its SLEEP_B->Q rising_edge), setup_falling
+  and hold_falling of D against SLEEP_B (3 x 3), the min_pulse_width of SLEEP_B, pin
+  capacitances, max_capacitance, pg pins and the leakage of every state (the bleeder's SHORT
+  state draws 95 uW from VPWR, its other state 3 fW). Setup at SLEEP_B and D transitions of 10
+  ps: -10.5 ps for a rising D, 226.9 ps for a falling D; hold 33.6 ps and -176.5 ps; the
+  narrowest SLEEP_B pulse 227.9 ps. Against the kit's shipped tables the pull-up (rise) tables
+  are 10-22% off in median (GAPS liberty.extracted; issue 9).
 - The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
   aggressor: it is 26-28% optimistic at the setup extremes of the weak drivers.
 

@@ -223,49 +223,26 @@ test leakage-cell-args-2 {a state without every input} -constraints kit -body {
 # One ngspice run: the kit's plain netlists of four cells
 # ---------------------------------------------------------------------------
 
-# Every state of a cell on the kit's plain netlist (ports from the netlist), 2 workers.
-proc leak_cell {cell outputs latch} {
-    set k [kit]
-    set fh [open [dict get $k cell_spice]]
-    set text [read $fh]
-    close $fh
-    set ports [usfx::layout::subckt_ports $text [dict get $k library]__$cell spice $cell]
-    set inputs [dict get [usfx::charlib::roles $cell $ports $outputs] inputs]
-    usfx::leakage::cell -kit $k -netlist [dict get $k cell_spice] -cell $cell -ports $ports \
-        -outputs $outputs -states [usfx::leakage::states -inputs $inputs -latch $latch] \
-        -dir [file join $::scratch $cell] -workers 2 -vdd_v 1.8 -temp_c 25 -corner tt
-}
-test leakage-sim-1 {isobufsrc_1, clkinvkapwr_1, the latch and the bleeder: every state positive, the bleeder's SHORT thousands of times its !SHORT, the latch's six states at their Q} -constraints {kit ngspice} -body {
+# The leakage the CI sample's job wrote (extracted netlists; the job fails on a state that
+# does not converge to its Q): its values against runs of their own in tests/libcheck.test.
+test leakage-job-1 {every cell of the job's Liberty: every state positive, the mean of its states; the bleeder's SHORT thousands of times its !SHORT; the latch's six states} -body {
     set out {}
-    set r [dict create]
-    foreach {cell outs latch} {
-        lpflow_isobufsrc_1 X {} lpflow_clkinvkapwr_1 Y {}
-        lpflow_inputisolatch_1 Q {enable SLEEP_B data_in D output Q} lpflow_bleeder_1 {} {}
-    } {
-        dict set r $cell [leak_cell $cell $outs $latch]
+    foreach c [dict get [::job] liberty cells] {
+        set vals [lmap e [dict get $c leakage] {dict get $e value_nw}]
+        set mean [expr {[::tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+        lappend out [string map {sky130_fd_sc_hd__lpflow_ {}} [dict get $c name]] [llength $vals] \
+            [expr {[tcl::mathfunc::min {*}$vals] > 0 && abs([dict get $c cell_leakage_power_nw] - $mean) <= 1e-12 * $mean}]
+        if {[string match *bleeder* [dict get $c name]]} {
+            set b [dict create]
+            foreach e [dict get $c leakage] { dict set b [dict get $e when] [dict get $e value_nw] }
+            lappend out [expr {[dict get $b SHORT] > 1000.0 * [dict get $b !SHORT]}]
+        }
+        if {[string match *inputisolatch* [dict get $c name]]} {
+            lappend out [lmap e [dict get $c leakage] {dict get $e when}]
+        }
     }
-    # Every value and every mean positive and finite.
-    set pos {}
-    dict for {cell res} $r {
-        set vals [lmap e [dict get $res leakage] {dict get $e value_nw}]
-        lappend pos $cell [llength $vals] [expr {[tcl::mathfunc::min {*}$vals] > 0
-            && [dict get $res cell_leakage_power_nw] > 0}]
-    }
-    lappend out $pos
-    # The bleeder's SHORT state conducts VPWR -> VGND.
-    set b [dict create]
-    foreach e [dict get $r lpflow_bleeder_1 leakage] { dict set b [dict get $e when] [dict get $e value_nw] }
-    lappend out [dict keys $b] [expr {[dict get $b SHORT] > 1000.0 * [dict get $b !SHORT]}]
-    # The latch: each state's Q at its rail (within 5% of VDD).
-    lappend out [lmap rec [dict get $r lpflow_inputisolatch_1 records] {
-        set q [dict get $rec output_v Q]
-        list [dict get $rec when] [expr {abs($q - 1.8 * [dict get $rec state Q]) <= 0.09}]
-    }]
-    # The mean is the mean of the states.
-    set res [dict get $r lpflow_isobufsrc_1]
-    set vals [lmap e [dict get $res leakage] {dict get $e value_nw}]
-    lappend out [expr {abs([dict get $res cell_leakage_power_nw] - [::tcl::mathop::+ {*}$vals] / 4.0) < 1e-12}]
-} -result {{lpflow_isobufsrc_1 4 1 lpflow_clkinvkapwr_1 2 1 lpflow_inputisolatch_1 6 1 lpflow_bleeder_1 2 1} {!SHORT SHORT} 1 {{!D&!SLEEP_B&!Q 1} {!D&!SLEEP_B&Q 1} {!D&SLEEP_B&!Q 1} {D&!SLEEP_B&!Q 1} {D&!SLEEP_B&Q 1} {D&SLEEP_B&Q 1}} 1}
+    set out
+} -result {inputiso0p_1 4 1 inputiso1p_1 4 1 isobufsrc_1 4 1 isobufsrc_8 4 1 clkbufkapwr_4 2 1 clkinvkapwr_1 2 1 inputisolatch_1 6 1 {!D&!SLEEP_B&!Q !D&!SLEEP_B&Q !D&SLEEP_B&!Q D&!SLEEP_B&!Q D&!SLEEP_B&Q D&SLEEP_B&Q} bleeder_1 2 1 1}
 
 file delete -force $::scratch
 cleanupTests

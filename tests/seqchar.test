@@ -1,7 +1,8 @@
 # seqchar.test -- the latch's sequential arcs (usfx::seqchar): stimulus and PWL
 # breakpoints, deck values, the pass predicates on hand-made waveforms (a pass and a fail
-# just past each limit, for each D edge), the bracket errors, and one simulation on the
-# kit's plain netlist that checks what a timing engineer expects of a latch.
+# just past each limit, for each D edge), the bracket errors, and what a timing engineer
+# expects of a latch, on the Liberty the job wrote (its values against independent runs:
+# tests/libcheck.test).
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::seqchar
 package require usfx::charlib
@@ -389,58 +390,65 @@ test seqchar-args-4 {an empty index is refused} -body {
 
 # ---------------------------------------------------------------- simulation
 
-# One run on the kit's plain netlist at a small subset: the enable arc at 50 ps and 5 fF,
-# setup and hold at enable and D transitions {10 500}, the pulse width at 500 ps, Q loaded
-# with 5 fF, 10 bisection rounds.
-proc sq_kit {} {
-    if {![info exists ::sq_kit]} {
-        set ::sq_kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
+# What a timing engineer expects of the latch, on the Liberty the CI sample's job wrote
+# (extracted netlist; the enable arc on the sample's subset, setup and hold at 500/500 ps)
+# and on the committed full Liberty (3 x 3 setup and hold, 3 pulse widths): no second
+# characterisation here. tests/libcheck.test checks the values against runs of its own.
+source [file join [file dirname [info script]] libread.tcl]
+proc sq_latch_dict {} {
+    foreach c [dict get [::job] liberty cells] {
+        if {[string match *lpflow_inputisolatch_1 [dict get $c name]]} { return $c }
     }
-    return $::sq_kit
+    error "the job's Liberty has no latch"
 }
-proc sq_run {} {
-    if {![info exists ::sq_result]} {
-        set kit [sq_kit]
-        set ::sq_result [usfx::seqchar::latch -kit $kit -netlist [dict get $kit cell_spice] \
-            -cell lpflow_inputisolatch_1 -subckt [dict get $kit library]__lpflow_inputisolatch_1 \
-            -ports $::ports -enable SLEEP_B -data D -output Q -dir [file join $::scratch sim] \
-            -workers 2 -vdd_v 1.8 -temp_c 25 -thresholds [usfx::kit::thresholds $kit tt_025C_1v80] \
-            -corner tt -index_1_ps {50} -index_2_ff {5} -constraint_index_ps {10 500} \
-            -mpw_index_ps {500} -constraint_load_ff 5 -degrade_pct 10 -rounds 10]
+proc sq_timing {cd pin type} {
+    foreach p [dict get $cd pins] {
+        if {[dict get $p name] ne $pin} continue
+        foreach t [dict get $p timing] {
+            if {[dict get $t timing_type] eq $type} { return $t }
+        }
     }
-    return $::sq_result
+    error "no $type arc on $pin"
 }
-test seqchar-sim-1 {plain netlist: what a timing engineer expects of the latch, and the result's shape} -constraints sim -body {
-    set r [sq_run]
-    set ea [dict get $r enable_arc]
-    set su [dict get $r setup]
-    set ho [dict get $r hold]
-    set out [list [dict keys $r] [dict keys $su] [dict keys [dict get $r mpw]] \
-        [dict get $su index_1_ps] [dict get $su index_2_ps] [dict get $ho timing_type] \
-        [dict get $r mpw index_1_ps] [dict get $su violation_delay_degrade_pct]]
-    # A rising_edge arc that moves Q both ways: non_unate, both edges measured.
-    lappend out [dict get $ea timing_sense] [dict get $ea timing_type] \
-        [lmap tab {cell_rise cell_fall rise_transition fall_transition} {expr {[dict get $ea $tab] > 0}}]
-    # setup + hold > 0 (a window of positive width) for each D edge at every pair.
+test seqchar-job-1 {the CI sample's latch: a non_unate rising_edge moving Q both ways, a setup/hold window of positive width for each D edge, the 500 ps pulse width its full ramp} -body {
+    set cd [sq_latch_dict]
+    set ea [sq_timing $cd Q rising_edge]
+    set su [sq_timing $cd D setup_falling]
+    set ho [sq_timing $cd D hold_falling]
+    set mp [sq_timing $cd SLEEP_B min_pulse_width]
+    set out [list [dict get $ea timing_sense] \
+        [lmap tab {cell_rise cell_fall rise_transition fall_transition} {
+            expr {[tcl::mathfunc::min {*}[join [dict get $ea $tab]]] > 0}}] \
+        [dict get $su index_1_ps] [dict get $su index_2_ps] [dict get $su violation_delay_degrade_pct]]
     foreach tab {rise_constraint fall_constraint} {
         lappend out [lmap rs [dict get $su $tab] rh [dict get $ho $tab] {
             lmap s $rs h $rh {expr {$s + $h > 0}}
         }]
     }
-    # A slower D needs more setup and less hold; a slower enable closes later: less
-    # setup, more hold.
+    set m [lindex [dict get $mp rise_constraint] 0]
+    lappend out [dict get $mp index_1_ps] [expr {abs($m - 500 / 0.6) < 1e-6 ? "triangle" : ($m > 500 / 0.6 ? "wider" : "narrower")}]
+} -result {non_unate {1 1 1 1} 500.0 500.0 10.0 1 1 500.0 triangle}
+test seqchar-job-2 {the full Liberty's 3 x 3 constraints: a slower D needs more setup and less hold, a slower enable less setup and more hold; windows of positive width} -body {
+    set lib [libread::read [file join $::usfx_root samples usfx_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set cd [libread::cell_of $lib sky130_fd_sc_hd__lpflow_inputisolatch_1]
+    set d [libread::pin_of $cd D]
+    foreach t [dict get $d timing] { set [dict get $t timing_type] $t }
+    set bad {}
     foreach tab {rise_constraint fall_constraint} {
-        set s [dict get $su $tab]
-        set h [dict get $ho $tab]
-        lappend out [list [expr {[lindex $s 0 1] > [lindex $s 0 0]}] [expr {[lindex $h 0 1] < [lindex $h 0 0]}] \
-            [expr {[lindex $s 1 0] < [lindex $s 0 0]}] [expr {[lindex $h 1 0] > [lindex $h 0 0]}]]
+        set s [dict get $setup_falling $tab]
+        set h [dict get $hold_falling $tab]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                if {[lindex $s $i $j] + [lindex $h $i $j] <= 0} { lappend bad "$tab $i $j: window" }
+                if {$j > 0 && !([lindex $s $i $j] > [lindex $s $i $j-1])} { lappend bad "$tab $i $j: setup with D" }
+                if {$j > 0 && !([lindex $h $i $j] < [lindex $h $i $j-1])} { lappend bad "$tab $i $j: hold with D" }
+                if {$i > 0 && !([lindex $s $i $j] < [lindex $s $i-1 $j])} { lappend bad "$tab $i $j: setup with SLEEP_B" }
+                if {$i > 0 && !([lindex $h $i $j] > [lindex $h $i-1 $j])} { lappend bad "$tab $i $j: hold with SLEEP_B" }
+            }
+        }
     }
-    # The pulse width at 500 ps is its full ramp, 833.33 ps, unless the triangle fails.
-    set m [lindex [dict get $r mpw rise_constraint] 0]
-    lappend out [expr {abs($m - 500 / 0.6) < 1e-6 ? "triangle" : ($m > 500 / 0.6 ? "wider" : "narrower")}]
-    # The bisection resolves to 0.5 ps or better, in the coarse round and 10 more.
-    lappend out [expr {[dict get $r search resolution_ps] <= 0.5}] [dict get $r search rounds]
-} -result {{enable_arc setup hold mpw search} {related_pin timing_type index_1_ps index_2_ps rise_constraint fall_constraint violation_delay_degrade_pct} {related_pin timing_type index_1_ps rise_constraint violation_delay_degrade_pct} {10 500} {10 500} hold_falling 500 10.0 non_unate rising_edge {1 1 1 1} {{1 1} {1 1}} {{1 1} {1 1}} {1 1 1 1} {1 1 1 1} triangle 1 11}
+    list [dict get $setup_falling index_1_ps] [dict get $hold_falling index_2_ps] $bad
+} -match approx -result {{10.0 500.0 1500.0} {10.0 500.0 1500.0} {}}
 
 file delete -force $::scratch
 cleanupTests

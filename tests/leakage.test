@@ -1,6 +1,6 @@
 # leakage.test -- leakage power of every input state: the pure procs (states, when
 # strings, the power sum and its sign convention, the judgement of one operating point),
-# and one ngspice run on the kit's plain netlists of four cells.
+# and the leakage the job wrote (its values against runs of their own: libcheck.test).
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::leakage
 

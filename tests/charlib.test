@@ -207,6 +207,18 @@ test charlib-assemble-2 {an arc whose output edge does not follow its input is a
         {0 {cell.sp.tpl w0/deck.cir} 1 {cell.sp.tpl w1/deck.cir}} {}
 } -returnCodes error -result {cell c arc A->Y input fall slew_ps=1 load_ff=1: output falls, so the arc is not negative_unate (deck cell.sp.tpl w1/deck.cir)}
 
+test charlib-coarse-1 {the step rule: a transition spanning fewer than 10 steps runs again at a twentieth of it; capacitance points are left out} -body {
+    set pts [list \
+        {pt 0 kind arc tstep_ps 10 tstop_ps 1000 m {transition_ps 100.0}} \
+        {pt 1 kind arc tstep_ps 10 tstop_ps 1000 m {transition_ps 99.99}} \
+        {pt 2 kind maxcap tstep_ps 1 tstop_ps 1000 m {transition_ps 6.357}} \
+        {pt 3 kind cap tstep_ps 10 tstop_ps 1000 m 1.5}]
+    usfx::charlib::coarse $pts
+} -match approx -result {{1 4.99} {2 0.317}}
+test charlib-refine-1 {a refined point keeps its end, in whole steps, and drops its measurement} -body {
+    usfx::charlib::refine {pt 1 kind arc tstep_ps 10 tstop_ps 1000 m {transition_ps 99.99}} 4.99
+} -match approx -result {pt 1 kind arc tstep_ps 4.99 tstop_ps 1002.99}
+
 # Sweep points of an inverting arc (A->Y): transitions 10 ps per fF of load, the rising
 # output (input fall) 1.5x the falling one.
 proc sweep_points {loads {first_pt 2}} {

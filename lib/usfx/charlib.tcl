@@ -71,6 +71,13 @@ namespace eval ::usfx::charlib {
     variable maxcap_settle_top_ps 4500.0
     # max_capacitance is rounded down to this (fF).
     variable maxcap_round_ff 0.001
+    # The step rule (window sizes a point's step from its load, for the weakest cells): an
+    # output transition (20-80%) must span at least min_steps_per_transition steps; a point
+    # that ran coarser runs once more at its transition / fine_steps_per_transition (coarse,
+    # refine). Measured on isobufsrc_8's SLEEP->X: a 30 ps fall_transition at 44.5 fF ran
+    # at the rule's 10 ps step read 30.25 ps, 2.1% above runs at 0.1-4 ps (29.63 ps).
+    variable min_steps_per_transition 10
+    variable fine_steps_per_transition 20
     # Sequential arcs of a latch (usfx::seqchar): the load on the output during the
     # constraint and pulse-width runs (fF: index_2's third kit point of the latch's Q, a
     # fan-out of about two inputs), the push-out criterion (the kit header's
@@ -955,34 +962,70 @@ proc ::usfx::charlib::run_cell {args} {
     set values [::usfx::charlib::deck_values [dict create models_file [dict get $kit models_file] \
         corner $corner netlist [file normalize $netlist] subckt $subckt cell $cell ports $ports \
         outputs $outputs vdd_v $vdd_v temp_c $temp_c thresholds $thresholds]]
+    set probes {}
+    foreach p $inputs { lappend probes [::usfx::charlib::node $p] [::usfx::charlib::cur_node $p] }
+    foreach p [dict get $r outputs] { lappend probes [::usfx::charlib::node $p] }
+    set ctx [dict create cell $cell arcs $arcs vdd_v $vdd_v thresholds $thresholds values $values \
+        inputs $inputs probes $probes workers $workers]
+    # Every point once; then the points whose output edge the step resolves too coarsely
+    # (coarse) once more at a finer step; none may be left coarse after that.
+    set where [dict create]
+    foreach {round rdir} [list "" $dir fine [file join $dir fine]] {
+        set todo [expr {$round eq "" ? $pts
+                        : [lmap ns [::usfx::charlib::coarse $pts] {::usfx::charlib::refine [lindex $pts [lindex $ns 0]] [lindex $ns 1]}]}]
+        if {![llength $todo]} break
+        dict for {n got} [::usfx::charlib::Simulate $ctx $todo $rdir $round] {
+            set p [lindex $todo [lsearch -exact -index 1 $todo $n]]
+            dict set p m [dict get $got m]
+            lset pts $n $p
+            dict set where $n [dict get $got deck]
+        }
+    }
+    foreach ns [::usfx::charlib::coarse $pts] {
+        set p [lindex $pts [lindex $ns 0]]
+        ::usfx::fail CHAR "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]: the output transition [::usfx::fmt 2 [dict get $p m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps (deck [dict get $where [dict get $p pt]])"
+    }
+    return [::usfx::charlib::assemble $cell $arcs $caps $pts $where $max_transition_ps]
+}
+
+# usfx::charlib::Simulate (internal) --
+#   Purpose: run points of a cell (any subset of its points, each its own block) in one
+#            usfx::ngspice::run call and measure each.
+#   Arguments: ctx (dict cell arcs vdd_v thresholds values inputs probes workers), pts,
+#              dir (run folder), label (names the round in messages: "" or e.g. fine).
+#   Result: dict pt -> dict m (measure_arc's or measure_cap's dict) deck (its deck).
+#           Errors name the cell, the point and the deck.
+proc ::usfx::charlib::Simulate {ctx pts dir label} {
+    dict with ctx {}
     set blocks [::usfx::charlib::blocks $pts]
-    set name cell.sp.tpl
+    set tpl cell.sp.tpl
+    set name [string trim "$tpl $label"]
     # Which worker's deck runs each point: run shares blocks the same way.
     set where [dict create]
     set w 0
     foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
-        foreach ib $wb { dict set where [lindex $ib 0] "$name w$w/deck.cir" }
+        foreach ib $wb { dict set where [dict get [lindex $pts [lindex $ib 0]] pt] "$name w$w/deck.cir" }
         incr w
     }
-    set probes {}
-    foreach p $inputs { lappend probes [::usfx::charlib::node $p] [::usfx::charlib::cur_node $p] }
-    foreach p [dict get $r outputs] { lappend probes [::usfx::charlib::node $p] }
     if {[catch {
-        ::usfx::ngspice::run -dir $dir -name $name -template [::usfx::deck::read $name] \
+        ::usfx::ngspice::run -dir $dir -name $name -template [::usfx::deck::read $tpl] \
             -values $values -blocks $blocks -params [::usfx::charlib::params $inputs] \
             -probes $probes -meas {} -workers $workers
     } res opts]} {
         set prefix "cell $cell"
-        if {[regexp {pt=(\d+)} $res -> n] && $n < [llength $pts]} {
-            set p [lindex $pts $n]
-            append prefix " [dict get $p what] [::usfx::charlib::point_name $p]"
+        if {[regexp {pt=(\d+)} $res -> n]} {
+            set k [lsearch -exact -index 1 $pts $n]
+            if {$k >= 0} {
+                set p [lindex $pts $k]
+                append prefix " [dict get $p what] [::usfx::charlib::point_name $p]"
+            }
         }
         return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
     }
-    set measured {}
+    set out [dict create]
     foreach one $res {
         set n [expr {int([dict get $one params pt])}]
-        set p [lindex $pts $n]
+        set p [lindex $pts [lsearch -exact -index 1 $pts $n]]
         set what "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]"
         set wave [dict get $one wave]
         if {[catch {
@@ -997,15 +1040,45 @@ proc ::usfx::charlib::run_cell {args} {
         } m]} {
             ::usfx::fail CHAR "$m (deck [dict get $where $n])"
         }
-        dict set p m $m
-        lset pts $n $p
+        dict set out $n [dict create m $m deck [dict get $where $n]]
     }
     foreach p $pts {
-        if {![dict exists $p m]} {
+        if {![dict exists $out [dict get $p pt]]} {
             ::usfx::fail CHAR "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]: no result (deck [dict get $where [dict get $p pt]])"
         }
     }
-    return [::usfx::charlib::assemble $cell $arcs $caps $pts $where $max_transition_ps]
+    return $out
+}
+
+# usfx::charlib::coarse --
+#   Purpose: THE step rule's check, after a point ran: the points whose output transition
+#            (20-80%) spans fewer than min_steps_per_transition of their time steps, with
+#            the step they run again at (the transition over fine_steps_per_transition,
+#            three significant digits, rounded down). Pure.
+#   Arguments: pts (measured points: key m with transition_ps; capacitance points, which
+#              measure no output edge, are left out).
+#   Result: list of {pt step_ps}.
+proc ::usfx::charlib::coarse {pts} {
+    variable min_steps_per_transition
+    variable fine_steps_per_transition
+    set out {}
+    foreach p $pts {
+        if {[dict get $p kind] ni {arc maxcap}} continue
+        set t [dict get $p m transition_ps]
+        if {[dict get $p tstep_ps] * $min_steps_per_transition <= $t} continue
+        set step [expr {$t / $fine_steps_per_transition}]
+        set e [expr {int(floor(log10($step))) - 2}]
+        lappend out [list [dict get $p pt] [expr {floor($step / 10.0 ** $e) * 10.0 ** $e}]]
+    }
+    return $out
+}
+
+# usfx::charlib::refine --
+#   Purpose: a point with a finer time step (ps) and the same end, rounded up to a whole
+#            number of steps; its measurement is dropped. Pure.
+proc ::usfx::charlib::refine {p step_ps} {
+    set stop [expr {round(ceil([dict get $p tstop_ps] / $step_ps)) * $step_ps}]
+    return [dict remove [dict merge $p [dict create tstep_ps $step_ps tstop_ps $stop]] m]
 }
 
 # usfx::charlib::Common (internal) --

@@ -199,7 +199,7 @@ test samples-liberty-1 {the CI sample's Liberty holds a subset of the full Liber
     }
     list [dict size [dict get $sub cells]] [expr {$n > 0}] [subset_disagreements $sub $full]
 } -result {8 1 {}}
-test samples-liberty-2 {the subset comparison sees a moved value, a point the full table lacks and a changed sense} -body {
+test samples-liberty-2 {the subset comparison passes a value moved by 0.09% and sees one moved by 0.2%, a point the full table lacks and a changed sense} -body {
     set full [libread::read $::full_lib]
     set cn [lindex [dict keys [dict get $full cells]] 0]
     set c [dict get $full cells $cn]
@@ -210,14 +210,17 @@ test samples-liberty-2 {the subset comparison sees a moved value, a point the fu
     set rows [dict get $t cell_rise]
     lset rows 0 0 [expr {[lindex $rows 0 0] * 1.002}]
     set moved [dict replace $t cell_rise $rows]
+    set rows [dict get $t cell_rise]
+    lset rows 0 0 [expr {[lindex $rows 0 0] * 1.0009 + 0.0}]
+    set inside [dict replace $t cell_rise $rows]
     set lacks [dict replace $t index_1_ps [lreplace [dict get $t index_1_ps] 0 0 [expr {[lindex [dict get $t index_1_ps] 0] * 1.01}]]]
     set sense [dict replace $t timing_sense [expr {[dict get $t timing_sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]]
-    lmap bad [list $moved $lacks $sense] {
+    lmap bad [list $inside $moved $lacks $sense] {
         set q [dict replace $p timing [list $bad]]
         set one [dict replace $c pins [list $q]]
         llength [subset_disagreements [dict create cells [dict create $cn $one]] $full]
     }
-} -result {1 4 1}
+} -result {0 1 4 1}
 
 # The full Liberty's limits: every delay table reaches max_transition in index_1 and the
 # output's max_capacitance in index_2 (nothing inside the limits is extrapolated), and no

@@ -84,7 +84,7 @@ namespace eval ::usfx::charlib {
     # violation_delay_degrade_pct) and the bisection rounds (a count).
     variable seq_load_ff 3.43455
     variable seq_degrade_pct 10.0
-    variable seq_rounds 12
+    variable seq_rounds 10
     # Supply pins: their pg_type and, for the power and ground rails, their bias pin.
     # Signal pins relate to KAPWR where the cell has it (the kapwr cells' keep-alive rail
     # powers their logic), else to VPWR; to VGND always.

@@ -63,7 +63,9 @@ namespace eval ::usfx::config {
     # model_tstep_ps: the step of the runs whose delays the SDF carries (the driver's and
     # the wire's; study::model_points). The wire's is a difference of two crossings, under
     # 1 ps in the hold view of a strong driver: on isobufsrc_8's 430 um net at the hold
-    # floor it is 0.861 ps at the study's 10 ps step, 0.797 ps at 2 ps and 0.793 ps at 0.5 ps.
+    # floor it is 0.861 ps at the study's 10 ps step, 0.788 ps at 5 ps, 0.797 ps at 2 ps
+    # and 0.793 ps at 0.5 ps; over the 15 folded runs of that net's independent deck the
+    # 5 ps step stays within 0.03 ps of the 0.5 ps one (10 ps: up to 0.07 ps).
     # Settling of a net run after its last input: settle_base_ps plus, per fF of the
     # victim's load, settle_transitions x max_transition / the driver's characterised
     # max_capacitance (the flow), or settle_ps_per_ff where no Liberty is characterised
@@ -82,7 +84,7 @@ namespace eval ::usfx::config {
         under poly
         segments 10
         tstep_ps 10
-        model_tstep_ps 2
+        model_tstep_ps 5
         settle_base_ps 1000
         settle_ps_per_ff 40
         settle_transitions 2

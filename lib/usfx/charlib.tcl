@@ -81,7 +81,9 @@ namespace eval ::usfx::charlib {
     # Sequential arcs of a latch (usfx::seqchar): the load on the output during the
     # constraint and pulse-width runs (fF: index_2's third kit point of the latch's Q, a
     # fan-out of about two inputs), the push-out criterion (the kit header's
-    # violation_delay_degrade_pct) and the bisection rounds (a count).
+    # violation_delay_degrade_pct) and the bisection rounds (a count: after seqchar's
+    # coarse round of 9 offsets, 10 halvings close every bracket to 0.75 ps or less, 0.73
+    # ps at the slowest transitions, 1500/1500 ps).
     variable seq_load_ff 3.43455
     variable seq_degrade_pct 10.0
     variable seq_rounds 10

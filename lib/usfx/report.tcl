@@ -315,7 +315,7 @@ proc ::usfx::report::cells_text {libd file ycells} {
         the smallest time from the closing 50% to the data's 50% at which Q stays within 10% of VDD of the value it\
         holds (a closing edge has no output transition to push out); min_pulse_width is the narrowest enable pulse\
         whose enable->Q delay is at most 10% longer than a long pulse's, never below a full ramp (found by\
-        bisection)." "  "]
+        bisection: a coarse round of 9 offsets, then 10 halvings, to 0.75 ps or better)." "  "]
     set t {}
     foreach c [dict get $libd cells] {
         set vals [lmap l [dict get $c leakage] {dict get $l value_nw}]

@@ -11,7 +11,7 @@
     (INSTANCE drv_inputiso0p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (112.783::583.828) (150.444::482.503))
+        (IOPATH A X (112.848::583.848) (150.395::482.496))
       )
     )
   )
@@ -20,7 +20,7 @@
     (INSTANCE drv_inputiso0p_1_285um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (115.547::978.345) (152.487::639.696))
+        (IOPATH A X (115.608::978.359) (152.433::639.685))
       )
     )
   )
@@ -29,7 +29,7 @@
     (INSTANCE drv_inputiso1p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (85.288::552.423) (219.045::570.372))
+        (IOPATH A X (85.388::552.436) (219.006::570.368))
       )
     )
   )
@@ -38,7 +38,7 @@
     (INSTANCE drv_inputiso1p_1_285um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (91.350::947.001) (221.796::730.078))
+        (IOPATH A X (91.446::947.008) (221.743::730.079))
       )
     )
   )
@@ -47,7 +47,7 @@
     (INSTANCE drv_isobufsrc_1_70um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (115.486::588.362) (130.571::377.074))
+        (IOPATH A X (115.571::588.381) (130.533::377.081))
       )
     )
   )
@@ -56,7 +56,7 @@
     (INSTANCE drv_isobufsrc_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (117.992::990.605) (131.497::455.160))
+        (IOPATH A X (118.071::990.616) (131.458::455.165))
       )
     )
   )
@@ -65,7 +65,7 @@
     (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (138.973::507.788) (145.022::343.834))
+        (IOPATH A X (138.983::507.815) (144.952::343.825))
       )
     )
   )
@@ -74,7 +74,7 @@
     (INSTANCE drv_isobufsrc_8_865um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (165.971::742.023) (145.789::353.904))
+        (IOPATH A X (165.985::742.052) (145.701::353.911))
       )
     )
   )
@@ -83,7 +83,7 @@
     (INSTANCE drv_clkbufkapwr_4_525um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (134.293::563.613) (135.067::453.153))
+        (IOPATH A X (134.291::563.627) (135.026::453.156))
       )
     )
   )
@@ -92,7 +92,7 @@
     (INSTANCE drv_clkbufkapwr_4_1055um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (161.876::823.444) (138.006::543.404))
+        (IOPATH A X (161.873::823.455) (137.960::543.404))
       )
     )
   )
@@ -101,16 +101,16 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.244::3.641) (0.223::3.188))
-        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (0.535::14.388) (0.491::12.949))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.242::3.643) (0.222::3.236))
-        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (0.598::14.389) (0.495::13.019))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.125::0.971) (0.106::0.833))
-        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.259::3.619) (0.221::3.190))
-        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (2.202::32.145) (0.787::14.767))
-        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (10.543::124.464) (1.936::48.556))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (3.695::47.908) (1.024::29.628))
-        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (15.610::184.805) (2.598::111.598))
+        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.239::3.641) (0.218::3.186))
+        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (0.541::14.385) (0.496::12.950))
+        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.246::3.641) (0.224::3.237))
+        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (0.597::14.389) (0.494::13.020))
+        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.126::0.970) (0.105::0.834))
+        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.257::3.619) (0.221::3.192))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (2.225::32.145) (0.768::14.776))
+        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (10.550::124.464) (1.933::48.584))
+        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (3.707::47.907) (1.015::29.629))
+        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (15.615::184.805) (2.599::111.599))
       )
     )
   )

@@ -11,7 +11,7 @@
     (INSTANCE drv_inputiso0p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (178.546::583.010) (308.845::482.605))
+        (IOPATH A X (178.590::583.031) (308.824::482.598))
       )
     )
   )
@@ -20,7 +20,7 @@
     (INSTANCE drv_inputiso1p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (150.816::551.605) (367.182::570.372))
+        (IOPATH A X (150.880::551.618) (367.161::570.368))
       )
     )
   )
@@ -29,7 +29,7 @@
     (INSTANCE drv_isobufsrc_1_70um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (173.798::587.637) (282.726::377.420))
+        (IOPATH A X (173.837::587.656) (282.702::377.427))
       )
     )
   )
@@ -38,7 +38,7 @@
     (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (223.112::507.701) (301.202::343.436))
+        (IOPATH A X (223.151::507.727) (301.126::343.426))
       )
     )
   )
@@ -47,7 +47,7 @@
     (INSTANCE drv_clkbufkapwr_4_525um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (231.330::563.511) (288.530::454.389))
+        (IOPATH A X (231.345::563.525) (288.520::454.392))
       )
     )
   )
@@ -56,11 +56,11 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.243::3.634) (0.222::3.190))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.242::3.636) (0.222::3.236))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.126::0.969) (0.106::0.836))
-        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (1.676::32.136) (0.797::14.585))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (2.778::47.894) (1.031::29.883))
+        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.242::3.633) (0.228::3.188))
+        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.244::3.635) (0.221::3.237))
+        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.123::0.969) (0.107::0.837))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (1.677::32.136) (0.788::14.594))
+        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (2.784::47.893) (1.035::29.884))
       )
     )
   )

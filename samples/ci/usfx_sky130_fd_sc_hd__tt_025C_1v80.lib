@@ -555,18 +555,18 @@ library ("usfx_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_fall ("delay_template_4x3") {
                     index_1 ("0.0230506, 0.1224740, 0.6507430, 1.5000000");
                     index_2 ("0.0047186, 0.0445300, 0.4202370");
-                    values ("0.1354118, 0.1617996, 0.3245723", \
-                        "0.1802240, 0.2071344, 0.3698741", \
-                        "0.3916328, 0.4237593, 0.5918845", \
-                        "0.6139390, 0.6560074, 0.8403101");
+                    values ("0.1354118, 0.1623061, 0.3245723", \
+                        "0.1802240, 0.2071489, 0.3698741", \
+                        "0.3916328, 0.4237922, 0.5918845", \
+                        "0.6139390, 0.6560464, 0.8403101");
                 }
                 fall_transition ("delay_template_4x3") {
                     index_1 ("0.0230506, 0.1224740, 0.6507430, 1.5000000");
                     index_2 ("0.0047186, 0.0445300, 0.4202370");
-                    values ("0.0297859, 0.0529073, 0.2409180", \
-                        "0.0298383, 0.0530728, 0.2408822", \
-                        "0.0423020, 0.0648655, 0.2436366", \
-                        "0.0622212, 0.0892250, 0.2550030");
+                    values ("0.0297859, 0.0523418, 0.2409180", \
+                        "0.0298383, 0.0523630, 0.2408822", \
+                        "0.0423020, 0.0643177, 0.2436366", \
+                        "0.0622212, 0.0889113, 0.2550030");
                 }
             }
             timing () {
@@ -592,16 +592,16 @@ library ("usfx_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_fall ("delay_template_4x3") {
                     index_1 ("0.0230506, 0.1224740, 0.6507430, 1.5000000");
                     index_2 ("0.0047186, 0.0445300, 0.4202370");
-                    values ("0.0192885, 0.0357964, 0.1868915", \
-                        "0.0341160, 0.0675725, 0.2251429", \
+                    values ("0.0192909, 0.0360354, 0.1868915", \
+                        "0.0341160, 0.0677352, 0.2251429", \
                         "0.0298907, 0.1157960, 0.4143359", \
                         "-0.0223273, 0.1148109, 0.5894414");
                 }
                 fall_transition ("delay_template_4x3") {
                     index_1 ("0.0230506, 0.1224740, 0.6507430, 1.5000000");
                     index_2 ("0.0047186, 0.0445300, 0.4202370");
-                    values ("0.0096294, 0.0302537, 0.2281345", \
-                        "0.0262632, 0.0478144, 0.2280582", \
+                    values ("0.0095981, 0.0296486, 0.2281345", \
+                        "0.0262632, 0.0470512, 0.2280582", \
                         "0.0817463, 0.1305599, 0.3124138", \
                         "0.1479749, 0.2253409, 0.4988068");
                 }
@@ -854,7 +854,7 @@ library ("usfx_sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("constraint_template_1x1") {
                     index_1 ("0.5000000");
                     index_2 ("0.5000000");
-                    values ("-0.0977376");
+                    values ("-0.0976563");
                 }
                 fall_constraint ("constraint_template_1x1") {
                     index_1 ("0.5000000");
@@ -869,12 +869,12 @@ library ("usfx_sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("constraint_template_1x1") {
                     index_1 ("0.5000000");
                     index_2 ("0.5000000");
-                    values ("0.1276855");
+                    values ("0.1279297");
                 }
                 fall_constraint ("constraint_template_1x1") {
                     index_1 ("0.5000000");
                     index_2 ("0.5000000");
-                    values ("-0.2116699");
+                    values ("-0.2115885");
                 }
             }
         }

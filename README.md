@@ -80,7 +80,7 @@ tables' last load, 420 fF, where the tables end).
   capacitances, max_capacitance, pg pins and the leakage of every state (the bleeder's SHORT
   state draws 95 uW from VPWR, its other state 3 fW). Setup at SLEEP_B and D transitions of 10
   ps: -10.5 ps for a rising D, 226.9 ps for a falling D; hold 33.6 ps and -176.5 ps; the
-  narrowest SLEEP_B pulse 227.9 ps. Against the kit's shipped tables the pull-up (rise) tables
+  narrowest SLEEP_B pulse 228.0 ps. Against the kit's shipped tables the pull-up (rise) tables
   are 10-22% off in median (GAPS liberty.extracted; issue 9).
 - The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
   aggressor: it is 26-28% optimistic at the setup extremes of the weak drivers.

@@ -26,11 +26,15 @@ the kit under `$PDK_ROOT`):
 `tests/run` ends with `N passed, N failed`; `.ci/run` prints the gap list and calls it. The
 tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
 every driver at the shorter of its two lengths, one training slew pair and the held-out pair,
-both edges and directions), so they also write the models; its points are points of the full
-matrix, and tests/samples.test compares them with samples/. Measured here: the full matrix (`bin/usfx run`, 2609 coupled points) takes 7.5
-minutes on 7 workers of an 8-core machine (29 CPU-minutes); `taskset -c 0,1 bash .ci/run` on a
-clean clone with an empty HOME takes 8.7 minutes (620 tests; the CI sample's job runs once
-and every test file shares it).
+both edges and directions, and the Liberty at a fixed subset of the kit's index points: 4 x 3
+delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold at 500/500 ps,
+the pulse width at 500 ps), so they also write the models; its points are points of the full
+matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
+compares both with samples/. Measured here: the full matrix (`bin/usfx run`, 2608 coupled
+points, the Liberty's eight cells on the kit's 7 x 7 points) takes 16 minutes on 5 workers of
+an 8-core machine (54 CPU-minutes; the Liberty 6 of the 16 minutes); `taskset -c 0,1 bash
+.ci/run` on a clean clone with an empty HOME takes 13.3 minutes (760 tests; the CI sample's
+job, about 10 minutes of it, runs once and every test file shares it).
 
 Other commands:
 

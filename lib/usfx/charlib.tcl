@@ -1061,18 +1061,26 @@ proc ::usfx::charlib::Simulate {ctx pts dir label} {
 #              measure no output edge, are left out).
 #   Result: list of {pt step_ps}.
 proc ::usfx::charlib::coarse {pts} {
-    variable min_steps_per_transition
     variable fine_steps_per_transition
     set out {}
     foreach p $pts {
         if {[dict get $p kind] ni {arc maxcap}} continue
         set t [dict get $p m transition_ps]
-        if {[dict get $p tstep_ps] * $min_steps_per_transition <= $t} continue
+        if {[::usfx::charlib::resolved [dict get $p tstep_ps] $t]} continue
         set step [expr {$t / $fine_steps_per_transition}]
         set e [expr {int(floor(log10($step))) - 2}]
         lappend out [list [dict get $p pt] [expr {floor($step / 10.0 ** $e) * 10.0 ** $e}]]
     }
     return $out
+}
+
+# usfx::charlib::resolved --
+#   Purpose: THE step rule: does a time step (ps) resolve an output transition (ps, 20-80%)
+#            by at least min_steps_per_transition steps? Pure. (usfx::seqchar applies it
+#            to the latch's enable arc.)
+proc ::usfx::charlib::resolved {step_ps transition_ps} {
+    variable min_steps_per_transition
+    return [expr {$step_ps * $min_steps_per_transition <= $transition_ps}]
 }
 
 # usfx::charlib::refine --

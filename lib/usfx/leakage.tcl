@@ -188,8 +188,7 @@ proc ::usfx::leakage::logic {fn values what} {
 
 # usfx::leakage::functions --
 #   Purpose: the Liberty functions of a cell's outputs from its characterisation plan
-#            (usfx::charlib::plan), or empty for a cell without a plan. Pure (it loads
-#            usfx::charlib when first run).
+#            (usfx::charlib::plan), or empty for a cell without a plan. Pure.
 #   Result: dict output pin -> function.
 proc ::usfx::leakage::functions {cell} {
     if {![dict exists $::usfx::charlib::plans $cell]} { return {} }
@@ -261,9 +260,6 @@ proc ::usfx::leakage::output_driver {text subckt cell pin} {
     return [lindex $g 0]
 }
 
-# usfx::leakage::pin_node --
-#   Purpose: deck node of a signal pin (pin_NAME, lower case, as usfx::charlib::node). Pure.
-proc ::usfx::leakage::pin_node {pin} { return "pin_[string tolower $pin]" }
 # usfx::leakage::supply_cur_node --
 #   Purpose: deck node whose voltage is the current a supply port's source delivers
 #            (1 V = 1 nA). Pure.
@@ -290,7 +286,7 @@ proc ::usfx::leakage::deck_values {d} {
     foreach pin [dict get $r inputs] {
         set l [string tolower $pin]
         lappend pp ".param v_$l=0"
-        lappend ins "Vin_$l [::usfx::leakage::pin_node $pin] 0 {v_$l}"
+        lappend ins "Vin_$l [::usfx::charlib::node $pin] 0 {v_$l}"
         lappend ins "Bin_$l [::usfx::leakage::input_cur_node $pin] 0 V={-i(Vin_$l)*1e9}"
     }
     set sups {}
@@ -305,7 +301,7 @@ proc ::usfx::leakage::deck_values {d} {
         set l [string tolower $pin]
         lappend pp ".param n_$l=0"
         lappend ns "* $pin is held at n_$l volts: its pin and its driving inverter's input $net."
-        lappend ns ".nodeset v([::usfx::leakage::pin_node $pin])={n_$l}"
+        lappend ns ".nodeset v([::usfx::charlib::node $pin])={n_$l}"
         lappend ns ".nodeset v(xdut.[string tolower $net])={vdd_v-n_$l}"
     }
     set nodes {}
@@ -313,7 +309,7 @@ proc ::usfx::leakage::deck_values {d} {
         if {[dict exists $r supplies $p]} {
             lappend nodes sup_[string tolower $p]
         } else {
-            lappend nodes [::usfx::leakage::pin_node $p]
+            lappend nodes [::usfx::charlib::node $p]
         }
     }
     return [dict create \
@@ -366,7 +362,7 @@ proc ::usfx::leakage::judge {cell state wave supply_v outputs functions vdd_v wh
     set tol [expr {$rail_tol * $vdd_v}]
     set output_v [dict create]
     foreach pin $outputs {
-        set v [dict get $wave [::usfx::leakage::pin_node $pin]]
+        set v [dict get $wave [::usfx::charlib::node $pin]]
         set ends [list [lindex $v 0] [lindex $v end]]
         dict set output_v $pin [lindex $v 0]
         if {[dict exists $state $pin]} {
@@ -506,7 +502,7 @@ proc ::usfx::leakage::cell {args} {
         foreach ib $wb { dict set where [lindex $ib 0] "$deck_name w$k/deck.cir" }
         incr k
     }
-    set probes [lmap p [dict get $r outputs] {::usfx::leakage::pin_node $p}]
+    set probes [lmap p [dict get $r outputs] {::usfx::charlib::node $p}]
     foreach p [dict keys $supply_v] { lappend probes [::usfx::leakage::supply_cur_node $p] }
     foreach p $inputs { lappend probes [::usfx::leakage::input_cur_node $p] }
     if {[catch {

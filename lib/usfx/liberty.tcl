@@ -176,10 +176,17 @@ proc ::usfx::liberty::Table {kind template idx1 idx2 n1 n2 rows where indent} {
         foreach v $row { lappend vals [Num $v "$w row $i" ::usfx::ps2ns] }
         lappend lines "\"[join $vals {, }]\""
     }
+    return [Group $kind $template [list index_1 $idx1 index_2 $idx2] $lines $indent]
+}
+
+# usfx::liberty::Group --
+#   Purpose: the text of one table group from its formatted indexes and value lines.
+#   Arguments: kind, template, indexes (list of index name and formatted string), lines
+#              (formatted rows, quoted), indent.
+proc ::usfx::liberty::Group {kind template indexes lines indent} {
     set pad [string repeat " " $indent]
     set t "$pad$kind (\"$template\") \{\n"
-    append t "$pad    index_1 (\"$idx1\");\n"
-    append t "$pad    index_2 (\"$idx2\");\n"
+    foreach {name idx} $indexes { append t "$pad    $name (\"$idx\");\n" }
     append t "$pad    values ([join $lines ", \\\n$pad        "]);\n"
     append t "$pad\}\n"
     return $t
@@ -202,12 +209,7 @@ proc ::usfx::liberty::Table1 {kind template idx1 n1 values where indent} {
         incr i
         lappend vals [Num $v "$w point $i" ::usfx::ps2ns]
     }
-    set pad [string repeat " " $indent]
-    set t "$pad$kind (\"$template\") \{\n"
-    append t "$pad    index_1 (\"$idx1\");\n"
-    append t "$pad    values (\"[join $vals {, }]\");\n"
-    append t "$pad\}\n"
-    return $t
+    return [Group $kind $template [list index_1 $idx1] [list "\"[join $vals {, }]\""] $indent]
 }
 
 # usfx::liberty::TemplateName --

@@ -18,7 +18,9 @@
 #     D = !v (Q = !v); the enable falls (fast_ps) and closes it; D goes to v (fast_ps);
 #     the enable rises with transition s (index_1). Delay = enable 50% -> Q 50%, Q's
 #     first crossing; transition = Q's 20-80%; cell_rise from v = 1, cell_fall from v = 0;
-#     load = index_2. Q must make the edge of v and cross its 50% once.
+#     load = index_2. Q must make the edge of v and cross its 50% once, and its transition
+#     must span usfx::charlib's min_steps_per_transition steps (charlib::resolved), else
+#     the point is an error.
 #   - Push-out limit [limit_ps]: a delay passes when it is at most (1 + degrade_pct/100)
 #     times its reference delay (degrade_pct: the kit header's
 #     violation_delay_degrade_pct, 10).
@@ -1026,9 +1028,12 @@ proc ::usfx::seqchar::latch {args} {
         if {[catch {
             switch -- [dict get $p kind] {
                 arc {
-                    dict set arcs [list $v [dict get $p i] [dict get $p j]] \
-                        [::usfx::seqchar::judge_arc $wave $en_node $q_node $v \
-                             [dict get $p stim held_until_ps] $vdd_v $thresholds $what]
+                    set m [::usfx::seqchar::judge_arc $wave $en_node $q_node $v \
+                               [dict get $p stim held_until_ps] $vdd_v $thresholds $what]
+                    if {![::usfx::charlib::resolved [dict get $p tstep_ps] [dict get $m transition_ps]]} {
+                        ::usfx::fail CHAR "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps"
+                    }
+                    dict set arcs [list $v [dict get $p i] [dict get $p j]] $m
                 }
                 dref {
                     dict set dref [list [dict get $p d_ps] $v] \

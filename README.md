@@ -33,8 +33,10 @@ matrix and its Liberty values the full Liberty's at the same points, and tests/s
 compares both with samples/. Measured here: the full matrix (`bin/usfx run`, 2608 coupled
 points, the Liberty's eight cells on the kit's 7 x 7 points) takes 16 minutes on 5 workers of
 an 8-core machine (54 CPU-minutes; the Liberty 6 of the 16 minutes); `taskset -c 0,1 bash
-.ci/run` on a clean clone with an empty HOME takes 13.3 minutes (760 tests; the CI sample's
-job, about 10 minutes of it, runs once and every test file shares it).
+.ci/run` on a clean clone with an empty HOME took 13.3 and 20.3 minutes in two runs of the
+same tree on this shared machine (760 tests; the CI sample's job, 10 to 15 minutes of it, runs
+once and every test file shares it). The job's largest parts are the study and the latch's
+bisection rounds, each of which reloads the models (issue 10's persistent workers).
 
 Other commands:
 

@@ -11,7 +11,7 @@
     (INSTANCE drv_inputiso0p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (112.848::583.848) (150.395::482.496))
+        (IOPATH A X (108.416::583.848) (114.341::482.496))
       )
     )
   )
@@ -20,7 +20,7 @@
     (INSTANCE drv_inputiso0p_1_285um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (115.608::978.359) (152.433::639.685))
+        (IOPATH A X (118.135::978.359) (113.215::639.685))
       )
     )
   )
@@ -29,7 +29,7 @@
     (INSTANCE drv_inputiso1p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (85.388::552.436) (219.006::570.368))
+        (IOPATH A X (87.020::552.436) (169.984::570.368))
       )
     )
   )
@@ -38,7 +38,7 @@
     (INSTANCE drv_inputiso1p_1_285um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (91.446::947.008) (221.743::730.079))
+        (IOPATH A X (97.253::947.008) (173.089::730.079))
       )
     )
   )
@@ -47,7 +47,7 @@
     (INSTANCE drv_isobufsrc_1_70um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (115.571::588.381) (130.533::377.081))
+        (IOPATH A X (95.071::588.381) (107.250::377.081))
       )
     )
   )
@@ -56,7 +56,7 @@
     (INSTANCE drv_isobufsrc_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (118.071::990.616) (131.458::455.165))
+        (IOPATH A X (96.620::990.616) (95.927::455.165))
       )
     )
   )
@@ -65,7 +65,7 @@
     (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (138.983::507.815) (144.952::343.825))
+        (IOPATH A X (138.405::507.815) (132.897::343.825))
       )
     )
   )
@@ -74,7 +74,7 @@
     (INSTANCE drv_isobufsrc_8_865um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (165.985::742.052) (145.701::353.911))
+        (IOPATH A X (161.876::742.052) (129.507::353.911))
       )
     )
   )
@@ -83,7 +83,7 @@
     (INSTANCE drv_clkbufkapwr_4_525um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (134.291::563.627) (135.026::453.156))
+        (IOPATH A X (133.472::563.627) (117.035::453.156))
       )
     )
   )
@@ -92,7 +92,7 @@
     (INSTANCE drv_clkbufkapwr_4_1055um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (161.873::823.455) (137.960::543.404))
+        (IOPATH A X (155.079::823.455) (128.004::543.404))
       )
     )
   )
@@ -101,16 +101,16 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.239::3.641) (0.218::3.186))
-        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (0.541::14.385) (0.496::12.950))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.246::3.641) (0.224::3.237))
-        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (0.597::14.389) (0.494::13.020))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.126::0.970) (0.105::0.834))
-        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.257::3.619) (0.221::3.192))
-        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (2.225::32.145) (0.768::14.776))
-        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (10.550::124.464) (1.933::48.584))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (3.707::47.907) (1.015::29.629))
-        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (15.615::184.805) (2.599::111.599))
+        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.579::3.641) (0.028::3.186))
+        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (1.745::14.385) (0.002::12.950))
+        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.616::3.641) (0.004::3.237))
+        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (1.766::14.389) (0.004::13.020))
+        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.193::0.970) (0.175::0.834))
+        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.460::3.619) (0.002::3.192))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (4.883::32.145) (3.379::14.776))
+        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (17.429::124.464) (3.194::48.584))
+        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (7.321::47.907) (0.003::29.629))
+        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (25.692::184.805) (0.141::111.599))
       )
     )
   )

@@ -12,6 +12,16 @@
 *C_UNIT 1 FF
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
+// Usfx max view (setup): each net's ground capacitance is Cg + SF*Cc with SF the larger
+// fitted setup switch factor (SF) of its two edges (switch_factors.csv); capacitance knows no edge,
+// so the other edge is pessimistic. This view's folded delay against the worst coupled delay
+// (opposite switching, last crossing) at victim slew 400 ps, per driver (negative =
+// optimistic for setup):
+//   lpflow_inputiso0p_1: -0.1% (140 um rise) to +5.2% (285 um fall)
+//   lpflow_inputiso1p_1: -0.1% (140 um rise) to +4.4% (285 um fall)
+//   lpflow_isobufsrc_1: +0.0% (70 um rise) to +4.2% (140 um fall)
+//   lpflow_isobufsrc_8: -0.1% (430 um rise) to +27.2% (865 um fall)
+//   lpflow_clkbufkapwr_4: +0.0% (525 um rise) to +33.4% (1055 um fall)
 
 *PORTS
 in_inputiso0p_1_140um I

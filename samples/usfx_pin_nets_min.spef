@@ -12,6 +12,18 @@
 *C_UNIT 1 FF
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
+// Usfx min view (hold): each net's ground capacitance is Cg + SF*Cc with SF the smaller hold
+// switch factor (SF) of its two edges, never below the floor SF = -0.373, the lowest a
+// ground capacitance can carry (Cg + SF*Cc > 0 at every node). This is a FLOOR, NOT A BOUND: the
+// coupled runs want less. This view's folded delay against the best coupled delay (same
+// direction, first crossing, noise left out) at victim slew 50 ps, per driver
+// (positive = optimistic for hold):
+//   lpflow_inputiso0p_1: -3.3% (285 um rise) to +37.4% (140 um fall)
+//   lpflow_inputiso1p_1: -10.7% (285 um rise) to +30.2% (140 um fall)
+//   lpflow_isobufsrc_1: +21.7% (70 um rise) to +37.3% (140 um fall)
+//   lpflow_isobufsrc_8: -27.9% (865 um rise) to +11.7% (865 um fall)
+//   lpflow_clkbufkapwr_4: -36.5% (1055 um rise) to +16.5% (525 um fall)
+// Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold.
 
 *PORTS
 in_inputiso0p_1_140um I

@@ -171,4 +171,24 @@ test fit-wanted-2 {a target inside the grid: wanted is the fit} -body {
     list [dict get [usfx::fit::factor -cases $c -resolution 0.001] factor] [usfx::fit::wanted -cases $c -resolution 0.001]
 } -match approx -result {1.5 1.5}
 
+test fit-line-1 {one grid point is a constant; two or more a line, continued beyond the ends} -body {
+    list [usfx::fit::line {400} {-60} 150] [usfx::fit::line {50 400} {-40 -80} 150] \
+        [usfx::fit::line {50 400} {-40 -80} 750]
+} -match approx -result {-60 -51.4285714286 -120.0}
+
+test fit-bilinear-1 {a table on a 2 x 2 grid: linear in y at each x, then in x; the corners exactly} -body {
+    set z [dict create {50 20} -40 {50 300} -30 {400 20} -80 {400 300} -60]
+    list [usfx::fit::bilinear {50 400} {20 300} $z 50 20 t] [usfx::fit::bilinear {50 400} {20 300} $z 400 300 t] \
+        [usfx::fit::bilinear {50 400} {20 300} $z 225 160 t] [usfx::fit::bilinear {50 400} {20 300} $z 50 580 t]
+} -match approx -result {-40 -60 -52.5 -20.0}
+
+test fit-bilinear-2 {a single aggressor slew: constant in y; a single victim slew: constant in x} -body {
+    set z [dict create {50 20} -40 {400 20} -80]
+    list [usfx::fit::bilinear {50 400} {20} $z 225 100 t] [usfx::fit::bilinear {400} {20} [dict create {400 20} -7] 150 100 t]
+} -match approx -result {-60.0 -7}
+
+test fit-bilinear-3 {a grid point without a value is an error naming it} -body {
+    usfx::fit::bilinear {50 400} {20 300} [dict create {50 20} 1 {50 300} 2 {400 20} 3] 100 100 "hold model of net x"
+} -returnCodes error -result {hold model of net x: the table has no value at (400, 300)}
+
 cleanupTests

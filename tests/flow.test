@@ -1,5 +1,5 @@
 # flow.test -- the main job end to end: its outputs, the tools reading them, the study's
-# figures against the gap list, the limits, and the planted fault.
+# figures against the gap list, the limits, the hold view, and the planted unit fault.
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::flow
 source [file join [file dirname [info script]] kitlib.tcl]
@@ -7,6 +7,16 @@ source [file join [file dirname [info script]] kitlib.tcl]
 set J [::job]
 set out [dict get $J out]
 proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+# A CSV the job wrote, as a list of row dicts.
+proc csv_rows {path} {
+    set lines [split [string trim [readfile $path]] \n]
+    set head [split [lindex $lines 0] ,]
+    lmap line [lrange $lines 1 end] {
+        set d [dict create]
+        foreach k $head v [split $line ,] { dict set d $k $v }
+        set d
+    }
+}
 
 # ---------------------------------------------------------------- outputs and tools
 test flow-files-1 {every model and report is written} -body {
@@ -47,14 +57,27 @@ test flow-yosys-1 {Yosys maps the small design with the written library: the lat
     file delete -force [file join [tcltest::temporaryDirectory] flow_yosys]
 } -result {1 1 1}
 
-test flow-plots-1 {the job draws its two plots as PNG} -body {
-    lmap k {plot_setup plot_hold} {
+test flow-plots-1 {the job draws its four plots as PNG: delay against offset and the error histograms, per view} -body {
+    lmap k {plot_setup plot_hold hist_setup hist_hold} {
         set fh [open [dict get $J files $k] rb]
         set magic [read $fh 8]
         close $fh
         expr {$magic eq "\x89PNG\r\n\x1a\n"}
     }
-} -result {1 1}
+} -result {1 1 1 1}
+
+test flow-plots-2 {the error histograms in the report: per view, a row per driver and method (SF=0..3, SF exact, SF fitted), the counts of slew pairs per bin} -body {
+    set t [readfile [dict get $J files report]]
+    set n 0
+    foreach view {setup hold} {
+        foreach drv [dict get $J job drivers] {
+            foreach m {SF=0 SF=1 SF=2 SF=3 {SF exact} {SF fitted}} {
+                if {[regexp -line "^\\s+[regsub {^lpflow_} $drv {}]\\s+$m\\s+\\d+\\s+\\d+" $t]} { incr n }
+            }
+        }
+    }
+    list $n [regexp {setup view \(opposite switching} $t] [regexp {hold view \(same switching} $t]
+} -result {60 1 1}
 
 test flow-lvs-1 {every extracted cell matched LVS: the five drivers, the receiver, the inverter, the bleeder} -body {
     set bad {}
@@ -211,7 +234,7 @@ test flow-table-4 {the sentence: the setup factor to assume is the largest fit r
         {view setup edge rise factor 2.979 fold_factor 2.979 wanted_factor 2.979 err_sf2_pct -25.8 err_sf3_pct 0.6} \
         {view hold factor below_floor fold_factor -0.373 floor -0.373 wanted_factor -0.512 fit_worst_pct 25.4}]
     usfx::report::sentence lpflow_x {100 160} $rows
-} -result {lpflow_x (100 and 160 um): for setup assume a switch factor of 3.0 (fitted, over its lengths: rise 2.98 to 3.00, fall 2.58); the habit, 2, is up to 26% optimistic at the worst offset and 3 at most 6% pessimistic; for hold no folded factor is safe: the coupled runs want -0.51, below the floor -0.373 a ground capacitance can carry, and the floor is still up to 25% optimistic; time hold on the best coupled delays (points.csv), not on a folded SPEF.}
+} -result {lpflow_x (100 and 160 um): for setup assume a switch factor of 3.0 (fitted, over its lengths: rise 2.98 to 3.00, fall 2.58); the habit, 2, is up to 26% optimistic at the worst offset and 3 at most 6% pessimistic; for hold no folded factor is safe: the coupled runs want -0.51, below the floor -0.373 a ground capacitance can carry, and the floor is still up to 25% optimistic; time hold with the SDF, whose min delays are the best coupled runs (hold_delays.csv at other slews), not with the min SPEF's fold.}
 
 test flow-table-5 {assume: rounds up to 0.1, never below the largest fit} -body {
     list [usfx::report::assume {2.579 3.000}] [usfx::report::assume {2.601}] [usfx::report::assume {2.6}]
@@ -277,9 +300,9 @@ test flow-gaps-2 {a figure the job judges unmet is in GAPS, and a met one is not
     set wrong
 } -result {}
 
-test flow-gaps-3 {the figures the job judges: the held-out check per view and driver, SDF and OpenSTA per side} -body {
+test flow-gaps-3 {the figures the job judges: the held-out checks of the folds per view and driver, SDF, OpenSTA with the SDF and OpenSTA on the SPEF alone per side (the SDF's hold delay model has no held-out check in the CI sample: its one training pair brackets no held-out slew; samples.test recomputes the full matrix's)} -body {
     lsort [dict keys [dict get $J figures]]
-} -result {heldout.hold.lpflow_clkbufkapwr_4 heldout.hold.lpflow_inputiso0p_1 heldout.hold.lpflow_inputiso1p_1 heldout.hold.lpflow_isobufsrc_1 heldout.hold.lpflow_isobufsrc_8 heldout.setup.lpflow_clkbufkapwr_4 heldout.setup.lpflow_inputiso0p_1 heldout.setup.lpflow_inputiso1p_1 heldout.setup.lpflow_isobufsrc_1 heldout.setup.lpflow_isobufsrc_8 sdf.max sdf.min sta.max sta.min}
+} -result {heldout.hold.lpflow_clkbufkapwr_4 heldout.hold.lpflow_inputiso0p_1 heldout.hold.lpflow_inputiso1p_1 heldout.hold.lpflow_isobufsrc_1 heldout.hold.lpflow_isobufsrc_8 heldout.setup.lpflow_clkbufkapwr_4 heldout.setup.lpflow_inputiso0p_1 heldout.setup.lpflow_inputiso1p_1 heldout.setup.lpflow_isobufsrc_1 heldout.setup.lpflow_isobufsrc_8 sdf.max sdf.min spef.max spef.min sta.max sta.min}
 
 test flow-gaps-6 {the full matrix's figures (samples/report.txt) agree with GAPS too: unmet ones have a row, met ones none} -body {
     set text [readfile [file join $::usfx_root samples report.txt]]
@@ -396,56 +419,167 @@ test flow-gate-heldout-2 {the held-out gate (5% or 2 ps): absolute bound just pa
     }
 } -result {0 1 0 1}
 
-test flow-figures-1 {figures judge a model 10.01% off as unmet and 9.99% as met} -body {
-    set study [dict create heldout {} paths [list \
+test flow-figures-1 {figures judge a model 10.01% off as unmet and 9.99% as met, on each side, for the SDF, OpenSTA with it and OpenSTA on the SPEF alone} -body {
+    set study [dict create heldout {} hold_model {checks {}} paths [list \
         [dict create driver d length_um 100 edge rise triple max sdf_ps 110.01 coupled_ps 100.0] \
         [dict create driver d length_um 100 edge rise triple min sdf_ps 90.01 coupled_ps 100.0]]]
-    set sta [dict create max {d {100 {max_rise 89.99}}} min {d {100 {min_rise 109.99}}}]
-    set f [usfx::flow::figures [dict get $J job] $study $sta]
-    lmap k {sdf.max sdf.min sta.max sta.min} {dict get $f $k pass}
-} -result {0 1 0 1}
+    set arr [dict create sta [dict create max {d {100 {max_rise 89.99}}} min {d {100 {min_rise 109.99}}}] \
+        spef [dict create max {d {100 {max_rise 110.01}}} min {d {100 {min_rise 89.99}}}]]
+    set f [usfx::flow::figures [dict get $J job] $study $arr]
+    lmap k {sdf.max sdf.min sta.max sta.min spef.max spef.min} {dict get $f $k pass}
+} -result {0 1 0 1 0 0}
 
-# ---------------------------------------------------------------- planted fault
-test flow-fault-1 {Cc written in pF instead of fF is caught on each net by its delay, not by a tool error} -body {
+test flow-figures-2 {the held-out check of the SDF's hold delay model: a figure per driver, 5% or 2 ps, just past fails} -body {
+    set study [dict create heldout {} paths {} hold_model [dict create checks [list \
+        [dict create driver lpflow_isobufsrc_1 length_um 70 edge rise coupled_ps 100.0 model_ps 105.01] \
+        [dict create driver lpflow_isobufsrc_8 length_um 430 edge fall coupled_ps 100.0 model_ps 95.01]]]]
+    set f [usfx::flow::figures [dict get $J job] $study {}]
+    list [dict keys $f] [dict get $f heldout.sdf_min.lpflow_isobufsrc_1 pass] [dict get $f heldout.sdf_min.lpflow_isobufsrc_8 pass]
+} -result {{heldout.sdf_min.lpflow_isobufsrc_1 heldout.sdf_min.lpflow_isobufsrc_8} 0 1}
+
+# ---------------------------------------------------------------- the hold view
+
+test flow-hold-1 {the SDF's min is each net and edge's best coupled run at the fastest training victim slew (points.csv), its max the fold at the fitted setup factor at the slowest} -body {
+    set vt [dict get $J job victim_slews_ps]
+    set bad {}
+    foreach p [dict get $J study paths] {
+        set best ""
+        foreach r [csv_rows [dict get $J files points]] {
+            if {[dict get $r driver] ne [dict get $p driver] || [dict get $r length_um] != [dict get $p length_um]
+                || [dict get $r edge] ne [dict get $p edge] || [dict get $r noise] || [dict get $r heldout]} continue
+            if {[dict get $p triple] eq "min"} {
+                if {[dict get $r direction] ne "same" || [dict get $r victim_slew_ps] != [tcl::mathfunc::min {*}$vt]} continue
+                if {$best eq "" || [dict get $r delay_coupled_ps] < $best} { set best [dict get $r delay_coupled_ps] }
+            } else {
+                if {[dict get $r direction] ne "opposite" || [dict get $r victim_slew_ps] != [tcl::mathfunc::max {*}$vt]} continue
+                if {$best eq "" || [dict get $r delay_coupled_ps] > $best} { set best [dict get $r delay_coupled_ps] }
+            }
+        }
+        if {abs($best - [dict get $p coupled_ps]) > 0.006} { lappend bad "[dict get $p driver] [dict get $p edge] [dict get $p triple]: $best against [dict get $p coupled_ps]" }
+        set s [dict get $J study sdf [dict get $p driver] [dict get $p length_um] [dict get $p edge] [dict get $p triple]]
+        set src [expr {[dict get $p triple] eq "min" ? "coupled" : "fold"}]
+        if {[dict get $s source] ne $src} { lappend bad "[dict get $p driver] [dict get $p triple]: source [dict get $s source]" }
+        if {abs([dict get $s drv_ps] + [dict get $s wire_ps] - [dict get $p sdf_ps]) > 1e-9} { lappend bad "[dict get $p driver]: split" }
+    }
+    list [llength [dict get $J study paths]] $bad
+} -result {20 {}}
+
+test flow-hold-2 {hold_delays.csv: one row per net, edge and training slew pair; its best delay is the pair's smallest same-direction row of points.csv, its uncoupled delay the rows' delay_sf0_ps, the speed-up their difference} -body {
+    set hd [csv_rows [dict get $J files hold_delays]]
+    set pts [csv_rows [dict get $J files points]]
+    set bad {}
+    foreach h $hd {
+        set best ""
+        set d0 ""
+        foreach r $pts {
+            if {[dict get $r driver] ne [dict get $h driver] || [dict get $r length_um] != [dict get $h length_um]
+                || [dict get $r edge] ne [dict get $h edge] || [dict get $r direction] ne "same"
+                || [dict get $r victim_slew_ps] != [dict get $h victim_slew_ps]
+                || [dict get $r aggressor_slew_ps] != [dict get $h aggressor_slew_ps]} continue
+            set d0 [dict get $r delay_sf0_ps]
+            if {[dict get $r noise]} continue
+            if {$best eq "" || [dict get $r delay_coupled_ps] < [dict get $best delay_coupled_ps]} { set best $r }
+        }
+        # The offset: one of the rows at the best delay (ties at 0.01 ps exist).
+        set offs [lmap r $pts {expr {[dict get $r driver] eq [dict get $h driver] && [dict get $r length_um] == [dict get $h length_um]
+            && [dict get $r edge] eq [dict get $h edge] && [dict get $r direction] eq "same" && ![dict get $r noise]
+            && [dict get $r victim_slew_ps] == [dict get $h victim_slew_ps] && [dict get $r aggressor_slew_ps] == [dict get $h aggressor_slew_ps]
+            && abs([dict get $r delay_coupled_ps] - [dict get $h delay_best_ps]) <= 0.006 ? [dict get $r offset_ps] : [continue]}}]
+        if {abs([dict get $best delay_coupled_ps] - [dict get $h delay_best_ps]) > 0.006
+            || [lsearch -exact -real $offs [dict get $h offset_ps]] < 0
+            || abs($d0 - [dict get $h delay_sf0_ps]) > 0.006
+            || abs([dict get $h delay_best_ps] - [dict get $h delay_sf0_ps] - [dict get $h speedup_ps]) > 0.011} {
+            lappend bad $h
+        }
+    }
+    list [llength $hd] $bad
+} -result {10 {}}
+
+test flow-hold-6 {hold_delays.csv names the run the SDF's min carries: one row per net and edge, at the fastest training victim slew, with the study's offset and aggressor slew} -body {
+    set hd [csv_rows [dict get $J files hold_delays]]
+    set vs [tcl::mathfunc::min {*}[dict get $J job victim_slews_ps]]
+    set bad {}
+    set n 0
+    foreach net [dict get $J nets] {
+        lassign $net drv len
+        foreach edge {rise fall} {
+            set m [dict get $J study sdf $drv $len $edge min]
+            set h [lmap r $hd {expr {[dict get $r driver] eq $drv && [dict get $r length_um] == $len
+                && [dict get $r edge] eq $edge && [dict get $r sdf_offset_ps] ne "" ? $r : [continue]}}]
+            incr n [llength $h]
+            set h [lindex $h 0]
+            if {[dict get $h victim_slew_ps] != $vs || [dict get $h aggressor_slew_ps] != [dict get $m aggressor_slew_ps]
+                || abs([dict get $h sdf_offset_ps] - [dict get $m offset_ps]) > 0.06} { lappend bad "$drv $edge" }
+        }
+    }
+    list $n $bad
+} -result {10 {}}
+
+test flow-hold-3 {the CI sample's one training slew pair brackets no held-out slew: the hold delay model has no held-out check here (a table is not judged outside its slews)} -body {
+    list [dict get $J job victim_slews_ps] [dict get $J job aggressor_slews_ps] [dict get $J study hold_model checks]
+} -result {400 20 {}}
+
+test flow-hold-4 {the min SPEF's header: a floor, not a bound, with its measured optimism per driver; the max SPEF's its one factor per net} -body {
+    set t [readfile [dict get $J files spef_min]]
+    set m [readfile [dict get $J files spef_max]]
+    set drivers [lmap l [split $t \n] {expr {[regexp {^//   (lpflow_\S+): [-+][0-9.]+% } $l -> d] ? $d : [continue]}}]
+    list [regexp {// .*FLOOR, NOT A BOUND} $t] [expr {$drivers eq [dict get $J job drivers]}] \
+        [regexp {// Time hold with usfx_pin_nets.sdf} $t] [regexp {// Usfx max view \(setup\)} $m]
+} -result {1 1 1 1}
+
+test flow-hold-5 {the SPEFs' notes: per driver, the range of the study's folds against the coupled extremes, each end with its net and edge} -body {
+    set folds [list \
+        [dict create driver a length_um 10 edge rise triple min factor -0.373 victim_slew_ps 50 fold_ps 120.0 coupled_ps 100.0] \
+        [dict create driver a length_um 10 edge fall triple min factor -0.373 victim_slew_ps 50 fold_ps 110.0 coupled_ps 100.0] \
+        [dict create driver b length_um 20 edge rise triple min factor -0.373 victim_slew_ps 50 fold_ps 95.0 coupled_ps 100.0] \
+        [dict create driver a length_um 10 edge rise triple max factor 3.0 victim_slew_ps 400 fold_ps 101.0 coupled_ps 100.0] \
+        [dict create driver a length_um 10 edge fall triple max factor 3.0 victim_slew_ps 400 fold_ps 130.0 coupled_ps 100.0]]
+    set study [dict create ks {-0.373 0 1} spef_folds $folds]
+    set job [dict create drivers {a b}]
+    list [lrange [usfx::report::spef_notes $job $study min] end-2 end] [lindex [usfx::report::spef_notes $job $study max] end]
+} -result {{{  a: +10.0% (10 um fall) to +20.0% (10 um rise)} {  b: -5.0% (20 um rise) to -5.0% (20 um rise)} {Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold.}} {  a: +1.0% (10 um rise) to +30.0% (10 um fall)}}
+
+test flow-carried-1 {each SPEF must carry the study's fold: OpenSTA 10.01% off it is named with both delays, 9.99% passes, on each side} -body {
+    set folds [list \
+        [dict create driver lpflow_isobufsrc_1 length_um 70 edge rise triple max factor 3.013 victim_slew_ps 400 fold_ps 100.0 coupled_ps 90.0] \
+        [dict create driver lpflow_isobufsrc_1 length_um 70 edge fall triple min factor -0.373 victim_slew_ps 400 fold_ps 100.0 coupled_ps 90.0]]
+    set spef [dict create max {lpflow_isobufsrc_1 {70 {max_rise 110.01}}} min {lpflow_isobufsrc_1 {70 {min_fall 90.01}}}]
+    set a [usfx::flow::carried [dict get $J job] [dict create spef_folds $folds] $spef]
+    set spef [dict create max {lpflow_isobufsrc_1 {70 {max_rise 109.99}}} min {lpflow_isobufsrc_1 {70 {min_fall 89.99}}}]
+    set b [usfx::flow::carried [dict get $J job] [dict create spef_folds $folds] $spef]
+    list $a $b
+} -result {{{max SPEF, net pin_isobufsrc_1_70um rise: OpenSTA 110.0 ps against the study's fold at SF 3.013, 100.0 ps (+10.0%, limit 10%)}} {{min SPEF, net pin_isobufsrc_1_70um fall: OpenSTA 90.0 ps against the study's fold at SF -0.373, 100.0 ps (-10.0%, limit 10%)}}}
+
+# ---------------------------------------------------------------- planted faults (tests build them)
+test flow-fault-1 {Cc written in pF instead of fF (a per-unit dict the test builds) is caught on every net by the fold check of the max SPEF, not by a tool error} -body {
     set d [file join [tcltest::temporaryDirectory] fault_cc_pf]
     file mkdir $d
     set job [dict get $J job]
     set nets [dict get $J nets]
+    set pu [dict get $J perunit]
+    dict set pu cc_ff_per_um [usfx::ff2pf [dict get $pu cc_ff_per_um]]
     set fac [dict create]
     dict for {drv byl} [dict get $J study spef_factors] {
         dict for {len f} $byl { dict set fac $drv $len [dict get $f max] }
     }
     set spef [usfx::spef::write_file [file join $d max.spef] \
-        [usfx::flow::spef_dict $job $nets [dict get $J perunit] $fac max cc_pf]]
+        [usfx::flow::spef_dict $job $nets $pu $fac max {}]]
     set vt [dict get $job victim_slews_ps]
     set arr [usfx::flow::sta_arrivals [file join $d sta] [dict get $J files liberty] \
         [dict get $J files verilog] $spef max [tcl::mathfunc::max {*}$vt] $job $nets]
-    set f [usfx::flow::figures $job [dict get $J study] [dict create max $arr min [dict get $J sta min]]]
-    set missed {}
-    foreach p [dict get $J study paths] {
-        if {[dict get $p triple] ne "max"} continue
-        set e [expr {100.0 * ([dict get $arr [dict get $p driver] [dict get $p length_um] max_[dict get $p edge]] - [dict get $p coupled_ps]) / [dict get $p coupled_ps]}]
-        if {abs($e) <= [dict get $job gates path_delay_pct]} { lappend missed "[dict get $p driver] [dict get $p edge]" }
-    }
-    list [dict get $f sta.max pass] $missed
+    set miss [usfx::flow::carried $job [dict get $J study] [dict create max $arr min [dict get $J sta spef min]]]
+    set caught [lsort -unique [lmap m $miss {regexp -inline {pin_\S+ (?:rise|fall)} $m}]]
+    list [llength $caught] [expr {2 * [llength $nets]}] [lsearch -all -inline -not -glob $miss {max SPEF*}]
 } -cleanup {
     file delete -force $d
-} -result {0 {}}
+} -result {10 10 {}}
 
-test flow-fault-2 {without the fault the max paths outside the gate are only the sta.max GAPS row's (in the CI sample clkbufkapwr_4's falling edge; isobufsrc_8's, +9%, is inside at 430 um), so the fault is caught on the others by it alone} -body {
-    set out {}
-    foreach p [dict get $J study paths] {
-        if {[dict get $p triple] ne "max"} continue
-        set a [dict get $J sta max [dict get $p driver] [dict get $p length_um] max_[dict get $p edge]]
-        if {abs(100.0 * ($a - [dict get $p coupled_ps]) / [dict get $p coupled_ps]) > [dict get $J job gates path_delay_pct]} {
-            lappend out "[dict get $p driver] [dict get $p edge]"
-        }
-    }
-    lsort $out
-} -result {{lpflow_clkbufkapwr_4 fall}}
+test flow-fault-2 {without a fault every SPEF carries the study's fold on every net (the check the faults trip is clean)} -body {
+    usfx::flow::carried [dict get $J job] [dict get $J study] [dict get $J sta spef]
+} -result {}
 
-test flow-fault-3 {an unknown fault name is refused} -body {
-    usfx::flow::run -out x -pdk_root x -workers 1 -fault cc_nf
-} -returnCodes error -result {flow::run: unknown fault "cc_nf" (known: cc_pf)}
+test flow-fault-3 {the flow has no fault branch: -fault is an unknown key} -body {
+    usfx::flow::run -out x -pdk_root x -workers 1 -fault cc_pf
+} -returnCodes error -match glob -result {flow::run: unknown key -fault*}
 
 cleanupTests

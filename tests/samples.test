@@ -35,7 +35,8 @@ proc samecontent {a b} {
 }
 
 foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
-              usfx_pin_nets_min.spef usfx_pin_nets.sdf points.csv switch_factors.csv report.txt} {
+              usfx_pin_nets_min.spef usfx_pin_nets.sdf points.csv switch_factors.csv hold_delays.csv
+              report.txt} {
     test samples-ci-$name "the CI sample writes samples/ci/$name again" -body {
         samecontent [readfile [file join [dict get $J out] $name]] \
             [readfile [file join $::usfx_root samples ci $name]]
@@ -287,4 +288,145 @@ test samples-compare-1 {the comparison sees a changed number and a changed word}
     list [samecontent "a 1.000 b" "a 1.000 b"] [samecontent "a 100.2 b" "a 100.0 b"] \
         [samecontent "a 1.000 c" "a 1.000 b"] [samecontent "x 20.009" "x 20.0"]
 } -result {{} {token 1: 100.2 != 100.0} {token 2: "c" != "b"} {}}
+
+# ------------------------------------------------ the hold delay model of the full matrix
+
+# A CSV as a list of row dicts.
+proc csv_list {path} {
+    set lines [split [string trim [readfile $path]] \n]
+    set head [split [lindex $lines 0] ,]
+    lmap line [lrange $lines 1 end] {
+        set d [dict create]
+        foreach k $head v [split $line ,] { dict set d $k $v }
+        set d
+    }
+}
+
+# The held-out check of the SDF's hold delay model, recomputed here from the full
+# matrix's hold_delays.csv and points.csv (none of the job's code): at each held-out pair,
+# the uncoupled delay there (the rows' delay_sf0_ps) plus the speed-ups of the training
+# pairs interpolated bilinearly (linear in aggressor slew, then in victim slew), against
+# the pair's smallest non-noise same-direction delay. Result: list of
+# {driver length edge model coupled err_pct}.
+proc hold_heldout {hd pts} {
+    set out {}
+    set held [dict create]
+    foreach r $pts {
+        if {![dict get $r heldout] || [dict get $r direction] ne "same"} continue
+        set k [list [dict get $r driver] [dict get $r length_um] [dict get $r edge]]
+        dict set held $k d0 [dict get $r delay_sf0_ps]
+        dict set held $k vs [dict get $r victim_slew_ps]
+        dict set held $k as [dict get $r aggressor_slew_ps]
+        if {[dict get $r noise]} continue
+        if {![dict exists $held $k best] || [dict get $r delay_coupled_ps] < [dict get $held $k best]} {
+            dict set held $k best [dict get $r delay_coupled_ps]
+        }
+    }
+    dict for {k h} $held {
+        set z [dict create]
+        foreach r $hd {
+            if {[list [dict get $r driver] [dict get $r length_um] [dict get $r edge]] ne $k} continue
+            dict set z [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps] [dict get $r speedup_ps]
+        }
+        set col {}
+        set vs [lsort -real [dict keys $z]]
+        foreach v $vs {
+            set as [lsort -real [dict keys [dict get $z $v]]]
+            lassign $as a0 a1
+            set y0 [dict get $z $v $a0]
+            set y1 [dict get $z $v $a1]
+            lappend col [expr {$y0 + ($y1 - $y0) * ([dict get $h as] - $a0) / double($a1 - $a0)}]
+        }
+        lassign $vs v0 v1
+        lassign $col c0 c1
+        set sp [expr {$c0 + ($c1 - $c0) * ([dict get $h vs] - $v0) / double($v1 - $v0)}]
+        set m [expr {[dict get $h d0] + $sp}]
+        set c [dict get $h best]
+        lappend out [list {*}$k $m $c [expr {100.0 * ($m - $c) / $c}]]
+    }
+    return $out
+}
+
+test samples-hold-1 {the full matrix's hold delay model at the held-out slews (recomputed here from samples/hold_delays.csv and points.csv) is within the held-out gate on every net and edge, and the report's section 8 says the same} -body {
+    set hd [csv_list [file join $::usfx_root samples hold_delays.csv]]
+    set pts [csv_list [file join $::usfx_root samples points.csv]]
+    set g [dict get $J job gates]
+    set text [readfile [file join $::usfx_root samples report.txt]]
+    set bad {}
+    set n 0
+    foreach c [hold_heldout $hd $pts] {
+        lassign $c drv len edge m cp e
+        incr n
+        if {abs($m - $cp) > max([dict get $g heldout_delay_pct] / 100.0 * $cp, [dict get $g heldout_delay_ps])} { lappend bad $c }
+        set short [regsub {^lpflow_} $drv {}]
+        if {![regexp -line "^\\s+$short\\s+[format %.0f $len]\\s+$edge\\s+150.0\\s+100.0\\s+(\\S+)\\s+(\\S+)\\s+\\S+\$" $text -> rc rm]
+            || abs($rc - $cp) > 0.06 || abs($rm - $m) > 0.1} {
+            lappend bad "report: $c"
+        }
+    }
+    list $n $bad
+} -result {20 {}}
+
+test samples-hold-2 {the recomputation sees a model 5% off: a speed-up moved by 6% of the delay fails the gate} -body {
+    set hd {}
+    foreach {vs as sp} {50 20 -40 50 300 -30 400 20 -80 400 300 -60} {
+        lappend hd [dict create driver d length_um 10 edge rise victim_slew_ps $vs aggressor_slew_ps $as speedup_ps $sp]
+    }
+    set pts [list [dict create driver d length_um 10 edge rise direction same heldout 1 noise 0 \
+        victim_slew_ps 150 aggressor_slew_ps 100 delay_sf0_ps 275.0 delay_coupled_ps 220.0]]
+    lassign [lindex [hold_heldout $hd $pts] 0] - - - m c e
+    set m2 [expr {$m + 0.06 * $c}]
+    list [format %.4f $m] [expr {abs($m2 - $c) > 0.05 * $c}]
+} -result {227.2449 1}
+
+
+# ------------------------------------------- the full matrix's models for integrators
+
+# The rows of a report table section: the lines after the header line that starts with the
+# given words, up to the first blank line; each a list of its words.
+proc report_table {text header} {
+    set out {}
+    set on 0
+    foreach line [split $text \n] {
+        if {!$on} {
+            if {[regexp "^\\s+[join $header {\s+}]\\s*\$" $line]} { set on 1 }
+            continue
+        }
+        if {[string trim $line] eq ""} break
+        lappend out [regexp -all -inline {\S+} $line]
+    }
+    return $out
+}
+
+test samples-models-1 {the full matrix's models hold every pin net of the matrix (every driver at both lengths) in one design, and OpenSTA reads them with the committed Liberty with no error or warning} -body {
+    package require usfx::sta
+    set dir [file join $::usfx_root samples]
+    set v [readfile [file join $dir usfx_pin_nets.v]]
+    set nets [lsort -unique [regexp -all -inline {pin_[a-z0-9_]+um} $v]]
+    set in {}
+    foreach f {usfx_pin_nets_max.spef usfx_pin_nets_min.spef usfx_pin_nets.sdf} {
+        set t [readfile [file join $dir $f]]
+        lappend in [llength [lmap n $nets {expr {[string first $n $t] >= 0 || [string first [string map {pin_ drv_} $n] $t] >= 0 ? $n : [continue]}}]]
+    }
+    set d [file join $::usfx_root build tests-tmp samples-models]
+    usfx::sta::read_check -dir $d -liberty [list $::full_lib] -verilog [file join $dir usfx_pin_nets.v] \
+        -top usfx_pin_nets -spef [file join $dir usfx_pin_nets_max.spef] \
+        -spef_min [file join $dir usfx_pin_nets_min.spef] -sdf [file join $dir usfx_pin_nets.sdf]
+    list [llength $nets] $in
+} -result {10 {10 10 10}}
+
+test samples-models-2 {the full matrix's models against the coupled extremes (report section 9): every net, edge and side, the SDF and OpenSTA with the Liberty, SPEF and SDF within 10%; OpenSTA on the SPEF alone is what GAPS says (spef.max, spef.min)} -body {
+    set t [report_table [readfile [file join $::usfx_root samples report.txt]] \
+        {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct}]
+    set bad {}
+    set spef {max 0 min 0}
+    foreach r $t {
+        lassign $r drv len edge view c sdf se sta te sp pe
+        if {abs($se) > 10 || abs($te) > 10} { lappend bad $r }
+        if {abs($pe) > 10} { dict set spef $view 1 }
+    }
+    set gaps [readfile [file join $::usfx_root GAPS]]
+    list [llength $t] $bad $spef [regexp -line {^spef.max \|} $gaps] [regexp -line {^spef.min \|} $gaps]
+} -result {40 {} {max 1 min 1} 1 1}
+
 cleanupTests

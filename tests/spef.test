@@ -35,6 +35,21 @@ test spef-nodes-1 {internal nodes are written net:N; no *RES without resistors} 
     list [regexp -line {^2 pin_net:1 12.250000$} $t] [regexp {\*RES} $t]
 } -result {1 0}
 
+test spef-comments-1 {header comments: each line written "// line" after the units, before *PORTS} -body {
+    set s [dict get [two_inst] spef]
+    dict set s comments {{a floor, not a bound} {  lpflow_x: +37.4% (140 um fall)}}
+    set t [usfx::spef::text $s]
+    set i [string first "*L_UNIT 1 HENRY\n// a floor, not a bound\n//   lpflow_x: +37.4% (140 um fall)\n" $t]
+    list [expr {$i > 0}] [regexp -all -line {^//} $t]
+} -result {1 2}
+
+test spef-comments-2 {a comment line with a newline is refused} -body {
+    set s [dict get [two_inst] spef]
+    dict set s comments [list "one\ntwo"]
+    usfx::spef::text $s
+} -returnCodes error -result {spef: a comment line holds a newline: "one
+two"}
+
 test spef-bad-1 {a zero cap is refused, naming net and node} -body {
     usfx::spef::text [spef_with caps {{u_drv:X 2.5} {1 0} {u_rcv:D 3.125}}]
 } -returnCodes error -result {spef: net pin_net node 1: cap (fF) 0 is not > 0}

@@ -368,6 +368,105 @@ test study-plan-1 {the plan of a two-driver, one-length job: folded points, pair
         [lsort -unique $held] [lindex [dict keys [dict get $P pairs]] 0]
 } -result {11 52 8 {0 1} {driver lpflow_isobufsrc_1 length_um 50 edge rise direction opposite victim_slew_ps 400 aggressor_slew_ps 20}}
 
+# ---------------------------------------------------------------- the hold view's models
+
+# A study state after the search and fit of one net (isobufsrc_1, 100 um, rise), two
+# training victim slews (50, 400) and aggressor slews (20, 300), held-out 150/100: the
+# same-direction runs of each pair (offset delay noise) and the quiet victims at factor
+# 0 (the uncoupled delay: 200 + vs/2 ps).
+proc st_hold_state {} {
+    set job [usfx::config::job {drivers {lpflow_isobufsrc_1} lengths {um {100}}
+        victim_slews_ps {50 400} aggressor_slews_ps {20 300} edges {rise}
+        heldout_victim_slews_ps {150} heldout_aggressor_slews_ps {100}}]
+    set S [dict create job $job nets {{lpflow_isobufsrc_1 100}}]
+    # speed-up at each training pair (ps): -40 -30 / -80 -60; the best run in the middle.
+    foreach {vs as sp} {50 20 -40 50 300 -30 400 20 -80 400 300 -60 150 100 0} {
+        set d0 [expr {200 + $vs / 2.0}]
+        set pr [usfx::study::pair lpflow_isobufsrc_1 100 rise same $vs $as]
+        set best [expr {$vs == 150 ? 170.0 : $d0 + $sp}]
+        # A noise run faster than the best, which the model must not take.
+        dict set S runs $pr [list [list -30.0 [expr {$best + 20}] 0] [list -20.0 $best 0] \
+            [list -10.0 [expr {$best - 50}] 1] [list 0.0 [expr {$best + 5}] 0]]
+        dict set S quiet lpflow_isobufsrc_1 100 $vs rise 0 delay_first_ps $d0
+    }
+    dict set S pairs {}
+    return $S
+}
+
+test study-holdmodel-1 {hold model: per training pair the best non-noise run and its speed-up against the SF=0 delay} -body {
+    set M [usfx::study::hold_model [st_hold_state]]
+    lmap r [dict get $M table] {
+        list [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps] [dict get $r offset_ps] \
+            [dict get $r delay_best_ps] [dict get $r delay_sf0_ps] [dict get $r speedup_ps]
+    }
+} -match approx -result {{50 20 -20.0 185.0 225.0 -40.0} {50 300 -20.0 195.0 225.0 -30.0} {400 20 -20.0 320.0 400.0 -80.0} {400 300 -20.0 340.0 400.0 -60.0}}
+
+test study-holdmodel-2 {hold model at the held-out pair: SF=0 delay there plus the speed-up interpolated bilinearly} -body {
+    set M [usfx::study::hold_model [st_hold_state]]
+    # speed-up at 150/100: at vs 50 -40 + 10*80/280, at vs 400 -80 + 20*80/280; then
+    # 100/350 of the way from vs 50 to 400.
+    set a [expr {-40 + 10 * 80 / 280.0}]
+    set b [expr {-80 + 20 * 80 / 280.0}]
+    set sp [expr {$a + ($b - $a) * 100 / 350.0}]
+    set c [lindex [dict get $M checks] 0]
+    list [llength [dict get $M checks]] [dict get $c victim_slew_ps] [dict get $c aggressor_slew_ps] \
+        [dict get $c coupled_ps] [expr {[dict get $c model_ps] - (275.0 + $sp)}]
+} -match approx -result {1 150 100 170.0 0.0}
+
+test study-holdmodel-3 {a job without same-direction runs has no hold model} -body {
+    set S [st_hold_state]
+    dict set S job directions {opposite}
+    usfx::study::hold_model $S
+} -result {table {} checks {}}
+
+test study-bestrun-1 {the SDF's min: the smallest best run over the aggressor slews at one victim slew, noise left out} -body {
+    set b [usfx::study::best_run [st_hold_state] lpflow_isobufsrc_1 100 rise 400]
+    list [dict get $b delay_ps] [dict get $b point]
+} -result {320.0 {driver lpflow_isobufsrc_1 mode coupled length_um 100 victim_slew_ps 400 aggressor_slew_ps 20 offset_ps -20.0 edge rise direction same sf 1}}
+
+test study-slewext-1 {the coupled extreme at one victim slew over the aggressor slews: smallest for hold} -body {
+    usfx::study::slew_extreme [st_hold_state] lpflow_isobufsrc_1 100 rise hold 50
+} -result 185.0
+
+test study-modelpoints-1 {the model runs: the setup folds (fit and max SPEF factor) at the slowest victim slew; at the fastest the best non-noise runs of every pair (all three here), and the min SPEF's fold} -body {
+    set S [st_hold_state]
+    dict set S job directions {opposite same}
+    dict set S fits lpflow_isobufsrc_1 100 setup rise factor 2.9
+    dict set S spef_factors lpflow_isobufsrc_1 100 {max 3.1 min -0.38}
+    lmap p [usfx::study::model_points $S] {
+        dict with p {}
+        list $mode $victim_slew_ps $aggressor_slew_ps $offset_ps $direction $sf
+    }
+} -result {{coupled 50 20 -20.0 same 1} {coupled 50 20 -30.0 same 1} {coupled 50 20 0.0 same 1} {coupled 50 300 -20.0 same 1} {coupled 50 300 -30.0 same 1} {coupled 50 300 0.0 same 1} {folded 400 20 0 quiet 2.9} {folded 400 20 0 quiet 3.1} {folded 50 20 0 quiet -0.38}}
+
+test study-bestrun-2 {the SDF's min candidates: each pair's three best non-noise runs in order of delay} -body {
+    set S [st_hold_state]
+    set pr [usfx::study::pair lpflow_isobufsrc_1 100 rise same 50 20]
+    dict set S runs $pr {{-40.0 190.0 0} {-30.0 180.0 0} {-20.0 170.0 0} {-10.0 160.0 1} {0.0 175.0 0}}
+    lmap p [dict get [usfx::study::best_run $S lpflow_isobufsrc_1 100 rise 50] candidates] {
+        list [dict get $p aggressor_slew_ps] [dict get $p offset_ps]
+    }
+} -result {{20 -20.0} {20 0.0} {20 -30.0} {300 -20.0} {300 0.0} {300 -30.0}}
+
+# A model run of a same-direction point: first crossing (ps), driver pin (ps), crossings.
+proc st_mrun {first drv n} {
+    dict create delay_first_ps $first delay_last_ps $first crossings $n drv_first_ps $drv
+}
+
+test study-modelbest-1 {the SDF's min run: the smallest first crossing still not noise at the model step} -body {
+    set a [st_pt coupled 100 50 20 -20.0 rise same 1]
+    set b [st_pt coupled 100 50 20 -30.0 rise same 1]
+    # a, the study's best, crosses ahead of its driver pin at the model step: noise.
+    set Mo [dict create $a [st_mrun 118.0 120.0 1] $b [st_mrun 125.0 110.0 1]]
+    lassign [usfx::study::model_best $::st_job $Mo [list $a $b]] p m
+    list [dict get $p offset_ps] [dict get $m delay_first_ps]
+} -result {-30.0 125.0}
+
+test study-modelbest-2 {every candidate noise at the model step: an error naming them} -body {
+    set a [st_pt coupled 100 50 20 -20.0 rise same 1]
+    usfx::study::model_best $::st_job [dict create $a [st_mrun 118.0 120.0 1]] [list $a]
+} -returnCodes error -result {the best non-noise runs of the hold view's pairs are all noise at the model step (5 ps): driver=lpflow_isobufsrc_1 mode=coupled length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 offset_ps=-20.0 edge=rise direction=same sf=1}
+
 # ---------------------------------------------------------------- measure_point
 
 # Waveforms from piecewise-linear points (times on the 10 ps grid), sampled every 10 ps

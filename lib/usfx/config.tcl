@@ -65,7 +65,11 @@ namespace eval ::usfx::config {
     # 1 ps in the hold view of a strong driver: on isobufsrc_8's 430 um net at the hold
     # floor it is 0.861 ps at the study's 10 ps step, 0.788 ps at 5 ps, 0.797 ps at 2 ps
     # and 0.793 ps at 0.5 ps; over the 15 folded runs of that net's independent deck the
-    # 5 ps step stays within 0.03 ps of the 0.5 ps one (10 ps: up to 0.07 ps).
+    # 5 ps step stays within 0.03 ps of the 0.5 ps one (10 ps: up to 0.07 ps). The SDF's
+    # min is a coupled run beside a 20 ps aggressor edge: on isobufsrc_8's 430 um net
+    # (falling, CI sample, offset 76.9 ps) its wire delay is 2.825 ps at 5 ps and 2.850 ps
+    # at 2 ps; the neighbouring run 1.1 ps earlier gives 2.98 ps, which is why the SDF's
+    # run is named in hold_delays.csv (sdf_offset_ps).
     # Settling of a net run after its last input: settle_base_ps plus, per fF of the
     # victim's load, settle_transitions x max_transition / the driver's characterised
     # max_capacitance (the flow), or settle_ps_per_ff where no Liberty is characterised

@@ -26,7 +26,7 @@ proc ::usfx::fit::interp {xs ys x what} {
     set x1 [lindex $xs $i]
     set y0 [lindex $ys [expr {$i - 1}]]
     set y1 [lindex $ys $i]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
 }
 
 # usfx::fit::factor --
@@ -68,6 +68,38 @@ proc ::usfx::fit::extrapolate {xs ys x} {
         return [::usfx::fit::interp $xs $ys $x "extrapolate"]
     }
     return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# usfx::fit::line --
+#   Purpose: y(x) through the points of a grid: one point is a constant; two or more are
+#            joined linearly and continued linearly beyond either end (extrapolate).
+#            Pure.
+#   Arguments: xs (strictly increasing), ys, x. Result: y at x.
+proc ::usfx::fit::line {xs ys x} {
+    if {[llength $xs] == 1} { return [lindex $ys 0] }
+    return [::usfx::fit::extrapolate $xs $ys $x]
+}
+
+# usfx::fit::bilinear --
+#   Purpose: a table z(x, y) on a full grid, at a point: linear in y at each x of the
+#            grid, then linear in x (usfx::fit::line each way: a single grid value is a
+#            constant, beyond the grid the end segment continues). Pure.
+#   Arguments: xs, ys (strictly increasing grid values), z (dict {x y} -> value for every
+#              grid point), x, y, what (for the message).
+#   Result: z at (x, y); {USFX FIT} naming what when a grid point has no value.
+proc ::usfx::fit::bilinear {xs ys z x y what} {
+    set col {}
+    foreach xi $xs {
+        set zs {}
+        foreach yi $ys {
+            if {![dict exists $z [list $xi $yi]]} {
+                ::usfx::fail FIT "$what: the table has no value at ($xi, $yi)"
+            }
+            lappend zs [dict get $z [list $xi $yi]]
+        }
+        lappend col [::usfx::fit::line $ys $zs $y]
+    }
+    return [::usfx::fit::line $xs $col $x]
 }
 
 # usfx::fit::wanted --

@@ -1,6 +1,7 @@
 # flow.tcl -- the main job: kit -> layout -> cell models -> wire -> switch-factor study ->
 # models for integrators (Liberty, SPEF max/min, SDF, Verilog) -> OpenSTA and Yosys
-# checks -> gates -> report.
+# checks -> gates -> report. Three stages a caller (or a test, with an input it built)
+# can run in turn: run (cells, Liberty, nets, study), models, outputs.
 #
 # Every number comes from this run's own ngspice simulations. The kit's Liberty is read
 # for its header thresholds only.
@@ -25,8 +26,6 @@ package require usfx::plot
 
 namespace eval ::usfx::flow {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    # Faults a test may plant to prove a gate catches them; none by default.
-    variable faults {cc_pf}
 }
 
 # usfx::flow::cores --
@@ -261,12 +260,11 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
 #   Purpose: SPEF of the pin nets with a switch factor folded into the ground
 #            capacitance: node caps are the pi-split of (Cg + factor*Cc) per segment. Pure.
 #   Arguments: job, nets, perunit, factors (dict driver -> len -> factor), view
-#              (max|min), fault ("" or cc_pf: the planted fault, Cc written in pF where
-#              fF is meant).
-proc ::usfx::flow::spef_dict {job nets perunit factors view fault} {
+#              (max|min), comments (lines for the header, see
+#              usfx::report::spef_notes).
+proc ::usfx::flow::spef_dict {job nets perunit factors view comments} {
     set n [dict get $job segments]
     set cc [dict get $perunit cc_ff_per_um]
-    if {$fault eq "cc_pf"} { set cc [::usfx::ff2pf $cc] }
     set out {}
     set ports [lmap p [::usfx::flow::ports $job $nets] {
         list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
@@ -294,13 +292,14 @@ proc ::usfx::flow::spef_dict {job nets perunit factors view fault} {
             caps $caps res $res]
     }
     return [dict create design usfx_pin_nets vendor Usfx program "usfx ($view view)" version 0.1 \
-        ports $ports nets $out]
+        comments $comments ports $ports nets $out]
 }
 
 # usfx::flow::sdf_dict --
 #   Purpose: SDF of the pin nets: the driver's input->output delay and the wire's delay,
-#            min from the hold view, max from the setup view (folded runs at the fitted
-#            factors). Pure.
+#            max from the setup view (the fold at the fitted setup factor), min from the
+#            hold view (the best coupled run, never a fold): study sdf, see
+#            usfx::study::model_delays. Pure.
 proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     set cellsl {}
     set ics {}
@@ -346,9 +345,10 @@ proc ::usfx::flow::case_analysis {job nets} {
 
 # usfx::flow::sta_arrivals --
 #   Purpose: OpenSTA's arrival at every receiver pin with the Liberty and one SPEF view,
-#            each pin net's input driven with the given transition (ps).
+#            and the SDF when one is given, each pin net's input driven with the given
+#            transition (ps).
 #   Result: dict driver -> len -> dict min_rise min_fall max_rise max_fall (ps).
-proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets} {
+proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {}}} {
     set ins {}
     set outs {}
     set ctl {}
@@ -367,6 +367,7 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets} {
         -commands $cmds -pins $pins]
     lappend args [expr {$view eq "max" ? "-spef" : "-spef_min"}] $spef
     if {$view eq "min"} { lappend args -spef $spef }
+    if {$sdf ne ""} { lappend args -sdf $sdf }
     set arr [::usfx::sta::report_arrivals {*}$args]
     set out [dict create]
     foreach net $nets pin $pins {
@@ -397,27 +398,34 @@ proc ::usfx::flow::figure {checks limit spec} {
 
 # usfx::flow::figures --
 #   Purpose: judge every gate of the job. Pure. The held-out checks are a figure per view
-#            and driver (heldout.VIEW.DRIVER); the models' paths one per model and side.
+#            and driver: heldout.setup.DRIVER and heldout.hold.DRIVER judge the folds at
+#            the fitted factors, heldout.sdf_min.DRIVER the hold delay model the SDF's min
+#            carries (study hold_model). The models' paths are one figure per model and
+#            side: sdf (the SDF's delays), sta (OpenSTA with the Liberty, SPEF and SDF),
+#            spef (OpenSTA with the Liberty and SPEF alone: one folded factor per net).
+#   Arguments: job, study, arr (dict sta|spef -> max|min -> driver -> len -> arrivals,
+#              see sta_arrivals).
 #   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
-proc ::usfx::flow::figures {job study sta} {
+proc ::usfx::flow::figures {job study arr} {
     set g [dict get $job gates]
+    set hlimit "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps"
+    set hspec {gate.heldout_delay_pct gate.heldout_delay_ps}
     set out [dict create]
     foreach drv [dict get $job drivers] {
-        foreach view {setup hold} {
+        foreach {name view list} [list setup setup [dict get $study heldout] hold hold [dict get $study heldout] \
+                                      sdf_min hold [dict get $study hold_model checks]] {
             set checks {}
-            foreach c [dict get $study heldout] {
-                if {[dict get $c view] ne $view || [dict get $c driver] ne $drv} continue
+            foreach c $list {
+                if {([dict exists $c view] && [dict get $c view] ne $view) || [dict get $c driver] ne $drv} continue
                 lappend checks [list "[dict get $c length_um]um [dict get $c edge]" \
                     [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
                         [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
             }
             if {![llength $checks]} continue
-            dict set out heldout.$view.$drv [::usfx::flow::figure $checks \
-                "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
-                {gate.heldout_delay_pct gate.heldout_delay_ps}]
+            dict set out heldout.$name.$drv [::usfx::flow::figure $checks $hlimit $hspec]
         }
     }
-    foreach kind {sdf sta} {
+    foreach kind {sdf sta spef} {
         foreach tri {max min} {
             set checks {}
             foreach p [dict get $study paths] {
@@ -425,13 +433,37 @@ proc ::usfx::flow::figures {job study sta} {
                 set drv [dict get $p driver]
                 set len [dict get $p length_um]
                 set model [expr {$kind eq "sdf" ? [dict get $p sdf_ps]
-                                 : [dict get $sta $tri $drv $len ${tri}_[dict get $p edge]]}]
+                                 : [dict get $arr $kind $tri $drv $len ${tri}_[dict get $p edge]]}]
                 lappend checks [list "[::usfx::study::short $drv] ${len}um [dict get $p edge]" \
                     [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]]
             }
             if {![llength $checks]} continue
             dict set out $kind.$tri [::usfx::flow::figure $checks \
                 "[dict get $g path_delay_pct]%" gate.path_delay_pct]
+        }
+    }
+    return $out
+}
+
+# usfx::flow::carried --
+#   Purpose: each SPEF carries the fold the study measured: OpenSTA's arrival with the
+#            Liberty and that SPEF alone against the study's run of the same fold (study
+#            spef_folds: the view's factor, victim slew and edge), within the path gate.
+#            Pure.
+#   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals).
+#   Result: list of the entries outside the gate, each one line naming the view, net,
+#           edge, both delays and the error; empty when every net carries its fold.
+proc ::usfx::flow::carried {job study spef} {
+    set g [dict get $job gates path_delay_pct]
+    set out {}
+    foreach f [dict get $study spef_folds] {
+        dict with f {}
+        set a [dict get $spef $triple $driver $length_um ${triple}_$edge]
+        set w [::usfx::fit::within_pct $a $fold_ps $g]
+        if {![dict get $w pass]} {
+            lappend out "$triple SPEF, net [dict get [::usfx::flow::names $driver $length_um] net] $edge:\
+                OpenSTA [::usfx::fmt 1 $a] ps against the study's fold at SF [::usfx::fmt 3 $factor],\
+                [::usfx::fmt 1 $fold_ps] ps ([format %+.1f [dict get $w error_pct]]%, limit $g%)"
         }
     }
     return $out
@@ -489,22 +521,17 @@ proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
 }
 
 # usfx::flow::run --
-#   Purpose: the main job (usfx::config::job with the given keys replaced).
+#   Purpose: the main job (usfx::config::job with the given keys replaced): the cells and
+#            their Liberty, the nets, the study, then the models and the outputs.
 #   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-job DICT? (keys of the
-#              default job to replace, e.g. the CI sample), ?-fault NAME? (a planted fault
-#              for the tests; see usfx::flow::faults).
+#              default job to replace, e.g. the CI sample).
 #   Result: dict of everything written and measured (files, study, figures, ...).
 proc ::usfx::flow::run {args} {
-    variable faults
     set o [::usfx::keys flow::run $args {out required pdk_root required workers required
-        job {default {}} fault {default {}}}]
+        job {default {}}}]
     set out [file normalize [dict get $o out]]
     set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
     set workers [expr {int($workers)}]
-    set fault [dict get $o fault]
-    if {$fault ne "" && $fault ni $faults} {
-        ::usfx::fail ARGS "flow::run: unknown fault \"$fault\" (known: [join $faults {, }])"
-    }
     set job [::usfx::config::job [dict get $o job]]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
@@ -529,11 +556,23 @@ proc ::usfx::flow::run {args} {
 
     # The switch-factor study.
     set study [::usfx::study::run $job $nets $ctxs [file join $run study] $workers]
+    ::usfx::flow::check_limits $job $pu $nl $study
 
-    # The fitted setup factors must keep the sample nets within the driver's limit too,
-    # and the receiver pin's transition within the spec's max_transition.
+    set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
+        thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap nets $nets \
+        limits [dict get $nl limits] study $study job $job workers $workers \
+        files [dict create liberty $libfile]]
+    return [::usfx::flow::outputs [::usfx::flow::models $R]]
+}
+
+# usfx::flow::check_limits --
+#   Purpose: the fitted setup factors must keep the sample nets within the driver's
+#            max_capacitance too, and the receiver pin's transition within the spec's
+#            max_transition. Pure.
+#   Result: 1; {USFX LIMIT} naming the net otherwise.
+proc ::usfx::flow::check_limits {job pu nl study} {
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
-    foreach net $nets {
+    foreach net [dict get $nl nets] {
         lassign $net drv len
         set k [dict get $study spef_factors $drv $len max]
         ::usfx::flow::check_load $drv $len $k \
@@ -541,45 +580,87 @@ proc ::usfx::flow::run {args} {
             [dict get $nl max_cap_ff $drv]
         ::usfx::flow::check_slew $drv $len [dict get $study max_slew_ps $drv $len] $maxtr
     }
+    return 1
+}
 
-    # Models for integrators.
-    set vd [::usfx::flow::verilog_dict $job $nets $cells]
-    set vfile [::usfx::verilog::write_file [file join $out usfx_pin_nets.v] $vd]
-    set fac [dict create max {} min {}]
-    foreach net $nets {
-        lassign $net drv len
-        foreach tri {max min} { dict set fac $tri $drv $len [dict get $study spef_factors $drv $len $tri] }
+# usfx::flow::models --
+#   Purpose: the models stage: Verilog, SPEF max and min (one folded factor per net and
+#            view, with the header notes of report::spef_notes), SDF (max from the setup folds,
+#            min from the best coupled runs); OpenSTA reads them all with no error or
+#            warning, then reports the arrivals with the Liberty and each SPEF alone and
+#            with the SDF too. Each SPEF must carry the fold the study measured
+#            (usfx::flow::carried).
+#   Arguments: R (the job so far: out job nets cells perunit study files.liberty).
+#   Result: R with files (verilog spef_max spef_min sdf) and sta (dict sta|spef ->
+#           max|min -> arrivals). {USFX MODEL} naming every net whose SPEF misses its fold.
+proc ::usfx::flow::models {R} {
+    dict with R {}
+    set run [file join $out run]
+    set libfile [dict get $files liberty]
+    set vfile [::usfx::verilog::write_file [file join $out usfx_pin_nets.v] \
+        [::usfx::flow::verilog_dict $job $nets $cells]]
+    set sp [dict create]
+    foreach tri {max min} {
+        set fac [dict create]
+        foreach net $nets {
+            lassign $net drv len
+            dict set fac $drv $len [dict get $study spef_factors $drv $len $tri]
+        }
+        dict set sp $tri [::usfx::spef::write_file [file join $out usfx_pin_nets_$tri.spef] \
+            [::usfx::flow::spef_dict $job $nets $perunit $fac $tri \
+                [::usfx::report::spef_notes $job $study $tri]]]
     }
-    set smax [::usfx::spef::write_file [file join $out usfx_pin_nets_max.spef] \
-        [::usfx::flow::spef_dict $job $nets $pu [dict get $fac max] max $fault]]
-    set smin [::usfx::spef::write_file [file join $out usfx_pin_nets_min.spef] \
-        [::usfx::flow::spef_dict $job $nets $pu [dict get $fac min] min $fault]]
     set sdff [::usfx::sdf::write_file [file join $out usfx_pin_nets.sdf] \
         [::usfx::flow::sdf_dict $job $nets $cells [dict get $study sdf]]]
     ::usfx::sta::read_check -dir [file join $run sta_models] -liberty [list $libfile] \
-        -verilog $vfile -top usfx_pin_nets -spef $smax -spef_min $smin -sdf $sdff
+        -verilog $vfile -top usfx_pin_nets -spef [dict get $sp max] -spef_min [dict get $sp min] -sdf $sdff
     set vt [dict get $job victim_slews_ps]
-    set sta [dict create \
-        max [::usfx::flow::sta_arrivals [file join $run sta_max] $libfile $vfile $smax max [tcl::mathfunc::max {*}$vt] $job $nets] \
-        min [::usfx::flow::sta_arrivals [file join $run sta_min] $libfile $vfile $smin min [tcl::mathfunc::min {*}$vt] $job $nets]]
+    set slew [dict create max [tcl::mathfunc::max {*}$vt] min [tcl::mathfunc::min {*}$vt]]
+    set arr [dict create]
+    foreach kind {spef sta} {
+        foreach tri {max min} {
+            dict set arr $kind $tri [::usfx::flow::sta_arrivals [file join $run ${kind}_$tri] $libfile \
+                $vfile [dict get $sp $tri] $tri [dict get $slew $tri] $job $nets \
+                [expr {$kind eq "sta" ? $sdff : ""}]]
+        }
+    }
+    set miss [::usfx::flow::carried $job $study [dict get $arr spef]]
+    if {[llength $miss]} {
+        ::usfx::fail MODEL "models: a SPEF does not carry the fold the study measured: [join $miss {; }]"
+    }
+    dict set R files verilog $vfile
+    dict set R files spef_max [dict get $sp max]
+    dict set R files spef_min [dict get $sp min]
+    dict set R files sdf $sdff
+    dict set R sta $arr
+    return $R
+}
 
-    set figs [::usfx::flow::figures $job $study $sta]
-    set result [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
-        thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap nets $nets \
-        limits [dict get $nl limits] study $study sta $sta figures $figs job $job \
-        workers $workers fault $fault \
-        files [dict create liberty $libfile verilog $vfile spef_max $smax spef_min $smin sdf $sdff]]
-    set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study $study -job $job]
-    dict set result files plot_setup [lindex $pngs 0]
-    dict set result files plot_hold [lindex $pngs 1]
-    dict set result files points [::usfx::report::write_points [file join $out points.csv] $result]
-    dict set result files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $result]
-    dict set result files report [::usfx::report::write_report [file join $out report.txt] $result]
-    # The whole result, for reports written again without running (usfx::report).
+# usfx::flow::outputs --
+#   Purpose: the last stage: the figures, the plots, points.csv, switch_factors.csv,
+#            hold_delays.csv, report.txt and the whole result (run/result.tcldict, for
+#            reports written again without running).
+#   Arguments: R (from usfx::flow::models).
+#   Result: R with figures and the files written.
+proc ::usfx::flow::outputs {R} {
+    set out [dict get $R out]
+    set run [file join $out run]
+    dict set R figures [::usfx::flow::figures [dict get $R job] [dict get $R study] [dict get $R sta]]
+    set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study [dict get $R study] -job [dict get $R job]]
+    dict set R files plot_setup [lindex $pngs 0]
+    dict set R files plot_hold [lindex $pngs 1]
+    set pngs [::usfx::plot::histograms -dir [file join $run plots] -out $out -job [dict get $R job] \
+        -rows [dict get $R study rows]]
+    dict set R files hist_setup [lindex $pngs 0]
+    dict set R files hist_hold [lindex $pngs 1]
+    dict set R files points [::usfx::report::write_points [file join $out points.csv] $R]
+    dict set R files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $R]
+    dict set R files hold_delays [::usfx::report::write_hold [file join $out hold_delays.csv] $R]
+    dict set R files report [::usfx::report::write_report [file join $out report.txt] $R]
     set fh [open [file join $run result.tcldict] w]
-    puts $fh $result
+    puts $fh $R
     close $fh
-    return $result
+    return $R
 }
 
 package provide usfx::flow 0.1

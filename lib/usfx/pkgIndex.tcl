@@ -25,6 +25,7 @@ foreach {pkg file} {
     usfx::flow     flow.tcl
     usfx::report   report.tcl
     usfx::plot     plot.tcl
+    usfx::hist     hist.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }

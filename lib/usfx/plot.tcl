@@ -38,8 +38,9 @@ proc ::usfx::plot::script {png title rows cols panels} {
     append s "set multiplot layout $rows,$cols title '$title'\n"
     append s "set xlabel 'aggressor offset (ps, input 50% minus victim input 50%)'\n"
     append s "set ylabel 'victim delay to receiver pin (ps)'\nset key outside right\nset grid\n"
-    # Colours that stay apart on white: folds k = 0..3 and the fitted factor.
-    set colours {#0072b2 #009e73 #e69f00 #cc79a7 #d55e00 #56b4e9}
+    # Colours that stay apart on white (those of the error histograms for SF=0..3), the
+    # fitted SF last.
+    set colours {#0072b2 #009e73 #d55e00 #cc79a7 #e69f00}
     foreach p $panels {
         append s "set title '[dict get $p title]'\nunset arrow\nunset label\n"
         set plots [list "'[dict get $p data]' using 1:(\$3==0?\$2:1/0) with linespoints pt 7 lc rgb '#000000' title 'coupled'" \
@@ -92,14 +93,14 @@ proc ::usfx::plot::figures {args} {
                 set lines {}
                 foreach k [dict get $job sf_fixed] {
                     set i [lsearch -exact -real [dict get $curve ks] $k]
-                    lappend lines [list "folded, switch factor $k" [lindex [dict get $curve ds] $i]]
+                    lappend lines [list "folded, SF=$k" [lindex [dict get $curve ds] $i]]
                 }
                 if {$d in [dict get $job directions]} {
                     set f [dict get $study fits $drv $len $view $edge]
                     foreach r $rows {
                         if {[dict get $r driver] eq $drv && [dict get $r length_um] == $len && [dict get $r edge] eq $edge
                             && [dict get $r direction] eq $d && [dict get $r victim_slew_ps] == $vs} {
-                            lappend lines [list "folded, fitted switch factor [::usfx::fmt 3 [dict get $f factor]]" [dict get $r delay_fit_ps]]
+                            lappend lines [list "folded, SF fitted ([::usfx::fmt 3 [dict get $f factor]])" [dict get $r delay_fit_ps]]
                             break
                         }
                     }
@@ -113,6 +114,47 @@ proc ::usfx::plot::figures {args} {
         set fh [open $gp w]
         puts -nonewline $fh [::usfx::plot::script $png $title [dict size $longest] [llength [dict get $job edges]] $panels]
         close $fh
+        if {[catch {exec {*}$exe $gp 2>@1} msg]} {
+            ::usfx::fail TOOL "plot: gnuplot failed on $gp: $msg"
+        }
+        if {![file exists $png]} { ::usfx::fail TOOL "plot: gnuplot wrote no $png" }
+        lappend pngs $png
+    }
+    return $pngs
+}
+
+# usfx::plot::histograms --
+#   Purpose: the figures of usfx::hist: per view a PNG of each switch-factor (SF)
+#            method's error at each slew pair's extreme, a panel per driver (the number
+#            of slew pairs per error bin, one line per method). Writes one data file per
+#            view and driver and one script per view into DIR, runs gnuplot on them.
+#   Arguments: -dir DIR (run folder for data and scripts), -out DIR (where the PNGs go),
+#              -job JOB (drivers, measure), -rows ROWS (points.csv row dicts).
+#   Result: list of PNG paths, OUT/setup_error_histogram.png then
+#           OUT/hold_error_histogram.png (a view without rows has none). {USFX TOOL} if
+#           gnuplot is missing, fails or writes no PNG; {USFX ARGS} without any row to plot.
+proc ::usfx::plot::histograms {args} {
+    package require usfx::hist
+    set o [::usfx::keys plot::histograms $args {dir required out required job required rows required}]
+    dict with o {}
+    set errs [::usfx::hist::errors $job $rows]
+    if {![dict size $errs]} { ::usfx::fail ARGS "plot: no non-noise coupled rows to draw histograms of" }
+    set exe [auto_execok gnuplot]
+    if {$exe eq ""} { ::usfx::fail TOOL "plot: gnuplot is not on PATH (Debian package gnuplot-nox)" }
+    file mkdir $dir $out
+    set pngs {}
+    dict for {view bydrv} $errs {
+        set panels {}
+        dict for {drv bym} $bydrv {
+            set data [::usfx::write_text [file join $dir ${view}_${drv}_hist.dat] [::usfx::hist::data $bym]]
+            set n [tcl::mathfunc::max {*}[lmap e [dict values $bym] {llength $e}]]
+            lappend panels [dict create title "$drv, $n slew pairs" \
+                data $data methods [dict keys $bym]]
+        }
+        set png [file join $out ${view}_error_histogram.png]
+        set title "$view view: error of each switch-factor (SF) method at each slew pair's extreme, per driver"
+        set gp [::usfx::write_text [file join $dir ${view}_hist.gp] [::usfx::hist::script $png $title $panels]]
+        file delete $png
         if {[catch {exec {*}$exe $gp 2>@1} msg]} {
             ::usfx::fail TOOL "plot: gnuplot failed on $gp: $msg"
         }

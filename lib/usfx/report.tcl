@@ -5,6 +5,7 @@ package require usfx::util
 package require usfx::wire
 package require usfx::study
 package require usfx::lengths
+package require usfx::hist
 
 namespace eval ::usfx::report {
     # points.csv: column name and number of decimals ("" for words and integers).
@@ -22,6 +23,14 @@ namespace eval ::usfx::report {
         fit_rms_pct 2 fit_worst_pct 2 err_sf2_pct 2 err_sf3_pct 2 err_exact_pct 2
         worst_victim_slew_ps 1 worst_aggressor_slew_ps 1 worst_offset_ps 1
         delay_coupled_ps 2 delay_folded_ps 2 err_folded_pct 2 noise_points "" coupled_points ""
+    }
+    # hold_delays.csv: the hold view's delay model (usfx::study::hold_model), one row per
+    # net, edge and training slew pair: the best coupled delay, the uncoupled one (SF=0)
+    # and the speed-up between them; sdf_offset_ps, on the pair whose run the SDF's min
+    # carries, that run's offset (a non-noise run of that pair, re-run at the model step).
+    variable hold_columns {
+        driver "" length_um 1 edge "" victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1
+        delay_best_ps 2 delay_sf0_ps 2 speedup_ps 2 sdf_offset_ps 1
     }
 }
 
@@ -70,6 +79,71 @@ proc ::usfx::report::table_text {table} {
 # usfx::report::write_table -- write switch_factors.csv; returns the path.
 proc ::usfx::report::write_table {path result} {
     return [::usfx::write_text $path [::usfx::report::table_text [dict get $result study table]]]
+}
+
+# usfx::report::write_hold --
+#   Purpose: write hold_delays.csv (the hold view's delay model); returns the path.
+proc ::usfx::report::write_hold {path result} {
+    variable hold_columns
+    return [::usfx::write_text $path [::usfx::report::csv $hold_columns \
+        [dict get $result study hold_model table]]]
+}
+
+# usfx::report::spef_notes --
+#   Purpose: the header lines of one SPEF view: what its one factor per net is, and how
+#            far that fold is from the coupled extremes, per driver, as the study measured
+#            it (study spef_folds: the fold the SPEF carries against the view's coupled
+#            extreme at the same victim slew). The min view's fold is a floor, not a
+#            bound. Pure.
+#   Arguments: job, study, view (max|min).
+#   Result: list of lines.
+proc ::usfx::report::spef_notes {job study view} {
+    set floor [lindex [dict get $study ks] 0]
+    set range [dict create]
+    set vs ""
+    foreach f [dict get $study spef_folds] {
+        if {[dict get $f triple] ne $view} continue
+        set vs [dict get $f victim_slew_ps]
+        set e [expr {100.0 * ([dict get $f fold_ps] - [dict get $f coupled_ps]) / [dict get $f coupled_ps]}]
+        set at [list $e "[::usfx::fmt 0 [dict get $f length_um]] um [dict get $f edge]"]
+        set d [dict get $f driver]
+        if {![dict exists $range $d]} { dict set range $d [list $at $at]; continue }
+        lassign [dict get $range $d] lo hi
+        if {$e < [lindex $lo 0]} { set lo $at }
+        if {$e > [lindex $hi 0]} { set hi $at }
+        dict set range $d [list $lo $hi]
+    }
+    if {$view eq "max"} {
+        set out [list "Usfx max view (setup): each net's ground capacitance is Cg + SF*Cc with SF the larger" \
+            "fitted setup switch factor (SF) of its two edges (switch_factors.csv); capacitance knows no edge," \
+            "so the other edge is pessimistic. This view's folded delay against the worst coupled delay" \
+            "(opposite switching, last crossing) at victim slew [::usfx::fmt 0 $vs] ps, per driver (negative =" \
+            "optimistic for setup):"]
+    } else {
+        set out [list "Usfx min view (hold): each net's ground capacitance is Cg + SF*Cc with SF the smaller hold" \
+            "switch factor (SF) of its two edges, never below the floor SF = [::usfx::fmt 3 $floor], the lowest a" \
+            "ground capacitance can carry (Cg + SF*Cc > 0 at every node). This is a FLOOR, NOT A BOUND: the" \
+            "coupled runs want less. This view's folded delay against the best coupled delay (same" \
+            "direction, first crossing, noise left out) at victim slew [::usfx::fmt 0 $vs] ps, per driver" \
+            "(positive = optimistic for hold):"]
+    }
+    foreach d [dict get $job drivers] {
+        if {![dict exists $range $d]} continue
+        lassign [dict get $range $d] lo hi
+        lappend out "  $d: [::usfx::report::signed [lindex $lo 0]]% ([lindex $lo 1]) to [::usfx::report::signed [lindex $hi 0]]% ([lindex $hi 1])"
+    }
+    if {$view eq "min"} {
+        lappend out "Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold."
+    }
+    return $out
+}
+
+# usfx::report::signed -- a percentage with its sign and one decimal (+0.0 for what
+#   rounds to zero). Pure.
+proc ::usfx::report::signed {pct} {
+    set t [format %+.1f $pct]
+    if {$t eq "-0.0"} { return +0.0 }
+    return $t
 }
 
 # usfx::report::table --
@@ -127,8 +201,7 @@ proc ::usfx::report::histogram {values edges unit} {
 #   Result: list of rows {method n mean_abs_pct max_abs_pct mean_signed_pct}.
 proc ::usfx::report::method_errors {rows direction} {
     set out {}
-    foreach {method col} {sf=0 delay_sf0_ps sf=1 delay_sf1_ps sf=2 delay_sf2_ps sf=3 delay_sf3_ps
-                          exact delay_exact_ps fitted delay_fit_ps} {
+    foreach {method col} [::usfx::hist::methods] {
         set errs {}
         foreach r $rows {
             if {[dict get $r direction] ne $direction || [dict get $r noise]} continue
@@ -152,17 +225,7 @@ proc ::usfx::report::method_errors {rows direction} {
 #   Purpose: the row each view must bound, one per net and slew pair: the view's extreme
 #            coupled delay (usfx::study::beyond), noise rows left out. Pure.
 proc ::usfx::report::extremes {job rows} {
-    set best [dict create]
-    foreach r $rows {
-        if {[dict get $r noise]} continue
-        set k [list [dict get $r driver] [dict get $r length_um] [dict get $r edge] [dict get $r direction] \
-            [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
-        if {![dict exists $best $k] || [::usfx::study::beyond $job [dict get $r view] \
-                [dict get $r delay_coupled_ps] [dict get $best $k delay_coupled_ps]]} {
-            dict set best $k $r
-        }
-    }
-    return [dict values $best]
+    return [::usfx::hist::extremes $job $rows]
 }
 
 # usfx::report::assume --
@@ -208,7 +271,8 @@ proc ::usfx::report::sentence {driver lengths rows} {
             set worst [tcl::mathfunc::max {*}[lmap r $below {dict get $r fit_worst_pct}]]
             lappend parts "for hold no folded factor is safe: the coupled runs want [::usfx::fmt 2 $want], below the\
                 floor [::usfx::fmt 3 [dict get [lindex $below 0] floor]] a ground capacitance can carry, and the floor is still up to\
-                [::usfx::fmt 0 $worst]% optimistic; time hold on the best coupled delays (points.csv), not on a folded SPEF"
+                [::usfx::fmt 0 $worst]% optimistic; time hold with the SDF, whose min delays are the best coupled runs\
+                (hold_delays.csv at other slews), not with the min SPEF's fold"
         } else {
             set fs [lmap r $ho {dict get $r fold_factor}]
             lappend parts "for hold assume [::usfx::fmt 2 [expr {floor(100.0 * [tcl::mathfunc::min {*}$fs] + 1e-9) / 100.0}]]"
@@ -338,7 +402,7 @@ proc ::usfx::report::report_text {r} {
     set rows [dict get $study rows]
     set th [dict get $r thresholds]
     set drivers [dict get $job drivers]
-    set out "Usfx report: coupling (switch) factors on the macro's pin nets\n"
+    set out "Usfx report: coupling switch factors (SF) on the macro's pin nets\n"
     append out "kit [dict get $r kit], corner [dict get $r corner]; thresholds from the kit's Liberty header:\n"
     append out "  delay [::usfx::fmt 0 [dict get $th delay_pct_rise]]%, slew [::usfx::fmt 0 [dict get $th slew_lower_pct_rise]]-[::usfx::fmt 0 [dict get $th slew_upper_pct_rise]]%, slew derate [::usfx::fmt 2 [dict get $th slew_derate]]\n"
     append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
@@ -360,7 +424,7 @@ proc ::usfx::report::report_text {r} {
     append out "  factor: least squares over the training slew pairs' extremes (setup: the largest last\n"
     append out "  50% crossing over offsets, opposite switching; hold: the smallest first crossing, same\n"
     append out "  direction; noise left out). below_floor: the fit sits at the lowest factor a folded wire can\n"
-    append out "  carry (Cg + k*Cc > 0 at every node, k >= [::usfx::fmt 3 [lindex [dict get $study ks] 0]]); wanted is then the factor the\n"
+    append out "  carry (Cg + SF*Cc > 0 at every node, SF >= [::usfx::fmt 3 [lindex [dict get $study ks] 0]]); wanted is then the factor the\n"
     append out "  coupled runs want, with the folded curves continued linearly below it. sf2/sf3/exact: the\n"
     append out "  worst error (by size, signed; negative = optimistic) at those extremes of the folds at 2\n"
     append out "  and 3 and of the paper's exact ramp factor. worst_off_ps: the offset of the extreme where\n"
@@ -407,14 +471,20 @@ proc ::usfx::report::report_text {r} {
 
     append out [::usfx::report::cells_text [dict get $r liberty] [file tail [dict get $r files liberty]] [dict get $r yosys cells]]
     append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
-    append out "  min the smaller hold factor)\n"
+    append out "  min the smaller hold factor, never below the floor; each SPEF's header says how far its fold is\n"
+    append out "  from the coupled extremes)\n"
     set t {}
     dict for {drv byl} [dict get $study spef_factors] {
         dict for {len f} $byl {
             lappend t [list $drv $len [::usfx::fmt 3 [dict get $f max]] [::usfx::fmt 3 [dict get $f min]]]
         }
     }
-    append out [::usfx::report::table {driver length_um max min} $t]\n
+    append out [::usfx::report::table {driver length_um max min} $t]
+    foreach tri {max min} {
+        append out "  usfx_pin_nets_$tri.spef:\n"
+        foreach line [::usfx::report::spef_notes $job $study $tri] { append out "    $line\n" }
+    }
+    append out \n
 
     set nc [llength $rows]
     set nn [llength [lmap x $rows {expr {[dict get $x noise] ? 1 : [continue]}}]]
@@ -432,6 +502,9 @@ proc ::usfx::report::report_text {r} {
         }
         append out [::usfx::report::table {driver method pairs mean_abs_pct max_abs_pct mean_signed_pct} $t]
     }
+    append out "  Error histograms per method and driver at the same extremes (setup_error_histogram.png,\n"
+    append out "  hold_error_histogram.png: a panel per driver, a line per method; counts of slew pairs per bin):\n"
+    append out [::usfx::hist::text $job $rows]
     append out "  Over every offset run (the search runs many offsets far from the extreme), all drivers:\n"
     foreach d [dict get $job directions] {
         append out "  $d direction\n"
@@ -439,7 +512,7 @@ proc ::usfx::report::report_text {r} {
             [::usfx::report::method_errors $rows $d]]
     }
     if {"opposite" in [dict get $job directions]} {
-        append out "  Fitted factor, error of the fitted fold against each coupled point's delay (%),\n"
+        append out "  SF fitted: error of the fold at the fitted switch factor against each coupled point's delay (%),\n"
         append out "  opposite direction, all drivers: points at the extreme offsets are the ones the setup view must bound.\n"
         set errs {}
         foreach x $rows {
@@ -462,24 +535,41 @@ proc ::usfx::report::report_text {r} {
             [::usfx::fmt 1 [dict get $c model_ps]] \
             [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
     }
-    append out [::usfx::report::table {driver length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]\n
+    append out [::usfx::report::table {driver length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]
+    append out [::usfx::report::wrap "The hold view's delay model (the SDF's min; hold_delays.csv): at each training slew pair\
+        the best coupled delay, kept as its speed-up against the uncoupled delay (the victim's fold at SF=0) at the same\
+        victim slew; at other slews the uncoupled delay there plus the speed-up interpolated bilinearly in victim and\
+        aggressor slew (one training slew is a constant; beyond the training slews the end segment continues). At the\
+        held-out slews:" "  "]
+    set t {}
+    foreach c [dict get $study hold_model checks] {
+        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c length_um] [dict get $c edge] \
+            [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
+            [::usfx::fmt 1 [dict get $c coupled_ps]] [::usfx::fmt 1 [dict get $c model_ps]] \
+            [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
+    }
+    append out [::usfx::report::table {driver length_um edge vslew_ps aslew_ps coupled_ps model_ps err_pct} $t]\n
 
     append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (per driver and edge, its longest\n"
     append out "  net: the coupled delay of the slowest victim and fastest aggressor input against offset,\n"
     append out "  with the folded delays).\n\n"
-    append out "9. Models against the coupled extremes (SDF: folded runs; OpenSTA: Liberty + SPEF)\n"
+    append out "9. Models against the coupled extremes (SDF: max a fold at the fitted factor, min the best\n"
+    append out "  coupled run; OpenSTA: Liberty + SPEF + SDF (sta) and Liberty + SPEF alone (spef))\n"
     set t {}
     foreach p [dict get $study paths] {
         set drv [dict get $p driver]
         set len [dict get $p length_um]
         set tri [dict get $p triple]
-        set a [dict get $r sta $tri $drv $len ${tri}_[dict get $p edge]]
         set c [dict get $p coupled_ps]
-        lappend t [list [::usfx::study::short $drv] $len [dict get $p edge] $tri [::usfx::fmt 1 $c] [::usfx::fmt 1 [dict get $p sdf_ps]] \
-            [::usfx::fmt 1 [expr {100.0 * ([dict get $p sdf_ps] - $c) / $c}]] [::usfx::fmt 1 $a] \
-            [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]]
+        set row [list [::usfx::study::short $drv] $len [dict get $p edge] $tri [::usfx::fmt 1 $c] \
+            [::usfx::fmt 1 [dict get $p sdf_ps]] [::usfx::fmt 1 [expr {100.0 * ([dict get $p sdf_ps] - $c) / $c}]]]
+        foreach kind {sta spef} {
+            set a [dict get $r sta $kind $tri $drv $len ${tri}_[dict get $p edge]]
+            lappend row [::usfx::fmt 1 $a] [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]
+        }
+        lappend t $row
     }
-    append out [::usfx::report::table {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct} $t]\n
+    append out [::usfx::report::table {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct} $t]\n
 
     append out "10. Figures\n"
     set t {}

@@ -8,6 +8,8 @@
 # SPEFDICT keys:
 #   design             design name
 #   vendor program version   header strings (optional; default "Usfx", "usfx", "0.1")
+#   comments           list of lines written after the header as "// line" comments
+#                      (optional; IEEE 1481 comments, OpenSTA reads them silently)
 #   ports              list of {name dir}, dir I|O|B (optional; *PORTS only if any)
 #   nets               list of net dicts, written in the given order
 # Net dict:
@@ -116,6 +118,14 @@ proc ::usfx::spef::text {spef} {
     append t "*C_UNIT 1 FF\n"
     append t "*R_UNIT 1 OHM\n"
     append t "*L_UNIT 1 HENRY\n"
+    if {[dict exists $spef comments]} {
+        foreach line [dict get $spef comments] {
+            if {[string first \n $line] >= 0} {
+                ::usfx::fail SPEF "spef: a comment line holds a newline: \"$line\""
+            }
+            append t [string trimright "// $line"]\n
+        }
+    }
     set ports {}
     if {[dict exists $spef ports]} { set ports [dict get $spef ports] }
     if {[llength $ports] > 0} {

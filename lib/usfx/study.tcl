@@ -12,7 +12,10 @@
 #   fit       one factor per net, view and edge on the training pairs' extremes, and the
 #             exact linear-ramp factor of every coupled point;
 #   check     folded runs at the fitted and exact factors, the held-out checks, the
-#             points table, the switch-factor table and the delays the models carry.
+#             points table, the switch-factor table, the hold view's delay model
+#             (hold_model), and the delays the models carry (model runs at the job's
+#             model_tstep_ps: the SDF's max a fold at the fitted setup factor, its min the
+#             best coupled run; the folds the SPEFs carry, against the coupled extremes).
 #
 # One vocabulary for a point, everywhere (code, points.csv, report): driver length_um
 # victim_slew_ps aggressor_slew_ps offset_ps (ps, aggressor input 50% minus victim input
@@ -30,6 +33,11 @@ package require usfx::ramp
 package require usfx::fit
 
 namespace eval ::usfx::study {
+    # How many of each pair's best non-noise runs the model step judges again for the
+    # SDF's min (model_best). On the full matrix the run it takes was each time among its
+    # pair's three best at the study's step (the best 14 times, the second 5 times, the
+    # third once).
+    variable model_candidates 3
     # Every parameter the net deck's control loop sets.
     variable params {length_um victim_slew_ps aggressor_slew_ps offset_ps vin_from vin_to ain_from ain_to couple sf}
     variable sweep_keys {length_um victim_slew_ps aggressor_slew_ps offset_ps}
@@ -889,7 +897,8 @@ proc ::usfx::study::order {drivers a b} {
 #            the points table, the held-out checks, the switch-factor table, and, from
 #            the model runs (Mo, model_points at the job's model_tstep_ps), the delays and
 #            slews the models carry. Pure.
-#   Result: S with rows, heldout, table, sdf, paths, max_slew_ps.
+#   Result: S with rows, heldout, table, hold_model, sdf, paths, spef_folds,
+#           max_slew_ps.
 proc ::usfx::study::check {S F Mo} {
     set job [dict get $S job]
     set a0 [::usfx::study::quiet_aslew $job]
@@ -920,24 +929,76 @@ proc ::usfx::study::check {S F Mo} {
     dict set S rows $rows
     dict set S heldout [::usfx::study::heldout_checks $S $F]
     dict set S table [::usfx::study::table $S $rows]
-    return [dict merge $S [::usfx::study::model_delays $S $F $Mo $rows]]
+    set S [dict merge $S [::usfx::study::model_delays $S $F $Mo]]
+    dict set S hold_model [::usfx::study::hold_model $S]
+    return $S
+}
+
+# usfx::study::best_run --
+#   Purpose: the best coupled run of the hold view at one victim slew of a net and edge:
+#            over the training aggressor slews and every offset run, the smallest first
+#            crossing of the same-direction runs, noise left out (usfx::study::best),
+#            with the model_candidates best non-noise runs of each of those pairs (the
+#            runs the model step judges again: the best sits at the edge of noise, see
+#            model_best). Pure.
+#   Result: dict point (the coupled point) delay_ps (its delay at the study's step)
+#           candidates (those runs, per pair in order of delay).
+proc ::usfx::study::best_run {S drv len edge vs} {
+    set job [dict get $S job]
+    set d [rule $job hold direction]
+    set out ""
+    set cands {}
+    foreach as [dict get $job aggressor_slews_ps] {
+        set pr [pair $drv $len $edge $d $vs $as]
+        set runs [dict get $S runs $pr]
+        lassign [lindex $runs [best $job hold $runs [pair_name $pr]]] off val
+        if {$out eq "" || [beyond $job hold $val [dict get $out delay_ps]]} {
+            set out [dict create point [pt $drv coupled $len $vs $as $off $edge $d 1] delay_ps $val]
+        }
+        variable model_candidates
+        set ok [lmap r $runs {expr {[lindex $r 2] ? [continue] : $r}}]
+        foreach r [lrange [lsort -command [list ::usfx::study::first $job hold] $ok] \
+                       0 [expr {$model_candidates - 1}]] {
+            lappend cands [pt $drv coupled $len $vs $as [lindex $r 0] $edge $d 1]
+        }
+    }
+    dict set out candidates $cands
+    return $out
+}
+
+# usfx::study::first --
+#   Purpose: lsort -command order of runs ({offset delay noise}) by a view's extreme: the
+#            run whose delay is beyond the other's first (usfx::study::beyond). Pure.
+proc ::usfx::study::first {job view a b} {
+    if {[beyond $job $view [lindex $a 1] [lindex $b 1]]} { return -1 }
+    if {[beyond $job $view [lindex $b 1] [lindex $a 1]]} { return 1 }
+    return 0
 }
 
 # usfx::study::model_points --
-#   Purpose: the folded runs the SDF carries: every net and edge at its fitted factor,
-#            the setup view at the slowest training victim slew, the hold view at the
-#            fastest (model_delays reads them). Pure.
+#   Purpose: the runs the models carry, at the job's model_tstep_ps (model_delays reads
+#            them): the setup view's fold at each net and edge's fitted factor at the
+#            slowest training victim slew (the SDF's max) and the fold the max SPEF
+#            carries there; at the fastest, the best non-noise runs of the hold view's
+#            pairs (the SDF's min: a coupled run, never a fold; see model_best) and the fold
+#            the min SPEF carries. Pure.
 proc ::usfx::study::model_points {S} {
     set job [dict get $S job]
     set a0 [::usfx::study::quiet_aslew $job]
     set vt [dict get $job victim_slews_ps]
+    set vmax [tcl::mathfunc::max {*}$vt]
+    set vmin [tcl::mathfunc::min {*}$vt]
     set pts {}
     foreach net [dict get $S nets] {
         lassign $net drv len
         foreach edge [dict get $job edges] {
-            foreach view {setup hold} vs [list [tcl::mathfunc::max {*}$vt] [tcl::mathfunc::min {*}$vt]] {
-                if {[rule $job $view direction] ni [dict get $job directions]} continue
-                lappend pts [pt $drv folded $len $vs $a0 0 $edge quiet [dict get $S fits $drv $len $view $edge factor]]
+            if {[rule $job setup direction] in [dict get $job directions]} {
+                lappend pts [pt $drv folded $len $vmax $a0 0 $edge quiet [dict get $S fits $drv $len setup $edge factor]]
+                lappend pts [pt $drv folded $len $vmax $a0 0 $edge quiet [dict get $S spef_factors $drv $len max]]
+            }
+            if {[rule $job hold direction] in [dict get $job directions]} {
+                lappend pts {*}[dict get [best_run $S $drv $len $edge $vmin] candidates]
+                lappend pts [pt $drv folded $len $vmin $a0 0 $edge quiet [dict get $S spef_factors $drv $len min]]
             }
         }
     }
@@ -1060,47 +1121,62 @@ proc ::usfx::study::larger {a b} {
 }
 
 # usfx::study::model_delays --
-#   Purpose: what the SDF carries (the driver's delay and the wire's, per net and edge,
-#            max from the setup view at the slowest training victim slew, min from the
-#            hold view at the fastest; folded runs at the fitted factors in Mo, at the
-#            job's model_tstep_ps), the models' paths against the coupled extremes at the
-#            same victim slew (over every aggressor slew and offset run), and the slowest
-#            receiver-pin transition of each net in the setup view (from F). Pure.
-#   Result: dict sdf (driver len edge triple -> drv_ps wire_ps total_ps victim_slew_ps
-#           factor), paths (list of driver length_um edge triple sdf_ps coupled_ps),
-#           max_slew_ps (driver len -> ps).
-proc ::usfx::study::model_delays {S F Mo rows} {
+#   Purpose: what the models carry, from the model runs Mo (model_points, at the job's
+#            model_tstep_ps): the SDF's driver and wire delays per net and edge, max from
+#            the setup view's fold at the fitted factor at the slowest training victim
+#            slew, min from the hold view's best coupled run at the fastest (the pairs'
+#            best non-noise runs re-run at the model step and judged again: model_best); the
+#            models' paths
+#            against the coupled extremes at the same victim slew (over every training
+#            aggressor slew and offset run); the folds the SPEFs carry (one factor per
+#            net and view) against the same coupled extremes (the min SPEF's is a floor,
+#            not a bound: its measured optimism); and the slowest receiver-pin transition
+#            of each net in the setup view (from F). Pure.
+#   Result: dict sdf (driver len edge max|min -> drv_ps wire_ps total_ps victim_slew_ps
+#           source fold|coupled, and factor for a fold, aggressor_slew_ps offset_ps for a
+#           coupled run), paths (list of driver length_um edge triple sdf_ps
+#           coupled_ps), spef_folds (list of driver length_um edge triple factor
+#           victim_slew_ps fold_ps coupled_ps), max_slew_ps (driver len -> ps).
+proc ::usfx::study::model_delays {S F Mo} {
     set job [dict get $S job]
     set a0 [::usfx::study::quiet_aslew $job]
     set vt [dict get $job victim_slews_ps]
+    set vmax [tcl::mathfunc::max {*}$vt]
+    set vmin [tcl::mathfunc::min {*}$vt]
     set sdf [dict create]
     set paths {}
+    set folds {}
     set slews [dict create]
     foreach net [dict get $S nets] {
         lassign $net drv len
         foreach edge [dict get $job edges] {
-            foreach view {setup hold} vs [list [tcl::mathfunc::max {*}$vt] [tcl::mathfunc::min {*}$vt]] {
-                set d [rule $job $view direction]
-                if {$d ni [dict get $job directions]} continue
-                set tri [rule $job $view triple]
-                set sff [dict get $S fits $drv $len $view $edge factor]
-                set m [dict get $Mo [pt $drv folded $len $vs $a0 0 $edge quiet $sff]]
-                set dd [dict get $m drv_first_ps]
-                dict set sdf $drv $len $edge $tri [dict create drv_ps $dd \
-                    wire_ps [expr {[dict get $m delay_first_ps] - $dd}] \
-                    total_ps [dict get $m delay_first_ps] victim_slew_ps $vs factor $sff]
-                # Like with like: the coupled extreme at the victim slew the model carries.
-                set ext ""
-                foreach r $rows {
-                    if {[dict get $r driver] eq $drv && [dict get $r length_um] == $len && [dict get $r edge] eq $edge
-                        && [dict get $r direction] eq $d && ![dict get $r noise]
-                        && [dict get $r victim_slew_ps] == $vs
-                        && ($ext eq "" || [beyond $job $view [dict get $r delay_coupled_ps] $ext])} {
-                        set ext [dict get $r delay_coupled_ps]
-                    }
-                }
-                lappend paths [dict create driver $drv length_um $len edge $edge triple $tri \
-                    sdf_ps [dict get $m delay_first_ps] coupled_ps $ext]
+            if {[rule $job setup direction] in [dict get $job directions]} {
+                set sff [dict get $S fits $drv $len setup $edge factor]
+                set m [dict get $Mo [pt $drv folded $len $vmax $a0 0 $edge quiet $sff]]
+                dict set sdf $drv $len $edge max [dict merge [::usfx::study::split_delay $m] \
+                    [dict create victim_slew_ps $vmax source fold factor $sff]]
+                set c [::usfx::study::slew_extreme $S $drv $len $edge setup $vmax]
+                lappend paths [dict create driver $drv length_um $len edge $edge triple max \
+                    sdf_ps [dict get $m delay_first_ps] coupled_ps $c]
+                set k [dict get $S spef_factors $drv $len max]
+                lappend folds [dict create driver $drv length_um $len edge $edge triple max factor $k \
+                    victim_slew_ps $vmax \
+                    fold_ps [dict get $Mo [pt $drv folded $len $vmax $a0 0 $edge quiet $k] delay_first_ps] \
+                    coupled_ps $c]
+            }
+            if {[rule $job hold direction] in [dict get $job directions]} {
+                set b [best_run $S $drv $len $edge $vmin]
+                lassign [::usfx::study::model_best $job $Mo [dict get $b candidates]] p m
+                dict set sdf $drv $len $edge min [dict merge [::usfx::study::split_delay $m] \
+                    [dict create victim_slew_ps $vmin source coupled \
+                        aggressor_slew_ps [dict get $p aggressor_slew_ps] offset_ps [dict get $p offset_ps]]]
+                lappend paths [dict create driver $drv length_um $len edge $edge triple min \
+                    sdf_ps [dict get $m delay_first_ps] coupled_ps [dict get $b delay_ps]]
+                set k [dict get $S spef_factors $drv $len min]
+                lappend folds [dict create driver $drv length_um $len edge $edge triple min factor $k \
+                    victim_slew_ps $vmin \
+                    fold_ps [dict get $Mo [pt $drv folded $len $vmin $a0 0 $edge quiet $k] delay_first_ps] \
+                    coupled_ps [dict get $b delay_ps]]
             }
         }
         set worst 0.0
@@ -1114,7 +1190,139 @@ proc ::usfx::study::model_delays {S F Mo rows} {
         }
         dict set slews $drv $len $worst
     }
-    return [dict create sdf $sdf paths $paths max_slew_ps $slews]
+    return [dict create sdf $sdf paths $paths spef_folds $folds max_slew_ps $slews]
+}
+
+# usfx::study::model_best --
+#   Purpose: the SDF's min run: of the best non-noise runs of the hold view's pairs at
+#            the victim slew (best_run's candidates), re-run at the model step, the smallest
+#            first crossing that is still not noise there. The best run sits at the edge
+#            of noise (the aggressor drags the receiver pin across 50% just after the
+#            driver's pin), and a finer step may move it across that edge with no change
+#            of delay (measured: clkbufkapwr_4 at 1055 um, falling, victim slew 50 ps: the
+#            receiver pin 0.02 ps after the driver's pin at 10 ps, 0.05 ps before it at 5,
+#            2 and 1 ps, at 127.6 ps each time). Pure.
+#   Arguments: job, Mo (model runs), candidates (points).
+#   Result: {point measurement}; {USFX MEAS} naming the points when every one is noise at
+#           the model step.
+proc ::usfx::study::model_best {job Mo candidates} {
+    set best ""
+    foreach p $candidates {
+        set m [dict merge [dict get $Mo $p] [::usfx::study::classify $job $p [dict get $Mo $p]]]
+        if {[dict get $m noise]} continue
+        if {$best eq "" || [beyond $job hold [dict get $m delay_first_ps] [dict get [lindex $best 1] delay_first_ps]]} {
+            set best [list $p $m]
+        }
+    }
+    if {$best eq ""} {
+        ::usfx::fail MEAS "the best non-noise runs of the hold view's pairs are all noise at the model step ([dict get $job model_tstep_ps] ps): [join [lmap p $candidates {::usfx::study::name $p}] {; }]"
+    }
+    return $best
+}
+
+# usfx::study::split_delay --
+#   Purpose: a run's delay as the SDF splits it: the driver's (victim input 50% to the
+#            driver's output pin, first crossing) and the wire's (on to the receiver pin,
+#            first crossing). Pure.
+#   Result: dict drv_ps wire_ps total_ps.
+proc ::usfx::study::split_delay {m} {
+    set dd [dict get $m drv_first_ps]
+    return [dict create drv_ps $dd wire_ps [expr {[dict get $m delay_first_ps] - $dd}] \
+        total_ps [dict get $m delay_first_ps]]
+}
+
+# usfx::study::slew_extreme --
+#   Purpose: a view's coupled extreme at one victim slew of a net and edge: over the
+#            training aggressor slews, the extreme of each pair's extreme (largest for
+#            setup, smallest for hold; noise left out). Pure.
+proc ::usfx::study::slew_extreme {S drv len edge view vs} {
+    set job [dict get $S job]
+    set d [rule $job $view direction]
+    set out ""
+    foreach as [dict get $job aggressor_slews_ps] {
+        set pr [pair $drv $len $edge $d $vs $as]
+        set e [extreme $job $view [dict get $S runs $pr] [pair_name $pr]]
+        if {$out eq "" || [beyond $job $view $e $out]} { set out $e }
+    }
+    return $out
+}
+
+# usfx::study::sdf_offset --
+#   Purpose: the offset of the coupled run the SDF's min carries for a net and edge, if
+#            it belongs to the given slew pair, else "" (S holds sdf, model_delays). Pure.
+proc ::usfx::study::sdf_offset {S drv len edge vs as} {
+    if {![dict exists $S sdf $drv $len $edge min]} { return "" }
+    set m [dict get $S sdf $drv $len $edge min]
+    if {[dict get $m victim_slew_ps] != $vs || [dict get $m aggressor_slew_ps] != $as} { return "" }
+    return [dict get $m offset_ps]
+}
+
+# usfx::study::inside -- is x within the range of a list of two or more values? Pure.
+proc ::usfx::study::inside {x xs} {
+    return [expr {[llength $xs] > 1 && $x >= [tcl::mathfunc::min {*}$xs] && $x <= [tcl::mathfunc::max {*}$xs]}]
+}
+
+# usfx::study::hold_model --
+#   Purpose: the hold view's delay model, the one the SDF's min carries, and its
+#            held-out check. Per net and edge, at every training slew pair, the best
+#            coupled delay (smallest first crossing, same direction, noise left out)
+#            and its speed-up against the uncoupled delay at the same victim slew (the
+#            victim's fold at factor 0): speedup = best - uncoupled. At other slews the
+#            model is the uncoupled delay there plus the speed-up interpolated bilinearly
+#            in victim and aggressor slew (usfx::fit::bilinear). The held-out check is made
+#            where the training slews bracket the held-out ones (a table is not judged
+#            outside the slews it was made at: a job with one training victim or
+#            aggressor slew, like the CI sample, has no held-out check of this model).
+#            Pure.
+#   Result: dict table (list of driver length_um edge victim_slew_ps aggressor_slew_ps
+#           offset_ps delay_best_ps delay_sf0_ps speedup_ps sdf_offset_ps, one per
+#           training pair; sdf_offset_ps is the offset of the run the SDF's min carries
+#           where this pair feeds it (see model_best), else empty),
+#           checks (list of driver length_um edge victim_slew_ps aggressor_slew_ps
+#           coupled_ps model_ps, one per held-out pair).
+proc ::usfx::study::hold_model {S} {
+    set job [dict get $S job]
+    set table {}
+    set checks {}
+    if {[rule $job hold direction] ni [dict get $job directions]} {
+        return [dict create table {} checks {}]
+    }
+    set d [rule $job hold direction]
+    set vt [lsort -real [dict get $job victim_slews_ps]]
+    set at [lsort -real [dict get $job aggressor_slews_ps]]
+    foreach net [dict get $S nets] {
+        lassign $net drv len
+        foreach edge [dict get $job edges] {
+            set z [dict create]
+            foreach vs $vt {
+                set d0 [dict get $S quiet $drv $len $vs $edge 0 delay_first_ps]
+                foreach as $at {
+                    set pr [pair $drv $len $edge $d $vs $as]
+                    set runs [dict get $S runs $pr]
+                    lassign [lindex $runs [best $job hold $runs [pair_name $pr]]] off val
+                    dict set z [list $vs $as] [expr {$val - $d0}]
+                    lappend table [dict create driver $drv length_um $len edge $edge \
+                        victim_slew_ps $vs aggressor_slew_ps $as offset_ps $off \
+                        delay_best_ps $val delay_sf0_ps $d0 speedup_ps [expr {$val - $d0}] \
+                        sdf_offset_ps [::usfx::study::sdf_offset $S $drv $len $edge $vs $as]]
+                }
+            }
+            foreach vs [dict get $job heldout_victim_slews_ps] {
+                if {![::usfx::study::inside $vs $vt]} continue
+                set d0 [dict get $S quiet $drv $len $vs $edge 0 delay_first_ps]
+                foreach as [dict get $job heldout_aggressor_slews_ps] {
+                    if {![::usfx::study::inside $as $at]} continue
+                    set pr [pair $drv $len $edge $d $vs $as]
+                    set sp [::usfx::fit::bilinear $vt $at $z $vs $as "hold model of [pair_name $pr]"]
+                    lappend checks [dict create driver $drv length_um $len edge $edge \
+                        victim_slew_ps $vs aggressor_slew_ps $as \
+                        coupled_ps [extreme $job hold [dict get $S runs $pr] [pair_name $pr]] \
+                        model_ps [expr {$d0 + $sp}]]
+                }
+            }
+        }
+    }
+    return [dict create table $table checks $checks]
 }
 
 # ---------------------------------------------------------------- the stages together
@@ -1125,7 +1333,8 @@ proc ::usfx::study::model_delays {S F Mo rows} {
 #   Arguments: job (usfx::config::job), nets (list of {driver length_um}), ctxs (dict
 #              driver -> usfx::study::context), dir (run folder), workers.
 #   Result: S: job nets ks curves quiet aggr pairs R runs unbracketed exact fits
-#           spef_factors rows heldout table sdf paths max_slew_ps (see the stages).
+#           spef_factors rows heldout table hold_model sdf paths spef_folds max_slew_ps (see
+#           the stages).
 proc ::usfx::study::run {job nets ctxs dir workers} {
     set ctx0 [lindex [dict values $ctxs] 0]
     set S [::usfx::study::plan $job $nets [dict get $ctx0 k_floor]]

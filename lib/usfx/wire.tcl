@@ -437,8 +437,8 @@ proc ::usfx::wire::derivation {pu} {
         + [{*}$g $sidewall_offset_um] um) = [{*}$g $cc_af] aF/um = [{*}$g $cc_ff_per_um] fF/um."
     lappend lines "Cc/Cg = [{*}$g $cc_ff_per_um] / [{*}$g $cg_ff_per_um]\
         = [format %.4f [expr {$cc_ff_per_um / $cg_ff_per_um}]]."
-    lappend lines "Folded load of a victim of length L at switch factor F:\
-        C = L*(Cg + F*Cc) + Cpin (fF, L in um)."
+    lappend lines "Folded load of a victim of length L at switch factor SF:\
+        C = L*(Cg + SF*Cc) + Cpin (fF, L in um)."
     return $lines
 }
 

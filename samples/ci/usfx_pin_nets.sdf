@@ -11,7 +11,7 @@
     (INSTANCE drv_inputiso0p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (178.590::583.031) (308.824::482.598))
+        (IOPATH A X (162.244::583.031) (263.823::482.598))
       )
     )
   )
@@ -20,7 +20,7 @@
     (INSTANCE drv_inputiso1p_1_140um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (150.880::551.618) (367.161::570.368))
+        (IOPATH A X (135.581::551.618) (316.903::570.368))
       )
     )
   )
@@ -29,7 +29,7 @@
     (INSTANCE drv_isobufsrc_1_70um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (173.837::587.656) (282.702::377.427))
+        (IOPATH A X (142.822::587.656) (246.377::377.427))
       )
     )
   )
@@ -38,7 +38,7 @@
     (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (223.151::507.727) (301.126::343.426))
+        (IOPATH A X (219.763::507.727) (285.327::343.426))
       )
     )
   )
@@ -47,7 +47,7 @@
     (INSTANCE drv_clkbufkapwr_4_525um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (231.345::563.525) (288.520::454.392))
+        (IOPATH A X (227.353::563.525) (268.870::454.392))
       )
     )
   )
@@ -56,11 +56,11 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.242::3.633) (0.228::3.188))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.244::3.635) (0.221::3.237))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.123::0.969) (0.107::0.837))
-        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (1.677::32.136) (0.788::14.594))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (2.784::47.893) (1.035::29.884))
+        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.556::3.633) (0.004::3.188))
+        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.592::3.635) (0.002::3.237))
+        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.216::0.969) (0.090::0.837))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (4.997::32.136) (2.825::14.594))
+        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (6.638::47.893) (0.033::29.884))
       )
     )
   )

@@ -12,6 +12,18 @@
 *C_UNIT 1 FF
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
+// Usfx min view (hold): each net's ground capacitance is Cg + SF*Cc with SF the smaller hold
+// switch factor (SF) of its two edges, never below the floor SF = -0.373, the lowest a
+// ground capacitance can carry (Cg + SF*Cc > 0 at every node). This is a FLOOR, NOT A BOUND: the
+// coupled runs want less. This view's folded delay against the best coupled delay (same
+// direction, first crossing, noise left out) at victim slew 400 ps, per driver
+// (positive = optimistic for hold):
+//   lpflow_inputiso0p_1: +9.8% (140 um rise) to +17.6% (140 um fall)
+//   lpflow_inputiso1p_1: +11.0% (140 um rise) to +15.8% (140 um fall)
+//   lpflow_isobufsrc_1: +14.7% (70 um fall) to +21.5% (70 um rise)
+//   lpflow_isobufsrc_8: -4.2% (430 um rise) to +4.8% (430 um fall)
+//   lpflow_clkbufkapwr_4: -9.2% (525 um rise) to +7.7% (525 um fall)
+// Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold.
 
 *PORTS
 in_inputiso0p_1_140um I

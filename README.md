@@ -8,8 +8,11 @@ exponential waveforms. Usfx settles it on the macro's own boundary cells with it
 runs on extracted layouts, for every driver of the boundary (the matrix: lpflow_inputiso0p_1,
 lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, each at
 two lengths set by its own limits), and ships the answer as a switch-factor table and as
-models OpenSTA and Yosys read: Liberty for the cells, SPEF (max and min, the fitted factor
-folded in), SDF and Verilog for the pin nets.
+models OpenSTA and Yosys read: Liberty for the cells, SPEF (max and min, one switch factor
+(SF) per net folded in), SDF and Verilog for the pin nets. The hold view is never a fold
+alone: the SDF's min delays are the best coupled runs (same direction, first crossing), and
+the min SPEF, which keeps the lowest fold a ground capacitance can carry, says in its
+header that it is a floor, not a bound, and how optimistic it is per driver.
 
 Kit sky130A under `$PDK_ROOT`, corner tt now (ss, ff, switching windows through OpenSTA and
 exponential-waveform factors come next). The figures Usfx is held to are in
@@ -68,16 +71,27 @@ tables' last load, 420 fF, where the tables end).
   aggressor at the far end. At each slew pair's worst offset the habit, 2Cc, is up to 21-26%
   optimistic on every driver; 3Cc is at most 6-8% pessimistic on the weak drivers and up to
   53% on the strong drivers' falling edge. The fitted factors hold within 0.6% at slews and
-  offsets the fit never saw; the SDF max within 0.3%. OpenSTA on the max SPEF is within 4.6%,
+  offsets the fit never saw; the SDF max within 0.3%. OpenSTA on the max SPEF alone is within 4.6%,
   except the strong drivers' falling edge (12-31% pessimistic): a SPEF carries one factor
-  per net, the larger of the two edges (GAPS sta.max).
+  per net, the larger of the two edges (GAPS spef.max); with the SDF (sta.max) every net is
+  within 0.3%.
 - Hold (same direction, first crossing): the strong aggressor drags the victim along. For the
   falling victim on every driver, and the rising one on the weak drivers, the best delay wants
   a factor of -0.38 to -0.91, below the -0.373 floor a ground capacitance can carry (ngspice
-  hangs on a node capacitance <= 0; OpenSTA zeroes such a net); the floor stays up to 38%
-  optimistic. The strong drivers' rising victim fits -0.15 to -0.23 within 0.4%. GAPS rows
-  name each driver. A receiver-pin crossing ahead of the driver's own output pin is counted
-  as noise, not as an early arrival.
+  hangs on a node capacitance <= 0; OpenSTA zeroes such a net). So the hold view is
+  delay-based: the SDF's min is each net and edge's best coupled run at the fastest training
+  victim slew, re-run at the model step (of each pair's three best non-noise runs, the best
+  still not noise there: the best sits where the aggressor drags the receiver pin across 50%
+  just after the driver's pin, and a finer step can move it across). It is within 4.4% of
+  the coupled best on every net and edge, and OpenSTA with the Liberty, the min SPEF and the
+  SDF reports the same (sta.min). At other slews the model is hold_delays.csv: the best
+  coupled delay per training slew pair, kept as its speed-up against the uncoupled delay
+  (SF=0) at the same victim slew, interpolated bilinearly; at the held-out slews it is within
+  1.9% on every net (report section 8, heldout.sdf_min). The min SPEF keeps the floor; its
+  header says it is a floor, not a bound, and how far it is from the coupled best per driver
+  (up to 37% optimistic on the weak drivers, down to -37% on the strong drivers' rise; GAPS
+  spef.min and heldout.hold.*). A receiver-pin crossing ahead of the driver's own output pin
+  is counted as noise, not as an early arrival.
 - Cell models (report section 5, samples/usfx_sky130_fd_sc_hd__tt_025C_1v80.lib): eight cells
   from their extracted, LVS-clean layouts, every arc on the kit's own 7 x 7 index points (A->X
   and SLEEP->X of the isolation cells, SLEEP->X negative_unate where X = A&!SLEEP, positive_unate
@@ -107,13 +121,20 @@ tables' last load, 420 fF, where the tables end).
 | cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points; pg pins |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
-| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the command line, report.txt, switch_factors.csv, points.csv and the PNG plots (gnuplot) |
+| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: the models and OpenSTA; flow::outputs: figures and files), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file). Inputs the
 project writes itself are in tests/cases/. tests/spec.test compares the values the code uses
 with ../shared/spec/usfx.spec. tests/libcheck.test compares every entry type of the written
 Liberty (the CI sample's, and the committed full one at points the CI sample does not hold)
-with independent ngspice runs of its own decks on the same extracted netlists.
+with independent ngspice runs of its own decks on the same extracted netlists;
+tests/independent.test does the same for every figure of the study and every model of the
+pin nets, with its derivations, decks and runner in tests/indep.tcl. tests/faults.test
+plants the user's faults as inputs it builds (an altered study, deck or netlist; the flow
+has no fault branch) and proves each is caught on the affected nets by a value outside its
+tolerance and not on another driver's: the hold view given +3 (the models' fold check), the
+directions swapped in one driver's study and its pull-down channel length doubled (the
+independent replay of its rows).
 
 ## Results
 
@@ -121,11 +142,17 @@ with independent ngspice runs of its own decks on the same extracted netlists.
 `usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch with its
 setup, hold and pulse-width checks, the bleeder; see report section 5),
 `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`, `usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`
-(every pin net of the matrix, named `pin_<driver>_<length>um`), `switch_factors.csv` (one row
+(every pin net of the matrix in one design, named `pin_<driver>_<length>um`; the SDF's max
+is the fold at the fitted setup factor, its min the best coupled run; each SPEF's header says
+how far its one factor per net is from the coupled extremes), `hold_delays.csv` (the hold
+view's delay model: per net, edge and training slew pair the best coupled delay, the
+uncoupled one and the speed-up), `switch_factors.csv` (one row
 per driver, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
 runs want, the fit's errors, the errors of 2, 3 and the exact factor at the extremes, the worst
-offset, the noise count), `report.txt` (the table and one sentence per driver first), two plots
-(`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`, a panel per driver and edge),
+offset, the noise count), `report.txt` (the table and one sentence per driver first), four plots
+(`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`, a panel per driver and edge;
+`setup_error_histogram.png`, `hold_error_histogram.png`, a panel per driver and a line per
+method: SF=0..3, SF exact, SF fitted, their error at each slew pair's extreme),
 `points.csv` (one row per coupled point: the coupled delay, the folds at 0-3, the exact and the
 fitted factor with their delays, held-out and noise flags), and `run/` with every simulation
 folder. samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI

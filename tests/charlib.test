@@ -348,6 +348,8 @@ proc kit {} {
     if {![info exists ::kit]} {
         set ::kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
         set ::thr [usfx::kit::thresholds $::kit $::pvt]
+        # The decks load the tt section on its own, as the flow's do.
+        set ::kit [usfx::kit::models_section $::kit tt [file join [tcltest::temporaryDirectory] charlib-models]]
     }
     return $::kit
 }
@@ -437,4 +439,5 @@ test charlib-err-1 {a netlist without the cell names the cell, point and deck} -
 } -result {{USFX SPICE} 1}
 
 file delete -force $::scratch
+file delete -force [file join [tcltest::temporaryDirectory] charlib-models]
 cleanupTests

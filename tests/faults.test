@@ -109,7 +109,9 @@ proc ::faults::rerun {J name cells transform} {
     set job [dict get $J job]
     dict set job drivers $drivers
     set nets [::faults::nets $J $drivers]
+    set out [file join $dir $name]
     set kit [usfx::kit::locate -name [dict get $job kit] -pdk_root $::env(PDK_ROOT)]
+    set kit [usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $out models]]
     set ctxs [usfx::flow::contexts $kit $job [dict get $J thresholds] [dict get $J perunit] \
         $cells [dict get $J liberty]]
     dict set ctxs $victim [{*}$transform [dict get $ctxs $victim]]
@@ -121,7 +123,6 @@ proc ::faults::rerun {J name cells transform} {
         lappend pts [usfx::study::pt $driver coupled $length_um $victim_slew_ps $aggressor_slew_ps $offset_ps $edge $direction 1] \
             [usfx::study::pt $driver folded $length_um $victim_slew_ps $a0 0 $edge quiet 0]
     }
-    set out [file join $dir $name]
     file mkdir $out
     set M [usfx::study::simulate $ctxs [lsort -unique $pts] [file join $out run] [usfx::flow::cores] $name]
     set new {}

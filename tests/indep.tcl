@@ -430,10 +430,35 @@ proc ::indep::inst {name cell conns} {
     return "$name [join $nodes] $sub"
 }
 
+# The kit's tt models (libs.tech/combined/sky130.lib.spice) as a library of that one
+# section, written here into the scratch folder: ngspice reads every section of a library
+# named in a .lib line (7.6 s a load for the kit's file, 0.4 s for its tt section alone,
+# with byte-identical transients, measured). The path of the written library.
+proc ::indep::models {} {
+    variable models
+    if {[info exists models] && [file exists $models]} { return $models }
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![regexp {\n\.lib tt\n(.*?)\n\.endl tt\n} [::indep::read $lib] -> body]} { error "$lib: no tt section" }
+    set out ".lib tt\n"
+    foreach line [split $body \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> rel]} {
+            set line ".include \"[file join [file dirname $lib] $rel]\""
+        }
+        append out $line\n
+    }
+    append out ".endl tt\n"
+    file mkdir $::indep::scratch
+    set models [file join $::indep::scratch models_tt.lib]
+    set fh [open $models w]
+    puts -nonewline $fh $out
+    close $fh
+    return $models
+}
+
 # Deck head: the kit's models (tt), the extracted netlists the job simulated, temperature.
 proc ::indep::head {title cells} {
     set t "* $title\n"
-    append t ".lib \"[file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt\n"
+    append t ".lib \"[::indep::models]\" tt\n"
     foreach c [lsort -unique $cells] {
         append t ".include \"[dict get [::job] cells $c netlist]\"\n"
     }

@@ -69,4 +69,42 @@ test kit-liberty-1 {a PVT the kit does not ship} -body {
     set k [usfx::kit::locate -name sky130A -pdk_root $pdk]
     usfx::kit::liberty $k tt_999C_9v99
 } -returnCodes error -result {nokit: kit sky130A has no Liberty for tt_999C_9v99}
+test kit-section-1 {a corner section as a library of its own: its lines only, includes made absolute, quotes and a section name kept} -body {
+    set text ".lib ff\n.include other.spice\n.endl ff\n* tt below\n.lib tt\n.param a=1\n.include continuous/m.spice\n.INCLUDE \"corners/tt.spice\"\n.lib \"../x.lib\" sec\n.endl tt\n.lib ss\n.endl ss\n"
+    usfx::kit::section_text $text tt /kit/combined k.lib
+} -result {.lib tt
+.param a=1
+.include "/kit/combined/continuous/m.spice"
+.INCLUDE "/kit/combined/corners/tt.spice"
+.lib "/kit/x.lib" sec
+.endl tt
+}
+
+test kit-section-2 {a corner the library has no section for, or one never closed} -body {
+    list [catch {usfx::kit::section_text ".lib ss\n.endl ss\n" tt /k k.lib} a] $a \
+        [catch {usfx::kit::section_text ".lib tt\n.param a=1\n" tt /k k.lib} b] $b
+} -result {1 {nokit: k.lib has no complete section "tt" (.lib tt ... .endl)} 1 {nokit: k.lib has no complete section "tt" (.lib tt ... .endl)}}
+
+test kit-section-3 {the kit's tt section written into a run folder: the decks' models_file, the kit's own kept; the same lines as the kit's section, every include a file that exists} -body {
+    set k [usfx::kit::locate -name sky130A -pdk_root $pdk]
+    set d [file join [tcltest::temporaryDirectory] kit-section]
+    set k2 [usfx::kit::models_section $k tt $d]
+    set fh [open [dict get $k2 models_file]]
+    set t [read $fh]
+    close $fh
+    set fh [open [dict get $k models_file]]
+    set kt [read $fh]
+    close $fh
+    regexp {\n(\.lib tt\n.*?\n\.endl tt)\n} $kt -> sect
+    set missing {}
+    foreach {- p} [regexp -all -inline -line {^\.include "([^"]+)"} $t] {
+        if {![file exists $p]} { lappend missing $p }
+    }
+    list [string equal [dict get $k2 kit_models_file] [dict get $k models_file]] \
+        [llength [split [string trim $t] \n]] [llength [split $sect \n]] $missing \
+        [expr {[string map [list "[file dirname [dict get $k models_file]]/" ""] [string map {\" ""} $t]] eq "$sect\n"}]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] kit-section]
+} -result {1 25 25 {} 1}
+
 cleanupTests

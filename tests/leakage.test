@@ -205,7 +205,14 @@ test leakage-deck-1 {the deck: one source per supply and input, currents in nA, 
 # Arguments of cell (the kit's netlist read, nothing simulated)
 # ---------------------------------------------------------------------------
 
-proc kit {} { usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT) }
+# The kit, its decks loading the tt section on its own as the flow's do.
+proc kit {} {
+    if {![info exists ::kit]} {
+        set ::kit [usfx::kit::models_section [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] \
+            tt [file join [tcltest::temporaryDirectory] leakage-models]]
+    }
+    return $::kit
+}
 test leakage-cell-args-1 {ports that are not the netlist's} -constraints kit -body {
     set k [kit]
     leak_error { usfx::leakage::cell -kit $k -netlist [dict get $k cell_spice] -cell lpflow_isobufsrc_1 \
@@ -245,4 +252,5 @@ test leakage-job-1 {every cell of the job's Liberty: every state positive, the m
 } -result {inputiso0p_1 4 1 inputiso1p_1 4 1 isobufsrc_1 4 1 isobufsrc_8 4 1 clkbufkapwr_4 2 1 clkinvkapwr_1 2 1 inputisolatch_1 6 1 {!D&!SLEEP_B&!Q !D&!SLEEP_B&Q !D&SLEEP_B&!Q D&!SLEEP_B&!Q D&!SLEEP_B&Q D&SLEEP_B&Q} bleeder_1 2 1 1}
 
 file delete -force $::scratch
+file delete -force [file join [tcltest::temporaryDirectory] leakage-models]
 cleanupTests

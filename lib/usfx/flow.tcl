@@ -537,6 +537,8 @@ proc ::usfx::flow::run {args} {
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set run [file join $out run]
     file mkdir $run
+    # The decks load the corner's section of the kit's model library on its own.
+    set kit [::usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $run models]]
 
     # Layout: extraction with parasitic capacitance, LVS against the kit's netlists.
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]

@@ -55,6 +55,60 @@ proc ::usfx::kit::locate {args} {
     return $kit
 }
 
+# usfx::kit::section_text --
+#   Purpose: one corner section of a SPICE model library, as a library of its own: the
+#            lines from ".lib CORNER" to ".endl CORNER", each .include (or .lib) path made
+#            absolute against the library's folder. Pure. ngspice reads every section of a
+#            library named in a .lib line (measured on sky130A's combined library: 7.6 s
+#            to load its tt section that way, 0.4 s for the same section on its own, with
+#            byte-identical transients), so the decks load this instead.
+#   Arguments: text (the library), corner, dir (the library's folder), source (its name,
+#              for messages).
+#   Result: text; {USFX KIT} naming the corner and source when the section is missing.
+proc ::usfx::kit::section_text {text corner dir source} {
+    set out {}
+    set on 0
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {!$on} {
+            if {[string tolower [lindex $w 0]] eq ".lib" && [llength $w] == 2 && [lindex $w 1] eq $corner} {
+                set on 1
+                lappend out $line
+            }
+            continue
+        }
+        if {[string tolower [lindex $w 0]] in {.include .lib} && [llength $w] >= 2} {
+            set path [string trim [lindex $w 1] {"'}]
+            set line "[lindex $w 0] \"[file normalize [file join $dir $path]]\"[expr {[llength $w] > 2 ? " [join [lrange $w 2 end]]" : ""}]"
+        }
+        lappend out $line
+        if {[string tolower [lindex $w 0]] eq ".endl"} {
+            return [join $out \n]\n
+        }
+    }
+    ::usfx::fail KIT "nokit: $source has no complete section \"$corner\" (.lib $corner ... .endl)"
+}
+
+# usfx::kit::models_section --
+#   Purpose: write the kit's model library section of one corner as a library of its own
+#            (usfx::kit::section_text) into a run folder, and give the decks that one.
+#   Arguments: kit (usfx::kit::locate), corner (section, e.g. tt), dir (run folder).
+#   Result: the kit dict with models_file the written library (kit_models_file keeps
+#           the kit's own).
+proc ::usfx::kit::models_section {kit corner dir} {
+    set lib [dict get $kit models_file]
+    if {[dict exists $kit kit_models_file]} { set lib [dict get $kit kit_models_file] }
+    set fh [open $lib]
+    set text [read $fh]
+    close $fh
+    file mkdir $dir
+    set path [file join [file normalize $dir] models_$corner.lib]
+    ::usfx::write_text $path [::usfx::kit::section_text $text $corner [file dirname $lib] $lib]
+    dict set kit kit_models_file $lib
+    dict set kit models_file $path
+    return $kit
+}
+
 # usfx::kit::liberty --
 #   Purpose: path of the kit's shipped Liberty for one PVT name (e.g. tt_025C_1v80).
 #   Result: absolute path; {USFX KIT} "nokit: ..." if the kit does not ship it.

@@ -50,6 +50,7 @@ proc ::usfx::point::run {args} {
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root $pdk_root]
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set out [file normalize $out]
+    set kit [::usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $out models]]
     set names [lsort -unique [list $driver [dict get $job aggressor_driver] [dict get $job receiver]]]
     set cells [::usfx::layout::extract_all -kit $kit -cells $names -dir [file join $out layout] -workers $workers]
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]

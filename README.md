@@ -88,9 +88,10 @@ tables' last load, 420 fF, where the tables end).
   coupled delay per training slew pair, kept as its speed-up against the uncoupled delay
   (SF=0) at the same victim slew, interpolated bilinearly; at the held-out slews it is within
   1.9% on every net (report section 8, heldout.sdf_min). The min SPEF keeps the floor; its
-  header says it is a floor, not a bound, and how far it is from the coupled best per driver
-  (up to 37% optimistic on the weak drivers, down to -37% on the strong drivers' rise; GAPS
-  spef.min and heldout.hold.*). A receiver-pin crossing ahead of the driver's own output pin
+  header says it is a floor, not a bound, and how far its fold is from the coupled best per
+  driver (positive = optimistic for hold): inputiso0p_1 -3.3% to +37.4%, inputiso1p_1 -10.7%
+  to +30.2%, isobufsrc_1 +21.7% to +37.3%, isobufsrc_8 -27.9% to +11.7%, clkbufkapwr_4 -36.5%
+  to +16.5% (GAPS spef.min and heldout.hold.*). A receiver-pin crossing ahead of the driver's own output pin
   is counted as noise, not as an early arrival.
 - Cell models (report section 5, samples/usfx_sky130_fd_sc_hd__tt_025C_1v80.lib): eight cells
   from their extracted, LVS-clean layouts, every arc on the kit's own 7 x 7 index points (A->X
@@ -109,7 +110,7 @@ tables' last load, 420 fF, where the tables end).
 
 | step | code | what |
 |---|---|---|
-| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty (never its values) |
+| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty (never its values); the corner's section of the kit's model library written as a library of its own into the run folder (ngspice reads every section of a library named in `.lib`: 7.6 s a load for the kit's file, 0.4 s for the section alone, byte-identical results) |
 | layout | lib/usfx/layout.tcl, decks/layout/ | Magic extraction with parasitic capacitance; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); pi-segment netlists |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |

@@ -207,11 +207,11 @@ test leakage-deck-1 {the deck: one source per supply and input, currents in nA, 
 
 # The kit, its decks loading the tt section on its own as the flow's do.
 proc kit {} {
-    if {![info exists ::kit]} {
-        set ::kit [usfx::kit::models_section [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] \
+    if {![info exists ::leak_kit]} {
+        set ::leak_kit [usfx::kit::models_section [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] \
             tt [file join [tcltest::temporaryDirectory] leakage-models]]
     }
-    return $::kit
+    return $::leak_kit
 }
 test leakage-cell-args-1 {ports that are not the netlist's} -constraints kit -body {
     set k [kit]

@@ -34,12 +34,12 @@ delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold
 the pulse width at 500 ps), so they also write the models; its points are points of the full
 matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
 compares both with samples/. Measured here: the full matrix (`bin/usfx run`, 2608 coupled
-points, the Liberty's eight cells on the kit's 7 x 7 points) took 27 minutes on 6 workers of
-an 8-core machine (95 CPU-minutes) before the decks loaded the model section on its own (see
-kit in the table below: 7.6 s a load then, 0.4 s now; the CI sample's job went from 12-16 to
-6.6 minutes on 3 workers with byte-identical outputs); `taskset -c 0,1 bash .ci/run` on a
-clean clone with an empty HOME took 14.9 minutes (822 tests; the CI sample's job, 9 minutes
-of it, runs once and every test file shares it). This shared machine's speed varies: the same
+points, the Liberty's eight cells on the kit's 7 x 7 points) takes 16 minutes on 7 workers of
+an 8-core machine (57 CPU-minutes; 27 minutes on 6 workers and 95 CPU-minutes before the decks
+loaded the model section on its own, see kit in the table below: 7.6 s a load then, 0.4 s
+now, with byte-identical outputs: it writes samples/ again bit for bit); `taskset -c 0,1 bash .ci/run` on a
+clean clone with an empty HOME took 14.9 and 13.9 minutes (822 tests; the CI sample's job, 9
+minutes of it, runs once and every test file shares it). This shared machine's speed varies: the same
 stages ran 50% slower in one hour than in the one before.
 
 Other commands:

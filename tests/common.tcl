@@ -24,6 +24,44 @@ proc ::approx_match {expected actual} {
 }
 customMatch approx ::approx_match
 
+# A CSV file as a list of row dicts (values as written).
+proc ::csv_list {path} {
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set head [split [lindex $lines 0] ,]
+    lmap line [lrange $lines 1 end] {
+        set d [dict create]
+        foreach k $head v [split $line ,] { dict set d $k $v }
+        set d
+    }
+}
+
+# The tt section of the kit's model library (lib, a path) as a library of that one
+# section, written to path (once): ngspice reads every section of a library named in a
+# .lib line (7.6 s a load for the kit's file, 0.4 s for the tt section alone, with
+# byte-identical transients; measured). The tests' own copy, apart from usfx::kit.
+# Result: path.
+proc ::tt_models {lib path} {
+    if {[file exists $path]} { return $path }
+    set fh [open $lib]
+    set text [read $fh]
+    close $fh
+    if {![regexp {\n\.lib tt\n(.*?)\n\.endl tt\n} $text -> body]} { error "$lib has no tt section" }
+    set out ".lib tt\n"
+    foreach line [split $body \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> rel]} {
+            set line ".include \"[file join [file dirname $lib] $rel]\""
+        }
+        append out $line\n
+    }
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh "$out.endl tt\n"
+    close $fh
+    return $path
+}
+
 # The main job's fixed CI sample (usfx::config::ci_sample: every driver at one length
 # and one slew pair, both edges and directions, with the held-out pair), shared by every
 # test file that needs it: it runs afresh, once per test session (tests/all.tcl sets

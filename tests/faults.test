@@ -115,7 +115,11 @@ proc ::faults::rerun {J name cells transform} {
     set ctxs [usfx::flow::contexts $kit $job [dict get $J thresholds] [dict get $J perunit] \
         $cells [dict get $J liberty]]
     dict set ctxs $victim [{*}$transform [dict get $ctxs $victim]]
-    set rows [::faults::extremes [dict get $J study rows] $drivers]
+    # The extreme row of every slew pair of the two drivers (usfx::hist::extremes: the
+    # view's extreme, noise left out).
+    set rows [lmap r [usfx::hist::extremes $job [dict get $J study rows]] {
+        expr {[dict get $r driver] in $drivers ? $r : [continue]}
+    }]
     set a0 [usfx::study::quiet_aslew $job]
     set pts {}
     foreach r $rows {
@@ -141,21 +145,6 @@ proc ::faults::rerun {J name cells transform} {
     return $R
 }
 
-# The clean job's extreme row of every slew pair of the given drivers (largest delay of
-# the opposite rows, smallest of the same-direction rows; noise left out).
-proc ::faults::extremes {rows drivers} {
-    set ext [dict create]
-    foreach r $rows {
-        if {[dict get $r noise] || [dict get $r driver] ni $drivers} continue
-        set k [lmap c {driver length_um edge direction victim_slew_ps aggressor_slew_ps} {dict get $r $c}]
-        set v [dict get $r delay_coupled_ps]
-        if {![dict exists $ext $k] || ([dict get $r direction] eq "opposite" ? $v > [dict get $ext $k delay_coupled_ps]
-                                        : $v < [dict get $ext $k delay_coupled_ps])} {
-            dict set ext $k $r
-        }
-    }
-    return [dict values $ext]
-}
 
 # The independent replay of a result: per driver, every row of its points.csv (a slew
 # pair's extreme: its coupled delay, in the direction the row is labelled, and its
@@ -165,12 +154,8 @@ proc ::faults::replay {R} {
     catch {namespace delete ::indep}
     set ::usfx_job $R
     source [file join $::usfx_root tests indep.tcl]
-    set ext [dict create]
-    foreach r [::indep::rows] {
-        dict set ext [lmap c {driver length_um edge direction victim_slew_ps aggressor_slew_ps} {dict get $r $c}] $r
-    }
     set pts [dict create]
-    dict for {k r} $ext {
+    foreach r [::indep::rows] {
         dict with r {}
         dict set pts [::indep::cid $r] [::indep::coupled $r]
         dict set pts [::indep::fid $driver $length_um $victim_slew_ps $edge 0] \
@@ -180,7 +165,7 @@ proc ::faults::replay {R} {
     set ::indep::results [::indep::simulate $pts]
     set out [dict create]
     foreach drv [::indep::cfg drivers] { dict set out $drv [dict create checked 0 bad {}] }
-    dict for {k r} $ext {
+    foreach r [::indep::rows] {
         dict with r {}
         set what "[::indep::short $driver] $edge $direction $victim_slew_ps/$aggressor_slew_ps"
         dict with out $driver {

@@ -7,16 +7,6 @@ source [file join [file dirname [info script]] kitlib.tcl]
 set J [::job]
 set out [dict get $J out]
 proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
-# A CSV the job wrote, as a list of row dicts.
-proc csv_rows {path} {
-    set lines [split [string trim [readfile $path]] \n]
-    set head [split [lindex $lines 0] ,]
-    lmap line [lrange $lines 1 end] {
-        set d [dict create]
-        foreach k $head v [split $line ,] { dict set d $k $v }
-        set d
-    }
-}
 
 # ---------------------------------------------------------------- outputs and tools
 test flow-files-1 {every model and report is written} -body {
@@ -444,7 +434,7 @@ test flow-hold-1 {the SDF's min is each net and edge's best coupled run at the f
     set bad {}
     foreach p [dict get $J study paths] {
         set best ""
-        foreach r [csv_rows [dict get $J files points]] {
+        foreach r [csv_list [dict get $J files points]] {
             if {[dict get $r driver] ne [dict get $p driver] || [dict get $r length_um] != [dict get $p length_um]
                 || [dict get $r edge] ne [dict get $p edge] || [dict get $r noise] || [dict get $r heldout]} continue
             if {[dict get $p triple] eq "min"} {
@@ -465,8 +455,8 @@ test flow-hold-1 {the SDF's min is each net and edge's best coupled run at the f
 } -result {20 {}}
 
 test flow-hold-2 {hold_delays.csv: one row per net, edge and training slew pair; its best delay is the pair's smallest same-direction row of points.csv, its uncoupled delay the rows' delay_sf0_ps, the speed-up their difference} -body {
-    set hd [csv_rows [dict get $J files hold_delays]]
-    set pts [csv_rows [dict get $J files points]]
+    set hd [csv_list [dict get $J files hold_delays]]
+    set pts [csv_list [dict get $J files points]]
     set bad {}
     foreach h $hd {
         set best ""
@@ -496,7 +486,7 @@ test flow-hold-2 {hold_delays.csv: one row per net, edge and training slew pair;
 } -result {10 {}}
 
 test flow-hold-6 {hold_delays.csv names the run the SDF's min carries: one row per net and edge, at the fastest training victim slew, with the study's offset and aggressor slew} -body {
-    set hd [csv_rows [dict get $J files hold_delays]]
+    set hd [csv_list [dict get $J files hold_delays]]
     set vs [tcl::mathfunc::min {*}[dict get $J job victim_slews_ps]]
     set bad {}
     set n 0

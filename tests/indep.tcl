@@ -430,29 +430,11 @@ proc ::indep::inst {name cell conns} {
     return "$name [join $nodes] $sub"
 }
 
-# The kit's tt models (libs.tech/combined/sky130.lib.spice) as a library of that one
-# section, written here into the scratch folder: ngspice reads every section of a library
-# named in a .lib line (7.6 s a load for the kit's file, 0.4 s for its tt section alone,
-# with byte-identical transients, measured). The path of the written library.
+# The kit's tt models as a library of that one section, in the scratch folder
+# (::tt_models, tests/common.tcl).
 proc ::indep::models {} {
-    variable models
-    if {[info exists models] && [file exists $models]} { return $models }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![regexp {\n\.lib tt\n(.*?)\n\.endl tt\n} [::indep::read $lib] -> body]} { error "$lib: no tt section" }
-    set out ".lib tt\n"
-    foreach line [split $body \n] {
-        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> rel]} {
-            set line ".include \"[file join [file dirname $lib] $rel]\""
-        }
-        append out $line\n
-    }
-    append out ".endl tt\n"
-    file mkdir $::indep::scratch
-    set models [file join $::indep::scratch models_tt.lib]
-    set fh [open $models w]
-    puts -nonewline $fh $out
-    close $fh
-    return $models
+    ::tt_models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        [file join $::indep::scratch models_tt.lib]
 }
 
 # Deck head: the kit's models (tt), the extracted netlists the job simulated, temperature.
@@ -472,6 +454,16 @@ proc ::indep::ramp {t50_ps slew_ps} {
     list [expr {($t50_ps - $full / 2.0) * 1e-12}] [expr {($t50_ps + $full / 2.0) * 1e-12}]
 }
 
+# The victim's lines of both decks: the supply, its input source (parameters tv0 tv1
+# vfrom vto), its driver onto node n0 and the receiver on node nN.
+proc ::indep::victim {drv rcv n} {
+    set t "Vdd vdd 0 $::indep::vdd_v\n"
+    append t "Vin vin 0 PWL(0 {vfrom} {tv0} {vfrom} {tv1} {vto})\n"
+    append t [::indep::inst Xdrv $drv {A vin X n0}] \n
+    append t [::indep::inst Xrcv $rcv [list D n$n Q q]] \n
+    return $t
+}
+
 # Deck of one victim net of driver drv alone: driver -> N-resistor chain with a ground
 # cap on every node -> receiver. Parameters r1..rN (ohm), c0..cN (F), tv0 tv1 vfrom vto
 # (victim input).
@@ -481,10 +473,7 @@ proc ::indep::net_deck {drv n} {
     append t ".param [join [lmap i [::indep::iota 1 $n] {string cat r$i=1}]]\n"
     append t ".param [join [lmap i [::indep::iota 0 $n] {string cat c$i=1e-15}]]\n"
     append t ".param tv0=1e-9 tv1=1.1e-9 vfrom=0 vto=0\n"
-    append t "Vdd vdd 0 $::indep::vdd_v\n"
-    append t "Vin vin 0 PWL(0 {vfrom} {tv0} {vfrom} {tv1} {vto})\n"
-    append t [::indep::inst Xdrv $drv {A vin X n0}] \n
-    append t [::indep::inst Xrcv $rcv [list D n$n Q q]] \n
+    append t [::indep::victim $drv $rcv $n]
     foreach i [::indep::iota 1 $n] { append t "R$i n[expr {$i - 1}] n$i {r$i}\n" }
     foreach i [::indep::iota 0 $n] { append t "C$i n$i 0 {c$i}\n" }
     return $t
@@ -500,11 +489,8 @@ proc ::indep::pair_deck {drv n} {
     set t [::indep::head "Usfx independent check: $drv victim beside $agg" [list $drv $agg $rcv]]
     append t ".param rs=1 cge=1e-15 cgm=1e-15 cce=1e-15 ccm=1e-15\n"
     append t ".param tv0=1e-9 tv1=1.1e-9 vfrom=0 vto=0 ta0=1e-9 ta1=1.1e-9 afrom=0 ato=0\n"
-    append t "Vdd vdd 0 $::indep::vdd_v\n"
-    append t "Vin vin 0 PWL(0 {vfrom} {tv0} {vfrom} {tv1} {vto})\n"
+    append t [::indep::victim $drv $rcv $n]
     append t "Vagg ain 0 PWL(0 {afrom} {ta0} {afrom} {ta1} {ato})\n"
-    append t [::indep::inst Xdrv $drv {A vin X n0}] \n
-    append t [::indep::inst Xrcv $rcv [list D n$n Q q]] \n
     append t [::indep::inst Xadrv $agg {A ain X m0}] \n
     append t [::indep::inst Xarcv $rcv [list D m$n Q mq]] \n
     foreach i [::indep::iota 1 $n] {

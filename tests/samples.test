@@ -291,16 +291,6 @@ test samples-compare-1 {the comparison sees a changed number and a changed word}
 
 # ------------------------------------------------ the hold delay model of the full matrix
 
-# A CSV as a list of row dicts.
-proc csv_list {path} {
-    set lines [split [string trim [readfile $path]] \n]
-    set head [split [lindex $lines 0] ,]
-    lmap line [lrange $lines 1 end] {
-        set d [dict create]
-        foreach k $head v [split $line ,] { dict set d $k $v }
-        set d
-    }
-}
 
 # The held-out check of the SDF's hold delay model, recomputed here from the full
 # matrix's hold_delays.csv and points.csv (none of the job's code): at each held-out pair,

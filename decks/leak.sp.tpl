@@ -13,7 +13,7 @@
 .lib "{{MODELS_FILE}}" {{CORNER}}
 .include "{{NETLIST}}"
 .temp {{TEMP_C}}
-.option gmin={{GMIN_S}} abstol={{ABSTOL_A}}
+.option gmin={{GMIN_S}} abstol={{ABSTOL_A}} reltol={{RELTOL}}
 
 .param vdd_v={{VDD_V}}
 * Set per point by the control loop (alterparam); these are only start values.

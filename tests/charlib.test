@@ -63,6 +63,46 @@ test charlib-gate-8 {the code's gates agree with the spec} -body {
          [expr {$usfx::charlib::gate_median_plain_pct == [spec_value gate.liberty_median_plain_pct]}]
 } -result {1 1}
 
+# A cell dict with two delay arcs (2 x 2 tables) and a setup arc; the kit's tables come
+# from kit_ref (every table equal to ref), and got = ref scaled per table by kit_scale.
+set ::kg_ref {{100.0 200.0} {300.0 400.0}}
+proc kg_table {f} { lmap row $::kg_ref {lmap v $row {expr {$v * $f}}} }
+proc kg_cell {scales} {
+    set arcs {}
+    foreach rp {A B} {
+        set t [dict create related_pin $rp timing_type combinational index_1_ps {10 20} index_2_ff {1 2}]
+        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+            dict set t $tab [kg_table [expr {[dict exists $scales $rp:$tab] ? [dict get $scales $rp:$tab] : 1.0}]]
+        }
+        lappend arcs $t
+    }
+    set setup [dict create related_pin A timing_type setup_falling rise_constraint {{1 1} {1 1}}]
+    return [dict create name c pins [list [dict create name A direction input timing [list $setup]] \
+        [dict create name X direction output timing $arcs]]]
+}
+proc kg_lookup {pin rp type tab i1 i2} {
+    if {$type ni {combinational rising_edge falling_edge}} { error "kg_lookup: asked for $type" }
+    return $::kg_ref
+}
+proc kg {scales} {
+    set r [usfx::charlib::kit_compare [kg_cell $scales] kg_lookup 10.0]
+    list [dict get $r pass] [dict get $r worst] [format %.2f [dict get $r worst_pct]] [llength [dict get $r tables]]
+}
+test charlib-kitgate-1 {the Liberty gate of a cell: one table at a 9.99% median passes, at 10.01% fails, above and below the kit; constraint arcs are not compared} -body {
+    list [kg {B:rise_transition 1.0999}] [kg {B:rise_transition 1.1001}] \
+         [kg {B:rise_transition 0.9001}] [kg {B:rise_transition 0.8999}]
+} -result {{1 {B->X combinational rise_transition} 9.99 8} {0 {B->X combinational rise_transition} 10.01 8} {1 {B->X combinational rise_transition} 9.99 8} {0 {B->X combinational rise_transition} 10.01 8}}
+test charlib-kitgate-2 {one table of eight misses and the rest pass: the cell fails on it; the worst is the largest median whichever arc comes first} -body {
+    list [kg {A:cell_fall 1.02 B:cell_rise 1.12 B:fall_transition 1.05}] \
+         [kg {A:cell_fall 1.12 B:cell_rise 1.02 B:fall_transition 1.05}]
+} -result {{0 {B->X combinational cell_rise} 12.00 8} {0 {A->X combinational cell_fall} 12.00 8}}
+test charlib-kitgate-3 {a kit table that cannot be read fails the cell's gate with the kit's error, never a pass; a cell with no delay arc passes with no table} -body {
+    set c [kg_cell {}]
+    proc kg_none {args} { usfx::fail KIT "kit: no table" }
+    list [catch {usfx::charlib::kit_compare $c kg_none 10.0} m] $m \
+        [usfx::charlib::kit_compare [dict create name b pins {}] kg_lookup 10.0]
+} -result {1 {kit: no table} {tables {} worst_pct 0.0 worst {} pass 1}}
+
 test charlib-plan-1 {plans hold every arc that can switch an output, with its side values, and no index} -body {
     lmap c {lpflow_isobufsrc_1 lpflow_inputisolatch_1 lpflow_bleeder_1} {
         set pl [usfx::charlib::plan $c]

@@ -39,10 +39,13 @@ proc ::csv_list {path} {
 
 # The tt section of the kit's model library (lib, a path) as a library of that one
 # section, written to path (once): ngspice reads every section of a library named in a
-# .lib line (7.6 s a load for the kit's file, 0.4 s for the tt section alone, with
-# byte-identical transients; measured). The tests' own copy, apart from usfx::kit.
-# Result: path.
-proc ::tt_models {lib path} {
+# .lib line (7.6 s a load for the kit's combined file, 0.4 s for its tt section alone,
+# with byte-identical transients; measured). keep: the section's includes to keep (as
+# written in it; the rest are left out), empty for all: of the discrete library's tt
+# section the decks need only corners/tt.spice (0.75 s a load against 2.4 s for the
+# whole section, the same delays; measured 2026-12-17). The tests' own copy, apart from
+# usfx::kit. Result: path.
+proc ::tt_models {lib path {keep {}}} {
     if {[file exists $path]} { return $path }
     set fh [open $lib]
     set text [read $fh]
@@ -51,6 +54,7 @@ proc ::tt_models {lib path} {
     set out ".lib tt\n"
     foreach line [split $body \n] {
         if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> rel]} {
+            if {[llength $keep] && $rel ni $keep} continue
             set line ".include \"[file join [file dirname $lib] $rel]\""
         }
         append out $line\n

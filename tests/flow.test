@@ -290,9 +290,9 @@ test flow-gaps-2 {a figure the job judges unmet is in GAPS, and a met one is not
     set wrong
 } -result {}
 
-test flow-gaps-3 {the figures the job judges: the held-out checks of the folds per view and driver, SDF, OpenSTA with the SDF and OpenSTA on the SPEF alone per side (the SDF's hold delay model has no held-out check in the CI sample: its one training pair brackets no held-out slew; samples.test recomputes the full matrix's)} -body {
+test flow-gaps-3 {the figures the job judges: the held-out checks of the folds per view and driver, the Liberty gate per cell, SDF, OpenSTA with the SDF and OpenSTA on the SPEF alone per side (the SDF's hold delay model has no held-out check in the CI sample: its one training pair brackets no held-out slew; samples.test recomputes the full matrix's)} -body {
     lsort [dict keys [dict get $J figures]]
-} -result {heldout.hold.lpflow_clkbufkapwr_4 heldout.hold.lpflow_inputiso0p_1 heldout.hold.lpflow_inputiso1p_1 heldout.hold.lpflow_isobufsrc_1 heldout.hold.lpflow_isobufsrc_8 heldout.setup.lpflow_clkbufkapwr_4 heldout.setup.lpflow_inputiso0p_1 heldout.setup.lpflow_inputiso1p_1 heldout.setup.lpflow_isobufsrc_1 heldout.setup.lpflow_isobufsrc_8 sdf.max sdf.min spef.max spef.min sta.max sta.min}
+} -result {heldout.hold.lpflow_clkbufkapwr_4 heldout.hold.lpflow_inputiso0p_1 heldout.hold.lpflow_inputiso1p_1 heldout.hold.lpflow_isobufsrc_1 heldout.hold.lpflow_isobufsrc_8 heldout.setup.lpflow_clkbufkapwr_4 heldout.setup.lpflow_inputiso0p_1 heldout.setup.lpflow_inputiso1p_1 heldout.setup.lpflow_isobufsrc_1 heldout.setup.lpflow_isobufsrc_8 liberty.lpflow_bleeder_1 liberty.lpflow_clkbufkapwr_4 liberty.lpflow_clkinvkapwr_1 liberty.lpflow_inputiso0p_1 liberty.lpflow_inputiso1p_1 liberty.lpflow_inputisolatch_1 liberty.lpflow_isobufsrc_1 liberty.lpflow_isobufsrc_8 sdf.max sdf.min spef.max spef.min sta.max sta.min}
 
 test flow-gaps-6 {the full matrix's figures (samples/report.txt) agree with GAPS too: unmet ones have a row, met ones none} -body {
     set text [readfile [file join $::usfx_root samples report.txt]]
@@ -307,33 +307,81 @@ test flow-gaps-6 {the full matrix's figures (samples/report.txt) agree with GAPS
     list [expr {$n > 0}] $wrong
 } -result {1 {}}
 
-test flow-gaps-4 {Liberty against the kit's shipped tt tables: a table outside 10% median is the GAPS row liberty.extracted} -body {
-    set kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
-    set lt [kitlib::read_lib $kit tt_025C_1v80]
-    set fails {}
-    set n 0
-    foreach c [dict get $J liberty cells] {
+# The timing dict of one arc of a characterised cell (the job's characterised dict,
+# written or left out).
+proc arc_of {J full pin rp type} {
+    foreach c [dict get $J characterised cells] {
+        if {[dict get $c name] ne $full} continue
         foreach p [dict get $c pins] {
-            if {[dict get $p direction] ne "output"} continue
+            if {[dict get $p name] ne $pin} continue
             foreach t [dict get $p timing] {
-                # The kit reader compares combinational arcs (every arc but the latch's
-                # rising_edge, whose kit tables come in issue 9).
-                if {[dict get $t timing_type] ne "combinational"} continue
-                foreach tab {cell_rise cell_fall rise_transition fall_transition} {
-                    set kt [kitlib::table $lt [dict get $c name] [dict get $p name] [dict get $t related_pin] $tab]
-                    set ref [kitlib::at $kt [dict get $t index_1_ps] [dict get $t index_2_ff]]
-                    incr n
-                    if {[usfx::charlib::median_rel_error_pct $ref [dict get $t $tab]] > $limit} {
-                        lappend fails "[dict get $c name]:$tab"
-                    }
-                }
+                if {[dict get $t related_pin] eq $rp && [dict get $t timing_type] eq $type} { return $t }
             }
         }
     }
-    list $n [expr {[llength $fails] > 0}] [expr {"liberty.extracted" in [gap_ids]}]
+    error "arc_of: $full has no $type arc $rp->$pin"
+}
+test flow-gaps-4 {the Liberty gate, recomputed here with the tests' own kit reader (tests/kitlib.tcl): every delay and transition table of every delay arc of every characterised cell, the same medians as the job's to 1e-6, and a cell is written exactly when its worst table is within 10% median} -body {
+    set kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
+    set lt [kitlib::read_lib $kit tt_025C_1v80]
+    set lib [readfile [dict get $J files liberty]]
+    set bad {}
+    set n 0
+    dict for {cell g} [dict get $J liberty_gate] {
+        set full sky130_fd_sc_hd__$cell
+        set k 0
+        set worst 0.0
+        foreach t [dict get $g tables] {
+            lassign [split [lindex [dict get $t arc] 0] >] rp pin
+            set rp [string trimright $rp -]
+            set kt [kitlib::table $lt $full $pin $rp [dict get $t table] [lindex [dict get $t arc] 1]]
+            set arc [arc_of $J $full $pin $rp [lindex [dict get $t arc] 1]]
+            set ref [kitlib::at $kt [dict get $arc index_1_ps] [dict get $arc index_2_ff]]
+            set e [usfx::charlib::median_rel_error_pct $ref [dict get $arc [dict get $t table]]]
+            if {abs($e - [dict get $t median_pct]) > 1e-6} { lappend bad "$cell [dict get $t arc] [dict get $t table]: $e here, [dict get $t median_pct] in the job" }
+            set worst [expr {max($worst, $e)}]
+            incr k
+            incr n
+        }
+        set written [regexp "cell \\(\"$full\"\\)" $lib]
+        if {$written != ($worst <= $limit)} { lappend bad "$cell: worst $worst, written $written" }
+    }
+    list [expr {$n >= 44}] $bad [expr {"liberty.extracted" in [gap_ids]}]
 } -setup {
     set limit [dict get $J job gates liberty_median_extracted_pct]
-} -result {44 1 1}
+} -result {1 {} 0}
+
+test flow-libgate-1 {a cell that misses the Liberty gate is left out of the library whole, the others kept in order; the nets it drives, or all when it is the receiver, are left out of the models} -body {
+    set libd [dict create name L cells [list [dict create name sky130_fd_sc_hd__a] [dict create name sky130_fd_sc_hd__b] [dict create name sky130_fd_sc_hd__r]]]
+    set gate [dict create a {pass 1} b {pass 0} r {pass 1}]
+    set w [usfx::flow::gated $libd $gate sky130_fd_sc_hd]
+    set cells [dict create a {subckt sky130_fd_sc_hd__a} b {subckt sky130_fd_sc_hd__b} r {subckt sky130_fd_sc_hd__r}]
+    set nets {{a 10} {b 10} {b 20} {a 30}}
+    list [lmap c [dict get $w cells] {dict get $c name}] \
+        [usfx::flow::modelled {receiver r} $nets $cells $w] \
+        [usfx::flow::modelled {receiver b} $nets $cells $w]
+} -result {{sky130_fd_sc_hd__a sky130_fd_sc_hd__r} {{{a 10} {a 30}} {{b 10} {b 20}}} {{} {{a 10} {b 10} {b 20} {a 30}}}}
+
+test flow-libgate-2 {the Liberty gate is a figure per cell: met within 10% median, unmet past it, with its worst table; a left-out net has no path figure and no fold check (it stands on GAPS through its cell)} -body {
+    set lg [dict create a {tables {} worst_pct 9.99 worst {A->X combinational cell_rise} pass 1} \
+                        b {tables {} worst_pct 10.01 worst {A->X combinational rise_transition} pass 0}]
+    set f [usfx::flow::figures [dict get $J job] [dict get $J study] [dict get $J sta] $lg]
+    set first [lindex [dict get $J nets] 0]
+    set g [usfx::flow::figures [dict get $J job] [dict get $J study] [dict get $J sta] {} [list $first]]
+    set sta [dict get $J sta]
+    dict unset sta spef max [lindex $first 0]
+    list [dict get $f liberty.a pass] [dict get $f liberty.b pass] [dict get $f liberty.b detail] \
+        [string match "*[usfx::study::short [lindex $first 0]] [lindex $first 1]um*" [dict get $g sta.max detail]] \
+        [llength [usfx::flow::carried [dict get $J job] [dict get $J study] [dict create max [dict get $sta spef max] min [dict get $sta spef min]] [list $first]]]
+} -result {1 0 {worst table A->X combinational rise_transition: median 10.0%} 0 0}
+
+test flow-libgate-3 {the job's Liberty gate judged every cell of the Liberty's list, and the written library holds exactly those that pass} -body {
+    set written [lmap c [dict get $J liberty cells] {dict get $c name}]
+    set passed [lmap c [usfx::flow::liberty_cells [dict get $J job]] {
+        expr {[dict get $J liberty_gate $c pass] ? "sky130_fd_sc_hd__$c" : [continue]}
+    }]
+    list [lsort [dict keys [dict get $J liberty_gate]]] [expr {$written eq $passed}]
+} -result {{lpflow_bleeder_1 lpflow_clkbufkapwr_4 lpflow_clkinvkapwr_1 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_inputisolatch_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8} 1}
 
 test flow-gaps-5 {the rows for work not built yet: no glitch figure and no ss/ff corner exist} -body {
     list [dict exists [dict get $J figures] glitch.peak] \

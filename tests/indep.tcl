@@ -433,8 +433,8 @@ proc ::indep::inst {name cell conns} {
 # The kit's tt models as a library of that one section, in the scratch folder
 # (::tt_models, tests/common.tcl).
 proc ::indep::models {} {
-    ::tt_models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
-        [file join $::indep::scratch models_tt.lib]
+    ::tt_models [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice] \
+        [file join $::indep::scratch models_tt.lib] corners/tt.spice
 }
 
 # Deck head: the kit's models (tt), the extracted netlists the job simulated, temperature.

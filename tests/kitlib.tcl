@@ -80,14 +80,16 @@ proc ::kitlib::cell_text {libtext cell} {
 # kitlib::table --
 #   Purpose: one timing table of a cell.
 #   Arguments: libtext, cell (full name), pin (output), related_pin, table (cell_rise,
-#              cell_fall, rise_transition, fall_transition).
+#              cell_fall, rise_transition, fall_transition), type (timing_type, default
+#              combinational).
 #   Result: dict index_1_ps index_2_ff values (rows of ps) timing_sense.
-proc ::kitlib::table {libtext cell pin related table} {
+proc ::kitlib::table {libtext cell pin related table {type combinational}} {
     variable LB
     set ptext [::kitlib::group [::kitlib::cell_text $libtext $cell] pin $pin]
     foreach t [::kitlib::groups $ptext timing] {
         if {![regexp {related_pin\s*:\s*"([^"]+)"} $t -> rp] || $rp ne $related} continue
-        if {![regexp {timing_type\s*:\s*"?combinational"?} $t]} continue
+        if {![regexp "timing_type\\s*:\\s*\"?$type\"?\\s*;" $t]} continue
+        set sense ""
         regexp {timing_sense\s*:\s*"?(\w+)"?} $t -> sense
         if {![regexp -indices "\\m$table\\s*\\(\[^)\]*\\)\\s*$LB" $t at]} {
             error "kitlib: cell $cell pin $pin arc $related has no $table"
@@ -103,7 +105,7 @@ proc ::kitlib::table {libtext cell pin related table} {
         }
         return [dict create index_1_ps $i1 index_2_ff $i2 values $rows timing_sense $sense]
     }
-    error "kitlib: cell $cell pin $pin has no combinational arc from $related"
+    error "kitlib: cell $cell pin $pin has no $type arc from $related"
 }
 
 # kitlib::pin_caps --

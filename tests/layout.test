@@ -93,7 +93,7 @@ test layout-ports-5 {ports that differ as sets are an error naming the cell} -bo
 } -returnCodes error -result {cell b: extracted ports {A Y VGND VPWR} differ from the kit's {A Y VGND VPWR KAPWR}}
 test layout-count-1 {transistors and capacitors} -body {
     list [usfx::layout::count_elements $demo top_b b] [usfx::layout::count_elements $demo top_a a]
-} -result {{devices 2 caps 2} {devices 1 caps 0}}
+} -result {{devices 2 caps 2 resistors 0} {devices 1 caps 0 resistors 0}}
 test layout-box-1 {abutment box in um and um^2} -body {
     usfx::layout::box_size {0 0 460 544} 0.004999999888241291
 } -result {width_um 2.3 height_um 2.72 area_um2 6.256}
@@ -135,7 +135,7 @@ foreach cell $cells {
         list [dict get $r subckt] [dict get $r lvs] \
             [expr {[dict get $r ports] eq $kitports && $simports eq $kitports
                    && $lvsports eq $kitports}] \
-            [expr {[dict get $r cap_count] > 0}] [dict get $r devices] \
+            [expr {[dict get $r cap_count] > 0 && [dict get $r res_count] > 0}] [dict get $r devices] \
             [expr {abs([dict get $r area_um2] - $w * $h) < 1e-6}] \
             [file tail [file dirname [dict get $r netlist]]] \
             [file tail [dict get $r report]]
@@ -197,9 +197,150 @@ test layout-args-1 {missing key} -body {
     usfx::layout::extract -kit {} -cell lpflow_isobufsrc_1
 } -returnCodes error -result {layout::extract: missing -dir}
 
+# --- the R networks against the layout --------------------------------------------------
+#
+# For every (net, gate) path of a cell that tests/rnet_gds.py finds in the kit's GDS (a 2-D
+# solve of the net's met1, li1, contacts and poly from its pin to the gate's centre line,
+# with the kit's documented sheet and contact resistances), the effective resistance of
+# the extracted network between the port node NET and the gate's terminal node (found in
+# the .res.ext by its location) must be within rnet_tol of it. Measured 2026-12-17 on
+# isobufsrc_1 and isobufsrc_8: -7.4% to -0.3% (Magic puts little resistance on the
+# crossing of the wide poly bar and none on current spreading); the bound 15% is twice
+# the worst, and still catches a network that is missing (no gate node), every resistor
+# doubled (+85% and more) or halved (-50% and less), or a dropped contact (-41%).
+set ::rnet_tol_pct 15.0
+
+# Effective resistance between node from (grounded) and node to of the R elements res
+# ({a b ohm} ...) restricted to net's nodes (NET and NET.*), by Gaussian elimination.
+proc rnet_reff {res net from to} {
+    set ix [dict create]
+    set mine {}
+    foreach r $res {
+        lassign $r a b v
+        if {$a eq $b || !($a eq $net || [string match $net.* $a])} continue
+        lappend mine $r
+        foreach n [list $a $b] { if {$n ne $from && ![dict exists $ix $n]} { dict set ix $n [dict size $ix] } }
+    }
+    if {![dict exists $ix $to]} { return "" }
+    set n [dict size $ix]
+    set G {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lrepeat [expr {$n + 1}] 0.0]
+        if {$i == [dict get $ix $to]} { lset row $n 1.0 }
+        lappend G $row
+    }
+    foreach r $mine {
+        lassign $r a b v
+        set g [expr {1.0 / $v}]
+        set i [expr {$a eq $from ? -1 : [dict get $ix $a]}]
+        set j [expr {$b eq $from ? -1 : [dict get $ix $b]}]
+        if {$i >= 0} { lset G $i $i [expr {[lindex $G $i $i] + $g}] }
+        if {$j >= 0} { lset G $j $j [expr {[lindex $G $j $j] + $g}] }
+        if {$i >= 0 && $j >= 0} {
+            lset G $i $j [expr {[lindex $G $i $j] - $g}]
+            lset G $j $i [expr {[lindex $G $j $i] - $g}]
+        }
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set p [lindex $G $k $k]
+        if {$p <= 0} { return "" }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set m [expr {[lindex $G $i $k] / $p}]
+            if {$m == 0} continue
+            for {set j $k} {$j <= $n} {incr j} { lset G $i $j [expr {[lindex $G $i $j] - $m * [lindex $G $k $j]}] }
+        }
+    }
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $G $i $n]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} { set s [expr {$s - [lindex $G $i $j] * $x($j)}] }
+        set x($i) [expr {$s / [lindex $G $i $i]}]
+    }
+    return $x([dict get $ix $to])
+}
+# The paths of one extracted cell against the GDS. netlist: the simulation netlist's text
+# (its R lines); resext: the .res.ext text (gate nodes and node locations); scale: um per
+# layout unit. Result: list of {net type xc yc layout_ohm network_ohm error_pct|missing}.
+proc rnet_paths {cell netlist resext scale} {
+    set res {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> a b v]} { lappend res [list $a $b $v] }
+    }
+    foreach line [split $resext \n] {
+        switch -- [lindex $line 0] {
+            rnode  { if {![info exists loc([lindex $line 1])]} { set loc([lindex $line 1]) [lrange $line 4 5] } }
+            device { set isgate([lindex $line 8]) 1 }
+        }
+    }
+    set err [file join $::work rnet-$cell.err]
+    set rows [lrange [split [string trim [exec $::env(PYTHON_EXE) [file join $::usfx_root tests rnet_gds.py] $cell 2> $err]] \n] 1 end]
+    if {![llength $rows]} { error "rnet_gds.py $cell: no path" }
+    set out {}
+    foreach row $rows {
+        if {[llength $row] != 6} { error "rnet_gds.py $cell: unparsed line: $row" }
+        lassign $row net type xc yc nc rl
+        set hit {}
+        foreach name [array names isgate] {
+            if {($name eq $net || [string match $net.* $name]) && [info exists loc($name)]} {
+                lassign $loc($name) x y
+                if {abs($x * $scale - $xc) < 0.003 && abs($y * $scale - $yc) < 0.003} { lappend hit $name }
+            }
+        }
+        set rm [expr {[llength $hit] == 1 ? [rnet_reff $res $net $net [lindex $hit 0]] : ""}]
+        lappend out [list $net $type $xc $yc $rl $rm [expr {$rm eq "" ? "missing" : 100.0 * ($rm / $rl - 1.0)}]]
+    }
+    return $out
+}
+# The paths outside the bound (or missing), as "NET TYPE XC YC ERROR".
+proc rnet_misses {paths} {
+    set out {}
+    foreach p $paths {
+        lassign $p net type xc yc rl rm e
+        if {$e eq "missing" || abs($e) > $::rnet_tol_pct} {
+            lappend out "$net $type $xc $yc [expr {$e eq "missing" ? $e : [format %+.1f%% $e]}]"
+        }
+    }
+    return $out
+}
+proc rnet_inputs {cell} {
+    set r [dict get [layout_all_cells] $cell]
+    set dir [file dirname [dict get $r netlist]]
+    set full sky130_fd_sc_hd__$cell
+    regexp -line {^USFX-SCALE\s+(\S+)} [usfx::layout::read_text [file join $dir magic.log]] -> scale
+    return [list [usfx::layout::read_text [dict get $r netlist]] \
+        [usfx::layout::read_text [file join $dir $full.res.ext]] [expr {round($scale * 1e6) / 1e6}]]
+}
+foreach cell {lpflow_isobufsrc_1 lpflow_isobufsrc_8} n {4 20} {
+    test layout-rnet-$cell "the R network of $cell is there and matches the layout: every pin-to-gate path of the GDS ($n) within 15% of the extracted network" -body {
+        lassign [rnet_inputs $cell] net resext scale
+        set p [rnet_paths $cell $net $resext $scale]
+        list [llength $p] [rnet_misses $p]
+    } -result [list $n {}]
+}
+test layout-rnet-bound {the bound: a path 15.01% above or below the layout fails and is named, 14.99% above or below passes and is not} -body {
+    rnet_misses {{A n 1 1 100.0 115.01 15.01} {A p 1 2 100.0 84.99 -15.01} {B n 2 1 100.0 114.99 14.99} {B p 2 2 100.0 85.01 -14.99}}
+} -result {{A n 1 1 +15.0%} {A p 1 2 -15.0%}}
+test layout-rnet-faults {the check sees a wrong network (isobufsrc_1): every resistor doubled fails every path; no R element fails every path as missing; SLEEP's resistors alone 1.2x fail SLEEP's two paths, A's pass} -body {
+    lassign [rnet_inputs lpflow_isobufsrc_1] net resext scale
+    proc scaled {text f {only {}}} {
+        set out {}
+        foreach line [split $text \n] {
+            if {[regexp {^(R\S*\s+(\S+)\s+\S+\s+)([0-9.eE+-]+)\s*$} $line -> head a v]
+                && ($only eq "" || [string match $only* $a])} {
+                set line "$head[expr {$v * $f}]"
+            }
+            lappend out $line
+        }
+        return [join $out \n]
+    }
+    set doubled [rnet_misses [rnet_paths lpflow_isobufsrc_1 [scaled $net 2.0] $resext $scale]]
+    set none [rnet_misses [rnet_paths lpflow_isobufsrc_1 [regsub -all -line {^R.*$} $net {}] $resext $scale]]
+    set sleep [rnet_misses [rnet_paths lpflow_isobufsrc_1 [scaled $net 1.2 SLEEP] $resext $scale]]
+    list [llength $doubled] [lmap m $none {lindex $m end}] [lsort -unique [lmap m $sleep {lindex $m 0}]] [llength $sleep]
+} -result {4 {missing missing missing missing} SLEEP 2}
+
 # --- ngspice on the simulation netlists ------------------------------------
 
-test layout-sim-1 {extracted netlists with parasitics run in ngspice (op)} -body {
+test layout-sim-1 {extracted netlists with parasitic R and C and sa/sb run in ngspice (op) with the kit's tt models section} -body {
     set dir [file join $work sim]
     file mkdir $dir
     set fh [open [file join $dir .spiceinit] w]
@@ -209,7 +350,7 @@ test layout-sim-1 {extracted netlists with parasitics run in ngspice (op)} -body
     set deck [read $fh]
     close $fh
     set deck [string map [list \
-        @LIB@    "\"[dict get [layout_kit] models_file]\"" \
+        @LIB@    "\"[dict get [usfx::kit::models_section [layout_kit] tt $dir] models_file]\"" \
         @ISOBUF@ "\"[dict get [layout_isobuf1] netlist]\"" \
         @LATCH@  "\"[dict get [layout_all_cells] lpflow_inputisolatch_1 netlist]\"" \
         @CLKINV@ "\"[dict get [layout_all_cells] lpflow_clkinvkapwr_1 netlist]\""] $deck]

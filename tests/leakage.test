@@ -199,7 +199,7 @@ test leakage-deck-1 {the deck: one source per supply and input, currents in nA, 
         if {[regexp {^(Vsup|Bsup|Vin|Bin|Xdut|\.nodeset|\.param [vn]_|\.option)} $line]} { lappend keep $line }
     }
     set keep
-} -result {{.option gmin=1e-18 abstol=1e-15} {.param v_d=0} {.param v_g=0} {.param n_q=0} {Vsup_vgnd sup_vgnd 0 0} {Bsup_vgnd isup_vgnd 0 V={-i(Vsup_vgnd)*1e9}} {Vsup_vnb sup_vnb 0 0} {Bsup_vnb isup_vnb 0 V={-i(Vsup_vnb)*1e9}} {Vsup_vpb sup_vpb 0 {vdd_v}} {Bsup_vpb isup_vpb 0 V={-i(Vsup_vpb)*1e9}} {Vsup_vpwr sup_vpwr 0 {vdd_v}} {Bsup_vpwr isup_vpwr 0 V={-i(Vsup_vpwr)*1e9}} {Vin_d pin_d 0 {v_d}} {Bin_d iin_d 0 V={-i(Vin_d)*1e9}} {Vin_g pin_g 0 {v_g}} {Bin_g iin_g 0 V={-i(Vin_g)*1e9}} {Xdut pin_d pin_g sup_vgnd sup_vnb sup_vpb sup_vpwr pin_q lat} {.nodeset v(pin_q)={n_q}} {.nodeset v(xdut.s)={vdd_v-n_q}}}
+} -result {{.option gmin=1e-18 abstol=1e-15 reltol=1e-5} {.param v_d=0} {.param v_g=0} {.param n_q=0} {Vsup_vgnd sup_vgnd 0 0} {Bsup_vgnd isup_vgnd 0 V={-i(Vsup_vgnd)*1e9}} {Vsup_vnb sup_vnb 0 0} {Bsup_vnb isup_vnb 0 V={-i(Vsup_vnb)*1e9}} {Vsup_vpb sup_vpb 0 {vdd_v}} {Bsup_vpb isup_vpb 0 V={-i(Vsup_vpb)*1e9}} {Vsup_vpwr sup_vpwr 0 {vdd_v}} {Bsup_vpwr isup_vpwr 0 V={-i(Vsup_vpwr)*1e9}} {Vin_d pin_d 0 {v_d}} {Bin_d iin_d 0 V={-i(Vin_d)*1e9}} {Vin_g pin_g 0 {v_g}} {Bin_g iin_g 0 V={-i(Vin_g)*1e9}} {Xdut pin_d pin_g sup_vgnd sup_vnb sup_vpb sup_vpwr pin_q lat} {.nodeset v(pin_q)={n_q}} {.nodeset v(xdut.s)={vdd_v-n_q}}}
 
 # ---------------------------------------------------------------------------
 # Arguments of cell (the kit's netlist read, nothing simulated)

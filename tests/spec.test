@@ -10,6 +10,7 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::config
 package require usfx::kit
+package require usfx::layout
 package require usfx::sdc
 package require usfx::sta
 
@@ -94,6 +95,10 @@ code kit "config job kit" $kitname
 foreach k {library models_file} {
     code $k "usfx::kit::known $kitname $k" [dict get $::usfx::kit::known $kitname $k]
 }
+code models_file.alternative "usfx::kit::known $kitname models_alternative" \
+    [dict get $::usfx::kit::known $kitname models_alternative]
+code extract.parasitics "usfx::layout::parasitics" $::usfx::layout::parasitics
+code extract.stress "usfx::layout::stress_keys" $::usfx::layout::stress_keys
 dict for {c d} [set ${cfg}::corners] {
     dict for {k v} $d { code corner.$c.$k "config corners $c $k" $v }
 }
@@ -115,7 +120,7 @@ unset cfg kitname
 
 # Groups of the table, one test each; a test below checks they cover the table.
 set ::groups {
-    kit       {kit library models_file}
+    kit       {kit library models_file models_file.alternative extract.*}
     corner    {corner.*}
     corners   {corners.*}
     threshold {threshold.*}

@@ -2,10 +2,11 @@
 #
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> <this script, filled in>
 # Placeholders (each replaced by one Tcl word by usfx::layout::magic_script):
-#   @RUNDIR@  folder that receives the .ext file and both netlists
+#   @RUNDIR@  folder that receives the .ext files and both netlists
 #   @MAG@     the cell's layout (.mag) in the kit
-#   @LVS@     file name of the LVS netlist (no parasitics)
-#   @SIM@     file name of the simulation netlist (parasitic capacitors, cthresh 0)
+#   @LVS@     file name of the LVS netlist (devices only, no parasitics)
+#   @SIM@     file name of the simulation netlist (parasitic R and C)
+#   @RTOL@    extresist's tolerance (layout.tcl: extresist_tolerance)
 # Lines the caller reads from the log:
 #   USFX-CELL name | USFX-BBOX x1 y1 x2 y2 (FIXED_BBOX, internal units) |
 #   USFX-SCALE um per internal unit | USFX-DONE | USFX-ERROR message
@@ -25,8 +26,15 @@ set usfx_rc [catch {
     # LVS netlist: device parameters only, no parasitics.
     ext2spice lvs
     ext2spice -p @RUNDIR@ -o @LVS@
-    # Simulation netlist: the same, plus every parasitic capacitor.
+    # Resistance of every net of the cell (extresist all: .sim and .nodes first, then
+    # the .res.ext file of R networks, each device terminal a node of its own).
+    ext2sim labels on
+    ext2sim -p @RUNDIR@
+    extresist tolerance @RTOL@
+    extresist all
+    # Simulation netlist: every parasitic capacitor and the R networks.
     ext2spice cthresh 0
+    ext2spice extresist on
     ext2spice -p @RUNDIR@ -o @SIM@
 } usfx_msg]
 if {$usfx_rc} {

@@ -916,6 +916,44 @@ proc ::usfx::charlib::median_gate {ref got what {limit_pct {}}} {
     return $e
 }
 
+# usfx::charlib::kit_compare --
+#   Purpose: the Liberty gate of one cell: every delay and transition table of its
+#            delay arcs (combinational, rising_edge, falling_edge) against the kit's
+#            table of the same arc at the same index points, by the median of the
+#            absolute relative errors (median_rel_error_pct). Pure but for lookup.
+#            Constraint tables (setup, hold, min_pulse_width) are not compared: Usfx's
+#            criteria for them are its own (usfx::seqchar), not the kit's.
+#   Arguments: cell (cell dict, as cell_dict), lookup (command prefix; called with pin
+#              related_pin timing_type table index_1_ps index_2_ff, it gives the kit's
+#              rows at those points), limit_pct.
+#   Result: dict tables (list of dicts arc table median_pct, in the cell's order),
+#           worst_pct and worst (arc and table; 0 and "" for a cell with no delay table),
+#           pass (1 when worst_pct <= limit_pct).
+proc ::usfx::charlib::kit_compare {cell lookup limit_pct} {
+    set tables {}
+    set worst 0.0
+    set wname ""
+    foreach p [dict get $cell pins] {
+        if {[dict get $p direction] ne "output" || ![dict exists $p timing]} continue
+        foreach t [dict get $p timing] {
+            set type [dict get $t timing_type]
+            if {$type ni {combinational rising_edge falling_edge}} continue
+            set arc "[dict get $t related_pin]->[dict get $p name] $type"
+            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+                set ref [{*}$lookup [dict get $p name] [dict get $t related_pin] $type $tab \
+                    [dict get $t index_1_ps] [dict get $t index_2_ff]]
+                set e [::usfx::charlib::median_rel_error_pct $ref [dict get $t $tab]]
+                lappend tables [dict create arc $arc table $tab median_pct $e]
+                if {$e > $worst || $wname eq ""} {
+                    set worst $e
+                    set wname "$arc $tab"
+                }
+            }
+        }
+    }
+    return [dict create tables $tables worst_pct $worst worst $wname pass [expr {$worst <= $limit_pct}]]
+}
+
 # ---------------------------------------------------------------------------
 # Runner
 # ---------------------------------------------------------------------------
@@ -1152,7 +1190,11 @@ proc ::usfx::charlib::pin_caps {args} {
 #            dict: every combinational arc, pin capacitance and max_capacitance sweep in
 #            one ngspice run; a latch's sequential arcs (usfx::seqchar::latch); the
 #            leakage of every state (usfx::leakage::cell); its pg pins.
-#   Arguments: the run_cell keys, and -area_um2 A, -name LIBNAME (Liberty cell name,
+#   Arguments: the run_cell keys, and -dc_netlist PATH (the netlist of the leakage
+#              decks, default -netlist: the cell's transistors without their parasitic R
+#              and C, which carry no DC current of their own; on the RC netlists ngspice's
+#              supply currents of a state wander over the transient by up to 1e-5 nA,
+#              above the leakage check's allowance, measured 2026-12-17), -area_um2 A, -name LIBNAME (Liberty cell name,
 #              default the subckt name), -max_transition_ps PS (required: the library's
 #              max_transition, from which every output's max_capacitance is
 #              characterised; see max_capacitance), -index_1_ps LIST (input transitions)
@@ -1169,7 +1211,7 @@ proc ::usfx::charlib::cell {args} {
     package require usfx::seqchar
     package require usfx::leakage
     set o [::usfx::keys charlib::cell $args [dict merge [::usfx::charlib::Common] {
-        area_um2 required name {default {}} max_transition_ps required
+        area_um2 required name {default {}} max_transition_ps required dc_netlist {default {}}
         index_1_ps required index_2_ff required constraint_index_ps {default {}}
         mpw_index_ps {default {}}}]]
     set maxtr [::usfx::number "charlib::cell: max_transition (ps)" [dict get $o max_transition_ps] {0 {}}]
@@ -1222,9 +1264,11 @@ proc ::usfx::charlib::cell {args} {
     set caps [dict create]
     foreach pin [dict get $pl inputs] { dict set caps $pin [dict get $r caps $pin] }
     set latch [expr {[dict exists $pl latch] ? [dict get $pl latch] : {}}]
+    set dc [dict get $o dc_netlist]
+    if {$dc eq ""} { set dc [dict get $o netlist] }
     set leak [::usfx::leakage::cell {*}[::usfx::charlib::CommonArgs $o \
             {kit netlist cell subckt ports dir workers vdd_v temp_c corner} \
-            [dict create subckt $subckt dir [file join [dict get $o dir] leakage] workers 1]] \
+            [dict create subckt $subckt dir [file join [dict get $o dir] leakage] workers 1 netlist $dc]] \
         -outputs $outputs \
         -states [::usfx::leakage::states -inputs [dict get $pl inputs] \
                      -latch [expr {[dict exists $pl seq] ? [dict create enable [dict get $pl seq enable] \

@@ -59,6 +59,40 @@ proc ::usfx::flow::liberty_cells {job} {
     return $out
 }
 
+# usfx::flow::liberty_gate --
+#   Purpose: the Liberty gate of every characterised cell against the kit's tables of
+#            the job's PVT (usfx::charlib::kit_compare, limit the job's
+#            gates.liberty_median_extracted_pct).
+#   Result: dict short cell name -> kit_compare's dict.
+proc ::usfx::flow::liberty_gate {kit job libd} {
+    set limit [dict get $job gates liberty_median_extracted_pct]
+    set pvt [dict get $job corner_settings pvt]
+    set lib [dict get $kit library]
+    set out [dict create]
+    foreach c [dict get $libd cells] {
+        set short [string range [dict get $c name] [string length ${lib}__] end]
+        dict set out $short [::usfx::charlib::kit_compare $c [list ::usfx::flow::KitRows $kit $pvt $short] $limit]
+    }
+    return $out
+}
+proc ::usfx::flow::KitRows {kit pvt cell pin related type table idx1 idx2} {
+    set where "cell $cell $related->$pin $type $table"
+    return [::usfx::kit::at [::usfx::kit::table -kit $kit -pvt $pvt -cell $cell -pin $pin \
+        -related_pin $related -timing_type $type -table $table] $idx1 $idx2 $where]
+}
+
+# usfx::flow::gated --
+#   Purpose: the library dict with only the cells that pass the Liberty gate: a cell
+#            that misses is left out whole. Pure.
+proc ::usfx::flow::gated {libd gate library} {
+    dict set libd cells [lmap c [dict get $libd cells] {
+        set short [string range [dict get $c name] [string length ${library}__] end]
+        if {![dict get $gate $short pass]} continue
+        set c
+    }]
+    return $libd
+}
+
 # usfx::flow::pick --
 #   Purpose: the points of an index at the job's liberty_grid positions ("all", or 1-based
 #            positions). Pure.
@@ -133,7 +167,8 @@ proc ::usfx::flow::liberty_dict {kit job th cells dir workers} {
     set out {}
     foreach c [::usfx::flow::liberty_cells $job] {
         set e [dict get $cells $c]
-        lappend out [::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] -cell $c \
+        lappend out [::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] \
+            -dc_netlist [dict get $e lvs_netlist] -cell $c \
             -subckt [dict get $e subckt] -ports [dict get $e ports] -dir [file join $dir $c] \
             -workers $workers -vdd_v [dict get $corner vdd_v] -temp_c [dict get $corner temp_c] \
             -thresholds $th -corner [dict get $corner models] -area_um2 [dict get $e area_um2] \
@@ -403,10 +438,14 @@ proc ::usfx::flow::figure {checks limit spec} {
 #            carries (study hold_model). The models' paths are one figure per model and
 #            side: sdf (the SDF's delays), sta (OpenSTA with the Liberty, SPEF and SDF),
 #            spef (OpenSTA with the Liberty and SPEF alone: one folded factor per net).
+#            The Liberty gate is one figure per cell, liberty.CELL (usfx::flow::
+#            liberty_gate: its worst table's median against the kit's).
 #   Arguments: job, study, arr (dict sta|spef -> max|min -> driver -> len -> arrivals,
-#              see sta_arrivals).
+#              see sta_arrivals), lgate (liberty_gate's dict; may be empty), left (the
+#              nets the models leave out: their paths have no sdf/sta/spef figure; they
+#              stand on GAPS through their cell's liberty figure).
 #   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
-proc ::usfx::flow::figures {job study arr} {
+proc ::usfx::flow::figures {job study arr {lgate {}} {left {}}} {
     set g [dict get $job gates]
     set hlimit "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps"
     set hspec {gate.heldout_delay_pct gate.heldout_delay_ps}
@@ -432,6 +471,7 @@ proc ::usfx::flow::figures {job study arr} {
                 if {[dict get $p triple] ne $tri} continue
                 set drv [dict get $p driver]
                 set len [dict get $p length_um]
+                if {[list $drv $len] in $left} continue
                 set model [expr {$kind eq "sdf" ? [dict get $p sdf_ps]
                                  : [dict get $arr $kind $tri $drv $len ${tri}_[dict get $p edge]]}]
                 lappend checks [list "[::usfx::study::short $drv] ${len}um [dict get $p edge]" \
@@ -442,6 +482,11 @@ proc ::usfx::flow::figures {job study arr} {
                 "[dict get $g path_delay_pct]%" gate.path_delay_pct]
         }
     }
+    dict for {cell v} $lgate {
+        dict set out liberty.$cell [dict create pass [dict get $v pass] worst_pct [dict get $v worst_pct] \
+            detail [expr {[dict get $v worst] eq "" ? "no delay table" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \
+            limit "[dict get $g liberty_median_extracted_pct]% median" spec gate.liberty_median_extracted_pct]
+    }
     return $out
 }
 
@@ -450,14 +495,16 @@ proc ::usfx::flow::figures {job study arr} {
 #            Liberty and that SPEF alone against the study's run of the same fold (study
 #            spef_folds: the view's factor, victim slew and edge), within the path gate.
 #            Pure.
-#   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals).
+#   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals), left (nets
+#              the models leave out, usfx::flow::modelled).
 #   Result: list of the entries outside the gate, each one line naming the view, net,
 #           edge, both delays and the error; empty when every net carries its fold.
-proc ::usfx::flow::carried {job study spef} {
+proc ::usfx::flow::carried {job study spef {left {}}} {
     set g [dict get $job gates path_delay_pct]
     set out {}
     foreach f [dict get $study spef_folds] {
         dict with f {}
+        if {[list $driver $length_um] in $left} continue
         set a [dict get $spef $triple $driver $length_um ${triple}_$edge]
         set w [::usfx::fit::within_pct $a $fold_ps $g]
         if {![dict get $w pass]} {
@@ -540,11 +587,15 @@ proc ::usfx::flow::run {args} {
     # The decks load the corner's section of the kit's model library on its own.
     set kit [::usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $run models]]
 
-    # Layout: extraction with parasitic capacitance, LVS against the kit's netlists.
+    # Layout: extraction with parasitic R and C and each transistor's sa/sb, LVS
+    # against the kit's netlists.
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
 
-    # Cell models: Liberty from this run's characterisation; OpenSTA and Yosys read it.
-    set libd [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
+    # Cell models: Liberty from this run's characterisation, each cell held to the kit's
+    # tables (a cell that misses is left out of the file whole); OpenSTA and Yosys read it.
+    set chard [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
+    set lgate [::usfx::flow::liberty_gate $kit $job $chard]
+    set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
     set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
     ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
     set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
@@ -552,8 +603,8 @@ proc ::usfx::flow::run {args} {
 
     # Wire and nets: per-unit values; each driver's sample lengths from its limits.
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
-    set ctxs [::usfx::flow::contexts $kit $job $th $pu $cells $libd]
-    set nl [::usfx::flow::nets $job $pu $libd $cells $ctxs [file join $run study] $workers]
+    set ctxs [::usfx::flow::contexts $kit $job $th $pu $cells $chard]
+    set nl [::usfx::flow::nets $job $pu $chard $cells $ctxs [file join $run study] $workers]
     set nets [dict get $nl nets]
 
     # The switch-factor study.
@@ -561,7 +612,9 @@ proc ::usfx::flow::run {args} {
     ::usfx::flow::check_limits $job $pu $nl $study
 
     set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
-        thresholds $th perunit $pu cells $cells liberty $libd yosys $ymap nets $nets \
+        models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
+        thresholds $th perunit $pu cells $cells liberty $libd liberty_gate $lgate characterised $chard \
+        yosys $ymap nets $nets \
         limits [dict get $nl limits] study $study job $job workers $workers \
         files [dict create liberty $libfile]]
     return [::usfx::flow::outputs [::usfx::flow::models $R]]
@@ -585,6 +638,25 @@ proc ::usfx::flow::check_limits {job pu nl study} {
     return 1
 }
 
+# usfx::flow::modelled --
+#   Purpose: the nets whose driver and receiver are both in the written Liberty, and the
+#            others. Pure.
+#   Result: list {kept left_out} (each a list of nets).
+proc ::usfx::flow::modelled {job nets cells liberty} {
+    set written [lmap c [dict get $liberty cells] {dict get $c name}]
+    set rcv [dict get $cells [dict get $job receiver] subckt]
+    set kept {}
+    set left {}
+    foreach net $nets {
+        if {$rcv in $written && [dict get $cells [lindex $net 0] subckt] in $written} {
+            lappend kept $net
+        } else {
+            lappend left $net
+        }
+    }
+    return [list $kept $left]
+}
+
 # usfx::flow::models --
 #   Purpose: the models stage: Verilog, SPEF max and min (one folded factor per net and
 #            view, with the header notes of report::spef_notes), SDF (max from the setup folds,
@@ -599,6 +671,12 @@ proc ::usfx::flow::models {R} {
     dict with R {}
     set run [file join $out run]
     set libfile [dict get $files liberty]
+    # A net whose driver or receiver the Liberty gate left out has no model either.
+    lassign [::usfx::flow::modelled $job $nets $cells $liberty] nets left
+    dict set R models_left_out $left
+    if {![llength $nets]} {
+        ::usfx::fail MODEL "models: every pin net's driver or receiver is left out of the Liberty (the Liberty gate)"
+    }
     set vfile [::usfx::verilog::write_file [file join $out usfx_pin_nets.v] \
         [::usfx::flow::verilog_dict $job $nets $cells]]
     set sp [dict create]
@@ -626,7 +704,7 @@ proc ::usfx::flow::models {R} {
                 [expr {$kind eq "sta" ? $sdff : ""}]]
         }
     }
-    set miss [::usfx::flow::carried $job $study [dict get $arr spef]]
+    set miss [::usfx::flow::carried $job $study [dict get $arr spef] $left]
     if {[llength $miss]} {
         ::usfx::fail MODEL "models: a SPEF does not carry the fold the study measured: [join $miss {; }]"
     }
@@ -647,7 +725,8 @@ proc ::usfx::flow::models {R} {
 proc ::usfx::flow::outputs {R} {
     set out [dict get $R out]
     set run [file join $out run]
-    dict set R figures [::usfx::flow::figures [dict get $R job] [dict get $R study] [dict get $R sta]]
+    dict set R figures [::usfx::flow::figures [dict get $R job] [dict get $R study] [dict get $R sta] \
+        [dict get $R liberty_gate] [dict get $R models_left_out]]
     set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study [dict get $R study] -job [dict get $R job]]
     dict set R files plot_setup [lindex $pngs 0]
     dict set R files plot_hold [lindex $pngs 1]

@@ -1,15 +1,23 @@
 # kit.tcl -- locate the process kit and read the thresholds from its Liberty header.
 #
-# The kit's Liberty is read here for its header thresholds only; no table of it is used.
+# The kit's Liberty is read here for its header thresholds and index breakpoints, and
+# for the delay and transition tables the Liberty gate compares with (usfx::kit::table);
+# no value of the kit's is written into a file Usfx makes.
 
 package require usfx::util
 
 namespace eval ::usfx::kit {
     # Kits Usfx knows, with the files it takes from each, relative to the kit's folder.
+    # models_file is the model set of every run (the kit's discrete models, as the
+    # specification says); models_keep the includes of its sections the decks load
+    # (usfx::kit::models_section: the MOSFETs; %s is the section); models_alternative
+    # the other model set, for a run on request (not yet built).
     variable known {
         sky130A {
             library       sky130_fd_sc_hd
-            models_file   libs.tech/combined/sky130.lib.spice
+            models_file   libs.tech/ngspice/sky130.lib.spice
+            models_keep   {corners/%s.spice}
+            models_alternative libs.tech/combined/sky130.lib.spice
             cell_spice    libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
             cell_cdl      libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
             mag_dir       libs.ref/sky130_fd_sc_hd/mag
@@ -45,7 +53,7 @@ proc ::usfx::kit::locate {args} {
     }
     set kit [dict create name $name dir $dir]
     dict for {key rel} [dict get $known $name] {
-        if {$key eq "library"} { dict set kit library $rel; continue }
+        if {$key in {library models_keep}} { dict set kit $key $rel; continue }
         set path [file join $dir $rel]
         if {![file exists $path]} {
             ::usfx::fail KIT "nokit: kit $name has no $rel"
@@ -62,12 +70,17 @@ proc ::usfx::kit::locate {args} {
 #            library named in a .lib line (measured on sky130A's combined library: 7.6 s
 #            to load its tt section that way, 0.4 s for the same section on its own, with
 #            byte-identical transients), so the decks load this instead.
+#            keep (optional): the include paths of the section to keep, as written in
+#            it; every other include of the section is left out (a comment line says
+#            which). Empty keeps them all.
 #   Arguments: text (the library), corner, dir (the library's folder), source (its name,
-#              for messages).
-#   Result: text; {USFX KIT} naming the corner and source when the section is missing.
-proc ::usfx::kit::section_text {text corner dir source} {
+#              for messages), keep.
+#   Result: text; {USFX KIT} naming the corner and source when the section, or an
+#           include to keep, is missing.
+proc ::usfx::kit::section_text {text corner dir source {keep {}}} {
     set out {}
     set on 0
+    set kept {}
     foreach line [split $text \n] {
         set w [regexp -all -inline {\S+} $line]
         if {!$on} {
@@ -79,10 +92,20 @@ proc ::usfx::kit::section_text {text corner dir source} {
         }
         if {[string tolower [lindex $w 0]] in {.include .lib} && [llength $w] >= 2} {
             set path [string trim [lindex $w 1] {"'}]
+            if {[llength $keep] && $path ni $keep} {
+                lappend out "* left out (defines no device of Usfx's decks): $path"
+                continue
+            }
+            lappend kept $path
             set line "[lindex $w 0] \"[file normalize [file join $dir $path]]\"[expr {[llength $w] > 2 ? " [join [lrange $w 2 end]]" : ""}]"
         }
         lappend out $line
         if {[string tolower [lindex $w 0]] eq ".endl"} {
+            foreach path $keep {
+                if {$path ni $kept} {
+                    ::usfx::fail KIT "nokit: $source section \"$corner\" has no include $path"
+                }
+            }
             return [join $out \n]\n
         }
     }
@@ -98,15 +121,29 @@ proc ::usfx::kit::section_text {text corner dir source} {
 proc ::usfx::kit::models_section {kit corner dir} {
     set lib [dict get $kit models_file]
     if {[dict exists $kit kit_models_file]} { set lib [dict get $kit kit_models_file] }
+    set keep {}
+    if {[dict exists $kit models_keep]} {
+        set keep [lmap k [dict get $kit models_keep] {format $k $corner}]
+    }
     set fh [open $lib]
     set text [read $fh]
     close $fh
     file mkdir $dir
     set path [file join [file normalize $dir] models_$corner.lib]
-    ::usfx::write_text $path [::usfx::kit::section_text $text $corner [file dirname $lib] $lib]
+    ::usfx::write_text $path [::usfx::kit::section_text $text $corner [file dirname $lib] $lib $keep]
     dict set kit kit_models_file $lib
     dict set kit models_file $path
     return $kit
+}
+
+# usfx::kit::relative --
+#   Purpose: a path of the kit named relative to the kit's folder (as the specification
+#            and the reports name them). Pure.
+proc ::usfx::kit::relative {kit path} {
+    set dir [file normalize [dict get $kit dir]]
+    set p [file normalize $path]
+    if {[string first $dir/ $p] != 0} { return $p }
+    return [string range $p [string length $dir/] end]
 }
 
 # usfx::kit::liberty --
@@ -232,10 +269,59 @@ proc ::usfx::kit::breakpoints {args} {
     set o [::usfx::keys kit::breakpoints $args {kit required pvt required cell required
         pin required timing_type required related_pin {default {}}}]
     dict with o {}
-    set text [::usfx::kit::liberty_text $kit $pvt]
-    set full [dict get $kit library]__$cell
     set where "kit [dict get $kit name] Liberty $pvt: cell $cell pin $pin $timing_type"
-    set c [::usfx::kit::Group $text cell $full]
+    set tt [::usfx::kit::Timing $kit $pvt $cell $pin $timing_type $related_pin $where]
+    foreach tab {cell_rise rise_constraint fall_constraint} {
+        if {![regexp -indices "\\m$tab\\s*\\(" $tt at]} continue
+        set out [dict create index_1_ps [::usfx::kit::Numbers $tt [lindex $at 0] index_1 1000.0 $where]]
+        if {[regexp -start [lindex $at 0] {index_2\s*\(} $tt]
+            && [string first index_2 $tt [lindex $at 0]] < [string first values $tt [lindex $at 0]]} {
+            set key [expr {$tab eq "cell_rise" ? "index_2_ff" : "index_2_ps"}]
+            dict set out $key [::usfx::kit::Numbers $tt [lindex $at 0] index_2 1000.0 $where]
+        }
+        return $out
+    }
+    ::usfx::fail KIT "$where: no such timing group"
+}
+
+# usfx::kit::table --
+#   Purpose: one delay or transition table of a cell in the kit's shipped Liberty, for
+#            the Liberty gate to compare with (never to write: no value of the kit's
+#            reaches a file Usfx writes).
+#   Arguments: -kit KIT -pvt PVT -cell CELL (short name) -pin PIN (the output)
+#              -related_pin PIN -timing_type TYPE (combinational, rising_edge, ...)
+#              -table NAME (cell_rise cell_fall rise_transition fall_transition).
+#   Result: dict index_1_ps index_2_ff values_ps (rows of index_1). {USFX KIT} naming
+#           the cell, pin, arc and table when absent.
+proc ::usfx::kit::table {args} {
+    set o [::usfx::keys kit::table $args {kit required pvt required cell required
+        pin required related_pin required timing_type required table required}]
+    dict with o {}
+    set where "kit [dict get $kit name] Liberty $pvt: cell $cell pin $pin $related_pin->$pin $timing_type $table"
+    set tt [::usfx::kit::Timing $kit $pvt $cell $pin $timing_type $related_pin $where]
+    if {![regexp -indices "\\m$table\\s*\\(" $tt at]} { ::usfx::fail KIT "$where: no such table" }
+    set from [lindex $at 0]
+    set i1 [::usfx::kit::Numbers $tt $from index_1 1000.0 $where]
+    set i2 [::usfx::kit::Numbers $tt $from index_2 1000.0 $where]
+    if {![regexp -start $from {\mvalues\s*\(([^)]*)\)} $tt -> vals]} { ::usfx::fail KIT "$where: no values" }
+    set flat [lmap v [regexp -all -inline {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?} $vals] {expr {$v * 1000.0}}]
+    if {[llength $flat] != [llength $i1] * [llength $i2]} {
+        ::usfx::fail KIT "$where: [llength $flat] values for a [llength $i1] x [llength $i2] table"
+    }
+    set rows {}
+    for {set i 0} {$i < [llength $i1]} {incr i} {
+        lappend rows [lrange $flat [expr {$i * [llength $i2]}] [expr {($i + 1) * [llength $i2] - 1}]]
+    }
+    return [dict create index_1_ps $i1 index_2_ff $i2 values_ps $rows]
+}
+
+# usfx::kit::Timing --
+#   Purpose: the text of the first timing group of a cell's pin in the kit's Liberty with
+#            the timing type (and related pin, when given). {USFX KIT} "WHERE: no such
+#            cell | pin | timing group" otherwise.
+proc ::usfx::kit::Timing {kit pvt cell pin timing_type related_pin where} {
+    set text [::usfx::kit::liberty_text $kit $pvt]
+    set c [::usfx::kit::Group $text cell [dict get $kit library]__$cell]
     if {![llength $c]} { ::usfx::fail KIT "$where: no such cell" }
     set p [::usfx::kit::Group [lindex $c 0] pin $pin]
     if {![llength $p]} { ::usfx::fail KIT "$where: no such pin" }
@@ -246,19 +332,35 @@ proc ::usfx::kit::breakpoints {args} {
         set tt [lindex $t 0]
         if {![regexp "timing_type\\s*:\\s*\"?$timing_type\"?\\s*;" $tt]} continue
         if {$related_pin ne "" && ![regexp "related_pin\\s*:\\s*\"$related_pin\"" $tt]} continue
-        foreach tab {cell_rise rise_constraint fall_constraint} {
-            if {![regexp -indices "\\m$tab\\s*\\(" $tt at]} continue
-            set out [dict create index_1_ps [::usfx::kit::Numbers $tt [lindex $at 0] index_1 1000.0 $where]]
-            if {[regexp -start [lindex $at 0] {index_2\s*\(} $tt]
-                && [string first index_2 $tt [lindex $at 0]] < [string first values $tt [lindex $at 0]]} {
-                set key [expr {$tab eq "cell_rise" ? "index_2_ff" : "index_2_ps"}]
-                dict set out $key [::usfx::kit::Numbers $tt [lindex $at 0] index_2 1000.0 $where]
-            }
-            return $out
-        }
+        return $tt
     }
     ::usfx::fail KIT "$where: no such timing group"
 }
+
+# usfx::kit::at --
+#   Purpose: the values of a table (usfx::kit::table) at some of its index points, each
+#            matched within a relative 1e-4 (the kit writes its indexes with 7 significant
+#            digits). Pure.
+#   Result: rows (index_1 order) of values (index_2 order); {USFX KIT} naming where for a
+#           point that is not in the index.
+proc ::usfx::kit::at {tab index_1_ps index_2_ff where} {
+    set rows {}
+    foreach x $index_1_ps {
+        set i [::usfx::kit::Find [dict get $tab index_1_ps] $x "$where index_1"]
+        set row [lindex [dict get $tab values_ps] $i]
+        lappend rows [lmap y $index_2_ff {lindex $row [::usfx::kit::Find [dict get $tab index_2_ff] $y "$where index_2"]}]
+    }
+    return $rows
+}
+proc ::usfx::kit::Find {index x where} {
+    set k 0
+    foreach v $index {
+        if {abs($v - $x) <= 1e-4 * abs($x)} { return $k }
+        incr k
+    }
+    ::usfx::fail KIT "$where: $x is not a point of the kit's index ($index)"
+}
+
 proc ::usfx::kit::Numbers {text from attr scale where} {
     if {![regexp -start $from "\\m$attr\\s*\\(\\s*\"(\[^\"\]*)\"" $text -> body]} {
         ::usfx::fail KIT "$where: no $attr"

@@ -7,8 +7,18 @@
 # LVS mismatch, {USFX TOOL} when Magic or Netgen did not run or left no result.
 
 package require usfx::util
+package require usfx::stress
 
 namespace eval ::usfx::layout {
+    # extresist's tolerance (Magic's own default). With `extresist all` every net is
+    # extracted whatever the tolerance: 1, 10 and 100 gave the same R and C elements on
+    # isobufsrc_8 and inputiso0p_1 (measured 2026-12-17; only the order of lines moved).
+    variable extresist_tolerance 1
+    # What the simulation netlist of every cell carries (../shared/spec/usfx.spec
+    # extract.parasitics and extract.stress): R and C elements, and sa and sb on every
+    # transistor; extract refuses a netlist without them.
+    variable parasitics {r c}
+    variable stress_keys {sa sb}
     # Magic script template (decks/layout/extract.tcl under the project's root).
     variable magic_template [file normalize [file join [file dirname [info script]] \
         .. .. decks layout extract.tcl]]
@@ -130,14 +140,16 @@ proc ::usfx::layout::set_ports {text name want cell} {
 #   Purpose: count transistors and capacitors inside subckt NAME. Pure.
 #   Arguments: text (netlist), name, cell (short name, for messages).
 #   Result: dict devices (X or M elements whose model name contains "fet"),
-#           caps (C elements).
+#           caps (C elements), resistors (R elements).
 proc ::usfx::layout::count_elements {text name cell} {
     set devices 0
     set caps 0
+    set resistors 0
     foreach line [lrange [join_lines [subckt_text $text $name "extracted netlist" $cell]] 1 end] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [string toupper [string index [lindex $words 0] 0]] {
             C { incr caps }
+            R { incr resistors }
             X - M {
                 set model ""
                 foreach w [lrange $words 1 end] {
@@ -147,7 +159,7 @@ proc ::usfx::layout::count_elements {text name cell} {
             }
         }
     }
-    return [dict create devices $devices caps $caps]
+    return [dict create devices $devices caps $caps resistors $resistors]
 }
 
 # usfx::layout::parse_magic_log --
@@ -234,9 +246,10 @@ proc ::usfx::layout::parse_lvs_report {text} {
 #   Arguments: template (text), rundir, mag (layout path), lvs, sim (netlist file names).
 #   Result: script text.
 proc ::usfx::layout::magic_script {template rundir mag lvs sim} {
+    variable extresist_tolerance
     return [string map [list \
         @RUNDIR@ [list $rundir] @MAG@ [list $mag] \
-        @LVS@ [list $lvs] @SIM@ [list $sim]] $template]
+        @LVS@ [list $lvs] @SIM@ [list $sim] @RTOL@ $extresist_tolerance] $template]
 }
 
 # ---------------------------------------------------------------------------
@@ -301,20 +314,31 @@ proc ::usfx::layout::run_tool {what cell cmd log} {
 
 # usfx::layout::extract --
 #   Purpose: extract one hd cell from the kit's layout with Magic (batch), keeping
-#            parasitic capacitors (cthresh 0, no resistance), and write a simulation
-#            netlist and an LVS netlist whose .subckt port order is the kit netlist's.
+#            parasitic capacitors (cthresh 0) and the resistance of every net
+#            (extresist all), write the stress distances sa/sb of every transistor on
+#            its line (usfx::stress::annotate, from the cell's layout), and write a
+#            simulation netlist and an LVS netlist whose .subckt port order is the kit
+#            netlist's.
 #   Arguments: -kit KITDICT (from usfx::kit::locate), -cell CELL (short name, e.g.
 #              lpflow_isobufsrc_1), -dir RUNDIR (created if missing).
 #   Result: dict cell (short name), subckt (full name), netlist (RUNDIR/<full>.spice,
-#           with C elements in F suffix form, loads with the kit's models_file .lib tt),
-#           lvs_netlist (RUNDIR/<full>.lvs.spice), ports (kit order), width_um,
+#           with R and C elements, C in F suffix form, loads with the kit's models_file
+#           .lib tt), lvs_netlist (RUNDIR/<full>.lvs.spice: the same transistors with
+#           their sa/sb, no parasitic element; Netgen's input and the leakage decks'), ports (kit order), width_um,
 #           height_um, area_um2 (FIXED_BBOX abutment box = LEF SIZE), cap_count,
-#           devices (transistors).
-#   Files in RUNDIR: extract.tcl (Magic script), magic.log, <full>.ext.
+#           res_count (R elements of the simulation netlist), extresist_tolerance,
+#           devices (transistors),
+#           stress (one dict per transistor of the simulation netlist: name model
+#           w_um l_um sa_um sb_um direction x y).
+#   Files in RUNDIR: extract.tcl (Magic script), magic.log, <full>.ext, <full>.sim,
+#           <full>.nodes, <full>.res.ext.
 #   Errors: {USFX LAYOUT} for a cell without layout or kit netlist, a Magic failure,
 #           ports that differ; {USFX TOOL} if Magic cannot be run.
 proc ::usfx::layout::extract {args} {
     variable magic_template
+    variable extresist_tolerance
+    variable parasitics
+    variable stress_keys
     set o [::usfx::keys layout::extract $args {kit required cell required dir required}]
     set kit [dict get $o kit]
     set cell [dict get $o cell]
@@ -329,7 +353,7 @@ proc ::usfx::layout::extract {args} {
     file mkdir $dir
     set lvsname $full.lvs.spice
     set simname $full.spice
-    foreach f [list $lvsname $simname $full.ext] {
+    foreach f [list $lvsname $simname $full.ext $full.res.ext $full.sim $full.nodes] {
         file delete [file join $dir $f]
     }
     set script [file join $dir extract.tcl]
@@ -359,10 +383,34 @@ proc ::usfx::layout::extract {args} {
         }
         set text [read_text $path]
         set fixed [set_ports $text $full $kitports $cell]
+        # sa/sb on every transistor: the simulation netlist's nodes are named by the
+        # .res.ext (each device terminal a node of its own), the LVS netlist's by the .ext.
+        set ext [file join $dir [expr {$key eq "netlist" ? "$full.res.ext" : "$full.ext"}]]
+        if {![file isfile $ext]} {
+            ::usfx::fail LAYOUT "cell $cell: Magic wrote no [file tail $ext] (see magic.log)"
+        }
+        set st [::usfx::stress::annotate -text $fixed -subckt $full -cell $cell \
+            -mag [read_text $mag] -ext [read_text $ext] -scale_um [dict get $info scale_um]]
+        set fixed [dict get $st text]
+        dict set stress $key [dict get $st devices]
         if {$fixed ne $text} { write_text $path $fixed }
         dict set counts $key [count_elements $fixed $full $cell]
         dict set out $key $path
+            set bare [::usfx::stress::missing [subckt_text $fixed $full $name $cell] $stress_keys]
+        if {[llength $bare]} {
+            ::usfx::fail LAYOUT "cell $cell: transistors without [join $stress_keys /] in $name: [join $bare {, }]"
+        }
     }
+    # Both netlists hold the same transistors with the same sa/sb.
+    set shapes [lmap key {netlist lvs_netlist} {
+        lsort [lmap d [dict get $stress $key] {
+            list [dict get $d model] {*}[lmap k {w_um l_um sa_um sb_um} {format %.4f [dict get $d $k]}]
+        }]
+    }]
+    if {[lindex $shapes 0] ne [lindex $shapes 1]} {
+        ::usfx::fail LAYOUT "cell $cell: the simulation and LVS netlists differ in their transistors' W, L, sa or sb"
+    }
+    dict set out stress [dict get $stress netlist]
     set devices [dict get $counts lvs_netlist devices]
     if {$devices == 0} {
         ::usfx::fail LAYOUT "cell $cell: extraction found no transistors (see magic.log)"
@@ -370,12 +418,20 @@ proc ::usfx::layout::extract {args} {
     if {[dict get $counts netlist devices] != $devices} {
         ::usfx::fail LAYOUT "cell $cell: simulation and LVS netlists differ in transistor count"
     }
-    if {[dict get $counts lvs_netlist caps] != 0} {
-        ::usfx::fail LAYOUT "cell $cell: LVS netlist $lvsname has capacitors"
+    if {[dict get $counts lvs_netlist caps] != 0 || [dict get $counts lvs_netlist resistors] != 0} {
+        ::usfx::fail LAYOUT "cell $cell: LVS netlist $lvsname has parasitics"
+    }
+    foreach p $parasitics {
+        set n [dict get $counts netlist [dict get {r resistors c caps} $p]]
+        if {$n == 0} {
+            ::usfx::fail LAYOUT "cell $cell: simulation netlist $simname has no [string toupper $p] element (see magic.log)"
+        }
     }
     dict set out ports $kitports
     set out [dict merge $out [box_size [dict get $info bbox] [dict get $info scale_um]]]
     dict set out cap_count [dict get $counts netlist caps]
+    dict set out res_count [dict get $counts netlist resistors]
+    dict set out extresist_tolerance $extresist_tolerance
     dict set out devices $devices
     return $out
 }

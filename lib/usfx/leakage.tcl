@@ -38,8 +38,17 @@
 #     1e-12 A) are of the size of these cells' leakage (pA at 1.8 V). gmin_s = 1e-18
 #     (measured: the default raises the states of lpflow_isobufsrc_1 up to 3.6x; 1e-15
 #     moves the latch's by 0.3%, 1e-20 by under 1e-4) and abstol_a = 1e-15 (1e-17 failed
-#     "Timestep too small" at the first time point). reltol stays ngspice's 1e-3: 1e-5
-#     moves no state of the eight cells by more than 1.2e-4 of its value.
+#     "Timestep too small" at the first time point). reltol_rel = 1e-5: with the kit's
+#     discrete models ngspice's 1e-3 leaves the operating point of isobufsrc_1's state
+#     A&!SLEEP short of its settled value, and its supply currents move by up to 48% of
+#     it over the transient (VPWR, measured 2026-12-17); at 1e-5 every state agrees within
+#     the allowance below. On the combined models 1e-5 moved no state of the eight cells
+#     by more than 1.2e-4 of its value.
+#   - Netlist: the cell's transistors with their sa/sb, without the parasitic R and C of
+#     the simulation netlist (usfx::layout::extract's lvs_netlist): they carry no DC
+#     current of their own, and on the RC netlist ngspice's supply currents of a state
+#     wander over the transient by up to 3e-5 nA whatever reltol and abstol (clkbufkapwr_4,
+#     KAPWR, reltol down to 1e-7; measured 2026-12-17).
 #
 # Units: V, nA, nW, ps, degC. Errors: {USFX ARGS} for bad arguments, {USFX CHAR} for a
 # point that is not a valid leakage state (naming the cell, the state and the deck);
@@ -58,6 +67,7 @@ namespace eval ::usfx::leakage {
     # ngspice options of the deck (see the header).
     variable gmin_s 1e-18
     variable abstol_a 1e-15
+    variable reltol_rel 1e-5
     # The constant transient after the operating point (ps): 10 steps.
     variable tstop_ps 100.0
     variable tstep_ps 10.0
@@ -279,6 +289,7 @@ proc ::usfx::leakage::input_cur_node {pin} { return "iin_[string tolower $pin]" 
 proc ::usfx::leakage::deck_values {d} {
     variable gmin_s
     variable abstol_a
+    variable reltol_rel
     dict with d {}
     set r [::usfx::charlib::roles $cell $ports $outputs]
     set pp {}
@@ -315,7 +326,7 @@ proc ::usfx::leakage::deck_values {d} {
     return [dict create \
         TITLE "$cell ($subckt)" \
         MODELS_FILE $models_file CORNER $corner NETLIST $netlist \
-        TEMP_C $temp_c VDD_V $vdd_v GMIN_S $gmin_s ABSTOL_A $abstol_a \
+        TEMP_C $temp_c VDD_V $vdd_v GMIN_S $gmin_s ABSTOL_A $abstol_a RELTOL $reltol_rel \
         PIN_PARAMS [join $pp \n] \
         SUPPLIES [join $sups \n] \
         INPUTS [join $ins \n] \

@@ -2,6 +2,7 @@
 foreach {pkg file} {
     usfx::util     util.tcl
     usfx::kit      kit.tcl
+    usfx::stress   stress.tcl
     usfx::layout   layout.tcl
     usfx::wire     wire.tcl
     usfx::deck     deck.tcl

@@ -304,6 +304,37 @@ proc ::usfx::report::cell {digits v} {
     return $v
 }
 
+# usfx::report::gate_text --
+#   Purpose: the Liberty gate's table: each cell's worst table against the kit's, and
+#            the cells and nets it left out. Pure.
+proc ::usfx::report::gate_text {job lgate left} {
+    set limit [dict get $job gates liberty_median_extracted_pct]
+    set out "  Liberty gate: every delay and transition table of every delay arc against the kit's table of the\n"
+    append out "  same arc at the same points, median of |ours/kit - 1| at most $limit%; a cell that misses is left out\n"
+    append out "  of the Liberty whole (constraint tables are Usfx's own criteria and are not compared here):\n"
+    set t {}
+    dict for {c v} $lgate {
+        set meds [lmap x [dict get $v tables] {dict get $x median_pct}]
+        lappend t [list $c [llength $meds] \
+            [expr {[llength $meds] ? [::usfx::fmt 1 [::usfx::report::Median $meds]] : "-"}] \
+            [expr {[dict get $v worst] eq "" ? "-" : [dict get $v worst]}] \
+            [::usfx::fmt 1 [dict get $v worst_pct]] [expr {[dict get $v pass] ? "written" : "LEFT OUT"}]]
+    }
+    append out [::usfx::report::table {cell tables median_of_medians_pct worst_table worst_median_pct liberty} $t]
+    if {[llength $left]} {
+        append out "  Nets left out of the models (their driver or receiver is not in the Liberty):\
+[join [lmap n $left {dict get [::usfx::flow::names {*}$n] net}] {, }]\n"
+    }
+    return $out\n
+}
+proc ::usfx::report::Median {xs} {
+    set xs [lsort -real $xs]
+    set n [llength $xs]
+    if {$n % 2} { return [lindex $xs [expr {$n / 2}]] }
+    return [expr {([lindex $xs [expr {$n / 2 - 1}]] + [lindex $xs [expr {$n / 2}]]) / 2.0}]
+}
+
+
 # usfx::report::cells_text --
 #   Purpose: section 5 of the report, the cell models: every pin with its capacitance,
 #            max_capacitance and what limits it, every arc with its type and sense, the
@@ -405,6 +436,9 @@ proc ::usfx::report::report_text {r} {
     set out "Usfx report: coupling switch factors (SF) on the macro's pin nets\n"
     append out "kit [dict get $r kit], corner [dict get $r corner]; thresholds from the kit's Liberty header:\n"
     append out "  delay [::usfx::fmt 0 [dict get $th delay_pct_rise]]%, slew [::usfx::fmt 0 [dict get $th slew_lower_pct_rise]]-[::usfx::fmt 0 [dict get $th slew_upper_pct_rise]]%, slew derate [::usfx::fmt 2 [dict get $th slew_derate]]\n"
+    append out "every number from ngspice runs of the kit's [dict get $r models_file] (section\
+[dict get $job corner_settings models]) on cells extracted by Magic with parasitic R and C and each\n  transistor's\
+sa/sb from its layout (section 3)\n"
     append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
     append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, driven from the same side\n\n"
 
@@ -458,18 +492,24 @@ proc ::usfx::report::report_text {r} {
         append out "  The job names its lengths: [join [lindex [dict get $job lengths] 1] {, }] um (checked against each driver's max_capacitance).\n\n"
     }
 
-    append out "3. Layout (Magic extraction with parasitic capacitance; Netgen LVS against the kit)\n"
+    append out "3. Layout (Magic extraction with parasitic R and C, extresist all, tolerance\
+[dict get [lindex [dict values [dict get $r cells]] 0] extresist_tolerance]; sa/sb of every\n  transistor from the layout; Netgen LVS against the kit) and model set\
+([dict get $r models_file], section [dict get $job corner_settings models])\n"
     set t {}
     dict for {c e} [dict get $r cells] {
-        lappend t [list $c [dict get $e devices] [dict get $e cap_count] [::usfx::fmt 3 [dict get $e area_um2]] [dict get $e lvs]]
+        set sa [concat {*}[lmap d [dict get $e stress] {list [dict get $d sa_um] [dict get $d sb_um]}]]
+        lappend t [list $c [dict get $e devices] [dict get $e res_count] [dict get $e cap_count] \
+            "[::usfx::fmt 2 [tcl::mathfunc::min {*}$sa]]-[::usfx::fmt 2 [tcl::mathfunc::max {*}$sa]]" \
+            [::usfx::fmt 3 [dict get $e area_um2]] [dict get $e lvs]]
     }
-    append out [::usfx::report::table {cell transistors parasitic_caps area_um2 lvs} $t]\n
+    append out [::usfx::report::table {cell transistors parasitic_r parasitic_c sa_sb_um area_um2 lvs} $t]\n
 
     append out "4. Wire (per unit length)\n"
     foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out [::usfx::report::wrap $line "  "] }
     append out \n
 
     append out [::usfx::report::cells_text [dict get $r liberty] [file tail [dict get $r files liberty]] [dict get $r yosys cells]]
+    append out [::usfx::report::gate_text $job [dict get $r liberty_gate] [dict get $r models_left_out]]
     append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
     append out "  min the smaller hold factor, never below the floor; each SPEF's header says how far its fold is\n"
     append out "  from the coupled extremes)\n"

@@ -111,8 +111,8 @@ tables' last load, 420 fF, where the tables end).
 
 | step | code | what |
 |---|---|---|
-| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty (never its values); the corner's section of the kit's model library written as a library of its own into the run folder (ngspice reads every section of a library named in `.lib`: 7.6 s a load for the kit's file, 0.4 s for the section alone, byte-identical results) |
-| layout | lib/usfx/layout.tcl, decks/layout/ | Magic extraction with parasitic capacitance; Netgen LVS against the kit's netlists |
+| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`, 20 s a load for the kit's file; the whole tt section takes 2.4 s, its MOSFET include 0.75 s, with the same transients: tests/kit.test kit-section-5) |
+| layout | lib/usfx/layout.tcl, stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); pi-segment netlists |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
 | runner | lib/usfx/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
@@ -171,7 +171,8 @@ numbers on purpose, refresh them with
 Units inside: ps, fF, ohm, um, V, nW; conversions only in lib/usfx/util.tcl. Errors carry
 `-errorcode {USFX CODE}` and name the cell, arc, net, point and deck. Measurement and fitting
 are pure procs; only ngspice.tcl, layout.tcl and sta.tcl run tools. Every number comes from
-this project's own ngspice runs: the kit's Liberty is read for its header thresholds and its
-index breakpoints, and by the tests that compare against it. Work is limited by counts (points, rounds), never by
+this project's own ngspice runs: the kit's Liberty is read for its header thresholds, its
+index breakpoints and, by the Liberty gate and the tests, the tables they compare with (never
+written). Work is limited by counts (points, rounds), never by
 seconds. One thread per ngspice (`set num_threads=1`), one run folder per worker, workers =
 cores.

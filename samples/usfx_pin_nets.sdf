@@ -8,55 +8,55 @@
   (TIMESCALE 1ps)
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_inputiso0p_1")
-    (INSTANCE drv_inputiso0p_1_140um)
+    (INSTANCE drv_inputiso0p_1_155um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (108.416::583.848) (114.341::482.496))
+        (IOPATH A X (117.030::579.379) (105.609::485.867))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_inputiso0p_1")
-    (INSTANCE drv_inputiso0p_1_285um)
+    (INSTANCE drv_inputiso0p_1_315um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (118.135::978.359) (113.215::639.685))
+        (IOPATH A X (132.005::967.645) (111.207::652.815))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_inputiso1p_1")
-    (INSTANCE drv_inputiso1p_1_140um)
+    (INSTANCE drv_inputiso1p_1_155um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (87.020::552.436) (169.984::570.368))
+        (IOPATH A X (98.457::555.319) (149.497::548.077))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_inputiso1p_1")
-    (INSTANCE drv_inputiso1p_1_285um)
+    (INSTANCE drv_inputiso1p_1_315um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (97.253::947.008) (173.089::730.079))
+        (IOPATH A X (113.074::944.561) (158.062::716.450))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_1")
-    (INSTANCE drv_isobufsrc_1_70um)
+    (INSTANCE drv_isobufsrc_1_75um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (95.071::588.381) (107.250::377.081))
+        (IOPATH A X (106.245::567.395) (104.854::362.928))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_1")
-    (INSTANCE drv_isobufsrc_1_140um)
+    (INSTANCE drv_isobufsrc_1_155um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (96.620::990.616) (95.927::455.165))
+        (IOPATH A X (112.166::973.191) (86.144::449.985))
       )
     )
   )
@@ -65,7 +65,7 @@
     (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (138.405::507.815) (132.897::343.825))
+        (IOPATH A X (158.129::578.412) (130.996::335.835))
       )
     )
   )
@@ -74,25 +74,25 @@
     (INSTANCE drv_isobufsrc_8_865um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (161.876::742.052) (129.507::353.911))
+        (IOPATH A X (186.327::869.163) (126.651::348.731))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_clkbufkapwr_4")
-    (INSTANCE drv_clkbufkapwr_4_525um)
+    (INSTANCE drv_clkbufkapwr_4_485um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (133.472::563.627) (117.035::453.156))
+        (IOPATH A X (143.071::569.267) (109.965::428.381))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_clkbufkapwr_4")
-    (INSTANCE drv_clkbufkapwr_4_1055um)
+    (INSTANCE drv_clkbufkapwr_4_970um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (155.079::823.455) (128.004::543.404))
+        (IOPATH A X (166.841::836.335) (115.441::512.092))
       )
     )
   )
@@ -101,16 +101,16 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.579::3.641) (0.028::3.186))
-        (INTERCONNECT drv_inputiso0p_1_285um/X rcv_inputiso0p_1_285um/D (1.745::14.385) (0.002::12.950))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.616::3.641) (0.004::3.237))
-        (INTERCONNECT drv_inputiso1p_1_285um/X rcv_inputiso1p_1_285um/D (1.766::14.389) (0.004::13.020))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.193::0.970) (0.175::0.834))
-        (INTERCONNECT drv_isobufsrc_1_140um/X rcv_isobufsrc_1_140um/D (0.460::3.619) (0.002::3.192))
-        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (4.883::32.145) (3.379::14.776))
-        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (17.429::124.464) (3.194::48.584))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (7.321::47.907) (0.003::29.629))
-        (INTERCONNECT drv_clkbufkapwr_4_1055um/X rcv_clkbufkapwr_4_1055um/D (25.692::184.805) (0.141::111.599))
+        (INTERCONNECT drv_inputiso0p_1_155um/X rcv_inputiso0p_1_155um/D (0.800::4.447) (0.003::3.746))
+        (INTERCONNECT drv_inputiso0p_1_315um/X rcv_inputiso0p_1_315um/D (2.452::17.489) (0.018::15.134))
+        (INTERCONNECT drv_inputiso1p_1_155um/X rcv_inputiso1p_1_155um/D (0.812::4.443) (0.005::3.795))
+        (INTERCONNECT drv_inputiso1p_1_315um/X rcv_inputiso1p_1_315um/D (2.522::17.484) (0.021::15.207))
+        (INTERCONNECT drv_isobufsrc_1_75um/X rcv_isobufsrc_1_75um/D (0.239::1.113) (0.306::0.921))
+        (INTERCONNECT drv_isobufsrc_1_155um/X rcv_isobufsrc_1_155um/D (0.624::4.429) (0.009::3.754))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (5.019::31.626) (4.750::14.951))
+        (INTERCONNECT drv_isobufsrc_8_865um/X rcv_isobufsrc_8_865um/D (17.860::122.856) (10.696::51.895))
+        (INTERCONNECT drv_clkbufkapwr_4_485um/X rcv_clkbufkapwr_4_485um/D (6.885::40.352) (1.278::23.265))
+        (INTERCONNECT drv_clkbufkapwr_4_970um/X rcv_clkbufkapwr_4_970um/D (24.033::154.683) (1.950::86.322))
       )
     )
   )

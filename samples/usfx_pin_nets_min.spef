@@ -18,209 +18,209 @@
 // coupled runs want less. This view's folded delay against the best coupled delay (same
 // direction, first crossing, noise left out) at victim slew 50 ps, per driver
 // (positive = optimistic for hold):
-//   lpflow_inputiso0p_1: -3.3% (285 um rise) to +37.4% (140 um fall)
-//   lpflow_inputiso1p_1: -10.7% (285 um rise) to +30.2% (140 um fall)
-//   lpflow_isobufsrc_1: +21.7% (70 um rise) to +37.3% (140 um fall)
-//   lpflow_isobufsrc_8: -27.9% (865 um rise) to +11.7% (865 um fall)
-//   lpflow_clkbufkapwr_4: -36.5% (1055 um rise) to +16.5% (525 um fall)
+//   lpflow_inputiso0p_1: -16.7% (315 um rise) to +37.8% (155 um fall)
+//   lpflow_inputiso1p_1: -22.2% (315 um rise) to +32.8% (155 um fall)
+//   lpflow_isobufsrc_1: +3.2% (155 um rise) to +44.1% (155 um fall)
+//   lpflow_isobufsrc_8: -29.3% (865 um rise) to +3.7% (865 um fall)
+//   lpflow_clkbufkapwr_4: -37.4% (970 um rise) to +18.8% (485 um fall)
 // Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold.
 
 *PORTS
-in_inputiso0p_1_140um I
-in_inputiso0p_1_285um I
-in_inputiso1p_1_140um I
-in_inputiso1p_1_285um I
-in_isobufsrc_1_70um I
-in_isobufsrc_1_140um I
+in_inputiso0p_1_155um I
+in_inputiso0p_1_315um I
+in_inputiso1p_1_155um I
+in_inputiso1p_1_315um I
+in_isobufsrc_1_75um I
+in_isobufsrc_1_155um I
 in_isobufsrc_8_430um I
 in_isobufsrc_8_865um I
-in_clkbufkapwr_4_525um I
-in_clkbufkapwr_4_1055um I
+in_clkbufkapwr_4_485um I
+in_clkbufkapwr_4_970um I
 sleep I
 sleep_b I
-q_inputiso0p_1_140um O
-q_inputiso0p_1_285um O
-q_inputiso1p_1_140um O
-q_inputiso1p_1_285um O
-q_isobufsrc_1_70um O
-q_isobufsrc_1_140um O
+q_inputiso0p_1_155um O
+q_inputiso0p_1_315um O
+q_inputiso1p_1_155um O
+q_inputiso1p_1_315um O
+q_isobufsrc_1_75um O
+q_isobufsrc_1_155um O
 q_isobufsrc_8_430um O
 q_isobufsrc_8_865um O
-q_clkbufkapwr_4_525um O
-q_clkbufkapwr_4_1055um O
+q_clkbufkapwr_4_485um O
+q_clkbufkapwr_4_970um O
 
-*D_NET pin_inputiso0p_1_140um 0.317126
+*D_NET pin_inputiso0p_1_155um 0.351104
 *CONN
-*I drv_inputiso0p_1_140um:X O
-*I rcv_inputiso0p_1_140um:D I
+*I drv_inputiso0p_1_155um:X O
+*I rcv_inputiso0p_1_155um:D I
 *CAP
-1 drv_inputiso0p_1_140um:X 0.015856
-2 pin_inputiso0p_1_140um:1 0.031713
-3 pin_inputiso0p_1_140um:2 0.031713
-4 pin_inputiso0p_1_140um:3 0.031713
-5 pin_inputiso0p_1_140um:4 0.031713
-6 pin_inputiso0p_1_140um:5 0.031713
-7 pin_inputiso0p_1_140um:6 0.031713
-8 pin_inputiso0p_1_140um:7 0.031713
-9 pin_inputiso0p_1_140um:8 0.031713
-10 pin_inputiso0p_1_140um:9 0.031713
-11 rcv_inputiso0p_1_140um:D 0.015856
+1 drv_inputiso0p_1_155um:X 0.017555
+2 pin_inputiso0p_1_155um:1 0.035110
+3 pin_inputiso0p_1_155um:2 0.035110
+4 pin_inputiso0p_1_155um:3 0.035110
+5 pin_inputiso0p_1_155um:4 0.035110
+6 pin_inputiso0p_1_155um:5 0.035110
+7 pin_inputiso0p_1_155um:6 0.035110
+8 pin_inputiso0p_1_155um:7 0.035110
+9 pin_inputiso0p_1_155um:8 0.035110
+10 pin_inputiso0p_1_155um:9 0.035110
+11 rcv_inputiso0p_1_155um:D 0.017555
 *RES
-1 drv_inputiso0p_1_140um:X pin_inputiso0p_1_140um:1 12.5000
-2 pin_inputiso0p_1_140um:1 pin_inputiso0p_1_140um:2 12.5000
-3 pin_inputiso0p_1_140um:2 pin_inputiso0p_1_140um:3 12.5000
-4 pin_inputiso0p_1_140um:3 pin_inputiso0p_1_140um:4 12.5000
-5 pin_inputiso0p_1_140um:4 pin_inputiso0p_1_140um:5 12.5000
-6 pin_inputiso0p_1_140um:5 pin_inputiso0p_1_140um:6 12.5000
-7 pin_inputiso0p_1_140um:6 pin_inputiso0p_1_140um:7 12.5000
-8 pin_inputiso0p_1_140um:7 pin_inputiso0p_1_140um:8 12.5000
-9 pin_inputiso0p_1_140um:8 pin_inputiso0p_1_140um:9 12.5000
-10 pin_inputiso0p_1_140um:9 rcv_inputiso0p_1_140um:D 12.5000
+1 drv_inputiso0p_1_155um:X pin_inputiso0p_1_155um:1 13.8393
+2 pin_inputiso0p_1_155um:1 pin_inputiso0p_1_155um:2 13.8393
+3 pin_inputiso0p_1_155um:2 pin_inputiso0p_1_155um:3 13.8393
+4 pin_inputiso0p_1_155um:3 pin_inputiso0p_1_155um:4 13.8393
+5 pin_inputiso0p_1_155um:4 pin_inputiso0p_1_155um:5 13.8393
+6 pin_inputiso0p_1_155um:5 pin_inputiso0p_1_155um:6 13.8393
+7 pin_inputiso0p_1_155um:6 pin_inputiso0p_1_155um:7 13.8393
+8 pin_inputiso0p_1_155um:7 pin_inputiso0p_1_155um:8 13.8393
+9 pin_inputiso0p_1_155um:8 pin_inputiso0p_1_155um:9 13.8393
+10 pin_inputiso0p_1_155um:9 rcv_inputiso0p_1_155um:D 13.8393
 *END
 
-*D_NET pin_inputiso0p_1_285um 0.645579
+*D_NET pin_inputiso0p_1_315um 0.713534
 *CONN
-*I drv_inputiso0p_1_285um:X O
-*I rcv_inputiso0p_1_285um:D I
+*I drv_inputiso0p_1_315um:X O
+*I rcv_inputiso0p_1_315um:D I
 *CAP
-1 drv_inputiso0p_1_285um:X 0.032279
-2 pin_inputiso0p_1_285um:1 0.064558
-3 pin_inputiso0p_1_285um:2 0.064558
-4 pin_inputiso0p_1_285um:3 0.064558
-5 pin_inputiso0p_1_285um:4 0.064558
-6 pin_inputiso0p_1_285um:5 0.064558
-7 pin_inputiso0p_1_285um:6 0.064558
-8 pin_inputiso0p_1_285um:7 0.064558
-9 pin_inputiso0p_1_285um:8 0.064558
-10 pin_inputiso0p_1_285um:9 0.064558
-11 rcv_inputiso0p_1_285um:D 0.032279
+1 drv_inputiso0p_1_315um:X 0.035677
+2 pin_inputiso0p_1_315um:1 0.071353
+3 pin_inputiso0p_1_315um:2 0.071353
+4 pin_inputiso0p_1_315um:3 0.071353
+5 pin_inputiso0p_1_315um:4 0.071353
+6 pin_inputiso0p_1_315um:5 0.071353
+7 pin_inputiso0p_1_315um:6 0.071353
+8 pin_inputiso0p_1_315um:7 0.071353
+9 pin_inputiso0p_1_315um:8 0.071353
+10 pin_inputiso0p_1_315um:9 0.071353
+11 rcv_inputiso0p_1_315um:D 0.035677
 *RES
-1 drv_inputiso0p_1_285um:X pin_inputiso0p_1_285um:1 25.4464
-2 pin_inputiso0p_1_285um:1 pin_inputiso0p_1_285um:2 25.4464
-3 pin_inputiso0p_1_285um:2 pin_inputiso0p_1_285um:3 25.4464
-4 pin_inputiso0p_1_285um:3 pin_inputiso0p_1_285um:4 25.4464
-5 pin_inputiso0p_1_285um:4 pin_inputiso0p_1_285um:5 25.4464
-6 pin_inputiso0p_1_285um:5 pin_inputiso0p_1_285um:6 25.4464
-7 pin_inputiso0p_1_285um:6 pin_inputiso0p_1_285um:7 25.4464
-8 pin_inputiso0p_1_285um:7 pin_inputiso0p_1_285um:8 25.4464
-9 pin_inputiso0p_1_285um:8 pin_inputiso0p_1_285um:9 25.4464
-10 pin_inputiso0p_1_285um:9 rcv_inputiso0p_1_285um:D 25.4464
+1 drv_inputiso0p_1_315um:X pin_inputiso0p_1_315um:1 28.1250
+2 pin_inputiso0p_1_315um:1 pin_inputiso0p_1_315um:2 28.1250
+3 pin_inputiso0p_1_315um:2 pin_inputiso0p_1_315um:3 28.1250
+4 pin_inputiso0p_1_315um:3 pin_inputiso0p_1_315um:4 28.1250
+5 pin_inputiso0p_1_315um:4 pin_inputiso0p_1_315um:5 28.1250
+6 pin_inputiso0p_1_315um:5 pin_inputiso0p_1_315um:6 28.1250
+7 pin_inputiso0p_1_315um:6 pin_inputiso0p_1_315um:7 28.1250
+8 pin_inputiso0p_1_315um:7 pin_inputiso0p_1_315um:8 28.1250
+9 pin_inputiso0p_1_315um:8 pin_inputiso0p_1_315um:9 28.1250
+10 pin_inputiso0p_1_315um:9 rcv_inputiso0p_1_315um:D 28.1250
 *END
 
-*D_NET pin_inputiso1p_1_140um 0.317126
+*D_NET pin_inputiso1p_1_155um 0.351104
 *CONN
-*I drv_inputiso1p_1_140um:X O
-*I rcv_inputiso1p_1_140um:D I
+*I drv_inputiso1p_1_155um:X O
+*I rcv_inputiso1p_1_155um:D I
 *CAP
-1 drv_inputiso1p_1_140um:X 0.015856
-2 pin_inputiso1p_1_140um:1 0.031713
-3 pin_inputiso1p_1_140um:2 0.031713
-4 pin_inputiso1p_1_140um:3 0.031713
-5 pin_inputiso1p_1_140um:4 0.031713
-6 pin_inputiso1p_1_140um:5 0.031713
-7 pin_inputiso1p_1_140um:6 0.031713
-8 pin_inputiso1p_1_140um:7 0.031713
-9 pin_inputiso1p_1_140um:8 0.031713
-10 pin_inputiso1p_1_140um:9 0.031713
-11 rcv_inputiso1p_1_140um:D 0.015856
+1 drv_inputiso1p_1_155um:X 0.017555
+2 pin_inputiso1p_1_155um:1 0.035110
+3 pin_inputiso1p_1_155um:2 0.035110
+4 pin_inputiso1p_1_155um:3 0.035110
+5 pin_inputiso1p_1_155um:4 0.035110
+6 pin_inputiso1p_1_155um:5 0.035110
+7 pin_inputiso1p_1_155um:6 0.035110
+8 pin_inputiso1p_1_155um:7 0.035110
+9 pin_inputiso1p_1_155um:8 0.035110
+10 pin_inputiso1p_1_155um:9 0.035110
+11 rcv_inputiso1p_1_155um:D 0.017555
 *RES
-1 drv_inputiso1p_1_140um:X pin_inputiso1p_1_140um:1 12.5000
-2 pin_inputiso1p_1_140um:1 pin_inputiso1p_1_140um:2 12.5000
-3 pin_inputiso1p_1_140um:2 pin_inputiso1p_1_140um:3 12.5000
-4 pin_inputiso1p_1_140um:3 pin_inputiso1p_1_140um:4 12.5000
-5 pin_inputiso1p_1_140um:4 pin_inputiso1p_1_140um:5 12.5000
-6 pin_inputiso1p_1_140um:5 pin_inputiso1p_1_140um:6 12.5000
-7 pin_inputiso1p_1_140um:6 pin_inputiso1p_1_140um:7 12.5000
-8 pin_inputiso1p_1_140um:7 pin_inputiso1p_1_140um:8 12.5000
-9 pin_inputiso1p_1_140um:8 pin_inputiso1p_1_140um:9 12.5000
-10 pin_inputiso1p_1_140um:9 rcv_inputiso1p_1_140um:D 12.5000
+1 drv_inputiso1p_1_155um:X pin_inputiso1p_1_155um:1 13.8393
+2 pin_inputiso1p_1_155um:1 pin_inputiso1p_1_155um:2 13.8393
+3 pin_inputiso1p_1_155um:2 pin_inputiso1p_1_155um:3 13.8393
+4 pin_inputiso1p_1_155um:3 pin_inputiso1p_1_155um:4 13.8393
+5 pin_inputiso1p_1_155um:4 pin_inputiso1p_1_155um:5 13.8393
+6 pin_inputiso1p_1_155um:5 pin_inputiso1p_1_155um:6 13.8393
+7 pin_inputiso1p_1_155um:6 pin_inputiso1p_1_155um:7 13.8393
+8 pin_inputiso1p_1_155um:7 pin_inputiso1p_1_155um:8 13.8393
+9 pin_inputiso1p_1_155um:8 pin_inputiso1p_1_155um:9 13.8393
+10 pin_inputiso1p_1_155um:9 rcv_inputiso1p_1_155um:D 13.8393
 *END
 
-*D_NET pin_inputiso1p_1_285um 0.645579
+*D_NET pin_inputiso1p_1_315um 0.713534
 *CONN
-*I drv_inputiso1p_1_285um:X O
-*I rcv_inputiso1p_1_285um:D I
+*I drv_inputiso1p_1_315um:X O
+*I rcv_inputiso1p_1_315um:D I
 *CAP
-1 drv_inputiso1p_1_285um:X 0.032279
-2 pin_inputiso1p_1_285um:1 0.064558
-3 pin_inputiso1p_1_285um:2 0.064558
-4 pin_inputiso1p_1_285um:3 0.064558
-5 pin_inputiso1p_1_285um:4 0.064558
-6 pin_inputiso1p_1_285um:5 0.064558
-7 pin_inputiso1p_1_285um:6 0.064558
-8 pin_inputiso1p_1_285um:7 0.064558
-9 pin_inputiso1p_1_285um:8 0.064558
-10 pin_inputiso1p_1_285um:9 0.064558
-11 rcv_inputiso1p_1_285um:D 0.032279
+1 drv_inputiso1p_1_315um:X 0.035677
+2 pin_inputiso1p_1_315um:1 0.071353
+3 pin_inputiso1p_1_315um:2 0.071353
+4 pin_inputiso1p_1_315um:3 0.071353
+5 pin_inputiso1p_1_315um:4 0.071353
+6 pin_inputiso1p_1_315um:5 0.071353
+7 pin_inputiso1p_1_315um:6 0.071353
+8 pin_inputiso1p_1_315um:7 0.071353
+9 pin_inputiso1p_1_315um:8 0.071353
+10 pin_inputiso1p_1_315um:9 0.071353
+11 rcv_inputiso1p_1_315um:D 0.035677
 *RES
-1 drv_inputiso1p_1_285um:X pin_inputiso1p_1_285um:1 25.4464
-2 pin_inputiso1p_1_285um:1 pin_inputiso1p_1_285um:2 25.4464
-3 pin_inputiso1p_1_285um:2 pin_inputiso1p_1_285um:3 25.4464
-4 pin_inputiso1p_1_285um:3 pin_inputiso1p_1_285um:4 25.4464
-5 pin_inputiso1p_1_285um:4 pin_inputiso1p_1_285um:5 25.4464
-6 pin_inputiso1p_1_285um:5 pin_inputiso1p_1_285um:6 25.4464
-7 pin_inputiso1p_1_285um:6 pin_inputiso1p_1_285um:7 25.4464
-8 pin_inputiso1p_1_285um:7 pin_inputiso1p_1_285um:8 25.4464
-9 pin_inputiso1p_1_285um:8 pin_inputiso1p_1_285um:9 25.4464
-10 pin_inputiso1p_1_285um:9 rcv_inputiso1p_1_285um:D 25.4464
+1 drv_inputiso1p_1_315um:X pin_inputiso1p_1_315um:1 28.1250
+2 pin_inputiso1p_1_315um:1 pin_inputiso1p_1_315um:2 28.1250
+3 pin_inputiso1p_1_315um:2 pin_inputiso1p_1_315um:3 28.1250
+4 pin_inputiso1p_1_315um:3 pin_inputiso1p_1_315um:4 28.1250
+5 pin_inputiso1p_1_315um:4 pin_inputiso1p_1_315um:5 28.1250
+6 pin_inputiso1p_1_315um:5 pin_inputiso1p_1_315um:6 28.1250
+7 pin_inputiso1p_1_315um:6 pin_inputiso1p_1_315um:7 28.1250
+8 pin_inputiso1p_1_315um:7 pin_inputiso1p_1_315um:8 28.1250
+9 pin_inputiso1p_1_315um:8 pin_inputiso1p_1_315um:9 28.1250
+10 pin_inputiso1p_1_315um:9 rcv_inputiso1p_1_315um:D 28.1250
 *END
 
-*D_NET pin_isobufsrc_1_70um 0.158563
+*D_NET pin_isobufsrc_1_75um 0.169889
 *CONN
-*I drv_isobufsrc_1_70um:X O
-*I rcv_isobufsrc_1_70um:D I
+*I drv_isobufsrc_1_75um:X O
+*I rcv_isobufsrc_1_75um:D I
 *CAP
-1 drv_isobufsrc_1_70um:X 0.007928
-2 pin_isobufsrc_1_70um:1 0.015856
-3 pin_isobufsrc_1_70um:2 0.015856
-4 pin_isobufsrc_1_70um:3 0.015856
-5 pin_isobufsrc_1_70um:4 0.015856
-6 pin_isobufsrc_1_70um:5 0.015856
-7 pin_isobufsrc_1_70um:6 0.015856
-8 pin_isobufsrc_1_70um:7 0.015856
-9 pin_isobufsrc_1_70um:8 0.015856
-10 pin_isobufsrc_1_70um:9 0.015856
-11 rcv_isobufsrc_1_70um:D 0.007928
+1 drv_isobufsrc_1_75um:X 0.008494
+2 pin_isobufsrc_1_75um:1 0.016989
+3 pin_isobufsrc_1_75um:2 0.016989
+4 pin_isobufsrc_1_75um:3 0.016989
+5 pin_isobufsrc_1_75um:4 0.016989
+6 pin_isobufsrc_1_75um:5 0.016989
+7 pin_isobufsrc_1_75um:6 0.016989
+8 pin_isobufsrc_1_75um:7 0.016989
+9 pin_isobufsrc_1_75um:8 0.016989
+10 pin_isobufsrc_1_75um:9 0.016989
+11 rcv_isobufsrc_1_75um:D 0.008494
 *RES
-1 drv_isobufsrc_1_70um:X pin_isobufsrc_1_70um:1 6.2500
-2 pin_isobufsrc_1_70um:1 pin_isobufsrc_1_70um:2 6.2500
-3 pin_isobufsrc_1_70um:2 pin_isobufsrc_1_70um:3 6.2500
-4 pin_isobufsrc_1_70um:3 pin_isobufsrc_1_70um:4 6.2500
-5 pin_isobufsrc_1_70um:4 pin_isobufsrc_1_70um:5 6.2500
-6 pin_isobufsrc_1_70um:5 pin_isobufsrc_1_70um:6 6.2500
-7 pin_isobufsrc_1_70um:6 pin_isobufsrc_1_70um:7 6.2500
-8 pin_isobufsrc_1_70um:7 pin_isobufsrc_1_70um:8 6.2500
-9 pin_isobufsrc_1_70um:8 pin_isobufsrc_1_70um:9 6.2500
-10 pin_isobufsrc_1_70um:9 rcv_isobufsrc_1_70um:D 6.2500
+1 drv_isobufsrc_1_75um:X pin_isobufsrc_1_75um:1 6.6964
+2 pin_isobufsrc_1_75um:1 pin_isobufsrc_1_75um:2 6.6964
+3 pin_isobufsrc_1_75um:2 pin_isobufsrc_1_75um:3 6.6964
+4 pin_isobufsrc_1_75um:3 pin_isobufsrc_1_75um:4 6.6964
+5 pin_isobufsrc_1_75um:4 pin_isobufsrc_1_75um:5 6.6964
+6 pin_isobufsrc_1_75um:5 pin_isobufsrc_1_75um:6 6.6964
+7 pin_isobufsrc_1_75um:6 pin_isobufsrc_1_75um:7 6.6964
+8 pin_isobufsrc_1_75um:7 pin_isobufsrc_1_75um:8 6.6964
+9 pin_isobufsrc_1_75um:8 pin_isobufsrc_1_75um:9 6.6964
+10 pin_isobufsrc_1_75um:9 rcv_isobufsrc_1_75um:D 6.6964
 *END
 
-*D_NET pin_isobufsrc_1_140um 0.317126
+*D_NET pin_isobufsrc_1_155um 0.351104
 *CONN
-*I drv_isobufsrc_1_140um:X O
-*I rcv_isobufsrc_1_140um:D I
+*I drv_isobufsrc_1_155um:X O
+*I rcv_isobufsrc_1_155um:D I
 *CAP
-1 drv_isobufsrc_1_140um:X 0.015856
-2 pin_isobufsrc_1_140um:1 0.031713
-3 pin_isobufsrc_1_140um:2 0.031713
-4 pin_isobufsrc_1_140um:3 0.031713
-5 pin_isobufsrc_1_140um:4 0.031713
-6 pin_isobufsrc_1_140um:5 0.031713
-7 pin_isobufsrc_1_140um:6 0.031713
-8 pin_isobufsrc_1_140um:7 0.031713
-9 pin_isobufsrc_1_140um:8 0.031713
-10 pin_isobufsrc_1_140um:9 0.031713
-11 rcv_isobufsrc_1_140um:D 0.015856
+1 drv_isobufsrc_1_155um:X 0.017555
+2 pin_isobufsrc_1_155um:1 0.035110
+3 pin_isobufsrc_1_155um:2 0.035110
+4 pin_isobufsrc_1_155um:3 0.035110
+5 pin_isobufsrc_1_155um:4 0.035110
+6 pin_isobufsrc_1_155um:5 0.035110
+7 pin_isobufsrc_1_155um:6 0.035110
+8 pin_isobufsrc_1_155um:7 0.035110
+9 pin_isobufsrc_1_155um:8 0.035110
+10 pin_isobufsrc_1_155um:9 0.035110
+11 rcv_isobufsrc_1_155um:D 0.017555
 *RES
-1 drv_isobufsrc_1_140um:X pin_isobufsrc_1_140um:1 12.5000
-2 pin_isobufsrc_1_140um:1 pin_isobufsrc_1_140um:2 12.5000
-3 pin_isobufsrc_1_140um:2 pin_isobufsrc_1_140um:3 12.5000
-4 pin_isobufsrc_1_140um:3 pin_isobufsrc_1_140um:4 12.5000
-5 pin_isobufsrc_1_140um:4 pin_isobufsrc_1_140um:5 12.5000
-6 pin_isobufsrc_1_140um:5 pin_isobufsrc_1_140um:6 12.5000
-7 pin_isobufsrc_1_140um:6 pin_isobufsrc_1_140um:7 12.5000
-8 pin_isobufsrc_1_140um:7 pin_isobufsrc_1_140um:8 12.5000
-9 pin_isobufsrc_1_140um:8 pin_isobufsrc_1_140um:9 12.5000
-10 pin_isobufsrc_1_140um:9 rcv_isobufsrc_1_140um:D 12.5000
+1 drv_isobufsrc_1_155um:X pin_isobufsrc_1_155um:1 13.8393
+2 pin_isobufsrc_1_155um:1 pin_isobufsrc_1_155um:2 13.8393
+3 pin_isobufsrc_1_155um:2 pin_isobufsrc_1_155um:3 13.8393
+4 pin_isobufsrc_1_155um:3 pin_isobufsrc_1_155um:4 13.8393
+5 pin_isobufsrc_1_155um:4 pin_isobufsrc_1_155um:5 13.8393
+6 pin_isobufsrc_1_155um:5 pin_isobufsrc_1_155um:6 13.8393
+7 pin_isobufsrc_1_155um:6 pin_isobufsrc_1_155um:7 13.8393
+8 pin_isobufsrc_1_155um:7 pin_isobufsrc_1_155um:8 13.8393
+9 pin_isobufsrc_1_155um:8 pin_isobufsrc_1_155um:9 13.8393
+10 pin_isobufsrc_1_155um:9 rcv_isobufsrc_1_155um:D 13.8393
 *END
 
 *D_NET pin_isobufsrc_8_430um 0.974031
@@ -281,60 +281,60 @@ q_clkbufkapwr_4_1055um O
 10 pin_isobufsrc_8_865um:9 rcv_isobufsrc_8_865um:D 77.2321
 *END
 
-*D_NET pin_clkbufkapwr_4_525um 1.189224
+*D_NET pin_clkbufkapwr_4_485um 1.098616
 *CONN
-*I drv_clkbufkapwr_4_525um:X O
-*I rcv_clkbufkapwr_4_525um:D I
+*I drv_clkbufkapwr_4_485um:X O
+*I rcv_clkbufkapwr_4_485um:D I
 *CAP
-1 drv_clkbufkapwr_4_525um:X 0.059461
-2 pin_clkbufkapwr_4_525um:1 0.118922
-3 pin_clkbufkapwr_4_525um:2 0.118922
-4 pin_clkbufkapwr_4_525um:3 0.118922
-5 pin_clkbufkapwr_4_525um:4 0.118922
-6 pin_clkbufkapwr_4_525um:5 0.118922
-7 pin_clkbufkapwr_4_525um:6 0.118922
-8 pin_clkbufkapwr_4_525um:7 0.118922
-9 pin_clkbufkapwr_4_525um:8 0.118922
-10 pin_clkbufkapwr_4_525um:9 0.118922
-11 rcv_clkbufkapwr_4_525um:D 0.059461
+1 drv_clkbufkapwr_4_485um:X 0.054931
+2 pin_clkbufkapwr_4_485um:1 0.109862
+3 pin_clkbufkapwr_4_485um:2 0.109862
+4 pin_clkbufkapwr_4_485um:3 0.109862
+5 pin_clkbufkapwr_4_485um:4 0.109862
+6 pin_clkbufkapwr_4_485um:5 0.109862
+7 pin_clkbufkapwr_4_485um:6 0.109862
+8 pin_clkbufkapwr_4_485um:7 0.109862
+9 pin_clkbufkapwr_4_485um:8 0.109862
+10 pin_clkbufkapwr_4_485um:9 0.109862
+11 rcv_clkbufkapwr_4_485um:D 0.054931
 *RES
-1 drv_clkbufkapwr_4_525um:X pin_clkbufkapwr_4_525um:1 46.8750
-2 pin_clkbufkapwr_4_525um:1 pin_clkbufkapwr_4_525um:2 46.8750
-3 pin_clkbufkapwr_4_525um:2 pin_clkbufkapwr_4_525um:3 46.8750
-4 pin_clkbufkapwr_4_525um:3 pin_clkbufkapwr_4_525um:4 46.8750
-5 pin_clkbufkapwr_4_525um:4 pin_clkbufkapwr_4_525um:5 46.8750
-6 pin_clkbufkapwr_4_525um:5 pin_clkbufkapwr_4_525um:6 46.8750
-7 pin_clkbufkapwr_4_525um:6 pin_clkbufkapwr_4_525um:7 46.8750
-8 pin_clkbufkapwr_4_525um:7 pin_clkbufkapwr_4_525um:8 46.8750
-9 pin_clkbufkapwr_4_525um:8 pin_clkbufkapwr_4_525um:9 46.8750
-10 pin_clkbufkapwr_4_525um:9 rcv_clkbufkapwr_4_525um:D 46.8750
+1 drv_clkbufkapwr_4_485um:X pin_clkbufkapwr_4_485um:1 43.3036
+2 pin_clkbufkapwr_4_485um:1 pin_clkbufkapwr_4_485um:2 43.3036
+3 pin_clkbufkapwr_4_485um:2 pin_clkbufkapwr_4_485um:3 43.3036
+4 pin_clkbufkapwr_4_485um:3 pin_clkbufkapwr_4_485um:4 43.3036
+5 pin_clkbufkapwr_4_485um:4 pin_clkbufkapwr_4_485um:5 43.3036
+6 pin_clkbufkapwr_4_485um:5 pin_clkbufkapwr_4_485um:6 43.3036
+7 pin_clkbufkapwr_4_485um:6 pin_clkbufkapwr_4_485um:7 43.3036
+8 pin_clkbufkapwr_4_485um:7 pin_clkbufkapwr_4_485um:8 43.3036
+9 pin_clkbufkapwr_4_485um:8 pin_clkbufkapwr_4_485um:9 43.3036
+10 pin_clkbufkapwr_4_485um:9 rcv_clkbufkapwr_4_485um:D 43.3036
 *END
 
-*D_NET pin_clkbufkapwr_4_1055um 2.389774
+*D_NET pin_clkbufkapwr_4_970um 2.197233
 *CONN
-*I drv_clkbufkapwr_4_1055um:X O
-*I rcv_clkbufkapwr_4_1055um:D I
+*I drv_clkbufkapwr_4_970um:X O
+*I rcv_clkbufkapwr_4_970um:D I
 *CAP
-1 drv_clkbufkapwr_4_1055um:X 0.119489
-2 pin_clkbufkapwr_4_1055um:1 0.238977
-3 pin_clkbufkapwr_4_1055um:2 0.238977
-4 pin_clkbufkapwr_4_1055um:3 0.238977
-5 pin_clkbufkapwr_4_1055um:4 0.238977
-6 pin_clkbufkapwr_4_1055um:5 0.238977
-7 pin_clkbufkapwr_4_1055um:6 0.238977
-8 pin_clkbufkapwr_4_1055um:7 0.238977
-9 pin_clkbufkapwr_4_1055um:8 0.238977
-10 pin_clkbufkapwr_4_1055um:9 0.238977
-11 rcv_clkbufkapwr_4_1055um:D 0.119489
+1 drv_clkbufkapwr_4_970um:X 0.109862
+2 pin_clkbufkapwr_4_970um:1 0.219723
+3 pin_clkbufkapwr_4_970um:2 0.219723
+4 pin_clkbufkapwr_4_970um:3 0.219723
+5 pin_clkbufkapwr_4_970um:4 0.219723
+6 pin_clkbufkapwr_4_970um:5 0.219723
+7 pin_clkbufkapwr_4_970um:6 0.219723
+8 pin_clkbufkapwr_4_970um:7 0.219723
+9 pin_clkbufkapwr_4_970um:8 0.219723
+10 pin_clkbufkapwr_4_970um:9 0.219723
+11 rcv_clkbufkapwr_4_970um:D 0.109862
 *RES
-1 drv_clkbufkapwr_4_1055um:X pin_clkbufkapwr_4_1055um:1 94.1964
-2 pin_clkbufkapwr_4_1055um:1 pin_clkbufkapwr_4_1055um:2 94.1964
-3 pin_clkbufkapwr_4_1055um:2 pin_clkbufkapwr_4_1055um:3 94.1964
-4 pin_clkbufkapwr_4_1055um:3 pin_clkbufkapwr_4_1055um:4 94.1964
-5 pin_clkbufkapwr_4_1055um:4 pin_clkbufkapwr_4_1055um:5 94.1964
-6 pin_clkbufkapwr_4_1055um:5 pin_clkbufkapwr_4_1055um:6 94.1964
-7 pin_clkbufkapwr_4_1055um:6 pin_clkbufkapwr_4_1055um:7 94.1964
-8 pin_clkbufkapwr_4_1055um:7 pin_clkbufkapwr_4_1055um:8 94.1964
-9 pin_clkbufkapwr_4_1055um:8 pin_clkbufkapwr_4_1055um:9 94.1964
-10 pin_clkbufkapwr_4_1055um:9 rcv_clkbufkapwr_4_1055um:D 94.1964
+1 drv_clkbufkapwr_4_970um:X pin_clkbufkapwr_4_970um:1 86.6071
+2 pin_clkbufkapwr_4_970um:1 pin_clkbufkapwr_4_970um:2 86.6071
+3 pin_clkbufkapwr_4_970um:2 pin_clkbufkapwr_4_970um:3 86.6071
+4 pin_clkbufkapwr_4_970um:3 pin_clkbufkapwr_4_970um:4 86.6071
+5 pin_clkbufkapwr_4_970um:4 pin_clkbufkapwr_4_970um:5 86.6071
+6 pin_clkbufkapwr_4_970um:5 pin_clkbufkapwr_4_970um:6 86.6071
+7 pin_clkbufkapwr_4_970um:6 pin_clkbufkapwr_4_970um:7 86.6071
+8 pin_clkbufkapwr_4_970um:7 pin_clkbufkapwr_4_970um:8 86.6071
+9 pin_clkbufkapwr_4_970um:8 pin_clkbufkapwr_4_970um:9 86.6071
+10 pin_clkbufkapwr_4_970um:9 rcv_clkbufkapwr_4_970um:D 86.6071
 *END

@@ -436,9 +436,8 @@ proc ::usfx::report::report_text {r} {
     set out "Usfx report: coupling switch factors (SF) on the macro's pin nets\n"
     append out "kit [dict get $r kit], corner [dict get $r corner]; thresholds from the kit's Liberty header:\n"
     append out "  delay [::usfx::fmt 0 [dict get $th delay_pct_rise]]%, slew [::usfx::fmt 0 [dict get $th slew_lower_pct_rise]]-[::usfx::fmt 0 [dict get $th slew_upper_pct_rise]]%, slew derate [::usfx::fmt 2 [dict get $th slew_derate]]\n"
-    append out "every number from ngspice runs of the kit's [dict get $r models_file] (section\
-[dict get $job corner_settings models]) on cells extracted by Magic with parasitic R and C and each\n  transistor's\
-sa/sb from its layout (section 3)\n"
+    append out "model set: the kit's [dict get $r models_file] (section [dict get $job corner_settings models]);\
+cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb from its layout (section 3)\n"
     append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
     append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, driven from the same side\n\n"
 

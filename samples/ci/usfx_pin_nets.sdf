@@ -8,28 +8,28 @@
   (TIMESCALE 1ps)
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_inputiso0p_1")
-    (INSTANCE drv_inputiso0p_1_140um)
+    (INSTANCE drv_inputiso0p_1_155um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (162.244::583.031) (263.823::482.598))
+        (IOPATH A X (177.014::578.333) (261.685::485.867))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_inputiso1p_1")
-    (INSTANCE drv_inputiso1p_1_140um)
+    (INSTANCE drv_inputiso1p_1_155um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (135.581::551.618) (316.903::570.368))
+        (IOPATH A X (153.530::554.387) (298.387::548.136))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_isobufsrc_1")
-    (INSTANCE drv_isobufsrc_1_70um)
+    (INSTANCE drv_isobufsrc_1_75um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (142.822::587.656) (246.377::377.427))
+        (IOPATH A X (158.553::566.708) (241.773::363.303))
       )
     )
   )
@@ -38,16 +38,16 @@
     (INSTANCE drv_isobufsrc_8_430um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (219.763::507.727) (285.327::343.426))
+        (IOPATH A X (236.683::577.987) (278.599::335.252))
       )
     )
   )
   (CELL
     (CELLTYPE "sky130_fd_sc_hd__lpflow_clkbufkapwr_4")
-    (INSTANCE drv_clkbufkapwr_4_525um)
+    (INSTANCE drv_clkbufkapwr_4_485um)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (227.353::563.525) (268.870::454.392))
+        (IOPATH A X (242.415::568.751) (256.144::429.259))
       )
     )
   )
@@ -56,11 +56,11 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT drv_inputiso0p_1_140um/X rcv_inputiso0p_1_140um/D (0.556::3.633) (0.004::3.188))
-        (INTERCONNECT drv_inputiso1p_1_140um/X rcv_inputiso1p_1_140um/D (0.592::3.635) (0.002::3.237))
-        (INTERCONNECT drv_isobufsrc_1_70um/X rcv_isobufsrc_1_70um/D (0.216::0.969) (0.090::0.837))
-        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (4.997::32.136) (2.825::14.594))
-        (INTERCONNECT drv_clkbufkapwr_4_525um/X rcv_clkbufkapwr_4_525um/D (6.638::47.893) (0.033::29.884))
+        (INTERCONNECT drv_inputiso0p_1_155um/X rcv_inputiso0p_1_155um/D (0.804::4.435) (0.007::3.746))
+        (INTERCONNECT drv_inputiso1p_1_155um/X rcv_inputiso1p_1_155um/D (0.866::4.433) (0.045::3.797))
+        (INTERCONNECT drv_isobufsrc_1_75um/X rcv_isobufsrc_1_75um/D (0.265::1.111) (0.317::0.925))
+        (INTERCONNECT drv_isobufsrc_8_430um/X rcv_isobufsrc_8_430um/D (5.190::31.589) (4.415::14.706))
+        (INTERCONNECT drv_clkbufkapwr_4_485um/X rcv_clkbufkapwr_4_485um/D (6.538::40.292) (0.063::23.424))
       )
     )
   )

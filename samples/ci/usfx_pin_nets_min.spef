@@ -18,112 +18,112 @@
 // coupled runs want less. This view's folded delay against the best coupled delay (same
 // direction, first crossing, noise left out) at victim slew 400 ps, per driver
 // (positive = optimistic for hold):
-//   lpflow_inputiso0p_1: +9.8% (140 um rise) to +17.6% (140 um fall)
-//   lpflow_inputiso1p_1: +11.0% (140 um rise) to +15.8% (140 um fall)
-//   lpflow_isobufsrc_1: +14.7% (70 um fall) to +21.5% (70 um rise)
-//   lpflow_isobufsrc_8: -4.2% (430 um rise) to +4.8% (430 um fall)
-//   lpflow_clkbufkapwr_4: -9.2% (525 um rise) to +7.7% (525 um fall)
+//   lpflow_inputiso0p_1: +0.7% (155 um rise) to +16.7% (155 um fall)
+//   lpflow_inputiso1p_1: +1.6% (155 um rise) to +17.7% (155 um fall)
+//   lpflow_isobufsrc_1: +11.0% (75 um fall) to +11.0% (75 um rise)
+//   lpflow_isobufsrc_8: -6.5% (430 um rise) to +2.8% (430 um fall)
+//   lpflow_clkbufkapwr_4: -11.2% (485 um rise) to +10.0% (485 um fall)
 // Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold.
 
 *PORTS
-in_inputiso0p_1_140um I
-in_inputiso1p_1_140um I
-in_isobufsrc_1_70um I
+in_inputiso0p_1_155um I
+in_inputiso1p_1_155um I
+in_isobufsrc_1_75um I
 in_isobufsrc_8_430um I
-in_clkbufkapwr_4_525um I
+in_clkbufkapwr_4_485um I
 sleep I
 sleep_b I
-q_inputiso0p_1_140um O
-q_inputiso1p_1_140um O
-q_isobufsrc_1_70um O
+q_inputiso0p_1_155um O
+q_inputiso1p_1_155um O
+q_isobufsrc_1_75um O
 q_isobufsrc_8_430um O
-q_clkbufkapwr_4_525um O
+q_clkbufkapwr_4_485um O
 
-*D_NET pin_inputiso0p_1_140um 0.317126
+*D_NET pin_inputiso0p_1_155um 0.351104
 *CONN
-*I drv_inputiso0p_1_140um:X O
-*I rcv_inputiso0p_1_140um:D I
+*I drv_inputiso0p_1_155um:X O
+*I rcv_inputiso0p_1_155um:D I
 *CAP
-1 drv_inputiso0p_1_140um:X 0.015856
-2 pin_inputiso0p_1_140um:1 0.031713
-3 pin_inputiso0p_1_140um:2 0.031713
-4 pin_inputiso0p_1_140um:3 0.031713
-5 pin_inputiso0p_1_140um:4 0.031713
-6 pin_inputiso0p_1_140um:5 0.031713
-7 pin_inputiso0p_1_140um:6 0.031713
-8 pin_inputiso0p_1_140um:7 0.031713
-9 pin_inputiso0p_1_140um:8 0.031713
-10 pin_inputiso0p_1_140um:9 0.031713
-11 rcv_inputiso0p_1_140um:D 0.015856
+1 drv_inputiso0p_1_155um:X 0.017555
+2 pin_inputiso0p_1_155um:1 0.035110
+3 pin_inputiso0p_1_155um:2 0.035110
+4 pin_inputiso0p_1_155um:3 0.035110
+5 pin_inputiso0p_1_155um:4 0.035110
+6 pin_inputiso0p_1_155um:5 0.035110
+7 pin_inputiso0p_1_155um:6 0.035110
+8 pin_inputiso0p_1_155um:7 0.035110
+9 pin_inputiso0p_1_155um:8 0.035110
+10 pin_inputiso0p_1_155um:9 0.035110
+11 rcv_inputiso0p_1_155um:D 0.017555
 *RES
-1 drv_inputiso0p_1_140um:X pin_inputiso0p_1_140um:1 12.5000
-2 pin_inputiso0p_1_140um:1 pin_inputiso0p_1_140um:2 12.5000
-3 pin_inputiso0p_1_140um:2 pin_inputiso0p_1_140um:3 12.5000
-4 pin_inputiso0p_1_140um:3 pin_inputiso0p_1_140um:4 12.5000
-5 pin_inputiso0p_1_140um:4 pin_inputiso0p_1_140um:5 12.5000
-6 pin_inputiso0p_1_140um:5 pin_inputiso0p_1_140um:6 12.5000
-7 pin_inputiso0p_1_140um:6 pin_inputiso0p_1_140um:7 12.5000
-8 pin_inputiso0p_1_140um:7 pin_inputiso0p_1_140um:8 12.5000
-9 pin_inputiso0p_1_140um:8 pin_inputiso0p_1_140um:9 12.5000
-10 pin_inputiso0p_1_140um:9 rcv_inputiso0p_1_140um:D 12.5000
+1 drv_inputiso0p_1_155um:X pin_inputiso0p_1_155um:1 13.8393
+2 pin_inputiso0p_1_155um:1 pin_inputiso0p_1_155um:2 13.8393
+3 pin_inputiso0p_1_155um:2 pin_inputiso0p_1_155um:3 13.8393
+4 pin_inputiso0p_1_155um:3 pin_inputiso0p_1_155um:4 13.8393
+5 pin_inputiso0p_1_155um:4 pin_inputiso0p_1_155um:5 13.8393
+6 pin_inputiso0p_1_155um:5 pin_inputiso0p_1_155um:6 13.8393
+7 pin_inputiso0p_1_155um:6 pin_inputiso0p_1_155um:7 13.8393
+8 pin_inputiso0p_1_155um:7 pin_inputiso0p_1_155um:8 13.8393
+9 pin_inputiso0p_1_155um:8 pin_inputiso0p_1_155um:9 13.8393
+10 pin_inputiso0p_1_155um:9 rcv_inputiso0p_1_155um:D 13.8393
 *END
 
-*D_NET pin_inputiso1p_1_140um 0.317126
+*D_NET pin_inputiso1p_1_155um 0.351104
 *CONN
-*I drv_inputiso1p_1_140um:X O
-*I rcv_inputiso1p_1_140um:D I
+*I drv_inputiso1p_1_155um:X O
+*I rcv_inputiso1p_1_155um:D I
 *CAP
-1 drv_inputiso1p_1_140um:X 0.015856
-2 pin_inputiso1p_1_140um:1 0.031713
-3 pin_inputiso1p_1_140um:2 0.031713
-4 pin_inputiso1p_1_140um:3 0.031713
-5 pin_inputiso1p_1_140um:4 0.031713
-6 pin_inputiso1p_1_140um:5 0.031713
-7 pin_inputiso1p_1_140um:6 0.031713
-8 pin_inputiso1p_1_140um:7 0.031713
-9 pin_inputiso1p_1_140um:8 0.031713
-10 pin_inputiso1p_1_140um:9 0.031713
-11 rcv_inputiso1p_1_140um:D 0.015856
+1 drv_inputiso1p_1_155um:X 0.017555
+2 pin_inputiso1p_1_155um:1 0.035110
+3 pin_inputiso1p_1_155um:2 0.035110
+4 pin_inputiso1p_1_155um:3 0.035110
+5 pin_inputiso1p_1_155um:4 0.035110
+6 pin_inputiso1p_1_155um:5 0.035110
+7 pin_inputiso1p_1_155um:6 0.035110
+8 pin_inputiso1p_1_155um:7 0.035110
+9 pin_inputiso1p_1_155um:8 0.035110
+10 pin_inputiso1p_1_155um:9 0.035110
+11 rcv_inputiso1p_1_155um:D 0.017555
 *RES
-1 drv_inputiso1p_1_140um:X pin_inputiso1p_1_140um:1 12.5000
-2 pin_inputiso1p_1_140um:1 pin_inputiso1p_1_140um:2 12.5000
-3 pin_inputiso1p_1_140um:2 pin_inputiso1p_1_140um:3 12.5000
-4 pin_inputiso1p_1_140um:3 pin_inputiso1p_1_140um:4 12.5000
-5 pin_inputiso1p_1_140um:4 pin_inputiso1p_1_140um:5 12.5000
-6 pin_inputiso1p_1_140um:5 pin_inputiso1p_1_140um:6 12.5000
-7 pin_inputiso1p_1_140um:6 pin_inputiso1p_1_140um:7 12.5000
-8 pin_inputiso1p_1_140um:7 pin_inputiso1p_1_140um:8 12.5000
-9 pin_inputiso1p_1_140um:8 pin_inputiso1p_1_140um:9 12.5000
-10 pin_inputiso1p_1_140um:9 rcv_inputiso1p_1_140um:D 12.5000
+1 drv_inputiso1p_1_155um:X pin_inputiso1p_1_155um:1 13.8393
+2 pin_inputiso1p_1_155um:1 pin_inputiso1p_1_155um:2 13.8393
+3 pin_inputiso1p_1_155um:2 pin_inputiso1p_1_155um:3 13.8393
+4 pin_inputiso1p_1_155um:3 pin_inputiso1p_1_155um:4 13.8393
+5 pin_inputiso1p_1_155um:4 pin_inputiso1p_1_155um:5 13.8393
+6 pin_inputiso1p_1_155um:5 pin_inputiso1p_1_155um:6 13.8393
+7 pin_inputiso1p_1_155um:6 pin_inputiso1p_1_155um:7 13.8393
+8 pin_inputiso1p_1_155um:7 pin_inputiso1p_1_155um:8 13.8393
+9 pin_inputiso1p_1_155um:8 pin_inputiso1p_1_155um:9 13.8393
+10 pin_inputiso1p_1_155um:9 rcv_inputiso1p_1_155um:D 13.8393
 *END
 
-*D_NET pin_isobufsrc_1_70um 0.158563
+*D_NET pin_isobufsrc_1_75um 0.169889
 *CONN
-*I drv_isobufsrc_1_70um:X O
-*I rcv_isobufsrc_1_70um:D I
+*I drv_isobufsrc_1_75um:X O
+*I rcv_isobufsrc_1_75um:D I
 *CAP
-1 drv_isobufsrc_1_70um:X 0.007928
-2 pin_isobufsrc_1_70um:1 0.015856
-3 pin_isobufsrc_1_70um:2 0.015856
-4 pin_isobufsrc_1_70um:3 0.015856
-5 pin_isobufsrc_1_70um:4 0.015856
-6 pin_isobufsrc_1_70um:5 0.015856
-7 pin_isobufsrc_1_70um:6 0.015856
-8 pin_isobufsrc_1_70um:7 0.015856
-9 pin_isobufsrc_1_70um:8 0.015856
-10 pin_isobufsrc_1_70um:9 0.015856
-11 rcv_isobufsrc_1_70um:D 0.007928
+1 drv_isobufsrc_1_75um:X 0.008494
+2 pin_isobufsrc_1_75um:1 0.016989
+3 pin_isobufsrc_1_75um:2 0.016989
+4 pin_isobufsrc_1_75um:3 0.016989
+5 pin_isobufsrc_1_75um:4 0.016989
+6 pin_isobufsrc_1_75um:5 0.016989
+7 pin_isobufsrc_1_75um:6 0.016989
+8 pin_isobufsrc_1_75um:7 0.016989
+9 pin_isobufsrc_1_75um:8 0.016989
+10 pin_isobufsrc_1_75um:9 0.016989
+11 rcv_isobufsrc_1_75um:D 0.008494
 *RES
-1 drv_isobufsrc_1_70um:X pin_isobufsrc_1_70um:1 6.2500
-2 pin_isobufsrc_1_70um:1 pin_isobufsrc_1_70um:2 6.2500
-3 pin_isobufsrc_1_70um:2 pin_isobufsrc_1_70um:3 6.2500
-4 pin_isobufsrc_1_70um:3 pin_isobufsrc_1_70um:4 6.2500
-5 pin_isobufsrc_1_70um:4 pin_isobufsrc_1_70um:5 6.2500
-6 pin_isobufsrc_1_70um:5 pin_isobufsrc_1_70um:6 6.2500
-7 pin_isobufsrc_1_70um:6 pin_isobufsrc_1_70um:7 6.2500
-8 pin_isobufsrc_1_70um:7 pin_isobufsrc_1_70um:8 6.2500
-9 pin_isobufsrc_1_70um:8 pin_isobufsrc_1_70um:9 6.2500
-10 pin_isobufsrc_1_70um:9 rcv_isobufsrc_1_70um:D 6.2500
+1 drv_isobufsrc_1_75um:X pin_isobufsrc_1_75um:1 6.6964
+2 pin_isobufsrc_1_75um:1 pin_isobufsrc_1_75um:2 6.6964
+3 pin_isobufsrc_1_75um:2 pin_isobufsrc_1_75um:3 6.6964
+4 pin_isobufsrc_1_75um:3 pin_isobufsrc_1_75um:4 6.6964
+5 pin_isobufsrc_1_75um:4 pin_isobufsrc_1_75um:5 6.6964
+6 pin_isobufsrc_1_75um:5 pin_isobufsrc_1_75um:6 6.6964
+7 pin_isobufsrc_1_75um:6 pin_isobufsrc_1_75um:7 6.6964
+8 pin_isobufsrc_1_75um:7 pin_isobufsrc_1_75um:8 6.6964
+9 pin_isobufsrc_1_75um:8 pin_isobufsrc_1_75um:9 6.6964
+10 pin_isobufsrc_1_75um:9 rcv_isobufsrc_1_75um:D 6.6964
 *END
 
 *D_NET pin_isobufsrc_8_430um 0.974031
@@ -155,31 +155,31 @@ q_clkbufkapwr_4_525um O
 10 pin_isobufsrc_8_430um:9 rcv_isobufsrc_8_430um:D 38.3929
 *END
 
-*D_NET pin_clkbufkapwr_4_525um 1.189224
+*D_NET pin_clkbufkapwr_4_485um 1.098616
 *CONN
-*I drv_clkbufkapwr_4_525um:X O
-*I rcv_clkbufkapwr_4_525um:D I
+*I drv_clkbufkapwr_4_485um:X O
+*I rcv_clkbufkapwr_4_485um:D I
 *CAP
-1 drv_clkbufkapwr_4_525um:X 0.059461
-2 pin_clkbufkapwr_4_525um:1 0.118922
-3 pin_clkbufkapwr_4_525um:2 0.118922
-4 pin_clkbufkapwr_4_525um:3 0.118922
-5 pin_clkbufkapwr_4_525um:4 0.118922
-6 pin_clkbufkapwr_4_525um:5 0.118922
-7 pin_clkbufkapwr_4_525um:6 0.118922
-8 pin_clkbufkapwr_4_525um:7 0.118922
-9 pin_clkbufkapwr_4_525um:8 0.118922
-10 pin_clkbufkapwr_4_525um:9 0.118922
-11 rcv_clkbufkapwr_4_525um:D 0.059461
+1 drv_clkbufkapwr_4_485um:X 0.054931
+2 pin_clkbufkapwr_4_485um:1 0.109862
+3 pin_clkbufkapwr_4_485um:2 0.109862
+4 pin_clkbufkapwr_4_485um:3 0.109862
+5 pin_clkbufkapwr_4_485um:4 0.109862
+6 pin_clkbufkapwr_4_485um:5 0.109862
+7 pin_clkbufkapwr_4_485um:6 0.109862
+8 pin_clkbufkapwr_4_485um:7 0.109862
+9 pin_clkbufkapwr_4_485um:8 0.109862
+10 pin_clkbufkapwr_4_485um:9 0.109862
+11 rcv_clkbufkapwr_4_485um:D 0.054931
 *RES
-1 drv_clkbufkapwr_4_525um:X pin_clkbufkapwr_4_525um:1 46.8750
-2 pin_clkbufkapwr_4_525um:1 pin_clkbufkapwr_4_525um:2 46.8750
-3 pin_clkbufkapwr_4_525um:2 pin_clkbufkapwr_4_525um:3 46.8750
-4 pin_clkbufkapwr_4_525um:3 pin_clkbufkapwr_4_525um:4 46.8750
-5 pin_clkbufkapwr_4_525um:4 pin_clkbufkapwr_4_525um:5 46.8750
-6 pin_clkbufkapwr_4_525um:5 pin_clkbufkapwr_4_525um:6 46.8750
-7 pin_clkbufkapwr_4_525um:6 pin_clkbufkapwr_4_525um:7 46.8750
-8 pin_clkbufkapwr_4_525um:7 pin_clkbufkapwr_4_525um:8 46.8750
-9 pin_clkbufkapwr_4_525um:8 pin_clkbufkapwr_4_525um:9 46.8750
-10 pin_clkbufkapwr_4_525um:9 rcv_clkbufkapwr_4_525um:D 46.8750
+1 drv_clkbufkapwr_4_485um:X pin_clkbufkapwr_4_485um:1 43.3036
+2 pin_clkbufkapwr_4_485um:1 pin_clkbufkapwr_4_485um:2 43.3036
+3 pin_clkbufkapwr_4_485um:2 pin_clkbufkapwr_4_485um:3 43.3036
+4 pin_clkbufkapwr_4_485um:3 pin_clkbufkapwr_4_485um:4 43.3036
+5 pin_clkbufkapwr_4_485um:4 pin_clkbufkapwr_4_485um:5 43.3036
+6 pin_clkbufkapwr_4_485um:5 pin_clkbufkapwr_4_485um:6 43.3036
+7 pin_clkbufkapwr_4_485um:6 pin_clkbufkapwr_4_485um:7 43.3036
+8 pin_clkbufkapwr_4_485um:7 pin_clkbufkapwr_4_485um:8 43.3036
+9 pin_clkbufkapwr_4_485um:8 pin_clkbufkapwr_4_485um:9 43.3036
+10 pin_clkbufkapwr_4_485um:9 rcv_clkbufkapwr_4_485um:D 43.3036
 *END

@@ -57,61 +57,81 @@ offset = aggressor input 50% time minus victim input 50% time. Errors are one li
 
 ## What the default job answers (samples/report.txt, samples/switch_factors.csv)
 
+Every number below is from `bin/usfx run` (the full matrix, 2589 coupled points) at the
+commit that committed samples/ with them, on the kit's discrete models (libs.tech/ngspice,
+section tt) and cells extracted by Magic with parasitic R and C and each transistor's sa/sb
+from its layout (report section 3); the outputs are samples/ (report.txt, switch_factors.csv,
+the Liberty, SPEF, SDF, Verilog, hold_delays.csv, points.csv and the plots).
+
 Each victim driver -> met2 at minimum width, 10 pi segments -> `lpflow_inputisolatch_1`
 (transparent), beside a met2 aggressor at minimum spacing driven from the same side by
 `lpflow_isobufsrc_8`; Cc/Cg = 2.5. Each driver's lengths are 40% and 80% of its longest run
 within its characterised max_capacitance at factor 3 and the receiver's max_transition:
-inputiso0p_1 and inputiso1p_1 140/285 um and clkbufkapwr_4 525/1055 um (the transition binds),
-isobufsrc_1 70/140 um and isobufsrc_8 430/865 um (max_capacitance binds: isobufsrc_8's is its
+inputiso0p_1 and inputiso1p_1 155/315 um and clkbufkapwr_4 485/970 um (the transition binds),
+isobufsrc_1 75/155 um and isobufsrc_8 430/865 um (max_capacitance binds: isobufsrc_8's is its
 tables' last load, 420 fF, where the tables end).
 
-- Setup (opposite switching, last 50% crossing): assume 3 on every driver. The fitted factor
-  is 2.96-3.03 for a rising victim on the weak drivers (inputiso0p_1, inputiso1p_1,
-  isobufsrc_1) and 2.55-2.66 falling; on the strong drivers (isobufsrc_8, clkbufkapwr_4) 2.76-2.92
-  rising but only 0.95-1.66 falling, where their strong pull-down outruns the slower rising
-  aggressor at the far end. At each slew pair's worst offset the habit, 2Cc, is up to 21-26%
-  optimistic on every driver; 3Cc is at most 6-8% pessimistic on the weak drivers and up to
-  53% on the strong drivers' falling edge. The fitted factors hold within 0.6% at slews and
-  offsets the fit never saw; the SDF max within 0.3%. OpenSTA on the max SPEF alone is within 4.6%,
-  except the strong drivers' falling edge (12-31% pessimistic): a SPEF carries one factor
-  per net, the larger of the two edges (GAPS spef.max); with the SDF (sta.max) every net is
-  within 0.3%.
+- Setup (opposite switching, last 50% crossing): assume 3.1 on the weak drivers
+  (inputiso0p_1, inputiso1p_1, isobufsrc_1), whose fitted factor for a rising victim is
+  2.95-3.01 and 2.41-2.52 falling, and 2.9 on the strong drivers (isobufsrc_8,
+  clkbufkapwr_4): 2.73-2.87 rising but only 0.94-1.48 falling, where their strong pull-down
+  outruns the slower rising aggressor at the far end. At each slew pair's worst offset the
+  habit, 2Cc, is up to 20-26% optimistic on every driver; 3Cc is at most 10-12% pessimistic
+  on the weak drivers and up to 57-63% on the strong drivers' falling edge. The fitted
+  factors hold within 0.3% at slews and offsets the fit never saw; the SDF max within 0.3%.
+  OpenSTA on the max SPEF alone is within 7.2%, except the strong drivers' falling edge
+  (13.7-36.3% pessimistic): a SPEF carries one factor per net, the larger of the two edges
+  (GAPS spef.max); with the SDF (sta.max) every net is within 0.3%.
 - Hold (same direction, first crossing): the strong aggressor drags the victim along. For the
-  falling victim on every driver, and the rising one on the weak drivers, the best delay wants
-  a factor of -0.38 to -0.91, below the -0.373 floor a ground capacitance can carry (ngspice
-  hangs on a node capacitance <= 0; OpenSTA zeroes such a net). So the hold view is
-  delay-based: the SDF's min is each net and edge's best coupled run at the fastest training
-  victim slew, re-run at the model step (of each pair's three best non-noise runs, the best
-  still not noise there: the best sits where the aggressor drags the receiver pin across 50%
-  just after the driver's pin, and a finer step can move it across). It is within 4.4% of
-  the coupled best on every net and edge, and OpenSTA with the Liberty, the min SPEF and the
-  SDF reports the same (sta.min). At other slews the model is hold_delays.csv: the best
-  coupled delay per training slew pair, kept as its speed-up against the uncoupled delay
-  (SF=0) at the same victim slew, interpolated bilinearly; at the held-out slews it is within
-  1.9% on every net (report section 8, heldout.sdf_min). The min SPEF keeps the floor; its
-  header says it is a floor, not a bound, and how far its fold is from the coupled best per
-  driver (positive = optimistic for hold): inputiso0p_1 -3.3% to +37.4%, inputiso1p_1 -10.7%
-  to +30.2%, isobufsrc_1 +21.7% to +37.3%, isobufsrc_8 -27.9% to +11.7%, clkbufkapwr_4 -36.5%
-  to +16.5% (GAPS spef.min and heldout.hold.*). A receiver-pin crossing ahead of the driver's own output pin
-  is counted as noise, not as an early arrival.
+  falling victim on every driver, and the rising one on isobufsrc_1, the best delay wants a
+  factor of -0.41 to -0.80, below the -0.373 floor a ground capacitance can carry (ngspice
+  hangs on a node capacitance <= 0; OpenSTA zeroes such a net); the rising victim fits -0.30
+  to -0.33 on inputiso0p_1 and inputiso1p_1 and -0.12 to -0.22 on the strong drivers. So the
+  hold view is delay-based: the SDF's min is each net and edge's best coupled run at the
+  fastest training victim slew, re-run at the model step (of each pair's three best non-noise
+  runs, the best still not noise there: the best sits where the aggressor drags the receiver
+  pin across 50% just after the driver's pin, and a finer step can move it across). It is
+  within 0.6% of the coupled best on every net and edge, and OpenSTA with the Liberty, the
+  min SPEF and the SDF reports the same (sta.min). At other slews the model is
+  hold_delays.csv: the best coupled delay per training slew pair, kept as its speed-up
+  against the uncoupled delay (SF=0) at the same victim slew, interpolated bilinearly; at the
+  held-out slews it is within 2.2% on every net (report section 8, heldout.sdf_min). The min
+  SPEF keeps the floor; its header says it is a floor, not a bound, and how far its fold is
+  from the coupled best per driver (positive = optimistic for hold): inputiso0p_1 -16.7% to
+  +37.8%, inputiso1p_1 -22.2% to +32.8%, isobufsrc_1 +3.2% to +44.1%, isobufsrc_8 -29.3% to
+  +3.7%, clkbufkapwr_4 -37.4% to +18.8% (GAPS spef.min and heldout.hold.*; isobufsrc_8's
+  fold at the floor is within 2.4% at the held-out slews, so its heldout.hold is met). A
+  receiver-pin crossing ahead of the driver's own output pin is counted as noise, not as an
+  early arrival.
 - Cell models (report section 5, samples/usfx_sky130_fd_sc_hd__tt_025C_1v80.lib): eight cells
   from their extracted, LVS-clean layouts, every arc on the kit's own 7 x 7 index points (A->X
   and SLEEP->X of the isolation cells, SLEEP->X negative_unate where X = A&!SLEEP, positive_unate
   for inputiso1p_1's A|SLEEP; the latch's D->Q and its SLEEP_B->Q rising_edge), setup_falling
   and hold_falling of D against SLEEP_B (3 x 3), the min_pulse_width of SLEEP_B, pin
   capacitances, max_capacitance, pg pins and the leakage of every state (the bleeder's SHORT
-  state draws 95 uW from VPWR, its other state 3 fW). Setup at SLEEP_B and D transitions of 10
-  ps: -10.5 ps for a rising D, 226.9 ps for a falling D; hold 33.6 ps and -176.5 ps; the
-  narrowest SLEEP_B pulse 228.0 ps. Against the kit's shipped tables the pull-up (rise) tables
-  are 10-22% off in median (GAPS liberty.extracted; issue 9).
+  state draws 93 uW from VPWR, its other state 3 fW). Setup at SLEEP_B and D transitions of 10
+  ps: 11.9 ps for a rising D, 220.6 ps for a falling D; hold 13.2 ps and -177.6 ps; the
+  narrowest SLEEP_B pulse 229.8 ps.
+- The Liberty gate (report section 5; the specification's 10% median, like for like with the
+  kit's shipped tt tables on the kit's 7 x 7 points): every delay and transition table of
+  every delay arc of the seven cells with timing is within it, so all eight cells are
+  written. Worst table per cell: inputiso0p_1 SLEEP->X rise_transition 9.6%, isobufsrc_8
+  A->X fall_transition 9.3%, isobufsrc_1 A->X rise_transition 8.7%, clkinvkapwr_1 A->Y
+  cell_rise 8.2%, inputiso1p_1 SLEEP->X rise_transition 6.9%, inputisolatch_1 SLEEP_B->Q
+  rise_transition 5.3%, clkbufkapwr_4 2.2%; the median of a cell's table medians is 1.5-6.2%.
+  With the combined models and capacitance-only extraction the pull-up tables were 10-22%
+  off. A cell that misses is left out of the Liberty whole, with the nets it drives out of
+  the models, and its figure liberty.CELL stands on GAPS; the latch's constraint tables are
+  Usfx's own criteria (seqchar.tcl) and are not compared with the kit's here.
 - The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
-  aggressor: it is 26-28% optimistic at the setup extremes of the weak drivers.
+  aggressor: it is 26-27% optimistic on average and up to 49-51% at the setup extremes of
+  the weak drivers.
 
 ## The tree, in the order of the flow
 
 | step | code | what |
 |---|---|---|
-| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`, 20 s a load for the kit's file; the whole tt section takes 2.4 s, its MOSFET include 0.75 s, with the same transients: tests/kit.test kit-section-5) |
+| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
 | layout | lib/usfx/layout.tcl, stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); pi-segment netlists |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
@@ -120,7 +140,7 @@ tables' last load, 420 fF, where the tables end).
 | lengths | lib/usfx/lengths.tcl | each driver's sample lengths from its max_capacitance and the receiver's max_transition |
 | study | lib/usfx/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
 | methods | lib/usfx/ramp.tcl, fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
-| cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points; pg pins |
+| cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
 | job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: the models and OpenSTA; flow::outputs: figures and files), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |

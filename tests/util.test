@@ -30,4 +30,8 @@ test util-units-1 {conversions} -body {
 test util-fmt-1 {fixed format, no negative zero} -body {
     list [usfx::fmt 3 -0.0001] [usfx::fmt 2 1.005] [usfx::fmt 4 0.5]
 } -result {0.000 1.00 0.5000}
+test util-median-1 {the median of unequal values, odd and even counts, in either order; none is an error} -body {
+    list [usfx::median {3 1 2}] [usfx::median {1 2 3}] [usfx::median {10 1 4 2}] [usfx::median {1 2 4 10}] \
+        [catch {usfx::median {}} m] $m
+} -result {2 2 3.0 3.0 1 {usfx::median: no values}}
 cleanupTests

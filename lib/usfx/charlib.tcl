@@ -894,10 +894,7 @@ proc ::usfx::charlib::median_rel_error_pct {ref got} {
         }
         lappend errs [expr {abs(($b - $a) / double($a)) * 100.0}]
     }
-    set errs [lsort -real $errs]
-    set n [llength $errs]
-    if {$n % 2} { return [lindex $errs [expr {$n / 2}]] }
-    return [expr {([lindex $errs [expr {$n / 2 - 1}]] + [lindex $errs [expr {$n / 2}]]) / 2.0}]
+    return [::usfx::median $errs]
 }
 
 # usfx::charlib::median_gate --
@@ -1193,7 +1190,7 @@ proc ::usfx::charlib::pin_caps {args} {
 #   Arguments: the run_cell keys, and -dc_netlist PATH (the netlist of the leakage
 #              decks, default -netlist: the cell's transistors without their parasitic R
 #              and C, which carry no DC current of their own; on the RC netlists ngspice's
-#              supply currents of a state wander over the transient by up to 1e-5 nA,
+#              supply currents of a state wander over the transient by up to 3e-5 nA,
 #              above the leakage check's allowance, measured 2026-12-17), -area_um2 A, -name LIBNAME (Liberty cell name,
 #              default the subckt name), -max_transition_ps PS (required: the library's
 #              max_transition, from which every output's max_capacitance is

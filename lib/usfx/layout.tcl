@@ -137,7 +137,7 @@ proc ::usfx::layout::set_ports {text name want cell} {
 }
 
 # usfx::layout::count_elements --
-#   Purpose: count transistors and capacitors inside subckt NAME. Pure.
+#   Purpose: count transistors, capacitors and resistors inside subckt NAME. Pure.
 #   Arguments: text (netlist), name, cell (short name, for messages).
 #   Result: dict devices (X or M elements whose model name contains "fet"),
 #           caps (C elements), resistors (R elements).
@@ -324,12 +324,13 @@ proc ::usfx::layout::run_tool {what cell cmd log} {
 #   Result: dict cell (short name), subckt (full name), netlist (RUNDIR/<full>.spice,
 #           with R and C elements, C in F suffix form, loads with the kit's models_file
 #           .lib tt), lvs_netlist (RUNDIR/<full>.lvs.spice: the same transistors with
-#           their sa/sb, no parasitic element; Netgen's input and the leakage decks'), ports (kit order), width_um,
+#           their sa/sb, no parasitic element; Netgen's input and the leakage decks'),
+#           ports (kit order), width_um,
 #           height_um, area_um2 (FIXED_BBOX abutment box = LEF SIZE), cap_count,
 #           res_count (R elements of the simulation netlist), extresist_tolerance,
 #           devices (transistors),
 #           stress (one dict per transistor of the simulation netlist: name model
-#           w_um l_um sa_um sb_um direction x y).
+#           w_um l_um sa_um sb_um direction xc_um yc_um x y).
 #   Files in RUNDIR: extract.tcl (Magic script), magic.log, <full>.ext, <full>.sim,
 #           <full>.nodes, <full>.res.ext.
 #   Errors: {USFX LAYOUT} for a cell without layout or kit netlist, a Magic failure,

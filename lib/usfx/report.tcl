@@ -316,24 +316,17 @@ proc ::usfx::report::gate_text {job lgate left} {
     dict for {c v} $lgate {
         set meds [lmap x [dict get $v tables] {dict get $x median_pct}]
         lappend t [list $c [llength $meds] \
-            [expr {[llength $meds] ? [::usfx::fmt 1 [::usfx::report::Median $meds]] : "-"}] \
+            [expr {[llength $meds] ? [::usfx::fmt 1 [::usfx::median $meds]] : "-"}] \
             [expr {[dict get $v worst] eq "" ? "-" : [dict get $v worst]}] \
             [::usfx::fmt 1 [dict get $v worst_pct]] [expr {[dict get $v pass] ? "written" : "LEFT OUT"}]]
     }
     append out [::usfx::report::table {cell tables median_of_medians_pct worst_table worst_median_pct liberty} $t]
     if {[llength $left]} {
         append out "  Nets left out of the models (their driver or receiver is not in the Liberty):\
-[join [lmap n $left {dict get [::usfx::flow::names {*}$n] net}] {, }]\n"
+[join [lmap n $left {string cat [::usfx::study::short [lindex $n 0]] " " [::usfx::fmt 0 [lindex $n 1]] um}] {, }]\n"
     }
     return $out\n
 }
-proc ::usfx::report::Median {xs} {
-    set xs [lsort -real $xs]
-    set n [llength $xs]
-    if {$n % 2} { return [lindex $xs [expr {$n / 2}]] }
-    return [expr {([lindex $xs [expr {$n / 2 - 1}]] + [lindex $xs [expr {$n / 2}]]) / 2.0}]
-}
-
 
 # usfx::report::cells_text --
 #   Purpose: section 5 of the report, the cell models: every pin with its capacitance,

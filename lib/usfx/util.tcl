@@ -73,6 +73,17 @@ proc ::usfx::number {what value {range {}}} {
     return $v
 }
 
+# usfx::median --
+#   Purpose: the median of a non-empty list of numbers (the mean of the middle two for an
+#            even count). Pure.
+proc ::usfx::median {xs} {
+    set xs [lsort -real $xs]
+    set n [llength $xs]
+    if {!$n} { ::usfx::fail ARGS "usfx::median: no values" }
+    if {$n % 2} { return [lindex $xs [expr {$n / 2}]] }
+    return [expr {([lindex $xs [expr {$n / 2 - 1}]] + [lindex $xs [expr {$n / 2}]]) / 2.0}]
+}
+
 # usfx::finite --
 #   Purpose: is a word a plain finite decimal number (no hex, no NaN or Inf)? Pure.
 #   Result: 1 or 0.

@@ -33,14 +33,15 @@ both edges and directions, and the Liberty at a fixed subset of the kit's index 
 delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold at 500/500 ps,
 the pulse width at 500 ps), so they also write the models; its points are points of the full
 matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
-compares both with samples/. Measured here: the full matrix (`bin/usfx run`, 2608 coupled
-points, the Liberty's eight cells on the kit's 7 x 7 points) takes 16 minutes on 7 workers of
-an 8-core machine (57 CPU-minutes; 27 minutes on 6 workers and 95 CPU-minutes before the decks
-loaded the model section on its own, see kit in the table below: 7.6 s a load then, 0.4 s
-now, with byte-identical outputs: it writes samples/ again bit for bit); `taskset -c 0,1 bash .ci/run` on a
-clean clone with an empty HOME took 14.9 and 13.9 minutes (822 tests; the CI sample's job, 9
-minutes of it, runs once and every test file shares it). This shared machine's speed varies: the same
-stages ran 50% slower in one hour than in the one before.
+compares both with samples/. Measured here (2026-12-17, the kit's discrete models, cells
+with R, C and sa/sb): the full matrix (`bin/usfx run`, 2589 coupled points, the Liberty's
+eight cells on the kit's 7 x 7 points) takes 21.5 minutes on 6 workers of an 8-core machine
+(73 CPU-minutes; 16 minutes on 7 workers and 57 CPU-minutes with the combined models and
+capacitance-only cells); the CI sample's job 4.9 minutes on 7 workers (18 CPU-minutes);
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 18.6 minutes (855
+tests; the CI sample's job, 12.5 minutes of it, runs once and every test file shares it;
+13.8 minutes before). This shared machine's speed varies: the same stages ran 50% slower in
+one hour than in the one before, so the 20-minute budget has little margin.
 
 Other commands:
 

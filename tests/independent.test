@@ -282,14 +282,25 @@ test indep-table-3 {every switch-factor row's err_folded_pct equals (F-C)/C of t
     set bad
 } -result {}
 
-# The floor's fold and the coupled run are played back here by the same decks, so their
-# difference carries none of the replay-against-study offset that tol_pct and tol_ps
-# allow for; the sign is judged here and the size of the gap by indep-table-3 (the row's
-# err_folded_pct within err_tol_pp of (F-C)/C here). A row can sit just below the floor:
-# in the CI sample at tt, discrete models with RC and sa/sb, inputiso0p_1's rising hold
-# victim wants -0.383 against the floor -0.373, a gap of 0.7% (measured 2026-12-17).
-test indep-table-4 {below_floor rows: the coupled delay is below the floor's fold in the runs here (no fold reaches it); the gap's size is indep-table-3's} -constraints indep -body {
+# A below_floor row is confirmed when the coupled delay lies below the floor's fold by more
+# than the replay's tolerance (tol_pct or tol_ps): no fold reaches it. A row whose gap is
+# within the tolerance is not confirmed here; it stays a listed miss on GAPS (row id
+# below_floor.DRIVER.EDGE.VIEW) until it is, and the test fails if the unconfirmed rows and
+# the GAPS rows differ either way. Every row, confirmed or not, must still have the coupled
+# delay below the floor's fold in the runs here.
+proc gaps_below_floor {} {
+    set fh [open [file join $::usfx_root GAPS]]
+    set text [read $fh]
+    close $fh
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^(below_floor\.\S+)\s+\|} $line -> id]} { lappend out $id }
+    }
+    return [lsort $out]
+}
+test indep-table-4 {below_floor rows: the coupled delay is below the floor's fold by more than the tolerance (no fold reaches it); a row within the tolerance is exactly a below_floor row of GAPS, and still below the fold} -constraints indep -body {
     set bad {}
+    set unconfirmed {}
     set count 0
     foreach t [::indep::table] {
         dict with t {}
@@ -299,10 +310,12 @@ test indep-table-4 {below_floor rows: the coupled delay is below the floor's fol
         set c [::indep::rowsim [::indep::tpoint $t]]
         if {!($c < $f)} {
             lappend bad [format "%s %s %s: coupled %.2f ps, floor fold %.2f ps" [::indep::short $driver] $edge $view $c $f]
+        } elseif {!($c < $f - max($::indep::tol_pct / 100.0 * $f, $::indep::tol_ps))} {
+            lappend unconfirmed below_floor.$driver.$edge.$view
         }
     }
-    list [expr {$count > 0}] $bad
-} -result {1 {}}
+    list [expr {$count > 0}] $bad [expr {[lsort $unconfirmed] eq [gaps_below_floor]}] [lsort $unconfirmed]
+} -result {1 {} 1 below_floor.lpflow_inputiso0p_1.rise.hold}
 
 # ----------------------------------------------------- the length rule, independently
 

@@ -38,7 +38,7 @@ with R, C and sa/sb): the full matrix (`bin/usfx run`, 2589 coupled points, the 
 eight cells on the kit's 7 x 7 points) takes 21.5 minutes on 6 workers of an 8-core machine
 (73 CPU-minutes; 16 minutes on 7 workers and 57 CPU-minutes with the combined models and
 capacitance-only cells); the CI sample's job 4.9 minutes on 7 workers (18 CPU-minutes);
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 18.6 and 16.7 minutes (855
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 18.6, 16.7 and 18.1 minutes (855
 tests; the CI sample's job, 12.5 minutes of it, runs once and every test file shares it;
 13.8 minutes before). This shared machine's speed varies: the same stages ran 50% slower in
 one hour than in the one before, so the 20-minute budget has little margin.

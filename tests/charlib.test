@@ -38,31 +38,9 @@ test charlib-gate-1 {median relative error: odd and even counts, absolute} -body
     list [usfx::charlib::median_rel_error_pct {{100 100 100}} {{101 90 130}}] \
          [usfx::charlib::median_rel_error_pct {100 100 100 100} {101 90 130 97}]
 } -match approx -result {10.0 6.5}
-test charlib-gate-2 {10.01% median error fails the gate} -body {
-    usfx::charlib::median_gate {{100 200} {300 400}} {{110.01 220.02} {330.03 440.04}} \
-        {cell c arc A->X cell_rise}
-} -returnCodes error -result {cell c arc A->X cell_rise: median relative error 10.01% is above 10.0%}
-test charlib-gate-3 {9.99% median error passes} -body {
-    usfx::charlib::median_gate {{100 200} {300 400}} {{109.99 219.98} {329.97 439.96}} what
-} -match approx -result 9.99
-test charlib-gate-4 {-10.01% (values too small) fails the gate} -body {
-    catch {usfx::charlib::median_gate {100 200 300} {89.99 179.98 269.97} what} msg opts
-    list $msg [dict get $opts -errorcode]
-} -result {{what: median relative error 10.01% is above 10.0%} {USFX GATE}}
-test charlib-gate-5 {-9.99% passes} -body {
-    usfx::charlib::median_gate {100 200 300} {90.01 180.02 270.03} what
-} -match approx -result 9.99
-test charlib-gate-6 {the median, not the worst point, is gated} -body {
-    usfx::charlib::median_gate {100 100 100} {200 101 99} what
-} -match approx -result 1.0
 test charlib-gate-7 {shape mismatch} -body {
     usfx::charlib::median_rel_error_pct {{1 2} {3 4}} {1 2 3 4}
 } -returnCodes error -result {charlib::median_rel_error_pct: tables differ in shape}
-test charlib-gate-8 {the code's gates agree with the spec} -body {
-    list [expr {$usfx::charlib::gate_median_pct == [spec_value gate.liberty_median_extracted_pct]}] \
-         [expr {$usfx::charlib::gate_median_plain_pct == [spec_value gate.liberty_median_plain_pct]}]
-} -result {1 1}
-
 # A cell dict with two delay arcs (2 x 2 tables) and a setup arc; the kit's tables come
 # from kit_ref (every table equal to ref), and got = ref scaled per table by kit_scale.
 set ::kg_ref {{100.0 200.0} {300.0 400.0}}
@@ -84,8 +62,10 @@ proc kg_lookup {pin rp type tab i1 i2} {
     if {$type ni {combinational rising_edge falling_edge}} { error "kg_lookup: asked for $type" }
     return $::kg_ref
 }
-proc kg {scales} {
-    set r [usfx::charlib::kit_compare [kg_cell $scales] kg_lookup 10.0]
+set ::kg_arcs {{A->X combinational} {B->X combinational}}
+proc kg {scales {arcs {}}} {
+    if {$arcs eq ""} { set arcs $::kg_arcs }
+    set r [usfx::charlib::kit_compare [kg_cell $scales] kg_lookup $arcs 10.0]
     list [dict get $r pass] [dict get $r worst] [format %.2f [dict get $r worst_pct]] [llength [dict get $r tables]]
 }
 test charlib-kitgate-1 {the Liberty gate of a cell: one table at a 9.99% median passes, at 10.01% fails, above and below the kit; constraint arcs are not compared} -body {
@@ -96,12 +76,30 @@ test charlib-kitgate-2 {one table of eight misses and the rest pass: the cell fa
     list [kg {A:cell_fall 1.02 B:cell_rise 1.12 B:fall_transition 1.05}] \
          [kg {A:cell_fall 1.12 B:cell_rise 1.02 B:fall_transition 1.05}]
 } -result {{0 {B->X combinational cell_rise} 12.00 8} {0 {A->X combinational cell_fall} 12.00 8}}
-test charlib-kitgate-3 {a kit table that cannot be read fails the cell's gate with the kit's error, never a pass; a cell with no delay arc passes with no table} -body {
+test charlib-kitgate-3 {a kit table that cannot be read fails the cell's gate with the kit's error, never a pass; a cell with no delay arc passes only where the kit's has none either} -body {
     set c [kg_cell {}]
     proc kg_none {args} { usfx::fail KIT "kit: no table" }
-    list [catch {usfx::charlib::kit_compare $c kg_none 10.0} m] $m \
-        [usfx::charlib::kit_compare [dict create name b pins {}] kg_lookup 10.0]
-} -result {1 {kit: no table} {tables {} worst_pct 0.0 worst {} pass 1}}
+    list [catch {usfx::charlib::kit_compare $c kg_none $::kg_arcs 10.0} m] $m \
+        [usfx::charlib::kit_compare [dict create name b pins {}] kg_lookup {} 10.0] \
+        [dict get [usfx::charlib::kit_compare [dict create name b pins {}] kg_lookup {{A->X combinational}} 10.0] pass]
+} -result {1 {kit: no table} {tables {} worst_pct 0.0 worst {} unmatched {} pass 1} 0}
+test charlib-kitgate-4 {an arc the kit has and Usfx not, or Usfx has and the kit not, fails the gate by name, whatever the tables' medians} -body {
+    set r [usfx::charlib::kit_compare [kg_cell {}] kg_lookup {{A->X combinational} {C->X combinational}} 10.0]
+    list [dict get $r pass] [dict get $r unmatched] [llength [dict get $r tables]]
+} -result {0 {{B->X combinational: only in Usfx} {C->X combinational: only in the kit}} 4}
+test charlib-kitgate-5 {the median of a table, not its worst point, is gated: one point 100% off of four passes, three points 10.01% off fail} -body {
+    set c [kg_cell {}]
+    set p [lindex [dict get $c pins] 1]
+    set t [lindex [dict get $p timing] 0]
+    dict set t cell_rise {{200.0 200.0} {300.0 400.0}}
+    set one [dict replace $c pins [list [lindex [dict get $c pins] 0] [dict replace $p timing [list $t [lindex [dict get $p timing] 1]]]]]
+    dict set t cell_rise {{110.01 220.02} {330.03 400.0}}
+    set three [dict replace $c pins [list [lindex [dict get $c pins] 0] [dict replace $p timing [list $t [lindex [dict get $p timing] 1]]]]]
+    lmap x [list $one $three] {
+        set r [usfx::charlib::kit_compare $x kg_lookup $::kg_arcs 10.0]
+        list [dict get $r pass] [format %.2f [dict get $r worst_pct]]
+    }
+} -result {{1 0.00} {0 10.01}}
 
 test charlib-plan-1 {plans hold every arc that can switch an output, with its side values, and no index} -body {
     lmap c {lpflow_isobufsrc_1 lpflow_inputisolatch_1 lpflow_bleeder_1} {

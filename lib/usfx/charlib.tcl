@@ -48,13 +48,6 @@ namespace eval ::usfx::charlib {
     variable cap_load_ff 2.0
     # An output must start and end within this fraction of VDD of its rails.
     variable rail_tol 0.05
-    # Gate: the median relative error of a characterised table against a reference
-    # table at the same index points may be at most this (percent). The spec's
-    # gate.liberty_median_extracted_pct; a test checks that the two agree. The kit's plain
-    # netlist (no diffusion or wiring capacitance) is held to gate_median_plain_pct
-    # (gate.liberty_median_plain_pct).
-    variable gate_median_pct 10.0
-    variable gate_median_plain_pct 25.0
     # max_capacitance sweep (see max_capacitance for the rule): loads from index_2's top
     # / 2^maxcap_octaves_below up to the top, maxcap_per_octave loads per octave (ratio
     # 2^(1/8)): 17 loads, both input edges, at the largest index_1 slew. Nothing above
@@ -897,45 +890,37 @@ proc ::usfx::charlib::median_rel_error_pct {ref got} {
     return [::usfx::median $errs]
 }
 
-# usfx::charlib::median_gate --
-#   Purpose: the Liberty accuracy gate: median relative error of a table against its
-#            reference at most gate_median_pct. Pure.
-#   Arguments: ref, got (tables), what (names the cell, arc and table), optional
-#              limit_pct (default gate_median_pct).
-#   Result: the median error (percent); {USFX GATE} naming what if above the limit.
-proc ::usfx::charlib::median_gate {ref got what {limit_pct {}}} {
-    variable gate_median_pct
-    if {$limit_pct eq ""} { set limit_pct $gate_median_pct }
-    set e [::usfx::charlib::median_rel_error_pct $ref $got]
-    if {$e > $limit_pct} {
-        ::usfx::fail GATE "$what: median relative error [::usfx::fmt 2 $e]% is above $limit_pct%"
-    }
-    return $e
-}
-
 # usfx::charlib::kit_compare --
-#   Purpose: the Liberty gate of one cell: every delay and transition table of its
-#            delay arcs (combinational, rising_edge, falling_edge) against the kit's
-#            table of the same arc at the same index points, by the median of the
-#            absolute relative errors (median_rel_error_pct). Pure but for lookup.
-#            Constraint tables (setup, hold, min_pulse_width) are not compared: Usfx's
-#            criteria for them are its own (usfx::seqchar), not the kit's.
+#   Purpose: the Liberty gate of one cell (the job's limit is the spec's
+#            gate.liberty_median_extracted_pct): its delay arcs (combinational,
+#            rising_edge, falling_edge) must be the kit's, and every delay and transition
+#            table of them is held to the kit's table of the same arc at the same index
+#            points by the median of the absolute relative errors (median_rel_error_pct).
+#            Pure but for lookup. Constraint tables (setup, hold, min_pulse_width) are not
+#            compared: Usfx's criteria for them are its own (usfx::seqchar), not the kit's.
 #   Arguments: cell (cell dict, as cell_dict), lookup (command prefix; called with pin
 #              related_pin timing_type table index_1_ps index_2_ff, it gives the kit's
-#              rows at those points), limit_pct.
+#              rows at those points; a table it cannot give is an error, never a pass),
+#              kit_arcs (the kit's delay arcs of the cell, "RELATED->PIN TYPE",
+#              usfx::kit::arcs), limit_pct.
 #   Result: dict tables (list of dicts arc table median_pct, in the cell's order),
 #           worst_pct and worst (arc and table; 0 and "" for a cell with no delay table),
-#           pass (1 when worst_pct <= limit_pct).
-proc ::usfx::charlib::kit_compare {cell lookup limit_pct} {
+#           unmatched (the arcs only one side has, each "RELATED->PIN TYPE: only in
+#           Usfx|the kit"), pass (1 when nothing is unmatched and worst_pct <= limit_pct).
+proc ::usfx::charlib::kit_compare {cell lookup kit_arcs limit_pct} {
+    set types {combinational rising_edge falling_edge}
     set tables {}
+    set ours {}
     set worst 0.0
     set wname ""
     foreach p [dict get $cell pins] {
         if {[dict get $p direction] ne "output" || ![dict exists $p timing]} continue
         foreach t [dict get $p timing] {
             set type [dict get $t timing_type]
-            if {$type ni {combinational rising_edge falling_edge}} continue
+            if {$type ni $types} continue
             set arc "[dict get $t related_pin]->[dict get $p name] $type"
+            lappend ours $arc
+            if {$arc ni $kit_arcs} continue
             foreach tab {cell_rise cell_fall rise_transition fall_transition} {
                 set ref [{*}$lookup [dict get $p name] [dict get $t related_pin] $type $tab \
                     [dict get $t index_1_ps] [dict get $t index_2_ff]]
@@ -948,7 +933,11 @@ proc ::usfx::charlib::kit_compare {cell lookup limit_pct} {
             }
         }
     }
-    return [dict create tables $tables worst_pct $worst worst $wname pass [expr {$worst <= $limit_pct}]]
+    set unmatched {}
+    foreach a $ours { if {$a ni $kit_arcs} { lappend unmatched "$a: only in Usfx" } }
+    foreach a $kit_arcs { if {$a ni $ours} { lappend unmatched "$a: only in the kit" } }
+    return [dict create tables $tables worst_pct $worst worst $wname unmatched $unmatched \
+        pass [expr {![llength $unmatched] && $worst <= $limit_pct}]]
 }
 
 # ---------------------------------------------------------------------------

@@ -26,6 +26,24 @@ package require usfx::plot
 
 namespace eval ::usfx::flow {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # The files that model the pin nets and the accuracy gates behind each (the
+    # specification's gate.heldout_delay_* and gate.path_delay_pct): a net is written in
+    # a file only when every check of every gate behind that file passes on it, and a
+    # gate with no check on the net fails (usfx::flow::verdict). heldout.*: the model
+    # the file carries, at slews and offsets its fit never saw: the fitted setup factor
+    # (the max SPEF's fold and the SDF's max), the fold at the hold factor (the min
+    # SPEF's), the hold delay model (hold_delays.csv: the best coupled delay per
+    # training slew pair, interpolated between them). The SDF's min is that model at
+    # its own training pair (a measured run, no slew it was not run at), so its gates
+    # are the whole paths: sdf.*, the SDF's delays themselves; sta.*, OpenSTA with the
+    # Liberty and the SDF; spef.*, OpenSTA with the Liberty and that SPEF alone; each
+    # against the coupled extremes, per net and edge.
+    variable net_files {
+        spef_max    {file usfx_pin_nets_max.spef gates {heldout.setup spef.max}}
+        spef_min    {file usfx_pin_nets_min.spef gates {heldout.hold spef.min}}
+        sdf         {file usfx_pin_nets.sdf      gates {heldout.setup sdf.max sdf.min sta.max sta.min}}
+        hold_delays {file hold_delays.csv        gates {heldout.hold_model}}
+    }
 }
 
 # usfx::flow::cores --
@@ -60,9 +78,9 @@ proc ::usfx::flow::liberty_cells {job} {
 }
 
 # usfx::flow::liberty_gate --
-#   Purpose: the Liberty gate of every characterised cell against the kit's tables of
-#            the job's PVT (usfx::charlib::kit_compare, limit the job's
-#            gates.liberty_median_extracted_pct).
+#   Purpose: the Liberty gate of every characterised cell against the kit's arcs and
+#            tables of the job's PVT (usfx::kit::arcs, usfx::charlib::kit_compare, limit
+#            the job's gates.liberty_median_extracted_pct).
 #   Result: dict short cell name -> kit_compare's dict.
 proc ::usfx::flow::liberty_gate {kit job libd} {
     set limit [dict get $job gates liberty_median_extracted_pct]
@@ -71,7 +89,8 @@ proc ::usfx::flow::liberty_gate {kit job libd} {
     set out [dict create]
     foreach c [dict get $libd cells] {
         set short [string range [dict get $c name] [string length ${lib}__] end]
-        dict set out $short [::usfx::charlib::kit_compare $c [list ::usfx::flow::KitRows $kit $pvt $short] $limit]
+        set arcs [::usfx::kit::arcs -kit $kit -pvt $pvt -cell $short -types {combinational rising_edge falling_edge}]
+        dict set out $short [::usfx::charlib::kit_compare $c [list ::usfx::flow::KitRows $kit $pvt $short] $arcs $limit]
     }
     return $out
 }
@@ -379,9 +398,11 @@ proc ::usfx::flow::case_analysis {job nets} {
 }
 
 # usfx::flow::sta_arrivals --
-#   Purpose: OpenSTA's arrival at every receiver pin with the Liberty and one SPEF view,
-#            and the SDF when one is given, each pin net's input driven with the given
-#            transition (ps).
+#   Purpose: OpenSTA's arrival at every receiver pin of the given nets with the Liberty
+#            and one SPEF view, or the SDF, or both, each pin net's input driven with the
+#            given transition (ps).
+#   Arguments: dir, lib, vfile, spef (a SPEF file or "" for none), view (max|min),
+#              slew_ps, job, nets (those the files carry), sdf (an SDF file or "").
 #   Result: dict driver -> len -> dict min_rise min_fall max_rise max_fall (ps).
 proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {}}} {
     set ins {}
@@ -400,8 +421,10 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {
     set pins [lmap net $nets {string cat [dict get [::usfx::flow::names {*}$net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
         -commands $cmds -pins $pins]
-    lappend args [expr {$view eq "max" ? "-spef" : "-spef_min"}] $spef
-    if {$view eq "min"} { lappend args -spef $spef }
+    if {$spef ne ""} {
+        lappend args [expr {$view eq "max" ? "-spef" : "-spef_min"}] $spef
+        if {$view eq "min"} { lappend args -spef $spef }
+    }
     if {$sdf ne ""} { lappend args -sdf $sdf }
     set arr [::usfx::sta::report_arrivals {*}$args]
     set out [dict create]
@@ -411,81 +434,230 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {
     return $out
 }
 
+# usfx::flow::gate_limit --
+#   Purpose: a gate's limit as text and its keys of the specification. Pure.
+#   Result: list {limit spec}.
+proc ::usfx::flow::gate_limit {job gate} {
+    set g [dict get $job gates]
+    if {[string match heldout.* $gate]} {
+        return [list "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps" \
+            {gate.heldout_delay_pct gate.heldout_delay_ps}]
+    }
+    if {[string match liberty.* $gate]} {
+        return [list "[dict get $g liberty_median_extracted_pct]% median" gate.liberty_median_extracted_pct]
+    }
+    return [list "[dict get $g path_delay_pct]%" gate.path_delay_pct]
+}
+
 # usfx::flow::figure --
-#   Purpose: one figure from the gate results of its checks. Pure.
-#   Arguments: checks (list of {label gate}, gate a dict with pass and error_pct), limit
-#              (text), spec (keys).
-#   Result: dict pass (all checks pass) worst_pct (the largest error by size) detail
-#           limit spec.
+#   Purpose: one figure from the gate results of its checks. Pure. A figure with no
+#            check fails (nothing was judged), and so does a check whose input is
+#            missing (error_pct "", with missing saying what).
+#   Arguments: checks (list of {label gate}, gate a dict with pass and error_pct, and
+#              missing where the input was not there), limit (text), spec (keys).
+#   Result: dict pass (every check passes and there is one at least) worst_pct (the
+#           largest error by size; "" when none was measured) detail limit spec.
 proc ::usfx::flow::figure {checks limit spec} {
-    set pass 1
+    set pass [expr {[llength $checks] > 0}]
     set worst ""
     set detail {}
     foreach c $checks {
         lassign $c label w
         if {![dict get $w pass]} { set pass 0 }
         set e [dict get $w error_pct]
+        if {$e eq ""} {
+            lappend detail "$label: [dict get $w missing]"
+            continue
+        }
         if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
         lappend detail [format "%s: %.1f%%" $label $e]
     }
+    if {![llength $checks]} { set detail [list "no check"] }
     return [dict create pass $pass worst_pct $worst detail [join $detail {, }] limit $limit spec $spec]
 }
 
-# usfx::flow::figures --
-#   Purpose: judge every gate of the job. Pure. The held-out checks are a figure per view
-#            and driver: heldout.setup.DRIVER and heldout.hold.DRIVER judge the folds at
-#            the fitted factors, heldout.sdf_min.DRIVER the hold delay model the SDF's min
-#            carries (study hold_model). The models' paths are one figure per model and
-#            side: sdf (the SDF's delays), sta (OpenSTA with the Liberty, SPEF and SDF),
-#            spef (OpenSTA with the Liberty and SPEF alone: one folded factor per net).
-#            The Liberty gate is one figure per cell, liberty.CELL (usfx::flow::
-#            liberty_gate: its worst table's median against the kit's).
-#   Arguments: job, study, arr (dict sta|spef -> max|min -> driver -> len -> arrivals,
-#              see sta_arrivals), lgate (liberty_gate's dict; may be empty), left (the
-#              nets the models leave out: their paths have no sdf/sta/spef figure; they
-#              stand on GAPS through their cell's liberty figure).
-#   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
-proc ::usfx::flow::figures {job study arr {lgate {}} {left {}}} {
+# usfx::flow::checks --
+#   Purpose: the checks of one gate on one net, both edges. Pure. The gates:
+#            heldout.setup and heldout.hold, the folds at the fitted factors at the
+#            held-out slews (study heldout); heldout.hold_model, the hold delay model
+#            there (study hold_model checks); sdf.max|min, the SDF's delays; sta.max|min,
+#            OpenSTA with the Liberty and the SDF; spef.max|min, OpenSTA with the Liberty
+#            and that SPEF alone: each against the coupled extremes, the held-out ones
+#            within gates.heldout_delay_pct or _ps, the paths within gates.path_delay_pct.
+#   Arguments: job, study, arr (dict sta|spef -> max|min -> driver -> len -> arrivals),
+#              gate, net ({driver length_um}).
+#   Result: list of {label gate-dict}; an arrival OpenSTA did not give is a check that
+#           fails (error_pct "", missing "no arrival from OpenSTA").
+proc ::usfx::flow::checks {job study arr gate net} {
+    lassign $net drv len
+    lassign [split $gate .] kind side
     set g [dict get $job gates]
-    set hlimit "[dict get $g heldout_delay_pct]% or [dict get $g heldout_delay_ps] ps"
-    set hspec {gate.heldout_delay_pct gate.heldout_delay_ps}
+    set out {}
+    if {$kind eq "heldout"} {
+        set list [expr {$side eq "hold_model" ? [dict get $study hold_model checks] : [dict get $study heldout]}]
+        foreach c $list {
+            if {[dict get $c driver] ne $drv || [dict get $c length_um] != $len
+                || ($side ne "hold_model" && [dict get $c view] ne $side)} continue
+            lappend out [list "[dict get $c length_um]um [dict get $c edge]" \
+                [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
+                    [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
+        }
+        return $out
+    }
+    foreach p [dict get $study paths] {
+        if {[dict get $p triple] ne $side || [dict get $p driver] ne $drv || [dict get $p length_um] != $len} continue
+        set edge [dict get $p edge]
+        set label "[::usfx::study::short $drv] [dict get $p length_um]um $edge"
+        if {$kind eq "sdf"} {
+            set model [dict get $p sdf_ps]
+        } elseif {[dict exists $arr $kind $side $drv $len ${side}_$edge]} {
+            set model [dict get $arr $kind $side $drv $len ${side}_$edge]
+        } else {
+            lappend out [list $label [dict create pass 0 error_pct "" missing "no arrival from OpenSTA"]]
+            continue
+        }
+        lappend out [list $label [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]]
+    }
+    return $out
+}
+
+# usfx::flow::verdict --
+#   Purpose: one net's verdict for one file: every gate behind the file over its
+#            checks (usfx::flow::checks; a gate with no check on the net fails). Pure.
+#   Result: dict pass, gates (gate -> figure dict), failed (the gates that fail, in
+#           order), worst_pct (the largest error by size over the failing gates; "" when
+#           none was measured), detail (text: each failing gate with its checks).
+proc ::usfx::flow::verdict {job study arr net gates} {
+    set out [dict create pass 1 gates {} failed {} worst_pct "" detail ""]
+    set text {}
+    foreach gate $gates {
+        set f [::usfx::flow::figure [::usfx::flow::checks $job $study $arr $gate $net] \
+            {*}[::usfx::flow::gate_limit $job $gate]]
+        dict set out gates $gate $f
+        if {[dict get $f pass]} continue
+        dict set out pass 0
+        dict lappend out failed $gate
+        set w [dict get $f worst_pct]
+        set cur [dict get $out worst_pct]
+        if {$w ne "" && ($cur eq "" || abs($w) > abs($cur))} { dict set out worst_pct $w }
+        lappend text "$gate ([dict get $f limit]) [dict get $f detail]"
+    }
+    dict set out detail [join $text {; }]
+    return $out
+}
+
+# usfx::flow::judge --
+#   Purpose: which nets each file that models the pin nets carries (net_files), and
+#            which it leaves out. A net whose driver or receiver the Liberty left out is
+#            left out of every file; any other net is written in a file only when every
+#            gate behind that file passes on it (usfx::flow::verdict). Pure.
+#   Arguments: job, study, arr (see checks), nets, cells, liberty (the written library
+#              dict).
+#   Result: dict FILE -> dict written (nets, in order) left (list of dicts net gates
+#           worst_pct detail).
+proc ::usfx::flow::judge {job study arr nets cells liberty} {
+    variable net_files
+    lassign [::usfx::flow::modelled $job $nets $cells $liberty] - cellout
     set out [dict create]
-    foreach drv [dict get $job drivers] {
-        foreach {name view list} [list setup setup [dict get $study heldout] hold hold [dict get $study heldout] \
-                                      sdf_min hold [dict get $study hold_model checks]] {
-            set checks {}
-            foreach c $list {
-                if {([dict exists $c view] && [dict get $c view] ne $view) || [dict get $c driver] ne $drv} continue
-                lappend checks [list "[dict get $c length_um]um [dict get $c edge]" \
-                    [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
-                        [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
+    dict for {f spec} $net_files {
+        set written {}
+        set left {}
+        foreach net $nets {
+            if {$net in $cellout} {
+                lappend left [dict create net $net gates liberty worst_pct "" \
+                    detail "its driver or receiver is left out of the Liberty"]
+                continue
             }
-            if {![llength $checks]} continue
-            dict set out heldout.$name.$drv [::usfx::flow::figure $checks $hlimit $hspec]
+            set v [::usfx::flow::verdict $job $study $arr $net [dict get $spec gates]]
+            if {[dict get $v pass]} {
+                lappend written $net
+            } else {
+                lappend left [dict create net $net gates [dict get $v failed] \
+                    worst_pct [dict get $v worst_pct] detail [dict get $v detail]]
+            }
+        }
+        dict set out $f [dict create written $written left $left]
+    }
+    return $out
+}
+
+# usfx::flow::left_out --
+#   Purpose: everything the gates left out of what is written, one entry per cell, net
+#            and file, each with an id (the row of GAPS that names it). Pure.
+#   Arguments: lgate (usfx::flow::liberty_gate), verdicts (usfx::flow::judge), job.
+#   Result: list of dicts id kind (cell|net|file) file (liberty or a net_files key)
+#           name gates worst_pct detail.
+proc ::usfx::flow::left_out {job lgate verdicts} {
+    variable net_files
+    set out {}
+    dict for {cell v} $lgate {
+        if {[dict get $v pass]} continue
+        set d [expr {[llength [dict get $v unmatched]] ? "arcs unmatched: [join [dict get $v unmatched] {, }]" : ""}]
+        if {[dict get $v worst] ne ""} {
+            set d [string trimleft "$d; worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%" "; "]
+        }
+        lappend out [dict create id left_out.liberty.$cell kind cell file liberty name $cell \
+            gates liberty.$cell worst_pct [dict get $v worst_pct] \
+            detail "$d (limit [lindex [::usfx::flow::gate_limit $job liberty.$cell] 0])"]
+    }
+    dict for {f v} $verdicts {
+        foreach l [dict get $v left] {
+            set name [dict get [::usfx::flow::names {*}[dict get $l net]] net]
+            lappend out [dict create id left_out.$f.$name kind net file $f name $name \
+                gates [dict get $l gates] worst_pct [dict get $l worst_pct] detail [dict get $l detail]]
+        }
+        if {![llength [dict get $v written]]} {
+            set name [dict get $net_files $f file]
+            lappend out [dict create id left_out.file.$name kind file file $f name $name \
+                gates [dict get $net_files $f gates] worst_pct "" detail "every net is left out of it: not written"]
         }
     }
-    foreach kind {sdf sta spef} {
-        foreach tri {max min} {
-            set checks {}
-            foreach p [dict get $study paths] {
-                if {[dict get $p triple] ne $tri} continue
-                set drv [dict get $p driver]
-                set len [dict get $p length_um]
-                if {[list $drv $len] in $left} continue
-                set model [expr {$kind eq "sdf" ? [dict get $p sdf_ps]
-                                 : [dict get $arr $kind $tri $drv $len ${tri}_[dict get $p edge]]}]
-                lappend checks [list "[::usfx::study::short $drv] ${len}um [dict get $p edge]" \
-                    [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]]
+    return $out
+}
+
+# usfx::flow::figures --
+#   Purpose: the accuracy gates on what is written: per driver, the held-out checks of
+#            the nets written in the files each held-out gate stands behind
+#            (heldout.setup.DRIVER: the max SPEF and the SDF; heldout.hold.DRIVER: the
+#            min SPEF; heldout.hold_model.DRIVER: hold_delays.csv); per side, the whole
+#            paths of the nets each file carries (sdf.*, sta.*: the SDF; spef.max,
+#            spef.min: that SPEF); the Liberty gate of every written cell (liberty.CELL,
+#            its worst table's median against the kit's). A gate with no written net has
+#            no figure (what it stands behind is left out, usfx::flow::left_out). Pure.
+#   Arguments: job, study, arr (see checks: OpenSTA on the written files), lgate
+#              (liberty_gate's dict; may be empty), written (dict FILE -> nets written).
+#   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
+proc ::usfx::flow::figures {job study arr lgate written} {
+    variable net_files
+    set out [dict create]
+    set by [dict create]
+    dict for {f spec} $net_files {
+        foreach gate [dict get $spec gates] {
+            foreach net [expr {[dict exists $written $f] ? [dict get $written $f] : {}}] {
+                if {![dict exists $by $gate] || $net ni [dict get $by $gate]} { dict lappend by $gate $net }
             }
-            if {![llength $checks]} continue
-            dict set out $kind.$tri [::usfx::flow::figure $checks \
-                "[dict get $g path_delay_pct]%" gate.path_delay_pct]
         }
+    }
+    foreach gate {heldout.setup heldout.hold heldout.hold_model} {
+        foreach drv [dict get $job drivers] {
+            set nets [lmap n [expr {[dict exists $by $gate] ? [dict get $by $gate] : {}}] {
+                expr {[lindex $n 0] eq $drv ? $n : [continue]}
+            }]
+            if {![llength $nets]} continue
+            set checks [concat {*}[lmap n $nets {::usfx::flow::checks $job $study $arr $gate $n}]]
+            dict set out $gate.$drv [::usfx::flow::figure $checks {*}[::usfx::flow::gate_limit $job $gate]]
+        }
+    }
+    foreach gate {sdf.max sdf.min sta.max sta.min spef.max spef.min} {
+        if {![dict exists $by $gate]} continue
+        set checks [concat {*}[lmap n [dict get $by $gate] {::usfx::flow::checks $job $study $arr $gate $n}]]
+        dict set out $gate [::usfx::flow::figure $checks {*}[::usfx::flow::gate_limit $job $gate]]
     }
     dict for {cell v} $lgate {
-        dict set out liberty.$cell [dict create pass [dict get $v pass] worst_pct [dict get $v worst_pct] \
-            detail [expr {[dict get $v worst] eq "" ? "no delay table" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \
-            limit "[dict get $g liberty_median_extracted_pct]% median" spec gate.liberty_median_extracted_pct]
+        if {![dict get $v pass]} continue
+        dict set out liberty.$cell [dict create pass 1 worst_pct [dict get $v worst_pct] \
+            detail [expr {[dict get $v worst] eq "" ? "no delay arc, as in the kit" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \
+            limit [lindex [::usfx::flow::gate_limit $job liberty.$cell] 0] spec gate.liberty_median_extracted_pct]
     }
     return $out
 }
@@ -496,7 +668,7 @@ proc ::usfx::flow::figures {job study arr {lgate {}} {left {}}} {
 #            spef_folds: the view's factor, victim slew and edge), within the path gate.
 #            Pure.
 #   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals), left (nets
-#              the models leave out, usfx::flow::modelled).
+#              not to judge).
 #   Result: list of the entries outside the gate, each one line naming the view, net,
 #           edge, both delays and the error; empty when every net carries its fold.
 proc ::usfx::flow::carried {job study spef {left {}}} {
@@ -592,14 +764,22 @@ proc ::usfx::flow::run {args} {
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
 
     # Cell models: Liberty from this run's characterisation, each cell held to the kit's
-    # tables (a cell that misses is left out of the file whole); OpenSTA and Yosys read it.
+    # arcs and tables (a cell that misses is left out of the file whole: a cell with one
+    # arc removed would let OpenSTA time a path through it as unconstrained); OpenSTA and
+    # Yosys read what is written. The study and the models' checks use the whole
+    # characterisation (chard), which the models stage writes into the run folder.
     set chard [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
     set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
-    set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
-    ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
-    set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
-        -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
+    set files [dict create]
+    set ymap {}
+    if {[llength [dict get $libd cells]]} {
+        set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
+        ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
+        set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
+            -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
+        dict set files liberty $libfile
+    }
 
     # Wire and nets: per-unit values; each driver's sample lengths from its limits.
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
@@ -615,8 +795,7 @@ proc ::usfx::flow::run {args} {
         models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
         thresholds $th perunit $pu cells $cells liberty $libd liberty_gate $lgate characterised $chard \
         yosys $ymap nets $nets \
-        limits [dict get $nl limits] study $study job $job workers $workers \
-        files [dict create liberty $libfile]]
+        limits [dict get $nl limits] study $study job $job workers $workers files $files]
     return [::usfx::flow::outputs [::usfx::flow::models $R]]
 }
 
@@ -636,6 +815,99 @@ proc ::usfx::flow::check_limits {job pu nl study} {
         ::usfx::flow::check_slew $drv $len [dict get $study max_slew_ps $drv $len] $maxtr
     }
     return 1
+}
+
+# usfx::flow::net_models --
+#   Purpose: write the files that model the pin nets into a folder, each with the nets
+#            it carries: the Verilog (every net any of the SPEFs and the SDF carries),
+#            SPEF max and min (one folded factor per net and view, with the header notes
+#            of report::spef_notes), the SDF (max from the setup folds, min from the best
+#            coupled runs) and hold_delays.csv (the hold delay model's table). A file
+#            with no net is not written.
+#   Arguments: dir, R (the job so far: job nets cells perunit study), carry (dict FILE
+#              -> nets, FILE each key of net_files), left (usfx::flow::left_out's
+#              entries, named in the SPEFs' headers).
+#   Result: dict FILE -> path (verilog and the keys of net_files), only what is written.
+proc ::usfx::flow::net_models {dir R carry left} {
+    variable net_files
+    set job [dict get $R job]
+    set cells [dict get $R cells]
+    set study [dict get $R study]
+    set some [concat [dict get $carry spef_max] [dict get $carry spef_min] [dict get $carry sdf]]
+    set all [lmap n [dict get $R nets] {expr {$n in $some ? $n : [continue]}}]
+    set files [dict create]
+    if {[llength $all]} {
+        dict set files verilog [::usfx::verilog::write_file [file join $dir usfx_pin_nets.v] \
+            [::usfx::flow::verilog_dict $job $all $cells]]
+    }
+    foreach tri {max min} {
+        set nets [dict get $carry spef_$tri]
+        if {![llength $nets]} continue
+        set fac [dict create]
+        foreach net $nets {
+            lassign $net drv len
+            dict set fac $drv $len [dict get $study spef_factors $drv $len $tri]
+        }
+        set out [lmap l $left {expr {[dict get $l file] eq "spef_$tri" ? $l : [continue]}}]
+        dict set files spef_$tri [::usfx::spef::write_file [file join $dir [dict get $net_files spef_$tri file]] \
+            [::usfx::flow::spef_dict $job $nets [dict get $R perunit] $fac $tri \
+                [::usfx::report::spef_notes $job $study $tri $nets $out]]]
+    }
+    if {[llength [dict get $carry sdf]]} {
+        dict set files sdf [::usfx::sdf::write_file [file join $dir [dict get $net_files sdf file]] \
+            [::usfx::flow::sdf_dict $job [dict get $carry sdf] $cells [dict get $study sdf]]]
+    }
+    set nets [dict get $carry hold_delays]
+    if {[llength $nets]} {
+        dict set files hold_delays [::usfx::report::write_hold [file join $dir [dict get $net_files hold_delays file]] \
+            [lmap r [dict get $study hold_model table] {
+                expr {[list [dict get $r driver] [dict get $r length_um]] in $nets ? $r : [continue]}
+            }]]
+    }
+    return $files
+}
+
+# usfx::flow::read_models --
+#   Purpose: OpenSTA reads a Liberty and the files that model the pin nets (those of
+#            files that are there) with no error or warning (usfx::sta::read_check).
+proc ::usfx::flow::read_models {dir lib files} {
+    set args [list -dir $dir -liberty [list $lib]]
+    if {[dict exists $files verilog]} { lappend args -verilog [dict get $files verilog] -top usfx_pin_nets }
+    if {[dict exists $files spef_max]} {
+        lappend args -spef [dict get $files spef_max]
+        if {[dict exists $files spef_min]} { lappend args -spef_min [dict get $files spef_min] }
+    } elseif {[dict exists $files spef_min]} {
+        lappend args -spef [dict get $files spef_min]
+    }
+    if {[dict exists $files sdf]} { lappend args -sdf [dict get $files sdf] }
+    return [::usfx::sta::read_check {*}$args]
+}
+
+# usfx::flow::arrivals --
+#   Purpose: OpenSTA's arrivals on a set of files that model the pin nets: the Liberty
+#            with each SPEF alone (spef) and with the SDF alone (sta), max at the slowest
+#            training victim slew and min at the fastest, each over the nets its file
+#            carries.
+#   Arguments: dir, lib, files (net_models' dict), carry (dict FILE -> nets), job.
+#   Result: dict spef|sta -> max|min -> driver -> len -> arrivals (usfx::flow::
+#           sta_arrivals); nothing for a file that is not there.
+proc ::usfx::flow::arrivals {dir lib files carry job} {
+    set vt [dict get $job victim_slews_ps]
+    set slew [dict create max [tcl::mathfunc::max {*}$vt] min [tcl::mathfunc::min {*}$vt]]
+    set arr [dict create spef {} sta {}]
+    foreach tri {max min} {
+        if {[dict exists $files spef_$tri]} {
+            dict set arr spef $tri [::usfx::flow::sta_arrivals [file join $dir spef_$tri] $lib \
+                [dict get $files verilog] [dict get $files spef_$tri] $tri [dict get $slew $tri] $job \
+                [dict get $carry spef_$tri]]
+        }
+        if {[dict exists $files sdf]} {
+            dict set arr sta $tri [::usfx::flow::sta_arrivals [file join $dir sta_$tri] $lib \
+                [dict get $files verilog] "" $tri [dict get $slew $tri] $job [dict get $carry sdf] \
+                [dict get $files sdf]]
+        }
+    }
+    return $arr
 }
 
 # usfx::flow::modelled --
@@ -658,75 +930,77 @@ proc ::usfx::flow::modelled {job nets cells liberty} {
 }
 
 # usfx::flow::models --
-#   Purpose: the models stage: Verilog, SPEF max and min (one folded factor per net and
-#            view, with the header notes of report::spef_notes), SDF (max from the setup folds,
-#            min from the best coupled runs); OpenSTA reads them all with no error or
-#            warning, then reports the arrivals with the Liberty and each SPEF alone and
-#            with the SDF too. Each SPEF must carry the fold the study measured
-#            (usfx::flow::carried).
-#   Arguments: R (the job so far: out job nets cells perunit study files.liberty).
-#   Result: R with files (verilog spef_max spef_min sdf) and sta (dict sta|spef ->
-#           max|min -> arrivals). {USFX MODEL} naming every net whose SPEF misses its fold.
+#   Purpose: the models stage, with its accuracy gates. First every net's models are
+#            written into the run folder (run/candidates: the whole characterisation as
+#            a Liberty, the Verilog, both SPEFs, the SDF and hold_delays.csv, every net
+#            in each); OpenSTA reads them clean and reports the arrivals with each SPEF
+#            alone and with the SDF; each SPEF must carry the fold the study measured
+#            (usfx::flow::carried, else {USFX MODEL}). Then each net is judged for each
+#            file (usfx::flow::judge), and the results get the files with the nets that
+#            pass (a file with none is not written); OpenSTA reads what is written and
+#            reports its arrivals again, and every gate on what is written must pass
+#            (usfx::flow::figures; else {USFX MODEL}: a written model that misses).
+#   Arguments: R (the job so far: out job nets cells perunit study liberty liberty_gate
+#              characterised files).
+#   Result: R with files (the written ones added), candidates (the run folder's files),
+#           sta (arrivals on the candidates), sta_written (on the written files),
+#           verdicts, written (dict FILE -> nets), left_out, figures.
 proc ::usfx::flow::models {R} {
-    dict with R {}
-    set run [file join $out run]
-    set libfile [dict get $files liberty]
-    # A net whose driver or receiver the Liberty gate left out has no model either.
-    lassign [::usfx::flow::modelled $job $nets $cells $liberty] nets left
-    dict set R models_left_out $left
-    if {![llength $nets]} {
-        ::usfx::fail MODEL "models: every pin net's driver or receiver is left out of the Liberty (the Liberty gate)"
-    }
-    set vfile [::usfx::verilog::write_file [file join $out usfx_pin_nets.v] \
-        [::usfx::flow::verilog_dict $job $nets $cells]]
-    set sp [dict create]
-    foreach tri {max min} {
-        set fac [dict create]
-        foreach net $nets {
-            lassign $net drv len
-            dict set fac $drv $len [dict get $study spef_factors $drv $len $tri]
-        }
-        dict set sp $tri [::usfx::spef::write_file [file join $out usfx_pin_nets_$tri.spef] \
-            [::usfx::flow::spef_dict $job $nets $perunit $fac $tri \
-                [::usfx::report::spef_notes $job $study $tri]]]
-    }
-    set sdff [::usfx::sdf::write_file [file join $out usfx_pin_nets.sdf] \
-        [::usfx::flow::sdf_dict $job $nets $cells [dict get $study sdf]]]
-    ::usfx::sta::read_check -dir [file join $run sta_models] -liberty [list $libfile] \
-        -verilog $vfile -top usfx_pin_nets -spef [dict get $sp max] -spef_min [dict get $sp min] -sdf $sdff
-    set vt [dict get $job victim_slews_ps]
-    set slew [dict create max [tcl::mathfunc::max {*}$vt] min [tcl::mathfunc::min {*}$vt]]
-    set arr [dict create]
-    foreach kind {spef sta} {
-        foreach tri {max min} {
-            dict set arr $kind $tri [::usfx::flow::sta_arrivals [file join $run ${kind}_$tri] $libfile \
-                $vfile [dict get $sp $tri] $tri [dict get $slew $tri] $job $nets \
-                [expr {$kind eq "sta" ? $sdff : ""}]]
-        }
-    }
-    set miss [::usfx::flow::carried $job $study [dict get $arr spef] $left]
+    variable net_files
+    set job [dict get $R job]
+    set study [dict get $R study]
+    set run [file join [dict get $R out] run]
+    set cdir [file join $run candidates]
+    file mkdir $cdir
+    set clib [::usfx::liberty::write_file [file join $cdir characterised.lib] [dict get $R characterised]]
+    set every [dict map {f spec} $net_files {dict get $R nets}]
+    set cf [::usfx::flow::net_models $cdir $R $every {}]
+    dict set cf liberty $clib
+    ::usfx::flow::read_models [file join $run sta_candidates read] $clib $cf
+    set carr [::usfx::flow::arrivals [file join $run sta_candidates] $clib $cf $every $job]
+    set miss [::usfx::flow::carried $job $study [dict get $carr spef]]
     if {[llength $miss]} {
         ::usfx::fail MODEL "models: a SPEF does not carry the fold the study measured: [join $miss {; }]"
     }
-    dict set R files verilog $vfile
-    dict set R files spef_max [dict get $sp max]
-    dict set R files spef_min [dict get $sp min]
-    dict set R files sdf $sdff
-    dict set R sta $arr
+    set verdicts [::usfx::flow::judge $job $study $carr [dict get $R nets] [dict get $R cells] [dict get $R liberty]]
+    set left [::usfx::flow::left_out $job [dict get $R liberty_gate] $verdicts]
+    set carry [dict map {f v} $verdicts {dict get $v written}]
+
+    set wf [::usfx::flow::net_models [dict get $R out] $R $carry $left]
+    set warr {}
+    if {[dict exists $R files liberty]} {
+        set lib [dict get $R files liberty]
+        ::usfx::flow::read_models [file join $run sta_written read] $lib $wf
+        set warr [::usfx::flow::arrivals [file join $run sta_written] $lib $wf $carry $job]
+    }
+    set figs [::usfx::flow::figures $job $study $warr [dict get $R liberty_gate] $carry]
+    set bad {}
+    dict for {f v} $figs {
+        if {![dict get $v pass]} { lappend bad "$f ([dict get $v limit]): [dict get $v detail]" }
+    }
+    if {[llength $bad]} {
+        ::usfx::fail MODEL "models: a written model misses its gate (OpenSTA on the written files): [join $bad {; }]"
+    }
+    dict set R files [dict merge [dict get $R files] $wf]
+    dict set R candidates $cf
+    dict set R sta $carr
+    dict set R sta_written $warr
+    dict set R verdicts $verdicts
+    dict set R written $carry
+    dict set R left_out $left
+    dict set R figures $figs
     return $R
 }
 
 # usfx::flow::outputs --
-#   Purpose: the last stage: the figures, the plots, points.csv, switch_factors.csv,
-#            hold_delays.csv, report.txt and the whole result (run/result.tcldict, for
-#            reports written again without running).
+#   Purpose: the last stage: the plots, points.csv, switch_factors.csv, report.txt and
+#            the whole result (run/result.tcldict, for reports written again without
+#            running).
 #   Arguments: R (from usfx::flow::models).
-#   Result: R with figures and the files written.
+#   Result: R with the files written.
 proc ::usfx::flow::outputs {R} {
     set out [dict get $R out]
     set run [file join $out run]
-    dict set R figures [::usfx::flow::figures [dict get $R job] [dict get $R study] [dict get $R sta] \
-        [dict get $R liberty_gate] [dict get $R models_left_out]]
     set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study [dict get $R study] -job [dict get $R job]]
     dict set R files plot_setup [lindex $pngs 0]
     dict set R files plot_hold [lindex $pngs 1]
@@ -736,7 +1010,6 @@ proc ::usfx::flow::outputs {R} {
     dict set R files hist_hold [lindex $pngs 1]
     dict set R files points [::usfx::report::write_points [file join $out points.csv] $R]
     dict set R files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $R]
-    dict set R files hold_delays [::usfx::report::write_hold [file join $out hold_delays.csv] $R]
     dict set R files report [::usfx::report::write_report [file join $out report.txt] $R]
     set fh [open [file join $run result.tcldict] w]
     puts $fh $R

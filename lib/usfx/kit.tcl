@@ -315,6 +315,39 @@ proc ::usfx::kit::table {args} {
     return [dict create index_1_ps $i1 index_2_ff $i2 values_ps $rows]
 }
 
+# usfx::kit::arcs --
+#   Purpose: the delay arcs of a cell in the kit's shipped Liberty: every timing group
+#            of a given type on any of its pins, as "RELATED->PIN TYPE" (the Liberty
+#            gate holds Usfx's arcs to this list). Pure but for the Liberty read.
+#   Arguments: -kit KIT -pvt PVT -cell CELL (short name) -types LIST (timing types).
+#   Result: list of arc names in the kit's order; {USFX KIT} naming the cell when absent.
+proc ::usfx::kit::arcs {args} {
+    set o [::usfx::keys kit::arcs $args {kit required pvt required cell required types required}]
+    dict with o {}
+    set where "kit [dict get $kit name] Liberty $pvt: cell $cell"
+    set c [::usfx::kit::Group [::usfx::kit::liberty_text $kit $pvt] cell [dict get $kit library]__$cell]
+    if {![llength $c]} { ::usfx::fail KIT "$where: no such cell" }
+    set body [lindex $c 0]
+    set out {}
+    set from 0
+    while {[regexp -indices -start $from {\mpin\s*\(\s*"?([^")\s]+)"?\s*\)\s*\x7b} $body at nm]} {
+        set pin [string range $body {*}$nm]
+        set p [::usfx::kit::Group $body pin $pin [lindex $at 0]]
+        set from [expr {[lindex $p 2] + 1}]
+        set pb [lindex $p 0]
+        set tf 0
+        while {[llength [set t [::usfx::kit::Group $pb timing "" $tf]]]} {
+            set tf [expr {[lindex $t 2] + 1}]
+            if {![regexp {timing_type\s*:\s*"?(\w+)"?\s*;} [lindex $t 0] -> type] || $type ni $types} continue
+            if {![regexp {related_pin\s*:\s*"([^"]*)"} [lindex $t 0] -> rp]} {
+                ::usfx::fail KIT "$where: a $type timing group of pin $pin has no related_pin"
+            }
+            lappend out "$rp->$pin $type"
+        }
+    }
+    return $out
+}
+
 # usfx::kit::Timing --
 #   Purpose: the text of the first timing group of a cell's pin in the kit's Liberty with
 #            the timing type (and related pin, when given). {USFX KIT} "WHERE: no such

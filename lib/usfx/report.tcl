@@ -83,26 +83,27 @@ proc ::usfx::report::write_table {path result} {
 
 # usfx::report::write_hold --
 #   Purpose: write hold_delays.csv (the hold view's delay model); returns the path.
-proc ::usfx::report::write_hold {path result} {
+proc ::usfx::report::write_hold {path rows} {
     variable hold_columns
-    return [::usfx::write_text $path [::usfx::report::csv $hold_columns \
-        [dict get $result study hold_model table]]]
+    return [::usfx::write_text $path [::usfx::report::csv $hold_columns $rows]]
 }
 
 # usfx::report::spef_notes --
-#   Purpose: the header lines of one SPEF view: what its one factor per net is, and how
-#            far that fold is from the coupled extremes, per driver, as the study measured
-#            it (study spef_folds: the fold the SPEF carries against the view's coupled
-#            extreme at the same victim slew). The min view's fold is a floor, not a
-#            bound. Pure.
-#   Arguments: job, study, view (max|min).
+#   Purpose: the header lines of one SPEF view: what its one factor per net is, how far
+#            that fold is from the coupled extremes per driver over the nets it carries,
+#            as the study measured it (study spef_folds: the fold the SPEF carries
+#            against the view's coupled extreme at the same victim slew), and the nets
+#            left out of it with their worst error. The min view's fold is a floor, not
+#            a bound. Pure.
+#   Arguments: job, study, view (max|min), nets (the nets the file carries), left
+#              (usfx::flow::left_out's entries of this file).
 #   Result: list of lines.
-proc ::usfx::report::spef_notes {job study view} {
+proc ::usfx::report::spef_notes {job study view nets {left {}}} {
     set floor [lindex [dict get $study ks] 0]
     set range [dict create]
     set vs ""
     foreach f [dict get $study spef_folds] {
-        if {[dict get $f triple] ne $view} continue
+        if {[dict get $f triple] ne $view || [list [dict get $f driver] [dict get $f length_um]] ni $nets} continue
         set vs [dict get $f victim_slew_ps]
         set e [expr {100.0 * ([dict get $f fold_ps] - [dict get $f coupled_ps]) / [dict get $f coupled_ps]}]
         set at [list $e "[::usfx::fmt 0 [dict get $f length_um]] um [dict get $f edge]"]
@@ -123,7 +124,7 @@ proc ::usfx::report::spef_notes {job study view} {
         set out [list "Usfx min view (hold): each net's ground capacitance is Cg + SF*Cc with SF the smaller hold" \
             "switch factor (SF) of its two edges, never below the floor SF = [::usfx::fmt 3 $floor], the lowest a" \
             "ground capacitance can carry (Cg + SF*Cc > 0 at every node). This is a FLOOR, NOT A BOUND: the" \
-            "coupled runs want less. This view's folded delay against the best coupled delay (same" \
+            "coupled runs may want less. This view's folded delay against the best coupled delay (same" \
             "direction, first crossing, noise left out) at victim slew [::usfx::fmt 0 $vs] ps, per driver" \
             "(positive = optimistic for hold):"]
     }
@@ -132,10 +133,23 @@ proc ::usfx::report::spef_notes {job study view} {
         lassign [dict get $range $d] lo hi
         lappend out "  $d: [::usfx::report::signed [lindex $lo 0]]% ([lindex $lo 1]) to [::usfx::report::signed [lindex $hi 0]]% ([lindex $hi 1])"
     }
+    if {[llength $left]} {
+        lappend out "Left out of this file, each past a gate (their nets have no parasitics here):"
+        foreach l $left {
+            lappend out "  [dict get $l name]: [join [dict get $l gates] {, }], worst [::usfx::report::worst $l]"
+        }
+    }
     if {$view eq "min"} {
         lappend out "Time hold with usfx_pin_nets.sdf: its min delays are the best coupled runs, not a fold."
     }
     return $out
+}
+
+# usfx::report::worst -- a left-out entry's worst error as text ("not measured" when
+#   no check measured one). Pure.
+proc ::usfx::report::worst {l} {
+    if {[dict get $l worst_pct] eq ""} { return "not measured" }
+    return "[::usfx::report::signed [dict get $l worst_pct]]%"
 }
 
 # usfx::report::signed -- a percentage with its sign and one decimal (+0.0 for what
@@ -306,24 +320,64 @@ proc ::usfx::report::cell {digits v} {
 
 # usfx::report::gate_text --
 #   Purpose: the Liberty gate's table: each cell's worst table against the kit's, and
-#            the cells and nets it left out. Pure.
-proc ::usfx::report::gate_text {job lgate left} {
+#            whether it is written or left out. Pure.
+proc ::usfx::report::gate_text {job lgate} {
     set limit [dict get $job gates liberty_median_extracted_pct]
-    set out "  Liberty gate: every delay and transition table of every delay arc against the kit's table of the\n"
-    append out "  same arc at the same points, median of |ours/kit - 1| at most $limit%; a cell that misses is left out\n"
-    append out "  of the Liberty whole (constraint tables are Usfx's own criteria and are not compared here):\n"
+    set out "  Liberty gate: a cell's delay arcs must be the kit's, and every delay and transition table of them\n"
+    append out "  is held to the kit's table of the same arc at the same points, median of |ours/kit - 1| at most\n"
+    append out "  $limit%; a cell that misses is left out of the Liberty whole (constraint tables are Usfx's own\n"
+    append out "  criteria and are not compared here):\n"
     set t {}
     dict for {c v} $lgate {
         set meds [lmap x [dict get $v tables] {dict get $x median_pct}]
+        set worst [expr {[dict get $v worst] eq "" ? "-" : [dict get $v worst]}]
+        if {[llength [dict get $v unmatched]]} { set worst "unmatched: [join [dict get $v unmatched] {, }]" }
         lappend t [list $c [llength $meds] \
             [expr {[llength $meds] ? [::usfx::fmt 1 [::usfx::median $meds]] : "-"}] \
-            [expr {[dict get $v worst] eq "" ? "-" : [dict get $v worst]}] \
-            [::usfx::fmt 1 [dict get $v worst_pct]] [expr {[dict get $v pass] ? "written" : "LEFT OUT"}]]
+            $worst [::usfx::fmt 1 [dict get $v worst_pct]] [expr {[dict get $v pass] ? "written" : "LEFT OUT"}]]
     }
     append out [::usfx::report::table {cell tables median_of_medians_pct worst_table worst_median_pct liberty} $t]
-    if {[llength $left]} {
-        append out "  Nets left out of the models (their driver or receiver is not in the Liberty):\
-[join [lmap n $left {string cat [::usfx::study::short [lindex $n 0]] " " [::usfx::fmt 0 [lindex $n 1]] um}] {, }]\n"
+    return $out\n
+}
+
+# usfx::report::written_text --
+#   Purpose: what the job wrote and what its gates left out, per file (the report's
+#            opening; section 11 gives each left-out item's checks). Pure.
+proc ::usfx::report::written_text {r} {
+    set n [llength [dict get $r nets]]
+    set out "Written (each model within the accuracy gates of ../shared/spec/usfx.spec; section 10):\n"
+    set lib [dict get $r liberty]
+    set nc [llength [dict get $r characterised cells]]
+    if {[dict exists $r files liberty]} {
+        append out "  [file tail [dict get $r files liberty]]: [llength [dict get $lib cells]] of $nc cells\n"
+    }
+    set fnames {spef_max usfx_pin_nets_max.spef spef_min usfx_pin_nets_min.spef sdf usfx_pin_nets.sdf hold_delays hold_delays.csv}
+    dict for {f name} $fnames {
+        if {[dict exists $r files $f]} {
+            append out "  $name: [llength [dict get $r written $f]] of $n nets\n"
+        }
+    }
+    if {[dict exists $r files verilog]} {
+        append out "  usfx_pin_nets.v: the nets any SPEF or the SDF carries\n"
+    }
+    set left [dict get $r left_out]
+    if {![llength $left]} {
+        return "$out  Nothing is left out.\n\n"
+    }
+    append out "Left out, each past a gate (section 11; each is a row of GAPS):\n"
+    foreach l $left {
+        if {[dict get $l kind] eq "cell"} {
+            append out "  the Liberty: [dict get $l name] ([dict get $l detail])\n"
+        }
+    }
+    dict for {f name} $fnames {
+        set these [lmap l $left {expr {[dict get $l file] eq $f ? $l : [continue]}}]
+        if {![llength $these]} continue
+        set t [lmap l $these {
+            expr {[dict get $l kind] eq "file" ? [continue] : "[dict get $l name] ([join [dict get $l gates] {, }] [::usfx::report::worst $l])"}
+        }]
+        set head [expr {[dict exists $r files $f] ? "$name:" : "$name, not written (every net is left out of it):"}]
+        append out [::usfx::report::wrap "$head [join $t {, }]" "  "]
     }
     return $out\n
 }
@@ -433,6 +487,7 @@ proc ::usfx::report::report_text {r} {
 cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb from its layout (section 3)\n"
     append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
     append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, driven from the same side\n\n"
+    append out [::usfx::report::written_text $r]
 
     append out "1. Switch factors (switch_factors.csv; one row per driver, length, edge and view)\n"
     set t {}
@@ -500,8 +555,10 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out [::usfx::report::wrap $line "  "] }
     append out \n
 
-    append out [::usfx::report::cells_text [dict get $r liberty] [file tail [dict get $r files liberty]] [dict get $r yosys cells]]
-    append out [::usfx::report::gate_text $job [dict get $r liberty_gate] [dict get $r models_left_out]]
+    append out [::usfx::report::cells_text [dict get $r characterised] \
+        [expr {[dict exists $r files liberty] ? [file tail [dict get $r files liberty]] : "no Liberty written: every cell is left out"}] \
+        [expr {[dict exists $r yosys cells] ? [dict get $r yosys cells] : "-"}]]
+    append out [::usfx::report::gate_text $job [dict get $r liberty_gate]]
     append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
     append out "  min the smaller hold factor, never below the floor; each SPEF's header says how far its fold is\n"
     append out "  from the coupled extremes)\n"
@@ -513,8 +570,15 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     }
     append out [::usfx::report::table {driver length_um max min} $t]
     foreach tri {max min} {
-        append out "  usfx_pin_nets_$tri.spef:\n"
-        foreach line [::usfx::report::spef_notes $job $study $tri] { append out "    $line\n" }
+        if {![dict exists $r files spef_$tri]} {
+            append out "  usfx_pin_nets_$tri.spef: not written, every net is left out of it (section 11)\n"
+            continue
+        }
+        append out "  usfx_pin_nets_$tri.spef (its header):\n"
+        foreach line [::usfx::report::spef_notes $job $study $tri [dict get $r written spef_$tri] \
+                          [lmap l [dict get $r left_out] {expr {[dict get $l file] eq "spef_$tri" && [dict get $l kind] eq "net" ? $l : [continue]}}]] {
+            append out "    $line\n"
+        }
     }
     append out \n
 
@@ -585,8 +649,10 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (per driver and edge, its longest\n"
     append out "  net: the coupled delay of the slowest victim and fastest aggressor input against offset,\n"
     append out "  with the folded delays).\n\n"
-    append out "9. Models against the coupled extremes (SDF: max a fold at the fitted factor, min the best\n"
-    append out "  coupled run; OpenSTA: Liberty + SPEF + SDF (sta) and Liberty + SPEF alone (spef))\n"
+    append out "9. Models against the coupled extremes, every net (run/candidates: SDF max a fold at the\n"
+    append out "  fitted factor, min the best coupled run; OpenSTA with the whole characterisation: Liberty + SDF\n"
+    append out "  (sta) and Liberty + that view's SPEF alone (spef)); spef_file and sdf_file: whether the written\n"
+    append out "  file carries the net (section 11 for what left it out)\n"
     set t {}
     foreach p [dict get $study paths] {
         set drv [dict get $p driver]
@@ -599,18 +665,27 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             set a [dict get $r sta $kind $tri $drv $len ${tri}_[dict get $p edge]]
             lappend row [::usfx::fmt 1 $a] [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]
         }
+        foreach f [list spef_$tri sdf] {
+            lappend row [expr {[list $drv $len] in [dict get $r written $f] ? "written" : "LEFT OUT"}]
+        }
         lappend t $row
     }
-    append out [::usfx::report::table {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct} $t]\n
+    append out [::usfx::report::table {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file} $t]\n
 
-    append out "10. Figures\n"
+    append out "10. Accuracy gates on what is written (OpenSTA on the written files; the job stops with an\n"
+    append out "  error if one misses: held-out checks per driver, whole paths per side, the Liberty per cell)\n"
     set t {}
     dict for {f v} [dict get $r figures] {
         lappend t [list $f [expr {[dict get $v pass] ? "met" : "NOT MET"}] \
-            [::usfx::fmt 1 [dict get $v worst_pct]] [dict get $v limit]]
+            [::usfx::report::cell 1 [dict get $v worst_pct]] [dict get $v limit]]
     }
-    append out [::usfx::report::table {figure status worst_pct limit} $t]
-    append out "  Figures not met are rows of GAPS (the project's gap list).\n"
+    append out [::usfx::report::table {figure status worst_pct limit} $t]\n
+
+    append out "11. Left out of what is written (each is a row of GAPS, the project's gap list)\n"
+    if {![llength [dict get $r left_out]]} { append out "  Nothing.\n" }
+    foreach l [dict get $r left_out] {
+        append out [::usfx::report::wrap "[dict get $l id]: [dict get $l detail]" "  "]
+    }
     return $out
 }
 

@@ -3,7 +3,9 @@
 # independent.test for what is checked, with which tolerances, and why.
 #
 # Everything here reads the job under test through ::job (tests/common.tcl): its result
-# dict and the files it wrote. A test file that checks another result (faults.test: a
+# dict and the files it wrote. The net models are read from the run folder's candidates
+# (run/candidates: every net in every file, before the accuracy gates leave any out);
+# flow.test (flow-written-2) shows that each written file carries those same nets' entries. A test file that checks another result (faults.test: a
 # study with a planted fault) sets ::usfx_job to it before the first call.
 namespace eval ::indep {
     variable failed_before $::tcltest::numTests(Failed)
@@ -242,7 +244,7 @@ proc ::indep::fit {drv len edge dir} {
 # points.csv (driver length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction).
 proc ::indep::sdf_min_row {drv len edge} {
     variable hold
-    if {![info exists hold]} { set hold [::indep::csv [dict get [::job] files hold_delays]] }
+    if {![info exists hold]} { set hold [::indep::csv [dict get [::job] candidates hold_delays]] }
     set vs [tcl::mathfunc::min {*}[::indep::cfg victim_slews_ps]]
     set h [lmap r $hold {expr {[dict get $r driver] eq $drv && [dict get $r length_um] == $len
         && [dict get $r edge] eq $edge && [dict get $r sdf_offset_ps] ne "" ? $r : [continue]}}]
@@ -299,7 +301,7 @@ proc ::indep::tpoint {t {dir ""}} {
 
 # The SDF: dict iopath INST -> EDGE -> {min max}, wire DRIVER -> EDGE -> {min max}, in ps.
 proc ::indep::sdf {} {
-    set text [::indep::read [dict get [::job] files sdf]]
+    set text [::indep::read [dict get [::job] candidates sdf]]
     if {![regexp {\(TIMESCALE\s+(\d+)\s*(ps|ns)\)} $text -> n unit]} { error "SDF: no TIMESCALE" }
     set scale [expr {$n * ($unit eq "ns" ? 1000.0 : 1.0)}]
     set t {\(([-0-9.]*):[-0-9.]*:([-0-9.]*)\)}
@@ -844,7 +846,7 @@ proc ::indep::plan {} {
     set ch [dict create]
     foreach s [::indep::spef_cases] {
         dict with s {}
-        dict set ch $view $tag [::indep::chain [dict get [::indep::spef [dict get [::job] files spef_$view]] $net] $from $to]
+        dict set ch $view $tag [::indep::chain [dict get [::indep::spef [dict get [::job] candidates spef_$view]] $net] $from $to]
         dict set pts spef.$view.$tag [::indep::net_point $driver $vslew $edge [dict get $ch $view $tag r] [dict get $ch $view $tag c]]
     }
     # SPEF mutants, at each max case's slew and edge: the max SPEF with its caps halved,

@@ -190,7 +190,7 @@ test indep-spef-1 {the SPEF node caps of every net carry its fitted factor: max 
         set tag [::indep::tag $drv $len]
         foreach {view dir pick} {max opposite max min same min} {
             set want [tcl::mathfunc::$pick {*}[lmap e {rise fall} {::indep::fit $drv $len $e $dir}]]
-            set spef [::indep::spef [dict get [::job] files spef_$view]]
+            set spef [::indep::spef [dict get [::job] candidates spef_$view]]
             if {![dict exists $spef pin_$tag]} { lappend bad "$view: no net pin_$tag"; continue }
             set net [dict get $spef pin_$tag]
             set ch [::indep::chain $net drv_$tag:X rcv_$tag:D]

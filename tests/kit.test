@@ -157,4 +157,34 @@ test kit-table-2 {a table or arc the kit does not have names the cell, arc and t
     set m
 } -result {kit sky130A Liberty tt_025C_1v80: cell lpflow_isobufsrc_1 pin X D->X combinational cell_rise: no such timing group}
 
+test kit-arcs-1 {the kit's delay arcs of each cell Usfx writes (usfx::kit::arcs), against the tests' own reader: every timing group of a delay type on any pin, with its related pin} -body {
+    source [file join [file dirname [info script]] kitlib.tcl]
+    set k [usfx::kit::locate -name sky130A -pdk_root $pdk]
+    set lib [kitlib::read_lib $k tt_025C_1v80]
+    set types {combinational rising_edge falling_edge}
+    set bad {}
+    set n 0
+    foreach c {lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4
+               lpflow_clkinvkapwr_1 lpflow_inputisolatch_1 lpflow_bleeder_1} {
+        set ct [kitlib::cell_text $lib sky130_fd_sc_hd__$c]
+        set want {}
+        foreach {- pin} [regexp -all -inline {\mpin\s*\(\s*"?([A-Z_0-9]+)"?\s*\)} $ct] {
+            foreach t [kitlib::groups [kitlib::group $ct pin $pin] timing] {
+                regexp {timing_type\s*:\s*"?(\w+)} $t -> type
+                regexp {related_pin\s*:\s*"([^"]+)"} $t -> rp
+                if {$type in $types} { lappend want "$rp->$pin $type" }
+            }
+        }
+        set got [usfx::kit::arcs -kit $k -pvt tt_025C_1v80 -cell $c -types $types]
+        incr n [llength $got]
+        if {[lsort $got] ne [lsort $want]} { lappend bad "$c: $got, the reader $want" }
+    }
+    list $n $bad
+} -result {12 {}}
+
+test kit-arcs-2 {a cell the kit does not have is a {USFX KIT} error naming it} -body {
+    set k [usfx::kit::locate -name sky130A -pdk_root $pdk]
+    list [catch {usfx::kit::arcs -kit $k -pvt tt_025C_1v80 -cell lpflow_nosuch_1 -types combinational} m o] $m [dict get $o -errorcode]
+} -result {1 {kit sky130A Liberty tt_025C_1v80: cell lpflow_nosuch_1: no such cell} {USFX KIT}}
+
 cleanupTests

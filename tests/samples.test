@@ -34,9 +34,15 @@ proc samecontent {a b} {
     return ""
 }
 
+test samples-ci-files {samples/ci holds the CI sample's written models, tables and report, and no file it no longer writes (its min SPEF and hold_delays.csv are left out: GAPS)} -body {
+    set wrote [lsort [lmap {k f} [dict get $J files] {
+        expr {[string match *.png $f] ? [continue] : [file tail $f]}
+    }]]
+    list $wrote [expr {$wrote eq [lsort [lmap f [glob -directory [file join $::usfx_root samples ci] *] {file tail $f}]]}]
+} -result {points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
+
 foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
-              usfx_pin_nets_min.spef usfx_pin_nets.sdf points.csv switch_factors.csv hold_delays.csv
-              report.txt} {
+              usfx_pin_nets.sdf points.csv switch_factors.csv report.txt} {
     test samples-ci-$name "the CI sample writes samples/ci/$name again" -body {
         samecontent [readfile [file join [dict get $J out] $name]] \
             [readfile [file join $::usfx_root samples ci $name]]
@@ -388,35 +394,43 @@ proc report_table {text header} {
     return $out
 }
 
-test samples-models-1 {the full matrix's models hold every pin net of the matrix (every driver at both lengths) in one design, and OpenSTA reads them with the committed Liberty with no error or warning} -body {
+test samples-models-1 {the full matrix's models hold the pin nets of the matrix (every driver at both lengths) in one design, each file the nets its gates kept (report section 11 names the rest), and OpenSTA reads them with the committed Liberty with no error or warning} -body {
     package require usfx::sta
     set dir [file join $::usfx_root samples]
     set v [readfile [file join $dir usfx_pin_nets.v]]
     set nets [lsort -unique [regexp -all -inline {pin_[a-z0-9_]+um} $v]]
     set in {}
-    foreach f {usfx_pin_nets_max.spef usfx_pin_nets_min.spef usfx_pin_nets.sdf} {
+    foreach f {usfx_pin_nets_max.spef usfx_pin_nets.sdf} {
         set t [readfile [file join $dir $f]]
-        lappend in [llength [lmap n $nets {expr {[string first $n $t] >= 0 || [string first [string map {pin_ drv_} $n] $t] >= 0 ? $n : [continue]}}]]
+        lappend in [llength [lmap n $nets {expr {[regexp "\\*D_NET $n |INSTANCE [string map {pin_ drv_} $n]\\)" $t] ? $n : [continue]}}]]
     }
     set d [file join $::usfx_root build tests-tmp samples-models]
     usfx::sta::read_check -dir $d -liberty [list $::full_lib] -verilog [file join $dir usfx_pin_nets.v] \
-        -top usfx_pin_nets -spef [file join $dir usfx_pin_nets_max.spef] \
-        -spef_min [file join $dir usfx_pin_nets_min.spef] -sdf [file join $dir usfx_pin_nets.sdf]
-    list [llength $nets] $in
-} -result {10 {10 10 10}}
+        -top usfx_pin_nets -spef [file join $dir usfx_pin_nets_max.spef] -sdf [file join $dir usfx_pin_nets.sdf]
+    list [llength $nets] $in [file exists [file join $dir usfx_pin_nets_min.spef]]
+} -result {10 {6 10} 0}
 
-test samples-models-2 {the full matrix's models against the coupled extremes (report section 9): every net, edge and side, the SDF and OpenSTA with the Liberty, SPEF and SDF within 10%; OpenSTA on the SPEF alone is what GAPS says (spef.max, spef.min)} -body {
-    set t [report_table [readfile [file join $::usfx_root samples report.txt]] \
-        {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct}]
+test samples-models-2 {the full matrix's models against the coupled extremes (report section 9): every net, edge and side the SDF carries is within 10% (the SDF and OpenSTA with it); every net a SPEF carries is within 10% on OpenSTA with it alone, and every net left out of it is past 10% on one edge or named in section 11 for its held-out check} -body {
+    set text [readfile [file join $::usfx_root samples report.txt]]
+    set t [report_table $text \
+        {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file}]
     set bad {}
-    set spef {max 0 min 0}
+    set worst [dict create]
     foreach r $t {
-        lassign $r drv len edge view c sdf se sta te sp pe
-        if {abs($se) > 10 || abs($te) > 10} { lappend bad $r }
-        if {abs($pe) > 10} { dict set spef $view 1 }
+        lassign $r drv len edge view c sdf se sta te sp pe sf df
+        set net "pin_${drv}_${len}um"
+        if {$df ne "written" || abs($se) > 10 || abs($te) > 10} { lappend bad $r }
+        if {$sf eq "written" && abs($pe) > 10} { lappend bad $r }
+        dict set worst $view $net [expr {max([expr {[dict exists $worst $view $net] ? [dict get $worst $view $net] : 0}], abs($pe))}]
+        dict set file $view $net $sf
     }
-    set gaps [readfile [file join $::usfx_root GAPS]]
-    list [llength $t] $bad $spef [regexp -line {^spef.max \|} $gaps] [regexp -line {^spef.min \|} $gaps]
-} -result {40 {} {max 1 min 1} 1 1}
+    foreach view {max min} {
+        dict for {net w} [dict get $worst $view] {
+            if {[dict get $file $view $net] eq "written"} continue
+            if {$w <= 10 && ![regexp "left_out.spef_$view.$net: heldout" $text]} { lappend bad "$view $net left out at $w%" }
+        }
+    }
+    list [llength $t] $bad
+} -result {40 {}}
 
 cleanupTests

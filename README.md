@@ -10,13 +10,40 @@ lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_
 two lengths set by its own limits), and ships the answer as a switch-factor table and as
 models OpenSTA and Yosys read: Liberty for the cells, SPEF (max and min, one switch factor
 (SF) per net folded in), SDF and Verilog for the pin nets. The hold view is never a fold
-alone: the SDF's min delays are the best coupled runs (same direction, first crossing), and
-the min SPEF, which keeps the lowest fold a ground capacitance can carry, says in its
-header that it is a floor, not a bound, and how optimistic it is per driver.
+alone: the SDF's min delays are the best coupled runs (same direction, first crossing).
 
 Kit sky130A under `$PDK_ROOT`, corner tt now (ss, ff, switching windows through OpenSTA and
 exponential-waveform factors come next). The figures Usfx is held to are in
-../shared/spec/usfx.spec; the ones not met yet are rows of [GAPS](GAPS).
+../shared/spec/usfx.spec; what is not met is in [GAPS](GAPS): what the accuracy gates left
+out, the parts of the brief not built yet, and unmet figures that are not accuracy gates.
+
+## What is written, and what the gates leave out
+
+Every model the job writes meets the accuracy gates of ../shared/spec/usfx.spec, and the job
+leaves out what misses, by name (report.txt says it at its top and in its section 11; each
+item is a row of GAPS): a cell any of whose delay or transition tables is past 10% median
+against the kit's (or whose arcs are not the kit's) is left out of the Liberty whole, with the
+nets it drives; a net is left out of a file when its model there misses a held-out check (5%
+or 2 ps at slews and offsets the fit never saw) or a whole timed path (OpenSTA with the
+Liberty and that file against the coupled extremes, 10%, per edge); a file with no net left
+is not written. The job then reads what it wrote with OpenSTA again and stops with an error
+if any written net misses. The full matrix (`bin/usfx run`, samples/report.txt) writes:
+
+- the Liberty with all eight cells;
+- usfx_pin_nets.sdf and hold_delays.csv with all ten nets;
+- usfx_pin_nets_max.spef with six of the ten nets: isobufsrc_8's and clkbufkapwr_4's nets
+  (both lengths) are left out, their falling edge 13.7-36.3% slower on the SPEF alone than the
+  coupled worst (one factor per net, the rising edge's 2.7-2.9, where the falling edge wants
+  0.9-1.5);
+- no usfx_pin_nets_min.spef: every net's fold at the floor (or its one factor for both edges)
+  misses, from -37.3% to +44.9% on whole paths and up to 27.9% at the held-out slews. Time
+  hold with the SDF.
+
+The CI sample (one training slew pair) also leaves out hold_delays.csv: its one pair brackets
+no held-out slew, so the hold delay model has no check there. The checks of the pin nets
+(OpenSTA on every net, the independent replays) read the run folder's candidates,
+`run/candidates/` (the whole characterisation as a Liberty and every net in every file),
+which are not results.
 
 ## Set-up and use: two commands
 
@@ -81,8 +108,9 @@ tables' last load, 420 fF, where the tables end).
   on the weak drivers and up to 57-63% on the strong drivers' falling edge. The fitted
   factors hold within 0.3% at slews and offsets the fit never saw; the SDF max within 0.3%.
   OpenSTA on the max SPEF alone is within 7.2%, except the strong drivers' falling edge
-  (13.7-36.3% pessimistic): a SPEF carries one factor per net, the larger of the two edges
-  (GAPS spef.max); with the SDF (sta.max) every net is within 0.3%.
+  (13.7-36.3% pessimistic): a SPEF carries one factor per net, the larger of the two edges,
+  so those four nets are left out of the max SPEF (rows of GAPS); with the SDF (OpenSTA with
+  the Liberty and the SDF, sta.max) every net is within 0.3%.
 - Hold (same direction, first crossing): the strong aggressor drags the victim along. For the
   falling victim on every driver, and the rising one on isobufsrc_1, the best delay wants a
   factor of -0.41 to -0.80, below the -0.373 floor a ground capacitance can carry (ngspice
@@ -92,16 +120,17 @@ tables' last load, 420 fF, where the tables end).
   fastest training victim slew, re-run at the model step (of each pair's three best non-noise
   runs, the best still not noise there: the best sits where the aggressor drags the receiver
   pin across 50% just after the driver's pin, and a finer step can move it across). It is
-  within 0.6% of the coupled best on every net and edge, and OpenSTA with the Liberty, the
-  min SPEF and the SDF reports the same (sta.min). At other slews the model is
+  within 0.6% of the coupled best on every net and edge, and OpenSTA with the Liberty and the
+  SDF reports the same (sta.min). At other slews the model is
   hold_delays.csv: the best coupled delay per training slew pair, kept as its speed-up
   against the uncoupled delay (SF=0) at the same victim slew, interpolated bilinearly; at the
-  held-out slews it is within 2.2% on every net (report section 8, heldout.sdf_min). The min
-  SPEF keeps the floor; its header says it is a floor, not a bound, and how far its fold is
-  from the coupled best per driver (positive = optimistic for hold): inputiso0p_1 -16.7% to
+  held-out slews it is within 2.2% on every net (report section 8, heldout.hold_model). A min
+  SPEF would keep the floor, and its fold misses on every net, so none is written: against
+  the coupled best per driver (positive = optimistic for hold) inputiso0p_1 -16.7% to
   +37.8%, inputiso1p_1 -22.2% to +32.8%, isobufsrc_1 +3.2% to +44.1%, isobufsrc_8 -29.3% to
-  +3.7%, clkbufkapwr_4 -37.4% to +18.8% (GAPS spef.min and heldout.hold.*; isobufsrc_8's
-  fold at the floor is within 2.4% at the held-out slews, so its heldout.hold is met). A
+  +3.7%, clkbufkapwr_4 -37.4% to +18.8% (run/candidates/usfx_pin_nets_min.spef says so in its
+  header; isobufsrc_8's fold at the floor is within 2.4% at the held-out slews, but one factor
+  for both edges is 13.8-29.2% too fast for its rising edge on the whole path). A
   receiver-pin crossing ahead of the driver's own output pin is counted as noise, not as an
   early arrival.
 - Cell models (report section 5, samples/usfx_sky130_fd_sc_hd__tt_025C_1v80.lib): eight cells
@@ -122,7 +151,7 @@ tables' last load, 420 fF, where the tables end).
   rise_transition 5.3%, clkbufkapwr_4 2.2%; the median of a cell's table medians is 1.5-6.2%.
   With the combined models and capacitance-only extraction the pull-up tables were 10-22%
   off. A cell that misses is left out of the Liberty whole, with the nets it drives out of
-  the models, and its figure liberty.CELL stands on GAPS; the latch's constraint tables are
+  the models, and stands on GAPS by name; the latch's constraint tables are
   Usfx's own criteria (seqchar.tcl) and are not compared with the kit's here.
 - The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
   aggressor: it is 26-27% optimistic on average and up to 49-51% at the setup extremes of
@@ -144,7 +173,7 @@ tables' last load, 420 fF, where the tables end).
 | cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
-| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: the models and OpenSTA; flow::outputs: figures and files), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |
+| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file). Inputs the
 project writes itself are in tests/cases/. tests/spec.test compares the values the code uses
@@ -165,9 +194,10 @@ independent replay of its rows).
 `usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch with its
 setup, hold and pulse-width checks, the bleeder; see report section 5),
 `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`, `usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`
-(every pin net of the matrix in one design, named `pin_<driver>_<length>um`; the SDF's max
-is the fold at the fitted setup factor, its min the best coupled run; each SPEF's header says
-how far its one factor per net is from the coupled extremes), `hold_delays.csv` (the hold
+(the pin nets of the matrix in one design, named `pin_<driver>_<length>um`, each file with the
+nets that meet its gates, and not written when none does; the SDF's max is the fold at the
+fitted setup factor, its min the best coupled run; each SPEF's header says how far its one
+factor per net is from the coupled extremes and which nets it left out), `hold_delays.csv` (the hold
 view's delay model: per net, edge and training slew pair the best coupled delay, the
 uncoupled one and the speed-up), `switch_factors.csv` (one row
 per driver, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
@@ -178,12 +208,14 @@ offset, the noise count), `report.txt` (the table and one sentence per driver fi
 method: SF=0..3, SF exact, SF fitted, their error at each slew pair's extreme),
 `points.csv` (one row per coupled point: the coupled delay, the folds at 0-3, the exact and the
 fitted factor with their delays, held-out and noise flags), and `run/` with every simulation
-folder. samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI
+folder; `run/candidates/` holds every net's models and the whole characterisation as a
+Liberty, which the job's gates and the tests' checks read (not results: what is written is
+what passed). samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI
 sample; tests/samples.test compares a fresh CI sample with both. After a change that moves the
-numbers on purpose, refresh them with
+numbers on purpose, refresh them with (first removing the files a run no longer writes)
 
-    bin/usfx run && cp results/*.lib results/*.v results/*.spef results/*.sdf results/*.png results/*.csv results/report.txt samples/
-    bin/usfx run --sample ci --out build/ci && cp build/ci/*.lib build/ci/*.v build/ci/*.spef build/ci/*.sdf build/ci/*.csv build/ci/report.txt samples/ci/
+    bin/usfx run && git rm -q --ignore-unmatch samples/*.spef samples/hold_delays.csv && cp results/*.lib results/*.v results/*.spef results/*.sdf results/*.png results/*.csv results/report.txt samples/
+    bin/usfx run --sample ci --out build/ci && git rm -q --ignore-unmatch samples/ci/*.spef samples/ci/hold_delays.csv && cp build/ci/*.lib build/ci/*.v build/ci/*.spef build/ci/*.sdf build/ci/*.csv build/ci/report.txt samples/ci/
 
 (the .spef files need `git add -f`).
 

@@ -20,8 +20,11 @@
 //   lpflow_inputiso0p_1: -0.1% (155 um rise) to +7.9% (315 um fall)
 //   lpflow_inputiso1p_1: -0.1% (315 um rise) to +7.0% (315 um fall)
 //   lpflow_isobufsrc_1: -0.1% (75 um rise) to +6.5% (155 um fall)
-//   lpflow_isobufsrc_8: +0.0% (430 um rise) to +30.9% (865 um fall)
-//   lpflow_clkbufkapwr_4: -0.1% (485 um rise) to +38.7% (970 um fall)
+// Left out of this file, each past a gate (their nets have no parasitics here):
+//   pin_isobufsrc_8_430um: spef.max, worst +13.7%
+//   pin_isobufsrc_8_865um: spef.max, worst +27.6%
+//   pin_clkbufkapwr_4_485um: spef.max, worst +23.0%
+//   pin_clkbufkapwr_4_970um: spef.max, worst +36.3%
 
 *PORTS
 in_inputiso0p_1_155um I
@@ -30,10 +33,6 @@ in_inputiso1p_1_155um I
 in_inputiso1p_1_315um I
 in_isobufsrc_1_75um I
 in_isobufsrc_1_155um I
-in_isobufsrc_8_430um I
-in_isobufsrc_8_865um I
-in_clkbufkapwr_4_485um I
-in_clkbufkapwr_4_970um I
 sleep I
 sleep_b I
 q_inputiso0p_1_155um O
@@ -42,10 +41,6 @@ q_inputiso1p_1_155um O
 q_inputiso1p_1_315um O
 q_isobufsrc_1_75um O
 q_isobufsrc_1_155um O
-q_isobufsrc_8_430um O
-q_isobufsrc_8_865um O
-q_clkbufkapwr_4_485um O
-q_clkbufkapwr_4_970um O
 
 *D_NET pin_inputiso0p_1_155um 59.973263
 *CONN
@@ -219,120 +214,4 @@ q_clkbufkapwr_4_970um O
 8 pin_isobufsrc_1_155um:7 pin_isobufsrc_1_155um:8 13.8393
 9 pin_isobufsrc_1_155um:8 pin_isobufsrc_1_155um:9 13.8393
 10 pin_isobufsrc_1_155um:9 rcv_isobufsrc_1_155um:D 13.8393
-*END
-
-*D_NET pin_isobufsrc_8_430um 159.292213
-*CONN
-*I drv_isobufsrc_8_430um:X O
-*I rcv_isobufsrc_8_430um:D I
-*CAP
-1 drv_isobufsrc_8_430um:X 7.964611
-2 pin_isobufsrc_8_430um:1 15.929221
-3 pin_isobufsrc_8_430um:2 15.929221
-4 pin_isobufsrc_8_430um:3 15.929221
-5 pin_isobufsrc_8_430um:4 15.929221
-6 pin_isobufsrc_8_430um:5 15.929221
-7 pin_isobufsrc_8_430um:6 15.929221
-8 pin_isobufsrc_8_430um:7 15.929221
-9 pin_isobufsrc_8_430um:8 15.929221
-10 pin_isobufsrc_8_430um:9 15.929221
-11 rcv_isobufsrc_8_430um:D 7.964611
-*RES
-1 drv_isobufsrc_8_430um:X pin_isobufsrc_8_430um:1 38.3929
-2 pin_isobufsrc_8_430um:1 pin_isobufsrc_8_430um:2 38.3929
-3 pin_isobufsrc_8_430um:2 pin_isobufsrc_8_430um:3 38.3929
-4 pin_isobufsrc_8_430um:3 pin_isobufsrc_8_430um:4 38.3929
-5 pin_isobufsrc_8_430um:4 pin_isobufsrc_8_430um:5 38.3929
-6 pin_isobufsrc_8_430um:5 pin_isobufsrc_8_430um:6 38.3929
-7 pin_isobufsrc_8_430um:6 pin_isobufsrc_8_430um:7 38.3929
-8 pin_isobufsrc_8_430um:7 pin_isobufsrc_8_430um:8 38.3929
-9 pin_isobufsrc_8_430um:8 pin_isobufsrc_8_430um:9 38.3929
-10 pin_isobufsrc_8_430um:9 rcv_isobufsrc_8_430um:D 38.3929
-*END
-
-*D_NET pin_isobufsrc_8_865um 309.919047
-*CONN
-*I drv_isobufsrc_8_865um:X O
-*I rcv_isobufsrc_8_865um:D I
-*CAP
-1 drv_isobufsrc_8_865um:X 15.495952
-2 pin_isobufsrc_8_865um:1 30.991905
-3 pin_isobufsrc_8_865um:2 30.991905
-4 pin_isobufsrc_8_865um:3 30.991905
-5 pin_isobufsrc_8_865um:4 30.991905
-6 pin_isobufsrc_8_865um:5 30.991905
-7 pin_isobufsrc_8_865um:6 30.991905
-8 pin_isobufsrc_8_865um:7 30.991905
-9 pin_isobufsrc_8_865um:8 30.991905
-10 pin_isobufsrc_8_865um:9 30.991905
-11 rcv_isobufsrc_8_865um:D 15.495952
-*RES
-1 drv_isobufsrc_8_865um:X pin_isobufsrc_8_865um:1 77.2321
-2 pin_isobufsrc_8_865um:1 pin_isobufsrc_8_865um:2 77.2321
-3 pin_isobufsrc_8_865um:2 pin_isobufsrc_8_865um:3 77.2321
-4 pin_isobufsrc_8_865um:3 pin_isobufsrc_8_865um:4 77.2321
-5 pin_isobufsrc_8_865um:4 pin_isobufsrc_8_865um:5 77.2321
-6 pin_isobufsrc_8_865um:5 pin_isobufsrc_8_865um:6 77.2321
-7 pin_isobufsrc_8_865um:6 pin_isobufsrc_8_865um:7 77.2321
-8 pin_isobufsrc_8_865um:7 pin_isobufsrc_8_865um:8 77.2321
-9 pin_isobufsrc_8_865um:8 pin_isobufsrc_8_865um:9 77.2321
-10 pin_isobufsrc_8_865um:9 rcv_isobufsrc_8_865um:D 77.2321
-*END
-
-*D_NET pin_clkbufkapwr_4_485um 179.777025
-*CONN
-*I drv_clkbufkapwr_4_485um:X O
-*I rcv_clkbufkapwr_4_485um:D I
-*CAP
-1 drv_clkbufkapwr_4_485um:X 8.988851
-2 pin_clkbufkapwr_4_485um:1 17.977703
-3 pin_clkbufkapwr_4_485um:2 17.977703
-4 pin_clkbufkapwr_4_485um:3 17.977703
-5 pin_clkbufkapwr_4_485um:4 17.977703
-6 pin_clkbufkapwr_4_485um:5 17.977703
-7 pin_clkbufkapwr_4_485um:6 17.977703
-8 pin_clkbufkapwr_4_485um:7 17.977703
-9 pin_clkbufkapwr_4_485um:8 17.977703
-10 pin_clkbufkapwr_4_485um:9 17.977703
-11 rcv_clkbufkapwr_4_485um:D 8.988851
-*RES
-1 drv_clkbufkapwr_4_485um:X pin_clkbufkapwr_4_485um:1 43.3036
-2 pin_clkbufkapwr_4_485um:1 pin_clkbufkapwr_4_485um:2 43.3036
-3 pin_clkbufkapwr_4_485um:2 pin_clkbufkapwr_4_485um:3 43.3036
-4 pin_clkbufkapwr_4_485um:3 pin_clkbufkapwr_4_485um:4 43.3036
-5 pin_clkbufkapwr_4_485um:4 pin_clkbufkapwr_4_485um:5 43.3036
-6 pin_clkbufkapwr_4_485um:5 pin_clkbufkapwr_4_485um:6 43.3036
-7 pin_clkbufkapwr_4_485um:6 pin_clkbufkapwr_4_485um:7 43.3036
-8 pin_clkbufkapwr_4_485um:7 pin_clkbufkapwr_4_485um:8 43.3036
-9 pin_clkbufkapwr_4_485um:8 pin_clkbufkapwr_4_485um:9 43.3036
-10 pin_clkbufkapwr_4_485um:9 rcv_clkbufkapwr_4_485um:D 43.3036
-*END
-
-*D_NET pin_clkbufkapwr_4_970um 344.783596
-*CONN
-*I drv_clkbufkapwr_4_970um:X O
-*I rcv_clkbufkapwr_4_970um:D I
-*CAP
-1 drv_clkbufkapwr_4_970um:X 17.239180
-2 pin_clkbufkapwr_4_970um:1 34.478360
-3 pin_clkbufkapwr_4_970um:2 34.478360
-4 pin_clkbufkapwr_4_970um:3 34.478360
-5 pin_clkbufkapwr_4_970um:4 34.478360
-6 pin_clkbufkapwr_4_970um:5 34.478360
-7 pin_clkbufkapwr_4_970um:6 34.478360
-8 pin_clkbufkapwr_4_970um:7 34.478360
-9 pin_clkbufkapwr_4_970um:8 34.478360
-10 pin_clkbufkapwr_4_970um:9 34.478360
-11 rcv_clkbufkapwr_4_970um:D 17.239180
-*RES
-1 drv_clkbufkapwr_4_970um:X pin_clkbufkapwr_4_970um:1 86.6071
-2 pin_clkbufkapwr_4_970um:1 pin_clkbufkapwr_4_970um:2 86.6071
-3 pin_clkbufkapwr_4_970um:2 pin_clkbufkapwr_4_970um:3 86.6071
-4 pin_clkbufkapwr_4_970um:3 pin_clkbufkapwr_4_970um:4 86.6071
-5 pin_clkbufkapwr_4_970um:4 pin_clkbufkapwr_4_970um:5 86.6071
-6 pin_clkbufkapwr_4_970um:5 pin_clkbufkapwr_4_970um:6 86.6071
-7 pin_clkbufkapwr_4_970um:6 pin_clkbufkapwr_4_970um:7 86.6071
-8 pin_clkbufkapwr_4_970um:7 pin_clkbufkapwr_4_970um:8 86.6071
-9 pin_clkbufkapwr_4_970um:8 pin_clkbufkapwr_4_970um:9 86.6071
-10 pin_clkbufkapwr_4_970um:9 rcv_clkbufkapwr_4_970um:D 86.6071
 *END

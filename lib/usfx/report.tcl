@@ -632,11 +632,13 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
     }
     append out [::usfx::report::table {driver length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]
-    append out [::usfx::report::wrap "The hold view's delay model (the SDF's min; hold_delays.csv): at each training slew pair\
+    append out [::usfx::report::wrap "The hold view's delay model (hold_delays.csv; the SDF's min is its value at the\
+        fastest training victim slew, a measured run): at each training slew pair\
         the best coupled delay, kept as its speed-up against the uncoupled delay (the victim's fold at SF=0) at the same\
         victim slew; at other slews the uncoupled delay there plus the speed-up interpolated bilinearly in victim and\
         aggressor slew (one training slew is a constant; beyond the training slews the end segment continues). At the\
-        held-out slews:" "  "]
+        held-out slews (heldout.hold_model; where the training slews bracket none, there is no check, and\
+        hold_delays.csv is not written):" "  "]
     set t {}
     foreach c [dict get $study hold_model checks] {
         lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c length_um] [dict get $c edge] \
@@ -666,7 +668,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             lappend row [::usfx::fmt 1 $a] [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]
         }
         foreach f [list spef_$tri sdf] {
-            lappend row [expr {[list $drv $len] in [dict get $r written $f] ? "written" : "LEFT OUT"}]
+            lappend row [expr {[list $drv $len] in [dict get $r written $f] ? "written" : "left_out"}]
         }
         lappend t $row
     }

@@ -19,7 +19,7 @@
 # Layers:
 #   - pure procs: the cell plan, pin roles and pg pins, deck values, the points and
 #     blocks of a run, the measurement of one point (on its waveforms, with measure.tcl),
-#     the tables, the max_capacitance rule, the cell dict and the accuracy gate;
+#     the tables, the max_capacitance rule, the cell dict and the Liberty gate (kit_compare);
 #   - one runner, run_cell, that runs every point of a cell in one usfx::ngspice::run
 #     call; arc, pin_caps and cell are thin wrappers around it (cell also calls
 #     usfx::seqchar::latch for a latch and usfx::leakage::cell for every cell).
@@ -27,9 +27,10 @@
 # Units: ps, fF, V, degC, um^2, nW. Tables are lists of rows; row i belongs to index_1
 # point i (input transition, ps), column j to index_2 point j (output load, fF).
 # Errors: {USFX CHAR} for a measurement or result problem, naming the cell, the arc or
-# pin, the point and the deck; {USFX ARGS} for bad arguments; {USFX GATE} for a failed
-# accuracy gate. ngspice errors ({USFX SPICE}) are passed on with the cell and the arc
-# or pin put in front.
+# pin, the point and the deck; {USFX ARGS} for bad arguments. The accuracy gate
+# (kit_compare) is a verdict, not an error: the flow leaves a cell that misses out of the
+# Liberty. ngspice errors ({USFX SPICE}) are passed on with the cell and the arc or pin put
+# in front.
 
 package require usfx::util
 package require usfx::kit

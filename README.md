@@ -161,7 +161,7 @@ tables' last load, 420 fF, where the tables end).
 
 | step | code | what |
 |---|---|---|
-| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
+| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
 | layout | lib/usfx/layout.tcl, stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); pi-segment netlists |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |

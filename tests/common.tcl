@@ -70,7 +70,8 @@ proc ::tt_models {lib path {keep {}}} {
 # and one slew pair, both edges and directions, with the held-out pair), shared by every
 # test file that needs it: it runs afresh, once per test session (tests/all.tcl sets
 # USFX_TEST_SESSION), into build/test-job with one worker per core, through
-# `bin/usfx run --sample ci`; later files of the session read its result. A developer may
+# `bin/usfx run --sample ci` (what it prints also into build/test-job.log); later files of
+# the session read its result. A developer may
 # point USFX_TEST_JOB at the result.tcldict of an earlier run to
 # skip the run (never in CI).
 proc ::job {} {
@@ -92,8 +93,9 @@ proc ::job {} {
             close $fh
         }
         if {$session eq "none" || $have ne $session || ![file exists $result]} {
-            file delete -force $out $stamp
-            exec tclsh [file join $::usfx_root bin usfx] run --sample ci --out $out >@ stdout 2>@ stderr
+            file delete -force $out $stamp $out.log
+            # What the command prints goes to the test log and to OUT.log (flow-cli-1).
+            exec tclsh [file join $::usfx_root bin usfx] run --sample ci --out $out 2>@ stderr | tee $out.log >@ stdout
             set fh [open $stamp w]
             puts $fh $session
             close $fh

@@ -667,16 +667,14 @@ proc ::usfx::flow::figures {job study arr lgate written} {
 #            Liberty and that SPEF alone against the study's run of the same fold (study
 #            spef_folds: the view's factor, victim slew and edge), within the path gate.
 #            Pure.
-#   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals), left (nets
-#              not to judge).
+#   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals, every net).
 #   Result: list of the entries outside the gate, each one line naming the view, net,
 #           edge, both delays and the error; empty when every net carries its fold.
-proc ::usfx::flow::carried {job study spef {left {}}} {
+proc ::usfx::flow::carried {job study spef} {
     set g [dict get $job gates path_delay_pct]
     set out {}
     foreach f [dict get $study spef_folds] {
         dict with f {}
-        if {[list $driver $length_um] in $left} continue
         set a [dict get $spef $triple $driver $length_um ${triple}_$edge]
         set w [::usfx::fit::within_pct $a $fold_ps $g]
         if {![dict get $w pass]} {

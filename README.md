@@ -61,14 +61,13 @@ delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold
 the pulse width at 500 ps), so they also write the models; its points are points of the full
 matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
 compares both with samples/. Measured here (2026-12-17, the kit's discrete models, cells
-with R, C and sa/sb): the full matrix (`bin/usfx run`, 2589 coupled points, the Liberty's
-eight cells on the kit's 7 x 7 points) takes 21.5 minutes on 6 workers of an 8-core machine
-(73 CPU-minutes; 16 minutes on 7 workers and 57 CPU-minutes with the combined models and
-capacitance-only cells); the CI sample's job 4.9 minutes on 7 workers (18 CPU-minutes);
-`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 18.6, 16.7 and 18.1 minutes (855
-tests; the CI sample's job, 12.5 minutes of it, runs once and every test file shares it;
-13.8 minutes before). This shared machine's speed varies: the same stages ran 50% slower in
-one hour than in the one before, so the 20-minute budget has little margin.
+with R, C and sa/sb, the accuracy gates in the job): the full matrix (`bin/usfx run`, 2589
+coupled points, the Liberty's eight cells on the kit's 7 x 7 points) takes 20.7 minutes on 6
+workers of an 8-core machine (70 CPU-minutes); the CI sample's job 4.4 minutes on 7 workers
+(16 CPU-minutes); `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 16.4
+minutes at 29d45e5 (862 tests) and 17.9 minutes at 1383242 (863 tests; the CI sample's job
+runs once and every test file shares it). This shared machine's speed varies: the same stages
+ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
 Other commands:
 

@@ -351,7 +351,8 @@ proc ::usfx::report::written_text {r} {
     if {[dict exists $r files liberty]} {
         append out "  [file tail [dict get $r files liberty]]: [llength [dict get $lib cells]] of $nc cells\n"
     }
-    set fnames {spef_max usfx_pin_nets_max.spef spef_min usfx_pin_nets_min.spef sdf usfx_pin_nets.sdf hold_delays hold_delays.csv}
+    # Each file that models the pin nets, by its name (the run folder's candidates hold them all).
+    set fnames [dict map {f nets} [dict get $r written] {file tail [dict get $r candidates $f]}]
     dict for {f name} $fnames {
         if {[dict exists $r files $f]} {
             append out "  $name: [llength [dict get $r written $f]] of $n nets\n"

@@ -5,8 +5,9 @@
 # Everything here reads the job under test through ::job (tests/common.tcl): its result
 # dict and the files it wrote. The net models are read from the run folder's candidates
 # (run/candidates: every net in every file, before the accuracy gates leave any out);
-# flow.test (flow-written-2) shows that each written file carries those same nets' entries. A test file that checks another result (faults.test: a
-# study with a planted fault) sets ::usfx_job to it before the first call.
+# flow.test (flow-written-2) shows that each written file carries those same nets' entries.
+# faults.test uses the decks and runner here on rows of its own (the study stage of a copy
+# of the code with a planted fault) and sets ::indep::results to its runs.
 namespace eval ::indep {
     variable failed_before $::tcltest::numTests(Failed)
     # The tt corner of the job (Liberty PVT tt_025C_1v80): supply and temperature.

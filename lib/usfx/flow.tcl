@@ -179,12 +179,19 @@ proc ::usfx::flow::voltage_map {cells vdd_v} {
 # usfx::flow::liberty_dict --
 #   Purpose: characterise the cells of the Liberty on their extracted netlists, on the
 #            kit's index points (or the job's subset of them), and assemble the library dict.
-proc ::usfx::flow::liberty_dict {kit job th cells dir workers} {
+#   Arguments: kit, job, th (thresholds), cells (usfx::flow::cells), dir, workers, names
+#              (the cells to characterise, in the Liberty's order; empty: every cell of
+#              the Liberty, usfx::flow::liberty_cells).
+proc ::usfx::flow::liberty_dict {kit job th cells dir workers {names {}}} {
     set corner [dict get $job corner_settings]
     set lib [dict get $kit library]
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
+    set all [::usfx::flow::liberty_cells $job]
+    foreach c $names {
+        if {$c ni $all} { ::usfx::fail ARGS "liberty_dict: $c is not a cell of the Liberty ([join $all {, }])" }
+    }
     set out {}
-    foreach c [::usfx::flow::liberty_cells $job] {
+    foreach c [expr {[llength $names] ? [lmap c $all {expr {$c in $names ? $c : [continue]}}] : $all}] {
         set e [dict get $cells $c]
         lappend out [::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] \
             -dc_netlist [dict get $e lvs_netlist] -cell $c \

@@ -124,6 +124,20 @@ proc ::usfx::study::classify {job p m} {
 
 # ---------------------------------------------------------------- points and decks
 
+# usfx::study::aggressor_edge --
+#   Purpose: the edge the aggressor makes while the victim makes the given edge: the
+#            victim's own edge when they switch in the same direction, the other edge
+#            when in the opposite; the one place a direction becomes an edge (the decks
+#            drive it, the measurements read it). Pure.
+proc ::usfx::study::aggressor_edge {edge direction} {
+    ::usfx::oneof "point edge" $edge {rise fall}
+    switch -- $direction {
+        same     { return $edge }
+        opposite { return [expr {$edge eq "rise" ? "fall" : "rise"}] }
+        default  { ::usfx::fail ARGS "point direction \"$direction\": the aggressor makes no edge" }
+    }
+}
+
 # usfx::study::pt --
 #   Purpose: make a point dict with its keys in the one fixed order (points are dict keys).
 proc ::usfx::study::pt {driver mode len vs as off edge dir sf} {
@@ -238,10 +252,9 @@ proc ::usfx::study::deck_params {ctx p} {
         ::usfx::fail ARGS "point [::usfx::study::name $p]: not a point of the [dict get $ctx driver] net deck"
     }
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] vf vt
-    switch -- [dict get $p direction] {
-        opposite { lassign [list $vt $vf] af at }
-        same     { lassign [list $vf $vt] af at }
-        quiet    { lassign {0 0} af at }
+    lassign {0 0} af at
+    if {[dict get $p direction] ne "quiet"} {
+        lassign [expr {[aggressor_edge $edge [dict get $p direction]] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] af at
     }
     set sf [dict get $p sf]
     if {[dict get $p mode] eq "folded" && $sf <= -[dict get $ctx perunit cg_ff_per_um] / [dict get $ctx perunit cc_ff_per_um]} {
@@ -429,7 +442,7 @@ proc ::usfx::study::measure_point {ctx p w} {
         far_t50_ps [expr {[dict get $v last_ps] - $tin}] \
         far_slew_ps [::usfx::measure::slew $t $far $vdd $th $edge last "$what victim receiver pin"]]
     if {[dict get $p direction] ne "quiet"} {
-        set aedge [expr {([dict get $p direction] eq "same") == ($edge eq "rise") ? "rise" : "fall"}]
+        set aedge [::usfx::study::aggressor_edge $edge [dict get $p direction]]
         set La [::usfx::measure::levels $vdd $th $aedge]
         set ain [dict get $w ain]
         set afar [dict get $w [dict get $ctx afar]]

@@ -181,11 +181,17 @@ Liberty (the CI sample's, and the committed full one at points the CI sample doe
 with independent ngspice runs of its own decks on the same extracted netlists;
 tests/independent.test does the same for every figure of the study and every model of the
 pin nets, with its derivations, decks and runner in tests/indep.tcl. tests/faults.test
-plants the user's faults as inputs it builds (an altered study, deck or netlist; the flow
-has no fault branch) and proves each is caught on the affected nets by a value outside its
-tolerance and not on another driver's: the hold view given +3 (the models' fold check), the
-directions swapped in one driver's study and its pull-down channel length doubled (the
-independent replay of its rows).
+runs the planted faults of tests/faults/list.tcl, the study's four and CI's four (the flow
+has no fault branch). A fault in Usfx's code is a patch in tests/faults/ (Cc in pF, the hold
+view given +3, same and opposite direction swapped, rise and fall swapped on one arc, a pin
+capacitance unit off by 1000, a wrong timing sense on one arc), applied to a copy of the
+code; an input fault is a copy of one of the CI sample's own extracted netlists with channel
+lengths doubled (isobufsrc_1's pull-down, clkinvkapwr_1's one nfet). The copy runs the stage
+the fault reaches on the CI sample's result (tests/faults/stage.tcl), and each fault must
+be caught by a value outside its check's tolerance on the arcs or nets it moves (the
+independent replay of tests/indep.tcl, the models' fold check, or libcheck), while a
+control of the same run and every value of the unpatched copy stay within; the file prints
+the list with each fault's verdict.
 
 ## Results
 

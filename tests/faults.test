@@ -526,10 +526,11 @@ test faults-base-study {the unpatched copy's study stage gives the job's own val
 # The input fault pulldown_long: isobufsrc_1 is X = A & !SLEEP, an inverter (X1, X4: A to
 # a_74_47) and a NOR of a_74_47 and SLEEP; its pull-down is the two nfets from X to VGND,
 # X3 (gate SLEEP) and X5 (gate a_74_47). With their channel length doubled each conducts
-# about half as much and X falls later (measured on the CI sample: the falling delays
-# +7.9% to +18.7%). The rising delays move too (+3.1% to +10.5%): X5's gate is twice as
-# large, so a_74_47, whose fall (A rising, through X4) turns the pull-up X0 on, falls later.
-# inputiso1p_1's net, run in the same stage on its own netlist, is the control.
+# about half as much and X falls later: the falling delays +7.9% to +18.7% (printed by this
+# file, its "faults:" lines, on the CI sample at f835322). The rising delays move too,
+# +3.1% to +10.5%: X5's gate is twice as large, so a_74_47, whose fall (A rising, through
+# X4) turns the pull-up X0 on, falls later. inputiso1p_1's net, run in the same stage on its
+# own netlist, is the control.
 foreach name {cc_pf directions_swapped pulldown_long} {
     test faults-$name "the study's fault $name: [dict get $::faults_list $name caught] outside the replay's tolerance; [dict get $::faults_list $name control] within" -constraints sim -body {
         set keys [dict create rows [::faults::rows] netlists {}]
@@ -580,11 +581,12 @@ test faults-base-liberty {the unpatched copy's Liberty (stage liberty) agrees wi
 
 # The input fault one_long: X1 is clkinvkapwr_1's only nfet, Y's pull-down (drain Y, gate
 # A, source VGND). With its channel length doubled it conducts about half as much, so Y
-# falls later: cell_fall and fall_transition of A->Y at both points libcheck checks
-# (measured on the CI sample: +32% to +36%), the entries it must be caught on. Its gate is
-# twice as large too, so A's pin capacitance rises (+6% to +11%) and at the smallest load Y
-# rises 3.3% later: reported with their values, not required. isobufsrc_1, characterised
-# in the same charlib run on its own netlist, is the control.
+# falls later: cell_fall and fall_transition of A->Y, +32% to +36% at both points libcheck
+# checks (printed by this file, its "faults:" lines, on the CI sample at f835322), the
+# entries it must be caught on. Its gate is twice as large too, so A's pin capacitance
+# rises (+6% to +11%) and at the smallest load Y rises 3.3% later: reported with their
+# values, not required. isobufsrc_1, characterised in the same charlib run on its own
+# netlist, is the control.
 foreach name {rise_fall_swapped unit_1000 timing_sense one_long} {
     test faults-$name "CI's fault $name: [dict get $::faults_list $name caught] outside libcheck's tolerance; [dict get $::faults_list $name control] within" -constraints sim -body {
         ::faults::brief [::faults::judge $name [::faults::libcheck_items [dict get $::faults::targets $name]] $::faults::base_items]

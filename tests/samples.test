@@ -288,6 +288,8 @@ test samples-liberty-5 {OpenSTA reads the committed full Liberty with no error o
     set y [usfx::sta::yosys_map -dir [file join $d yosys] -liberty [list $::full_lib] \
         -design [list [file join $::usfx_root designs andnot_or_latch.v]] -top andnot_or_latch]
     lsort [dict keys [dict get $y cells]]
+} -cleanup {
+    file delete -force [file join $::usfx_root build tests-tmp samples-sta]
 } -result {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_isobufsrc_1}
 
 test samples-compare-1 {the comparison sees a changed number and a changed word} -body {
@@ -408,6 +410,8 @@ test samples-models-1 {the full matrix's models hold the pin nets of the matrix 
     usfx::sta::read_check -dir $d -liberty [list $::full_lib] -verilog [file join $dir usfx_pin_nets.v] \
         -top usfx_pin_nets -spef [file join $dir usfx_pin_nets_max.spef] -sdf [file join $dir usfx_pin_nets.sdf]
     list [llength $nets] $in [file exists [file join $dir usfx_pin_nets_min.spef]]
+} -cleanup {
+    file delete -force [file join $::usfx_root build tests-tmp samples-models]
 } -result {10 {6 10} 0}
 
 test samples-models-2 {the full matrix's models against the coupled extremes (report section 9): every net, edge and side the SDF carries is within 10% (the SDF and OpenSTA with it); every net a SPEF carries is within 10% on OpenSTA with it alone, and every net left out of it is past 10% on one edge or named in section 11 for its held-out check} -body {

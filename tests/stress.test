@@ -94,7 +94,12 @@ test stress-missing-1 {a transistor line without sa or without sb is named; R, C
 proc gds_sasb {cell} {
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} { error "PYTHON_EXE is not set" }
     set err [file join [tcltest::temporaryDirectory] sasb-$cell.err]
-    set out [exec $::env(PYTHON_EXE) [file join $::usfx_root tests sasb_gds.py] $cell 2> $err]
+    set rc [catch {exec $::env(PYTHON_EXE) [file join $::usfx_root tests sasb_gds.py] $cell 2> $err} out]
+    set fh [open $err]
+    set said [string trim [read $fh]]
+    close $fh
+    file delete $err
+    if {$rc} { error "sasb_gds.py $cell: $out $said" }
     set rows {}
     foreach line [split $out \n] {
         if {[string match #* $line] || [string trim $line] eq ""} continue

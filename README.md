@@ -65,8 +65,9 @@ with R, C and sa/sb, the accuracy gates in the job): the full matrix (`bin/usfx 
 coupled points, the Liberty's eight cells on the kit's 7 x 7 points) takes 20.7 minutes on 6
 workers of an 8-core machine (70 CPU-minutes); the CI sample's job 4.4 minutes on 7 workers
 (16 CPU-minutes); `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 16.4
-minutes at 29d45e5 (862 tests) and 17.9 minutes at 1383242 (863 tests; the CI sample's job
-runs once and every test file shares it). This shared machine's speed varies: the same stages
+minutes at 29d45e5 (862 tests), 17.9 minutes at 1383242 (863 tests) and 14.5 minutes at
+f835322 (874 tests, the planted faults run as patches on a copy of the code; the CI
+sample's job runs once and every test file shares it). This shared machine's speed varies: the same stages
 ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
 Other commands:

@@ -361,7 +361,7 @@ test faults-list-1 {the fixed list: the study's four and CI's four, each a patch
     set bad
 } -result {}
 
-test faults-list-2 {every patch applies to the code as it is, exactly (no fuzz, no offset), and changes only lib/} -constraints patch -body {
+test faults-list-2 {every patch applies to the code as it is, exactly (no fuzz, no offset), and changes one file of lib/usfx} -constraints patch -body {
     set bad {}
     dict for {n f} $::faults_list {
         if {[dict get $f kind] ne "patch"} continue

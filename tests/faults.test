@@ -80,6 +80,14 @@ proc ::faults::copy {name patch} {
     return $root
 }
 
+# A file's text.
+proc ::faults::text {path} {
+    set fh [open $path]
+    set t [read $fh]
+    close $fh
+    return $t
+}
+
 # The copy of a fault (cached): the unpatched copy for an input fault.
 proc ::faults::copy_of {name} {
     variable copies
@@ -135,7 +143,10 @@ proc ::faults::lengthen {path out select outpin name} {
         if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s} $line -> inst d g s b model]} {
             set node [format {^%s(\.\S+)?$} $outpin]
             switch -- [lindex $select 0] {
-                pulldown { set hit [expr {[string match *nfet* $model] && ([regexp $node $d] || [regexp $node $s])}] }
+                pulldown {
+                    if {$outpin eq ""} { error "lengthen: $path: a pulldown selection needs the output pin" }
+                    set hit [expr {[string match *nfet* $model] && ([regexp $node $d] || [regexp $node $s])}]
+                }
                 one      { set hit [expr {$inst eq [lindex $select 1]}] }
                 default  { error "lengthen: no selection [lindex $select 0]" }
             }
@@ -163,8 +174,8 @@ proc ::faults::netlist {name} {
         set n [dict get $::faults_list $name netlist]
         set cell [dict get $n cell]
         set src [dict get [::job] cells $cell netlist]
+        # The output pin whose pull-down a pulldown selection lengthens (a study driver's).
         set role [expr {[dict exists $::usfx::study::roles $cell] ? [dict get $::usfx::study::roles $cell output] : ""}]
-        if {$role eq ""} { set role [lindex [dict get [::job] cells $cell ports] end] }
         set netlists($name) [dict merge [dict create cell $cell] \
             [::faults::lengthen $src [file join $::faults::dir netlists $name [file tail $src]] \
                 [dict get $n select] $role $name]]
@@ -369,7 +380,7 @@ test faults-list-2 {every patch applies to the code as it is, exactly (no fuzz, 
         set changed {}
         foreach path [glob -nocomplain -directory [file join $root lib usfx] *.tcl] {
             set rel [file join lib usfx [file tail $path]]
-            if {[exec cat $path] ne [exec cat [file join $::usfx_root $rel]]} { lappend changed $rel }
+            if {[::faults::text $path] ne [::faults::text [file join $::usfx_root $rel]]} { lappend changed $rel }
         }
         if {[llength $changed] != 1} { lappend bad "$n: changes {$changed}" }
     }

@@ -126,8 +126,8 @@ proc stage_charlib {R I} {
 }
 
 if {[catch {
-    set R [read_dict [dict get [read_dict $in] result]]
     set I [read_dict $in]
+    set R [read_dict [dict get $I result]]
     set res [stage_$stage $R $I]
     set fh [open $out w]
     puts $fh $res

@@ -405,5 +405,118 @@ test liberty-pg-yosys-1 {Yosys reads the power-pin library (read_liberty -lib) w
     list $rc $out [regexp -nocase {error|warning} [read_text $log]]
 } -result {0 {} 0}
 
+# --- Noise immunity tables (usfx::receiver's curve) on an input pin ----------------------
+
+# The power-pin library with noise immunity tables on the latch's D (cell 1, pin 0): low
+# at five widths, high at four (its narrowest width had no finite point).
+set ::noise_tabs {low {widths_ps {100 250 500 1000 2000} heights_v {1.68 1.11 0.967 0.893 0.854}}
+    high {widths_ps {250 500 1000 2000} heights_v {1.726 1.2 1.06 1.005}}}
+proc noise_case {{tabs {}}} {
+    if {$tabs eq ""} { set tabs $::noise_tabs }
+    set_pin [pg_case] 1 0 noise_immunity $tabs
+}
+# A Liberty text without its noise groups: every group that opens on a line
+# noise_lut_template (...) { or noise_immunity_SIDE (...) {, up to its closing brace.
+proc strip_noise {text} {
+    set out {}
+    set close ""
+    foreach line [split $text \n] {
+        if {$close ne ""} {
+            if {$line eq $close} { set close "" }
+            continue
+        }
+        if {[regexp {^(\s*)noise_(lut_template|immunity_(low|high)) \(} $line -> pad]} {
+            set close "$pad\}"
+            continue
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+test liberty-noise-1 {noise immunity tables: in the pin after its timing groups, widths in ns, heights in V; templates after the lu_table_templates} -body {
+    set t [usfx::liberty::text [noise_case]]
+    # The expected text with < and > for the braces (a Tcl word holds only balanced ones).
+    set low [string map {< \{ > \}} {            noise_immunity_low ("noise_template_5") <
+                index_1 ("0.1000000, 0.2500000, 0.5000000, 1.0000000, 2.0000000");
+                values ("1.6800000, 1.1100000, 0.9670000, 0.8930000, 0.8540000");
+            >
+            noise_immunity_high ("noise_template_4") <
+                index_1 ("0.2500000, 0.5000000, 1.0000000, 2.0000000");
+                values ("1.7260000, 1.2000000, 1.0600000, 1.0050000");
+            >
+        >
+        pin ("SLEEP_B") <}]
+    set tpl [string map {< \{ > \}} {    noise_lut_template ("noise_template_4") <
+        variable_1 : input_noise_width;
+        index_1 ("1, 2, 3, 4");
+    >
+    noise_lut_template ("noise_template_5") <
+        variable_1 : input_noise_width;
+        index_1 ("1, 2, 3, 4, 5");
+    >
+    cell ("usfx_clkbufkapwr_1") <}]
+    set d [string first {pin ("D")} $t]
+    set dt [string range $t $d end]
+    list [expr {[string first $low $t] > $d}] \
+        [expr {[string last "timing () \{" [string range $dt 0 [string first noise_immunity_low $dt]]] > 0}] \
+        [expr {[string first $tpl $t] > [string last lu_table_template $t]}] \
+        [regexp -all {noise_lut_template} $t] [regexp -all {noise_immunity_} $t]
+} -result {1 1 1 2 2}
+
+test liberty-noise-2 {a pin without noise_immunity is written as before: the tables only add their groups} -body {
+    expr {[strip_noise [usfx::liberty::text [noise_case]]] eq [usfx::liberty::text [pg_case]]}
+} -result 1
+
+test liberty-noise-3 {one side alone: its group and its one template} -body {
+    set t [usfx::liberty::text [noise_case {high {widths_ps {500 1000} heights_v {1.2 1.06}}}]]
+    list [regexp -all {noise_immunity_low} $t] [regexp -all {noise_immunity_high \("noise_template_2"\)} $t] \
+        [regexp -all {noise_lut_template \("noise_template_2"\)} $t] [regexp -all {noise_lut_template} $t]
+} -result {0 1 1 1}
+
+test liberty-noise-bad-1 {noise_immunity on an output pin, an unknown side or key, an empty dict are refused} -body {
+    set out {}
+    foreach {pin tabs} {
+        2 {low {widths_ps {100} heights_v {1.6}}}
+        0 {mid {widths_ps {100} heights_v {1.6}}}
+        0 {low {widths_ps {100} heights_v {1.6} unit V}}
+        0 {}
+    } {
+        catch {usfx::liberty::text [set_pin [pg_case] 1 $pin noise_immunity $tabs]} msg opts
+        lappend out [list [dict get $opts -errorcode] $msg]
+    }
+    set out
+} -result {{{USFX LIBERTY} {liberty: cell usfx_inputisolatch_1 pin Q: noise_immunity belongs on an input pin}} {{USFX LIBERTY} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity: unknown key mid (allowed: low, high)}} {{USFX LIBERTY} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity low: unknown key unit (allowed: widths_ps, heights_v)}} {{USFX LIBERTY} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity: not a dict of low and/or high tables}}}
+
+test liberty-noise-bad-2 {widths not increasing or empty, heights not finite or of another count are refused} -body {
+    set out {}
+    foreach tabs {
+        {low {widths_ps {250 100} heights_v {1.1 1.6}}}
+        {low {widths_ps {} heights_v {}}}
+        {high {widths_ps {100 250} heights_v {1.6 nan}}}
+        {high {widths_ps {100 250} heights_v {1.6}}}
+        {high {heights_v {1.6}}}
+    } {
+        catch {usfx::liberty::text [noise_case $tabs]} msg
+        lappend out $msg
+    }
+    set out
+} -result {{liberty: cell usfx_inputisolatch_1 pin D noise_immunity low index_1: index not strictly increasing at 100} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity low index_1: empty index} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity high height 2: not a finite number: "nan"} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity high: 1 heights, index_1 has 2 widths} {liberty: cell usfx_inputisolatch_1 pin D noise_immunity high has no widths_ps}}
+
+test liberty-noise-sta-1 {OpenSTA reads the library with noise immunity tables, no error or warning} -constraints sta -body {
+    set lib [usfx::liberty::write_file [file join $::scratch lib_noise.lib] [noise_case]]
+    set r [usfx::sta::read_check -dir [file join $::scratch sta_noise] -liberty [list $lib] \
+               -verilog [file join $::usfx_root tests cases lib_pg.v] -top pg_case \
+               -commands {report_lib_cell usfx_pg_tt_025C_1v80/usfx_inputisolatch_1}]
+    list [regexp {D -> Q\n  Latch D to Q} [dict get $r text]] [regexp -nocase {error|warning} [dict get $r text]]
+} -result {1 0}
+
+test liberty-noise-yosys-1 {Yosys reads the library with noise immunity tables (read_liberty -lib) without error or warning} -constraints yosys -body {
+    set lib [usfx::liberty::write_file [file join $::scratch lib_noise_yosys.lib] [noise_case]]
+    set log [file join $::scratch yosys_noise.log]
+    set rc [catch {exec yosys -q -l $log -p "read_liberty -lib $lib" 2>@1} out]
+    list $rc $out [regexp -nocase {error|warning} [read_text $log]]
+} -result {0 {} 0}
+
 file delete -force $::scratch
 cleanupTests

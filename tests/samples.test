@@ -39,10 +39,10 @@ test samples-ci-files {samples/ci holds the CI sample's written models, tables a
         expr {[string match *.png $f] ? [continue] : [file tail $f]}
     }]]
     list $wrote [expr {$wrote eq [lsort [lmap f [glob -directory [file join $::usfx_root samples ci] *] {file tail $f}]]}]
-} -result {{points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
+} -result {{glitch.csv glitch_holders.csv points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
 
 foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
-              usfx_pin_nets.sdf points.csv switch_factors.csv report.txt} {
+              usfx_pin_nets.sdf points.csv switch_factors.csv report.txt glitch.csv glitch_holders.csv} {
     test samples-ci-$name "the CI sample writes samples/ci/$name again" -body {
         samecontent [readfile [file join [dict get $J out] $name]] \
             [readfile [file join $::usfx_root samples ci $name]]
@@ -111,6 +111,39 @@ test samples-matrix-3 {samples/ holds the full matrix: every driver at two lengt
     dict for {n -} $nets { dict incr per [lindex $n 0] }
     list [dict keys $per] [lsort -unique [dict values $per]] [lsort [dict keys $pairs]]
 } -result {{lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} 2 {{150.0 100.0} {400.0 20.0} {400.0 300.0} {50.0 20.0} {50.0 300.0}}}
+
+# The glitch runs of the CI sample are runs of the full matrix: each row of its glitch.csv
+# (net, holder, level, aggressor slew) is a row of samples/glitch.csv with the same peaks
+# and aggressor edge, and each holder's reference runs are the full matrix's.
+proc keyed {path keys} {
+    set out [dict create]
+    foreach r [::csv_list $path] { dict set out [lmap k $keys {dict get $r $k}] $r }
+    return $out
+}
+proc same_cols {sample full cols what} {
+    dict for {k r} $sample {
+        if {![dict exists $full $k]} { return "$what $k is not one of the full matrix's" }
+        foreach col $cols {
+            set a [dict get $r $col]
+            set b [dict get $full $k $col]
+            if {[string is double -strict $a] && [string is double -strict $b]} {
+                if {abs($a - $b) > max(1e-4, 1e-3 * abs($b))} { return "$what $k: $col $a != $b" }
+            } elseif {$a ne $b} {
+                return "$what $k: $col \"$a\" != \"$b\""
+            }
+        }
+    }
+    return ""
+}
+test samples-matrix-glitch-1 {every glitch run of the CI sample, and every reference run of its holders, is one of the full matrix's with the same peaks (within 0.1 mV or 0.1%) and aggressor edge} -body {
+    set gk {driver length_um holder level aggressor_slew_ps}
+    set hk {holder level length_um}
+    list [same_cols [keyed [dict get $J files glitch] $gk] [keyed [file join $::usfx_root samples glitch.csv] $gk] \
+              {aslew_wire_ps peak_v worst_node worst_peak_v verdict} "glitch row"] \
+        [same_cols [keyed [dict get $J files glitch_holders] $hk] [keyed [file join $::usfx_root samples glitch_holders.csv] $hk] \
+              {aslew_wire_ps peak_v r_hold_ohm} "holder run"] \
+        [same_cols [dict create {a 1} {peak_v 0.5002}] [dict create {a 1} {peak_v 0.5}] peak_v t]
+} -result {{} {} {t a 1: peak_v 0.5002 != 0.5}}
 
 # The CI sample characterises a fixed subset of the Liberty's points (config ci_sample
 # liberty_grid): every value it writes must be the full matrix's committed Liberty's value

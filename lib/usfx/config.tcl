@@ -108,8 +108,36 @@ namespace eval ::usfx::config {
         refine_points 3
         fold_factors {-0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
         fit_resolution 0.001
+        glitch_drivers all
+        glitch_bleeder_nets all
+        glitch_ref_um {100 300 900}
+        glitch_settle_ps_per_ff 30
+        fix_rounds 7
+        threshold_points 10
+        threshold_rounds 3
+        immunity_widths_ps {100 250 500 1000 2000}
+        immunity_slew_ps 20
+        immunity_rounds 10
     }
 
+    # Quiet victims (usfx::glitch, usfx::receiver). glitch_drivers: the drivers whose nets
+    # are run quiet, held by their own driver at 0 and at 1, the aggressor switching at
+    # every aggressor slew of the job (training and held-out); glitch_bleeder_nets: the
+    # drivers whose nets are run quiet at 0 held by the weak hold (the bleeder on the
+    # victim's driver pin, no driver), once per length; "all" is every driver of the job.
+    # glitch_ref_um: the lengths of the reference nets on which each holder's effective
+    # holding resistance is characterised (none of them a length of the matrix, so every
+    # net of a job is a check the glitch model was never tuned on).
+    # glitch_settle_ps_per_ff: how long a glitch run goes on after the aggressor's edge,
+    # per fF of the victim's load (the bleeder holds at about 7 kOhm, 7 ps per fF; every
+    # run is checked to have settled). fix_rounds: bisection rounds (runs) of the length
+    # at which a net that fails noise stays below the receiver's threshold.
+    # threshold_points, threshold_rounds: the receiver's DC transfer (D to Q, transparent),
+    # a grid of that many intervals over 0..VDD, then rounds of as many inside the
+    # interval where Q crosses VDD/2. immunity_widths_ps: the glitch widths (50% to 50%
+    # of its height) of the receiver's noise immunity curve, each bisected for the
+    # height that flips Q in immunity_rounds rounds; immunity_slew_ps: the 20-80% time of
+    # the glitch's edges.
     # The fixed sample CI runs (tests/common.tcl): every driver at one length (the first
     # fraction of the default job's rule, so its nets are nets of the full matrix) and one
     # training slew pair (both edges, both directions), with the held-out pair. Its points
@@ -119,6 +147,8 @@ namespace eval ::usfx::config {
         victim_slews_ps {400}
         aggressor_slews_ps {20}
         liberty_grid {index_1 {2 4 6 7} index_2 {3 5 7} constraint {2} mpw {2}}
+        glitch_drivers {lpflow_isobufsrc_1}
+        glitch_bleeder_nets {lpflow_clkbufkapwr_4}
     }
 }
 
@@ -204,11 +234,30 @@ proc ::usfx::config::validate {job} {
             set prev $n
         }
     }
-    foreach key {segments offsets heldout_offsets refine_rounds refine_points length_sweep_points} {
+    foreach key {glitch_drivers glitch_bleeder_nets} {
+        if {[set $key] eq "all"} continue
+        if {![llength [set $key]]} { ::usfx::fail ARGS "job: $key is empty (all, or drivers of the job)" }
+        foreach d [set $key] {
+            if {$d ni $drivers} { ::usfx::fail ARGS "job: $key: $d is not a driver of the job ([join $drivers {, }])" }
+        }
+    }
+    foreach key {glitch_ref_um immunity_widths_ps} {
+        if {![llength [set $key]]} { ::usfx::fail ARGS "job: $key is empty" }
+        set prev 0
+        foreach v [set $key] {
+            Positive $key $v
+            if {$v <= $prev} { ::usfx::fail ARGS "job: $key: \"[set $key]\" is not increasing" }
+            set prev $v
+        }
+    }
+    if {[llength $immunity_widths_ps] < 3} {
+        ::usfx::fail ARGS "job: immunity_widths_ps: a noise immunity curve needs three widths or more, not [llength $immunity_widths_ps]"
+    }
+    foreach key {segments offsets heldout_offsets refine_rounds refine_points length_sweep_points fix_rounds threshold_points threshold_rounds immunity_rounds} {
         Count $key [set $key]
     }
     if {$offsets < 2} { ::usfx::fail ARGS "job: offsets: $offsets is below 2 (the search refines between runs)" }
-    foreach key {tstep_ps model_tstep_ps settle_base_ps settle_ps_per_ff settle_transitions vin_t50_ps fit_resolution length_factor} {
+    foreach key {tstep_ps model_tstep_ps settle_base_ps settle_ps_per_ff settle_transitions vin_t50_ps fit_resolution length_factor glitch_settle_ps_per_ff immunity_slew_ps} {
         Positive $key [set $key]
     }
     foreach key {victim_slews_ps aggressor_slews_ps heldout_victim_slews_ps heldout_aggressor_slews_ps} {

@@ -14,6 +14,8 @@ package require usfx::wire
 package require usfx::charlib
 package require usfx::liberty
 package require usfx::study
+package require usfx::glitch
+package require usfx::receiver
 package require usfx::lengths
 package require usfx::spef
 package require usfx::sdf
@@ -774,6 +776,12 @@ proc ::usfx::flow::run {args} {
     # Yosys read what is written. The study and the models' checks use the whole
     # characterisation (chard), which the models stage writes into the run folder.
     set chard [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
+    # The receiver as a noise receiver (usfx::receiver): its switching threshold from its
+    # own DC transfer and its noise immunity curve, which its D pin carries in the Liberty.
+    set rx [::usfx::receiver::characterise -kit $kit -job $job -cells $cells -thresholds $th \
+        -dir [file join $run receiver] -workers $workers]
+    set chard [::usfx::flow::with_immunity $chard [dict get $cells [dict get $job receiver] subckt] \
+        [dict get $::usfx::study::roles [dict get $job receiver] input] $rx]
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
     set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
     set files [dict create]
@@ -796,11 +804,21 @@ proc ::usfx::flow::run {args} {
     set study [::usfx::study::run $job $nets $ctxs [file join $run study] $workers]
     ::usfx::flow::check_limits $job $pu $nl $study
 
+    # Quiet victims (usfx::glitch): the job's nets held still by their drivers and by the
+    # weak hold while the aggressor switches, the glitch model held to every run, and the
+    # noise verdicts at the receiver's own threshold; the switch-factor table gains each
+    # net's worst quiet glitch and its verdict.
+    set glitch [::usfx::glitch::run -kit $kit -job $job -nets $nets -cells $cells -thresholds $th \
+        -perunit $pu -pin_cap_ff [dict get $nl pin_cap_ff] -threshold_v [dict get $rx threshold_v] \
+        -dir [file join $run glitch] -workers $workers]
+    dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch]
+
     set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
         models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
         thresholds $th perunit $pu cells $cells liberty $libd liberty_gate $lgate characterised $chard \
         yosys $ymap nets $nets \
-        limits [dict get $nl limits] study $study job $job workers $workers files $files]
+        limits [dict get $nl limits] study $study receiver $rx glitch $glitch \
+        pin_cap_ff [dict get $nl pin_cap_ff] job $job workers $workers files $files]
     return [::usfx::flow::outputs [::usfx::flow::models $R]]
 }
 
@@ -934,6 +952,171 @@ proc ::usfx::flow::modelled {job nets cells liberty} {
     return [list $kept $left]
 }
 
+# usfx::flow::with_immunity --
+#   Purpose: the library dict with the receiver's noise immunity on its input pin: the
+#            widths with a finite point of each level's curve (usfx::receiver), low for a
+#            glitch up from 0, high for one down from VDD. Pure.
+#   Arguments: libd, cell (the receiver's Liberty name), pin (its input), rx
+#              (usfx::receiver::characterise's dict).
+proc ::usfx::flow::with_immunity {libd cell pin rx} {
+    set tabs [dict create]
+    foreach {level side} {0 low 1 high} {
+        set ws {}
+        set hs {}
+        foreach p [dict get $rx immunity] {
+            if {[dict get $p level] != $level || ![dict get $p flips]} continue
+            lappend ws [dict get $p width_ps]
+            lappend hs [dict get $p height_v]
+        }
+        if {[llength $ws]} { dict set tabs $side [dict create widths_ps $ws heights_v $hs] }
+    }
+    if {![dict size $tabs]} { return $libd }
+    set found 0
+    dict set libd cells [lmap c [dict get $libd cells] {
+        if {[dict get $c name] eq $cell} {
+            dict set c pins [lmap p [dict get $c pins] {
+                if {[dict get $p name] eq $pin} { dict set p noise_immunity $tabs; incr found }
+                set p
+            }]
+        }
+        set c
+    }]
+    if {!$found} { ::usfx::fail ARGS "library has no pin $cell/$pin for the noise immunity" }
+    return $libd
+}
+
+# usfx::flow::with_noise --
+#   Purpose: the switch-factor table with each net's worst quiet glitch held by its own
+#            driver (glitch_peak_v: the largest receiver-pin deviation over both quiet
+#            levels and every aggressor slew) and its noise verdict (noise: fail when any
+#            of those runs crosses the receiver's threshold, else pass; both empty for a
+#            net the job ran no glitch on). Pure.
+proc ::usfx::flow::with_noise {table glitch} {
+    lmap x $table {
+        set pk ""
+        set v ""
+        foreach r [dict get $glitch rows] {
+            if {[dict get $r driver] ne [dict get $x driver] || [dict get $r length_um] != [dict get $x length_um]
+                || [dict get $r holder] ne [dict get $x driver]} continue
+            if {$pk eq "" || [dict get $r peak_v] > $pk} { set pk [dict get $r peak_v] }
+            if {$v ne "fail"} { set v [dict get $r verdict] }
+        }
+        dict set x glitch_peak_v $pk
+        dict set x noise $v
+        set x
+    }
+}
+
+# usfx::flow::glitch_judge --
+#   Purpose: the glitch gate on the rows (usfx::glitch's model against the simulated peak
+#            at the worst wire node, within the job's gates.glitch_peak_mv): a net,
+#            holder and level whose model misses at any aggressor slew is left out of
+#            glitch.csv, with its worst error. Pure.
+#   Arguments: job, glitch (usfx::glitch::run's dict).
+#   Result: list {rows-written left-out-entries} (entries as usfx::flow::left_out's, file
+#           glitch, gates glitch.peak, worst_mv).
+proc ::usfx::flow::glitch_judge {job glitch} {
+    set lim [dict get $job gates glitch_peak_mv]
+    set groups [dict create]
+    foreach r [dict get $glitch rows] {
+        dict lappend groups [list [dict get $r driver] [dict get $r length_um] [dict get $r holder] [dict get $r level]] $r
+    }
+    set keep {}
+    set left {}
+    dict for {k rows} $groups {
+        lassign $k drv len holder level
+        set worst ""
+        foreach r $rows {
+            set e [dict get $r err_mv]
+            if {$worst eq "" || abs($e) > abs([lindex $worst 0])} { set worst [list $e [dict get $r aggressor_slew_ps]] }
+        }
+        if {abs([lindex $worst 0]) <= $lim} {
+            lappend keep {*}$rows
+            continue
+        }
+        set name [dict get [::usfx::flow::names $drv $len] net]
+        lappend left [dict create id left_out.glitch.$name.[::usfx::study::short $holder].q$level kind net \
+            file glitch name "$name held by [::usfx::study::short $holder] at $level" gates glitch.peak \
+            worst_pct "" worst_mv [lindex $worst 0] \
+            detail "glitch.peak ($lim mV): the model is [format %+.1f [lindex $worst 0]] mV off the simulated peak at aggressor slew [::usfx::fmt 0 [lindex $worst 1]] ps"]
+    }
+    set rows [lmap r [dict get $glitch rows] {expr {$r in $keep ? $r : [continue]}}]
+    if {![llength $rows] && [llength [dict get $glitch rows]]} {
+        lappend left [dict create id left_out.file.glitch.csv kind file file glitch name glitch.csv \
+            gates glitch.peak worst_pct "" detail "every net is left out of it: not written"]
+    }
+    return [list $rows $left]
+}
+
+# usfx::flow::glitch_figure --
+#   Purpose: the glitch gate on what is written, as an integrator evaluates it: read
+#            glitch.csv and glitch_holders.csv back, evaluate the model of every row from
+#            the files' values (usfx::glitch::model_peak with the holder's table, the
+#            row's aggressor edge at the wire, the per-unit values and the receiver's pin
+#            capacitance) and hold it to the row's simulated peak at the worst wire node.
+#            A file with no row, or a row or table it cannot read, fails. Pure but for
+#            the reads.
+#   Result: dict pass worst_pct ("") worst_mv detail limit spec.
+proc ::usfx::flow::glitch_figure {job pu pin_cap_ff th gfile hfile} {
+    set lim [dict get $job gates glitch_peak_mv]
+    set vdd [dict get $job corner_settings vdd_v]
+    set out [dict create pass 0 worst_pct "" worst_mv "" detail "" limit "$lim mV" spec gate.glitch_peak_mv]
+    set tables [dict create]
+    foreach h [::usfx::flow::read_csv $hfile] {
+        dict lappend tables [list [dict get $h holder] [dict get $h level]] [list [dict get $h peak_v] [dict get $h r_hold_ohm]]
+    }
+    set rows [::usfx::flow::read_csv $gfile]
+    if {![llength $rows]} { dict set out detail "no row in [file tail $gfile]"; return $out }
+    set worst ""
+    set bad {}
+    foreach r $rows {
+        set k [list [dict get $r holder] [dict get $r level]]
+        if {![dict exists $tables $k]} {
+            dict set out detail "[file tail $hfile] has no table for [dict get $r holder] at level [dict get $r level]"
+            return $out
+        }
+        set m [::usfx::glitch::model_peak $vdd [::usfx::glitch::net_rc $pu [dict get $r length_um] $pin_cap_ff] \
+            [lsort -real -index 0 [dict get $tables $k]] [::usfx::glitch::edge_ps $th [dict get $r aslew_wire_ps]]]
+        set e [expr {1000.0 * ($m - [dict get $r worst_peak_v])}]
+        if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+        if {abs($e) > $lim} {
+            lappend bad "[dict get $r driver] [dict get $r length_um] um [dict get $r holder] q[dict get $r level] [dict get $r aggressor_slew_ps] ps: [format %+.1f $e] mV"
+        }
+    }
+    dict set out worst_mv $worst
+    dict set out pass [expr {![llength $bad]}]
+    dict set out detail [expr {[llength $bad] ? [join $bad {; }] : "[llength $rows] rows, worst [format %+.1f $worst] mV"}]
+    return $out
+}
+
+# usfx::flow::read_csv --
+#   Purpose: a CSV file Usfx wrote as a list of row dicts; every cell of a numeric
+#            column must be a number. {USFX MODEL} naming the file and line otherwise.
+proc ::usfx::flow::read_csv {path} {
+    if {[catch {open $path} fh]} { ::usfx::fail MODEL "cannot read [file tail $path]" }
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set head [split [lindex $lines 0] ,]
+    set out {}
+    set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $head]} {
+            ::usfx::fail MODEL "[file tail $path] line $n: [llength $cells] cells, the header has [llength $head]"
+        }
+        set d [dict create]
+        foreach k $head v $cells {
+            if {[regexp {_(v|ps|um|ohm|mv)$} $k] && ![::usfx::finite $v]} {
+                ::usfx::fail MODEL "[file tail $path] line $n: $k \"$v\" is not a number"
+            }
+            dict set d $k $v
+        }
+        lappend out $d
+    }
+    return $out
+}
+
 # usfx::flow::models --
 #   Purpose: the models stage, with its accuracy gates. First every net's models are
 #            written into the run folder (run/candidates: the whole characterisation as
@@ -979,6 +1162,20 @@ proc ::usfx::flow::models {R} {
         set warr [::usfx::flow::arrivals [file join $run sta_written] $lib $wf $carry $job]
     }
     set figs [::usfx::flow::figures $job $study $warr [dict get $R liberty_gate] $carry]
+    # The glitch model: every row into the candidates, the rows whose model meets the gate
+    # into the results; the written files are read back and the model evaluated from them
+    # as an integrator would (usfx::flow::glitch_figure).
+    set gl [dict get $R glitch]
+    dict set cf glitch [::usfx::report::write_glitch [file join $cdir glitch.csv] [dict get $gl rows]]
+    dict set cf glitch_holders [::usfx::report::write_holders [file join $cdir glitch_holders.csv] [dict get $gl holders]]
+    lassign [::usfx::flow::glitch_judge $job $gl] grows gleft
+    set left [concat $left $gleft]
+    if {[llength $grows]} {
+        dict set wf glitch [::usfx::report::write_glitch [file join [dict get $R out] glitch.csv] $grows]
+        dict set wf glitch_holders [::usfx::report::write_holders [file join [dict get $R out] glitch_holders.csv] [dict get $gl holders]]
+        dict set figs glitch.peak [::usfx::flow::glitch_figure $job [dict get $R perunit] [dict get $R pin_cap_ff] \
+            [dict get $R thresholds] [dict get $wf glitch] [dict get $wf glitch_holders]]
+    }
     set bad {}
     dict for {f v} $figs {
         if {![dict get $v pass]} { lappend bad "$f ([dict get $v limit]): [dict get $v detail]" }
@@ -992,6 +1189,7 @@ proc ::usfx::flow::models {R} {
     dict set R sta_written $warr
     dict set R verdicts $verdicts
     dict set R written $carry
+    dict set R glitch_written $grows
     dict set R left_out $left
     dict set R figures $figs
     return $R

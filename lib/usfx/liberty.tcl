@@ -37,7 +37,8 @@
 #   pg_pins;
 #   input:  capacitance_ff rise_capacitance_ff fall_capacitance_ff, optional timing
 #           (constraint and min_pulse_width arcs only); a pin with no output (e.g. a
-#           bleeder's SHORT) and an input-only cell are written as given;
+#           bleeder's SHORT) and an input-only cell are written as given; optional
+#           noise_immunity (see below);
 #   output: function (Liberty expression), optional max_capacitance_ff, timing (at
 #           least one arc, except a latch state output, function IQ or IQ_N).
 # Timing dict, delay arc (timing_type combinational, combinational_rise,
@@ -54,15 +55,25 @@
 #   rise_constraint (minimum high pulse width) and fall_constraint (minimum low pulse
 #   width), each a flat list of one value per index_1 point (ps); no index_2_ps;
 #   template constraint_template_N1 (variable_1 related_pin_transition only).
+# Noise immunity (input pins only): noise_immunity is a dict low|high (at least one) ->
+#   dict widths_ps (glitch widths, ps, strictly increasing) heights_v (the smallest
+#   glitch height that flips the output at each width, V; as many as widths_ps): low is
+#   the curve of a glitch up from a low input, high of a glitch down from a high input.
+#   Written as noise_immunity_low and noise_immunity_high groups (index_1 in ns, values
+#   in V) on template noise_template_N (N widths), which the header declares as a
+#   noise_lut_template (variable_1 input_noise_width) after the lu_table_templates.
+#   A pin without the key is written as before.
 # Constraint and min_pulse_width arcs may carry violation_delay_degrade_pct (a number,
 #   percent): written in the timing group, with define(violation_delay_degrade_pct,
 #   timing, string); once in the header when any arc carries it (as the kit's Liberty).
 #
 # Order: header, define, units, thresholds, voltage_map, default_max_transition, nom_*,
-#   operating_conditions, templates; in a cell: area, cell_leakage_power,
+#   operating_conditions, templates (lu_table_template, then noise_lut_template); in a
+#   cell: area, cell_leakage_power,
 #   leakage_power groups, latch, pg_pin groups, pins; in a pin: direction, clock,
 #   capacitance trio or function, max_capacitance, max_transition,
-#   related_ground_pin, related_power_pin, timing groups; in a timing group:
+#   related_ground_pin, related_power_pin, timing groups, noise_immunity_low,
+#   noise_immunity_high; in a timing group:
 #   related_pin, timing_sense, timing_type, violation_delay_degrade_pct, tables.
 #
 # Errors: {USFX LIBERTY} naming the library, cell, pin (or pg_pin, leakage entry),
@@ -83,6 +94,7 @@ namespace eval ::usfx::liberty {
     variable power_types {primary_power backup_power}
     variable ground_types {primary_ground}
     variable connections {device_layer routing_pin}
+    variable noise_sides {low high}
 }
 
 # usfx::liberty::Get --
@@ -214,8 +226,8 @@ proc ::usfx::liberty::Table1 {kind template idx1 n1 values where indent} {
 
 # usfx::liberty::TemplateName --
 #   Purpose: name of the lu_table_template for an arc class and table size.
-#   Arguments: class (delay|constraint), n1, n2 ("" for a one-dimensional table).
-#   Result: e.g. delay_template_3x3, constraint_template_3.
+#   Arguments: class (delay|constraint|noise), n1, n2 ("" for a one-dimensional table).
+#   Result: e.g. delay_template_3x3, constraint_template_3, noise_template_5.
 proc ::usfx::liberty::TemplateName {class n1 n2} {
     if {$n2 eq ""} { return "${class}_template_${n1}" }
     return "${class}_template_${n1}x${n2}"
@@ -393,7 +405,57 @@ proc ::usfx::liberty::Pin {pdict pins cellname max_tr pgtypes haspg svar} {
         }
         append t [Timing $td $pins $name $where st]
     }
+    if {[dict exists $pdict noise_immunity]} {
+        if {$dir ne "input"} {
+            ::usfx::fail LIBERTY "liberty: $where: noise_immunity belongs on an input pin"
+        }
+        append t [NoiseImmunity [dict get $pdict noise_immunity] $where st]
+    }
     append t "        \}\n"
+    return $t
+}
+
+# usfx::liberty::NoiseImmunity --
+#   Purpose: check and write the noise immunity tables of an input pin.
+#   Arguments: ni (dict low|high -> dict widths_ps heights_v), where ("cell C pin P"),
+#              svar (state dict name in the caller, see Timing: the template is recorded).
+#   Result: text of the noise_immunity_low and noise_immunity_high groups, in that order
+#           (index_1 in ns, values in V). {USFX LIBERTY} naming where and the side for an
+#           empty or unknown side, an unknown key, an empty or not strictly increasing
+#           width index, a height that is not a finite number, or counts that differ.
+proc ::usfx::liberty::NoiseImmunity {ni where svar} {
+    variable noise_sides
+    upvar 1 $svar st
+    set w "$where noise_immunity"
+    if {![string is list $ni] || [llength $ni] % 2 || [llength $ni] == 0} {
+        ::usfx::fail LIBERTY "liberty: $w: not a dict of low and/or high tables"
+    }
+    Keys $ni $noise_sides $w
+    set t ""
+    foreach side $noise_sides {
+        if {![dict exists $ni $side]} continue
+        set tab [dict get $ni $side]
+        set ws "$w $side"
+        if {![string is list $tab] || [llength $tab] % 2} {
+            ::usfx::fail LIBERTY "liberty: $ws: \"$tab\" is not a dict"
+        }
+        Keys $tab {widths_ps heights_v} $ws
+        set widths [Get $tab widths_ps $ws]
+        set heights [Get $tab heights_v $ws]
+        set idx [Index $widths "$ws index_1" ::usfx::ps2ns]
+        if {[llength $heights] != [llength $widths]} {
+            ::usfx::fail LIBERTY "liberty: $ws: [llength $heights] heights, index_1 has [llength $widths] widths"
+        }
+        set vals {}
+        set i 0
+        foreach v $heights {
+            incr i
+            lappend vals [Num $v "$ws height $i"]
+        }
+        set tname [TemplateName noise [llength $widths] ""]
+        dict set st templates $tname [list noise [llength $widths] ""]
+        append t [Group noise_immunity_$side $tname [list index_1 $idx] [list "\"[join $vals {, }]\""] 12]
+    }
     return $t
 }
 
@@ -700,6 +762,7 @@ proc ::usfx::liberty::text {lib} {
     append t "    default_operating_conditions : \"$pvt\";\n"
     foreach tname [lsort -dictionary [dict keys $templates]] {
         lassign [dict get $templates $tname] class n1 n2
+        if {$class eq "noise"} continue
         if {$class eq "delay"} {
             set v1 input_net_transition
             set v2 total_output_net_capacitance
@@ -720,6 +783,16 @@ proc ::usfx::liberty::text {lib} {
         } else {
             append t "        index_1 (\"[join $ph1 {, }]\");\n"
         }
+        append t "    \}\n"
+    }
+    foreach tname [lsort -dictionary [dict keys $templates]] {
+        lassign [dict get $templates $tname] class n1
+        if {$class ne "noise"} continue
+        set ph1 {}
+        for {set i 1} {$i <= $n1} {incr i} { lappend ph1 $i }
+        append t "    noise_lut_template (\"$tname\") \{\n"
+        append t "        variable_1 : input_noise_width;\n"
+        append t "        index_1 (\"[join $ph1 {, }]\");\n"
         append t "    \}\n"
     }
     append t $body

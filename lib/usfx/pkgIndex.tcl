@@ -13,6 +13,7 @@ foreach {pkg file} {
     usfx::charlib  charlib.tcl
     usfx::seqchar  seqchar.tcl
     usfx::leakage  leakage.tcl
+    usfx::receiver receiver.tcl
     usfx::liberty  liberty.tcl
     usfx::spef     spef.tcl
     usfx::sdf      sdf.tcl
@@ -21,6 +22,7 @@ foreach {pkg file} {
     usfx::sta      sta.tcl
     usfx::config   config.tcl
     usfx::study    study.tcl
+    usfx::glitch   glitch.tcl
     usfx::lengths  lengths.tcl
     usfx::point    point.tcl
     usfx::flow     flow.tcl

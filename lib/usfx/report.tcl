@@ -23,6 +23,22 @@ namespace eval ::usfx::report {
         fit_rms_pct 2 fit_worst_pct 2 err_sf2_pct 2 err_sf3_pct 2 err_exact_pct 2
         worst_victim_slew_ps 1 worst_aggressor_slew_ps 1 worst_offset_ps 1
         delay_coupled_ps 2 delay_folded_ps 2 err_folded_pct 2 noise_points "" coupled_points ""
+        glitch_peak_v 4 noise ""
+    }
+    # glitch.csv: one row per net, holder, quiet level and aggressor slew (usfx::glitch):
+    # the peak at the receiver pin and at the worst wire node (deviation from the quiet
+    # rail, V), the charge-sharing bound, the glitch model and its error against the
+    # worst node (mV), the receiver's threshold, the time past it, the glitch's width at
+    # half its height, what the receiver's Q did, and the noise verdict.
+    variable glitch_columns {
+        driver "" length_um 1 holder "" level "" aggressor_slew_ps 1 aslew_wire_ps 1 peak_v 4
+        worst_node "" worst_peak_v 4 bound_v 4 model_v 4 err_mv 1 threshold_v 4 past_ps 1
+        width_ps 1 q_dev_v 4 q_flips "" verdict ""
+    }
+    # glitch_holders.csv: each holder's effective holding resistance at each reference
+    # net (usfx::glitch::characterise): the model's table, R_hold against the peak.
+    variable holder_columns {
+        holder "" level "" length_um 1 aslew_wire_ps 1 peak_v 4 r_hold_ohm 1
     }
     # hold_delays.csv: the hold view's delay model (usfx::study::hold_model), one row per
     # net, edge and training slew pair: the best coupled delay, the uncoupled one (SF=0)
@@ -88,6 +104,26 @@ proc ::usfx::report::write_hold {path rows} {
     return [::usfx::write_text $path [::usfx::report::csv $hold_columns $rows]]
 }
 
+# usfx::report::write_glitch -- write glitch.csv (rows of usfx::glitch); returns the path.
+proc ::usfx::report::write_glitch {path rows} {
+    variable glitch_columns
+    return [::usfx::write_text $path [::usfx::report::csv $glitch_columns $rows]]
+}
+
+# usfx::report::write_holders --
+#   Purpose: write glitch_holders.csv from usfx::glitch::characterise's dict (holder ->
+#            level -> rows), holders and levels in its order; returns the path.
+proc ::usfx::report::write_holders {path tables} {
+    variable holder_columns
+    set rows {}
+    dict for {h byl} $tables {
+        dict for {level rs} $byl {
+            foreach r $rs { lappend rows [dict merge [dict create holder $h level $level] $r] }
+        }
+    }
+    return [::usfx::write_text $path [::usfx::report::csv $holder_columns $rows]]
+}
+
 # usfx::report::spef_notes --
 #   Purpose: the header lines of one SPEF view: what its one factor per net is, how far
 #            that fold is from the coupled extremes per driver over the nets it carries,
@@ -148,6 +184,7 @@ proc ::usfx::report::spef_notes {job study view nets {left {}}} {
 # usfx::report::worst -- a left-out entry's worst error as text ("not measured" when
 #   no check measured one). Pure.
 proc ::usfx::report::worst {l} {
+    if {[dict exists $l worst_mv] && [dict get $l worst_mv] ne ""} { return "[format %+.1f [dict get $l worst_mv]] mV" }
     if {[dict get $l worst_pct] eq ""} { return "not measured" }
     return "[::usfx::report::signed [dict get $l worst_pct]]%"
 }
@@ -473,6 +510,124 @@ proc ::usfx::report::cells_text {libd file ycells} {
     return $out
 }
 
+# usfx::report::noise_text --
+#   Purpose: the report's section 0, noise on quiet victims (usfx::glitch, usfx::receiver):
+#            the receiver's threshold, the verdicts first (what fails noise and what the
+#            runs say would repair it), the glitch table per net, holder and level (its
+#            worst aggressor slew), the model's holder tables, the receiver's noise
+#            immunity curve, and the study's knock-back noise points beside the quiet
+#            glitch of the same net and level. Pure.
+proc ::usfx::report::noise_text {r} {
+    set job [dict get $r job]
+    set g [dict get $r glitch]
+    set rx [dict get $r receiver]
+    set vdd [dict get $job corner_settings vdd_v]
+    set th [dict get $rx threshold_v]
+    lassign [dict get $rx threshold_bracket_v] tlo thi
+    set out "0. Noise on quiet victims (glitch.csv, glitch_holders.csv; a net that fails noise fails whatever\n"
+    append out "  switch factor is assumed, so its verdict comes first)\n"
+    append out [::usfx::report::wrap "Receiver [dict get $job receiver] (transparent, SLEEP_B high): switching threshold\
+        [::usfx::fmt 4 $th] V, the D level where Q crosses VDD/2 on its own DC transfer (bracket [::usfx::fmt 4 $tlo]-[::usfx::fmt 4 $thi] V).\
+        A glitch fails noise when it crosses it at the receiver pin (up from 0, or down from VDD below it)." "  "]
+    set rows [dict get $g rows]
+    if {![llength $rows]} { return "$out  No glitch run in this job.\n\n" }
+    set worst [dict create]
+    foreach x $rows {
+        set k [list [dict get $x driver] [dict get $x length_um] [dict get $x holder] [dict get $x level]]
+        if {![dict exists $worst $k] || [dict get $x peak_v] > [dict get $worst $k peak_v]} { dict set worst $k $x }
+    }
+    set fails [dict filter $worst script {k x} {expr {[dict get $x verdict] eq "fail"}}]
+    if {![dict size $fails]} {
+        append out "  Verdict: no net fails noise: every glitch run stays on its side of the threshold.\n"
+    }
+    dict for {k x} $fails {
+        lassign $k drv len holder level
+        set t "FAILS NOISE: the net of [::usfx::study::short $drv] at [::usfx::fmt 0 $len] um held at $level by\
+            [::usfx::study::short $holder]: [::usfx::fmt 3 [dict get $x peak_v]] V off its rail at the receiver pin\
+            (aggressor slew [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] ps), past the threshold for\
+            [::usfx::fmt 0 [dict get $x past_ps]] ps; the receiver's Q [expr {[dict get $x q_flips] ? "flips" : "does not flip (the glitch is under its immunity curve)"}]."
+        foreach f [dict get $g fixes] {
+            if {[list [dict get $f driver] [dict get $f length_um] [dict get $f holder] [dict get $f level]] ne $k} continue
+            if {[dict get $f safe_um] > 0} {
+                append t " Measured repairs: the same holder keeps it below up to [::usfx::fmt 0 [dict get $f safe_um]] um\
+                    ([::usfx::fmt 3 [dict get $f safe_peak_v]] V; [::usfx::fmt 0 [dict get $f unsafe_um]] um crosses at\
+                    [::usfx::fmt 3 [dict get $f unsafe_peak_v]] V)"
+            } else {
+                append t " Measured repairs: no length down to [::usfx::fmt 0 [dict get $f unsafe_um]] um keeps it below with the same holder"
+            }
+            set ok [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "pass" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
+            set no [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "fail" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
+            if {[llength $ok]} { append t "; at [::usfx::fmt 0 $len] um, held by [join $ok {, }] instead, it stays below" }
+            if {[llength $no]} { append t "; [join $no {, }] would not" }
+            if {![llength [dict get $f holders]]} { append t "; no other holder of level $level was characterised in this job" }
+            append t "."
+        }
+        append out [::usfx::report::wrap $t "  "]
+    }
+    append out [::usfx::report::wrap "Runs: the net deck of the study, the victim held still (its driver's input at a rail, or the weak\
+        hold's VPWR pin on the victim's driver pin with SHORT high and no driver) while the aggressor makes the edge\
+        toward the other rail (rise at 0, fall at 1) at every aggressor slew of the job, step\
+        [dict get $job model_tstep_ps] ps. Per net, holder and level at its worst aggressor slew (glitch.csv has every\
+        slew): peak at the receiver pin and at the worst wire node, the charge-sharing bound VDD*Cc/(Cc+Cg) (Cg with the\
+        receiver's pin), the model and its error against the worst node, the width at half height, the time past the\
+        threshold, Q's largest move:" "  "]
+    set t {}
+    dict for {k x} $worst {
+        lassign $k drv len holder level
+        lappend t [list [::usfx::study::short $drv] [::usfx::fmt 0 $len] [::usfx::study::short $holder] $level \
+            [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] [::usfx::fmt 4 [dict get $x peak_v]] \
+            "[dict get $x worst_node] [::usfx::fmt 4 [dict get $x worst_peak_v]]" [::usfx::fmt 3 [dict get $x bound_v]] \
+            [::usfx::fmt 4 [dict get $x model_v]] [format %+.1f [dict get $x err_mv]] [::usfx::fmt 0 [dict get $x width_ps]] \
+            [::usfx::fmt 0 [dict get $x past_ps]] [::usfx::fmt 3 [dict get $x q_dev_v]] [dict get $x verdict]]
+    }
+    append out [::usfx::report::table {driver len_um holder level aslew_ps peak_v worst_node_v bound_v model_v err_mv width_ps past_ps q_dev_v verdict} $t]
+    append out [::usfx::report::wrap "The glitch model (the RC hold of the seeds' \"Crosstalk and signal integrity\", section \"A\
+        quiet victim can still move\"): V = Vcs*(tau/T)*(1 - exp(-T/tau)), Vcs the charge-sharing bound, T the aggressor's\
+        full ramp at the wire (its 20-80% transition at its receiver pin, glitch.csv aslew_wire_ps, times 100/60),\
+        tau = (R_hold + R_wire/2)*(Cc + Cg); R_hold is the holder's effective resistance at the glitch's own peak,\
+        from glitch_holders.csv: characterised on reference nets of [join [dict get $job glitch_ref_um] {, }] um (none a\
+        net of the matrix; aggressor slew [::usfx::fmt 0 [lindex [::usfx::glitch::aggressor_slews $job] 0]] ps), linear in the peak\
+        between them. Gate: within [dict get $job gates glitch_peak_mv] mV of every run (section 10)." "  "]
+    set t {}
+    dict for {h byl} [dict get $g holders] {
+        dict for {level rs} $byl {
+            lappend t [list [::usfx::study::short $h] $level [join [lmap x $rs {format "%s um: %.4f V / %.0f ohm" \
+                [::usfx::fmt 0 [dict get $x length_um]] [dict get $x peak_v] [dict get $x r_hold_ohm]}] {; }]]
+        }
+    }
+    append out [::usfx::report::table {holder level reference_nets_peak_r_hold} $t]
+    append out [::usfx::report::wrap "Receiver noise immunity (the Liberty's noise_immunity_low and _high on its D pin): the\
+        smallest glitch on D that flips Q, against the glitch's width (50% to 50% of its height; edges of\
+        [::usfx::fmt 0 [dict get $rx slew_ps]] ps 20-80%), bisected in [dict get $job immunity_rounds] rounds:" "  "]
+    set t {}
+    foreach p [dict get $rx immunity] {
+        lappend t [list [dict get $p level] [::usfx::fmt 0 [dict get $p width_ps]] \
+            [expr {[dict get $p flips] ? [::usfx::fmt 4 [dict get $p height_v]] : "none up to VDD"}] \
+            [expr {[dict get $p flips] ? "[::usfx::fmt 4 [dict get $p lo_v]]-[::usfx::fmt 4 [dict get $p hi_v]]" : "-"}]]
+    }
+    append out [::usfx::report::table {level width_ps height_v bracket_v} $t]
+    set study [dict get $r study]
+    set t {}
+    foreach x [dict get $study table] {
+        if {[dict get $x view] ne "setup"} continue
+        set level [expr {[dict get $x edge] eq "rise" ? 1 : 0}]
+        set q ""
+        foreach y $rows {
+            if {[dict get $y driver] eq [dict get $x driver] && [dict get $y length_um] == [dict get $x length_um]
+                && [dict get $y holder] eq [dict get $x driver] && [dict get $y level] == $level
+                && ($q eq "" || [dict get $y peak_v] > [dict get $q peak_v])} { set q $y }
+        }
+        lappend t [list [::usfx::study::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] [dict get $x edge] \
+            "[dict get $x noise_points]/[dict get $x coupled_points]" $level \
+            [expr {$q eq "" ? "not run" : [::usfx::fmt 4 [dict get $q peak_v]]}] [expr {$q eq "" ? "-" : [dict get $q verdict]}]]
+    }
+    append out [::usfx::report::wrap "The study's knock-back points (opposite direction: a late aggressor pushes a victim that\
+        has switched back across 50%; noise, not a delay) are this glitch arriving before the victim has settled at its\
+        new level. Per net and edge: those points, and the quiet glitch its own driver lets through at that level:" "  "]
+    append out [::usfx::report::table {driver len_um edge knock_back_points level quiet_peak_v verdict} $t]\n
+    return $out
+}
+
 # usfx::report::report_text --
 #   Purpose: the short text report of a main job: the answer first. Pure.
 proc ::usfx::report::report_text {r} {
@@ -489,6 +644,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
     append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, driven from the same side\n\n"
     append out [::usfx::report::written_text $r]
+    append out [::usfx::report::noise_text $r]
 
     append out "1. Switch factors (switch_factors.csv; one row per driver, length, edge and view)\n"
     set t {}
@@ -679,10 +835,10 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "  error if one misses: held-out checks per driver, whole paths per side, the Liberty per cell)\n"
     set t {}
     dict for {f v} [dict get $r figures] {
-        lappend t [list $f [expr {[dict get $v pass] ? "met" : "NOT MET"}] \
-            [::usfx::report::cell 1 [dict get $v worst_pct]] [dict get $v limit]]
+        set w [expr {[dict exists $v worst_mv] ? "[::usfx::report::cell 1 [dict get $v worst_mv]] mV" : "[::usfx::report::cell 1 [dict get $v worst_pct]]%"}]
+        lappend t [list $f [expr {[dict get $v pass] ? "met" : "NOT MET"}] $w [dict get $v limit]]
     }
-    append out [::usfx::report::table {figure status worst_pct limit} $t]\n
+    append out [::usfx::report::table {figure status worst limit} $t]\n
 
     append out "11. Left out of what is written (each is a row of GAPS, the project's gap list)\n"
     if {![llength [dict get $r left_out]]} { append out "  Nothing.\n" }

@@ -46,7 +46,8 @@ namespace eval ::usfx::study {
     # Pins of the cells the net deck instantiates: signal roles and tied inputs
     # (1 = VDD, 0 = ground) so that data passes (SLEEP low; the latch transparent).
     # Power pins VPWR VPB KAPWR go to VDD, VGND VNB to ground. Every driver is
-    # non-inverting: the input edge is the wire's edge.
+    # non-inverting: the input edge is the wire's edge. The weak hold (the bleeder) has
+    # no input: its VPWR pin is its output on a quiet victim (usfx::glitch), SHORT high.
     variable roles {
         lpflow_inputiso0p_1    {input A output X ties {SLEEP 0}}
         lpflow_inputiso1p_1    {input A output X ties {SLEEP 0}}
@@ -54,6 +55,7 @@ namespace eval ::usfx::study {
         lpflow_isobufsrc_8     {input A output X ties {SLEEP 0}}
         lpflow_clkbufkapwr_4   {input A output X ties {}}
         lpflow_inputisolatch_1 {input D output Q ties {SLEEP_B 1}}
+        lpflow_bleeder_1       {input {} output VPWR ties {SHORT 1}}
     }
 }
 

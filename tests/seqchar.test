@@ -188,9 +188,9 @@ test seqchar-point-1 {a point sets every deck parameter; the run ends charlib's 
         [dict get $p values pt] [dict get $p values load_ff] [dict get $p tstop_ps] [dict get $p tstep_ps] \
         [dict get $p values dat_t2] [dict get $p values en_t3]
 } -match approx -result {1 7 5 1633.5 1.5 933.333333333 3633.5}
-test seqchar-point-2 {blocks: one per point, every parameter fixed} -body {
+test seqchar-point-2 {blocks (usfx::ngspice::point_blocks, the round runner's): one per point, every parameter fixed} -body {
     set p [usfx::seqchar::point 0 dref {v 0 d_ps 10 load_ff 5} $::full 1.8 {point x}]
-    set b [lindex [usfx::seqchar::blocks [list $p]] 0]
+    set b [lindex [usfx::ngspice::point_blocks [list $p]] 0]
     list [dict get $b sweep] [dict get $b tstop_ps] [dict get $b tstep_ps] [dict size [dict get $b fixed]]
 } -result {{} 817.5 1.5 20}
 

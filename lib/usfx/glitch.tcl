@@ -558,12 +558,13 @@ proc ::usfx::glitch::others {tables holder level} {
 #            the longest length the same holder keeps below the threshold (bisection in
 #            runs, fix_rounds rounds), and the other holders of that level at the net's
 #            length (one run each).
-#   Arguments: job, ctxs, tables, rows, threshold_v, vdd_v, dir, workers.
+#   Arguments: job, ctxs, tables, rows, threshold_v, vdd_v, dir, workers, M (the runs
+#              made already: a point among them is not run again).
 #   Result: list of dicts driver length_um holder level aggressor_slew_ps peak_v
 #           safe_um (the longest length found below the threshold; 0 when none) safe_peak_v
 #           unsafe_um unsafe_peak_v (the shortest found above it) holders (list of
 #           {holder peak_v verdict}).
-proc ::usfx::glitch::fixes {job ctxs tables rows threshold_v vdd_v dir workers} {
+proc ::usfx::glitch::fixes {job ctxs tables rows threshold_v vdd_v dir workers M} {
     set fail [dict create]
     foreach r $rows {
         if {[dict get $r verdict] ne "fail"} continue
@@ -579,7 +580,7 @@ proc ::usfx::glitch::fixes {job ctxs tables rows threshold_v vdd_v dir workers} 
             lappend alt [pt $h $level $len [dict get $r aggressor_slew_ps]]
         }
     }
-    set A [expr {[llength $alt] ? [simulate $job $ctxs $alt $threshold_v $dir $workers fix_holders] : {}}]
+    set M [dict merge $M [Missing $job $ctxs $M $alt $threshold_v $dir $workers fix_holders]]
     # The length: every failing group's bisection runs in one round at a time.
     set br [dict create]
     dict for {k r} $fail {
@@ -594,7 +595,7 @@ proc ::usfx::glitch::fixes {job ctxs tables rows threshold_v vdd_v dir workers} 
             dict set todo $k [pt $holder $level $mid [dict get $fail $k aggressor_slew_ps]]
         }
         if {![dict size $todo]} break
-        set M [simulate $job $ctxs [dict values $todo] $threshold_v $dir $workers fix_length$round]
+        set M [dict merge $M [Missing $job $ctxs $M [dict values $todo] $threshold_v $dir $workers fix_length$round]]
         dict for {k p} $todo {
             set pk [dict get $M $p peak_v]
             if {[crosses [lindex $k 3] $pk $threshold_v $vdd_v]} {
@@ -612,7 +613,7 @@ proc ::usfx::glitch::fixes {job ctxs tables rows threshold_v vdd_v dir workers} 
         set b [dict get $br $k]
         set hs {}
         foreach h [others $tables $holder $level] {
-            set pk [dict get $A [pt $h $level $len [dict get $r aggressor_slew_ps]] peak_v]
+            set pk [dict get $M [pt $h $level $len [dict get $r aggressor_slew_ps]] peak_v]
             lappend hs [list $h $pk [expr {[crosses $level $pk $threshold_v $vdd_v] ? "fail" : "pass"}]]
         }
         lappend out [dict create driver $drv length_um $len holder $holder level $level \
@@ -621,6 +622,13 @@ proc ::usfx::glitch::fixes {job ctxs tables rows threshold_v vdd_v dir workers} 
             unsafe_um [dict get $b hi] unsafe_peak_v [dict get $b hi_peak] holders $hs]
     }
     return $out
+}
+
+# usfx::glitch::Missing (internal) -- simulate the points not in M (none: no run).
+proc ::usfx::glitch::Missing {job ctxs M points threshold_v dir workers tag} {
+    set todo [lmap p [lsort -unique $points] {expr {[dict exists $M $p] ? [continue] : $p}}]
+    if {![llength $todo]} { return {} }
+    return [simulate $job $ctxs $todo $threshold_v $dir $workers $tag]
 }
 
 # usfx::glitch::run --
@@ -663,7 +671,7 @@ proc ::usfx::glitch::run {args} {
                 [dict get $M [pt $h $level $len $as]]]
         }
     }
-    set fx [fixes $job $ctxs $tables $rows $threshold_v $vdd $dir $workers]
+    set fx [fixes $job $ctxs $tables $rows $threshold_v $vdd $dir $workers $M]
     return [dict create holders $tables rows $rows fixes $fx threshold_v $threshold_v]
 }
 

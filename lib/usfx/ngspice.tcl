@@ -349,6 +349,66 @@ proc ::usfx::ngspice::run {args} {
         -probes $probes -meas $meas -workers $workers] 0]
 }
 
+# usfx::ngspice::point_blocks --
+#   Purpose: blocks of numbered points: one block per point, every parameter fixed (its
+#            values), with its own tstop_ps and tstep_ps. Pure.
+proc ::usfx::ngspice::point_blocks {points} {
+    return [lmap p $points {
+        dict create fixed [dict get $p values] sweep {} tstop_ps [dict get $p tstop_ps] tstep_ps [dict get $p tstep_ps]
+    }]
+}
+
+# usfx::ngspice::run_round --
+#   Purpose: one round of numbered points on one deck template, one ngspice::run call:
+#            each point is a block of its own (every parameter fixed), the points shared
+#            among the workers, in the round's folder dir/rROUND. The one runner of the
+#            cell characterisers that search in rounds (usfx::seqchar, usfx::receiver).
+#   Arguments: -cell (for messages), -dir, -round, -name (template in decks/), -values
+#              (its placeholders), -points (list of dicts pt (0, 1, ... in order), what
+#              (the point in words), values (its parameters, pt among them), tstop_ps,
+#              tstep_ps), -params, -probes, -workers.
+#   Result: list {points where}: the points, each with its wave; where: dict pt -> deck
+#           (NAME rROUND/wK/deck.cir). An ngspice error is passed on with its error code
+#           and the point (or the cell) and the round in front; a point without a result
+#           is {USFX SPICE}.
+proc ::usfx::ngspice::run_round {args} {
+    set o [::usfx::keys ngspice::run_round $args {cell required dir required round required
+        name required values required points required params required probes required workers required}]
+    dict with o {}
+    set blocks [::usfx::ngspice::point_blocks $points]
+    set where [dict create]
+    set w 0
+    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
+        foreach ib $wb { dict set where [lindex $ib 0] "$name r$round/w$w/deck.cir" }
+        incr w
+    }
+    if {[catch {
+        ::usfx::ngspice::run -dir [file join $dir r$round] -name $name \
+            -template [::usfx::deck::read $name] -values $values -blocks $blocks \
+            -params $params -probes $probes -meas {} -workers $workers
+    } res opts]} {
+        set prefix "cell $cell round $round"
+        if {[regexp {pt=(\d+)} $res -> n] && $n < [llength $points]} {
+            set prefix "cell $cell [dict get [lindex $points $n] what] round $round"
+        }
+        # The runner names a deck inside the round's folder: put the round in front.
+        set res [string map [list "deck $name w" "deck $name r$round/w"] $res]
+        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
+    }
+    foreach one $res {
+        set n [expr {int([dict get $one params pt])}]
+        set p [lindex $points $n]
+        dict set p wave [dict get $one wave]
+        lset points $n $p
+    }
+    foreach p $points {
+        if {![dict exists $p wave]} {
+            ::usfx::fail SPICE "cell $cell [dict get $p what]: no result came back (deck [dict get $where [dict get $p pt]])"
+        }
+    }
+    return [list $points $where]
+}
+
 # usfx::ngspice::run_decks --
 #   Purpose: run several decks that share parameters and probes (e.g. one net deck per
 #            victim driver) on one pool of workers: each deck's blocks are shared among

@@ -45,7 +45,7 @@
 #
 # Layers: pure procs (ramp length, PWL breakpoints, deck values, points, judges, grids,
 # brackets, searches, the Liberty tables) and one runner, characterise, that calls
-# usfx::ngspice::run once per round.
+# usfx::ngspice::run_round once per round.
 #
 # Units: ps, V, degC. Errors: {USFX ARGS} for bad arguments, {USFX MEAS} for a point or a
 # grid the definitions above do not explain (naming the cell, the point and the deck);
@@ -259,17 +259,6 @@ proc ::usfx::receiver::glitch_point {pt search h F vdd_v tstep_ps what} {
     return [dict create pt $pt kind glitch search [dict get $search id] level [dict get $search level] \
         width_ps [dict get $search width_ps] h_v $h what $what values $values \
         tstop_ps $stop tstep_ps $tstep_ps start_ps $start_ps]
-}
-
-# usfx::receiver::blocks --
-#   Purpose: usfx::ngspice::run blocks: one block per point, every parameter fixed. Pure.
-#   Arguments: points (as dc_point and glitch_point give).
-#   Result: list of block dicts fixed sweep tstop_ps tstep_ps, the points' order.
-proc ::usfx::receiver::blocks {points} {
-    return [lmap p $points {
-        dict create fixed [dict get $p values] sweep {} \
-            tstop_ps [dict get $p tstop_ps] tstep_ps [dict get $p tstep_ps]
-    }]
 }
 
 # ---------------------------------------------------------------------------
@@ -490,50 +479,6 @@ proc ::usfx::receiver::noise_immunity {immunity} {
 # Runner
 # ---------------------------------------------------------------------------
 
-# usfx::receiver::RunRound (internal) --
-#   Purpose: run the points of one round in one usfx::ngspice::run call.
-#   Arguments: cell, dir (the run folder; the round runs in rROUND), round, values (deck
-#              placeholders), pts (points numbered 0.. in order), workers.
-#   Result: list {points where}: the points, each with its wave; where: dict pt -> deck.
-#           ngspice errors are passed on with the point (or the cell) and the round in
-#           front; a point without a result is {USFX MEAS}.
-proc ::usfx::receiver::RunRound {cell dir round values pts workers} {
-    variable deck_name
-    set blocks [::usfx::receiver::blocks $pts]
-    set where [dict create]
-    set w 0
-    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
-        foreach ib $wb { dict set where [lindex $ib 0] "$deck_name r$round/w$w/deck.cir" }
-        incr w
-    }
-    set n [::usfx::receiver::nodes]
-    if {[catch {
-        ::usfx::ngspice::run -dir [file join $dir r$round] -name $deck_name \
-            -template [::usfx::deck::read $deck_name] -values $values -blocks $blocks \
-            -params [::usfx::receiver::params] -probes [list [dict get $n d] [dict get $n q]] \
-            -meas {} -workers $workers
-    } res opts]} {
-        set prefix "cell $cell round $round"
-        if {[regexp {pt=(\d+)} $res -> k] && $k < [llength $pts]} {
-            set prefix "[dict get [lindex $pts $k] what] round $round"
-        }
-        set res [string map [list "deck $deck_name w" "deck $deck_name r$round/w"] $res]
-        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
-    }
-    foreach one $res {
-        set k [expr {int([dict get $one params pt])}]
-        set p [lindex $pts $k]
-        dict set p wave [dict get $one wave]
-        lset pts $k $p
-    }
-    foreach p $pts {
-        if {![dict exists $p wave]} {
-            ::usfx::fail MEAS "[dict get $p what]: no result (deck [dict get $where [dict get $p pt]])"
-        }
-    }
-    return [list $pts $where]
-}
-
 # usfx::receiver::Count (internal) --
 #   Purpose: a job key that must be a count of at least min.
 #   Arguments: job, key, min.
@@ -628,7 +573,10 @@ proc ::usfx::receiver::characterise {args} {
             }
         }
         if {![llength $pts]} break
-        lassign [::usfx::receiver::RunRound $cell $dir $k $values $pts $workers] pts where
+        set n [::usfx::receiver::nodes]
+        lassign [::usfx::ngspice::run_round -cell $cell -dir $dir -round $k -name $deck_name -values $values \
+            -points $pts -params [::usfx::receiver::params] -probes [list [dict get $n d] [dict get $n q]] \
+            -workers $workers] pts where
         set grid {}
         set verdict [dict create]
         foreach p $pts {

@@ -70,7 +70,7 @@
 # does something the definitions above do not explain is an error naming the point and
 # its deck, never a value. Layers: pure procs (stimulus, PWL breakpoints, deck values,
 # points, judges, searches, assembly) and one runner, latch, that calls
-# usfx::ngspice::run once per round.
+# usfx::ngspice::run_round once per round.
 #
 # usfx::charlib requires this package only when its cell runs, so this file requires
 # usfx::charlib when it loads (deck values, window, measurements).
@@ -372,15 +372,6 @@ proc ::usfx::seqchar::point {pt kind p full vdd_v what} {
         [::usfx::seqchar::pwl_values $stim $stop $what]]
     return [dict merge $p [dict create pt $pt kind $kind what $what stim $stim values $values \
         tstop_ps $stop tstep_ps $step]]
-}
-
-# usfx::seqchar::blocks --
-#   Purpose: usfx::ngspice::run blocks: one block per point, every parameter fixed. Pure.
-proc ::usfx::seqchar::blocks {points} {
-    return [lmap p $points {
-        dict create fixed [dict get $p values] sweep {} \
-            tstop_ps [dict get $p tstop_ps] tstep_ps [dict get $p tstep_ps]
-    }]
 }
 
 # ---------------------------------------------------------------------------
@@ -858,45 +849,6 @@ proc ::usfx::seqchar::assemble {cell pins index_1_ps index_2_ff constraint_index
 # Runner
 # ---------------------------------------------------------------------------
 
-# usfx::seqchar::RunRound (internal) --
-#   Purpose: run the points of one round in one usfx::ngspice::run call.
-#   Result: list {points where}: the points, each with its wave; where: dict pt -> deck.
-proc ::usfx::seqchar::RunRound {cell dir round values pts probes workers} {
-    set name latch.sp.tpl
-    set blocks [::usfx::seqchar::blocks $pts]
-    set where [dict create]
-    set w 0
-    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
-        foreach ib $wb { dict set where [lindex $ib 0] "$name r$round/w$w/deck.cir" }
-        incr w
-    }
-    if {[catch {
-        ::usfx::ngspice::run -dir [file join $dir r$round] -name $name \
-            -template [::usfx::deck::read $name] -values $values -blocks $blocks \
-            -params [::usfx::seqchar::params] -probes $probes -meas {} -workers $workers
-    } res opts]} {
-        set prefix "cell $cell round $round"
-        if {[regexp {pt=(\d+)} $res -> n] && $n < [llength $pts]} {
-            append prefix " [dict get [lindex $pts $n] what]"
-        }
-        # The runner names a deck inside the round's folder: put the round in front.
-        set res [string map [list "deck $name w" "deck $name r$round/w"] $res]
-        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
-    }
-    foreach one $res {
-        set n [expr {int([dict get $one params pt])}]
-        set p [lindex $pts $n]
-        dict set p wave [dict get $one wave]
-        lset pts $n $p
-    }
-    foreach p $pts {
-        if {![dict exists $p wave]} {
-            ::usfx::fail CHAR "cell $cell [dict get $p what]: no result (deck [dict get $where [dict get $p pt]])"
-        }
-    }
-    return [list $pts $where]
-}
-
 # usfx::seqchar::latch --
 #   Purpose: characterise the sequential arcs of a latch transparent while -enable is
 #            high (see the header for every definition).
@@ -1011,7 +963,8 @@ proc ::usfx::seqchar::latch {args} {
                 "[::usfx::seqchar::point_what $s $x $pins]"]
         }
     }
-    lassign [::usfx::seqchar::RunRound $cell $dir 0 $values $pts $probes $workers] pts where
+    lassign [::usfx::ngspice::run_round -cell $cell -dir $dir -round 0 -name latch.sp.tpl -values $values \
+        -points $pts -params [::usfx::seqchar::params] -probes $probes -workers $workers] pts where
     incr nsim [llength $pts]
     set nrounds 1
     # Judge: the enable arc and the references first.
@@ -1075,7 +1028,8 @@ proc ::usfx::seqchar::latch {args} {
                 [::usfx::seqchar::point_what $s $x $pins]]
         }
         if {![llength $pts]} break
-        lassign [::usfx::seqchar::RunRound $cell $dir $k $values $pts $probes $workers] pts where
+        lassign [::usfx::ngspice::run_round -cell $cell -dir $dir -round $k -name latch.sp.tpl -values $values \
+            -points $pts -params [::usfx::seqchar::params] -probes $probes -workers $workers] pts where
         incr nsim [llength $pts]
         incr nrounds
         set verdict [dict create]

@@ -210,7 +210,13 @@ view's delay model: per net, edge and training slew pair the best coupled delay,
 uncoupled one and the speed-up), `switch_factors.csv` (one row
 per driver, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
 runs want, the fit's errors, the errors of 2, 3 and the exact factor at the extremes, the worst
-offset, the noise count), `report.txt` (the table and one sentence per driver first), four plots
+offset, the noise count, the net's worst quiet glitch held by its own driver and its noise
+verdict), `glitch.csv` (one row per net, holder, quiet level and aggressor slew: the peak at the
+receiver pin and at the worst wire node, the charge-sharing bound, the glitch model and its
+error, the receiver's threshold, the time past it, the glitch's width, what Q did, the verdict),
+`glitch_holders.csv` (each holder's effective holding resistance on its reference nets: the
+model's table), `report.txt` (the noise verdicts first, then the table and one sentence per
+driver), four plots
 (`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`, a panel per driver and edge;
 `setup_error_histogram.png`, `hold_error_histogram.png`, a panel per driver and a line per
 method: SF=0..3, SF exact, SF fitted, their error at each slew pair's extreme),

@@ -213,6 +213,31 @@ test glitch-measure-4 {measure refuses a victim off its rail before the edge, an
         [lindex $::errorCode 1]
 } -result {1 1 1 1 MEAS}
 
+test glitch-measure-5 {the worst wire node is the largest peak along the wire, wherever it is and whichever order the nodes come in} -body {
+    set w [mwave 0.0 0.0]
+    set out {}
+    foreach big {v0 v1} {
+        set w2 $w
+        dict set w2 $big [lmap x [dict get $w v2] {expr {1.1 * $x}}]
+        set m [usfx::glitch::measure [mctx] {level 0} $w2 0.8 950 p]
+        lappend out [dict get $m worst_node] [format %.3f [dict get $m worst_peak_v]] [dict get $m peak_v]
+    }
+    set out
+} -result {v0 0.990 0.9 v1 0.990 0.9}
+
+test glitch-noise-1 {the switch-factor table's worst quiet glitch is the largest of the net's own driver's runs and its verdict fails on any failing run, in either order; another holder's runs do not count} -body {
+    set t [list [dict create driver d length_um 10 edge rise view setup]]
+    set a [dict create driver d length_um 10 holder d level 0 peak_v 0.3 verdict pass]
+    set b [dict create driver d length_um 10 holder d level 1 peak_v 0.9 verdict fail]
+    set c [dict create driver d length_um 10 holder w level 0 peak_v 1.0 verdict fail]
+    set out {}
+    foreach rows [list [list $a $b $c] [list $c $b $a] [list $a $c]] {
+        set x [lindex [usfx::flow::with_noise $t [dict create rows $rows]] 0]
+        lappend out [dict get $x glitch_peak_v] [dict get $x noise]
+    }
+    set out
+} -result {0.9 fail 0.9 fail 0.3 pass}
+
 # ---------------------------------------------------------------- the gate
 # Rows of three nets for glitch_judge: the middle one's model err_mv given.
 proc jrows {err} {

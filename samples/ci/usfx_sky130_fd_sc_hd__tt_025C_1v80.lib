@@ -48,6 +48,14 @@ library ("usfx_sky130_fd_sc_hd__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4");
         index_2 ("1, 2, 3");
     }
+    noise_lut_template ("noise_template_4") {
+        variable_1 : input_noise_width;
+        index_1 ("1, 2, 3, 4");
+    }
+    noise_lut_template ("noise_template_5") {
+        variable_1 : input_noise_width;
+        index_1 ("1, 2, 3, 4, 5");
+    }
     cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
         area : 7.5072000;
         cell_leakage_power : 0.0060952;
@@ -876,6 +884,14 @@ library ("usfx_sky130_fd_sc_hd__tt_025C_1v80") {
                     index_2 ("0.5000000");
                     values ("-0.2249349");
                 }
+            }
+            noise_immunity_low ("noise_template_5") {
+                index_1 ("0.1000000, 0.2500000, 0.5000000, 1.0000000, 2.0000000");
+                values ("1.6804687, 1.1109375, 0.9667969, 0.8929688, 0.8542969");
+            }
+            noise_immunity_high ("noise_template_4") {
+                index_1 ("0.2500000, 0.5000000, 1.0000000, 2.0000000");
+                values ("1.7261719, 1.2005859, 1.0599609, 1.0054687");
             }
         }
         pin ("SLEEP_B") {

@@ -507,6 +507,7 @@ proc ::usfx::receiver::Count {job key min} {
 #           and hi_v empty when flips is 0). Errors name the cell, the point and the deck.
 proc ::usfx::receiver::characterise {args} {
     variable join_ps
+    variable deck_name
     set o [::usfx::keys receiver::characterise $args {
         kit required job required cells required thresholds required dir required workers required}]
     dict with o {}

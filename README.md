@@ -39,6 +39,11 @@ if any written net misses. The full matrix (`bin/usfx run`, samples/report.txt) 
   misses, from -37.3% to +44.9% on whole paths and up to 27.9% at the held-out slews. Time
   hold with the SDF.
 
+The glitch table (glitch.csv) carries every net, holder and level whose glitch model is within
+25 mV of every run at the worst wire node (gate.glitch_peak_mv, report section 10; the job
+reads the written tables back and evaluates the model from them); the full matrix and the CI
+sample leave none out.
+
 The CI sample (one training slew pair) also leaves out hold_delays.csv: its one pair brackets
 no held-out slew, so the hold delay model has no check there. The checks of the pin nets
 (OpenSTA on every net, the independent replays) read the run folder's candidates,
@@ -56,7 +61,9 @@ the kit under `$PDK_ROOT`):
 `tests/run` ends with `N passed, N failed`; `.ci/run` prints the gap list and calls it. The
 tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
 every driver at the shorter of its two lengths, one training slew pair and the held-out pair,
-both edges and directions, and the Liberty at a fixed subset of the kit's index points: 4 x 3
+both edges and directions, quiet victims on isobufsrc_1's net (its driver at 0 and 1) and on
+clkbufkapwr_4's 485 um net held by the bleeder (which fails noise, so its repairs run too),
+and the Liberty at a fixed subset of the kit's index points: 4 x 3
 delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold at 500/500 ps,
 the pulse width at 500 ps), so they also write the models; its points are points of the full
 matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
@@ -99,6 +106,22 @@ inputiso0p_1 and inputiso1p_1 155/315 um and clkbufkapwr_4 485/970 um (the trans
 isobufsrc_1 75/155 um and isobufsrc_8 430/865 um (max_capacitance binds: isobufsrc_8's is its
 tables' last load, 420 fF, where the tables end).
 
+- Noise first (report section 0, samples/glitch.csv, glitch_holders.csv): with the victim held
+  still and the aggressor switching (90 runs: each net held by its own driver at 0 and at 1,
+  and by the bleeder at 0, at each aggressor slew), no net held by its own driver fails noise
+  at the receiver's own switching threshold, 0.8248 V (its DC transfer, D to Q, transparent):
+  the worst glitch is 0.352 V up from 0 and 0.944 V down from VDD (a trough of 0.856 V, 31 mV
+  above the threshold), both on inputiso0p_1's 315 um net. Held by the bleeder instead, every
+  net of 315 um or longer fails (0.898-1.009 V at the receiver pin, above the threshold for
+  252-1127 ps), and on the two longest (865 and 970 um) the receiver's Q flips; no switch
+  factor repairs that. The runs that repair it: the bleeder keeps a net below the threshold up
+  to 204-206 um, and each driver of the study keeps those nets at 0.12-0.48 V. The charge-sharing
+  bound (1.12-1.28 V) is no model of these nets; the RC hold of the seeds' lesson with each
+  holder's effective resistance (characterised on reference nets of 100, 300 and 900 um, none a
+  net of the matrix) and half the wire's resistance is within 13.6 mV of all 90 runs (the gate:
+  25 mV). The receiver's noise immunity (its Liberty's noise_immunity_low/high): Q flips for a
+  glitch up from 0 of 1.68 V at 100 ps wide, 0.85 V at 2 ns; down from VDD of 1.73 V at 250 ps,
+  1.01 V at 2 ns, and none up to VDD at 100 ps.
 - Setup (opposite switching, last 50% crossing): assume 3.1 on the weak drivers
   (inputiso0p_1, inputiso1p_1, isobufsrc_1), whose fitted factor for a rising victim is
   2.95-3.01 and 2.41-2.52 falling, and 2.9 on the strong drivers (isobufsrc_8,

@@ -11,9 +11,10 @@
 #     (lpflow_bleeder_1) has its VPWR pin on the victim's driver pin, SHORT high and no
 #     driver, and holds 0 only. The aggressor makes the edge that pushes the victim
 #     toward the other rail (rise at level 0, fall at level 1), its input 50% at the
-#     deck's vin_t50_ps. The step is the job's model_tstep_ps (5 ps: measured within
-#     0.1 mV of a 1 ps step on isobufsrc_1's and isobufsrc_8's nets; 10 ps was 1.3 mV
-#     off on a 40 ps aggressor edge).
+#     deck's vin_t50_ps. The step is the job's model_tstep_ps (5 ps: measured
+#     2026-12-17 on separate decks of isobufsrc_1's, isobufsrc_8's and the bleeder's
+#     nets, the peaks within 0.1 mV of a 1 ps step; 10 ps was 1.2 mV off on a 40 ps
+#     aggressor edge).
 #   - Deviation: at each victim node, the voltage's distance from the quiet rail toward
 #     the other rail (V). Measured [measure]: the peak deviation at the receiver pin
 #     (peak_v) and at the worst wire node (worst_node, worst_peak_v); the glitch's width
@@ -43,10 +44,11 @@
 #     reproduce that run's peak; the table is {peak_v r_hold_ohm} by peak. The model at
 #     a net takes R_hold at its own peak: linear in the peak between the table's points,
 #     the end value beyond them, and the peak solved for by bisection (rounds, a count).
-#   - The gate [judge_rows]: every written row's model within the job's
-#     gates.glitch_peak_mv of the simulated peak at the worst wire node. A net, holder
-#     and level whose model misses at any aggressor slew is left out of glitch.csv and
-#     named (flow::left_out).
+#   - The gate [usfx::flow::glitch_judge, usfx::flow::glitch_figure]: every written
+#     row's model within the job's gates.glitch_peak_mv of the simulated peak at the
+#     worst wire node. A net, holder and level whose model misses at any aggressor slew
+#     is left out of glitch.csv and named (a row of GAPS); the written files are read
+#     back and the model evaluated from them.
 #   - Noise verdict [crosses]: a run fails noise when its receiver-pin glitch crosses the
 #     receiver's switching threshold (usfx::receiver: D where Q crosses VDD/2 on the DC
 #     transfer): at level 0 the peak voltage above it, at level 1 the trough below it.

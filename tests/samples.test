@@ -135,15 +135,16 @@ proc same_cols {sample full cols what} {
     }
     return ""
 }
-test samples-matrix-glitch-1 {every glitch run of the CI sample, and every reference run of its holders, is one of the full matrix's with the same peaks (within 0.1 mV or 0.1%) and aggressor edge} -body {
+test samples-matrix-glitch-1 {every glitch run of the CI sample, and every reference run of its holders, is one of the full matrix's with the same peaks (within 0.1 mV or 0.1%: a move just past it is seen, one just inside is not) and aggressor edge} -body {
     set gk {driver length_um holder level aggressor_slew_ps}
     set hk {holder level length_um}
     list [same_cols [keyed [dict get $J files glitch] $gk] [keyed [file join $::usfx_root samples glitch.csv] $gk] \
               {aslew_wire_ps peak_v worst_node worst_peak_v verdict} "glitch row"] \
         [same_cols [keyed [dict get $J files glitch_holders] $hk] [keyed [file join $::usfx_root samples glitch_holders.csv] $hk] \
               {aslew_wire_ps peak_v r_hold_ohm} "holder run"] \
-        [same_cols [dict create {a 1} {peak_v 0.5002}] [dict create {a 1} {peak_v 0.5}] peak_v t]
-} -result {{} {} {t a 1: peak_v 0.5002 != 0.5}}
+        [same_cols [dict create {a 1} {peak_v 0.5006}] [dict create {a 1} {peak_v 0.5}] peak_v t] \
+        [same_cols [dict create {a 1} {peak_v 0.5004}] [dict create {a 1} {peak_v 0.5}] peak_v t]
+} -result {{} {} {t a 1: peak_v 0.5006 != 0.5} {}}
 
 # The CI sample characterises a fixed subset of the Liberty's points (config ci_sample
 # liberty_grid): every value it writes must be the full matrix's committed Liberty's value

@@ -34,8 +34,12 @@ test study-instance-3 {another pin order, with KAPWR} -body {
 } -result {X1 vdd out vdd in 0 0 0 vdd sub}
 
 test study-instance-4 {a cell without pin roles} -body {
-    st_error { usfx::study::instance X1 lpflow_bleeder_1 sub {SHORT VGND VNB VPB VPWR} in out }
-} -result {{USFX ARGS} {cell lpflow_bleeder_1: Usfx has no pin roles for it in a net deck}}
+    st_error { usfx::study::instance X1 lpflow_clkinvkapwr_1 sub {A KAPWR VGND VNB VPB VPWR Y} in out }
+} -result {{USFX ARGS} {cell lpflow_clkinvkapwr_1: Usfx has no pin roles for it in a net deck}}
+
+test study-instance-5 {the weak hold on a quiet victim: its VPWR pin on the wire, SHORT high, no input} -body {
+    usfx::study::instance Xvd lpflow_bleeder_1 sub {SHORT VGND VNB VPB VPWR} vin v0
+} -result {Xvd vdd 0 0 vdd v0 sub}
 
 test study-instance-5 {a pin without a connection} -body {
     st_error { usfx::study::instance X1 lpflow_isobufsrc_1 sub {A SLEEP Z VGND VNB VPB VPWR X} in out }

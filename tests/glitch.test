@@ -432,7 +432,7 @@ test glitch-figure-1 {the gate on the written files: as written it passes; one r
         }
     }
     set m [usfx::glitch::model_peak 1.8 [usfx::glitch::net_rc [dict get $J perunit] [dict get $row length_um] [dict get $J pin_cap_ff]] \
-        [lsort -real -index 0 $tab] [usfx::glitch::edge_ps [dict get $J thresholds] [dict get $row aslew_wire_ps]]]
+        [lsort -real -index 0 $tab] [usfx::measure::full_ramp_ps [dict get $J thresholds] [dict get $row aslew_wire_ps]]]
     foreach d {0.02501 0.02499 -0.02501 -0.02499} {
         set f [figure_on "set_cell \$lines 2 worst_peak_v [format %.7f [expr {$m - $d}]]" {set lines}]
         lappend out [dict get $f pass] [llength [split [dict get $f detail] {;}]]

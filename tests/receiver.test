@@ -67,10 +67,12 @@ proc bump {rail peak} {
 
 # ---------------------------------------------------------------- the glitch
 
-test receiver-full-1 {the full edge from the 20-80% slew and the header's thresholds} -body {
-    list [usfx::receiver::full_ps 20 $::thr] \
-        [usfx::receiver::full_ps 30 [dict merge $::thr {slew_lower_pct_rise 10.0 slew_upper_pct_rise 90.0}]]
-} -match approx -result {33.3333333333 37.5}
+test receiver-full-1 {the full edge from the 20-80% slew and the header's thresholds (usfx::measure::full_ramp_ps), with the slew derate other than 1} -body {
+    list [usfx::measure::full_ramp_ps $::thr 20] \
+        [usfx::measure::full_ramp_ps [dict merge $::thr {slew_lower_pct_rise 10.0 slew_upper_pct_rise 90.0}] 30] \
+        [usfx::measure::full_ramp_ps [dict merge $::thr {slew_derate 0.5}] 20] \
+        [catch {usfx::measure::full_ramp_ps $::thr 0}] [catch {usfx::measure::full_ramp_ps $::thr x}]
+} -match approx -result {33.3333333333 37.5 66.6666666667 1 1}
 
 test receiver-pulse-1 {level 0: up from 0 V by h, width between the 50% points, flat top w - F} -body {
     set p [usfx::receiver::pulse 0 0.9 250 $::F 100 1.8]

@@ -1076,7 +1076,7 @@ proc ::usfx::flow::glitch_figure {job pu pin_cap_ff th gfile hfile} {
             return $out
         }
         set m [::usfx::glitch::model_peak $vdd [::usfx::glitch::net_rc $pu [dict get $r length_um] $pin_cap_ff] \
-            [lsort -real -index 0 [dict get $tables $k]] [::usfx::glitch::edge_ps $th [dict get $r aslew_wire_ps]]]
+            [lsort -real -index 0 [dict get $tables $k]] [::usfx::measure::full_ramp_ps $th [dict get $r aslew_wire_ps]]]
         set e [expr {1000.0 * ($m - [dict get $r worst_peak_v])}]
         if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
         if {abs($e) > $lim} {

@@ -36,8 +36,9 @@
 #     holder's effective resistance R_hold plus half the wire's resistance (the charge
 #     the aggressor injects evenly along the wire flows back to the holder, and the
 #     receiver pin sees the drop of a current that falls linearly to zero along the
-#     wire: R_wire/2), and T is the aggressor's 20-80% transition at the wire times
-#     100/(80-20) (the slew thresholds of the kit's Liberty header).
+#     wire: R_wire/2), and T is the full ramp of the aggressor's 20-80% transition at
+#     the wire (usfx::measure::full_ramp_ps: times 100/(80-20), the slew thresholds of
+#     the kit's Liberty header).
 #   - R_hold [characterise, hold_r, r_at]: per holder and level, runs on reference nets
 #     at the job's glitch_ref_um lengths (none a length of the matrix), aggressor at the
 #     job's fastest aggressor slew: R_hold at each is the resistance that makes the model
@@ -138,13 +139,6 @@ proc ::usfx::glitch::net_rc {pu length_um pin_cap_ff} {
     return [dict create cc_ff [expr {$length_um * [dict get $pu cc_ff_per_um]}] \
         cg_ff [expr {$length_um * [dict get $pu cg_ff_per_um] + $pin_cap_ff}] \
         r_wire_ohm [expr {$length_um * [dict get $pu r_ohm_per_um]}]]
-}
-
-# usfx::glitch::edge_ps --
-#   Purpose: the full ramp (ps) of an edge of 20-80% transition slew_ps: times
-#            100/(upper - lower) of the kit header's slew thresholds. Pure.
-proc ::usfx::glitch::edge_ps {th slew_ps} {
-    return [expr {$slew_ps * 100.0 / ([dict get $th slew_upper_pct_rise] - [dict get $th slew_lower_pct_rise])}]
 }
 
 # usfx::glitch::hold_r --
@@ -358,7 +352,7 @@ proc ::usfx::glitch::point_params {job vdd_v p} {
 #   Purpose: when a glitch point's aggressor input edge begins (the deck puts its 50% at
 #            vin_t50_ps). Pure.
 proc ::usfx::glitch::edge_start_ps {job th p} {
-    return [expr {[dict get $job vin_t50_ps] - 0.5 * [edge_ps $th [dict get $p aggressor_slew_ps]]}]
+    return [expr {[dict get $job vin_t50_ps] - 0.5 * [::usfx::measure::full_ramp_ps $th [dict get $p aggressor_slew_ps]]}]
 }
 
 # usfx::glitch::blocks --
@@ -380,7 +374,7 @@ proc ::usfx::glitch::blocks {job pu th vdd_v points} {
             set lens [lindex [lsearch -inline -index 0 $sweep length_um] 1]
             set ass [lindex [lsearch -inline -index 0 $sweep aggressor_slew_ps] 1]
             set c [expr {[tcl::mathfunc::max {*}$lens] * ([dict get $pu cg_ff_per_um] + [dict get $pu cc_ff_per_um])}]
-            set t [expr {[dict get $job vin_t50_ps] + 0.5 * [edge_ps $th [tcl::mathfunc::max {*}$ass]]
+            set t [expr {[dict get $job vin_t50_ps] + 0.5 * [::usfx::measure::full_ramp_ps $th [tcl::mathfunc::max {*}$ass]]
                 + [dict get $job settle_base_ps] + [dict get $job glitch_settle_ps_per_ff] * $c}]
             lappend out [dict create fixed $fixed sweep $sweep tstep_ps [dict get $job model_tstep_ps] \
                 tstop_ps [expr {int(ceil($t / 100.0)) * 100}]]
@@ -500,7 +494,7 @@ proc ::usfx::glitch::characterise {job vdd_v th pu pin_cap_ff holders M} {
                 set m [dict get $M [pt $h $level $len $as]]
                 set what "R_hold of $h at level $level on the ${len} um reference net"
                 set r [hold_r $vdd_v [net_rc $pu $len $pin_cap_ff] \
-                    [edge_ps $th [dict get $m aslew_wire_ps]] [dict get $m peak_v] $what]
+                    [::usfx::measure::full_ramp_ps $th [dict get $m aslew_wire_ps]] [dict get $m peak_v] $what]
                 lappend rows [dict create length_um $len peak_v [dict get $m peak_v] \
                     aslew_wire_ps [dict get $m aslew_wire_ps] r_hold_ohm $r]
             }
@@ -533,7 +527,7 @@ proc ::usfx::glitch::table {rows} {
 proc ::usfx::glitch::row {vdd_v th pu pin_cap_ff tables threshold_v drv len holder level as m} {
     set rc [net_rc $pu $len $pin_cap_ff]
     set model [model_peak $vdd_v $rc [table [dict get $tables $holder $level]] \
-        [edge_ps $th [dict get $m aslew_wire_ps]]]
+        [::usfx::measure::full_ramp_ps $th [dict get $m aslew_wire_ps]]]
     set r [dict create driver $drv length_um $len holder $holder level $level aggressor_slew_ps $as]
     foreach k {aslew_wire_ps peak_v worst_node worst_peak_v} { dict set r $k [dict get $m $k] }
     dict set r bound_v [rc_peak $vdd_v [dict get $rc cc_ff] [dict get $rc cg_ff] "" 0]

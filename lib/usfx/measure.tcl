@@ -91,6 +91,24 @@ proc ::usfx::measure::slew {t v vdd_v thresholds edge which what} {
     return [expr {$s * [dict get $thresholds slew_derate]}]
 }
 
+# usfx::measure::full_ramp_ps --
+#   Purpose: the full 0-100% length (ps) of a linear edge whose Liberty transition is
+#            slew_ps: its slew-threshold time (slew_ps / slew_derate, as usfx::measure::slew
+#            counts the inverse) times 100 / (upper - lower) (the kit header's slew
+#            thresholds, in percent). Pure.
+#   Arguments: thresholds (dict as usfx::kit::thresholds gives), slew_ps.
+#   Result: ps; {USFX ARGS} for a slew that is not above 0 or thresholds that make no edge.
+proc ::usfx::measure::full_ramp_ps {thresholds slew_ps} {
+    set s [::usfx::number "full ramp: transition (ps)" $slew_ps]
+    set lo [::usfx::number "full ramp: slew_lower_pct_rise" [dict get $thresholds slew_lower_pct_rise] {0 100}]
+    set hi [::usfx::number "full ramp: slew_upper_pct_rise" [dict get $thresholds slew_upper_pct_rise] {0 100}]
+    set d [::usfx::number "full ramp: slew_derate" [dict get $thresholds slew_derate]]
+    if {$s <= 0 || $hi <= $lo || $d <= 0} {
+        ::usfx::fail ARGS "full ramp: transition $slew_ps ps between $lo% and $hi% (derate $d) makes no edge"
+    }
+    return [expr {$s / $d * 100.0 / ($hi - $lo)}]
+}
+
 # usfx::measure::delay --
 #   Purpose: delay from an input edge (its first delay-threshold crossing) to an output
 #            edge (its first or last crossing).

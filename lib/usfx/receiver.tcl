@@ -17,7 +17,7 @@
 #     rounds runs the threshold_points - 1 interior levels of the bracketing interval and
 #     takes the adjacent pair that brackets. The threshold is the linear interpolation of
 #     Q = VDD/2 inside the final bracket. Every DC point run is kept: the transfer.
-#   - Glitch [full_ps, pulse]: D quiet at its rail (level 0: 0 V; level 1: VDD) leaves it
+#   - Glitch [usfx::measure::full_ramp_ps, pulse]: D quiet at its rail (level 0: 0 V; level 1: VDD) leaves it
 #     at start_ps toward the other rail by the height h (V), on a linear edge whose full
 #     0-100% length is F = immunity_slew_ps * 100 / (slew_upper_pct_rise -
 #     slew_lower_pct_rise) (the kit Liberty header's slew thresholds: immunity_slew_ps is
@@ -55,6 +55,7 @@
 package require usfx::util
 package require usfx::deck
 package require usfx::ngspice
+package require usfx::measure
 package require usfx::charlib
 package require usfx::study
 
@@ -86,22 +87,6 @@ namespace eval ::usfx::receiver {
 proc ::usfx::receiver::rail {level vdd_v} {
     if {$level ni {0 1}} { ::usfx::fail ARGS "receiver: level \"$level\" is not 0 or 1" }
     return [expr {$level ? double($vdd_v) : 0.0}]
-}
-
-# usfx::receiver::full_ps --
-#   Purpose: the full 0-100% length (ps) of a glitch edge whose 20-80% time is slew_ps
-#            (the kit header's slew_lower_pct_rise and slew_upper_pct_rise). Pure.
-#   Arguments: slew_ps, thresholds (dict as usfx::kit::thresholds gives).
-#   Result: ps. {USFX ARGS} for a slew that is not positive or thresholds that are not
-#           increasing percentages.
-proc ::usfx::receiver::full_ps {slew_ps thresholds} {
-    set s [::usfx::number "receiver: immunity_slew_ps" $slew_ps {0 {}}]
-    set lo [::usfx::number "receiver: slew_lower_pct_rise" [dict get $thresholds slew_lower_pct_rise] {0 100}]
-    set hi [::usfx::number "receiver: slew_upper_pct_rise" [dict get $thresholds slew_upper_pct_rise] {0 100}]
-    if {$s <= 0 || $hi <= $lo} {
-        ::usfx::fail ARGS "receiver: slew $slew_ps ps between $lo% and $hi% makes no edge"
-    }
-    return [expr {$s * 100.0 / ($hi - $lo)}]
 }
 
 # usfx::receiver::pulse --
@@ -536,7 +521,7 @@ proc ::usfx::receiver::characterise {args} {
     set trounds [::usfx::receiver::Count $job threshold_rounds 0]
     set irounds [::usfx::receiver::Count $job immunity_rounds 0]
     set slew [dict get $job immunity_slew_ps]
-    set F [::usfx::receiver::full_ps $slew $thresholds]
+    set F [::usfx::measure::full_ramp_ps $thresholds $slew]
     set widths [dict get $job immunity_widths_ps]
     if {![llength $widths]} { ::usfx::fail ARGS "receiver: cell $cell: no immunity_widths_ps" }
     foreach w $widths {

@@ -70,11 +70,16 @@ matrix and its Liberty values the full Liberty's at the same points, and tests/s
 compares both with samples/. Measured here (2026-12-17, the kit's discrete models, cells
 with R, C and sa/sb, the accuracy gates in the job): the full matrix (`bin/usfx run`, 2589
 coupled points, the Liberty's eight cells on the kit's 7 x 7 points) takes 20.7 minutes on 6
-workers of an 8-core machine (70 CPU-minutes); the CI sample's job 4.4 minutes on 7 workers
-(16 CPU-minutes); `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 16.4
+workers of an 8-core machine (70 CPU-minutes), and with the quiet victims (the receiver's
+threshold and noise immunity, 90 glitch runs, 33 reference runs and the repairs) 20.9 minutes
+on 5 workers (67 CPU-minutes, at feb3f78); the CI sample's job 4.4 minutes on 7 workers
+(16 CPU-minutes), 4.3 minutes on 6 workers with the quiet victims (14 CPU-minutes, at
+714c7df; the receiver stage about 15 s of it, the glitch stage about 20 s);
+`taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 16.4
 minutes at 29d45e5 (862 tests), 17.9 minutes at 1383242 (863 tests) and 14.5 minutes at
 f835322 (874 tests, the planted faults run as patches on a copy of the code; the CI
-sample's job runs once and every test file shares it). This shared machine's speed varies: the same stages
+sample's job runs once and every test file shares it), and 12.2 minutes at 483095c (941
+tests, with the quiet victims, the receiver's noise immunity and their tests). This shared machine's speed varies: the same stages
 ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
 Other commands:

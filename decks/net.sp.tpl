@@ -1,7 +1,10 @@
 * Usfx net deck: {{TITLE}}
-* A victim pin net (driver -> coupled pi-segment met2 wire -> receiver) beside one aggressor
-* wire driven from the same side. couple=1: the coupling capacitors are in place; couple=0:
-* they are folded to ground, factor sf on the victim, 1 on the aggressor.
+* A victim pin net (driver -> coupled pi-segment met2 wire -> receiver) beside one
+* aggressor wire, or two (one on each side), each driven from the victim's side or from the
+* far end (usfx::study::context writes the instances and the wires). couple=1: the coupling
+* capacitors are in place; couple=0: they are folded to ground, factor sf on the victim (on
+* each aggressor's coupling: sf * nagg * Cc), 1 on each aggressor. The victim's ground
+* capacitance counts the edges that face no aggressor, each aggressor's its free edge.
 * Units: parameters named *_ps, *_ff, *_um, *_v carry that unit; SPICE values are formed
 * here, once: ps*1e-12 s, fF*1e-15 F.
 .lib "{{MODELS_FILE}}" {{CORNER}}
@@ -10,7 +13,8 @@
 
 .param vdd_v={{VDD_V}}
 .param nseg={{SEGMENTS}}
-.param r_ohm_per_um={{R_OHM_PER_UM}} cg_ff_per_um={{CG_FF_PER_UM}} cc_ff_per_um={{CC_FF_PER_UM}}
+.param r_ohm_per_um={{R_OHM_PER_UM}} cg_ff_per_um={{CG_FF_PER_UM}} cga_ff_per_um={{CGA_FF_PER_UM}}
+.param cc_ff_per_um={{CC_FF_PER_UM}} nagg={{AGGRESSORS}}
 .param slew_full={{SLEW_FULL_FACTOR}} vin_t50_ps={{VIN_T50_PS}}
 * Swept by the control loop (alterparam); these are only start values.
 .param length_um=100 victim_slew_ps=100 aggressor_slew_ps=100 offset_ps=0
@@ -19,8 +23,8 @@
 .param r_seg={r_ohm_per_um*length_um/nseg}
 .param cg_seg={cg_ff_per_um*length_um/nseg*1e-15}
 .param cc_seg={cc_ff_per_um*length_um/nseg*1e-15}
-.param cgv_seg={cg_seg + (1-couple)*sf*cc_seg}
-.param cga_seg={cg_seg + (1-couple)*cc_seg}
+.param cgv_seg={cg_seg + (1-couple)*sf*nagg*cc_seg}
+.param cga_seg={cga_ff_per_um*length_um/nseg*1e-15 + (1-couple)*cc_seg}
 .param ccx_seg={couple*cc_seg}
 * The earlier input's 50% time is vin_t50_ps: an aggressor ahead of the victim
 * (offset < 0) moves both inputs later by -offset, so every ramp starts after 0.

@@ -11,6 +11,19 @@ namespace eval ::usfx::config {
         ff {models ff rc min pvt ff_n40C_1v95 vdd_v 1.95 temp_c -40}
     }
     variable corners_now  {tt}
+
+    # Wire topologies of the study (the brief's coupled pi-segment wires with one and two
+    # aggressors, drivers on the same or the opposite side): how many aggressor wires run
+    # beside the victim at minimum spacing (one on one side, or one on each side) and the
+    # end they are driven from (near: the victim's driver side; far: the receiver's side).
+    # one_near is the base: the quiet victims and the delay plots run on its nets.
+    variable topologies {
+        one_near {aggressors 1 end near}
+        one_far  {aggressors 1 end far}
+        two_near {aggressors 2 end near}
+        two_far  {aggressors 2 end far}
+    }
+    variable base_topology one_near
     variable corners_next {ss ff}
 
     # Thresholds the kit's Liberty header is expected to give (percent of VDD). The code
@@ -108,6 +121,7 @@ namespace eval ::usfx::config {
         refine_points 3
         fold_factors {-0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
         fit_resolution 0.001
+        topologies {one_near all one_far all two_near all two_far all}
         glitch_drivers all
         glitch_bleeder_nets all
         glitch_ref_um {100 300 900}
@@ -138,6 +152,8 @@ namespace eval ::usfx::config {
     # of its height) of the receiver's noise immunity curve, each bisected for the
     # height that flips Q in immunity_rounds rounds; immunity_slew_ps: the 20-80% time of
     # the glitch's edges.
+    # topologies: the wire topologies the job runs, each with the drivers whose nets run
+    # in it ("all": every driver of the job); one_near, the base, must be among them.
     # The fixed sample CI runs (tests/common.tcl): every driver at one length (the first
     # fraction of the default job's rule, so its nets are nets of the full matrix) and one
     # training slew pair (both edges, both directions), with the held-out pair. Its points
@@ -147,6 +163,7 @@ namespace eval ::usfx::config {
         victim_slews_ps {400}
         aggressor_slews_ps {20}
         liberty_grid {index_1 {2 4 6 7} index_2 {3 5 7} constraint {2} mpw {2}}
+        topologies {one_near all one_far {lpflow_isobufsrc_1} two_near {lpflow_isobufsrc_1} two_far {lpflow_isobufsrc_1}}
         glitch_drivers {lpflow_isobufsrc_1}
         glitch_bleeder_nets {lpflow_clkbufkapwr_4}
     }
@@ -177,6 +194,10 @@ proc ::usfx::config::job {{override {}}} {
     variable sf_fixed
     variable drivers
     dict set job corner_settings [::usfx::config::corner [dict get $job corner]]
+    variable topologies
+    variable base_topology
+    dict set job topology_settings [dict map {t drivers} [dict get $job topologies] {dict get $topologies $t}]
+    dict set job base_topology $base_topology
     foreach v {gates limits sdc derate measure sf_setup_bound sf_hold_bound sf_fixed} {
         dict set job $v [set $v]
     }
@@ -233,6 +254,22 @@ proc ::usfx::config::validate {job} {
             }
             set prev $n
         }
+    }
+    if {[llength $topologies] % 2 || ![llength $topologies]} {
+        ::usfx::fail ARGS "job: topologies: \"$topologies\" is not a list of topologies, each with its drivers"
+    }
+    dict for {t sel} $topologies {
+        if {![dict exists $::usfx::config::topologies $t]} {
+            ::usfx::fail ARGS "job: topologies: $t is not a topology of the study ([join [dict keys $::usfx::config::topologies] {, }])"
+        }
+        if {$sel eq "all"} continue
+        if {![llength $sel]} { ::usfx::fail ARGS "job: topologies $t: no driver (all, or drivers of the job)" }
+        foreach d $sel {
+            if {$d ni $drivers} { ::usfx::fail ARGS "job: topologies $t: $d is not a driver of the job ([join $drivers {, }])" }
+        }
+    }
+    if {![dict exists $topologies $::usfx::config::base_topology]} {
+        ::usfx::fail ARGS "job: topologies: the base topology $::usfx::config::base_topology is not among them"
     }
     foreach key {glitch_drivers glitch_bleeder_nets} {
         if {[set $key] eq "all"} continue

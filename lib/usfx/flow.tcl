@@ -263,9 +263,14 @@ proc ::usfx::flow::check_slew {driver len slew_ps max_ps} {
 }
 
 # usfx::flow::names --
-#   Purpose: the netlist names of one pin net: driver and length. Pure.
-proc ::usfx::flow::names {driver len} {
+#   Purpose: the netlist names of one pin net: driver, length and topology (the base
+#            topology's nets keep the names they had before there were topologies; the
+#            others carry their topology's name). Pure.
+#   Arguments: job (its base_topology), net ({driver length_um topology}).
+proc ::usfx::flow::names {job net} {
+    lassign $net driver len topo
     set tag [::usfx::study::short $driver]_[string map {. p} [::usfx::fmt 0 $len]]um
+    if {$topo ne [dict get $job base_topology]} { append tag _$topo }
     return [dict create tag $tag in in_$tag out q_$tag net pin_$tag drv drv_$tag rcv rcv_$tag]
 }
 
@@ -286,14 +291,14 @@ proc ::usfx::flow::ties {cell} {
 #            shared control inputs (sleep, sleep_b) the cells use. Pure.
 #   Result: list of {name input|output}.
 proc ::usfx::flow::ports {job nets} {
-    set ports [lmap net $nets {list [dict get [::usfx::flow::names {*}$net] in] input}]
+    set ports [lmap net $nets {list [dict get [::usfx::flow::names $job $net] in] input}]
     set ctl {}
     foreach net $nets {
         foreach {- port} [::usfx::flow::ties [lindex $net 0]] { if {$port ni $ctl} { lappend ctl $port } }
     }
     foreach {- port} [::usfx::flow::ties [dict get $job receiver]] { if {$port ni $ctl} { lappend ctl $port } }
     foreach port $ctl { lappend ports [list $port input] }
-    foreach net $nets { lappend ports [list [dict get [::usfx::flow::names {*}$net] out] output] }
+    foreach net $nets { lappend ports [list [dict get [::usfx::flow::names $job $net] out] output] }
     return $ports
 }
 
@@ -306,7 +311,7 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
     set rr [dict get $::usfx::study::roles $rcv]
     foreach net $nets {
         lassign $net drv len
-        set n [::usfx::flow::names $drv $len]
+        set n [::usfx::flow::names $job $net]
         set dr [dict get $::usfx::study::roles $drv]
         lappend wires [dict get $n net]
         lappend insts [dict create cell [dict get $cells $drv subckt] inst [dict get $n drv] \
@@ -322,24 +327,25 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
 # usfx::flow::spef_dict --
 #   Purpose: SPEF of the pin nets with a switch factor folded into the ground
 #            capacitance: node caps are the pi-split of (Cg + factor*Cc) per segment. Pure.
-#   Arguments: job, nets, perunit, factors (dict driver -> len -> factor), view
-#              (max|min), comments (lines for the header, see
-#              usfx::report::spef_notes).
-proc ::usfx::flow::spef_dict {job nets perunit factors view comments} {
+#   Arguments: job, nets, tpu (dict topology -> its per-unit values, usfx::wire::
+#              topology: Cc is the victim's to all its aggressors), factors (dict topology
+#              -> driver -> len -> factor), view (max|min), comments (lines for the header,
+#              see usfx::report::spef_notes).
+proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
     set n [dict get $job segments]
-    set cc [dict get $perunit cc_ff_per_um]
     set out {}
     set ports [lmap p [::usfx::flow::ports $job $nets] {
         list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
     }]
     set rr [dict get $::usfx::study::roles [dict get $job receiver]]
     foreach net $nets {
-        lassign $net drv len
-        set nm [::usfx::flow::names $drv $len]
+        lassign $net drv len topo
+        set perunit [dict get $tpu $topo]
+        set nm [::usfx::flow::names $job $net]
         set dpin "[dict get $nm drv]:[dict get $::usfx::study::roles $drv output]"
         set rpin "[dict get $nm rcv]:[dict get $rr input]"
-        set k [dict get $factors $drv $len]
-        set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * $cc) / $n}]
+        set k [dict get $factors $topo $drv $len]
+        set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * [dict get $perunit cc_ff_per_um]) / $n}]
         set rseg [expr {$len * [dict get $perunit r_ohm_per_um] / $n}]
         set nodes [list $dpin]
         for {set i 1} {$i < $n} {incr i} { lappend nodes $i }
@@ -362,16 +368,16 @@ proc ::usfx::flow::spef_dict {job nets perunit factors view comments} {
 #   Purpose: SDF of the pin nets: the driver's input->output delay and the wire's delay,
 #            max from the setup view (the fold at the fitted setup factor), min from the
 #            hold view (the best coupled run, never a fold): study sdf, see
-#            usfx::study::model_delays. Pure.
+#            usfx::study::model_delays; sdf is keyed topology -> driver -> len. Pure.
 proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     set cellsl {}
     set ics {}
     set rr [dict get $::usfx::study::roles [dict get $job receiver]]
     foreach net $nets {
-        lassign $net drv len
-        set nm [::usfx::flow::names $drv $len]
+        lassign $net drv len topo
+        set nm [::usfx::flow::names $job $net]
         set dr [dict get $::usfx::study::roles $drv]
-        set d [dict get $sdf $drv $len]
+        set d [dict get $sdf $topo $drv $len]
         set io [list from [dict get $dr input] to [dict get $dr output]]
         set wi [list from "[dict get $nm drv]/[dict get $dr output]" to "[dict get $nm rcv]/[dict get $rr input]"]
         foreach edge {rise fall} {
@@ -412,7 +418,7 @@ proc ::usfx::flow::case_analysis {job nets} {
 #            given transition (ps).
 #   Arguments: dir, lib, vfile, spef (a SPEF file or "" for none), view (max|min),
 #              slew_ps, job, nets (those the files carry), sdf (an SDF file or "").
-#   Result: dict driver -> len -> dict min_rise min_fall max_rise max_fall (ps).
+#   Result: dict driver -> len -> topology -> dict min_rise min_fall max_rise max_fall (ps).
 proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {}}} {
     set ins {}
     set outs {}
@@ -427,7 +433,7 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {
     # arrival at a receiver pin is its net's data path, not an isolation control's arc.
     append cmds [::usfx::flow::case_analysis $job $nets]
     set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
-    set pins [lmap net $nets {string cat [dict get [::usfx::flow::names {*}$net] rcv] / $rin}]
+    set pins [lmap net $nets {string cat [dict get [::usfx::flow::names $job $net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
         -commands $cmds -pins $pins]
     if {$spef ne ""} {
@@ -493,34 +499,37 @@ proc ::usfx::flow::figure {checks limit spec} {
 #            OpenSTA with the Liberty and the SDF; spef.max|min, OpenSTA with the Liberty
 #            and that SPEF alone: each against the coupled extremes, the held-out ones
 #            within gates.heldout_delay_pct or _ps, the paths within gates.path_delay_pct.
-#   Arguments: job, study, arr (dict sta|spef -> max|min -> driver -> len -> arrivals),
-#              gate, net ({driver length_um}).
+#   Arguments: job, study (usfx::flow::merge's: its items carry their topology), arr
+#              (dict sta|spef -> max|min -> driver -> len -> topology -> arrivals), gate,
+#              net ({driver length_um topology}).
 #   Result: list of {label gate-dict}; an arrival OpenSTA did not give is a check that
 #           fails (error_pct "", missing "no arrival from OpenSTA").
 proc ::usfx::flow::checks {job study arr gate net} {
-    lassign $net drv len
+    lassign $net drv len topo
     lassign [split $gate .] kind side
     set g [dict get $job gates]
+    set tt [expr {$topo eq [dict get $job base_topology] ? "" : " $topo"}]
     set out {}
     if {$kind eq "heldout"} {
         set list [expr {$side eq "hold_model" ? [dict get $study hold_model checks] : [dict get $study heldout]}]
         foreach c $list {
-            if {[dict get $c driver] ne $drv || [dict get $c length_um] != $len
+            if {[dict get $c driver] ne $drv || [dict get $c length_um] != $len || [dict get $c topology] ne $topo
                 || ($side ne "hold_model" && [dict get $c view] ne $side)} continue
-            lappend out [list "[dict get $c length_um]um [dict get $c edge]" \
+            lappend out [list "[dict get $c length_um]um$tt [dict get $c edge]" \
                 [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
                     [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
         }
         return $out
     }
     foreach p [dict get $study paths] {
-        if {[dict get $p triple] ne $side || [dict get $p driver] ne $drv || [dict get $p length_um] != $len} continue
+        if {[dict get $p triple] ne $side || [dict get $p driver] ne $drv || [dict get $p length_um] != $len
+            || [dict get $p topology] ne $topo} continue
         set edge [dict get $p edge]
-        set label "[::usfx::study::short $drv] [dict get $p length_um]um $edge"
+        set label "[::usfx::study::short $drv] [dict get $p length_um]um$tt $edge"
         if {$kind eq "sdf"} {
             set model [dict get $p sdf_ps]
-        } elseif {[dict exists $arr $kind $side $drv $len ${side}_$edge]} {
-            set model [dict get $arr $kind $side $drv $len ${side}_$edge]
+        } elseif {[dict exists $arr $kind $side $drv $len $topo ${side}_$edge]} {
+            set model [dict get $arr $kind $side $drv $len $topo ${side}_$edge]
         } else {
             lappend out [list $label [dict create pass 0 error_pct "" missing "no arrival from OpenSTA"]]
             continue
@@ -611,7 +620,7 @@ proc ::usfx::flow::left_out {job lgate verdicts} {
     }
     dict for {f v} $verdicts {
         foreach l [dict get $v left] {
-            set name [dict get [::usfx::flow::names {*}[dict get $l net]] net]
+            set name [dict get [::usfx::flow::names $job [dict get $l net]] net]
             lappend out [dict create id left_out.$f.$name kind net file $f name $name \
                 gates [dict get $l gates] worst_pct [dict get $l worst_pct] detail [dict get $l detail]]
         }
@@ -676,7 +685,8 @@ proc ::usfx::flow::figures {job study arr lgate written} {
 #            Liberty and that SPEF alone against the study's run of the same fold (study
 #            spef_folds: the view's factor, victim slew and edge), within the path gate.
 #            Pure.
-#   Arguments: job, study, spef (dict max|min -> driver -> len -> arrivals, every net).
+#   Arguments: job, study (usfx::flow::merge's), spef (dict max|min -> driver -> len ->
+#              topology -> arrivals, every net).
 #   Result: list of the entries outside the gate, each one line naming the view, net,
 #           edge, both delays and the error; empty when every net carries its fold.
 proc ::usfx::flow::carried {job study spef} {
@@ -684,10 +694,10 @@ proc ::usfx::flow::carried {job study spef} {
     set out {}
     foreach f [dict get $study spef_folds] {
         dict with f {}
-        set a [dict get $spef $triple $driver $length_um ${triple}_$edge]
+        set a [dict get $spef $triple $driver $length_um $topology ${triple}_$edge]
         set w [::usfx::fit::within_pct $a $fold_ps $g]
         if {![dict get $w pass]} {
-            lappend out "$triple SPEF, net [dict get [::usfx::flow::names $driver $length_um] net] $edge:\
+            lappend out "$triple SPEF, net [dict get [::usfx::flow::names $job [list $driver $length_um $topology]] net] $edge:\
                 OpenSTA [::usfx::fmt 1 $a] ps against the study's fold at SF [::usfx::fmt 3 $factor],\
                 [::usfx::fmt 1 $fold_ps] ps ([format %+.1f [dict get $w error_pct]]%, limit $g%)"
         }
@@ -701,10 +711,12 @@ proc ::usfx::flow::carried {job study spef} {
 #            strength: settle_transitions times max_transition per its characterised
 #            max_capacitance (at max_capacitance its slowest edge takes max_transition).
 #            Every point is still checked to have settled.
-proc ::usfx::flow::contexts {kit job th pu cells libd} {
+#   Arguments: kit, job, th, pu (the topology's per-unit values, usfx::wire::topology),
+#              cells, libd, drivers (those the topology runs).
+proc ::usfx::flow::contexts {kit job th pu cells libd drivers} {
     set ctxs [dict create]
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
-    foreach drv [dict get $job drivers] {
+    foreach drv $drivers {
         set mc [::usfx::flow::max_cap_ff $libd [dict get $cells $drv subckt]]
         dict set ctxs $drv [::usfx::study::context -kit $kit -job $job -driver $drv \
             -thresholds $th -perunit $pu -cells $cells \
@@ -714,17 +726,18 @@ proc ::usfx::flow::contexts {kit job th pu cells libd} {
 }
 
 # usfx::flow::nets --
-#   Purpose: the nets of the study: each driver at its sample lengths, from the rule
-#            (usfx::lengths::limits) or as the job names them; both checked against the
-#            driver's max_capacitance at the rule's factor.
-#   Result: dict nets (list of {driver length_um}) limits (lengths::limits' dict, or
-#           empty for named lengths).
+#   Purpose: the nets of one topology of the study: each of its drivers (those of ctxs)
+#            at its sample lengths, from the rule (usfx::lengths::limits, with the
+#            topology's per-unit values) or as the job names them; both checked against
+#            the driver's max_capacitance at the rule's factor.
+#   Result: dict nets (list of {driver length_um topology}) limits (lengths::limits'
+#           dict, or empty for named lengths).
 proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
     set rcv [dict get $cells [dict get $job receiver] subckt]
     set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
     set pincap [::usfx::flow::pin_cap_ff $libd $rcv $rin]
     set maxcap [dict create]
-    foreach drv [dict get $job drivers] {
+    foreach drv [dict keys $ctxs] {
         dict set maxcap $drv [::usfx::flow::max_cap_ff $libd [dict get $cells $drv subckt]]
     }
     lassign [dict get $job lengths] how vals
@@ -735,12 +748,12 @@ proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
     }
     set nets {}
     set f [dict get $job length_factor]
-    foreach drv [dict get $job drivers] {
+    foreach drv [dict keys $ctxs] {
         set lens [expr {$how eq "fractions" ? [dict get $limits $drv lengths_um] : $vals}]
         foreach len $lens {
             ::usfx::flow::check_load $drv $len $f \
                 [::usfx::wire::limits $pu -length_um $len -factor $f -pin_cap_ff $pincap] [dict get $maxcap $drv]
-            lappend nets [list $drv $len]
+            lappend nets [list $drv $len [dict get $pu topology]]
         }
     }
     return [dict create nets $nets limits $limits pin_cap_ff $pincap max_cap_ff $maxcap]
@@ -759,6 +772,7 @@ proc ::usfx::flow::run {args} {
     set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
     set workers [expr {int($workers)}]
     set job [::usfx::config::job [dict get $o job]]
+    set t0 [clock milliseconds]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set run [file join $out run]
@@ -794,32 +808,81 @@ proc ::usfx::flow::run {args} {
         dict set files liberty $libfile
     }
 
-    # Wire and nets: per-unit values; each driver's sample lengths from its limits.
+    # Wire and nets: per-unit values of a wire with one neighbour (the derivation), then
+    # of the victim in each topology of the job; in each topology, each of its drivers'
+    # sample lengths from its limits and the switch-factor study of its nets.
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
-    set ctxs [::usfx::flow::contexts $kit $job $th $pu $cells $chard]
-    set nl [::usfx::flow::nets $job $pu $chard $cells $ctxs [file join $run study] $workers]
-    set nets [dict get $nl nets]
+    set tpu [dict map {t ts} [dict get $job topology_settings] {
+        ::usfx::wire::topology $pu $t [dict get $ts aggressors] [dict get $ts end]
+    }]
+    set base [dict get $job base_topology]
+    set studies [dict create]
+    set nets {}
+    set limits [dict create]
+    dict for {t sel} [dict get $job topologies] {
+        set drvs [lmap d [dict get $job drivers] {expr {$sel eq "all" || $d in $sel ? $d : [continue]}}]
+        set ctxs [::usfx::flow::contexts $kit $job $th [dict get $tpu $t] $cells $chard $drvs]
+        set dir [file join $run study $t]
+        set nl [::usfx::flow::nets $job [dict get $tpu $t] $chard $cells $ctxs $dir $workers]
+        set st [::usfx::study::run $job [lmap n [dict get $nl nets] {lrange $n 0 1}] $ctxs $dir $workers]
+        ::usfx::flow::check_limits $job [dict get $tpu $t] $nl $st
+        dict set studies $t $st
+        lappend nets {*}[dict get $nl nets]
+        dict set limits $t [dict get $nl limits]
+        if {$t eq $base} { set pincap [dict get $nl pin_cap_ff] }
+    }
 
-    # The switch-factor study.
-    set study [::usfx::study::run $job $nets $ctxs [file join $run study] $workers]
-    ::usfx::flow::check_limits $job $pu $nl $study
-
-    # Quiet victims (usfx::glitch): the job's nets held still by their drivers and by the
-    # weak hold while the aggressor switches, the glitch model held to every run, and the
-    # noise verdicts at the receiver's own threshold; the switch-factor table gains each
-    # net's worst quiet glitch and its verdict.
-    set glitch [::usfx::glitch::run -kit $kit -job $job -nets $nets -cells $cells -thresholds $th \
-        -perunit $pu -pin_cap_ff [dict get $nl pin_cap_ff] -threshold_v [dict get $rx threshold_v] \
-        -dir [file join $run glitch] -workers $workers]
-    dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch]
+    # Quiet victims (usfx::glitch): the base topology's nets held still by their drivers
+    # and by the weak hold while the aggressor switches, the glitch model held to every
+    # run, and the noise verdicts at the receiver's own threshold; the switch-factor table
+    # gains each net's worst quiet glitch and its verdict.
+    set glitch [::usfx::glitch::run -kit $kit -job $job \
+        -nets [lmap n $nets {expr {[lindex $n 2] eq $base ? [lrange $n 0 1] : [continue]}}] \
+        -cells $cells -thresholds $th -perunit [dict get $tpu $base] -pin_cap_ff $pincap \
+        -threshold_v [dict get $rx threshold_v] -dir [file join $run glitch] -workers $workers]
+    set study [::usfx::flow::merge $studies]
+    dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch $base]
 
     set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
         models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
-        thresholds $th perunit $pu cells $cells liberty $libd liberty_gate $lgate characterised $chard \
-        yosys $ymap nets $nets \
-        limits [dict get $nl limits] study $study receiver $rx glitch $glitch \
-        pin_cap_ff [dict get $nl pin_cap_ff] job $job workers $workers files $files]
-    return [::usfx::flow::outputs [::usfx::flow::models $R]]
+        thresholds $th perunit $pu topology_perunit $tpu cells $cells liberty $libd liberty_gate $lgate \
+        characterised $chard yosys $ymap nets $nets \
+        limits $limits study $study studies $studies receiver $rx glitch $glitch \
+        pin_cap_ff $pincap job $job workers $workers files $files]
+    set R [::usfx::flow::models $R]
+    # The job's wall time to its models (a measured time, for the report; no stage is
+    # limited by it).
+    dict set R wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [::usfx::flow::outputs $R]
+}
+
+# usfx::flow::merge --
+#   Purpose: the studies of the job's topologies as one: every row, table row, held-out
+#            check, path, SPEF fold and hold model entry with its topology; the factors,
+#            the SDF's delays, the slowest transitions and the fits keyed by topology first;
+#            each topology's fold grid (its floor is its own: Cg/Cc differ); the pairs
+#            whose extreme is at the edge of the offsets, named with their topology. Pure.
+#   Arguments: studies (dict topology -> usfx::study::run's S, in the job's order).
+#   Result: dict rows table heldout paths spef_folds hold_model (table checks)
+#           spef_factors sdf max_slew_ps fits ks (topology -> ...) unbracketed.
+proc ::usfx::flow::merge {studies} {
+    set S [dict create rows {} table {} heldout {} paths {} spef_folds {} \
+        hold_model [dict create table {} checks {}] spef_factors {} sdf {} max_slew_ps {} fits {} ks {} \
+        unbracketed {}]
+    dict for {t st} $studies {
+        foreach key {rows table heldout paths spef_folds} {
+            dict set S $key [concat [dict get $S $key] [lmap x [dict get $st $key] {dict set x topology $t}]]
+        }
+        foreach key {table checks} {
+            dict set S hold_model $key [concat [dict get $S hold_model $key] \
+                [lmap x [dict get $st hold_model $key] {dict set x topology $t}]]
+        }
+        foreach key {spef_factors sdf max_slew_ps fits ks} {
+            dict set S $key $t [dict get $st $key]
+        }
+        dict set S unbracketed [concat [dict get $S unbracketed] [lmap u [dict get $st unbracketed] {string cat "$t: " $u}]]
+    }
+    return $S
 }
 
 # usfx::flow::check_limits --
@@ -847,7 +910,7 @@ proc ::usfx::flow::check_limits {job pu nl study} {
 #            of report::spef_notes), the SDF (max from the setup folds, min from the best
 #            coupled runs) and hold_delays.csv (the hold delay model's table). A file
 #            with no net is not written.
-#   Arguments: dir, R (the job so far: job nets cells perunit study), carry (dict FILE
+#   Arguments: dir, R (the job so far: job nets cells topology_perunit study), carry (dict FILE
 #              -> nets, FILE each key of net_files), left (usfx::flow::left_out's
 #              entries, named in the SPEFs' headers).
 #   Result: dict FILE -> path (verilog and the keys of net_files), only what is written.
@@ -868,12 +931,12 @@ proc ::usfx::flow::net_models {dir R carry left} {
         if {![llength $nets]} continue
         set fac [dict create]
         foreach net $nets {
-            lassign $net drv len
-            dict set fac $drv $len [dict get $study spef_factors $drv $len $tri]
+            lassign $net drv len topo
+            dict set fac $topo $drv $len [dict get $study spef_factors $topo $drv $len $tri]
         }
         set out [lmap l $left {expr {[dict get $l file] eq "spef_$tri" ? $l : [continue]}}]
         dict set files spef_$tri [::usfx::spef::write_file [file join $dir [dict get $net_files spef_$tri file]] \
-            [::usfx::flow::spef_dict $job $nets [dict get $R perunit] $fac $tri \
+            [::usfx::flow::spef_dict $job $nets [dict get $R topology_perunit] $fac $tri \
                 [::usfx::report::spef_notes $job $study $tri $nets $out]]]
     }
     if {[llength [dict get $carry sdf]]} {
@@ -884,7 +947,7 @@ proc ::usfx::flow::net_models {dir R carry left} {
     if {[llength $nets]} {
         dict set files hold_delays [::usfx::report::write_hold [file join $dir [dict get $net_files hold_delays file]] \
             [lmap r [dict get $study hold_model table] {
-                expr {[list [dict get $r driver] [dict get $r length_um]] in $nets ? $r : [continue]}
+                expr {[list [dict get $r driver] [dict get $r length_um] [dict get $r topology]] in $nets ? $r : [continue]}
             }]]
     }
     return $files
@@ -990,14 +1053,17 @@ proc ::usfx::flow::with_immunity {libd cell pin rx} {
 #            driver (glitch_peak_v: the largest receiver-pin deviation over both quiet
 #            levels and every aggressor slew) and its noise verdict (noise: fail when any
 #            of those runs crosses the receiver's threshold, else pass; both empty for a
-#            net the job ran no glitch on). Pure.
-proc ::usfx::flow::with_noise {table glitch} {
+#            net the job ran no glitch on: the glitch runs are on the base topology's
+#            nets). Pure.
+#   Arguments: table (rows with their topology), glitch (usfx::glitch::run's), base (the
+#              base topology).
+proc ::usfx::flow::with_noise {table glitch base} {
     lmap x $table {
         set pk ""
         set v ""
         foreach r [dict get $glitch rows] {
-            if {[dict get $r driver] ne [dict get $x driver] || [dict get $r length_um] != [dict get $x length_um]
-                || [dict get $r holder] ne [dict get $x driver]} continue
+            if {[dict get $x topology] ne $base || [dict get $r driver] ne [dict get $x driver]
+                || [dict get $r length_um] != [dict get $x length_um] || [dict get $r holder] ne [dict get $x driver]} continue
             if {$pk eq "" || [dict get $r peak_v] > $pk} { set pk [dict get $r peak_v] }
             if {$v ne "fail"} { set v [dict get $r verdict] }
         }
@@ -1034,7 +1100,7 @@ proc ::usfx::flow::glitch_judge {job glitch} {
             lappend keep {*}$rows
             continue
         }
-        set name [dict get [::usfx::flow::names $drv $len] net]
+        set name [dict get [::usfx::flow::names $job [list $drv $len [dict get $job base_topology]]] net]
         lappend left [dict create id left_out.glitch.$name.[::usfx::study::short $holder].q$level kind net \
             file glitch name "$name held by [::usfx::study::short $holder] at $level" gates glitch.peak \
             worst_pct "" worst_mv [lindex $worst 0] \
@@ -1204,7 +1270,9 @@ proc ::usfx::flow::models {R} {
 proc ::usfx::flow::outputs {R} {
     set out [dict get $R out]
     set run [file join $out run]
-    set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out -study [dict get $R study] -job [dict get $R job]]
+    # The delay plots: the base topology's nets.
+    set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out \
+        -study [dict get $R studies [dict get $R job base_topology]] -job [dict get $R job]]
     dict set R files plot_setup [lindex $pngs 0]
     dict set R files plot_hold [lindex $pngs 1]
     set pngs [::usfx::plot::histograms -dir [file join $run plots] -out $out -job [dict get $R job] \

@@ -110,31 +110,45 @@ proc ::usfx::hist::worst {values} {
 # usfx::hist::errors --
 #   Purpose: each method's signed error at each slew pair's extreme (usfx::hist::extremes:
 #            the largest coupled delay for setup, the smallest for hold), training and
-#            held-out pairs both. Pure.
-#   Arguments: job (the job dict: drivers, measure), rows (points.csv row dicts).
-#   Result: dict view -> driver -> method -> list of errors (%), 100 * (method delay -
+#            held-out pairs both, per driver in each topology. Pure.
+#   Arguments: job (the job dict: drivers, topologies, base_topology, measure), rows
+#              (points.csv row dicts with their view and topology).
+#   Result: dict view -> key -> method -> list of errors (%), 100 * (method delay -
 #           coupled) / coupled; a method value that is the empty string (no value) is
-#           left out. Views setup then hold, drivers in the job's order, only those
-#           with rows; every method of usfx::hist::methods under each driver.
+#           left out. Views setup then hold; keys in the job's topology order, drivers in
+#           the job's order within each, only those with rows: the driver for the base
+#           topology, {driver topology} for the others; every method of
+#           usfx::hist::methods under each key.
 proc ::usfx::hist::errors {job rows} {
     set ext [extremes $job $rows]
     set out [dict create]
     foreach view {setup hold} {
-        foreach drv [dict get $job drivers] {
-            set mine [lmap r $ext {
-                expr {[dict get $r view] eq $view && [dict get $r driver] eq $drv ? $r : [continue]}
-            }]
-            if {![llength $mine]} continue
-            dict for {m col} [methods] {
-                dict set out $view $drv $m [method_errors $mine $col]
+        foreach topo [dict keys [dict get $job topologies]] {
+            foreach drv [dict get $job drivers] {
+                set mine [lmap r $ext {
+                    expr {[dict get $r view] eq $view && [dict get $r driver] eq $drv
+                          && [dict get $r topology] eq $topo ? $r : [continue]}
+                }]
+                if {![llength $mine]} continue
+                set key [expr {$topo eq [dict get $job base_topology] ? $drv : [list $drv $topo]}]
+                dict for {m col} [methods] {
+                    dict set out $view $key $m [method_errors $mine $col]
+                }
             }
         }
     }
     return $out
 }
 
+# usfx::hist::label -- a key of usfx::hist::errors in words: the driver's short name,
+#   with its topology when it is not the base. Pure.
+proc ::usfx::hist::label {key} {
+    lassign $key drv topo
+    return [string trim "[::usfx::study::short $drv] $topo"]
+}
+
 # usfx::hist::extremes --
-#   Purpose: the row each slew pair keeps: the non-noise rows grouped by driver, length,
+#   Purpose: the row each slew pair keeps: the non-noise rows grouped by driver, topology, length,
 #            edge, direction and slew pair, each group's row at its view's extreme coupled
 #            delay (usfx::study::beyond: the largest for setup, the smallest for hold; the
 #            first such row on a tie). Pure.
@@ -144,7 +158,7 @@ proc ::usfx::hist::extremes {job rows} {
     set keep [dict create]
     foreach r $rows {
         if {[dict get $r noise]} continue
-        set k [lmap c {driver length_um edge direction victim_slew_ps aggressor_slew_ps} {dict get $r $c}]
+        set k [lmap c {driver topology length_um edge direction victim_slew_ps aggressor_slew_ps} {dict get $r $c}]
         if {![dict exists $keep $k] || [::usfx::study::beyond $job [dict get $r view] \
                 [dict get $r delay_coupled_ps] [dict get $keep $k delay_coupled_ps]]} {
             dict set keep $k $r
@@ -193,10 +207,10 @@ proc ::usfx::hist::text {job rows} {
     set out ""
     dict for {view bydrv} [errors $job $rows] {
         set t {}
-        dict for {drv bym} $bydrv {
+        dict for {key bym} $bydrv {
             dict for {m errs} $bym {
                 set w [worst $errs]
-                lappend t [concat [list [::usfx::study::short $drv] $m [llength $errs]] [counts $errs] \
+                lappend t [concat [list [label $key] $m [llength $errs]] [counts $errs] \
                     [list [expr {$w eq "" ? "-" : [::usfx::fmt 1 $w]}]]]
             }
         }

@@ -96,9 +96,10 @@ proc ::usfx::lengths::sweep_points {job driver lcap_um} {
 }
 
 # usfx::lengths::limits --
-#   Purpose: every victim driver's limits and sample lengths (see the file's rule); the
+#   Purpose: every victim driver's limits and sample lengths (see the file's rule), each
+#            driver of ctxs in the topology its context is of (its per-unit values); the
 #            transition sweeps of all drivers run in one simulate stage.
-#   Arguments: -job, -perunit, -ctxs (driver -> study context), -max_cap_ff (driver ->
+#   Arguments: -job, -perunit (the topology's), -ctxs (driver -> study context), -max_cap_ff (driver ->
 #              characterised max_capacitance), -pin_cap_ff (the receiver's D), -dir,
 #              -workers.
 #   Result: dict driver -> dict max_cap_ff pin_cap_ff factor lcap_um limited (0|1) [ltr_um]
@@ -112,13 +113,13 @@ proc ::usfx::lengths::limits {args} {
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
     set lcap [dict create]
     set pts [dict create]
-    foreach drv [dict get $job drivers] {
+    foreach drv [dict keys $ctxs] {
         dict set lcap $drv [cap_limit_um $drv $perunit [dict get $max_cap_ff $drv] $pin_cap_ff $f]
         dict set pts $drv [sweep_points $job $drv [dict get $lcap $drv]]
     }
     set M [::usfx::study::simulate $ctxs [concat {*}[dict values $pts]] $dir $workers lengths]
     set out [dict create]
-    foreach drv [dict get $job drivers] {
+    foreach drv [dict keys $ctxs] {
         set byl [dict create]
         foreach p [dict get $pts $drv] {
             set l [dict get $p length_um]

@@ -145,14 +145,14 @@ proc ::usfx::plot::histograms {args} {
     set pngs {}
     dict for {view bydrv} $errs {
         set panels {}
-        dict for {drv bym} $bydrv {
-            set data [::usfx::write_text [file join $dir ${view}_${drv}_hist.dat] [::usfx::hist::data $bym]]
+        dict for {key bym} $bydrv {
+            set data [::usfx::write_text [file join $dir ${view}_[join $key _]_hist.dat] [::usfx::hist::data $bym]]
             set n [tcl::mathfunc::max {*}[lmap e [dict values $bym] {llength $e}]]
-            lappend panels [dict create title "$drv, $n slew pairs" \
+            lappend panels [dict create title "[join $key {, }], $n slew pairs" \
                 data $data methods [dict keys $bym]]
         }
         set png [file join $out ${view}_error_histogram.png]
-        set title "$view view: error of each switch-factor (SF) method at each slew pair's extreme, per driver"
+        set title "$view view: error of each switch-factor (SF) method at each slew pair's extreme, per driver and topology"
         set gp [::usfx::write_text [file join $dir ${view}_hist.gp] [::usfx::hist::script $png $title $panels]]
         file delete $png
         if {[catch {exec {*}$exe $gp 2>@1} msg]} {

@@ -11,7 +11,7 @@ package require usfx::ramp
 
 namespace eval ::usfx::point {
     variable columns {
-        driver "" length_um 1 victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1 direction ""
+        driver "" topology "" length_um 1 victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1 direction ""
         edge "" delay_coupled_ps 2 noise "" delay_sf0_ps 2 delay_sf1_ps 2 delay_sf2_ps 2
         delay_sf3_ps 2 sf_exact 4 factor 4 delay_folded_ps 2
     }
@@ -21,7 +21,8 @@ namespace eval ::usfx::point {
 #   Purpose: simulate one point of a victim net: any driver of the study, length, slews,
 #            offset and direction, through the study's own stages (plan a one-net job,
 #            simulate, reduce, exact factor).
-#   Arguments: -pdk_root -out DIR -workers N -driver CELL -length_um -vslew_ps -aslew_ps
+#   Arguments: -pdk_root -out DIR -workers N -driver CELL -topology T (a topology of the
+#              study: one_near, one_far, two_near, two_far) -length_um -vslew_ps -aslew_ps
 #              -offset_ps -direction opposite|same -edge rise|fall -factor K (or empty:
 #              no extra fold).
 #   Result: dict with the columns of usfx::point::columns (delay_coupled_ps by the view
@@ -29,7 +30,7 @@ namespace eval ::usfx::point {
 #           delay_folded_ps only with a factor).
 proc ::usfx::point::run {args} {
     set o [::usfx::keys point::run $args {pdk_root required out required workers required
-        driver required length_um required vslew_ps required aslew_ps required
+        driver required topology required length_um required vslew_ps required aslew_ps required
         offset_ps required direction required edge required factor required}]
     dict with o {}
     set drivers [dict get [::usfx::config::job] study_drivers]
@@ -44,16 +45,20 @@ proc ::usfx::point::run {args} {
     ::usfx::oneof "point: direction" $direction {opposite same}
     ::usfx::oneof "point: edge" $edge {rise fall}
     if {$factor ne ""} { ::usfx::number "point: factor" $factor }
+    set base [dict get [::usfx::config::job] base_topology]
     set job [::usfx::config::job [dict create drivers [list $driver] lengths [list um [list $length_um]] \
         victim_slews_ps [list $vslew_ps] aggressor_slews_ps [list $aslew_ps] \
-        edges [list $edge] directions [list $direction]]]
+        edges [list $edge] directions [list $direction] \
+        topologies [dict create $base [list $driver] $topology [list $driver]]]]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root $pdk_root]
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set out [file normalize $out]
     set kit [::usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $out models]]
     set names [lsort -unique [list $driver [dict get $job aggressor_driver] [dict get $job receiver]]]
     set cells [::usfx::layout::extract_all -kit $kit -cells $names -dir [file join $out layout] -workers $workers]
-    set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
+    set ts [dict get $job topology_settings $topology]
+    set pu [::usfx::wire::topology [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]] \
+        $topology [dict get $ts aggressors] [dict get $ts end]]
     # No Liberty is characterised here: the victim settles by the job's conservative
     # settle_ps_per_ff (the weakest driver's), checked on every point.
     set ctxs [dict create $driver [::usfx::study::context -kit $kit -job $job -driver $driver \
@@ -67,7 +72,7 @@ proc ::usfx::point::run {args} {
     set M [::usfx::study::simulate $ctxs [lsort -unique $pts] [file join $out study] $workers point]
     set c [dict get [::usfx::study::reduce $job [dict create $cp [dict get $M $cp]]] $cp]
     set q [dict get $M [$pt $driver folded $length_um $vslew_ps $aslew_ps 0 $edge quiet 1]]
-    set row [dict create driver $driver length_um $length_um victim_slew_ps $vslew_ps \
+    set row [dict create driver $driver topology $topology length_um $length_um victim_slew_ps $vslew_ps \
         aggressor_slew_ps $aslew_ps offset_ps $offset_ps direction $direction edge $edge \
         delay_coupled_ps [dict get $c delay_coupled_ps] noise [dict get $c noise]]
     foreach k [dict get $job sf_fixed] {

@@ -10,7 +10,7 @@ package require usfx::hist
 namespace eval ::usfx::report {
     # points.csv: column name and number of decimals ("" for words and integers).
     variable columns {
-        driver "" length_um 1 victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1
+        driver "" topology "" length_um 1 victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1
         direction "" edge "" delay_coupled_ps 2 delay_sf0_ps 2 delay_sf1_ps 2
         delay_sf2_ps 2 delay_sf3_ps 2 sf_exact 4 delay_exact_ps 2 sf_fit 3
         delay_fit_ps 2 heldout "" noise ""
@@ -19,7 +19,7 @@ namespace eval ::usfx::report {
     # the fit sits at an end of the fold grid (then floor is what the folds carry and
     # wanted_factor what the coupled runs want, extrapolated).
     variable table_columns {
-        driver "" length_um 1 edge "" view "" factor 3 floor 3 wanted_factor 3
+        driver "" topology "" length_um 1 edge "" view "" factor 3 floor 3 wanted_factor 3
         fit_rms_pct 2 fit_worst_pct 2 err_sf2_pct 2 err_sf3_pct 2 err_exact_pct 2
         worst_victim_slew_ps 1 worst_aggressor_slew_ps 1 worst_offset_ps 1
         delay_coupled_ps 2 delay_folded_ps 2 err_folded_pct 2 noise_points "" coupled_points ""
@@ -45,7 +45,7 @@ namespace eval ::usfx::report {
     # and the speed-up between them; sdf_offset_ps, on the pair whose run the SDF's min
     # carries, that run's offset (a non-noise run of that pair, re-run at the model step).
     variable hold_columns {
-        driver "" length_um 1 edge "" victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1
+        driver "" topology "" length_um 1 edge "" victim_slew_ps 1 aggressor_slew_ps 1 offset_ps 1
         delay_best_ps 2 delay_sf0_ps 2 speedup_ps 2 sdf_offset_ps 1
     }
 }
@@ -135,14 +135,15 @@ proc ::usfx::report::write_holders {path tables} {
 #              (usfx::flow::left_out's entries of this file).
 #   Result: list of lines.
 proc ::usfx::report::spef_notes {job study view nets {left {}}} {
-    set floor [lindex [dict get $study ks] 0]
+    set floors [dict map {t ks} [dict get $study ks] {::usfx::fmt 3 [lindex $ks 0]}]
     set range [dict create]
     set vs ""
     foreach f [dict get $study spef_folds] {
-        if {[dict get $f triple] ne $view || [list [dict get $f driver] [dict get $f length_um]] ni $nets} continue
+        set t [dict get $f topology]
+        if {[dict get $f triple] ne $view || [list [dict get $f driver] [dict get $f length_um] $t] ni $nets} continue
         set vs [dict get $f victim_slew_ps]
         set e [expr {100.0 * ([dict get $f fold_ps] - [dict get $f coupled_ps]) / [dict get $f coupled_ps]}]
-        set at [list $e "[::usfx::fmt 0 [dict get $f length_um]] um [dict get $f edge]"]
+        set at [list $e "[::usfx::fmt 0 [dict get $f length_um]] um [dict get $f edge][expr {$t eq [dict get $job base_topology] ? "" : " $t"}]"]
         set d [dict get $f driver]
         if {![dict exists $range $d]} { dict set range $d [list $at $at]; continue }
         lassign [dict get $range $d] lo hi
@@ -151,14 +152,14 @@ proc ::usfx::report::spef_notes {job study view nets {left {}}} {
         dict set range $d [list $lo $hi]
     }
     if {$view eq "max"} {
-        set out [list "Usfx max view (setup): each net's ground capacitance is Cg + SF*Cc with SF the larger" \
+        set out [list "Usfx max view (setup): each net's ground capacitance is Cg + SF*Cc (Cc to all its aggressors) with SF the larger" \
             "fitted setup switch factor (SF) of its two edges (switch_factors.csv); capacitance knows no edge," \
             "so the other edge is pessimistic. This view's folded delay against the worst coupled delay" \
             "(opposite switching, last crossing) at victim slew [::usfx::fmt 0 $vs] ps, per driver (negative =" \
             "optimistic for setup):"]
     } else {
         set out [list "Usfx min view (hold): each net's ground capacitance is Cg + SF*Cc with SF the smaller hold" \
-            "switch factor (SF) of its two edges, never below the floor SF = [::usfx::fmt 3 $floor], the lowest a" \
+            "switch factor (SF) of its two edges, never below its topology's floor (SF = [join [lmap {t f} $floors {string cat $f " " $t}] {, }]), the lowest a" \
             "ground capacitance can carry (Cg + SF*Cc > 0 at every node). This is a FLOOR, NOT A BOUND: the" \
             "coupled runs may want less. This view's folded delay against the best coupled delay (same" \
             "direction, first crossing, noise left out) at victim slew [::usfx::fmt 0 $vs] ps, per driver" \
@@ -510,6 +511,14 @@ proc ::usfx::report::cells_text {libd file ycells} {
     return $out
 }
 
+# usfx::report::topology_words --
+#   Purpose: a topology's settings in words (config topologies: aggressors, end). Pure.
+proc ::usfx::report::topology_words {ts} {
+    set n [expr {[dict get $ts aggressors] == 1 ? "one aggressor (on one side)" : "two aggressors (one on each side)"}]
+    set e [expr {[dict get $ts end] eq "near" ? "driven from the victim's side" : "driven from the far end (the receiver's side)"}]
+    return "$n, $e"
+}
+
 # usfx::report::noise_text --
 #   Purpose: the report's section 0, noise on quiet victims (usfx::glitch, usfx::receiver):
 #            the receiver's threshold, the verdicts first (what fails noise and what the
@@ -609,7 +618,7 @@ proc ::usfx::report::noise_text {r} {
     set study [dict get $r study]
     set t {}
     foreach x [dict get $study table] {
-        if {[dict get $x view] ne "setup"} continue
+        if {[dict get $x view] ne "setup" || [dict get $x topology] ne [dict get $job base_topology]} continue
         set level [expr {[dict get $x edge] eq "rise" ? 1 : 0}]
         set q ""
         foreach y $rows {
@@ -642,15 +651,19 @@ proc ::usfx::report::report_text {r} {
     append out "model set: the kit's [dict get $r models_file] (section [dict get $job corner_settings models]);\
 cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb from its layout (section 3)\n"
     append out "nets: each victim driver (SLEEP low, KAPWR at VPWR) -> [dict get $job layer] over [dict get $job under], [dict get $job segments] pi segments -> [dict get $job receiver] (transparent)\n"
-    append out "aggressor: [dict get $job aggressor_driver] on a parallel wire at minimum spacing, driven from the same side\n\n"
+    append out "aggressors: [dict get $job aggressor_driver] on parallel wires at minimum spacing, per topology\n"
+    dict for {t ts} [dict get $job topology_settings] {
+        append out "  $t: [::usfx::report::topology_words $ts]\n"
+    }
+    append out "  (two aggressors switch together: the same input, slew and offset)\n\n"
     append out [::usfx::report::written_text $r]
     append out [::usfx::report::noise_text $r]
 
-    append out "1. Switch factors (switch_factors.csv; one row per driver, length, edge and view)\n"
+    append out "1. Switch factors (switch_factors.csv; one row per driver, topology, length, edge and view)\n"
     set t {}
     foreach x [dict get $study table] {
         set ee [dict get $x err_exact_pct]
-        lappend t [list [::usfx::study::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] \
+        lappend t [list [::usfx::study::short [dict get $x driver]] [dict get $x topology] [::usfx::fmt 0 [dict get $x length_um]] \
             [dict get $x edge] [dict get $x view] \
             [::usfx::report::cell 3 [dict get $x factor]] \
             [::usfx::fmt 3 [dict get $x wanted_factor]] [::usfx::fmt 2 [dict get $x fit_rms_pct]] \
@@ -658,40 +671,49 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             [::usfx::fmt 1 [dict get $x err_sf3_pct]] [::usfx::report::cell 1 $ee] \
             [::usfx::fmt 1 [dict get $x worst_offset_ps]] "[dict get $x noise_points]/[dict get $x coupled_points]"]
     }
-    append out [::usfx::report::table {driver len_um edge view factor wanted rms_pct worst_pct sf2_pct sf3_pct exact_pct worst_off_ps noise} $t]
+    append out [::usfx::report::table {driver topology len_um edge view factor wanted rms_pct worst_pct sf2_pct sf3_pct exact_pct worst_off_ps noise} $t]
     append out "  factor: least squares over the training slew pairs' extremes (setup: the largest last\n"
     append out "  50% crossing over offsets, opposite switching; hold: the smallest first crossing, same\n"
     append out "  direction; noise left out). below_floor: the fit sits at the lowest factor a folded wire can\n"
-    append out "  carry (Cg + SF*Cc > 0 at every node, SF >= [::usfx::fmt 3 [lindex [dict get $study ks] 0]]); wanted is then the factor the\n"
+    append out "  carry (Cg + SF*Cc > 0 at every node; SF >= [join [lmap {tp ks} [dict get $study ks] {string cat [::usfx::fmt 3 [lindex $ks 0]] " " $tp}] {, }]);\n"
+    append out "  wanted is then the factor the\n"
     append out "  coupled runs want, with the folded curves continued linearly below it. sf2/sf3/exact: the\n"
     append out "  worst error (by size, signed; negative = optimistic) at those extremes of the folds at 2\n"
     append out "  and 3 and of the paper's exact ramp factor. worst_off_ps: the offset of the extreme where\n"
     append out "  the row's fold is furthest off. noise: coupled points classed as noise, of all run.\n\n"
-    foreach drv $drivers {
-        set dr [lmap x [dict get $study table] {expr {[dict get $x driver] eq $drv ? $x : [continue]}}]
-        set lens [lsort -unique -integer [lmap x $dr {expr {int([dict get $x length_um])}}]]
-        append out [::usfx::report::wrap [::usfx::report::sentence $drv $lens $dr] "  "]
+    append out "  With two aggressors the factor is on each one's Cc (the fold is Cg + SF*2Cc).\n"
+    foreach tp [dict keys [dict get $job topologies]] {
+        foreach drv $drivers {
+            set dr [lmap x [dict get $study table] {expr {[dict get $x driver] eq $drv && [dict get $x topology] eq $tp ? $x : [continue]}}]
+            if {![llength $dr]} continue
+            set lens [lsort -unique -integer [lmap x $dr {expr {int([dict get $x length_um])}}]]
+            set who [expr {$tp eq [dict get $job base_topology] ? $drv : "$drv, $tp"}]
+            append out [::usfx::report::wrap [::usfx::report::sentence $who $lens $dr] "  "]
+        }
     }
     append out \n
 
-    append out "2. Sample lengths (each driver's own limits)\n"
-    if {[dict size [dict get $r limits]]} {
+    append out "2. Sample lengths (each driver's own limits, in each topology: Cg and Cc are the topology's)\n"
+    set base_limits [dict get $r limits [dict get $job base_topology]]
+    if {[dict size $base_limits]} {
         append out [::usfx::report::wrap "Rule: L_cap is the longest run whose load at factor\
             [dict get $job length_factor] (L*(Cg + [dict get $job length_factor]*Cc) + the receiver's D pin) stays within the driver's\
             characterised max_capacitance; L_tr the longest whose receiver-pin transition (20-80%, the slower edge, at\
             factor [dict get $job length_factor], victim input slew\
-            [::usfx::fmt 0 [dict get [lindex [dict values [dict get $r limits]] 0] victim_slew_ps]] ps) stays within\
+            [::usfx::fmt 0 [dict get [lindex [dict values $base_limits] 0] victim_slew_ps]] ps) stays within\
             max_transition [::usfx::fmt 0 [::usfx::ns2ps [dict get $job limits max_transition_ns]]] ps, interpolated on a sweep\
             of [dict get $job length_sweep_points] folded runs up to L_cap; the sample lengths are\
             [join [lmap f [lindex [dict get $job lengths] 1] {string cat [::usfx::fmt 0 [expr {100 * $f}]] %}] { and }] of\
             min(L_cap, L_tr), rounded down to $::usfx::lengths::step_um um." "  "]
         set t {}
-        dict for {drv l} [dict get $r limits] {
-            lappend t [list $drv [::usfx::fmt 2 [dict get $l max_cap_ff]] [::usfx::fmt 1 [dict get $l lcap_um]] \
-                [::usfx::report::cell 1 [expr {[dict exists $l ltr_um] ? [dict get $l ltr_um] : "> L_cap"}]] \
-                [dict get $l limit] [join [dict get $l lengths_um] " "]]
+        dict for {tp byd} [dict get $r limits] {
+            dict for {drv l} $byd {
+                lappend t [list $drv $tp [::usfx::fmt 2 [dict get $l max_cap_ff]] [::usfx::fmt 1 [dict get $l lcap_um]] \
+                    [::usfx::report::cell 1 [expr {[dict exists $l ltr_um] ? [dict get $l ltr_um] : "> L_cap"}]] \
+                    [dict get $l limit] [join [dict get $l lengths_um] " "]]
+            }
         }
-        append out [::usfx::report::table {driver max_cap_ff L_cap_um L_tr_um limited_by lengths_um} $t]\n
+        append out [::usfx::report::table {driver topology max_cap_ff L_cap_um L_tr_um limited_by lengths_um} $t]\n
     } else {
         append out "  The job names its lengths: [join [lindex [dict get $job lengths] 1] {, }] um (checked against each driver's max_capacitance).\n\n"
     }
@@ -710,6 +732,9 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
 
     append out "4. Wire (per unit length)\n"
     foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out [::usfx::report::wrap $line "  "] }
+    foreach line [::usfx::wire::topology_lines [dict get $r perunit] [dict values [dict get $r topology_perunit]]] {
+        append out [::usfx::report::wrap $line "  "]
+    }
     append out \n
 
     append out [::usfx::report::cells_text [dict get $r characterised] \
@@ -720,12 +745,14 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "  min the smaller hold factor, never below the floor; each SPEF's header says how far its fold is\n"
     append out "  from the coupled extremes)\n"
     set t {}
-    dict for {drv byl} [dict get $study spef_factors] {
-        dict for {len f} $byl {
-            lappend t [list $drv $len [::usfx::fmt 3 [dict get $f max]] [::usfx::fmt 3 [dict get $f min]]]
+    dict for {tp byd} [dict get $study spef_factors] {
+        dict for {drv byl} $byd {
+            dict for {len f} $byl {
+                lappend t [list $drv $tp $len [::usfx::fmt 3 [dict get $f max]] [::usfx::fmt 3 [dict get $f min]]]
+            }
         }
     }
-    append out [::usfx::report::table {driver length_um max min} $t]
+    append out [::usfx::report::table {driver topology length_um max min} $t]
     foreach tri {max min} {
         if {![dict exists $r files spef_$tri]} {
             append out "  usfx_pin_nets_$tri.spef: not written, every net is left out of it (section 11)\n"
@@ -743,20 +770,32 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     set nn [llength [lmap x $rows {expr {[dict get $x noise] ? 1 : [continue]}}]]
     set ext [::usfx::report::extremes $job $rows]
     append out "7. Methods against the coupled runs ($nc coupled points, $nn of them noise and left out)\n"
+    append out "  Points per topology (coupled: the offset runs; folded: the factor grids, lone aggressors, the\n"
+    append out "  fitted and exact folds and the model runs), and the job's wall time:\n"
+    set t {}
+    dict for {tp st} [dict get $r studies] {
+        lappend t [list $tp [llength [dict get $st nets]] [dict get $st points coupled] [dict get $st points folded]]
+    }
+    append out [::usfx::report::table {topology nets coupled folded} $t]
+    if {[dict exists $r wall_s]} { append out "  wall time [::usfx::fmt 1 [expr {[dict get $r wall_s] / 60.0}]] minutes on [dict get $r workers] workers\n" }
     append out "  At each slew pair's extreme offset (the delay a view must bound; [llength $ext] pairs):\n"
     foreach d [dict get $job directions] {
         set view [::usfx::study::view_of $job $d]
         append out "  $d direction ($view; delay = [::usfx::study::rule $job $view crossing] 50% crossing at the receiver pin)\n"
         set t {}
-        foreach drv $drivers {
-            foreach m [::usfx::report::method_errors [lmap x $ext {expr {[dict get $x driver] eq $drv ? $x : [continue]}}] $d] {
-                lappend t [concat [list [::usfx::study::short $drv]] $m]
+        foreach tp [dict keys [dict get $job topologies]] {
+            foreach drv $drivers {
+                set mine [lmap x $ext {expr {[dict get $x driver] eq $drv && [dict get $x topology] eq $tp ? $x : [continue]}}]
+                if {![llength $mine]} continue
+                foreach m [::usfx::report::method_errors $mine $d] {
+                    lappend t [concat [list [::usfx::study::short $drv] $tp] $m]
+                }
             }
         }
-        append out [::usfx::report::table {driver method pairs mean_abs_pct max_abs_pct mean_signed_pct} $t]
+        append out [::usfx::report::table {driver topology method pairs mean_abs_pct max_abs_pct mean_signed_pct} $t]
     }
-    append out "  Error histograms per method and driver at the same extremes (setup_error_histogram.png,\n"
-    append out "  hold_error_histogram.png: a panel per driver, a line per method; counts of slew pairs per bin):\n"
+    append out "  Error histograms per method, driver and topology at the same extremes (setup_error_histogram.png,\n"
+    append out "  hold_error_histogram.png: a panel per driver and topology, a line per method; counts of slew pairs per bin):\n"
     append out [::usfx::hist::text $job $rows]
     append out "  Over every offset run (the search runs many offsets far from the extreme), all drivers:\n"
     foreach d [dict get $job directions] {
@@ -782,13 +821,13 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "8. Held-out check (fitted factors at slews and offsets the fit never saw)\n"
     set t {}
     foreach c [dict get $study heldout] {
-        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c length_um] [dict get $c edge] [dict get $c view] \
+        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] [dict get $c view] \
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 3 [dict get $c factor]] [::usfx::fmt 1 [dict get $c coupled_ps]] \
             [::usfx::fmt 1 [dict get $c model_ps]] \
             [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
     }
-    append out [::usfx::report::table {driver length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]
+    append out [::usfx::report::table {driver topology length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]
     append out [::usfx::report::wrap "The hold view's delay model (hold_delays.csv; the SDF's min is its value at the\
         fastest training victim slew, a measured run): at each training slew pair\
         the best coupled delay, kept as its speed-up against the uncoupled delay (the victim's fold at SF=0) at the same\
@@ -798,15 +837,15 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         hold_delays.csv is not written):" "  "]
     set t {}
     foreach c [dict get $study hold_model checks] {
-        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c length_um] [dict get $c edge] \
+        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] \
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 1 [dict get $c coupled_ps]] [::usfx::fmt 1 [dict get $c model_ps]] \
             [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
     }
-    append out [::usfx::report::table {driver length_um edge vslew_ps aslew_ps coupled_ps model_ps err_pct} $t]\n
+    append out [::usfx::report::table {driver topology length_um edge vslew_ps aslew_ps coupled_ps model_ps err_pct} $t]\n
 
     append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (per driver and edge, its longest\n"
-    append out "  net: the coupled delay of the slowest victim and fastest aggressor input against offset,\n"
+    append out "  net in the base topology, [dict get $job base_topology]: the coupled delay of the slowest victim and fastest aggressor input against offset,\n"
     append out "  with the folded delays).\n\n"
     append out "9. Models against the coupled extremes, every net (run/candidates: SDF max a fold at the\n"
     append out "  fitted factor, min the best coupled run; OpenSTA with the whole characterisation: Liberty + SDF\n"
@@ -816,20 +855,21 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     foreach p [dict get $study paths] {
         set drv [dict get $p driver]
         set len [dict get $p length_um]
+        set tp [dict get $p topology]
         set tri [dict get $p triple]
         set c [dict get $p coupled_ps]
-        set row [list [::usfx::study::short $drv] $len [dict get $p edge] $tri [::usfx::fmt 1 $c] \
+        set row [list [::usfx::study::short $drv] $tp $len [dict get $p edge] $tri [::usfx::fmt 1 $c] \
             [::usfx::fmt 1 [dict get $p sdf_ps]] [::usfx::fmt 1 [expr {100.0 * ([dict get $p sdf_ps] - $c) / $c}]]]
         foreach kind {sta spef} {
-            set a [dict get $r sta $kind $tri $drv $len ${tri}_[dict get $p edge]]
+            set a [dict get $r sta $kind $tri $drv $len $tp ${tri}_[dict get $p edge]]
             lappend row [::usfx::fmt 1 $a] [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]
         }
         foreach f [list spef_$tri sdf] {
-            lappend row [expr {[list $drv $len] in [dict get $r written $f] ? "written" : "left_out"}]
+            lappend row [expr {[list $drv $len $tp] in [dict get $r written $f] ? "written" : "left_out"}]
         }
         lappend t $row
     }
-    append out [::usfx::report::table {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file} $t]\n
+    append out [::usfx::report::table {driver topology length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file} $t]\n
 
     append out "10. Accuracy gates on what is written (OpenSTA on the written files; the job stops with an\n"
     append out "  error if one misses: held-out checks per driver, whole paths per side, the Liberty per cell)\n"

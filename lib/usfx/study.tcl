@@ -185,21 +185,39 @@ proc ::usfx::study::instance {name cell subckt ports in_node out_node} {
 }
 
 # usfx::study::context --
-#   Purpose: everything the net deck of one victim driver needs, computed once.
+#   Purpose: everything the net deck of one victim driver in one wire topology needs,
+#            computed once.
 #   Arguments: -kit K -job JOB (usfx::config::job) -driver CELL (a victim driver)
-#              -thresholds T -perunit PU (usfx::wire::perunit) -cells DICT (short cell
-#              name -> dict netlist subckt ports) -settle_ps_per_ff S (how long the
-#              victim's load takes to settle, ps per fF; see tstop_ps).
-#   Result: dict driver, template, values (placeholders), vdd_v, thresholds, perunit,
-#           segments, probes, far, afar, k_floor (the lowest factor the folded wire can
-#           carry with every node capacitance still positive, 5% of Cg left), job.
+#              -thresholds T -perunit PU (usfx::wire::topology's: the victim's per-unit
+#              values in its topology, with aggressors (1|2) and end (near|far))
+#              -cells DICT (short cell name -> dict netlist subckt ports)
+#              -settle_ps_per_ff S (how long the victim's load takes to settle, ps per
+#              fF; see tstop_ps).
+#   The deck: the victim driven at v0, its receiver at vN; aggressor wire a beside it
+#   (and b on its other side with two aggressors), each driven by the job's aggressor
+#   driver from the input ain, at its node 0 (near: the victim's side) or its node N
+#   (far: the receiver's side), with its own receiver at the other end.
+#   Result: dict driver, topology, template, values (placeholders), vdd_v, thresholds,
+#           perunit, segments, probes, far (the victim's receiver pin), afar (aggressor
+#           a's node beside the victim's receiver pin: its receiver pin when driven
+#           from the near end, its driver pin from the far end; both aggressors of a
+#           two-aggressor net make the same edge), k_floor (the lowest factor the folded
+#           wire can carry with every node capacitance still positive, 5% of Cg left),
+#           job.
 proc ::usfx::study::context {args} {
     set o [::usfx::keys study::context $args {kit required job required driver required
         thresholds required perunit required cells required settle_ps_per_ff required}]
     dict with o {}
+    foreach key {aggressors end topology cga_ff_per_um cc_one_ff_per_um} {
+        if {![dict exists $perunit $key]} {
+            ::usfx::fail ARGS "study::context: $driver: the per-unit values have no $key (usfx::wire::topology gives them)"
+        }
+    }
     set corner [dict get $job corner_settings]
     set n [dict get $job segments]
-    set need [list $driver [dict get $job aggressor_driver] [dict get $job receiver]]
+    set agg [dict get $job aggressor_driver]
+    set rcv [dict get $job receiver]
+    set need [list $driver $agg $rcv]
     foreach c $need {
         if {![dict exists $cells $c]} { ::usfx::fail ARGS "study: no netlist for cell $c" }
     }
@@ -207,19 +225,24 @@ proc ::usfx::study::context {args} {
     foreach c [lsort -unique $need] {
         lappend includes ".include \"[dict get $cells $c netlist]\""
     }
+    lassign [expr {[dict get $perunit end] eq "near" ? [list 0 $n] : [list $n 0]}] ad ar
+    set wires [lrange {a b} 0 [expr {[dict get $perunit aggressors] - 1}]]
+    # Drivers first, then receivers (the order of the one-aggressor deck before there
+    # were topologies: the same netlist, the same numbers).
+    set spec [list Xvd $driver vin v0]
+    foreach w $wires { lappend spec X${w}d $agg ain $w$ad }
+    lappend spec Xvr $rcv v$n vq
+    foreach w $wires { lappend spec X${w}r $rcv $w$ar ${w}q }
     set inst {}
-    foreach {name cell in out} [list \
-        Xvd $driver vin v0 \
-        Xad [dict get $job aggressor_driver] ain a0 \
-        Xvr [dict get $job receiver] v$n vq \
-        Xar [dict get $job receiver] a$n aq] {
+    foreach {name cell in out} $spec {
         lappend inst [::usfx::study::instance $name $cell [dict get $cells $cell subckt] \
             [dict get $cells $cell ports] $in $out]
     }
     set lo [dict get $thresholds slew_lower_pct_rise]
     set hi [dict get $thresholds slew_upper_pct_rise]
+    set side [expr {[dict get $perunit end] eq "near" ? "the same side" : "the far end"}]
     set values [dict create \
-        TITLE "$driver victim beside [dict get $job aggressor_driver], [dict get $job layer] over [dict get $job under]" \
+        TITLE "$driver victim beside [llength $wires] $agg aggressor(s) driven from $side ([dict get $perunit topology]), [dict get $job layer] over [dict get $job under]" \
         MODELS_FILE [dict get $kit models_file] \
         CORNER [dict get $corner models] \
         INCLUDES [join $includes \n] \
@@ -228,14 +251,18 @@ proc ::usfx::study::context {args} {
         SEGMENTS $n \
         R_OHM_PER_UM [dict get $perunit r_ohm_per_um] \
         CG_FF_PER_UM [dict get $perunit cg_ff_per_um] \
-        CC_FF_PER_UM [dict get $perunit cc_ff_per_um] \
+        CGA_FF_PER_UM [dict get $perunit cga_ff_per_um] \
+        CC_FF_PER_UM [dict get $perunit cc_one_ff_per_um] \
+        AGGRESSORS [llength $wires] \
         SLEW_FULL_FACTOR [expr {100.0 / ($hi - $lo)}] \
         VIN_T50_PS [dict get $job vin_t50_ps] \
         INSTANCES [join $inst \n] \
-        WIRE [join [::usfx::wire::pair_netlist -segments $n -victim_prefix v -aggressor_prefix a] \n]]
+        WIRE [join [::usfx::wire::pair_netlist -segments $n -victim_prefix v -aggressor_prefix a \
+            -aggressor2_prefix [lindex $wires 1]] \n]]
     set k_floor [expr {-0.95 * [dict get $perunit cg_ff_per_um] / [dict get $perunit cc_ff_per_um]}]
     ::usfx::number "study::context: $driver settle_ps_per_ff" $settle_ps_per_ff {0 {}}
-    return [dict create driver $driver template [::usfx::deck::read net.sp.tpl] values $values \
+    return [dict create driver $driver topology [dict get $perunit topology] \
+        template [::usfx::deck::read net.sp.tpl] values $values \
         settle_ps_per_ff $settle_ps_per_ff \
         vdd_v [dict get $corner vdd_v] thresholds $thresholds perunit $perunit \
         segments $n probes [list vin ain v0 v$n a0 a$n] far v$n afar a$n \
@@ -413,9 +440,11 @@ proc ::usfx::study::simulate {ctxs points dir workers tag} {
 #           first and last crossing), crossings, drv_first_ps drv_last_ps (to the
 #           driver's output pin), far_t50_ps far_slew_ps (victim receiver pin, last
 #           crossing, times from the victim input 50%), and, when the aggressor switches,
-#           agg_t50_ps agg_slew_ps (aggressor receiver pin, from the aggressor input 50%)
-#           and agg_start_ps (when the aggressor's edge leaves its rail by the slew
-#           threshold at its receiver pin, from the victim input 50%). A folded victim
+#           agg_t50_ps agg_slew_ps (at the aggressor node beside the victim's receiver pin,
+#           the context's afar: the aggressor's receiver pin when it is driven from the
+#           victim's side, its driver pin when from the far end; from the aggressor input
+#           50%) and agg_start_ps (when the aggressor's edge leaves its rail by the slew
+#           threshold there, from the victim input 50%). A folded victim
 #           that crosses 50% more than once, or any victim that has not settled, is
 #           {USFX MEAS} naming the point.
 proc ::usfx::study::measure_point {ctx p w} {
@@ -791,8 +820,15 @@ proc ::usfx::study::kval {ks k} {
 
 # usfx::study::exact_factor --
 #   Purpose: the paper's exact linear-ramp factor of one coupled point, from the quiet
-#            victim (factor 1) and the lone aggressor at the receiver pins: their 20-80%
-#            slews and the offset of their 50% crossings there. Pure.
+#            victim (factor 1) and the lone aggressor at the victim's receiver end: their
+#            20-80% slews and the offset of their 50% crossings there. Pure.
+#            The aggressor's waveform is the one at the node beside the victim's receiver
+#            pin (measure_point's agg_*): where the victim's delay is measured, and where
+#            its last crossing meets the aggressor's edge. Driven from the far end, that
+#            node is the aggressor's driver pin: its edge there is its fastest and earliest,
+#            and it reaches the rest of the victim later. Each aggressor of a two-aggressor
+#            net gets the same factor (the same driver, slew, offset and geometry), folded
+#            on each one's Cc.
 #   Arguments: th (thresholds), p (coupled point), victim (quiet victim measurement),
 #              aggressor (lone aggressor measurement).
 #   Result: the factor, rounded to 1e-4.
@@ -1349,7 +1385,10 @@ proc ::usfx::study::hold_model {S} {
 #              driver -> usfx::study::context), dir (run folder), workers.
 #   Result: S: job nets ks curves quiet aggr pairs R runs unbracketed exact fits
 #           spef_factors rows heldout table hold_model sdf paths spef_folds max_slew_ps (see
-#           the stages).
+#           the stages), points (dict coupled folded: the number of coupled runs, the
+#           offset search's and those the model step runs again, and of folded runs, the
+#           factor grids and lone aggressors, the fitted and exact folds and the model
+#           step's folds).
 proc ::usfx::study::run {job nets ctxs dir workers} {
     set ctx0 [lindex [dict values $ctxs] 0]
     set S [::usfx::study::plan $job $nets [dict get $ctx0 k_floor]]
@@ -1360,6 +1399,9 @@ proc ::usfx::study::run {job nets ctxs dir workers} {
     set F [::usfx::study::simulate $ctxs [::usfx::study::fold_points $S] $dir $workers fitted]
     set Mo [::usfx::study::simulate [::usfx::study::fine $ctxs] [::usfx::study::model_points $S] $dir $workers models]
     set S [::usfx::study::check $S $F $Mo]
+    set mc [llength [lmap p [dict keys $Mo] {expr {[dict get $p mode] eq "coupled" ? 1 : [continue]}}]]
+    dict set S points [dict create coupled [expr {[dict size [dict get $S R]] + $mc}] \
+        folded [expr {[llength [dict get $S folded]] + [dict size $F] + [dict size $Mo] - $mc}]]
     # The raw coupled measurements are in rows; the folded lists are not kept.
     return [dict remove $S folded R]
 }

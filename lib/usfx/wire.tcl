@@ -359,6 +359,46 @@ proc ::usfx::wire::perunit {args} {
     return $pu
 }
 
+# usfx::wire::topology --
+#   Purpose: the per-unit values of a victim wire in one topology of the study. Pure.
+#            The victim has one neighbour (on one side) or two (one on each side), each an
+#            aggressor wire at minimum width and spacing coupling its own Cc per um (the
+#            one-neighbour Cc of combine). A wire's ground capacitance counts only the
+#            edges that face no neighbour (combine's reason: the downward fringe of an
+#            edge at minimum spacing ends on the neighbour and is carried by Cc):
+#              victim     Cg  = Carea*W + Cfringe*(2 - n)
+#              aggressor  Cga = Carea*W + Cfringe*1   (its other edge faces nothing)
+#            cc_ff_per_um is the victim's coupling to all its neighbours together, n*Cc, so
+#            that a fold Cg + SF*cc puts the factor on each neighbour's Cc, and so does every
+#            load, limit and SPEF written from it; cc_one_ff_per_um is one neighbour's.
+#   Arguments: pu (wire::perunit's dict, one neighbour), name (the topology's name),
+#              aggressors (1 or 2), end (near: the aggressors driven from the victim's
+#              side; far: from the receiver's side).
+#   Result: pu with cg_ff_per_um and cc_ff_per_um replaced as above, and cga_ff_per_um,
+#           cc_one_ff_per_um, aggressors, end, topology added. With one neighbour the
+#           values are combine's own.
+proc ::usfx::wire::topology {pu name aggressors end} {
+    if {$aggressors ni {1 2}} {
+        ::usfx::fail WIRE "wire::topology $name: $aggressors aggressors (one or two: one on each side)"
+    }
+    ::usfx::oneof "wire::topology $name: end" $end {near far}
+    foreach key {width_um area_af_um2 fringe_af_um cc_ff_per_um} {
+        if {![dict exists $pu $key]} { ::usfx::fail WIRE "wire::topology: per-unit dict has no $key" }
+    }
+    set w [dict get $pu width_um]
+    set area [dict get $pu area_af_um2]
+    set fringe [dict get $pu fringe_af_um]
+    set cc1 [dict get $pu cc_ff_per_um]
+    return [dict merge $pu [dict create \
+        cg_ff_per_um      [::usfx::af2ff [expr {$area * $w + $fringe * (2.0 - $aggressors)}]] \
+        cga_ff_per_um     [::usfx::af2ff [expr {$area * $w + $fringe * 1.0}]] \
+        cc_ff_per_um      [expr {$aggressors * $cc1}] \
+        cc_one_ff_per_um  $cc1 \
+        aggressors        $aggressors \
+        end               $end \
+        topology          $name]]
+}
+
 # usfx::wire::read_text --
 #   Purpose: the whole text of a file. Result: string; {USFX WIRE} naming it if unreadable.
 proc ::usfx::wire::read_text {path} {
@@ -439,6 +479,28 @@ proc ::usfx::wire::derivation {pu} {
         = [format %.4f [expr {$cc_ff_per_um / $cg_ff_per_um}]]."
     lappend lines "Folded load of a victim of length L at switch factor SF:\
         C = L*(Cg + SF*Cc) + Cpin (fF, L in um)."
+    return $lines
+}
+
+# usfx::wire::topology_lines --
+#   Purpose: the report's lines on the topologies' per-unit values (usfx::wire::topology):
+#            how the victim's ground and coupling capacitance follow its neighbours. Pure.
+#   Arguments: pu (wire::perunit's, one neighbour), tpus (topology per-unit dicts).
+#   Result: list of text lines.
+proc ::usfx::wire::topology_lines {pu tpus} {
+    set g {apply {{v} {format %.6g $v}}}
+    set area [expr {[dict get $pu area_af_um2] * [dict get $pu width_um]}]
+    set lines [list "Topologies: a wire's ground capacitance counts only its edges that face no\
+        neighbour. With two aggressors (one on each side) both of the victim's edges face one:\
+        Cg = Carea*W = [{*}$g $area] aF/um = [{*}$g [::usfx::af2ff $area]] fF/um, and it couples Cc to\
+        each, 2*Cc in all (a fold Cg + SF*2Cc puts the factor on each aggressor's Cc). Each\
+        aggressor wire has one free edge: its Cg is the one-neighbour value above."]
+    foreach t $tpus {
+        lappend lines "[dict get $t topology]: [dict get $t aggressors] aggressor(s), driven from the\
+            [expr {[dict get $t end] eq "near" ? "victim's side" : "far end"}]; victim Cg [{*}$g [dict get $t cg_ff_per_um]] fF/um,\
+            Cc to all aggressors [{*}$g [dict get $t cc_ff_per_um]] fF/um (Cc/Cg [format %.4f [expr {[dict get $t cc_ff_per_um] / [dict get $t cg_ff_per_um]}]]),\
+            each aggressor's Cg [{*}$g [dict get $t cga_ff_per_um]] fF/um."
+    }
     return $lines
 }
 
@@ -583,10 +645,11 @@ proc ::usfx::wire::single_netlist {args} {
 }
 
 # usfx::wire::pair_netlist --
-#   Purpose: SPICE element lines of a victim and an aggressor wire as N coupled pi
-#            segments (no .subckt wrapper). Pure.
+#   Purpose: SPICE element lines of a victim and one aggressor wire (or two, one on
+#            each side) as N coupled pi segments (no .subckt wrapper). Pure.
 #   Arguments: -segments N (integer >= 1), -victim_prefix V (default v),
-#              -aggressor_prefix A (default a).
+#              -aggressor_prefix A (default a), -aggressor2_prefix B (default none: one
+#              aggressor; a second wire B, built and coupled as A, follows A's lines).
 #   Result: list of element lines, in this order:
 #           victim resistors RV_i (V(i-1) Vi {r_seg}), victim ground caps CgV_k
 #           (Vk 0, {cgv_seg/2} at k = 0 and N, {cgv_seg} inside), the same for the
@@ -596,20 +659,28 @@ proc ::usfx::wire::single_netlist {args} {
 proc ::usfx::wire::pair_netlist {args} {
     set cmd wire::pair_netlist
     set o [::usfx::keys $cmd $args {segments required victim_prefix {default v}
-                                    aggressor_prefix {default a}}]
+                                    aggressor_prefix {default a} aggressor2_prefix {default {}}}]
     set n [check_segments $cmd [dict get $o segments]]
     set v [check_prefix $cmd victim_prefix [dict get $o victim_prefix]]
-    set a [check_prefix $cmd aggressor_prefix [dict get $o aggressor_prefix]]
-    set lines [wire_lines $n $v cgv_seg]
-    lappend lines {*}[wire_lines $n $a cga_seg]
-    for {set k 0} {$k <= $n} {incr k} {
-        set c [expr {$k == 0 || $k == $n ? "{ccx_seg/2}" : "{ccx_seg}"}]
-        lappend lines "Cc${v}_${a}_$k $v$k $a$k $c"
+    set aggs [list [check_prefix $cmd aggressor_prefix [dict get $o aggressor_prefix]]]
+    if {[dict get $o aggressor2_prefix] ne ""} {
+        lappend aggs [check_prefix $cmd aggressor2_prefix [dict get $o aggressor2_prefix]]
     }
-    set vn {}
-    set an {}
-    for {set k 0} {$k <= $n} {incr k} { lappend vn $v$k; lappend an $a$k }
-    check_unique $cmd $lines [list $vn $an]
+    set lines [wire_lines $n $v cgv_seg]
+    foreach a $aggs { lappend lines {*}[wire_lines $n $a cga_seg] }
+    foreach a $aggs {
+        for {set k 0} {$k <= $n} {incr k} {
+            set c [expr {$k == 0 || $k == $n ? "{ccx_seg/2}" : "{ccx_seg}"}]
+            lappend lines "Cc${v}_${a}_$k $v$k $a$k $c"
+        }
+    }
+    set sets {}
+    foreach p [concat [list $v] $aggs] {
+        set nodes {}
+        for {set k 0} {$k <= $n} {incr k} { lappend nodes $p$k }
+        lappend sets $nodes
+    }
+    check_unique $cmd $lines $sets
     return $lines
 }
 

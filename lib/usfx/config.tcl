@@ -122,6 +122,9 @@ namespace eval ::usfx::config {
         fold_factors {-0.25 0 0.5 1 1.5 2 2.5 3 3.5 4}
         fit_resolution 0.001
         topologies {one_near all one_far all two_near all two_far all}
+        paper_driver inv_16
+        paper_rows {table2 all table3 all}
+        paper_offsets 9
         glitch_drivers all
         glitch_bleeder_nets all
         glitch_ref_um {100 300 900}
@@ -154,6 +157,11 @@ namespace eval ::usfx::config {
     # the glitch's edges.
     # topologies: the wire topologies the job runs, each with the drivers whose nets run
     # in it ("all": every driver of the job); one_near, the base, must be among them.
+    # paper_driver, paper_rows, paper_offsets: the paper's Tables 2 and 3 re-run
+    # (usfx::paper): the sky130 hd inverter that drives every line (inv_16, the hd
+    # library's largest inverter, the nearest to the paper's (56, 23) um inverters), the
+    # rows of each table ("all", or row numbers), and the first offsets of each row's
+    # search (then the study's refine rounds).
     # The fixed sample CI runs (tests/common.tcl): every driver at one length (the first
     # fraction of the default job's rule, so its nets are nets of the full matrix) and one
     # training slew pair (both edges, both directions), with the held-out pair. Its points
@@ -164,6 +172,7 @@ namespace eval ::usfx::config {
         aggressor_slews_ps {20}
         liberty_grid {index_1 {2 4 6 7} index_2 {3 5 7} constraint {2} mpw {2}}
         topologies {one_near all one_far {lpflow_isobufsrc_1} two_near {lpflow_isobufsrc_1} two_far {lpflow_isobufsrc_1}}
+        paper_rows {table2 {4} table3 {4}}
         glitch_drivers {lpflow_isobufsrc_1}
         glitch_bleeder_nets {lpflow_clkbufkapwr_4}
     }
@@ -290,7 +299,15 @@ proc ::usfx::config::validate {job} {
     if {[llength $immunity_widths_ps] < 3} {
         ::usfx::fail ARGS "job: immunity_widths_ps: a noise immunity curve needs three widths or more, not [llength $immunity_widths_ps]"
     }
-    foreach key {segments offsets heldout_offsets refine_rounds refine_points length_sweep_points fix_rounds threshold_points threshold_rounds immunity_rounds} {
+    if {[llength $paper_rows] % 2 || [lsort [dict keys $paper_rows]] ni {table2 table3 {table2 table3}}} {
+        ::usfx::fail ARGS "job: paper_rows: \"$paper_rows\" is not table2 and/or table3, each all or row numbers"
+    }
+    dict for {t rows} $paper_rows {
+        if {$rows eq "all"} continue
+        if {![llength $rows]} { ::usfx::fail ARGS "job: paper_rows $t: no row" }
+        foreach n $rows { Count "paper_rows $t" $n }
+    }
+    foreach key {segments offsets heldout_offsets refine_rounds refine_points length_sweep_points fix_rounds threshold_points threshold_rounds immunity_rounds paper_offsets} {
         Count $key [set $key]
     }
     if {$offsets < 2} { ::usfx::fail ARGS "job: offsets: $offsets is below 2 (the search refines between runs)" }

@@ -15,6 +15,7 @@ package require usfx::charlib
 package require usfx::liberty
 package require usfx::study
 package require usfx::glitch
+package require usfx::paper
 package require usfx::receiver
 package require usfx::lengths
 package require usfx::spef
@@ -62,7 +63,8 @@ proc ::usfx::flow::cores {} {
 #   Result: dict short cell name -> dict netlist subckt ports area_um2 (plus layout's keys).
 proc ::usfx::flow::cells {kit job dir workers} {
     set names [lsort -unique [concat [dict get $job drivers] [list [dict get $job aggressor_driver] \
-        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer] [dict get $job weak_hold]]]]
+        [dict get $job receiver] [dict get $job inverter] [dict get $job buffer] [dict get $job weak_hold] \
+        [dict get $job paper_driver]]]]
     return [::usfx::layout::extract_all -kit $kit -cells $names -dir $dir -workers $workers]
 }
 
@@ -843,11 +845,16 @@ proc ::usfx::flow::run {args} {
     set study [::usfx::flow::merge $studies]
     dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch $base]
 
+    # The paper's Tables 2 and 3 re-run on its own lines with sky130 drivers (compared,
+    # not gated).
+    set paper [::usfx::paper::run -kit $kit -job $job -cells $cells -thresholds $th \
+        -dir [file join $run paper] -workers $workers]
+
     set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
         models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
         thresholds $th perunit $pu topology_perunit $tpu cells $cells liberty $libd liberty_gate $lgate \
         characterised $chard yosys $ymap nets $nets \
-        limits $limits study $study studies $studies receiver $rx glitch $glitch \
+        limits $limits study $study studies $studies receiver $rx glitch $glitch paper $paper \
         pin_cap_ff $pincap job $job workers $workers files $files]
     set R [::usfx::flow::models $R]
     # The job's wall time to its models (a measured time, for the report; no stage is
@@ -1281,6 +1288,7 @@ proc ::usfx::flow::outputs {R} {
     dict set R files hist_hold [lindex $pngs 1]
     dict set R files points [::usfx::report::write_points [file join $out points.csv] $R]
     dict set R files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $R]
+    dict set R files paper_tables [::usfx::report::write_paper [file join $out paper_tables.csv] [dict get $R paper rows]]
     dict set R files report [::usfx::report::write_report [file join $out report.txt] $R]
     set fh [open [file join $run result.tcldict] w]
     puts $fh $R

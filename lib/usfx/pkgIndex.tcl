@@ -23,6 +23,7 @@ foreach {pkg file} {
     usfx::config   config.tcl
     usfx::study    study.tcl
     usfx::glitch   glitch.tcl
+    usfx::paper    paper.tcl
     usfx::lengths  lengths.tcl
     usfx::point    point.tcl
     usfx::flow     flow.tcl

@@ -6,6 +6,7 @@ package require usfx::wire
 package require usfx::study
 package require usfx::lengths
 package require usfx::hist
+package require usfx::paper
 
 namespace eval ::usfx::report {
     # points.csv: column name and number of decimals ("" for words and integers).
@@ -108,6 +109,43 @@ proc ::usfx::report::write_hold {path rows} {
 proc ::usfx::report::write_glitch {path rows} {
     variable glitch_columns
     return [::usfx::write_text $path [::usfx::report::csv $glitch_columns $rows]]
+}
+
+# usfx::report::write_paper -- write paper_tables.csv (rows of usfx::paper::run, with
+#   usfx::paper's columns); returns the path.
+proc ::usfx::report::write_paper {path rows} {
+    return [::usfx::write_text $path [::usfx::report::csv $::usfx::paper::columns $rows]]
+}
+
+# usfx::report::paper_text --
+#   Purpose: the report's section 12: the paper's Tables 2 and 3 beside Usfx's runs of the
+#            same lines with sky130 drivers. Pure.
+proc ::usfx::report::paper_text {r} {
+    set job [dict get $r job]
+    set p [dict get $r paper]
+    set out "12. The paper's Tables 2 and 3 re-run (paper_tables.csv; compared, not gated)\n"
+    append out [::usfx::report::wrap "\"[dict get $p document]\" (Kahng, Muddu, Sarto), section 4: its Table 1 lines\
+        (R_int, C_gnd, C_coup, the load C_L) as [dict get $job segments] pi segments each, every line driven by\
+        sky130_fd_sc_hd__[dict get $job paper_driver] (the hd library's largest inverter, the nearest to the paper's\
+        (56, 23) um ones) and loaded by C_L; the paper's slews as full ramps at the inputs, the victim's line falling and\
+        the aggressors' rising; the coupled delay the worst last 50% crossing over the aggressor's offset (noise left\
+        out), victim input 50% to the line's far end. SF = k folds k*C_coup of each aggressor (Table 3's columns count both\
+        lines: its SF = 2, 4, 6 are these k = 1, 2, 3). ratio = coupled / SF=3: above 1, SF = 3 is optimistic." "  "]
+    set t {}
+    foreach x [dict get $p rows] {
+        lappend t [list [dict get $x table] [dict get $x row] [dict get $x circuit] [dict get $x driver_loc] \
+            "[dict get $x victim_slew_ps]/[dict get $x aggressor_slew_ps]" \
+            "[dict get $x paper_coupled_ps] [::usfx::fmt 0 [dict get $x usfx_coupled_ps]]" \
+            "[dict get $x paper_sf1_ps] [::usfx::fmt 0 [dict get $x usfx_sf1_ps]]" \
+            "[dict get $x paper_sf2_ps] [::usfx::fmt 0 [dict get $x usfx_sf2_ps]]" \
+            "[dict get $x paper_sf3_ps] [::usfx::fmt 0 [dict get $x usfx_sf3_ps]]" \
+            "[::usfx::fmt 2 [dict get $x paper_ratio]] [::usfx::fmt 2 [dict get $x usfx_ratio]]"]
+    }
+    append out [::usfx::report::table {table row circuit driver slews_ps coupled_paper_usfx sf1_paper_usfx sf2_paper_usfx sf3_paper_usfx ratio_paper_usfx} $t]
+    set under [lmap x [dict get $p rows] {expr {[dict get $x usfx_ratio] > 1.0 ? $x : [continue]}}]
+    append out [::usfx::report::wrap "On sky130, SF = 3 is under the coupled delay in [llength $under] of\
+        [llength [dict get $p rows]] rows (the paper: [llength [lmap x [dict get $p rows] {expr {[dict get $x paper_ratio] > 1.0 ? 1 : [continue]}}]])." "  "]
+    return $out\n
 }
 
 # usfx::report::write_holders --
@@ -885,6 +923,8 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     foreach l [dict get $r left_out] {
         append out [::usfx::report::wrap "[dict get $l id]: [dict get $l detail]" "  "]
     }
+    append out \n
+    append out [::usfx::report::paper_text $r]
     return $out
 }
 

@@ -48,6 +48,7 @@ namespace eval ::usfx::study {
     # Power pins VPWR VPB KAPWR go to VDD, VGND VNB to ground. Every driver is
     # non-inverting: the input edge is the wire's edge. The weak hold (the bleeder) has
     # no input: its VPWR pin is its output on a quiet victim (usfx::glitch), SHORT high.
+    # inv_16 drives the paper's lines (usfx::paper).
     variable roles {
         lpflow_inputiso0p_1    {input A output X ties {SLEEP 0}}
         lpflow_inputiso1p_1    {input A output X ties {SLEEP 0}}
@@ -56,6 +57,7 @@ namespace eval ::usfx::study {
         lpflow_clkbufkapwr_4   {input A output X ties {}}
         lpflow_inputisolatch_1 {input D output Q ties {SLEEP_B 1}}
         lpflow_bleeder_1       {input {} output VPWR ties {SHORT 1}}
+        inv_16                 {input A output Y ties {}}
     }
 }
 

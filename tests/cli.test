@@ -74,5 +74,17 @@ test cli-point-4 {one point: a header and one row; coupled delay between the fol
         [expr {[dict get $d delay_sf2_ps] < [dict get $d delay_folded_ps] && [dict get $d delay_folded_ps] < [dict get $d delay_sf3_ps]}]
 } -cleanup {
     file delete -force [file join [tcltest::temporaryDirectory] cli_point]
-} -result {0 {driver length_um victim_slew_ps aggressor_slew_ps offset_ps direction edge delay_coupled_ps noise delay_sf0_ps delay_sf1_ps delay_sf2_ps delay_sf3_ps sf_exact factor delay_folded_ps} rise 1 1}
+} -result {0 {driver topology length_um victim_slew_ps aggressor_slew_ps offset_ps direction edge delay_coupled_ps noise delay_sf0_ps delay_sf1_ps delay_sf2_ps delay_sf3_ps sf_exact factor delay_folded_ps} rise 1 1}
+test cli-point-5 {a point in another topology (two aggressors driven from the far end): its row names it; an unknown topology is refused by name} -body {
+    lassign [usfx point --driver lpflow_isobufsrc_1 --length 40 --victim-slew 400 --aggressor-slew 20 --offset 0 \
+        --direction opposite --topology two_far --out [file join [tcltest::temporaryDirectory] cli_point_two]] rc out
+    set lines [split [string trim $out] \n]
+    set d [dict create]
+    foreach a [split [lindex $lines end-1] ,] b [split [lindex $lines end] ,] { dict set d $a $b }
+    list $rc [dict get $d topology] [expr {[dict get $d delay_sf0_ps] < [dict get $d delay_sf1_ps]}] \
+        [usfx point --driver lpflow_isobufsrc_1 --length 40 --victim-slew 400 --aggressor-slew 20 --offset 0 \
+            --direction opposite --topology three_far]
+} -cleanup {
+    file delete -force [file join [tcltest::temporaryDirectory] cli_point_two]
+} -result {0 two_far 1 {1 {usfx: job: topologies: three_far is not a topology of the study (one_near, one_far, two_near, two_far)}}}
 cleanupTests

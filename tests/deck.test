@@ -79,7 +79,7 @@ test deck-net-1 {net.sp.tpl placeholders are exactly the context's values plus C
     set have [usfx::deck::placeholders [usfx::deck::read net.sp.tpl]]
     set give [lsort [concat [dict keys [dict get $ctx values]] CONTROL]]
     list [expr {$have eq $give}] $have
-} -result {1 {CC_FF_PER_UM CG_FF_PER_UM CONTROL CORNER INCLUDES INSTANCES MODELS_FILE R_OHM_PER_UM SEGMENTS SLEW_FULL_FACTOR TEMP_C TITLE VDD_V VIN_T50_PS WIRE}}
+} -result {1 {AGGRESSORS CC_FF_PER_UM CGA_FF_PER_UM CG_FF_PER_UM CONTROL CORNER INCLUDES INSTANCES MODELS_FILE R_OHM_PER_UM SEGMENTS SLEW_FULL_FACTOR TEMP_C TITLE VDD_V VIN_T50_PS WIRE}}
 
 test deck-net-2 {the context's template is net.sp.tpl and expands with a control text} -body {
     set ctx [net_context]

@@ -189,8 +189,10 @@ proc ::faults::netlist {name} {
 # and control drivers (usfx::hist::extremes: the view's extreme, noise left out).
 proc ::faults::rows {} {
     set out {}
+    set base [dict get [::job] job base_topology]
     foreach r [usfx::hist::extremes [dict get [::job] job] [dict get [::job] study rows]] {
-        if {[dict get $r driver] ni [list $::faults::victim $::faults::control] || [dict get $r heldout]} continue
+        if {[dict get $r driver] ni [list $::faults::victim $::faults::control] || [dict get $r heldout]
+            || [dict get $r topology] ne $base} continue
         lappend out [dict filter $r key driver length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction]
     }
     return $out
@@ -261,7 +263,7 @@ proc ::faults::carried_items {run} {
         foreach f [dict get [::job] study spef_folds] {
             if {[dict get $f triple] ne $tri} continue
             dict with f {}
-            set n [usfx::flow::names $driver $length_um]
+            set n [usfx::flow::names $job [list $driver $length_um $topology]]
             set pin [dict get $n rcv]/$rin
             if {![dict exists $arr $pin]} { error "run $run: OpenSTA gave no arrival at $pin" }
             set a [dict get $arr $pin ${tri}_$edge]
@@ -456,7 +458,7 @@ proc ::faults::planted_logs {run pct {drop ""}} {
         set byp [dict create]
         foreach f [dict get [::job] study spef_folds] {
             if {[dict get $f triple] ne $tri} continue
-            set pin [dict get [usfx::flow::names [dict get $f driver] [dict get $f length_um]] rcv]/$rin
+            set pin [dict get [usfx::flow::names $job [list [dict get $f driver] [dict get $f length_um] [dict get $f topology]]] rcv]/$rin
             dict set byp $pin ${tri}_[dict get $f edge] [expr {[dict get $f fold_ps] * (1 + $pct / 100.0)}]
         }
         dict for {pin a} $byp {
@@ -524,6 +526,7 @@ test faults-base-study {the unpatched copy's study stage gives the job's own val
     set off {}
     foreach r [dict get $::faults::base_study rows] {
         foreach jr [dict get $J study rows] {
+            if {[dict get $jr topology] ne [dict get $J job base_topology]} continue
             if {[dict filter $jr key driver length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction]
                 eq [dict filter $r key driver length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction]} {
                 if {abs([dict get $jr delay_coupled_ps] - [dict get $r delay_coupled_ps]) > 1e-6} { lappend off $r }

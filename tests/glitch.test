@@ -226,13 +226,13 @@ test glitch-measure-5 {the worst wire node is the largest peak along the wire, w
 } -result {v0 0.990 0.9 v1 0.990 0.9}
 
 test glitch-noise-1 {the switch-factor table's worst quiet glitch is the largest of the net's own driver's runs and its verdict fails on any failing run, in either order; another holder's runs do not count} -body {
-    set t [list [dict create driver d length_um 10 edge rise view setup]]
+    set t [list [dict create driver d topology one_near length_um 10 edge rise view setup]]
     set a [dict create driver d length_um 10 holder d level 0 peak_v 0.3 verdict pass]
     set b [dict create driver d length_um 10 holder d level 1 peak_v 0.9 verdict fail]
     set c [dict create driver d length_um 10 holder w level 0 peak_v 1.0 verdict fail]
     set out {}
     foreach rows [list [list $a $b $c] [list $c $b $a] [list $a $c]] {
-        set x [lindex [usfx::flow::with_noise $t [dict create rows $rows]] 0]
+        set x [lindex [usfx::flow::with_noise $t [dict create rows $rows] one_near] 0]
         lappend out [dict get $x glitch_peak_v] [dict get $x noise]
     }
     set out
@@ -368,11 +368,13 @@ test glitch-job-4 {the verdicts: each row's against the receiver's threshold, re
         set f [expr {[dict get $r level] ? $low < $th : $low > $th}]
         if {($f ? "fail" : "pass") ne [dict get $r verdict]} { lappend bad [dict get $r holder]/[dict get $r level] }
     }
+    set base [dict get $J job base_topology]
     set sf [lmap x [::csv_list [dict get $J files switch_factors]] {
-        expr {[dict get $x driver] eq "lpflow_isobufsrc_1" ? "[dict get $x noise] [expr {[dict get $x glitch_peak_v] > 0.5}]" : [continue]}
+        expr {[dict get $x driver] eq "lpflow_isobufsrc_1" && [dict get $x topology] eq $base ? "[dict get $x noise] [expr {[dict get $x glitch_peak_v] > 0.5}]" : [continue]}
     }]
+    # The other drivers' nets and every other topology's: no quiet run, no verdict.
     set others [lsort -unique [lmap x [::csv_list [dict get $J files switch_factors]] {
-        expr {[dict get $x driver] ne "lpflow_isobufsrc_1" ? "[dict get $x noise]/[dict get $x glitch_peak_v]" : [continue]}
+        expr {[dict get $x driver] ne "lpflow_isobufsrc_1" || [dict get $x topology] ne $base ? "[dict get $x noise]/[dict get $x glitch_peak_v]" : [continue]}
     }]]
     list $bad [lsort -unique [lmap r [grows holder lpflow_bleeder_1] {dict get $r verdict}]] \
         [lsort -unique [lmap r [grows holder lpflow_isobufsrc_1] {dict get $r verdict}]] [lsort -unique $sf] $others

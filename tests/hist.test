@@ -15,10 +15,11 @@ proc hi_error {script} {
 }
 set ::hi_job [usfx::config::job {}]
 
-# One row of points.csv: driver length edge direction vslew aslew offset coupled, then
-# the delays at SF=0..3, exact and fitted (ps), held-out and noise flags.
+# One row of points.csv (of the base topology): driver length edge direction vslew aslew
+# offset coupled, then the delays at SF=0..3, exact and fitted (ps), held-out and noise
+# flags.
 proc hi_row {drv len edge dir vs as off c d0 d1 d2 d3 ex fit {heldout 0} {noise 0}} {
-    dict create driver $drv length_um $len victim_slew_ps $vs aggressor_slew_ps $as \
+    dict create driver $drv topology one_near length_um $len victim_slew_ps $vs aggressor_slew_ps $as \
         offset_ps $off direction $dir edge $edge delay_coupled_ps $c delay_sf0_ps $d0 \
         delay_sf1_ps $d1 delay_sf2_ps $d2 delay_sf3_ps $d3 sf_exact 2.5 delay_exact_ps $ex \
         sf_fit 2.8 delay_fit_ps $fit heldout $heldout noise $noise \

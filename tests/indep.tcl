@@ -153,8 +153,20 @@ proc ::indep::short {drv} {
 }
 proc ::indep::tag {drv len} { return [::indep::short $drv]_[format %.0f $len]um }
 
-# The nets of the job: list of {driver length_um}.
-proc ::indep::nets {} { dict get [::job] nets }
+# The nets of the job's base topology (the checks here model one aggressor driven from
+# the victim's side; the other topologies have checks of their own): list of {driver
+# length_um}.
+proc ::indep::nets {} {
+    set base [::indep::cfg base_topology]
+    lmap n [dict get [::job] nets] {expr {[lindex $n 2] eq $base ? [lrange $n 0 1] : [continue]}}
+}
+# The length limits of the base topology's drivers (usfx::lengths::limits' dict).
+proc ::indep::limits {} { dict get [::job] limits [::indep::cfg base_topology] }
+# The rows of a CSV the job wrote that belong to the base topology.
+proc ::indep::base {rows} {
+    set base [::indep::cfg base_topology]
+    lmap r $rows {expr {[dict get $r topology] eq $base ? $r : [continue]}}
+}
 
 # A CSV file the job wrote, as a list of row dicts (values as written).
 proc ::indep::csv {path} {
@@ -169,17 +181,17 @@ proc ::indep::csv {path} {
     return $out
 }
 
-# points.csv as a list of row dicts (cached).
+# points.csv as a list of row dicts, the base topology's (cached).
 proc ::indep::rows {} {
     variable rows
-    if {![info exists rows]} { set rows [::indep::csv [dict get [::job] files points]] }
+    if {![info exists rows]} { set rows [::indep::base [::indep::csv [dict get [::job] files points]]] }
     return $rows
 }
 
-# switch_factors.csv as a list of row dicts (cached).
+# switch_factors.csv as a list of row dicts, the base topology's (cached).
 proc ::indep::table {} {
     variable table
-    if {![info exists table]} { set table [::indep::csv [dict get [::job] files switch_factors]] }
+    if {![info exists table]} { set table [::indep::base [::indep::csv [dict get [::job] files switch_factors]]] }
     return $table
 }
 
@@ -245,7 +257,7 @@ proc ::indep::fit {drv len edge dir} {
 # points.csv (driver length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction).
 proc ::indep::sdf_min_row {drv len edge} {
     variable hold
-    if {![info exists hold]} { set hold [::indep::csv [dict get [::job] candidates hold_delays]] }
+    if {![info exists hold]} { set hold [::indep::base [::indep::csv [dict get [::job] candidates hold_delays]]] }
     set vs [tcl::mathfunc::min {*}[::indep::cfg victim_slews_ps]]
     set h [lmap r $hold {expr {[dict get $r driver] eq $drv && [dict get $r length_um] == $len
         && [dict get $r edge] eq $edge && [dict get $r sdf_offset_ps] ne "" ? $r : [continue]}}]
@@ -780,7 +792,7 @@ proc ::indep::spef_cases {} {
 proc ::indep::transition_runs {} {
     set out {}
     set f [::indep::cfg length_factor]
-    dict for {drv l} [dict get [::job] limits] {
+    dict for {drv l} [::indep::limits] {
         set lens {}
         if {[dict get $l limit] eq "max_transition"} {
             lappend lens ltr [dict get $l ltr_um] half [expr {[dict get $l ltr_um] / 2.0}]

@@ -87,8 +87,9 @@ test indep-setup-1 {the job ran the corner and thresholds this file assumes; cel
     foreach drv [::indep::cfg drivers] {
         set lens [lmap n [::indep::nets] {expr {[lindex $n 0] eq $drv ? [lindex $n 1] : [continue]}}]
         if {![llength $lens]} { lappend bad "$drv: no net" }
-        if {[dict exists $j limits $drv] && $lens ne [dict get $j limits $drv lengths_um]} {
-            lappend bad "$drv: nets at $lens um, its limits give [dict get $j limits $drv lengths_um]"
+        set lim [::indep::limits]
+        if {[dict exists $lim $drv] && $lens ne [dict get $lim $drv lengths_um]} {
+            lappend bad "$drv: nets at $lens um, its limits give [dict get $lim $drv lengths_um]"
         }
     }
     set bad
@@ -326,7 +327,7 @@ test indep-limits-1 {L_cap of every driver: its load at the rule's factor plus t
     lassign [::indep::subckt [dict get [::job] cells [::indep::cfg receiver] netlist]] rsub
     set pin [dict get $lib $rsub D capacitance_ff]
     set bad {}
-    dict for {drv l} [dict get [::job] limits] {
+    dict for {drv l} [::indep::limits] {
         lassign [::indep::subckt [dict get [::job] cells $drv netlist]] sub
         set maxcap [dict get $lib $sub X max_capacitance_ff]
         set load [expr {[dict get $l lcap_um] * ([dict get $pu cg_ff_per_um] + $f * [dict get $pu cc_ff_per_um]) + $pin}]
@@ -342,7 +343,7 @@ test indep-limits-2 {L_tr of every driver limited by max_transition: the slower 
     set maxtr [expr {1000.0 * [dict get [::indep::cfg limits] max_transition_ns]}]
     set bad {}
     set count 0
-    dict for {drv l} [dict get [::job] limits] {
+    dict for {drv l} [::indep::limits] {
         if {[dict get $l limit] ne "max_transition"} continue
         incr count
         set s [::indep::slower $drv ltr [dict get $l ltr_um]]
@@ -359,7 +360,7 @@ test indep-limits-2 {L_tr of every driver limited by max_transition: the slower 
 test indep-limits-3 {at every sample length the slower edge's receiver-pin transition (rule's factor and slew) is below max_transition} -constraints indep -body {
     set maxtr [expr {1000.0 * [dict get [::indep::cfg limits] max_transition_ns]}]
     set bad {}
-    dict for {drv l} [dict get [::job] limits] {
+    dict for {drv l} [::indep::limits] {
         foreach len [dict get $l lengths_um] {
             set s [::indep::slower $drv len $len]
             if {!($s < $maxtr)} { lappend bad [format "%s %s um: %.1f ps" $drv $len $s] }
@@ -559,7 +560,7 @@ test indep-mutation-10 {the length rule: L_tr halved, and max_capacitance double
     lassign [::indep::subckt [dict get [::job] cells [::indep::cfg receiver] netlist]] rsub
     set pin [dict get $lib $rsub D capacitance_ff]
     set pass {}
-    dict for {drv l} [dict get [::job] limits] {
+    dict for {drv l} [::indep::limits] {
         if {[dict get $l limit] eq "max_transition"} {
             if {[::indep::agree [::indep::slower $drv half [expr {[dict get $l ltr_um] / 2.0}]] $maxtr $::indep::tol_pct 0]} {
                 lappend pass "$drv L_tr/2"

@@ -18,6 +18,10 @@ proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return 
 #   Compare two texts token by token: numbers within rel 1e-3 (or abs 0.01), other tokens
 #   exactly. Result: "" or the first difference.
 proc samecontent {a b} {
+    # The job's wall time (report section 7) is a measured time that moves from run to
+    # run and machine to machine; it is the one line left out of the comparison.
+    set a [regsub -all -line {^  wall time .*$} $a ""]
+    set b [regsub -all -line {^  wall time .*$} $b ""]
     set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?|[^-+0-9.\s]+|\S}
     set ta [regexp -all -inline $re $a]
     set tb [regexp -all -inline $re $b]
@@ -39,10 +43,10 @@ test samples-ci-files {samples/ci holds the CI sample's written models, tables a
         expr {[string match *.png $f] ? [continue] : [file tail $f]}
     }]]
     list $wrote [expr {$wrote eq [lsort [lmap f [glob -directory [file join $::usfx_root samples ci] *] {file tail $f}]]}]
-} -result {{glitch.csv glitch_holders.csv points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
+} -result {{glitch.csv glitch_holders.csv paper_tables.csv points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
 
 foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
-              usfx_pin_nets.sdf points.csv switch_factors.csv report.txt glitch.csv glitch_holders.csv} {
+              usfx_pin_nets.sdf points.csv switch_factors.csv report.txt glitch.csv glitch_holders.csv paper_tables.csv} {
     test samples-ci-$name "the CI sample writes samples/ci/$name again" -body {
         samecontent [readfile [file join [dict get $J out] $name]] \
             [readfile [file join $::usfx_root samples ci $name]]
@@ -57,7 +61,7 @@ proc csv_rows {path} {
     foreach line [lrange $lines 1 end] {
         set d [dict create]
         foreach k $head v [split $line ,] { dict set d $k $v }
-        dict set out [lmap k {driver length_um victim_slew_ps aggressor_slew_ps offset_ps direction edge} {dict get $d $k}] $d
+        dict set out [lmap k {driver topology length_um victim_slew_ps aggressor_slew_ps offset_ps direction edge} {dict get $d $k}] $d
     }
     return $out
 }
@@ -99,18 +103,19 @@ test samples-matrix-2 {the comparison sees a moved delay, a changed noise class 
     list [rows_agree $f $f] [rows_agree $a $f] [rows_agree $b $f] [rows_agree $c $f]
 } -result {{} {point d 1 2 3 4 opposite rise: delay_coupled_ps 100.2 != 100.0} {point d 1 2 3 4 opposite rise: noise 1 != 0} {point d 1 2 3 5 opposite rise is not a point of the full matrix}}
 
-test samples-matrix-3 {samples/ holds the full matrix: every driver at two lengths, the training pairs and the held-out pair} -body {
+test samples-matrix-3 {samples/ holds the full matrix: every driver at two lengths in each of the four topologies, the training pairs and the held-out pair} -body {
     set f [csv_rows [file join $::usfx_root samples points.csv]]
     set nets [dict create]
     set pairs [dict create]
     dict for {k r} $f {
-        dict set nets [lrange $k 0 1] 1
-        dict set pairs [lrange $k 2 3] 1
+        dict set nets [lrange $k 0 2] 1
+        dict set pairs [lrange $k 3 4] 1
     }
     set per [dict create]
-    dict for {n -} $nets { dict incr per [lindex $n 0] }
-    list [dict keys $per] [lsort -unique [dict values $per]] [lsort [dict keys $pairs]]
-} -result {{lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4} 2 {{150.0 100.0} {400.0 20.0} {400.0 300.0} {50.0 20.0} {50.0 300.0}}}
+    dict for {n -} $nets { dict incr per [lrange $n 0 1] }
+    list [lsort -unique [lmap k [dict keys $per] {lindex $k 0}]] [lsort -unique [lmap k [dict keys $per] {lindex $k 1}]] \
+        [lsort -unique [dict values $per]] [lsort [dict keys $pairs]]
+} -result {{lpflow_clkbufkapwr_4 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8} {one_far one_near two_far two_near} 2 {{150.0 100.0} {400.0 20.0} {400.0 300.0} {50.0 20.0} {50.0 300.0}}}
 
 # The glitch runs of the CI sample are runs of the full matrix: each row of its glitch.csv
 # (net, holder, level, aggressor slew) is a row of samples/glitch.csv with the same peaks

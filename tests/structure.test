@@ -38,12 +38,12 @@ test structure-config-1 {no module but config.tcl reads usfx::config's variables
     set bad
 } -result {}
 
-test structure-view-1 {the view rule in one place: only classify picks a coupled point's crossing; delay_last_ps is only measured} -body {
+test structure-view-1 {the view rule in one place: only classify picks a coupled point's crossing; delay_last_ps is only measured (the study's runs and the paper's)} -body {
     set bad {}
     foreach f $::sources {
         dict for {name body} [procs_of [readfile $f]] {
             set code [join [lmap l [split $body \n] {expr {[regexp {^\s*#} $l] ? [continue] : $l}}] \n]
-            if {[string match *delay_last_ps* $code] && $name ne "::usfx::study::measure_point"} {
+            if {[string match *delay_last_ps* $code] && $name ni {::usfx::study::measure_point ::usfx::paper::measure}} {
                 lappend bad "$name uses delay_last_ps"
             }
             if {[regexp {delay_\[rule} $code] && $name ne "::usfx::study::classify"} {

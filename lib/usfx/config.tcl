@@ -205,7 +205,7 @@ proc ::usfx::config::job {{override {}}} {
     dict set job corner_settings [::usfx::config::corner [dict get $job corner]]
     variable topologies
     variable base_topology
-    dict set job topology_settings [dict map {t drivers} [dict get $job topologies] {dict get $topologies $t}]
+    dict set job topology_settings [dict map {t sel} [dict get $job topologies] {dict get $topologies $t}]
     dict set job base_topology $base_topology
     foreach v {gates limits sdc derate measure sf_setup_bound sf_hold_bound sf_fixed} {
         dict set job $v [set $v]

@@ -16,7 +16,10 @@ set ::net_cells {
 }
 set ::net_thresholds {delay_pct_rise 50.0 delay_pct_fall 50.0 slew_lower_pct_rise 20.0
     slew_lower_pct_fall 20.0 slew_upper_pct_rise 80.0 slew_upper_pct_fall 80.0 slew_derate 1.0}
-set ::net_perunit {r_ohm_per_um 0.9 cg_ff_per_um 0.04 cc_ff_per_um 0.1}
+# The base topology's values (usfx::wire::topology: one aggressor, driven from the
+# victim's side): the aggressor's ground capacitance is the victim's, Cc one neighbour's.
+set ::net_perunit {r_ohm_per_um 0.9 cg_ff_per_um 0.04 cc_ff_per_um 0.1 cga_ff_per_um 0.04
+    cc_one_ff_per_um 0.1 aggressors 1 end near topology one_near}
 
 # net_context --
 #   Purpose: usfx::study::context of the isobufsrc_1 victim on the fake inputs above.

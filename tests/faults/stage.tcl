@@ -63,8 +63,11 @@ proc stage_study {R I} {
     set cells [cells_with $R [dict get $I netlists]]
     set drivers [lsort -unique [lmap r [dict get $I rows] {dict get $r driver}]]
     dict set job drivers [lmap d [dict get $job drivers] {expr {$d in $drivers ? $d : [continue]}}]
-    set pu [usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
-    set ctxs [usfx::flow::contexts $kit $job [dict get $R thresholds] $pu $cells [dict get $R characterised]]
+    set base [dict get $job base_topology]
+    set ts [dict get $job topology_settings $base]
+    set pu [usfx::wire::topology [usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]] \
+        $base [dict get $ts aggressors] [dict get $ts end]]
+    set ctxs [usfx::flow::contexts $kit $job [dict get $R thresholds] $pu $cells [dict get $R characterised] [dict get $job drivers]]
     set a0 [usfx::study::quiet_aslew $job]
     set pts {}
     foreach r [dict get $I rows] {

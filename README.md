@@ -7,7 +7,9 @@ ramps allow up to 3C for a slow victim and -C for same-direction switching, and 
 exponential waveforms. Usfx settles it on the macro's own boundary cells with its own ngspice
 runs on extracted layouts, for every driver of the boundary (the matrix: lpflow_inputiso0p_1,
 lpflow_inputiso1p_1, lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_clkbufkapwr_4, each at
-two lengths set by its own limits), and ships the answer as a switch-factor table and as
+two lengths set by its own limits, in four wire topologies: one aggressor or two, one on each
+side, driven from the victim's side or from the far end), and ships the answer as a
+switch-factor table and as
 models OpenSTA and Yosys read: Liberty for the cells, SPEF (max and min, one switch factor
 (SF) per net folded in), SDF and Verilog for the pin nets. The hold view is never a fold
 alone: the SDF's min delays are the best coupled runs (same direction, first crossing).
@@ -191,7 +193,7 @@ tables' last load, 420 fF, where the tables end).
 |---|---|---|
 | kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
 | layout | lib/usfx/layout.tcl, stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
-| wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); pi-segment netlists |
+| wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, receiver.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
 | runner | lib/usfx/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
 | measure | lib/usfx/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
@@ -199,6 +201,7 @@ tables' last load, 420 fF, where the tables end).
 | study | lib/usfx/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
 | methods | lib/usfx/ramp.tcl, fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
 | receiver | lib/usfx/receiver.tcl, decks/receiver.sp.tpl | the receiver latch as a noise receiver: its switching threshold from its own DC transfer (D where Q crosses VDD/2, transparent), and its noise immunity curve (the smallest glitch on D that flips Q, per width and quiet level, bisected), which its D pin carries in the Liberty (noise_immunity_low, noise_immunity_high) |
+| paper | lib/usfx/paper.tcl, decks/paper.sp.tpl | the paper's Tables 2 and 3 re-run: its Table 1 lines read from the document, driven by sky130_fd_sc_hd__inv_16 and loaded by its C_L, one aggressor or two, same or opposite sides, coupled (worst offset, the study's search) and folded at SF = 1, 2, 3; compared, not gated (report section 12, paper_tables.csv) |
 | noise | lib/usfx/glitch.tcl | quiet victims: each net held still by its driver (at 0 and 1) and by the weak hold (the bleeder) while the aggressor switches, the peak at the receiver pin and the worst wire node, the time past the receiver's threshold, what Q does; each holder's effective resistance from reference nets; the glitch model (the seeds' RC hold with the wire's half resistance) held to every run within 25 mV; the noise verdicts and the runs that repair a net that fails |
 | cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
@@ -243,7 +246,8 @@ verdict), `glitch.csv` (one row per net, holder, quiet level and aggressor slew:
 receiver pin and at the worst wire node, the charge-sharing bound, the glitch model and its
 error, the receiver's threshold, the time past it, the glitch's width, what Q did, the verdict),
 `glitch_holders.csv` (each holder's effective holding resistance on its reference nets: the
-model's table), `report.txt` (the noise verdicts first, then the table and one sentence per
+model's table), `paper_tables.csv` (the paper's Tables 2 and 3 beside Usfx's runs of the same
+lines), `report.txt` (the noise verdicts first, then the table and one sentence per
 driver), four plots
 (`setup_delay_vs_offset.png`, `hold_delay_vs_offset.png`, a panel per driver and edge;
 `setup_error_histogram.png`, `hold_error_histogram.png`, a panel per driver and a line per

@@ -710,15 +710,14 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             [::usfx::fmt 1 [dict get $x worst_offset_ps]] "[dict get $x noise_points]/[dict get $x coupled_points]"]
     }
     append out [::usfx::report::table {driver topology len_um edge view factor wanted rms_pct worst_pct sf2_pct sf3_pct exact_pct worst_off_ps noise} $t]
-    append out "  factor: least squares over the training slew pairs' extremes (setup: the largest last\n"
-    append out "  50% crossing over offsets, opposite switching; hold: the smallest first crossing, same\n"
-    append out "  direction; noise left out). below_floor: the fit sits at the lowest factor a folded wire can\n"
-    append out "  carry (Cg + SF*Cc > 0 at every node; SF >= [join [lmap {tp ks} [dict get $study ks] {string cat [::usfx::fmt 3 [lindex $ks 0]] " " $tp}] {, }]);\n"
-    append out "  wanted is then the factor the\n"
-    append out "  coupled runs want, with the folded curves continued linearly below it. sf2/sf3/exact: the\n"
-    append out "  worst error (by size, signed; negative = optimistic) at those extremes of the folds at 2\n"
-    append out "  and 3 and of the paper's exact ramp factor. worst_off_ps: the offset of the extreme where\n"
-    append out "  the row's fold is furthest off. noise: coupled points classed as noise, of all run.\n\n"
+    append out [::usfx::report::wrap "factor: least squares over the training slew pairs' extremes (setup: the largest\
+        last 50% crossing over offsets, opposite switching; hold: the smallest first crossing, same direction; noise\
+        left out). below_floor: the fit sits at the lowest factor a folded wire can carry (Cg + SF*Cc > 0 at every\
+        node; SF >= [join [lmap {tp ks} [dict get $study ks] {string cat [::usfx::fmt 3 [lindex $ks 0]] " " $tp}] {, }]);\
+        wanted is then the factor the coupled runs want, with the folded curves continued linearly below it.\
+        sf2/sf3/exact: the worst error (by size, signed; negative = optimistic) at those extremes of the folds at 2\
+        and 3 and of the paper's exact ramp factor. worst_off_ps: the offset of the extreme where the row's fold is\
+        furthest off. noise: coupled points classed as noise, of all run." "  "]\n
     append out "  With two aggressors the factor is on each one's Cc (the fold is Cg + SF*2Cc).\n"
     foreach tp [dict keys [dict get $job topologies]] {
         foreach drv $drivers {

@@ -489,7 +489,7 @@ test faults-carried-1 {the fold check on planted OpenSTA logs: 10.01% off the st
     lappend out [catch {::faults::carried_items planted} msg] [string match "*sta.log: no arrival" $msg]
 } -cleanup {
     file delete -force [file join $::faults::dir runs planted]
-} -result {20/20 20/20 0/20 0/20 1 1 1 1}
+} -result {32/32 32/32 0/32 0/32 1 1 1 1}
 
 test faults-stage-1 {a copy that crashes in its stage is an error naming the run and the stage's last words, never a verdict} -constraints {patch} -body {
     # A deliberate test bug of this test's own, made here: the net decks' parameters stop
@@ -568,7 +568,7 @@ test faults-hold_plus3 "the study's fault hold_plus3: [dict get $::faults_list h
     set named [lsort [regexp -all -inline {min SPEF, net \S+ (?:rise|fall)} [dict get $f message]]]
     set want [lsort [lmap l [dict get $v caught] {regsub {^min SPEF (\S+) (rise|fall):.*$} $l {min SPEF, net \1 \2}}]]
     list [dict get $b rc] [dict get $f rc] [dict get $f errorcode] [expr {$named eq $want}] {*}[::faults::brief $v]
-} -result {0 1 {USFX MODEL} 1 caught 10 0 0 0 10 0}
+} -result {0 1 {USFX MODEL} 1 caught 16 0 0 0 16 0}
 
 # ---------------------------------------------------------------- CI's faults (Liberty)
 

@@ -1,10 +1,13 @@
 // Verilog written by Usfx (lib/usfx/verilog.tcl).
-module usfx_pin_nets (in_inputiso0p_1_155um, in_inputiso1p_1_155um, in_isobufsrc_1_75um, in_isobufsrc_8_430um, in_clkbufkapwr_4_485um, sleep, sleep_b, q_inputiso0p_1_155um, q_inputiso1p_1_155um, q_isobufsrc_1_75um, q_isobufsrc_8_430um, q_clkbufkapwr_4_485um);
+module usfx_pin_nets (in_inputiso0p_1_155um, in_inputiso1p_1_155um, in_isobufsrc_1_75um, in_isobufsrc_8_430um, in_clkbufkapwr_4_485um, in_isobufsrc_1_75um_one_far, in_isobufsrc_1_40um_two_near, in_isobufsrc_1_40um_two_far, sleep, sleep_b, q_inputiso0p_1_155um, q_inputiso1p_1_155um, q_isobufsrc_1_75um, q_isobufsrc_8_430um, q_clkbufkapwr_4_485um, q_isobufsrc_1_75um_one_far, q_isobufsrc_1_40um_two_near, q_isobufsrc_1_40um_two_far);
   input in_inputiso0p_1_155um;
   input in_inputiso1p_1_155um;
   input in_isobufsrc_1_75um;
   input in_isobufsrc_8_430um;
   input in_clkbufkapwr_4_485um;
+  input in_isobufsrc_1_75um_one_far;
+  input in_isobufsrc_1_40um_two_near;
+  input in_isobufsrc_1_40um_two_far;
   input sleep;
   input sleep_b;
   output q_inputiso0p_1_155um;
@@ -12,11 +15,17 @@ module usfx_pin_nets (in_inputiso0p_1_155um, in_inputiso1p_1_155um, in_isobufsrc
   output q_isobufsrc_1_75um;
   output q_isobufsrc_8_430um;
   output q_clkbufkapwr_4_485um;
+  output q_isobufsrc_1_75um_one_far;
+  output q_isobufsrc_1_40um_two_near;
+  output q_isobufsrc_1_40um_two_far;
   wire pin_inputiso0p_1_155um;
   wire pin_inputiso1p_1_155um;
   wire pin_isobufsrc_1_75um;
   wire pin_isobufsrc_8_430um;
   wire pin_clkbufkapwr_4_485um;
+  wire pin_isobufsrc_1_75um_one_far;
+  wire pin_isobufsrc_1_40um_two_near;
+  wire pin_isobufsrc_1_40um_two_far;
   sky130_fd_sc_hd__lpflow_inputiso0p_1 drv_inputiso0p_1_155um (.A(in_inputiso0p_1_155um), .SLEEP(sleep), .X(pin_inputiso0p_1_155um));
   sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_inputiso0p_1_155um (.D(pin_inputiso0p_1_155um), .SLEEP_B(sleep_b), .Q(q_inputiso0p_1_155um));
   sky130_fd_sc_hd__lpflow_inputiso1p_1 drv_inputiso1p_1_155um (.A(in_inputiso1p_1_155um), .SLEEP(sleep), .X(pin_inputiso1p_1_155um));
@@ -27,4 +36,10 @@ module usfx_pin_nets (in_inputiso0p_1_155um, in_inputiso1p_1_155um, in_isobufsrc
   sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_8_430um (.D(pin_isobufsrc_8_430um), .SLEEP_B(sleep_b), .Q(q_isobufsrc_8_430um));
   sky130_fd_sc_hd__lpflow_clkbufkapwr_4 drv_clkbufkapwr_4_485um (.A(in_clkbufkapwr_4_485um), .X(pin_clkbufkapwr_4_485um));
   sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_clkbufkapwr_4_485um (.D(pin_clkbufkapwr_4_485um), .SLEEP_B(sleep_b), .Q(q_clkbufkapwr_4_485um));
+  sky130_fd_sc_hd__lpflow_isobufsrc_1 drv_isobufsrc_1_75um_one_far (.A(in_isobufsrc_1_75um_one_far), .SLEEP(sleep), .X(pin_isobufsrc_1_75um_one_far));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_1_75um_one_far (.D(pin_isobufsrc_1_75um_one_far), .SLEEP_B(sleep_b), .Q(q_isobufsrc_1_75um_one_far));
+  sky130_fd_sc_hd__lpflow_isobufsrc_1 drv_isobufsrc_1_40um_two_near (.A(in_isobufsrc_1_40um_two_near), .SLEEP(sleep), .X(pin_isobufsrc_1_40um_two_near));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_1_40um_two_near (.D(pin_isobufsrc_1_40um_two_near), .SLEEP_B(sleep_b), .Q(q_isobufsrc_1_40um_two_near));
+  sky130_fd_sc_hd__lpflow_isobufsrc_1 drv_isobufsrc_1_40um_two_far (.A(in_isobufsrc_1_40um_two_far), .SLEEP(sleep), .X(pin_isobufsrc_1_40um_two_far));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 rcv_isobufsrc_1_40um_two_far (.D(pin_isobufsrc_1_40um_two_far), .SLEEP_B(sleep_b), .Q(q_isobufsrc_1_40um_two_far));
 endmodule

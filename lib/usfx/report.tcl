@@ -129,8 +129,9 @@ proc ::usfx::report::paper_text {r} {
         sky130_fd_sc_hd__[dict get $job paper_driver] (the hd library's largest inverter, the nearest to the paper's\
         (56, 23) um ones) and loaded by C_L; the paper's slews as full ramps at the inputs, the victim's line falling and\
         the aggressors' rising; the coupled delay the worst last 50% crossing over the aggressor's offset (noise left\
-        out), victim input 50% to the line's far end. SF = k folds k*C_coup of each aggressor (Table 3's columns count both\
-        lines: its SF = 2, 4, 6 are these k = 1, 2, 3). ratio = coupled / SF=3: above 1, SF = 3 is optimistic." "  "]
+        out), victim input 50% to the line's far end. SF = k folds k*C_coup of each aggressor (Table 3 counts both lines\
+        together, 2 to 6 in all, the paper's words: its SF = 1, 2, 3 columns are k per aggressor here). ratio =\
+        coupled / SF=3: above 1, SF = 3 is optimistic." "  "]
     set t {}
     foreach x [dict get $p rows] {
         lappend t [list [dict get $x table] [dict get $x row] [dict get $x circuit] [dict get $x driver_loc] \

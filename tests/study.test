@@ -280,9 +280,10 @@ test study-refine-8 {the largest noise delay is ignored} -body {
     st_refine setup {0 100 0 10 900 1 20 120 0 30 110 0} 1
 } -result {15.0}
 
-test study-refine-9 {every offset noise} -body {
-    st_error { st_refine setup {0 100 1 10 110 1} 3 }
-} -result {{USFX MEAS} {net lpflow_isobufsrc_1 length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 edge=rise opposite: every offset run is noise}}
+test study-refine-9 {every offset noise: the search marches outward on both sides, 1, 2, 4 steps, to where the victim switches on its own; the extreme of such a pair is still no value} -body {
+    list [st_refine hold {0 100 1 10 110 1 20 115 1} 3] [st_refine hold {0 100 1 10 110 1} 1] \
+        [st_error { usfx::study::extreme $::st_job setup [st_R {0 100 1 10 110 1}] $::st_what }]
+} -result {{-10.0 30.0 -20.0 40.0 -40.0 60.0} {-10.0 20.0} {{USFX MEAS} {net lpflow_isobufsrc_1 length_um=100 victim_slew_ps=50 aggressor_slew_ps=20 edge=rise opposite: every offset run is noise}}}
 
 test study-refine-10 {a single run: a Usfx error naming the net, not a Tcl expression error} -body {
     st_error { st_refine setup {0 100 0} 3 }

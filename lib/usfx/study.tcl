@@ -688,12 +688,31 @@ proc ::usfx::study::bracketed {job view runs what} {
 #            neighbours: `count` offsets evenly inside that interval. When the best is at
 #            an end of what has run, the extreme may lie beyond: the next `count` offsets
 #            march outwards at 1, 2, 4, ... times the step to its neighbour, so a few
-#            rounds reach far. Offsets are rounded to 0.1 ps; none is one already run.
-#            Pure.
+#            rounds reach far. When every run so far is noise (two strong aggressors can
+#            drag a weakly grounded victim across 50% ahead of its own driver at every
+#            offset of the first grid), count offsets march outward on each side in the same
+#            way. Offsets are rounded to 0.1 ps; none is one already run. Pure.
 proc ::usfx::study::refine {job view runs count what} {
     set n [llength $runs]
     if {$n < 2} {
         ::usfx::fail MEAS "$what: one offset run cannot be refined (the job needs two or more offsets)"
+    }
+    if {![llength [lmap r $runs {expr {[lindex $r 2] ? [continue] : 1}}]]} {
+        # Every run so far is noise (aggressors that drag the victim across at every offset
+        # run): march outward on both sides, 1, 2, 4, ... times the step between the first
+        # two runs, to where the victim switches on its own.
+        set lo [lindex $runs 0 0]
+        set hi [lindex $runs end 0]
+        set h [expr {[lindex $runs 1 0] - $lo}]
+        set new {}
+        for {set j 0} {$j < $count} {incr j} {
+            lappend new [expr {$lo - $h * 2 ** $j}] [expr {$hi + $h * 2 ** $j}]
+        }
+        set done [lmap x $runs {lindex $x 0}]
+        return [lmap o $new {
+            set o [expr {round(10.0 * $o) / 10.0}]
+            expr {[lsearch -exact -real $done $o] < 0 ? $o : [continue]}
+        }]
     }
     set best [::usfx::study::best $job $view $runs $what]
     set off [lindex $runs $best 0]

@@ -343,14 +343,19 @@ test samples-compare-1 {the comparison sees a changed number and a changed word}
 # matrix's hold_delays.csv and points.csv (none of the job's code): at each held-out pair,
 # the uncoupled delay there (the rows' delay_sf0_ps) plus the speed-ups of the training
 # pairs interpolated bilinearly (linear in aggressor slew, then in victim slew), against
-# the pair's smallest non-noise same-direction delay. Result: list of
-# {driver length edge model coupled err_pct}.
+# the pair's smallest non-noise same-direction delay, on every net hold_delays.csv holds.
+# Result: list of {driver topology length edge model coupled err_pct}.
 proc hold_heldout {hd pts} {
     set out {}
     set held [dict create]
+    set written [dict create]
+    foreach r $hd {
+        dict set written [list [dict get $r driver] [dict get $r topology] [dict get $r length_um] [dict get $r edge]] 1
+    }
     foreach r $pts {
         if {![dict get $r heldout] || [dict get $r direction] ne "same"} continue
-        set k [list [dict get $r driver] [dict get $r length_um] [dict get $r edge]]
+        set k [list [dict get $r driver] [dict get $r topology] [dict get $r length_um] [dict get $r edge]]
+        if {![dict exists $written $k]} continue
         dict set held $k d0 [dict get $r delay_sf0_ps]
         dict set held $k vs [dict get $r victim_slew_ps]
         dict set held $k as [dict get $r aggressor_slew_ps]
@@ -362,7 +367,7 @@ proc hold_heldout {hd pts} {
     dict for {k h} $held {
         set z [dict create]
         foreach r $hd {
-            if {[list [dict get $r driver] [dict get $r length_um] [dict get $r edge]] ne $k} continue
+            if {[list [dict get $r driver] [dict get $r topology] [dict get $r length_um] [dict get $r edge]] ne $k} continue
             dict set z [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps] [dict get $r speedup_ps]
         }
         set col {}
@@ -392,26 +397,26 @@ test samples-hold-1 {the full matrix's hold delay model at the held-out slews (r
     set bad {}
     set n 0
     foreach c [hold_heldout $hd $pts] {
-        lassign $c drv len edge m cp e
+        lassign $c drv topo len edge m cp e
         incr n
         if {abs($m - $cp) > max([dict get $g heldout_delay_pct] / 100.0 * $cp, [dict get $g heldout_delay_ps])} { lappend bad $c }
         set short [regsub {^lpflow_} $drv {}]
-        if {![regexp -line "^\\s+$short\\s+[format %.0f $len]\\s+$edge\\s+150.0\\s+100.0\\s+(\\S+)\\s+(\\S+)\\s+\\S+\$" $text -> rc rm]
+        if {![regexp -line "^\\s+$short\\s+$topo\\s+[format %.0f $len]\\s+$edge\\s+150.0\\s+100.0\\s+(\\S+)\\s+(\\S+)\\s+\\S+\$" $text -> rc rm]
             || abs($rc - $cp) > 0.06 || abs($rm - $m) > 0.1} {
             lappend bad "report: $c"
         }
     }
     list $n $bad
-} -result {20 {}}
+} -result {76 {}}
 
 test samples-hold-2 {the recomputation sees a model 5% off: a speed-up moved by 6% of the delay fails the gate} -body {
     set hd {}
     foreach {vs as sp} {50 20 -40 50 300 -30 400 20 -80 400 300 -60} {
-        lappend hd [dict create driver d length_um 10 edge rise victim_slew_ps $vs aggressor_slew_ps $as speedup_ps $sp]
+        lappend hd [dict create driver d topology one_near length_um 10 edge rise victim_slew_ps $vs aggressor_slew_ps $as speedup_ps $sp]
     }
-    set pts [list [dict create driver d length_um 10 edge rise direction same heldout 1 noise 0 \
+    set pts [list [dict create driver d topology one_near length_um 10 edge rise direction same heldout 1 noise 0 \
         victim_slew_ps 150 aggressor_slew_ps 100 delay_sf0_ps 275.0 delay_coupled_ps 220.0]]
-    lassign [lindex [hold_heldout $hd $pts] 0] - - - m c e
+    lassign [lindex [hold_heldout $hd $pts] 0] - - - - m c e
     set m2 [expr {$m + 0.06 * $c}]
     list [format %.4f $m] [expr {abs($m2 - $c) > 0.05 * $c}]
 } -result {227.2449 1}
@@ -435,11 +440,11 @@ proc report_table {text header} {
     return $out
 }
 
-test samples-models-1 {the full matrix's models hold the pin nets of the matrix (every driver at both lengths) in one design, each file the nets its gates kept (report section 11 names the rest), and OpenSTA reads them with the committed Liberty with no error or warning} -body {
+test samples-models-1 {the full matrix's models hold the pin nets of the matrix (every driver at both lengths in each of the four topologies) in one design, each file the nets its gates kept (report section 11 names the rest), and OpenSTA reads them with the committed Liberty with no error or warning} -body {
     package require usfx::sta
     set dir [file join $::usfx_root samples]
     set v [readfile [file join $dir usfx_pin_nets.v]]
-    set nets [lsort -unique [regexp -all -inline {pin_[a-z0-9_]+um} $v]]
+    set nets [lsort -unique [regexp -all -inline {pin_[a-z0-9_]+?um(?:_one_far|_two_near|_two_far)?\M} $v]]
     set in {}
     foreach f {usfx_pin_nets_max.spef usfx_pin_nets.sdf} {
         set t [readfile [file join $dir $f]]
@@ -451,17 +456,17 @@ test samples-models-1 {the full matrix's models hold the pin nets of the matrix 
     list [llength $nets] $in [file exists [file join $dir usfx_pin_nets_min.spef]]
 } -cleanup {
     file delete -force [file join $::usfx_root build tests-tmp samples-models]
-} -result {10 {6 10} 0}
+} -result {40 {24 40} 0}
 
 test samples-models-2 {the full matrix's models against the coupled extremes (report section 9): every net, edge and side the SDF carries is within 10% (the SDF and OpenSTA with it); every net a SPEF carries is within 10% on OpenSTA with it alone, and every net left out of it is past 10% on one edge or named in section 11 for its held-out check} -body {
     set text [readfile [file join $::usfx_root samples report.txt]]
     set t [report_table $text \
-        {driver length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file}]
+        {driver topology length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file}]
     set bad {}
     set worst [dict create]
     foreach r $t {
-        lassign $r drv len edge view c sdf se sta te sp pe sf df
-        set net "pin_${drv}_${len}um"
+        lassign $r drv topo len edge view c sdf se sta te sp pe sf df
+        set net "pin_${drv}_${len}um[expr {$topo eq "one_near" ? "" : "_$topo"}]"
         if {$df ne "written" || abs($se) > 10 || abs($te) > 10} { lappend bad $r }
         if {$sf eq "written" && abs($pe) > 10} { lappend bad $r }
         dict set worst $view $net [expr {max([expr {[dict exists $worst $view $net] ? [dict get $worst $view $net] : 0}], abs($pe))}]
@@ -474,6 +479,6 @@ test samples-models-2 {the full matrix's models against the coupled extremes (re
         }
     }
     list [llength $t] $bad
-} -result {40 {}}
+} -result {160 {}}
 
 cleanupTests

@@ -32,13 +32,16 @@ is not written. The job then reads what it wrote with OpenSTA again and stops wi
 if any written net misses. The full matrix (`bin/usfx run`, samples/report.txt) writes:
 
 - the Liberty with all eight cells;
-- usfx_pin_nets.sdf and hold_delays.csv with all ten nets;
-- usfx_pin_nets_max.spef with six of the ten nets: isobufsrc_8's and clkbufkapwr_4's nets
-  (both lengths) are left out, their falling edge 13.7-36.3% slower on the SPEF alone than the
-  coupled worst (one factor per net, the rising edge's 2.7-2.9, where the falling edge wants
-  0.9-1.5);
+- usfx_pin_nets.sdf with all 40 nets (five drivers, two lengths, four topologies);
+- hold_delays.csv with 38 of the 40: inputiso1p_1's 175 um nets with two aggressors (two_near,
+  two_far) are left out, the hold delay model 6.0% and 5.3% off at the held-out slews (rising
+  victim);
+- usfx_pin_nets_max.spef with 24 of the 40 nets: isobufsrc_8's and clkbufkapwr_4's nets (both
+  lengths, every topology) are left out, their falling edge 11.7-36.6% slower on the SPEF alone
+  than the coupled worst (one factor per net, the rising edge's 2.7-2.9, where the falling
+  edge wants 0.9-2.1);
 - no usfx_pin_nets_min.spef: every net's fold at the floor (or its one factor for both edges)
-  misses, from -37.3% to +44.9% on whole paths and up to 27.9% at the held-out slews. Time
+  misses, from -37.5% to +55.7% on whole paths and up to 52.9% at the held-out slews. Time
   hold with the SDF.
 
 The glitch table (glitch.csv) carries every net, holder and level whose glitch model is within
@@ -63,9 +66,11 @@ the kit under `$PDK_ROOT`):
 `tests/run` ends with `N passed, N failed`; `.ci/run` prints the gap list and calls it. The
 tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
 every driver at the shorter of its two lengths, one training slew pair and the held-out pair,
-both edges and directions, quiet victims on isobufsrc_1's net (its driver at 0 and 1) and on
-clkbufkapwr_4's 485 um net held by the bleeder (which fails noise, so its repairs run too),
-and the Liberty at a fixed subset of the kit's index points: 4 x 3
+both edges and directions, in the base topology (one aggressor driven from the victim's side)
+and isobufsrc_1's net in each of the other three (so every topology runs), quiet victims on
+isobufsrc_1's net (its driver at 0 and 1) and on clkbufkapwr_4's 485 um net held by the bleeder
+(which fails noise, so its repairs run too), the paper's Table 2 and Table 3 row 4 each, and
+the Liberty at a fixed subset of the kit's index points: 4 x 3
 delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold at 500/500 ps,
 the pulse width at 500 ps), so they also write the models; its points are points of the full
 matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
@@ -74,9 +79,12 @@ with R, C and sa/sb, the accuracy gates in the job): the full matrix (`bin/usfx 
 coupled points, the Liberty's eight cells on the kit's 7 x 7 points) takes 20.7 minutes on 6
 workers of an 8-core machine (70 CPU-minutes), and with the quiet victims (the receiver's
 threshold and noise immunity, 90 glitch runs, 33 reference runs and the repairs) 20.9 minutes
-on 5 workers (67 CPU-minutes, at feb3f78); the CI sample's job 4.4 minutes on 7 workers
+on 5 workers (67 CPU-minutes, at feb3f78), and in four topologies with the paper's 13 rows
+(10543 coupled points) 71.5 minutes on 7 workers (about 275 CPU-minutes, at 889d560; report
+section 7 prints the points per topology and the wall time); the CI sample's job 4.4 minutes on 7 workers
 (16 CPU-minutes), 4.3 minutes on 6 workers with the quiet victims (14 CPU-minutes, at
-714c7df; the receiver stage about 15 s of it, the glitch stage about 20 s);
+714c7df; the receiver stage about 15 s of it, the glitch stage about 20 s), 9.4 minutes
+on 3 workers with the four topologies and the paper's two rows (at 889d560);
 `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 16.4
 minutes at 29d45e5 (862 tests), 17.9 minutes at 1383242 (863 tests) and 14.5 minutes at
 f835322 (874 tests, the planted faults run as patches on a copy of the code; the CI
@@ -99,19 +107,26 @@ offset = aggressor input 50% time minus victim input 50% time. Errors are one li
 
 ## What the default job answers (samples/report.txt, samples/switch_factors.csv)
 
-Every number below is from `bin/usfx run` (the full matrix, 2589 coupled points) at the
+Every number below is from `bin/usfx run` (the full matrix, 10543 coupled points in four
+topologies, 2194 of them noise and left out) at the
 commit that committed samples/ with them, on the kit's discrete models (libs.tech/ngspice,
 section tt) and cells extracted by Magic with parasitic R and C and each transistor's sa/sb
 from its layout (report section 3); the outputs are samples/ (report.txt, switch_factors.csv,
-the Liberty, SPEF, SDF, Verilog, hold_delays.csv, points.csv and the plots).
+the Liberty, SPEF, SDF, Verilog, hold_delays.csv, points.csv, paper_tables.csv and the
+plots).
 
 Each victim driver -> met2 at minimum width, 10 pi segments -> `lpflow_inputisolatch_1`
 (transparent), beside a met2 aggressor at minimum spacing driven from the same side by
-`lpflow_isobufsrc_8`; Cc/Cg = 2.5. Each driver's lengths are 40% and 80% of its longest run
+`lpflow_isobufsrc_8`; Cc/Cg = 2.5 (the base topology, one_near). The other three: one
+aggressor driven from the far end (one_far), and two aggressors, one on each side, switching
+together, driven from the victim's side (two_near) or the far end (two_far); with two
+neighbours the victim's Cg is its area term alone (both edges face a neighbour: report
+section 4), Cc/Cg = 66 per wire. Each driver's lengths are 40% and 80% of its longest run
 within its characterised max_capacitance at factor 3 and the receiver's max_transition:
 inputiso0p_1 and inputiso1p_1 155/315 um and clkbufkapwr_4 485/970 um (the transition binds),
 isobufsrc_1 75/155 um and isobufsrc_8 430/865 um (max_capacitance binds: isobufsrc_8's is its
-tables' last load, 420 fF, where the tables end).
+tables' last load, 420 fF, where the tables end); with two aggressors the same limits give
+85/175, 40/85, 240/485 and 285/570 um (report section 2).
 
 - Noise first (report section 0, samples/glitch.csv, glitch_holders.csv): with the victim held
   still and the aggressor switching (90 runs: each net held by its own driver at 0 and at 1,
@@ -185,7 +200,33 @@ tables' last load, 420 fF, where the tables end).
   Usfx's own criteria (seqchar.tcl) and are not compared with the kit's here.
 - The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
   aggressor: it is 26-27% optimistic on average and up to 49-51% at the setup extremes of
-  the weak drivers.
+  the weak drivers (one_near); with two aggressors up to 57-59% (report section 7).
+- Topologies (report sections 1, 2, 4 and 7): the aggressor driven from the far end changes
+  nothing an integrator would see on these nets (met2, at most 970 um): every fitted setup
+  factor is within 0.015 of the near-driven one (one_far against one_near: rise 2.95-3.01,
+  fall 2.41-2.52 on the weak drivers, rise 2.75-2.87 and fall 0.94-1.48 on the strong); the
+  worst offsets move, the factors do not. Two aggressors, one on each side, switching
+  together: assume 3.0 on each aggressor's Cc for the weak drivers (fitted rise 2.90-2.99,
+  fall 2.54-2.77) and 2.9 for the strong (rise 2.75-2.89, fall 1.18-2.06); the habit, 2, is
+  up to 27-28% optimistic there and 3 up to 50% pessimistic on isobufsrc_8's falling edge. The
+  same limits give them 56% of the length (at factor 3 the victim's load per unit is
+  Carea*W + 3*2Cc, 1.77 times the one-neighbour Cg + 3Cc). Hold with two aggressors: every net and edge wants a factor below the floor, which
+  is near 0 (-0.014: the victim's Cg is its area term alone), so no min SPEF can time them;
+  the SDF's best coupled run does.
+- The paper's Tables 2 and 3, re-run (report section 12, samples/paper_tables.csv; compared,
+  not gated): its four circuits' lines (Table 1, read from ../shared/references when the job
+  runs), each driven by `sky130_fd_sc_hd__inv_16`, the hd library's largest inverter, and
+  loaded by the paper's C_L. On sky130 the coupled delay is 0.72-0.87 of the SF = 3 fold in
+  all 13 rows (the paper: 1.02-1.47), between the SF = 1 and SF = 2 folds: so on these lines
+  SF = 3 is pessimistic, not optimistic. The reason is in the run folder
+  (run/paper/folded, circuit 4 at 400/100 ps, SF = 1): inv_16's pull-up drives the
+  aggressor's line (rising) 360 ps after its input's 50%, 20-80% in 580 ps, while its
+  pull-down brings the victim's line (falling) down 206 ps after its input: the aggressor's
+  edge on the line is the slower one whatever its input ramp, so 5 ps and 100 ps aggressor
+  ramps give the same coupled delay (672.0 and 672.1 ps), and with the lines' 188 ohm small
+  against the driver, the same side and the opposite side give the same within 0.2 ps. The
+  paper's conclusion (SF = 3 close to but under the coupled delay for a slow victim) needs an
+  aggressor whose edge on the line is faster than the victim's; inv_16 does not make one.
 
 ## The tree, in the order of the flow
 
@@ -233,13 +274,14 @@ the list with each fault's verdict.
 `usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch with its
 setup, hold and pulse-width checks, the bleeder; see report section 5),
 `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`, `usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`
-(the pin nets of the matrix in one design, named `pin_<driver>_<length>um`, each file with the
+(the pin nets of the matrix in one design, named `pin_<driver>_<length>um` in the base
+topology and `pin_<driver>_<length>um_<topology>` in the others, each file with the
 nets that meet its gates, and not written when none does; the SDF's max is the fold at the
 fitted setup factor, its min the best coupled run; each SPEF's header says how far its one
 factor per net is from the coupled extremes and which nets it left out), `hold_delays.csv` (the hold
 view's delay model: per net, edge and training slew pair the best coupled delay, the
 uncoupled one and the speed-up), `switch_factors.csv` (one row
-per driver, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
+per driver, topology, length, edge and view: the fitted factor or `below_floor`, the factor the coupled
 runs want, the fit's errors, the errors of 2, 3 and the exact factor at the extremes, the worst
 offset, the noise count, the net's worst quiet glitch held by its own driver and its noise
 verdict), `glitch.csv` (one row per net, holder, quiet level and aggressor slew: the peak at the

@@ -1,5 +1,5 @@
 # receiver.test -- the receiver latch as a noise receiver (usfx::receiver): the glitch's
-# PWL breakpoints, the flip judge on hand-made waveforms (just past VDD/2 on each side, for
+# PWL breakpoints, the flip judge on synthetic waveforms (just past VDD/2 on each side, for
 # each level), a missing or garbled waveform, the DC judge, the threshold's bracket and the
 # bisection's order; then the CI sample's own characterisation of its extracted latch,
 # checked against decks the test writes itself (not through Usfx's code): a .dc sweep for

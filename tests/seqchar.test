@@ -1,5 +1,5 @@
 # seqchar.test -- the latch's sequential arcs (usfx::seqchar): stimulus and PWL
-# breakpoints, deck values, the pass predicates on hand-made waveforms (a pass and a fail
+# breakpoints, deck values, the pass predicates on synthetic waveforms (a pass and a fail
 # just past each limit, for each D edge), the bracket errors, and what a timing engineer
 # expects of a latch, on the Liberty the job wrote (its values against independent runs:
 # tests/libcheck.test).

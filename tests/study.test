@@ -1,6 +1,6 @@
 # study.test -- the pure procs of the switch-factor study: instance lines, deck parameters
 # of a point, blocks and grids, run lengths, the fold grid, offsets, refinement, extremes,
-# and the measurements of one point on hand-made waveforms. No ngspice run.
+# and the measurements of one point on synthetic waveforms. No ngspice run.
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::usfx_root tests cases net_context.tcl]
 package require usfx::ramp

@@ -233,7 +233,9 @@ proc ::usfx::config::sample {name} {
 #   Result: the job; {USFX ARGS} "job: KEY ..." naming the first bad key and value.
 proc ::usfx::config::validate {job} {
     variable default_job
-    variable drivers
+    # The study's drivers, read before `dict with` makes the job's keys local variables
+    # (the job's drivers among them).
+    set study_drivers $::usfx::config::drivers
     foreach key [dict keys $default_job] {
         if {![dict exists $job $key]} { ::usfx::fail ARGS "job: missing key $key" }
     }
@@ -243,8 +245,8 @@ proc ::usfx::config::validate {job} {
     dict with job {}
     if {![llength $drivers]} { ::usfx::fail ARGS "job: drivers is empty" }
     foreach d $drivers {
-        if {$d ni $::usfx::config::drivers} {
-            ::usfx::fail ARGS "job: drivers: $d is not a driver of the study ([join $::usfx::config::drivers {, }])"
+        if {$d ni $study_drivers} {
+            ::usfx::fail ARGS "job: drivers: $d is not a driver of the study ([join $study_drivers {, }])"
         }
     }
     if {[llength [lsort -unique $drivers]] != [llength $drivers]} {

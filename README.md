@@ -254,8 +254,12 @@ project writes itself are in tests/cases/. tests/spec.test compares the values t
 with ../shared/spec/usfx.spec. tests/libcheck.test compares every entry type of the written
 Liberty (the CI sample's, and the committed full one at points the CI sample does not hold)
 with independent ngspice runs of its own decks on the same extracted netlists;
-tests/independent.test does the same for every figure of the study and every model of the
-pin nets, with its derivations, decks and runner in tests/indep.tcl. tests/faults.test
+tests/independent.test replays, with its own derivations, decks and runner (tests/indep.tcl),
+chosen rows of the CI sample's base topology (one aggressor from the victim's side): per
+driver the setup and hold extremes of each edge, the held-out hold extreme and one
+opposite-direction noise row of points.csv, every row of switch_factors.csv, the SDF and
+both SPEFs of every net and the length rule (tests/topology.test replays the setup extremes of
+the other topologies' nets). tests/faults.test
 runs the planted faults of tests/faults/list.tcl, the study's four and CI's four (the flow
 has no fault branch). A fault in Usfx's code is a patch in tests/faults/ (Cc in pF, the hold
 view given +3, same and opposite direction swapped, rise and fall swapped on one arc, a pin

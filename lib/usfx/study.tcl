@@ -1186,8 +1186,9 @@ proc ::usfx::study::table {S rows} {
 }
 
 # usfx::study::larger -- the one of two signed values that is larger by size ("" is
-#   none). Pure.
+#   none, on either side: the other is the larger). Pure.
 proc ::usfx::study::larger {a b} {
+    if {$b eq ""} { return $a }
     if {$a eq "" || abs($b) > abs($a)} { return $b }
     return $a
 }

@@ -458,14 +458,20 @@ proc st_mrun {first drv n} {
     dict create delay_first_ps $first delay_last_ps $first crossings $n drv_first_ps $drv
 }
 
-test study-modelbest-1 {the SDF's min run: the smallest first crossing still not noise at the model step} -body {
+test study-modelbest-1 {the SDF's min run: the smallest first crossing still not noise at the model step (not the slower run), in either order of the candidates} -body {
     set a [st_pt coupled 100 50 20 -20.0 rise same 1]
     set b [st_pt coupled 100 50 20 -30.0 rise same 1]
-    # a, the study's best, crosses ahead of its driver pin at the model step: noise.
-    set Mo [dict create $a [st_mrun 118.0 120.0 1] $b [st_mrun 125.0 110.0 1]]
-    lassign [usfx::study::model_best $::st_job $Mo [list $a $b]] p m
-    list [dict get $p offset_ps] [dict get $m delay_first_ps]
-} -result {-30.0 125.0}
+    set c [st_pt coupled 100 50 20 -40.0 rise same 1]
+    # a, the study's best, crosses ahead of its driver pin at the model step: noise; c is
+    # not noise and slower than b.
+    set Mo [dict create $a [st_mrun 118.0 120.0 1] $b [st_mrun 125.0 110.0 1] $c [st_mrun 131.0 110.0 1]]
+    set out {}
+    foreach order [list [list $a $b $c] [list $c $b $a]] {
+        lassign [usfx::study::model_best $::st_job $Mo $order] p m
+        lappend out [dict get $p offset_ps] [dict get $m delay_first_ps]
+    }
+    set out
+} -result {-30.0 125.0 -30.0 125.0}
 
 test study-modelbest-2 {every candidate noise at the model step: an error naming them} -body {
     set a [st_pt coupled 100 50 20 -20.0 rise same 1]

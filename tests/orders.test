@@ -502,7 +502,7 @@ test orders-sentence-2 {the sentence's hold factor when every hold fit is a fold
 # glitch::measure's context (two segments, victim v0 v1 v2, aggressor a2) and a run at
 # level 1: a trough at the receiver pin of 0.9 V below VDD and an overshoot of 0.05 V above
 # it, after the trough or before the aggressor's edge (over); the nodes v0 and v1 carry
-# the receiver pin's deviation times s0 and s1.
+# the receiver pin's deviation times s0 and s1; Q dips 10 mV and overshoots 20 mV.
 proc or_gctx {} {
     dict create vdd_v 1.8 segments 2 far v2 afar a2 thresholds $::net_thresholds
 }
@@ -516,18 +516,77 @@ proc or_gwave {over s0 s1} {
     set node {{s} {lmap x $::or_v2 {expr {1.8 - $s * (1.8 - $x)}}}}
     set ::or_v2 $v2
     dict create time_ps $t v0 [apply $node $s0] v1 [apply $node $s1] v2 $v2 \
-        a2 {1.8 1.8 1.8 1.8 0.9 0.0 0.0 0.0 0.0} vq {1.8 1.8 1.8 1.8 1.79 1.8 1.8 1.8 1.8}
+        a2 {1.8 1.8 1.8 1.8 0.9 0.0 0.0 0.0 0.0} vq [expr {$over eq "after"
+            ? {1.8 1.8 1.8 1.8 1.79 1.8 1.82 1.8 1.8} : {1.8 1.82 1.8 1.8 1.79 1.8 1.8 1.8 1.8}}]
 }
 
-test orders-glitch-1 {a quiet victim held at 1: its peak the deepest trough (not the overshoot above VDD, before or after it), the worst node the deepest along the wire wherever it lies} -body {
+test orders-glitch-1 {a quiet victim held at 1: its peak the deepest trough (not the overshoot above VDD, before or after it), the worst node the deepest along the wire wherever it lies, Q's deviation its dip} -body {
     set out {}
     foreach over {after before} {
         foreach {s0 s1} {0.5 1.1 1.1 0.5} {
             set m [usfx::glitch::measure [or_gctx] {level 1} [or_gwave $over $s0 $s1] 0.8 950 p]
-            lappend out [format %.3f [dict get $m peak_v]] [dict get $m worst_node] [format %.3f [dict get $m worst_peak_v]]
+            lappend out [format %.3f [dict get $m peak_v]] [dict get $m worst_node] [format %.3f [dict get $m worst_peak_v]] \
+                [format %.3f [dict get $m q_dev_v]]
         }
     }
     set out
-} -result {0.900 v1 0.990 0.900 v0 0.990 0.900 v1 0.990 0.900 v0 0.990}
+} -result {0.900 v1 0.990 0.010 0.900 v0 0.990 0.010 0.900 v1 0.990 0.010 0.900 v0 0.990 0.010}
+
+test orders-glitchjudge-1 {the glitch gate: a net's worst error the largest by size over its aggressor slews, with its sign, in either order; the one net past the limit is left out by name, the other kept} -body {
+    set job [or_job]
+    set lim [dict get $job gates glitch_peak_mv]
+    set out {}
+    foreach es {{-1.2 0.4} {0.4 -1.2} {1.2 -0.4} {-0.4 1.2}} {
+        set rows {}
+        foreach e $es as {20 300} {
+            lappend rows [dict create driver $::or_drv length_um $::or_len holder $::or_drv level 0 \
+                aggressor_slew_ps $as err_mv [expr {$e * $lim}]]
+            lappend rows [dict create driver $::or_drv length_um 200 holder $::or_drv level 0 \
+                aggressor_slew_ps $as err_mv [expr {0.5 * $e * $lim}]]
+        }
+        lassign [usfx::flow::glitch_judge $job [dict create rows $rows]] kept left
+        lappend out [lsort -unique [lmap r $kept {dict get $r length_um}]] \
+            [lmap l $left {list [dict get $l name] [expr {[dict get $l worst_mv] / $lim}]}]
+    }
+    set out
+} -result {200 {{{pin_isobufsrc_1_100um held by isobufsrc_1 at 0} -1.2}} 200 {{{pin_isobufsrc_1_100um held by isobufsrc_1 at 0} -1.2}} 200 {{{pin_isobufsrc_1_100um held by isobufsrc_1 at 0} 1.2}} 200 {{{pin_isobufsrc_1_100um held by isobufsrc_1 at 0} 1.2}}}
+
+# ---------------------------------------------------------------- smaller extremes
+
+test orders-seqdev-1 {the latch's hold rule: Q's largest deviation from its level after the close, above or below it, in either order} -body {
+    set t {0 100 200 300 400}
+    list [usfx::seqchar::deviation $t {0.0 0.3 0.0 -0.5 0.0} 0.0 50] \
+        [usfx::seqchar::deviation $t {0.0 -0.5 0.0 0.3 0.0} 0.0 50] \
+        [usfx::seqchar::deviation $t {1.8 2.0 1.8 1.7 1.8} 1.8 50] \
+        [usfx::seqchar::deviation $t {1.8 1.7 1.8 2.0 1.8} 1.8 50]
+} -match approx -result {0.5 0.5 0.2 0.2}
+
+test orders-methoderr-1 {the report's table of methods: the largest error by size of each method, in either order of the rows} -body {
+    set r1 [dict create direction opposite noise 0 delay_coupled_ps 100.0 delay_sf0_ps 91.0 delay_sf1_ps 96.0 \
+        delay_sf2_ps 104.0 delay_sf3_ps 112.0 delay_exact_ps 101.0 delay_fit_ps 99.0]
+    set r2 [dict create direction opposite noise 0 delay_coupled_ps 200.0 delay_sf0_ps 160.0 delay_sf1_ps 204.0 \
+        delay_sf2_ps 190.0 delay_sf3_ps 204.0 delay_exact_ps 194.0 delay_fit_ps 203.0]
+    set rn [dict create direction opposite noise 1 delay_coupled_ps 100.0 delay_sf0_ps 10.0 delay_sf1_ps 10.0 \
+        delay_sf2_ps 10.0 delay_sf3_ps 10.0 delay_exact_ps 10.0 delay_fit_ps 10.0]
+    set a [usfx::report::method_errors [list $r1 $r2 $rn] opposite]
+    set b [usfx::report::method_errors [list $rn $r2 $r1] opposite]
+    list [expr {$a eq $b}] [lmap row $a {lindex $row 3}]
+} -result {1 {20.0 4.0 5.0 12.0 3.0 1.5}}
+
+test orders-slews-1 {the slews where they do not matter: a quiet aggressor's the smallest aggressor slew, the lone aggressor's victim the largest victim slew, over training and held-out, in either order} -body {
+    set out {}
+    foreach {vt at vh ah} {{50 400} {20 300} {150} {100}  {400 50} {300 20} {150} {100}
+                           {150 400} {100 300} {50} {20}  {400 150} {300 100} {500} {200}} {
+        set job [or_job [dict create victim_slews_ps $vt aggressor_slews_ps $at \
+            heldout_victim_slews_ps $vh heldout_aggressor_slews_ps $ah]]
+        lappend out [usfx::study::quiet_aslew $job] [usfx::study::lone_vslew $job]
+    }
+    set out
+} -result {20 400 20 400 20 400 100 500}
+
+test orders-inside-1 {inside: within the range of the slews, whichever order they come in} -body {
+    list [usfx::study::inside 150 {50 400}] [usfx::study::inside 150 {400 50}] \
+        [usfx::study::inside 450 {400 50}] [usfx::study::inside 40 {400 50}] [usfx::study::inside 50 {50}]
+} -result {1 1 0 0 0}
 
 cleanupTests

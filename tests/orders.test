@@ -589,4 +589,20 @@ test orders-inside-1 {inside: within the range of the slews, whichever order the
         [usfx::study::inside 450 {400 50}] [usfx::study::inside 40 {400 50}] [usfx::study::inside 50 {50}]
 } -result {1 1 0 0 0}
 
+test orders-spefnotes-1 {the SPEF header's range per driver: its most optimistic and most pessimistic fold against the coupled extremes, with the net each is at, in every order of the folds} -body {
+    set job [or_job]
+    set folds {}
+    foreach {len edge fold} {100 rise 95.0 200 fall 103.0 300 rise 101.0} {
+        lappend folds [dict create driver $::or_drv length_um $len edge $edge triple max topology one_near \
+            factor 3.0 victim_slew_ps 400 fold_ps $fold coupled_ps 100.0]
+    }
+    set nets [list [list $::or_drv 100 one_near] [list $::or_drv 200 one_near] [list $::or_drv 300 one_near]]
+    set out {}
+    foreach order [list $folds [lreverse $folds] [list [lindex $folds 1] [lindex $folds 2] [lindex $folds 0]]] {
+        set study [dict create ks {one_near {-0.38 0 1 2 3}} spef_folds $order]
+        lappend out [lsearch -inline [usfx::report::spef_notes $job $study max $nets] "  $::or_drv:*"]
+    }
+    lsort -unique $out
+} -result {{  lpflow_isobufsrc_1: -5.0% (100 um rise) to +3.0% (200 um fall)}}
+
 cleanupTests

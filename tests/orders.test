@@ -89,8 +89,12 @@ test orders-pair-2 {the hold model's table: each pair's best run and its offset,
 
 # ---------------------------------------------------------------- the hold best run, model_best
 
-# A state whose same-direction pairs at victim slew 50 have their best runs at 185 ps
-# (aggressor slew a) and 172 ps (aggressor slew b).
+# or_hold_state --
+#   Purpose: a state whose same-direction pairs at victim slew 50 have their best runs at
+#            185 ps (aggressor slew a) and 172 ps (aggressor slew b, beside a 172 ps noise
+#            run).
+#   Arguments: aslews (the job's aggressor slews, in its order), a, b (two of them).
+#   Result: S (job nets runs).
 proc or_hold_state {aslews a b} {
     set job [or_job [dict create victim_slews_ps {50} aggressor_slews_ps $aslews edges {rise} directions {same}]]
     or_state $job [dict create [list rise same 50 $a] {195 185 190} [list rise same 50 $b] {180 172! 172 176}]
@@ -105,8 +109,11 @@ test orders-bestrun-1 {the hold best run: the smallest best run over the aggress
     set out
 } -result {172 300 10.0 172 20 10.0 172 300 10.0 172 20 10.0}
 
-# A model run of a same-direction point: first crossing, driver pin (ps); noise when the
-# receiver pin crosses ahead of the driver pin.
+# or_mrun --
+#   Purpose: a model run of a same-direction point (one crossing); classify calls it noise
+#            when the receiver pin crosses ahead of the driver pin.
+#   Arguments: first (the receiver pin's first crossing, ps), drv (the driver pin's, ps).
+#   Result: the measurement dict.
 proc or_mrun {first drv} {
     dict create delay_first_ps $first delay_last_ps $first crossings 1 drv_first_ps $drv
 }
@@ -194,6 +201,8 @@ test orders-spef-1 {the SPEF's one factor per net: the larger setup factor of th
 #   Purpose: a state ready for model_points and model_delays at victim slews 50 and 400
 #            (in the job's order vslews), aggressor slew 20, held-out 150/100: the fitted
 #            factors, the SPEF factors and every pair's runs.
+#   Arguments: vslews (the job's training victim slews, 50 and 400 in either order).
+#   Result: S (job nets runs fits spef_factors).
 proc or_model_state {vslews} {
     set job [or_job [dict create victim_slews_ps $vslews aggressor_slews_ps {20} edges {rise}]]
     set runs [dict create]
@@ -218,9 +227,12 @@ test orders-vslew-1 {the model runs: the setup folds at the slowest training vic
     set out
 } -result {{{coupled 50 1} {coupled 50 1} {coupled 50 1} {folded 400 2.9} {folded 400 3.1} {folded 50 -0.38}} {{coupled 50 1} {coupled 50 1} {coupled 50 1} {folded 400 2.9} {folded 400 3.1} {folded 50 -0.38}}}
 
-# The fitted and model runs of or_model_state's net: each folded run's delay 100 + vs/2
-# + 10 sf and driver pin 40 ps, its receiver-pin slew from slews (dict vs -> ps); each
-# coupled run as its pair's runs give it, driver pin 40 ps, one crossing.
+# or_model_runs --
+#   Purpose: the fitted and model runs of or_model_state's net: each folded run's delay
+#            100 + vs/2 + 10 sf and driver pin 40 ps, its receiver-pin slew from slews;
+#            each coupled run as its pair's runs give it, driver pin 40 ps, one crossing.
+#   Arguments: S (or_model_state's), slews (dict victim slew -> receiver-pin slew, ps).
+#   Result: list {F Mo} (the fitted folds, the model runs).
 proc or_model_runs {S slews} {
     set Mo [dict create]
     foreach p [usfx::study::model_points $S] {
@@ -260,8 +272,11 @@ test orders-vslew-2 {what the models carry: the SDF's max a fold at the slowest 
 
 # ---------------------------------------------------------------- the table's worst error
 
-# A points.csv row of the one net (setup view, training pair vs/20): coupled delay c, the
-# folds at 2 and 3, the exact factor's and the fitted factor's delays.
+# or_row --
+#   Purpose: a points.csv row of the one net (setup view, rising, training pair vs/20).
+#   Arguments: vs, off (ps), c (coupled delay), d2 d3 (the folds at 2 and 3), dx (the
+#              exact factor's fold), dfit (the fitted factor's), noise (0|1).
+#   Result: the row dict.
 proc or_row {vs off c d2 d3 dx dfit {noise 0}} {
     dict create driver $::or_drv length_um $::or_len victim_slew_ps $vs aggressor_slew_ps 20 \
         offset_ps $off direction opposite edge rise delay_coupled_ps $c delay_sf2_ps $d2 delay_sf3_ps $d3 \
@@ -319,8 +334,11 @@ test orders-fitworst-1 {fit::factor's worst: the case error largest by size, wit
 
 # ---------------------------------------------------------------- max_capacitance
 
-# A max_capacitance sweep curve: output edge, loads (fF), transitions (ps, each given
-# as its distance from the spec's max_transition), arc, slew.
+# or_curve --
+#   Purpose: a max_capacitance sweep curve.
+#   Arguments: edge (output edge), loads (fF), trans (ps, each given as its distance from
+#              the spec's max_transition), rp (related pin), slew (its input slew, ps).
+#   Result: the curve dict.
 proc or_curve {edge loads trans {rp A} {slew 1500}} {
     dict create related_pin $rp edge $edge slew_ps $slew loads_ff $loads \
         transition_ps [lmap t $trans {expr {$::or_maxtr + $t}}]
@@ -353,10 +371,11 @@ test orders-maxcap-2 {the top of max_capacitance: the largest index_2 load of th
 
 # ---------------------------------------------------------------- L = min(L_cap, L_tr)
 
-# lengths::limits with its sweep run by a synthetic simulate stage: each folded run's
-# receiver-pin slew from ::or_slews (dict length -> edge -> ps). or_sweep: that dict with
-# both edges at each length of a 4-point sweep up to 200 um, each slew given as its
-# distance from the spec's max_transition.
+# or_sweep --
+#   Purpose: the receiver-pin slews of a 4-point sweep up to 200 um (lengths 50 to 200),
+#            both edges alike, for or_limits.
+#   Arguments: ds (one per length: the slew's distance from the spec's max_transition, ps).
+#   Result: dict length -> edge -> ps.
 proc or_sweep {ds} {
     set out [dict create]
     foreach l {50.0 100.0 150.0 200.0} d $ds {
@@ -364,6 +383,12 @@ proc or_sweep {ds} {
     }
     return $out
 }
+# or_limits --
+#   Purpose: lengths::limits of the one net with its sweep run by a synthetic simulate
+#            stage: each folded run's receiver-pin slew from ::or_slews (dict length ->
+#            edge -> ps); the study's simulate is put back afterwards.
+#   Arguments: job, max_cap_ff (the driver's max_capacitance; the pin is 2 fF).
+#   Result: the driver's limits dict (lengths::limits').
 proc or_limits {job max_cap_ff} {
     rename ::usfx::study::simulate ::or_simulate_saved
     proc ::usfx::study::simulate {ctxs points dir workers tag} {
@@ -421,7 +446,11 @@ test orders-lengths-2 {L_max = min(L_cap, L_tr): L_tr when it is the shorter, L_
 
 # ---------------------------------------------------------------- hist::extremes
 
-# A points.csv row with its view and topology: pair (vs as), offset, coupled delay, noise.
+# or_hrow --
+#   Purpose: a points.csv row of the one net with its view and topology.
+#   Arguments: dir (direction), view, vs (victim slew; aggressor slew 20), off (offset),
+#              c (coupled delay), noise (0|1).
+#   Result: the row dict.
 proc or_hrow {dir view vs off c {noise 0}} {
     dict create driver $::or_drv topology one_near length_um $::or_len edge rise direction $dir \
         victim_slew_ps $vs aggressor_slew_ps 20 offset_ps $off delay_coupled_ps $c noise $noise view $view
@@ -499,13 +528,20 @@ test orders-sentence-2 {the sentence's hold factor when every hold fit is a fold
 
 # ---------------------------------------------------------------- glitch peaks (vmax, vmin)
 
-# glitch::measure's context (two segments, victim v0 v1 v2, aggressor a2) and a run at
-# level 1: a trough at the receiver pin of 0.9 V below VDD and an overshoot of 0.05 V above
-# it, after the trough or before the aggressor's edge (over); the nodes v0 and v1 carry
-# the receiver pin's deviation times s0 and s1; Q dips 10 mV and overshoots 20 mV.
+# or_gctx --
+#   Purpose: glitch::measure's context: two segments, victim v0 v1 v2 (v2 the receiver
+#            pin), aggressor a2, VDD 1.8 V.
+#   Arguments: none. Result: the context dict.
 proc or_gctx {} {
     dict create vdd_v 1.8 segments 2 far v2 afar a2 thresholds $::net_thresholds
 }
+# or_gwave --
+#   Purpose: a synthetic run at level 1: a trough at the receiver pin 0.9 V below VDD and
+#            an overshoot 0.05 V above it; Q dips 10 mV and overshoots 20 mV.
+#   Arguments: over (after: the overshoots follow the trough; before: they come before
+#              the aggressor's edge), s0 s1 (nodes v0 and v1 carry the receiver pin's
+#              deviation times these).
+#   Result: the waveform dict (time_ps v0 v1 v2 a2 vq).
 proc or_gwave {over s0 s1} {
     set t {0 500 900 1000 1020 1100 1150 1220 4000}
     if {$over eq "after"} {
@@ -513,9 +549,8 @@ proc or_gwave {over s0 s1} {
     } else {
         set v2 {1.8 1.85 1.8 1.8 0.9 1.3 1.8 1.8 1.8}
     }
-    set node {{s} {lmap x $::or_v2 {expr {1.8 - $s * (1.8 - $x)}}}}
-    set ::or_v2 $v2
-    dict create time_ps $t v0 [apply $node $s0] v1 [apply $node $s1] v2 $v2 \
+    set node {{v2 s} {lmap x $v2 {expr {1.8 - $s * (1.8 - $x)}}}}
+    dict create time_ps $t v0 [apply $node $v2 $s0] v1 [apply $node $v2 $s1] v2 $v2 \
         a2 {1.8 1.8 1.8 1.8 0.9 0.0 0.0 0.0 0.0} vq [expr {$over eq "after"
             ? {1.8 1.8 1.8 1.8 1.79 1.8 1.82 1.8 1.8} : {1.8 1.82 1.8 1.8 1.79 1.8 1.8 1.8 1.8}}]
 }

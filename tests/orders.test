@@ -640,4 +640,14 @@ test orders-spefnotes-1 {the SPEF header's range per driver: its most optimistic
     lsort -unique $out
 } -result {{  lpflow_isobufsrc_1: -5.0% (100 um rise) to +3.0% (200 um fall)}}
 
+test orders-leakage-1 {the report's leakage table: each cell's least and greatest state leakage, in either order of the states} -body {
+    set out {}
+    foreach vals {{1.5 0.25 3.2} {3.2 0.25 1.5} {0.25 3.2 1.5}} {
+        set libd [dict create max_transition_ps $::or_maxtr cells [list [dict create name cell_x pins {} \
+            leakage [lmap v $vals {dict create when A value_nw $v}] cell_leakage_power_nw 1.65]]]
+        lappend out [lindex [regexp -inline -line {^.*cell_x\s+3\s.*$} [usfx::report::cells_text $libd x.lib {}]] 0]
+    }
+    lsort -unique [lmap l $out {regexp -all -inline {\S+} $l}]
+} -result {{cell_x 3 0.25 3.2 1.65}}
+
 cleanupTests

@@ -107,9 +107,16 @@ proc ::usfx::flow::KitRows {kit pvt cell pin related type table idx1 idx2} {
 # usfx::flow::gated --
 #   Purpose: the library dict with only the cells that pass the Liberty gate: a cell
 #            that misses is left out whole. Pure.
+#   Arguments: libd (library dict), gate (usfx::flow::liberty_gate's dict), library (the
+#              kit's library name, the prefix of every cell name).
+#   Result: libd with the cells that pass; {USFX MODEL} naming the cell when the gate
+#           has no verdict on it (no entry, or a pass that is not 0 or 1).
 proc ::usfx::flow::gated {libd gate library} {
     dict set libd cells [lmap c [dict get $libd cells] {
         set short [string range [dict get $c name] [string length ${library}__] end]
+        if {![dict exists $gate $short pass] || [dict get $gate $short pass] ni {0 1}} {
+            ::usfx::fail MODEL "Liberty gate: no verdict on cell $short"
+        }
         if {![dict get $gate $short pass]} continue
         set c
     }]
@@ -247,6 +254,8 @@ proc ::usfx::flow::pin_cap_ff {libd cell pin} {
 #   Arguments: driver, len (um), factor, load_ff, max_cap_ff.
 #   Result: 1; {USFX LIMIT} naming the net when the load is over the limit.
 proc ::usfx::flow::check_load {driver len factor load_ff max_cap_ff} {
+    ::usfx::flow::LimitValue $driver $len "load (fF) at factor $factor" $load_ff
+    ::usfx::flow::LimitValue $driver $len "max_capacitance (fF)" $max_cap_ff
     if {$load_ff > $max_cap_ff} {
         ::usfx::fail LIMIT "net of $driver, $len um: load [::usfx::fmt 3 $load_ff] fF at factor $factor exceeds its max_capacitance [::usfx::fmt 3 $max_cap_ff] fF"
     }
@@ -258,10 +267,22 @@ proc ::usfx::flow::check_load {driver len factor load_ff max_cap_ff} {
 #            spec's max_transition. Pure.
 #   Result: 1; {USFX LIMIT} naming the net when the slew is over the limit.
 proc ::usfx::flow::check_slew {driver len slew_ps max_ps} {
+    ::usfx::flow::LimitValue $driver $len "transition (ps) at the receiver pin" $slew_ps
+    ::usfx::flow::LimitValue $driver $len "max_transition (ps)" $max_ps
     if {$slew_ps > $max_ps} {
         ::usfx::fail LIMIT "net of $driver, $len um: transition [::usfx::fmt 1 $slew_ps] ps at the receiver pin exceeds max_transition [::usfx::fmt 1 $max_ps] ps"
     }
     return 1
+}
+
+# usfx::flow::LimitValue (internal) --
+#   Purpose: a value a limit check compares must be a finite number. Pure.
+#   Result: the value; {USFX LIMIT} naming the net and what otherwise.
+proc ::usfx::flow::LimitValue {driver len what v} {
+    if {![::usfx::finite $v]} {
+        ::usfx::fail LIMIT "net of $driver, $len um: $what \"$v\" is not a number"
+    }
+    return $v
 }
 
 # usfx::flow::names --
@@ -471,26 +492,53 @@ proc ::usfx::flow::gate_limit {job gate} {
 #            check fails (nothing was judged), and so does a check whose input is
 #            missing (error_pct "", with missing saying what).
 #   Arguments: checks (list of {label gate}, gate a dict with pass and error_pct, and
-#              missing where the input was not there), limit (text), spec (keys).
+#              missing where the input was not there), limit (text), spec (keys), name
+#              (the figure or gate, for messages; may be empty).
 #   Result: dict pass (every check passes and there is one at least) worst_pct (the
 #           largest error by size; "" when none was measured) detail limit spec.
-proc ::usfx::flow::figure {checks limit spec} {
+#           {USFX MODEL} naming the figure and the check when a check is not a
+#           verdict: not {label gate}, without pass or error_pct, a pass that is not 0
+#           or 1, an error that is not a finite number, or no error with a pass or
+#           without saying what is missing.
+proc ::usfx::flow::figure {checks limit spec {name {}}} {
+    set what [string trim "figure $name ($limit)"]
     set pass [expr {[llength $checks] > 0}]
     set worst ""
     set detail {}
     foreach c $checks {
+        if {[llength $c] != 2} { ::usfx::fail MODEL "$what: a check is not {label gate}: \"$c\"" }
         lassign $c label w
-        if {![dict get $w pass]} { set pass 0 }
+        if {[catch {dict size $w}] || ![dict exists $w pass] || ![dict exists $w error_pct]} {
+            ::usfx::fail MODEL "$what: check $label has no verdict (pass and error_pct): \"$w\""
+        }
+        set p [dict get $w pass]
+        if {$p ni {0 1}} { ::usfx::fail MODEL "$what: check $label: pass \"$p\" is not 0 or 1" }
+        if {!$p} { set pass 0 }
         set e [dict get $w error_pct]
         if {$e eq ""} {
+            if {$p || ![dict exists $w missing] || [dict get $w missing] eq ""} {
+                ::usfx::fail MODEL "$what: check $label has no error measured and does not say what is missing"
+            }
             lappend detail "$label: [dict get $w missing]"
             continue
         }
+        if {![::usfx::finite $e]} { ::usfx::fail MODEL "$what: check $label: error \"$e\" is not a number" }
         if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
         lappend detail [format "%s: %.1f%%" $label $e]
     }
     if {![llength $checks]} { set detail [list "no check"] }
     return [dict create pass $pass worst_pct $worst detail [join $detail {, }] limit $limit spec $spec]
+}
+
+# usfx::flow::Field (internal) --
+#   Purpose: a number a check is made of: a finite number under key in d. Pure.
+#   Result: the value; {USFX MODEL} naming the gate, the check and the key when the key
+#           is missing or its value is not a finite number (empty, a word, inf, nan).
+proc ::usfx::flow::Field {d key gate label} {
+    if {![dict exists $d $key]} { ::usfx::fail MODEL "gate $gate, $label: no $key" }
+    set v [dict get $d $key]
+    if {![::usfx::finite $v]} { ::usfx::fail MODEL "gate $gate, $label: $key \"$v\" is not a number" }
+    return $v
 }
 
 # usfx::flow::checks --
@@ -501,42 +549,67 @@ proc ::usfx::flow::figure {checks limit spec} {
 #            OpenSTA with the Liberty and the SDF; spef.max|min, OpenSTA with the Liberty
 #            and that SPEF alone: each against the coupled extremes, the held-out ones
 #            within gates.heldout_delay_pct or _ps, the paths within gates.path_delay_pct.
-#   Arguments: job, study (usfx::flow::merge's: its items carry their topology), arr
-#              (dict sta|spef -> max|min -> driver -> len -> topology -> arrivals), gate,
-#              net ({driver length_um topology}).
-#   Result: list of {label gate-dict}; an arrival OpenSTA did not give is a check that
-#           fails (error_pct "", missing "no arrival from OpenSTA").
+#   Arguments: job (its gates and edges), study (usfx::flow::merge's: its items carry
+#              their topology), arr (dict sta|spef -> max|min -> driver -> len ->
+#              topology -> arrivals), gate, net ({driver length_um topology}).
+#   Result: list of {label gate-dict}; empty when the gate has no check on the net (its
+#           figure fails, usfx::flow::figure). An arrival OpenSTA did not give, or gave
+#           as no finite number (inf), is a check that fails (error_pct "", missing
+#           saying so); so is an edge of the job with no check where the other edge has
+#           one. A study value that is missing or not a finite number is {USFX MODEL}
+#           naming the gate, the net and edge, and the key.
 proc ::usfx::flow::checks {job study arr gate net} {
     lassign $net drv len topo
     lassign [split $gate .] kind side
     set g [dict get $job gates]
     set tt [expr {$topo eq [dict get $job base_topology] ? "" : " $topo"}]
     set out {}
+    set seen {}
     if {$kind eq "heldout"} {
         set list [expr {$side eq "hold_model" ? [dict get $study hold_model checks] : [dict get $study heldout]}]
+        set prefix "${len}um$tt"
         foreach c $list {
             if {[dict get $c driver] ne $drv || [dict get $c length_um] != $len || [dict get $c topology] ne $topo
                 || ($side ne "hold_model" && [dict get $c view] ne $side)} continue
-            lappend out [list "[dict get $c length_um]um$tt [dict get $c edge]" \
-                [::usfx::fit::within [dict get $c model_ps] [dict get $c coupled_ps] \
+            set label "[dict get $c length_um]um$tt [dict get $c edge]"
+            set where "net [::usfx::study::short $drv] $label"
+            lappend out [list $label \
+                [::usfx::fit::within [::usfx::flow::Field $c model_ps $gate $where] \
+                    [::usfx::flow::Field $c coupled_ps $gate $where] \
                     [dict get $g heldout_delay_pct] [dict get $g heldout_delay_ps]]]
+            lappend seen [dict get $c edge]
         }
-        return $out
+    } else {
+        set prefix "[::usfx::study::short $drv] ${len}um$tt"
+        foreach p [dict get $study paths] {
+            if {[dict get $p triple] ne $side || [dict get $p driver] ne $drv || [dict get $p length_um] != $len
+                || [dict get $p topology] ne $topo} continue
+            set edge [dict get $p edge]
+            set label "[::usfx::study::short $drv] [dict get $p length_um]um$tt $edge"
+            lappend seen $edge
+            set coupled [::usfx::flow::Field $p coupled_ps $gate "net $label"]
+            if {$coupled == 0} { ::usfx::fail MODEL "gate $gate, net $label: coupled_ps is 0, no delay to hold a model to" }
+            if {$kind eq "sdf"} {
+                set model [::usfx::flow::Field $p sdf_ps $gate "net $label"]
+            } elseif {![dict exists $arr $kind $side $drv $len $topo ${side}_$edge]} {
+                lappend out [list $label [dict create pass 0 error_pct "" missing "no arrival from OpenSTA"]]
+                continue
+            } else {
+                set model [dict get $arr $kind $side $drv $len $topo ${side}_$edge]
+                if {![::usfx::finite $model]} {
+                    lappend out [list $label [dict create pass 0 error_pct "" missing "OpenSTA's arrival is \"$model\", not a number"]]
+                    continue
+                }
+            }
+            lappend out [list $label [::usfx::fit::within_pct $model $coupled [dict get $g path_delay_pct]]]
+        }
     }
-    foreach p [dict get $study paths] {
-        if {[dict get $p triple] ne $side || [dict get $p driver] ne $drv || [dict get $p length_um] != $len
-            || [dict get $p topology] ne $topo} continue
-        set edge [dict get $p edge]
-        set label "[::usfx::study::short $drv] [dict get $p length_um]um$tt $edge"
-        if {$kind eq "sdf"} {
-            set model [dict get $p sdf_ps]
-        } elseif {[dict exists $arr $kind $side $drv $len $topo ${side}_$edge]} {
-            set model [dict get $arr $kind $side $drv $len $topo ${side}_$edge]
-        } else {
-            lappend out [list $label [dict create pass 0 error_pct "" missing "no arrival from OpenSTA"]]
-            continue
+    if {[llength $out]} {
+        foreach edge [dict get $job edges] {
+            if {$edge ni $seen} {
+                lappend out [list "$prefix $edge" [dict create pass 0 error_pct "" missing "no check"]]
+            }
         }
-        lappend out [list $label [::usfx::fit::within_pct $model [dict get $p coupled_ps] [dict get $g path_delay_pct]]]
     }
     return $out
 }
@@ -552,7 +625,8 @@ proc ::usfx::flow::verdict {job study arr net gates} {
     set text {}
     foreach gate $gates {
         set f [::usfx::flow::figure [::usfx::flow::checks $job $study $arr $gate $net] \
-            {*}[::usfx::flow::gate_limit $job $gate]]
+            {*}[::usfx::flow::gate_limit $job $gate] \
+            "$gate [dict get [::usfx::flow::names $job $net] net]"]
         dict set out gates $gate $f
         if {[dict get $f pass]} continue
         dict set out pass 0
@@ -664,20 +738,38 @@ proc ::usfx::flow::figures {job study arr lgate written} {
                 expr {[lindex $n 0] eq $drv ? $n : [continue]}
             }]
             if {![llength $nets]} continue
-            set checks [concat {*}[lmap n $nets {::usfx::flow::checks $job $study $arr $gate $n}]]
-            dict set out $gate.$drv [::usfx::flow::figure $checks {*}[::usfx::flow::gate_limit $job $gate]]
+            dict set out $gate.$drv [::usfx::flow::figure [::usfx::flow::NetChecks $job $study $arr $gate $nets] \
+                {*}[::usfx::flow::gate_limit $job $gate] $gate.$drv]
         }
     }
     foreach gate {sdf.max sdf.min sta.max sta.min spef.max spef.min} {
         if {![dict exists $by $gate]} continue
-        set checks [concat {*}[lmap n [dict get $by $gate] {::usfx::flow::checks $job $study $arr $gate $n}]]
-        dict set out $gate [::usfx::flow::figure $checks {*}[::usfx::flow::gate_limit $job $gate]]
+        dict set out $gate [::usfx::flow::figure [::usfx::flow::NetChecks $job $study $arr $gate [dict get $by $gate]] \
+            {*}[::usfx::flow::gate_limit $job $gate] $gate]
     }
     dict for {cell v} $lgate {
         if {![dict get $v pass]} continue
         dict set out liberty.$cell [dict create pass 1 worst_pct [dict get $v worst_pct] \
             detail [expr {[dict get $v worst] eq "" ? "no delay arc, as in the kit" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \
             limit [lindex [::usfx::flow::gate_limit $job liberty.$cell] 0] spec gate.liberty_median_extracted_pct]
+    }
+    return $out
+}
+
+# usfx::flow::NetChecks (internal) --
+#   Purpose: the checks of one gate over several nets (usfx::flow::checks), a net with
+#            no check on the gate standing as a check that fails, named by the net
+#            ("NET: no check"), so that no net drops out of a figure. Pure.
+#   Result: list of {label gate-dict}.
+proc ::usfx::flow::NetChecks {job study arr gate nets} {
+    set out {}
+    foreach n $nets {
+        set c [::usfx::flow::checks $job $study $arr $gate $n]
+        if {![llength $c]} {
+            set c [list [list [dict get [::usfx::flow::names $job $n] net] \
+                [dict create pass 0 error_pct "" missing "no check"]]]
+        }
+        lappend out {*}$c
     }
     return $out
 }
@@ -691,17 +783,58 @@ proc ::usfx::flow::figures {job study arr lgate written} {
 #              topology -> arrivals, every net).
 #   Result: list of the entries outside the gate, each one line naming the view, net,
 #           edge, both delays and the error; empty when every net carries its fold.
+#           A fold without its arrival (or with one that is not a finite number), a
+#           fold whose own delay or factor is missing or not a number, an arrival of a
+#           net and edge with no fold of the study, and no fold at all are lines too,
+#           each naming what is missing: nothing passes unchecked.
 proc ::usfx::flow::carried {job study spef} {
     set g [dict get $job gates path_delay_pct]
     set out {}
-    foreach f [dict get $study spef_folds] {
-        dict with f {}
+    set folds [expr {[dict exists $study spef_folds] ? [dict get $study spef_folds] : {}}]
+    if {![llength $folds]} { return [list "the study has no SPEF fold to hold the SPEFs to"] }
+    set have [dict create]
+    foreach f $folds {
+        set miss [lmap k {triple driver length_um topology edge factor fold_ps} {expr {[dict exists $f $k] ? [continue] : $k}}]
+        if {[llength $miss]} {
+            lappend out "a fold of the study has no [join $miss {, }]: $f"
+            continue
+        }
+        foreach k {triple driver length_um topology edge factor fold_ps} { set $k [dict get $f $k] }
+        dict set have [list $triple $driver $length_um $topology $edge] 1
+        set head "$triple SPEF, net [dict get [::usfx::flow::names $job [list $driver $length_um $topology]] net] $edge"
+        if {![::usfx::finite $fold_ps] || ![::usfx::finite $factor]} {
+            lappend out "$head: the study's fold is \"$fold_ps\" ps at SF \"$factor\", not a number"
+            continue
+        }
+        if {![dict exists $spef $triple $driver $length_um $topology ${triple}_$edge]} {
+            lappend out "$head: no arrival from OpenSTA"
+            continue
+        }
         set a [dict get $spef $triple $driver $length_um $topology ${triple}_$edge]
+        if {![::usfx::finite $a]} {
+            lappend out "$head: OpenSTA's arrival is \"$a\", not a number"
+            continue
+        }
         set w [::usfx::fit::within_pct $a $fold_ps $g]
         if {![dict get $w pass]} {
-            lappend out "$triple SPEF, net [dict get [::usfx::flow::names $job [list $driver $length_um $topology]] net] $edge:\
+            lappend out "$head:\
                 OpenSTA [::usfx::fmt 1 $a] ps against the study's fold at SF [::usfx::fmt 3 $factor],\
                 [::usfx::fmt 1 $fold_ps] ps ([format %+.1f [dict get $w error_pct]]%, limit $g%)"
+        }
+    }
+    # Every net and edge OpenSTA timed on a SPEF has the study's fold to hold it to.
+    dict for {triple byd} $spef {
+        dict for {driver byl} $byd {
+            dict for {len byt} $byl {
+                dict for {topo arr} $byt {
+                    foreach key [dict keys $arr ${triple}_*] {
+                        set edge [string range $key [string length ${triple}_] end]
+                        if {![dict exists $have [list $triple $driver $len $topo $edge]]} {
+                            lappend out "$triple SPEF, net [dict get [::usfx::flow::names $job [list $driver $len $topo]] net] $edge: no fold of the study to hold OpenSTA's arrival to"
+                        }
+                    }
+                }
+            }
         }
     }
     return $out
@@ -896,12 +1029,26 @@ proc ::usfx::flow::merge {studies} {
 #   Purpose: the fitted setup factors must keep the sample nets within the driver's
 #            max_capacitance too, and the receiver pin's transition within the spec's
 #            max_transition. Pure.
-#   Result: 1; {USFX LIMIT} naming the net otherwise.
+#   Arguments: job, pu (the topology's per-unit values), nl (usfx::flow::nets' dict:
+#              nets pin_cap_ff max_cap_ff), study (the topology's usfx::study::run: its
+#              spef_factors and max_slew_ps per driver and length).
+#   Result: 1; {USFX LIMIT} naming the net otherwise, or when the net has no fitted
+#           factor or slowest transition, and when there is no net to check.
 proc ::usfx::flow::check_limits {job pu nl study} {
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
+    if {![llength [dict get $nl nets]]} { ::usfx::fail LIMIT "limits: no net to check" }
     foreach net [dict get $nl nets] {
         lassign $net drv len
-        set k [dict get $study spef_factors $drv $len max]
+        if {![dict exists $study spef_factors $drv $len max]} {
+            ::usfx::fail LIMIT "net of $drv, $len um: the study gives no fitted setup factor (spef_factors max)"
+        }
+        if {![dict exists $study max_slew_ps $drv $len]} {
+            ::usfx::fail LIMIT "net of $drv, $len um: the study gives no receiver-pin transition (max_slew_ps)"
+        }
+        if {![dict exists $nl max_cap_ff $drv]} {
+            ::usfx::fail LIMIT "net of $drv, $len um: no max_capacitance of its driver"
+        }
+        set k [::usfx::flow::LimitValue $drv $len "fitted setup factor" [dict get $study spef_factors $drv $len max]]
         ::usfx::flow::check_load $drv $len $k \
             [::usfx::wire::limits $pu -length_um $len -factor $k -pin_cap_ff [dict get $nl pin_cap_ff]] \
             [dict get $nl max_cap_ff $drv]

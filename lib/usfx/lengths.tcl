@@ -30,6 +30,9 @@ namespace eval ::usfx::lengths {
 #   Arguments: pu (per-unit dict), max_cap_ff, pin_cap_ff, factor.
 #   Result: um; {USFX LIMIT} naming the driver when the pin alone exceeds max_capacitance.
 proc ::usfx::lengths::cap_limit_um {driver pu max_cap_ff pin_cap_ff factor} {
+    foreach {what v} [list "max_capacitance (fF)" $max_cap_ff "receiver pin capacitance (fF)" $pin_cap_ff factor $factor] {
+        if {![::usfx::finite $v]} { ::usfx::fail LIMIT "driver $driver: $what \"$v\" is not a number" }
+    }
     if {$pin_cap_ff >= $max_cap_ff} {
         ::usfx::fail LIMIT "driver $driver: the receiver pin ([::usfx::fmt 3 $pin_cap_ff] fF) alone reaches its max_capacitance [::usfx::fmt 3 $max_cap_ff] fF"
     }
@@ -42,8 +45,24 @@ proc ::usfx::lengths::cap_limit_um {driver pu max_cap_ff pin_cap_ff factor} {
 #              receiver-pin transition, increasing lengths), max_ps (max_transition).
 #   Result: dict limited 1 length_um L (the first crossing of max_ps, interpolated
 #           linearly) or limited 0 (the sweep never reaches max_ps).
-#           {USFX LIMIT} naming the driver when the shortest run already exceeds it.
+#           {USFX LIMIT} naming the driver when the shortest run already exceeds it, and
+#           when the sweep has no run, a run that is not {length_um slew_ps} with finite
+#           numbers, lengths that do not increase, or max_ps is not a number.
 proc ::usfx::lengths::transition_limit_um {driver sweep max_ps} {
+    if {![::usfx::finite $max_ps]} { ::usfx::fail LIMIT "driver $driver: max_transition \"$max_ps\" ps is not a number" }
+    if {![llength $sweep]} { ::usfx::fail LIMIT "driver $driver: the transition sweep has no run" }
+    set prev ""
+    foreach run $sweep {
+        if {[llength $run] != 2} { ::usfx::fail LIMIT "driver $driver: sweep run \"$run\" is not {length_um slew_ps}" }
+        lassign $run l sl
+        if {![::usfx::finite $l] || ![::usfx::finite $sl]} {
+            ::usfx::fail LIMIT "driver $driver: sweep run at \"$l\" um: transition \"$sl\" ps is not a number"
+        }
+        if {$prev ne "" && $l <= $prev} {
+            ::usfx::fail LIMIT "driver $driver: the sweep's lengths do not increase at $l um"
+        }
+        set prev $l
+    }
     lassign [lindex $sweep 0] l0 s0
     if {$s0 > $max_ps} {
         ::usfx::fail LIMIT "driver $driver: the receiver-pin transition is [::usfx::fmt 1 $s0] ps at $l0 um, the shortest run of the sweep, over max_transition [::usfx::fmt 1 $max_ps] ps"
@@ -95,10 +114,78 @@ proc ::usfx::lengths::sweep_points {job driver lcap_um} {
     return $pts
 }
 
+# usfx::lengths::plan --
+#   Purpose: the first half of the rule: every driver's L_cap and the folded runs of
+#            its transition sweep. Pure.
+#   Arguments: job, pu (the topology's per-unit values), drivers, max_cap_ff (driver ->
+#              characterised max_capacitance), pin_cap_ff (the receiver's D).
+#   Result: dict lcap (driver -> um) pts (driver -> sweep_points). {USFX LIMIT} naming
+#           a driver without a max_capacitance, and as cap_limit_um.
+proc ::usfx::lengths::plan {job pu drivers max_cap_ff pin_cap_ff} {
+    set f [dict get $job length_factor]
+    set lcap [dict create]
+    set pts [dict create]
+    foreach drv $drivers {
+        if {![dict exists $max_cap_ff $drv]} { ::usfx::fail LIMIT "driver $drv: no max_capacitance" }
+        dict set lcap $drv [cap_limit_um $drv $pu [dict get $max_cap_ff $drv] $pin_cap_ff $f]
+        dict set pts $drv [sweep_points $job $drv [dict get $lcap $drv]]
+    }
+    return [dict create lcap $lcap pts $pts]
+}
+
+# usfx::lengths::decide --
+#   Purpose: the second half of the rule, from the sweep's runs: per driver, the
+#            slower edge's receiver-pin transition at each length of its sweep, L_tr
+#            (transition_limit_um), L_max = min(L_cap, L_tr) and the lengths. Pure.
+#   Arguments: job, max_cap_ff (driver -> fF), pin_cap_ff, plan (usfx::lengths::plan's),
+#              M (point -> measurements, far_slew_ps among them: usfx::study::simulate's).
+#   Result: dict driver -> as usfx::lengths::limits. {USFX LIMIT} naming the driver
+#           (and the run) when a run of its sweep has no transition, and as
+#           transition_limit_um and pick.
+proc ::usfx::lengths::decide {job max_cap_ff pin_cap_ff plan M} {
+    set f [dict get $job length_factor]
+    set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
+    set out [dict create]
+    dict for {drv pts} [dict get $plan pts] {
+        set lcap [dict get $plan lcap $drv]
+        set byl [dict create]
+        foreach p $pts {
+            set l [dict get $p length_um]
+            if {![dict exists $M $p far_slew_ps]} {
+                ::usfx::fail LIMIT "driver $drv: the sweep's run at $l um ([dict get $p edge]) gave no receiver-pin transition"
+            }
+            set s [dict get $M $p far_slew_ps]
+            if {![::usfx::finite $s]} {
+                ::usfx::fail LIMIT "driver $drv: the sweep's run at $l um ([dict get $p edge]): transition \"$s\" ps is not a number"
+            }
+            if {![dict exists $byl $l] || $s > [dict get $byl $l]} { dict set byl $l $s }
+        }
+        set sweep [lmap l [dict keys $byl] {list $l [dict get $byl $l]}]
+        set t [transition_limit_um $drv $sweep $maxtr]
+        set r [dict create max_cap_ff [dict get $max_cap_ff $drv] pin_cap_ff $pin_cap_ff factor $f \
+            lcap_um $lcap limited [dict get $t limited]]
+        if {[dict get $t limited] && [dict get $t length_um] < $lcap} {
+            dict set r ltr_um [dict get $t length_um]
+            dict set r lmax_um [dict get $t length_um]
+            dict set r limit max_transition
+        } else {
+            if {[dict get $t limited]} { dict set r ltr_um [dict get $t length_um] }
+            dict set r lmax_um $lcap
+            dict set r limit max_capacitance
+        }
+        dict set r lengths_um [pick $drv [lindex [dict get $job lengths] 1] [dict get $r lmax_um]]
+        dict set r sweep $sweep
+        dict set r victim_slew_ps [::usfx::study::lone_vslew $job]
+        dict set out $drv $r
+    }
+    return $out
+}
+
 # usfx::lengths::limits --
 #   Purpose: every victim driver's limits and sample lengths (see the file's rule), each
 #            driver of ctxs in the topology its context is of (its per-unit values); the
-#            transition sweeps of all drivers run in one simulate stage.
+#            transition sweeps of all drivers run in one simulate stage (plan, simulate,
+#            decide).
 #   Arguments: -job, -perunit (the topology's), -ctxs (driver -> study context), -max_cap_ff (driver ->
 #              characterised max_capacitance), -pin_cap_ff (the receiver's D), -dir,
 #              -workers.
@@ -109,42 +196,9 @@ proc ::usfx::lengths::limits {args} {
     set o [::usfx::keys lengths::limits $args {job required perunit required ctxs required
         max_cap_ff required pin_cap_ff required dir required workers required}]
     dict with o {}
-    set f [dict get $job length_factor]
-    set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
-    set lcap [dict create]
-    set pts [dict create]
-    foreach drv [dict keys $ctxs] {
-        dict set lcap $drv [cap_limit_um $drv $perunit [dict get $max_cap_ff $drv] $pin_cap_ff $f]
-        dict set pts $drv [sweep_points $job $drv [dict get $lcap $drv]]
-    }
-    set M [::usfx::study::simulate $ctxs [concat {*}[dict values $pts]] $dir $workers lengths]
-    set out [dict create]
-    foreach drv [dict keys $ctxs] {
-        set byl [dict create]
-        foreach p [dict get $pts $drv] {
-            set l [dict get $p length_um]
-            set s [dict get $M $p far_slew_ps]
-            if {![dict exists $byl $l] || $s > [dict get $byl $l]} { dict set byl $l $s }
-        }
-        set sweep [lmap l [dict keys $byl] {list $l [dict get $byl $l]}]
-        set t [transition_limit_um $drv $sweep $maxtr]
-        set r [dict create max_cap_ff [dict get $max_cap_ff $drv] pin_cap_ff $pin_cap_ff factor $f \
-            lcap_um [dict get $lcap $drv] limited [dict get $t limited]]
-        if {[dict get $t limited] && [dict get $t length_um] < [dict get $lcap $drv]} {
-            dict set r ltr_um [dict get $t length_um]
-            dict set r lmax_um [dict get $t length_um]
-            dict set r limit max_transition
-        } else {
-            if {[dict get $t limited]} { dict set r ltr_um [dict get $t length_um] }
-            dict set r lmax_um [dict get $lcap $drv]
-            dict set r limit max_capacitance
-        }
-        dict set r lengths_um [pick $drv [lindex [dict get $job lengths] 1] [dict get $r lmax_um]]
-        dict set r sweep $sweep
-        dict set r victim_slew_ps [::usfx::study::lone_vslew $job]
-        dict set out $drv $r
-    }
-    return $out
+    set pl [plan $job $perunit [dict keys $ctxs] $max_cap_ff $pin_cap_ff]
+    set M [::usfx::study::simulate $ctxs [concat {*}[dict values [dict get $pl pts]]] $dir $workers lengths]
+    return [decide $job $max_cap_ff $pin_cap_ff $pl $M]
 }
 
 package provide usfx::lengths 0.1

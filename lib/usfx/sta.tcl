@@ -185,7 +185,9 @@ proc ::usfx::sta::read_check {args} {
 #            create_clock and set_input_delay).
 #   Arguments: as read_check, plus -pins {PIN ...} (hierarchical pin or port names).
 #   Result: dict PIN -> dict min_rise min_fall max_rise max_fall (ps).
-#           {USFX STA} as read_check, or naming a pin without an arrival.
+#           {USFX STA} as read_check, or naming a pin without an arrival (none
+#           reported, or one of its four not a finite number: inf, nan, a word), a pin
+#           reported twice or not asked for, and an arrival line it cannot parse.
 proc ::usfx::sta::report_arrivals {args} {
     set o [::usfx::keys usfx::sta::report_arrivals $args {
         dir required liberty required verilog required top required
@@ -214,15 +216,24 @@ proc ::usfx::sta::report_arrivals {args} {
     set run [read_check {*}[concat {*}[lmap {k v} $o {list -$k $v}]]]
     set out [dict create]
     foreach line [split [dict get $run text] \n] {
-        if {[regexp {^USFX_ARRIVAL (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $line -> pin a b c d]} {
-            foreach v [list $a $b $c $d] {
-                if {![string is double -strict $v] || [string match -nocase *inf* $v]} {
-                    ::usfx::fail STA "sta: [dict get $run log]: pin $pin has no arrival ($v)"
-                }
-            }
-            dict set out $pin [dict create min_rise [expr {double($a)}] min_fall [expr {double($b)}] \
-                                   max_rise [expr {double($c)}] max_fall [expr {double($d)}]]
+        if {![string match USFX_ARRIVAL* $line]} continue
+        if {![regexp {^USFX_ARRIVAL (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $line -> pin a b c d]} {
+            ::usfx::fail STA "sta: [dict get $run log]: unparsed arrival line \"$line\""
         }
+        if {$pin ni $pins} {
+            ::usfx::fail STA "sta: [dict get $run log]: an arrival for pin $pin, which was not asked for"
+        }
+        if {[dict exists $out $pin]} {
+            ::usfx::fail STA "sta: [dict get $run log]: pin $pin reported twice"
+        }
+        foreach v [list $a $b $c $d] prop {min_rise min_fall max_rise max_fall} {
+            # A finite number only: "inf" (no path), "nan" and words are no arrival.
+            if {![::usfx::finite $v]} {
+                ::usfx::fail STA "sta: [dict get $run log]: pin $pin has no $prop arrival ($v)"
+            }
+        }
+        dict set out $pin [dict create min_rise [expr {double($a)}] min_fall [expr {double($b)}] \
+                               max_rise [expr {double($c)}] max_fall [expr {double($d)}]]
     }
     foreach pin $pins {
         if {![dict exists $out $pin]} {

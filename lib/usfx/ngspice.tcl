@@ -481,10 +481,17 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
 # usfx::ngspice::pool --
 #   Purpose: run `ngspice -b deck.cir` (line-buffered) in each folder, at most `workers` at once; each
 #            writes ngspice.log in its folder. Returns when all have ended.
-#            {USFX SPICE} naming the folder if one cannot start.
+#            {USFX SPICE} naming the tool when ngspice (or sh, stdbuf) is not on PATH,
+#            before any run, and naming the folder if one cannot start.
 proc ::usfx::ngspice::pool {wdirs workers} {
     variable done
     variable running 0
+    # Without the tool every worker's log would only say that no point ran.
+    foreach exe {ngspice stdbuf sh} {
+        if {[auto_execok $exe] eq ""} {
+            ::usfx::fail SPICE "ngspice: $exe not found on PATH ([llength $wdirs] decks not run, first [file tail [lindex $wdirs 0]])"
+        }
+    }
     set done [dict create]
     set queue $wdirs
     while {[llength $queue] || $running > 0} {

@@ -151,9 +151,10 @@ proc ::usfx::sta::Script {opts} {
 #              Without -verilog only the Liberty files are read (and -commands run).
 #              With -spef_min, -spef is read with -max and -spef_min with -min; with
 #              -spef alone, it is read for both.
-#   Result: dict log PATH text LOGTEXT. {USFX STA} naming the log and its first line
-#           with "error" or "warning" (any case); a run that failed, crashed or timed
-#           out always has such a line (Run appends one).
+#   Result: dict log PATH text LOGTEXT. {USFX STA} naming a model file that is not
+#           there (before the run), or the log and its first line with "error" or
+#           "warning" (any case); a run that failed, crashed or timed out always has such
+#           a line (Run appends one).
 proc ::usfx::sta::read_check {args} {
     variable sta_exe
     set o [::usfx::keys usfx::sta::read_check $args {
@@ -162,6 +163,14 @@ proc ::usfx::sta::read_check {args} {
         commands {default {}}
     }]
     set exe [Exe $sta_exe STA]
+    # Every model named must be there: a missing file is named before OpenSTA runs.
+    foreach key {liberty verilog spef spef_min sdf} {
+        foreach f [expr {$key eq "liberty" ? [dict get $o $key] : [list [dict get $o $key]]}] {
+            if {$f ne "" && ![file isfile $f]} {
+                ::usfx::fail STA "sta: -$key file $f is not there"
+            }
+        }
+    }
     set dir [file normalize [dict get $o dir]]
     file mkdir $dir
     set script [file join $dir sta.tcl]

@@ -16,6 +16,9 @@ package require usfx::charlib
 package require usfx::glitch
 package require usfx::measure
 package require usfx::fit
+package require usfx::study
+package require usfx::seqchar
+package require usfx::receiver
 
 set ::job [usfx::config::job]
 set ::gates [dict get $::job gates]
@@ -684,20 +687,6 @@ test gates-rail-1 {the cell output's rail rule (charlib rail_tol of VDD): a star
     set out
 } -result {fail rise fail rise fail rise fail rise}
 
-test gates-settle-1 {the study's settle rule (final_ok at 10% of VDD, study.tcl's measure_point): an end just past it above or below its rail fails naming the point; just inside passes} -body {
-    set vdd [dict get $::job corner_settings vdd_v]
-    set tol [expr {0.1 * $vdd}]
-    set out {}
-    foreach target [list 0.0 $vdd] {
-        foreach side {1 -1} {
-            foreach o {1 0} {
-                lappend out [expr {[catch {usfx::measure::final_ok [list 0.9 [ga_just $target $tol $side $o]] $target $tol p} m] ? "fail" : $m}]
-            }
-        }
-    }
-    set out
-} -result {fail 1 fail 1 fail 1 fail 1}
-
 # ga_gwave --
 #   Purpose: a synthetic glitch run at level 0 on a net of two segments: the receiver
 #            pin (v2) is pre V before the aggressor's edge (at 950 ps) and end V at the
@@ -713,6 +702,64 @@ proc ga_gctx {} {
         thresholds {delay_pct_rise 50 delay_pct_fall 50 slew_lower_pct_rise 20 slew_upper_pct_rise 80
             slew_lower_pct_fall 20 slew_upper_pct_fall 80 slew_derate 1.0}
 }
+
+test gates-settle-1 {the study's settle rule (study::measure_point: the victim's receiver pin ends within 10% of VDD of its rail): an end just past it above or below its rail, rising or falling, fails naming the point; just inside passes} -body {
+    set vdd [dict get $::job corner_settings vdd_v]
+    # The tolerance is a literal in study::measure_point (study.tcl), not a variable.
+    set tol [expr {0.1 * $vdd}]
+    set ctx [dict replace [ga_gctx] vdd_v $vdd far v2]
+    set out {}
+    foreach edge {rise fall} {
+        set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+        set from [expr {$vdd - $rail}]
+        foreach side {1 -1} {
+            foreach o {1 0} {
+                set end [ga_just $rail $tol $side $o]
+                set w [dict create time_ps {0 100 200 300 500 3000} vin [list $from $from $rail $rail $rail $rail] \
+                    v0 [list $from $from $rail $rail $rail $rail] v2 [list $from $from $from $from $end $end]]
+                set r [catch {usfx::study::measure_point $ctx [dict create edge $edge mode folded direction quiet] $w} m]
+                lappend out [expr {$r ? [string match "point *victim receiver pin: ends at*not settled*" $m] ? "settle" : $m : "pass"}]
+            }
+        }
+    }
+    set out
+} -result {settle pass settle pass settle pass settle pass}
+
+test gates-rail-2 {the latch's rail rules (seqchar, charlib rail_tol of VDD): Q settled at a rail at the end, and held at its old rail before the edge under test, each just past above and below fails by name, just inside passes} -body {
+    set vdd [dict get $::job corner_settings vdd_v]
+    set tol [expr {$::usfx::charlib::rail_tol * $vdd}]
+    set out {}
+    foreach side {1 -1} {
+        foreach o {1 0} {
+            set end [ga_just $vdd $tol $side $o]
+            lappend out [expr {[catch {usfx::seqchar::final_state [list 0.0 $end] 1 $vdd q} m] ? [string match "q: Q ends at*settled at neither rail" $m] ? "final" : $m : $m}]
+        }
+    }
+    foreach side {1 -1} {
+        foreach o {1 0} {
+            set q [list 0.0 [ga_just 0.0 $tol $side $o] 0.0 $vdd]
+            lappend out [expr {[catch {usfx::seqchar::held {0 100 200 300} $q 1 250 $vdd q} m] ? [string match "q: Q leaves*" $m] ? "held" : $m : "pass"}]
+        }
+    }
+    set out
+} -result {final new final new held pass held pass}
+
+test gates-rail-3 {the receiver's flip rule (charlib rail_tol of VDD): Q at its quiet rail before the glitch and back at it at the end, each just past above and below fails by name, just inside passes} -body {
+    set vdd [dict get $::job corner_settings vdd_v]
+    set tol [expr {$::usfx::charlib::rail_tol * $vdd}]
+    set out {}
+    foreach at {before end} {
+        foreach side {1 -1} {
+            foreach o {1 0} {
+                set q {0.0 0.0 0.0 0.3 0.0}
+                lset q [expr {$at eq "before" ? 1 : 4}] [ga_just 0.0 $tol $side $o]
+                set r [catch {usfx::receiver::judge 0 {0 100 200 300 400} $q 150 $vdd g} m]
+                lappend out [expr {$r ? [string match "g: Q *not*at its quiet rail*" $m] ? $at : $m : "pass"}]
+            }
+        }
+    }
+    set out
+} -result {before pass before pass end pass end pass}
 
 test gates-settle-2 {the glitch run's rules (glitch rail_tol and settle_tol of VDD): held at its rail before the edge and settled at the end, each just past above and below fails by name, just inside passes} -body {
     set held [expr {$::usfx::glitch::rail_tol * 1.8}]

@@ -620,7 +620,11 @@ proc ::usfx::flow::checks {job study arr gate net} {
 #   Result: dict pass, gates (gate -> figure dict), failed (the gates that fail, in
 #           order), worst_pct (the largest error by size over the failing gates; "" when
 #           none was measured), detail (text: each failing gate with its checks).
+#           {USFX MODEL} naming the net when there is no gate to judge it by.
 proc ::usfx::flow::verdict {job study arr net gates} {
+    if {![llength $gates]} {
+        ::usfx::fail MODEL "verdict: net [dict get [::usfx::flow::names $job $net] net]: no gate to judge it by"
+    }
     set out [dict create pass 1 gates {} failed {} worst_pct "" detail ""]
     set text {}
     foreach gate $gates {
@@ -685,6 +689,7 @@ proc ::usfx::flow::left_out {job lgate verdicts} {
     variable net_files
     set out {}
     dict for {cell v} $lgate {
+        ::usfx::flow::LibertyVerdict $cell $v
         if {[dict get $v pass]} continue
         set d [expr {[llength [dict get $v unmatched]] ? "arcs unmatched: [join [dict get $v unmatched] {, }]" : ""}]
         if {[dict get $v worst] ne ""} {
@@ -707,6 +712,22 @@ proc ::usfx::flow::left_out {job lgate verdicts} {
         }
     }
     return $out
+}
+
+# usfx::flow::LibertyVerdict (internal) --
+#   Purpose: one cell's Liberty gate result (usfx::charlib::kit_compare's) must be a
+#            verdict: pass 0 or 1, worst, worst_pct (a finite number, or "" with no
+#            table) and unmatched. Pure.
+#   Result: 1; {USFX MODEL} naming the cell and what is missing otherwise.
+proc ::usfx::flow::LibertyVerdict {cell v} {
+    if {[catch {dict size $v}]} { ::usfx::fail MODEL "Liberty gate: cell $cell: no verdict: \"$v\"" }
+    foreach k {pass worst worst_pct unmatched} {
+        if {![dict exists $v $k]} { ::usfx::fail MODEL "Liberty gate: cell $cell: no $k" }
+    }
+    if {[dict get $v pass] ni {0 1}} { ::usfx::fail MODEL "Liberty gate: cell $cell: pass \"[dict get $v pass]\" is not 0 or 1" }
+    set w [dict get $v worst_pct]
+    if {$w ne "" && ![::usfx::finite $w]} { ::usfx::fail MODEL "Liberty gate: cell $cell: worst_pct \"$w\" is not a number" }
+    return 1
 }
 
 # usfx::flow::figures --
@@ -748,6 +769,7 @@ proc ::usfx::flow::figures {job study arr lgate written} {
             {*}[::usfx::flow::gate_limit $job $gate] $gate]
     }
     dict for {cell v} $lgate {
+        ::usfx::flow::LibertyVerdict $cell $v
         if {![dict get $v pass]} continue
         dict set out liberty.$cell [dict create pass 1 worst_pct [dict get $v worst_pct] \
             detail [expr {[dict get $v worst] eq "" ? "no delay arc, as in the kit" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \

@@ -753,8 +753,13 @@ proc ::usfx::flow::figures {job study arr lgate written} {
             }
         }
     }
+    # Per driver: the job's, and any other a written net has (never dropped).
+    set drivers [dict get $job drivers]
+    dict for {gate nets} $by {
+        foreach n $nets { if {[lindex $n 0] ni $drivers} { lappend drivers [lindex $n 0] } }
+    }
     foreach gate {heldout.setup heldout.hold heldout.hold_model} {
-        foreach drv [dict get $job drivers] {
+        foreach drv $drivers {
             set nets [lmap n [expr {[dict exists $by $gate] ? [dict get $by $gate] : {}}] {
                 expr {[lindex $n 0] eq $drv ? $n : [continue]}
             }]
@@ -1256,7 +1261,8 @@ proc ::usfx::flow::with_noise {table glitch base} {
 #            glitch.csv, with its worst error. Pure.
 #   Arguments: job, glitch (usfx::glitch::run's dict).
 #   Result: list {rows-written left-out-entries} (entries as usfx::flow::left_out's, file
-#           glitch, gates glitch.peak, worst_mv).
+#           glitch, gates glitch.peak, worst_mv); {USFX MODEL} naming the row when its
+#           error is missing or not a finite number.
 proc ::usfx::flow::glitch_judge {job glitch} {
     set lim [dict get $job gates glitch_peak_mv]
     set groups [dict create]
@@ -1269,7 +1275,11 @@ proc ::usfx::flow::glitch_judge {job glitch} {
         lassign $k drv len holder level
         set worst ""
         foreach r $rows {
-            set e [dict get $r err_mv]
+            set e ""
+            if {[dict exists $r err_mv]} { set e [dict get $r err_mv] }
+            if {![::usfx::finite $e]} {
+                ::usfx::fail MODEL "glitch gate: net of $drv, $len um, held by $holder at $level, aggressor slew [dict get $r aggressor_slew_ps] ps: the model's error \"$e\" mV is not a number"
+            }
             if {$worst eq "" || abs($e) > abs([lindex $worst 0])} { set worst [list $e [dict get $r aggressor_slew_ps]] }
         }
         if {abs([lindex $worst 0]) <= $lim} {

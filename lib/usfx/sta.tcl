@@ -151,9 +151,10 @@ proc ::usfx::sta::Script {opts} {
 #              Without -verilog only the Liberty files are read (and -commands run).
 #              With -spef_min, -spef is read with -max and -spef_min with -min; with
 #              -spef alone, it is read for both.
-#   Result: dict log PATH text LOGTEXT. {USFX STA} naming the log and its first line
-#           with "error" or "warning" (any case); a run that failed, crashed or timed
-#           out always has such a line (Run appends one).
+#   Result: dict log PATH text LOGTEXT. {USFX STA} naming a model file that is not
+#           there (before the run), or the log and its first line with "error" or
+#           "warning" (any case); a run that failed, crashed or timed out always has such
+#           a line (Run appends one).
 proc ::usfx::sta::read_check {args} {
     variable sta_exe
     set o [::usfx::keys usfx::sta::read_check $args {
@@ -162,6 +163,14 @@ proc ::usfx::sta::read_check {args} {
         commands {default {}}
     }]
     set exe [Exe $sta_exe STA]
+    # Every model named must be there: a missing file is named before OpenSTA runs.
+    foreach key {liberty verilog spef spef_min sdf} {
+        foreach f [expr {$key eq "liberty" ? [dict get $o $key] : [list [dict get $o $key]]}] {
+            if {$f ne "" && ![file isfile $f]} {
+                ::usfx::fail STA "sta: -$key file $f is not there"
+            }
+        }
+    }
     set dir [file normalize [dict get $o dir]]
     file mkdir $dir
     set script [file join $dir sta.tcl]
@@ -185,7 +194,9 @@ proc ::usfx::sta::read_check {args} {
 #            create_clock and set_input_delay).
 #   Arguments: as read_check, plus -pins {PIN ...} (hierarchical pin or port names).
 #   Result: dict PIN -> dict min_rise min_fall max_rise max_fall (ps).
-#           {USFX STA} as read_check, or naming a pin without an arrival.
+#           {USFX STA} as read_check, or naming a pin without an arrival (none
+#           reported, or one of its four not a finite number: inf, nan, a word), a pin
+#           reported twice or not asked for, and an arrival line it cannot parse.
 proc ::usfx::sta::report_arrivals {args} {
     set o [::usfx::keys usfx::sta::report_arrivals $args {
         dir required liberty required verilog required top required
@@ -214,15 +225,24 @@ proc ::usfx::sta::report_arrivals {args} {
     set run [read_check {*}[concat {*}[lmap {k v} $o {list -$k $v}]]]
     set out [dict create]
     foreach line [split [dict get $run text] \n] {
-        if {[regexp {^USFX_ARRIVAL (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $line -> pin a b c d]} {
-            foreach v [list $a $b $c $d] {
-                if {![string is double -strict $v] || [string match -nocase *inf* $v]} {
-                    ::usfx::fail STA "sta: [dict get $run log]: pin $pin has no arrival ($v)"
-                }
-            }
-            dict set out $pin [dict create min_rise [expr {double($a)}] min_fall [expr {double($b)}] \
-                                   max_rise [expr {double($c)}] max_fall [expr {double($d)}]]
+        if {![string match USFX_ARRIVAL* $line]} continue
+        if {![regexp {^USFX_ARRIVAL (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $line -> pin a b c d]} {
+            ::usfx::fail STA "sta: [dict get $run log]: unparsed arrival line \"$line\""
         }
+        if {$pin ni $pins} {
+            ::usfx::fail STA "sta: [dict get $run log]: an arrival for pin $pin, which was not asked for"
+        }
+        if {[dict exists $out $pin]} {
+            ::usfx::fail STA "sta: [dict get $run log]: pin $pin reported twice"
+        }
+        foreach v [list $a $b $c $d] prop {min_rise min_fall max_rise max_fall} {
+            # A finite number only: "inf" (no path), "nan" and words are no arrival.
+            if {![::usfx::finite $v]} {
+                ::usfx::fail STA "sta: [dict get $run log]: pin $pin has no $prop arrival ($v)"
+            }
+        }
+        dict set out $pin [dict create min_rise [expr {double($a)}] min_fall [expr {double($b)}] \
+                               max_rise [expr {double($c)}] max_fall [expr {double($d)}]]
     }
     foreach pin $pins {
         if {![dict exists $out $pin]} {

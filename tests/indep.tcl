@@ -44,18 +44,95 @@ proc ::indep::read {path} {
     return $text
 }
 
-# agree: 1 when the job's value is within the tolerance of the simulated one.
+# ------------------------------------------------------------------ the verdicts
+# The replay's verdicts on synthetic numbers are held by tests/tolerance.test: just past
+# each side and each term of every tolerance fails, just inside passes, a garbled value
+# fails naming it, and one item of many fails naming that item.
+
+# ::indep::number --
+#   Purpose: a value a verdict takes, as a finite number.
+#   Arguments: what (names the value in the error), v.
+#   Result: v. An empty, non-numeric, infinite or NaN value is an error naming what and v.
+proc ::indep::number {what v} {
+    if {![string is double -strict $v] || [catch {expr {abs($v) < Inf}} fin] || !$fin} {
+        error "$what \"$v\" is not a finite number"
+    }
+    return $v
+}
+
+# ::indep::agree --
+#   Purpose: the replay's tolerance: the job's value agrees with the value simulated here
+#            when |job - sim| <= max(pct % of |sim|, ps), a relative term and an absolute
+#            one, whichever is larger. The default is 1% of the independent value or
+#            1 ps (tol_pct, tol_ps); ps 0 leaves the relative term alone.
+#   Arguments: job (the job's value), sim (the independent one), pct (%), ps (the
+#              absolute term, in the values' unit).
+#   Result: 1 or 0. A job or sim value that is not a finite number is an error naming it.
 proc ::indep::agree {job sim {pct ""} {ps ""}} {
     if {$pct eq ""} { set pct $::indep::tol_pct }
     if {$ps eq ""} { set ps $::indep::tol_ps }
+    ::indep::number "job value" $job
+    ::indep::number "independent value" $sim
     expr {abs($job - $sim) <= max($pct / 100.0 * abs($sim), $ps)}
 }
 
-# check: "" when they agree, else a line naming what and both values.
+# ::indep::check --
+#   Purpose: ::indep::agree on one named value, as a line.
+#   Arguments: what (names the item: net, edge, column), job, sim, pct, ps (as agree).
+#   Result: "" when they agree, else a line naming what and both values (or, for a
+#           value that is not a finite number, what and that value).
 proc ::indep::check {what job sim {pct ""} {ps ""}} {
-    if {[::indep::agree $job $sim $pct $ps]} { return "" }
-    format "%s: job %.3f ps, independent %.3f ps (%+.2f%%)" $what $job $sim \
-        [expr {100.0 * ($job - $sim) / $sim}]
+    if {[catch {::indep::agree $job $sim $pct $ps} ok]} { return "$what: $ok" }
+    if {$ok} { return "" }
+    format "%s: job %.3f ps, independent %.3f ps (%s)" $what $job $sim \
+        [expr {$sim == 0 ? "at 0" : [format %+.2f%% [expr {100.0 * ($job - $sim) / $sim}]]}]
+}
+
+# ::indep::checks --
+#   Purpose: ::indep::check on every item of a list.
+#   Arguments: items (list of {what job sim}), pct, ps (as agree).
+#   Result: the lines of the items that disagree, in order; an empty list of items is
+#           one line saying so (nothing checked is never a pass).
+proc ::indep::checks {items {pct ""} {ps ""}} {
+    if {![llength $items]} { return [list "no values to check"] }
+    set out {}
+    foreach item $items {
+        if {[llength $item] != 3} { lappend out "not an item {what job sim}: {$item}"; continue }
+        lassign $item what job sim
+        set line [::indep::check $what $job $sim $pct $ps]
+        if {$line ne ""} { lappend out $line }
+    }
+    return $out
+}
+
+# ::indep::check_abs --
+#   Purpose: an absolute tolerance alone: |got - want| <= tol (the switch-factor table's
+#            err_folded_pct against the runs here, in percentage points: err_tol_pp; the
+#            length rule's load against max_capacitance, in fF: cap_tol_ff).
+#   Arguments: what (names the item), got, want, tol, unit (for the line).
+#   Result: "" or a line naming what and both values; a value that is not a finite
+#           number is a line naming it.
+proc ::indep::check_abs {what got want tol unit} {
+    if {[catch {::indep::number "value" $got; ::indep::number "reference" $want} msg]} { return "$what: $msg" }
+    if {abs($got - $want) <= $tol} { return "" }
+    format "%s: %.6g %s, here %.6g %s (%+.3g %s, tolerance %g %s)" $what $got $unit $want $unit \
+        [expr {$got - $want}] $unit $tol $unit
+}
+
+# ::indep::floor_gap --
+#   Purpose: the verdict on a below_floor row: its coupled delay c against the fold at
+#            the floor f: confirmed when c is below f by more than the replay's
+#            tolerance (tol_pct of f or tol_ps, whichever is larger: no fold reaches it),
+#            within when c < f but not by that much, above when c >= f.
+#   Arguments: c, f (ps).
+#   Result: confirmed, within or above; a value that is not a finite number is an error
+#           naming it.
+proc ::indep::floor_gap {c f} {
+    ::indep::number "coupled delay" $c
+    ::indep::number "floor fold" $f
+    if {!($c < $f)} { return above }
+    if {$c < $f - max($::indep::tol_pct / 100.0 * $f, $::indep::tol_ps)} { return confirmed }
+    return within
 }
 
 # ------------------------------------------- per-unit wire values, derived here again

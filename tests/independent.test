@@ -276,11 +276,10 @@ test indep-table-3 {every switch-factor row's err_folded_pct equals (F-C)/C of t
         set f [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge [::indep::tfactor $t]]
         set c [::indep::rowsim [::indep::tpoint $t]]
         set e [expr {100.0 * ($f - $c) / $c}]
-        if {abs($err_folded_pct - $e) > $::indep::err_tol_pp} {
-            lappend bad [format "%s %s %s: err_folded_pct %.2f, here %.2f" [::indep::short $driver] $edge $view $err_folded_pct $e]
-        }
+        lappend bad [::indep::check_abs "[::indep::short $driver] $edge $view err_folded_pct" $err_folded_pct $e \
+            $::indep::err_tol_pp pp]
     }
-    set bad
+    ::indep::bad $bad
 } -result {}
 
 # A below_floor row is confirmed when the coupled delay lies below the floor's fold by more
@@ -309,10 +308,9 @@ test indep-table-4 {below_floor rows: the coupled delay is below the floor's fol
         incr count
         set f [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge $floor]
         set c [::indep::rowsim [::indep::tpoint $t]]
-        if {!($c < $f)} {
-            lappend bad [format "%s %s %s: coupled %.2f ps, floor fold %.2f ps" [::indep::short $driver] $edge $view $c $f]
-        } elseif {!($c < $f - max($::indep::tol_pct / 100.0 * $f, $::indep::tol_ps))} {
-            lappend unconfirmed below_floor.$driver.$edge.$view
+        switch -- [::indep::floor_gap $c $f] {
+            above { lappend bad [format "%s %s %s: coupled %.2f ps, floor fold %.2f ps" [::indep::short $driver] $edge $view $c $f] }
+            within { lappend unconfirmed below_floor.$driver.$edge.$view }
         }
     }
     list [expr {$count > 0}] $bad [expr {[lsort $unconfirmed] eq [gaps_below_floor]}] [lsort $unconfirmed]
@@ -331,12 +329,11 @@ test indep-limits-1 {L_cap of every driver: its load at the rule's factor plus t
         lassign [::indep::subckt [dict get [::job] cells $drv netlist]] sub
         set maxcap [dict get $lib $sub X max_capacitance_ff]
         set load [expr {[dict get $l lcap_um] * ([dict get $pu cg_ff_per_um] + $f * [dict get $pu cc_ff_per_um]) + $pin}]
-        if {abs($load - $maxcap) > $::indep::cap_tol_ff} {
-            lappend bad [format "%s: load %.5f fF at L_cap %.3f um, max_capacitance %.5f fF" $drv $load [dict get $l lcap_um] $maxcap]
-        }
+        lappend bad [::indep::check_abs [format "%s: load at L_cap %.3f um against max_capacitance" $drv [dict get $l lcap_um]] \
+            $load $maxcap $::indep::cap_tol_ff fF]
         if {[dict get $l factor] != $f} { lappend bad "$drv: factor [dict get $l factor]" }
     }
-    set bad
+    ::indep::bad $bad
 } -result {}
 
 test indep-limits-2 {L_tr of every driver limited by max_transition: the slower edge's receiver-pin transition there is max_transition within 1%; L_tr is below L_cap} -constraints indep -body {
@@ -532,7 +529,7 @@ test indep-mutation-8 {the table's factor replaced by 2 (the habit) fails on eve
         set f2 [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge 2]
         set c [::indep::rowsim [::indep::tpoint $t]]
         if {[::indep::agree $delay_folded_ps $f2]
-            && abs($err_folded_pct - 100.0 * ($f2 - $c) / $c) <= $::indep::err_tol_pp} {
+            && [::indep::check_abs err $err_folded_pct [expr {100.0 * ($f2 - $c) / $c}] $::indep::err_tol_pp pp] eq ""} {
             lappend pass "$driver $edge"
         }
     }
@@ -569,7 +566,9 @@ test indep-mutation-10 {the length rule: L_tr halved, and max_capacitance double
         lassign [::indep::subckt [dict get [::job] cells $drv netlist]] sub
         set load [expr {[dict get $l lcap_um] * ([dict get $pu cg_ff_per_um] + $f * [dict get $pu cc_ff_per_um]) + $pin}]
         foreach m {2.0 0.5} {
-            if {abs($load - $m * [dict get $lib $sub X max_capacitance_ff]) <= $::indep::cap_tol_ff} { lappend pass "$drv max_capacitance x$m" }
+            if {[::indep::check_abs cap $load [expr {$m * [dict get $lib $sub X max_capacitance_ff]}] $::indep::cap_tol_ff fF] eq ""} {
+                lappend pass "$drv max_capacitance x$m"
+            }
         }
     }
     set pass

@@ -445,13 +445,22 @@ proc run_judge {name dir log status} {
     }
     return $log
 }
-# The value of a meas, or of a "RESULT name value" line, in a log; empty when ngspice
-# printed none (a failed meas).
+# meas_value --
+#   Purpose: the value of a meas, or of a "RESULT name value" line, in a log.
+#   Arguments: log (text), name (the meas).
+#   Result: the number; empty when ngspice printed none (a failed meas) or printed one
+#           that is not a finite number (inf, nan, a word): the caller's error names it.
 proc meas_value {log name} {
     set q [regsub -all {\W} $name {\\&}]
-    if {[regexp -line "^$q\\s+=\\s+(\\S+)" $log -> v] && [string is double -strict $v]} { return $v }
-    if {[regexp -line "^RESULT $q (\\S+)" $log -> v] && [string is double -strict $v]} { return $v }
+    foreach re [list "^$q\\s+=\\s+(\\S+)" "^RESULT $q (\\S+)"] {
+        if {[regexp -line $re $log -> v] && [finite $v]} { return $v }
+    }
     return ""
+}
+# finite --
+#   Purpose: 1 when v is a finite number (not empty, a word, inf or nan), else 0.
+proc finite {v} {
+    expr {[string is double -strict $v] && ![catch {expr {abs($v) < Inf}} ok] && $ok}
 }
 
 # ---------------------------------------------------------------------------
@@ -1225,13 +1234,47 @@ proc leak_result {tag log cell thr state what} {
 # ---------------------------------------------------------------------------
 # Comparisons: each a list of records {cell entry ok words}
 # ---------------------------------------------------------------------------
+# The verdicts on synthetic numbers are held by tests/tolerance.test: just past each side
+# and each term of every tolerance fails, just inside passes, a garbled value fails
+# naming it, and one cell or pin of many fails naming that item.
+# rec --
+#   Purpose: one comparison's record.
+#   Arguments: cell, entry, ok (true: agrees), words (what was compared, with the values).
+#   Result: list {cell entry 0|1 words}.
 proc rec {cell entry ok words} { list $cell $entry [expr {$ok ? 1 : 0}] $words }
+# pct_err --
+#   Purpose: the signed error of got against ref in % of ref (ref not 0).
 proc pct_err {got ref} { expr {($got - $ref) / $ref * 100.0} }
+# num_rec --
+#   Purpose: a numeric comparison: the Liberty's value got agrees with the run's ref when
+#            |got - ref| <= max(tol_abs, tol_pct % of |ref|), a relative term and an
+#            absolute one, whichever is larger (tol_abs 0: the relative term alone).
+#            libcheck's tolerances: delay and transition 1% (tol_delay_pct), pin
+#            capacitance 0.5% (tol_cap_pct), max_transition at max_capacitance 0.5%
+#            (tol_maxcap_pct), leakage 1% or 2e-6 nW (tol_leak_pct, tol_leak_nw).
+#   Arguments: cell, entry, what (the value's name and point), got (Liberty), ref (run),
+#              tol_pct (%), unit, tol_abs (in unit).
+#   Result: a rec; a got or ref that is not a finite number is a failing rec naming it.
 proc num_rec {cell entry what got ref tol_pct {unit ps} {tol_abs 0.0}} {
-    set e [pct_err $got $ref]
+    foreach {v name} [list $got Liberty $ref run] {
+        if {![finite $v]} { return [rec $cell $entry 0 "$what: $name value \"$v\" is not a finite number"] }
+    }
     set ok [expr {abs($got - $ref) <= max($tol_abs, $tol_pct / 100.0 * abs($ref))}]
-    rec $cell $entry $ok [format "%s: Liberty %.6g %s, run %.6g %s (%+.3f%%, tolerance %.2f%%%s)" \
+    set e [expr {$ref == 0 ? "at 0" : [format %+.3f%% [pct_err $got $ref]]}]
+    rec $cell $entry $ok [format "%s: Liberty %.6g %s, run %.6g %s (%s, tolerance %.2f%%%s)" \
         $what $got $unit $ref $unit $e $tol_pct [expr {$tol_abs > 0 ? " or $tol_abs $unit" : ""}]]
+}
+# top_rec --
+#   Purpose: max_capacitance at the largest index_2 load (the tables end there): the
+#            limiting transition tr there must not exceed max_transition mt by more than
+#            tol_maxcap_pct % (one-sided: any transition below passes).
+#   Arguments: cell, entry, words (the comparison in words), tr, mt (ps).
+#   Result: a rec; a tr or mt that is not a finite number is a failing rec naming it.
+proc top_rec {cell entry words tr mt} {
+    foreach {v name} [list $tr "limiting transition" $mt max_transition] {
+        if {![finite $v]} { return [rec $cell $entry 0 "$words: $name \"$v\" is not a finite number"] }
+    }
+    rec $cell $entry [expr {$tr <= $mt * (1.0 + $::tol_maxcap_pct / 100.0)}] $words
 }
 # The expected arcs of a cell that the Liberty's arc matches (facts), or {}.
 proc fact_arc {cell pin a} {
@@ -1336,8 +1379,7 @@ proc compare_maxcap {t cell} {
         if {$tr eq "unfinished"} {
             lappend out [rec $cell $entry 0 [format "at %.4f fF the %s does not finish within the run: far above max_transition %.1f ps" $mc $what $mt]]
         } elseif {abs($mc - $top) <= 1e-4 * $top} {
-            set ok [expr {$tr <= $mt * (1.0 + $::tol_maxcap_pct / 100.0)}]
-            lappend out [rec $cell $entry $ok [format "max_capacitance %.4f fF is the largest index_2 load: the limiting %s there is %.2f ps, max_transition %.1f ps" $mc $what $tr $mt]]
+            lappend out [top_rec $cell $entry [format "max_capacitance %.4f fF is the largest index_2 load: the limiting %s there is %.2f ps, max_transition %.1f ps" $mc $what $tr $mt] $tr $mt]
         } else {
             lappend out [num_rec $cell $entry [format "the limiting %s at max_capacitance %.4f fF against max_transition" $what $mc] \
                 $mt $tr $::tol_maxcap_pct]

@@ -11,32 +11,9 @@
 #    factors differ: the sample fits one slew pair, the matrix four.)
 source [file join [file dirname [info script]] common.tcl]
 
-set J [::job]
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+source [file join [file dirname [info script]] samplecmp.tcl]
 
-# samecontent --
-#   Compare two texts token by token: numbers within rel 1e-3 (or abs 0.01), other tokens
-#   exactly. Result: "" or the first difference.
-proc samecontent {a b} {
-    # The job's wall time (report section 7) is a measured time that moves from run to
-    # run and machine to machine; it is the one line left out of the comparison.
-    set a [regsub -all -line {^  wall time .*$} $a ""]
-    set b [regsub -all -line {^  wall time .*$} $b ""]
-    set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?|[^-+0-9.\s]+|\S}
-    set ta [regexp -all -inline $re $a]
-    set tb [regexp -all -inline $re $b]
-    if {[llength $ta] != [llength $tb]} { return "token count [llength $ta] != [llength $tb]" }
-    set i 0
-    foreach x $ta y $tb {
-        if {[string is double -strict $x] && [string is double -strict $y]} {
-            if {abs($x - $y) > max(0.01, 1e-3 * abs($y))} { return "token $i: $x != $y" }
-        } elseif {$x ne $y} {
-            return "token $i: \"$x\" != \"$y\""
-        }
-        incr i
-    }
-    return ""
-}
+set J [::job]
 
 test samples-ci-files {samples/ci holds the CI sample's written models, tables and report, and no file it no longer writes (its min SPEF and hold_delays.csv are left out: GAPS)} -body {
     set wrote [lsort [lmap {k f} [dict get $J files] {
@@ -51,42 +28,6 @@ foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_ne
         samecontent [readfile [file join [dict get $J out] $name]] \
             [readfile [file join $::usfx_root samples ci $name]]
     } -result {}
-}
-
-# A points.csv as a dict: point key -> row dict.
-proc csv_rows {path} {
-    set lines [split [string trim [readfile $path]] \n]
-    set head [split [lindex $lines 0] ,]
-    set out [dict create]
-    foreach line [lrange $lines 1 end] {
-        set d [dict create]
-        foreach k $head v [split $line ,] { dict set d $k $v }
-        dict set out [lmap k {driver topology length_um victim_slew_ps aggressor_slew_ps offset_ps direction edge} {dict get $d $k}] $d
-    }
-    return $out
-}
-# The columns that belong to a point alone (not to the fit), and their tolerance.
-set ::point_cols {delay_coupled_ps delay_sf0_ps delay_sf1_ps delay_sf2_ps delay_sf3_ps sf_exact delay_exact_ps noise}
-
-# rows_agree --
-#   The rows of a sample's points.csv against the full matrix's: "" or the first that is
-#   missing or differs (numbers within rel 1e-3 or abs 0.01).
-proc rows_agree {sample full} {
-    set n 0
-    dict for {k r} $sample {
-        if {![dict exists $full $k]} { return "point $k is not a point of the full matrix" }
-        foreach col $::point_cols {
-            set a [dict get $r $col]
-            set b [dict get $full $k $col]
-            if {[string is double -strict $a] && [string is double -strict $b]} {
-                if {abs($a - $b) > max(0.01, 1e-3 * abs($b))} { return "point $k: $col $a != $b" }
-            } elseif {$a ne $b} {
-                return "point $k: $col \"$a\" != \"$b\""
-            }
-        }
-        incr n
-    }
-    return ""
 }
 
 test samples-matrix-1 {every point of the CI sample is a point of the full matrix (samples/points.csv), with the same delays, exact factor and noise class} -body {
@@ -120,26 +61,6 @@ test samples-matrix-3 {samples/ holds the full matrix: every driver at two lengt
 # The glitch runs of the CI sample are runs of the full matrix: each row of its glitch.csv
 # (net, holder, level, aggressor slew) is a row of samples/glitch.csv with the same peaks
 # and aggressor edge, and each holder's reference runs are the full matrix's.
-proc keyed {path keys} {
-    set out [dict create]
-    foreach r [::csv_list $path] { dict set out [lmap k $keys {dict get $r $k}] $r }
-    return $out
-}
-proc same_cols {sample full cols what} {
-    dict for {k r} $sample {
-        if {![dict exists $full $k]} { return "$what $k is not one of the full matrix's" }
-        foreach col $cols {
-            set a [dict get $r $col]
-            set b [dict get $full $k $col]
-            if {[string is double -strict $a] && [string is double -strict $b]} {
-                if {abs($a - $b) > max(1e-4, 1e-3 * abs($b))} { return "$what $k: $col $a != $b" }
-            } elseif {$a ne $b} {
-                return "$what $k: $col \"$a\" != \"$b\""
-            }
-        }
-    }
-    return ""
-}
 test samples-matrix-glitch-1 {every glitch run of the CI sample, and every reference run of its holders, is one of the full matrix's with the same peaks (within 0.1 mV or 0.1%: a move just past it is seen, one just inside is not) and aggressor edge} -body {
     set gk {driver length_um holder level aggressor_slew_ps}
     set hk {holder level length_um}
@@ -156,84 +77,6 @@ test samples-matrix-glitch-1 {every glitch run of the CI sample, and every refer
 # at the same index points (numbers within rel 1e-3 or abs 0.01 in ps, fF or nW).
 source [file join [file dirname [info script]] libread.tcl]
 
-# near --
-#   Numbers a and b agree (rel 1e-3 or abs 0.01).
-proc near {a b} { expr {abs($a - $b) <= max(0.01, 1e-3 * abs($b))} }
-# at --
-#   The position of x in an index (within rel 1e-6), or -1.
-proc at {index x} {
-    set k 0
-    foreach v $index {
-        if {abs($v - $x) <= 1e-6 * abs($x)} { return $k }
-        incr k
-    }
-    return -1
-}
-# subset_disagreements --
-#   Every value of the library sub that is not the value of the library full at the same
-#   index points: list of "cell pin what: got X, full Y" (or a missing cell, pin, arc or
-#   index point).
-proc subset_disagreements {sub full} {
-    set bad {}
-    dict for {cn c} [dict get $sub cells] {
-        if {![dict exists $full cells $cn]} { lappend bad "cell $cn: not in the full Liberty"; continue }
-        set fc [dict get $full cells $cn]
-        foreach k {area_um2 cell_leakage_nw} {
-            if {[dict exists $c $k] && ![near [dict get $c $k] [dict get $fc $k]]} {
-                lappend bad "$cn $k: got [dict get $c $k], full [dict get $fc $k]"
-            }
-        }
-        foreach l [dict get $c leakage] fl [dict get $fc leakage] {
-            if {[dict get $l when] ne [dict get $fl when] || ![near [dict get $l value_nw] [dict get $fl value_nw]]} {
-                lappend bad "$cn leakage [dict get $l when]: got [dict get $l value_nw], full [dict get $fl when] [dict get $fl value_nw]"
-            }
-        }
-        foreach p [dict get $c pins] {
-            set pn [dict get $p name]
-            set fp [libread::pin_of $fc $pn]
-            foreach k {capacitance_ff rise_capacitance_ff fall_capacitance_ff max_capacitance_ff} {
-                if {[dict exists $p $k] && ![near [dict get $p $k] [dict get $fp $k]]} {
-                    lappend bad "$cn $pn $k: got [dict get $p $k], full [dict get $fp $k]"
-                }
-            }
-            foreach t [dict get $p timing] {
-                set what "$cn $pn arc [dict get $t related_pin] [dict get $t timing_type]"
-                set ft {}
-                foreach x [dict get $fp timing] {
-                    if {[dict get $x related_pin] eq [dict get $t related_pin]
-                        && [dict get $x timing_type] eq [dict get $t timing_type]} { set ft $x }
-                }
-                if {$ft eq ""} { lappend bad "$what: not in the full Liberty"; continue }
-                foreach k {timing_sense} {
-                    if {[dict exists $t $k] && [dict get $t $k] ne [dict get $ft $k]} {
-                        lappend bad "$what $k: [dict get $t $k], full [dict get $ft $k]"
-                    }
-                }
-                set i2 [expr {[dict exists $t index_2_ff] ? "index_2_ff" : "index_2_ps"}]
-                foreach tab {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
-                    if {![dict exists $t $tab]} continue
-                    set two [dict exists $t $i2]
-                    foreach x [dict get $t index_1_ps] row [dict get $t $tab] {
-                        set i [at [dict get $ft index_1_ps] $x]
-                        if {$i < 0} { lappend bad "$what $tab: index_1 $x ps is no point of the full table"; continue }
-                        if {!$two} {
-                            set v [lindex [dict get $ft $tab] $i]
-                            if {![near $row $v]} { lappend bad "$what $tab at $x: got $row, full $v" }
-                            continue
-                        }
-                        foreach y [dict get $t $i2] v $row {
-                            set j [at [dict get $ft $i2] $y]
-                            if {$j < 0} { lappend bad "$what $tab: index_2 $y is no point of the full table"; continue }
-                            set fv [lindex [dict get $ft $tab] $i $j]
-                            if {![near $v $fv]} { lappend bad "$what $tab at $x, $y: got $v, full $fv" }
-                        }
-                    }
-                }
-            }
-        }
-    }
-    return $bad
-}
 set ::full_lib [file join $::usfx_root samples usfx_sky130_fd_sc_hd__tt_025C_1v80.lib]
 
 test samples-liberty-1 {the CI sample's Liberty holds a subset of the full Liberty's points, every value the full one's} -body {
@@ -462,20 +305,21 @@ test samples-models-2 {the full matrix's models against the coupled extremes (re
     set text [readfile [file join $::usfx_root samples report.txt]]
     set t [report_table $text \
         {driver topology length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file}]
+    set gate [dict get $J job gates path_delay_pct]
     set bad {}
     set worst [dict create]
     foreach r $t {
         lassign $r drv topo len edge view c sdf se sta te sp pe sf df
         set net "pin_${drv}_${len}um[expr {$topo eq "one_near" ? "" : "_$topo"}]"
-        if {$df ne "written" || abs($se) > 10 || abs($te) > 10} { lappend bad $r }
-        if {$sf eq "written" && abs($pe) > 10} { lappend bad $r }
+        if {$df ne "written" || abs($se) > $gate || abs($te) > $gate} { lappend bad $r }
+        if {$sf eq "written" && abs($pe) > $gate} { lappend bad $r }
         dict set worst $view $net [expr {max([expr {[dict exists $worst $view $net] ? [dict get $worst $view $net] : 0}], abs($pe))}]
         dict set file $view $net $sf
     }
     foreach view {max min} {
         dict for {net w} [dict get $worst $view] {
             if {[dict get $file $view $net] eq "written"} continue
-            if {$w <= 10 && ![regexp "left_out.spef_$view.$net: heldout" $text]} { lappend bad "$view $net left out at $w%" }
+            if {$w <= $gate && ![regexp "left_out.spef_$view.$net: heldout" $text]} { lappend bad "$view $net left out at $w%" }
         }
     }
     list [llength $t] $bad

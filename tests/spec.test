@@ -3,8 +3,10 @@
 # Every key of the spec is either compared here (table ::code below, filled from
 # usfx::config, usfx::kit and the SDC text) or named in ::elsewhere with the test file that
 # compares it. A new spec key, or a new figure in config that the spec lacks, fails the
-# suite until someone handles it. Numbers compare numerically and exactly (1.80 == 1.8,
-# 1.8000000001 != 1.8); words compare as strings.
+# suite until it is compared here or named in ::elsewhere. Numbers compare numerically and
+# exactly (1.80 == 1.8, 1.8000000001 != 1.8); words compare as strings. The spec-one tests
+# plant one differing key among agreeing ones (each key in turn, above and below) and
+# the comparison must name that key alone.
 # The sdc-* tests check lib/usfx/sdc.tcl, and that OpenSTA (sta on PATH) reads its text
 # on tests/cases/two_inst.v with tests/cases/lib_small.lib without a warning.
 source [file join [file dirname [info script]] common.tcl]
@@ -243,6 +245,74 @@ test spec-compare-4 {every comparison of the table catches a small change and an
     set missed
 } -result {}
 
+# shift --
+#   Purpose: a value changed a little on one side: the first word, a number times
+#            (1 + sign * 1e-9) (or sign * 1e-9 for 0), a word with "x" appended (sign 1)
+#            or its last letter dropped (sign -1; "x" for a one-letter word).
+#   Arguments: value (list of words), sign (1 or -1).
+proc shift {value sign} {
+    set w [lindex $value 0]
+    if {[string is double -strict $w]} {
+        set w [expr {$w == 0 ? $sign * 1e-9 : $w * (1 + $sign * 1e-9)}]
+    } elseif {$sign > 0} {
+        append w x
+    } else {
+        set w [expr {[string length $w] > 1 ? [string range $w 0 end-1] : "x"}]
+    }
+    return [lreplace $value 0 0 $w]
+}
+# code_spec --
+#   Purpose: a spec that says exactly what the code holds (the table ::code): every
+#            comparison agrees, so a planted change is the only difference.
+proc code_spec {} {
+    set out [dict create]
+    dict for {key wv} $::code { dict set out $key [lindex $wv 1] }
+    return $out
+}
+
+test spec-one-1 {one key of many: in each group, each key in turn changed above and below (the rest agreeing) fails, and the comparison names that key alone} -body {
+    set base [code_spec]
+    set bad {}
+    set n 0
+    dict for {name pats} $::groups {
+        foreach key [dict keys $base] {
+            set hit 0
+            foreach p $pats { if {[string match $p $key]} { set hit 1 } }
+            if {!$hit} continue
+            foreach sign {1 -1} {
+                incr n
+                with_spec [dict replace $base $key [shift [dict get $base $key] $sign]] {
+                    set lines [compare_keys $pats]
+                }
+                if {[llength $lines] != 1 || ![string match "$key: spec has *" [lindex $lines 0]]} {
+                    lappend bad "$name $key $sign: $lines"
+                }
+            }
+        }
+    }
+    with_spec $base { set clean [lmap {name pats} $::groups {compare_keys $pats}] }
+    list [expr {$n == 2 * [dict size $base]}] [lsort -unique $clean] $bad
+} -result {1 {{}} {}}
+
+test spec-one-2 {corner-RC pairs: one corner's RC corner changed (the others agreeing) fails naming that corner alone; the corners' RC pairs swapped fail naming both} -body {
+    set base [code_spec]
+    with_spec [dict replace $base corner.ss.rc nom] { set one [compare_keys {corner.*}] }
+    with_spec [dict replace $base corner.ss.rc [dict get $base corner.ff.rc] corner.ff.rc [dict get $base corner.ss.rc]] {
+        set two [compare_keys {corner.*}]
+    }
+    list $one $two
+} -result {{{corner.ss.rc: spec has {nom}, code has {max} (config corners ss rc)}} {{corner.ss.rc: spec has {min}, code has {max} (config corners ss rc)} {corner.ff.rc: spec has {max}, code has {min} (config corners ff rc)}}}
+
+test spec-garbled-1 {a garbled spec fails naming the key: a value that is not a number, inf, an empty value, a missing key; a missing spec file is an error naming it} -body {
+    set base [code_spec]
+    set out {}
+    foreach v {abc inf {}} {
+        with_spec [dict replace $base derate.late $v] { lappend out [compare_keys {derate.*}] }
+    }
+    with_spec [dict remove $base derate.late] { lappend out [compare_keys {derate.*}] }
+    lappend out [catch {read_text [file join $::usfx_shared spec no_such.spec]} msg] [string match {*no_such.spec*no such file*} $msg]
+} -result {{{derate.late: spec has {abc}, code has {1.00} (config derate late)}} {{derate.late: spec has {inf}, code has {1.00} (config derate late)}} {{derate.late: spec has {}, code has {1.00} (config derate late)}} {{spec has no key derate.late (config derate late)}} 1 1}
+
 # --- completeness ----------------------------------------------------------------------
 
 test spec-complete-1 {every spec key is compared here or in the named test file} -body {
@@ -429,6 +499,24 @@ test spec-sdctext-3 {a changed period, derate or max transition in the SDC text 
             [sdc_compare [regsub -line {^set_timing_derate -late.*\n} $::sdc_text {}]]
     }
 } -result {{} {{sdc.clock_period_ns: spec has {10.000}, code has {10.001} (SDC text)}} {{derate.early: spec has {1.000}, code has {0.999} (SDC text)}} {{limit.max_transition_ns: spec has {1.500}, code has {1.499} (SDC text)}} {{SDC text has no derate.late}}}
+
+test spec-one-3 {the SDC text: each of its figures in turn changed above and below in the spec (the rest agreeing) fails naming that key alone, and one missing from the text fails naming it} -body {
+    set base [dict get [sdc_parse $::sdc_text] spec]
+    set bad {}
+    dict for {key v} $base {
+        foreach sign {1 -1} {
+            with_spec [dict replace $base $key [shift $v $sign]] { set lines [sdc_compare $::sdc_text] }
+            if {[llength $lines] != 1 || ![string match "$key: spec has *(SDC text)" [lindex $lines 0]]} {
+                lappend bad "$key $sign: $lines"
+            }
+        }
+    }
+    with_spec $base {
+        set clean [sdc_compare $::sdc_text]
+        set gone [sdc_compare [regsub -line {^set_max_transition .*\n} $::sdc_text {}]]
+    }
+    list [lsort [dict keys $base]] $clean $bad $gone
+} -result {{derate.early derate.late limit.max_transition_ns sdc.clock_name sdc.clock_period_ns sdc.input_delay_ns sdc.output_delay_ns} {} {} {{SDC text has no limit.max_transition_ns}}}
 
 test spec-sdctext-4 {a line the parser does not know, or delays that differ, are errors} -body {
     list [catch {sdc_parse "create_clock -name vclk -period 10\nset_load 1 \[get_ports {q}\]\n"} m1] $m1 \

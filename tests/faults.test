@@ -444,8 +444,13 @@ test faults-judge-1 {a verdict on planted items: caught only when every item it 
     set out
 } -result {all_good {caught 2 0 0 0 2 1} one_missed {missed 1 1 0 0 2 1} one_leaked {missed 2 0 1 0 1 0} base_bad {missed 2 0 0 1 2 0} no_control {missed 2 0 0 0 0 1} 1 {fault planted: its items are not the unpatched copy's}}
 
-test faults-tol-1 {the replay's tolerance, 1% or 1 ps, just past it on each side fails and just inside passes, in % (at 400 ps) and in ps (at 50 ps)} -body {
-    lmap {job sim} {404.04 400 395.96 400 403.96 400 396.04 400 51.01 50 48.99 50 50.99 50 49.01 50} {::indep::agree $job $sim}
+test faults-tol-1 {the replay's tolerance (tol_pct or tol_ps, the larger; tests/tolerance.test holds it at every edge): just past it on each side fails and just inside passes, in % (where tol_pct of the value is 4 x tol_ps) and in ps (a quarter)} -body {
+    set out {}
+    foreach sim [list [expr {400.0 * $::indep::tol_ps / $::indep::tol_pct}] [expr {25.0 * $::indep::tol_ps / $::indep::tol_pct}]] {
+        set tol [expr {max($::indep::tol_pct / 100.0 * $sim, $::indep::tol_ps)}]
+        foreach f {1.001 -1.001 0.999 -0.999} { lappend out [::indep::agree [expr {$sim + $f * $tol}] $sim] }
+    }
+    set out
 } -result {0 0 1 1 0 0 1 1}
 
 # A planted OpenSTA log of a models run: every net's receiver pin with the arrivals that

@@ -22,8 +22,10 @@
 # max_capacitance, the receiver-pin transition at L_tr against max_transition and at the
 # sample lengths below it.
 #
-# Tolerance: 1% or 1 ps, whichever is larger (the job's sdf/path gates are 10%, its
-# held-out gate 5% or 2 ps). The two paths model the same circuit with the same models,
+# Tolerance: 1% of the independent value or 1 ps, whichever is larger (::indep::agree;
+# the job's sdf/path gates are 10%, its held-out gate 5% or 2 ps). tests/tolerance.test
+# holds this and the other verdicts here just past and just inside each side and term,
+# on garbled values and with one item of many. The two paths model the same circuit with the same models,
 # so the only differences are the time step (10 ps against 2 ps), the linear
 # interpolation of crossings between time points, and the rounding of the written files
 # (0.01 ps in the CSVs, 0.001 ps in the SDF, 6 decimals of fF in the SPEF). Measured on
@@ -108,19 +110,19 @@ test indep-coupled-1 {delay_coupled_ps of each driver's setup, hold, held-out an
 } -result {1 {}}
 
 test indep-folded-1 {delay_sf0_ps, delay_sf3_ps and delay_fit_ps of each driver's chosen rows (victim alone, factor folded to ground)} -constraints indep -body {
-    set bad {}
+    set items {}
     dict for {drv byname} [::indep::picks] {
         dict for {name r} $byname {
             if {$name eq "noise"} continue
             dict with r {}
             set cols [expr {$name eq "held" ? [list delay_fit_ps $sf_fit] : [list delay_sf0_ps 0 delay_sf3_ps 3 delay_fit_ps $sf_fit]}]
             foreach {col sf} $cols {
-                lappend bad [::indep::check "[::indep::short $drv] $name $col" [dict get $r $col] \
+                lappend items [list "[::indep::short $drv] $name $col" [dict get $r $col] \
                     [::indep::foldsim $drv $length_um $victim_slew_ps $edge $sf]]
             }
         }
     }
-    ::indep::bad $bad
+    ::indep::checks $items
 } -result {}
 
 test indep-folded-2 {folded victims cross 50% once (first crossing = last)} -constraints indep -body {
@@ -214,13 +216,14 @@ test indep-spef-1 {the SPEF node caps of every net carry its fitted factor: max 
 
 test indep-spef-2 {every net's SPEF RC, simulated with the extracted driver and receiver, gives the row's delay_fit_ps} -constraints indep -body {
     set bad {}
+    set items {}
     foreach s [::indep::spef_cases] {
         dict with s {}
         if {$row eq ""} { lappend bad "$view $tag: no row"; continue }
-        lappend bad [::indep::check "$view $tag SPEF against delay_fit_ps ($edge, sf_fit [dict get $row sf_fit])" \
+        lappend items [list "$view $tag SPEF against delay_fit_ps ($edge, sf_fit [dict get $row sf_fit])" \
             [dict get $row delay_fit_ps] [::indep::sim spef.$view.$tag dfirst]]
     }
-    ::indep::bad $bad
+    concat $bad [::indep::checks $items]
 } -result {}
 
 # ------------------------------------------------- the switch-factor table, played back
@@ -258,15 +261,15 @@ test indep-table-1 {switch_factors.csv: one row per net, edge and view; its fact
 } -result {1 {}}
 
 test indep-table-2 {every switch-factor row played back: delay_folded_ps (its factor, the floor for below_floor) and delay_coupled_ps (setup last crossing, hold first) at its worst point} -constraints indep -body {
-    set bad {}
+    set items {}
     foreach t [::indep::table] {
         dict with t {}
         set what "[::indep::short $driver] $edge $view"
-        lappend bad [::indep::check "$what delay_folded_ps" $delay_folded_ps \
+        lappend items [list "$what delay_folded_ps" $delay_folded_ps \
             [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge [::indep::tfactor $t]]]
-        lappend bad [::indep::check "$what delay_coupled_ps" $delay_coupled_ps [::indep::rowsim [::indep::tpoint $t]]]
+        lappend items [list "$what delay_coupled_ps" $delay_coupled_ps [::indep::rowsim [::indep::tpoint $t]]]
     }
-    ::indep::bad $bad
+    ::indep::checks $items
 } -result {}
 
 test indep-table-3 {every switch-factor row's err_folded_pct equals (F-C)/C of the runs here within err_tol_pp} -constraints indep -body {

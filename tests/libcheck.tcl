@@ -1673,6 +1673,29 @@ proc disagreements {t types} {
     }
     return $bad
 }
+# type_bad --
+#   Purpose: the failing comparisons of one entry type on a target, in words "cell C,
+#            ENTRY: what" (seq: the setup_falling and hold_falling entries; mpw: the
+#            min_pulse_width ones, both of compare_seq).
+#   Arguments: t (a target, prepared), ty (delay maxcap cap leak seq mpw pg), checks (the
+#              comparisons that hold it: delay maxcap cap leak seq struct), vmap (1: the
+#              library's voltage_map too).
+#   Result: the lines; a target with no comparison of the type is one line saying so
+#           (nothing checked is never a pass).
+proc type_bad {t ty checks {vmap 0}} {
+    set recs [comparisons $t $checks]
+    if {$vmap} { lappend recs {*}[compare_voltage_map $t] }
+    if {$ty in {seq mpw}} {
+        set pat [expr {$ty eq "mpw" ? "* min_pulse_width" : "* *_falling"}]
+        set recs [lmap r $recs {expr {[string match $pat [lindex $r 1]] ? $r : [continue]}}]
+    }
+    if {![llength $recs]} { return [list "no $ty comparison on target [dict get $t label]"] }
+    lmap r $recs {
+        lassign $r cell entry ok words
+        if {$ok} continue
+        string cat "$cell, $entry: $words"
+    }
+}
 # The {cell entry} pairs that disagree, sorted and unique.
 proc bad_entries {t types} {
     set out {}

@@ -309,14 +309,7 @@ proc extracted_prepared {} {
 foreach {ty checks} {delay delay maxcap maxcap cap cap leak leak seq seq mpw seq pg {struct}} {
     test libcheck-job-$ty "the CI job's Liberty agrees with the runs on its extracted netlists: $ty" -constraints sim -body {
         extracted_prepared
-        set bad [disagreements $::job_t $checks]
-        if {$ty eq "pg"} {
-            foreach r [compare_voltage_map $::job_t] { if {![lindex $r 2]} { lappend bad [lindex $r 3] } }
-        }
-        if {$ty in {seq mpw}} {
-            set bad [lsearch -all -inline -glob $bad [expr {$ty eq "mpw" ? "*min_pulse_width*" : "*_falling*"}]]
-        }
-        set bad
+        type_bad $::job_t $ty $checks [expr {$ty eq "pg"}]
     } -result {}
 }
 test libcheck-job-complete {the CI job's Liberty is complete: every cell, arc, constraint, pin capacitance, max_capacitance and leakage} -constraints sim -body {
@@ -336,11 +329,7 @@ test libcheck-job-mutants {every mutation of the CI job's Liberty is reported on
 foreach {ty checks} {delay delay seq seq mpw seq maxcap maxcap cap cap leak leak pg struct} {
     test libcheck-sample-$ty "the committed full Liberty agrees at points the CI Liberty does not hold: $ty" -constraints sim -body {
         extracted_prepared
-        set bad [disagreements $::sample_t $checks]
-        if {$ty in {seq mpw}} {
-            set bad [lsearch -all -inline -glob $bad [expr {$ty eq "mpw" ? "*min_pulse_width*" : "*_falling*"}]]
-        }
-        set bad
+        type_bad $::sample_t $ty $checks
     } -result {}
 }
 

@@ -422,6 +422,18 @@ test tolerance-lib-7 {one of many: on a synthetic target of two cells (three arc
     set out
 } -result {{} {} {fail pass fail pass} {fail pass fail pass} {fail pass fail pass} {fail pass fail pass} {fail pass fail pass}}
 
+test tolerance-lib-8 {an empty check is never a pass: a target with no cells, or no comparison of an entry type, is one line naming the type and target; one failing value among many is the one line of its type} -body {
+    set clean [one_lib]
+    plant [dict merge [target one $clean plain $::one_cells] [dict create types {delay cap leak}]]
+    lassign [checked_point $clean lpflow_clkinvkapwr_1 Y A] i j
+    set path [list arc Y A rise_transition $i $j]
+    set lib [moved $clean lpflow_clkinvkapwr_1 $path [expr {2.0 * [value_at $clean lpflow_clkinvkapwr_1 $path]}]]
+    set t [dict merge [target one $lib plain $::one_cells] [dict create points_from $clean types {delay cap leak}]]
+    set f [type_bad $t delay delay]
+    list [type_bad [target none $clean plain {}] delay delay] [type_bad $t seq seq] [type_bad $t cap cap] \
+        [llength $f] [string match "lpflow_clkinvkapwr_1, A->Y combinational: rise_transition at *" [lindex $f 0]]
+} -result {{{no delay comparison on target none}} {{no seq comparison on target one}} {} 1 1}
+
 # ================================================== the samples comparison (samplecmp.tcl)
 
 test tolerance-samples-1 {the samples tolerance (sample_rel of the committed value or sample_abs; glitch peaks sample_glitch_abs): just past above and below fails, just inside passes, for each term} -body {

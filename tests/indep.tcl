@@ -21,6 +21,9 @@ namespace eval ::indep {
     variable step_ps 2
     variable tol_pct 1.0
     variable tol_ps 1.0
+    # A replayed victim has settled when its last value is within this fraction of VDD of
+    # its rail.
+    variable settle_frac 0.05
     variable wire_tol_pct 2.0
     variable wire_tol_ps 0.05
     # err_folded_pct of the switch-factor table against (F-C)/C of the runs here
@@ -703,7 +706,9 @@ proc ::indep::pu {} {
 # ------------------------------------------------------------------- running
 
 # Log of one deck -> dict ID -> dict dfirst dlast ddrv (ps) vend (V) [tslew (ps)]. A point
-# that did not finish, printed an error or a failed meas, or has not settled is an error.
+# that did not finish, printed an error or a failed meas (or one that is not a finite
+# number), or has not settled (its victim's last value more than settle_frac of VDD from
+# its rail) is an error naming the deck and the point.
 proc ::indep::parse {log deck ids points} {
     set sec [dict create]
     set cur ""
@@ -728,13 +733,13 @@ proc ::indep::parse {log deck ids points} {
         if {[dict get $points $id kind] eq "net"} { lappend keys tslew }
         foreach k $keys {
             set hit [lsearch -inline -regexp $lines "^$k\\s+="]
-            if {![regexp {=\s*(\S+)} $hit -> v] || ![string is double -strict $v]} {
+            if {![regexp {=\s*(\S+)} $hit -> v] || [catch {::indep::number $k $v}]} {
                 error "$deck: point $id: no meas $k"
             }
             dict set m $k [expr {$k eq "vend" ? $v : $v * 1e12}]
         }
         set rail [expr {[dict get $points $id edge] eq "rise" ? $::indep::vdd_v : 0.0}]
-        if {abs([dict get $m vend] - $rail) > 0.05 * $::indep::vdd_v} {
+        if {abs([dict get $m vend] - $rail) > $::indep::settle_frac * $::indep::vdd_v} {
             error "$deck: point $id: victim ends at [dict get $m vend] V, not settled"
         }
         dict set out $id $m

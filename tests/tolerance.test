@@ -140,6 +140,30 @@ test tolerance-indep-7 {one of many for the absolute tolerances: one net's err_f
     set out
 } -result {1 1 1 1}
 
+# A replay deck's log of one point (::indep::parse reads it): the meas lines given.
+proc indep_log {id lines} { string cat "INDEP_BEGIN $id\n" [join $lines \n] "\nINDEP_END $id\n" }
+test tolerance-indep-8 {the replay's log reader: a victim that ends just past settle_frac of VDD from its rail (above or below) is an error naming the deck and point, just inside is read; a log without a meas, with a meas of inf or nan, or a point that did not finish is an error naming it} -body {
+    set vdd $::indep::vdd_v
+    set tol [expr {$::indep::settle_frac * $vdd}]
+    set out {}
+    foreach {edge rail} [list rise $vdd fall 0.0] {
+        lappend out $edge [lmap v [edge_values $rail $tol] {
+            set log [indep_log p1 [list "dfirst = 1e-10" "dlast = 1.1e-10" "ddrv = 5e-11" "vend = $v"]]
+            expr {[catch {::indep::parse $log deckA {p1} [dict create p1 [dict create kind pair edge $edge]]} m]
+                ? [string match "deckA: point p1: victim ends at * V, not settled" $m] ? "error" : $m : "read"}
+        }]
+    }
+    set pts [dict create p1 [dict create kind net edge rise]]
+    set full [list "dfirst = 1e-10" "dlast = 1.1e-10" "ddrv = 5e-11" "vend = 1.8" "tslew = 2e-10"]
+    foreach {name log} [list notslew [indep_log p1 [lrange $full 0 3]] infdlast [indep_log p1 [lreplace $full 1 1 "dlast = inf"]] \
+            nanddrv [indep_log p1 [lreplace $full 2 2 "ddrv = nan"]] unfinished [string map {"INDEP_END p1" ""} [indep_log p1 $full]] \
+            failed [indep_log p1 [concat $full [list "Error: measure dlast failed"]]]] {
+        catch {::indep::parse $log deckB {p1} $pts} m
+        lappend out $name $m
+    }
+    set out
+} -result {rise {error read error read} fall {error read error read} notslew {deckB: point p1: no meas tslew} infdlast {deckB: point p1: no meas dlast} nanddrv {deckB: point p1: no meas ddrv} unfinished {deckB: point p1 did not finish} failed {deckB: point p1: ngspice said "Error: measure dlast failed"}}
+
 # ================================================================ libcheck (libcheck.tcl)
 
 # The tolerances of libcheck's numeric comparisons: name, tol_pct, tol_abs (0: relative

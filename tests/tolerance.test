@@ -164,6 +164,11 @@ test tolerance-indep-8 {the replay's log reader: a victim that ends just past se
     set out
 } -result {rise {error read error read} fall {error read error read} notslew {deckB: point p1: no meas tslew} infdlast {deckB: point p1: no meas dlast} nanddrv {deckB: point p1: no meas ddrv} unfinished {deckB: point p1 did not finish} failed {deckB: point p1: ngspice said "Error: measure dlast failed"}}
 
+test tolerance-indep-9 {a missing file the replay reads is an error naming it} -body {
+    set p [file join $::scratch no_such_points.csv]
+    list [catch {::indep::csv $p} m] [string match "*no_such_points.csv*no such file*" $m]
+} -result {1 1}
+
 # ================================================================ libcheck (libcheck.tcl)
 
 # The tolerances of libcheck's numeric comparisons: name, tol_pct, tol_abs (0: relative

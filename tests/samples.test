@@ -9,6 +9,9 @@
 #    a row of samples/points.csv (same driver, length, slews, offset, direction, edge),
 #    with the same coupled and folded delays, exact factor and noise class. (The fitted
 #    factors differ: the sample fits one slew pair, the matrix four.)
+# The comparison's procs and its tolerance (1e-3 or 0.01) are in tests/samplecmp.tcl;
+# tests/tolerance.test holds them just past and just inside each side and term, on
+# garbled input and with one point, row or cell of many.
 source [file join [file dirname [info script]] common.tcl]
 
 source [file join [file dirname [info script]] samplecmp.tcl]

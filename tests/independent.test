@@ -22,8 +22,10 @@
 # max_capacitance, the receiver-pin transition at L_tr against max_transition and at the
 # sample lengths below it.
 #
-# Tolerance: 1% or 1 ps, whichever is larger (the job's sdf/path gates are 10%, its
-# held-out gate 5% or 2 ps). The two paths model the same circuit with the same models,
+# Tolerance: 1% of the independent value or 1 ps, whichever is larger (::indep::agree;
+# the job's sdf/path gates are 10%, its held-out gate 5% or 2 ps). tests/tolerance.test
+# holds this and the other verdicts here just past and just inside each side and term,
+# on garbled values and with one item of many. The two paths model the same circuit with the same models,
 # so the only differences are the time step (10 ps against 2 ps), the linear
 # interpolation of crossings between time points, and the rounding of the written files
 # (0.01 ps in the CSVs, 0.001 ps in the SDF, 6 decimals of fF in the SPEF). Measured on
@@ -108,19 +110,19 @@ test indep-coupled-1 {delay_coupled_ps of each driver's setup, hold, held-out an
 } -result {1 {}}
 
 test indep-folded-1 {delay_sf0_ps, delay_sf3_ps and delay_fit_ps of each driver's chosen rows (victim alone, factor folded to ground)} -constraints indep -body {
-    set bad {}
+    set items {}
     dict for {drv byname} [::indep::picks] {
         dict for {name r} $byname {
             if {$name eq "noise"} continue
             dict with r {}
             set cols [expr {$name eq "held" ? [list delay_fit_ps $sf_fit] : [list delay_sf0_ps 0 delay_sf3_ps 3 delay_fit_ps $sf_fit]}]
             foreach {col sf} $cols {
-                lappend bad [::indep::check "[::indep::short $drv] $name $col" [dict get $r $col] \
+                lappend items [list "[::indep::short $drv] $name $col" [dict get $r $col] \
                     [::indep::foldsim $drv $length_um $victim_slew_ps $edge $sf]]
             }
         }
     }
-    ::indep::bad $bad
+    ::indep::checks $items
 } -result {}
 
 test indep-folded-2 {folded victims cross 50% once (first crossing = last)} -constraints indep -body {
@@ -214,13 +216,14 @@ test indep-spef-1 {the SPEF node caps of every net carry its fitted factor: max 
 
 test indep-spef-2 {every net's SPEF RC, simulated with the extracted driver and receiver, gives the row's delay_fit_ps} -constraints indep -body {
     set bad {}
+    set items {}
     foreach s [::indep::spef_cases] {
         dict with s {}
         if {$row eq ""} { lappend bad "$view $tag: no row"; continue }
-        lappend bad [::indep::check "$view $tag SPEF against delay_fit_ps ($edge, sf_fit [dict get $row sf_fit])" \
+        lappend items [list "$view $tag SPEF against delay_fit_ps ($edge, sf_fit [dict get $row sf_fit])" \
             [dict get $row delay_fit_ps] [::indep::sim spef.$view.$tag dfirst]]
     }
-    ::indep::bad $bad
+    concat $bad [::indep::checks $items]
 } -result {}
 
 # ------------------------------------------------- the switch-factor table, played back
@@ -258,15 +261,15 @@ test indep-table-1 {switch_factors.csv: one row per net, edge and view; its fact
 } -result {1 {}}
 
 test indep-table-2 {every switch-factor row played back: delay_folded_ps (its factor, the floor for below_floor) and delay_coupled_ps (setup last crossing, hold first) at its worst point} -constraints indep -body {
-    set bad {}
+    set items {}
     foreach t [::indep::table] {
         dict with t {}
         set what "[::indep::short $driver] $edge $view"
-        lappend bad [::indep::check "$what delay_folded_ps" $delay_folded_ps \
+        lappend items [list "$what delay_folded_ps" $delay_folded_ps \
             [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge [::indep::tfactor $t]]]
-        lappend bad [::indep::check "$what delay_coupled_ps" $delay_coupled_ps [::indep::rowsim [::indep::tpoint $t]]]
+        lappend items [list "$what delay_coupled_ps" $delay_coupled_ps [::indep::rowsim [::indep::tpoint $t]]]
     }
-    ::indep::bad $bad
+    ::indep::checks $items
 } -result {}
 
 test indep-table-3 {every switch-factor row's err_folded_pct equals (F-C)/C of the runs here within err_tol_pp} -constraints indep -body {
@@ -276,11 +279,10 @@ test indep-table-3 {every switch-factor row's err_folded_pct equals (F-C)/C of t
         set f [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge [::indep::tfactor $t]]
         set c [::indep::rowsim [::indep::tpoint $t]]
         set e [expr {100.0 * ($f - $c) / $c}]
-        if {abs($err_folded_pct - $e) > $::indep::err_tol_pp} {
-            lappend bad [format "%s %s %s: err_folded_pct %.2f, here %.2f" [::indep::short $driver] $edge $view $err_folded_pct $e]
-        }
+        lappend bad [::indep::check_abs "[::indep::short $driver] $edge $view err_folded_pct" $err_folded_pct $e \
+            $::indep::err_tol_pp pp]
     }
-    set bad
+    ::indep::bad $bad
 } -result {}
 
 # A below_floor row is confirmed when the coupled delay lies below the floor's fold by more
@@ -309,10 +311,9 @@ test indep-table-4 {below_floor rows: the coupled delay is below the floor's fol
         incr count
         set f [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge $floor]
         set c [::indep::rowsim [::indep::tpoint $t]]
-        if {!($c < $f)} {
-            lappend bad [format "%s %s %s: coupled %.2f ps, floor fold %.2f ps" [::indep::short $driver] $edge $view $c $f]
-        } elseif {!($c < $f - max($::indep::tol_pct / 100.0 * $f, $::indep::tol_ps))} {
-            lappend unconfirmed below_floor.$driver.$edge.$view
+        switch -- [::indep::floor_gap $c $f] {
+            above { lappend bad [format "%s %s %s: coupled %.2f ps, floor fold %.2f ps" [::indep::short $driver] $edge $view $c $f] }
+            within { lappend unconfirmed below_floor.$driver.$edge.$view }
         }
     }
     list [expr {$count > 0}] $bad [expr {[lsort $unconfirmed] eq [gaps_below_floor]}] [lsort $unconfirmed]
@@ -331,12 +332,11 @@ test indep-limits-1 {L_cap of every driver: its load at the rule's factor plus t
         lassign [::indep::subckt [dict get [::job] cells $drv netlist]] sub
         set maxcap [dict get $lib $sub X max_capacitance_ff]
         set load [expr {[dict get $l lcap_um] * ([dict get $pu cg_ff_per_um] + $f * [dict get $pu cc_ff_per_um]) + $pin}]
-        if {abs($load - $maxcap) > $::indep::cap_tol_ff} {
-            lappend bad [format "%s: load %.5f fF at L_cap %.3f um, max_capacitance %.5f fF" $drv $load [dict get $l lcap_um] $maxcap]
-        }
+        lappend bad [::indep::check_abs [format "%s: load at L_cap %.3f um against max_capacitance" $drv [dict get $l lcap_um]] \
+            $load $maxcap $::indep::cap_tol_ff fF]
         if {[dict get $l factor] != $f} { lappend bad "$drv: factor [dict get $l factor]" }
     }
-    set bad
+    ::indep::bad $bad
 } -result {}
 
 test indep-limits-2 {L_tr of every driver limited by max_transition: the slower edge's receiver-pin transition there is max_transition within 1%; L_tr is below L_cap} -constraints indep -body {
@@ -532,7 +532,7 @@ test indep-mutation-8 {the table's factor replaced by 2 (the habit) fails on eve
         set f2 [::indep::foldsim $driver $length_um $worst_victim_slew_ps $edge 2]
         set c [::indep::rowsim [::indep::tpoint $t]]
         if {[::indep::agree $delay_folded_ps $f2]
-            && abs($err_folded_pct - 100.0 * ($f2 - $c) / $c) <= $::indep::err_tol_pp} {
+            && [::indep::check_abs err $err_folded_pct [expr {100.0 * ($f2 - $c) / $c}] $::indep::err_tol_pp pp] eq ""} {
             lappend pass "$driver $edge"
         }
     }
@@ -569,7 +569,9 @@ test indep-mutation-10 {the length rule: L_tr halved, and max_capacitance double
         lassign [::indep::subckt [dict get [::job] cells $drv netlist]] sub
         set load [expr {[dict get $l lcap_um] * ([dict get $pu cg_ff_per_um] + $f * [dict get $pu cc_ff_per_um]) + $pin}]
         foreach m {2.0 0.5} {
-            if {abs($load - $m * [dict get $lib $sub X max_capacitance_ff]) <= $::indep::cap_tol_ff} { lappend pass "$drv max_capacitance x$m" }
+            if {[::indep::check_abs cap $load [expr {$m * [dict get $lib $sub X max_capacitance_ff]}] $::indep::cap_tol_ff fF] eq ""} {
+                lappend pass "$drv max_capacitance x$m"
+            }
         }
     }
     set pass

@@ -1,5 +1,6 @@
 # measure.test -- crossings, thresholds, slew, delay, the (possibly non-monotonic) victim
-# edge, settling and charge, on small hand-made waveforms (ps, V, A).
+# edge, settling and charge, on small synthetic waveforms (ps, V, A); the full-ramp rule
+# (usfx::measure::full_ramp_per_ps) and every deck held to it at a slew derate other than 1.
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::measure
 
@@ -215,5 +216,95 @@ test measure-charge-2 {uneven steps and a sign change} -body {
 test measure-charge-3 {1 A over 1 ps is 1000 fC} -body {
     usfx::measure::charge {0 1} {1 1}
 } -match approx -result 1000.0
+
+# ---------------------------------------------------------------- the full-ramp rule
+
+# The thresholds at a slew derate of 0.5 (a Liberty transition is half the 20-80% time, so
+# the full edge is 2 * 100/60 ps per ps of transition), with the fall edge's thresholds
+# other than the rise edge's (10-90%: 2 * 100/80).
+set ::m_th_half [dict merge $::m_th {slew_derate 0.5 slew_lower_pct_fall 10.0 slew_upper_pct_fall 90.0}]
+
+test measure-fullramp-1 {the rule: 100 / (upper - lower) / derate per ps of transition, each edge its own thresholds; full_ramp_ps is the slew times it} -body {
+    list [usfx::measure::full_ramp_per_ps $::m_th] [usfx::measure::full_ramp_per_ps $::m_th_half] \
+        [usfx::measure::full_ramp_per_ps $::m_th_half fall] \
+        [usfx::measure::full_ramp_ps $::m_th_half 60] [usfx::measure::full_ramp_ps $::m_th_half 60 fall] \
+        [usfx::measure::full_ramp_ps $::m_th 60]
+} -match approx -result {1.6666666667 3.3333333333 2.5 200.0 150.0 100.0}
+
+test measure-fullramp-2 {thresholds that make no edge are refused, never a default: a missing, non-numeric or infinite threshold, lower at upper, a derate of 0 or missing, an unknown edge, a slew of 0 or inf} -body {
+    lmap th [list [dict remove $::m_th slew_derate] [dict remove $::m_th slew_upper_pct_rise] \
+                 [dict replace $::m_th slew_lower_pct_rise x] [dict replace $::m_th slew_upper_pct_rise inf] \
+                 [dict replace $::m_th slew_lower_pct_rise 80.0] [dict replace $::m_th slew_derate 0.0] \
+                 [dict replace $::m_th slew_derate {}]] {
+        lindex [meas_error { usfx::measure::full_ramp_per_ps $th }] 0
+    } 
+} -result {{USFX ARGS} {USFX ARGS} {USFX ARGS} {USFX ARGS} {USFX ARGS} {USFX ARGS} {USFX ARGS}}
+
+test measure-fullramp-3 {a bad edge or slew is refused with its word} -body {
+    list [meas_error { usfx::measure::full_ramp_per_ps $::m_th up }] \
+        [lindex [meas_error { usfx::measure::full_ramp_ps $::m_th 0 }] 0] \
+        [lindex [meas_error { usfx::measure::full_ramp_ps $::m_th inf }] 0] \
+        [lindex [meas_error { usfx::measure::full_ramp_ps $::m_th {} }] 0]
+} -result {{{USFX ARGS} {full ramp: edge: "up" is not one of rise, fall}} {USFX ARGS} {USFX ARGS} {USFX ARGS}}
+
+package require usfx::charlib
+package require usfx::seqchar
+package require usfx::study
+package require usfx::ramp
+source [file join $::usfx_root tests cases net_context.tcl]
+
+test measure-fullramp-decks-1 {at a slew derate of 0.5 the cell deck's ramps follow the rule: FULL_RISE and FULL_FALL (each edge its thresholds) and every point's ramp (arc, capacitance and max_capacitance points)} -body {
+    set v [usfx::charlib::deck_values [dict create models_file M corner tt netlist N \
+        subckt lib__c cell c ports {A SLEEP VGND VNB VPB VPWR X} outputs X vdd_v 1.8 \
+        temp_c 25 thresholds $::m_th_half]]
+    set pts [usfx::charlib::points c {A SLEEP} \
+        {{related_pin A pin X side {SLEEP 0} index_1_ps {20 100} index_2_ff {5 80}}} \
+        {SLEEP {A 1}} 1.8 $::m_th_half 100 2 1500]
+    set bad {}
+    foreach p $pts {
+        lassign [dict get $p ramp_ps] t0 t1
+        set want [usfx::measure::full_ramp_ps $::m_th_half [dict get $p slew_ps] [dict get $p in_edge]]
+        if {abs(($t1 - $t0) - $want) > 1e-9 * $want} { lappend bad [list [dict get $p pt] [expr {$t1 - $t0}] $want] }
+    }
+    list [expr {[dict get $v FULL_RISE] == [usfx::measure::full_ramp_per_ps $::m_th_half rise]}] \
+        [expr {[dict get $v FULL_FALL] == [usfx::measure::full_ramp_per_ps $::m_th_half fall]}] \
+        [format %.6f [dict get $v FULL_RISE]] [format %.6f [dict get $v FULL_FALL]] \
+        [llength $pts] [lsort -unique [lmap p $pts {dict get $p in_edge}]] $bad
+} -result {1 1 3.333333 2.500000 44 {fall rise} {}}
+
+test measure-fullramp-decks-2 {at a slew derate of 0.5 the latch deck's ramps (seqchar, through charlib's deck values) follow the rule on both edges} -body {
+    lassign [usfx::seqchar::deck_values [dict create models_file M corner tt netlist N \
+        subckt lib__l cell lpflow_inputisolatch_1 ports {D SLEEP_B VGND VNB VPB VPWR Q} \
+        outputs Q vdd_v 1.8 temp_c 25 thresholds $::m_th_half] SLEEP_B D] values full
+    list [expr {[usfx::seqchar::ramp_ps 300 rise $full] == [usfx::measure::full_ramp_ps $::m_th_half 300 rise]}] \
+        [expr {abs([usfx::seqchar::ramp_ps 300 fall $full] - [usfx::measure::full_ramp_ps $::m_th_half 300 fall]) < 1e-9}] \
+        [format %.3f [usfx::seqchar::ramp_ps 300 rise $full]] [format %.3f [usfx::seqchar::ramp_ps 300 fall $full]]
+} -result {1 1 1000.000 750.000}
+
+test measure-fullramp-decks-3 {at a slew derate of 0.5 the net deck's ramps (SLEW_FULL_FACTOR), the offsets' step (a quarter of the victim's 0-50% time) and the ramp theory's T_R follow the rule} -body {
+    set th [dict replace $::net_thresholds slew_derate 0.5]
+    set ctx [usfx::study::context -kit {models_file models/sky130.lib.spice} -job [usfx::config::job] \
+        -driver lpflow_isobufsrc_1 -thresholds $th -perunit $::net_perunit -cells $::net_cells \
+        -settle_ps_per_ff 40]
+    set f [dict get $ctx values SLEW_FULL_FACTOR]
+    # Victim 240 ps at the receiver pin: full edge 800 ps, T_R2 400 ps, step 100 ps.
+    set offs [usfx::study::offsets $ctx {far_slew_ps 240 far_t50_ps 300} {agg_slew_ps 60 agg_t50_ps 100} opposite 3]
+    set r [usfx::ramp::regions -victim_slew_ps 240 -aggressor_slew_ps 60 -offset_ps 0 \
+        -direction opposite -slew_lower_pct 20 -slew_upper_pct 80 -slew_derate 0.5]
+    list [expr {$f == [usfx::measure::full_ramp_per_ps $th]}] [format %.6f $f] \
+        [format %.1f [expr {[lindex $offs 1] - [lindex $offs 0]}]] \
+        [expr {abs(2.0 * [dict get $r tr2_ps] - [usfx::measure::full_ramp_ps $th 240]) < 1e-9}] \
+        [format %.1f [dict get $r tr1_ps]] \
+        [format %.1f [usfx::ramp::worst_offset_ps -victim_slew_ps 240 -aggressor_slew_ps 60 \
+            -slew_lower_pct 20 -slew_upper_pct 80 -slew_derate 0.5]]
+} -result {1 3.333333 100.0 1 100.0 -100.0}
+
+test measure-fullramp-decks-4 {the ramp theory refuses a derate that makes no edge, and takes 1 where none is given} -body {
+    set k {-victim_slew_ps 240 -aggressor_slew_ps 60 -slew_lower_pct 20 -slew_upper_pct 80}
+    list [meas_error { usfx::ramp::worst_offset_ps {*}$k -slew_derate 0 }] \
+        [meas_error { usfx::ramp::worst_offset_ps {*}$k -slew_derate x }] \
+        [format %.1f [usfx::ramp::worst_offset_ps {*}$k]] \
+        [format %.1f [usfx::ramp::worst_offset_ps {*}$k -slew_derate 1.0]]
+} -result {{{USFX ARGS} {ramp::worst_offset_ps: -slew_derate: 0 is not above 0}} {{USFX ARGS} {ramp::worst_offset_ps: -slew_derate: not a number: "x"}} -50.0 -50.0}
 
 cleanupTests

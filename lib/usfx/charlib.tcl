@@ -227,6 +227,20 @@ proc ::usfx::charlib::node {pin} { return "pin_[string tolower $pin]" }
 #   Purpose: deck node whose voltage is the current into an input pin (1 V = 1 A). Pure.
 proc ::usfx::charlib::cur_node {pin} { return "cur_[string tolower $pin]" }
 
+# usfx::charlib::full_per_ps --
+#   Purpose: the full 0-100% ramp of an input edge per ps of its Liberty transition, for
+#            a cell's decks: usfx::measure::full_ramp_per_ps (the one rule, with the slew
+#            derate), its error naming the cell. Pure.
+#   Arguments: cell (for messages), thresholds, edge (rise|fall).
+#   Result: ps per ps; {USFX ARGS} naming the cell for thresholds that make no edge.
+proc ::usfx::charlib::full_per_ps {cell thresholds edge} {
+    try {
+        return [::usfx::measure::full_ramp_per_ps $thresholds $edge]
+    } trap {USFX ARGS} {msg} {
+        ::usfx::fail ARGS "charlib: cell $cell: $msg"
+    }
+}
+
 # usfx::charlib::deck_values --
 #   Purpose: the placeholder values of decks/cell.sp.tpl for one cell (all but CONTROL).
 #            Pure.
@@ -237,14 +251,9 @@ proc ::usfx::charlib::deck_values {d} {
     variable t0_ps
     dict with d {}
     set r [::usfx::charlib::roles $cell $ports $outputs]
-    set derate [dict get $thresholds slew_derate]
     foreach edge {rise fall} {
-        set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
-        if {$span <= 0} {
-            ::usfx::fail ARGS "charlib: cell $cell: slew thresholds for $edge are not increasing"
-        }
-        # Full 0-100% ramp per ps of Liberty transition.
-        set full($edge) [expr {100.0 / $span / $derate}]
+        # Full 0-100% ramp per ps of Liberty transition (the one rule, with the derate).
+        set full($edge) [::usfx::charlib::full_per_ps $cell $thresholds $edge]
     }
     set pp {}
     set src {}
@@ -421,8 +430,7 @@ proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps
         }
         foreach edge {rise fall} {
             lassign [expr {$edge eq "rise" ? [list 0 $vdd_v] : [list $vdd_v 0]}] from to
-            set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
-            set full [expr {100.0 / $span / [dict get $thresholds slew_derate]}]
+            set full [::usfx::charlib::full_per_ps $cell $thresholds $edge]
             set ii 0
             foreach s $idx1 {
                 set j 0

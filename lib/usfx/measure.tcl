@@ -91,22 +91,63 @@ proc ::usfx::measure::slew {t v vdd_v thresholds edge which what} {
     return [expr {$s * [dict get $thresholds slew_derate]}]
 }
 
+# usfx::measure::full_ramp_per_ps --
+#   Purpose: THE full-ramp rule of Usfx (the one place it is written): the full 0-100%
+#            length of a linear edge per ps of its Liberty transition. A Liberty
+#            transition is the slew-threshold time times slew_derate (as
+#            usfx::measure::slew counts it), so the threshold time is transition /
+#            slew_derate, and the full edge that time times 100 / (upper - lower) (the
+#            kit header's slew thresholds of the edge, in percent). Every deck takes its
+#            ramps from here: the cells' and the latch's (usfx::charlib::deck_values and
+#            usfx::charlib::points; usfx::seqchar through charlib's FULL_RISE/FULL_FALL),
+#            the nets' (usfx::study: SLEW_FULL_FACTOR and the offsets), the ramp theory
+#            (usfx::ramp) and the glitch and receiver decks (full_ramp_ps). Pure.
+#   Arguments: thresholds (dict as usfx::kit::thresholds gives), optional edge (rise|fall:
+#              whose slew thresholds; default rise).
+#   Result: ps of full edge per ps of transition (1/0.6 for 20-80% at derate 1);
+#           {USFX ARGS} for thresholds that make no edge (a missing or non-numeric
+#           threshold, lower not below upper, a derate not above 0).
+proc ::usfx::measure::full_ramp_per_ps {thresholds {edge rise}} {
+    lassign [::usfx::measure::Ramp_thresholds $thresholds $edge] lo hi d
+    return [expr {100.0 / ($hi - $lo) / $d}]
+}
+
 # usfx::measure::full_ramp_ps --
 #   Purpose: the full 0-100% length (ps) of a linear edge whose Liberty transition is
-#            slew_ps: its slew-threshold time (slew_ps / slew_derate, as usfx::measure::slew
-#            counts the inverse) times 100 / (upper - lower) (the kit header's slew
-#            thresholds, in percent). Pure.
-#   Arguments: thresholds (dict as usfx::kit::thresholds gives), slew_ps.
+#            slew_ps: the rule of usfx::measure::full_ramp_per_ps applied to one slew
+#            (slew_ps / slew_derate * 100 / (upper - lower), in that order of operations,
+#            the order the glitch and receiver decks have always used). Pure.
+#   Arguments: thresholds (dict as usfx::kit::thresholds gives), slew_ps, optional edge
+#              (rise|fall; default rise).
 #   Result: ps; {USFX ARGS} for a slew that is not above 0 or thresholds that make no edge.
-proc ::usfx::measure::full_ramp_ps {thresholds slew_ps} {
+proc ::usfx::measure::full_ramp_ps {thresholds slew_ps {edge rise}} {
     set s [::usfx::number "full ramp: transition (ps)" $slew_ps]
-    set lo [::usfx::number "full ramp: slew_lower_pct_rise" [dict get $thresholds slew_lower_pct_rise] {0 100}]
-    set hi [::usfx::number "full ramp: slew_upper_pct_rise" [dict get $thresholds slew_upper_pct_rise] {0 100}]
-    set d [::usfx::number "full ramp: slew_derate" [dict get $thresholds slew_derate]]
-    if {$s <= 0 || $hi <= $lo || $d <= 0} {
+    lassign [::usfx::measure::Ramp_thresholds $thresholds $edge] lo hi d
+    if {$s <= 0} {
         ::usfx::fail ARGS "full ramp: transition $slew_ps ps between $lo% and $hi% (derate $d) makes no edge"
     }
     return [expr {$s / $d * 100.0 / ($hi - $lo)}]
+}
+
+# usfx::measure::Ramp_thresholds (internal) --
+#   Purpose: the slew thresholds and derate of the full-ramp rule, checked once.
+#   Arguments: thresholds, edge (rise|fall).
+#   Result: list {lower_pct upper_pct derate} (doubles); {USFX ARGS} naming the key for a
+#           missing or non-numeric one, lower not below upper or a derate not above 0.
+proc ::usfx::measure::Ramp_thresholds {thresholds edge} {
+    set edge [::usfx::oneof "full ramp: edge" $edge {rise fall}]
+    foreach key [list slew_lower_pct_$edge slew_upper_pct_$edge slew_derate] {
+        if {![dict exists $thresholds $key]} {
+            ::usfx::fail ARGS "full ramp: the thresholds have no $key"
+        }
+    }
+    set lo [::usfx::number "full ramp: slew_lower_pct_$edge" [dict get $thresholds slew_lower_pct_$edge] {0 100}]
+    set hi [::usfx::number "full ramp: slew_upper_pct_$edge" [dict get $thresholds slew_upper_pct_$edge] {0 100}]
+    set d [::usfx::number "full ramp: slew_derate" [dict get $thresholds slew_derate]]
+    if {$hi <= $lo || $d <= 0} {
+        ::usfx::fail ARGS "full ramp: slew thresholds $lo% and $hi% ($edge, derate $d) make no edge"
+    }
+    return [list $lo $hi $d]
 }
 
 # usfx::measure::delay --

@@ -4,11 +4,13 @@
 #
 # Definitions used by every proc here:
 #   - Victim B and aggressor A are linear ramps at the two nodes of one coupling capacitor C.
-#   - A slew is the transition time between the lower and upper slew thresholds, in ps,
-#     as in Liberty (sky130 hd header: 20 % and 80 %, slew_derate_from_library 1.0).
-#     The thresholds are arguments (-slew_lower_pct, -slew_upper_pct), so the full
-#     0-100 % ramp time is  2*T_R = slew / ((upper - lower) / 100)  (slew/0.6 for 20/80),
-#     and T_R is the 0-50 % time. T_R1 belongs to the aggressor, T_R2 to the victim.
+#   - A slew is a Liberty transition in ps: the time between the lower and upper slew
+#     thresholds times the library's slew derate (sky130 hd header: 20 % and 80 %,
+#     slew_derate_from_library 1.0). The thresholds and the derate are arguments
+#     (-slew_lower_pct, -slew_upper_pct, -slew_derate), so the full 0-100 % ramp time is
+#     2*T_R = usfx::measure::full_ramp_ps (the one full-ramp rule): slew / derate /
+#     ((upper - lower) / 100) (slew/0.6 for 20/80 at derate 1), and T_R is the 0-50 %
+#     time. T_R1 belongs to the aggressor, T_R2 to the victim.
 #   - K = T_R2 / T_R1 (victim over aggressor) = victim slew / aggressor slew.
 #   - offset_ps = (time of A's 50 % crossing) - (time of B's 50 % crossing). Negative:
 #     the aggressor switches earlier than the victim. In the paper's terms
@@ -30,9 +32,12 @@
 #     No overlap (A done before t1, or A starting at or after t4) gives exactly 1.
 
 package require usfx::util
+package require usfx::measure
 
 namespace eval ::usfx::ramp {
-    # Keys shared by the ramp procs (all required: no threshold is hard-wired).
+    # Keys shared by the ramp procs (the thresholds required: none is hard-wired; the
+    # derate is 1 where not given, as Liberty's slew_derate_from_library is when a
+    # library does not write it).
     variable ramp_keys {
         victim_slew_ps    required
         aggressor_slew_ps required
@@ -40,6 +45,7 @@ namespace eval ::usfx::ramp {
         direction         required
         slew_lower_pct    required
         slew_upper_pct    required
+        slew_derate       {default 1.0}
     }
 }
 
@@ -66,6 +72,13 @@ proc ::usfx::ramp::Inputs {cmd argl spec} {
         ::usfx::fail ARGS "$cmd: -slew_lower_pct [dict get $o slew_lower_pct] is not\
             below -slew_upper_pct [dict get $o slew_upper_pct]"
     }
+    if {[dict exists $o slew_derate]} {
+        set v [::usfx::number "$cmd: -slew_derate" [dict get $o slew_derate]]
+        if {$v <= 0.0} {
+            ::usfx::fail ARGS "$cmd: -slew_derate: [dict get $o slew_derate] is not above 0"
+        }
+        dict set out slew_derate $v
+    }
     foreach key {victim_slew_ps aggressor_slew_ps} {
         if {![dict exists $o $key]} continue
         set v [::usfx::number "$cmd: -$key" [dict get $o $key]]
@@ -89,10 +102,12 @@ proc ::usfx::ramp::Inputs {cmd argl spec} {
         dict set out steps [expr {int($n)}]
     }
     if {[dict exists $out slew_lower_pct] && [dict exists $out slew_upper_pct]} {
-        set span [expr {([dict get $out slew_upper_pct] - [dict get $out slew_lower_pct]) / 100.0}]
+        set th [dict create slew_lower_pct_rise [dict get $out slew_lower_pct] \
+            slew_upper_pct_rise [dict get $out slew_upper_pct] \
+            slew_derate [expr {[dict exists $out slew_derate] ? [dict get $out slew_derate] : 1.0}]]
         foreach {key tr} {aggressor_slew_ps tr1_ps victim_slew_ps tr2_ps} {
             if {[dict exists $out $key]} {
-                dict set out $tr [expr {[dict get $out $key] / $span / 2.0}]
+                dict set out $tr [expr {[::usfx::measure::full_ramp_ps $th [dict get $out $key]] / 2.0}]
             }
         }
         if {[dict exists $out tr1_ps] && [dict exists $out tr2_ps]} {
@@ -107,7 +122,8 @@ proc ::usfx::ramp::Inputs {cmd argl spec} {
 #            victim's window [t1, t4], for linear ramps.
 #   Arguments: -victim_slew_ps, -aggressor_slew_ps (ps, > 0), -offset_ps (ps, A's 50 %
 #              crossing minus B's), -direction opposite|same, -slew_lower_pct,
-#              -slew_upper_pct (percent of VDD). All required.
+#              -slew_upper_pct (percent of VDD). All required; and -slew_derate (the
+#              library's slew derate, > 0; 1 when not given).
 #   Result: dict tr1_ps tr2_ps k t1_ps t2_ps t3_ps t4_ps r1_ps r2_ps r3_ps, times in ps
 #           with B's 50 % crossing at 0 (t4 = 0, t1 = -T_R2, t2 = offset - T_R1,
 #           t3 = offset + T_R1). r1: window time before A starts (C_eq = C); r2: overlap
@@ -139,7 +155,7 @@ proc ::usfx::ramp::Regions {p} {
 #   Purpose: exact switch factor for linear ramps, from the closed-form region average
 #            C_eq^avg(B)/C = (r1*1 + r2*(1 +- K) + r3*1) / T_R2 (paper eq. 3, 6 and the
 #            partial-overlap equation), i.e. 1 +- overlap/T_R1.
-#   Arguments: as usfx::ramp::regions (all required).
+#   Arguments: as usfx::ramp::regions (the same keys).
 #   Result: SF (dimensionless), in [-1, 3]: 3 for K >= 2 with A's whole edge inside
 #           [t1, t4]; 1 + K at most for K < 2; 1 without overlap; -1 best case, same
 #           direction, K >= 2.
@@ -158,8 +174,9 @@ proc ::usfx::ramp::factor {args} {
 #   Purpose: C_eq^R2(B)/C while both nodes move (paper eq. 1 and eq. 4): the
 #            instantaneous factor in region R2, not a time average, unbounded in K.
 #   Arguments: -victim_slew_ps, -aggressor_slew_ps (ps, > 0), -direction opposite|same,
-#              -slew_lower_pct, -slew_upper_pct. All required. (Both slews share the
-#              thresholds, so K is the slew ratio; the thresholds are still checked.)
+#              -slew_lower_pct, -slew_upper_pct. All required; -slew_derate as regions.
+#              (Both slews share the thresholds, so K is the slew ratio; the thresholds
+#              are still checked.)
 #   Result: 1 + K (opposite) or 1 - K (same), dimensionless. Example: T_R1 = 50 ps,
 #           T_R2 = 1000 ps gives 21.
 proc ::usfx::ramp::region2_factor {args} {
@@ -173,7 +190,7 @@ proc ::usfx::ramp::region2_factor {args} {
 # usfx::ramp::waveforms --
 #   Purpose: the two ramps as explicit piecewise-linear waveforms with VDD = 1, in the
 #            manner of a SPICE PWL source; B's 50 % crossing is at time 0.
-#   Arguments: as usfx::ramp::regions (all required).
+#   Arguments: as usfx::ramp::regions (the same keys).
 #   Result: dict victim {t v t v} aggressor {t v t v} window {t1 t4}; times in ps,
 #           voltages in units of VDD. The victim falls from 1 to 0; the aggressor rises
 #           (opposite) or falls (same). Before its first point and after its last a
@@ -236,7 +253,7 @@ proc ::usfx::ramp::Value {pts t} {
 #            at t4 the left limit. Corners between grid points are where the trapezoid
 #            error comes from: at most about K/N relative (opposite direction), from the
 #            aggressor's two corners.
-#   Arguments: the keys of usfx::ramp::regions (all required) and -steps N (required,
+#   Arguments: the keys of usfx::ramp::regions (the same keys) and -steps N (required,
 #              integer 1..10000000; e.g. 20000).
 #   Result: SF = Q / (C * dV_B), both signed, so opposite switching gives SF > 1
 #           (dimensionless).
@@ -282,7 +299,7 @@ proc ::usfx::ramp::integrate_factor {args} {
 #            aggressor's edge ends as the victim crosses 50 % (t3 = t4, paper Figure 2),
 #            i.e. offset = -T_R1. It depends on the aggressor slew only.
 #   Arguments: -victim_slew_ps, -aggressor_slew_ps (ps, > 0), -slew_lower_pct,
-#              -slew_upper_pct. All required.
+#              -slew_upper_pct. All required; -slew_derate as regions.
 #   Result: offset in ps (negative). The maximum is not unique: every offset between
 #           -T_R1 and T_R1 - T_R2 gives the same maximum, min(3, 1 + K); -T_R1 is one
 #           end of that interval (the late end for K >= 2, the early end for K < 2).

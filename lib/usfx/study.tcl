@@ -256,7 +256,7 @@ proc ::usfx::study::context {args} {
         CGA_FF_PER_UM [dict get $perunit cga_ff_per_um] \
         CC_FF_PER_UM [dict get $perunit cc_one_ff_per_um] \
         AGGRESSORS [llength $wires] \
-        SLEW_FULL_FACTOR [expr {100.0 / ($hi - $lo)}] \
+        SLEW_FULL_FACTOR [::usfx::measure::full_ramp_per_ps $thresholds] \
         VIN_T50_PS [dict get $job vin_t50_ps] \
         INSTANCES [join $inst \n] \
         WIRE [join [::usfx::wire::pair_netlist -segments $n -victim_prefix v -aggressor_prefix a \
@@ -764,7 +764,7 @@ proc ::usfx::study::offsets {ctx victim aggressor direction count} {
     set th [dict get $ctx thresholds]
     set lo [dict get $th slew_lower_pct_rise]
     set hi [dict get $th slew_upper_pct_rise]
-    set full [expr {100.0 / ($hi - $lo)}]
+    set full [::usfx::measure::full_ramp_per_ps $th]
     set tr2 [expr {0.5 * $full * [dict get $victim far_slew_ps]}]
     set tr1 [expr {0.5 * $full * [dict get $aggressor agg_slew_ps]}]
     set keys [list -victim_slew_ps [dict get $victim far_slew_ps] \

@@ -301,7 +301,7 @@ test charlib-assemble-4 {a sweep point whose output edge breaks the arc's sense 
         [concat $pts $sw] {0 d 1 d 2 d 3 d 4 d 5 {cell.sp.tpl w1/deck.cir}} 1500
 } -returnCodes error -result {cell c arc A->Y max_capacitance sweep input fall slew_ps=100 load_ff=100: output falls, so the arc is not negative_unate (deck cell.sp.tpl w1/deck.cir)}
 
-# The max_capacitance rule on hand-made curves: max_transition 1500 ps, index_2's top 100 fF.
+# The max_capacitance rule on synthetic curves: max_transition 1500 ps, index_2's top 100 fF.
 proc curve {edge loads trans {rp A} {slew 1500}} {
     dict create related_pin $rp edge $edge slew_ps $slew loads_ff $loads transition_ps $trans
 }

@@ -1,4 +1,5 @@
-# libread.tcl -- a reader of written Liberty text, for tests only (tests/libcheck.test).
+# libread.tcl -- a reader of written Liberty text, and a lookup of its tables off their
+# grid, for tests only (tests/libcheck.test, samples.test, grid.test).
 #
 # Adapted from the reader of tests/charlib.test (lib_read, lib_pin), extended to the
 # entries of a complete cell: constraint tables (setup/hold: 2-D over the related and the
@@ -416,4 +417,96 @@ proc ::libread::arcs {cd} {
         foreach t [dict get $p timing] { lappend out [list [dict get $p name] $t] }
     }
     return $out
+}
+
+# libread::interval --
+#   Purpose: the interval of a strictly increasing index that a value falls in, for a
+#            lookup: the first i with index(i) <= x <= index(i+1); below the first point
+#            the first interval, above the last the last (the end interval continues, as
+#            OpenSTA extrapolates a table).
+#   Arguments: index (numbers, strictly increasing, at least 2), x (a number), where.
+#   Result: i (the interval's lower point, 0 .. n-2). An index that is not strictly
+#           increasing, or a value that is no finite number, is an error naming where.
+proc ::libread::interval {index x where} {
+    set n [llength $index]
+    if {$n < 2} { error "liberty: $where: an interval needs an index of 2 or more points" }
+    foreach v [concat $index [list $x]] {
+        if {![string is double -strict $v] || [string tolower [string trimleft $v +-]] in {inf infinity nan}} {
+            error "liberty: $where: \"$v\" is not a finite number"
+        }
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $index $i] <= [lindex $index $i-1]} {
+            error "liberty: $where: index ([join $index {, }]) does not increase"
+        }
+    }
+    set i 0
+    while {$i < $n - 2 && $x > [lindex $index $i+1]} { incr i }
+    return $i
+}
+
+# libread::linear --
+#   Purpose: a 1-D table at x: linear between its two index points around x (the end
+#            interval continued beyond the index), a 1-point table its value.
+#   Arguments: index, values (one per index point), x, where.
+#   Result: the value at x. Counts that differ, an empty table or a value that is no
+#           finite number is an error naming where.
+proc ::libread::linear {index values x where} {
+    if {![llength $index] || [llength $index] != [llength $values]} {
+        error "liberty: $where: [llength $values] values on an index of [llength $index] points"
+    }
+    foreach v $values {
+        if {![string is double -strict $v] || [string tolower [string trimleft $v +-]] in {inf infinity nan}} {
+            error "liberty: $where: value \"$v\" is not a finite number"
+        }
+    }
+    if {[llength $index] == 1} {
+        if {![string is double -strict $x]} { error "liberty: $where: \"$x\" is not a finite number" }
+        return [expr {double([lindex $values 0])}]
+    }
+    set i [interval $index $x $where]
+    lassign [lrange $index $i $i+1] x0 x1
+    lassign [lrange $values $i $i+1] v0 v1
+    return [expr {$v0 + ($v1 - $v0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# libread::bilinear --
+#   Purpose: a 2-D table at (x, y): bilinear in the cell of the index_1 and index_2
+#            intervals around the point (each end interval continued beyond its index; an
+#            index of one point is a constant along it). The tests' own lookup, apart from
+#            the code under test.
+#   Arguments: index_1 (x), index_2 (y), rows (one row per index_1 point, one value per
+#              index_2 point), x, y, where.
+#   Result: the value at (x, y); an error naming where for a table that is not
+#           len(index_1) x len(index_2) or holds a value that is no finite number.
+proc ::libread::bilinear {index_1 index_2 rows x y where} {
+    if {[llength $rows] != [llength $index_1] || ![llength $rows]} {
+        error "liberty: $where: [llength $rows] rows on an index_1 of [llength $index_1] points"
+    }
+    set col {}
+    foreach r $rows { lappend col [linear $index_2 $r $y $where] }
+    return [linear $index_1 $col $x $where]
+}
+
+# libread::lookup --
+#   Purpose: a table of a read arc (libread::pin's timing dicts) at a point off or on its
+#            grid: bilinear on a 2-D table (index_1 a transition, index_2 a load or a
+#            transition), linear on a 1-D one.
+#   Arguments: arc (timing dict), kind (cell_rise, rise_transition, rise_constraint, ...),
+#              x (index_1's unit, ps), optional y (index_2's unit; required for a 2-D
+#              table).
+#   Result: the value (ps). An arc without the table, or a 2-D table without y, is an
+#           error naming the arc and table.
+proc ::libread::lookup {arc kind x {y {}}} {
+    set where "arc [expr {[dict exists $arc related_pin] ? [dict get $arc related_pin] : {?}}] $kind"
+    if {![dict exists $arc $kind]} { error "liberty: $where: no such table" }
+    if {![dict exists $arc index_1_ps]} { error "liberty: $where: no index_1" }
+    set i1 [dict get $arc index_1_ps]
+    set i2 {}
+    foreach k {index_2_ff index_2_ps} {
+        if {[dict exists $arc $k]} { set i2 [dict get $arc $k] }
+    }
+    if {![llength $i2]} { return [linear $i1 [dict get $arc $kind] $x $where] }
+    if {$y eq ""} { error "liberty: $where: a 2-D table needs index_2's value" }
+    return [bilinear $i1 $i2 [dict get $arc $kind] $x $y $where]
 }

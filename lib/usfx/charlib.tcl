@@ -747,6 +747,9 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff 
             set prev $x
         }
     }
+    foreach t $timings {
+        ::usfx::charlib::Check_transitions $where $t
+    }
     set best [list $top_ff [dict create limit index_2 load_ff $top_ff]]
     foreach c $curves {
         dict with c {}
@@ -788,6 +791,43 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff 
         }
     }
     return [dict create max_capacitance_ff $mc max_capacitance_at $at]
+}
+
+# usfx::charlib::Check_transitions (internal) --
+#   Purpose: a delay arc's transition tables as max_capacitance reads them, checked
+#            before it does: a garbled table (a missing index, row or value, one that is
+#            no finite number, a shape other than index_1 x index_2) is never read as a
+#            table within the limits. Pure.
+#   Arguments: where (cell and output, for messages), t (timing dict related_pin
+#              index_1_ps index_2_ff rise_transition fall_transition).
+#   Result: empty; {USFX ARGS} naming the arc, the table and the point.
+proc ::usfx::charlib::Check_transitions {where t} {
+    foreach key {related_pin index_1_ps index_2_ff rise_transition fall_transition} {
+        if {![dict exists $t $key]} { ::usfx::fail ARGS "$where: max_capacitance: a delay arc has no $key" }
+    }
+    set arc "arc [dict get $t related_pin]"
+    set i1 [dict get $t index_1_ps]
+    set i2 [dict get $t index_2_ff]
+    if {![llength $i1] || ![llength $i2]} {
+        ::usfx::fail ARGS "$where: max_capacitance: $arc has an empty index"
+    }
+    foreach s $i1 { ::usfx::number "$where: max_capacitance: $arc index_1 (ps)" $s }
+    foreach y $i2 { ::usfx::number "$where: max_capacitance: $arc index_2 (fF)" $y }
+    foreach edge {rise fall} {
+        set rows [dict get $t ${edge}_transition]
+        if {[llength $rows] != [llength $i1]} {
+            ::usfx::fail ARGS "$where: max_capacitance: $arc ${edge}_transition has [llength $rows] rows, index_1 [llength $i1] points"
+        }
+        foreach s $i1 row $rows {
+            if {[llength $row] != [llength $i2]} {
+                ::usfx::fail ARGS "$where: max_capacitance: $arc ${edge}_transition at $s ps has [llength $row] values, index_2 [llength $i2] points"
+            }
+            foreach y $i2 v $row {
+                ::usfx::number "$where: max_capacitance: $arc ${edge}_transition at $s ps, $y fF" $v
+            }
+        }
+    }
+    return
 }
 
 # usfx::charlib::cell_dict --

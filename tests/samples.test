@@ -370,18 +370,18 @@ proc hold_heldout {hd pts} {
             if {[list [dict get $r driver] [dict get $r topology] [dict get $r length_um] [dict get $r edge]] ne $k} continue
             dict set z [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps] [dict get $r speedup_ps]
         }
-        set col {}
+        # The grid of the training pairs (every victim slew at every aggressor slew),
+        # looked up by the tests' own bilinear lookup (tests/libread.tcl: the interval
+        # around the point on each axis, the end interval continued beyond it).
         set vs [lsort -real [dict keys $z]]
-        foreach v $vs {
-            set as [lsort -real [dict keys [dict get $z $v]]]
-            lassign $as a0 a1
-            set y0 [dict get $z $v $a0]
-            set y1 [dict get $z $v $a1]
-            lappend col [expr {$y0 + ($y1 - $y0) * ([dict get $h as] - $a0) / double($a1 - $a0)}]
-        }
-        lassign $vs v0 v1
-        lassign $col c0 c1
-        set sp [expr {$c0 + ($c1 - $c0) * ([dict get $h vs] - $v0) / double($v1 - $v0)}]
+        set as [lsort -real -unique [concat {*}[lmap v $vs {dict keys [dict get $z $v]}]]]
+        set rows [lmap v $vs {
+            lmap a $as {
+                if {![dict exists $z $v $a]} { error "hold model of $k: no speed-up at victim $v ps, aggressor $a ps" }
+                dict get $z $v $a
+            }
+        }]
+        set sp [libread::bilinear $vs $as $rows [dict get $h vs] [dict get $h as] "hold model of $k"]
         set m [expr {[dict get $h d0] + $sp}]
         set c [dict get $h best]
         lappend out [list {*}$k $m $c [expr {100.0 * ($m - $c) / $c}]]
@@ -420,6 +420,40 @@ test samples-hold-2 {the recomputation sees a model 5% off: a speed-up moved by 
     set m2 [expr {$m + 0.06 * $c}]
     list [format %.4f $m] [expr {abs($m2 - $c) > 0.05 * $c}]
 } -result {227.2449 1}
+
+test samples-hold-3 {the recomputation's lookup on a synthetic 3 x 3 grid of training pairs (corners all differ, each cell its own slopes): off the grid in both slews in the first, the last and a mixed interval, and beyond the last, as the bilinear formula on the cell around each held-out pair} -body {
+    set vs {50 150 400}
+    set as {20 100 300}
+    set sp {{-48 -44 -31} {-55 -40 -73} {-98 -70 -79}}
+    # held-out pairs {victim aggressor i j}: (i, j) the cell that holds the pair.
+    set held {100 60 0 0 300 200 1 1 100 200 0 1 300 60 1 0 500 350 1 1}
+    set hd {}
+    set pts {}
+    set n 0
+    foreach {hv ha i j} $held {
+        set drv d$n
+        foreach v $vs row $sp {
+            foreach a $as s $row {
+                lappend hd [dict create driver $drv topology one_near length_um 10 edge rise \
+                    victim_slew_ps $v aggressor_slew_ps $a speedup_ps $s]
+            }
+        }
+        lappend pts [dict create driver $drv topology one_near length_um 10 edge rise direction same \
+            heldout 1 noise 0 victim_slew_ps $hv aggressor_slew_ps $ha delay_sf0_ps 275.0 delay_coupled_ps 220.0]
+        incr n
+    }
+    set bad {}
+    foreach c [hold_heldout $hd $pts] {hv ha i j} $held {
+        lassign [lrange $vs $i $i+1] v0 v1
+        lassign [lrange $as $j $j+1] a0 a1
+        set u [expr {($hv - $v0) / double($v1 - $v0)}]
+        set w [expr {($ha - $a0) / double($a1 - $a0)}]
+        set want [expr {275.0 + [lindex $sp $i $j] * (1 - $u) * (1 - $w) + [lindex $sp $i+1 $j] * $u * (1 - $w)
+                        + [lindex $sp $i $j+1] * (1 - $u) * $w + [lindex $sp $i+1 $j+1] * $u * $w}]
+        if {abs([lindex $c 4] - $want) > 1e-9 * $want} { lappend bad "$hv/$ha: [lindex $c 4], want $want" }
+    }
+    list [llength [hold_heldout $hd $pts]] $bad
+} -result {5 {}}
 
 
 # ------------------------------------------- the full matrix's models for integrators

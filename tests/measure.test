@@ -307,4 +307,22 @@ test measure-fullramp-decks-4 {the ramp theory refuses a derate that makes no ed
         [format %.1f [usfx::ramp::worst_offset_ps {*}$k -slew_derate 1.0]]
 } -result {{{USFX ARGS} {ramp::worst_offset_ps: -slew_derate: 0 is not above 0}} {{USFX ARGS} {ramp::worst_offset_ps: -slew_derate: not a number: "x"}} -50.0 -50.0}
 
+test measure-fullramp-place-1 {the full-ramp factor is written in measure.tcl alone: no other file of lib/ or bin/ divides 100 by a threshold span or a slew by the span or by 0.6 (comments aside)} -body {
+    set hits {}
+    foreach f [concat [glob -directory [file join $::usfx_root lib usfx] *.tcl] [list [file join $::usfx_root bin usfx]]] {
+        if {[file tail $f] eq "measure.tcl"} continue
+        set fh [open $f]
+        set n 0
+        foreach line [split [read $fh] \n] {
+            incr n
+            if {[regexp {^\s*#} $line]} continue
+            if {[regexp {100(\.0)?\s*/\s*\(?\s*\$(hi|span|upper)\M|/\s*\$span\M|/\s*0\.6\M} $line]} {
+                lappend hits "[file tail $f]:$n"
+            }
+        }
+        close $fh
+    }
+    set hits
+} -result {}
+
 cleanupTests

@@ -227,6 +227,20 @@ proc ::usfx::charlib::node {pin} { return "pin_[string tolower $pin]" }
 #   Purpose: deck node whose voltage is the current into an input pin (1 V = 1 A). Pure.
 proc ::usfx::charlib::cur_node {pin} { return "cur_[string tolower $pin]" }
 
+# usfx::charlib::full_per_ps --
+#   Purpose: the full 0-100% ramp of an input edge per ps of its Liberty transition, for
+#            a cell's decks: usfx::measure::full_ramp_per_ps (the one rule, with the slew
+#            derate), its error naming the cell. Pure.
+#   Arguments: cell (for messages), thresholds, edge (rise|fall).
+#   Result: ps per ps; {USFX ARGS} naming the cell for thresholds that make no edge.
+proc ::usfx::charlib::full_per_ps {cell thresholds edge} {
+    try {
+        return [::usfx::measure::full_ramp_per_ps $thresholds $edge]
+    } trap {USFX ARGS} {msg} {
+        ::usfx::fail ARGS "charlib: cell $cell: $msg"
+    }
+}
+
 # usfx::charlib::deck_values --
 #   Purpose: the placeholder values of decks/cell.sp.tpl for one cell (all but CONTROL).
 #            Pure.
@@ -237,14 +251,9 @@ proc ::usfx::charlib::deck_values {d} {
     variable t0_ps
     dict with d {}
     set r [::usfx::charlib::roles $cell $ports $outputs]
-    set derate [dict get $thresholds slew_derate]
     foreach edge {rise fall} {
-        set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
-        if {$span <= 0} {
-            ::usfx::fail ARGS "charlib: cell $cell: slew thresholds for $edge are not increasing"
-        }
-        # Full 0-100% ramp per ps of Liberty transition.
-        set full($edge) [expr {100.0 / $span / $derate}]
+        # Full 0-100% ramp per ps of Liberty transition (the one rule, with the derate).
+        set full($edge) [::usfx::charlib::full_per_ps $cell $thresholds $edge]
     }
     set pp {}
     set src {}
@@ -421,8 +430,7 @@ proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps
         }
         foreach edge {rise fall} {
             lassign [expr {$edge eq "rise" ? [list 0 $vdd_v] : [list $vdd_v 0]}] from to
-            set span [expr {[dict get $thresholds slew_upper_pct_$edge] - [dict get $thresholds slew_lower_pct_$edge]}]
-            set full [expr {100.0 / $span / [dict get $thresholds slew_derate]}]
+            set full [::usfx::charlib::full_per_ps $cell $thresholds $edge]
             set ii 0
             foreach s $idx1 {
                 set j 0
@@ -739,6 +747,9 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff 
             set prev $x
         }
     }
+    foreach t $timings {
+        ::usfx::charlib::Check_transitions $where $t
+    }
     set best [list $top_ff [dict create limit index_2 load_ff $top_ff]]
     foreach c $curves {
         dict with c {}
@@ -780,6 +791,43 @@ proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff 
         }
     }
     return [dict create max_capacitance_ff $mc max_capacitance_at $at]
+}
+
+# usfx::charlib::Check_transitions (internal) --
+#   Purpose: a delay arc's transition tables as max_capacitance reads them, checked
+#            before it does: a garbled table (a missing index, row or value, one that is
+#            no finite number, a shape other than index_1 x index_2) is never read as a
+#            table within the limits. Pure.
+#   Arguments: where (cell and output, for messages), t (timing dict related_pin
+#              index_1_ps index_2_ff rise_transition fall_transition).
+#   Result: empty; {USFX ARGS} naming the arc, the table and the point.
+proc ::usfx::charlib::Check_transitions {where t} {
+    foreach key {related_pin index_1_ps index_2_ff rise_transition fall_transition} {
+        if {![dict exists $t $key]} { ::usfx::fail ARGS "$where: max_capacitance: a delay arc has no $key" }
+    }
+    set arc "arc [dict get $t related_pin]"
+    set i1 [dict get $t index_1_ps]
+    set i2 [dict get $t index_2_ff]
+    if {![llength $i1] || ![llength $i2]} {
+        ::usfx::fail ARGS "$where: max_capacitance: $arc has an empty index"
+    }
+    foreach s $i1 { ::usfx::number "$where: max_capacitance: $arc index_1 (ps)" $s }
+    foreach y $i2 { ::usfx::number "$where: max_capacitance: $arc index_2 (fF)" $y }
+    foreach edge {rise fall} {
+        set rows [dict get $t ${edge}_transition]
+        if {[llength $rows] != [llength $i1]} {
+            ::usfx::fail ARGS "$where: max_capacitance: $arc ${edge}_transition has [llength $rows] rows, index_1 [llength $i1] points"
+        }
+        foreach s $i1 row $rows {
+            if {[llength $row] != [llength $i2]} {
+                ::usfx::fail ARGS "$where: max_capacitance: $arc ${edge}_transition at $s ps has [llength $row] values, index_2 [llength $i2] points"
+            }
+            foreach y $i2 v $row {
+                ::usfx::number "$where: max_capacitance: $arc ${edge}_transition at $s ps, $y fF" $v
+            }
+        }
+    }
+    return
 }
 
 # usfx::charlib::cell_dict --

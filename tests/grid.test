@@ -133,6 +133,16 @@ test grid-fit-4 {a non-numeric value in the cell around the point (the last one)
         [catch { usfx::fit::bilinear $::g_xs $::g_ys $z 100 500 grid }]
 } -result {1 1}
 
+test grid-fit-5 {garbled tables fail with {USFX FIT} naming what is wrong, wherever the point lies: a value that is not a number (outside the point's cell too), an empty, non-numeric or non-increasing axis, a point that is not a number} -body {
+    set z [g_zdict $::g_xs $::g_ys $::g_rows]
+    list [g_error { usfx::fit::bilinear $::g_xs $::g_ys [dict replace $z {150 300} x] 100 60 n }] \
+        [g_error { usfx::fit::bilinear $::g_xs $::g_ys [dict replace $z {150 300} Inf] 100 60 n }] \
+        [g_error { usfx::fit::bilinear {} $::g_ys $z 100 60 n }] \
+        [g_error { usfx::fit::bilinear $::g_xs {x} $z 100 60 n }] \
+        [g_error { usfx::fit::bilinear [lreverse $::g_xs] $::g_ys $z 100 60 n }] \
+        [g_error { usfx::fit::bilinear $::g_xs $::g_ys $z 100 inf n }]
+} -match glob -result {{{USFX FIT} {n: the table's value at (150, 300) is "x"}} {{USFX FIT} {n: the table's value at (150, 300) is "Inf"}} {{USFX FIT} {n: the table's x axis is empty}} {{USFX FIT} {n: the table's y axis has "x"}} {{USFX FIT} {n: the table's x axis does not increase at *}} {{USFX FIT} {n: the point ("100", "inf") is not a pair of numbers}}}
+
 # ---------------------------------------------------------------- the tests' Liberty lookup
 
 proc g_lib {x y} { libread::bilinear $::g_xs $::g_ys $::g_rows $x $y grid }

@@ -281,7 +281,7 @@ test measure-fullramp-decks-2 {at a slew derate of 0.5 the latch deck's ramps (s
         [format %.3f [usfx::seqchar::ramp_ps 300 rise $full]] [format %.3f [usfx::seqchar::ramp_ps 300 fall $full]]
 } -result {1 1 1000.000 750.000}
 
-test measure-fullramp-decks-3 {at a slew derate of 0.5 the net deck's ramps (SLEW_FULL_FACTOR), the offsets' step (a quarter of the victim's 0-50% time) and the ramp theory's T_R follow the rule} -body {
+test measure-fullramp-decks-3 {at a slew derate of 0.5 the net deck's ramps (SLEW_FULL_FACTOR), the offsets' step (a quarter of the victim's 0-50% time) and centre, the ramp theory's T_R and the exact factor follow the rule (the exact factor moves with the derate)} -body {
     set th [dict replace $::net_thresholds slew_derate 0.5]
     set ctx [usfx::study::context -kit {models_file models/sky130.lib.spice} -job [usfx::config::job] \
         -driver lpflow_isobufsrc_1 -thresholds $th -perunit $::net_perunit -cells $::net_cells \
@@ -296,8 +296,14 @@ test measure-fullramp-decks-3 {at a slew derate of 0.5 the net deck's ramps (SLE
         [expr {abs(2.0 * [dict get $r tr2_ps] - [usfx::measure::full_ramp_ps $th 240]) < 1e-9}] \
         [format %.1f [dict get $r tr1_ps]] \
         [format %.1f [usfx::ramp::worst_offset_ps -victim_slew_ps 240 -aggressor_slew_ps 60 \
-            -slew_lower_pct 20 -slew_upper_pct 80 -slew_derate 0.5]]
-} -result {1 3.333333 100.0 1 100.0 -100.0}
+            -slew_lower_pct 20 -slew_upper_pct 80 -slew_derate 0.5]] \
+        [lmap o $offs {format %.1f $o}] \
+        [expr {[usfx::study::exact_factor $th {offset_ps 150 direction opposite} {far_slew_ps 240 far_t50_ps 300} {agg_slew_ps 60 agg_t50_ps 100}]
+               == round([usfx::ramp::factor -victim_slew_ps 240 -aggressor_slew_ps 60 -offset_ps -50 -direction opposite \
+                   -slew_lower_pct 20 -slew_upper_pct 80 -slew_derate 0.5] * 1e4) / 1e4}] \
+        [expr {[usfx::study::exact_factor $th {offset_ps 150 direction opposite} {far_slew_ps 240 far_t50_ps 300} {agg_slew_ps 60 agg_t50_ps 100}]
+               == [usfx::study::exact_factor $::net_thresholds {offset_ps 150 direction opposite} {far_slew_ps 240 far_t50_ps 300} {agg_slew_ps 60 agg_t50_ps 100}]}]
+} -result {1 3.333333 100.0 1 100.0 -100.0 {0.0 100.0 200.0} 1 0}
 
 test measure-fullramp-decks-4 {the ramp theory refuses a derate that makes no edge, and takes 1 where none is given} -body {
     set k {-victim_slew_ps 240 -aggressor_slew_ps 60 -slew_lower_pct 20 -slew_upper_pct 80}

@@ -86,8 +86,27 @@ proc ::usfx::fit::line {xs ys x} {
 #            constant, beyond the grid the end segment continues). Pure.
 #   Arguments: xs, ys (strictly increasing grid values), z (dict {x y} -> value for every
 #              grid point), x, y, what (for the message).
-#   Result: z at (x, y); {USFX FIT} naming what when a grid point has no value.
+#   Result: z at (x, y); {USFX FIT} naming what when a grid point has no value or one
+#           that is not a finite number, an axis is empty, not finite or not strictly
+#           increasing, or x or y is not a finite number.
 proc ::usfx::fit::bilinear {xs ys z x y what} {
+    foreach {name axis} [list x $xs y $ys] {
+        if {![llength $axis]} { ::usfx::fail FIT "$what: the table's $name axis is empty" }
+        set prev ""
+        foreach v $axis {
+            if {![::usfx::finite $v]} { ::usfx::fail FIT "$what: the table's $name axis has \"$v\"" }
+            if {$prev ne "" && $v <= $prev} {
+                ::usfx::fail FIT "$what: the table's $name axis does not increase at $v"
+            }
+            set prev $v
+        }
+    }
+    if {![::usfx::finite $x] || ![::usfx::finite $y]} {
+        ::usfx::fail FIT "$what: the point (\"$x\", \"$y\") is not a pair of numbers"
+    }
+    dict for {k v} $z {
+        if {![::usfx::finite $v]} { ::usfx::fail FIT "$what: the table's value at ([join $k {, }]) is \"$v\"" }
+    }
     set col {}
     foreach xi $xs {
         set zs {}

@@ -768,7 +768,8 @@ proc ::usfx::study::offsets {ctx victim aggressor direction count} {
     set tr2 [expr {0.5 * $full * [dict get $victim far_slew_ps]}]
     set tr1 [expr {0.5 * $full * [dict get $aggressor agg_slew_ps]}]
     set keys [list -victim_slew_ps [dict get $victim far_slew_ps] \
-        -aggressor_slew_ps [dict get $aggressor agg_slew_ps] -slew_lower_pct $lo -slew_upper_pct $hi]
+        -aggressor_slew_ps [dict get $aggressor agg_slew_ps] -slew_lower_pct $lo -slew_upper_pct $hi \
+        -slew_derate [dict get $th slew_derate]]
     if {$direction eq "opposite"} {
         set node [::usfx::ramp::worst_offset_ps {*}$keys]
     } else {
@@ -858,7 +859,7 @@ proc ::usfx::study::exact_factor {th p victim aggressor} {
     set sf [::usfx::ramp::factor -victim_slew_ps [dict get $victim far_slew_ps] \
         -aggressor_slew_ps [dict get $aggressor agg_slew_ps] -offset_ps $node_off \
         -direction [dict get $p direction] -slew_lower_pct [dict get $th slew_lower_pct_rise] \
-        -slew_upper_pct [dict get $th slew_upper_pct_rise]]
+        -slew_upper_pct [dict get $th slew_upper_pct_rise] -slew_derate [dict get $th slew_derate]]
     return [expr {round($sf * 1e4) / 1e4}]
 }
 

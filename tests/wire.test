@@ -352,7 +352,7 @@ test wire-derivation-2 {derivation is pure and names the sources} -body {
     set pu [usfx::wire::combine met2 poly {width_um 0.14 space_um 0.14} \
         {style ngspice() cap_af 50 offset_um 0.3 line 7}]
     set lines [usfx::wire::derivation $pu]
-    list [llength [lsearch -all -glob $lines *capacitance-parallel.tsv,\ row\ \"Poly\",\ column\ \"Metal2\"*]] \
+    list [llength [lsearch -all -glob $lines {*"Parasitic Layout Extraction", section "Basic Capacitance - Parallel", row "Poly", column "Metal2"*}]] \
         [llength [lsearch -all -glob $lines *shielded*]] \
         [llength [lsearch -all -glob $lines {*line 7, extraction style ngspice()*}]]
 } -result {1 1 1}

@@ -39,12 +39,11 @@ package require usfx::deck
 package require usfx::ngspice
 package require usfx::measure
 package require usfx::wire
+package require usfx::refs
 package require usfx::study
 
 namespace eval ::usfx::paper {
-    variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    # The document, relative to ../shared, and its title (its first line).
-    variable document references/seeds/kahng-muddu-sarto-switch-factor-coupled-rc.txt
+    # The document's title (its first line): usfx::refs finds it in ../shared/references.
     variable title "On Switch Factor Based Analysis of Coupled RC Interconnects"
     variable params {r_ohm cg_ff cc_ff cl_ff victim_ramp_ps aggressor_ramp_ps offset_ps couple sf}
     variable factors {1 2 3}
@@ -66,16 +65,8 @@ namespace eval ::usfx::paper {
 #   Purpose: the paper's text, read from ../shared/references beside the project.
 #   Result: text; {USFX REF} naming the document when it is not there.
 proc ::usfx::paper::document {} {
-    variable root
-    variable document
     variable title
-    set path [file join $root .. shared $document]
-    if {[catch {open $path} fh]} {
-        ::usfx::fail REF "paper: \"$title\" is not in ../shared/references ([file tail $path])"
-    }
-    set text [read $fh]
-    close $fh
-    return $text
+    return [::usfx::refs::text $title]
 }
 
 # usfx::paper::parse --

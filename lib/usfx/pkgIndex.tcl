@@ -4,6 +4,7 @@ foreach {pkg file} {
     usfx::kit      kit.tcl
     usfx::stress   stress.tcl
     usfx::layout   layout.tcl
+    usfx::refs     refs.tcl
     usfx::wire     wire.tcl
     usfx::deck     deck.tcl
     usfx::ngspice  ngspice.tcl

@@ -4,9 +4,11 @@
 # at minimum spacing on one side, both driven from the same side.
 #
 # Where each number comes from:
-#   - sheet resistance, area and downward fringe capacitance: the SkyWater RCX reference
-#     tables (google/skywater-pdk docs/rules/rcx), embedded below as constants with their
-#     file, row, column and unit. The code never reads ../shared at run time.
+#   - sheet resistance, area and downward fringe capacitance: the kit's documentation,
+#     "Parasitic Layout Extraction" (SkyWater SKY130 PDK, docs/rules/rcx), sections
+#     "Resistance Values", "Basic Capacitance - Parallel" and "Basic Capacitance - Fringe
+#     Downward", read from ../shared/references every time Usfx runs (usfx::refs), never
+#     retyped here.
 #   - same-layer sidewall coupling: the kit's Magic tech file, read at run time
 #     (defaultsidewall line of the default extraction style).
 #   - minimum width and spacing: the kit's tech LEF, read at run time.
@@ -15,12 +17,19 @@
 # they are converted once, in usfx::af2ff and usfx::mohm2ohm (util.tcl).
 
 package require usfx::util
+package require usfx::refs
 
 namespace eval ::usfx::wire {
-    # Source of the embedded reference values: the copy in ../shared/references/skywater-pdk-rcx
-    # of google/skywater-pdk docs/rules/rcx at this commit.
-    variable rcx_dir    references/skywater-pdk-rcx
-    variable rcx_commit 7198cf647113f56041e02abf3eb623692820c5e1
+    # The document the reference values are read from (by its title), and its sections
+    # (by theirs), each with its unit.
+    variable rcx_title "Parasitic Layout Extraction"
+    variable rcx_sections {
+        sheet  {"Resistance Values" mohm/sq}
+        area   {"Basic Capacitance - Parallel" aF/um^2}
+        fringe {"Basic Capacitance - Fringe Downward" {aF/um per edge}}
+    }
+    # The column of the resistance table that holds the sheet resistance.
+    variable sheet_column "Resistivity (mohms/sq)"
 
     # Layers from the bottom up, with the row/column names the RCX tables use.
     variable stack {poly li1 met1 met2 met3 met4 met5}
@@ -42,44 +51,6 @@ namespace eval ::usfx::wire {
         met4 {allm4 metal4}
         met5 {allm5 metal5}
     }
-
-    # resistance-values.tsv, column "Resistivity (mohms/sq)", row = the layer's table name.
-    # Unit: mohm/sq.
-    variable sheet_mohm_sq {
-        li1  12800
-        met1 125
-        met2 125
-        met3 47
-        met4 47
-        met5 29
-    }
-
-    # capacitance-parallel.tsv, "Interlayer parallel plate capacitance (aF/um^2)":
-    # row = the lower layer, column = the upper (wire) layer. Key {upper lower}. Unit: aF/um^2.
-    variable area_af_um2 {
-        {li1 poly} 94.1644
-        {met1 poly} 44.8056  {met1 li1} 114.1970
-        {met2 poly} 24.4968  {met2 li1} 37.5647  {met2 met1} 133.8610
-        {met3 poly} 16.0552  {met3 li1} 20.7915  {met3 met1} 34.5350  {met3 met2} 86.1861
-        {met4 poly} 10.0131  {met4 li1} 11.6705  {met4 met1} 15.0275  {met4 met2} 20.3321
-        {met4 met3} 84.0346
-        {met5 poly} 7.2085   {met5 li1} 8.0265   {met5 met1} 9.4789   {met5 met2} 11.3410
-        {met5 met3} 19.6269  {met5 met4} 68.3252
-    }
-
-    # capacitance-fringe-downward.tsv, "Interlayer fringe capacitance (downward direction)
-    # (aF/um)": row = the upper (wire) layer, column = the lower layer; per um of one edge.
-    # Key {upper lower}. Unit: aF/um.
-    variable fringe_af_um {
-        {li1 poly} 51.846
-        {met1 poly} 46.724  {met1 li1} 59.496
-        {met2 poly} 41.222  {met2 li1} 46.277  {met2 met1} 67.045
-        {met3 poly} 43.531  {met3 li1} 46.708  {met3 met1} 54.814  {met3 met2} 69.846
-        {met4 poly} 38.105  {met4 li1} 39.709  {met4 met1} 42.563  {met4 met2} 46.382
-        {met4 met3} 70.522
-        {met5 poly} 39.908  {met5 li1} 41.147  {met5 met1} 43.188  {met5 met2} 45.592
-        {met5 met3} 54.152  {met5 met4} 82.819
-    }
 }
 
 # usfx::wire::layers --
@@ -97,18 +68,20 @@ proc ::usfx::wire::layers {{layer ""}} {
 
 # usfx::wire::reference --
 #   Purpose: the documented reference values for one wire layer over one lower layer,
-#            with the file, row, column and unit each came from. Pure.
+#            read from the kit's "Parasitic Layout Extraction" in ../shared/references
+#            (usfx::refs), with the document, section, row, column and unit of each.
 #   Arguments: layer (li1, met1..met5), under (a layer beneath it: poly, li1, met1, ...).
-#   Result: dict sheet_mohm_sq area_af_um2 fringe_af_um (numbers in those units) and
-#           sheet_source area_source fringe_source (one line of text each).
-#   Errors: {USFX WIRE} naming an unknown layer or under-layer.
+#   Result: dict sheet_mohm_sq area_af_um2 fringe_af_um (numbers in those units, as the
+#           document writes them) and sheet_source area_source fringe_source (one line of
+#           text each).
+#   Errors: {USFX WIRE} naming an unknown layer or under-layer; {USFX REF} naming the
+#           document, section, row or column that is missing or not a number.
 proc ::usfx::wire::reference {layer under} {
     variable magic_layer
     variable table_name
-    variable sheet_mohm_sq
-    variable area_af_um2
-    variable fringe_af_um
-    variable rcx_dir
+    variable rcx_title
+    variable rcx_sections
+    variable sheet_column
     set cmd wire::perunit
     if {![dict exists $magic_layer $layer]} {
         ::usfx::fail WIRE "$cmd: unknown -layer \"$layer\" (known: [join [layers] {, }])"
@@ -120,13 +93,17 @@ proc ::usfx::wire::reference {layer under} {
     }
     set up [dict get $table_name $layer]
     set lo [dict get $table_name $under]
-    return [dict create \
-        sheet_mohm_sq [dict get $sheet_mohm_sq $layer] \
-        area_af_um2   [dict get $area_af_um2 [list $layer $under]] \
-        fringe_af_um  [dict get $fringe_af_um [list $layer $under]] \
-        sheet_source  "$rcx_dir/resistance-values.tsv, row \"$up\", column \"Resistivity (mohms/sq)\", mohm/sq" \
-        area_source   "$rcx_dir/capacitance-parallel.tsv, row \"$lo\", column \"$up\", aF/um^2" \
-        fringe_source "$rcx_dir/capacitance-fringe-downward.tsv, row \"$up\", column \"$lo\", aF/um per edge"]
+    # sheet: row = the wire's layer; area: row = the lower layer, column = the wire's
+    # (upper) layer; fringe (downward): row = the wire's layer, column = the lower layer.
+    set out {}
+    foreach {what row col} [list sheet $up $sheet_column area $lo $up fringe $up $lo] {
+        lassign [dict get $rcx_sections $what] section unit
+        set tbl [::usfx::refs::table $rcx_title $section]
+        set key [dict get {sheet sheet_mohm_sq area area_af_um2 fringe fringe_af_um} $what]
+        dict set out $key [::usfx::refs::value $tbl $row $col $unit]
+        dict set out ${what}_source [::usfx::refs::source $tbl $row $col $unit]
+    }
+    return $out
 }
 
 # usfx::wire::parse_magic_sidewall --
@@ -279,8 +256,8 @@ proc ::usfx::wire::parse_lef_rules {text layer source} {
 }
 
 # usfx::wire::combine --
-#   Purpose: per-unit values from the reference values, the LEF rules and the sidewall
-#            rule. Pure.
+#   Purpose: per-unit values from the reference values (read by usfx::wire::reference),
+#            the LEF rules and the sidewall rule.
 #            R  = Rsheet / W
 #            Cg = Carea*W + Cfringe*1   (outer edge only: the inner edge faces the
 #                 neighbour at minimum spacing and its downward fringe is taken as
@@ -425,7 +402,7 @@ proc ::usfx::wire::kit_relative {kit path} {
 
 # usfx::wire::derivation --
 #   Purpose: the derivation of the per-unit values, step by step with numbers and units,
-#            for the report. Pure.
+#            for the report (the citations from usfx::wire::reference).
 #   Arguments: pu (dict from perunit).
 #   Result: list of text lines.
 proc ::usfx::wire::derivation {pu} {
@@ -437,7 +414,7 @@ proc ::usfx::wire::derivation {pu} {
         }
         set $key [dict get $pu $key]
     }
-    variable rcx_commit
+    variable rcx_title
     variable magic_layer
     set ref [reference $layer $under]
     set techname [expr {[dict exists $pu magic_tech_file] ? [dict get $pu magic_tech_file] : "the Magic tech file"}]
@@ -449,9 +426,8 @@ proc ::usfx::wire::derivation {pu} {
     set cc_af [expr {$sidewall_af_um / ($space_um + $sidewall_offset_um)}]
     set lines {}
     lappend lines "Wire: $layer at minimum width, one $layer neighbour at minimum spacing on one side."
-    lappend lines "Ground reference: $layer over $under. The RCX tables (google/skywater-pdk\
-        docs/rules/rcx @ [string range $rcx_commit 0 11]) have no row for metal over bare\
-        field; $under is the documented layer beneath $layer used here."
+    lappend lines "Ground reference: $layer over $under. The kit's \"$rcx_title\" has no row\
+        for metal over bare field; $under is the documented layer beneath $layer used here."
     lappend lines "W = [{*}$g $width_um] um: $lefname, LAYER $layer WIDTH."
     lappend lines "S = [{*}$g $space_um] um: $lefname, LAYER $layer smallest SPACING /\
         SPACINGTABLE entry."

@@ -15,6 +15,13 @@ if {[info exists ::env(USFX_TESTS_TMP)] && $::env(USFX_TESTS_TMP) ne ""} {
 file delete -force $tmp
 file mkdir $tmp
 set log [file join $tmp tests-[pid].log]
+# The test files' TMPDIR: a short folder of this run's own (Yosys's ABC hangs where TMPDIR is
+# long), which must be empty when the run ends: a file or folder a test leaves there is a
+# failure, named.
+set ttmp [file join /tmp usfx-t[pid]]
+file delete -force $ttmp
+file mkdir $ttmp
+set ::env(TMPDIR) $ttmp
 # Each test file runs in a process of its own, so one that crashes cannot take the others
 # down; the main job they share runs once per session (see ::job in common.tcl).
 set ::env(USFX_TEST_SESSION) [pid]-[clock milliseconds]
@@ -48,10 +55,18 @@ if {$t == 0} {
     puts "all.tcl: no test ran"
     incr f
 }
-if {$s > 0} {
-    set why [lmap {- n c} [regexp -all -inline -line {^\t(\d+)\t(.+)$} $text] {expr {"$c ($n)"}}]
-    puts "all.tcl: $s test(s) skipped, each counted as failed; unmet constraints: [join $why {, }]"
-    incr f $s
+# Tests left out by the caller's own -match or -skip are not hidden checks; every other
+# skip is (tcltest names the constraint of each).
+set why {}
+set hidden 0
+foreach {- n c} [regexp -all -inline -line {^\t(\d+)\t(.+)$} $text] {
+    if {$c in {userSpecifiedNonMatch userSpecifiedSkip}} continue
+    lappend why "$c ($n)"
+    incr hidden $n
+}
+if {$hidden > 0} {
+    puts "all.tcl: $hidden test(s) skipped, each counted as failed; unmet constraints: [join $why {, }]"
+    incr f $hidden
 }
 set broken [regexp -all {Test file error:} $text]
 if {$broken} { incr f $broken }
@@ -63,5 +78,12 @@ if {[llength $silent]} {
     puts "all.tcl: [join $silent {, }]: ended without a tcltest summary (exit before cleanupTests), counted as failed"
     incr f [llength $silent]
 }
+set left [lsort [glob -nocomplain -tails -directory $ttmp * .*]]
+set left [lsearch -all -inline -not -regexp $left {^\.\.?$}]
+if {[llength $left]} {
+    puts "all.tcl: the tests left [join $left {, }] in TMPDIR, counted as one failure"
+    incr f
+}
+file delete -force $ttmp
 puts "$p passed, $f failed"
 exit [expr {$f > 0 ? 1 : 0}]

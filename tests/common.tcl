@@ -71,9 +71,11 @@ proc ::tt_models {lib path {keep {}}} {
 # test file that needs it: it runs afresh, once per test session (tests/all.tcl sets
 # USFX_TEST_SESSION), into build/test-job with one worker per core, through
 # `bin/usfx run --sample ci` (what it prints also into build/test-job.log); later files of
-# the session read its result. A developer may
-# point USFX_TEST_JOB at the result.tcldict of an earlier run to
-# skip the run (never in CI).
+# the session read its result. A job that fails is not run again in the session: its
+# error is kept beside the stamp (build/test-job.failed), and every later file that needs
+# the job fails at once with it. A developer may point USFX_TEST_JOB at the
+# result.tcldict of an earlier run to skip the run (never in CI: .ci/run clears it, and
+# ::job refuses it where CI is set).
 proc ::job {} {
     if {[info exists ::usfx_job]} { return $::usfx_job }
     if {[info exists ::env(USFX_TEST_JOB)] && $::env(USFX_TEST_JOB) ne ""} {
@@ -85,6 +87,7 @@ proc ::job {} {
         set out [file join $::usfx_root build test-job]
         set result [file join $out run result.tcldict]
         set stamp [file join $::usfx_root build test-job.session]
+        set failed [file join $::usfx_root build test-job.failed]
         set session [expr {[info exists ::env(USFX_TEST_SESSION)] ? $::env(USFX_TEST_SESSION) : "none"}]
         set have ""
         if {[file exists $stamp]} {
@@ -92,10 +95,35 @@ proc ::job {} {
             set have [string trim [read $fh]]
             close $fh
         }
+        if {$session ne "none" && $have eq $session && [file exists $failed]} {
+            set fh [open $failed]
+            set why [string trim [read $fh]]
+            close $fh
+            error "the shared CI job failed earlier in this session (not run again): $why"
+        }
         if {$session eq "none" || $have ne $session || ![file exists $result]} {
-            file delete -force $out $stamp $out.log
+            file delete -force $out $stamp $failed $out.log
+            file mkdir [file dirname $out]
             # What the command prints goes to the test log and to OUT.log (flow-cli-1).
-            exec tclsh [file join $::usfx_root bin usfx] run --sample ci --out $out 2>@ stderr | tee $out.log >@ stdout
+            set rc [catch {exec [info nameofexecutable] [file join $::usfx_root bin usfx] run --sample ci --out $out 2>@ stderr | tee $out.log >@ stdout} msg]
+            if {$rc || ![file exists $result]} {
+                # The job's own last line (bin/usfx prints "usfx: ..." on an error).
+                set why "no result.tcldict"
+                if {$rc} { set why [string trim $msg] }
+                if {[file exists $out.log]} {
+                    set fh [open $out.log]
+                    set lines [lsearch -all -inline -not [split [read $fh] \n] ""]
+                    close $fh
+                    if {[llength $lines]} { set why [lindex $lines end] }
+                }
+                set fh [open $failed w]
+                puts $fh $why
+                close $fh
+                set fh [open $stamp w]
+                puts $fh $session
+                close $fh
+                error "the shared CI job failed: $why"
+            }
             set fh [open $stamp w]
             puts $fh $session
             close $fh

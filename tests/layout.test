@@ -5,6 +5,8 @@ package require usfx::kit
 package require usfx::layout
 
 set cases [file join $::usfx_root tests cases layout]
+# Netlists taken from the kit (with one planted LVS fault each): tests/fixtures.
+set fixtures [file join $::usfx_root tests fixtures layout]
 set cells {lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_inputisolatch_1 lpflow_clkinvkapwr_1}
 
 # Run folders go under the system's temporary folder, removed at the end.
@@ -168,13 +170,13 @@ foreach {fault first} {
     test layout-fault-$fault "planted LVS fault ($fault) is an LVS error" -body {
         usfx::layout::lvs -kit [layout_kit] -cell lpflow_isobufsrc_1 \
             -netlist [dict get [layout_isobuf1] lvs_netlist] -dir [file join $work fault_$fault] \
-            -reference [file join $cases isobufsrc_1_$fault.spice]
+            -reference [file join $fixtures isobufsrc_1_$fault.spice]
     } -returnCodes error -result "LVS mismatch for cell lpflow_isobufsrc_1 (see sky130_fd_sc_hd__lpflow_isobufsrc_1.lvs.rpt): $first"
 }
 test layout-fault-code {an LVS mismatch carries {USFX LVS}} -body {
     catch {usfx::layout::lvs -kit [layout_kit] -cell lpflow_isobufsrc_1 \
         -netlist [dict get [layout_isobuf1] lvs_netlist] -dir [file join $work fault_code] \
-        -reference [file join $cases isobufsrc_1_wide.spice]} msg opts
+        -reference [file join $fixtures isobufsrc_1_wide.spice]} msg opts
     dict get $opts -errorcode
 } -result {USFX LVS}
 
@@ -185,7 +187,7 @@ test layout-missing-1 {a cell the kit has no layout for} -body {
 test layout-missing-2 {a reference file without the cell} -body {
     usfx::layout::lvs -kit [layout_kit] -cell lpflow_isobufsrc_8 \
         -netlist [dict get [layout_isobuf1] lvs_netlist] -dir [file join $work nosuch] \
-        -reference [file join $cases isobufsrc_1_wide.spice]
+        -reference [file join $fixtures isobufsrc_1_wide.spice]
 } -returnCodes error -result {cell lpflow_isobufsrc_8: no subckt sky130_fd_sc_hd__lpflow_isobufsrc_8 in isobufsrc_1_wide.spice}
 test layout-missing-3 {extract_all raises the failing cell's error after the others} -body {
     catch {usfx::layout::extract_all -kit [layout_kit] -cells {lpflow_clkinvkapwr_1 lpflow_nosuch_1} \

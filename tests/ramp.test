@@ -118,23 +118,70 @@ test ramp-waveforms-1 {explicit PWL ramps, B's 50 % crossing at 0} -body {
 
 # --- closed form against numerical integration --------------------------------------
 
-test ramp-grid-1 {closed form == trapezoid integration on 50 seeded random cases} -body {
+# The 50 cases of the closed-form check, written out (they are the draw srand(1) gave
+# when the test drew them at run time; a gate runs a fixed, written list): direction,
+# victim and aggressor transition (ps), offset (ps), the slew thresholds (%). Aggressor
+# transitions span 20-500 ps, K = victim/aggressor 0.25-5, offsets from the aggressor done
+# well before the victim starts to starting well after it ends; every region kind occurs.
+set ::ramp_grid_cases {
+    opposite  319.1777285  83.13813831   -315.2469164 19 80
+    same       1202.41975  345.8550641     -701.38882 28 77
+    opposite  18.44159054  36.59461305   -79.05505907 20 83
+    same      116.3072245  52.08427401    53.27278223 23 81
+    same      187.4545182  272.9258132    36.39609321 23 78
+    same      577.4906378   385.855059   -541.0237758 10 84
+    same       1899.07665  383.0770333    581.0394687 17 74
+    opposite  1276.378694  381.6108008    230.2217852 11 82
+    opposite  892.8624772  229.4774747   -877.5896613 19 74
+    same      255.8997315   99.9234562   -377.8170206 27 88
+    opposite  708.4874285  262.1709895   -321.8616028 16 89
+    opposite  301.9904896  63.55178954   -177.4697317 11 80
+    same      1268.714786  458.6323722   -1627.271191 19 88
+    same      1629.769308  389.6981824   -291.2164223 12 70
+    opposite  1207.233016  322.1808406    216.2412946 24 89
+    opposite  320.2589527  167.0344789    93.49854196 20 81
+    opposite  648.2904556  423.9251069   -457.7711176 18 80
+    same       103.503292  105.5972979   -253.4591353 21 86
+    same      1241.377514  259.2704571    195.0617505 24 81
+    opposite  427.9523969   424.179014   -812.7094641 14 84
+    same      40.11347293  151.8023109    42.29442972 18 70
+    opposite  149.9238613  135.1571863   -19.49406185 16 87
+    same      722.7652662  347.0461826   -1005.050453 17 79
+    same      1300.207165  425.8763165   -1835.445424 29 81
+    opposite  199.6992154  216.2080129   -183.3563544 21 75
+    opposite  408.4752607  481.3256676   -86.83330767 13 76
+    opposite  1065.244268  332.6017959   -754.1767551 26 74
+    same      45.23504685  117.5601607   -240.5760561 28 78
+    opposite   189.429146  216.9502571   -593.3090944 27 71
+    opposite  283.6710807  195.3627338   -182.6211776 12 85
+    same        970.34532  237.1040812   -1049.672675 28 83
+    same      656.1783062  456.2825049   -477.0473018 27 79
+    opposite  1583.835228  412.4295118   -362.5161841 19 89
+    same      1464.914603  415.8547457    446.3921308 24 89
+    same      445.2814127  158.8717775   -366.6323569 20 72
+    same      1031.439552  440.7515451   -65.83576358 24 87
+    opposite   1355.07806  359.1370276   -485.8804743 10 87
+    opposite  186.6429274  51.29305901   -30.81920944 19 83
+    opposite  2006.885002  459.9842699   -2503.605503 27 80
+    same      630.3845524  494.8939998   -410.2956914 18 76
+    same      570.9179272  231.0682701   -799.5066726 26 77
+    same      304.1373986   93.7301502   -562.6459012 22 70
+    opposite  651.9018533  369.1207952   -71.08596576 18 83
+    same       1524.65591  421.4815423   -2589.790668 26 71
+    same      407.8330796  322.1944814   -452.7703044 14 71
+    same      997.9822531  474.8216297   -968.1736967 15 83
+    opposite  894.2230423  396.2552972   -1575.104405 15 73
+    same      693.2887975   491.953183   -878.8645714 26 72
+    opposite  438.9842303  104.9025769   -316.4981475 13 89
+    same      88.88523239   68.7859414    26.62089824 22 83
+}
+
+test ramp-grid-1 {closed form == trapezoid integration on the 50 written cases} -body {
     # K in [0.25, 5]; with N = 50000 the trapezoid error on SF is at most K/N <= 1e-4
     # (two aggressor corners between grid points), so the bound holds for SF near 0 too.
-    expr {srand(1)}
     set bad {}
     set kinds {}
-    for {set c 0} {$c < 50} {incr c} {
-        set agg [expr {20.0 + 480.0 * rand()}]
-        set k [expr {0.25 + 4.75 * rand()}]
-        set vic [expr {$agg * $k}]
-        set lo [expr {10 + int(20 * rand())}]
-        set hi [expr {70 + int(20 * rand())}]
-        set r1 [expr {$agg / (($hi - $lo) / 100.0) / 2}]
-        set r2 [expr {$vic / (($hi - $lo) / 100.0) / 2}]
-        # From A done well before t1 to A starting well after t4.
-        set off [expr {-(2 * $r1 + $r2) * 1.1 + (3 * $r1 + $r2) * 1.2 * rand()}]
-        set dir [expr {rand() < 0.5 ? "opposite" : "same"}]
+    foreach {dir vic agg off lo hi} $::ramp_grid_cases {
         set a [list -victim_slew_ps $vic -aggressor_slew_ps $agg -offset_ps $off \
             -direction $dir -slew_lower_pct $lo -slew_upper_pct $hi]
         set f [usfx::ramp::factor {*}$a]
@@ -153,8 +200,8 @@ test ramp-grid-1 {closed form == trapezoid integration on 50 seeded random cases
             }
         }
     }
-    list $bad [lsort [dict keys $kinds]]
-} -result {{} {after before full partial}}
+    list [expr {[llength $::ramp_grid_cases] / 6}] $bad [lsort [dict keys $kinds]]
+} -result {50 {} {after before full partial}}
 
 # --- physics limits -------------------------------------------------------------------
 

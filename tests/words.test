@@ -88,4 +88,17 @@ test words-readme-1 {every time README.md gives in minutes names the commit it w
     set bad
 } -result {}
 
+test words-fixtures-1 {every file taken from elsewhere sits in tests/fixtures and says on its first line that it was taken, and from where; none sits in tests/cases} -body {
+    set bad {}
+    foreach f [split [string trim [exec git -C $::usfx_root ls-files tests/fixtures tests/cases]] \n] {
+        set fh [open [file join $::usfx_root $f]]
+        set first [gets $fh]
+        close $fh
+        set taken [regexp {\mTaken from\M} $first]
+        if {[string match tests/fixtures/* $f] && !($taken && [regexp {\mfrom \S} $first])} { lappend bad "$f: first line does not say where it was taken from" }
+        if {[string match tests/cases/* $f] && ($taken || [regexp {from the kit's} $first])} { lappend bad "$f: taken from elsewhere, in tests/cases" }
+    }
+    set bad
+} -result {}
+
 cleanupTests

@@ -776,6 +776,7 @@ proc ::usfx::flow::run {args} {
     set job [::usfx::config::job [dict get $o job]]
     set t0 [clock milliseconds]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
+    ::usfx::flow::preflight $job
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set run [file join $out run]
     file mkdir $run
@@ -1286,6 +1287,7 @@ proc ::usfx::flow::outputs {R} {
         -rows [dict get $R study rows]]
     dict set R files hist_setup [lindex $pngs 0]
     dict set R files hist_hold [lindex $pngs 1]
+    ::usfx::plot::check_views [dict get $R files]
     dict set R files points [::usfx::report::write_points [file join $out points.csv] $R]
     dict set R files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $R]
     dict set R files paper_tables [::usfx::report::write_paper [file join $out paper_tables.csv] [dict get $R paper rows]]
@@ -1294,6 +1296,29 @@ proc ::usfx::flow::outputs {R} {
     puts $fh $R
     close $fh
     return $R
+}
+
+# usfx::flow::preflight --
+#   Purpose: before the job's first simulation, every tool it runs and every reference it
+#            reads (the kit's files are checked by usfx::kit::locate just before): each
+#            tool on PATH, the wire's reference values for the job's layer, and the paper's
+#            tables when the job re-runs its rows. bin/needs installs the tools; this
+#            refuses where a caller did not run it.
+#   Arguments: job (dict from usfx::config::job).
+#   Result: ""; {USFX TOOL} naming the first tool that is not on PATH and its Debian
+#           package (OpenSTA: none), or the reference's own {USFX REF} error.
+proc ::usfx::flow::preflight {job} {
+    foreach {tool package} {ngspice ngspice stdbuf coreutils magic magic netgen netgen-lvs
+            sta "none: OpenSTA must be there already" yosys yosys gnuplot gnuplot-nox} {
+        if {[auto_execok $tool] eq ""} {
+            ::usfx::fail TOOL "$tool is not on PATH (Debian package $package)"
+        }
+    }
+    ::usfx::wire::reference [dict get $job layer] [dict get $job under]
+    if {[llength [dict get $job paper_rows]]} {
+        ::usfx::paper::parse [::usfx::paper::document]
+    }
+    return ""
 }
 
 package provide usfx::flow 0.1

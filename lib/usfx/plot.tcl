@@ -164,4 +164,36 @@ proc ::usfx::plot::histograms {args} {
     return $pngs
 }
 
+# usfx::plot::check_views --
+#   Purpose: the plots and histograms a result names are each its own view's: for each
+#            kind (plot: the delay against offset; hist: the error histogram) the setup
+#            and the hold entry both name a file that exists, whose name begins with its
+#            own view, and the two views' files differ in their bytes.
+#   Arguments: files (the result's files dict: plot_setup plot_hold hist_setup hist_hold).
+#   Result: ""; {USFX PLOT} naming the first entry that is missing, not there, under
+#           another view's name, or the same as the other view's.
+proc ::usfx::plot::check_views {files} {
+    foreach kind {plot hist} {
+        set bytes {}
+        foreach view {setup hold} {
+            set key ${kind}_$view
+            if {![dict exists $files $key] || [dict get $files $key] eq ""} {
+                ::usfx::fail PLOT "plot: the result names no $key"
+            }
+            set path [dict get $files $key]
+            if {![file isfile $path]} { ::usfx::fail PLOT "plot: $key: [file tail $path] is not there" }
+            if {![string match ${view}_* [file tail $path]]} {
+                ::usfx::fail PLOT "plot: $key names [file tail $path], not a $view file"
+            }
+            set fh [open $path rb]
+            dict set bytes $view [read $fh]
+            close $fh
+        }
+        if {[dict get $bytes setup] eq [dict get $bytes hold]} {
+            ::usfx::fail PLOT "plot: ${kind}_setup and ${kind}_hold have the same bytes"
+        }
+    }
+    return ""
+}
+
 package provide usfx::plot 0.1

@@ -57,11 +57,28 @@ which are not results.
 
 ## Set-up and use: two commands
 
-On a fresh machine of the project's kind (Tcl, ngspice, Magic, Netgen, OpenSTA, Yosys, gnuplot and
-the kit under `$PDK_ROOT`):
+On a fresh machine of the project's kind (Tcl, ngspice, Magic, Netgen, OpenSTA, Yosys, gnuplot,
+the kit under `$PDK_ROOT`, and ../shared beside the repo):
 
     bin/usfx run          # the main job: the full matrix on the embedded default; results in results/
     bash tests/run        # installs what is missing (Debian packages), runs every test
+
+Both begin with bin/needs, the one install step: it checks every tool, tcllib's json, the kit
+and ../shared, installs a missing Debian package, and otherwise stops in one line naming what
+is missing and its package (OpenSTA and the kit have none), before anything simulates; the
+job then checks each tool on PATH and reads the reference values it uses
+(usfx::flow::preflight) before its first ngspice run (tests/runner.test takes each tool away
+in turn).
+
+Values read from the reference documents (../shared/references) every time the job runs,
+found by their titles (usfx::refs), never retyped:
+- "Parasitic Layout Extraction" (the kit's documentation, SkyWater SKY130 PDK), sections
+  "Resistance Values" (sheet resistance), "Basic Capacitance - Parallel" (area capacitance)
+  and "Basic Capacitance - Fringe Downward" (fringe capacitance): the wire's per-unit R and
+  Cg (lib/usfx/wire.tcl);
+- "On Switch Factor Based Analysis of Coupled RC Interconnects" (Kahng, Muddu and Sarto),
+  Table 1 (the four circuits' lines and C_L), Tables 2 and 3 (the rows and delays the paper
+  reports): the paper's rows re-run (lib/usfx/paper.tcl).
 
 `tests/run` ends with `N passed, N failed`; `.ci/run` prints the gap list and calls it. The
 tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
@@ -234,7 +251,7 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
 |---|---|---|
 | kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
 | layout | lib/usfx/layout.tcl, stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
-| wire | lib/usfx/wire.tcl | per-unit R, Cg (skywater-pdk-rcx tables), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
+| wire | lib/usfx/wire.tcl, refs.tcl | per-unit R, Cg (the kit's "Parasitic Layout Extraction" tables, read when the job runs), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, receiver.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
 | runner | lib/usfx/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
 | measure | lib/usfx/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
@@ -249,8 +266,13 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
 | job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |
 
-Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file). Inputs the
-project writes itself are in tests/cases/. tests/spec.test compares the values the code uses
+Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file; a skipped
+test, a test file that does not source or ends before its summary, a run of no test and a
+file left in the run's TMPDIR count as failures). Inputs the project writes itself are in
+tests/cases/; files taken from elsewhere (the kit's netlists with a planted LVS fault) are in
+tests/fixtures/, each saying on its first line where it was taken from. CI runs the CI
+sample's job afresh: .ci/run clears USFX_TEST_JOB, and a job that fails is run once in a
+session, every file that needs it failing at once with its error. tests/spec.test compares the values the code uses
 with ../shared/spec/usfx.spec. tests/libcheck.test compares every entry type of the written
 Liberty (the CI sample's, and the committed full one at points the CI sample does not hold)
 with independent ngspice runs of its own decks on the same extracted netlists;

@@ -72,6 +72,7 @@ proc pdraw {name patch} {
         package require usfx::plot
         set fh [open @IN@]; set in [read $fh]; close $fh
         set out [file join @ROOT@ out]
+        file mkdir $out
         set p [usfx::plot::figures -dir [file join @ROOT@ run] -out $out -study [dict get $in study] -job [dict get $in job]]
         set h [usfx::plot::histograms -dir [file join @ROOT@ run] -out $out -job [dict get $in job] -rows [dict get $in rows]]
         set files [dict create plot_setup [lindex $p 0] plot_hold [lindex $p 1] hist_setup [lindex $h 0] hist_hold [lindex $h 1]]

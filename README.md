@@ -106,7 +106,8 @@ on 3 workers with the four topologies and the paper's two rows (at 889d560);
 minutes at 29d45e5 (862 tests), 17.9 minutes at 1383242 (863 tests) and 14.5 minutes at
 f835322 (874 tests, the planted faults run as patches on a copy of the code; the CI
 sample's job runs once and every test file shares it), and 12.2 minutes at 483095c (941
-tests, with the quiet victims, the receiver's noise immunity and their tests). This shared machine's speed varies: the same stages
+tests, with the quiet victims, the receiver's noise immunity and their tests); CI on the landing of
+582bf2c (the four topologies and the paper's rows) passed in 13.8 minutes (827 s). This shared machine's speed varies: the same stages
 ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
 Other commands:

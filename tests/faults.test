@@ -68,6 +68,9 @@ proc ::faults::copy {name patch} {
     file delete -force $root
     file mkdir $root
     foreach d {lib decks bin designs} { file copy [file join $::usfx_root $d] [file join $root $d] }
+    # The copy reads the references beside it, as the code does (../shared).
+    set shared [file join [file dirname $root] shared]
+    if {![file exists $shared]} { file link -symbolic $shared $::usfx_shared }
     if {$patch ne ""} {
         if {[catch {exec patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch \
                         -d $root -i $patch 2>@1} out]} {

@@ -657,4 +657,6 @@ dict for {n f} $::faults_list {
 }
 
 if {$::tcltest::numTests(Failed) == 0} { file delete -force $::faults::dir }
+# The replay's ngspice runs are in TMPDIR, which the tests leave empty (tests/all.tcl).
+if {[info exists ::indep::scratch]} { file delete -force $::indep::scratch }
 cleanupTests

@@ -486,6 +486,31 @@ proc ::usfx::layout::lvs {args} {
     return [dict create cell $cell status match report $report]
 }
 
+# usfx::layout::plain --
+#   Purpose: the kit's plain netlist of a cell (libs.ref's spice file: transistors only,
+#            no parasitic element, no sa/sb), as the cell's netlist for characterisation.
+#            Reads the kit's file; runs no tool.
+#   Arguments: -kit KITDICT (from usfx::kit::locate), -cell CELL (short name).
+#   Result: dict cell, subckt (full name), netlist and lvs_netlist (both the kit's spice
+#           file: the one netlist of the cell, for its transients and its DC operating
+#           points), ports (the subckt's, in order), devices (transistors).
+#   Errors: {USFX LAYOUT} for a cell the file has no subckt of, or one with no
+#           transistor.
+proc ::usfx::layout::plain {args} {
+    set o [::usfx::keys layout::plain $args {kit required cell required}]
+    set kit [dict get $o kit]
+    set cell [dict get $o cell]
+    set full [full_name [dict get $kit library] $cell]
+    set path [dict get $kit cell_spice]
+    set text [read_text $path]
+    set ports [subckt_ports $text $full [file tail $path] $cell]
+    set devices [dict get [count_elements $text $full $cell] devices]
+    if {$devices == 0} {
+        ::usfx::fail LAYOUT "cell $cell: the kit's plain netlist [file tail $path] has no transistor in $full"
+    }
+    return [dict create cell $cell subckt $full netlist $path lvs_netlist $path ports $ports devices $devices]
+}
+
 # usfx::layout::extract_all --
 #   Purpose: extract and LVS-check several cells, each in its own folder DIR/CELL,
 #            at most WORKERS Magic/Netgen processes at once.

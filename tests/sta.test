@@ -126,5 +126,23 @@ test sta-yosys-2 {a Yosys error fails {USFX YOSYS}} -body {
     list [dict get $opts -errorcode] [string match {yosys: *yosys.log: ERROR: *no_such_module*} $msg]
 } -result {{USFX YOSYS} 1}
 
+test sta-yosys-read-1 {Yosys reads the written Liberty: every cell of it and no other, no error or warning} -body {
+    set r [usfx::sta::yosys_read -dir [file join $::scratch yread] -liberty [list $::lib]]
+    set names [lsort [lmap c [dict get [lib_case] cells] {dict get $c name}]]
+    list [expr {[dict get $r cells] eq $names}] [regexp -nocase {warning|error} [read_text [dict get $r log]]]
+} -result {1 0}
+
+test sta-yosys-read-2 {Yosys reading a garbled Liberty fails {USFX YOSYS} naming the log's line: a function of a pin the cell does not have, a library with no cell, a missing file} -body {
+    set t [read_text $::lib]
+    set bad [write_text [file join $::scratch bad_fn.lib] [string map {{"(A&!SLEEP)"} {"(A&!NOSUCH)"}} $t]]
+    set none [write_text [file join $::scratch no_cell.lib] "library (empty) \{\n  delay_model : table_lookup;\n\}\n"]
+    set out {}
+    foreach f [list $bad $none [file join $::scratch missing.lib]] {
+        catch {usfx::sta::yosys_read -dir [file join $::scratch yread_bad] -liberty [list $f]} msg opts
+        lappend out [dict get $opts -errorcode] [regexp {^yosys: .*(ERROR: .*NOSUCH|no cell read|no Liberty )} $msg]
+    }
+    set out
+} -result {{USFX YOSYS} 1 {USFX YOSYS} 1 {USFX YOSYS} 1}
+
 file delete -force $::scratch
 cleanupTests

@@ -339,4 +339,51 @@ proc ::usfx::sta::yosys_map {args} {
     return [dict create cells $out area_um2 $area netlist $netlist log $log]
 }
 
+# usfx::sta::yosys_read --
+#   Purpose: have Yosys read Liberty files as an integrator's flow does before mapping:
+#            read_liberty of each (every cell imported as a module with its function,
+#            a latch or flip-flop with its group), then list the modules.
+#   Arguments: -dir RUNDIR (created if missing; read.ys, read.log and read.out are
+#              written there) -liberty {LIB ...}
+#   Result: dict cells (the modules read, sorted) log PATH. {USFX YOSYS} naming the log
+#           and its first line with "error" or "warning" (any case), how the run failed
+#           (status, signal), or a library that gave no module.
+proc ::usfx::sta::yosys_read {args} {
+    variable yosys_exe
+    set o [::usfx::keys usfx::sta::yosys_read $args {dir required liberty required}]
+    set exe [Exe $yosys_exe YOSYS]
+    set dir [file normalize [dict get $o dir]]
+    file mkdir $dir
+    set script [file join $dir read.ys]
+    set log [file join $dir read.log]
+    set s "# Yosys script written by Usfx (lib/usfx/sta.tcl).\n"
+    foreach lib [dict get $o liberty] {
+        if {[regexp {[\s"]} $lib]} { ::usfx::fail ARGS "usfx::sta::yosys_read: path with a blank or quote: \"$lib\"" }
+        if {![file exists $lib]} { ::usfx::fail YOSYS "yosys: no Liberty $lib" }
+        append s "read_liberty [file normalize $lib]\n"
+    }
+    append s "ls\n"
+    ::usfx::write_text $script $s
+    set env [dict create TMPDIR /tmp]
+    if {![info exists ::env(TERM)] || $::env(TERM) in {"" dumb}} { dict set env TERM xterm }
+    set outfile [file join $dir read.out]
+    set how [Run $dir $outfile [list $exe -q -l $log -s $script] $env]
+    set text "[ReadText $outfile]\n[ReadText $log]"
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|warning} $line]} { ::usfx::fail YOSYS "yosys: $log: $line" }
+    }
+    if {$how ne ""} { ::usfx::fail YOSYS "yosys: $log: yosys $how" }
+    set cells {}
+    set in 0
+    foreach line [split [ReadText $log] \n] {
+        if {[regexp {^\d+ modules:$} [string trim $line]]} { set in 1; continue }
+        if {$in} {
+            if {[string trim $line] eq ""} { if {[llength $cells]} { set in 0 }; continue }
+            lappend cells [string trim $line]
+        }
+    }
+    if {![llength $cells]} { ::usfx::fail YOSYS "yosys: $log: no cell read" }
+    return [dict create cells [lsort $cells] log $log]
+}
+
 package provide usfx::sta 0.1

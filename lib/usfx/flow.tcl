@@ -68,6 +68,36 @@ proc ::usfx::flow::cells {kit job dir workers} {
     return [::usfx::layout::extract_all -kit $kit -cells $names -dir $dir -workers $workers]
 }
 
+# usfx::flow::plain_cells --
+#   Purpose: the cells of the Liberty on the kit's plain netlists (usfx::layout::plain:
+#            the kit's spice file, transistors only), for the plain library; each with
+#            the area of its extracted layout (the same cell's abutment box). The leakage
+#            decks take the extracted cell's DC netlist (lvs_netlist: its transistors,
+#            LVS-equal to the kit's plain netlist, with their sa/sb and no R or C), not
+#            the kit's file: on the kit's isobufsrc_8 (36 transistors, 18 of them on
+#            VPB) the leakage transient's VPB current alternates between 6.020e-4 and
+#            6.047e-4 nA from step to step (state !A&!SLEEP; CI sample, 2026-12-18),
+#            2.7e-6 nA, about 3 times the deck's abstol and above usfx::leakage's
+#            allowance of 1e-3 relative plus 1e-6 nA (one abstol), so the check stops the
+#            job there; leakage is not held to the kit by any gate.
+#   Arguments: kit, job, cells (usfx::flow::cells: every cell of the Liberty extracted).
+#   Result: dict short cell name -> dict netlist (the kit's spice file) lvs_netlist
+#           (the extracted DC netlist) subckt ports area_um2 devices, in the Liberty's
+#           order (usfx::flow::liberty_cells).
+proc ::usfx::flow::plain_cells {kit job cells} {
+    set out [dict create]
+    foreach c [::usfx::flow::liberty_cells $job] {
+        foreach k {area_um2 lvs_netlist} {
+            if {![dict exists $cells $c $k]} {
+                ::usfx::fail ARGS "plain_cells: cell $c has no extracted layout ($k)"
+            }
+        }
+        dict set out $c [dict merge [::usfx::layout::plain -kit $kit -cell $c] \
+            [dict create area_um2 [dict get $cells $c area_um2] lvs_netlist [dict get $cells $c lvs_netlist]]]
+    }
+    return $out
+}
+
 # usfx::flow::liberty_cells --
 #   Purpose: the cells of the Liberty, in order: the victim drivers, an inverter and a
 #            buffer (ABC wants three classes of combinational cell), the receiver latch,
@@ -81,22 +111,50 @@ proc ::usfx::flow::liberty_cells {job} {
     return $out
 }
 
+# usfx::flow::liberty_limit --
+#   Purpose: the Liberty gate's limit (percent median) for a kind of netlist: the job's
+#            gates.liberty_median_extracted_pct for the extracted cells,
+#            gates.liberty_median_plain_pct for the kit's plain netlists. Pure.
+#   Arguments: job, kind (extracted | plain).
+#   Result: the limit; {USFX ARGS} for another kind.
+proc ::usfx::flow::liberty_limit {job kind} {
+    if {$kind ni {extracted plain}} {
+        ::usfx::fail ARGS "liberty gate: kind \"$kind\" is not extracted or plain"
+    }
+    return [dict get $job gates liberty_median_${kind}_pct]
+}
+
 # usfx::flow::liberty_gate --
 #   Purpose: the Liberty gate of every characterised cell against the kit's arcs and
-#            tables of the job's PVT (usfx::kit::arcs, usfx::charlib::kit_compare, limit
-#            the job's gates.liberty_median_extracted_pct).
+#            tables of the job's PVT (usfx::kit::arcs, usfx::charlib::kit_compare, at
+#            the limit of the netlists' kind: usfx::flow::liberty_limit).
+#   Arguments: kit, job, libd (library dict), kind (extracted, default, or plain).
 #   Result: dict short cell name -> kit_compare's dict.
-proc ::usfx::flow::liberty_gate {kit job libd} {
-    set limit [dict get $job gates liberty_median_extracted_pct]
+proc ::usfx::flow::liberty_gate {kit job libd {kind extracted}} {
     set pvt [dict get $job corner_settings pvt]
-    set lib [dict get $kit library]
+    return [::usfx::flow::gate_cells $libd [dict get $kit library] [::usfx::flow::liberty_limit $job $kind] \
+        [list ::usfx::flow::KitArcs $kit $pvt] [list ::usfx::flow::KitRows $kit $pvt]]
+}
+
+# usfx::flow::gate_cells --
+#   Purpose: the Liberty gate of every cell of a library dict (usfx::charlib::kit_compare
+#            at limit_pct). Pure but for arcs and lookup.
+#   Arguments: libd (library dict), library (the kit's library name, the prefix of every
+#              cell name), limit_pct, arcs (command prefix: called with a short cell
+#              name, the kit's delay arcs of it), lookup (command prefix: called with the
+#              short cell name and kit_compare's lookup arguments, the kit's rows).
+#   Result: dict short cell name -> kit_compare's dict, in the library's order.
+proc ::usfx::flow::gate_cells {libd library limit_pct arcs lookup} {
     set out [dict create]
     foreach c [dict get $libd cells] {
-        set short [string range [dict get $c name] [string length ${lib}__] end]
-        set arcs [::usfx::kit::arcs -kit $kit -pvt $pvt -cell $short -types {combinational rising_edge falling_edge}]
-        dict set out $short [::usfx::charlib::kit_compare $c [list ::usfx::flow::KitRows $kit $pvt $short] $arcs $limit]
+        set short [string range [dict get $c name] [string length ${library}__] end]
+        dict set out $short [::usfx::charlib::kit_compare $c [concat $lookup [list $short]] \
+            [{*}$arcs $short] $limit_pct]
     }
     return $out
+}
+proc ::usfx::flow::KitArcs {kit pvt cell} {
+    return [::usfx::kit::arcs -kit $kit -pvt $pvt -cell $cell -types {combinational rising_edge falling_edge}]
 }
 proc ::usfx::flow::KitRows {kit pvt cell pin related type table idx1 idx2} {
     set where "cell $cell $related->$pin $type $table"
@@ -190,10 +248,12 @@ proc ::usfx::flow::voltage_map {cells vdd_v} {
 # usfx::flow::liberty_dict --
 #   Purpose: characterise the cells of the Liberty on their extracted netlists, on the
 #            kit's index points (or the job's subset of them), and assemble the library dict.
-#   Arguments: kit, job, th (thresholds), cells (usfx::flow::cells), dir, workers, names
-#              (the cells to characterise, in the Liberty's order; empty: every cell of
-#              the Liberty, usfx::flow::liberty_cells).
-proc ::usfx::flow::liberty_dict {kit job th cells dir workers {names {}}} {
+#   Arguments: kit, job, th (thresholds), cells (usfx::flow::cells, or
+#              usfx::flow::plain_cells), dir, workers, names (the cells to characterise,
+#              in the Liberty's order; empty: every cell of the Liberty,
+#              usfx::flow::liberty_cells), kind (extracted, default, or plain: the
+#              library's name, usfx::flow::library_name).
+proc ::usfx::flow::liberty_dict {kit job th cells dir workers {names {}} {kind extracted}} {
     set corner [dict get $job corner_settings]
     set lib [dict get $kit library]
     set maxtr [::usfx::ns2ps [dict get $job limits max_transition_ns]]
@@ -211,10 +271,83 @@ proc ::usfx::flow::liberty_dict {kit job th cells dir workers {names {}}} {
             -thresholds $th -corner [dict get $corner models] -area_um2 [dict get $e area_um2] \
             -name [dict get $e subckt] -max_transition_ps $maxtr {*}[::usfx::flow::Dashed [::usfx::flow::grid $kit $job $c]]]
     }
-    return [dict create name usfx_${lib}__[dict get $corner pvt] pvt [dict get $corner pvt] \
+    return [dict create name [::usfx::flow::library_name $kit $job $kind] pvt [dict get $corner pvt] \
         vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] thresholds $th \
         max_transition_ps $maxtr voltage_map [::usfx::flow::voltage_map $out [dict get $corner vdd_v]] \
         cells $out]
+}
+
+# usfx::flow::library_name --
+#   Purpose: the name of a library Usfx writes (its file is NAME.lib):
+#            usfx_LIBRARY__PVT for the extracted cells, usfx_plain_LIBRARY__PVT for the
+#            kit's plain netlists. Pure.
+#   Arguments: kit, job, kind (extracted | plain).
+#   Result: the name; {USFX ARGS} for another kind.
+proc ::usfx::flow::library_name {kit job kind} {
+    set tail [dict get $kit library]__[dict get $job corner_settings pvt]
+    switch -- $kind {
+        extracted { return usfx_$tail }
+        plain     { return usfx_plain_$tail }
+    }
+    ::usfx::fail ARGS "library_name: kind \"$kind\" is not extracted or plain"
+}
+
+# usfx::flow::write_liberty --
+#   Purpose: write a gated library dict as OUT/NAME.lib when it has a cell, and have the
+#            tools read it: OpenSTA (usfx::sta::read_check: no error, no warning), Yosys
+#            reading every cell (usfx::sta::yosys_read: no error, no warning, the
+#            library's cells exactly), and Yosys mapping designs/andnot_or_latch.v onto
+#            it (usfx::sta::yosys_map: an AND-NOT, an OR and a latch) when the library
+#            holds a latch; a library whose latch the gate left out cannot map the
+#            design's latch, which the result says (unmapped).
+#   Arguments: libd (gated library dict), out (results folder), run (run folder), tag
+#              (the run folders' suffix: sta_libTAG, yosysTAG, yosys_readTAG).
+#   Result: dict file (the path; empty when no cell is left: nothing written) yosys
+#           (yosys_map's dict; empty when not mapped) yosys_read (yosys_read's dict)
+#           unmapped (why the design was not mapped; empty when it was).
+proc ::usfx::flow::write_liberty {libd out run tag} {
+    if {![llength [dict get $libd cells]]} {
+        return [dict create file {} yosys {} yosys_read {} unmapped "no cell: nothing written"]
+    }
+    set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
+    ::usfx::sta::read_check -dir [file join $run sta_lib$tag] -liberty [list $libfile]
+    set read [::usfx::sta::yosys_read -dir [file join $run yosys_read$tag] -liberty [list $libfile]]
+    set names [lsort [lmap c [dict get $libd cells] {dict get $c name}]]
+    if {[dict get $read cells] ne $names} {
+        ::usfx::fail YOSYS "yosys: [file tail $libfile]: read [join [dict get $read cells] {, }], the library holds [join $names {, }]"
+    }
+    set latches [lmap c [dict get $libd cells] {expr {[dict exists $c latch] && [dict get $c latch] ne "" ? [dict get $c name] : [continue]}}]
+    if {![llength $latches]} {
+        return [dict create file $libfile yosys {} yosys_read $read \
+            unmapped "designs/andnot_or_latch.v not mapped: the library holds no latch (the gate left it out)"]
+    }
+    set ymap [::usfx::sta::yosys_map -dir [file join $run yosys$tag] -liberty [list $libfile] \
+        -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
+    return [dict create file $libfile yosys $ymap yosys_read $read unmapped ""]
+}
+
+# usfx::flow::plain_liberty --
+#   Purpose: the plain library: the Liberty's cells characterised on the kit's plain
+#            netlists (usfx::flow::plain_cells) as the extracted ones are (the same index
+#            points, the same characterisation, into RUN/charlib_plain), held to the kit
+#            at gates.liberty_median_plain_pct (usfx::flow::liberty_gate, kind plain), and
+#            the cells that pass written as their own file (usfx::flow::write_liberty,
+#            usfx::flow::library_name plain) and read by OpenSTA and Yosys. A cell that
+#            misses is left out of the file whole (usfx::flow::left_out names it).
+#   Arguments: kit, job, th (thresholds), cells (usfx::flow::cells), out, run, workers.
+#   Result: dict characterised (the whole characterisation) gate (liberty_gate's dict)
+#           liberty (the gated library dict) file (empty when no cell passed) yosys
+#           (write_liberty's yosys, yosys_read and unmapped) wall_s (the stage's wall
+#           time, for the report).
+proc ::usfx::flow::plain_liberty {kit job th cells out run workers} {
+    set t0 [clock milliseconds]
+    set plain [::usfx::flow::plain_cells $kit $job $cells]
+    set chard [::usfx::flow::liberty_dict $kit $job $th $plain [file join $run charlib_plain] $workers {} plain]
+    set gate [::usfx::flow::liberty_gate $kit $job $chard plain]
+    set libd [::usfx::flow::gated $chard $gate [dict get $kit library]]
+    set w [::usfx::flow::write_liberty $libd $out $run _plain]
+    return [dict create characterised $chard gate $gate liberty $libd file [dict get $w file] \
+        yosys [dict remove $w file] wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
 # usfx::flow::Dashed (internal) -- a dict as key arguments (-key value ...). Pure.
@@ -484,6 +617,9 @@ proc ::usfx::flow::gate_limit {job gate} {
     if {[string match liberty.* $gate]} {
         return [list "[dict get $g liberty_median_extracted_pct]% median" gate.liberty_median_extracted_pct]
     }
+    if {[string match liberty_plain.* $gate]} {
+        return [list "[dict get $g liberty_median_plain_pct]% median" gate.liberty_median_plain_pct]
+    }
     return [list "[dict get $g path_delay_pct]%" gate.path_delay_pct]
 }
 
@@ -682,22 +818,28 @@ proc ::usfx::flow::judge {job study arr nets cells liberty} {
 # usfx::flow::left_out --
 #   Purpose: everything the gates left out of what is written, one entry per cell, net
 #            and file, each with an id (the row of GAPS that names it). Pure.
-#   Arguments: lgate (usfx::flow::liberty_gate), verdicts (usfx::flow::judge), job.
-#   Result: list of dicts id kind (cell|net|file) file (liberty or a net_files key)
-#           name gates worst_pct detail.
-proc ::usfx::flow::left_out {job lgate verdicts} {
+#   Arguments: job, lgate (usfx::flow::liberty_gate), verdicts (usfx::flow::judge),
+#              pgate (the plain library's liberty_gate, kind plain; may be empty).
+#   Result: list of dicts id kind (cell|net|file) file (liberty, liberty_plain or a
+#           net_files key) name gates worst_pct detail. A cell the Liberty gate left out
+#           is left_out.liberty.CELL, one the plain library's left out
+#           left_out.liberty_plain.CELL.
+proc ::usfx::flow::left_out {job lgate verdicts {pgate {}}} {
     variable net_files
     set out {}
-    dict for {cell v} $lgate {
-        ::usfx::flow::LibertyVerdict $cell $v
-        if {[dict get $v pass]} continue
-        set d [expr {[llength [dict get $v unmatched]] ? "arcs unmatched: [join [dict get $v unmatched] {, }]" : ""}]
-        if {[dict get $v worst] ne ""} {
-            set d [string trimleft "$d; worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%" "; "]
+    foreach {file gate} [list liberty $lgate liberty_plain $pgate] {
+        dict for {cell v} $gate {
+            ::usfx::flow::LibertyVerdict $cell $v
+            if {[dict get $v pass]} continue
+            set d [expr {[llength [dict get $v unmatched]] ? "arcs unmatched: [join [dict get $v unmatched] {, }]" : ""}]
+            if {[dict get $v worst] ne ""} {
+                set d [string trimleft "$d; worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%" "; "]
+            }
+            if {$file eq "liberty_plain"} { set d "the kit's plain netlist: $d" }
+            lappend out [dict create id left_out.$file.$cell kind cell file $file name $cell \
+                gates $file.$cell worst_pct [dict get $v worst_pct] \
+                detail "$d (limit [lindex [::usfx::flow::gate_limit $job $file.$cell] 0])"]
         }
-        lappend out [dict create id left_out.liberty.$cell kind cell file liberty name $cell \
-            gates liberty.$cell worst_pct [dict get $v worst_pct] \
-            detail "$d (limit [lindex [::usfx::flow::gate_limit $job liberty.$cell] 0])"]
     }
     dict for {f v} $verdicts {
         foreach l [dict get $v left] {
@@ -737,12 +879,15 @@ proc ::usfx::flow::LibertyVerdict {cell v} {
 #            min SPEF; heldout.hold_model.DRIVER: hold_delays.csv); per side, the whole
 #            paths of the nets each file carries (sdf.*, sta.*: the SDF; spef.max,
 #            spef.min: that SPEF); the Liberty gate of every written cell (liberty.CELL,
-#            its worst table's median against the kit's). A gate with no written net has
-#            no figure (what it stands behind is left out, usfx::flow::left_out). Pure.
+#            its worst table's median against the kit's), and of every cell the plain
+#            library writes (liberty_plain.CELL, at the plain limit). A gate with no
+#            written net has no figure (what it stands behind is left out,
+#            usfx::flow::left_out). Pure.
 #   Arguments: job, study, arr (see checks: OpenSTA on the written files), lgate
-#              (liberty_gate's dict; may be empty), written (dict FILE -> nets written).
+#              (liberty_gate's dict; may be empty), written (dict FILE -> nets written),
+#              pgate (the plain library's liberty_gate; may be empty).
 #   Result: dict figure -> dict pass 0|1 worst_pct detail (text) limit (text) spec (keys).
-proc ::usfx::flow::figures {job study arr lgate written} {
+proc ::usfx::flow::figures {job study arr lgate written {pgate {}}} {
     variable net_files
     set out [dict create]
     set by [dict create]
@@ -773,12 +918,15 @@ proc ::usfx::flow::figures {job study arr lgate written} {
         dict set out $gate [::usfx::flow::figure [::usfx::flow::NetChecks $job $study $arr $gate [dict get $by $gate]] \
             {*}[::usfx::flow::gate_limit $job $gate] $gate]
     }
-    dict for {cell v} $lgate {
-        ::usfx::flow::LibertyVerdict $cell $v
-        if {![dict get $v pass]} continue
-        dict set out liberty.$cell [dict create pass 1 worst_pct [dict get $v worst_pct] \
-            detail [expr {[dict get $v worst] eq "" ? "no delay arc, as in the kit" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \
-            limit [lindex [::usfx::flow::gate_limit $job liberty.$cell] 0] spec gate.liberty_median_extracted_pct]
+    foreach {file gate} [list liberty $lgate liberty_plain $pgate] {
+        dict for {cell v} $gate {
+            ::usfx::flow::LibertyVerdict $cell $v
+            if {![dict get $v pass]} continue
+            lassign [::usfx::flow::gate_limit $job $file.$cell] limit spec
+            dict set out $file.$cell [dict create pass 1 worst_pct [dict get $v worst_pct] \
+                detail [expr {[dict get $v worst] eq "" ? "no delay arc, as in the kit" : "worst table [dict get $v worst]: median [::usfx::fmt 1 [dict get $v worst_pct]]%"}] \
+                limit $limit spec $spec]
+        }
     }
     return $out
 }
@@ -962,14 +1110,16 @@ proc ::usfx::flow::run {args} {
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
     set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
     set files [dict create]
-    set ymap {}
-    if {[llength [dict get $libd cells]]} {
-        set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
-        ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
-        set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
-            -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
-        dict set files liberty $libfile
+    set w [::usfx::flow::write_liberty $libd $out $run ""]
+    if {[dict get $w unmapped] ne "" && [dict get $w file] ne ""} {
+        ::usfx::fail YOSYS "yosys: [file tail [dict get $w file]]: [dict get $w unmapped]"
     }
+    set ymap [dict get $w yosys]
+    if {[dict get $w file] ne ""} { dict set files liberty [dict get $w file] }
+    # The plain library: the same cells on the kit's plain netlists, held to the
+    # specification's gate for plain netlists and written as a file of its own.
+    set plain [::usfx::flow::plain_liberty $kit $job $th $cells $out $run $workers]
+    if {[dict get $plain file] ne ""} { dict set files liberty_plain [dict get $plain file] }
 
     # Wire and nets: per-unit values of a wire with one neighbour (the derivation), then
     # of the victim in each topology of the job; in each topology, each of its drivers'
@@ -1015,6 +1165,9 @@ proc ::usfx::flow::run {args} {
         models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
         thresholds $th perunit $pu topology_perunit $tpu cells $cells liberty $libd liberty_gate $lgate \
         characterised $chard yosys $ymap nets $nets \
+        liberty_plain [dict get $plain liberty] liberty_gate_plain [dict get $plain gate] \
+        characterised_plain [dict get $plain characterised] yosys_plain [dict get $plain yosys] \
+        plain_wall_s [dict get $plain wall_s] \
         limits $limits study $study studies $studies receiver $rx glitch $glitch paper $paper \
         pin_cap_ff $pincap job $job workers $workers files $files]
     set R [::usfx::flow::models $R]
@@ -1404,7 +1557,8 @@ proc ::usfx::flow::models {R} {
         ::usfx::fail MODEL "models: a SPEF does not carry the fold the study measured: [join $miss {; }]"
     }
     set verdicts [::usfx::flow::judge $job $study $carr [dict get $R nets] [dict get $R cells] [dict get $R liberty]]
-    set left [::usfx::flow::left_out $job [dict get $R liberty_gate] $verdicts]
+    set pgate [expr {[dict exists $R liberty_gate_plain] ? [dict get $R liberty_gate_plain] : {}}]
+    set left [::usfx::flow::left_out $job [dict get $R liberty_gate] $verdicts $pgate]
     set carry [dict map {f v} $verdicts {dict get $v written}]
 
     set wf [::usfx::flow::net_models [dict get $R out] $R $carry $left]
@@ -1414,7 +1568,7 @@ proc ::usfx::flow::models {R} {
         ::usfx::flow::read_models [file join $run sta_written read] $lib $wf
         set warr [::usfx::flow::arrivals [file join $run sta_written] $lib $wf $carry $job]
     }
-    set figs [::usfx::flow::figures $job $study $warr [dict get $R liberty_gate] $carry]
+    set figs [::usfx::flow::figures $job $study $warr [dict get $R liberty_gate] $carry $pgate]
     # The glitch model: every row into the candidates, the rows whose model meets the gate
     # into the results; the written files are read back and the model evaluated from them
     # as an integrator would (usfx::flow::glitch_figure).

@@ -23,9 +23,9 @@ test samples-ci-files {samples/ci holds the CI sample's written models, tables a
         expr {[string match *.png $f] ? [continue] : [file tail $f]}
     }]]
     list $wrote [expr {$wrote eq [lsort [lmap f [glob -directory [file join $::usfx_root samples ci] *] {file tail $f}]]}]
-} -result {{glitch.csv glitch_holders.csv paper_tables.csv points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
+} -result {{glitch.csv glitch_holders.csv paper_tables.csv points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_plain_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
 
-foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
+foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_plain_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
               usfx_pin_nets.sdf points.csv switch_factors.csv report.txt glitch.csv glitch_holders.csv paper_tables.csv} {
     test samples-ci-$name "the CI sample writes samples/ci/$name again" -body {
         samecontent [readfile [file join [dict get $J out] $name]] \

@@ -32,6 +32,10 @@ is not written. The job then reads what it wrote with OpenSTA again and stops wi
 if any written net misses. The full matrix (`bin/usfx run`, samples/report.txt) writes:
 
 - the Liberty with all eight cells;
+- the plain library (the same cells on the kit's plain netlists, held at 25% median): in the
+  CI sample five of the eight cells (inputiso0p_1, isobufsrc_8 and the latch are past 25%,
+  every table faster than the kit's; rows of GAPS), so Yosys reads it but maps no latch onto
+  it; the full matrix has not yet run with it;
 - usfx_pin_nets.sdf with all 40 nets (five drivers, two lengths, four topologies);
 - hold_delays.csv with 38 of the 40: inputiso1p_1's 175 um nets with two aggressors (two_near,
   two_far) are left out, the hold delay model 6.0% and 5.3% off at the held-out slews (rising
@@ -102,6 +106,9 @@ section 7 prints the points per topology and the wall time); the CI sample's job
 (16 CPU-minutes), 4.3 minutes on 6 workers with the quiet victims (14 CPU-minutes, at
 714c7df; the receiver stage about 15 s of it, the glitch stage about 20 s), 9.4 minutes
 on 3 workers with the four topologies and the paper's two rows (at 889d560);
+the plain library's stage (the eight cells on the kit's plain netlists) 67 s of the CI
+sample's job, which took 9.7 minutes on 6 workers with it (at a033054; the extracted cells'
+characterisation about 80 s);
 `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME took 16.4
 minutes at 29d45e5 (862 tests), 17.9 minutes at 1383242 (863 tests) and 14.5 minutes at
 f835322 (874 tests, the planted faults run as patches on a copy of the code; the CI
@@ -262,7 +269,7 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
 | receiver | lib/usfx/receiver.tcl, decks/receiver.sp.tpl | the receiver latch as a noise receiver: its switching threshold from its own DC transfer (D where Q crosses VDD/2, transparent), and its noise immunity curve (the smallest glitch on D that flips Q, per width and quiet level, bisected), which its D pin carries in the Liberty (noise_immunity_low, noise_immunity_high) |
 | paper | lib/usfx/paper.tcl, decks/paper.sp.tpl | the paper's Tables 2 and 3 re-run: its Table 1 lines read from the document, driven by sky130_fd_sc_hd__inv_16 and loaded by its C_L, one aggressor or two, same or opposite sides, coupled (worst offset, the study's search) and folded at SF = 1, 2, 3; compared, not gated (report section 12, paper_tables.csv) |
 | noise | lib/usfx/glitch.tcl | quiet victims: each net held still by its driver (at 0 and 1) and by the weak hold (the bleeder) while the aggressor switches, the peak at the receiver pin and the worst wire node, the time past the receiver's threshold, what Q does; each holder's effective resistance from reference nets; the glitch model (the seeds' RC hold with the wire's half resistance) held to every run within 25 mV; the noise verdicts and the runs that repair a net that fails |
-| cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole |
+| cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own |
 | writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
 | job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |
@@ -299,7 +306,12 @@ the list with each fault's verdict.
 
 `bin/usfx run` writes into results/ (ignored by git): the Liberty
 `usfx_sky130_fd_sc_hd__tt_025C_1v80.lib` (every driver, the inverter, the receiver latch with its
-setup, hold and pulse-width checks, the bleeder; see report section 5),
+setup, hold and pulse-width checks, the bleeder; see report section 5), the plain library
+`usfx_plain_sky130_fd_sc_hd__tt_025C_1v80.lib` (the same cells characterised the same way, at
+the same index points, on the kit's plain netlists, libs.ref/sky130_fd_sc_hd/spice:
+transistors only, no R, C or sa/sb; each cell held to the kit's tables at the specification's
+25% median for plain netlists, a cell that misses left out of it whole and named on GAPS;
+OpenSTA and Yosys read it as they read the other; usfx::flow::plain_liberty, run/charlib_plain/),
 `usfx_pin_nets.v`, `usfx_pin_nets_max.spef`, `usfx_pin_nets_min.spef`, `usfx_pin_nets.sdf`
 (the pin nets of the matrix in one design, named `pin_<driver>_<length>um` in the base
 topology and `pin_<driver>_<length>um_<topology>` in the others, each file with the

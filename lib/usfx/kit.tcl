@@ -60,7 +60,23 @@ proc ::usfx::kit::locate {args} {
         }
         dict set kit $key $path
     }
+    variable located
+    dict set located $name $kit
     return $kit
+}
+
+# usfx::kit::located --
+#   Purpose: the kit dict usfx::kit::locate last gave for a kit name in this process (the
+#            job's own kit, for a stage that has its name only: usfx::latchkit::job).
+#   Arguments: name (kit name).
+#   Result: the dict; {USFX KIT} "nokit: ..." naming the kit when this process has not
+#           located it.
+proc ::usfx::kit::located {name} {
+    variable located
+    if {![info exists located] || ![dict exists $located $name]} {
+        ::usfx::fail KIT "nokit: kit $name has not been located in this process (usfx::kit::locate)"
+    }
+    return [dict get $located $name]
 }
 
 # usfx::kit::section_text --
@@ -368,6 +384,79 @@ proc ::usfx::kit::Timing {kit pvt cell pin timing_type related_pin where} {
         return $tt
     }
     ::usfx::fail KIT "$where: no such timing group"
+}
+
+# usfx::kit::constraint --
+#   Purpose: one constraint or pulse-width arc of a cell in the kit's shipped Liberty
+#            (setup_falling, hold_falling, min_pulse_width, ...): its constraint tables
+#            and the attributes that state its criterion, for the report to set Usfx's
+#            latch beside (never to write: no value of the kit's reaches a file Usfx
+#            writes).
+#   Arguments: -kit KIT -pvt PVT -cell CELL (short name) -pin PIN (the pin holding the
+#              timing group) -related_pin PIN -timing_type TYPE.
+#   Result: dict tables (rise_constraint and fall_constraint, each the arc has: dict
+#           index_1_ps, index_2_ps for a 2-D table, values_ps: rows of index_1 for a 2-D
+#           table, a flat list for a 1-D one; ps, from the kit's ns) and attrs (the
+#           arc's simple attributes as written, e.g. violation_delay_degrade_pct,
+#           related_output_pin, sim_opt). {USFX KIT} naming the cell, pin, arc and table
+#           when the arc or every constraint table is absent, or a table's values do
+#           not fill its index.
+proc ::usfx::kit::constraint {args} {
+    set o [::usfx::keys kit::constraint $args {kit required pvt required cell required
+        pin required related_pin required timing_type required}]
+    dict with o {}
+    set where "kit [dict get $kit name] Liberty $pvt: cell $cell pin $pin $related_pin->$pin $timing_type"
+    set tt [::usfx::kit::Timing $kit $pvt $cell $pin $timing_type $related_pin $where]
+    set tables [dict create]
+    foreach tab {rise_constraint fall_constraint} {
+        if {![regexp -indices "\\m$tab\\s*\\(\[^)\]*\\)\\s*\x7b" $tt at]} continue
+        set body [::usfx::kit::Braced $tt [lindex $at 1] "$where $tab"]
+        set w "$where $tab"
+        set i1 [::usfx::kit::Numbers $body 0 index_1 1000.0 $w]
+        set i2 {}
+        if {[regexp {\mindex_2\s*\(} $body]} { set i2 [::usfx::kit::Numbers $body 0 index_2 1000.0 $w] }
+        if {![regexp {\mvalues\s*\(([^)]*)\)} $body -> vals]} { ::usfx::fail KIT "$w: no values" }
+        set flat [lmap v [regexp -all -inline {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?} $vals] {expr {$v * 1000.0}}]
+        set n2 [expr {[llength $i2] ? [llength $i2] : 1}]
+        if {![llength $i1] || [llength $flat] != [llength $i1] * $n2} {
+            ::usfx::fail KIT "$w: [llength $flat] values for a [llength $i1] x [llength $i2] table"
+        }
+        set t [dict create index_1_ps $i1]
+        if {[llength $i2]} {
+            dict set t index_2_ps $i2
+            set rows {}
+            for {set i 0} {$i < [llength $i1]} {incr i} {
+                lappend rows [lrange $flat [expr {$i * $n2}] [expr {($i + 1) * $n2 - 1}]]
+            }
+            dict set t values_ps $rows
+        } else {
+            dict set t values_ps $flat
+        }
+        dict set tables $tab $t
+    }
+    if {![dict size $tables]} { ::usfx::fail KIT "$where: no rise_constraint or fall_constraint table" }
+    # The arc's own simple attributes (its tables hold none).
+    set attrs [dict create]
+    foreach {- k v} [regexp -all -inline -line {^\s*(\w+)\s*:\s*([^;]*);} $tt] {
+        if {$k in {related_pin timing_type}} continue
+        dict set attrs $k [string trim [string trim $v] \"]
+    }
+    return [dict create tables $tables attrs $attrs]
+}
+
+# usfx::kit::Braced (internal) --
+#   Purpose: the body of a group whose opening brace is at index open of text, braces
+#            balanced. {USFX KIT} naming where when the group does not close.
+proc ::usfx::kit::Braced {text open where} {
+    set depth 0
+    set i $open
+    while {1} {
+        set i [::usfx::kit::NextBrace $text $i]
+        if {$i < 0} { ::usfx::fail KIT "$where: the group does not close" }
+        if {[string index $text $i] eq "\x7b"} { incr depth } else { incr depth -1 }
+        if {$depth == 0} { return [string range $text $open+1 $i-1] }
+        incr i
+    }
 }
 
 # usfx::kit::at --

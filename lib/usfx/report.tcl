@@ -7,6 +7,8 @@ package require usfx::study
 package require usfx::lengths
 package require usfx::hist
 package require usfx::paper
+package require usfx::glitch
+package require usfx::latchkit
 
 namespace eval ::usfx::report {
     # points.csv: column name and number of decimals ("" for words and integers).
@@ -146,6 +148,71 @@ proc ::usfx::report::paper_text {r} {
     set under [lmap x [dict get $p rows] {expr {[dict get $x usfx_ratio] > 1.0 ? $x : [continue]}}]
     append out [::usfx::report::wrap "On sky130, SF = 3 is under the coupled delay in [llength $under] of\
         [llength [dict get $p rows]] rows (the paper: [llength [lmap x [dict get $p rows] {expr {[dict get $x paper_ratio] > 1.0 ? 1 : [continue]}}]])." "  "]
+    return $out\n
+}
+
+# usfx::report::latch_kit_text --
+#   Purpose: the report's section 13: the receiver latch's setup_falling, hold_falling and
+#            min_pulse_width beside the kit's values at the same index points, both
+#            criteria stated, the largest difference per arc (compared, not gated). Pure.
+#   Arguments: r (the job's result with latch_kit, usfx::latchkit::job's dict).
+#   Result: text. {USFX ARGS} when r has no latch_kit; a row without a value is an
+#           error, never a blank.
+proc ::usfx::report::latch_kit_text {r} {
+    if {![dict exists $r latch_kit]} {
+        ::usfx::fail ARGS "report: the result has no latch_kit (usfx::latchkit::job): section 13 cannot be written"
+    }
+    set lk [dict get $r latch_kit]
+    set rows [dict get $lk rows]
+    if {![llength $rows]} { ::usfx::fail ARGS "report: latch_kit has no rows: section 13 cannot be written" }
+    set cu [dict get $lk criteria usfx]
+    set pct [::usfx::fmt 0 [dict get $cu degrade_pct]]
+    set out "13. The latch's constraints beside the kit's (compared, not gated)\n"
+    append out [::usfx::report::wrap "[dict get $lk cell] (the receiver; [expr {[dict get $lk written]
+        ? "the written Liberty carries it" : "LEFT OUT of the written Liberty by its gate (section 11): the characterisation's values"}]):\
+        Usfx's setup_falling and hold_falling of D against SLEEP_B and min_pulse_width of SLEEP_B at each of its index\
+        points, beside the kit's Liberty ([dict get $lk kit_liberty]) at the same point: the kit's table value at a point\
+        of its grid, interpolated between its grid points elsewhere (kit_at). rise_constraint: D rising (min_pulse_width:\
+        the high pulse); fall_constraint: D falling; related_ps: SLEEP_B's transition, constrained_ps: D's.\
+        diff = Usfx - kit (ps; % of |kit|)." "  "]
+    set tri [join [lmap {s w} [dict get $cu triangles] {string cat [::usfx::fmt 1 $w] " ps at " [::usfx::fmt 0 $s] " ps"}] {, }]
+    append out [::usfx::report::wrap "Usfx's criteria (lib/usfx/seqchar.tcl; the push-out $pct%, the kit's\
+        violation_delay_degrade_pct): setup is the smallest time from D's 50% to SLEEP_B's closing 50% at which the\
+        D->Q delay (Q's last crossing) is at most [::usfx::fmt 2 [dict get $cu setup_factor]] times the delay with the latch\
+        left open; hold is the smallest time from the closing 50% to D's 50% at which Q stays within $pct% of VDD\
+        ([::usfx::fmt 3 [dict get $cu hold_band_v]] V) of the value it holds, the held value's band; min_pulse_width is the\
+        narrowest high pulse of SLEEP_B whose SLEEP_B->Q delay (Q's last crossing) is at most\
+        [::usfx::fmt 2 [dict get $cu setup_factor]] times that of a long pulse (the triangle +\
+        [::usfx::fmt 0 [dict get $cu mpw_long_ps]] ps), never below the triangle (the rise and fall ramps meeting:\
+        $tri), the larger of D high and D low." "  "]
+    set said {}
+    dict for {type k} [dict get $lk criteria kit] {
+        set s "$type [expr {[dict get $k degrade_pct] eq "" ? "no violation_delay_degrade_pct" : "violation_delay_degrade_pct [::usfx::fmt 0 [dict get $k degrade_pct]]"}]"
+        if {[dict get $k related_output_pin] ne ""} { append s " (related_output_pin [dict get $k related_output_pin])" }
+        lappend said $s
+    }
+    append out [::usfx::report::wrap "The kit's criteria (what its Liberty's arcs carry): [join $said {; }].\
+        For setup and min_pulse_width that is a push-out of the delay to Q, the criterion Usfx takes; a closing edge\
+        makes no output edge to push out, and the kit's Liberty states no criterion for the value Q holds (no band, no\
+        glitch limit): for hold the kit publishes none." "  "]
+    set t {}
+    foreach x $rows {
+        set y [dict get $x constrained_ps]
+        set pc "- (kit 0)"
+        if {[dict exists $x diff_pct]} { set pc [::usfx::report::signed [dict get $x diff_pct]] }
+        lappend t [list [dict get $x type] [dict get $x table] [::usfx::fmt 1 [dict get $x related_ps]] \
+            [expr {$y eq "" ? "-" : [::usfx::fmt 1 $y]}] [::usfx::fmt 1 [dict get $x usfx_ps]] \
+            [::usfx::fmt 1 [dict get $x kit_ps]] [dict get $x kit_at] [::usfx::report::signed [dict get $x diff_ps]] $pc]
+    }
+    append out [::usfx::report::table {arc table related_ps constrained_ps usfx_ps kit_ps kit_at diff_ps diff_pct} $t]
+    set big {}
+    dict for {type x} [::usfx::latchkit::largest $rows] {
+        set y [dict get $x constrained_ps]
+        lappend big "$type [dict get $x table] at [::usfx::fmt 1 [dict get $x related_ps]][expr {$y eq "" ? "" : "/[::usfx::fmt 1 $y]"}] ps:\
+            [::usfx::report::signed [dict get $x diff_ps]] ps[expr {[dict exists $x diff_pct] ? " ([::usfx::report::signed [dict get $x diff_pct]]%)" : ""}]"
+    }
+    append out [::usfx::report::wrap "Largest difference per arc (by size): [join $big {; }]. Compared, not gated: nothing\
+        here moves what is written." "  "]
     return $out\n
 }
 
@@ -403,7 +470,7 @@ proc ::usfx::report::gate_text {job lgate} {
     set out "  Liberty gate: a cell's delay arcs must be the kit's, and every delay and transition table of them\n"
     append out "  is held to the kit's table of the same arc at the same points, median of |ours/kit - 1| at most\n"
     append out "  $limit%; a cell that misses is left out of the Liberty whole (constraint tables are Usfx's own\n"
-    append out "  criteria and are not compared here):\n"
+    append out "  criteria and are not gated; section 13 sets them beside the kit's):\n"
     set t {}
     dict for {c v} $lgate {
         set meds [lmap x [dict get $v tables] {dict get $x median_pct}]
@@ -925,6 +992,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     }
     append out \n
     append out [::usfx::report::paper_text $r]
+    append out [::usfx::report::latch_kit_text $r]
     return $out
 }
 

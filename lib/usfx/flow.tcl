@@ -1470,6 +1470,7 @@ proc ::usfx::flow::outputs {R} {
     dict set R files points [::usfx::report::write_points [file join $out points.csv] $R]
     dict set R files switch_factors [::usfx::report::write_table [file join $out switch_factors.csv] $R]
     dict set R files paper_tables [::usfx::report::write_paper [file join $out paper_tables.csv] [dict get $R paper rows]]
+    dict set R latch_kit [::usfx::latchkit::job $R]
     dict set R files report [::usfx::report::write_report [file join $out report.txt] $R]
     set fh [open [file join $run result.tcldict] w]
     puts $fh $R

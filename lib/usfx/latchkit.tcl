@@ -26,12 +26,13 @@ package require usfx::seqchar
 namespace eval ::usfx::latchkit {
     # The arcs compared, in the report's order: the timing type, the pin whose group
     # holds it (its role in usfx::charlib's plan seq: data or enable; the related pin is
-    # the enable) and its tables (rise_constraint: the data rising, or the pulse;
-    # fall_constraint: the data falling).
+    # the enable), its tables (rise_constraint: the data rising, or the pulse;
+    # fall_constraint: the data falling) and their dimensions (2: index_1 the enable's
+    # transition, index_2 the data's; 1: index_1 the enable's transition).
     variable arcs {
-        setup_falling   {pin data   tables {rise_constraint fall_constraint}}
-        hold_falling    {pin data   tables {rise_constraint fall_constraint}}
-        min_pulse_width {pin enable tables {rise_constraint}}
+        setup_falling   {pin data   tables {rise_constraint fall_constraint} dims 2}
+        hold_falling    {pin data   tables {rise_constraint fall_constraint} dims 2}
+        min_pulse_width {pin enable tables {rise_constraint} dims 1}
     }
     # Two index values within this relative distance are one grid point (the kit writes
     # its indexes with 7 significant digits; usfx::kit::at uses the same).
@@ -46,8 +47,9 @@ namespace eval ::usfx::latchkit {
 #   Result: dict type -> dict pin related_pin degrade_pct tables (table -> dict index_1_ps
 #           [index_2_ps] values_ps: rows of index_1 for a 2-D table, a flat list for a
 #           1-D one). {USFX LIBERTY} naming the cell, pin, arc, table and point for a
-#           missing arc, table or push-out percentage, a table whose values do not fill
-#           its index, or a value (or index point) that is no finite number.
+#           missing arc, table, index or push-out percentage, a table of the wrong
+#           dimensions or whose values do not fill its index, or a value (or index
+#           point) that is no finite number.
 proc ::usfx::latchkit::usfx_arcs {cell seq} {
     variable arcs
     set name [dict get $cell name]
@@ -74,7 +76,11 @@ proc ::usfx::latchkit::usfx_arcs {cell seq} {
             set w "$where $tab"
             if {![dict exists $arc $tab]} { ::usfx::fail LIBERTY "$w: no such table" }
             set t [dict create index_1_ps [::usfx::latchkit::Index $arc index_1_ps $w]]
-            if {[dict exists $arc index_2_ps]} { dict set t index_2_ps [::usfx::latchkit::Index $arc index_2_ps $w] }
+            if {[dict get $spec dims] == 2} {
+                dict set t index_2_ps [::usfx::latchkit::Index $arc index_2_ps $w]
+            } elseif {[dict exists $arc index_2_ps]} {
+                ::usfx::fail LIBERTY "$w: an index_2 on a 1-D table"
+            }
             dict set t values_ps [::usfx::latchkit::Values $t [dict get $arc $tab] $w LIBERTY]
             dict set a tables $tab $t
         }
@@ -134,7 +140,8 @@ proc ::usfx::latchkit::Values {t vals where code} {
 #              enable data output).
 #   Result: dict type -> dict pin related_pin attrs (the arc's attributes as the kit
 #           writes them) tables (as usfx_arcs). {USFX KIT} naming the cell, pin, arc and
-#           table for a missing arc or table, or a value that is no finite number.
+#           table for a missing arc or table, a table of the wrong dimensions, or a value
+#           that is no finite number.
 proc ::usfx::latchkit::kit_arcs {kit pvt short seq} {
     variable arcs
     set en [dict get $seq enable]
@@ -147,6 +154,9 @@ proc ::usfx::latchkit::kit_arcs {kit pvt short seq} {
             set w "kit [dict get $kit name] Liberty $pvt: cell $short pin $pin $en->$pin $type $tab"
             if {![dict exists $k tables $tab]} { ::usfx::fail KIT "$w: no such table" }
             set t [dict get $k tables $tab]
+            if {[dict exists $t index_2_ps] != ([dict get $spec dims] == 2)} {
+                ::usfx::fail KIT "$w: a [expr {[dict exists $t index_2_ps] ? 2 : 1}]-D table where the comparison needs [dict get $spec dims]-D"
+            }
             ::usfx::latchkit::Values $t [dict get $t values_ps] $w KIT
             dict set a tables $tab $t
         }
@@ -248,14 +258,20 @@ proc ::usfx::latchkit::compare {usfx kit} {
 #   Purpose: per arc type, the row with the largest difference by size (|diff_ps|; the
 #            first of equal ones). Pure.
 #   Arguments: rows (compare's).
-#   Result: dict type -> row, types in the order they first appear.
+#   Result: dict type -> row, types in the arcs' order (the report's), whatever the
+#           order of the rows; a type the arcs do not name after them.
 proc ::usfx::latchkit::largest {rows} {
-    set out [dict create]
+    variable arcs
+    set big [dict create]
     foreach r $rows {
         set t [dict get $r type]
-        if {![dict exists $out $t] || abs([dict get $r diff_ps]) > abs([dict get $out $t diff_ps])} {
-            dict set out $t $r
+        if {![dict exists $big $t] || abs([dict get $r diff_ps]) > abs([dict get $big $t diff_ps])} {
+            dict set big $t $r
         }
+    }
+    set out [dict create]
+    foreach t [concat [dict keys $arcs] [dict keys $big]] {
+        if {[dict exists $big $t] && ![dict exists $out $t]} { dict set out $t [dict get $big $t] }
     }
     return $out
 }

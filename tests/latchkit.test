@@ -183,6 +183,23 @@ test latchkit-kit-4 {kit::located gives the dict kit::locate gave for that kit; 
     set r
 } -result {1 {nokit: kit sky130A has not been located in this process (usfx::kit::locate)} 1}
 
+test latchkit-kit-5 {a kit whose Liberty file is missing fails naming the kit and the PVT, never an empty comparison} -body {
+    set k [dict create name syn_nolib library sky130_fd_sc_hd liberty_dir [file join [tcltest::temporaryDirectory] latchkit_nolib]]
+    catch {usfx::latchkit::kit_arcs $k $lk_pvt $lk_short $lk_seq} m o
+    list [dict get $o -errorcode] $m
+} -result {{USFX KIT} {nokit: kit syn_nolib has no Liberty for tt_025C_1v80}}
+
+test latchkit-kit-6 {kit_arcs: a kit table of the wrong dimensions (setup_falling's rise_constraint made 1-D, its values cut to its index_1) fails naming it} -body {
+    set text [lk_extract]
+    set at [string first "\"0.0007793000, 0.1210104000, 0.2202943000\"" $text]
+    set g [string last "rise_constraint (\"vio_3_3_1\")" $text $at]
+    set e [string first "\x7d" $text $at]
+    set text "[string range $text 0 $g-1]rise_constraint (\"constraint_3_0_1\") \x7b\n index_1(\"0.01, 0.5, 1.5\");\n values(\"0.1, 0.2, 0.3\");\n[string range $text $e end]"
+    set k [lk_synkit onedim $text]
+    catch {usfx::latchkit::kit_arcs $k $lk_pvt $lk_short $lk_seq} m
+    set m
+} -cleanup lk_synkit_cleanup -result {kit syn_onedim Liberty tt_025C_1v80: cell lpflow_inputisolatch_1 pin D SLEEP_B->D setup_falling rise_constraint: a 1-D table where the comparison needs 2-D}
+
 # ------------------------------------------------------------------ the lookup off the grid
 
 test latchkit-interp-1 {value_at on a synthetic 3 x 3 table with distinct corners: on the grid its value; off the grid in both axes (first and last interval), on one axis only, as libread's own bilinear lookup} -body {
@@ -263,7 +280,9 @@ test latchkit-usfx-1 {usfx_arcs: each arc and table missing from Usfx's Liberty 
     set gone [lk_set_arc $c SLEEP_B min_pulse_width timing_type other]
     catch {usfx::latchkit::usfx_arcs $gone $lk_seq} m
     lappend out $m
-} -result {{USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D setup_falling fall_constraint: no such table} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D hold_falling rise_constraint: no such table} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B SLEEP_B->SLEEP_B min_pulse_width rise_constraint: no such table} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D setup_falling: no violation_delay_degrade_pct (the push-out its search used)} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D hold_falling rise_constraint: no index_2_ps} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B SLEEP_B->SLEEP_B min_pulse_width: no such arc}}
+    catch {usfx::latchkit::usfx_arcs [lk_set_arc $c SLEEP_B min_pulse_width index_2_ps {500.0}] $lk_seq} m
+    lappend out $m
+} -result {{USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D setup_falling fall_constraint: no such table} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D hold_falling rise_constraint: no such table} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B SLEEP_B->SLEEP_B min_pulse_width rise_constraint: no such table} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D setup_falling: no violation_delay_degrade_pct (the push-out its search used)} {USFX LIBERTY} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin D SLEEP_B->D hold_falling rise_constraint: no index_2_ps} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B SLEEP_B->SLEEP_B min_pulse_width: no such arc} {Usfx's Liberty: cell sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B SLEEP_B->SLEEP_B min_pulse_width rise_constraint: an index_2 on a 1-D table}}
 
 test latchkit-usfx-2 {usfx_arcs: one value of a 3 x 3 table missing, non-numeric or inf, or an empty table or index, the rest sound, fails naming that table and point} -body {
     set c [lk_syncell {10.0 500.0 1500.0} {10.0 500.0 1500.0} {10.0 500.0 1500.0}]

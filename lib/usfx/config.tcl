@@ -87,9 +87,15 @@ namespace eval ::usfx::config {
     # victim's load, settle_transitions x max_transition / the driver's characterised
     # max_capacitance (the flow), or settle_ps_per_ff where no Liberty is characterised
     # (`usfx point`; the weakest driver's value). Every point is checked to have settled.
+    # models: the model set of every run: discrete (the kit's discrete models, the
+    # specification's models_file: the set-up that reproduces the kit's tables) or
+    # combined (its models_file.alternative, run on request: bin/usfx run --models
+    # combined, usfx::flow::alternative). lengths: {fractions {F ...}} of each driver's
+    # limit, {um {L ...}} for every driver, or {per_driver {DRIVER {L ...} ...}}.
     variable default_job {
         kit sky130A
         corner tt
+        models discrete
         drivers {lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_clkbufkapwr_4}
         aggressor_driver lpflow_isobufsrc_8
         receiver lpflow_inputisolatch_1
@@ -166,6 +172,9 @@ namespace eval ::usfx::config {
     # fraction of the default job's rule, so its nets are nets of the full matrix) and one
     # training slew pair (both edges, both directions), with the held-out pair. Its points
     # are points of the full matrix: tests/samples.test compares them with samples/.
+    # The CI sample's run on the alternative model set (bin/usfx run --sample ci --models
+    # combined): these drivers only, each at its length in the discrete run.
+    variable ci_alternative_drivers {lpflow_isobufsrc_1}
     variable ci_sample {
         lengths {fractions {0.4}}
         victim_slews_ps {400}
@@ -333,15 +342,26 @@ proc ::usfx::config::validate {job} {
     foreach e $edges { ::usfx::oneof "job: edges" $e {rise fall} }
     foreach d $directions { ::usfx::oneof "job: directions" $d {opposite same} }
     if {![llength $edges] || ![llength $directions]} { ::usfx::fail ARGS "job: edges and directions must not be empty" }
-    if {[llength $lengths] != 2 || [lindex $lengths 0] ni {fractions um}} {
-        ::usfx::fail ARGS "job: lengths: \"$lengths\" is neither {fractions {F ...}} nor {um {L ...}}"
+    if {[llength $lengths] != 2 || [lindex $lengths 0] ni {fractions um per_driver}} {
+        ::usfx::fail ARGS "job: lengths: \"$lengths\" is neither {fractions {F ...}}, {um {L ...}} nor {per_driver {DRIVER {L ...} ...}}"
     }
     lassign $lengths how vals
     if {![llength $vals]} { ::usfx::fail ARGS "job: lengths: no $how given" }
-    foreach v $vals {
-        Positive "lengths $how" $v
-        if {$how eq "fractions" && $v > 1} { ::usfx::fail ARGS "job: lengths fractions: $v is above 1" }
+    if {$how eq "per_driver"} {
+        if {[llength $vals] % 2} { ::usfx::fail ARGS "job: lengths per_driver: \"$vals\" is not DRIVER {L ...} pairs" }
+        foreach d $drivers {
+            if {![dict exists $vals $d] || ![llength [dict get $vals $d]]} {
+                ::usfx::fail ARGS "job: lengths per_driver: no length for $d"
+            }
+            foreach v [dict get $vals $d] { Positive "lengths per_driver $d" $v }
+        }
+    } else {
+        foreach v $vals {
+            Positive "lengths $how" $v
+            if {$how eq "fractions" && $v > 1} { ::usfx::fail ARGS "job: lengths fractions: $v is above 1" }
+        }
     }
+    ::usfx::oneof "job: models" $models {discrete combined}
     return $job
 }
 

@@ -911,7 +911,11 @@ proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
     set nets {}
     set f [dict get $job length_factor]
     foreach drv [dict keys $ctxs] {
-        set lens [expr {$how eq "fractions" ? [dict get $limits $drv lengths_um] : $vals}]
+        switch -- $how {
+            fractions  { set lens [dict get $limits $drv lengths_um] }
+            per_driver { set lens [dict get $vals $drv] }
+            default    { set lens $vals }
+        }
         foreach len $lens {
             ::usfx::flow::check_load $drv $len $f \
                 [::usfx::wire::limits $pu -length_um $len -factor $f -pin_cap_ff $pincap] [dict get $maxcap $drv]
@@ -929,13 +933,14 @@ proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
 #   Result: dict of everything written and measured (files, study, figures, ...).
 proc ::usfx::flow::run {args} {
     set o [::usfx::keys flow::run $args {out required pdk_root required workers required
-        job {default {}}}]
+        job {default {}} against {default {}}}]
     set out [file normalize [dict get $o out]]
     set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
     set workers [expr {int($workers)}]
     set job [::usfx::config::job [dict get $o job]]
     set t0 [clock milliseconds]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]
+    set kit [::usfx::kit::model_set $kit [dict get $job models]]
     ::usfx::flow::preflight $job
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set run [file join $out run]
@@ -1017,6 +1022,11 @@ proc ::usfx::flow::run {args} {
         characterised $chard yosys $ymap nets $nets \
         limits $limits study $study studies $studies receiver $rx glitch $glitch paper $paper \
         pin_cap_ff $pincap job $job workers $workers files $files]
+    # On the alternative model set against a discrete run: the set's measured effect
+    # (usfx::modelset; compared, not gated).
+    if {[dict size [dict get $o against]]} {
+        dict set R effect [::usfx::modelset::effect $R [dict get $o against]]
+    }
     set R [::usfx::flow::models $R]
     # The job's wall time to its models (a measured time, for the report; no stage is
     # limited by it).
@@ -1475,6 +1485,45 @@ proc ::usfx::flow::outputs {R} {
     puts $fh $R
     close $fh
     return $R
+}
+
+# usfx::flow::alternative --
+#   Purpose: the job keys of a run on the alternative model set against a discrete run:
+#            the given keys (the default job's or the CI sample's) with models combined,
+#            the given drivers (all of the job's when empty), each at the shortest of its
+#            base-topology lengths in the discrete run (one length per driver), and the
+#            topology and glitch selections kept to those drivers (a glitch selection left
+#            with no driver takes the first driver). Pure.
+#   Arguments: override (job keys), against (the discrete run's result), drivers.
+#   Result: the job keys; {USFX ARGS} when the discrete run is not a discrete run or has
+#           no net of a driver.
+proc ::usfx::flow::alternative {override against drivers} {
+    set job [::usfx::config::job $override]
+    set dm [expr {[dict exists $against job models] ? [dict get $against job models] : "discrete"}]
+    if {$dm ne "discrete"} { ::usfx::fail ARGS "--against: that run is on the $dm models, not the discrete ones" }
+    if {![llength $drivers]} { set drivers [dict get $job drivers] }
+    set base [dict get $job base_topology]
+    set lens [dict create]
+    foreach d $drivers {
+        set ls [lmap n [dict get $against nets] {expr {[lindex $n 0] eq $d && [lindex $n 2] eq $base ? [lindex $n 1] : [continue]}}]
+        if {![llength $ls]} { ::usfx::fail ARGS "--against: the discrete run ([dict get $against out]) has no $base net of $d" }
+        dict set lens $d [list [tcl::mathfunc::min {*}$ls]]
+    }
+    set topos [dict create]
+    dict for {t sel} [dict get $job topologies] {
+        if {$sel eq "all"} { dict set topos $t all; continue }
+        set keep [lmap d $sel {expr {$d in $drivers ? $d : [continue]}}]
+        if {[llength $keep]} { dict set topos $t $keep }
+    }
+    set out [dict merge $override [dict create models combined drivers $drivers         lengths [list per_driver $lens] topologies $topos]]
+    foreach key {glitch_drivers glitch_bleeder_nets} {
+        set sel [dict get $job $key]
+        if {$sel eq "all"} continue
+        set keep [lmap d $sel {expr {$d in $drivers ? $d : [continue]}}]
+        if {![llength $keep]} { set keep [list [lindex $drivers 0]] }
+        dict set out $key $keep
+    }
+    return $out
 }
 
 # usfx::flow::preflight --

@@ -11,7 +11,8 @@ namespace eval ::usfx::kit {
     # models_file is the model set of every run (the kit's discrete models, as the
     # specification says); models_keep the includes of its sections the decks load
     # (usfx::kit::models_section: the MOSFETs; %s is the section); models_alternative
-    # the other model set, for a run on request (not yet built).
+    # the other model set (the specification's models_file.alternative), for a run on
+    # request (usfx::kit::model_set; its section is loaded whole).
     variable known {
         sky130A {
             library       sky130_fd_sc_hd
@@ -110,6 +111,24 @@ proc ::usfx::kit::section_text {text corner dir source {keep {}}} {
         }
     }
     ::usfx::fail KIT "nokit: $source has no complete section \"$corner\" (.lib $corner ... .endl)"
+}
+
+# usfx::kit::model_set --
+#   Purpose: the kit dict for one model set: discrete (the kit's models_file, as located)
+#            or combined (its models_alternative, whose corner section usfx::kit::
+#            models_section then writes whole: no include is left out). Pure.
+#   Arguments: kit (usfx::kit::locate), which (discrete|combined).
+#   Result: the kit dict; {USFX KIT} when the kit has no alternative set, {USFX ARGS} for
+#           another name.
+proc ::usfx::kit::model_set {kit which} {
+    ::usfx::oneof "model set" $which {discrete combined}
+    if {$which eq "discrete"} { return $kit }
+    if {![dict exists $kit models_alternative]} {
+        ::usfx::fail KIT "kit [dict get $kit name] has no alternative model set"
+    }
+    dict set kit models_file [dict get $kit models_alternative]
+    dict unset kit models_keep
+    return $kit
 }
 
 # usfx::kit::models_section --

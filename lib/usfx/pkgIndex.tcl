@@ -29,6 +29,7 @@ foreach {pkg file} {
     usfx::point    point.tcl
     usfx::flow     flow.tcl
     usfx::report   report.tcl
+    usfx::modelset modelset.tcl
     usfx::plot     plot.tcl
     usfx::hist     hist.tcl
 } {

@@ -1,6 +1,7 @@
 # report.tcl -- points.csv and report.txt of the main job. Formatting only: fixed column
 # order and number formats.
 
+package require usfx::modelset
 package require usfx::util
 package require usfx::wire
 package require usfx::study
@@ -925,6 +926,10 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     }
     append out \n
     append out [::usfx::report::paper_text $r]
+    # A run on the alternative model set against a discrete run (bin/usfx run --models).
+    if {[dict exists $r effect]} {
+        append out \n[::usfx::modelset::text 13 [dict get $r effect]]
+    }
     return $out
 }
 

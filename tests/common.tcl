@@ -132,5 +132,57 @@ proc ::job {} {
     set fh [open $result]
     set ::usfx_job [read $fh]
     close $fh
+    set ::usfx_job_path $result
     return $::usfx_job
+}
+
+# The CI sample's run on the kit's alternative model set (`bin/usfx run --sample ci --models
+# combined --against` the CI job's result: one driver, usfx::config::ci_alternative_drivers),
+# into build/test-combined, once per test session like ::job (a failure is kept and not run
+# again). Result: its result dict.
+proc ::job_combined {} {
+    if {[info exists ::usfx_job_combined]} { return $::usfx_job_combined }
+    ::job
+    set out [file join $::usfx_root build test-combined]
+    set result [file join $out run result.tcldict]
+    set stamp [file join $::usfx_root build test-combined.session]
+    set failed [file join $::usfx_root build test-combined.failed]
+    set session [expr {[info exists ::env(USFX_TEST_SESSION)] ? $::env(USFX_TEST_SESSION) : "none"}]
+    set have ""
+    if {[file exists $stamp]} {
+        set fh [open $stamp]
+        set have [string trim [read $fh]]
+        close $fh
+    }
+    if {$session ne "none" && $have eq $session && [file exists $failed]} {
+        set fh [open $failed]
+        set why [string trim [read $fh]]
+        close $fh
+        error "the CI sample's combined run failed earlier in this session (not run again): $why"
+    }
+    if {$session eq "none" || $have ne $session || ![file exists $result]} {
+        file delete -force $out $stamp $failed $out.log
+        set rc [catch {exec [info nameofexecutable] [file join $::usfx_root bin usfx] run --sample ci \
+            --models combined --against $::usfx_job_path --out $out 2>@ stderr | tee $out.log >@ stdout} msg]
+        set fh [open $stamp w]
+        puts $fh $session
+        close $fh
+        if {$rc || ![file exists $result]} {
+            set why [expr {$rc ? [string trim $msg] : "no result.tcldict"}]
+            if {[file exists $out.log]} {
+                set fh [open $out.log]
+                set lines [lsearch -all -inline -not [split [read $fh] \n] ""]
+                close $fh
+                if {[llength $lines]} { set why [lindex $lines end] }
+            }
+            set fh [open $failed w]
+            puts $fh $why
+            close $fh
+            error "the CI sample's combined run failed: $why"
+        }
+    }
+    set fh [open $result]
+    set ::usfx_job_combined [read $fh]
+    close $fh
+    return $::usfx_job_combined
 }

@@ -153,4 +153,103 @@ test modelset-effect-1 {the run compared against must be a discrete one} -body {
     ms_error { usfx::modelset::effect {job {models combined}} {out /x job {models combined}} }
 } -result {{USFX MODEL} {model set: the run compared against is on the combined models, not the discrete ones}}
 
+# ---------------------------------------------------------------- the CI sample on the combined set
+
+# The median of a list, computed here (not through usfx::modelset).
+proc ms_median {l} {
+    set s [lsort -real $l]
+    set n [llength $s]
+    expr {$n % 2 ? [lindex $s [expr {$n / 2}]] : 0.5 * ([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]])}
+}
+
+test modelset-ci-1 {the combined run is the CI sample's one driver at the CI job's length, on the combined models, against the CI job} -body {
+    set C [job_combined]
+    set J [job]
+    set base [dict get $J job base_topology]
+    set want [lmap n [dict get $J nets] {expr {[lindex $n 0] in $::usfx::config::ci_alternative_drivers && [lindex $n 2] eq $base ? [lindex $n 1] : [continue]}}]
+    list [dict get $C job models] [dict get $C job drivers] \
+        [expr {[lmap n [dict get $C nets] {expr {[lindex $n 2] eq $base ? [lindex $n 1] : [continue]}}] eq $want}] \
+        [string match *combined* [dict get $C models_file]] [expr {[dict get $C effect against] eq [dict get $J out]}]
+} -result {combined lpflow_isobufsrc_1 1 1 1}
+
+test modelset-ci-2 {every table of the combined characterisation has its median ratio in the effect, recomputed here from the two runs' tables} -body {
+    set C [job_combined]
+    set J [job]
+    set disc [dict create]
+    foreach c [dict get $J characterised cells] { dict set disc [dict get $c name] $c }
+    set bad {}
+    set n 0
+    set rows [dict get $C effect tables]
+    foreach c [dict get $C characterised cells] {
+        set name [dict get $c name]
+        foreach p [dict get $c pins] {
+            if {![dict exists $p timing]} continue
+            foreach t [dict get $p timing] {
+                set dp [lsearch -inline -index 1 [dict get $disc $name pins] [dict get $p name]]
+                set dt {}
+                foreach x [dict get [dict create {*}$dp] timing] {
+                    if {[dict get $x related_pin] eq [dict get $t related_pin] && [dict get $x timing_type] eq [dict get $t timing_type]} { set dt $x }
+                }
+                foreach k {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
+                    if {![dict exists $t $k]} continue
+                    set r {}
+                    foreach ra [dict get $t $k] rd [dict get $dt $k] { foreach a $ra d $rd { lappend r [expr {$a / $d}] } }
+                    set row [lsearch -inline -exact $rows [lindex [lmap x $rows {
+                        expr {[dict get $x cell] eq $name && [dict get $x pin] eq [dict get $p name] && [dict get $x related_pin] eq [dict get $t related_pin]
+                              && [dict get $x timing_type] eq [dict get $t timing_type] && [dict get $x table] eq $k ? $x : [continue]}}] 0]]
+                    incr n
+                    if {$row eq ""} { lappend bad "$name [dict get $t related_pin]->[dict get $p name] $k: no row"; continue }
+                    if {abs([dict get $row median_ratio] - [ms_median $r]) > 1e-12} { lappend bad "$name $k: [dict get $row median_ratio] != [ms_median $r]" }
+                }
+            }
+        }
+    }
+    list [expr {$n > 0 && $n == [llength $rows]}] $bad
+} -result {1 {}}
+
+test modelset-ci-3 {the factors of the effect are the two runs' switch-factor tables' fits of the same nets; the report section carries them and every table's median} -body {
+    set C [job_combined]
+    set J [job]
+    set bad {}
+    foreach r [dict get $C effect factors] {
+        foreach {which R} [list alternative $C discrete $J] {
+            set m [lmap x [dict get $R study table] {
+                expr {[dict get $x driver] eq [dict get $r driver] && [dict get $x topology] eq [dict get $r topology]
+                      && [dict get $x length_um] == [dict get $r length_um] && [dict get $x edge] eq [dict get $r edge]
+                      && [dict get $x view] eq [dict get $r view] ? $x : [continue]}}]
+            if {[llength $m] != 1} { lappend bad "[dict get $r driver] [dict get $r edge] [dict get $r view] $which: [llength $m] rows"; continue }
+            set x [lindex $m 0]
+            set f [expr {[dict get $x factor] eq "above_grid" ? [dict get $x wanted_factor] : [dict get $x fold_factor]}]
+            if {$f != [dict get $r $which]} { lappend bad "[dict get $r driver] [dict get $r edge] [dict get $r view] $which: $f != [dict get $r $which]" }
+        }
+    }
+    set fh [open [dict get $C files report]]
+    set text [read $fh]
+    close $fh
+    set sec [regexp -inline {\n13\. The model set's effect \(combined against discrete[^\n]*\n.*} $text]
+    set missing {}
+    foreach r [dict get $C effect tables] {
+        if {![regexp "[string map {sky130_fd_sc_hd__ {}} [dict get $r cell]]\\s+[dict get $r related_pin]->[dict get $r pin]\\s+\\S+\\s+[dict get $r table]\\s+\\d+\\s+[usfx::fmt 3 [dict get $r median_ratio]]\\M" [lindex $sec 0]]} {
+            lappend missing "[dict get $r cell] [dict get $r table]"
+        }
+    }
+    list [expr {[llength [dict get $C effect factors]] >= 4}] $bad [llength $sec] $missing
+} -result {1 {} 1 {}}
+
+test modelset-ci-4 {what the combined run writes meets the same gates: each cell in its Liberty passed the 10% gate, each failing cell is left out by name, and every figure it reports is met} -body {
+    set C [job_combined]
+    set bad {}
+    set written [expr {[dict exists $C files liberty] ? [lmap c [dict get $C liberty cells] {dict get $c name}] : {}}]
+    dict for {cell g} [dict get $C liberty_gate] {
+        set full sky130_fd_sc_hd__$cell
+        if {[dict get $g pass] && $full ni $written} { lappend bad "$cell passed but is not written" }
+        if {![dict get $g pass] && $full in $written} { lappend bad "$cell missed but is written" }
+        if {![dict get $g pass] && ![llength [lsearch -all -glob [lmap l [dict get $C left_out] {dict get $l id}] *$cell*]]} {
+            lappend bad "$cell missed and is not left out by name"
+        }
+    }
+    dict for {f v} [dict get $C figures] { if {![dict get $v pass]} { lappend bad "$f not met" } }
+    set bad
+} -result {}
+
 cleanupTests

@@ -971,8 +971,15 @@ proc ::usfx::flow::run {args} {
     if {[llength [dict get $libd cells]]} {
         set libfile [::usfx::liberty::write_file [file join $out [dict get $libd name].lib] $libd]
         ::usfx::sta::read_check -dir [file join $run sta_lib] -liberty [list $libfile]
-        set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
-            -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
+        # Yosys maps the small design onto the library when the gate left every cell in;
+        # with a cell left out it can map no whole design, and reads the library only.
+        set written [lmap c [dict get $libd cells] {dict get $c name}]
+        if {[llength $written] == [llength [dict get $chard cells]]} {
+            set ymap [::usfx::sta::yosys_map -dir [file join $run yosys] -liberty [list $libfile] \
+                -design [list [file join $::usfx::flow::root designs andnot_or_latch.v]] -top andnot_or_latch]
+        } else {
+            set ymap [::usfx::sta::yosys_read -dir [file join $run yosys] -liberty [list $libfile]]
+        }
         dict set files liberty $libfile
     }
 

@@ -339,4 +339,35 @@ proc ::usfx::sta::yosys_map {args} {
     return [dict create cells $out area_um2 $area netlist $netlist log $log]
 }
 
+# usfx::sta::yosys_read --
+#   Purpose: read Liberty files with Yosys (read_liberty -lib), for a library that lacks a
+#            cell the mapped design needs (usfx::flow::run: a cell left out by the gate):
+#            Yosys must still read what is written.
+#   Arguments: -dir RUNDIR (created if missing; yosys_read.ys and yosys_read.log written
+#              there) -liberty {LIB ...}.
+#   Result: dict cells {} (nothing mapped) log PATH. {USFX YOSYS} naming the log and its
+#           first ERROR line, or how the run failed.
+proc ::usfx::sta::yosys_read {args} {
+    variable yosys_exe
+    set o [::usfx::keys usfx::sta::yosys_read $args {dir required liberty required}]
+    set exe [Exe $yosys_exe YOSYS]
+    set dir [file normalize [dict get $o dir]]
+    file mkdir $dir
+    set script [file join $dir yosys_read.ys]
+    set log [file join $dir yosys_read.log]
+    set s "# Yosys script written by Usfx (lib/usfx/sta.tcl): read the Liberty only.\n"
+    foreach lib [dict get $o liberty] {
+        if {[regexp {[\s"]} $lib]} { ::usfx::fail ARGS "usfx::sta::yosys_read: path with a blank or quote: \"$lib\"" }
+        append s "read_liberty -lib [file normalize $lib]\n"
+    }
+    ::usfx::write_text $script $s
+    set outfile [file join $dir yosys_read.out]
+    set how [Run $dir $outfile [list $exe -q -l $log -s $script] [dict create TMPDIR /tmp]]
+    foreach line [split "[ReadText $outfile]\n[ReadText $log]" \n] {
+        if {[regexp {^(ERROR|ABC: Error)} $line]} { ::usfx::fail YOSYS "yosys: $log: $line" }
+    }
+    if {$how ne ""} { ::usfx::fail YOSYS "yosys: $log: yosys $how" }
+    return [dict create cells {} log $log]
+}
+
 package provide usfx::sta 0.1

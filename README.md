@@ -113,10 +113,20 @@ ran 50% slower in one hour than in the one before, so the 20-minute budget has l
 Other commands:
 
     bin/usfx run --sample ci [--out DIR] [--workers N]
+    bin/usfx run [--sample ci] --models combined [--against RESULT] [--out DIR]
     bin/usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 \
         --aggressor-slew 20 --offset 100 --direction opposite [--edge rise|fall] [--factor 2.5]
     bin/usfx ramp --victim-slew 1200 --aggressor-slew 120 --offset -100 --direction opposite
 
+`--models combined` runs the same job on the kit's alternative model set (the
+specification's models_file.alternative, libs.tech/combined, its tt section loaded whole),
+each driver at the shortest of its lengths in a discrete run (RESULT, default
+results/run/result.tcldict; with `--sample ci` one driver, isobufsrc_1), into
+results_combined/ by default: its files are written only where they meet the same accuracy
+gates, and report section 13 gives the set's measured effect: each table's median ratio
+combined/discrete of every characterised cell, the fitted switch factors of the same nets
+under both sets, and the setup factor an integrator would be told to assume under each. The
+tests run it on the CI sample (tests/modelset.test).
 `point` simulates one point of any driver's net through the study's stages, coupled and
 folded at 0, 1, 2, 3 (and K), and prints a CSV row with its header; `ramp` prints the exact
 linear-ramp factor. Units: um, ps; slews are 20-80% (the kit's Liberty header thresholds);

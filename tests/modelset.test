@@ -72,11 +72,11 @@ set ::ms_against {
           {lpflow_inputiso1p_1 155 one_near} {lpflow_clkbufkapwr_4 485 one_near}}
 }
 
-test modelset-alternative-1 {the alternative job: combined, the given drivers at their shortest base length in the discrete run, the selections kept to them} -body {
+test modelset-alternative-1 {the alternative job: combined, the given drivers at their shortest base length in the discrete run, the base topology, the glitch selections kept to them} -body {
     set o [usfx::flow::alternative $::usfx::config::ci_sample $::ms_against {lpflow_isobufsrc_1}]
     set job [usfx::config::job $o]
     lmap k {models drivers lengths topologies glitch_drivers glitch_bleeder_nets victim_slews_ps} { dict get $job $k }
-} -result {combined lpflow_isobufsrc_1 {per_driver {lpflow_isobufsrc_1 75}} {one_near all one_far lpflow_isobufsrc_1 two_near lpflow_isobufsrc_1 two_far lpflow_isobufsrc_1} lpflow_isobufsrc_1 lpflow_isobufsrc_1 400}
+} -result {combined lpflow_isobufsrc_1 {per_driver {lpflow_isobufsrc_1 75}} {one_near all} lpflow_isobufsrc_1 lpflow_isobufsrc_1 400}
 
 test modelset-alternative-2 {a driver with no base net in the discrete run, and a run that is not discrete, are refused naming them} -body {
     list [ms_error { usfx::flow::alternative {} $::ms_against {lpflow_isobufsrc_8} }] \

@@ -1498,9 +1498,10 @@ proc ::usfx::flow::outputs {R} {
 #   Purpose: the job keys of a run on the alternative model set against a discrete run:
 #            the given keys (the default job's or the CI sample's) with models combined,
 #            the given drivers (all of the job's when empty), each at the shortest of its
-#            base-topology lengths in the discrete run (one length per driver), and the
-#            topology and glitch selections kept to those drivers (a glitch selection left
-#            with no driver takes the first driver). Pure.
+#            base-topology lengths in the discrete run (one length per driver), in the base
+#            topology only (each topology's lengths follow its own limits), and the glitch
+#            selections kept to those drivers (a selection left with no driver takes the
+#            first driver). Pure.
 #   Arguments: override (job keys), against (the discrete run's result), drivers.
 #   Result: the job keys; {USFX ARGS} when the discrete run is not a discrete run or has
 #           no net of a driver.
@@ -1516,13 +1517,8 @@ proc ::usfx::flow::alternative {override against drivers} {
         if {![llength $ls]} { ::usfx::fail ARGS "--against: the discrete run ([dict get $against out]) has no $base net of $d" }
         dict set lens $d [list [tcl::mathfunc::min {*}$ls]]
     }
-    set topos [dict create]
-    dict for {t sel} [dict get $job topologies] {
-        if {$sel eq "all"} { dict set topos $t all; continue }
-        set keep [lmap d $sel {expr {$d in $drivers ? $d : [continue]}}]
-        if {[llength $keep]} { dict set topos $t $keep }
-    }
-    set out [dict merge $override [dict create models combined drivers $drivers         lengths [list per_driver $lens] topologies $topos]]
+    set out [dict merge $override [dict create models combined drivers $drivers \
+        lengths [list per_driver $lens] topologies [list $base all]]]
     foreach key {glitch_drivers glitch_bleeder_nets} {
         set sel [dict get $job $key]
         if {$sel eq "all"} continue

@@ -48,9 +48,9 @@ test modelset-kit-1 {the kit's alternative set is the specification's models_fil
     set spec [spec_value models_file.alternative]
     set alt [usfx::kit::model_set $kit combined]
     list [expr {[dict get $alt models_file] eq [file join $::env(PDK_ROOT) sky130A $spec]}] \
-        [dict exists $alt models_keep] [expr {[usfx::kit::model_set $kit discrete] eq $kit}] \
+        [dict get $alt models_keep] [expr {[usfx::kit::model_set $kit discrete] eq $kit}] \
         [ms_error { usfx::kit::model_set $kit typical }]
-} -result {1 0 1 {{USFX ARGS} {model set: "typical" is not one of discrete, combined}}}
+} -result {1 {} 1 {{USFX ARGS} {model set: "typical" is not one of discrete, combined}}}
 
 test modelset-kit-2 {the combined set's tt section written as a library of its own keeps every include of the section} -body {
     set kit [usfx::kit::model_set [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] combined]
@@ -251,5 +251,32 @@ test modelset-ci-4 {what the combined run writes meets the same gates: each cell
     dict for {f v} [dict get $C figures] { if {![dict get $v pass]} { lappend bad "$f not met" } }
     set bad
 } -result {}
+
+# ---------------------------------------------------------------- independent runs on the combined set
+
+# tests/libcheck.tcl's own decks (its own stimulus, measurement and runner, not Usfx's),
+# here on the combined models (its kit is the combined set): isobufsrc_1's delay tables of
+# the combined characterisation (the run's candidates Liberty, run/candidates, which holds
+# every characterised cell whatever the gate wrote) at libcheck's points, within its 1%.
+source [file join $::usfx_root tests libcheck.tcl]
+file mkdir $::scratch
+
+test modelset-indep-1 {the combined characterisation's delays and transitions of isobufsrc_1 agree with independent runs on the combined models (1%); the discrete run's do not (the check sees the model set)} -body {
+    set ::kit [usfx::kit::model_set [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] combined]
+    set C [job_combined]
+    set comb [target combined [libread::read [dict get $C candidates liberty]] extracted {lpflow_isobufsrc_1}]
+    dict set comb types {delay}
+    set disc [target discrete [libread::read [dict get [job] candidates liberty]] extracted {lpflow_isobufsrc_1}]
+    dict set disc types {delay}
+    dict set disc points_from [dict get $comb lib]
+    prepare [list $comb $disc]
+    set recs [comparisons $comb {delay}]
+    set bad [lmap r $recs { lassign $r cell entry ok words; expr {$ok ? [continue] : "$cell $entry: $words"} }]
+    # The discrete run's Liberty at the same points, against the same combined decks.
+    set off [llength [lmap r [comparisons $disc {delay}] { lassign $r cell entry ok words; expr {$ok ? [continue] : 1} }]]
+    list [expr {[llength $recs] >= 8}] $bad [expr {$off > 0}]
+} -result {1 {} 1}
+
+file delete -force $::scratch
 
 cleanupTests

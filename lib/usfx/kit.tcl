@@ -127,7 +127,8 @@ proc ::usfx::kit::model_set {kit which} {
         ::usfx::fail KIT "kit [dict get $kit name] has no alternative model set"
     }
     dict set kit models_file [dict get $kit models_alternative]
-    dict unset kit models_keep
+    # No include left out: the whole section.
+    dict set kit models_keep {}
     return $kit
 }
 

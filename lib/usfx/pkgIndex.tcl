@@ -30,6 +30,7 @@ foreach {pkg file} {
     usfx::flow     flow.tcl
     usfx::report   report.tcl
     usfx::latchkit latchkit.tcl
+    usfx::modelset modelset.tcl
     usfx::plot     plot.tcl
     usfx::hist     hist.tcl
 } {

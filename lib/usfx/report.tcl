@@ -1,6 +1,7 @@
 # report.tcl -- points.csv and report.txt of the main job. Formatting only: fixed column
 # order and number formats.
 
+package require usfx::modelset
 package require usfx::util
 package require usfx::wire
 package require usfx::study
@@ -993,6 +994,10 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out \n
     append out [::usfx::report::paper_text $r]
     append out [::usfx::report::latch_kit_text $r]
+    # A run on the alternative model set against a discrete run (bin/usfx run --models).
+    if {[dict exists $r effect]} {
+        append out \n[::usfx::modelset::text 14 [dict get $r effect]]
+    }
     return $out
 }
 

@@ -466,12 +466,19 @@ proc ::usfx::report::cell {digits v} {
 # usfx::report::gate_text --
 #   Purpose: the Liberty gate's table: each cell's worst table against the kit's, and
 #            whether it is written or left out. Pure.
-proc ::usfx::report::gate_text {job lgate} {
-    set limit [dict get $job gates liberty_median_extracted_pct]
-    set out "  Liberty gate: a cell's delay arcs must be the kit's, and every delay and transition table of them\n"
-    append out "  is held to the kit's table of the same arc at the same points, median of |ours/kit - 1| at most\n"
-    append out "  $limit%; a cell that misses is left out of the Liberty whole (constraint tables are Usfx's own\n"
-    append out "  criteria and are not gated; section 13 sets them beside the kit's):\n"
+proc ::usfx::report::gate_text {job lgate {kind extracted}} {
+    ::usfx::oneof "gate_text: kind" $kind {extracted plain}
+    set limit [dict get $job gates liberty_median_${kind}_pct]
+    if {$kind eq "plain"} {
+        set out "  Plain library gate (the same cells characterised the same way on the kit's plain netlists,\n"
+        append out "  no wire R or C, no sa/sb; the specification's gate for plain netlists): median of\n"
+        append out "  |ours/kit - 1| at most $limit% per table; a cell that misses is left out of the plain library whole:\n"
+    } else {
+        set out "  Liberty gate: a cell's delay arcs must be the kit's, and every delay and transition table of them\n"
+        append out "  is held to the kit's table of the same arc at the same points, median of |ours/kit - 1| at most\n"
+        append out "  $limit%; a cell that misses is left out of the Liberty whole (constraint tables are Usfx's own\n"
+        append out "  criteria and are not gated; section 13 sets them beside the kit's):\n"
+    }
     set t {}
     dict for {c v} $lgate {
         set meds [lmap x [dict get $v tables] {dict get $x median_pct}]
@@ -481,7 +488,8 @@ proc ::usfx::report::gate_text {job lgate} {
             [expr {[llength $meds] ? [::usfx::fmt 1 [::usfx::median $meds]] : "-"}] \
             $worst [::usfx::fmt 1 [dict get $v worst_pct]] [expr {[dict get $v pass] ? "written" : "LEFT OUT"}]]
     }
-    append out [::usfx::report::table {cell tables median_of_medians_pct worst_table worst_median_pct liberty} $t]
+    append out [::usfx::report::table [list cell tables median_of_medians_pct worst_table worst_median_pct \
+        [expr {$kind eq "plain" ? "plain_library" : "liberty"}]] $t]
     return $out\n
 }
 
@@ -495,6 +503,10 @@ proc ::usfx::report::written_text {r} {
     set nc [llength [dict get $r characterised cells]]
     if {[dict exists $r files liberty]} {
         append out "  [file tail [dict get $r files liberty]]: [llength [dict get $lib cells]] of $nc cells\n"
+    }
+    if {[dict exists $r files liberty_plain]} {
+        append out "  [file tail [dict get $r files liberty_plain]] (the kit's plain netlists):\
+            [llength [dict get $r liberty_plain cells]] of [llength [dict get $r characterised_plain cells]] cells\n"
     }
     # Each file that models the pin nets, by its name (the run folder's candidates hold them all).
     set fnames [dict map {f nets} [dict get $r written] {file tail [dict get $r candidates $f]}]
@@ -513,7 +525,8 @@ proc ::usfx::report::written_text {r} {
     append out "Left out, each past a gate (section 11; each is a row of GAPS):\n"
     foreach l $left {
         if {[dict get $l kind] eq "cell"} {
-            append out "  the Liberty: [dict get $l name] ([dict get $l detail])\n"
+            set which [expr {[dict get $l file] eq "liberty_plain" ? "the plain library" : "the Liberty"}]
+            append out "  $which: [dict get $l name] ([dict get $l detail])\n"
         }
     }
     dict for {f name} $fnames {
@@ -847,6 +860,9 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         [expr {[dict exists $r files liberty] ? [file tail [dict get $r files liberty]] : "no Liberty written: every cell is left out"}] \
         [expr {[dict exists $r yosys cells] ? [dict get $r yosys cells] : "-"}]]
     append out [::usfx::report::gate_text $job [dict get $r liberty_gate]]
+    if {[dict exists $r liberty_gate_plain]} {
+        append out [::usfx::report::gate_text $job [dict get $r liberty_gate_plain] plain]
+    }
     append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
     append out "  min the smaller hold factor, never below the floor; each SPEF's header says how far its fold is\n"
     append out "  from the coupled extremes)\n"

@@ -232,7 +232,14 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
   With the combined models and capacitance-only extraction the pull-up tables were 10-22%
   off. A cell that misses is left out of the Liberty whole, with the nets it drives out of
   the models, and stands on GAPS by name; the latch's constraint tables are
-  Usfx's own criteria (seqchar.tcl) and are not compared with the kit's here.
+  Usfx's own criteria (seqchar.tcl), not gated; report section 13 sets them beside the kit's
+  at the same points with both criteria (compared, not gated). On the committed full
+  Liberty (samples/, read against the kit's tt tables): setup of a falling D is 5.7-113.8 ps
+  below the kit's at every point (-113.8 ps, -22.2%, at 1500/1500 ps), of a rising D within
+  -13.8 to +11.5 ps; hold of a rising D +0.3 to +24.9 ps, of a falling D +18.8 to +39.0 ps;
+  the narrowest SLEEP_B pulse 229.8 ps against the kit's 311.5 ps at 10 ps, equal (the
+  triangle) at 500 and 1500 ps. The full matrix has not run with section 13 yet; these
+  numbers come from the committed samples/ Liberty and the kit's, read by tests/libread.tcl.
 - The paper's exact ramp factor misses the knock-back of a weak pull-up by a late fast
   aggressor: it is 26-27% optimistic on average and up to 49-51% at the setup extremes of
   the weak drivers (one_near); with two aggressors up to 57-59% (report section 7).

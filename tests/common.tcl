@@ -84,50 +84,7 @@ proc ::job {} {
         }
         set result $::env(USFX_TEST_JOB)
     } else {
-        set out [file join $::usfx_root build test-job]
-        set result [file join $out run result.tcldict]
-        set stamp [file join $::usfx_root build test-job.session]
-        set failed [file join $::usfx_root build test-job.failed]
-        set session [expr {[info exists ::env(USFX_TEST_SESSION)] ? $::env(USFX_TEST_SESSION) : "none"}]
-        set have ""
-        if {[file exists $stamp]} {
-            set fh [open $stamp]
-            set have [string trim [read $fh]]
-            close $fh
-        }
-        if {$session ne "none" && $have eq $session && [file exists $failed]} {
-            set fh [open $failed]
-            set why [string trim [read $fh]]
-            close $fh
-            error "the shared CI job failed earlier in this session (not run again): $why"
-        }
-        if {$session eq "none" || $have ne $session || ![file exists $result]} {
-            file delete -force $out $stamp $failed $out.log
-            file mkdir [file dirname $out]
-            # What the command prints goes to the test log and to OUT.log (flow-cli-1).
-            set rc [catch {exec [info nameofexecutable] [file join $::usfx_root bin usfx] run --sample ci --out $out 2>@ stderr | tee $out.log >@ stdout} msg]
-            if {$rc || ![file exists $result]} {
-                # The job's own last line (bin/usfx prints "usfx: ..." on an error).
-                set why "no result.tcldict"
-                if {$rc} { set why [string trim $msg] }
-                if {[file exists $out.log]} {
-                    set fh [open $out.log]
-                    set lines [lsearch -all -inline -not [split [read $fh] \n] ""]
-                    close $fh
-                    if {[llength $lines]} { set why [lindex $lines end] }
-                }
-                set fh [open $failed w]
-                puts $fh $why
-                close $fh
-                set fh [open $stamp w]
-                puts $fh $session
-                close $fh
-                error "the shared CI job failed: $why"
-            }
-            set fh [open $stamp w]
-            puts $fh $session
-            close $fh
-        }
+        set result [::shared_run test-job "the shared CI job" {run --sample ci}]
     }
     set fh [open $result]
     set ::usfx_job [read $fh]
@@ -136,17 +93,21 @@ proc ::job {} {
     return $::usfx_job
 }
 
-# The CI sample's run on the kit's alternative model set (`bin/usfx run --sample ci --models
-# combined --against` the CI job's result: one driver, usfx::config::ci_alternative_drivers),
-# into build/test-combined, once per test session like ::job (a failure is kept and not run
-# again). Result: its result dict.
-proc ::job_combined {} {
-    if {[info exists ::usfx_job_combined]} { return $::usfx_job_combined }
-    ::job
-    set out [file join $::usfx_root build test-combined]
+# ::shared_run --
+#   Purpose: one bin/usfx run shared by the test files of a session: run afresh into
+#            build/NAME once per session (tests/all.tcl sets USFX_TEST_SESSION; the stamp
+#            build/NAME.session says which session ran it), what it prints also into
+#            build/NAME.log (flow-cli-1). A run that fails is not run again in the session:
+#            its own last line (bin/usfx prints "usfx: ..." on an error) is kept in
+#            build/NAME.failed, and every later call fails at once with it.
+#   Arguments: name (the folder), what (names the run in errors), cmd (bin/usfx's words,
+#              without --out).
+#   Result: the path of its result.tcldict.
+proc ::shared_run {name what cmd} {
+    set out [file join $::usfx_root build $name]
     set result [file join $out run result.tcldict]
-    set stamp [file join $::usfx_root build test-combined.session]
-    set failed [file join $::usfx_root build test-combined.failed]
+    set stamp [file join $::usfx_root build $name.session]
+    set failed [file join $::usfx_root build $name.failed]
     set session [expr {[info exists ::env(USFX_TEST_SESSION)] ? $::env(USFX_TEST_SESSION) : "none"}]
     set have ""
     if {[file exists $stamp]} {
@@ -158,29 +119,41 @@ proc ::job_combined {} {
         set fh [open $failed]
         set why [string trim [read $fh]]
         close $fh
-        error "the CI sample's combined run failed earlier in this session (not run again): $why"
+        error "$what failed earlier in this session (not run again): $why"
     }
-    if {$session eq "none" || $have ne $session || ![file exists $result]} {
-        file delete -force $out $stamp $failed $out.log
-        set rc [catch {exec [info nameofexecutable] [file join $::usfx_root bin usfx] run --sample ci \
-            --models combined --against $::usfx_job_path --out $out 2>@ stderr | tee $out.log >@ stdout} msg]
-        set fh [open $stamp w]
-        puts $fh $session
-        close $fh
-        if {$rc || ![file exists $result]} {
-            set why [expr {$rc ? [string trim $msg] : "no result.tcldict"}]
-            if {[file exists $out.log]} {
-                set fh [open $out.log]
-                set lines [lsearch -all -inline -not [split [read $fh] \n] ""]
-                close $fh
-                if {[llength $lines]} { set why [lindex $lines end] }
-            }
-            set fh [open $failed w]
-            puts $fh $why
+    if {$session ne "none" && $have eq $session && [file exists $result]} { return $result }
+    file delete -force $out $stamp $failed $out.log
+    file mkdir [file dirname $out]
+    set rc [catch {exec [info nameofexecutable] [file join $::usfx_root bin usfx] {*}$cmd --out $out \
+        2>@ stderr | tee $out.log >@ stdout} msg]
+    set fh [open $stamp w]
+    puts $fh $session
+    close $fh
+    if {$rc || ![file exists $result]} {
+        set why [expr {$rc ? [string trim $msg] : "no result.tcldict"}]
+        if {[file exists $out.log]} {
+            set fh [open $out.log]
+            set lines [lsearch -all -inline -not [split [read $fh] \n] ""]
             close $fh
-            error "the CI sample's combined run failed: $why"
+            if {[llength $lines]} { set why [lindex $lines end] }
         }
+        set fh [open $failed w]
+        puts $fh $why
+        close $fh
+        error "$what failed: $why"
     }
+    return $result
+}
+
+# The CI sample's run on the kit's alternative model set (`bin/usfx run --sample ci --models
+# combined --against` the CI job's result: one driver, usfx::config::ci_alternative_drivers),
+# into build/test-combined, once per test session like ::job (::shared_run). Result: its
+# result dict.
+proc ::job_combined {} {
+    if {[info exists ::usfx_job_combined]} { return $::usfx_job_combined }
+    ::job
+    set result [::shared_run test-combined "the CI sample's combined run" \
+        [list run --sample ci --models combined --against $::usfx_job_path]]
     set fh [open $result]
     set ::usfx_job_combined [read $fh]
     close $fh

@@ -226,7 +226,7 @@ test modelset-ci-3 {the factors of the effect are the two runs' switch-factor ta
     set fh [open [dict get $C files report]]
     set text [read $fh]
     close $fh
-    set sec [regexp -inline {\n13\. The model set's effect \(combined against discrete[^\n]*\n.*} $text]
+    set sec [regexp -inline {\n14\. The model set's effect \(combined against discrete[^\n]*\n.*} $text]
     set missing {}
     foreach r [dict get $C effect tables] {
         if {![regexp "[string map {sky130_fd_sc_hd__ {}} [dict get $r cell]]\\s+[dict get $r related_pin]->[dict get $r pin]\\s+\\S+\\s+[dict get $r table]\\s+\\d+\\s+[usfx::fmt 3 [dict get $r median_ratio]]\\M" [lindex $sec 0]]} {

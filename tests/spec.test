@@ -361,7 +361,7 @@ set ::config_compared {corners corners_now corners_next thresholds_expected driv
     weak_hold sf_setup_bound sf_hold_bound sf_fixed gates ci_max_minutes sdc derate limits measure}
 # topologies, base_topology: the wire topologies of the study (the brief's, not the spec's
 # figures; tests/topology.test holds them).
-set ::config_not_in_spec {default_job ci_sample liberty_index topologies base_topology}
+set ::config_not_in_spec {default_job ci_sample ci_alternative_drivers liberty_index topologies base_topology}
 
 test spec-job-1 {the job dict every stage takes carries the compared figures unchanged (no module reads usfx::config's variables)} -body {
     set j [usfx::config::job]

@@ -187,6 +187,20 @@ namespace eval ::usfx::config {
     }
 }
 
+# usfx::config::alternative_drivers --
+#   Purpose: the drivers of a sample's run on the alternative model set (bin/usfx run
+#            --models combined): the CI sample's ci_alternative_drivers, every driver of
+#            the job (empty) otherwise. Pure.
+#   Arguments: name (the sample: "" or ci).
+proc ::usfx::config::alternative_drivers {name} {
+    variable ci_alternative_drivers
+    switch -- $name {
+        ""      { return {} }
+        ci      { return $ci_alternative_drivers }
+        default { ::usfx::fail ARGS "job: unknown sample \"$name\" (known: ci)" }
+    }
+}
+
 # usfx::config::job --
 #   Purpose: the one job dict every stage of a run takes: the default job with the given
 #            keys replaced, validated once, with the figures the code holds itself to

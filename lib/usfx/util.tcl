@@ -20,10 +20,11 @@ proc ::usfx::fail {code message} {
 # usfx::keys --
 #   Purpose: one parser for key arguments, in the manner of OpenSTA's command layer.
 #   Arguments: cmd (name used in messages), argl (list of -key value ...),
-#              spec (dict: key -> {required} | {default VALUE} | {flag}).
+#              spec (dict: key -> {required} | {default VALUE} | {flag} | {optional}).
 #              Keys are given without the leading dashes; "-key" and "--key" are accepted.
-#   Result: dict key -> value. An unknown key, a key without value or a missing
-#           required key is an error {USFX ARGS} that names it.
+#   Result: dict key -> value (an optional key that is not given is absent, so a
+#           value given empty is told from no value). An unknown key, a key without
+#           value or a missing required key is an error {USFX ARGS} that names it.
 proc ::usfx::keys {cmd argl spec} {
     set out [dict create]
     set n [llength $argl]
@@ -51,6 +52,7 @@ proc ::usfx::keys {cmd argl spec} {
             required { ::usfx::fail ARGS "$cmd: missing -$key" }
             default  { dict set out $key [lindex $how 1] }
             flag     { dict set out $key 0 }
+            optional {}
             default  { ::usfx::fail ARGS "$cmd: bad spec for -$key" }
         }
     }
@@ -88,7 +90,104 @@ proc ::usfx::median {xs} {
 #   Purpose: is a word a plain finite decimal number (no hex, no NaN or Inf)? Pure.
 #   Result: 1 or 0.
 proc ::usfx::finite {value} {
-    return [regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]
+    if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $value]} { return 0 }
+    # A decimal word past the double range (1e400) reads as Inf: not finite.
+    return [expr {abs(double($value)) < Inf}]
+}
+
+# usfx::within --
+#   Purpose: check that a value is a finite number inside an accepted range, with one
+#            message that names the bad value and the whole range (the command line's
+#            refusals).
+#   Arguments: what (the value's name, e.g. "usfx point: --length"), value, unit ("" for
+#              none), bounds (dict: above X or from X, and upto X (at most) or below X;
+#              either side may be absent), why (optional: where the range comes from).
+#   Result: the value as a double; error {USFX ARGS} "WHAT: VALUE UNIT is outside the
+#           accepted range: RANGE (WHY)" otherwise ("is not a number" for a word that is
+#           not a finite number).
+proc ::usfx::within {what value unit bounds {why {}}} {
+    set range [::usfx::range_text $unit $bounds]
+    set tail [expr {$why eq "" ? "" : " ($why)"}]
+    set u [expr {$unit eq "" ? "" : " $unit"}]
+    if {![::usfx::finite $value]} {
+        ::usfx::fail ARGS "$what: \"$value\" is not a number (accepted: $range)$tail"
+    }
+    set v [expr {double($value)}]
+    set ok 1
+    dict for {k b} $bounds {
+        switch -- $k {
+            above { if {!($v > $b)} { set ok 0 } }
+            from  { if {!($v >= $b)} { set ok 0 } }
+            upto  { if {!($v <= $b)} { set ok 0 } }
+            below { if {!($v < $b)} { set ok 0 } }
+            default { ::usfx::fail ARGS "usfx::within: bad bound $k" }
+        }
+    }
+    if {!$ok} {
+        ::usfx::fail ARGS "$what: [string trim $value]$u is outside the accepted range: $range$tail"
+    }
+    return $v
+}
+
+# usfx::range_text --
+#   Purpose: an accepted range in words ("above 0 and at most 1200 ps"). Pure.
+#   Arguments: unit ("" for none), bounds (as usfx::within). Bounds are printed with up
+#              to 6 significant digits.
+#   Result: text.
+proc ::usfx::range_text {unit bounds} {
+    set words {above "above" from "from" upto "at most" below "below"}
+    set parts {}
+    foreach k {above from upto below} {
+        if {[dict exists $bounds $k]} {
+            lappend parts "[dict get $words $k] [format %.6g [dict get $bounds $k]]"
+        }
+    }
+    if {![llength $parts]} { set parts {"any number"} }
+    return "[join $parts { and }][expr {$unit eq "" ? "" : " $unit"}]"
+}
+
+# usfx::count --
+#   Purpose: check that a word is a whole number from 1 (a count: workers, rounds), in
+#            plain decimal digits (no sign but +, no fraction, no hex or octal).
+#   Arguments: what (the value's name), value.
+#   Result: the integer; error {USFX ARGS} naming the value and the accepted range.
+proc ::usfx::count {what value} {
+    if {![regexp {^\s*\+?([0-9]+)\s*$} $value -> digits] || [scan $digits %d n] != 1 || $n < 1} {
+        ::usfx::fail ARGS "$what: \"$value\" is not a whole number from 1 (accepted: 1, 2, 3, ...)"
+    }
+    return $n
+}
+
+# usfx::out_dir --
+#   Purpose: check, before anything is made, that an output folder can be made or
+#            written: the path is not an existing file, no folder on its way is a file,
+#            and the nearest existing folder on its way takes a new file (probed with a
+#            file made and removed at once, which holds for every user, root too).
+#   Arguments: what (the key's name, e.g. "usfx run: --out"), path.
+#   Result: the normalised path (nothing is made); error {USFX ARGS} naming the path and
+#           what is accepted.
+proc ::usfx::out_dir {what path} {
+    set accepted "accepted: an existing folder that can be written, or a new one in such a folder"
+    if {[string trim $path] eq ""} { ::usfx::fail ARGS "$what: an empty path ($accepted)" }
+    set p [file normalize $path]
+    if {[file exists $p] && ![file isdirectory $p]} {
+        ::usfx::fail ARGS "$what: $path is an existing file, not a folder ($accepted)"
+    }
+    set d $p
+    while {![file exists $d]} {
+        set up [file dirname $d]
+        if {$up eq $d} break
+        set d $up
+    }
+    if {![file isdirectory $d]} {
+        ::usfx::fail ARGS "$what: $path lies under $d, an existing file, not a folder ($accepted)"
+    }
+    if {[catch {file tempfile probe [file join $d .usfx-probe]} fh]} {
+        ::usfx::fail ARGS "$what: $path cannot be written: $d takes no new file ($accepted)"
+    }
+    close $fh
+    file delete $probe
+    return $p
 }
 
 # usfx::oneof --

@@ -245,6 +245,9 @@ proc ::usfx::config::validate {job} {
     # The study's drivers, read before `dict with` makes the job's keys local variables
     # (the job's drivers among them).
     set study_drivers $::usfx::config::drivers
+    # The slews the job's cells are characterised at end at max_transition (the spec's
+    # limit; the kit's index_1 ends there too): no slew of the study is past it.
+    set max_slew_ps [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]]
     foreach key [dict keys $default_job] {
         if {![dict exists $job $key]} { ::usfx::fail ARGS "job: missing key $key" }
     }
@@ -327,7 +330,12 @@ proc ::usfx::config::validate {job} {
     }
     foreach key {victim_slews_ps aggressor_slews_ps heldout_victim_slews_ps heldout_aggressor_slews_ps} {
         if {![llength [set $key]]} { ::usfx::fail ARGS "job: $key is empty" }
-        foreach v [set $key] { Positive $key $v }
+        foreach v [set $key] {
+            Positive $key $v
+            if {$v > $max_slew_ps} {
+                ::usfx::fail ARGS "job: $key: $v ps is outside the accepted range: above 0 and at most [::usfx::fmt 0 $max_slew_ps] ps (max_transition, where the characterised slews end)"
+            }
+        }
     }
     foreach vs $heldout_victim_slews_ps {
         foreach as $heldout_aggressor_slews_ps {
@@ -386,11 +394,12 @@ proc ::usfx::config::Positive {key v} {
 proc ::usfx::config::corner {name} {
     variable corners
     variable corners_now
+    set planned [lmap c [dict keys $corners] {expr {$c in $corners_now ? [continue] : $c}}]
     if {![dict exists $corners $name]} {
-        ::usfx::fail ARGS "corner \"$name\" is not one of [join [dict keys $corners] {, }]"
+        ::usfx::fail ARGS "corner \"$name\" is not a corner of Usfx (accepted: [join $corners_now {, }]; planned: [join $planned {, }])"
     }
     if {$name ni $corners_now} {
-        ::usfx::fail CORNER "corner $name is planned, not built yet (now: [join $corners_now {, }])"
+        ::usfx::fail CORNER "corner $name is planned, not built yet (accepted: [join $corners_now {, }])"
     }
     return [dict get $corners $name]
 }

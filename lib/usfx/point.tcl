@@ -154,6 +154,24 @@ proc ::usfx::point::check {args} {
     return [dict create job $job bounds $b]
 }
 
+# usfx::point::job --
+#   Purpose: the one-net job of a point (usfx::config::job): its driver at its length,
+#            slews, edge and direction, in the base topology and the point's. Pure.
+#   Arguments: corner, driver, topology, length_um, vslew_ps, aslew_ps, edge, direction
+#              (checked by usfx::point::check).
+#   Result: the job dict.
+proc ::usfx::point::job {corner driver topology length_um vslew_ps aslew_ps edge direction} {
+    # The one-net job runs no held-out point; its held-out pair (half the victim slew)
+    # only has to differ from the training pair (the default 150/100 ps pair would
+    # refuse a point at exactly those slews).
+    set base [dict get [::usfx::config::job] base_topology]
+    return [::usfx::config::job [dict create corner $corner drivers [list $driver] lengths [list um [list $length_um]] \
+        victim_slews_ps [list $vslew_ps] aggressor_slews_ps [list $aslew_ps] \
+        heldout_victim_slews_ps [list [expr {$vslew_ps / 2.0}]] heldout_aggressor_slews_ps [list $aslew_ps] \
+        edges [list $edge] directions [list $direction] \
+        topologies [dict create $base [list $driver] $topology [list $driver]]]]
+}
+
 # usfx::point::run --
 #   Purpose: simulate one point of a victim net: any driver of the study, length, slews,
 #            offset and direction, through the study's own stages (plan a one-net job,
@@ -177,15 +195,7 @@ proc ::usfx::point::run {args} {
     ::usfx::point::check -kit $kit -corner $corner -driver $driver -topology $topology -length_um $length_um \
         -vslew_ps $vslew_ps -aslew_ps $aslew_ps -offset_ps $offset_ps -direction $direction -edge $edge \
         -factor $factor
-    # The one-net job runs no held-out point; its held-out pair (half the victim slew)
-    # only has to differ from the training pair (the default 150/100 ps pair would
-    # refuse a point at exactly those slews).
-    set base [dict get [::usfx::config::job] base_topology]
-    set job [::usfx::config::job [dict create corner $corner drivers [list $driver] lengths [list um [list $length_um]] \
-        victim_slews_ps [list $vslew_ps] aggressor_slews_ps [list $aslew_ps] \
-        heldout_victim_slews_ps [list [expr {$vslew_ps / 2.0}]] heldout_aggressor_slews_ps [list $aslew_ps] \
-        edges [list $edge] directions [list $direction] \
-        topologies [dict create $base [list $driver] $topology [list $driver]]]]
+    set job [::usfx::point::job $corner $driver $topology $length_um $vslew_ps $aslew_ps $edge $direction]
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set kit [::usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $out models]]
     set names [lsort -unique [list $driver [dict get $job aggressor_driver] [dict get $job receiver]]]

@@ -33,7 +33,7 @@ test cli-ramp-6 {an unknown key is named} -body {
 } -result {1 {usfx: usfx ramp: unknown key -speed}}
 test cli-ramp-7 {a bad direction is named} -body {
     usfx ramp --victim-slew 1200 --aggressor-slew 120 --offset 0 --direction sideways
-} -result {1 {usfx: ramp::factor: -direction: "sideways" is not one of opposite, same}}
+} -result {1 {usfx: usfx ramp: --direction: "sideways" is not one of opposite, same}}
 test cli-cmd-1 {an unknown command} -body {
     usfx fly
 } -result {1 {usfx: usage: usfx run|point|ramp ... (unknown command "fly")}}
@@ -60,7 +60,7 @@ test cli-point-2 {a cell that is no driver of the study} -body {
 test cli-point-3 {a negative length} -body {
     usfx point --driver lpflow_isobufsrc_1 --length -5 --victim-slew 50 --aggressor-slew 20 \
         --offset 200 --direction opposite
-} -result {1 {usfx: point: length (um): -5 is below 0}}
+} -match glob -result {1 {usfx: usfx point: --length: -5 um is outside the accepted range: above 0 and at most * um (*)}}
 test cli-point-4 {one point: a header and one row; coupled delay between the folds at 2 and 3 at this offset} -body {
     lassign [usfx point --driver lpflow_isobufsrc_1 --length 100 --victim-slew 50 \
         --aggressor-slew 20 --offset 200 --direction opposite --factor 2.5 \
@@ -86,5 +86,5 @@ test cli-point-5 {a point in another topology (two aggressors driven from the fa
             --direction opposite --topology three_far]
 } -cleanup {
     file delete -force [file join [tcltest::temporaryDirectory] cli_point_two]
-} -result {0 two_far 1 {1 {usfx: job: topologies: three_far is not a topology of the study (one_near, one_far, two_near, two_far)}}}
+} -result {0 two_far 1 {1 {usfx: usfx point: --topology: "three_far" is not one of one_near, one_far, two_near, two_far}}}
 cleanupTests

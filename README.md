@@ -119,7 +119,7 @@ ran 50% slower in one hour than in the one before, so the 20-minute budget has l
 
 Other commands:
 
-    bin/usfx run --sample ci [--out DIR] [--workers N]
+    bin/usfx run --sample ci [--out DIR] [--workers N] [--corner tt]
     bin/usfx run [--sample ci] --models combined [--against RESULT] [--out DIR]
     bin/usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 \
         --aggressor-slew 20 --offset 100 --direction opposite [--edge rise|fall] [--factor 2.5]
@@ -138,7 +138,18 @@ tests run it on the CI sample (tests/modelset.test).
 folded at 0, 1, 2, 3 (and K), and prints a CSV row with its header; `ramp` prints the exact
 linear-ramp factor. Units: um, ps; slews are 20-80% (the kit's Liberty header thresholds);
 offset = aggressor input 50% time minus victim input 50% time. Errors are one line,
-`usfx: ...`, exit 1 (an unknown kit says `nokit`).
+`usfx: ...`, exit 1, never a Tcl trace (an unknown kit says `nokit`). Every input is checked
+before anything is made or simulated (`usfx run` before bin/needs), and a bad one is refused
+in that line with its value and the accepted range (tests/input.test): a slew not above 0 or
+past the least of max_transition, the driver's last slew in the kit's Liberty and the deck's
+start (1200 ps: the whole input ramp starts after 0 with its 50% at 1000 ps); a `point` length
+past the longest run whose load at factor 3 stays within its driver's tables' last load in
+the kit's Liberty, which the driver's characterised max_capacitance never exceeds (no cell is
+characterised for a point; 213 um for isobufsrc_1 beside one aggressor); an offset past the
+net's settling time; a factor at or below -Cg/Cc or past that last load; `--out` at an
+existing file or in a place that takes no new file; `--workers` that is not a whole number
+from 1; an unknown driver, topology or corner (`--corner`: tt is built, ss and ff are
+planned); a missing or unknown key, or an optional key given an empty value.
 
 ## What the default job answers (samples/report.txt, samples/switch_factors.csv)
 

@@ -9,10 +9,33 @@
 # a point that is missing, printed an error, failed a meas or wrote no waveform is an
 # error naming the point and the worker's deck; never a default value.
 
+# Progress, stop and resume (issue 28):
+# - Progress: each run_decks call (a sweep) counts its points as their end markers arrive
+#   and says "N of M points" on the progress channel (usfx::ngspice::progress; none by
+#   default, stderr when usfx::flow::run is not quiet) at most once every 5% of the sweep.
+# - A clean stop: each ngspice's pid is written into its worker folder (ngspice.pid) and
+#   told to a guard (usfx::ngspice::guard: a small bash reading a pipe from this process);
+#   when this process ends, by a signal (SIGINT, SIGTERM) or an error, the pipe closes and
+#   the guard ends every ngspice still running by its pid.
+# - Resume: every point that ends with a clean log is kept in the sweep's folder,
+#   DIR/points/KEY.log (its part of the log) and KEY.wave (its wrdata file), KEY the sha1
+#   of the worker deck without its control lines, the contents of the files it includes,
+#   the .spiceinit and the point's own control lines (usfx::ngspice::point_key). A sweep
+#   that finds a point kept runs only the others; every point, run now or kept, is read
+#   and judged from the same text, so a resumed sweep returns exactly what a whole one does.
+
 package require usfx::util
 package require usfx::deck
+package require sha1
 
 namespace eval ::usfx::ngspice {
+    # Where progress lines go: a channel, or "" for none (usfx::ngspice::progress).
+    variable progress ""
+    # Digests of included files: path -> {mtime size digest} (usfx::ngspice::deck_digest).
+    variable file_digests [dict create]
+    # The sweep under way: label total done shown (5% steps said) and the worker folders'
+    # open sections and points (usfx::ngspice::Watch).
+    variable sweep [dict create]
     # Lines that condemn a point when they appear in its part of the log.
     variable bad_patterns {
         {(?i)\merror\M}
@@ -414,34 +437,81 @@ proc ::usfx::ngspice::run_round {args} {
 #            victim driver) on one pool of workers: each deck's blocks are shared among
 #            its own worker folders (at least one, more in proportion to its points), and
 #            at most `workers` ngspice processes run at once. Every point is judged by its
-#            own output, as in run.
+#            own output, as in run. Points kept in DIR/points by an earlier call on the
+#            same decks (a stopped or failed run started again) are not run again: a block
+#            with some of its points kept runs the others as blocks of one point each
+#            (usfx::ngspice::Single); every point, run now or kept, comes back from its
+#            kept text (usfx::ngspice::Read). Progress: one line when the sweep starts and
+#            at most one per 5% of its points (usfx::ngspice::Watch).
 #   Arguments: -dir RUNDIR, -decks LIST (dicts tag (sub-folder name; "" for none), name,
 #              template, values, blocks), -params, -probes, -meas, -workers N.
-#   Result: list, one per deck in order, of point lists as run gives.
+#   Result: list, one per deck in order, of point lists as run gives, each in the order
+#           of its blocks and their points (usfx::ngspice::block_points).
 proc ::usfx::ngspice::run_decks {args} {
+    variable sweep
     set o [::usfx::keys ngspice::run_decks $args {
         dir required decks required params required probes required meas required workers required}]
     dict with o {}
     set workers [expr {max(1, int($workers))}]
-    set total 0.0
+    set cache [file join $dir points]
+    # Per deck: its points in order ({key block point}) and the blocks still to run.
+    set plan {}
+    set npoints 0
+    set nkept 0
+    # Point keys by deck digest and the point as a block of its own (the same for the point
+    # of a block and of its one-point block).
+    set memo [dict create]
     foreach d $decks {
-        foreach b [dict get $d blocks] { set total [expr {$total + [::usfx::ngspice::cost $b]}] }
+        set digest [::usfx::ngspice::deck_digest [dict get $d name] [dict get $d template] [dict get $d values]]
+        set pts {}
+        set torun {}
+        foreach b [dict get $d blocks] {
+            set bp [::usfx::ngspice::block_points $b]
+            set missing {}
+            foreach p $bp {
+                set k [::usfx::ngspice::point_key $digest $b $p $params $probes $meas]
+                dict set memo [list $digest [::usfx::ngspice::Single $b $p]] $k
+                lappend pts [list $k $b $p]
+                incr npoints
+                if {[::usfx::ngspice::kept $cache $k]} { incr nkept } else { lappend missing $p }
+            }
+            if {[llength $missing] == [llength $bp]} {
+                lappend torun $b
+            } else {
+                foreach p $missing { lappend torun [::usfx::ngspice::Single $b $p] }
+            }
+        }
+        lappend plan [dict create digest $digest points $pts run $torun]
+    }
+    set total 0.0
+    foreach d $plan {
+        foreach b [dict get $d run] { set total [expr {$total + [::usfx::ngspice::cost $b]}] }
     }
     # Tasks: {deck index, worker folder, blocks}; a deck gets folders in proportion to its
     # share of the work (usfx::ngspice::cost).
     set tasks {}
     set k 0
-    foreach d $decks {
+    foreach d $decks pd $plan {
         set n 0.0
-        foreach b [dict get $d blocks] { set n [expr {$n + [::usfx::ngspice::cost $b]}] }
+        foreach b [dict get $pd run] { set n [expr {$n + [::usfx::ngspice::cost $b]}] }
         set share [expr {$total > 0 ? max(1, int(round(double($workers) * $n / $total))) : 1}]
         set w 0
-        foreach wb [::usfx::ngspice::assign [dict get $d blocks] $share] {
+        foreach wb [::usfx::ngspice::assign [dict get $pd run] $share] {
             set wdir [file join $dir {*}[expr {[dict get $d tag] eq "" ? {} : [list [dict get $d tag]]}] w$w]
             set where "[dict get $d name] [string range $wdir [string length $dir/] end]/deck.cir"
             set size 0.0
-            foreach ib $wb { set size [expr {$size + [::usfx::ngspice::cost [lindex $ib 1]]}] }
-            lappend tasks [dict create deck $k wdir $wdir where $where blocks $wb size $size]
+            set tags [dict create]
+            set stops [dict create]
+            foreach ib $wb {
+                lassign $ib index b
+                set size [expr {$size + [::usfx::ngspice::cost $b]}]
+                foreach p [::usfx::ngspice::block_points $b] {
+                    set tag [join [concat b$index [dict get $p key]] " "]
+                    dict set tags $tag [dict get $memo [list [dict get $pd digest] [::usfx::ngspice::Single $b $p]]]
+                    dict set stops $tag [dict get $b tstop_ps]
+                }
+            }
+            lappend tasks [dict create deck $k wdir $wdir where $where blocks $wb size $size tags $tags stops $stops]
             incr w
         }
         incr k
@@ -453,14 +523,230 @@ proc ::usfx::ngspice::run_decks {args} {
         ::usfx::ngspice::write_worker [dict get $t wdir] [dict get $d name] [dict get $d template] \
             [dict get $d values] [dict get $t blocks] $params $probes $meas
     }
-    ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers
-    set results [lrepeat [llength $decks] {}]
+    set names [lsort -unique [lmap d $decks {dict get $d name}]]
+    set sweep [dict create label "[join [lrange [file split $dir] end-1 end] /] ([join $names {, }])" \
+        total $npoints done $nkept shown -1 cache $cache params $params probes $probes meas $meas \
+        tasks [dict create] open [dict create]]
     foreach t $tasks {
-        set r [::usfx::ngspice::collect [dict get $t wdir] [dict get $t where] [dict get $t blocks] $probes $meas]
-        set i [dict get $t deck]
-        lset results $i [concat [lindex $results $i] $r]
+        dict set sweep tasks [dict get $t wdir] [dict create tags [dict get $t tags] stops [dict get $t stops]]
+    }
+    ::usfx::ngspice::Said $nkept
+    if {[llength $tasks]} {
+        ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers ::usfx::ngspice::Watch
+    }
+    # Every point run now: judged by its worker's log (errors name that deck), kept, and
+    # read back; then every point of every deck from what is kept.
+    set got [dict create]
+    foreach t $tasks {
+        foreach {key r} [::usfx::ngspice::collect [dict get $t wdir] [dict get $t where] [dict get $t blocks] \
+                             $probes $meas [dict get $t tags] $cache] {
+            dict set got $key $r
+        }
+    }
+    set results {}
+    foreach pd $plan {
+        set list {}
+        foreach e [dict get $pd points] {
+            lassign $e key b p
+            if {![dict exists $got $key]} {
+                dict set got $key [::usfx::ngspice::Read $cache $key $b $p $probes $meas \
+                    "kept point [file join points $key] of [dict get $sweep label]"]
+            }
+            lappend list [dict get $got $key]
+        }
+        lappend results $list
     }
     return $results
+}
+
+# usfx::ngspice::Single (internal) --
+#   Purpose: one point of a block as a block of its own: every parameter fixed, in the
+#            point's order (the block's fixed ones, then its swept ones), with the block's
+#            tstop_ps and tstep_ps. Pure.
+proc ::usfx::ngspice::Single {block p} {
+    return [dict create fixed [dict remove $p key] sweep {} \
+        tstop_ps [dict get $block tstop_ps] tstep_ps [dict get $block tstep_ps]]
+}
+
+# usfx::ngspice::deck_digest --
+#   Purpose: what a deck's points depend on besides their own parameters: the sha1 of the
+#            worker deck without its control lines (the template with its values, CONTROL
+#            empty), the .spiceinit, and the contents of every file an .include or .lib
+#            line of it names (one level: the model section file and the cell netlists;
+#            files that cannot be read count as their path alone). A file's digest is
+#            remembered for its path, modification time and size.
+#   Arguments: name (template name, for messages), template, values.
+#   Result: 40 hex digits.
+proc ::usfx::ngspice::deck_digest {name template values} {
+    variable file_digests
+    set text [::usfx::deck::expand $name $template [dict merge $values [dict create CONTROL ""]]]
+    set parts [list $text [::usfx::ngspice::spiceinit]]
+    foreach {- path} [regexp -all -inline -line -nocase {^\s*\.(?:include|lib)\s+"?([^"\s]+)"?} $text] {
+        set fd "unreadable"
+        if {![catch {file stat $path st}]} {
+            set stamp [list $st(mtime) $st(size)]
+            if {[dict exists $file_digests $path] && [lrange [dict get $file_digests $path] 0 1] eq $stamp} {
+                set fd [lindex [dict get $file_digests $path] 2]
+            } elseif {![catch {open $path rb} fh]} {
+                set fd [::sha1::sha1 -hex [read $fh]]
+                close $fh
+                dict set file_digests $path [list {*}$stamp $fd]
+            }
+        }
+        lappend parts "$path $fd"
+    }
+    return [::sha1::sha1 -hex [join $parts \n]]
+}
+
+# usfx::ngspice::point_key --
+#   Purpose: the name a point is kept under: the sha1 of its deck's digest and the control
+#            lines that run it alone (usfx::ngspice::Single through control_text: its
+#            parameters, time step and stop, probes and meas). Pure.
+#   Arguments: digest (deck_digest), block, p (one of block_points), params, probes, meas.
+#   Result: 40 hex digits.
+proc ::usfx::ngspice::point_key {digest block p params probes meas} {
+    set ctl [::usfx::ngspice::control_text [list [list 0 [::usfx::ngspice::Single $block $p]]] $params $probes $meas]
+    return [::sha1::sha1 -hex "$digest\n$ctl"]
+}
+
+# usfx::ngspice::kept --
+#   Purpose: whether a point is kept in a cache folder (its log is written last).
+proc ::usfx::ngspice::kept {cache key} {
+    return [file exists [file join $cache $key.log]]
+}
+
+# usfx::ngspice::Keep (internal) --
+#   Purpose: keep one point that ended: its wrdata file as KEY.wave, then its part of the
+#            log (the lines between its markers) as KEY.log, each written under a
+#            temporary name and renamed, so a point is kept whole or not at all.
+#   Arguments: cache, key, wave (the worker's wrdata file), lines.
+#   Result: 1 when kept; 0 when the waveform is missing.
+proc ::usfx::ngspice::Keep {cache key wave lines} {
+    if {![file exists $wave]} { return 0 }
+    file mkdir $cache
+    set base [file join $cache $key]
+    file copy -force $wave $base.wave.tmp
+    file rename -force $base.wave.tmp $base.wave
+    set fh [open $base.log.tmp w]
+    puts -nonewline $fh [join $lines \n]
+    close $fh
+    file rename -force $base.log.tmp $base.log
+    return 1
+}
+
+# usfx::ngspice::Read (internal) --
+#   Purpose: one point from its kept text, judged as a worker's point is (parse_log on its
+#            part of the log, parse_wave and the run's end on its waveform).
+#   Arguments: cache, key, block (the point's block), p (the point), probes, meas, where
+#              (for messages).
+#   Result: dict params meas wave (as run gives); {USFX SPICE} as parse_log and collect.
+proc ::usfx::ngspice::Read {cache key block p probes meas where} {
+    set base [file join $cache $key]
+    set fh [open $base.log]
+    set lines [::read $fh]
+    close $fh
+    set one [::usfx::ngspice::Single $block $p]
+    set parsed [::usfx::ngspice::parse_log "USFX_BEGIN b0\n$lines\nUSFX_END b0\n" $where [list [list 0 $one]] \
+        [lmap m $meas {lindex $m 0}]]
+    return [::usfx::ngspice::Point $base.wave $p $block $probes [dict get $parsed b0 meas] $where]
+}
+
+# usfx::ngspice::Point (internal) --
+#   Purpose: a point's result from its wrdata file: the waveform read up to the block's
+#            tstop_ps and reaching it within a step.
+#   Result: dict params (the point's parameters) meas wave; {USFX SPICE} naming the
+#           point when the file is missing, unreadable or ends early.
+proc ::usfx::ngspice::Point {file p block probes meas where} {
+    set name [::usfx::ngspice::point_name $p]
+    if {![file exists $file]} {
+        ::usfx::fail SPICE "point $name: no waveform written (deck $where)"
+    }
+    set fh [open $file]
+    set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point $name (deck $where)" [dict get $block tstop_ps]]
+    close $fh
+    set last [lindex [dict get $wave time_ps] end]
+    if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
+        ::usfx::fail SPICE "point $name: transient stopped at $last ps (deck $where)"
+    }
+    return [dict create params [dict remove $p key] meas $meas wave $wave]
+}
+
+# usfx::ngspice::progress --
+#   Purpose: where progress lines go (usfx::ngspice::say): a channel, or "" for none.
+#   Arguments: optional chan; without it, only the current setting is returned.
+#   Result: the setting.
+proc ::usfx::ngspice::progress {args} {
+    variable progress
+    if {[llength $args] > 1} { ::usfx::fail ARGS "ngspice::progress: one channel or none" }
+    if {[llength $args]} { set progress [lindex $args 0] }
+    return $progress
+}
+
+# usfx::ngspice::say --
+#   Purpose: one progress line on the progress channel, "usfx: TEXT"; nothing when there is
+#            none.
+proc ::usfx::ngspice::say {text} {
+    variable progress
+    if {$progress eq ""} return
+    puts $progress "usfx: $text"
+    flush $progress
+}
+
+# usfx::ngspice::Said (internal) --
+#   Purpose: the sweep's progress line when its points done reach a new 5% step (and the
+#            first line, step -1 -> the start): "sweep LABEL: N of M points (P%)", with
+#            how many were kept from an earlier run on the first line.
+#   Arguments: kept (points kept, for the first line).
+proc ::usfx::ngspice::Said {{kept 0}} {
+    variable sweep
+    set total [dict get $sweep total]
+    set done [dict get $sweep done]
+    set step [expr {$total > 0 ? $done * 20 / $total : 20}]
+    set shown [dict get $sweep shown]
+    if {$shown >= 0 && $step <= $shown} return
+    set pct [expr {$total > 0 ? $done * 100 / $total : 100}]
+    set text "sweep [dict get $sweep label]: $done of $total points ($pct%)"
+    if {$shown < 0 && $kept > 0} { append text ", $kept kept from an earlier run" }
+    dict set sweep shown $step
+    ::usfx::ngspice::say $text
+}
+
+# usfx::ngspice::Watch (internal) --
+#   Purpose: a worker's output line as it arrives (the pool's watcher): the lines of the
+#            point under way are gathered; at its end marker the point is counted for
+#            progress and, when its part of the log holds nothing that condemns it
+#            (parse_log), kept (usfx::ngspice::Keep). A point that cannot be kept is left
+#            for collect to judge.
+#   Arguments: wdir (the worker folder), line.
+proc ::usfx::ngspice::Watch {wdir line} {
+    variable sweep
+    if {[regexp {^USFX_BEGIN (.*)$} $line -> tag]} {
+        dict set sweep open $wdir [list [string trim $tag]]
+        return
+    }
+    if {![dict exists $sweep open $wdir]} return
+    set cur [dict get $sweep open $wdir]
+    if {![regexp {^USFX_END (.*)$} $line -> tag]} {
+        dict set sweep open $wdir [lappend cur $line]
+        return
+    }
+    dict unset sweep open $wdir
+    set tag [string trim $tag]
+    if {$tag ne [lindex $cur 0]} return
+    dict incr sweep done
+    ::usfx::ngspice::Said
+    if {![dict exists $sweep tasks $wdir tags $tag]} return
+    set key [dict get $sweep tasks $wdir tags $tag]
+    set lines [lrange $cur 1 end]
+    # The point's own judgement of its log lines (a block of one point with no parameter:
+    # only its meas names and tstop_ps matter to parse_log).
+    catch {
+        set one [dict create fixed {} sweep {} tstop_ps [dict get $sweep tasks $wdir stops $tag] tstep_ps 1]
+        set m [lmap x [dict get $sweep meas] {lindex $x 0}]
+        ::usfx::ngspice::parse_log "USFX_BEGIN b0\n[join $lines \n]\nUSFX_END b0\n" $wdir [list [list 0 $one]] $m
+        set file [file join $wdir wave+[join [split $tag " "] +]]
+        ::usfx::ngspice::Keep [dict get $sweep cache] $key $file $lines
+    }
 }
 
 # usfx::ngspice::write_worker --
@@ -478,82 +764,162 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
     close $fh
 }
 
+# usfx::ngspice::guard --
+#   Purpose: the guard of a pool: a bash that reads "+PID" (an ngspice started) and "-PID"
+#            (it ended) from a pipe this process writes, ignoring SIGINT, SIGTERM and
+#            SIGHUP; when the pipe closes (this process ends, by a signal or an error, or
+#            the pool closes it) it sends SIGTERM to every pid still listed, and SIGKILL
+#            to any still there 2 s later. Tcl's own pipes are closed on exec, so no
+#            ngspice holds the guard's pipe open.
+#   Result: the pipe (a channel open for writing).
+proc ::usfx::ngspice::guard {} {
+    set script {
+trap '' INT TERM HUP
+declare -A live
+while read -r w; do
+    case "$w" in
+        +*) live[${w#+}]=1 ;;
+        -*) unset "live[${w#-}]" ;;
+    esac
+done
+pids=("${!live[@]}")
+[ ${#pids[@]} -eq 0 ] && exit 0
+kill -TERM "${pids[@]}" 2>/dev/null
+for i in $(seq 20); do
+    alive=0
+    for p in "${pids[@]}"; do kill -0 "$p" 2>/dev/null && alive=1; done
+    [ $alive -eq 0 ] && exit 0
+    sleep 0.1
+done
+kill -KILL "${pids[@]}" 2>/dev/null
+exit 0
+}
+    set fh [open |[list bash -c $script 2>@ stderr] w]
+    fconfigure $fh -buffering line
+    return $fh
+}
+
 # usfx::ngspice::pool --
-#   Purpose: run `ngspice -b deck.cir` (line-buffered) in each folder, at most `workers` at once; each
-#            writes ngspice.log in its folder. Returns when all have ended.
-#            {USFX SPICE} naming the tool when ngspice (or sh, stdbuf) is not on PATH,
-#            before any run, and naming the folder if one cannot start.
-proc ::usfx::ngspice::pool {wdirs workers} {
+#   Purpose: run `ngspice -b deck.cir` (line-buffered) in each folder, at most `workers` at
+#            once; each writes ngspice.log (its output and errors, in order) and ngspice.pid
+#            in its folder, and its pid is told to the pool's guard (usfx::ngspice::guard),
+#            which ends every ngspice still running if this process ends before they do.
+#            Returns when all have ended.
+#   Arguments: wdirs, workers, optional watch: a command called with the folder and each
+#              line of its output as it arrives (run_decks: progress and keeping points).
+#   Result: ""; {USFX SPICE} naming the tool when ngspice (or sh, stdbuf, bash) is not on
+#           PATH, before any run, and naming the folder if one cannot start (the ones
+#           started are ended by the guard).
+proc ::usfx::ngspice::pool {wdirs workers {watch {}}} {
     variable done
     variable running 0
     # Without the tool every worker's log would only say that no point ran.
-    foreach exe {ngspice stdbuf sh} {
+    foreach exe {ngspice stdbuf sh bash} {
         if {[auto_execok $exe] eq ""} {
             ::usfx::fail SPICE "ngspice: $exe not found on PATH ([llength $wdirs] decks not run, first [file tail [lindex $wdirs 0]])"
         }
     }
     set done [dict create]
     set queue $wdirs
-    while {[llength $queue] || $running > 0} {
-        while {[llength $queue] && $running < $workers} {
-            set wdir [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            # Line-buffered output (coreutils' stdbuf): ngspice writes its echo markers to
-            # stdout and its warnings to stderr; with stdout block-buffered into the log, a
-            # warning could land in an earlier point's section and condemn the wrong point.
-            set cmd [list sh -c "cd [list $wdir] && exec stdbuf -oL -eL ngspice -b deck.cir > ngspice.log 2>&1"]
-            if {[catch {open |$cmd r} pipe]} {
-                ::usfx::fail SPICE "deck in [file tail $wdir]: ngspice did not start: $pipe"
+    set guard [::usfx::ngspice::guard]
+    try {
+        while {[llength $queue] || $running > 0} {
+            while {[llength $queue] && $running < $workers} {
+                set wdir [lindex $queue 0]
+                set queue [lrange $queue 1 end]
+                # Line-buffered output (coreutils' stdbuf): ngspice writes its echo markers to
+                # stdout and its warnings to stderr; both come through one pipe, line by line,
+                # so a warning lands in the section of the point that printed it.
+                set cmd [list sh -c "cd [list $wdir] && exec stdbuf -oL -eL ngspice -b deck.cir 2>&1"]
+                if {[catch {open |$cmd r} pipe]} {
+                    ::usfx::fail SPICE "deck in [file tail $wdir]: ngspice did not start: $pipe"
+                }
+                # sh and stdbuf exec ngspice: the pipe's one pid is ngspice's.
+                set pid [pid $pipe]
+                puts $guard "+$pid"
+                set fh [open [file join $wdir ngspice.pid] w]
+                puts $fh $pid
+                close $fh
+                set log [open [file join $wdir ngspice.log] w]
+                fconfigure $pipe -blocking 0
+                fileevent $pipe readable [list ::usfx::ngspice::_drain $pipe $wdir $log $pid $guard $watch]
+                incr running
             }
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list ::usfx::ngspice::_drain $pipe $wdir]
-            incr running
+            vwait ::usfx::ngspice::done
         }
-        vwait ::usfx::ngspice::done
+    } finally {
+        # On an error the guard ends what still runs; otherwise nothing is listed.
+        catch {close $guard}
     }
+    return ""
 }
 
 # usfx::ngspice::collect --
-#   Purpose: judge every point of one worker folder by its log and read its waveforms.
-#   Result: list of point dicts as run gives.
-proc ::usfx::ngspice::collect {wdir where wb probes meas} {
+#   Purpose: judge every point of one worker folder by its log (parse_log; errors name the
+#            worker's deck), keep each (usfx::ngspice::Keep, where the pool's watcher did
+#            not) and read it back from what is kept (usfx::ngspice::Point).
+#   Arguments: wdir, where (its deck, for messages), wb (its blocks), probes, meas, tags
+#              (dict tag -> key of its points), cache.
+#   Result: dict key -> point dict as run gives.
+proc ::usfx::ngspice::collect {wdir where wb probes meas tags cache} {
     set fh [open [file join $wdir ngspice.log]]
     set log [::read $fh]
     close $fh
     set parsed [::usfx::ngspice::parse_log $log $where $wb [lmap m $meas {lindex $m 0}]]
-    set results {}
+    set sections [::usfx::ngspice::Sections $log]
+    set results [dict create]
     foreach {index block} [join $wb] {
         foreach p [::usfx::ngspice::block_points $block] {
-            set key [dict get $p key]
-            set tag [join [concat b$index $key] " "]
-            set file [file join $wdir wave+[join [concat b$index $key] +]]
-            if {![file exists $file]} {
-                ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: no waveform written (deck $where)"
+            set tag [join [concat b$index [dict get $p key]] " "]
+            set key [dict get $tags $tag]
+            set file [file join $wdir wave+[join [concat b$index [dict get $p key]] +]]
+            if {![::usfx::ngspice::kept $cache $key]} {
+                ::usfx::ngspice::Keep $cache $key $file [dict get $sections $tag]
             }
-            set fh [open $file]
-            set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point [::usfx::ngspice::point_name $p] (deck $where)" \
-                [dict get $block tstop_ps]]
-            close $fh
-            set last [lindex [dict get $wave time_ps] end]
-            if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
-                ::usfx::fail SPICE "point [::usfx::ngspice::point_name $p]: transient stopped at $last ps (deck $where)"
-            }
-            dict unset p key
-            lappend results [dict create params $p meas [dict get $parsed $tag meas] wave $wave]
+            if {[::usfx::ngspice::kept $cache $key]} { set file [file join $cache $key.wave] }
+            dict set results $key [::usfx::ngspice::Point $file $p $block $probes [dict get $parsed $tag meas] $where]
         }
     }
     return $results
 }
 
-proc ::usfx::ngspice::_drain {pipe tag} {
+# usfx::ngspice::Sections (internal) --
+#   Purpose: a worker's log cut at its markers: dict tag -> the lines between
+#            USFX_BEGIN TAG and USFX_END TAG. Pure.
+proc ::usfx::ngspice::Sections {log} {
+    set out [dict create]
+    set cur ""
+    foreach line [split $log \n] {
+        if {[regexp {^USFX_BEGIN (.*)$} $line -> tag]} {
+            set cur [string trim $tag]
+            dict set out $cur {}
+        } elseif {[regexp {^USFX_END } $line]} {
+            set cur ""
+        } elseif {$cur ne ""} {
+            dict lappend out $cur $line
+        }
+    }
+    return $out
+}
+
+# usfx::ngspice::_drain --
+#   Purpose: a worker's output as it arrives: each line into its ngspice.log and to the
+#            watcher; at its end the pipe and log are closed, the guard told the pid has
+#            ended, and the pool woken.
+proc ::usfx::ngspice::_drain {pipe wdir log pid guard watch} {
     variable done
     variable running
-    read $pipe
+    while {[gets $pipe line] >= 0} {
+        puts $log $line
+        if {$watch ne ""} { {*}$watch $wdir $line }
+    }
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
         catch {close $pipe}
+        close $log
+        catch {puts $guard "-$pid"}
         incr running -1
-        dict set done $tag 1
+        dict set done $wdir 1
     }
 }
 

@@ -1,5 +1,6 @@
 # ngspice.test -- the ngspice runner: block points, control text, load sharing, log and
-# waveform parsing (pure), and two small real runs of an RC deck (tests/cases/rc.sp.tpl).
+# waveform parsing, kept points' keys and progress lines (pure), and small real runs of an
+# RC deck (tests/cases/rc.sp.tpl).
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::ngspice
 
@@ -321,6 +322,81 @@ proc ng_rc_blocks {r_big} {
               tstep_ps 10 tstop_ps 2000] \
          {fixed {r_ohm 500} sweep {{c_ff {50.0 200}} {dr_ohm {-250 0}}} tstep_ps 10 tstop_ps 2000}
 }
+
+# ---------------------------------------------------------------- kept points: keys, progress (pure)
+
+test ngspice-key-1 {a point's key is the same in its swept block and as a block of its own, and changes with a parameter value, the time step, the stop, the probes, the meas and the deck} -body {
+    set b {fixed {c_ff 100 dr_ohm 0} sweep {{r_ohm {1000 2000}}} tstep_ps 10 tstop_ps 2000}
+    set p [lindex [usfx::ngspice::block_points $b] 1]
+    set one [usfx::ngspice::Single $b $p]
+    set q [lindex [usfx::ngspice::block_points $one] 0]
+    set d [usfx::ngspice::deck_digest rc.sp.tpl [ng_rc_template] {TITLE k VHI_V 1}]
+    set d2 [usfx::ngspice::deck_digest rc.sp.tpl [ng_rc_template] {TITLE k VHI_V 1.5}]
+    set prm {r_ohm dr_ohm c_ff}
+    set m {{tb {WHEN v(b)=0.5 RISE=1}}}
+    set k [usfx::ngspice::point_key $d $b $p $prm {a b} $m]
+    set others [list \
+        [usfx::ngspice::point_key $d $b [lindex [usfx::ngspice::block_points $b] 0] $prm {a b} $m] \
+        [usfx::ngspice::point_key $d [dict replace $b tstep_ps 5] $p $prm {a b} $m] \
+        [usfx::ngspice::point_key $d [dict replace $b tstop_ps 3000] $p $prm {a b} $m] \
+        [usfx::ngspice::point_key $d $b $p $prm {b} $m] \
+        [usfx::ngspice::point_key $d $b $p $prm {a b} {}] \
+        [usfx::ngspice::point_key $d2 $b $p $prm {a b} $m]]
+    list [expr {$k eq [usfx::ngspice::point_key $d $one $q $prm {a b} $m]}] [regexp {^[0-9a-f]{40}$} $k] \
+        [llength [lsort -unique [concat [list $k] $others]]]
+} -result {1 1 7}
+
+test ngspice-key-2 {a deck's digest follows the contents of the files it includes (same path), and a file it cannot read counts as its path} -setup {
+    file mkdir $::scratch
+} -body {
+    set f [file join $::scratch inc.sp]
+    set tpl "* t\n.include \"{{NET}}\"\n.control\n{{CONTROL}}\n.endc\n.end\n"
+    set fh [open $f w]; puts $fh "R1 a b 1k"; close $fh
+    file mtime $f 1000000000
+    set d1 [usfx::ngspice::deck_digest t $tpl [list NET $f]]
+    set fh [open $f w]; puts $fh "R1 a b 2k"; close $fh
+    file mtime $f 1000000100
+    set d2 [usfx::ngspice::deck_digest t $tpl [list NET $f]]
+    set d3 [usfx::ngspice::deck_digest t $tpl [list NET $f]]
+    set d4 [usfx::ngspice::deck_digest t $tpl [list NET [file join $::scratch none.sp]]]
+    list [expr {$d1 ne $d2}] [expr {$d2 eq $d3}] [expr {$d4 ne $d2}]
+} -result {1 1 1}
+
+# The progress lines of a sweep of total points, done counted one by one from kept.
+proc ng_said {total kept} {
+    set f [file join $::scratch said.txt]
+    file mkdir $::scratch
+    set fh [open $f w]
+    set prev [usfx::ngspice::progress $fh]
+    set ::usfx::ngspice::sweep [dict create label x total $total done $kept shown -1]
+    usfx::ngspice::Said $kept
+    for {set i $kept} {$i < $total} {incr i} {
+        dict incr ::usfx::ngspice::sweep done
+        usfx::ngspice::Said
+    }
+    usfx::ngspice::progress $prev
+    close $fh
+    set fh [open $f]; set t [read $fh]; close $fh
+    split [string trim $t] \n
+}
+
+test ngspice-progress-1 {a sweep of 1000 points: a line to start and one per 5% (21), not one per point} -body {
+    set l [ng_said 1000 0]
+    list [llength $l] [lindex $l 0] [lindex $l 1] [lindex $l end]
+} -result {21 {usfx: sweep x: 0 of 1000 points (0%)} {usfx: sweep x: 50 of 1000 points (5%)} {usfx: sweep x: 1000 of 1000 points (100%)}}
+
+test ngspice-progress-2 {a sweep of 3 points: each point is past a 5% step, so a line each; a sweep with 600 of 1000 kept starts at 60% and says so} -body {
+    set l [ng_said 1000 600]
+    list [ng_said 3 0] [llength $l] [lindex $l 0]
+} -result {{{usfx: sweep x: 0 of 3 points (0%)} {usfx: sweep x: 1 of 3 points (33%)} {usfx: sweep x: 2 of 3 points (66%)} {usfx: sweep x: 3 of 3 points (100%)}} 9 {usfx: sweep x: 600 of 1000 points (60%), 600 kept from an earlier run}}
+
+test ngspice-progress-3 {no progress channel: nothing is said} -body {
+    set prev [usfx::ngspice::progress ""]
+    set ::usfx::ngspice::sweep [dict create label x total 2 done 0 shown -1]
+    set r [usfx::ngspice::Said]
+    usfx::ngspice::progress $prev
+    list $r [usfx::ngspice::progress]
+} -result {{} {}}
 
 test ngspice-run-1 {an RC deck on two workers: every point comes back with meas and waves} -constraints ngspice -setup {
     file delete -force [file join $::scratch ok]

@@ -1076,12 +1076,30 @@ proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
 # usfx::flow::run --
 #   Purpose: the main job (usfx::config::job with the given keys replaced): the cells and
 #            their Liberty, the nets, the study, then the models and the outputs.
+#            Progress: one line per stage on stderr (usfx::flow::stage) and each sweep's
+#            points (usfx::ngspice::run_decks), none with -quiet. The results are written
+#            into OUT/run/staged and moved into OUT at the end (usfx::flow::begin,
+#            usfx::flow::finish); OUT/INCOMPLETE says so until then.
 #   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-job DICT? (keys of the
-#              default job to replace, e.g. the CI sample).
+#              default job to replace, e.g. the CI sample), ?-quiet? (no progress lines).
 #   Result: dict of everything written and measured (files, study, figures, ...).
 proc ::usfx::flow::run {args} {
     set o [::usfx::keys flow::run $args {out required pdk_root required workers required
-        job {default {}} against {default {}}}]
+        job {default {}} against {default {}} quiet flag}]
+    set prev [::usfx::ngspice::progress]
+    ::usfx::ngspice::progress [expr {[dict get $o quiet] ? "" : "stderr"}]
+    try {
+        return [::usfx::flow::Job $o]
+    } finally {
+        ::usfx::ngspice::progress $prev
+    }
+}
+
+# usfx::flow::Job (internal) --
+#   Purpose: the main job's stages, in order (usfx::flow::run).
+#   Arguments: o (run's keys).
+#   Result: as usfx::flow::run.
+proc ::usfx::flow::Job {o} {
     set out [file normalize [dict get $o out]]
     set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
     set workers [expr {int($workers)}]
@@ -1092,12 +1110,14 @@ proc ::usfx::flow::run {args} {
     ::usfx::flow::preflight $job
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
     set run [file join $out run]
-    file mkdir $run
+    set stage [::usfx::flow::begin $out]
+    set ::usfx::flow::stages [list 0 [expr {8 + [dict size [dict get $job topologies]] + ([dict size [dict get $o against]] > 0)}]]
     # The decks load the corner's section of the kit's model library on its own.
     set kit [::usfx::kit::models_section $kit [dict get $job corner_settings models] [file join $run models]]
 
     # Layout: extraction with parasitic R and C and each transistor's sa/sb, LVS
     # against the kit's netlists.
+    ::usfx::flow::stage "layout: extraction and LVS of the cells"
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
 
     # Cell models: Liberty from this run's characterisation, each cell held to the kit's
@@ -1105,9 +1125,11 @@ proc ::usfx::flow::run {args} {
     # arc removed would let OpenSTA time a path through it as unconstrained); OpenSTA and
     # Yosys read what is written. The study and the models' checks use the whole
     # characterisation (chard), which the models stage writes into the run folder.
+    ::usfx::flow::stage "cell models: characterisation of the extracted cells"
     set chard [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
     # The receiver as a noise receiver (usfx::receiver): its switching threshold from its
     # own DC transfer and its noise immunity curve, which its D pin carries in the Liberty.
+    ::usfx::flow::stage "receiver: switching threshold and noise immunity"
     set rx [::usfx::receiver::characterise -kit $kit -job $job -cells $cells -thresholds $th \
         -dir [file join $run receiver] -workers $workers]
     set chard [::usfx::flow::with_immunity $chard [dict get $cells [dict get $job receiver] subckt] \
@@ -1117,12 +1139,13 @@ proc ::usfx::flow::run {args} {
     set files [dict create]
     # A library whose latch the gate left out is read by Yosys but maps no whole design
     # (write_liberty says why: yosys_unmapped); the cells left out are named (left_out).
-    set w [::usfx::flow::write_liberty $libd $out $run ""]
+    set w [::usfx::flow::write_liberty $libd $stage $run ""]
     set ymap [dict get $w yosys]
     if {[dict get $w file] ne ""} { dict set files liberty [dict get $w file] }
     # The plain library: the same cells on the kit's plain netlists, held to the
     # specification's gate for plain netlists and written as a file of its own.
-    set plain [::usfx::flow::plain_liberty $kit $job $th $cells $out $run $workers]
+    ::usfx::flow::stage "the plain library: the same cells on the kit's plain netlists"
+    set plain [::usfx::flow::plain_liberty $kit $job $th $cells $stage $run $workers]
     if {[dict get $plain file] ne ""} { dict set files liberty_plain [dict get $plain file] }
 
     # Wire and nets: per-unit values of a wire with one neighbour (the derivation), then
@@ -1138,6 +1161,7 @@ proc ::usfx::flow::run {args} {
     set limits [dict create]
     dict for {t sel} [dict get $job topologies] {
         set drvs [lmap d [dict get $job drivers] {expr {$sel eq "all" || $d in $sel ? $d : [continue]}}]
+        ::usfx::flow::stage "switch-factor study, topology $t: [llength $drvs] drivers"
         set ctxs [::usfx::flow::contexts $kit $job $th [dict get $tpu $t] $cells $chard $drvs]
         set dir [file join $run study $t]
         set nl [::usfx::flow::nets $job [dict get $tpu $t] $chard $cells $ctxs $dir $workers]
@@ -1153,6 +1177,7 @@ proc ::usfx::flow::run {args} {
     # and by the weak hold while the aggressor switches, the glitch model held to every
     # run, and the noise verdicts at the receiver's own threshold; the switch-factor table
     # gains each net's worst quiet glitch and its verdict.
+    ::usfx::flow::stage "quiet victims: glitches"
     set glitch [::usfx::glitch::run -kit $kit -job $job \
         -nets [lmap n $nets {expr {[lindex $n 2] eq $base ? [lrange $n 0 1] : [continue]}}] \
         -cells $cells -thresholds $th -perunit [dict get $tpu $base] -pin_cap_ff $pincap \
@@ -1162,6 +1187,7 @@ proc ::usfx::flow::run {args} {
 
     # The paper's Tables 2 and 3 re-run on its own lines with sky130 drivers (compared,
     # not gated).
+    ::usfx::flow::stage "the paper's rows re-run"
     set paper [::usfx::paper::run -kit $kit -job $job -cells $cells -thresholds $th \
         -dir [file join $run paper] -workers $workers]
 
@@ -1177,9 +1203,12 @@ proc ::usfx::flow::run {args} {
     # On the alternative model set against a discrete run: the set's measured effect
     # (usfx::modelset; compared, not gated).
     if {[dict size [dict get $o against]]} {
+        ::usfx::flow::stage "the alternative model set against the discrete run"
         dict set R effect [::usfx::modelset::effect $R [dict get $o against]]
     }
+    ::usfx::flow::stage "models: the gates, OpenSTA and the written files"
     set R [::usfx::flow::models $R]
+    ::usfx::flow::stage "outputs: plots, tables and the report"
     # The job's wall time to its models (a measured time, for the report; no stage is
     # limited by it).
     dict set R wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -1570,7 +1599,9 @@ proc ::usfx::flow::models {R} {
     set left [::usfx::flow::left_out $job [dict get $R liberty_gate] $verdicts $pgate]
     set carry [dict map {f v} $verdicts {dict get $v written}]
 
-    set wf [::usfx::flow::net_models [dict get $R out] $R $carry $left]
+    set stage [::usfx::flow::staging [dict get $R out]]
+    file mkdir $stage
+    set wf [::usfx::flow::net_models $stage $R $carry $left]
     set warr {}
     if {[dict exists $R files liberty]} {
         set lib [dict get $R files liberty]
@@ -1587,8 +1618,8 @@ proc ::usfx::flow::models {R} {
     lassign [::usfx::flow::glitch_judge $job $gl] grows gleft
     set left [concat $left $gleft]
     if {[llength $grows]} {
-        dict set wf glitch [::usfx::report::write_glitch [file join [dict get $R out] glitch.csv] $grows]
-        dict set wf glitch_holders [::usfx::report::write_holders [file join [dict get $R out] glitch_holders.csv] [dict get $gl holders]]
+        dict set wf glitch [::usfx::report::write_glitch [file join $stage glitch.csv] $grows]
+        dict set wf glitch_holders [::usfx::report::write_holders [file join $stage glitch_holders.csv] [dict get $gl holders]]
         dict set figs glitch.peak [::usfx::flow::glitch_figure $job [dict get $R perunit] [dict get $R pin_cap_ff] \
             [dict get $R thresholds] [dict get $wf glitch] [dict get $wf glitch_holders]]
     }
@@ -1618,8 +1649,9 @@ proc ::usfx::flow::models {R} {
 #   Arguments: R (from usfx::flow::models).
 #   Result: R with the files written.
 proc ::usfx::flow::outputs {R} {
-    set out [dict get $R out]
-    set run [file join $out run]
+    set run [file join [dict get $R out] run]
+    set out [::usfx::flow::staging [dict get $R out]]
+    file mkdir $out
     # The delay plots: the base topology's nets.
     set pngs [::usfx::plot::figures -dir [file join $run plots] -out $out \
         -study [dict get $R studies [dict get $R job base_topology]] -job [dict get $R job]]
@@ -1635,9 +1667,90 @@ proc ::usfx::flow::outputs {R} {
     dict set R files paper_tables [::usfx::report::write_paper [file join $out paper_tables.csv] [dict get $R paper rows]]
     dict set R latch_kit [::usfx::latchkit::job $R]
     dict set R files report [::usfx::report::write_report [file join $out report.txt] $R]
-    set fh [open [file join $run result.tcldict] w]
+    return [::usfx::flow::finish $R]
+}
+
+# ---------------------------------------------------------------- progress, stop, resume
+
+# The job's stages: {stages said, stages in all} (usfx::flow::stage).
+namespace eval ::usfx::flow { variable stages {0 0} }
+
+# usfx::flow::stage --
+#   Purpose: one progress line as a stage of the job starts: "usfx: stage K of N: TEXT"
+#            (usfx::ngspice::say: on the progress channel, none when quiet).
+proc ::usfx::flow::stage {text} {
+    variable stages
+    lassign $stages k n
+    incr k
+    set stages [list $k $n]
+    ::usfx::ngspice::say "stage $k of $n: $text"
+}
+
+# usfx::flow::staging --
+#   Purpose: the folder a run writes its results into until it has finished,
+#            OUT/run/staged (usfx::flow::finish moves them into OUT). Pure.
+proc ::usfx::flow::staging {out} {
+    return [file join $out run staged]
+}
+
+# usfx::flow::begin --
+#   Purpose: the start of a run in OUT, before its first result: OUT/INCOMPLETE (the run
+#            has not finished: nothing in OUT is a result of it), the results of an earlier
+#            run in OUT taken away (those its run/outputs.txt lists, and run/result.tcldict),
+#            and an empty staging folder (usfx::flow::staging). The run folder's kept
+#            ngspice points (DIR/points of each sweep) stay, so a run started again
+#            resumes.
+#   Arguments: out (the results folder).
+#   Result: the staging folder.
+proc ::usfx::flow::begin {out} {
+    set run [file join $out run]
+    file mkdir $run
+    set fh [open [file join $out INCOMPLETE] w]
+    puts $fh "This run of usfx has not finished (it is running, failed or was stopped): no file here is a result of it.
+Run the same command again: the ngspice points it kept in run/ are not run again."
+    close $fh
+    set list [file join $run outputs.txt]
+    if {[file exists $list]} {
+        set fh [open $list]
+        set names [split [string trim [read $fh]] \n]
+        close $fh
+        foreach n $names {
+            if {$n ne "" && [file tail $n] eq $n && $n ne "INCOMPLETE"} { file delete -force [file join $out $n] }
+        }
+    }
+    file delete -force $list [file join $run result.tcldict] [::usfx::flow::staging $out]
+    file mkdir [::usfx::flow::staging $out]
+    return [::usfx::flow::staging $out]
+}
+
+# usfx::flow::finish --
+#   Purpose: the end of a run: its results move from the staging folder into OUT (their
+#            names listed first in run/outputs.txt), R's files name them there, the whole
+#            result is written (run/result.tcldict, under a temporary name, then renamed)
+#            and OUT/INCOMPLETE is taken away last.
+#   Arguments: R (with out and files).
+#   Result: R with files in OUT.
+proc ::usfx::flow::finish {R} {
+    set out [dict get $R out]
+    set run [file join $out run]
+    set stage [::usfx::flow::staging $out]
+    set moved [dict create]
+    dict for {k f} [dict get $R files] {
+        if {[file normalize [file dirname $f]] eq [file normalize $stage]} { dict set moved $k $f }
+    }
+    set fh [open [file join $run outputs.txt] w]
+    foreach f [dict values $moved] { puts $fh [file tail $f] }
+    close $fh
+    dict for {k f} $moved {
+        set to [file join $out [file tail $f]]
+        file rename -force $f $to
+        dict set R files $k $to
+    }
+    set fh [open [file join $run result.tcldict.tmp] w]
     puts $fh $R
     close $fh
+    file rename -force [file join $run result.tcldict.tmp] [file join $run result.tcldict]
+    file delete [file join $out INCOMPLETE]
     return $R
 }
 

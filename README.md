@@ -117,9 +117,24 @@ tests, with the quiet victims, the receiver's noise immunity and their tests); C
 582bf2c (the four topologies and the paper's rows) passed in 13.8 minutes (827 s). This shared machine's speed varies: the same stages
 ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
+Long runs: `bin/usfx run` says each stage on stderr as it starts (`usfx: stage K of N: ...`)
+and, for each sweep of ngspice points, how many of its points are done, counted as they end,
+at most one line per 5% (`usfx: sweep DIR (DECK): N of M points (P%)`); `--quiet` says
+nothing but errors. Every ngspice the job starts has its pid in its worker folder
+(`ngspice.pid`) and with a guard process, which ends every one still running when the job's
+process ends, on SIGINT, SIGTERM or an error. The results are written into `OUT/run/staged`
+and moved into OUT only when the whole job has finished; until then `OUT/INCOMPLETE` says
+the run has not finished, and the results of an earlier run in OUT are taken away at the
+start, so a run that fails or is stopped leaves no Liberty, SPEF or SDF that looks
+finished. Each point that ends is kept in its sweep's folder (`points/KEY.log` and
+`KEY.wave`, KEY the sha1 of the deck with the contents of the files it includes and of the
+point's own control lines): the same command started again runs only the points not kept,
+and reads every point, run or kept, from the same text, so its results are those of an
+uninterrupted run (tests/resume.test).
+
 Other commands:
 
-    bin/usfx run --sample ci [--out DIR] [--workers N]
+    bin/usfx run --sample ci [--out DIR] [--workers N] [--quiet]
     bin/usfx run [--sample ci] --models combined [--against RESULT] [--out DIR]
     bin/usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 \
         --aggressor-slew 20 --offset 100 --direction opposite [--edge rise|fall] [--factor 2.5]

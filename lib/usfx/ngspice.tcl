@@ -616,7 +616,8 @@ proc ::usfx::ngspice::kept {cache key} {
 }
 
 # usfx::ngspice::Keep (internal) --
-#   Purpose: keep one point that ended: its wrdata file as KEY.wave, then its part of the
+#   Purpose: keep one point that ended: its wrdata file as KEY.wave (a hard link, or a
+#            copy), then its part of the
 #            log (the lines between its markers) as KEY.log, each written under a
 #            temporary name and renamed, so a point is kept whole or not at all.
 #   Arguments: cache, key, wave (the worker's wrdata file), lines.
@@ -625,7 +626,9 @@ proc ::usfx::ngspice::Keep {cache key wave lines} {
     if {![file exists $wave]} { return 0 }
     file mkdir $cache
     set base [file join $cache $key]
-    file copy -force $wave $base.wave.tmp
+    # A second name for the worker's file where the file system allows (no second copy).
+    file delete $base.wave.tmp
+    if {[catch {file link -hard $base.wave.tmp $wave}]} { file copy -force $wave $base.wave.tmp }
     file rename -force $base.wave.tmp $base.wave
     set fh [open $base.log.tmp w]
     puts -nonewline $fh [join $lines \n]

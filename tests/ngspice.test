@@ -362,6 +362,32 @@ test ngspice-key-2 {a deck's digest follows the contents of the files it include
     list [expr {$d1 ne $d2}] [expr {$d2 eq $d3}] [expr {$d4 ne $d2}]
 } -result {1 1 1}
 
+test ngspice-key-3 {an included netlist with the same elements in another order under other names (as Magic writes one cell from one extraction to the next) keeps the deck's digest; a changed value, node or continuation changes it} -setup {
+    file mkdir $::scratch
+} -body {
+    set tpl "* t\n.include \"{{NET}}\"\n.control\n{{CONTROL}}\n.endc\n.end\n"
+    set out {}
+    set i 0
+    foreach text {
+        ".subckt c A X\nC0 X VGND 0.17f\nC1 A X 0.04f\nR0 A X.t1 10\n+ m=1\n.ends\n"
+        ".subckt c A X\nC0 A X 0.04f\nC1 X VGND 0.17f\nR5 A X.t1 10 m=1\n.ends\n"
+        ".subckt c A X\nC0 A X 0.05f\nC1 X VGND 0.17f\nR5 A X.t1 10 m=1\n.ends\n"
+        ".subckt c A X\nC0 A X 0.04f\nC1 X VPWR 0.17f\nR5 A X.t1 10 m=1\n.ends\n"
+        ".subckt c A X\nC0 A X 0.04f\nC1 X VGND 0.17f\nR5 A X.t1 10 m=2\n.ends\n"
+    } {
+        set f [file join $::scratch canon[incr i].sp]
+        set fh [open $f w]; puts -nonewline $fh $text; close $fh
+        lappend out [usfx::ngspice::deck_digest t [string map [list {{{NET}}} $f] $tpl] {}]
+    }
+    # The path is part of the deck's text: compare the included files' parts alone.
+    set parts [lmap f [lsort [glob -directory $::scratch canon*.sp]] {
+        set fh [open $f]; set t [read $fh]; close $fh
+        sha1::sha1 -hex [usfx::ngspice::Canonical $t]
+    }]
+    list [expr {[lindex $parts 0] eq [lindex $parts 1]}] [llength [lsort -unique $parts]] \
+        [llength [lsort -unique $out]]
+} -result {1 4 5}
+
 # The progress lines of a sweep of total points, done counted one by one from kept.
 proc ng_said {total kept} {
     set f [file join $::scratch said.txt]

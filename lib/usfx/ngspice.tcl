@@ -573,8 +573,10 @@ proc ::usfx::ngspice::Single {block p} {
 #            worker deck without its control lines (the template with its values, CONTROL
 #            empty), the .spiceinit, and the contents of every file an .include or .lib
 #            line of it names (one level: the model section file and the cell netlists;
-#            files that cannot be read count as their path alone). A file's digest is
-#            remembered for its path, modification time and size.
+#            files that cannot be read count as their path alone), each in its canonical
+#            form (usfx::ngspice::Canonical: Magic writes the same cell's elements in
+#            another order, under other names, from one extraction to the next). A file's
+#            digest is remembered for its path, modification time and size.
 #   Arguments: name (template name, for messages), template, values.
 #   Result: 40 hex digits.
 proc ::usfx::ngspice::deck_digest {name template values} {
@@ -587,8 +589,8 @@ proc ::usfx::ngspice::deck_digest {name template values} {
             set stamp [list $st(mtime) $st(size)]
             if {[dict exists $file_digests $path] && [lrange [dict get $file_digests $path] 0 1] eq $stamp} {
                 set fd [lindex [dict get $file_digests $path] 2]
-            } elseif {![catch {open $path rb} fh]} {
-                set fd [::sha1::sha1 -hex [read $fh]]
+            } elseif {![catch {open $path r} fh]} {
+                set fd [::sha1::sha1 -hex [::usfx::ngspice::Canonical [read $fh]]]
                 close $fh
                 dict set file_digests $path [list {*}$stamp $fd]
             }
@@ -596,6 +598,29 @@ proc ::usfx::ngspice::deck_digest {name template values} {
         lappend parts "$path $fd"
     }
     return [::sha1::sha1 -hex [join $parts \n]]
+}
+
+# usfx::ngspice::Canonical (internal) --
+#   Purpose: a netlist's text as the circuit it describes, for its digest: continuation
+#            lines joined to their element, words one space apart, each element line
+#            without its name (its first word), the lines sorted. Comments and control lines stay as they are (sorted
+#            with the rest). Pure.
+proc ::usfx::ngspice::Canonical {text} {
+    set lines {}
+    foreach line [split [string map {"\r" ""} $text] \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+            continue
+        }
+        lappend lines $line
+    }
+    set out {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp {^[A-Za-z]} $line] && [llength $words] > 1} { lset words 0 element }
+        lappend out [join $words " "]
+    }
+    return [join [lsort $out] \n]
 }
 
 # usfx::ngspice::point_key --

@@ -70,7 +70,7 @@ proc ::tt_models {lib path {keep {}}} {
 # and one slew pair, both edges and directions, with the held-out pair), shared by every
 # test file that needs it: it runs afresh, once per test session (tests/all.tcl sets
 # USFX_TEST_SESSION), into build/test-job with one worker per core, through
-# `bin/usfx run --sample ci` (what it prints also into build/test-job.log); later files of
+# `bin/usfx run --sample ci --quiet` (what it prints also into build/test-job.log); later files of
 # the session read its result. A job that fails is not run again in the session: its
 # error is kept beside the stamp (build/test-job.failed), and every later file that needs
 # the job fails at once with it. A developer may point USFX_TEST_JOB at the
@@ -84,7 +84,7 @@ proc ::job {} {
         }
         set result $::env(USFX_TEST_JOB)
     } else {
-        set result [::shared_run test-job "the shared CI job" {run --sample ci}]
+        set result [::shared_run test-job "the shared CI job" {run --sample ci --quiet}]
     }
     set fh [open $result]
     set ::usfx_job [read $fh]
@@ -153,7 +153,7 @@ proc ::job_combined {} {
     if {[info exists ::usfx_job_combined]} { return $::usfx_job_combined }
     ::job
     set result [::shared_run test-combined "the CI sample's combined run" \
-        [list run --sample ci --models combined --against $::usfx_job_path]]
+        [list run --sample ci --models combined --against $::usfx_job_path --quiet]]
     set fh [open $result]
     set ::usfx_job_combined [read $fh]
     close $fh

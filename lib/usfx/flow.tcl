@@ -1101,8 +1101,7 @@ proc ::usfx::flow::run {args} {
 #   Result: as usfx::flow::run.
 proc ::usfx::flow::Job {o} {
     set out [file normalize [dict get $o out]]
-    set workers [::usfx::number "workers" [dict get $o workers] {1 {}}]
-    set workers [expr {int($workers)}]
+    set workers [::usfx::count "flow::run: -workers" [dict get $o workers]]
     set job [::usfx::config::job [dict get $o job]]
     set t0 [clock milliseconds]
     set kit [::usfx::kit::locate -name [dict get $job kit] -pdk_root [dict get $o pdk_root]]

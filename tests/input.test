@@ -405,4 +405,18 @@ test input-trace-1 {an error that is no Usfx error (planted in a child: usfx::ra
 } -result {1 {usfx: internal error: planted failure
 }}
 
+test input-jobslew-1 {a job's slew whose ramp would start before time 0 in the net deck is refused naming it; the largest accepted is taken, just past it is not} -body {
+    package require usfx::flow
+    set th {delay_pct_rise 50 delay_pct_fall 50 slew_lower_pct_rise 20 slew_lower_pct_fall 20 slew_upper_pct_rise 80 slew_upper_pct_fall 80 slew_derate 1.0}
+    set job [usfx::config::job]
+    # vin_t50 1000 ps, full ramp = slew / 0.6: the largest slew 1200 ps; 1201.2 is 1e-3 past it.
+    set most [expr {2.0 * [dict get $job vin_t50_ps] * 0.6}]
+    set r {}
+    foreach {key v} [list victim_slews_ps $most aggressor_slews_ps 1201.2 heldout_victim_slews_ps 1201.2] {
+        set j [dict replace $job $key [list $v]]
+        lappend r [expr {[catch {usfx::flow::check_slews $j $th} m] ? $m : "ok"}]
+    }
+    set r
+} -result {ok {job: aggressor_slews_ps: 1201.2 ps would start its ramp before time 0 in the net deck (accepted: above 0 and at most 1200.0 ps, with the inputs' 50% at 1000 ps)} {job: heldout_victim_slews_ps: 1201.2 ps would start its ramp before time 0 in the net deck (accepted: above 0 and at most 1200.0 ps, with the inputs' 50% at 1000 ps)}}
+
 cleanupTests

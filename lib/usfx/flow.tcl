@@ -1108,6 +1108,7 @@ proc ::usfx::flow::Job {o} {
     set kit [::usfx::kit::model_set $kit [dict get $job models]]
     ::usfx::flow::preflight $job
     set th [::usfx::kit::thresholds $kit [dict get $job corner_settings pvt]]
+    ::usfx::flow::check_slews $job $th
     set run [file join $out run]
     set stage [::usfx::flow::begin $out]
     set ::usfx::flow::stages [list 0 [expr {8 + [dict size [dict get $job topologies]] + ([dict size [dict get $o against]] > 0)}]]
@@ -1786,6 +1787,26 @@ proc ::usfx::flow::alternative {override against drivers} {
         dict set out $key $keep
     }
     return $out
+}
+
+# usfx::flow::check_slews --
+#   Purpose: every slew of the job starts its ramp at or after time 0 in the net deck:
+#            half its full ramp (usfx::measure::full_ramp_ps, the kit's thresholds and
+#            derate) at most vin_t50_ps, where the deck puts the inputs' 50% point. Pure.
+#   Arguments: job, th (thresholds).
+#   Result: ""; {USFX ARGS} naming the first slew past it and the accepted range.
+proc ::usfx::flow::check_slews {job th} {
+    set t50 [dict get $job vin_t50_ps]
+    set most [expr {2.0 * $t50 / [::usfx::measure::full_ramp_per_ps $th]}]
+    foreach key {victim_slews_ps aggressor_slews_ps heldout_victim_slews_ps heldout_aggressor_slews_ps} {
+        foreach s [dict get $job $key] {
+            if {[::usfx::measure::full_ramp_ps $th $s] / 2.0 > $t50} {
+                ::usfx::fail ARGS "job: $key: $s ps would start its ramp before time 0 in the net deck\
+                    (accepted: above 0 and at most [::usfx::fmt 1 $most] ps, with the inputs' 50% at $t50 ps)"
+            }
+        }
+    }
+    return ""
 }
 
 # usfx::flow::preflight --

@@ -114,7 +114,11 @@ minutes at 29d45e5 (862 tests), 17.9 minutes at 1383242 (863 tests) and 14.5 min
 f835322 (874 tests, the planted faults run as patches on a copy of the code; the CI
 sample's job runs once and every test file shares it), and 12.2 minutes at 483095c (941
 tests, with the quiet victims, the receiver's noise immunity and their tests); CI on the landing of
-582bf2c (the four topologies and the paper's rows) passed in 13.8 minutes (827 s). This shared machine's speed varies: the same stages
+582bf2c (the four topologies and the paper's rows) passed in 13.8 minutes (827 s); on a
+clean clone with the machine's other six cores running the project's own jobs, 22.2 minutes
+(1330 s, 1139 tests) at 986e946 (every gate tested at its edges, the references read by
+title) and 27.9 minutes (1672 s, 1198 tests) at 30f693a (with the plain library, the latch
+beside the kit's and the CI sample's run on the combined models). This shared machine's speed varies: the same stages
 ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
 Long runs: `bin/usfx run` says each stage on stderr as it starts (`usfx: stage K of N: ...`)

@@ -104,11 +104,12 @@ test leakage-power-3 {a negative power is an error naming the cell and state, ne
     leak_error { usfx::leakage::power_nw $::sup_v {VGND 0.001 VNB 0 VPB -0.001 VPWR 0.0005} \
                      {cell lpflow_isobufsrc_1 state A&!SLEEP} }
 } -result {{USFX CHAR} {cell lpflow_isobufsrc_1 state A&!SLEEP: leakage power -0.0009 nW is not positive}}
-test leakage-power-4 {zero (a failed operating point's reading) and a current that is no number} -body {
+test leakage-power-4 {zero (a failed operating point's reading), a current that is no number (NaN, or 1e999, which reads as Inf) and currents whose power overflows} -body {
     list [leak_error { usfx::leakage::power_nw $::sup_v {VGND 0 VNB 0 VPB 0 VPWR 0} {cell c state A} }] \
         [leak_error { usfx::leakage::power_nw $::sup_v {VGND 0 VNB 0 VPB NaN VPWR 1} {cell c state A} }] \
-        [leak_error { usfx::leakage::power_nw $::sup_v {VGND 0 VNB 0 VPB 1e999 VPWR 1} {cell c state A} }]
-} -result {{{USFX CHAR} {cell c state A: leakage power 0 nW is not positive}} {{USFX CHAR} {cell c state A: supply VPB current "NaN" nA is not a number}} {{USFX CHAR} {cell c state A: leakage power inf nW is not positive}}}
+        [leak_error { usfx::leakage::power_nw $::sup_v {VGND 0 VNB 0 VPB 1e999 VPWR 1} {cell c state A} }] \
+        [leak_error { usfx::leakage::power_nw $::sup_v {VGND 0 VNB 0 VPB 1e308 VPWR 1e308} {cell c state A} }]
+} -result {{{USFX CHAR} {cell c state A: leakage power 0 nW is not positive}} {{USFX CHAR} {cell c state A: supply VPB current "NaN" nA is not a number}} {{USFX CHAR} {cell c state A: supply VPB current "1e999" nA is not a number}} {{USFX CHAR} {cell c state A: leakage power inf nW is not positive}}}
 test leakage-power-5 {supplies and currents must name the same ports} -body {
     leak_error { usfx::leakage::power_nw $::sup_v {VGND 0 VPB 1 VPWR 1} {cell c state A} }
 } -result {{USFX ARGS} {cell c state A: supplies {VGND VNB VPB VPWR} and currents {VGND VPB VPWR} differ}}

@@ -170,6 +170,43 @@ proc ::usfx::charlib::plan {cell} {
     return [dict get $plans $cell]
 }
 
+# usfx::charlib::has_plan --
+#   Purpose: does Usfx characterise the cell (short name), i.e. has it a plan? Pure.
+#   Result: 1 or 0.
+proc ::usfx::charlib::has_plan {cell} {
+    variable plans
+    return [dict exists $plans $cell]
+}
+
+# usfx::charlib::start_ps --
+#   Purpose: the start of every input ramp of a characterisation deck (ps, t0_ps): the
+#            operating point settles before it. Pure.
+#   Result: ps.
+proc ::usfx::charlib::start_ps {} {
+    variable t0_ps
+    return $t0_ps
+}
+
+# usfx::charlib::rail_tol_v --
+#   Purpose: how near its rail an output must start and end (V): rail_tol of VDD, the one
+#            settling tolerance of the cell decks (usfx::seqchar, usfx::receiver). Pure.
+#   Arguments: vdd_v (V).
+#   Result: V.
+proc ::usfx::charlib::rail_tol_v {vdd_v} {
+    variable rail_tol
+    return [expr {$rail_tol * $vdd_v}]
+}
+
+# usfx::charlib::min_steps --
+#   Purpose: the step rule's count: an output transition (20-80%) must span at least
+#            this many time steps (min_steps_per_transition; usfx::charlib::resolved
+#            applies it), for messages that name it. Pure.
+#   Result: a whole number.
+proc ::usfx::charlib::min_steps {} {
+    variable min_steps_per_transition
+    return $min_steps_per_transition
+}
+
 # usfx::charlib::pg_pins --
 #   Purpose: the pg_pin groups of a cell from its supply ports, in the kit's order
 #            (alphabetical), and the rails its signal pins relate to. Pure.

@@ -436,7 +436,7 @@ proc ::usfx::flow::names {job net} {
 #   Result: list of pin port pairs.
 proc ::usfx::flow::ties {cell} {
     set out {}
-    foreach pin [dict keys [dict get $::usfx::study::roles $cell ties]] {
+    foreach pin [dict keys [::usfx::study::role $cell ties]] {
         lappend out $pin [string tolower $pin]
     }
     return $out
@@ -464,18 +464,16 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
     set wires {}
     set insts {}
     set rcv [dict get $job receiver]
-    set rr [dict get $::usfx::study::roles $rcv]
     foreach net $nets {
         lassign $net drv len
         set n [::usfx::flow::names $job $net]
-        set dr [dict get $::usfx::study::roles $drv]
         lappend wires [dict get $n net]
         lappend insts [dict create cell [dict get $cells $drv subckt] inst [dict get $n drv] \
-            conns [concat [list [dict get $dr input] [dict get $n in]] [::usfx::flow::ties $drv] \
-                [list [dict get $dr output] [dict get $n net]]]]
+            conns [concat [list [::usfx::study::role $drv input] [dict get $n in]] [::usfx::flow::ties $drv] \
+                [list [::usfx::study::role $drv output] [dict get $n net]]]]
         lappend insts [dict create cell [dict get $cells $rcv subckt] inst [dict get $n rcv] \
-            conns [concat [list [dict get $rr input] [dict get $n net]] [::usfx::flow::ties $rcv] \
-                [list [dict get $rr output] [dict get $n out]]]]
+            conns [concat [list [::usfx::study::role $rcv input] [dict get $n net]] [::usfx::flow::ties $rcv] \
+                [list [::usfx::study::role $rcv output] [dict get $n out]]]]
     }
     return [dict create module usfx_pin_nets ports [::usfx::flow::ports $job $nets] wires $wires instances $insts]
 }
@@ -493,13 +491,13 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
     set ports [lmap p [::usfx::flow::ports $job $nets] {
         list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
     }]
-    set rr [dict get $::usfx::study::roles [dict get $job receiver]]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     foreach net $nets {
         lassign $net drv len topo
         set perunit [dict get $tpu $topo]
         set nm [::usfx::flow::names $job $net]
-        set dpin "[dict get $nm drv]:[dict get $::usfx::study::roles $drv output]"
-        set rpin "[dict get $nm rcv]:[dict get $rr input]"
+        set dpin "[dict get $nm drv]:[::usfx::study::role $drv output]"
+        set rpin "[dict get $nm rcv]:$rin"
         set k [dict get $factors $topo $drv $len]
         set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * [dict get $perunit cc_ff_per_um]) / $n}]
         set rseg [expr {$len * [dict get $perunit r_ohm_per_um] / $n}]
@@ -528,14 +526,15 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
 proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     set cellsl {}
     set ics {}
-    set rr [dict get $::usfx::study::roles [dict get $job receiver]]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     foreach net $nets {
         lassign $net drv len topo
         set nm [::usfx::flow::names $job $net]
-        set dr [dict get $::usfx::study::roles $drv]
+        set din [::usfx::study::role $drv input]
+        set dout [::usfx::study::role $drv output]
         set d [dict get $sdf $topo $drv $len]
-        set io [list from [dict get $dr input] to [dict get $dr output]]
-        set wi [list from "[dict get $nm drv]/[dict get $dr output]" to "[dict get $nm rcv]/[dict get $rr input]"]
+        set io [list from $din to $dout]
+        set wi [list from "[dict get $nm drv]/$dout" to "[dict get $nm rcv]/$rin"]
         foreach edge {rise fall} {
             lappend io $edge [list [dict get $d $edge min drv_ps] [dict get $d $edge max drv_ps]]
             lappend wi $edge [list [dict get $d $edge min wire_ps] [dict get $d $edge max wire_ps]]
@@ -549,12 +548,12 @@ proc ::usfx::flow::sdf_dict {job nets cells sdf} {
 
 # usfx::flow::case_analysis --
 #   Purpose: OpenSTA commands holding each shared control port at the value the study ties
-#            its pin to (study::roles ties: SLEEP 0, SLEEP_B 1). Pure.
+#            its pin to (usfx::study::role ties: SLEEP 0, SLEEP_B 1). Pure.
 #   Result: text, one set_case_analysis per port, in port order.
 proc ::usfx::flow::case_analysis {job nets} {
     set vals [dict create]
     foreach cell [concat [lmap n $nets {lindex $n 0}] [list [dict get $job receiver]]] {
-        dict for {pin v} [dict get $::usfx::study::roles $cell ties] {
+        dict for {pin v} [::usfx::study::role $cell ties] {
             dict set vals [string tolower $pin] $v
         }
     }
@@ -588,7 +587,7 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {
     # The control inputs at the values the study holds them (SLEEP low, SLEEP_B high): the
     # arrival at a receiver pin is its net's data path, not an isolation control's arc.
     append cmds [::usfx::flow::case_analysis $job $nets]
-    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     set pins [lmap net $nets {string cat [dict get [::usfx::flow::names $job $net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
         -commands $cmds -pins $pins]
@@ -1044,7 +1043,7 @@ proc ::usfx::flow::contexts {kit job th pu cells libd drivers} {
 #           dict, or empty for named lengths).
 proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
     set rcv [dict get $cells [dict get $job receiver] subckt]
-    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     set pincap [::usfx::flow::pin_cap_ff $libd $rcv $rin]
     set maxcap [dict create]
     foreach drv [dict keys $ctxs] {
@@ -1133,7 +1132,7 @@ proc ::usfx::flow::Job {o} {
     set rx [::usfx::receiver::characterise -kit $kit -job $job -cells $cells -thresholds $th \
         -dir [file join $run receiver] -workers $workers]
     set chard [::usfx::flow::with_immunity $chard [dict get $cells [dict get $job receiver] subckt] \
-        [dict get $::usfx::study::roles [dict get $job receiver] input] $rx]
+        [::usfx::study::role [dict get $job receiver] input] $rx]
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
     set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
     set files [dict create]

@@ -302,7 +302,7 @@ proc ::usfx::latchkit::criteria {usfx kit vdd_v thresholds} {
     }
     set u [dict create degrade_pct $pct setup_factor [::usfx::seqchar::limit_ps 1.0 $pct] \
         hold_band_v [::usfx::seqchar::hold_limit_v $pct $vdd_v] \
-        mpw_long_ps $::usfx::seqchar::mpw_long_ps triangles $tri]
+        mpw_long_ps [::usfx::seqchar::long_pulse_ps] triangles $tri]
     set k [dict create]
     dict for {type a} $kit {
         set at [dict get $a attrs]

@@ -201,7 +201,7 @@ proc ::usfx::leakage::logic {fn values what} {
 #            (usfx::charlib::plan), or empty for a cell without a plan. Pure.
 #   Result: dict output pin -> function.
 proc ::usfx::leakage::functions {cell} {
-    if {![dict exists $::usfx::charlib::plans $cell]} { return {} }
+    if {![::usfx::charlib::has_plan $cell]} { return {} }
     return [dict get [::usfx::charlib::plan $cell] outputs]
 }
 

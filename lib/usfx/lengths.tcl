@@ -25,6 +25,15 @@ namespace eval ::usfx::lengths {
     variable step_um 5
 }
 
+# usfx::lengths::round_um --
+#   Purpose: the step the sample lengths are rounded down to (um, step_um), for the
+#            report's rule. Pure.
+#   Result: um.
+proc ::usfx::lengths::round_um {} {
+    variable step_um
+    return $step_um
+}
+
 # usfx::lengths::cap_limit_um --
 #   Purpose: L_cap of the rule. Pure.
 #   Arguments: pu (per-unit dict), max_cap_ff, pin_cap_ff, factor.

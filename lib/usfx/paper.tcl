@@ -59,6 +59,15 @@ namespace eval ::usfx::paper {
     }
 }
 
+# usfx::paper::table_columns --
+#   Purpose: the columns of paper_tables.csv and the decimals of each (the table columns;
+#            usfx::report::write_paper writes with them). Pure.
+#   Result: dict column -> decimals ("" for words and counts).
+proc ::usfx::paper::table_columns {} {
+    variable columns
+    return $columns
+}
+
 # ---------------------------------------------------------------- the document (pure)
 
 # usfx::paper::document --

@@ -306,7 +306,7 @@ proc ::usfx::receiver::judge {level t q start_ps vdd_v what} {
     if {[lindex $t end] < $start_ps} {
         ::usfx::fail MEAS "$what: the waveform ends at [lindex $t end] ps, before the glitch begins at $start_ps ps"
     }
-    set tol [expr {$::usfx::charlib::rail_tol * $vdd_v}]
+    set tol [::usfx::charlib::rail_tol_v $vdd_v]
     set half [expr {$vdd_v / 2.0}]
     set flip 0
     set k 0

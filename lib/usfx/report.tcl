@@ -117,7 +117,7 @@ proc ::usfx::report::write_glitch {path rows} {
 # usfx::report::write_paper -- write paper_tables.csv (rows of usfx::paper::run, with
 #   usfx::paper's columns); returns the path.
 proc ::usfx::report::write_paper {path rows} {
-    return [::usfx::write_text $path [::usfx::report::csv $::usfx::paper::columns $rows]]
+    return [::usfx::write_text $path [::usfx::report::csv [::usfx::paper::table_columns] $rows]]
 }
 
 # usfx::report::paper_text --
@@ -823,7 +823,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             max_transition [::usfx::fmt 0 [::usfx::ns2ps [dict get $job limits max_transition_ns]]] ps, interpolated on a sweep\
             of [dict get $job length_sweep_points] folded runs up to L_cap; the sample lengths are\
             [join [lmap f [lindex [dict get $job lengths] 1] {string cat [::usfx::fmt 0 [expr {100 * $f}]] %}] { and }] of\
-            min(L_cap, L_tr), rounded down to $::usfx::lengths::step_um um." "  "]
+            min(L_cap, L_tr), rounded down to [::usfx::lengths::round_um] um." "  "]
         set t {}
         dict for {tp byd} [dict get $r limits] {
             dict for {drv l} $byd {

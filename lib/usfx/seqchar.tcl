@@ -123,6 +123,16 @@ namespace eval ::usfx::seqchar {
 # Pure procs: stimulus, breakpoints, deck values, points
 # ---------------------------------------------------------------------------
 
+# usfx::seqchar::long_pulse_ps --
+#   Purpose: how much the long reference pulse of a pulse-width search exceeds its
+#            triangle (ps, mpw_long_ps), for the comparison with the kit's latch
+#            (usfx::latchkit). Pure.
+#   Result: ps.
+proc ::usfx::seqchar::long_pulse_ps {} {
+    variable mpw_long_ps
+    return $mpw_long_ps
+}
+
 # usfx::seqchar::level --
 #   Purpose: the rail of a logic value (V). Pure.
 proc ::usfx::seqchar::level {bit vdd_v} { return [expr {$bit ? double($vdd_v) : 0.0}] }
@@ -365,7 +375,7 @@ proc ::usfx::seqchar::point {pt kind p full vdd_v what} {
     set stim [::usfx::seqchar::stimulus $kind $p $full $vdd_v]
     set load [dict get $p load_ff]
     # window: its "ramp" is the whole stimulus from charlib's t0 (full = 1).
-    set w [::usfx::charlib::window [expr {[dict get $stim end_ps] - $::usfx::charlib::t0_ps}] $load 1.0]
+    set w [::usfx::charlib::window [expr {[dict get $stim end_ps] - [::usfx::charlib::start_ps]}] $load 1.0]
     set step [::usfx::seqchar::step_ps $load]
     set stop [expr {ceil([dict get $w tstop_ps] / $step) * $step}]
     set values [dict merge [dict create pt $pt load_ff $load] \
@@ -381,7 +391,7 @@ proc ::usfx::seqchar::point {pt kind p full vdd_v what} {
 # usfx::seqchar::rail_tol_v --
 #   Purpose: the settling tolerance (V): usfx::charlib::rail_tol of VDD. Pure.
 proc ::usfx::seqchar::rail_tol_v {vdd_v} {
-    return [expr {$::usfx::charlib::rail_tol * $vdd_v}]
+    return [::usfx::charlib::rail_tol_v $vdd_v]
 }
 
 # usfx::seqchar::limit_ps --
@@ -984,7 +994,7 @@ proc ::usfx::seqchar::latch {args} {
                     set m [::usfx::seqchar::judge_arc $wave $en_node $q_node $v \
                                [dict get $p stim held_until_ps] $vdd_v $thresholds $what]
                     if {![::usfx::charlib::resolved [dict get $p tstep_ps] [dict get $m transition_ps]]} {
-                        ::usfx::fail CHAR "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps"
+                        ::usfx::fail CHAR "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than [::usfx::charlib::min_steps] steps of [dict get $p tstep_ps] ps"
                     }
                     dict set arcs [list $v [dict get $p i] [dict get $p j]] $m
                 }

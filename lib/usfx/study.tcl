@@ -157,6 +157,23 @@ proc ::usfx::study::short {driver} {
     return $s
 }
 
+# usfx::study::role --
+#   Purpose: one entry of a cell's pin roles in the net deck (the table roles: which pin
+#            is the signal input and output, which control pins are tied and to what), the
+#            one way other modules read it. Pure.
+#   Arguments: cell (short name), key (input, output or ties).
+#   Result: the pin name (input, output; {} for the bleeder's input) or, for ties, a dict
+#           pin -> 1 (VDD) or 0 (ground); {USFX ARGS} naming a cell without roles or an
+#           unknown key.
+proc ::usfx::study::role {cell key} {
+    variable roles
+    if {![dict exists $roles $cell]} {
+        ::usfx::fail ARGS "cell $cell: Usfx has no pin roles for it in a net deck"
+    }
+    ::usfx::oneof "cell $cell: pin role" $key {input output ties}
+    return [dict get $roles $cell $key]
+}
+
 # usfx::study::instance --
 #   Purpose: one SPICE instance line. Pure.
 #   Arguments: name, cell (short name), subckt, ports (in the subckt's order),

@@ -464,16 +464,18 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
     set wires {}
     set insts {}
     set rcv [dict get $job receiver]
+    lassign [list [::usfx::study::role $rcv input] [::usfx::study::role $rcv output]] rin rout
     foreach net $nets {
         lassign $net drv len
         set n [::usfx::flow::names $job $net]
+        lassign [list [::usfx::study::role $drv input] [::usfx::study::role $drv output]] din dout
         lappend wires [dict get $n net]
         lappend insts [dict create cell [dict get $cells $drv subckt] inst [dict get $n drv] \
-            conns [concat [list [::usfx::study::role $drv input] [dict get $n in]] [::usfx::flow::ties $drv] \
-                [list [::usfx::study::role $drv output] [dict get $n net]]]]
+            conns [concat [list $din [dict get $n in]] [::usfx::flow::ties $drv] \
+                [list $dout [dict get $n net]]]]
         lappend insts [dict create cell [dict get $cells $rcv subckt] inst [dict get $n rcv] \
-            conns [concat [list [::usfx::study::role $rcv input] [dict get $n net]] [::usfx::flow::ties $rcv] \
-                [list [::usfx::study::role $rcv output] [dict get $n out]]]]
+            conns [concat [list $rin [dict get $n net]] [::usfx::flow::ties $rcv] \
+                [list $rout [dict get $n out]]]]
     }
     return [dict create module usfx_pin_nets ports [::usfx::flow::ports $job $nets] wires $wires instances $insts]
 }
@@ -530,8 +532,7 @@ proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     foreach net $nets {
         lassign $net drv len topo
         set nm [::usfx::flow::names $job $net]
-        set din [::usfx::study::role $drv input]
-        set dout [::usfx::study::role $drv output]
+        lassign [list [::usfx::study::role $drv input] [::usfx::study::role $drv output]] din dout
         set d [dict get $sdf $topo $drv $len]
         set io [list from $din to $dout]
         set wi [list from "[dict get $nm drv]/$dout" to "[dict get $nm rcv]/$rin"]

@@ -18,20 +18,54 @@ source [file join [file dirname [info script]] samplecmp.tcl]
 
 set J [::job]
 
+# The goldens of the CI sample: the files this file compares with samples/ci/, from the one
+# list `bin/usfx goldens` copies (usfx::flow::golden_files: every file the run wrote but
+# its plots).
+package require usfx::flow
+set ::goldens [usfx::flow::golden_files ci [dict get $J files]]
+
 test samples-ci-files {samples/ci holds the CI sample's written models, tables and report, and no file it no longer writes (its min SPEF and hold_delays.csv are left out: GAPS)} -body {
-    set wrote [lsort [lmap {k f} [dict get $J files] {
-        expr {[string match *.png $f] ? [continue] : [file tail $f]}
-    }]]
+    set wrote $::goldens
     list $wrote [expr {$wrote eq [lsort [lmap f [glob -directory [file join $::usfx_root samples ci] *] {file tail $f}]]}]
 } -result {{glitch.csv glitch_holders.csv paper_tables.csv points.csv report.txt switch_factors.csv usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_plain_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} 1}
 
-foreach name {usfx_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_plain_sky130_fd_sc_hd__tt_025C_1v80.lib usfx_pin_nets.v usfx_pin_nets_max.spef
-              usfx_pin_nets.sdf points.csv switch_factors.csv report.txt glitch.csv glitch_holders.csv paper_tables.csv} {
+foreach name $::goldens {
     test samples-ci-$name "the CI sample writes samples/ci/$name again" -body {
         samecontent [readfile [file join [dict get $J out] $name]] \
             [readfile [file join $::usfx_root samples ci $name]]
     } -result {}
 }
+
+# `bin/usfx goldens` copies exactly the files compared above: a planted run folder of the
+# CI sample (its job, its files' names, synthetic contents) with a file its run did not
+# write (a plot and a stray note: not goldens) gives every golden and nothing else; the
+# same folder lacking one golden is refused by that file's name, with nothing copied.
+test samples-goldens-1 {bin/usfx goldens copies exactly the files this file compares (a planted run folder with an extra file), and refuses it when one of them is missing, naming it} -setup {
+    set d [file join [tcltest::temporaryDirectory] samples-goldens]
+    file delete -force $d
+    set out [file join $d run-out]
+    file mkdir [file join $out run]
+    set fh [open [file join $out run result.tcldict] w]
+    puts $fh [dict create job [dict get $J job] files [dict map {k f} [dict get $J files] {file join /elsewhere [file tail $f]}]]
+    close $fh
+    foreach n [concat [lmap f [dict values [dict get $J files]] {file tail $f}] notes.txt] {
+        set fh [open [file join $out $n] w]
+        puts $fh "synthetic $n"
+        close $fh
+    }
+} -body {
+    set cmd [list [info nameofexecutable] [file join $::usfx_root bin usfx] goldens --from $out]
+    exec {*}$cmd --to [file join $d ci]
+    set copied [lsort [lmap f [glob -directory [file join $d ci] *] {file tail $f}]]
+    set gone [lindex $::goldens end]
+    file delete [file join $out $gone]
+    set rc [catch {exec {*}$cmd --to [file join $d ci2]} msg]
+    list [expr {$copied eq $::goldens}] [expr {[llength $copied] == [llength $::goldens]}] \
+        [expr {"notes.txt" ni $copied}] [expr {[llength [lsearch -all $copied *.png]] == 0}] \
+        $rc [string match "*lacks $gone, which its run wrote*" $msg] [file exists [file join $d ci2]]
+} -cleanup {
+    file delete -force $d
+} -result {1 1 1 1 1 1 0}
 
 test samples-matrix-1 {every point of the CI sample is a point of the full matrix (samples/points.csv), with the same delays, exact factor and noise class} -body {
     set s [csv_rows [dict get $J files points]]

@@ -1832,4 +1832,128 @@ proc ::usfx::flow::preflight {job} {
     return ""
 }
 
+# ---------------------------------------------------------------- goldens
+
+# usfx::flow::golden_files --
+#   Purpose: the goldens of a sample among a run's written files, the one list both
+#            tests/samples.test (which compares a fresh CI sample with samples/ci/) and
+#            `bin/usfx goldens` (usfx::flow::goldens, which refreshes them) read: for the
+#            CI sample every file but the plots (PNG: the tests compare no plot), for the
+#            full matrix every file (samples/ keeps the plots for readers). Pure.
+#   Arguments: sample ("" the full matrix, ci the CI sample: usfx::config::sample's
+#              names), files (the run's result's files: key -> path; only the file names
+#              count).
+#   Result: the file names, sorted; {USFX ARGS} naming a sample that has no goldens.
+proc ::usfx::flow::golden_files {sample files} {
+    if {$sample ni {"" ci}} {
+        ::usfx::fail ARGS "goldens: no goldens for sample \"$sample\" (the full matrix \"\" and ci have)"
+    }
+    set out {}
+    foreach f [dict values $files] {
+        set n [file tail $f]
+        if {$sample eq "ci" && [string match *.png $n]} continue
+        lappend out $n
+    }
+    return [lsort -unique $out]
+}
+
+# usfx::flow::golden_dir --
+#   Purpose: the folder of a sample's goldens in the project: samples/ for the full
+#            matrix, samples/ci/ for the CI sample. Pure.
+#   Arguments: sample ("" or ci).
+#   Result: path.
+proc ::usfx::flow::golden_dir {sample} {
+    variable root
+    ::usfx::flow::golden_files $sample {}
+    return [file join $root samples {*}[expr {$sample eq "ci" ? "ci" : ""}]]
+}
+
+# usfx::flow::golden_sample --
+#   Purpose: which sample a run was (its goldens' sample): the one whose job
+#            (usfx::config::job of usfx::config::sample) the run's job is, key for key.
+#            Pure.
+#   Arguments: job (the run's result's job), what (names the run in errors).
+#   Result: "" (the full matrix) or ci; {USFX ARGS} for a job that is neither, naming the
+#           keys in which it differs from the nearer one.
+proc ::usfx::flow::golden_sample {job what} {
+    set best {}
+    foreach sample {"" ci} {
+        set want [::usfx::config::job [::usfx::config::sample $sample]]
+        set diff {}
+        foreach k [lsort -unique [concat [dict keys $want] [dict keys $job]]] {
+            if {![dict exists $want $k] || ![dict exists $job $k] || [dict get $want $k] ne [dict get $job $k]} {
+                lappend diff $k
+            }
+        }
+        if {![llength $diff]} { return $sample }
+        if {$best eq "" || [llength $diff] < [llength [lindex $best 1]]} { set best [list $sample $diff] }
+    }
+    lassign $best sample diff
+    ::usfx::fail ARGS "$what: its job is neither the full matrix's nor the CI sample's, which have goldens\
+        (it differs from [expr {$sample eq "ci" ? "the CI sample's" : "the full matrix's"}] in [join $diff {, }])"
+}
+
+# usfx::flow::golden_kind --
+#   Purpose: is a file name of a kind a run writes into OUT (Liberty, Verilog, SPEF,
+#            SDF, CSV, PNG, report.txt)? Only such a file in a goldens folder is taken
+#            away when the run no longer writes it. Pure.
+proc ::usfx::flow::golden_kind {name} {
+    foreach pattern {*.lib *.v *.spef *.sdf *.csv *.png report.txt} {
+        if {[string match $pattern $name]} { return 1 }
+    }
+    return 0
+}
+
+# usfx::flow::goldens --
+#   Purpose: refresh a sample's goldens from a finished run (the way OpenSTA's regression
+#            saves a .ok): copy exactly usfx::flow::golden_files of the run from its
+#            folder into the goldens folder, and take away each file of a run's kind
+#            (usfx::flow::golden_kind) there that the run no longer writes. Refused, with
+#            nothing copied or taken away: a folder that is not a finished run (OUT/
+#            INCOMPLETE there, or no run/result.tcldict), a run that is not a sample with
+#            goldens (usfx::flow::golden_sample), a run folder that lacks a file its run
+#            wrote, a goldens folder that is the run folder.
+#   Arguments: -from OUT (the run's --out), -to DIR (optional; default the sample's
+#              folder, usfx::flow::golden_dir).
+#   Result: dict sample to copied (names) removed (names); {USFX ARGS} naming the folder
+#           and what is wrong.
+proc ::usfx::flow::goldens {args} {
+    set o [::usfx::keys "usfx goldens" $args {from required to optional}]
+    set from [dict get $o from]
+    set what "usfx goldens: --from $from"
+    if {![file isdirectory $from]} { ::usfx::fail ARGS "$what: no such folder (the --out of a finished bin/usfx run)" }
+    if {[file exists [file join $from INCOMPLETE]]} {
+        ::usfx::fail ARGS "$what: the run there has not finished (INCOMPLETE): no file there is a result"
+    }
+    set rpath [file join $from run result.tcldict]
+    if {![file isfile $rpath]} { ::usfx::fail ARGS "$what: no run/result.tcldict there: not the folder of a finished run" }
+    set fh [open $rpath]
+    set R [read $fh]
+    close $fh
+    if {[catch {expr {[dict exists $R files] && [dict exists $R job]}} ok] || !$ok
+            || [catch {dict size [dict get $R files]}] || [catch {dict size [dict get $R job]}]} {
+        ::usfx::fail ARGS "$what: run/result.tcldict is not a run's result (no files or no job)"
+    }
+    set sample [::usfx::flow::golden_sample [dict get $R job] $what]
+    set names [::usfx::flow::golden_files $sample [dict get $R files]]
+    if {![llength $names]} { ::usfx::fail ARGS "$what: its run names no file it wrote" }
+    set missing [lmap n $names {expr {[file isfile [file join $from $n]] ? [continue] : $n}}]
+    if {[llength $missing]} {
+        ::usfx::fail ARGS "$what: lacks [join $missing {, }], which its run wrote: no golden copied"
+    }
+    set to [expr {[dict exists $o to] ? [dict get $o to] : [::usfx::flow::golden_dir $sample]}]
+    set to [::usfx::out_dir "usfx goldens: --to" $to]
+    if {$to eq [file normalize $from]} { ::usfx::fail ARGS "usfx goldens: --to $to is the run folder itself" }
+    file mkdir $to
+    set removed {}
+    foreach f [lsort [glob -nocomplain -directory $to -types f *]] {
+        set n [file tail $f]
+        if {$n in $names || ![::usfx::flow::golden_kind $n]} continue
+        file delete $f
+        lappend removed $n
+    }
+    foreach n $names { file copy -force [file join $from $n] [file join $to $n] }
+    return [dict create sample $sample to $to copied $names removed $removed]
+}
+
 package provide usfx::flow 0.1

@@ -143,6 +143,7 @@ Other commands:
     bin/usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 \
         --aggressor-slew 20 --offset 100 --direction opposite [--edge rise|fall] [--factor 2.5]
     bin/usfx ramp --victim-slew 1200 --aggressor-slew 120 --offset -100 --direction opposite
+    bin/usfx goldens --from OUT [--to DIR]
 
 `--models combined` runs the same job on the kit's alternative model set (the
 specification's models_file.alternative, libs.tech/combined, its tt section loaded whole),
@@ -386,12 +387,19 @@ folder; `run/candidates/` holds every net's models and the whole characterisatio
 Liberty, which the job's gates and the tests' checks read (not results: what is written is
 what passed). samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI
 sample; tests/samples.test compares a fresh CI sample with both. After a change that moves the
-numbers on purpose, refresh them with (first removing the files a run no longer writes)
+numbers on purpose, refresh them with one command per sample (the way OpenSTA's regression
+saves a .ok):
 
-    bin/usfx run && git rm -q --ignore-unmatch samples/*.spef samples/hold_delays.csv && cp results/*.lib results/*.v results/*.spef results/*.sdf results/*.png results/*.csv results/report.txt samples/
-    bin/usfx run --sample ci --out build/ci && git rm -q --ignore-unmatch samples/ci/*.spef samples/ci/hold_delays.csv && cp build/ci/*.lib build/ci/*.v build/ci/*.spef build/ci/*.sdf build/ci/*.csv build/ci/report.txt samples/ci/
+    bin/usfx run && bin/usfx goldens --from results && git add -A -f samples
+    bin/usfx run --sample ci --out build/ci && bin/usfx goldens --from build/ci && git add -A -f samples/ci
 
-(the .spef files need `git add -f`).
+`bin/usfx goldens` copies exactly the files tests/samples.test compares (one list,
+usfx::flow::golden_files: every file the run wrote, for the CI sample but its plots) into
+samples/ci/ or samples/ (the sample is the run's job; `--to DIR` for another folder), takes
+away a golden the run no longer writes, and refuses, copying nothing, a run that has not
+finished (OUT/INCOMPLETE), a run that is neither sample, or a run folder that lacks a file its
+run wrote (tests/goldens.test). `git add -A -f` records what it took away and the .spef files
+(.gitignore leaves them out).
 
 ## Conventions
 

@@ -436,7 +436,7 @@ proc ::usfx::flow::names {job net} {
 #   Result: list of pin port pairs.
 proc ::usfx::flow::ties {cell} {
     set out {}
-    foreach pin [dict keys [dict get $::usfx::study::roles $cell ties]] {
+    foreach pin [dict keys [::usfx::study::role $cell ties]] {
         lappend out $pin [string tolower $pin]
     }
     return $out
@@ -464,18 +464,18 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
     set wires {}
     set insts {}
     set rcv [dict get $job receiver]
-    set rr [dict get $::usfx::study::roles $rcv]
+    lassign [list [::usfx::study::role $rcv input] [::usfx::study::role $rcv output]] rin rout
     foreach net $nets {
         lassign $net drv len
         set n [::usfx::flow::names $job $net]
-        set dr [dict get $::usfx::study::roles $drv]
+        lassign [list [::usfx::study::role $drv input] [::usfx::study::role $drv output]] din dout
         lappend wires [dict get $n net]
         lappend insts [dict create cell [dict get $cells $drv subckt] inst [dict get $n drv] \
-            conns [concat [list [dict get $dr input] [dict get $n in]] [::usfx::flow::ties $drv] \
-                [list [dict get $dr output] [dict get $n net]]]]
+            conns [concat [list $din [dict get $n in]] [::usfx::flow::ties $drv] \
+                [list $dout [dict get $n net]]]]
         lappend insts [dict create cell [dict get $cells $rcv subckt] inst [dict get $n rcv] \
-            conns [concat [list [dict get $rr input] [dict get $n net]] [::usfx::flow::ties $rcv] \
-                [list [dict get $rr output] [dict get $n out]]]]
+            conns [concat [list $rin [dict get $n net]] [::usfx::flow::ties $rcv] \
+                [list $rout [dict get $n out]]]]
     }
     return [dict create module usfx_pin_nets ports [::usfx::flow::ports $job $nets] wires $wires instances $insts]
 }
@@ -493,13 +493,13 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
     set ports [lmap p [::usfx::flow::ports $job $nets] {
         list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
     }]
-    set rr [dict get $::usfx::study::roles [dict get $job receiver]]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     foreach net $nets {
         lassign $net drv len topo
         set perunit [dict get $tpu $topo]
         set nm [::usfx::flow::names $job $net]
-        set dpin "[dict get $nm drv]:[dict get $::usfx::study::roles $drv output]"
-        set rpin "[dict get $nm rcv]:[dict get $rr input]"
+        set dpin "[dict get $nm drv]:[::usfx::study::role $drv output]"
+        set rpin "[dict get $nm rcv]:$rin"
         set k [dict get $factors $topo $drv $len]
         set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * [dict get $perunit cc_ff_per_um]) / $n}]
         set rseg [expr {$len * [dict get $perunit r_ohm_per_um] / $n}]
@@ -528,14 +528,14 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
 proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     set cellsl {}
     set ics {}
-    set rr [dict get $::usfx::study::roles [dict get $job receiver]]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     foreach net $nets {
         lassign $net drv len topo
         set nm [::usfx::flow::names $job $net]
-        set dr [dict get $::usfx::study::roles $drv]
+        lassign [list [::usfx::study::role $drv input] [::usfx::study::role $drv output]] din dout
         set d [dict get $sdf $topo $drv $len]
-        set io [list from [dict get $dr input] to [dict get $dr output]]
-        set wi [list from "[dict get $nm drv]/[dict get $dr output]" to "[dict get $nm rcv]/[dict get $rr input]"]
+        set io [list from $din to $dout]
+        set wi [list from "[dict get $nm drv]/$dout" to "[dict get $nm rcv]/$rin"]
         foreach edge {rise fall} {
             lappend io $edge [list [dict get $d $edge min drv_ps] [dict get $d $edge max drv_ps]]
             lappend wi $edge [list [dict get $d $edge min wire_ps] [dict get $d $edge max wire_ps]]
@@ -549,12 +549,12 @@ proc ::usfx::flow::sdf_dict {job nets cells sdf} {
 
 # usfx::flow::case_analysis --
 #   Purpose: OpenSTA commands holding each shared control port at the value the study ties
-#            its pin to (study::roles ties: SLEEP 0, SLEEP_B 1). Pure.
+#            its pin to (usfx::study::role ties: SLEEP 0, SLEEP_B 1). Pure.
 #   Result: text, one set_case_analysis per port, in port order.
 proc ::usfx::flow::case_analysis {job nets} {
     set vals [dict create]
     foreach cell [concat [lmap n $nets {lindex $n 0}] [list [dict get $job receiver]]] {
-        dict for {pin v} [dict get $::usfx::study::roles $cell ties] {
+        dict for {pin v} [::usfx::study::role $cell ties] {
             dict set vals [string tolower $pin] $v
         }
     }
@@ -588,7 +588,7 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {
     # The control inputs at the values the study holds them (SLEEP low, SLEEP_B high): the
     # arrival at a receiver pin is its net's data path, not an isolation control's arc.
     append cmds [::usfx::flow::case_analysis $job $nets]
-    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     set pins [lmap net $nets {string cat [dict get [::usfx::flow::names $job $net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
         -commands $cmds -pins $pins]
@@ -1044,7 +1044,7 @@ proc ::usfx::flow::contexts {kit job th pu cells libd drivers} {
 #           dict, or empty for named lengths).
 proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
     set rcv [dict get $cells [dict get $job receiver] subckt]
-    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set rin [::usfx::study::role [dict get $job receiver] input]
     set pincap [::usfx::flow::pin_cap_ff $libd $rcv $rin]
     set maxcap [dict create]
     foreach drv [dict keys $ctxs] {
@@ -1133,7 +1133,7 @@ proc ::usfx::flow::Job {o} {
     set rx [::usfx::receiver::characterise -kit $kit -job $job -cells $cells -thresholds $th \
         -dir [file join $run receiver] -workers $workers]
     set chard [::usfx::flow::with_immunity $chard [dict get $cells [dict get $job receiver] subckt] \
-        [dict get $::usfx::study::roles [dict get $job receiver] input] $rx]
+        [::usfx::study::role [dict get $job receiver] input] $rx]
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
     set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
     set files [dict create]
@@ -1830,6 +1830,130 @@ proc ::usfx::flow::preflight {job} {
         ::usfx::paper::parse [::usfx::paper::document]
     }
     return ""
+}
+
+# ---------------------------------------------------------------- goldens
+
+# usfx::flow::golden_files --
+#   Purpose: the goldens of a sample among a run's written files, the one list both
+#            tests/samples.test (which compares a fresh CI sample with samples/ci/) and
+#            `bin/usfx goldens` (usfx::flow::goldens, which refreshes them) read: for the
+#            CI sample every file but the plots (PNG: the tests compare no plot), for the
+#            full matrix every file (samples/ keeps the plots for readers). Pure.
+#   Arguments: sample ("" the full matrix, ci the CI sample: usfx::config::sample's
+#              names), files (the run's result's files: key -> path; only the file names
+#              count).
+#   Result: the file names, sorted; {USFX ARGS} naming a sample that has no goldens.
+proc ::usfx::flow::golden_files {sample files} {
+    if {$sample ni {"" ci}} {
+        ::usfx::fail ARGS "goldens: no goldens for sample \"$sample\" (the full matrix \"\" and ci have)"
+    }
+    set out {}
+    foreach f [dict values $files] {
+        set n [file tail $f]
+        if {$sample eq "ci" && [string match *.png $n]} continue
+        lappend out $n
+    }
+    return [lsort -unique $out]
+}
+
+# usfx::flow::golden_dir --
+#   Purpose: the folder of a sample's goldens in the project: samples/ for the full
+#            matrix, samples/ci/ for the CI sample. Pure.
+#   Arguments: sample ("" or ci).
+#   Result: path.
+proc ::usfx::flow::golden_dir {sample} {
+    variable root
+    ::usfx::flow::golden_files $sample {}
+    return [file join $root samples {*}[expr {$sample eq "ci" ? "ci" : ""}]]
+}
+
+# usfx::flow::golden_sample --
+#   Purpose: which sample a run was (its goldens' sample): the one whose job
+#            (usfx::config::job of usfx::config::sample) the run's job is, key for key.
+#            Pure.
+#   Arguments: job (the run's result's job), what (names the run in errors).
+#   Result: "" (the full matrix) or ci; {USFX ARGS} for a job that is neither, naming the
+#           keys in which it differs from the nearer one.
+proc ::usfx::flow::golden_sample {job what} {
+    set best {}
+    foreach sample {"" ci} {
+        set want [::usfx::config::job [::usfx::config::sample $sample]]
+        set diff {}
+        foreach k [lsort -unique [concat [dict keys $want] [dict keys $job]]] {
+            if {![dict exists $want $k] || ![dict exists $job $k] || [dict get $want $k] ne [dict get $job $k]} {
+                lappend diff $k
+            }
+        }
+        if {![llength $diff]} { return $sample }
+        if {$best eq "" || [llength $diff] < [llength [lindex $best 1]]} { set best [list $sample $diff] }
+    }
+    lassign $best sample diff
+    ::usfx::fail ARGS "$what: its job is neither the full matrix's nor the CI sample's, which have goldens\
+        (it differs from [expr {$sample eq "ci" ? "the CI sample's" : "the full matrix's"}] in [join $diff {, }])"
+}
+
+# usfx::flow::golden_kind --
+#   Purpose: is a file name of a kind a run writes into OUT (Liberty, Verilog, SPEF,
+#            SDF, CSV, PNG, report.txt)? Only such a file in a goldens folder is taken
+#            away when the run no longer writes it. Pure.
+proc ::usfx::flow::golden_kind {name} {
+    foreach pattern {*.lib *.v *.spef *.sdf *.csv *.png report.txt} {
+        if {[string match $pattern $name]} { return 1 }
+    }
+    return 0
+}
+
+# usfx::flow::goldens --
+#   Purpose: refresh a sample's goldens from a finished run (the way OpenSTA's regression
+#            saves a .ok): copy exactly usfx::flow::golden_files of the run from its
+#            folder into the goldens folder, and take away each file of a run's kind
+#            (usfx::flow::golden_kind) there that the run no longer writes. Refused, with
+#            nothing copied or taken away: a folder that is not a finished run (OUT/
+#            INCOMPLETE there, or no run/result.tcldict), a run that is not a sample with
+#            goldens (usfx::flow::golden_sample), a run folder that lacks a file its run
+#            wrote, a goldens folder that is the run folder.
+#   Arguments: -from OUT (the run's --out), -to DIR (optional; default the sample's
+#              folder, usfx::flow::golden_dir).
+#   Result: dict sample to copied (names) removed (names); {USFX ARGS} naming the folder
+#           and what is wrong.
+proc ::usfx::flow::goldens {args} {
+    set o [::usfx::keys "usfx goldens" $args {from required to optional}]
+    set from [dict get $o from]
+    set what "usfx goldens: --from $from"
+    if {![file isdirectory $from]} { ::usfx::fail ARGS "$what: no such folder (the --out of a finished bin/usfx run)" }
+    if {[file exists [file join $from INCOMPLETE]]} {
+        ::usfx::fail ARGS "$what: the run there has not finished (INCOMPLETE): no file there is a result"
+    }
+    set rpath [file join $from run result.tcldict]
+    if {![file isfile $rpath]} { ::usfx::fail ARGS "$what: no run/result.tcldict there: not the folder of a finished run" }
+    set fh [open $rpath]
+    set R [read $fh]
+    close $fh
+    if {[catch {expr {[dict exists $R files] && [dict exists $R job]}} ok] || !$ok
+            || [catch {dict size [dict get $R files]}] || [catch {dict size [dict get $R job]}]} {
+        ::usfx::fail ARGS "$what: run/result.tcldict is not a run's result (no files or no job)"
+    }
+    set sample [::usfx::flow::golden_sample [dict get $R job] $what]
+    set names [::usfx::flow::golden_files $sample [dict get $R files]]
+    if {![llength $names]} { ::usfx::fail ARGS "$what: its run names no file it wrote" }
+    set missing [lmap n $names {expr {[file isfile [file join $from $n]] ? [continue] : $n}}]
+    if {[llength $missing]} {
+        ::usfx::fail ARGS "$what: lacks [join $missing {, }], which its run wrote: no golden copied"
+    }
+    set to [expr {[dict exists $o to] ? [dict get $o to] : [::usfx::flow::golden_dir $sample]}]
+    set to [::usfx::out_dir "usfx goldens: --to" $to]
+    if {$to eq [file normalize $from]} { ::usfx::fail ARGS "usfx goldens: --to $to is the run folder itself" }
+    file mkdir $to
+    set removed {}
+    foreach f [lsort [glob -nocomplain -directory $to -types f *]] {
+        set n [file tail $f]
+        if {$n in $names || ![::usfx::flow::golden_kind $n]} continue
+        file delete $f
+        lappend removed $n
+    }
+    foreach n $names { file copy -force [file join $from $n] [file join $to $n] }
+    return [dict create sample $sample to $to copied $names removed $removed]
 }
 
 package provide usfx::flow 0.1

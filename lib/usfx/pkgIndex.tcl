@@ -1,38 +1,44 @@
-# pkgIndex.tcl -- Usfx packages, one file per step of the flow (see README.md).
+# pkgIndex.tcl -- Usfx packages, one file per module, in a folder per domain of the flow
+# (see README.md): core/ (errors, key parsing, units, file I/O), kit/ (the kit, its
+# references, layout, stress, wire), spice/ (decks, the ngspice runner, measurements, the
+# ramp theory), char/ (cell characterisation), study/ (the switch-factor study and its
+# methods), models/ (the Liberty, SPEF, SDF, Verilog and SDC writers), sta/ (OpenSTA and
+# Yosys), report/ (report, histograms, plots); the job (flow.tcl) and its configuration
+# (config.tcl) at the top.
 foreach {pkg file} {
-    usfx::util     util.tcl
-    usfx::kit      kit.tcl
-    usfx::stress   stress.tcl
-    usfx::layout   layout.tcl
-    usfx::refs     refs.tcl
-    usfx::wire     wire.tcl
-    usfx::deck     deck.tcl
-    usfx::ngspice  ngspice.tcl
-    usfx::measure  measure.tcl
-    usfx::ramp     ramp.tcl
-    usfx::fit      fit.tcl
-    usfx::charlib  charlib.tcl
-    usfx::seqchar  seqchar.tcl
-    usfx::leakage  leakage.tcl
-    usfx::receiver receiver.tcl
-    usfx::liberty  liberty.tcl
-    usfx::spef     spef.tcl
-    usfx::sdf      sdf.tcl
-    usfx::sdc      sdc.tcl
-    usfx::verilog  verilog.tcl
-    usfx::sta      sta.tcl
+    usfx::util     core/util.tcl
+    usfx::kit      kit/kit.tcl
+    usfx::stress   kit/stress.tcl
+    usfx::layout   kit/layout.tcl
+    usfx::refs     kit/refs.tcl
+    usfx::wire     kit/wire.tcl
+    usfx::deck     spice/deck.tcl
+    usfx::ngspice  spice/ngspice.tcl
+    usfx::measure  spice/measure.tcl
+    usfx::ramp     spice/ramp.tcl
+    usfx::charlib  char/charlib.tcl
+    usfx::seqchar  char/seqchar.tcl
+    usfx::leakage  char/leakage.tcl
+    usfx::receiver char/receiver.tcl
+    usfx::latchkit char/latchkit.tcl
+    usfx::study    study/study.tcl
+    usfx::fit      study/fit.tcl
+    usfx::lengths  study/lengths.tcl
+    usfx::glitch   study/glitch.tcl
+    usfx::paper    study/paper.tcl
+    usfx::point    study/point.tcl
+    usfx::modelset study/modelset.tcl
+    usfx::liberty  models/liberty.tcl
+    usfx::spef     models/spef.tcl
+    usfx::sdf      models/sdf.tcl
+    usfx::sdc      models/sdc.tcl
+    usfx::verilog  models/verilog.tcl
+    usfx::sta      sta/sta.tcl
+    usfx::report   report/report.tcl
+    usfx::hist     report/hist.tcl
+    usfx::plot     report/plot.tcl
     usfx::config   config.tcl
-    usfx::study    study.tcl
-    usfx::glitch   glitch.tcl
-    usfx::paper    paper.tcl
-    usfx::lengths  lengths.tcl
-    usfx::point    point.tcl
     usfx::flow     flow.tcl
-    usfx::report   report.tcl
-    usfx::latchkit latchkit.tcl
-    usfx::modelset modelset.tcl
-    usfx::plot     plot.tcl
-    usfx::hist     hist.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }

@@ -7,7 +7,7 @@
 package require usfx::util
 
 namespace eval ::usfx::deck {
-    variable dir [file normalize [file join [file dirname [info script]] .. .. decks]]
+    variable dir [file normalize [file join [file dirname [info script]] .. .. .. decks]]
 }
 
 # usfx::deck::read --

@@ -21,7 +21,7 @@ namespace eval ::usfx::layout {
     variable stress_keys {sa sb}
     # Magic script template (decks/layout/extract.tcl under the project's root).
     variable magic_template [file normalize [file join [file dirname [info script]] \
-        .. .. decks layout extract.tcl]]
+        .. .. .. decks layout extract.tcl]]
     # State of a running extract_all pool (one at a time).
     variable pool [dict create]
     variable pool_event 0

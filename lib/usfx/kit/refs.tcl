@@ -11,7 +11,7 @@ package require usfx::util
 namespace eval ::usfx::refs {
     # The folder of the references: ../shared/references beside the project. A test points
     # it at a planted copy (usfx::refs::use).
-    variable home [file normalize [file join [file dirname [info script]] .. .. .. shared references]]
+    variable home [file normalize [file join [file dirname [info script]] .. .. .. .. shared references]]
     variable dir $home
     # Cache: document title -> path; {title section} -> table dict.
     variable found {}

@@ -159,3 +159,20 @@ proc ::job_combined {} {
     close $fh
     return $::usfx_job_combined
 }
+
+# ::lib_sources --
+#   Purpose: the code's source files: every .tcl file under lib/usfx, in its domain folders
+#            and at the top (pkgIndex.tcl, flow.tcl, config.tcl), walked recursively.
+#   Arguments: root (a tree of the project's layout: the project's root, or a copy of it).
+#   Result: sorted list of the files' paths.
+proc ::lib_sources {{root ""}} {
+    if {$root eq ""} { set root $::usfx_root }
+    set out {}
+    set todo [list [file join $root lib usfx]]
+    while {[llength $todo]} {
+        set todo [lassign $todo dir]
+        lappend out {*}[glob -nocomplain -types f -directory $dir *.tcl]
+        lappend todo {*}[glob -nocomplain -types d -directory $dir *]
+    }
+    return [lsort $out]
+}

@@ -383,8 +383,9 @@ test faults-list-2 {every patch applies to the code as it is, exactly (no fuzz, 
         if {[dict get $f kind] ne "patch"} continue
         set root [::faults::copy_of $n]
         set changed {}
-        foreach path [glob -nocomplain -directory [file join $root lib usfx] *.tcl] {
-            set rel [file join lib usfx [file tail $path]]
+        set n0 [llength [file split $root]]
+        foreach path [::lib_sources $root] {
+            set rel [file join {*}[lrange [file split $path] $n0 end]]
             if {[::faults::text $path] ne [::faults::text [file join $::usfx_root $rel]]} { lappend changed $rel }
         }
         if {[llength $changed] != 1} { lappend bad "$n: changes {$changed}" }
@@ -505,7 +506,7 @@ test faults-stage-1 {a copy that crashes in its stage is an error naming the run
     set a [file join $::faults::dir crash a.tcl]
     set b [file join $::faults::dir crash b.tcl]
     file mkdir [file dirname $a]
-    file copy -force [file join $::usfx_root lib usfx study.tcl] $a
+    file copy -force [file join $::usfx_root lib usfx study study.tcl] $a
     set fh [open $a]
     set text [read $fh]
     close $fh
@@ -513,7 +514,7 @@ test faults-stage-1 {a copy that crashes in its stage is an error naming the run
     set fh [open $b w]
     puts -nonewline $fh [string map [list $head "$head    error \"crashed on purpose\"\n"] $text]
     close $fh
-    catch {exec diff -u --label a/lib/usfx/study.tcl --label b/lib/usfx/study.tcl $a $b} d
+    catch {exec diff -u --label a/lib/usfx/study/study.tcl --label b/lib/usfx/study/study.tcl $a $b} d
     set p [file join $::faults::dir crash crash.patch]
     set fh [open $p w]
     puts $fh "Deliberate test bug: the net decks' parameters stop with an error (faults-stage-1).\n"

@@ -315,7 +315,7 @@ test measure-fullramp-decks-4 {the ramp theory refuses a derate that makes no ed
 
 test measure-fullramp-place-1 {the full-ramp factor is written in measure.tcl alone: no other file of lib/ or bin/ divides 100 by a threshold span or a slew by the span or by 0.6 (comments aside)} -body {
     set hits {}
-    foreach f [concat [glob -directory [file join $::usfx_root lib usfx] *.tcl] [list [file join $::usfx_root bin usfx]]] {
+    foreach f [concat [::lib_sources] [list [file join $::usfx_root bin usfx]]] {
         if {[file tail $f] eq "measure.tcl"} continue
         set fh [open $f]
         set n 0

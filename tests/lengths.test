@@ -1,5 +1,5 @@
 # lengths.test -- the rule that sets each driver's sample lengths from its limits (pure
-# procs of lib/usfx/lengths.tcl on synthetic numbers), each limit just past on both sides.
+# procs of lib/usfx/study/lengths.tcl on synthetic numbers), each limit just past on both sides.
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::lengths
 package require usfx::config

@@ -7,7 +7,7 @@
 # exactly (1.80 == 1.8, 1.8000000001 != 1.8); words compare as strings. The spec-one tests
 # plant one differing key among agreeing ones (each key in turn, above and below) and
 # the comparison must name that key alone.
-# The sdc-* tests check lib/usfx/sdc.tcl, and that OpenSTA (sta on PATH) reads its text
+# The sdc-* tests check lib/usfx/models/sdc.tcl, and that OpenSTA (sta on PATH) reads its text
 # on tests/cases/two_inst.v with tests/cases/lib_small.lib without a warning.
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::config

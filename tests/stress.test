@@ -1,4 +1,4 @@
-# stress.test -- the BSIM4 stress distances sa/sb of every transistor (lib/usfx/stress.tcl):
+# stress.test -- the BSIM4 stress distances sa/sb of every transistor (lib/usfx/kit/stress.tcl):
 # the pure geometry on layouts built here, the netlist annotation and its refusals, and the
 # values Usfx wrote for the CI job's cells against an independent computation from the
 # kit's GDS by another method (tests/sasb_gds.py, KLayout's region booleans in $PYTHON_EXE).

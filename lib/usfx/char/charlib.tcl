@@ -831,7 +831,7 @@ proc ::usfx::charlib::Check_transitions {where t} {
 }
 
 # usfx::charlib::cell_dict --
-#   Purpose: the cell dict the Liberty writer takes (lib/usfx/liberty.tcl). Pure.
+#   Purpose: the cell dict the Liberty writer takes (lib/usfx/models/liberty.tcl). Pure.
 #   Arguments: -name CELL (Liberty cell name), -area_um2 A, -caps DICT (input pin ->
 #              capacitance dict, in pin order), -outputs LIST (of dicts name, function,
 #              timing: list of timing dicts, and for an output with timing

@@ -79,10 +79,10 @@ found by their titles (usfx::refs), never retyped:
 - "Parasitic Layout Extraction" (the kit's documentation, SkyWater SKY130 PDK), sections
   "Resistance Values" (sheet resistance), "Basic Capacitance - Parallel" (area capacitance)
   and "Basic Capacitance - Fringe Downward" (fringe capacitance): the wire's per-unit R and
-  Cg (lib/usfx/wire.tcl);
+  Cg (lib/usfx/kit/wire.tcl);
 - "On Switch Factor Based Analysis of Coupled RC Interconnects" (Kahng, Muddu and Sarto),
   Table 1 (the four circuits' lines and C_L), Tables 2 and 3 (the rows and delays the paper
-  reports): the paper's rows re-run (lib/usfx/paper.tcl).
+  reports): the paper's rows re-run (lib/usfx/study/paper.tcl).
 
 `tests/run` ends with `N passed, N failed`; `.ci/run` prints the gap list and calls it. The
 tests run the fixed CI sample afresh (`bin/usfx run --sample ci`, into `build/test-job`:
@@ -302,24 +302,35 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
 
 ## The tree, in the order of the flow
 
+The code is lib/usfx, a folder per domain (tests/structure.test holds each file in its
+folder and lib/usfx/pkgIndex.tcl naming each once; the packages are usfx::NAME for NAME.tcl):
+core/ (errors, key-argument parsing, units, number formats, file I/O: util.tcl), kit/ (the
+kit, its reference documents, layout, stress, wire), spice/ (deck templates, the ngspice
+runner, measurements, the ramp theory), char/ (cell characterisation: charlib, seqchar,
+leakage, receiver, latchkit), study/ (the switch-factor study and its methods: study, fit,
+lengths, glitch, paper, point, modelset), models/ (the Liberty, SPEF, SDF, Verilog and SDC
+writers), sta/ (OpenSTA and Yosys), report/ (report, hist, plot); the job (flow.tcl, which
+calls the stages) and its configuration (config.tcl) at the top.
+
 | step | code | what |
 |---|---|---|
-| kit | lib/usfx/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
-| layout | lib/usfx/layout.tcl, stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
-| wire | lib/usfx/wire.tcl, refs.tcl | per-unit R, Cg (the kit's "Parasitic Layout Extraction" tables, read when the job runs), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
-| decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, receiver.sp.tpl, lib/usfx/deck.tcl | SPICE templates with {{NAMED}} placeholders |
-| runner | lib/usfx/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
-| measure | lib/usfx/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
-| lengths | lib/usfx/lengths.tcl | each driver's sample lengths from its max_capacitance and the receiver's max_transition |
-| study | lib/usfx/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
-| methods | lib/usfx/ramp.tcl, fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
-| receiver | lib/usfx/receiver.tcl, decks/receiver.sp.tpl | the receiver latch as a noise receiver: its switching threshold from its own DC transfer (D where Q crosses VDD/2, transparent), and its noise immunity curve (the smallest glitch on D that flips Q, per width and quiet level, bisected), which its D pin carries in the Liberty (noise_immunity_low, noise_immunity_high) |
-| paper | lib/usfx/paper.tcl, decks/paper.sp.tpl | the paper's Tables 2 and 3 re-run: its Table 1 lines read from the document, driven by sky130_fd_sc_hd__inv_16 and loaded by its C_L, one aggressor or two, same or opposite sides, coupled (worst offset, the study's search) and folded at SF = 1, 2, 3; compared, not gated (report section 12, paper_tables.csv) |
-| noise | lib/usfx/glitch.tcl | quiet victims: each net held still by its driver (at 0 and 1) and by the weak hold (the bleeder) while the aggressor switches, the peak at the receiver pin and the worst wire node, the time past the receiver's threshold, what Q does; each holder's effective resistance from reference nets; the glitch model (the seeds' RC hold with the wire's half resistance) held to every run within 25 mV; the noise verdicts and the runs that repair a net that fails |
-| cells | lib/usfx/charlib.tcl, seqchar.tcl, leakage.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own |
-| writers | lib/usfx/liberty.tcl, spef.tcl, sdf.tcl, verilog.tcl, sdc.tcl | formatting only, fixed order and number formats |
-| STA | lib/usfx/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
-| job | lib/usfx/flow.tcl, config.tcl, point.tcl, report.tcl, hist.tcl, plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot) |
+| core | lib/usfx/core/util.tcl | errors (`usfx::fail`, `-errorcode {USFX CODE}`), key-argument parsing (`usfx::keys`), checked numbers and ranges, unit conversions, number formats, file writing |
+| kit | lib/usfx/kit/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
+| layout | lib/usfx/kit/layout.tcl, kit/stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
+| wire | lib/usfx/kit/wire.tcl, kit/refs.tcl | per-unit R, Cg (the kit's "Parasitic Layout Extraction" tables, read when the job runs), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
+| decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, receiver.sp.tpl, lib/usfx/spice/deck.tcl | SPICE templates with {{NAMED}} placeholders |
+| runner | lib/usfx/spice/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
+| measure | lib/usfx/spice/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
+| lengths | lib/usfx/study/lengths.tcl | each driver's sample lengths from its max_capacitance and the receiver's max_transition |
+| study | lib/usfx/study/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
+| methods | lib/usfx/spice/ramp.tcl, study/fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
+| receiver | lib/usfx/char/receiver.tcl, decks/receiver.sp.tpl | the receiver latch as a noise receiver: its switching threshold from its own DC transfer (D where Q crosses VDD/2, transparent), and its noise immunity curve (the smallest glitch on D that flips Q, per width and quiet level, bisected), which its D pin carries in the Liberty (noise_immunity_low, noise_immunity_high) |
+| paper | lib/usfx/study/paper.tcl, decks/paper.sp.tpl | the paper's Tables 2 and 3 re-run: its Table 1 lines read from the document, driven by sky130_fd_sc_hd__inv_16 and loaded by its C_L, one aggressor or two, same or opposite sides, coupled (worst offset, the study's search) and folded at SF = 1, 2, 3; compared, not gated (report section 12, paper_tables.csv) |
+| noise | lib/usfx/study/glitch.tcl | quiet victims: each net held still by its driver (at 0 and 1) and by the weak hold (the bleeder) while the aggressor switches, the peak at the receiver pin and the worst wire node, the time past the receiver's threshold, what Q does; each holder's effective resistance from reference nets; the glitch model (the seeds' RC hold with the wire's half resistance) held to every run within 25 mV; the noise verdicts and the runs that repair a net that fails |
+| cells | lib/usfx/char/charlib.tcl, char/seqchar.tcl, char/leakage.tcl, char/latchkit.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own; the latch's constraints beside the kit's (char/latchkit.tcl, report section 13) |
+| writers | lib/usfx/models/liberty.tcl, models/spef.tcl, models/sdf.tcl, models/verilog.tcl, models/sdc.tcl | formatting only, fixed order and number formats |
+| STA | lib/usfx/sta/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
+| job | lib/usfx/flow.tcl, config.tcl, study/point.tcl, study/modelset.tcl, report/report.tcl, report/hist.tcl, report/plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot), the model set's measured effect (study/modelset.tcl, report section 13) |
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file; a skipped
 test, a test file that does not source or ends before its summary, a run of no test and a
@@ -395,7 +406,7 @@ numbers on purpose, refresh them with (first removing the files a run no longer 
 
 ## Conventions
 
-Units inside: ps, fF, ohm, um, V, nW; conversions only in lib/usfx/util.tcl. Errors carry
+Units inside: ps, fF, ohm, um, V, nW; conversions only in lib/usfx/core/util.tcl. Errors carry
 `-errorcode {USFX CODE}` and name the cell, arc, net, point and deck. Measurement and fitting
 are pure procs; only ngspice.tcl, layout.tcl and sta.tcl run tools. Every number comes from
 this project's own ngspice runs: the kit's Liberty is read for its header thresholds, its

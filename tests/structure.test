@@ -262,7 +262,7 @@ test structure-layout-4 {every path a lib file finds relative to itself ([info s
     lassign $r decks magic refs root
     list [lsort $users] [expr {$decks eq [file join $::usfx_root decks]}] [file exists [file join $decks net.sp.tpl]] \
         [expr {$magic eq [file join $::usfx_root decks layout extract.tcl]}] [file exists $magic] \
-        [expr {$refs eq [file join $::usfx_shared references]}] [file isdirectory $refs] \
+        [expr {$refs eq [file normalize [file join $::usfx_shared references]]}] [file isdirectory $refs] \
         [expr {$root eq $::usfx_root}] [file isdirectory [file join $root designs]]
 } -result {{deck.tcl flow.tcl layout.tcl refs.tcl} 1 1 1 1 1 1 1 1}
 

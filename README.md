@@ -118,7 +118,8 @@ tests, with the quiet victims, the receiver's noise immunity and their tests); C
 clean clone with the machine's other six cores running the project's own jobs, 22.2 minutes
 (1330 s, 1139 tests) at 986e946 (every gate tested at its edges, the references read by
 title) and 27.9 minutes (1672 s, 1198 tests) at 30f693a (with the plain library, the latch
-beside the kit's and the CI sample's run on the combined models). This shared machine's speed varies: the same stages
+beside the kit's and the CI sample's run on the combined models), and 27.1 minutes (1625 s,
+1249 tests) at 0383d5c (with progress, stop, resume and the refusals of bad input). This shared machine's speed varies: the same stages
 ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
 
 Long runs: `bin/usfx run` says each stage on stderr as it starts (`usfx: stage K of N: ...`)

@@ -24,11 +24,18 @@ proc ::approx_match {expected actual} {
 }
 customMatch approx ::approx_match
 
+# A file's text; a .gz file (the full matrix's points.csv.gz) unzipped.
+proc ::sample_text {path} {
+    set fh [open $path rb]
+    set data [read $fh]
+    close $fh
+    if {[file extension $path] eq ".gz"} { set data [zlib gunzip $data] }
+    return [encoding convertfrom utf-8 $data]
+}
+
 # A CSV file as a list of row dicts (values as written).
 proc ::csv_list {path} {
-    set fh [open $path]
-    set lines [split [string trim [read $fh]] \n]
-    close $fh
+    set lines [split [string trim [::sample_text $path]] \n]
     set head [split [lindex $lines 0] ,]
     lmap line [lrange $lines 1 end] {
         set d [dict create]

@@ -32,7 +32,8 @@ proc plant {dir job files names} {
 
 # The files of a CI run and a full-matrix run (names as bin/usfx run writes them).
 set ::files {liberty usfx_sky130_fd_sc_hd__tt_025C_1v80.lib verilog usfx_pin_nets.v spef_max usfx_pin_nets_max.spef
-    sdf usfx_pin_nets.sdf points points.csv plot_setup setup_delay_vs_offset.png report report.txt}
+    sdf usfx_pin_nets.sdf points points.csv plot_setup setup_delay_vs_offset.png hist_setup setup_error_histogram.png
+    report report.txt}
 set ::ci_job [usfx::config::job [usfx::config::sample ci]]
 set ::full_job [usfx::config::job [usfx::config::sample ""]]
 set ::tmp [file join [tcltest::temporaryDirectory] goldens]
@@ -44,11 +45,11 @@ proc refusal {args} {
     return [list [dict get $opts -errorcode] $msg]
 }
 
-test goldens-list-1 {the CI sample's goldens are every file its run wrote but the plots; the full matrix's every file, plots too; each sample's folder is samples/ci or samples} -body {
+test goldens-list-1 {the CI sample's goldens are every file its run wrote but the plots; the full matrix's every file but its error histograms, delay plots too, with points.csv gzipped; each sample's folder is samples/ci or samples} -body {
     list [usfx::flow::golden_files ci $::files] [usfx::flow::golden_files "" $::files] \
         [string range [usfx::flow::golden_dir ci] [string length $::usfx_root] end] \
         [string range [usfx::flow::golden_dir ""] [string length $::usfx_root] end]
-} -result {{points.csv report.txt usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} {points.csv report.txt setup_delay_vs_offset.png usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} /samples/ci /samples}
+} -result {{points.csv report.txt usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} {points.csv.gz report.txt setup_delay_vs_offset.png usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} /samples/ci /samples}
 
 test goldens-list-2 {a sample with no goldens is refused by name} -body {
     catch {usfx::flow::golden_files ss {}} msg opts
@@ -74,7 +75,7 @@ test goldens-copy-1 {a CI run: exactly its goldens are copied (not its plot nor 
 } -result {ci {points.csv report.txt usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} {hold_delays.csv usfx_pin_nets_min.spef} {README.md points.csv report.txt usfx_pin_nets.sdf usfx_pin_nets.v usfx_pin_nets_max.spef usfx_sky130_fd_sc_hd__tt_025C_1v80.lib} {synthetic points.csv
 }}
 
-test goldens-copy-2 {a full-matrix run: its plots are goldens too; a folder inside the goldens folder (samples/ci inside samples) is left alone} -setup {
+test goldens-copy-2 {a full-matrix run: its delay plots are goldens too, not its error histograms, and its points.csv is kept gzipped; a folder inside the goldens folder (samples/ci inside samples) is left alone} -setup {
     set out [plant [file join $::tmp out] $::full_job $::files [dict values $::files]]
     set to [file join $::tmp samples]
     file mkdir [file join $to ci]
@@ -84,10 +85,12 @@ test goldens-copy-2 {a full-matrix run: its plots are goldens too; a folder insi
 } -body {
     set g [usfx::flow::goldens -from $out -to $to]
     list [dict get $g sample] [llength [dict get $g copied]] [file exists [file join $to setup_delay_vs_offset.png]] \
-        [readfile [file join $to ci points.csv]]
+        [readfile [file join $to ci points.csv]] [file exists [file join $to setup_error_histogram.png]] \
+        [file exists [file join $to points.csv]] [::sample_text [file join $to points.csv.gz]]
 } -cleanup {
     file delete -force $::tmp
 } -result {{} 7 1 {ci
+} 0 0 {synthetic points.csv
 }}
 
 test goldens-refuse-1 {a run folder that lacks one golden its run wrote is refused naming that file (each of two in turn), with nothing copied or taken away} -body {

@@ -71,7 +71,7 @@ proc samecontent {a b} {
 #   Result: point key {driver topology length_um victim_slew_ps aggressor_slew_ps
 #           offset_ps direction edge} -> row dict (values as written).
 proc csv_rows {path} {
-    set lines [split [string trim [readfile $path]] \n]
+    set lines [split [string trim [::sample_text $path]] \n]
     set head [split [lindex $lines 0] ,]
     set out [dict create]
     foreach line [lrange $lines 1 end] {

@@ -6,7 +6,7 @@
 #    tolerance (the writers' formats are fixed; ngspice runs are deterministic on one
 #    machine, a few digits may move on another). A regression shows here first.
 #  - the CI sample's points are points of the full matrix: every row of its points.csv is
-#    a row of samples/points.csv (same driver, length, slews, offset, direction, edge),
+#    a row of samples/points.csv.gz (same driver, length, slews, offset, direction, edge),
 #    with the same coupled and folded delays, exact factor and noise class. (The fitted
 #    factors differ: the sample fits one slew pair, the matrix four.)
 # The comparison's procs and its tolerance (1e-3 or 0.01) are in tests/samplecmp.tcl;
@@ -67,9 +67,9 @@ test samples-goldens-1 {bin/usfx goldens copies exactly the files this file comp
     file delete -force $d
 } -result {1 1 1 1 1 1 0}
 
-test samples-matrix-1 {every point of the CI sample is a point of the full matrix (samples/points.csv), with the same delays, exact factor and noise class} -body {
+test samples-matrix-1 {every point of the CI sample is a point of the full matrix (samples/points.csv.gz), with the same delays, exact factor and noise class} -body {
     set s [csv_rows [dict get $J files points]]
-    set f [csv_rows [file join $::usfx_root samples points.csv]]
+    set f [csv_rows [file join $::usfx_root samples points.csv.gz]]
     list [expr {[dict size $s] > 0}] [rows_agree $s $f]
 } -result {1 {}}
 
@@ -82,7 +82,7 @@ test samples-matrix-2 {the comparison sees a moved delay, a changed noise class 
 } -result {{} {point d 1 2 3 4 opposite rise: delay_coupled_ps 100.2 != 100.0} {point d 1 2 3 4 opposite rise: noise 1 != 0} {point d 1 2 3 5 opposite rise is not a point of the full matrix}}
 
 test samples-matrix-3 {samples/ holds the full matrix: every driver at two lengths in each of the four topologies, the training pairs and the held-out pair} -body {
-    set f [csv_rows [file join $::usfx_root samples points.csv]]
+    set f [csv_rows [file join $::usfx_root samples points.csv.gz]]
     set nets [dict create]
     set pairs [dict create]
     dict for {k r} $f {
@@ -271,7 +271,7 @@ proc hold_heldout {hd pts} {
 
 test samples-hold-1 {the full matrix's hold delay model at the held-out slews (recomputed here from samples/hold_delays.csv and points.csv) is within the held-out gate on every net and edge, and the report's section 8 says the same} -body {
     set hd [csv_list [file join $::usfx_root samples hold_delays.csv]]
-    set pts [csv_list [file join $::usfx_root samples points.csv]]
+    set pts [csv_list [file join $::usfx_root samples points.csv.gz]]
     set g [dict get $J job gates]
     set text [readfile [file join $::usfx_root samples report.txt]]
     set bad {}

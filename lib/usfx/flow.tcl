@@ -1839,7 +1839,9 @@ proc ::usfx::flow::preflight {job} {
 #            tests/samples.test (which compares a fresh CI sample with samples/ci/) and
 #            `bin/usfx goldens` (usfx::flow::goldens, which refreshes them) read: for the
 #            CI sample every file but the plots (PNG: the tests compare no plot), for the
-#            full matrix every file (samples/ keeps the plots for readers). Pure.
+#            full matrix every file but its error histograms, with points.csv as
+#            points.csv.gz (samples/ keeps the delay plots for readers; no golden over
+#            512 KiB). Pure.
 #   Arguments: sample ("" the full matrix, ci the CI sample: usfx::config::sample's
 #              names), files (the run's result's files: key -> path; only the file names
 #              count).
@@ -1852,6 +1854,10 @@ proc ::usfx::flow::golden_files {sample files} {
     foreach f [dict values $files] {
         set n [file tail $f]
         if {$sample eq "ci" && [string match *.png $n]} continue
+        # The full matrix's bulk: its error histograms are not kept (report section 7
+        # prints their counts), and its points.csv is kept gzipped (usfx::flow::goldens).
+        if {$sample eq "" && [string match *_error_histogram.png $n]} continue
+        if {$sample eq "" && $n eq "points.csv"} { set n points.csv.gz }
         lappend out $n
     }
     return [lsort -unique $out]
@@ -1937,7 +1943,11 @@ proc ::usfx::flow::goldens {args} {
     set sample [::usfx::flow::golden_sample [dict get $R job] $what]
     set names [::usfx::flow::golden_files $sample [dict get $R files]]
     if {![llength $names]} { ::usfx::fail ARGS "$what: its run names no file it wrote" }
-    set missing [lmap n $names {expr {[file isfile [file join $from $n]] ? [continue] : $n}}]
+    # A gzipped golden is made from the run's file of the name without .gz.
+    set missing [lmap n $names {
+        set src [expr {[file extension $n] eq ".gz" ? [file rootname $n] : $n}]
+        expr {[file isfile [file join $from $src]] ? [continue] : $n}
+    }]
     if {[llength $missing]} {
         ::usfx::fail ARGS "$what: lacks [join $missing {, }], which its run wrote: no golden copied"
     }
@@ -1952,7 +1962,18 @@ proc ::usfx::flow::goldens {args} {
         file delete $f
         lappend removed $n
     }
-    foreach n $names { file copy -force [file join $from $n] [file join $to $n] }
+    foreach n $names {
+        if {[file extension $n] ne ".gz"} {
+            file copy -force [file join $from $n] [file join $to $n]
+            continue
+        }
+        set fh [open [file join $from [file rootname $n]] rb]
+        set data [read $fh]
+        close $fh
+        set fh [open [file join $to $n] wb]
+        puts -nonewline $fh [zlib gzip $data]
+        close $fh
+    }
     return [dict create sample $sample to $to copied $names removed $removed]
 }
 

@@ -394,7 +394,9 @@ driver), four plots
 `setup_error_histogram.png`, `hold_error_histogram.png`, a panel per driver and a line per
 method: SF=0..3, SF exact, SF fitted, their error at each slew pair's extreme),
 `points.csv` (one row per coupled point: the coupled delay, the folds at 0-3, the exact and the
-fitted factor with their delays, held-out and noise flags), and `run/` with every simulation
+fitted factor with their delays, held-out and noise flags; samples/ keeps the full matrix's as
+points.csv.gz and leaves out its two error histograms, each over 512 KiB: `bin/usfx goldens`
+does both), and `run/` with every simulation
 folder; `run/candidates/` holds every net's models and the whole characterisation as a
 Liberty, which the job's gates and the tests' checks read (not results: what is written is
 what passed). samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI

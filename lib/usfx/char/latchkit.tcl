@@ -22,6 +22,7 @@ package require usfx::kit
 package require usfx::measure
 package require usfx::charlib
 package require usfx::seqchar
+package require usfx::fit
 
 namespace eval ::usfx::latchkit {
     # The arcs compared, in the report's order: the timing type, the pin whose group
@@ -198,21 +199,22 @@ proc ::usfx::latchkit::Axis {index x axis where} {
 #   Result: list {value how}, how "grid" or "interpolated". {USFX KIT} naming where for a
 #           point outside the grid, or a 2-D table given no y.
 proc ::usfx::latchkit::value_at {t x y where} {
-    lassign [::usfx::latchkit::Axis [dict get $t index_1_ps] $x index_1 $where] a0 a1 wa
+    # Axis places the point (a grid point, or inside the grid: no extrapolation); the
+    # value is the project's one interpolation (usfx::fit::line, usfx::fit::bilinear).
+    set xs [dict get $t index_1_ps]
+    lassign [::usfx::latchkit::Axis $xs $x index_1 $where] a0 a1
     set vals [dict get $t values_ps]
     if {![dict exists $t index_2_ps]} {
-        set v [expr {(1.0 - $wa) * [lindex $vals $a0] + $wa * [lindex $vals $a1]}]
+        set v [expr {$a0 == $a1 ? double([lindex $vals $a0]) : [::usfx::fit::line $xs $vals $x]}]
         return [list $v [expr {$a0 == $a1 ? "grid" : "interpolated"}]]
     }
     if {$y eq ""} { ::usfx::fail KIT "$where: a 2-D table needs an index_2 value" }
-    lassign [::usfx::latchkit::Axis [dict get $t index_2_ps] $y index_2 $where] b0 b1 wb
-    set v 0.0
-    foreach i [list $a0 $a1] fi [list [expr {1.0 - $wa}] $wa] {
-        foreach j [list $b0 $b1] fj [list [expr {1.0 - $wb}] $wb] {
-            set v [expr {$v + $fi * $fj * [lindex $vals $i $j]}]
-        }
-    }
-    return [list $v [expr {$a0 == $a1 && $b0 == $b1 ? "grid" : "interpolated"}]]
+    set ys [dict get $t index_2_ps]
+    lassign [::usfx::latchkit::Axis $ys $y index_2 $where] b0 b1
+    if {$a0 == $a1 && $b0 == $b1} { return [list [expr {double([lindex $vals $a0 $b0])}] grid] }
+    set z [dict create]
+    foreach xi $xs row $vals { foreach yj $ys v $row { dict set z [list $xi $yj] $v } }
+    return [list [::usfx::fit::bilinear $xs $ys $z $x $y $where] interpolated]
 }
 
 # usfx::latchkit::compare --

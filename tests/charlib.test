@@ -135,7 +135,7 @@ test charlib-pg-1 {pg pins from the supply ports; the kapwr cells relate their p
 } -result {{pg_pins {{name KAPWR pg_type backup_power voltage_name KAPWR} {name VGND pg_type primary_ground related_bias_pin VNB voltage_name VGND} {name VNB pg_type pwell physical_connection device_layer voltage_name VNB} {name VPB pg_type nwell physical_connection device_layer voltage_name VPB} {name VPWR pg_type primary_power related_bias_pin VPB voltage_name VPWR}} related_power_pin KAPWR related_ground_pin VGND} VPWR}
 test charlib-pg-2 {a cell without a ground rail} -body {
     usfx::charlib::pg_pins c {A VPWR Y}
-} -returnCodes error -result {charlib: cell c: ports (A VPWR Y) lack a power (VPWR or KAPWR) or ground (VGND) rail}
+} -returnCodes error -result {cells: cell c: ports (A VPWR Y) lack a power (VPWR or KAPWR) or ground (VGND) rail}
 
 test charlib-roles-1 {supplies, inputs and outputs in port order} -body {
     usfx::charlib::roles c {A KAPWR VGND VNB VPB VPWR Y} Y

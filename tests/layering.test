@@ -1,6 +1,6 @@
 # layering.test -- no module reads or writes another module's variables (issue 26, step
 # 3): every file under lib/usfx (in its domain folder, at any depth) and bin/usfx reach
-# another module's knowledge through its procs (usfx::study::role, usfx::charlib::plan,
+# another module's knowledge through its procs (usfx::cells::role, usfx::charlib::plan,
 # usfx::charlib::rail_tol_v, ...), never through `$::usfx::NS::name`, `set ::usfx::NS::name`
 # or the like. usfx::config's own rule (the job dict is the only way to it) is
 # tests/structure.test's structure-config-1. Pure: reads the source only.
@@ -123,6 +123,7 @@ test layering-4 {the scan walks every folder under lib/usfx: a file two folders 
 } -result {{char/cell.tcl:2 ::usfx::study::roles} {char/seq/latch.tcl:2 ::usfx::study::roles} {top.tcl:2 ::usfx::study::roles}}
 
 # The accessors the modules read each other through return the owner's own values.
+package require usfx::cells
 package require usfx::study
 package require usfx::charlib
 package require usfx::seqchar
@@ -130,8 +131,8 @@ package require usfx::paper
 package require usfx::lengths
 
 test layering-accessors-1 {the accessors give the owner's values: a cell's pin roles, a plan's presence, the ramp start, the rail tolerance, the step count, the long pulse, the paper's columns, the length step} -body {
-    list [usfx::study::role lpflow_inputisolatch_1 input] [usfx::study::role lpflow_inputisolatch_1 output] \
-        [usfx::study::role lpflow_inputisolatch_1 ties] [usfx::study::role lpflow_isobufsrc_8 output] \
+    list [usfx::cells::role lpflow_inputisolatch_1 input] [usfx::cells::role lpflow_inputisolatch_1 output] \
+        [usfx::cells::role lpflow_inputisolatch_1 ties] [usfx::cells::role lpflow_isobufsrc_8 output] \
         [usfx::charlib::has_plan lpflow_isobufsrc_1] [usfx::charlib::has_plan inv_16] \
         [expr {[usfx::charlib::start_ps] == $::usfx::charlib::t0_ps}] \
         [expr {[usfx::charlib::rail_tol_v 1.8] == $::usfx::charlib::rail_tol * 1.8}] \
@@ -141,10 +142,10 @@ test layering-accessors-1 {the accessors give the owner's values: a cell's pin r
         [expr {[usfx::lengths::round_um] == $::usfx::lengths::step_um}]
 } -result {D Q {SLEEP_B 1} X 1 0 1 1 1 1 1 1}
 
-test layering-accessors-2 {usfx::study::role refuses a cell without pin roles and a key that is no role, naming them} -body {
+test layering-accessors-2 {usfx::cells::role refuses a cell without pin roles and a key that is no role, naming them} -body {
     set out {}
     foreach {c k} {lpflow_nosuch_1 input lpflow_isobufsrc_1 supply} {
-        catch {usfx::study::role $c $k} msg opts
+        catch {usfx::cells::role $c $k} msg opts
         lappend out [dict get $opts -errorcode] $msg
     }
     set out

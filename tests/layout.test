@@ -56,12 +56,8 @@ proc layout_lef_size {full} {
 
 # --- pure procs ------------------------------------------------------------
 
-test layout-name-1 {full name of a cell} -body {
-    usfx::layout::full_name sky130_fd_sc_hd lpflow_isobufsrc_1
-} -result sky130_fd_sc_hd__lpflow_isobufsrc_1
-test layout-name-2 {a cell name with a path in it is refused} -body {
-    usfx::layout::full_name sky130_fd_sc_hd ../x
-} -returnCodes error -result {cell "../x": not a cell name}
+# The full name of a cell (layout-name-1, layout-name-2): usfx::cells::full_name, the one
+# table of cell knowledge's, tests/cells.test cells-name-1 and cells-name-2.
 
 set demo {* demo
 .SUBCKT top_a B A

@@ -7,6 +7,7 @@
 # for its header thresholds only.
 
 package require usfx::util
+package require usfx::cells
 package require usfx::kit
 package require usfx::config
 package require usfx::layout
@@ -147,7 +148,7 @@ proc ::usfx::flow::liberty_gate {kit job libd {kind extracted}} {
 proc ::usfx::flow::gate_cells {libd library limit_pct arcs lookup} {
     set out [dict create]
     foreach c [dict get $libd cells] {
-        set short [string range [dict get $c name] [string length ${library}__] end]
+        set short [::usfx::cells::short_name $library [dict get $c name]]
         dict set out $short [::usfx::charlib::kit_compare $c [concat $lookup [list $short]] \
             [{*}$arcs $short] $limit_pct]
     }
@@ -171,7 +172,7 @@ proc ::usfx::flow::KitRows {kit pvt cell pin related type table idx1 idx2} {
 #           has no verdict on it (no entry, or a pass that is not 0 or 1).
 proc ::usfx::flow::gated {libd gate library} {
     dict set libd cells [lmap c [dict get $libd cells] {
-        set short [string range [dict get $c name] [string length ${library}__] end]
+        set short [::usfx::cells::short_name $library [dict get $c name]]
         if {![dict exists $gate $short pass] || [dict get $gate $short pass] ni {0 1}} {
             ::usfx::fail MODEL "Liberty gate: no verdict on cell $short"
         }
@@ -202,7 +203,7 @@ proc ::usfx::flow::pick {index positions what} {
 #   Result: dict index_1_ps index_2_ff [constraint_index_ps mpw_index_ps] (empty lists for
 #           a cell without outputs).
 proc ::usfx::flow::grid {kit job cell} {
-    set pl [::usfx::charlib::plan $cell]
+    set pl [::usfx::cells::plan $cell]
     set g [dict get $job liberty_grid]
     set pvt [dict get $job corner_settings pvt]
     set out [dict create index_1_ps {} index_2_ff {}]
@@ -425,7 +426,7 @@ proc ::usfx::flow::LimitValue {driver len what v} {
 #   Arguments: job (its base_topology), net ({driver length_um topology}).
 proc ::usfx::flow::names {job net} {
     lassign $net driver len topo
-    set tag [::usfx::study::short $driver]_[string map {. p} [::usfx::fmt 0 $len]]um
+    set tag [::usfx::cells::short $driver]_[string map {. p} [::usfx::fmt 0 $len]]um
     if {$topo ne [dict get $job base_topology]} { append tag _$topo }
     return [dict create tag $tag in in_$tag out q_$tag net pin_$tag drv drv_$tag rcv rcv_$tag]
 }
@@ -436,7 +437,7 @@ proc ::usfx::flow::names {job net} {
 #   Result: list of pin port pairs.
 proc ::usfx::flow::ties {cell} {
     set out {}
-    foreach pin [dict keys [::usfx::study::role $cell ties]] {
+    foreach pin [dict keys [::usfx::cells::ties $cell]] {
         lappend out $pin [string tolower $pin]
     }
     return $out
@@ -464,11 +465,11 @@ proc ::usfx::flow::verilog_dict {job nets cells} {
     set wires {}
     set insts {}
     set rcv [dict get $job receiver]
-    lassign [list [::usfx::study::role $rcv input] [::usfx::study::role $rcv output]] rin rout
+    lassign [list [::usfx::cells::role $rcv input] [::usfx::cells::role $rcv output]] rin rout
     foreach net $nets {
         lassign $net drv len
         set n [::usfx::flow::names $job $net]
-        lassign [list [::usfx::study::role $drv input] [::usfx::study::role $drv output]] din dout
+        lassign [list [::usfx::cells::role $drv input] [::usfx::cells::role $drv output]] din dout
         lappend wires [dict get $n net]
         lappend insts [dict create cell [dict get $cells $drv subckt] inst [dict get $n drv] \
             conns [concat [list $din [dict get $n in]] [::usfx::flow::ties $drv] \
@@ -493,12 +494,12 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
     set ports [lmap p [::usfx::flow::ports $job $nets] {
         list [lindex $p 0] [expr {[lindex $p 1] eq "input" ? "I" : "O"}]
     }]
-    set rin [::usfx::study::role [dict get $job receiver] input]
+    set rin [::usfx::cells::role [dict get $job receiver] input]
     foreach net $nets {
         lassign $net drv len topo
         set perunit [dict get $tpu $topo]
         set nm [::usfx::flow::names $job $net]
-        set dpin "[dict get $nm drv]:[::usfx::study::role $drv output]"
+        set dpin "[dict get $nm drv]:[::usfx::cells::role $drv output]"
         set rpin "[dict get $nm rcv]:$rin"
         set k [dict get $factors $topo $drv $len]
         set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * [dict get $perunit cc_ff_per_um]) / $n}]
@@ -528,11 +529,11 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
 proc ::usfx::flow::sdf_dict {job nets cells sdf} {
     set cellsl {}
     set ics {}
-    set rin [::usfx::study::role [dict get $job receiver] input]
+    set rin [::usfx::cells::role [dict get $job receiver] input]
     foreach net $nets {
         lassign $net drv len topo
         set nm [::usfx::flow::names $job $net]
-        lassign [list [::usfx::study::role $drv input] [::usfx::study::role $drv output]] din dout
+        lassign [list [::usfx::cells::role $drv input] [::usfx::cells::role $drv output]] din dout
         set d [dict get $sdf $topo $drv $len]
         set io [list from $din to $dout]
         set wi [list from "[dict get $nm drv]/$dout" to "[dict get $nm rcv]/$rin"]
@@ -549,12 +550,12 @@ proc ::usfx::flow::sdf_dict {job nets cells sdf} {
 
 # usfx::flow::case_analysis --
 #   Purpose: OpenSTA commands holding each shared control port at the value the study ties
-#            its pin to (usfx::study::role ties: SLEEP 0, SLEEP_B 1). Pure.
+#            its pin to (usfx::cells::ties: SLEEP 0, SLEEP_B 1). Pure.
 #   Result: text, one set_case_analysis per port, in port order.
 proc ::usfx::flow::case_analysis {job nets} {
     set vals [dict create]
     foreach cell [concat [lmap n $nets {lindex $n 0}] [list [dict get $job receiver]]] {
-        dict for {pin v} [::usfx::study::role $cell ties] {
+        dict for {pin v} [::usfx::cells::ties $cell] {
             dict set vals [string tolower $pin] $v
         }
     }
@@ -588,7 +589,7 @@ proc ::usfx::flow::sta_arrivals {dir lib vfile spef view slew_ps job nets {sdf {
     # The control inputs at the values the study holds them (SLEEP low, SLEEP_B high): the
     # arrival at a receiver pin is its net's data path, not an isolation control's arc.
     append cmds [::usfx::flow::case_analysis $job $nets]
-    set rin [::usfx::study::role [dict get $job receiver] input]
+    set rin [::usfx::cells::role [dict get $job receiver] input]
     set pins [lmap net $nets {string cat [dict get [::usfx::flow::names $job $net] rcv] / $rin}]
     set args [list -dir $dir -liberty [list $lib] -verilog $vfile -top usfx_pin_nets \
         -commands $cmds -pins $pins]
@@ -708,7 +709,7 @@ proc ::usfx::flow::checks {job study arr gate net} {
             if {[dict get $c driver] ne $drv || [dict get $c length_um] != $len || [dict get $c topology] ne $topo
                 || ($side ne "hold_model" && [dict get $c view] ne $side)} continue
             set label "[dict get $c length_um]um$tt [dict get $c edge]"
-            set where "net [::usfx::study::short $drv] $label"
+            set where "net [::usfx::cells::short $drv] $label"
             lappend out [list $label \
                 [::usfx::fit::within [::usfx::flow::Field $c model_ps $gate $where] \
                     [::usfx::flow::Field $c coupled_ps $gate $where] \
@@ -716,12 +717,12 @@ proc ::usfx::flow::checks {job study arr gate net} {
             lappend seen [dict get $c edge]
         }
     } else {
-        set prefix "[::usfx::study::short $drv] ${len}um$tt"
+        set prefix "[::usfx::cells::short $drv] ${len}um$tt"
         foreach p [dict get $study paths] {
             if {[dict get $p triple] ne $side || [dict get $p driver] ne $drv || [dict get $p length_um] != $len
                 || [dict get $p topology] ne $topo} continue
             set edge [dict get $p edge]
-            set label "[::usfx::study::short $drv] [dict get $p length_um]um$tt $edge"
+            set label "[::usfx::cells::short $drv] [dict get $p length_um]um$tt $edge"
             lappend seen $edge
             set coupled [::usfx::flow::Field $p coupled_ps $gate "net $label"]
             if {$coupled == 0} { ::usfx::fail MODEL "gate $gate, net $label: coupled_ps is 0, no delay to hold a model to" }
@@ -1044,7 +1045,7 @@ proc ::usfx::flow::contexts {kit job th pu cells libd drivers} {
 #           dict, or empty for named lengths).
 proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
     set rcv [dict get $cells [dict get $job receiver] subckt]
-    set rin [::usfx::study::role [dict get $job receiver] input]
+    set rin [::usfx::cells::role [dict get $job receiver] input]
     set pincap [::usfx::flow::pin_cap_ff $libd $rcv $rin]
     set maxcap [dict create]
     foreach drv [dict keys $ctxs] {
@@ -1133,7 +1134,7 @@ proc ::usfx::flow::Job {o} {
     set rx [::usfx::receiver::characterise -kit $kit -job $job -cells $cells -thresholds $th \
         -dir [file join $run receiver] -workers $workers]
     set chard [::usfx::flow::with_immunity $chard [dict get $cells [dict get $job receiver] subckt] \
-        [::usfx::study::role [dict get $job receiver] input] $rx]
+        [::usfx::cells::role [dict get $job receiver] input] $rx]
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
     set libd [::usfx::flow::gated $chard $lgate [dict get $kit library]]
     set files [dict create]
@@ -1479,8 +1480,8 @@ proc ::usfx::flow::glitch_judge {job glitch} {
             continue
         }
         set name [dict get [::usfx::flow::names $job [list $drv $len [dict get $job base_topology]]] net]
-        lappend left [dict create id left_out.glitch.$name.[::usfx::study::short $holder].q$level kind net \
-            file glitch name "$name held by [::usfx::study::short $holder] at $level" gates glitch.peak \
+        lappend left [dict create id left_out.glitch.$name.[::usfx::cells::short $holder].q$level kind net \
+            file glitch name "$name held by [::usfx::cells::short $holder] at $level" gates glitch.peak \
             worst_pct "" worst_mv [lindex $worst 0] \
             detail "glitch.peak ($lim mV): the model is [format %+.1f [lindex $worst 0]] mV off the simulated peak at aggressor slew [::usfx::fmt 0 [lindex $worst 1]] ps"]
     }

@@ -1,12 +1,13 @@
 # pkgIndex.tcl -- Usfx packages, one file per module, in a folder per domain of the flow
-# (see README.md): core/ (errors, key parsing, units, file I/O), kit/ (the kit, its
-# references, layout, stress, wire), spice/ (decks, the ngspice runner, measurements, the
-# ramp theory), char/ (cell characterisation), study/ (the switch-factor study and its
-# methods), models/ (the Liberty, SPEF, SDF, Verilog and SDC writers), sta/ (OpenSTA and
-# Yosys), report/ (report, histograms, plots); the job (flow.tcl) and its configuration
-# (config.tcl) at the top.
+# (see README.md): core/ (errors, key parsing, units, file I/O), kit/ (the kit, the table
+# of its cells, its references, layout, stress, wire), spice/ (decks, the ngspice runner,
+# measurements, the ramp theory), char/ (cell characterisation), study/ (the switch-factor
+# study and its methods), models/ (the Liberty, SPEF, SDF, Verilog and SDC writers), sta/
+# (OpenSTA and Yosys), report/ (report, histograms, plots); the job (flow.tcl) and its
+# configuration (config.tcl) at the top.
 foreach {pkg file} {
     usfx::util     core/util.tcl
+    usfx::cells    kit/cells.tcl
     usfx::kit      kit/kit.tcl
     usfx::stress   kit/stress.tcl
     usfx::layout   kit/layout.tcl

@@ -33,14 +33,13 @@
 # in front.
 
 package require usfx::util
+package require usfx::cells
 package require usfx::kit
 package require usfx::deck
 package require usfx::ngspice
 package require usfx::measure
 
 namespace eval ::usfx::charlib {
-    # Supply ports and the node each is tied to.
-    variable supplies {VPWR vdd VPB vdd KAPWR vdd VGND 0 VNB 0}
     # Start of every input ramp (ps); the operating point settles before it.
     variable t0_ps 50
     # Pin capacitance: a moderate input slew (ps, the middle slew index) and a small
@@ -81,76 +80,8 @@ namespace eval ::usfx::charlib {
     variable seq_load_ff 3.43455
     variable seq_degrade_pct 10.0
     variable seq_rounds 10
-    # Supply pins: their pg_type and, for the power and ground rails, their bias pin.
-    # Signal pins relate to KAPWR where the cell has it (the kapwr cells' keep-alive rail
-    # powers their logic), else to VPWR; to VGND always.
-    variable pg_roles {
-        KAPWR {pg_type backup_power}
-        VGND  {pg_type primary_ground related_bias_pin VNB}
-        VNB   {pg_type pwell physical_connection device_layer}
-        VPB   {pg_type nwell physical_connection device_layer}
-        VPWR  {pg_type primary_power related_bias_pin VPB}
-    }
-    # The cells Usfx characterises. Every table lies on the kit's own index breakpoints
-    # (usfx::kit::breakpoints; the flow passes them, or a subset of them, to cell).
-    # arcs: related_pin, pin, side (the other inputs at their non-controlling logic values:
-    # every input that can switch the output has its arc).
-    # caps: pin -> side values while that pin ramps (the output switches with it; the
-    # latch is transparent for D, and SLEEP_B opens it onto D high; inputiso1p's SLEEP
-    # ramps with A low, so X follows SLEEP; the bleeder's SHORT turns its stack on).
-    # latch: the Liberty latch group; seq: the latch's pins for usfx::seqchar.
-    variable plans {
-        lpflow_isobufsrc_1 {
-            inputs  {A SLEEP}
-            outputs {X {(A&!SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}}
-            caps    {A {SLEEP 0} SLEEP {A 1}}
-        }
-        lpflow_isobufsrc_8 {
-            inputs  {A SLEEP}
-            outputs {X {(A&!SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}}
-            caps    {A {SLEEP 0} SLEEP {A 1}}
-        }
-        lpflow_inputiso0p_1 {
-            inputs  {A SLEEP}
-            outputs {X {(A&!SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}}
-            caps    {A {SLEEP 0} SLEEP {A 1}}
-        }
-        lpflow_inputiso1p_1 {
-            inputs  {A SLEEP}
-            outputs {X {(A|SLEEP)}}
-            arcs    {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 0}}}
-            caps    {A {SLEEP 0} SLEEP {A 0}}
-        }
-        lpflow_clkinvkapwr_1 {
-            inputs  {A}
-            outputs {Y {!A}}
-            arcs    {{related_pin A pin Y side {}}}
-            caps    {A {}}
-        }
-        lpflow_clkbufkapwr_4 {
-            inputs  {A}
-            outputs {X {A}}
-            arcs    {{related_pin A pin X side {}}}
-            caps    {A {}}
-        }
-        lpflow_inputisolatch_1 {
-            inputs  {D SLEEP_B}
-            outputs {Q IQ}
-            arcs    {{related_pin D pin Q side {SLEEP_B 1}}}
-            caps    {D {SLEEP_B 1} SLEEP_B {D 1}}
-            latch   {enable SLEEP_B data_in D}
-            seq     {enable SLEEP_B data D output Q}
-        }
-        lpflow_bleeder_1 {
-            inputs  {SHORT}
-            outputs {}
-            arcs    {}
-            caps    {SHORT {}}
-        }
-    }
+    # The cells' plans, pins, supplies and pg roles: usfx::cells (kit/cells.tcl), the one
+    # table of cell knowledge, read through its procs.
 }
 
 # ---------------------------------------------------------------------------
@@ -158,24 +89,23 @@ namespace eval ::usfx::charlib {
 # ---------------------------------------------------------------------------
 
 # usfx::charlib::plan --
-#   Purpose: the characterisation plan of a cell (short name). Pure.
+#   Purpose: the characterisation plan of a cell (short name), usfx::cells::plan's. Pure.
 #   Result: dict inputs (pin list), outputs (dict pin -> Liberty function), arcs (list of
 #           {related_pin pin side}), caps (dict pin -> side), optional latch {enable
 #           data_in} and seq {enable data output}. {USFX ARGS} for a cell without a plan.
 proc ::usfx::charlib::plan {cell} {
-    variable plans
-    if {![dict exists $plans $cell]} {
-        ::usfx::fail ARGS "charlib: no plan for cell $cell (plans: [join [dict keys $plans] {, }])"
+    if {![::usfx::cells::has_plan $cell]} {
+        ::usfx::fail ARGS "charlib: no plan for cell $cell (plans: [join [::usfx::cells::planned] {, }])"
     }
-    return [dict get $plans $cell]
+    return [::usfx::cells::plan $cell]
 }
 
 # usfx::charlib::has_plan --
-#   Purpose: does Usfx characterise the cell (short name), i.e. has it a plan? Pure.
+#   Purpose: does Usfx characterise the cell (short name), i.e. has it a plan
+#            (usfx::cells::has_plan)? Pure.
 #   Result: 1 or 0.
 proc ::usfx::charlib::has_plan {cell} {
-    variable plans
-    return [dict exists $plans $cell]
+    return [::usfx::cells::has_plan $cell]
 }
 
 # usfx::charlib::start_ps --
@@ -208,24 +138,12 @@ proc ::usfx::charlib::min_steps {} {
 }
 
 # usfx::charlib::pg_pins --
-#   Purpose: the pg_pin groups of a cell from its supply ports, in the kit's order
-#            (alphabetical), and the rails its signal pins relate to. Pure.
+#   Purpose: the pg_pin groups of a cell from its supply ports and the rails its signal
+#            pins relate to: usfx::cells::pg_pins's. Pure.
 #   Arguments: cell (for messages), ports (subckt port order).
-#   Result: dict pg_pins (list of dicts name pg_type voltage_name [related_bias_pin]
-#           [physical_connection]), related_power_pin, related_ground_pin. A cell with no
-#           VPWR/KAPWR or no VGND is {USFX ARGS}.
+#   Result: as usfx::cells::pg_pins.
 proc ::usfx::charlib::pg_pins {cell ports} {
-    variable pg_roles
-    set out {}
-    foreach p [lsort $ports] {
-        if {![dict exists $pg_roles $p]} continue
-        lappend out [dict merge [dict create name $p] [dict get $pg_roles $p] [dict create voltage_name $p]]
-    }
-    set power [expr {"KAPWR" in $ports ? "KAPWR" : ("VPWR" in $ports ? "VPWR" : "")}]
-    if {$power eq "" || "VGND" ni $ports} {
-        ::usfx::fail ARGS "charlib: cell $cell: ports ([join $ports { }]) lack a power (VPWR or KAPWR) or ground (VGND) rail"
-    }
-    return [dict create pg_pins $out related_power_pin $power related_ground_pin VGND]
+    return [::usfx::cells::pg_pins $cell $ports]
 }
 
 # usfx::charlib::roles --
@@ -235,9 +153,8 @@ proc ::usfx::charlib::pg_pins {cell ports} {
 #           outputs (list, port order). An output that is no port, or a supply, is
 #           {USFX ARGS}.
 proc ::usfx::charlib::roles {cell ports outputs} {
-    variable supplies
     foreach o $outputs {
-        if {$o ni $ports || [dict exists $supplies $o]} {
+        if {$o ni $ports || [::usfx::cells::is_supply $o]} {
             ::usfx::fail ARGS "charlib: cell $cell: output $o is not a signal port ([join $ports { }])"
         }
     }
@@ -245,8 +162,8 @@ proc ::usfx::charlib::roles {cell ports outputs} {
     set ins {}
     set outs {}
     foreach p $ports {
-        if {[dict exists $supplies $p]} {
-            dict set sup $p [dict get $supplies $p]
+        if {[::usfx::cells::is_supply $p]} {
+            dict set sup $p [::usfx::cells::node $p]
         } elseif {$p in $outputs} {
             lappend outs $p
         } else {

@@ -5,6 +5,7 @@
 # no value of the kit's is written into a file Usfx makes.
 
 package require usfx::util
+package require usfx::cells
 
 namespace eval ::usfx::kit {
     # Kits Usfx knows, with the files it takes from each, relative to the kit's folder.
@@ -361,7 +362,8 @@ proc ::usfx::kit::arcs {args} {
     set o [::usfx::keys kit::arcs $args {kit required pvt required cell required types required}]
     dict with o {}
     set where "kit [dict get $kit name] Liberty $pvt: cell $cell"
-    set c [::usfx::kit::Group [::usfx::kit::liberty_text $kit $pvt] cell [dict get $kit library]__$cell]
+    set full [::usfx::cells::full_name [dict get $kit library] $cell]
+    set c [::usfx::kit::Group [::usfx::kit::liberty_text $kit $pvt] cell $full]
     if {![llength $c]} { ::usfx::fail KIT "$where: no such cell" }
     set body [lindex $c 0]
     set out {}
@@ -390,7 +392,7 @@ proc ::usfx::kit::arcs {args} {
 #            cell | pin | timing group" otherwise.
 proc ::usfx::kit::Timing {kit pvt cell pin timing_type related_pin where} {
     set text [::usfx::kit::liberty_text $kit $pvt]
-    set c [::usfx::kit::Group $text cell [dict get $kit library]__$cell]
+    set c [::usfx::kit::Group $text cell [::usfx::cells::full_name [dict get $kit library] $cell]]
     if {![llength $c]} { ::usfx::fail KIT "$where: no such cell" }
     set p [::usfx::kit::Group [lindex $c 0] pin $pin]
     if {![llength $p]} { ::usfx::fail KIT "$where: no such pin" }

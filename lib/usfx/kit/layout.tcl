@@ -7,6 +7,7 @@
 # LVS mismatch, {USFX TOOL} when Magic or Netgen did not run or left no result.
 
 package require usfx::util
+package require usfx::cells
 package require usfx::stress
 
 namespace eval ::usfx::layout {
@@ -31,18 +32,6 @@ namespace eval ::usfx::layout {
 # ---------------------------------------------------------------------------
 # Pure procs
 # ---------------------------------------------------------------------------
-
-# usfx::layout::full_name --
-#   Purpose: the kit's full name of a cell given by its short name.
-#   Arguments: library (e.g. sky130_fd_sc_hd), cell (e.g. lpflow_isobufsrc_1).
-#   Result: e.g. sky130_fd_sc_hd__lpflow_isobufsrc_1. A cell name that is not one
-#           word of letters, digits and _ is an error {USFX LAYOUT}.
-proc ::usfx::layout::full_name {library cell} {
-    if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
-        ::usfx::fail LAYOUT "cell \"$cell\": not a cell name"
-    }
-    return ${library}__$cell
-}
 
 # usfx::layout::join_lines --
 #   Purpose: join SPICE continuation lines ("+ ...") onto the line before. Pure.
@@ -344,7 +333,7 @@ proc ::usfx::layout::extract {args} {
     set kit [dict get $o kit]
     set cell [dict get $o cell]
     set dir [file normalize [dict get $o dir]]
-    set full [full_name [dict get $kit library] $cell]
+    set full [::usfx::cells::full_name [dict get $kit library] $cell]
     set mag [file join [dict get $kit mag_dir] $full.mag]
     if {![file isfile $mag]} {
         ::usfx::fail LAYOUT "cell $cell: the kit has no layout $full.mag"
@@ -456,7 +445,7 @@ proc ::usfx::layout::lvs {args} {
     set cell [dict get $o cell]
     set netlist [file normalize [dict get $o netlist]]
     set dir [file normalize [dict get $o dir]]
-    set full [full_name [dict get $kit library] $cell]
+    set full [::usfx::cells::full_name [dict get $kit library] $cell]
     set source [dict get $o reference]
     if {$source eq ""} { set source [dict get $kit cell_spice] }
     if {![file isfile $source]} {
@@ -500,7 +489,7 @@ proc ::usfx::layout::plain {args} {
     set o [::usfx::keys layout::plain $args {kit required cell required}]
     set kit [dict get $o kit]
     set cell [dict get $o cell]
-    set full [full_name [dict get $kit library] $cell]
+    set full [::usfx::cells::full_name [dict get $kit library] $cell]
     set path [dict get $kit cell_spice]
     set text [read_text $path]
     set ports [subckt_ports $text $full [file tail $path] $cell]

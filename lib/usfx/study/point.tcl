@@ -9,7 +9,7 @@ package require usfx::wire
 package require usfx::study
 package require usfx::ramp
 package require usfx::measure
-package require usfx::charlib
+package require usfx::cells
 
 namespace eval ::usfx::point {
     variable columns {
@@ -106,10 +106,10 @@ proc ::usfx::point::least {cands} {
 }
 
 # usfx::point::Breakpoints (internal) --
-#   Purpose: the kit's index breakpoints of a cell's first delay arc (usfx::charlib::plan).
+#   Purpose: the kit's index breakpoints of a cell's first delay arc (usfx::cells::plan).
 #   Result: as usfx::kit::breakpoints.
 proc ::usfx::point::Breakpoints {kit pvt cell} {
-    set a [lindex [dict get [::usfx::charlib::plan $cell] arcs] 0]
+    set a [lindex [dict get [::usfx::cells::plan $cell] arcs] 0]
     return [::usfx::kit::breakpoints -kit $kit -pvt $pvt -cell $cell -pin [dict get $a pin] \
         -timing_type combinational -related_pin [dict get $a related_pin]]
 }

@@ -25,6 +25,7 @@
 # at the driver inputs, as in Liberty. The net deck's parameters carry the same names.
 
 package require usfx::util
+package require usfx::cells
 package require usfx::deck
 package require usfx::ngspice
 package require usfx::measure
@@ -43,22 +44,12 @@ namespace eval ::usfx::study {
     variable sweep_keys {length_um victim_slew_ps aggressor_slew_ps offset_ps}
     # The keys of a point, in their one order (points are dict keys).
     variable point_keys {driver mode length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction sf}
-    # Pins of the cells the net deck instantiates: signal roles and tied inputs
-    # (1 = VDD, 0 = ground) so that data passes (SLEEP low; the latch transparent).
-    # Power pins VPWR VPB KAPWR go to VDD, VGND VNB to ground. Every driver is
-    # non-inverting: the input edge is the wire's edge. The weak hold (the bleeder) has
-    # no input: its VPWR pin is its output on a quiet victim (usfx::glitch), SHORT high.
-    # inv_16 drives the paper's lines (usfx::paper).
-    variable roles {
-        lpflow_inputiso0p_1    {input A output X ties {SLEEP 0}}
-        lpflow_inputiso1p_1    {input A output X ties {SLEEP 0}}
-        lpflow_isobufsrc_1     {input A output X ties {SLEEP 0}}
-        lpflow_isobufsrc_8     {input A output X ties {SLEEP 0}}
-        lpflow_clkbufkapwr_4   {input A output X ties {}}
-        lpflow_inputisolatch_1 {input D output Q ties {SLEEP_B 1}}
-        lpflow_bleeder_1       {input {} output VPWR ties {SHORT 1}}
-        inv_16                 {input A output Y ties {}}
-    }
+    # The pins of the cells the net deck instantiates, their roles there (signal input
+    # and output, tied pins) and the node of every supply port: usfx::cells (kit/cells.tcl),
+    # read through its procs. roles is a copy of its roles (usfx::cells::roles), kept for
+    # the tests that read it whole (tests/faults.test, tests/gates.test); the code reads
+    # usfx::cells::role.
+    variable roles [::usfx::cells::roles]
 }
 
 # ---------------------------------------------------------------- the view rule
@@ -150,52 +141,33 @@ proc ::usfx::study::pt {driver mode len vs as off edge dir sf} {
 }
 
 # usfx::study::short --
-#   Purpose: a driver's short name in netlist names and tables (the library's lpflow_
-#            prefix dropped). Pure.
+#   Purpose: a driver's short name in netlist names and tables (usfx::cells::short: the
+#            library's lpflow_ prefix dropped). Pure.
 proc ::usfx::study::short {driver} {
-    regsub {^lpflow_} $driver {} s
-    return $s
-}
-
-# usfx::study::role --
-#   Purpose: one entry of a cell's pin roles in the net deck (the table roles: which pin
-#            is the signal input and output, which control pins are tied and to what), the
-#            one way other modules read it. Pure.
-#   Arguments: cell (short name), key (input, output or ties).
-#   Result: the pin name (input, output; {} for the bleeder's input) or, for ties, a dict
-#           pin -> 1 (VDD) or 0 (ground); {USFX ARGS} naming a cell without roles or an
-#           unknown key.
-proc ::usfx::study::role {cell key} {
-    variable roles
-    if {![dict exists $roles $cell]} {
-        ::usfx::fail ARGS "cell $cell: Usfx has no pin roles for it in a net deck"
-    }
-    ::usfx::oneof "cell $cell: pin role" $key {input output ties}
-    return [dict get $roles $cell $key]
+    return [::usfx::cells::short $driver]
 }
 
 # usfx::study::instance --
-#   Purpose: one SPICE instance line. Pure.
+#   Purpose: one SPICE instance line: each port on the node of its role in the net deck
+#            (usfx::cells::role: the signal input and output, the tied pins) or of its
+#            supply (usfx::cells::node). Pure.
 #   Arguments: name, cell (short name), subckt, ports (in the subckt's order),
 #              in_node, out_node.
+#   Result: the line; {USFX ARGS} naming a cell without roles or a port with no node.
 proc ::usfx::study::instance {name cell subckt ports in_node out_node} {
-    variable roles
-    if {![dict exists $roles $cell]} {
-        ::usfx::fail ARGS "cell $cell: Usfx has no pin roles for it in a net deck"
-    }
-    set r [dict get $roles $cell]
+    set in [::usfx::cells::role $cell input]
+    set out [::usfx::cells::role $cell output]
+    set ties [::usfx::cells::role $cell ties]
     set nodes {}
     foreach p $ports {
-        if {$p eq [dict get $r input]} {
+        if {$p eq $in} {
             lappend nodes $in_node
-        } elseif {$p eq [dict get $r output]} {
+        } elseif {$p eq $out} {
             lappend nodes $out_node
-        } elseif {[dict exists $r ties $p]} {
-            lappend nodes [expr {[dict get $r ties $p] ? "vdd" : "0"}]
-        } elseif {$p in {VPWR VPB KAPWR}} {
-            lappend nodes vdd
-        } elseif {$p in {VGND VNB}} {
-            lappend nodes 0
+        } elseif {[dict exists $ties $p]} {
+            lappend nodes [expr {[dict get $ties $p] ? "vdd" : "0"}]
+        } elseif {[::usfx::cells::is_supply $p]} {
+            lappend nodes [::usfx::cells::node $p]
         } else {
             ::usfx::fail ARGS "cell $cell: pin $p has no connection in the net deck"
         }

@@ -202,18 +202,36 @@ test cells-name-3 {the short name from the full name (full_name's inverse, every
         [cells_error {usfx::cells::short_name sky130_fd_sc_hd inv_16}]
 } -result {{} isobufsrc_1 inv_16 bleeder_1 {{USFX ARGS} {cell sky130_fd_sc_hs__inv_16: not a cell of library sky130_fd_sc_hd (no prefix sky130_fd_sc_hd__)}} {{USFX ARGS} {cell inv_16: not a cell of library sky130_fd_sc_hd (no prefix sky130_fd_sc_hd__)}}}
 
-test cells-name-4 {the full name of every cell is a subckt of the kit's cell netlist and a cell of the kit's Liberty (both read here)} -constraints kit -body {
-    set lib [dict get [cells_kit] library]
-    set subs [cells_subckts]
-    set libcells [cells_liberty_cells]
+# cells_name_misses --
+#   Purpose: the check of the cells' full names against the kit: each a subckt of its cell
+#            netlist and a cell of its Liberty.
+#   Arguments: cells (short names), library, subckts (dict name -> ports), libcells (list).
+#   Result: list of problems, each naming the cell and what it lacks.
+proc cells_name_misses {cells library subckts libcells} {
     set bad {}
-    foreach c [usfx::cells::known] {
-        set full [usfx::cells::full_name $lib $c]
-        if {![dict exists $subs $full]} { lappend bad "$c: no subckt $full" }
+    foreach c $cells {
+        set full [usfx::cells::full_name $library $c]
+        if {![dict exists $subckts $full]} { lappend bad "$c: no subckt $full" }
         if {$full ni $libcells} { lappend bad "$c: no Liberty cell $full" }
     }
-    list [expr {[dict size $subs] > 100 && [llength $libcells] > 100}] $bad
+    return $bad
+}
+
+test cells-name-4 {the full name of every cell is a subckt of the kit's cell netlist and a cell of the kit's Liberty (both read here)} -constraints kit -body {
+    set subs [cells_subckts]
+    set libcells [cells_liberty_cells]
+    list [expr {[dict size $subs] > 100 && [llength $libcells] > 100}] \
+        [cells_name_misses [usfx::cells::known] [dict get [cells_kit] library] $subs $libcells]
 } -result {1 {}}
+
+test cells-name-5 {the name check: one cell of three missing from the netlist, or from the Liberty, is named, the other two pass; an empty netlist and Liberty (a file read as nothing) fail every cell} -body {
+    set lib sky130_fd_sc_hd
+    set subs [dict create ${lib}__a {A Y} ${lib}__b {A Y} ${lib}__c {A Y}]
+    set libcells [list ${lib}__a ${lib}__b ${lib}__c]
+    list [cells_name_misses {a b c} $lib [dict remove $subs ${lib}__b] $libcells] \
+        [cells_name_misses {a b c} $lib $subs [lrange $libcells 0 1]] \
+        [cells_name_misses {a b c} $lib $subs $libcells] [llength [cells_name_misses {a b c} $lib {} {}]]
+} -result {{{b: no subckt sky130_fd_sc_hd__b}} {{c: no Liberty cell sky130_fd_sc_hd__c}} {} 6}
 
 # ---------------------------------------------------------------- pins
 
@@ -253,23 +271,48 @@ test cells-pins-3 {the pin check on garbled input is never a pass: an empty port
 
 # ---------------------------------------------------------------- supplies
 
+# cells_supply_misses --
+#   Purpose: the check of one cell's supply ports: every port of its subckt that is no
+#            signal pin of the table has a node (vdd or 0) and a pg role and is in the
+#            cell's supplies, and the ports have a power and a ground rail (pg_pins).
+#   Arguments: cell, pins (dict inputs outputs supplies), supplies (usfx::cells::supplies
+#              of the cell), ports (the subckt's).
+#   Result: list of problems, each naming the cell and the port.
+proc cells_supply_misses {cell pins supplies ports} {
+    set bad {}
+    foreach p $ports {
+        if {$p in [dict get $pins inputs] || $p in [dict get $pins outputs]} continue
+        if {![usfx::cells::is_supply $p]} { lappend bad "$cell: port $p: no supply"; continue }
+        if {[usfx::cells::node $p] ni {vdd 0}} { lappend bad "$cell: port $p: node [usfx::cells::node $p]" }
+        if {![dict exists [usfx::cells::pg_role $p] pg_type]} { lappend bad "$cell: port $p: no pg_type" }
+        if {![dict exists $supplies $p node]} { lappend bad "$cell: port $p: not in its supplies" }
+    }
+    if {[catch {usfx::cells::pg_pins $cell $ports} m]} { lappend bad "$cell: $m" }
+    return $bad
+}
+
 test cells-supplies-1 {every supply port of every cell's subckt (its ports that are no signal pin, read from the kit) has a node (vdd or 0) and a pg role, and the cell's pg pins have a power and a ground rail} -constraints kit -body {
     set lib [dict get [cells_kit] library]
     set bad {}
     foreach c [usfx::cells::known] {
-        set ports [dict get [cells_subckts] [usfx::cells::full_name $lib $c]]
-        set pins [usfx::cells::pins $c]
-        foreach p $ports {
-            if {$p in [dict get $pins inputs] || $p in [dict get $pins outputs]} continue
-            if {![usfx::cells::is_supply $p]} { lappend bad "$c: port $p: no supply"; continue }
-            if {[usfx::cells::node $p] ni {vdd 0}} { lappend bad "$c: port $p: node [usfx::cells::node $p]" }
-            if {![dict exists [usfx::cells::pg_role $p] pg_type]} { lappend bad "$c: port $p: no pg_type" }
-            if {![dict exists [usfx::cells::supplies $c] $p node]} { lappend bad "$c: port $p: not in its supplies" }
-        }
-        if {[catch {usfx::cells::pg_pins $c $ports} m]} { lappend bad "$c: $m" }
+        lappend bad {*}[cells_supply_misses $c [usfx::cells::pins $c] [usfx::cells::supplies $c] \
+            [dict get [cells_subckts] [usfx::cells::full_name $lib $c]]]
     }
     set bad
 } -result {}
+
+test cells-supplies-4 {the supply check: one cell of three with a port that is no supply, with a supply its table entry lacks, or with no ground rail, is named, the other two pass; an empty port list fails} -body {
+    set pins {inputs A outputs X supplies {VGND VNB VPB VPWR}}
+    set sup [dict create VGND {node 0} VNB {node 0} VPB {node vdd} VPWR {node vdd}]
+    set ports {A VGND VNB VPB VPWR X}
+    set out {}
+    foreach {pp ss} [list {A VGND VNB VPB VPWR VDDX X} $sup {A KAPWR VGND VNB VPB VPWR X} $sup {A VNB VPB VPWR X} $sup] {
+        set bad {}
+        foreach {c p s} [list c1 $ports $sup c2 $pp $ss c3 $ports $sup] { lappend bad {*}[cells_supply_misses $c $pins $s $p] }
+        lappend out $bad
+    }
+    lappend out [cells_supply_misses c1 $pins $sup {}]
+} -result {{{c2: port VDDX: no supply}} {{c2: port KAPWR: not in its supplies}} {{c2: cells: cell c2: ports (A VNB VPB VPWR X) lack a power (VPWR or KAPWR) or ground (VGND) rail}} {{c1: cells: cell c1: ports () lack a power (VPWR or KAPWR) or ground (VGND) rail}}}
 
 test cells-supplies-2 {the supply rule in one place: for every supply port, the net deck's instance (usfx::study::instance), the characterisation's roles (usfx::charlib::roles) and the table (usfx::cells::node) tie it to the same node; a cell's supplies carry node and pg roles} -body {
     set ports {A SLEEP KAPWR VGND VNB VPB VPWR X}

@@ -207,7 +207,13 @@ proc ::usfx::config::alternative_drivers {name} {
 #            (corner settings, gates, limits, SDC, derates, measurement rule, switch-factor
 #            bounds) added, so that no other module reads ::usfx::config.
 #   Arguments: override (dict of default-job keys to replace; may be empty).
-#   Result: the job dict (see validate); {USFX ARGS} naming a bad or unknown key.
+#   Result: the job dict, made here and only here: every key of default_job (validated;
+#           default_job's comments say what each is), and the keys added from the
+#           specification's figures: corner_settings (usfx::config::corner's dict),
+#           topology_settings (topology -> aggressors end), base_topology, gates, limits,
+#           sdc, derate, measure, sf_setup_bound, sf_hold_bound, sf_fixed (as the namespace
+#           variables of the same names) and study_drivers (the study's drivers).
+#           {USFX ARGS} naming a bad or unknown key.
 proc ::usfx::config::job {{override {}}} {
     variable default_job
     foreach key [dict keys $override] {
@@ -256,18 +262,28 @@ proc ::usfx::config::sample {name} {
 #   Result: the job; {USFX ARGS} "job: KEY ..." naming the first bad key and value.
 proc ::usfx::config::validate {job} {
     variable default_job
-    # The study's drivers, read before `dict with` makes the job's keys local variables
-    # (the job's drivers among them).
-    set study_drivers $::usfx::config::drivers
-    # The slews the job's cells are characterised at end at max_transition (the spec's
-    # limit; the kit's index_1 ends there too): no slew of the study is past it.
-    set max_slew_ps [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]]
     foreach key [dict keys $default_job] {
         if {![dict exists $job $key]} { ::usfx::fail ARGS "job: missing key $key" }
     }
     foreach key [dict keys $job] {
         if {![dict exists $default_job $key]} { ::usfx::fail ARGS "job: unknown key $key" }
     }
+    Selection $job
+    Numbers $job
+    Choices $job
+    return $job
+}
+
+# usfx::config::Selection (internal) --
+#   Purpose: validate's check of what the job selects: its drivers (among the study's,
+#            each once), the Liberty grid's positions, its topologies (the base one among
+#            them, each with drivers of the job) and the glitch drivers and bleeder nets.
+#   Arguments: job (every key present).
+#   Result: ""; {USFX ARGS} naming the key, the value and what is accepted.
+proc ::usfx::config::Selection {job} {
+    # The study's drivers, read before `dict with` makes the job's keys local variables
+    # (the job's drivers among them).
+    set study_drivers $::usfx::config::drivers
     dict with job {}
     if {![llength $drivers]} { ::usfx::fail ARGS "job: drivers is empty" }
     foreach d $drivers {
@@ -315,6 +331,20 @@ proc ::usfx::config::validate {job} {
             if {$d ni $drivers} { ::usfx::fail ARGS "job: $key: $d is not a driver of the job ([join $drivers {, }])" }
         }
     }
+    return ""
+}
+
+# usfx::config::Numbers (internal) --
+#   Purpose: validate's check of the job's numbers: increasing positive lists (glitch
+#            reference lengths, noise widths, three or more), the paper's rows, the counts,
+#            the positive values, every slew within max_transition (the spec's limit, where
+#            the characterised slews end) and the held-out slew pairs apart from the
+#            training ones.
+#   Arguments: job (every key present).
+#   Result: ""; {USFX ARGS} naming the key, the value and the accepted range.
+proc ::usfx::config::Numbers {job} {
+    set max_slew_ps [::usfx::ns2ps [dict get $::usfx::config::limits max_transition_ns]]
+    dict with job {}
     foreach key {glitch_ref_um immunity_widths_ps} {
         if {![llength [set $key]]} { ::usfx::fail ARGS "job: $key is empty" }
         set prev 0
@@ -358,6 +388,17 @@ proc ::usfx::config::validate {job} {
             }
         }
     }
+    return ""
+}
+
+# usfx::config::Choices (internal) --
+#   Purpose: validate's check of the job's words and lists: fold factors that are
+#            numbers, edges and directions of the study, the lengths' form, the models'
+#            kind.
+#   Arguments: job (every key present).
+#   Result: ""; {USFX ARGS} naming the key and the value.
+proc ::usfx::config::Choices {job} {
+    dict with job {}
     foreach v $fold_factors {
         if {![::usfx::finite $v]} { ::usfx::fail ARGS "job: fold_factors: not a number: \"$v\"" }
     }
@@ -384,7 +425,7 @@ proc ::usfx::config::validate {job} {
         }
     }
     ::usfx::oneof "job: models" $models {discrete combined}
-    return $job
+    return ""
 }
 
 # usfx::config::Count, Positive (internal) -- a job value must be an integer >= 1, or a

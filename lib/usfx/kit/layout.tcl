@@ -336,10 +336,8 @@ proc ::usfx::layout::run_tool {what cell cmd log} {
 #   Errors: {USFX LAYOUT} for a cell without layout or kit netlist, a Magic failure,
 #           ports that differ; {USFX TOOL} if Magic cannot be run.
 proc ::usfx::layout::extract {args} {
-    variable magic_template
     variable extresist_tolerance
     variable parasitics
-    variable stress_keys
     set o [::usfx::keys layout::extract $args {kit required cell required dir required}]
     set kit [dict get $o kit]
     set cell [dict get $o cell]
@@ -354,54 +352,12 @@ proc ::usfx::layout::extract {args} {
     file mkdir $dir
     set lvsname $full.lvs.spice
     set simname $full.spice
-    foreach f [list $lvsname $simname $full.ext $full.res.ext $full.sim $full.nodes] {
-        file delete [file join $dir $f]
-    }
-    set script [file join $dir extract.tcl]
-    write_text $script [magic_script [read_text $magic_template] $dir $mag $lvsname $simname]
-    set log [file join $dir magic.log]
-    # The kit's magicrc finds the technology through PDK_ROOT.
-    set pdk_root [file dirname [dict get $kit dir]]
-    set rc [run_tool magic $cell [list env PDK_ROOT=$pdk_root magic -dnull -noconsole \
-        -rcfile [dict get $kit magicrc] $script] $log]
-    set info [parse_magic_log [read_text $log] $cell magic.log]
-    if {$rc != 0} {
-        ::usfx::fail LAYOUT "cell $cell: Magic exited with code $rc (see magic.log)"
-    }
-    if {[dict get $info name] ne $full} {
-        ::usfx::fail LAYOUT "cell $cell: Magic loaded [dict get $info name], not $full (see magic.log)"
-    }
-    # The template sets "extract path": Magic would otherwise write the .ext file
-    # next to the kit's layout (into the PDK) when that folder is writable.
-    if {![file isfile [file join $dir $full.ext]]} {
-        ::usfx::fail LAYOUT "cell $cell: Magic wrote no $full.ext in the run folder (see magic.log)"
-    }
+    set info [Magic $kit $cell $full $mag $dir $lvsname $simname]
     set out [dict create cell $cell subckt $full]
-    foreach {key name} [list lvs_netlist $lvsname netlist $simname] {
-        set path [file join $dir $name]
-        if {![file isfile $path]} {
-            ::usfx::fail LAYOUT "cell $cell: Magic wrote no $name (see magic.log)"
-        }
-        set text [read_text $path]
-        set fixed [set_ports $text $full $kitports $cell]
-        # sa/sb on every transistor: the simulation netlist's nodes are named by the
-        # .res.ext (each device terminal a node of its own), the LVS netlist's by the .ext.
-        set ext [file join $dir [expr {$key eq "netlist" ? "$full.res.ext" : "$full.ext"}]]
-        if {![file isfile $ext]} {
-            ::usfx::fail LAYOUT "cell $cell: Magic wrote no [file tail $ext] (see magic.log)"
-        }
-        set st [::usfx::stress::annotate -text $fixed -subckt $full -cell $cell \
-            -mag [read_text $mag] -ext [read_text $ext] -scale_um [dict get $info scale_um]]
-        set fixed [dict get $st text]
-        dict set stress $key [dict get $st devices]
-        if {$fixed ne $text} { write_text $path $fixed }
-        dict set counts $key [count_elements $fixed $full $cell]
-        dict set out $key $path
-            set bare [::usfx::stress::missing [subckt_text $fixed $full $name $cell] $stress_keys]
-        if {[llength $bare]} {
-            ::usfx::fail LAYOUT "cell $cell: transistors without [join $stress_keys /] in $name: [join $bare {, }]"
-        }
-    }
+    set ann [Annotate $cell $full $kitports $mag $dir $info [list lvs_netlist $lvsname netlist $simname]]
+    set out [dict merge $out [dict get $ann paths]]
+    set stress [dict get $ann stress]
+    set counts [dict get $ann counts]
     # Both netlists hold the same transistors with the same sa/sb.
     set shapes [lmap key {netlist lvs_netlist} {
         lsort [lmap d [dict get $stress $key] {
@@ -435,6 +391,82 @@ proc ::usfx::layout::extract {args} {
     dict set out extresist_tolerance $extresist_tolerance
     dict set out devices $devices
     return $out
+}
+
+# usfx::layout::Magic (internal) --
+#   Purpose: extract's first stage: Magic in batch on the cell's layout (extract.tcl from
+#            the template, magic.log), its log read and checked: it ran, loaded the cell and
+#            wrote the cell's .ext in the run folder.
+#   Arguments: kit, cell (short name), full (its full name), mag (the layout), dir (the
+#              run folder), lvsname, simname (the netlists' file names).
+#   Result: parse_magic_log's dict (name scale_um bbox ...). {USFX LAYOUT} as extract.
+proc ::usfx::layout::Magic {kit cell full mag dir lvsname simname} {
+    variable magic_template
+    foreach f [list $lvsname $simname $full.ext $full.res.ext $full.sim $full.nodes] {
+        file delete [file join $dir $f]
+    }
+    set script [file join $dir extract.tcl]
+    write_text $script [magic_script [read_text $magic_template] $dir $mag $lvsname $simname]
+    set log [file join $dir magic.log]
+    # The kit's magicrc finds the technology through PDK_ROOT.
+    set pdk_root [file dirname [dict get $kit dir]]
+    set rc [run_tool magic $cell [list env PDK_ROOT=$pdk_root magic -dnull -noconsole \
+        -rcfile [dict get $kit magicrc] $script] $log]
+    set info [parse_magic_log [read_text $log] $cell magic.log]
+    if {$rc != 0} {
+        ::usfx::fail LAYOUT "cell $cell: Magic exited with code $rc (see magic.log)"
+    }
+    if {[dict get $info name] ne $full} {
+        ::usfx::fail LAYOUT "cell $cell: Magic loaded [dict get $info name], not $full (see magic.log)"
+    }
+    # The template sets "extract path": Magic would otherwise write the .ext file
+    # next to the kit's layout (into the PDK) when that folder is writable.
+    if {![file isfile [file join $dir $full.ext]]} {
+        ::usfx::fail LAYOUT "cell $cell: Magic wrote no $full.ext in the run folder (see magic.log)"
+    }
+    return $info
+}
+
+# usfx::layout::Annotate (internal) --
+#   Purpose: extract's second stage: each netlist Magic wrote with the kit's port order
+#            (set_ports) and every transistor's sa/sb (usfx::stress::annotate; the
+#            simulation netlist's nodes named by the .res.ext, the LVS netlist's by the
+#            .ext), written back when changed, its elements counted.
+#   Arguments: cell, full, kitports (the kit netlist's port order), mag, dir, info
+#              (Magic's), names (dict key -> file name: the keys
+#              lvs_netlist and netlist, in that order).
+#   Result: dict paths (key -> path) stress (key -> the transistors' dicts) counts (key ->
+#           count_elements's dict). {USFX LAYOUT} for a file Magic did not write or a
+#           transistor without sa/sb.
+proc ::usfx::layout::Annotate {cell full kitports mag dir info names} {
+    variable stress_keys
+    set out [dict create]
+    foreach {key name} $names {
+        set path [file join $dir $name]
+        if {![file isfile $path]} {
+            ::usfx::fail LAYOUT "cell $cell: Magic wrote no $name (see magic.log)"
+        }
+        set text [read_text $path]
+        set fixed [set_ports $text $full $kitports $cell]
+        # sa/sb on every transistor: the simulation netlist's nodes are named by the
+        # .res.ext (each device terminal a node of its own), the LVS netlist's by the .ext.
+        set ext [file join $dir [expr {$key eq "netlist" ? "$full.res.ext" : "$full.ext"}]]
+        if {![file isfile $ext]} {
+            ::usfx::fail LAYOUT "cell $cell: Magic wrote no [file tail $ext] (see magic.log)"
+        }
+        set st [::usfx::stress::annotate -text $fixed -subckt $full -cell $cell \
+            -mag [read_text $mag] -ext [read_text $ext] -scale_um [dict get $info scale_um]]
+        set fixed [dict get $st text]
+        dict set stress $key [dict get $st devices]
+        if {$fixed ne $text} { write_text $path $fixed }
+        dict set counts $key [count_elements $fixed $full $cell]
+        dict set out $key $path
+        set bare [::usfx::stress::missing [subckt_text $fixed $full $name $cell] $stress_keys]
+        if {[llength $bare]} {
+            ::usfx::fail LAYOUT "cell $cell: transistors without [join $stress_keys /] in $name: [join $bare {, }]"
+        }
+    }
+    return [dict create paths $out stress $stress counts $counts]
 }
 
 # usfx::layout::lvs --

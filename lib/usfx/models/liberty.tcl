@@ -241,12 +241,7 @@ proc ::usfx::liberty::TemplateName {class n1 n2} {
 #              violation_delay_degrade_pct)).
 #   Result: text of the timing () group.
 proc ::usfx::liberty::Timing {tdict pins pin where svar} {
-    variable delay_types
-    variable check_types
     variable pulse_types
-    variable senses
-    variable delay_tables
-    variable check_tables
     upvar 1 $svar st
     set related [Get $tdict related_pin $where]
     set where "$where arc $related"
@@ -254,6 +249,55 @@ proc ::usfx::liberty::Timing {tdict pins pin where svar} {
         ::usfx::fail LIBERTY "liberty: $where: related_pin is not a pin of the cell"
     }
     set type [Get $tdict timing_type $where]
+    set arc [Arc $tdict $type $related $pin $where]
+    dict with arc {}
+    set degrade ""
+    if {[dict exists $tdict violation_delay_degrade_pct]} {
+        if {$class ne "constraint"} {
+            ::usfx::fail LIBERTY "liberty: $where: violation_delay_degrade_pct is for constraint arcs only, not $type"
+        }
+        set degrade [Num [dict get $tdict violation_delay_degrade_pct] \
+                         "$where violation_delay_degrade_pct"]
+        dict set st degrade 1
+    }
+    set n1 [llength $i1]
+    set n2 [expr {$type in $pulse_types ? "" : [llength $i2]}]
+    set tname [TemplateName $class $n1 $n2]
+    dict set st templates $tname [list $class $n1 $n2]
+    set t "            timing () \{\n"
+    append t "                related_pin : \"$related\";\n"
+    if {$sense ne ""} { append t "                timing_sense : $sense;\n" }
+    append t "                timing_type : $type;\n"
+    if {$degrade ne ""} { append t "                violation_delay_degrade_pct : $degrade;\n" }
+    foreach kind $tables {
+        if {$n2 eq ""} {
+            append t [Table1 $kind $tname $idx1 $n1 [dict get $tdict $kind] $where 16]
+        } else {
+            append t [Table $kind $tname $idx1 $idx2 $n1 $n2 \
+                          [Get $tdict $kind $where] $where 16]
+        }
+    }
+    append t "            \}\n"
+    return $t
+}
+
+# usfx::liberty::Arc (internal) --
+#   Purpose: what a timing group's type makes of it: its template class, the tables it
+#            holds, its sense (delay arcs) and its indexes, checked. Pure.
+#   Arguments: tdict (timing dict), type (its timing_type), related (its related_pin),
+#              pin (the pin that holds the arc), where ("cell C pin P arc R").
+#   Result: dict class (delay or constraint) tables (the table keys to write) sense ("" for
+#           a constraint) i1 i2 (the indexes as given: ps, and fF or ps; i2 {} for
+#           min_pulse_width) idx1 idx2 (formatted ns, pF). {USFX LIBERTY} naming where for
+#           an unknown type or sense, a min_pulse_width on another pin, with an index_2 or
+#           without a table, or a bad index.
+proc ::usfx::liberty::Arc {tdict type related pin where} {
+    variable delay_types
+    variable check_types
+    variable pulse_types
+    variable senses
+    variable delay_tables
+    variable check_tables
     set sense ""
     set idx2 ""
     set i2 {}
@@ -295,34 +339,7 @@ proc ::usfx::liberty::Timing {tdict pins pin where svar} {
     } else {
         ::usfx::fail LIBERTY "liberty: $where: timing_type \"$type\" is not one of [join [concat $delay_types $check_types $pulse_types] {, }]"
     }
-    set degrade ""
-    if {[dict exists $tdict violation_delay_degrade_pct]} {
-        if {$class ne "constraint"} {
-            ::usfx::fail LIBERTY "liberty: $where: violation_delay_degrade_pct is for constraint arcs only, not $type"
-        }
-        set degrade [Num [dict get $tdict violation_delay_degrade_pct] \
-                         "$where violation_delay_degrade_pct"]
-        dict set st degrade 1
-    }
-    set n1 [llength $i1]
-    set n2 [expr {$type in $pulse_types ? "" : [llength $i2]}]
-    set tname [TemplateName $class $n1 $n2]
-    dict set st templates $tname [list $class $n1 $n2]
-    set t "            timing () \{\n"
-    append t "                related_pin : \"$related\";\n"
-    if {$sense ne ""} { append t "                timing_sense : $sense;\n" }
-    append t "                timing_type : $type;\n"
-    if {$degrade ne ""} { append t "                violation_delay_degrade_pct : $degrade;\n" }
-    foreach kind $tables {
-        if {$n2 eq ""} {
-            append t [Table1 $kind $tname $idx1 $n1 [dict get $tdict $kind] $where 16]
-        } else {
-            append t [Table $kind $tname $idx1 $idx2 $n1 $n2 \
-                          [Get $tdict $kind $where] $where 16]
-        }
-    }
-    append t "            \}\n"
-    return $t
+    return [dict create class $class tables $tables sense $sense i1 $i1 i2 $i2 idx1 $idx1 idx2 $idx2]
 }
 
 # usfx::liberty::Pin --
@@ -333,8 +350,6 @@ proc ::usfx::liberty::Timing {tdict pins pin where svar} {
 #              svar (state dict name in the caller, see Timing).
 #   Result: text of the pin () group.
 proc ::usfx::liberty::Pin {pdict pins cellname max_tr pgtypes haspg svar} {
-    variable check_types
-    variable pulse_types
     variable power_types
     variable ground_types
     upvar 1 $svar st
@@ -386,6 +401,23 @@ proc ::usfx::liberty::Pin {pdict pins cellname max_tr pgtypes haspg svar} {
         }
         append t "            $key : \"$v\";\n"
     }
+    append t [PinArcs $pdict $pins $name $dir $where st]
+    append t "        \}\n"
+    return $t
+}
+
+# usfx::liberty::PinArcs (internal) --
+#   Purpose: check and write a pin's timing groups and noise immunity: a combinational
+#            output needs arcs; an input holds only constraint and min_pulse_width arcs,
+#            and only an input holds noise_immunity.
+#   Arguments: pdict, pins, name (the pin), dir (its direction), where ("cell C pin P"),
+#              svar (state dict name in the caller, see Timing).
+#   Result: text of the pin's timing () groups and noise immunity tables.
+proc ::usfx::liberty::PinArcs {pdict pins name dir where svar} {
+    variable check_types
+    variable pulse_types
+    upvar 1 $svar st
+    set t ""
     set timings {}
     if {[dict exists $pdict timing]} { set timings [dict get $pdict timing] }
     # A combinational output needs its arcs. A latch's state output (function IQ or
@@ -411,7 +443,6 @@ proc ::usfx::liberty::Pin {pdict pins cellname max_tr pgtypes haspg svar} {
         }
         append t [NoiseImmunity [dict get $pdict noise_immunity] $where st]
     }
-    append t "        \}\n"
     return $t
 }
 
@@ -690,11 +721,10 @@ proc ::usfx::liberty::VoltageMap {vmap where} {
 #           cell or the voltage_map.
 proc ::usfx::liberty::text {lib} {
     set name [Name [Get $lib name library] library]
-    set pvt [Name [Get $lib pvt "library $name"] "library $name pvt"]
     set where "library $name"
-    set th [Get $lib thresholds $where]
-    set vdd [Num [Get $lib vdd_v $where] "$where vdd_v"]
-    set temp [Num [Get $lib temp_c $where] "$where temp_c"]
+    set head [dict create name $name \
+        pvt [Name [Get $lib pvt $where] "$where pvt"] thresholds [Get $lib thresholds $where] \
+        vdd [Num [Get $lib vdd_v $where] "$where vdd_v"] temp [Num [Get $lib temp_c $where] "$where temp_c"]]
     set max_tr [Num [Get $lib max_transition_ps $where] "$where max_transition" ::usfx::ps2ns]
     set cells [Get $lib cells $where]
     if {[llength $cells] == 0} {
@@ -722,11 +752,30 @@ proc ::usfx::liberty::text {lib} {
         lappend seen $cn
         append body [Cell $c $max_tr $vnames st]
     }
-    set templates [dict get $st templates]
+    set t [Header $head [dict get $st degrade] $vtext $max_tr]
+    append t [Templates [dict get $st templates]]
+    append t $body
+    append t "\}\n"
+    return $t
+}
+
+# usfx::liberty::Header (internal) --
+#   Purpose: the library group's opening and its library-level attributes, up to the
+#            templates: units, the thresholds, the voltage_map text, default_max_transition,
+#            the nominal and operating conditions. Pure.
+#   Arguments: head (dict name pvt thresholds vdd temp: the library's name and values,
+#              read by text), degrade (1 when a cell's
+#              timing carries violation_delay_degrade_pct, which needs its define), vtext
+#              (VoltageMap's text), max_tr (max_transition, ns, formatted).
+#   Result: Liberty text. {USFX LIBERTY} naming a missing or non-numeric threshold.
+proc ::usfx::liberty::Header {head degrade vtext max_tr} {
+    dict with head {}
+    set where "library $name"
+    set th $thresholds
     set one [Num 1 one]
     set t "/* Liberty written by Usfx (lib/usfx/liberty.tcl). Units: ns, pF, V, mA, kohm, nW. */\n"
     append t "library (\"$name\") \{\n"
-    if {[dict get $st degrade]} {
+    if {$degrade} {
         append t "    define(violation_delay_degrade_pct, timing, string);\n"
     }
     append t "    delay_model : table_lookup;\n"
@@ -760,6 +809,17 @@ proc ::usfx::liberty::text {lib} {
     append t "        temperature : $temp;\n"
     append t "    \}\n"
     append t "    default_operating_conditions : \"$pvt\";\n"
+    return $t
+}
+
+# usfx::liberty::Templates (internal) --
+#   Purpose: the templates the cells used: every lu_table_template (delay: input
+#            transition by output load; constraint: related by constrained pin
+#            transition), then every noise_lut_template, each in dictionary order. Pure.
+#   Arguments: templates (dict name -> {class n1 n2}, as the cells collected them).
+#   Result: Liberty text.
+proc ::usfx::liberty::Templates {templates} {
+    set t ""
     foreach tname [lsort -dictionary [dict keys $templates]] {
         lassign [dict get $templates $tname] class n1 n2
         if {$class eq "noise"} continue
@@ -770,34 +830,34 @@ proc ::usfx::liberty::text {lib} {
             set v1 related_pin_transition
             set v2 constrained_pin_transition
         }
-        set ph1 {}
-        for {set i 1} {$i <= $n1} {incr i} { lappend ph1 $i }
         append t "    lu_table_template (\"$tname\") \{\n"
         append t "        variable_1 : $v1;\n"
         if {$n2 ne ""} {
-            set ph2 {}
-            for {set i 1} {$i <= $n2} {incr i} { lappend ph2 $i }
             append t "        variable_2 : $v2;\n"
-            append t "        index_1 (\"[join $ph1 {, }]\");\n"
-            append t "        index_2 (\"[join $ph2 {, }]\");\n"
+            append t "        index_1 (\"[join [Places $n1] {, }]\");\n"
+            append t "        index_2 (\"[join [Places $n2] {, }]\");\n"
         } else {
-            append t "        index_1 (\"[join $ph1 {, }]\");\n"
+            append t "        index_1 (\"[join [Places $n1] {, }]\");\n"
         }
         append t "    \}\n"
     }
     foreach tname [lsort -dictionary [dict keys $templates]] {
         lassign [dict get $templates $tname] class n1
         if {$class ne "noise"} continue
-        set ph1 {}
-        for {set i 1} {$i <= $n1} {incr i} { lappend ph1 $i }
         append t "    noise_lut_template (\"$tname\") \{\n"
         append t "        variable_1 : input_noise_width;\n"
-        append t "        index_1 (\"[join $ph1 {, }]\");\n"
+        append t "        index_1 (\"[join [Places $n1] {, }]\");\n"
         append t "    \}\n"
     }
-    append t $body
-    append t "\}\n"
     return $t
+}
+
+# usfx::liberty::Places (internal) --
+#   Purpose: a template's placeholder index: 1 .. n (the tables give their own). Pure.
+proc ::usfx::liberty::Places {n} {
+    set out {}
+    for {set i 1} {$i <= $n} {incr i} { lappend out $i }
+    return $out
 }
 
 # usfx::liberty::write_file --

@@ -379,11 +379,12 @@ test cells-roles-4 {role and ties refuse a cell without pin roles (clkinvkapwr_1
         [cells_error {usfx::cells::role lpflow_isobufsrc_1 supply}]
 } -result {{{USFX ARGS} {cell lpflow_clkinvkapwr_1: Usfx has no pin roles for it in a net deck}} {{USFX ARGS} {cell lpflow_nosuch_1: Usfx has no pin roles for it in a net deck}} {{USFX ARGS} {cell lpflow_isobufsrc_1: pin role: "supply" is not one of input, output, ties}}}
 
-test cells-roles-5 {the whole roles dict (study's copy for the tests that read it whole) is the table's, cell by cell} -body {
+test cells-roles-5 {the whole roles dict is the table's, cell by cell, and usfx::study keeps no copy of it} -body {
+    package require usfx::study
     set r [usfx::cells::roles]
-    list [dict keys $r] [expr {$::usfx::study::roles eq $r}] \
+    list [dict keys $r] [info exists ::usfx::study::roles] \
         [lsort -unique [lmap c [dict keys $r] {expr {[dict get $r $c ties] eq [usfx::cells::ties $c]}}]]
-} -result {{lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_clkbufkapwr_4 lpflow_inputisolatch_1 lpflow_bleeder_1 inv_16} 1 1}
+} -result {{lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_inputiso0p_1 lpflow_inputiso1p_1 lpflow_clkbufkapwr_4 lpflow_inputisolatch_1 lpflow_bleeder_1 inv_16} 0 1}
 
 # ---------------------------------------------------------------- plans
 

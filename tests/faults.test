@@ -178,7 +178,7 @@ proc ::faults::netlist {name} {
         set cell [dict get $n cell]
         set src [dict get [::job] cells $cell netlist]
         # The output pin whose pull-down a pulldown selection lengthens (a study driver's).
-        set role [expr {[dict exists $::usfx::study::roles $cell] ? [dict get $::usfx::study::roles $cell output] : ""}]
+        set role [expr {[::usfx::cells::has_roles $cell] ? [::usfx::cells::role $cell output] : ""}]
         set netlists($name) [dict merge [dict create cell $cell] \
             [::faults::lengthen $src [file join $::faults::dir netlists $name [file tail $src]] \
                 [dict get $n select] $role $name]]
@@ -259,7 +259,7 @@ proc ::faults::arrivals {log} {
 proc ::faults::carried_items {run} {
     set job [dict get [::job] job]
     set g [dict get $job gates path_delay_pct]
-    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set rin [::usfx::cells::role [dict get $job receiver] input]
     set items [dict create]
     foreach tri {max min} {
         set arr [::faults::arrivals [file join $::faults::dir runs $run run run sta_candidates spef_$tri sta.log]]
@@ -461,7 +461,7 @@ test faults-tol-1 {the replay's tolerance (tol_pct or tol_ps, the larger; tests/
 # put its fold off by the given percent (max and min views alike).
 proc ::faults::planted_logs {run pct {drop ""}} {
     set job [dict get [::job] job]
-    set rin [dict get $::usfx::study::roles [dict get $job receiver] input]
+    set rin [::usfx::cells::role [dict get $job receiver] input]
     foreach tri {max min} {
         set lines {}
         set byp [dict create]

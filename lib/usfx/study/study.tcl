@@ -46,10 +46,7 @@ namespace eval ::usfx::study {
     variable point_keys {driver mode length_um victim_slew_ps aggressor_slew_ps offset_ps edge direction sf}
     # The pins of the cells the net deck instantiates, their roles there (signal input
     # and output, tied pins) and the node of every supply port: usfx::cells (kit/cells.tcl),
-    # read through its procs. roles is a copy of its roles (usfx::cells::roles), kept for
-    # the tests that read it whole (tests/faults.test, tests/gates.test); the code reads
-    # usfx::cells::role.
-    variable roles [::usfx::cells::roles]
+    # read through its procs (usfx::cells::role).
 }
 
 # ---------------------------------------------------------------- the view rule

@@ -501,7 +501,7 @@ proc ::usfx::flow::spef_dict {job nets tpu factors view comments} {
         set dpin "[dict get $nm drv]:[::usfx::study::role $drv output]"
         set rpin "[dict get $nm rcv]:$rin"
         set k [dict get $factors $topo $drv $len]
-        set cseg [expr {$len * ([dict get $perunit cg_ff_per_um] + $k * [dict get $perunit cc_ff_per_um]) / $n}]
+        set cseg [expr {[::usfx::wire::folded_ff "SPEF ($view view)" $perunit $len $k] / $n}]
         set rseg [expr {$len * [dict get $perunit r_ohm_per_um] / $n}]
         set nodes [list $dpin]
         for {set i 1} {$i < $n} {incr i} { lappend nodes $i }

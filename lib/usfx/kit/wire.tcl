@@ -20,6 +20,11 @@ package require usfx::util
 package require usfx::refs
 
 namespace eval ::usfx::wire {
+    # The fold's floor: the lowest switch factor a folded wire is run at is this share of
+    # the factor at which its node capacitance Cg + SF*Cc reaches 0 (-Cg/Cc), so every
+    # node keeps 5% of its Cg (usfx::wire::floor_factor; the study's fold grid starts
+    # there and no fold at or below it is run).
+    variable floor_share 0.95
     # The document the reference values are read from (by its title), and its sections
     # (by theirs), each with its unit.
     variable rcx_title "Parasitic Layout Extraction"
@@ -480,18 +485,98 @@ proc ::usfx::wire::topology_lines {pu tpus} {
     return $lines
 }
 
+# usfx::wire::fold --
+#   Purpose: the one fold rule: a wire's ground capacitance with a switch factor folded
+#            in, Cg + SF*Cc (per um, or lumped: the same rule on either), in that order of
+#            operations. Pure.
+#   Arguments: cmd (name for messages), cg, cc (fF or fF/um), factor.
+#   Result: fF (or fF/um); may be <= 0 for a negative factor (usfx::wire::check_fold
+#           refuses such a factor); {USFX WIRE} naming the value that is not a number.
+proc ::usfx::wire::fold {cmd cg cc factor} {
+    set g [check_number $cmd cg $cg]
+    set c [check_number $cmd cc $cc]
+    set f [check_number $cmd factor $factor]
+    return [expr {$g + $f * $c}]
+}
+
 # usfx::wire::folded_per_um --
-#   Purpose: folded capacitance per um, cg + F*cc, from a per-unit dict. Pure.
+#   Purpose: folded capacitance per um, cg + F*cc, from a per-unit dict (usfx::wire::fold).
+#            Pure.
 #   Arguments: cmd (name for messages), pu (per-unit dict), factor.
 #   Result: fF/um (may be <= 0 for a negative factor).
 proc ::usfx::wire::folded_per_um {cmd pu factor} {
+    lassign [Cg_cc $cmd $pu] cg cc
+    return [fold $cmd $cg $cc $factor]
+}
+
+# usfx::wire::folded_ff --
+#   Purpose: a wire's folded load, L*(cg + F*cc) (usfx::wire::fold per um, times the
+#            length, in that order). Pure.
+#   Arguments: cmd (name for messages), pu (per-unit dict), length_um (>= 0), factor.
+#   Result: fF (may be <= 0 for a negative factor); {USFX WIRE} naming a bad value.
+proc ::usfx::wire::folded_ff {cmd pu length_um factor} {
+    set len [check_number $cmd length_um $length_um 0]
+    return [expr {$len * [folded_per_um $cmd $pu $factor]}]
+}
+
+# usfx::wire::Cg_cc (internal) --
+#   Purpose: a per-unit dict's cg and cc (fF/um), cc above 0.
+#   Result: {cg cc}; {USFX WIRE} naming a missing key or a cc not above 0.
+proc ::usfx::wire::Cg_cc {cmd pu} {
     foreach key {cg_ff_per_um cc_ff_per_um} {
         if {![dict exists $pu $key]} {
             ::usfx::fail WIRE "$cmd: per-unit dict has no $key"
         }
     }
-    set f [check_number $cmd factor $factor]
-    return [expr {[dict get $pu cg_ff_per_um] + $f * [dict get $pu cc_ff_per_um]}]
+    return [list [dict get $pu cg_ff_per_um] [dict get $pu cc_ff_per_um]]
+}
+
+# usfx::wire::zero_factor --
+#   Purpose: the switch factor at which a folded wire's node capacitance reaches 0:
+#            -Cg/Cc. A fold at or below it cannot be run (usfx::wire::check_fold). Pure.
+#   Arguments: cmd (name for messages), pu (per-unit dict, cc above 0).
+#   Result: the factor; {USFX WIRE} for a missing key or a cc not above 0.
+proc ::usfx::wire::zero_factor {cmd pu} {
+    lassign [Positive_cc $cmd $pu] cg cc
+    return [expr {-$cg / $cc}]
+}
+
+# usfx::wire::floor_factor --
+#   Purpose: the fold's floor: the lowest switch factor a folded wire is run at,
+#            floor_share of the zero factor, -0.95*Cg/Cc (every node keeps 5% of its Cg).
+#            Pure.
+#   Arguments: cmd (name for messages), pu (per-unit dict, cc above 0).
+#   Result: the factor; {USFX WIRE} for a missing key or a cc not above 0.
+proc ::usfx::wire::floor_factor {cmd pu} {
+    variable floor_share
+    lassign [Positive_cc $cmd $pu] cg cc
+    return [expr {-$floor_share * $cg / $cc}]
+}
+
+# usfx::wire::check_fold --
+#   Purpose: refuse a switch factor a folded wire cannot carry: at or below the zero
+#            factor (usfx::wire::zero_factor) a node capacitance Cg + SF*Cc is <= 0. Pure.
+#   Arguments: cmd (names the point in messages), pu (per-unit dict), factor.
+#   Result: the factor, as given; {USFX FOLD} naming cmd and the factor at or below it,
+#           {USFX WIRE} for a factor that is not a number.
+proc ::usfx::wire::check_fold {cmd pu factor} {
+    check_number $cmd factor $factor
+    if {$factor <= [zero_factor $cmd $pu]} {
+        ::usfx::fail FOLD "$cmd: factor $factor leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded"
+    }
+    return $factor
+}
+
+# usfx::wire::Positive_cc (internal) --
+#   Purpose: a per-unit dict's cg and cc for a factor bound: cc must be a number above 0.
+#   Result: {cg cc}; {USFX WIRE} naming the key otherwise.
+proc ::usfx::wire::Positive_cc {cmd pu} {
+    lassign [Cg_cc $cmd $pu] cg cc
+    check_number $cmd cg_ff_per_um $cg
+    if {[check_number $cmd cc_ff_per_um $cc] <= 0} {
+        ::usfx::fail WIRE "$cmd: cc_ff_per_um $cc is not above 0: no factor bounds the fold"
+    }
+    return [list $cg $cc]
 }
 
 # usfx::wire::check_number --
@@ -519,8 +604,7 @@ proc ::usfx::wire::limits {pu args} {
     set o [::usfx::keys $cmd $args {length_um required factor required pin_cap_ff {default 0}}]
     set len [check_number $cmd length_um [dict get $o length_um] 0]
     set pin [check_number $cmd pin_cap_ff [dict get $o pin_cap_ff] 0]
-    set per [folded_per_um $cmd $pu [dict get $o factor]]
-    return [expr {$len * $per + $pin}]
+    return [expr {[folded_ff $cmd $pu $len [dict get $o factor]] + $pin}]
 }
 
 # usfx::wire::max_length_um --

@@ -373,7 +373,7 @@ proc ::usfx::glitch::blocks {job pu th vdd_v points} {
             lassign $sub sweep
             set lens [lindex [lsearch -inline -index 0 $sweep length_um] 1]
             set ass [lindex [lsearch -inline -index 0 $sweep aggressor_slew_ps] 1]
-            set c [expr {[tcl::mathfunc::max {*}$lens] * ([dict get $pu cg_ff_per_um] + [dict get $pu cc_ff_per_um])}]
+            set c [::usfx::wire::folded_ff glitch::blocks $pu [tcl::mathfunc::max {*}$lens] 1]
             set t [expr {[dict get $job vin_t50_ps] + 0.5 * [::usfx::measure::full_ramp_ps $th [tcl::mathfunc::max {*}$ass]]
                 + [dict get $job settle_base_ps] + [dict get $job glitch_settle_ps_per_ff] * $c}]
             lappend out [dict create fixed $fixed sweep $sweep tstep_ps [dict get $job model_tstep_ps] \

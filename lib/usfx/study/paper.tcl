@@ -216,7 +216,8 @@ proc ::usfx::paper::tstop_ps {job p} {
     variable settle_ps
     set late [expr {[dict get $job vin_t50_ps] + abs([dict get $p offset_ps])
         + 0.5 * max([dict get $p victim_ramp_ps], [dict get $p aggressor_ramp_ps])}]
-    set rc [expr {[dict get $p r_ohm] * ([dict get $p cg_ff] + 6.0 * [dict get $p cc_ff] + [dict get $p cl_ff]) * 1e-3}]
+    set rc [expr {[dict get $p r_ohm] * ([::usfx::wire::fold paper::tstop_ps [dict get $p cg_ff] [dict get $p cc_ff] 6.0]
+        + [dict get $p cl_ff]) * 1e-3}]
     return [expr {int(ceil(($late + 2.0 * $rc + $settle_ps) / 100.0)) * 100}]
 }
 

@@ -80,10 +80,10 @@ proc ::usfx::point::bounds {kit job driver topology {length_um {}}} {
     dict set out length_why "the longest $topology run whose load at factor $f, L x (Cg + $f Cc), stays within\
         $driver's tables' last load [::usfx::fmt 3 $last] fF in the kit's Liberty, which its characterised max_capacitance never exceeds"
     if {$length_um ne ""} {
-        dict set out factor_min [expr {-$cg / $cc}]
+        dict set out factor_min [::usfx::wire::zero_factor point::bounds $pu]
         dict set out factor_max [expr {($last / $length_um - $cg) / $cc}]
         dict set out offset_max_ps [expr {[dict get $job settle_base_ps]
-            + [dict get $job settle_ps_per_ff] * $length_um * ($cg + $f * $cc)}]
+            + [dict get $job settle_ps_per_ff] * $length_um * [::usfx::wire::folded_per_um point::bounds $pu $f]}]
     }
     return $out
 }

@@ -278,7 +278,7 @@ proc ::usfx::study::context {args} {
         INSTANCES [join $inst \n] \
         WIRE [join [::usfx::wire::pair_netlist -segments $n -victim_prefix v -aggressor_prefix a \
             -aggressor2_prefix [lindex $wires 1]] \n]]
-    set k_floor [expr {-0.95 * [dict get $perunit cg_ff_per_um] / [dict get $perunit cc_ff_per_um]}]
+    set k_floor [::usfx::wire::floor_factor "study::context: $driver" $perunit]
     ::usfx::number "study::context: $driver settle_ps_per_ff" $settle_ps_per_ff {0 {}}
     return [dict create driver $driver topology [dict get $perunit topology] \
         template [::usfx::deck::read net.sp.tpl] values $values \
@@ -305,8 +305,8 @@ proc ::usfx::study::deck_params {ctx p} {
         lassign [expr {[aggressor_edge $edge [dict get $p direction]] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] af at
     }
     set sf [dict get $p sf]
-    if {[dict get $p mode] eq "folded" && $sf <= -[dict get $ctx perunit cg_ff_per_um] / [dict get $ctx perunit cc_ff_per_um]} {
-        ::usfx::fail FOLD "point [::usfx::study::name $p]: factor $sf leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded"
+    if {[dict get $p mode] eq "folded"} {
+        ::usfx::wire::check_fold "point [::usfx::study::name $p]" [dict get $ctx perunit] $sf
     }
     return [dict create length_um [dict get $p length_um] victim_slew_ps [dict get $p victim_slew_ps] \
         aggressor_slew_ps [dict get $p aggressor_slew_ps] offset_ps [dict get $p offset_ps] \
@@ -366,7 +366,7 @@ proc ::usfx::study::tstop_ps {ctx fixed sweep maxoff} {
     set lens [lindex [lsearch -inline -index 0 $sweep length_um] 1]
     set len [tcl::mathfunc::max {*}$lens]
     set sf [expr {[dict get $fixed couple] ? 3.0 : max(1.0, [dict get $fixed sf])}]
-    set load [expr {$len * ([dict get $pu cg_ff_per_um] + $sf * [dict get $pu cc_ff_per_um])}]
+    set load [::usfx::wire::folded_ff study::tstop_ps $pu $len $sf]
     set t [expr {[dict get $job vin_t50_ps] + $maxoff + [dict get $job settle_base_ps]
         + [dict get $ctx settle_ps_per_ff] * $load}]
     return [expr {int(ceil($t / 100.0)) * 100}]

@@ -300,9 +300,9 @@ test orders-table-1 {the switch-factor table: each pair's extreme the largest co
     set out
 } -match approx -result {{-10.0 8.0 -2.0 400 -5 400 -5.0 1} {-10.0 8.0 -2.0 400 -5 400 -5.0 1} {-10.0 8.0 -2.0 400 -5 400 -5.0 1}}
 
-test orders-larger-1 {larger: the value larger by size, with its sign, in either order; "" is none} -body {
-    list [usfx::study::larger -7 5] [usfx::study::larger 5 -7] [usfx::study::larger 7 -5] \
-        [usfx::study::larger -5 7] [usfx::study::larger "" -3] [usfx::study::larger -3 ""]
+test orders-larger-1 {the worse of two signed errors (usfx::fit::worse, the one rule; study::larger was its copy): the value larger by size, with its sign, in either order; "" is none} -body {
+    list [usfx::fit::worse -7 5] [usfx::fit::worse 5 -7] [usfx::fit::worse 7 -5] \
+        [usfx::fit::worse -5 7] [usfx::fit::worse "" -3] [usfx::fit::worse -3 ""]
 } -result {-7 -7 7 7 -3 -3}
 
 # ---------------------------------------------------------------- flow::figure, fit::factor

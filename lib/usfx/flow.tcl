@@ -659,7 +659,7 @@ proc ::usfx::flow::figure {checks limit spec {name {}}} {
             continue
         }
         if {![::usfx::finite $e]} { ::usfx::fail MODEL "$what: check $label: error \"$e\" is not a number" }
-        if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+        set worst [::usfx::fit::worse $worst $e]
         lappend detail [format "%s: %.1f%%" $label $e]
     }
     if {![llength $checks]} { set detail [list "no check"] }
@@ -773,7 +773,7 @@ proc ::usfx::flow::verdict {job study arr net gates} {
         dict lappend out failed $gate
         set w [dict get $f worst_pct]
         set cur [dict get $out worst_pct]
-        if {$w ne "" && ($cur eq "" || abs($w) > abs($cur))} { dict set out worst_pct $w }
+        dict set out worst_pct [::usfx::fit::worse $cur $w]
         lappend text "$gate ([dict get $f limit]) [dict get $f detail]"
     }
     dict set out detail [join $text {; }]
@@ -1472,7 +1472,7 @@ proc ::usfx::flow::glitch_judge {job glitch} {
             if {![::usfx::finite $e]} {
                 ::usfx::fail MODEL "glitch gate: net of $drv, $len um, held by $holder at $level, aggressor slew [dict get $r aggressor_slew_ps] ps: the model's error \"$e\" mV is not a number"
             }
-            if {$worst eq "" || abs($e) > abs([lindex $worst 0])} { set worst [list $e [dict get $r aggressor_slew_ps]] }
+            if {[::usfx::fit::worse_than $e [lindex $worst 0]]} { set worst [list $e [dict get $r aggressor_slew_ps]] }
         }
         if {abs([lindex $worst 0]) <= $lim} {
             lappend keep {*}$rows
@@ -1522,7 +1522,7 @@ proc ::usfx::flow::glitch_figure {job pu pin_cap_ff th gfile hfile} {
         set m [::usfx::glitch::model_peak $vdd [::usfx::glitch::net_rc $pu [dict get $r length_um] $pin_cap_ff] \
             [lsort -real -index 0 [dict get $tables $k]] [::usfx::measure::full_ramp_ps $th [dict get $r aslew_wire_ps]]]
         set e [expr {1000.0 * ($m - [dict get $r worst_peak_v])}]
-        if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+        set worst [::usfx::fit::worse $worst $e]
         if {abs($e) > $lim} {
             lappend bad "[dict get $r driver] [dict get $r length_um] um [dict get $r holder] q[dict get $r level] [dict get $r aggressor_slew_ps] ps: [format %+.1f $e] mV"
         }

@@ -971,7 +971,7 @@ proc ::usfx::charlib::median_rel_error_pct {ref got} {
         if {$a == 0} {
             ::usfx::fail ARGS "charlib::median_rel_error_pct: reference value 0"
         }
-        lappend errs [expr {abs(($b - $a) / double($a)) * 100.0}]
+        lappend errs [expr {abs([::usfx::error_pct $b $a "charlib::median_rel_error_pct"])}]
     }
     return [::usfx::median $errs]
 }

@@ -247,7 +247,7 @@ proc ::usfx::latchkit::compare {usfx kit} {
                         "$where at [::usfx::fmt 1 $x][expr {$y eq "" ? "" : "/[::usfx::fmt 1 $y]"}] ps"] kv how
                     set r [dict create type $type table $tab related_ps $x constrained_ps $y usfx_ps $uv \
                         kit_ps $kv kit_at $how diff_ps [expr {$uv - $kv}]]
-                    if {$kv != 0} { dict set r diff_pct [expr {100.0 * ($uv - $kv) / abs($kv)}] }
+                    if {$kv != 0} { dict set r diff_pct [::usfx::error_pct $uv $kv "$where: diff_pct"] }
                     lappend rows $r
                 }
             }

@@ -86,6 +86,23 @@ proc ::usfx::median {xs} {
     return [expr {([lindex $xs [expr {$n / 2 - 1}]] + [lindex $xs [expr {$n / 2}]]) / 2.0}]
 }
 
+# usfx::error_pct --
+#   Purpose: the signed % error of a value against its reference, the one rule every
+#            model, method, gate and table uses: 100 * (value - reference) / |reference|
+#            (positive: the value is above its reference; for a reference below 0 the
+#            sign is still that of value - reference). The operations run in that order,
+#            so every caller's written figures stay as they were. Pure.
+#   Arguments: value, reference (finite numbers; the reference not 0), what (names the
+#              caller in messages).
+#   Result: percent (a double); {USFX ARGS} naming what and the word for a value or
+#           reference that is not a finite number, or a reference of 0.
+proc ::usfx::error_pct {value reference {what "signed error"}} {
+    if {![::usfx::finite $value]} { ::usfx::fail ARGS "$what: value not a number: \"$value\"" }
+    if {![::usfx::finite $reference]} { ::usfx::fail ARGS "$what: reference not a number: \"$reference\"" }
+    if {$reference == 0} { ::usfx::fail ARGS "$what: reference is 0: no relative error" }
+    return [expr {100.0 * (double($value) - double($reference)) / abs($reference)}]
+}
+
 # usfx::finite --
 #   Purpose: is a word a plain finite decimal number (no hex, no NaN or Inf)? Pure.
 #   Result: 1 or 0.

@@ -101,9 +101,7 @@ proc ::usfx::hist::counts {values} {
 #   Result: that value, or "" for an empty list.
 proc ::usfx::hist::worst {values} {
     set w ""
-    foreach v $values {
-        if {$w eq "" || abs($v) > abs($w)} { set w $v }
-    }
+    foreach v $values { set w [::usfx::fit::worse $w $v] }
     return $w
 }
 
@@ -148,23 +146,15 @@ proc ::usfx::hist::label {key} {
 }
 
 # usfx::hist::extremes --
-#   Purpose: the row each slew pair keeps: the non-noise rows grouped by driver, topology, length,
-#            edge, direction and slew pair, each group's row at its view's extreme coupled
-#            delay (usfx::study::beyond: the largest for setup, the smallest for hold; the
-#            first such row on a tie). Pure.
-#   Arguments: job (measure), rows (row dicts with their view).
+#   Purpose: the row each slew pair keeps: the study's one rule for a pair's extreme over
+#            rows (usfx::study::extreme_rows: the non-noise rows grouped by driver,
+#            topology, length, edge, direction and slew pair, each group's row at its
+#            view's extreme coupled delay, the largest for setup, the smallest for hold;
+#            the first such row on a tie). Pure.
+#   Arguments: job (measure), rows (row dicts with their view and topology).
 #   Result: list of rows, one per slew pair, in the order the pairs first appear.
 proc ::usfx::hist::extremes {job rows} {
-    set keep [dict create]
-    foreach r $rows {
-        if {[dict get $r noise]} continue
-        set k [lmap c {driver topology length_um edge direction victim_slew_ps aggressor_slew_ps} {dict get $r $c}]
-        if {![dict exists $keep $k] || [::usfx::study::beyond $job [dict get $r view] \
-                [dict get $r delay_coupled_ps] [dict get $keep $k delay_coupled_ps]]} {
-            dict set keep $k $r
-        }
-    }
-    return [dict values $keep]
+    return [::usfx::study::extreme_rows $job $rows]
 }
 
 # usfx::hist::method_errors --
@@ -177,7 +167,7 @@ proc ::usfx::hist::method_errors {rows col} {
         set d [dict get $r $col]
         if {$d eq ""} continue
         set c [dict get $r delay_coupled_ps]
-        lappend out [expr {100.0 * ($d - $c) / $c}]
+        lappend out [::usfx::error_pct $d $c "method errors: $col"]
     }
     return $out
 }

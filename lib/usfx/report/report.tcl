@@ -249,7 +249,7 @@ proc ::usfx::report::spef_notes {job study view nets {left {}}} {
         set t [dict get $f topology]
         if {[dict get $f triple] ne $view || [list [dict get $f driver] [dict get $f length_um] $t] ni $nets} continue
         set vs [dict get $f victim_slew_ps]
-        set e [expr {100.0 * ([dict get $f fold_ps] - [dict get $f coupled_ps]) / [dict get $f coupled_ps]}]
+        set e [::usfx::error_pct [dict get $f fold_ps] [dict get $f coupled_ps] "SPEF notes: fold"]
         set at [list $e "[::usfx::fmt 0 [dict get $f length_um]] um [dict get $f edge][expr {$t eq [dict get $job base_topology] ? "" : " $t"}]"]
         set d [dict get $f driver]
         if {![dict exists $range $d]} { dict set range $d [list $at $at]; continue }
@@ -366,7 +366,7 @@ proc ::usfx::report::method_errors {rows direction} {
             if {[dict get $r direction] ne $direction || [dict get $r noise]} continue
             if {[dict get $r $col] eq ""} continue
             set c [dict get $r delay_coupled_ps]
-            lappend errs [expr {100.0 * ([dict get $r $col] - $c) / $c}]
+            lappend errs [::usfx::error_pct [dict get $r $col] $c "method errors: $method"]
         }
         if {![llength $errs]} {
             lappend out [list $method 0 - - -]
@@ -382,9 +382,10 @@ proc ::usfx::report::method_errors {rows direction} {
 
 # usfx::report::extremes --
 #   Purpose: the row each view must bound, one per net and slew pair: the view's extreme
-#            coupled delay (usfx::study::beyond), noise rows left out. Pure.
+#            coupled delay (usfx::study::extreme_rows, the one rule), noise rows left out.
+#            Pure.
 proc ::usfx::report::extremes {job rows} {
-    return [::usfx::hist::extremes $job $rows]
+    return [::usfx::study::extreme_rows $job $rows]
 }
 
 # usfx::report::assume --
@@ -931,7 +932,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         set errs {}
         foreach x $rows {
             if {[dict get $x direction] ne "opposite" || [dict get $x noise]} continue
-            lappend errs [expr {100.0 * ([dict get $x delay_fit_ps] - [dict get $x delay_coupled_ps]) / [dict get $x delay_coupled_ps]}]
+            lappend errs [::usfx::error_pct [dict get $x delay_fit_ps] [dict get $x delay_coupled_ps] "SF fitted"]
         }
         append out [::usfx::report::histogram $errs {-5 0 5 10 20 40 80} %]\n
     }
@@ -947,7 +948,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 3 [dict get $c factor]] [::usfx::fmt 1 [dict get $c coupled_ps]] \
             [::usfx::fmt 1 [dict get $c model_ps]] \
-            [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
+            [::usfx::fmt 1 [::usfx::error_pct [dict get $c model_ps] [dict get $c coupled_ps] "held-out check"]]]
     }
     append out [::usfx::report::table {driver topology length_um edge view vslew_ps aslew_ps factor coupled_ps model_ps err_pct} $t]
     append out [::usfx::report::wrap "The hold view's delay model (hold_delays.csv; the SDF's min is its value at the\
@@ -962,7 +963,7 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] \
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 1 [dict get $c coupled_ps]] [::usfx::fmt 1 [dict get $c model_ps]] \
-            [::usfx::fmt 1 [expr {100.0 * ([dict get $c model_ps] - [dict get $c coupled_ps]) / [dict get $c coupled_ps]}]]]
+            [::usfx::fmt 1 [::usfx::error_pct [dict get $c model_ps] [dict get $c coupled_ps] "held-out check"]]]
     }
     append out [::usfx::report::table {driver topology length_um edge vslew_ps aslew_ps coupled_ps model_ps err_pct} $t]\n
 
@@ -981,10 +982,10 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         set tri [dict get $p triple]
         set c [dict get $p coupled_ps]
         set row [list [::usfx::study::short $drv] $tp $len [dict get $p edge] $tri [::usfx::fmt 1 $c] \
-            [::usfx::fmt 1 [dict get $p sdf_ps]] [::usfx::fmt 1 [expr {100.0 * ([dict get $p sdf_ps] - $c) / $c}]]]
+            [::usfx::fmt 1 [dict get $p sdf_ps]] [::usfx::fmt 1 [::usfx::error_pct [dict get $p sdf_ps] $c "path: SDF"]]]
         foreach kind {sta spef} {
             set a [dict get $r sta $kind $tri $drv $len $tp ${tri}_[dict get $p edge]]
-            lappend row [::usfx::fmt 1 $a] [::usfx::fmt 1 [expr {100.0 * ($a - $c) / $c}]]
+            lappend row [::usfx::fmt 1 $a] [::usfx::fmt 1 [::usfx::error_pct $a $c "path: $kind"]]
         }
         foreach f [list spef_$tri sdf] {
             lappend row [expr {[list $drv $len $tp] in [dict get $r written $f] ? "written" : "left_out"}]

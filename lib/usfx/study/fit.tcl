@@ -44,13 +44,38 @@ proc ::usfx::fit::factor {args} {
     foreach c $cases {
         set d [::usfx::fit::interp [dict get $c ks] [dict get $c ds] $bestk "fit"]
         set t [dict get $c target_ps]
-        set e [expr {100.0 * ($d - $t) / $t}]
-        if {abs($e) > abs($worst)} { set worst $e }
+        set e [::usfx::error_pct $d $t "fit"]
+        set worst [worse $worst $e]
     }
     set at_bound [expr {abs($bestk - $lo) < 0.5 * $res || abs($bestk - $hi) < 0.5 * $res}]
     return [dict create factor $bestk \
         rms_pct [expr {100.0 * sqrt($best / [llength $cases])}] \
         worst_pct $worst at_bound $at_bound]
+}
+
+# usfx::fit::worse_than --
+#   Purpose: the one rule for the worse of two signed errors: is error b worse than error
+#            a, larger by size (a tie keeps a)? "" is no error: b "" is never worse, and
+#            any b is worse than an a of "". Pure.
+#   Arguments: b, a (signed errors, any unit: %, ps, mV; or "").
+#   Result: 1 or 0; {USFX FIT} naming the word for an error that is neither "" nor a
+#           finite number.
+proc ::usfx::fit::worse_than {b a} {
+    foreach v [list $b $a] {
+        if {$v ne "" && ![::usfx::finite $v]} { ::usfx::fail FIT "worse: error \"$v\" is not a number" }
+    }
+    if {$b eq ""} { return 0 }
+    return [expr {$a eq "" || abs($b) > abs($a)}]
+}
+
+# usfx::fit::worse --
+#   Purpose: the worse of two signed errors, with its sign (usfx::fit::worse_than: larger
+#            by size, a tie keeps a; "" is none, on either side). Pure.
+#   Arguments: a, b (signed errors or "").
+#   Result: a or b, as given.
+proc ::usfx::fit::worse {a b} {
+    if {[worse_than $b $a]} { return $b }
+    return $a
 }
 
 # usfx::fit::extrapolate --
@@ -191,7 +216,7 @@ proc ::usfx::fit::Search {cases lo hi res extend} {
 proc ::usfx::fit::within {value reference pct ps} {
     set err [expr {double($value) - double($reference)}]
     set bound [expr {max(abs($reference) * $pct / 100.0, double($ps))}]
-    set epct [expr {$reference != 0 ? 100.0 * $err / abs($reference) : 0.0}]
+    set epct [expr {$reference != 0 ? [::usfx::error_pct $value $reference within] : 0.0}]
     return [dict create pass [expr {abs($err) <= $bound}] error_ps $err \
         error_pct $epct bound_ps $bound]
 }
@@ -202,7 +227,7 @@ proc ::usfx::fit::within {value reference pct ps} {
 #   Result: dict pass 0|1, error_pct.
 proc ::usfx::fit::within_pct {value reference pct} {
     if {$reference == 0} { ::usfx::fail FIT "within_pct: reference is 0" }
-    set e [expr {100.0 * (double($value) - double($reference)) / abs($reference)}]
+    set e [::usfx::error_pct $value $reference within_pct]
     return [dict create pass [expr {abs($e) <= $pct}] error_pct $e]
 }
 

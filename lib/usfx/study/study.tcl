@@ -684,6 +684,49 @@ proc ::usfx::study::extreme {job view runs what} {
     return [lindex $runs [::usfx::study::best $job $view $runs $what] 1]
 }
 
+# usfx::study::view_extreme --
+#   Purpose: the one rule for the extreme of several values in a view: the one beyond
+#            every other in the view's direction (usfx::study::beyond: the largest for
+#            setup, the smallest for hold), the first of equal ones. Pure.
+#   Arguments: job, view, values (a non-empty list of numbers), what (names them in
+#              messages).
+#   Result: that value, as given; {USFX ARGS} naming what for an empty list or a value
+#           that is not a finite number.
+proc ::usfx::study::view_extreme {job view values what} {
+    if {![llength $values]} { ::usfx::fail ARGS "$what: no value to take the $view view's extreme of" }
+    set out ""
+    foreach v $values {
+        if {![::usfx::finite $v]} { ::usfx::fail ARGS "$what: \"$v\" is not a number" }
+        if {$out eq "" || [beyond $job $view $v $out]} { set out $v }
+    }
+    return $out
+}
+
+# usfx::study::extreme_rows --
+#   Purpose: a slew pair's extreme over rows (points.csv's row dicts with their view):
+#            the non-noise rows grouped by driver, topology (where a row has one), length,
+#            edge, direction and slew pair, each group's row at its view's extreme
+#            coupled delay (usfx::study::best on the group's runs in row order: the first
+#            such row on a tie). Pure.
+#   Arguments: job (measure), rows.
+#   Result: list of rows, one per slew pair, in the order the pairs first appear.
+proc ::usfx::study::extreme_rows {job rows} {
+    set groups [dict create]
+    foreach r $rows {
+        if {[dict get $r noise]} continue
+        set k [lmap c {driver topology length_um edge direction victim_slew_ps aggressor_slew_ps} {
+            expr {[dict exists $r $c] ? [dict get $r $c] : ""}
+        }]
+        dict lappend groups $k $r
+    }
+    set out {}
+    dict for {k rs} $groups {
+        set runs [lmap r $rs {list [dict get $r offset_ps] [dict get $r delay_coupled_ps] 0}]
+        lappend out [lindex $rs [best $job [dict get [lindex $rs 0] view] $runs "rows of $k"]]
+    }
+    return $out
+}
+
 # usfx::study::bracketed --
 #   Purpose: is the best run of a slew pair bracketed: a run on each side of it, or a
 #            noise run next to it (the worst delay sits at the edge of noise)? Pure.
@@ -933,7 +976,7 @@ proc ::usfx::study::fit {S th} {
             }
             set fs [lmap e [dict get $job edges] {dict get $fits $drv $len $view $e factor}]
             dict set spef $drv $len [rule $job $view triple] \
-                [tcl::mathfunc::[rule $job $view extreme] {*}$fs]
+                [view_extreme $job $view $fs "$drv $len um $view factors"]
         }
     }
     return [dict merge $S [dict create exact $exact fits $fits spef_factors $spef]]
@@ -1159,7 +1202,7 @@ proc ::usfx::study::table {S rows} {
                 if {$d ni [dict get $job directions]} continue
                 set f [dict get $S fits $drv $len $view $edge]
                 # The training extremes: one row of points.csv per training pair.
-                set ext [dict create]
+                set train {}
                 set noise 0
                 set count 0
                 foreach r $rows {
@@ -1168,21 +1211,18 @@ proc ::usfx::study::table {S rows} {
                     incr count
                     if {[dict get $r noise]} { incr noise; continue }
                     if {[dict get $r heldout]} continue
-                    set k [list [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
-                    if {![dict exists $ext $k] || [beyond $job $view [dict get $r delay_coupled_ps] [dict get $ext $k delay_coupled_ps]]} {
-                        dict set ext $k $r
-                    }
+                    lappend train [dict replace $r view $view]
                 }
                 set e2 ""; set e3 ""; set ee ""; set worst ""
-                dict for {k r} $ext {
+                foreach r [extreme_rows $job $train] {
                     set c [dict get $r delay_coupled_ps]
-                    set e2 [::usfx::study::larger $e2 [expr {100.0 * ([dict get $r delay_sf2_ps] - $c) / $c}]]
-                    set e3 [::usfx::study::larger $e3 [expr {100.0 * ([dict get $r delay_sf3_ps] - $c) / $c}]]
+                    set e2 [::usfx::fit::worse $e2 [::usfx::error_pct [dict get $r delay_sf2_ps] $c "table: SF=2"]]
+                    set e3 [::usfx::fit::worse $e3 [::usfx::error_pct [dict get $r delay_sf3_ps] $c "table: SF=3"]]
                     if {[dict get $r delay_exact_ps] ne ""} {
-                        set ee [::usfx::study::larger $ee [expr {100.0 * ([dict get $r delay_exact_ps] - $c) / $c}]]
+                        set ee [::usfx::fit::worse $ee [::usfx::error_pct [dict get $r delay_exact_ps] $c "table: SF exact"]]
                     }
-                    set ef [expr {100.0 * ([dict get $r delay_fit_ps] - $c) / $c}]
-                    if {$worst eq "" || abs($ef) > abs([lindex $worst 0])} { set worst [list $ef $r] }
+                    set ef [::usfx::error_pct [dict get $r delay_fit_ps] $c "table: SF fitted"]
+                    if {[::usfx::fit::worse_than $ef [lindex $worst 0]]} { set worst [list $ef $r] }
                 }
                 lassign $worst ef r
                 lappend out [dict create driver $drv length_um $len edge $edge view $view \
@@ -1201,14 +1241,6 @@ proc ::usfx::study::table {S rows} {
         }
     }
     return $out
-}
-
-# usfx::study::larger -- the one of two signed values that is larger by size ("" is
-#   none, on either side: the other is the larger). Pure.
-proc ::usfx::study::larger {a b} {
-    if {$b eq ""} { return $a }
-    if {$a eq "" || abs($b) > abs($a)} { return $b }
-    return $a
 }
 
 # usfx::study::model_delays --
@@ -1329,13 +1361,11 @@ proc ::usfx::study::split_delay {m} {
 proc ::usfx::study::slew_extreme {S drv len edge view vs} {
     set job [dict get $S job]
     set d [rule $job $view direction]
-    set out ""
-    foreach as [dict get $job aggressor_slews_ps] {
+    set es [lmap as [dict get $job aggressor_slews_ps] {
         set pr [pair $drv $len $edge $d $vs $as]
-        set e [extreme $job $view [dict get $S runs $pr] [pair_name $pr]]
-        if {$out eq "" || [beyond $job $view $e $out]} { set out $e }
-    }
-    return $out
+        extreme $job $view [dict get $S runs $pr] [pair_name $pr]
+    }]
+    return [view_extreme $job $view $es "$drv $len um $edge $view at victim slew $vs ps"]
 }
 
 # usfx::study::sdf_offset --

@@ -247,7 +247,7 @@ proc ::usfx::study::context {args} {
         INSTANCES [join $inst \n] \
         WIRE [join [::usfx::wire::pair_netlist -segments $n -victim_prefix v -aggressor_prefix a \
             -aggressor2_prefix [lindex $wires 1]] \n]]
-    set k_floor [expr {-0.95 * [dict get $perunit cg_ff_per_um] / [dict get $perunit cc_ff_per_um]}]
+    set k_floor [::usfx::wire::floor_factor "study::context: $driver" $perunit]
     ::usfx::number "study::context: $driver settle_ps_per_ff" $settle_ps_per_ff {0 {}}
     return [dict create driver $driver topology [dict get $perunit topology] \
         template [::usfx::deck::read net.sp.tpl] values $values \
@@ -274,8 +274,8 @@ proc ::usfx::study::deck_params {ctx p} {
         lassign [expr {[aggressor_edge $edge [dict get $p direction]] eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] af at
     }
     set sf [dict get $p sf]
-    if {[dict get $p mode] eq "folded" && $sf <= -[dict get $ctx perunit cg_ff_per_um] / [dict get $ctx perunit cc_ff_per_um]} {
-        ::usfx::fail FOLD "point [::usfx::study::name $p]: factor $sf leaves a wire node capacitance <= 0 (Cg + sf*Cc); it cannot be folded"
+    if {[dict get $p mode] eq "folded"} {
+        ::usfx::wire::check_fold "point [::usfx::study::name $p]" [dict get $ctx perunit] $sf
     }
     return [dict create length_um [dict get $p length_um] victim_slew_ps [dict get $p victim_slew_ps] \
         aggressor_slew_ps [dict get $p aggressor_slew_ps] offset_ps [dict get $p offset_ps] \
@@ -335,7 +335,7 @@ proc ::usfx::study::tstop_ps {ctx fixed sweep maxoff} {
     set lens [lindex [lsearch -inline -index 0 $sweep length_um] 1]
     set len [tcl::mathfunc::max {*}$lens]
     set sf [expr {[dict get $fixed couple] ? 3.0 : max(1.0, [dict get $fixed sf])}]
-    set load [expr {$len * ([dict get $pu cg_ff_per_um] + $sf * [dict get $pu cc_ff_per_um])}]
+    set load [::usfx::wire::folded_ff study::tstop_ps $pu $len $sf]
     set t [expr {[dict get $job vin_t50_ps] + $maxoff + [dict get $job settle_base_ps]
         + [dict get $ctx settle_ps_per_ff] * $load}]
     return [expr {int(ceil($t / 100.0)) * 100}]
@@ -653,6 +653,49 @@ proc ::usfx::study::extreme {job view runs what} {
     return [lindex $runs [::usfx::study::best $job $view $runs $what] 1]
 }
 
+# usfx::study::view_extreme --
+#   Purpose: the one rule for the extreme of several values in a view: the one beyond
+#            every other in the view's direction (usfx::study::beyond: the largest for
+#            setup, the smallest for hold), the first of equal ones. Pure.
+#   Arguments: job, view, values (a non-empty list of numbers), what (names them in
+#              messages).
+#   Result: that value, as given; {USFX ARGS} naming what for an empty list or a value
+#           that is not a finite number.
+proc ::usfx::study::view_extreme {job view values what} {
+    if {![llength $values]} { ::usfx::fail ARGS "$what: no value to take the $view view's extreme of" }
+    set out ""
+    foreach v $values {
+        if {![::usfx::finite $v]} { ::usfx::fail ARGS "$what: \"$v\" is not a number" }
+        if {$out eq "" || [beyond $job $view $v $out]} { set out $v }
+    }
+    return $out
+}
+
+# usfx::study::extreme_rows --
+#   Purpose: a slew pair's extreme over rows (points.csv's row dicts with their view):
+#            the non-noise rows grouped by driver, topology (where a row has one), length,
+#            edge, direction and slew pair, each group's row at its view's extreme
+#            coupled delay (usfx::study::best on the group's runs in row order: the first
+#            such row on a tie). Pure.
+#   Arguments: job (measure), rows.
+#   Result: list of rows, one per slew pair, in the order the pairs first appear.
+proc ::usfx::study::extreme_rows {job rows} {
+    set groups [dict create]
+    foreach r $rows {
+        if {[dict get $r noise]} continue
+        set k [lmap c {driver topology length_um edge direction victim_slew_ps aggressor_slew_ps} {
+            expr {[dict exists $r $c] ? [dict get $r $c] : ""}
+        }]
+        dict lappend groups $k $r
+    }
+    set out {}
+    dict for {k rs} $groups {
+        set runs [lmap r $rs {list [dict get $r offset_ps] [dict get $r delay_coupled_ps] 0}]
+        lappend out [lindex $rs [best $job [dict get [lindex $rs 0] view] $runs "rows of $k"]]
+    }
+    return $out
+}
+
 # usfx::study::bracketed --
 #   Purpose: is the best run of a slew pair bracketed: a run on each side of it, or a
 #            noise run next to it (the worst delay sits at the edge of noise)? Pure.
@@ -902,7 +945,7 @@ proc ::usfx::study::fit {S th} {
             }
             set fs [lmap e [dict get $job edges] {dict get $fits $drv $len $view $e factor}]
             dict set spef $drv $len [rule $job $view triple] \
-                [tcl::mathfunc::[rule $job $view extreme] {*}$fs]
+                [view_extreme $job $view $fs "$drv $len um $view factors"]
         }
     }
     return [dict merge $S [dict create exact $exact fits $fits spef_factors $spef]]
@@ -1128,7 +1171,7 @@ proc ::usfx::study::table {S rows} {
                 if {$d ni [dict get $job directions]} continue
                 set f [dict get $S fits $drv $len $view $edge]
                 # The training extremes: one row of points.csv per training pair.
-                set ext [dict create]
+                set train {}
                 set noise 0
                 set count 0
                 foreach r $rows {
@@ -1137,21 +1180,18 @@ proc ::usfx::study::table {S rows} {
                     incr count
                     if {[dict get $r noise]} { incr noise; continue }
                     if {[dict get $r heldout]} continue
-                    set k [list [dict get $r victim_slew_ps] [dict get $r aggressor_slew_ps]]
-                    if {![dict exists $ext $k] || [beyond $job $view [dict get $r delay_coupled_ps] [dict get $ext $k delay_coupled_ps]]} {
-                        dict set ext $k $r
-                    }
+                    lappend train [dict replace $r view $view]
                 }
                 set e2 ""; set e3 ""; set ee ""; set worst ""
-                dict for {k r} $ext {
+                foreach r [extreme_rows $job $train] {
                     set c [dict get $r delay_coupled_ps]
-                    set e2 [::usfx::study::larger $e2 [expr {100.0 * ([dict get $r delay_sf2_ps] - $c) / $c}]]
-                    set e3 [::usfx::study::larger $e3 [expr {100.0 * ([dict get $r delay_sf3_ps] - $c) / $c}]]
+                    set e2 [::usfx::fit::worse $e2 [::usfx::error_pct [dict get $r delay_sf2_ps] $c "table: SF=2"]]
+                    set e3 [::usfx::fit::worse $e3 [::usfx::error_pct [dict get $r delay_sf3_ps] $c "table: SF=3"]]
                     if {[dict get $r delay_exact_ps] ne ""} {
-                        set ee [::usfx::study::larger $ee [expr {100.0 * ([dict get $r delay_exact_ps] - $c) / $c}]]
+                        set ee [::usfx::fit::worse $ee [::usfx::error_pct [dict get $r delay_exact_ps] $c "table: SF exact"]]
                     }
-                    set ef [expr {100.0 * ([dict get $r delay_fit_ps] - $c) / $c}]
-                    if {$worst eq "" || abs($ef) > abs([lindex $worst 0])} { set worst [list $ef $r] }
+                    set ef [::usfx::error_pct [dict get $r delay_fit_ps] $c "table: SF fitted"]
+                    if {[::usfx::fit::worse_than $ef [lindex $worst 0]]} { set worst [list $ef $r] }
                 }
                 lassign $worst ef r
                 lappend out [dict create driver $drv length_um $len edge $edge view $view \
@@ -1170,14 +1210,6 @@ proc ::usfx::study::table {S rows} {
         }
     }
     return $out
-}
-
-# usfx::study::larger -- the one of two signed values that is larger by size ("" is
-#   none, on either side: the other is the larger). Pure.
-proc ::usfx::study::larger {a b} {
-    if {$b eq ""} { return $a }
-    if {$a eq "" || abs($b) > abs($a)} { return $b }
-    return $a
 }
 
 # usfx::study::model_delays --
@@ -1298,13 +1330,11 @@ proc ::usfx::study::split_delay {m} {
 proc ::usfx::study::slew_extreme {S drv len edge view vs} {
     set job [dict get $S job]
     set d [rule $job $view direction]
-    set out ""
-    foreach as [dict get $job aggressor_slews_ps] {
+    set es [lmap as [dict get $job aggressor_slews_ps] {
         set pr [pair $drv $len $edge $d $vs $as]
-        set e [extreme $job $view [dict get $S runs $pr] [pair_name $pr]]
-        if {$out eq "" || [beyond $job $view $e $out]} { set out $e }
-    }
-    return $out
+        extreme $job $view [dict get $S runs $pr] [pair_name $pr]
+    }]
+    return [view_extreme $job $view $es "$drv $len um $edge $view at victim slew $vs ps"]
 }
 
 # usfx::study::sdf_offset --

@@ -1097,9 +1097,18 @@ proc ::usfx::flow::run {args} {
 }
 
 # usfx::flow::Job (internal) --
-#   Purpose: the main job's stages, in order (usfx::flow::run).
+#   Purpose: the main job's stages, in order (usfx::flow::run): set-up (the job, the kit,
+#            its thresholds, the run folders), layout, cell models, the switch-factor
+#            studies, quiet victims, the paper's rows; then the result dict R, the models
+#            and the outputs.
 #   Arguments: o (run's keys).
-#   Result: as usfx::flow::run.
+#   Result: as usfx::flow::run. R, made here and only here, holds: out kit (its name)
+#           corner models_file thresholds perunit topology_perunit cells liberty
+#           liberty_gate characterised yosys yosys_unmapped nets liberty_plain
+#           liberty_gate_plain characterised_plain yosys_plain plain_wall_s limits study
+#           studies receiver glitch paper pin_cap_ff job workers files, effect (with
+#           --against), wall_s; usfx::flow::models and usfx::flow::outputs add what they
+#           write and judge.
 proc ::usfx::flow::Job {o} {
     set out [file normalize [dict get $o out]]
     set workers [::usfx::count "flow::run: -workers" [dict get $o workers]]
@@ -1120,7 +1129,63 @@ proc ::usfx::flow::Job {o} {
     # against the kit's netlists.
     ::usfx::flow::stage "layout: extraction and LVS of the cells"
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
+    set cm [::usfx::flow::CellModels $kit $job $th $cells $stage $run $workers]
+    set sw [::usfx::flow::Studies $kit $job $th $cells [dict get $cm characterised] $run $workers]
+    dict with sw {}
+    set base [dict get $job base_topology]
+    set rx [dict get $cm receiver]
+    # Quiet victims (usfx::glitch): the base topology's nets held still by their drivers
+    # and by the weak hold while the aggressor switches, the glitch model held to every
+    # run, and the noise verdicts at the receiver's own threshold; the switch-factor table
+    # gains each net's worst quiet glitch and its verdict.
+    ::usfx::flow::stage "quiet victims: glitches"
+    set glitch [::usfx::glitch::run -kit $kit -job $job \
+        -nets [lmap n $nets {expr {[lindex $n 2] eq $base ? [lrange $n 0 1] : [continue]}}] \
+        -cells $cells -thresholds $th -perunit [dict get $tpu $base] -pin_cap_ff $pincap \
+        -threshold_v [dict get $rx threshold_v] -dir [file join $run glitch] -workers $workers]
+    set study [::usfx::flow::merge $studies]
+    dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch $base]
 
+    # The paper's Tables 2 and 3 re-run on its own lines with sky130 drivers (compared,
+    # not gated).
+    ::usfx::flow::stage "the paper's rows re-run"
+    set paper [::usfx::paper::run -kit $kit -job $job -cells $cells -thresholds $th \
+        -dir [file join $run paper] -workers $workers]
+
+    set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
+        models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
+        thresholds $th perunit $pu topology_perunit $tpu cells $cells \
+        {*}[dict filter $cm key liberty liberty_gate characterised yosys yosys_unmapped] nets $nets \
+        {*}[dict filter $cm key liberty_plain liberty_gate_plain characterised_plain yosys_plain plain_wall_s] \
+        limits $limits study $study studies $studies receiver $rx glitch $glitch paper $paper \
+        pin_cap_ff $pincap job $job workers $workers files [dict get $cm files]]
+    # On the alternative model set against a discrete run: the set's measured effect
+    # (usfx::modelset; compared, not gated).
+    if {[dict size [dict get $o against]]} {
+        ::usfx::flow::stage "the alternative model set against the discrete run"
+        dict set R effect [::usfx::modelset::effect $R [dict get $o against]]
+    }
+    ::usfx::flow::stage "models: the gates, OpenSTA and the written files"
+    set R [::usfx::flow::models $R]
+    ::usfx::flow::stage "outputs: plots, tables and the report"
+    # The job's wall time to its models (a measured time, for the report; no stage is
+    # limited by it).
+    dict set R wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [::usfx::flow::outputs $R]
+}
+
+# usfx::flow::CellModels (internal) --
+#   Purpose: Job's cell-model stages: the extracted cells characterised, the receiver's
+#            threshold and noise immunity on its D pin, the Liberty gate, the gated library
+#            written and read by OpenSTA and Yosys; then the plain library.
+#   Arguments: kit, job, th, cells (usfx::flow::cells), stage (the staged results
+#              folder), run, workers.
+#   Result: dict liberty (the gated library dict) liberty_gate characterised
+#           (the whole characterisation, with the receiver's immunity) yosys
+#           yosys_unmapped liberty_plain liberty_gate_plain characterised_plain yosys_plain
+#           plain_wall_s, and receiver (usfx::receiver::characterise's dict) files (dict
+#           liberty, liberty_plain -> path, for the libraries written).
+proc ::usfx::flow::CellModels {kit job th cells stage run workers} {
     # Cell models: Liberty from this run's characterisation, each cell held to the kit's
     # arcs and tables (a cell that misses is left out of the file whole: a cell with one
     # arc removed would let OpenSTA time a path through it as unconstrained); OpenSTA and
@@ -1148,10 +1213,24 @@ proc ::usfx::flow::Job {o} {
     ::usfx::flow::stage "the plain library: the same cells on the kit's plain netlists"
     set plain [::usfx::flow::plain_liberty $kit $job $th $cells $stage $run $workers]
     if {[dict get $plain file] ne ""} { dict set files liberty_plain [dict get $plain file] }
+    return [dict create liberty $libd liberty_gate $lgate characterised $chard yosys $ymap \
+        yosys_unmapped [dict get $w unmapped] liberty_plain [dict get $plain liberty] \
+        liberty_gate_plain [dict get $plain gate] characterised_plain [dict get $plain characterised] \
+        yosys_plain [dict get $plain yosys] plain_wall_s [dict get $plain wall_s] \
+        receiver $rx files $files]
+}
 
-    # Wire and nets: per-unit values of a wire with one neighbour (the derivation), then
-    # of the victim in each topology of the job; in each topology, each of its drivers'
-    # sample lengths from its limits and the switch-factor study of its nets.
+# usfx::flow::Studies (internal) --
+#   Purpose: Job's wire and switch-factor stages: the per-unit values of a wire with one
+#            neighbour (the derivation), then of the victim in each topology of the job; in
+#            each topology, each of its drivers' sample lengths from its limits and the
+#            switch-factor study of its nets, checked against its limits.
+#   Arguments: kit, job, th, cells, chard (the whole characterisation), run, workers.
+#   Result: dict pu (usfx::wire::perunit) tpu (topology -> usfx::wire::topology) studies
+#           (topology -> usfx::study::run's S) nets (every net: {driver length_um
+#           topology}) limits (topology -> the nets' limits) pincap (the receiver's pin
+#           capacitance, fF, from the base topology).
+proc ::usfx::flow::Studies {kit job th cells chard run workers} {
     set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
     set tpu [dict map {t ts} [dict get $job topology_settings] {
         ::usfx::wire::topology $pu $t [dict get $ts aggressors] [dict get $ts end]
@@ -1173,47 +1252,7 @@ proc ::usfx::flow::Job {o} {
         dict set limits $t [dict get $nl limits]
         if {$t eq $base} { set pincap [dict get $nl pin_cap_ff] }
     }
-
-    # Quiet victims (usfx::glitch): the base topology's nets held still by their drivers
-    # and by the weak hold while the aggressor switches, the glitch model held to every
-    # run, and the noise verdicts at the receiver's own threshold; the switch-factor table
-    # gains each net's worst quiet glitch and its verdict.
-    ::usfx::flow::stage "quiet victims: glitches"
-    set glitch [::usfx::glitch::run -kit $kit -job $job \
-        -nets [lmap n $nets {expr {[lindex $n 2] eq $base ? [lrange $n 0 1] : [continue]}}] \
-        -cells $cells -thresholds $th -perunit [dict get $tpu $base] -pin_cap_ff $pincap \
-        -threshold_v [dict get $rx threshold_v] -dir [file join $run glitch] -workers $workers]
-    set study [::usfx::flow::merge $studies]
-    dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch $base]
-
-    # The paper's Tables 2 and 3 re-run on its own lines with sky130 drivers (compared,
-    # not gated).
-    ::usfx::flow::stage "the paper's rows re-run"
-    set paper [::usfx::paper::run -kit $kit -job $job -cells $cells -thresholds $th \
-        -dir [file join $run paper] -workers $workers]
-
-    set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
-        models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
-        thresholds $th perunit $pu topology_perunit $tpu cells $cells liberty $libd liberty_gate $lgate \
-        characterised $chard yosys $ymap yosys_unmapped [dict get $w unmapped] nets $nets \
-        liberty_plain [dict get $plain liberty] liberty_gate_plain [dict get $plain gate] \
-        characterised_plain [dict get $plain characterised] yosys_plain [dict get $plain yosys] \
-        plain_wall_s [dict get $plain wall_s] \
-        limits $limits study $study studies $studies receiver $rx glitch $glitch paper $paper \
-        pin_cap_ff $pincap job $job workers $workers files $files]
-    # On the alternative model set against a discrete run: the set's measured effect
-    # (usfx::modelset; compared, not gated).
-    if {[dict size [dict get $o against]]} {
-        ::usfx::flow::stage "the alternative model set against the discrete run"
-        dict set R effect [::usfx::modelset::effect $R [dict get $o against]]
-    }
-    ::usfx::flow::stage "models: the gates, OpenSTA and the written files"
-    set R [::usfx::flow::models $R]
-    ::usfx::flow::stage "outputs: plots, tables and the report"
-    # The job's wall time to its models (a measured time, for the report; no stage is
-    # limited by it).
-    dict set R wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return [::usfx::flow::outputs $R]
+    return [dict create pu $pu tpu $tpu studies $studies nets $nets limits $limits pincap $pincap]
 }
 
 # usfx::flow::merge --

@@ -61,7 +61,10 @@ proc ::usfx::flow::cores {} {
 
 # usfx::flow::cells --
 #   Purpose: extract and LVS every cell the job instantiates.
-#   Result: dict short cell name -> dict netlist subckt ports area_um2 (plus layout's keys).
+#   Result: the cells dict: short cell name -> usfx::layout::extract's dict (cell subckt
+#           lvs_netlist netlist stress ports width_um height_um area_um2 cap_count
+#           res_count extresist_tolerance devices) and its LVS verdict: lvs (match) and
+#           report (path) (usfx::layout::extract_all).
 proc ::usfx::flow::cells {kit job dir workers} {
     set names [lsort -unique [concat [dict get $job drivers] [list [dict get $job aggressor_driver] \
         [dict get $job receiver] [dict get $job inverter] [dict get $job buffer] [dict get $job weak_hold] \
@@ -254,6 +257,9 @@ proc ::usfx::flow::voltage_map {cells vdd_v} {
 #              in the Liberty's order; empty: every cell of the Liberty,
 #              usfx::flow::liberty_cells), kind (extracted, default, or plain: the
 #              library's name, usfx::flow::library_name).
+#   Result: the library dict (LIBDICT, lib/usfx/models/liberty.tcl's header), made here:
+#           name pvt vdd_v temp_c thresholds max_transition_ps voltage_map cells (each
+#           usfx::charlib::cell's dict, in the Liberty's order).
 proc ::usfx::flow::liberty_dict {kit job th cells dir workers {names {}} {kind extracted}} {
     set corner [dict get $job corner_settings]
     set lib [dict get $kit library]

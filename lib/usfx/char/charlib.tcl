@@ -386,30 +386,21 @@ proc ::usfx::charlib::maxcap_settle_ps {load_ff top_ff} {
     return [expr {500.0 + $maxcap_settle_top_ps * $load_ff / double($top_ff)}]
 }
 
-# usfx::charlib::points --
-#   Purpose: every simulation point of a cell, numbered from 0. Pure.
-#   Arguments: cell, inputs (input pins), arcs (list of {related_pin pin side index_1_ps
-#              index_2_ff}), caps (dict pin -> side), vdd_v, thresholds, cap_slew_ps,
-#              cap_load_ff, max_transition_ps (ps; empty for no max_capacitance sweep).
-#   Result: list of point dicts: pt, kind (arc|cap|maxcap), item (index in arcs, or the
-#           pin), in_edge (rise|fall), i, j (index_1 and index_2 positions for arcs; for
-#           maxcap i is the largest slew's index_1 position and j the position in the
-#           sweep, maxcap_loads of index_2's top), pin (the ramped pin), slew_ps, load_ff,
-#           ramp_ps ({start end} of the input ramp), values (dict param -> value for the
-#           block), tstop_ps, tstep_ps. Arc points come first, then capacitance points,
-#           then the max_capacitance sweep of each arc (when max_transition_ps is given).
-#           A side pin that is not an input, an input without a side value, or a side
-#           value that is not 0 or 1 is {USFX ARGS} naming the cell and arc.
-proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps cap_load_ff max_transition_ps} {
-    variable t0_ps
+# usfx::charlib::Items (internal) --
+#   Purpose: what points characterises, one item per arc, capacitance pin and (with
+#            max_transition_ps) max_capacitance sweep: dicts kind (arc|cap|maxcap), item
+#            (the arc's position or the pin), pin (the ramped input), side, idx1, idx2
+#            (the slews and loads it runs), what (in words), and for maxcap top (index_2's
+#            largest load) and i (the largest slew's index_1 position). Pure.
+#   Arguments: as points. Result: the items; {USFX ARGS} for a max_transition that is not
+#           positive or an index value that is not a positive number.
+proc ::usfx::charlib::Items {cell arcs caps cap_slew_ps cap_load_ff max_transition_ps} {
     if {$max_transition_ps ne ""} {
         ::usfx::number "charlib: cell $cell: max_transition (ps)" $max_transition_ps {0 {}}
         if {$max_transition_ps <= 0} {
             ::usfx::fail ARGS "charlib: cell $cell: max_transition $max_transition_ps ps is not positive"
         }
     }
-    set out {}
-    set pt 0
     set items {}
     set k 0
     foreach a $arcs {
@@ -439,6 +430,29 @@ proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps
             incr k
         }
     }
+    return $items
+}
+
+# usfx::charlib::points --
+#   Purpose: every simulation point of a cell, numbered from 0. Pure.
+#   Arguments: cell, inputs (input pins), arcs (list of {related_pin pin side index_1_ps
+#              index_2_ff}), caps (dict pin -> side), vdd_v, thresholds, cap_slew_ps,
+#              cap_load_ff, max_transition_ps (ps; empty for no max_capacitance sweep).
+#   Result: list of point dicts: pt, kind (arc|cap|maxcap), item (index in arcs, or the
+#           pin), in_edge (rise|fall), i, j (index_1 and index_2 positions for arcs; for
+#           maxcap i is the largest slew's index_1 position and j the position in the
+#           sweep, maxcap_loads of index_2's top), pin (the ramped pin), slew_ps, load_ff,
+#           ramp_ps ({start end} of the input ramp), values (dict param -> value for the
+#           block), tstop_ps, tstep_ps (usfx::charlib::window), what (the item in
+#           words): the plan's points. Arc points come first, then capacitance points,
+#           then the max_capacitance sweep of each arc (when max_transition_ps is given).
+#           A side pin that is not an input, an input without a side value, or a side
+#           value that is not 0 or 1 is {USFX ARGS} naming the cell and arc.
+proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps cap_load_ff max_transition_ps} {
+    variable t0_ps
+    set out {}
+    set pt 0
+    set items [::usfx::charlib::Items $cell $arcs $caps $cap_slew_ps $cap_load_ff $max_transition_ps]
     foreach it $items {
         dict with it {}
         if {$pin ni $inputs} {
@@ -587,9 +601,9 @@ proc ::usfx::charlib::clip {t v ta tb} {
 #              ({start end} of the ramp), vdd_v, what.
 #   Result: capacitance in fF (> 0); {USFX MEAS} naming what otherwise.
 proc ::usfx::charlib::measure_cap {wave cur_node in_edge ramp_ps vdd_v what} {
-    if {[catch {
+    try {
         lassign [::usfx::charlib::clip [dict get $wave time_ps] [dict get $wave $cur_node] {*}$ramp_ps] t i
-    } msg]} {
+    } trap {USFX MEAS} {msg} {
         ::usfx::fail MEAS "$what: $msg"
     }
     set q_fc [::usfx::measure::charge $t $i]
@@ -653,8 +667,10 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
             if {$sense eq ""} {
                 set sense $s
             } elseif {$s ne $sense} {
-                set pw [expr {[dict get $p kind] eq "maxcap" ? "$what max_capacitance sweep" : $what}]
-                ::usfx::fail CHAR "cell $cell $pw [::usfx::charlib::point_name $p]: output [dict get $m out_edge]s, so the arc is not $sense (deck [dict get $where [dict get $p pt]])"
+                set pw "[dict get $p what] [::usfx::charlib::point_name $p]"
+                set deck [dict get $where [dict get $p pt]]
+                ::usfx::ngspice::fail_point CHAR [dict create cell $cell arc $what point $pw deck $deck] \
+                    "cell $cell $pw: output [dict get $m out_edge]s, so the arc is not $sense (deck $deck)"
             }
             if {[dict get $p kind] eq "maxcap"} {
                 dict set sweep_edges $oe [dict get $p j] [list [dict get $p load_ff] [dict get $m transition_ps] [dict get $p slew_ps]]
@@ -663,17 +679,7 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
             lset cell_$oe [dict get $p i] [dict get $p j] [dict get $m delay_ps]
             lset ${oe}_transition [dict get $p i] [dict get $p j] [dict get $m transition_ps]
         }
-        dict for {oe byj} $sweep_edges {
-            set loads {}
-            set trans {}
-            foreach j [lsort -integer [dict keys $byj]] {
-                lassign [dict get $byj $j] c t slew
-                lappend loads $c
-                lappend trans $t
-            }
-            dict lappend curves [dict get $a pin] [dict create related_pin [dict get $a related_pin] \
-                edge $oe slew_ps $slew loads_ff $loads transition_ps $trans]
-        }
+        foreach c [::usfx::charlib::Curves $a $sweep_edges] { dict lappend curves [dict get $a pin] $c }
         lappend tout [dict create related_pin [dict get $a related_pin] \
             timing_sense $sense timing_type combinational \
             index_1_ps $i1 index_2_ff $i2 \
@@ -694,6 +700,27 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
             [lmap a $arcs t $tout {if {[dict get $a pin] ne $pin} continue; set t}] $max_transition_ps]
     }
     return [dict create arcs $tout caps $cout sweeps $curves max_caps $mout]
+}
+
+# usfx::charlib::Curves (internal) --
+#   Purpose: an arc's max_capacitance sweep as curves, one per output edge. Pure.
+#   Arguments: a (the arc), sweep_edges (dict out edge -> j -> {load_ff transition_ps
+#              slew_ps}).
+#   Result: list of dicts related_pin edge slew_ps loads_ff transition_ps (loads in j order).
+proc ::usfx::charlib::Curves {a sweep_edges} {
+    set out {}
+    dict for {oe byj} $sweep_edges {
+        set loads {}
+        set trans {}
+        foreach j [lsort -integer [dict keys $byj]] {
+            lassign [dict get $byj $j] c t slew
+            lappend loads $c
+            lappend trans $t
+        }
+        lappend out [dict create related_pin [dict get $a related_pin] \
+            edge $oe slew_ps $slew loads_ff $loads transition_ps $trans]
+    }
+    return $out
 }
 
 # usfx::charlib::output_limit --
@@ -1031,8 +1058,10 @@ proc ::usfx::charlib::kit_compare {cell lookup kit_arcs limit_pct} {
 # ---------------------------------------------------------------------------
 
 # usfx::charlib::run_cell --
-#   Purpose: characterise arcs and pin capacitances of one cell in one
-#            usfx::ngspice::run call.
+#   Purpose: characterise arcs and pin capacitances of one cell: plan (Plan: the points),
+#            simulate (Simulate: usfx::ngspice::run_points), measure (Measure), a finer
+#            round for the points whose output edge the step resolves too coarsely, then
+#            assemble (assemble).
 #   Arguments: -kit KIT (dict from usfx::kit::locate), -netlist PATH (SPICE file holding
 #              the cell's .subckt: the kit's plain netlist or an extracted one), -cell CELL
 #              (short name), -subckt NAME (default LIBRARY__CELL), -ports LIST (subckt
@@ -1044,7 +1073,10 @@ proc ::usfx::charlib::kit_compare {cell lookup kit_arcs limit_pct} {
 #              empty, given on purpose, for none), -cap_slew_ps, -cap_load_ff.
 #   Result: dict arcs (timing dicts, ps) caps (pin -> capacitance dict, fF) max_caps
 #           (output pin -> max_capacitance_ff max_capacitance_at), as assemble. Errors
-#           name the cell, arc or pin, point and deck.
+#           name the cell, arc or pin, point and deck, in the text and as data (-usfx
+#           {cell arc point deck}): {USFX SPICE} from the runner, {USFX CHAR} for a
+#           measurement that fails ({USFX MEAS} in measure_arc, measure_cap) or a verdict;
+#           any other error as it was raised.
 proc ::usfx::charlib::run_cell {args} {
     variable cap_slew_ps
     variable cap_load_ff
@@ -1054,6 +1086,40 @@ proc ::usfx::charlib::run_cell {args} {
         vdd_v required temp_c required thresholds required corner required \
         max_transition_ps required \
         cap_slew_ps [list default $cap_slew_ps] cap_load_ff [list default $cap_load_ff]]]
+    set ctx [::usfx::charlib::Plan $o]
+    set pts [dict get $ctx points]
+    set dir [dict get $o dir]
+    # Every point once; then the points whose output edge the step resolves too coarsely
+    # (coarse) once more at a finer step; none may be left coarse after that.
+    foreach {round rdir} [list "" $dir fine [file join $dir fine]] {
+        set todo [expr {$round eq "" ? $pts
+                        : [lmap ns [::usfx::charlib::coarse $pts] {::usfx::charlib::refine [lindex $pts [lindex $ns 0]] [lindex $ns 1]}]}]
+        if {![llength $todo]} break
+        foreach p [::usfx::charlib::Measure $ctx [::usfx::charlib::Simulate $ctx $todo $rdir $round]] {
+            lset pts [dict get $p pt] $p
+        }
+    }
+    set cell [dict get $o cell]
+    foreach ns [::usfx::charlib::coarse $pts] {
+        set p [lindex $pts [lindex $ns 0]]
+        set what "[dict get $p what] [::usfx::charlib::point_name $p]"
+        ::usfx::ngspice::fail_point CHAR [dict create cell $cell arc [dict get $p what] point $what deck [dict get $p deck]] \
+            "cell $cell $what: the output transition [::usfx::fmt 2 [dict get $p m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])"
+    }
+    set where [dict create]
+    foreach p $pts { dict set where [dict get $p pt] [dict get $p deck] }
+    return [::usfx::charlib::assemble $cell [dict get $o arcs] [dict get $o caps] $pts $where \
+        [dict get $o max_transition_ps]]
+}
+
+# usfx::charlib::Plan (internal) --
+#   Purpose: run_cell's plan: its arguments checked, the cell's points, the deck's values
+#            and probes.
+#   Arguments: o (run_cell's parsed keys).
+#   Result: dict (the plan) cell arcs vdd_v thresholds values (the deck's placeholders)
+#           inputs (signal inputs) probes workers points (usfx::charlib::points: the
+#           plan's points, keys written down there). {USFX ARGS} as run_cell.
+proc ::usfx::charlib::Plan {o} {
     dict with o {}
     if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
     if {![file exists $netlist]} {
@@ -1077,89 +1143,79 @@ proc ::usfx::charlib::run_cell {args} {
     set probes {}
     foreach p $inputs { lappend probes [::usfx::charlib::node $p] [::usfx::charlib::cur_node $p] }
     foreach p [dict get $r outputs] { lappend probes [::usfx::charlib::node $p] }
-    set ctx [dict create cell $cell arcs $arcs vdd_v $vdd_v thresholds $thresholds values $values \
-        inputs $inputs probes $probes workers $workers]
-    # Every point once; then the points whose output edge the step resolves too coarsely
-    # (coarse) once more at a finer step; none may be left coarse after that.
-    set where [dict create]
-    foreach {round rdir} [list "" $dir fine [file join $dir fine]] {
-        set todo [expr {$round eq "" ? $pts
-                        : [lmap ns [::usfx::charlib::coarse $pts] {::usfx::charlib::refine [lindex $pts [lindex $ns 0]] [lindex $ns 1]}]}]
-        if {![llength $todo]} break
-        dict for {n got} [::usfx::charlib::Simulate $ctx $todo $rdir $round] {
-            set p [lindex $todo [lsearch -exact -index 1 $todo $n]]
-            dict set p m [dict get $got m]
-            lset pts $n $p
-            dict set where $n [dict get $got deck]
-        }
-    }
-    foreach ns [::usfx::charlib::coarse $pts] {
-        set p [lindex $pts [lindex $ns 0]]
-        ::usfx::fail CHAR "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]: the output transition [::usfx::fmt 2 [dict get $p m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps (deck [dict get $where [dict get $p pt]])"
-    }
-    return [::usfx::charlib::assemble $cell $arcs $caps $pts $where $max_transition_ps]
+    return [dict create cell $cell arcs $arcs vdd_v $vdd_v thresholds $thresholds values $values \
+        inputs $inputs probes $probes workers $workers points $pts]
 }
 
 # usfx::charlib::Simulate (internal) --
 #   Purpose: run points of a cell (any subset of its points, each its own block) in one
-#            usfx::ngspice::run call and measure each.
-#   Arguments: ctx (dict cell arcs vdd_v thresholds values inputs probes workers), pts,
-#              dir (run folder), label (names the round in messages: "" or e.g. fine).
-#   Result: dict pt -> dict m (measure_arc's or measure_cap's dict) deck (its deck).
-#           Errors name the cell, the point and the deck.
+#            usfx::ngspice::run_points call.
+#   Arguments: ctx (Plan's dict), pts (plan's points), dir (run folder), label (names the
+#              round in the deck's name: "" or e.g. fine).
+#   Result: the points, each with wave, deck and folder added (a simulated point: as
+#           run_points gives). Errors as run_points: "cell CELL WHAT POINT: ..." with
+#           -usfx {cell arc point pt deck folder}.
 proc ::usfx::charlib::Simulate {ctx pts dir label} {
-    dict with ctx {}
-    set blocks [::usfx::charlib::blocks $pts]
     set tpl cell.sp.tpl
-    set name [string trim "$tpl $label"]
-    # Which worker's deck runs each point: run shares blocks the same way.
-    set where [dict create]
-    set w 0
-    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
-        foreach ib $wb { dict set where [dict get [lindex $pts [lindex $ib 0]] pt] "$name w$w/deck.cir" }
-        incr w
-    }
-    if {[catch {
-        ::usfx::ngspice::run -dir $dir -name $name -template [::usfx::deck::read $tpl] \
-            -values $values -blocks $blocks -params [::usfx::charlib::params $inputs] \
-            -probes $probes -meas {} -workers $workers
-    } res opts]} {
-        set prefix "cell $cell"
-        if {[regexp {pt=(\d+)} $res -> n]} {
-            set k [lsearch -exact -index 1 $pts $n]
-            if {$k >= 0} {
-                set p [lindex $pts $k]
-                append prefix " [dict get $p what] [::usfx::charlib::point_name $p]"
-            }
-        }
-        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
-    }
-    set out [dict create]
-    foreach one $res {
-        set n [expr {int([dict get $one params pt])}]
-        set p [lindex $pts [lsearch -exact -index 1 $pts $n]]
-        set what "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]"
-        set wave [dict get $one wave]
-        if {[catch {
+    set run [lmap p $pts {
+        dict create pt [dict get $p pt] what "[dict get $p what] [::usfx::charlib::point_name $p]" \
+            arc [dict get $p what] values [dict get $p values] tstop_ps [dict get $p tstop_ps] \
+            tstep_ps [dict get $p tstep_ps]
+    }]
+    set res [::usfx::ngspice::run_points -cell [dict get $ctx cell] -dir $dir \
+        -name [string trim "$tpl $label"] -template [::usfx::deck::read $tpl] -values [dict get $ctx values] \
+        -points $run -params [::usfx::charlib::params [dict get $ctx inputs]] \
+        -probes [dict get $ctx probes] -workers [dict get $ctx workers]]
+    return [lmap p $pts r $res {
+        dict merge $p [dict create wave [dict get $r wave] deck [dict get $r deck] folder [dict get $r folder]]
+    }]
+}
+
+# usfx::charlib::Measure (internal) --
+#   Purpose: measure simulated points: an arc or max_capacitance point by measure_arc, a
+#            capacitance point by measure_cap.
+#   Arguments: ctx (Plan's dict), sims (simulated points, Simulate's).
+#   Result: the points with m (measure_arc's or measure_cap's result) and without their
+#           wave (a measured point). A measurement that fails ({USFX MEAS}) is {USFX CHAR}
+#           naming the cell, point and deck, with -usfx {cell arc point deck}
+#           (usfx::charlib::measured); any other error is raised as it was.
+proc ::usfx::charlib::Measure {ctx sims} {
+    set cell [dict get $ctx cell]
+    set vdd_v [dict get $ctx vdd_v]
+    set thresholds [dict get $ctx thresholds]
+    return [lmap p $sims {
+        set pw "[dict get $p what] [::usfx::charlib::point_name $p]"
+        set what "cell $cell $pw"
+        set wave [dict get $p wave]
+        set data [dict create cell $cell arc [dict get $p what] point $pw deck [dict get $p deck]]
+        dict set p m [::usfx::charlib::measured $data {
             if {[dict get $p kind] in {arc maxcap}} {
-                set a [lindex $arcs [dict get $p item]]
+                set a [lindex [dict get $ctx arcs] [dict get $p item]]
                 ::usfx::charlib::measure_arc $wave [::usfx::charlib::node [dict get $a related_pin]] \
                     [::usfx::charlib::node [dict get $a pin]] [dict get $p in_edge] $vdd_v $thresholds $what
             } else {
                 ::usfx::charlib::measure_cap $wave [::usfx::charlib::cur_node [dict get $p pin]] \
                     [dict get $p in_edge] [dict get $p ramp_ps] $vdd_v $what
             }
-        } m]} {
-            ::usfx::fail CHAR "$m (deck [dict get $where $n])"
-        }
-        dict set out $n [dict create m $m deck [dict get $where $n]]
+        }]
+        dict remove $p wave
+    }]
+}
+
+# usfx::charlib::measured --
+#   Purpose: THE rule for a measurement's error in the cell characterisers: a measurement
+#            that fails ({USFX MEAS}) is a characterisation failure, {USFX CHAR}, its
+#            text followed by " (deck DECK)" and its options carrying -usfx data; any other
+#            error (ARGS, SPICE, a Tcl error from a bug) is raised as it was, errorcode and
+#            errorinfo kept.
+#   Arguments: data (dict cell arc point deck), script (run in the caller's frame).
+#   Result: the script's result.
+proc ::usfx::charlib::measured {data script} {
+    try {
+        return [uplevel 1 $script]
+    } trap {USFX MEAS} {msg} {
+        return -code error -errorcode {USFX CHAR} -usfx $data "$msg (deck [dict get $data deck])"
     }
-    foreach p $pts {
-        if {![dict exists $out [dict get $p pt]]} {
-            ::usfx::fail CHAR "cell $cell [dict get $p what] [::usfx::charlib::point_name $p]: no result (deck [dict get $where [dict get $p pt]])"
-        }
-    }
-    return $out
 }
 
 # usfx::charlib::coarse --

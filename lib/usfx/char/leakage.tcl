@@ -400,8 +400,10 @@ proc ::usfx::leakage::judge {cell state wave supply_v outputs functions vdd_v wh
             }
         }
     }
-    if {[catch {::usfx::leakage::power_nw $supply_v $supply_na $what} p opts]} {
-        return -code error -errorcode [dict get $opts -errorcode] "$p (deck $where)"
+    try {
+        set p [::usfx::leakage::power_nw $supply_v $supply_na $what]
+    } trap {USFX} {msg opts} {
+        return -code error -errorcode [dict get $opts -errorcode] "$msg (deck $where)"
     }
     return [dict create when $w value_nw $p supply_v $supply_v supply_na $supply_na \
         input_na $input_na output_v $output_v]
@@ -431,7 +433,8 @@ proc ::usfx::leakage::summary {records} {
 
 # usfx::leakage::cell --
 #   Purpose: leakage power of every given state of one cell, one ngspice operating point
-#            per state, in one usfx::ngspice::run call.
+#            per state: plan (Plan), simulate (usfx::ngspice::run_points), measure (Measure:
+#            judge each state), assemble (summary and records).
 #   Arguments: -kit KIT (usfx::kit::locate), -netlist PATH (the cell's .subckt: the kit's
 #              plain netlist or an extracted one), -cell CELL (short name), -subckt NAME
 #              (default LIBRARY__CELL), -ports LIST (the subckt's port order, as
@@ -444,15 +447,33 @@ proc ::usfx::leakage::summary {records} {
 #           cell_leakage_power_nw (the mean of the values, equal weights), records (list,
 #           the states' order, of dicts state when value_nw supply_v supply_na input_na
 #           output_v deck: the supply currents at the operating point for the record).
-#           Errors name the cell, the state and the deck.
+#           Errors name the cell, the state and the deck, in the text and as data
+#           (-usfx {cell arc point deck}, arc "leakage", point "state W").
 proc ::usfx::leakage::cell {args} {
-    variable tstop_ps
-    variable tstep_ps
     variable deck_name
     set o [::usfx::keys leakage::cell $args {
         kit required netlist required cell required subckt {default {}} ports required
         outputs required states required dir required workers required vdd_v required
         temp_c required corner required}]
+    set plan [::usfx::leakage::Plan $o]
+    set sims [::usfx::ngspice::run_points -cell [dict get $o cell] -dir [dict get $o dir] \
+        -name $deck_name -values [dict get $plan values] -points [dict get $plan points] \
+        -params [dict get $plan params] -probes [dict get $plan probes] -workers [dict get $o workers]]
+    set records [::usfx::leakage::Measure $plan $sims]
+    return [dict merge [::usfx::leakage::summary $records] [dict create records $records]]
+}
+
+# usfx::leakage::Plan (internal) --
+#   Purpose: leakage::cell's plan: its arguments checked against the netlist, one point
+#            per state, the deck's values, parameters and probes.
+#   Arguments: o (cell's parsed keys).
+#   Result: dict (the plan) cell vdd_v functions outputs (the signal outputs) supply_v
+#           (port -> V) values params probes points (list of dicts pt what ("state W")
+#           arc (leakage) state values (the point's parameters) tstop_ps tstep_ps: the
+#           plan's points). {USFX ARGS} as cell.
+proc ::usfx::leakage::Plan {o} {
+    variable tstop_ps
+    variable tstep_ps
     dict with o {}
     if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
     set functions [::usfx::leakage::functions $cell]
@@ -474,9 +495,8 @@ proc ::usfx::leakage::cell {args} {
         ::usfx::fail ARGS "leakage: cell $cell: no states"
     }
     # Held outputs: the output keys of the first state; every state gives the same keys.
-    set keys [dict keys [lindex $states 0]]
     set held [dict create]
-    foreach k $keys {
+    foreach k [dict keys [lindex $states 0]] {
         if {$k in $outputs} {
             dict set held $k [::usfx::leakage::output_driver $text $subckt $cell $k]
         }
@@ -486,62 +506,52 @@ proc ::usfx::leakage::cell {args} {
     dict for {port node} [dict get $r supplies] {
         dict set supply_v $port [expr {$node eq "0" ? 0.0 : $vdd_v}]
     }
-    set blocks {}
-    set pt 0
+    set points {}
     foreach s $states {
         set w [::usfx::leakage::when $s]
         if {[lsort [dict keys $s]] ne $want} {
             ::usfx::fail ARGS "leakage: cell $cell: state $w gives {[dict keys $s]}, not the inputs and held outputs {$want}"
         }
-        set fixed [dict create pt $pt]
+        set fixed [dict create pt [llength $points]]
         dict for {pin v} $s {
             set pre [expr {[dict exists $held $pin] ? "n" : "v"}]
             dict set fixed ${pre}_[string tolower $pin] [expr {$v ? $vdd_v : 0}]
         }
-        lappend blocks [dict create fixed $fixed sweep {} tstop_ps $tstop_ps tstep_ps $tstep_ps]
-        incr pt
+        lappend points [dict create pt [llength $points] what "state $w" arc leakage state $s \
+            values $fixed tstop_ps $tstop_ps tstep_ps $tstep_ps]
     }
     set params [concat pt [lmap p $inputs {string cat v_ [string tolower $p]}] \
         [lmap p [dict keys $held] {string cat n_ [string tolower $p]}]]
     set values [::usfx::leakage::deck_values [dict create models_file [dict get $kit models_file] \
         corner $corner netlist [file normalize $netlist] subckt $subckt cell $cell ports $ports \
         outputs $outputs held $held vdd_v $vdd_v temp_c $temp_c]]
-    # Which worker's deck runs each point: run shares blocks the same way.
-    set where [dict create]
-    set k 0
-    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
-        foreach ib $wb { dict set where [lindex $ib 0] "$deck_name w$k/deck.cir" }
-        incr k
-    }
     set probes [lmap p [dict get $r outputs] {::usfx::charlib::node $p}]
     foreach p [dict keys $supply_v] { lappend probes [::usfx::leakage::supply_cur_node $p] }
     foreach p $inputs { lappend probes [::usfx::leakage::input_cur_node $p] }
-    if {[catch {
-        ::usfx::ngspice::run -dir $dir -name $deck_name -template [::usfx::deck::read $deck_name] \
-            -values $values -blocks $blocks -params $params -probes $probes -meas {} -workers $workers
-    } res opts]} {
-        set prefix "cell $cell"
-        if {[regexp {pt=(\d+)} $res -> n] && $n < [llength $states]} {
-            append prefix " state [::usfx::leakage::when [lindex $states $n]]"
+    return [dict create cell $cell vdd_v $vdd_v functions $functions outputs [dict get $r outputs] \
+        supply_v $supply_v values $values params $params probes $probes points $points]
+}
+
+# usfx::leakage::Measure (internal) --
+#   Purpose: judge every simulated state (usfx::leakage::judge).
+#   Arguments: plan (Plan's dict), sims (the points as usfx::ngspice::run_points gives).
+#   Result: the records, the states' order: dicts state, judge's keys, deck (a measured
+#           point). judge's errors keep their class and text and carry -usfx {cell arc
+#           point deck}; any other error is raised as it was.
+proc ::usfx::leakage::Measure {plan sims} {
+    set cell [dict get $plan cell]
+    return [lmap p $sims {
+        set deck [dict get $p deck]
+        try {
+            set rec [::usfx::leakage::judge $cell [dict get $p state] [dict get $p wave] \
+                [dict get $plan supply_v] [dict get $plan outputs] [dict get $plan functions] \
+                [dict get $plan vdd_v] $deck]
+        } trap {USFX} {msg opts} {
+            dict set opts -usfx [dict create cell $cell arc leakage point [dict get $p what] deck $deck]
+            return -options $opts $msg
         }
-        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
-    }
-    set records [lrepeat [llength $states] {}]
-    foreach one $res {
-        set n [expr {int([dict get $one params pt])}]
-        set s [lindex $states $n]
-        set rec [::usfx::leakage::judge $cell $s [dict get $one wave] $supply_v \
-            [dict get $r outputs] $functions $vdd_v [dict get $where $n]]
-        lset records $n [dict merge [dict create state $s] $rec [dict create deck [dict get $where $n]]]
-    }
-    set n 0
-    foreach rec $records {
-        if {$rec eq ""} {
-            ::usfx::fail CHAR "cell $cell state [::usfx::leakage::when [lindex $states $n]]: no result (deck [dict get $where $n])"
-        }
-        incr n
-    }
-    return [dict merge [::usfx::leakage::summary $records] [dict create records $records]]
+        dict merge [dict create state [dict get $p state]] $rec [dict create deck $deck]
+    }]
 }
 
 package provide usfx::leakage 0.1

@@ -478,7 +478,10 @@ proc ::usfx::receiver::Count {job key min} {
 
 # usfx::receiver::characterise --
 #   Purpose: the receiver's switching threshold (from its DC transfer D -> Q) and its
-#            noise immunity curve (see the header for every definition).
+#            noise immunity curve (see the header for every definition): plan (Plan),
+#            then per round the points (Points), simulate (usfx::ngspice::run_points, in
+#            DIR/rK), measure (Measure), and the bracket and searches narrowed; assembled
+#            into the result.
 #   Arguments (every key required): -kit KIT (usfx::kit::locate; its models_file),
 #              -job JOB (usfx::config::job: receiver, corner_settings {models vdd_v
 #              temp_c}, model_tstep_ps, threshold_points, threshold_rounds,
@@ -491,10 +494,70 @@ proc ::usfx::receiver::Count {job key min} {
 #           height_v lo_v hi_v, level 0 widths ascending then level 1; height_v, lo_v
 #           and hi_v empty when flips is 0). Errors name the cell, the point and the deck.
 proc ::usfx::receiver::characterise {args} {
-    variable join_ps
-    variable deck_name
     set o [::usfx::keys receiver::characterise $args {
         kit required job required cells required thresholds required dir required workers required}]
+    set ctx [::usfx::receiver::Plan $o]
+    set vdd [dict get $ctx vdd_v]
+    set S [dict get $ctx searches]
+    set transfer {}
+    set decks [dict create]
+    set br {}
+    for {set k 0} {1} {incr k} {
+        set pts [::usfx::receiver::Points $ctx $k $S $br]
+        if {![llength $pts]} break
+        set sims [::usfx::ngspice::run_points -cell [dict get $ctx cell] -dir [dict get $o dir] -sub r$k \
+            -label "round $k" -name [dict get $ctx deck_name] -values [dict get $ctx values] -points $pts \
+            -params [::usfx::receiver::params] -probes [dict get $ctx probes] -workers [dict get $o workers]]
+        lassign [::usfx::receiver::Measure $ctx $sims] grid tdecks verdict
+        lappend transfer {*}$grid
+        if {[llength $grid]} {
+            # Round 0's grid spans 0..VDD; a later round's is its interior levels with the
+            # bracket's two ends.
+            if {$k > 0} { lappend grid {*}$br }
+            set grid [lsort -real -index 0 $grid]
+            set decks [dict merge $decks $tdecks]
+            set br [::usfx::receiver::bracket $grid $vdd "cell [dict get $ctx cell] threshold round $k" \
+                [lmap g $grid {dict get $decks [lindex $g 0]}]]
+        }
+        set S [lmap s $S {
+            set id [dict get $s id]
+            if {[dict exists $verdict $id]} {
+                set f [dict get $verdict $id]
+                if {$k == 0} {
+                    if {!$f} { dict set s state none }
+                } else {
+                    lassign [::usfx::receiver::narrow [list [dict get $s lo] [dict get $s hi]] $f] lo hi
+                    dict set s lo $lo
+                    dict set s hi $hi
+                }
+            }
+            set s
+        }]
+    }
+    set immunity [lmap s $S {
+        if {[dict get $s state] eq "none"} {
+            dict create level [dict get $s level] width_ps [dict get $s width_ps] flips 0 \
+                height_v {} lo_v {} hi_v {}
+        } else {
+            dict create level [dict get $s level] width_ps [dict get $s width_ps] flips 1 \
+                height_v [dict get $s hi] lo_v [dict get $s lo] hi_v [dict get $s hi]
+        }
+    }]
+    return [dict create threshold_v [::usfx::receiver::crossing $br $vdd] \
+        threshold_bracket_v [list [lindex $br 0 0] [lindex $br 1 0]] \
+        transfer [lsort -real -index 0 $transfer] slew_ps [dict get $ctx slew_ps] immunity $immunity]
+}
+
+# usfx::receiver::Plan (internal) --
+#   Purpose: characterise's plan: its arguments checked, the deck's values, the glitch
+#            edge and the searches.
+#   Arguments: o (characterise's parsed keys).
+#   Result: dict (the plan) cell deck_name values probes vdd_v step (model_tstep_ps)
+#           npts trounds irounds slew_ps F (the glitch's full edge, ps) searches
+#           (usfx::receiver::searches). {USFX ARGS} as characterise.
+proc ::usfx::receiver::Plan {o} {
+    variable join_ps
+    variable deck_name
     dict with o {}
     set cell [dict get $job receiver]
     if {![dict exists $cells $cell]} {
@@ -532,90 +595,69 @@ proc ::usfx::receiver::characterise {args} {
     }
     set values [::usfx::receiver::deck_values [dict get $kit models_file] [dict get $corner models] \
         $cell $entry $vdd [dict get $corner temp_c]]
-    set S [::usfx::receiver::searches $widths $vdd]
-    set transfer {}
-    set tdecks [dict create]
-    set levels [::usfx::receiver::grid 0.0 $vdd $npts]
-    set br {}
-    for {set k 0} {1} {incr k} {
-        set pts {}
-        # Threshold round k.
-        if {$k <= $trounds} {
-            if {$k > 0} {
-                set levels [::usfx::receiver::interior [lindex $br 0 0] [lindex $br 1 0] $npts]
-            }
-            foreach d $levels {
-                lappend pts [::usfx::receiver::dc_point [llength $pts] $d $step \
-                    "cell $cell transfer D=[::usfx::fmt 6 $d] V"]
-            }
+    set n [::usfx::receiver::nodes]
+    return [dict create cell $cell deck_name $deck_name values $values \
+        probes [list [dict get $n d] [dict get $n q]] vdd_v $vdd step $step npts $npts \
+        trounds $trounds irounds $irounds slew_ps $slew F $F searches [::usfx::receiver::searches $widths $vdd]]
+}
+
+# usfx::receiver::Points (internal) --
+#   Purpose: round k's points: the threshold round's DC levels (the grid over 0..VDD in
+#            round 0, then the interior of the bracket) and the immunity round's glitches
+#            (the full height in round 0, then the midpoint of every open search). Pure.
+#   Arguments: ctx (Plan's dict), k, S (the searches as they stand), br (the bracket:
+#              two {d_v q_v}; empty in round 0).
+#   Result: the plan's points (dc_point's and glitch_point's dicts), numbered from 0;
+#           empty when both kinds of round are done.
+proc ::usfx::receiver::Points {ctx k S br} {
+    dict with ctx {}
+    set pts {}
+    if {$k <= $trounds} {
+        set levels [expr {$k == 0 ? [::usfx::receiver::grid 0.0 $vdd_v $npts]
+                          : [::usfx::receiver::interior [lindex $br 0 0] [lindex $br 1 0] $npts]}]
+        foreach d $levels {
+            lappend pts [dict merge [::usfx::receiver::dc_point [llength $pts] $d $step \
+                "cell $cell transfer D=[::usfx::fmt 6 $d] V"] {arc threshold}]
         }
-        # Immunity round k: the full height first, then the midpoint of every open search.
-        if {$k <= $irounds} {
-            foreach s $S {
-                if {[dict get $s state] ne "open"} continue
-                set h [expr {$k == 0 ? $vdd : ([dict get $s lo] + [dict get $s hi]) / 2.0}]
-                lappend pts [::usfx::receiver::glitch_point [llength $pts] $s $h $F $vdd $step \
-                    [::usfx::receiver::point_what $cell [dict get $s level] [dict get $s width_ps] $h]]
-            }
-        }
-        if {![llength $pts]} break
-        set n [::usfx::receiver::nodes]
-        lassign [::usfx::ngspice::run_round -cell $cell -dir $dir -round $k -name $deck_name -values $values \
-            -points $pts -params [::usfx::receiver::params] -probes [list [dict get $n d] [dict get $n q]] \
-            -workers $workers] pts where
-        set grid {}
-        set verdict [dict create]
-        foreach p $pts {
-            set deck [dict get $where [dict get $p pt]]
-            set what "[dict get $p what] (deck $deck)"
-            set wave [dict get $p wave]
-            set t [dict get $wave time_ps]
-            set q [dict get $wave [dict get [::usfx::receiver::nodes] q]]
-            if {[dict get $p kind] eq "dc"} {
-                set qv [::usfx::receiver::dc_level $t $q $what]
-                lappend grid [list [dict get $p d_v] $qv]
-                lappend transfer [list [dict get $p d_v] $qv]
-                dict set tdecks [dict get $p d_v] $deck
-            } else {
-                dict set verdict [dict get $p search] \
-                    [::usfx::receiver::judge [dict get $p level] $t $q [dict get $p start_ps] $vdd $what]
-            }
-        }
-        if {[llength $grid]} {
-            # Round 0's grid spans 0..VDD; a later round's is its interior levels with the
-            # bracket's two ends.
-            if {$k > 0} { lappend grid {*}$br }
-            set grid [lsort -real -index 0 $grid]
-            set br [::usfx::receiver::bracket $grid $vdd "cell $cell threshold round $k" \
-                [lmap g $grid {dict get $tdecks [lindex $g 0]}]]
-        }
-        set S [lmap s $S {
-            set id [dict get $s id]
-            if {[dict exists $verdict $id]} {
-                set f [dict get $verdict $id]
-                if {$k == 0} {
-                    if {!$f} { dict set s state none }
-                } else {
-                    lassign [::usfx::receiver::narrow [list [dict get $s lo] [dict get $s hi]] $f] lo hi
-                    dict set s lo $lo
-                    dict set s hi $hi
-                }
-            }
-            set s
-        }]
     }
-    set immunity [lmap s $S {
-        if {[dict get $s state] eq "none"} {
-            dict create level [dict get $s level] width_ps [dict get $s width_ps] flips 0 \
-                height_v {} lo_v {} hi_v {}
-        } else {
-            dict create level [dict get $s level] width_ps [dict get $s width_ps] flips 1 \
-                height_v [dict get $s hi] lo_v [dict get $s lo] hi_v [dict get $s hi]
+    if {$k <= $irounds} {
+        foreach s $S {
+            if {[dict get $s state] ne "open"} continue
+            set h [expr {$k == 0 ? $vdd_v : ([dict get $s lo] + [dict get $s hi]) / 2.0}]
+            lappend pts [dict merge [::usfx::receiver::glitch_point [llength $pts] $s $h $F $vdd_v $step \
+                [::usfx::receiver::point_what $cell [dict get $s level] [dict get $s width_ps] $h]] {arc immunity}]
         }
-    }]
-    return [dict create threshold_v [::usfx::receiver::crossing $br $vdd] \
-        threshold_bracket_v [list [lindex $br 0 0] [lindex $br 1 0]] \
-        transfer [lsort -real -index 0 $transfer] slew_ps $slew immunity $immunity]
+    }
+    return $pts
+}
+
+# usfx::receiver::Measure (internal) --
+#   Purpose: measure a round's simulated points: a DC point's level of Q (dc_level), a
+#            glitch point's verdict (judge). Their errors ({USFX MEAS} naming the point and
+#            deck) are raised as they are.
+#   Arguments: ctx (Plan's dict), sims (run_points' points).
+#   Result: list {grid tdecks verdict} (the measured points): grid (list of {d_v q_v}, the
+#           round's DC points), tdecks (dict d_v -> deck), verdict (dict search id -> 1
+#           when the glitch flips Q).
+proc ::usfx::receiver::Measure {ctx sims} {
+    set grid {}
+    set tdecks [dict create]
+    set verdict [dict create]
+    set qn [dict get [::usfx::receiver::nodes] q]
+    foreach p $sims {
+        set deck [dict get $p deck]
+        set what "[dict get $p what] (deck $deck)"
+        set t [dict get $p wave time_ps]
+        set q [dict get $p wave $qn]
+        if {[dict get $p kind] eq "dc"} {
+            lappend grid [list [dict get $p d_v] [::usfx::receiver::dc_level $t $q $what]]
+            dict set tdecks [dict get $p d_v] $deck
+        } else {
+            dict set verdict [dict get $p search] \
+                [::usfx::receiver::judge [dict get $p level] $t $q [dict get $p start_ps] [dict get $ctx vdd_v] $what]
+        }
+    }
+    return [list $grid $tdecks $verdict]
 }
 
 package provide usfx::receiver 0.1

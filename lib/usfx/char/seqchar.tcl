@@ -861,7 +861,9 @@ proc ::usfx::seqchar::assemble {cell pins index_1_ps index_2_ff constraint_index
 
 # usfx::seqchar::latch --
 #   Purpose: characterise the sequential arcs of a latch transparent while -enable is
-#            high (see the header for every definition).
+#            high (see the header for every definition): plan (Plan, Round0), simulate
+#            (Simulate: usfx::ngspice::run_points per round), measure (References,
+#            Verdicts), the bisection rounds, assemble (usfx::seqchar::assemble).
 #   Arguments (every key required): -kit KIT (usfx::kit::locate), -netlist PATH (SPICE
 #              file with the subckt: the kit's plain netlist or an extracted one), -cell
 #              CELL (short name), -subckt NAME, -ports LIST (subckt port order), -enable
@@ -884,12 +886,10 @@ proc ::usfx::seqchar::assemble {cell pins index_1_ps index_2_ff constraint_index
 #             mpw   {related_pin ENABLE timing_type min_pulse_width index_1_ps
 #                    rise_constraint (flat list: the minimum high pulse)
 #                    violation_delay_degrade_pct}
-#             search {rounds (usfx::ngspice::run calls) simulations (points)
+#             search {rounds (usfx::ngspice::run_points calls) simulations (points)
 #                     resolution_ps (the widest final bracket of a bisected search)}
 #           Errors name the cell, the arc, the point and the deck.
 proc ::usfx::seqchar::latch {args} {
-    variable coarse_intervals
-    variable mpw_long_ps
     set o [::usfx::keys seqchar::latch $args {
         kit required netlist required cell required subckt required ports required
         enable required data required output required dir required workers required
@@ -897,6 +897,69 @@ proc ::usfx::seqchar::latch {args} {
         index_1_ps required index_2_ff required constraint_index_ps required
         mpw_index_ps required constraint_load_ff required degrade_pct required
         rounds required}]
+    set ctx [::usfx::seqchar::Plan $o]
+    # Round 0: the enable arc, the references and the coarse grid of every search.
+    set sims [::usfx::seqchar::Simulate $ctx 0 [::usfx::seqchar::Round0 $ctx]]
+    set nsim [llength $sims]
+    set nrounds 1
+    set refs [::usfx::seqchar::References $ctx $sims]
+    dict set ctx refs $refs
+    set coarse [dict create]
+    foreach v [::usfx::seqchar::Verdicts $ctx $sims] {
+        dict lappend coarse [dict get $v search] [list [dict get $v offset_ps] [dict get $v pass] [dict get $v deck]]
+    }
+    set pins [dict get $ctx pins]
+    set S [lmap s [dict get $ctx searches] {
+        ::usfx::seqchar::coarse_result $s [dict get $coarse [dict get $s id]] \
+            "cell [dict get $o cell] [::usfx::seqchar::search_name $s $pins]"
+    }]
+    # Bisection rounds: the midpoint of every open search.
+    for {set k 1} {$k <= [dict get $o rounds]} {incr k} {
+        set pts {}
+        foreach s $S {
+            if {[dict get $s state] ne "open"} continue
+            set x [expr {([dict get $s lo] + [dict get $s hi]) / 2.0}]
+            set p [dict merge $s [dict create offset_ps $x load_ff [dict get $ctx cload] search [dict get $s id]]]
+            lappend pts [::usfx::seqchar::point [llength $pts] [dict get $s kind] $p [dict get $ctx full] \
+                [dict get $ctx vdd_v] [::usfx::seqchar::point_what $s $x $pins]]
+        }
+        if {![llength $pts]} break
+        set sims [::usfx::seqchar::Simulate $ctx $k $pts]
+        incr nsim [llength $sims]
+        incr nrounds
+        set verdict [dict create]
+        foreach v [::usfx::seqchar::Verdicts $ctx $sims] { dict set verdict [dict get $v search] [dict get $v pass] }
+        set S [lmap s $S {
+            if {[dict exists $verdict [dict get $s id]]} {
+                lassign [::usfx::seqchar::narrow [list [dict get $s lo] [dict get $s hi]] \
+                    [dict get $verdict [dict get $s id]]] lo hi
+                dict set s lo $lo
+                dict set s hi $hi
+            }
+            set s
+        }]
+    }
+    set S [lmap s $S {
+        if {[dict get $s state] eq "open"} {
+            dict set s value [dict get $s hi]
+            dict set s state closed
+        }
+        set s
+    }]
+    dict with o {}
+    return [::usfx::seqchar::assemble $cell $pins $index_1_ps $index_2_ff $constraint_index_ps \
+        $mpw_index_ps [dict get $refs arcs] $S [dict get $ctx pct] [dict create rounds $nrounds simulations $nsim]]
+}
+
+# usfx::seqchar::Plan (internal) --
+#   Purpose: latch's plan: its arguments checked, the deck's values, nodes and searches.
+#   Arguments: o (latch's parsed keys).
+#   Result: dict (the plan) cell pins (enable data output) values (the deck's
+#           placeholders) full (0-100% ramp per ps of slew) nodes (en dat q: probe nodes)
+#           probes cload (constraint load, fF) pct (degrade %) vdd_v thresholds dir
+#           workers searches (usfx::seqchar::searches) index_1_ps index_2_ff
+#           constraint_index_ps mpw_index_ps. {USFX ARGS} as latch.
+proc ::usfx::seqchar::Plan {o} {
     dict with o {}
     if {![file exists $netlist]} {
         ::usfx::fail ARGS "seqchar: cell $cell: no netlist $netlist"
@@ -924,19 +987,28 @@ proc ::usfx::seqchar::latch {args} {
     if {[lsort [dict get $r inputs]] ne [lsort [list $enable $data]] || $enable eq $data} {
         ::usfx::fail ARGS "seqchar: cell $cell: the signal inputs ([join [dict get $r inputs] { }]) are not -enable $enable and -data $data"
     }
-    set pins [dict create enable $enable data $data output $output]
     lassign [::usfx::seqchar::deck_values [dict create models_file [dict get $kit models_file] \
         corner $corner netlist [file normalize $netlist] subckt $subckt cell $cell ports $ports \
         outputs [list $output] vdd_v $vdd_v temp_c $temp_c thresholds $thresholds] $enable $data] values full
-    set en_node [::usfx::charlib::node $enable]
-    set d_node [::usfx::charlib::node $data]
-    set q_node [::usfx::charlib::node $output]
-    set probes [list $en_node $d_node $q_node]
-    set nodes [dict create en $en_node dat $d_node q $q_node]
-    set S [::usfx::seqchar::searches $constraint_index_ps $mpw_index_ps $full]
-    set nsim 0
+    set nodes [dict create en [::usfx::charlib::node $enable] dat [::usfx::charlib::node $data] \
+        q [::usfx::charlib::node $output]]
+    return [dict create cell $cell pins [dict create enable $enable data $data output $output] \
+        values $values full $full nodes $nodes probes [dict values $nodes] cload $cload pct $pct \
+        vdd_v $vdd_v thresholds $thresholds dir $dir workers $workers \
+        searches [::usfx::seqchar::searches $constraint_index_ps $mpw_index_ps $full] \
+        index_1_ps $index_1_ps index_2_ff $index_2_ff constraint_index_ps $constraint_index_ps \
+        mpw_index_ps $mpw_index_ps]
+}
 
-    # Round 0: the enable arc, the references and the coarse grid of every search.
+# usfx::seqchar::Round0 (internal) --
+#   Purpose: round 0's points: the enable arc's, the references' (D->Q through the open
+#            latch, the long enable pulse) and the coarse grid of every search. Pure.
+#   Arguments: ctx (Plan's dict).
+#   Result: the plan's points, usfx::seqchar::point dicts numbered from 0.
+proc ::usfx::seqchar::Round0 {ctx} {
+    variable coarse_intervals
+    variable mpw_long_ps
+    dict with ctx {}
     set pts {}
     set i 0
     foreach s $index_1_ps {
@@ -966,109 +1038,97 @@ proc ::usfx::seqchar::latch {args} {
                 "[::usfx::seqchar::search_name [dict merge $p {kind mpwref}] $pins] width_ps=[::usfx::fmt 3 $w]"]
         }
     }
-    foreach s $S {
+    foreach s $searches {
         foreach x [::usfx::seqchar::grid [dict get $s lo] [dict get $s hi] $coarse_intervals] {
             set p [dict merge $s [dict create offset_ps $x load_ff $cload search [dict get $s id]]]
             lappend pts [::usfx::seqchar::point [llength $pts] [dict get $s kind] $p $full $vdd_v \
                 "[::usfx::seqchar::point_what $s $x $pins]"]
         }
     }
-    lassign [::usfx::ngspice::run_round -cell $cell -dir $dir -round 0 -name latch.sp.tpl -values $values \
-        -points $pts -params [::usfx::seqchar::params] -probes $probes -workers $workers] pts where
-    incr nsim [llength $pts]
-    set nrounds 1
-    # Judge: the enable arc and the references first.
-    set arcs [dict create]
-    set dref [dict create]
-    set dlong [dict create]
-    set coarse [dict create]
-    foreach p $pts {
+    return $pts
+}
+
+# usfx::seqchar::Simulate (internal) --
+#   Purpose: one round of points on the latch's deck (usfx::ngspice::run_points, in the
+#            round's folder DIR/rK; decks named "latch.sp.tpl rK/wN/deck.cir").
+#   Arguments: ctx (Plan's dict), k (the round), pts (the round's points).
+#   Result: the simulated points (run_points' keys added: meas wave deck folder). Errors
+#           as run_points: "cell CELL WHAT round K: ...".
+proc ::usfx::seqchar::Simulate {ctx k pts} {
+    return [::usfx::ngspice::run_points -cell [dict get $ctx cell] -dir [dict get $ctx dir] -sub r$k \
+        -label "round $k" -name latch.sp.tpl -values [dict get $ctx values] \
+        -points [lmap p $pts {dict set p arc [dict get $p kind]}] -params [::usfx::seqchar::params] \
+        -probes [dict get $ctx probes] -workers [dict get $ctx workers]]
+}
+
+# usfx::seqchar::References (internal) --
+#   Purpose: measure round 0's enable arc and reference points (judge_arc, judge_dref,
+#            held and judge_mpwref); the enable arc's output edge must be resolved by its
+#            time step (usfx::charlib::resolved).
+#   Arguments: ctx (Plan's dict), sims (simulated points; the search points are skipped).
+#   Result: dict (the measured references) arcs ({v i j} -> judge_arc's dict) dref ({d_ps
+#           v} -> D->Q delay, ps) dlong ({s_ps v} -> the long pulse's delay, ps). A failed
+#           measurement is {USFX CHAR} naming the point and deck (usfx::charlib::measured),
+#           as is a coarse step; any other error is raised as it was.
+proc ::usfx::seqchar::References {ctx sims} {
+    dict with ctx {}
+    set out [dict create arcs {} dref {} dlong {}]
+    foreach p $sims {
+        if {[dict get $p kind] ni {arc dref mpwref}} continue
         set what "cell $cell [dict get $p what]"
-        set deck [dict get $where [dict get $p pt]]
+        set data [dict create cell $cell arc [dict get $p kind] point [dict get $p what] deck [dict get $p deck]]
         set wave [dict get $p wave]
         set t [dict get $wave time_ps]
         set v [dict get $p v]
-        if {[catch {
+        set q [dict get $wave [dict get $nodes q]]
+        ::usfx::charlib::measured $data {
             switch -- [dict get $p kind] {
                 arc {
-                    set m [::usfx::seqchar::judge_arc $wave $en_node $q_node $v \
+                    set m [::usfx::seqchar::judge_arc $wave [dict get $nodes en] [dict get $nodes q] $v \
                                [dict get $p stim held_until_ps] $vdd_v $thresholds $what]
-                    if {![::usfx::charlib::resolved [dict get $p tstep_ps] [dict get $m transition_ps]]} {
-                        ::usfx::fail CHAR "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than [::usfx::charlib::min_steps] steps of [dict get $p tstep_ps] ps"
-                    }
-                    dict set arcs [list $v [dict get $p i] [dict get $p j]] $m
+                    dict set out arcs [list $v [dict get $p i] [dict get $p j]] $m
                 }
                 dref {
-                    dict set dref [list [dict get $p d_ps] $v] \
-                        [::usfx::seqchar::judge_dref $t [dict get $wave $d_node] [dict get $wave $q_node] \
-                             $v $vdd_v $thresholds $what]
+                    dict set out dref [list [dict get $p d_ps] $v] \
+                        [::usfx::seqchar::judge_dref $t [dict get $wave [dict get $nodes dat]] $q $v $vdd_v $thresholds $what]
                 }
                 mpwref {
-                    ::usfx::seqchar::held $t [dict get $wave $q_node] $v [dict get $p stim held_until_ps] $vdd_v $what
-                    dict set dlong [list [dict get $p s_ps] $v] \
-                        [::usfx::seqchar::judge_mpwref $t [dict get $wave $en_node] [dict get $wave $q_node] \
+                    ::usfx::seqchar::held $t $q $v [dict get $p stim held_until_ps] $vdd_v $what
+                    dict set out dlong [list [dict get $p s_ps] $v] \
+                        [::usfx::seqchar::judge_mpwref $t [dict get $wave [dict get $nodes en]] $q \
                              $v [dict get $p stim settled_by_ps] $vdd_v $thresholds $what]
                 }
             }
-        } m]} {
-            ::usfx::fail CHAR "$m (deck $deck)"
+        }
+        if {[dict get $p kind] eq "arc" && ![::usfx::charlib::resolved [dict get $p tstep_ps] [dict get $m transition_ps]]} {
+            ::usfx::ngspice::fail_point CHAR $data "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than [::usfx::charlib::min_steps] steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])"
         }
     }
-    foreach p $pts {
+    return $out
+}
+
+# usfx::seqchar::Verdicts (internal) --
+#   Purpose: the verdict of every simulated search point (usfx::seqchar::verdict, against
+#            the references in ctx refs).
+#   Arguments: ctx (Plan's dict with refs: References' dict), sims (simulated points; the
+#              enable arc's and the references' are skipped).
+#   Result: list (the measured search points) of dicts search offset_ps pass deck. A
+#           failed measurement is {USFX CHAR} naming the point and deck
+#           (usfx::charlib::measured); any other error is raised as it was.
+proc ::usfx::seqchar::Verdicts {ctx sims} {
+    dict with ctx {}
+    set out {}
+    foreach p $sims {
         if {[dict get $p kind] ni {setup hold mpw}} continue
         set what "cell $cell [dict get $p what]"
-        set deck [dict get $where [dict get $p pt]]
-        if {[catch {::usfx::seqchar::verdict $p $nodes $dref $dlong $vdd_v $thresholds $pct $what} m]} {
-            ::usfx::fail CHAR "$m (deck $deck)"
-        }
-        dict lappend coarse [dict get $p search] [list [dict get $p offset_ps] [dict get $m pass] $deck]
-    }
-    set S [lmap s $S {
-        ::usfx::seqchar::coarse_result $s [dict get $coarse [dict get $s id]] \
-            "cell $cell [::usfx::seqchar::search_name $s $pins]"
-    }]
-    # Bisection rounds.
-    for {set k 1} {$k <= $rounds} {incr k} {
-        set pts {}
-        foreach s $S {
-            if {[dict get $s state] ne "open"} continue
-            set x [expr {([dict get $s lo] + [dict get $s hi]) / 2.0}]
-            set p [dict merge $s [dict create offset_ps $x load_ff $cload search [dict get $s id]]]
-            lappend pts [::usfx::seqchar::point [llength $pts] [dict get $s kind] $p $full $vdd_v \
-                [::usfx::seqchar::point_what $s $x $pins]]
-        }
-        if {![llength $pts]} break
-        lassign [::usfx::ngspice::run_round -cell $cell -dir $dir -round $k -name latch.sp.tpl -values $values \
-            -points $pts -params [::usfx::seqchar::params] -probes $probes -workers $workers] pts where
-        incr nsim [llength $pts]
-        incr nrounds
-        set verdict [dict create]
-        foreach p $pts {
-            set what "cell $cell [dict get $p what]"
-            if {[catch {::usfx::seqchar::verdict $p $nodes $dref $dlong $vdd_v $thresholds $pct $what} m]} {
-                ::usfx::fail CHAR "$m (deck [dict get $where [dict get $p pt]])"
-            }
-            dict set verdict [dict get $p search] [dict get $m pass]
-        }
-        set S [lmap s $S {
-            if {[dict exists $verdict [dict get $s id]]} {
-                lassign [::usfx::seqchar::narrow [list [dict get $s lo] [dict get $s hi]] \
-                    [dict get $verdict [dict get $s id]]] lo hi
-                dict set s lo $lo
-                dict set s hi $hi
-            }
-            set s
+        set data [dict create cell $cell arc [dict get $p kind] point [dict get $p what] deck [dict get $p deck]]
+        set m [::usfx::charlib::measured $data {
+            ::usfx::seqchar::verdict $p $nodes [dict get $refs dref] [dict get $refs dlong] $vdd_v $thresholds $pct $what
         }]
+        lappend out [dict create search [dict get $p search] offset_ps [dict get $p offset_ps] \
+            pass [dict get $m pass] deck [dict get $p deck]]
     }
-    set S [lmap s $S {
-        if {[dict get $s state] eq "open"} {
-            dict set s value [dict get $s hi]
-            dict set s state closed
-        }
-        set s
-    }]
-    return [::usfx::seqchar::assemble $cell $pins $index_1_ps $index_2_ff $constraint_index_ps \
-        $mpw_index_ps $arcs $S $pct [dict create rounds $nrounds simulations $nsim]]
+    return $out
 }
 
 package provide usfx::seqchar 0.1

@@ -201,7 +201,8 @@ proc ::usfx::ngspice::assign {blocks workers} {
 #   Arguments: log (text), where (deck path for messages), blocks (list of {index block}),
 #              meas (names expected per point).
 #   Result: dict "bINDEX KEY..." -> dict meas {name seconds}.
-#           Errors {USFX SPICE} name the point (its parameters) and the deck.
+#           Errors {USFX SPICE} name the point (its parameters) and the deck; a point's
+#           carry -usfx {point (its name) params deck} (usfx::ngspice::fail_point).
 proc ::usfx::ngspice::parse_log {log where blocks meas} {
     variable bad_patterns
     set sections [dict create]
@@ -229,18 +230,19 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
         foreach p [::usfx::ngspice::block_points $block] {
             set tag [join [concat b$index [dict get $p key]] " "]
             set name [::usfx::ngspice::point_name $p]
+            set data [dict create point $name params [dict remove $p key] deck $where]
             if {![dict exists $sections $tag]} {
-                ::usfx::fail SPICE "point $name: did not run (deck $where)"
+                ::usfx::ngspice::fail_point SPICE $data "point $name: did not run (deck $where)"
             }
             set lines [dict get $sections $tag]
             if {[lindex $lines end] ne "USFX_END"} {
-                ::usfx::fail SPICE "point $name: did not finish (deck $where)"
+                ::usfx::ngspice::fail_point SPICE $data "point $name: did not finish (deck $where)"
             }
             set lines [::usfx::ngspice::end_artifact $lines [dict get $block tstop_ps]]
             foreach line $lines {
                 foreach pat $bad_patterns {
                     if {[regexp $pat $line]} {
-                        ::usfx::fail SPICE "point $name: ngspice said \"[string trim $line]\" (deck $where)"
+                        ::usfx::ngspice::fail_point SPICE $data "point $name: ngspice said \"[string trim $line]\" (deck $where)"
                     }
                 }
             }
@@ -250,7 +252,7 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
                 foreach line $lines {
                     if {[regexp "^${m}\\s+=\\s+(\\S+)" $line -> v]} {
                         if {![::usfx::finite $v]} {
-                            ::usfx::fail SPICE "point $name: meas $m gave \"$v\" (deck $where)"
+                            ::usfx::ngspice::fail_point SPICE $data "point $name: meas $m gave \"$v\" (deck $where)"
                         }
                         dict set values $m $v
                         set found 1
@@ -258,7 +260,7 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
                     }
                 }
                 if {!$found} {
-                    ::usfx::fail SPICE "point $name: meas $m did not appear (deck $where)"
+                    ::usfx::ngspice::fail_point SPICE $data "point $name: meas $m did not appear (deck $where)"
                 }
             }
             dict set out $tag [dict create meas $values]
@@ -381,55 +383,70 @@ proc ::usfx::ngspice::point_blocks {points} {
     }]
 }
 
-# usfx::ngspice::run_round --
-#   Purpose: one round of numbered points on one deck template, one ngspice::run call:
-#            each point is a block of its own (every parameter fixed), the points shared
-#            among the workers, in the round's folder dir/rROUND. The one runner of the
-#            cell characterisers that search in rounds (usfx::seqchar, usfx::receiver).
-#   Arguments: -cell (for messages), -dir, -round, -name (template in decks/), -values
-#              (its placeholders), -points (list of dicts pt (0, 1, ... in order), what
-#              (the point in words), values (its parameters, pt among them), tstop_ps,
-#              tstep_ps), -params, -probes, -workers.
-#   Result: list {points where}: the points, each with its wave; where: dict pt -> deck
-#           (NAME rROUND/wK/deck.cir). An ngspice error is passed on with its error code
-#           and the point (or the cell) and the round in front; a point without a result
-#           is {USFX SPICE}.
-proc ::usfx::ngspice::run_round {args} {
-    set o [::usfx::keys ngspice::run_round $args {cell required dir required round required
-        name required values required points required params required probes required workers required}]
+# usfx::ngspice::run_points --
+#   Purpose: THE runner of the cell characterisers (usfx::charlib, usfx::seqchar,
+#            usfx::leakage, usfx::receiver): numbered points on one deck template, each a
+#            block of its own (every parameter fixed), shared among the workers of one
+#            pool (run_decks' machinery: resume, progress). The runner alone knows which
+#            worker ran which point: each point comes back with the deck and folder that
+#            ran it.
+#   Arguments: -cell (for messages), -dir (the run folder decks are named from), -sub (a
+#              folder under dir the run goes into, e.g. r2; "" for none), -name (deck name
+#              for messages; the template in decks/ unless -template), -template (text;
+#              optional), -values (its placeholders), -points (list of dicts pt (a whole
+#              number naming the point, one per point), what (the point in words), values (its parameters, pt among
+#              them), tstop_ps, tstep_ps, optional arc (the arc or procedure, for error
+#              data)), -params, -probes, -meas (default none), -workers, -label (words
+#              after a point in messages, e.g. "round 2"; default none).
+#   Result: the points in order, each with these keys added (a simulated point): meas
+#           (dict name -> seconds), wave (dict time_ps and probes in V), deck (the
+#           worker deck that ran it, "NAME SUB/wK/deck.cir" from dir; a point kept from an
+#           earlier run names its kept file, "kept point points/KEY of LABEL"), folder
+#           (the worker folder, or the folder of kept points).
+#           Errors: a {USFX ...} error is passed on with its error code and "cell CELL
+#           [WHAT] [LABEL]: " in front (WHAT when it is a point's); a failing point's
+#           options carry -usfx {cell arc point pt deck folder} (point: its what). Any
+#           other error is passed on unchanged.
+proc ::usfx::ngspice::run_points {args} {
+    set o [::usfx::keys ngspice::run_points $args {cell required dir required sub {default {}}
+        name required template optional values required points required params required
+        probes required meas {default {}} workers required label {default {}}}]
     dict with o {}
-    set blocks [::usfx::ngspice::point_blocks $points]
-    set where [dict create]
-    set w 0
-    foreach wb [::usfx::ngspice::assign $blocks [expr {max(1, int($workers))}]] {
-        foreach ib $wb { dict set where [lindex $ib 0] "$name r$round/w$w/deck.cir" }
-        incr w
-    }
-    if {[catch {
-        ::usfx::ngspice::run -dir [file join $dir r$round] -name $name \
-            -template [::usfx::deck::read $name] -values $values -blocks $blocks \
-            -params $params -probes $probes -meas {} -workers $workers
-    } res opts]} {
-        set prefix "cell $cell round $round"
-        if {[regexp {pt=(\d+)} $res -> n] && $n < [llength $points]} {
-            set prefix "cell $cell [dict get [lindex $points $n] what] round $round"
+    if {![info exists template]} { set template [::usfx::deck::read $name] }
+    set deck [dict create tag "" name $name template $template values $values \
+        blocks [::usfx::ngspice::point_blocks $points]]
+    try {
+        set res [lindex [::usfx::ngspice::Run [file join $dir {*}$sub] $dir [list $deck] \
+            $params $probes $meas $workers] 0]
+    } trap {USFX} {msg opts} {
+        set prefix [string trim "cell $cell $label"]
+        set data [expr {[dict exists $opts -usfx] ? [dict get $opts -usfx] : {}}]
+        set k [lsearch -exact [lmap p $points {dict get $p pt}] \
+            [expr {[dict exists $data params pt] ? int([dict get $data params pt]) : ""}]]
+        if {$k >= 0} {
+            set p [lindex $points $k]
+            set prefix [string trim "cell $cell [dict get $p what] $label"]
+            set data [dict create cell $cell arc [expr {[dict exists $p arc] ? [dict get $p arc] : ""}] \
+                point [dict get $p what] pt [dict get $p pt] deck [dict get $data deck] \
+                folder [dict get $data folder]]
         }
-        # The runner names a deck inside the round's folder: put the round in front.
-        set res [string map [list "deck $name w" "deck $name r$round/w"] $res]
-        return -code error -errorcode [dict get $opts -errorcode] "$prefix: $res"
+        return -code error -errorcode [dict get $opts -errorcode] -usfx $data "$prefix: $msg"
     }
-    foreach one $res {
-        set n [expr {int([dict get $one params pt])}]
-        set p [lindex $points $n]
-        dict set p wave [dict get $one wave]
-        lset points $n $p
-    }
-    foreach p $points {
-        if {![dict exists $p wave]} {
-            ::usfx::fail SPICE "cell $cell [dict get $p what]: no result came back (deck [dict get $where [dict get $p pt]])"
-        }
-    }
-    return [list $points $where]
+    return [lmap p $points r $res {
+        dict merge $p [dict create meas [dict get $r meas] wave [dict get $r wave] \
+            deck [dict get $r deck] folder [dict get $r folder]]
+    }]
+}
+
+# usfx::ngspice::fail_point --
+#   Purpose: raise an error that names a point in its text and carries it as data: the
+#            return option -usfx holds the data (Tcl keeps it in the options dict of a
+#            catch or try, through every proc level it passes unchanged).
+#   Arguments: code (USFX class word: SPICE, CHAR, ...), data (dict, e.g. cell arc point
+#              deck), text.
+#   Result: none; the error {USFX CODE} is raised from the caller.
+proc ::usfx::ngspice::fail_point {code data text} {
+    return -code error -level 2 -errorcode [list USFX $code] -usfx $data $text
 }
 
 # usfx::ngspice::run_decks --
@@ -448,18 +465,56 @@ proc ::usfx::ngspice::run_round {args} {
 #   Result: list, one per deck in order, of point lists as run gives, each in the order
 #           of its blocks and their points (usfx::ngspice::block_points).
 proc ::usfx::ngspice::run_decks {args} {
-    variable sweep
     set o [::usfx::keys ngspice::run_decks $args {
         dir required decks required params required probes required meas required workers required}]
     dict with o {}
+    return [lmap list [::usfx::ngspice::Run $dir $dir $decks $params $probes $meas $workers] {
+        lmap r $list { dict remove $r deck folder }
+    }]
+}
+
+# usfx::ngspice::Run (internal) --
+#   Purpose: run_decks' work: plan the points (kept or to run), share them among worker
+#            folders, run the pool, gather every point.
+#   Arguments: dir (the sweep's folder), base (the folder deck names count from: dir, or
+#              a folder above it), decks, params, probes, meas, workers.
+#   Result: as run_decks, each point dict with deck and folder too (usfx::ngspice::Gather).
+proc ::usfx::ngspice::Run {dir base decks params probes meas workers} {
+    variable sweep
     set workers [expr {max(1, int($workers))}]
     set cache [file join $dir points]
-    # Per deck: its points in order ({key block point}) and the blocks still to run.
-    set plan {}
+    set plan [::usfx::ngspice::Plan $decks $params $probes $meas $cache]
+    set tasks [::usfx::ngspice::Tasks $dir $base $decks $plan $workers]
+    foreach t $tasks {
+        set d [lindex $decks [dict get $t deck]]
+        ::usfx::ngspice::write_worker [dict get $t wdir] [dict get $d name] [dict get $d template] \
+            [dict get $d values] [dict get $t blocks] $params $probes $meas
+    }
+    set names [lsort -unique [lmap d $decks {dict get $d name}]]
+    set sweep [dict create label "[join [lrange [file split $dir] end-1 end] /] ([join $names {, }])" \
+        total [dict get $plan npoints] done [dict get $plan nkept] shown -1 cache $cache \
+        params $params probes $probes meas $meas tasks [dict create] open [dict create]]
+    foreach t $tasks {
+        dict set sweep tasks [dict get $t wdir] [dict create tags [dict get $t tags] stops [dict get $t stops]]
+    }
+    ::usfx::ngspice::Said [dict get $plan nkept]
+    if {[llength $tasks]} {
+        ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers ::usfx::ngspice::Watch
+    }
+    return [::usfx::ngspice::Gather $tasks $plan $cache $probes $meas [dict get $sweep label]]
+}
+
+# usfx::ngspice::Plan (internal) --
+#   Purpose: the sweep's points: each point's key (usfx::ngspice::point_key), which are
+#            kept in cache, and the blocks still to run. Pure but for the look at cache.
+#   Arguments: decks, params, probes, meas, cache.
+#   Result: dict (the plan) decks (one per deck: dict digest, points (list of {key block
+#           point} in order), run (the blocks to run: whole, or single points of a block
+#           partly kept)), npoints, nkept, memo (dict {digest single-point block} -> key).
+proc ::usfx::ngspice::Plan {decks params probes meas cache} {
+    set out {}
     set npoints 0
     set nkept 0
-    # Point keys by deck digest and the point as a block of its own (the same for the point
-    # of a block and of its one-point block).
     set memo [dict create]
     foreach d $decks {
         set digest [::usfx::ngspice::deck_digest [dict get $d name] [dict get $d template] [dict get $d values]]
@@ -481,24 +536,35 @@ proc ::usfx::ngspice::run_decks {args} {
                 foreach p $missing { lappend torun [::usfx::ngspice::Single $b $p] }
             }
         }
-        lappend plan [dict create digest $digest points $pts run $torun]
+        lappend out [dict create digest $digest points $pts run $torun]
     }
+    return [dict create decks $out npoints $npoints nkept $nkept memo $memo]
+}
+
+# usfx::ngspice::Tasks (internal) --
+#   Purpose: the worker folders of a sweep: a deck gets folders in proportion to its share
+#            of the work (usfx::ngspice::cost), its blocks shared among them (assign). Pure.
+#   Arguments: dir, base (deck names count from it), decks, plan (usfx::ngspice::Plan),
+#              workers.
+#   Result: list, largest first, of dicts (a task) deck (its index), wdir (the worker
+#           folder), where ("NAME REL/deck.cir", REL the folder from base: what messages
+#           and results name), blocks ({index block} list), size (cost), tags (dict log
+#           tag -> point key), stops (dict log tag -> tstop_ps).
+proc ::usfx::ngspice::Tasks {dir base decks plan workers} {
     set total 0.0
-    foreach d $plan {
+    foreach d [dict get $plan decks] {
         foreach b [dict get $d run] { set total [expr {$total + [::usfx::ngspice::cost $b]}] }
     }
-    # Tasks: {deck index, worker folder, blocks}; a deck gets folders in proportion to its
-    # share of the work (usfx::ngspice::cost).
     set tasks {}
     set k 0
-    foreach d $decks pd $plan {
+    foreach d $decks pd [dict get $plan decks] {
         set n 0.0
         foreach b [dict get $pd run] { set n [expr {$n + [::usfx::ngspice::cost $b]}] }
         set share [expr {$total > 0 ? max(1, int(round(double($workers) * $n / $total))) : 1}]
         set w 0
         foreach wb [::usfx::ngspice::assign [dict get $pd run] $share] {
             set wdir [file join $dir {*}[expr {[dict get $d tag] eq "" ? {} : [list [dict get $d tag]]}] w$w]
-            set where "[dict get $d name] [string range $wdir [string length $dir/] end]/deck.cir"
+            set where "[dict get $d name] [string range $wdir [string length $base/] end]/deck.cir"
             set size 0.0
             set tags [dict create]
             set stops [dict create]
@@ -507,7 +573,7 @@ proc ::usfx::ngspice::run_decks {args} {
                 set size [expr {$size + [::usfx::ngspice::cost $b]}]
                 foreach p [::usfx::ngspice::block_points $b] {
                     set tag [join [concat b$index [dict get $p key]] " "]
-                    dict set tags $tag [dict get $memo [list [dict get $pd digest] [::usfx::ngspice::Single $b $p]]]
+                    dict set tags $tag [dict get $plan memo [list [dict get $pd digest] [::usfx::ngspice::Single $b $p]]]
                     dict set stops $tag [dict get $b tstop_ps]
                 }
             }
@@ -517,25 +583,17 @@ proc ::usfx::ngspice::run_decks {args} {
         incr k
     }
     # Largest tasks first, so the pool ends together.
-    set tasks [lsort -command {apply {{a b} {expr {[dict get $b size] > [dict get $a size] ? 1 : ([dict get $b size] < [dict get $a size] ? -1 : 0)}}}} $tasks]
-    foreach t $tasks {
-        set d [lindex $decks [dict get $t deck]]
-        ::usfx::ngspice::write_worker [dict get $t wdir] [dict get $d name] [dict get $d template] \
-            [dict get $d values] [dict get $t blocks] $params $probes $meas
-    }
-    set names [lsort -unique [lmap d $decks {dict get $d name}]]
-    set sweep [dict create label "[join [lrange [file split $dir] end-1 end] /] ([join $names {, }])" \
-        total $npoints done $nkept shown -1 cache $cache params $params probes $probes meas $meas \
-        tasks [dict create] open [dict create]]
-    foreach t $tasks {
-        dict set sweep tasks [dict get $t wdir] [dict create tags [dict get $t tags] stops [dict get $t stops]]
-    }
-    ::usfx::ngspice::Said $nkept
-    if {[llength $tasks]} {
-        ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers ::usfx::ngspice::Watch
-    }
-    # Every point run now: judged by its worker's log (errors name that deck), kept, and
-    # read back; then every point of every deck from what is kept.
+    return [lsort -command {apply {{a b} {expr {[dict get $b size] > [dict get $a size] ? 1 : ([dict get $b size] < [dict get $a size] ? -1 : 0)}}}} $tasks]
+}
+
+# usfx::ngspice::Gather (internal) --
+#   Purpose: every point of a sweep after its pool: each point run now judged by its
+#            worker's log (errors name that deck), kept, and read back (collect); then
+#            every point of every deck, a kept one from its kept text (Read).
+#   Arguments: tasks (Tasks), plan (Plan), cache, probes, meas, label (the sweep's, for a
+#              kept point's name).
+#   Result: as run_decks, each point dict with deck and folder (collect, Read).
+proc ::usfx::ngspice::Gather {tasks plan cache probes meas label} {
     set got [dict create]
     foreach t $tasks {
         foreach {key r} [::usfx::ngspice::collect [dict get $t wdir] [dict get $t where] [dict get $t blocks] \
@@ -544,13 +602,13 @@ proc ::usfx::ngspice::run_decks {args} {
         }
     }
     set results {}
-    foreach pd $plan {
+    foreach pd [dict get $plan decks] {
         set list {}
         foreach e [dict get $pd points] {
             lassign $e key b p
             if {![dict exists $got $key]} {
                 dict set got $key [::usfx::ngspice::Read $cache $key $b $p $probes $meas \
-                    "kept point [file join points $key] of [dict get $sweep label]"]
+                    "kept point [file join points $key] of $label"]
             }
             lappend list [dict get $got $key]
         }
@@ -667,34 +725,51 @@ proc ::usfx::ngspice::Keep {cache key wave lines} {
 #            part of the log, parse_wave and the run's end on its waveform).
 #   Arguments: cache, key, block (the point's block), p (the point), probes, meas, where
 #              (for messages).
-#   Result: dict params meas wave (as run gives); {USFX SPICE} as parse_log and collect.
+#   Result: dict params meas wave (as run gives) deck (where: the kept point's name)
+#           folder (cache); {USFX SPICE} as parse_log and collect, with -usfx {point params
+#           deck folder}.
 proc ::usfx::ngspice::Read {cache key block p probes meas where} {
     set base [file join $cache $key]
     set fh [open $base.log]
     set lines [::read $fh]
     close $fh
     set one [::usfx::ngspice::Single $block $p]
-    set parsed [::usfx::ngspice::parse_log "USFX_BEGIN b0\n$lines\nUSFX_END b0\n" $where [list [list 0 $one]] \
-        [lmap m $meas {lindex $m 0}]]
-    return [::usfx::ngspice::Point $base.wave $p $block $probes [dict get $parsed b0 meas] $where]
+    try {
+        set parsed [::usfx::ngspice::parse_log "USFX_BEGIN b0\n$lines\nUSFX_END b0\n" $where [list [list 0 $one]] \
+            [lmap m $meas {lindex $m 0}]]
+        set r [::usfx::ngspice::Point $base.wave $p $block $probes [dict get $parsed b0 meas] $where]
+    } trap {USFX SPICE} {msg opts} {
+        # The kept point is the point of the block (its own parameters), in the cache.
+        set data [dict create point [::usfx::ngspice::point_name $p] params [dict remove $p key] \
+            deck $where folder $cache]
+        return -code error -errorcode [dict get $opts -errorcode] -usfx $data $msg
+    }
+    return [dict merge $r [dict create deck $where folder $cache]]
 }
 
 # usfx::ngspice::Point (internal) --
 #   Purpose: a point's result from its wrdata file: the waveform read up to the block's
 #            tstop_ps and reaching it within a step.
 #   Result: dict params (the point's parameters) meas wave; {USFX SPICE} naming the
-#           point when the file is missing, unreadable or ends early.
+#           point when the file is missing, unreadable or ends early, with -usfx {point
+#           params deck} (usfx::ngspice::fail_point).
 proc ::usfx::ngspice::Point {file p block probes meas where} {
     set name [::usfx::ngspice::point_name $p]
+    set data [dict create point $name params [dict remove $p key] deck $where]
     if {![file exists $file]} {
-        ::usfx::fail SPICE "point $name: no waveform written (deck $where)"
+        ::usfx::ngspice::fail_point SPICE $data "point $name: no waveform written (deck $where)"
     }
     set fh [open $file]
-    set wave [::usfx::ngspice::parse_wave [::read $fh] $probes "point $name (deck $where)" [dict get $block tstop_ps]]
+    set text [::read $fh]
     close $fh
+    try {
+        set wave [::usfx::ngspice::parse_wave $text $probes "point $name (deck $where)" [dict get $block tstop_ps]]
+    } trap {USFX SPICE} {msg} {
+        ::usfx::ngspice::fail_point SPICE $data $msg
+    }
     set last [lindex [dict get $wave time_ps] end]
     if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
-        ::usfx::fail SPICE "point $name: transient stopped at $last ps (deck $where)"
+        ::usfx::ngspice::fail_point SPICE $data "point $name: transient stopped at $last ps (deck $where)"
     }
     return [dict create params [dict remove $p key] meas $meas wave $wave]
 }
@@ -888,25 +963,33 @@ proc ::usfx::ngspice::pool {wdirs workers {watch {}}} {
 #            not) and read it back from what is kept (usfx::ngspice::Point).
 #   Arguments: wdir, where (its deck, for messages), wb (its blocks), probes, meas, tags
 #              (dict tag -> key of its points), cache.
-#   Result: dict key -> point dict as run gives.
+#   Result: dict key -> point dict as run gives, with deck (where) and folder (wdir);
+#           a point's error carries -usfx {point params deck folder}.
 proc ::usfx::ngspice::collect {wdir where wb probes meas tags cache} {
     set fh [open [file join $wdir ngspice.log]]
     set log [::read $fh]
     close $fh
-    set parsed [::usfx::ngspice::parse_log $log $where $wb [lmap m $meas {lindex $m 0}]]
-    set sections [::usfx::ngspice::Sections $log]
-    set results [dict create]
-    foreach {index block} [join $wb] {
-        foreach p [::usfx::ngspice::block_points $block] {
-            set tag [join [concat b$index [dict get $p key]] " "]
-            set key [dict get $tags $tag]
-            set file [file join $wdir wave+[join [concat b$index [dict get $p key]] +]]
-            if {![::usfx::ngspice::kept $cache $key]} {
-                ::usfx::ngspice::Keep $cache $key $file [dict get $sections $tag]
+    try {
+        set parsed [::usfx::ngspice::parse_log $log $where $wb [lmap m $meas {lindex $m 0}]]
+        set sections [::usfx::ngspice::Sections $log]
+        set results [dict create]
+        foreach {index block} [join $wb] {
+            foreach p [::usfx::ngspice::block_points $block] {
+                set tag [join [concat b$index [dict get $p key]] " "]
+                set key [dict get $tags $tag]
+                set file [file join $wdir wave+[join [concat b$index [dict get $p key]] +]]
+                if {![::usfx::ngspice::kept $cache $key]} {
+                    ::usfx::ngspice::Keep $cache $key $file [dict get $sections $tag]
+                }
+                if {[::usfx::ngspice::kept $cache $key]} { set file [file join $cache $key.wave] }
+                set r [::usfx::ngspice::Point $file $p $block $probes [dict get $parsed $tag meas] $where]
+                dict set results $key [dict merge $r [dict create deck $where folder $wdir]]
             }
-            if {[::usfx::ngspice::kept $cache $key]} { set file [file join $cache $key.wave] }
-            dict set results $key [::usfx::ngspice::Point $file $p $block $probes [dict get $parsed $tag meas] $where]
         }
+    } trap {USFX SPICE} {msg opts} {
+        # A point's error names its worker folder too.
+        if {[dict exists $opts -usfx]} { dict set opts -usfx folder $wdir }
+        return -options $opts $msg
     }
     return $results
 }

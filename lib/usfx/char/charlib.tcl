@@ -20,14 +20,17 @@
 #   - pure procs: the cell plan, pin roles and pg pins, deck values, the points and
 #     blocks of a run, the measurement of one point (on its waveforms, with measure.tcl),
 #     the tables, the max_capacitance rule, the cell dict and the Liberty gate (kit_compare);
-#   - one runner, run_cell, that runs every point of a cell in one usfx::ngspice::run
-#     call; arc, pin_caps and cell are thin wrappers around it (cell also calls
+#   - one runner, run_cell, that reads plan -> simulate -> measure -> assemble (Plan,
+#     Simulate: every point of a cell in one usfx::ngspice::run_points call, Measure,
+#     assemble); arc, pin_caps and cell are thin wrappers around it (cell also calls
 #     usfx::seqchar::latch for a latch and usfx::leakage::cell for every cell).
 #
 # Units: ps, fF, V, degC, um^2, nW. Tables are lists of rows; row i belongs to index_1
 # point i (input transition, ps), column j to index_2 point j (output load, fF).
-# Errors: {USFX CHAR} for a measurement or result problem, naming the cell, the arc or
-# pin, the point and the deck; {USFX ARGS} for bad arguments. The accuracy gate
+# Errors: {USFX CHAR} for a measurement ({USFX MEAS} in the measure procs, recoded by
+# usfx::charlib::measured only) or result problem, naming the cell, the arc or pin, the
+# point and the deck, in the text and as data (-usfx {cell arc point deck}); any other
+# error is raised as it was; {USFX ARGS} for bad arguments. The accuracy gate
 # (kit_compare) is a verdict, not an error: the flow leaves a cell that misses out of the
 # Liberty. ngspice errors ({USFX SPICE}) are passed on with the cell and the arc or pin put
 # in front.
@@ -510,16 +513,6 @@ proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps
         }
     }
     return $out
-}
-
-# usfx::charlib::blocks --
-#   Purpose: usfx::ngspice::run blocks for points: one block per point, every parameter
-#            fixed (the point number pt among them). Pure.
-proc ::usfx::charlib::blocks {points} {
-    return [lmap p $points {
-        dict create fixed [dict get $p values] sweep {} \
-            tstop_ps [dict get $p tstop_ps] tstep_ps [dict get $p tstep_ps]
-    }]
 }
 
 # usfx::charlib::point_name --

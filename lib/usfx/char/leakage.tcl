@@ -14,7 +14,7 @@
 #   - Inputs are ideal DC sources at 0 V or vdd_v. The current they deliver (the gate
 #     current of the input pins) is not counted; it is kept in the record (input_na). With
 #     the sky130 models' igcmod = igbmod = 0 it is zero up to the solver's precision.
-#   - Operating point: ngspice's DC operating point. The runner (usfx::ngspice::run) runs
+#   - Operating point: ngspice's DC operating point. The runner (usfx::ngspice::run_points) runs
 #     one transient per point; the sources are constant, so the transient's first sample
 #     (t = 0) IS the operating point that ngspice computes before it. The values are read
 #     at t = 0; every supply current at the last sample must agree with it within

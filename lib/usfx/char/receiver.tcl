@@ -33,19 +33,19 @@
 #     glitch h = VDD. When it does not flip, that width has no finite point (flips 0).
 #     Otherwise the bracket [lo, hi] = [0, VDD] (lo does not flip, hi flips) is bisected
 #     for immunity_rounds rounds: each runs the midpoint of every open search, all in one
-#     usfx::ngspice::run call, and keeps the half that still brackets. The height is the
+#     usfx::ngspice::run_points call, and keeps the half that still brackets. The height is the
 #     final hi (the smallest flipping height found); lo_v and hi_v are the final bracket.
 #   - Time: every run steps at the job's model_tstep_ps; a glitch run lasts settle_ps after
 #     its last edge (the end-of-run rule above checks it settled), rounded up to a whole
 #     step. Q carries no load (the receiver's own output node).
 #
 # Rounds: round k runs threshold round k (while k <= threshold_rounds) and immunity round
-# k (while a search is open) in the same usfx::ngspice::run call; the deck and its models
+# k (while a search is open) in the same usfx::ngspice::run_points call; the deck and its models
 # load once per worker per round.
 #
 # Layers: pure procs (ramp length, PWL breakpoints, deck values, points, judges, grids,
 # brackets, searches, the Liberty tables) and one runner, characterise, that calls
-# usfx::ngspice::run_round once per round.
+# usfx::ngspice::run_points once per round.
 #
 # Units: ps, V, degC. Errors: {USFX ARGS} for bad arguments, {USFX MEAS} for a point or a
 # grid the definitions above do not explain (naming the cell, the point and the deck);

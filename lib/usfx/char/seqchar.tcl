@@ -51,13 +51,13 @@
 #   - Search [ranges, grid, bracket, coarse_result, narrow]: every setup, hold and
 #     pulse-width search (one per related transition, constrained transition and D
 #     edge) is a bracket [lo, hi] in which lo fails and hi passes. Round 0 runs, in ONE
-#     usfx::ngspice::run call, the enable arc's points, the references and
+#     usfx::ngspice::run_points call, the enable arc's points, the references and
 #     coarse_intervals + 1 evenly spaced offsets of every search (lo and hi among them):
 #     lo passing (but a triangle) or hi failing is an error {USFX CHAR} naming the cell,
 #     arc, search, offset and deck, and so is a coarse grid whose verdicts do not change
 #     once from fail to pass; the bracket becomes the adjacent fail/pass pair. Each of the
 #     -rounds further rounds (a count) runs the midpoint of every open search, all in one
-#     usfx::ngspice::run call, and keeps the half that still brackets. The value is the
+#     usfx::ngspice::run_points call, and keeps the half that still brackets. The value is the
 #     final hi (the smallest passing offset found); the final bracket width is the
 #     resolution (result key search).
 #   - Time step [step_ps]: usfx::charlib::window's step for the load, times step_scale
@@ -69,8 +69,8 @@
 # Every point is judged by its own output; a Q that never settles, does not hold, or
 # does something the definitions above do not explain is an error naming the point and
 # its deck, never a value. Layers: pure procs (stimulus, PWL breakpoints, deck values,
-# points, judges, searches, assembly) and one runner, latch, that calls
-# usfx::ngspice::run_round once per round.
+# points, judges, searches, assembly) and one runner, latch, that reads plan ->
+# simulate -> measure -> assemble and calls usfx::ngspice::run_points once per round.
 #
 # usfx::charlib requires this package only when its cell runs, so this file requires
 # usfx::charlib when it loads (deck values, window, measurements).

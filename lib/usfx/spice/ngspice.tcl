@@ -428,7 +428,7 @@ proc ::usfx::ngspice::run_points {args} {
             set prefix [string trim "cell $cell [dict get $p what] $label"]
             set data [dict create cell $cell arc [expr {[dict exists $p arc] ? [dict get $p arc] : ""}] \
                 point [dict get $p what] pt [dict get $p pt] deck [dict get $data deck] \
-                folder [dict get $data folder]]
+                folder [expr {[dict exists $data folder] ? [dict get $data folder] : ""}]]
         }
         return -code error -errorcode [dict get $opts -errorcode] -usfx $data "$prefix: $msg"
     }

@@ -292,6 +292,24 @@ test charrun-class-8 {leakage Measure: judge's verdict (CHAR) keeps its class an
     list $c $b
 } -result {{{USFX CHAR} {cell c1 state !A: supply moved (deck leak.sp.tpl w0/deck.cir)} {cell c1 arc leakage point {state !A} deck {leak.sp.tpl w0/deck.cir}}} {{PLANTED BUG} {planted bug}}}
 
+test charrun-class-9 {charlib assemble: an arc whose output edge does not follow its input (a characterisation verdict) is CHAR carrying cell, arc, point and deck as data; control: an arc that flips passes} -body {
+    set pts {}
+    set k 0
+    foreach ie {rise fall} oe {fall fall} {
+        lappend pts [dict create pt $k kind arc item 0 in_edge $ie i 0 j 0 slew_ps 1 load_ff 1 \
+            m [dict create out_edge $oe delay_ps 1 transition_ps 1]]
+        incr k
+    }
+    set arcs {{related_pin A pin Y index_1_ps 1 index_2_ff 1}}
+    set decks {0 {cell.sp.tpl w0/deck.cir} 1 {cell.sp.tpl w1/deck.cir}}
+    lassign [cr_error {usfx::charlib::assemble c $arcs {} $pts $decks {}}] code msg opts
+    set q [lindex $pts 1]
+    dict set q m out_edge rise
+    lset pts 1 $q
+    set ok [usfx::charlib::assemble c $arcs {} $pts $decks {}]
+    list $code [dict get $opts -usfx] [dict get [lindex [dict get $ok arcs] 0] timing_sense]
+} -result {{USFX CHAR} {cell c arc {arc A->Y} point {arc A->Y input fall slew_ps=1 load_ff=1} deck {cell.sp.tpl w1/deck.cir}} negative_unate}
+
 # ---------------------------------------------------------------- scans (structure)
 
 # cr_sources --

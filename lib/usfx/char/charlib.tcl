@@ -660,7 +660,8 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
             if {$sense eq ""} {
                 set sense $s
             } elseif {$s ne $sense} {
-                set pw "[dict get $p what] [::usfx::charlib::point_name $p]"
+                set pw [expr {[dict get $p kind] eq "maxcap" ? "$what max_capacitance sweep" : $what}]
+                set pw "$pw [::usfx::charlib::point_name $p]"
                 set deck [dict get $where [dict get $p pt]]
                 ::usfx::ngspice::fail_point CHAR [dict create cell $cell arc $what point $pw deck $deck] \
                     "cell $cell $pw: output [dict get $m out_edge]s, so the arc is not $sense (deck $deck)"

@@ -310,6 +310,23 @@ test charrun-class-9 {charlib assemble: an arc whose output edge does not follow
     list $code [dict get $opts -usfx] [dict get [lindex [dict get $ok arcs] 0] timing_sense]
 } -result {{USFX CHAR} {cell c arc {arc A->Y} point {arc A->Y input fall slew_ps=1 load_ff=1} deck {cell.sp.tpl w1/deck.cir}} negative_unate}
 
+test charrun-class-10 {receiver Measure: a DC level's measurement failure keeps its class (MEAS, not recoded) and text, and carries cell, arc, point and deck; a planted bug in dc_level keeps its class} -body {
+    package require usfx::receiver
+    set ctx [dict create cell r1 vdd_v 1.8]
+    set q [dict get [usfx::receiver::nodes] q]
+    set sim [dict create pt 0 kind dc d_v 0.8 what "cell r1 transfer D=0.8 V" arc threshold \
+        deck "rcv.sp.tpl r1/w0/deck.cir" wave [dict create time_ps {0 100} $q {0.7 0.7}]]
+    set m [cr_with ::usfx::receiver::dc_level args {usfx::fail MEAS "planted: Q moved"} {
+        lassign [cr_error {usfx::receiver::Measure $ctx [list $sim]}] code msg opts
+        list $code $msg [dict get $opts -usfx]
+    }]
+    set b [cr_with ::usfx::receiver::dc_level args {error "planted bug" "" {PLANTED BUG}} {
+        lrange [cr_error {usfx::receiver::Measure $ctx [list $sim]}] 0 1
+    }]
+    set ok [lindex [usfx::receiver::Measure $ctx [list $sim]] 0]
+    list $m $b $ok
+} -result {{{USFX MEAS} {planted: Q moved} {cell r1 arc threshold point {cell r1 transfer D=0.8 V} deck {rcv.sp.tpl r1/w0/deck.cir}}} {{PLANTED BUG} {planted bug}} {{0.8 0.7}}}
+
 # ---------------------------------------------------------------- scans (structure)
 
 # cr_sources --

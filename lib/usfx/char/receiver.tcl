@@ -634,7 +634,8 @@ proc ::usfx::receiver::Points {ctx k S br} {
 # usfx::receiver::Measure (internal) --
 #   Purpose: measure a round's simulated points: a DC point's level of Q (dc_level), a
 #            glitch point's verdict (judge). Their errors ({USFX MEAS} naming the point and
-#            deck) are raised as they are.
+#            deck) keep their class and text and carry -usfx {cell arc point deck}; any
+#            other error is raised as it was.
 #   Arguments: ctx (Plan's dict), sims (run_points' points).
 #   Result: list {grid tdecks verdict} (the measured points): grid (list of {d_v q_v}, the
 #           round's DC points), tdecks (dict d_v -> deck), verdict (dict search id -> 1
@@ -649,12 +650,18 @@ proc ::usfx::receiver::Measure {ctx sims} {
         set what "[dict get $p what] (deck $deck)"
         set t [dict get $p wave time_ps]
         set q [dict get $p wave $qn]
-        if {[dict get $p kind] eq "dc"} {
-            lappend grid [list [dict get $p d_v] [::usfx::receiver::dc_level $t $q $what]]
-            dict set tdecks [dict get $p d_v] $deck
-        } else {
-            dict set verdict [dict get $p search] \
-                [::usfx::receiver::judge [dict get $p level] $t $q [dict get $p start_ps] [dict get $ctx vdd_v] $what]
+        try {
+            if {[dict get $p kind] eq "dc"} {
+                lappend grid [list [dict get $p d_v] [::usfx::receiver::dc_level $t $q $what]]
+                dict set tdecks [dict get $p d_v] $deck
+            } else {
+                dict set verdict [dict get $p search] \
+                    [::usfx::receiver::judge [dict get $p level] $t $q [dict get $p start_ps] [dict get $ctx vdd_v] $what]
+            }
+        } trap {USFX} {msg opts} {
+            dict set opts -usfx [dict create cell [dict get $ctx cell] arc [dict get $p arc] \
+                point [dict get $p what] deck $deck]
+            return -options $opts $msg
         }
     }
     return [list $grid $tdecks $verdict]

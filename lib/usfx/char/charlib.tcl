@@ -1032,7 +1032,7 @@ proc ::usfx::charlib::run_cell {args} {
 #           plan's points, keys written down there). {USFX ARGS} as run_cell.
 proc ::usfx::charlib::Plan {o} {
     dict with o {}
-    if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
+    if {$subckt eq ""} { set subckt [::usfx::cells::full_name [dict get $kit library] $cell] }
     if {![file exists $netlist]} {
         ::usfx::fail ARGS "charlib: cell $cell: no netlist $netlist"
     }
@@ -1255,7 +1255,7 @@ proc ::usfx::charlib::cell {args} {
         mpw_index_ps {default {}}}]]
     set maxtr [::usfx::number "charlib::cell: max_transition (ps)" [dict get $o max_transition_ps] {0 {}}]
     set cell [dict get $o cell]
-    set pl [::usfx::charlib::plan $cell]
+    set pl [::usfx::cells::plan $cell]
     set outputs [dict keys [dict get $pl outputs]]
     if {[llength $outputs] && (![llength [dict get $o index_1_ps]] || ![llength [dict get $o index_2_ff]])} {
         ::usfx::fail ARGS "charlib::cell: cell $cell: the tables' index_1_ps and index_2_ff are empty"
@@ -1267,7 +1267,7 @@ proc ::usfx::charlib::cell {args} {
         -outputs $outputs -arcs $arcs -caps [dict get $pl caps] \
         -max_transition_ps [expr {[llength $arcs] ? $maxtr : ""}]]
     set subckt [dict get $o subckt]
-    if {$subckt eq ""} { set subckt [dict get $o kit library]__$cell }
+    if {$subckt eq ""} { set subckt [::usfx::cells::full_name [dict get $o kit library] $cell] }
     set timing [dict create]
     foreach a $arcs t [dict get $r arcs] { dict lappend timing [dict get $a pin] $t }
     set input_timing [dict create]

@@ -20,6 +20,7 @@
 package require usfx::util
 package require usfx::kit
 package require usfx::measure
+package require usfx::cells
 package require usfx::charlib
 package require usfx::seqchar
 package require usfx::fit
@@ -331,10 +332,10 @@ proc ::usfx::latchkit::job {R {kit {}}} {
     set job [dict get $R job]
     set pvt [dict get $job corner_settings pvt]
     set short [dict get $job receiver]
-    set pl [::usfx::charlib::plan $short]
+    set pl [::usfx::cells::plan $short]
     if {![dict exists $pl seq]} { ::usfx::fail ARGS "latchkit: the receiver $short is no latch (its plan has no seq)" }
     set seq [dict get $pl seq]
-    set full [dict get $kit library]__$short
+    set full [::usfx::cells::full_name [dict get $kit library] $short]
     set cell ""
     foreach c [dict get $R characterised cells] {
         if {[dict get $c name] eq $full} { set cell $c }

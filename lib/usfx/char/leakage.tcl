@@ -6,7 +6,7 @@
 #     first the most significant). A latch's states with the enable low are split by the
 #     held output value (0 and 1); with the enable high the output equals the data input.
 #   - Supplies: every supply port has its own DC source (VPWR, VPB, KAPWR at vdd_v; VGND,
-#     VNB at 0 V; usfx::charlib's supplies), so that its current is seen.
+#     VNB at 0 V; usfx::cells' supply rails), so that its current is seen.
 #     The leakage power of a state is the power the supplies deliver: the sum over the
 #     supply sources of V * I_delivered (I_delivered: out of the source's + terminal into
 #     the cell). The 0 V sources add nothing, whatever they carry; their currents are kept
@@ -28,7 +28,7 @@
 #     The solution must have the output within rail_tol * VDD of the held value's rail,
 #     otherwise {USFX CHAR} naming the cell and the state.
 #   - Every other output must sit within rail_tol * VDD of its logic value: the value of its
-#     Liberty function (usfx::charlib::plan's outputs: usfx::leakage::functions) on the
+#     Liberty function (usfx::cells::plan's outputs: usfx::leakage::functions) on the
 #     state; an output without a function must sit at one of the rails.
 #   - A leakage power that is not a finite positive number is an error naming the cell and
 #     the state, never a value (zero is included: a failed operating point reads 0).
@@ -61,6 +61,7 @@ package require usfx::ngspice
 package require usfx::layout
 # usfx::charlib requires this package only when its cell runs, so this one requires
 # usfx::charlib when it loads (port roles, plans).
+package require usfx::cells
 package require usfx::charlib
 
 namespace eval ::usfx::leakage {
@@ -198,11 +199,11 @@ proc ::usfx::leakage::logic {fn values what} {
 
 # usfx::leakage::functions --
 #   Purpose: the Liberty functions of a cell's outputs from its characterisation plan
-#            (usfx::charlib::plan), or empty for a cell without a plan. Pure.
+#            (usfx::cells::plan), or empty for a cell without a plan. Pure.
 #   Result: dict output pin -> function.
 proc ::usfx::leakage::functions {cell} {
-    if {![::usfx::charlib::has_plan $cell]} { return {} }
-    return [dict get [::usfx::charlib::plan $cell] outputs]
+    if {![::usfx::cells::has_plan $cell]} { return {} }
+    return [dict get [::usfx::cells::plan $cell] outputs]
 }
 
 # usfx::leakage::power_nw --
@@ -475,7 +476,7 @@ proc ::usfx::leakage::Plan {o} {
     variable tstop_ps
     variable tstep_ps
     dict with o {}
-    if {$subckt eq ""} { set subckt [dict get $kit library]__$cell }
+    if {$subckt eq ""} { set subckt [::usfx::cells::full_name [dict get $kit library] $cell] }
     set functions [::usfx::leakage::functions $cell]
     if {![file exists $netlist]} {
         ::usfx::fail ARGS "leakage: cell $cell: no netlist $netlist"

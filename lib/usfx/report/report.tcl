@@ -542,28 +542,14 @@ proc ::usfx::report::written_text {r} {
     return $out\n
 }
 
-# usfx::report::cells_text --
-#   Purpose: section 5 of the report, the cell models: every pin with its capacitance,
-#            max_capacitance and what limits it, every arc with its type and sense, the
-#            latch's constraints with their criterion, and the leakage. Pure.
-#   Arguments: libd (the library dict), file (the Liberty's name), ycells (Yosys's cells).
-proc ::usfx::report::cells_text {libd file ycells} {
-    set grid {}
-    foreach c [dict get $libd cells] {
-        foreach p [dict get $c pins] {
-            foreach tm [expr {[dict exists $p timing] ? [dict get $p timing] : {}}] {
-                if {[dict exists $tm index_2_ff] && $grid eq ""} {
-                    set grid "[llength [dict get $tm index_1_ps]] x [llength [dict get $tm index_2_ff]]"
-                }
-            }
-        }
-    }
-    set out "5. Cell models ($file; OpenSTA reads it clean; Yosys maps designs/andnot_or_latch.v)\n"
-    append out [::usfx::report::wrap "Every table lies on the kit's own index breakpoints ($grid delay tables: input\
-        transition x load), read from the kit's Liberty (its breakpoints, never its values); max_capacitance is the\
-        smallest load where any output transition reaches max_transition\
-        ([::usfx::fmt 0 [dict get $libd max_transition_ps]] ps) over the tables and a fine load sweep at the largest\
-        slew, and never above the tables' largest load (limited_by index_2)." "  "]
+# usfx::report::cells_pins_text --
+#   Purpose: section 5's table of every pin: an input's capacitance, an output's
+#            max_capacitance and what limits it, and each pin's arcs
+#            (related_pin:timing_type[:timing_sense]). Pure.
+#   Arguments: libd (the library dict).
+#   Result: the table's text.
+proc ::usfx::report::cells_pins_text {libd} {
+    set out ""
     set t {}
     foreach c [dict get $libd cells] {
         foreach p [dict get $c pins] {
@@ -589,6 +575,17 @@ proc ::usfx::report::cells_text {libd file ycells} {
         }
     }
     append out [::usfx::report::table {cell pin dir cap_ff max_cap_ff limited_by arcs} $t]
+    return $out
+}
+
+# usfx::report::cells_constraints_text --
+#   Purpose: section 5's constraint tables: each input pin's min_pulse_width on one line
+#            and each other constraint arc (setup, hold) as a table of its rise and fall
+#            constraints, rows the related pin's transition. Pure.
+#   Arguments: libd (the library dict).
+#   Result: the text, "" when no input pin has a timing arc.
+proc ::usfx::report::cells_constraints_text {libd} {
+    set out ""
     foreach c [dict get $libd cells] {
         foreach p [dict get $c pins] {
             if {[dict get $p direction] ne "input" || ![dict exists $p timing]} continue
@@ -611,13 +608,16 @@ proc ::usfx::report::cells_text {libd file ycells} {
             }
         }
     }
-    append out [::usfx::report::wrap "Criterion of the latch's constraints (the kit header's\
-        violation_delay_degrade_pct 10, lib/usfx/seqchar.tcl): setup is the smallest time from the data's 50% to the\
-        enable's closing 50% at which the data->Q delay is at most 10% longer than with the latch left open; hold is\
-        the smallest time from the closing 50% to the data's 50% at which Q stays within 10% of VDD of the value it\
-        holds (a closing edge has no output transition to push out); min_pulse_width is the narrowest enable pulse\
-        whose enable->Q delay is at most 10% longer than a long pulse's, never below a full ramp (found by\
-        bisection: a coarse round of 9 offsets, then 10 halvings, to 0.75 ps or better)." "  "]
+    return $out
+}
+
+# usfx::report::cells_leakage_text --
+#   Purpose: section 5's leakage table: per cell with leakage states, their number, the
+#            least and greatest state (nW) and cell_leakage_power. Pure.
+#   Arguments: libd (the library dict).
+#   Result: the text (a heading and the table).
+proc ::usfx::report::cells_leakage_text {libd} {
+    set out ""
     set t {}
     foreach c [dict get $libd cells] {
         set vals [lmap l [dict get $c leakage] {dict get $l value_nw}]
@@ -628,6 +628,43 @@ proc ::usfx::report::cells_text {libd file ycells} {
     append out "  Leakage (nW, DC operating point of every input state, supplies' power; the latch's\n"
     append out "  closed states held at each Q; cell_leakage_power the mean):\n"
     append out [::usfx::report::table {cell states min_nw max_nw cell_leakage_nw} $t]
+    return $out
+}
+
+# usfx::report::cells_text --
+#   Purpose: section 5 of the report, the cell models: every pin with its capacitance,
+#            max_capacitance and what limits it, every arc with its type and sense, the
+#            latch's constraints with their criterion, and the leakage (cells_pins_text,
+#            cells_constraints_text, cells_leakage_text). Pure.
+#   Arguments: libd (the library dict), file (the Liberty's name), ycells (Yosys's cells).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::cells_text {libd file ycells} {
+    set grid {}
+    foreach c [dict get $libd cells] {
+        foreach p [dict get $c pins] {
+            foreach tm [expr {[dict exists $p timing] ? [dict get $p timing] : {}}] {
+                if {[dict exists $tm index_2_ff] && $grid eq ""} {
+                    set grid "[llength [dict get $tm index_1_ps]] x [llength [dict get $tm index_2_ff]]"
+                }
+            }
+        }
+    }
+    set out "5. Cell models ($file; OpenSTA reads it clean; Yosys maps designs/andnot_or_latch.v)\n"
+    append out [::usfx::report::wrap "Every table lies on the kit's own index breakpoints ($grid delay tables: input\
+        transition x load), read from the kit's Liberty (its breakpoints, never its values); max_capacitance is the\
+        smallest load where any output transition reaches max_transition\
+        ([::usfx::fmt 0 [dict get $libd max_transition_ps]] ps) over the tables and a fine load sweep at the largest\
+        slew, and never above the tables' largest load (limited_by index_2)." "  "]
+    append out [::usfx::report::cells_pins_text $libd]
+    append out [::usfx::report::cells_constraints_text $libd]
+    append out [::usfx::report::wrap "Criterion of the latch's constraints (the kit header's\
+        violation_delay_degrade_pct 10, lib/usfx/seqchar.tcl): setup is the smallest time from the data's 50% to the\
+        enable's closing 50% at which the data->Q delay is at most 10% longer than with the latch left open; hold is\
+        the smallest time from the closing 50% to the data's 50% at which Q stays within 10% of VDD of the value it\
+        holds (a closing edge has no output transition to push out); min_pulse_width is the narrowest enable pulse\
+        whose enable->Q delay is at most 10% longer than a long pulse's, never below a full ramp (found by\
+        bisection: a coarse round of 9 offsets, then 10 halvings, to 0.75 ps or better)." "  "]
+    append out [::usfx::report::cells_leakage_text $libd]
     append out "  Yosys cells: $ycells\n\n"
     return $out
 }
@@ -640,13 +677,150 @@ proc ::usfx::report::topology_words {ts} {
     return "$n, $e"
 }
 
+# usfx::report::noise_fail_text --
+#   Purpose: section 0's verdict on one net, holder and level that fails noise: its
+#            glitch at its worst aggressor slew, whether the receiver's Q flips, and the
+#            measured repairs (usfx::glitch fixes: a shorter net, another holder). Pure.
+#   Arguments: g (the job's glitch dict), k ({driver length_um holder level}), x (its
+#              worst glitch row).
+#   Result: the verdict as a wrapped paragraph.
+proc ::usfx::report::noise_fail_text {g k x} {
+    lassign $k drv len holder level
+    set t "FAILS NOISE: the net of [::usfx::study::short $drv] at [::usfx::fmt 0 $len] um held at $level by\
+        [::usfx::study::short $holder]: [::usfx::fmt 3 [dict get $x peak_v]] V off its rail at the receiver pin\
+        (aggressor slew [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] ps), past the threshold for\
+        [::usfx::fmt 0 [dict get $x past_ps]] ps; the receiver's Q [expr {[dict get $x q_flips] ? "flips" : "does not flip (the glitch is under its immunity curve)"}]."
+    foreach f [dict get $g fixes] {
+        if {[list [dict get $f driver] [dict get $f length_um] [dict get $f holder] [dict get $f level]] ne $k} continue
+        if {[dict get $f safe_um] > 0} {
+            append t " Measured repairs: the same holder keeps it below up to [::usfx::fmt 0 [dict get $f safe_um]] um\
+                ([::usfx::fmt 3 [dict get $f safe_peak_v]] V; [::usfx::fmt 0 [dict get $f unsafe_um]] um crosses at\
+                [::usfx::fmt 3 [dict get $f unsafe_peak_v]] V)"
+        } else {
+            append t " Measured repairs: no length down to [::usfx::fmt 0 [dict get $f unsafe_um]] um keeps it below with the same holder"
+        }
+        set ok [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "pass" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
+        set no [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "fail" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
+        if {[llength $ok]} { append t "; at [::usfx::fmt 0 $len] um, held by [join $ok {, }] instead, it stays below" }
+        if {[llength $no]} { append t "; [join $no {, }] would not" }
+        if {![llength [dict get $f holders]]} { append t "; no other holder of level $level was characterised in this job" }
+        append t "."
+    }
+    return [::usfx::report::wrap $t "  "]
+}
+
+# usfx::report::noise_glitch_text --
+#   Purpose: section 0's glitch table: how the runs are made, then one row per net,
+#            holder and level at its worst aggressor slew. Pure.
+#   Arguments: job, worst (dict {driver length_um holder level} -> its worst glitch row).
+#   Result: the text (a paragraph and the table).
+proc ::usfx::report::noise_glitch_text {job worst} {
+    set out ""
+    append out [::usfx::report::wrap "Runs: the net deck of the study, the victim held still (its driver's input at a rail, or the weak\
+        hold's VPWR pin on the victim's driver pin with SHORT high and no driver) while the aggressor makes the edge\
+        toward the other rail (rise at 0, fall at 1) at every aggressor slew of the job, step\
+        [dict get $job model_tstep_ps] ps. Per net, holder and level at its worst aggressor slew (glitch.csv has every\
+        slew): peak at the receiver pin and at the worst wire node, the charge-sharing bound VDD*Cc/(Cc+Cg) (Cg with the\
+        receiver's pin), the model and its error against the worst node, the width at half height, the time past the\
+        threshold, Q's largest move:" "  "]
+    set t {}
+    dict for {k x} $worst {
+        lassign $k drv len holder level
+        lappend t [list [::usfx::study::short $drv] [::usfx::fmt 0 $len] [::usfx::study::short $holder] $level \
+            [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] [::usfx::fmt 4 [dict get $x peak_v]] \
+            "[dict get $x worst_node] [::usfx::fmt 4 [dict get $x worst_peak_v]]" [::usfx::fmt 3 [dict get $x bound_v]] \
+            [::usfx::fmt 4 [dict get $x model_v]] [format %+.1f [dict get $x err_mv]] [::usfx::fmt 0 [dict get $x width_ps]] \
+            [::usfx::fmt 0 [dict get $x past_ps]] [::usfx::fmt 3 [dict get $x q_dev_v]] [dict get $x verdict]]
+    }
+    append out [::usfx::report::table {driver len_um holder level aslew_ps peak_v worst_node_v bound_v model_v err_mv width_ps past_ps q_dev_v verdict} $t]
+    return $out
+}
+
+# usfx::report::noise_holders_text --
+#   Purpose: section 0's glitch model and the holders' tables it reads (R_hold against
+#            the peak on each reference net). Pure.
+#   Arguments: job, g (the job's glitch dict).
+#   Result: the text (a paragraph and the table).
+proc ::usfx::report::noise_holders_text {job g} {
+    set out ""
+    append out [::usfx::report::wrap "The glitch model (the RC hold of the seeds' \"Crosstalk and signal integrity\", section \"A\
+        quiet victim can still move\"): V = Vcs*(tau/T)*(1 - exp(-T/tau)), Vcs the charge-sharing bound, T the aggressor's\
+        full ramp at the wire (its 20-80% transition at its receiver pin, glitch.csv aslew_wire_ps, times 100/60),\
+        tau = (R_hold + R_wire/2)*(Cc + Cg); R_hold is the holder's effective resistance at the glitch's own peak,\
+        from glitch_holders.csv: characterised on reference nets of [join [dict get $job glitch_ref_um] {, }] um (none a\
+        net of the matrix; aggressor slew [::usfx::fmt 0 [lindex [::usfx::glitch::aggressor_slews $job] 0]] ps), linear in the peak\
+        between them. Gate: within [dict get $job gates glitch_peak_mv] mV of every run (section 10)." "  "]
+    set t {}
+    dict for {h byl} [dict get $g holders] {
+        dict for {level rs} $byl {
+            lappend t [list [::usfx::study::short $h] $level [join [lmap x $rs {format "%s um: %.4f V / %.0f ohm" \
+                [::usfx::fmt 0 [dict get $x length_um]] [dict get $x peak_v] [dict get $x r_hold_ohm]}] {; }]]
+        }
+    }
+    append out [::usfx::report::table {holder level reference_nets_peak_r_hold} $t]
+    return $out
+}
+
+# usfx::report::noise_immunity_text --
+#   Purpose: section 0's receiver noise immunity curve: the smallest glitch on D that
+#            flips Q at each width and level, with its bracket. Pure.
+#   Arguments: job, rx (the job's receiver dict).
+#   Result: the text (a paragraph and the table).
+proc ::usfx::report::noise_immunity_text {job rx} {
+    set out ""
+    append out [::usfx::report::wrap "Receiver noise immunity (the Liberty's noise_immunity_low and _high on its D pin): the\
+        smallest glitch on D that flips Q, against the glitch's width (50% to 50% of its height; edges of\
+        [::usfx::fmt 0 [dict get $rx slew_ps]] ps 20-80%), bisected in [dict get $job immunity_rounds] rounds:" "  "]
+    set t {}
+    foreach p [dict get $rx immunity] {
+        lappend t [list [dict get $p level] [::usfx::fmt 0 [dict get $p width_ps]] \
+            [expr {[dict get $p flips] ? [::usfx::fmt 4 [dict get $p height_v]] : "none up to VDD"}] \
+            [expr {[dict get $p flips] ? "[::usfx::fmt 4 [dict get $p lo_v]]-[::usfx::fmt 4 [dict get $p hi_v]]" : "-"}]]
+    }
+    append out [::usfx::report::table {level width_ps height_v bracket_v} $t]
+    return $out
+}
+
+# usfx::report::noise_knock_text --
+#   Purpose: section 0's last table: per net and edge of the base topology, the study's
+#            knock-back noise points beside the largest quiet glitch its own driver lets
+#            through at that level. Pure.
+#   Arguments: r (the job's result), job, rows (the glitch rows).
+#   Result: the text (a paragraph and the table), ending with a blank line.
+proc ::usfx::report::noise_knock_text {r job rows} {
+    set out ""
+    set study [dict get $r study]
+    set t {}
+    foreach x [dict get $study table] {
+        if {[dict get $x view] ne "setup" || [dict get $x topology] ne [dict get $job base_topology]} continue
+        set level [expr {[dict get $x edge] eq "rise" ? 1 : 0}]
+        set q ""
+        foreach y $rows {
+            if {[dict get $y driver] eq [dict get $x driver] && [dict get $y length_um] == [dict get $x length_um]
+                && [dict get $y holder] eq [dict get $x driver] && [dict get $y level] == $level
+                && ($q eq "" || [dict get $y peak_v] > [dict get $q peak_v])} { set q $y }
+        }
+        lappend t [list [::usfx::study::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] [dict get $x edge] \
+            "[dict get $x noise_points]/[dict get $x coupled_points]" $level \
+            [expr {$q eq "" ? "not run" : [::usfx::fmt 4 [dict get $q peak_v]]}] [expr {$q eq "" ? "-" : [dict get $q verdict]}]]
+    }
+    append out [::usfx::report::wrap "The study's knock-back points (opposite direction: a late aggressor pushes a victim that\
+        has switched back across 50%; noise, not a delay) are this glitch arriving before the victim has settled at its\
+        new level. Per net and edge: those points, and the quiet glitch its own driver lets through at that level:" "  "]
+    append out [::usfx::report::table {driver len_um edge knock_back_points level quiet_peak_v verdict} $t]\n
+    return $out
+}
+
 # usfx::report::noise_text --
 #   Purpose: the report's section 0, noise on quiet victims (usfx::glitch, usfx::receiver):
 #            the receiver's threshold, the verdicts first (what fails noise and what the
 #            runs say would repair it), the glitch table per net, holder and level (its
 #            worst aggressor slew), the model's holder tables, the receiver's noise
 #            immunity curve, and the study's knock-back noise points beside the quiet
-#            glitch of the same net and level. Pure.
+#            glitch of the same net and level (noise_fail_text, noise_glitch_text,
+#            noise_holders_text, noise_immunity_text, noise_knock_text). Pure.
+#   Arguments: r (the job's result: job glitch receiver study).
+#   Result: the section's text, ending with its blank line.
 proc ::usfx::report::noise_text {r} {
     set job [dict get $r job]
     set g [dict get $r glitch]
@@ -671,101 +845,23 @@ proc ::usfx::report::noise_text {r} {
         append out "  Verdict: no net fails noise: every glitch run stays on its side of the threshold.\n"
     }
     dict for {k x} $fails {
-        lassign $k drv len holder level
-        set t "FAILS NOISE: the net of [::usfx::study::short $drv] at [::usfx::fmt 0 $len] um held at $level by\
-            [::usfx::study::short $holder]: [::usfx::fmt 3 [dict get $x peak_v]] V off its rail at the receiver pin\
-            (aggressor slew [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] ps), past the threshold for\
-            [::usfx::fmt 0 [dict get $x past_ps]] ps; the receiver's Q [expr {[dict get $x q_flips] ? "flips" : "does not flip (the glitch is under its immunity curve)"}]."
-        foreach f [dict get $g fixes] {
-            if {[list [dict get $f driver] [dict get $f length_um] [dict get $f holder] [dict get $f level]] ne $k} continue
-            if {[dict get $f safe_um] > 0} {
-                append t " Measured repairs: the same holder keeps it below up to [::usfx::fmt 0 [dict get $f safe_um]] um\
-                    ([::usfx::fmt 3 [dict get $f safe_peak_v]] V; [::usfx::fmt 0 [dict get $f unsafe_um]] um crosses at\
-                    [::usfx::fmt 3 [dict get $f unsafe_peak_v]] V)"
-            } else {
-                append t " Measured repairs: no length down to [::usfx::fmt 0 [dict get $f unsafe_um]] um keeps it below with the same holder"
-            }
-            set ok [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "pass" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
-            set no [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "fail" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
-            if {[llength $ok]} { append t "; at [::usfx::fmt 0 $len] um, held by [join $ok {, }] instead, it stays below" }
-            if {[llength $no]} { append t "; [join $no {, }] would not" }
-            if {![llength [dict get $f holders]]} { append t "; no other holder of level $level was characterised in this job" }
-            append t "."
-        }
-        append out [::usfx::report::wrap $t "  "]
+        append out [::usfx::report::noise_fail_text $g $k $x]
     }
-    append out [::usfx::report::wrap "Runs: the net deck of the study, the victim held still (its driver's input at a rail, or the weak\
-        hold's VPWR pin on the victim's driver pin with SHORT high and no driver) while the aggressor makes the edge\
-        toward the other rail (rise at 0, fall at 1) at every aggressor slew of the job, step\
-        [dict get $job model_tstep_ps] ps. Per net, holder and level at its worst aggressor slew (glitch.csv has every\
-        slew): peak at the receiver pin and at the worst wire node, the charge-sharing bound VDD*Cc/(Cc+Cg) (Cg with the\
-        receiver's pin), the model and its error against the worst node, the width at half height, the time past the\
-        threshold, Q's largest move:" "  "]
-    set t {}
-    dict for {k x} $worst {
-        lassign $k drv len holder level
-        lappend t [list [::usfx::study::short $drv] [::usfx::fmt 0 $len] [::usfx::study::short $holder] $level \
-            [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] [::usfx::fmt 4 [dict get $x peak_v]] \
-            "[dict get $x worst_node] [::usfx::fmt 4 [dict get $x worst_peak_v]]" [::usfx::fmt 3 [dict get $x bound_v]] \
-            [::usfx::fmt 4 [dict get $x model_v]] [format %+.1f [dict get $x err_mv]] [::usfx::fmt 0 [dict get $x width_ps]] \
-            [::usfx::fmt 0 [dict get $x past_ps]] [::usfx::fmt 3 [dict get $x q_dev_v]] [dict get $x verdict]]
-    }
-    append out [::usfx::report::table {driver len_um holder level aslew_ps peak_v worst_node_v bound_v model_v err_mv width_ps past_ps q_dev_v verdict} $t]
-    append out [::usfx::report::wrap "The glitch model (the RC hold of the seeds' \"Crosstalk and signal integrity\", section \"A\
-        quiet victim can still move\"): V = Vcs*(tau/T)*(1 - exp(-T/tau)), Vcs the charge-sharing bound, T the aggressor's\
-        full ramp at the wire (its 20-80% transition at its receiver pin, glitch.csv aslew_wire_ps, times 100/60),\
-        tau = (R_hold + R_wire/2)*(Cc + Cg); R_hold is the holder's effective resistance at the glitch's own peak,\
-        from glitch_holders.csv: characterised on reference nets of [join [dict get $job glitch_ref_um] {, }] um (none a\
-        net of the matrix; aggressor slew [::usfx::fmt 0 [lindex [::usfx::glitch::aggressor_slews $job] 0]] ps), linear in the peak\
-        between them. Gate: within [dict get $job gates glitch_peak_mv] mV of every run (section 10)." "  "]
-    set t {}
-    dict for {h byl} [dict get $g holders] {
-        dict for {level rs} $byl {
-            lappend t [list [::usfx::study::short $h] $level [join [lmap x $rs {format "%s um: %.4f V / %.0f ohm" \
-                [::usfx::fmt 0 [dict get $x length_um]] [dict get $x peak_v] [dict get $x r_hold_ohm]}] {; }]]
-        }
-    }
-    append out [::usfx::report::table {holder level reference_nets_peak_r_hold} $t]
-    append out [::usfx::report::wrap "Receiver noise immunity (the Liberty's noise_immunity_low and _high on its D pin): the\
-        smallest glitch on D that flips Q, against the glitch's width (50% to 50% of its height; edges of\
-        [::usfx::fmt 0 [dict get $rx slew_ps]] ps 20-80%), bisected in [dict get $job immunity_rounds] rounds:" "  "]
-    set t {}
-    foreach p [dict get $rx immunity] {
-        lappend t [list [dict get $p level] [::usfx::fmt 0 [dict get $p width_ps]] \
-            [expr {[dict get $p flips] ? [::usfx::fmt 4 [dict get $p height_v]] : "none up to VDD"}] \
-            [expr {[dict get $p flips] ? "[::usfx::fmt 4 [dict get $p lo_v]]-[::usfx::fmt 4 [dict get $p hi_v]]" : "-"}]]
-    }
-    append out [::usfx::report::table {level width_ps height_v bracket_v} $t]
-    set study [dict get $r study]
-    set t {}
-    foreach x [dict get $study table] {
-        if {[dict get $x view] ne "setup" || [dict get $x topology] ne [dict get $job base_topology]} continue
-        set level [expr {[dict get $x edge] eq "rise" ? 1 : 0}]
-        set q ""
-        foreach y $rows {
-            if {[dict get $y driver] eq [dict get $x driver] && [dict get $y length_um] == [dict get $x length_um]
-                && [dict get $y holder] eq [dict get $x driver] && [dict get $y level] == $level
-                && ($q eq "" || [dict get $y peak_v] > [dict get $q peak_v])} { set q $y }
-        }
-        lappend t [list [::usfx::study::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] [dict get $x edge] \
-            "[dict get $x noise_points]/[dict get $x coupled_points]" $level \
-            [expr {$q eq "" ? "not run" : [::usfx::fmt 4 [dict get $q peak_v]]}] [expr {$q eq "" ? "-" : [dict get $q verdict]}]]
-    }
-    append out [::usfx::report::wrap "The study's knock-back points (opposite direction: a late aggressor pushes a victim that\
-        has switched back across 50%; noise, not a delay) are this glitch arriving before the victim has settled at its\
-        new level. Per net and edge: those points, and the quiet glitch its own driver lets through at that level:" "  "]
-    append out [::usfx::report::table {driver len_um edge knock_back_points level quiet_peak_v verdict} $t]\n
+    append out [::usfx::report::noise_glitch_text $job $worst]
+    append out [::usfx::report::noise_holders_text $job $g]
+    append out [::usfx::report::noise_immunity_text $job $rx]
+    append out [::usfx::report::noise_knock_text $r $job $rows]
     return $out
 }
 
-# usfx::report::report_text --
-#   Purpose: the short text report of a main job: the answer first. Pure.
-proc ::usfx::report::report_text {r} {
+# usfx::report::opening_text --
+#   Purpose: the report's title: kit, corner and the Liberty's thresholds, the model set,
+#            the nets and each topology's aggressors. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the text up to the blank line before the opening list of what is written.
+proc ::usfx::report::opening_text {r} {
     set job [dict get $r job]
-    set study [dict get $r study]
-    set rows [dict get $study rows]
     set th [dict get $r thresholds]
-    set drivers [dict get $job drivers]
     set out "Usfx report: coupling switch factors (SF) on the macro's pin nets\n"
     append out "kit [dict get $r kit], corner [dict get $r corner]; thresholds from the kit's Liberty header:\n"
     append out "  delay [::usfx::fmt 0 [dict get $th delay_pct_rise]]%, slew [::usfx::fmt 0 [dict get $th slew_lower_pct_rise]]-[::usfx::fmt 0 [dict get $th slew_upper_pct_rise]]%, slew derate [::usfx::fmt 2 [dict get $th slew_derate]]\n"
@@ -777,9 +873,19 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         append out "  $t: [::usfx::report::topology_words $ts]\n"
     }
     append out "  (two aggressors switch together: the same input, slew and offset)\n\n"
-    append out [::usfx::report::written_text $r]
-    append out [::usfx::report::noise_text $r]
+    return $out
+}
 
+# usfx::report::factors_text --
+#   Purpose: the report's section 1: the switch-factor table (switch_factors.csv) with what
+#            its columns mean, then one plain sentence per driver and topology. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::factors_text {r} {
+    set job [dict get $r job]
+    set study [dict get $r study]
+    set drivers [dict get $job drivers]
+    set out ""
     append out "1. Switch factors (switch_factors.csv; one row per driver, topology, length, edge and view)\n"
     set t {}
     foreach x [dict get $study table] {
@@ -812,7 +918,17 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         }
     }
     append out \n
+    return $out
+}
 
+# usfx::report::lengths_text --
+#   Purpose: the report's section 2: the sample lengths, each driver's own limits in each
+#            topology and the rule behind them (or the lengths the job names). Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::lengths_text {r} {
+    set job [dict get $r job]
+    set out ""
     append out "2. Sample lengths (each driver's own limits, in each topology: Cg and Cc are the topology's)\n"
     set base_limits [dict get $r limits [dict get $job base_topology]]
     if {[dict size $base_limits]} {
@@ -837,7 +953,17 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     } else {
         append out "  The job names its lengths: [join [lindex [dict get $job lengths] 1] {, }] um (checked against each driver's max_capacitance).\n\n"
     }
+    return $out
+}
 
+# usfx::report::layout_text --
+#   Purpose: the report's section 3: the layout extraction and the model set, one row per
+#            cell (transistors, parasitics, sa/sb range, area, LVS). Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::layout_text {r} {
+    set job [dict get $r job]
+    set out ""
     append out "3. Layout (Magic extraction with parasitic R and C, extresist all, tolerance\
 [dict get [lindex [dict values [dict get $r cells]] 0] extresist_tolerance]; sa/sb of every\n  transistor from the layout; Netgen LVS against the kit) and model set\
 ([dict get $r models_file], section [dict get $job corner_settings models])\n"
@@ -849,21 +975,34 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
             [::usfx::fmt 3 [dict get $e area_um2]] [dict get $e lvs]]
     }
     append out [::usfx::report::table {cell transistors parasitic_r parasitic_c sa_sb_um area_um2 lvs} $t]\n
+    return $out
+}
 
+# usfx::report::wire_text --
+#   Purpose: the report's section 4: the wire per unit length, its derivation and each
+#            topology's Cg and Cc. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::wire_text {r} {
+    set out ""
     append out "4. Wire (per unit length)\n"
     foreach line [::usfx::wire::derivation [dict get $r perunit]] { append out [::usfx::report::wrap $line "  "] }
     foreach line [::usfx::wire::topology_lines [dict get $r perunit] [dict values [dict get $r topology_perunit]]] {
         append out [::usfx::report::wrap $line "  "]
     }
     append out \n
+    return $out
+}
 
-    append out [::usfx::report::cells_text [dict get $r characterised] \
-        [expr {[dict exists $r files liberty] ? [file tail [dict get $r files liberty]] : "no Liberty written: every cell is left out"}] \
-        [expr {[dict exists $r yosys cells] ? [dict get $r yosys cells] : "-"}]]
-    append out [::usfx::report::gate_text $job [dict get $r liberty_gate]]
-    if {[dict exists $r liberty_gate_plain]} {
-        append out [::usfx::report::gate_text $job [dict get $r liberty_gate_plain] plain]
-    }
+# usfx::report::spef_factors_text --
+#   Purpose: the report's section 6: each net's SPEF factors per view, then each written
+#            SPEF's header notes (usfx::report::spef_notes) or why it is not written. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::spef_factors_text {r} {
+    set job [dict get $r job]
+    set study [dict get $r study]
+    set out ""
     append out "6. SPEF factors (one per net and view: max folds the larger setup factor of the two edges,\n"
     append out "  min the smaller hold factor, never below the floor; each SPEF's header says how far its fold is\n"
     append out "  from the coupled extremes)\n"
@@ -888,10 +1027,25 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         }
     }
     append out \n
+    return $out
+}
 
+# usfx::report::methods_text --
+#   Purpose: the report's section 7: the points per topology and the wall time, each
+#            method's errors at the slew pairs' extremes, the histograms, each method's
+#            errors over every offset run, the fitted fold's error histogram and whether
+#            the offset search brackets each slew pair's extreme. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::methods_text {r} {
+    set job [dict get $r job]
+    set study [dict get $r study]
+    set rows [dict get $study rows]
+    set drivers [dict get $job drivers]
     set nc [llength $rows]
     set nn [llength [lmap x $rows {expr {[dict get $x noise] ? 1 : [continue]}}]]
     set ext [::usfx::report::extremes $job $rows]
+    set out ""
     append out "7. Methods against the coupled runs ($nc coupled points, $nn of them noise and left out)\n"
     append out "  Points per topology (coupled: the offset runs; folded: the factor grids, lone aggressors, the\n"
     append out "  fitted and exact folds and the model runs), and the job's wall time:\n"
@@ -941,6 +1095,18 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "  Offset search: [expr {[llength $ub] ? "[llength $ub] slew pairs end with their extreme at the edge of the offsets run:" : "every slew pair's extreme is bracketed by the offsets run."}]\n"
     foreach u $ub { append out "    $u\n" }
     append out \n
+    return $out
+}
+
+# usfx::report::heldout_text --
+#   Purpose: the report's section 8: the held-out check of the fitted factors, the hold
+#            view's delay model and its check at the held-out slews, and the plots. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::heldout_text {r} {
+    set job [dict get $r job]
+    set study [dict get $r study]
+    set out ""
     append out "8. Held-out check (fitted factors at slews and offsets the fit never saw)\n"
     set t {}
     foreach c [dict get $study heldout] {
@@ -970,6 +1136,18 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
     append out "  Plots: setup_delay_vs_offset.png, hold_delay_vs_offset.png (per driver and edge, its longest\n"
     append out "  net in the base topology, [dict get $job base_topology]: the coupled delay of the slowest victim and fastest aggressor input against offset,\n"
     append out "  with the folded delays).\n\n"
+    return $out
+}
+
+# usfx::report::paths_text --
+#   Purpose: the report's section 9: the models against the coupled extremes on every net
+#            (the SDF, OpenSTA with the SDF and with each view's SPEF alone) and whether the
+#            written files carry it. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::paths_text {r} {
+    set study [dict get $r study]
+    set out ""
     append out "9. Models against the coupled extremes, every net (run/candidates: SDF max a fold at the\n"
     append out "  fitted factor, min the best coupled run; OpenSTA with the whole characterisation: Liberty + SDF\n"
     append out "  (sta) and Liberty + that view's SPEF alone (spef)); spef_file and sdf_file: whether the written\n"
@@ -993,7 +1171,16 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         lappend t $row
     }
     append out [::usfx::report::table {driver topology length_um edge view coupled_ps sdf_ps sdf_err_pct sta_ps sta_err_pct spef_ps spef_err_pct spef_file sdf_file} $t]\n
+    return $out
+}
 
+# usfx::report::figures_text --
+#   Purpose: the report's section 10: each accuracy gate on what is written, met or not,
+#            its worst value and its limit. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::figures_text {r} {
+    set out ""
     append out "10. Accuracy gates on what is written (OpenSTA on the written files; the job stops with an\n"
     append out "  error if one misses: held-out checks per driver, whole paths per side, the Liberty per cell)\n"
     set t {}
@@ -1002,13 +1189,53 @@ cells extracted by Magic\n  with parasitic R and C and each transistor's sa/sb f
         lappend t [list $f [expr {[dict get $v pass] ? "met" : "NOT MET"}] $w [dict get $v limit]]
     }
     append out [::usfx::report::table {figure status worst limit} $t]\n
+    return $out
+}
 
+# usfx::report::left_out_text --
+#   Purpose: the report's section 11: each item left out of what is written, with why. Pure.
+#   Arguments: r (the job's result, as usfx::report::report_text).
+#   Result: the section's text, ending with its blank line.
+proc ::usfx::report::left_out_text {r} {
+    set out ""
     append out "11. Left out of what is written (each is a row of GAPS, the project's gap list)\n"
     if {![llength [dict get $r left_out]]} { append out "  Nothing.\n" }
     foreach l [dict get $r left_out] {
         append out [::usfx::report::wrap "[dict get $l id]: [dict get $l detail]" "  "]
     }
     append out \n
+    return $out
+}
+
+# usfx::report::report_text --
+#   Purpose: the short text report of a main job: the answer first (opening_text,
+#            written_text, noise_text), then sections 1 to 13 in order, each from its
+#            own proc, and section 14 on a run on the alternative model set. Pure.
+#   Arguments: r (the job's result: what usfx::flow::outputs holds when it writes
+#              report.txt).
+#   Result: the text of report.txt.
+proc ::usfx::report::report_text {r} {
+    set job [dict get $r job]
+    set out [::usfx::report::opening_text $r]
+    append out [::usfx::report::written_text $r]
+    append out [::usfx::report::noise_text $r]
+    append out [::usfx::report::factors_text $r]
+    append out [::usfx::report::lengths_text $r]
+    append out [::usfx::report::layout_text $r]
+    append out [::usfx::report::wire_text $r]
+    append out [::usfx::report::cells_text [dict get $r characterised] \
+        [expr {[dict exists $r files liberty] ? [file tail [dict get $r files liberty]] : "no Liberty written: every cell is left out"}] \
+        [expr {[dict exists $r yosys cells] ? [dict get $r yosys cells] : "-"}]]
+    append out [::usfx::report::gate_text $job [dict get $r liberty_gate]]
+    if {[dict exists $r liberty_gate_plain]} {
+        append out [::usfx::report::gate_text $job [dict get $r liberty_gate_plain] plain]
+    }
+    append out [::usfx::report::spef_factors_text $r]
+    append out [::usfx::report::methods_text $r]
+    append out [::usfx::report::heldout_text $r]
+    append out [::usfx::report::paths_text $r]
+    append out [::usfx::report::figures_text $r]
+    append out [::usfx::report::left_out_text $r]
     append out [::usfx::report::paper_text $r]
     append out [::usfx::report::latch_kit_text $r]
     # A run on the alternative model set against a discrete run (bin/usfx run --models).

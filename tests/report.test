@@ -99,4 +99,41 @@ test report-sections-2 {each section of report.txt is its own proc's text: it op
         [expr {[string first [usfx::report::opening_text $R][usfx::report::written_text $R][usfx::report::noise_text $R] $text] == 0}]
 } -result {{} 1 1}
 
+# ---------------------------------------------------------------- least and greatest, either order
+
+test report-orders-1 {section 0: a net's worst glitch (glitch table) and the quiet glitch beside its knock-back points are the largest peak of its runs, not the smallest, in either order of the runs} -body {
+    set R [::writer_r]
+    set job [dict get $R job]
+    set x [lindex [lmap t [dict get $R study table] {
+        expr {[dict get $t view] eq "setup" && [dict get $t topology] eq [dict get $job base_topology] ? $t : [continue]}
+    }] 0]
+    set level [expr {[dict get $x edge] eq "rise" ? 1 : 0}]
+    set base [dict merge [lindex [dict get $R glitch rows] 0] [dict create driver [dict get $x driver] \
+        length_um [dict get $x length_um] holder [dict get $x driver] level $level verdict pass]]
+    set lo [dict merge $base {aggressor_slew_ps 30 peak_v 0.2125}]
+    set hi [dict merge $base {aggressor_slew_ps 70 peak_v 0.6375}]
+    set short [usfx::study::short [dict get $x driver]]
+    set out {}
+    foreach rows [list [list $lo $hi] [list $hi $lo]] {
+        dict set R glitch rows $rows
+        set text [usfx::report::noise_text $R]
+        set g [lsearch -all -inline -regexp [split $text \n] "^ +$short +\[0-9\]+ +$short +$level +\[0-9\]+ +0\\.\[0-9\]+ "]
+        set k [lsearch -all -inline -regexp [split $text \n] "^ +$short +\[0-9\]+ +[dict get $x edge] +\[0-9\]+/\[0-9\]+ +$level "]
+        lappend out [list [lmap l $g {lrange $l 4 5}] [lmap l $k {lindex $l 5}]]
+    }
+    set out
+} -result {{{{70 0.6375}} 0.6375} {{{70 0.6375}} 0.6375}}
+
+test report-orders-2 {section 3: a cell's sa/sb range is its least and its greatest distance, in either order of the transistors and of sa and sb} -body {
+    set R [::writer_r]
+    set out {}
+    foreach stress {{{0.5 0.3} {0.2 0.9}} {{0.2 0.9} {0.5 0.3}} {{0.9 0.5} {0.3 0.2}}} {
+        set e [dict create extresist_tolerance 10 devices 2 res_count 3 cap_count 4 area_um2 5.5 lvs match \
+            stress [lmap s $stress {dict create sa_um [lindex $s 0] sb_um [lindex $s 1]}]]
+        dict set R cells [dict create cell_x $e]
+        lappend out [lindex [regexp -inline -line {^ +cell_x .*$} [usfx::report::layout_text $R]] 0 4]
+    }
+    set out
+} -result {0.20-0.90 0.20-0.90 0.20-0.90}
+
 cleanupTests

@@ -87,7 +87,8 @@ set ::domains {
     core   {util.tcl}
     kit    {kit.tcl cells.tcl refs.tcl layout.tcl stress.tcl wire.tcl}
     spice  {deck.tcl ngspice.tcl measure.tcl ramp.tcl}
-    char   {charlib.tcl seqchar.tcl leakage.tcl receiver.tcl latchkit.tcl}
+    char   {charlib.tcl combinational.tcl pincap.tcl maxcap.tcl kitgate.tcl seqchar.tcl
+            leakage.tcl receiver.tcl latchkit.tcl}
     study  {study.tcl fit.tcl lengths.tcl glitch.tcl paper.tcl point.tcl modelset.tcl}
     models {liberty.tcl spef.tcl sdf.tcl verilog.tcl sdc.tcl}
     sta    {sta.tcl}
@@ -209,7 +210,7 @@ proc ::layout_edit {path map} {
 test structure-layout-1 {every file of lib/usfx sits in its domain folder (the table of this file), every file of the table is there, and pkgIndex.tcl names each once as usfx::NAME} -body {
     list [::layout_check $::usfx_root] [llength [::pkg_sources $::usfx_root]] \
         [llength [concat {*}[dict values $::domains]]]
-} -result {{} 34 34}
+} -result {{} 38 38}
 
 test structure-layout-2 {a file left loose in lib/usfx, or moved into a folder of another domain or one level deeper, is named} -body {
     list [::layout_planted loose {

@@ -1,10 +1,10 @@
 # pkgIndex.tcl -- Usfx packages, one file per module, in a folder per domain of the flow
 # (see README.md): core/ (errors, key parsing, units, file I/O), kit/ (the kit, the table
 # of its cells, its references, layout, stress, wire), spice/ (decks, the ngspice runner,
-# measurements, the ramp theory), char/ (cell characterisation), study/ (the switch-factor
-# study and its methods), models/ (the Liberty, SPEF, SDF, Verilog and SDC writers), sta/
-# (OpenSTA and Yosys), report/ (report, histograms, plots); the job (flow.tcl) and its
-# configuration (config.tcl) at the top.
+# measurements, the ramp theory), char/ (cell characterisation, one file per procedure),
+# study/ (the switch-factor study and its methods), models/ (the Liberty, SPEF, SDF,
+# Verilog and SDC writers), sta/ (OpenSTA and Yosys), report/ (report, histograms,
+# plots); the job (flow.tcl) and its configuration (config.tcl) at the top.
 foreach {pkg file} {
     usfx::util     core/util.tcl
     usfx::cells    kit/cells.tcl
@@ -18,6 +18,10 @@ foreach {pkg file} {
     usfx::measure  spice/measure.tcl
     usfx::ramp     spice/ramp.tcl
     usfx::charlib  char/charlib.tcl
+    usfx::combinational char/combinational.tcl
+    usfx::pincap   char/pincap.tcl
+    usfx::maxcap   char/maxcap.tcl
+    usfx::kitgate  char/kitgate.tcl
     usfx::seqchar  char/seqchar.tcl
     usfx::leakage  char/leakage.tcl
     usfx::receiver char/receiver.tcl

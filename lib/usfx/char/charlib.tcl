@@ -1,25 +1,30 @@
-# charlib.tcl -- characterise cells for Liberty, from ngspice runs: delay and transition
-# tables of every combinational arc (decks/cell.sp.tpl), input pin capacitances,
-# max_capacitance, and, through usfx::seqchar (decks/latch.sp.tpl) and usfx::leakage
-# (decks/leak.sp.tpl), a latch's sequential arcs and every cell's leakage_power.
+# charlib.tcl -- characterise cells for Liberty, from ngspice runs: the cell entry
+# (usfx::charlib::cell, and arc and pin_caps), its runner (plan -> simulate -> measure ->
+# assemble), and what every characterisation procedure shares (the cell plan, pin roles
+# and pg pins, deck values, a point's window and name, the step rule, the cell dict). One
+# file per procedure under char/, each its own package that this one requires, every proc
+# in the namespace usfx::charlib:
+#   - combinational.tcl (usfx::combinational): delay and transition tables of every
+#     combinational arc (decks/cell.sp.tpl): the points of a run, the measurement of an
+#     arc point, the tables;
+#   - pincap.tcl (usfx::pincap): input pin capacitances, measured on the same run;
+#   - maxcap.tcl (usfx::maxcap): max_capacitance, its sweep and its rule;
+#   - kitgate.tcl (usfx::kitgate): the Liberty gate, every delay and transition table
+#     against the kit's;
+# and, in namespaces of their own, through usfx::seqchar (seqchar.tcl, decks/latch.sp.tpl)
+# and usfx::leakage (leakage.tcl, decks/leak.sp.tpl), a latch's sequential arcs and their
+# search and every cell's leakage_power.
 #
 # Index: every table lies on the kit's own index breakpoints, read from the kit's Liberty
 # by usfx::kit::breakpoints (never a value of it); the flow passes them, or a fixed subset
 # of them (the CI sample), to cell.
 #
-# max_capacitance (the rule is written, and applied, in one place: max_capacitance): for
-# each output with timing arcs, the smallest load at which any output transition of that
-# output reaches the library's max_transition, over a fine load sweep at the largest
-# index_1 slew (points of kind maxcap, in the same ngspice run as the tables: index_2's top
-# / 4 up to its top at ratio 2^(1/8), both input edges), interpolated linearly between the
-# first bracketing pair of loads, never above index_2's top, lowered below any table
-# point inside the limits whose transition is above max_transition, rounded down to 0.001
-# fF. A curve over the limit at its lowest load is an error, never a default.
-#
 # Layers:
-#   - pure procs: the cell plan, pin roles and pg pins, deck values, the points and
-#     blocks of a run, the measurement of one point (on its waveforms, with measure.tcl),
-#     the tables, the max_capacitance rule, the cell dict and the Liberty gate (kit_compare);
+#   - pure procs: the cell plan, pin roles and pg pins, deck values, the cell dict (here);
+#     the points and blocks of a run, the measurement of one arc point (on its waveforms,
+#     with measure.tcl) and the tables (combinational.tcl); the measurement of one
+#     capacitance point (pincap.tcl); the max_capacitance rule (maxcap.tcl); the Liberty
+#     gate (kit_compare, kitgate.tcl);
 #   - one runner, run_cell, that reads plan -> simulate -> measure -> assemble (Plan,
 #     Simulate: every point of a cell in one usfx::ngspice::run_points call, Measure,
 #     assemble); arc, pin_caps and cell are thin wrappers around it (cell also calls
@@ -41,6 +46,12 @@ package require usfx::kit
 package require usfx::deck
 package require usfx::ngspice
 package require usfx::measure
+# The procedures, one file each; they call the shared procs below when they run, so
+# `package require usfx::charlib` is the way to them.
+package require usfx::combinational
+package require usfx::pincap
+package require usfx::maxcap
+package require usfx::kitgate
 
 namespace eval ::usfx::charlib {
     # Start of every input ramp (ps); the operating point settles before it.
@@ -51,22 +62,6 @@ namespace eval ::usfx::charlib {
     variable cap_load_ff 2.0
     # An output must start and end within this fraction of VDD of its rails.
     variable rail_tol 0.05
-    # max_capacitance sweep (see max_capacitance for the rule): loads from index_2's top
-    # / 2^maxcap_octaves_below up to the top, maxcap_per_octave loads per octave (ratio
-    # 2^(1/8)): 17 loads, both input edges, at the largest index_1 slew. Nothing above
-    # index_2's top is swept: max_capacitance never exceeds it (the tables would be
-    # extrapolated there).
-    variable maxcap_octaves_below 2
-    variable maxcap_per_octave 8
-    # Settling of a sweep point after its input ramp (ps): 500 plus maxcap_settle_top_ps
-    # scaled by load / top. The output ends within rail_tol of its rail about 1.8 of its
-    # 20-80% transitions after the ramp (measured 1.77-1.80 on the plain netlists of the six
-    # cells), and the kit sizes index_2 so that the transition at its top, at the largest
-    # slew, is near its max_transition (1.1-1.8 ns): 4500 ps covers transitions up to 2.5 ns
-    # at the top. A point that has not settled is an error naming it (out_edge), not a value.
-    variable maxcap_settle_top_ps 4500.0
-    # max_capacitance is rounded down to this (fF).
-    variable maxcap_round_ff 0.001
     # The step rule (window sizes a point's step from its load, for the weakest cells): an
     # output transition (20-80%) must span at least min_steps_per_transition steps; a point
     # that ran coarser runs once more at its transition / fine_steps_per_transition (coarse,
@@ -83,6 +78,8 @@ namespace eval ::usfx::charlib {
     variable seq_load_ff 3.43455
     variable seq_degrade_pct 10.0
     variable seq_rounds 10
+    # The max_capacitance sweep's loads, settling and rounding: maxcap.tcl, beside the
+    # procs that read them.
     # The cells' plans, pins, supplies and pg roles: usfx::cells (kit/cells.tcl), the one
     # table of cell knowledge, read through its procs.
 }
@@ -278,531 +275,10 @@ proc ::usfx::charlib::window {slew_ps load_ff full {settle_ps {}}} {
     return [dict create tstop_ps [expr {round(ceil($stop / $step)) * $step}] tstep_ps $step]
 }
 
-# usfx::charlib::maxcap_loads --
-#   Purpose: the load sweep of the max_capacitance search of an output whose tables end at
-#            top_ff (index_2's top): geometric from top / 2^maxcap_octaves_below up to top,
-#            maxcap_per_octave loads an octave. Pure.
-#   Arguments: top_ff (fF, > 0).
-#   Result: list of loads (fF, increasing, 6 significant digits, the last = top_ff; 17
-#           loads by default).
-proc ::usfx::charlib::maxcap_loads {top_ff} {
-    variable maxcap_octaves_below
-    variable maxcap_per_octave
-    ::usfx::number "charlib::maxcap_loads: top load (fF)" $top_ff {0 {}}
-    if {$top_ff <= 0} { ::usfx::fail ARGS "charlib::maxcap_loads: top load $top_ff fF is not positive" }
-    set out {}
-    for {set k [expr {-$maxcap_octaves_below * $maxcap_per_octave}]} {$k < 0} {incr k} {
-        lappend out [expr {double([format %.6g [expr {$top_ff * 2.0 ** ($k / double($maxcap_per_octave))}]])}]
-    }
-    lappend out [expr {double($top_ff)}]
-    return $out
-}
-
-# usfx::charlib::maxcap_settle_ps --
-#   Purpose: the settling time after the input ramp of a max_capacitance sweep point
-#            (ps): 500 + maxcap_settle_top_ps * load_ff / top_ff (fF). Pure.
-proc ::usfx::charlib::maxcap_settle_ps {load_ff top_ff} {
-    variable maxcap_settle_top_ps
-    return [expr {500.0 + $maxcap_settle_top_ps * $load_ff / double($top_ff)}]
-}
-
-# usfx::charlib::Items (internal) --
-#   Purpose: what points characterises, one item per arc, capacitance pin and (with
-#            max_transition_ps) max_capacitance sweep: dicts kind (arc|cap|maxcap), item
-#            (the arc's position or the pin), pin (the ramped input), side, idx1, idx2
-#            (the slews and loads it runs), what (in words), and for maxcap top (index_2's
-#            largest load) and i (the largest slew's index_1 position). Pure.
-#   Arguments: as points. Result: the items; {USFX ARGS} for a max_transition that is not
-#           positive or an index value that is not a positive number.
-proc ::usfx::charlib::Items {cell arcs caps cap_slew_ps cap_load_ff max_transition_ps} {
-    if {$max_transition_ps ne ""} {
-        ::usfx::number "charlib: cell $cell: max_transition (ps)" $max_transition_ps {0 {}}
-        if {$max_transition_ps <= 0} {
-            ::usfx::fail ARGS "charlib: cell $cell: max_transition $max_transition_ps ps is not positive"
-        }
-    }
-    set items {}
-    set k 0
-    foreach a $arcs {
-        lappend items [dict create kind arc item $k pin [dict get $a related_pin] \
-            side [dict get $a side] idx1 [dict get $a index_1_ps] idx2 [dict get $a index_2_ff] \
-            what "arc [dict get $a related_pin]->[dict get $a pin]"]
-        incr k
-    }
-    dict for {pin side} $caps {
-        lappend items [dict create kind cap item $pin pin $pin side $side \
-            idx1 [list $cap_slew_ps] idx2 [list $cap_load_ff] what "pin $pin capacitance"]
-    }
-    if {$max_transition_ps ne ""} {
-        set k 0
-        foreach a $arcs {
-            set i1 [dict get $a index_1_ps]
-            set i2 [dict get $a index_2_ff]
-            set what "arc [dict get $a related_pin]->[dict get $a pin] max_capacitance sweep"
-            foreach v [concat $i1 $i2] {
-                ::usfx::number "charlib: cell $cell $what: index value" $v {0 {}}
-            }
-            set top [tcl::mathfunc::max {*}$i2]
-            set slew [tcl::mathfunc::max {*}$i1]
-            lappend items [dict create kind maxcap item $k pin [dict get $a related_pin] \
-                side [dict get $a side] idx1 [list $slew] idx2 [::usfx::charlib::maxcap_loads $top] \
-                what $what top $top i [lsearch -exact -real $i1 $slew]]
-            incr k
-        }
-    }
-    return $items
-}
-
-# usfx::charlib::points --
-#   Purpose: every simulation point of a cell, numbered from 0. Pure.
-#   Arguments: cell, inputs (input pins), arcs (list of {related_pin pin side index_1_ps
-#              index_2_ff}), caps (dict pin -> side), vdd_v, thresholds, cap_slew_ps,
-#              cap_load_ff, max_transition_ps (ps; empty for no max_capacitance sweep).
-#   Result: list of point dicts: pt, kind (arc|cap|maxcap), item (index in arcs, or the
-#           pin), in_edge (rise|fall), i, j (index_1 and index_2 positions for arcs; for
-#           maxcap i is the largest slew's index_1 position and j the position in the
-#           sweep, maxcap_loads of index_2's top), pin (the ramped pin), slew_ps, load_ff,
-#           ramp_ps ({start end} of the input ramp), values (dict param -> value for the
-#           block), tstop_ps, tstep_ps (usfx::charlib::window), what (the item in
-#           words): the plan's points. Arc points come first, then capacitance points,
-#           then the max_capacitance sweep of each arc (when max_transition_ps is given).
-#           A side pin that is not an input, an input without a side value, or a side
-#           value that is not 0 or 1 is {USFX ARGS} naming the cell and arc.
-proc ::usfx::charlib::points {cell inputs arcs caps vdd_v thresholds cap_slew_ps cap_load_ff max_transition_ps} {
-    variable t0_ps
-    set out {}
-    set pt 0
-    set items [::usfx::charlib::Items $cell $arcs $caps $cap_slew_ps $cap_load_ff $max_transition_ps]
-    foreach it $items {
-        dict with it {}
-        if {$pin ni $inputs} {
-            ::usfx::fail ARGS "charlib: cell $cell $what: $pin is not an input ([join $inputs { }])"
-        }
-        dict for {sp sv} $side {
-            if {$sp ni $inputs || $sp eq $pin} {
-                ::usfx::fail ARGS "charlib: cell $cell $what: side pin $sp is not another input"
-            }
-            if {$sv ni {0 1}} {
-                ::usfx::fail ARGS "charlib: cell $cell $what: side value of $sp is \"$sv\", not 0 or 1"
-            }
-        }
-        set fixed [dict create]
-        foreach p $inputs {
-            set l [string tolower $p]
-            if {$p eq $pin} {
-                dict set fixed r_$l 1
-                dict set fixed s_$l 0
-            } elseif {[dict exists $side $p]} {
-                dict set fixed r_$l 0
-                dict set fixed s_$l [expr {[dict get $side $p] ? $vdd_v : 0}]
-            } else {
-                ::usfx::fail ARGS "charlib: cell $cell $what: input $p has no side value"
-            }
-        }
-        foreach edge {rise fall} {
-            lassign [expr {$edge eq "rise" ? [list 0 $vdd_v] : [list $vdd_v 0]}] from to
-            set full [::usfx::charlib::full_per_ps $cell $thresholds $edge]
-            set ii 0
-            foreach s $idx1 {
-                set j 0
-                foreach c $idx2 {
-                    ::usfx::number "charlib: cell $cell $what: input slew (ps)" $s {0 {}}
-                    ::usfx::number "charlib: cell $cell $what: load (fF)" $c {0 {}}
-                    set vals [dict merge $fixed [dict create pt $pt slew_ps $s load_ff $c \
-                                                     in_from $from in_to $to]]
-                    set ramp [list $t0_ps [expr {$t0_ps + $s * $full}]]
-                    if {$kind eq "maxcap"} {
-                        set win [::usfx::charlib::window $s $c $full \
-                            [::usfx::charlib::maxcap_settle_ps $c $top]]
-                        set pi $i
-                    } else {
-                        set win [::usfx::charlib::window $s $c $full]
-                        set pi $ii
-                    }
-                    lappend out [dict merge [dict create pt $pt kind $kind item $item \
-                        what $what in_edge $edge i $pi j $j pin $pin slew_ps $s load_ff $c \
-                        ramp_ps $ramp values $vals] $win]
-                    incr pt
-                    incr j
-                }
-                incr ii
-            }
-        }
-    }
-    return $out
-}
-
 # usfx::charlib::point_name --
 #   Purpose: a point in words for messages. Pure.
 proc ::usfx::charlib::point_name {p} {
     return "input [dict get $p in_edge] slew_ps=[dict get $p slew_ps] load_ff=[dict get $p load_ff]"
-}
-
-# usfx::charlib::out_edge --
-#   Purpose: the edge an output makes over a waveform: it must start and end within
-#            rail_tol*VDD of opposite rails. Pure.
-#   Arguments: v (V), vdd_v, what (message). Result: rise|fall; {USFX MEAS} otherwise.
-proc ::usfx::charlib::out_edge {v vdd_v what} {
-    variable rail_tol
-    set tol [expr {$rail_tol * $vdd_v}]
-    set a [lindex $v 0]
-    set b [lindex $v end]
-    if {abs($a) <= $tol && abs($b - $vdd_v) <= $tol} { return rise }
-    if {abs($a - $vdd_v) <= $tol && abs($b) <= $tol} { return fall }
-    ::usfx::fail MEAS "$what: output goes from [::usfx::fmt 3 $a] V to [::usfx::fmt 3 $b] V, not rail to rail"
-}
-
-# usfx::charlib::measure_arc --
-#   Purpose: delay and output transition of one arc point from its waveforms. Pure.
-#   Arguments: wave (dict time_ps and node -> V), in_node, out_node, in_edge, vdd_v,
-#              thresholds, what (message).
-#   Result: dict out_edge delay_ps transition_ps. The delay runs from the input's delay
-#           threshold to the output's first crossing of its own; the transition is the
-#           output's first slew (times slew_derate). {USFX MEAS} naming what otherwise.
-proc ::usfx::charlib::measure_arc {wave in_node out_node in_edge vdd_v thresholds what} {
-    set t [dict get $wave time_ps]
-    set vin [dict get $wave $in_node]
-    set vout [dict get $wave $out_node]
-    set oe [::usfx::charlib::out_edge $vout $vdd_v $what]
-    set d [::usfx::measure::delay $t $vin $in_edge $vout $oe $vdd_v $thresholds first $what]
-    set s [::usfx::measure::slew $t $vout $vdd_v $thresholds $oe first $what]
-    return [dict create out_edge $oe delay_ps $d transition_ps $s]
-}
-
-# usfx::charlib::clip --
-#   Purpose: the part of a waveform between two times, with values interpolated linearly
-#            at both ends. Pure.
-#   Arguments: t (ps, increasing), v, ta_ps, tb_ps (ta < tb, inside the waveform).
-#   Result: list {t v} of the clipped waveform; {USFX MEAS} if the window is not inside.
-proc ::usfx::charlib::clip {t v ta tb} {
-    if {$ta >= $tb || $ta < [lindex $t 0] || $tb > [lindex $t end]} {
-        ::usfx::fail MEAS "window [::usfx::fmt 3 $ta]-[::usfx::fmt 3 $tb] ps is not inside the waveform"
-    }
-    set tt {}
-    set vv {}
-    set tp {}
-    set vp {}
-    foreach ti $t vi $v {
-        if {$tp ne ""} {
-            foreach edge [list $ta $tb] {
-                if {$tp < $edge && $ti > $edge} {
-                    lappend tt $edge
-                    lappend vv [expr {$vp + ($vi - $vp) * ($edge - $tp) / ($ti - $tp)}]
-                }
-            }
-        }
-        if {$ti >= $ta && $ti <= $tb} {
-            lappend tt $ti
-            lappend vv $vi
-        }
-        set tp $ti
-        set vp $vi
-    }
-    return [list $tt $vv]
-}
-
-# usfx::charlib::measure_cap --
-#   Purpose: input capacitance of one ramp of a pin: the charge into the pin while its
-#            source ramps (from the ramp's start to its end) divided by the swing. Pure.
-#            The window is the ramp's, so a rising and a falling ramp differ by the
-#            Miller charge the cell's switching moves within it (over the whole run the
-#            two charges would be equal: they join the same two states).
-#   Arguments: wave, cur_node (current into the pin, 1 V = 1 A), in_edge, ramp_ps
-#              ({start end} of the ramp), vdd_v, what.
-#   Result: capacitance in fF (> 0); {USFX MEAS} naming what otherwise.
-proc ::usfx::charlib::measure_cap {wave cur_node in_edge ramp_ps vdd_v what} {
-    try {
-        lassign [::usfx::charlib::clip [dict get $wave time_ps] [dict get $wave $cur_node] {*}$ramp_ps] t i
-    } trap {USFX MEAS} {msg} {
-        ::usfx::fail MEAS "$what: $msg"
-    }
-    set q_fc [::usfx::measure::charge $t $i]
-    set c [expr {($in_edge eq "rise" ? $q_fc : -$q_fc) / $vdd_v}]
-    if {$c <= 0} {
-        ::usfx::fail MEAS "$what: charge into the pin [::usfx::fmt 4 $q_fc] fC has the wrong sign"
-    }
-    return $c
-}
-
-# usfx::charlib::assemble --
-#   Purpose: tables, capacitances and max_capacitance from measured points. Pure.
-#   Arguments: cell, arcs (as for points), caps (dict pin -> side), points (from
-#              points, each with a key m: the dict measure_arc or measure_cap gave), where
-#              (dict pt -> deck name, for messages), max_transition_ps (ps; empty when
-#              the points hold no max_capacitance sweep).
-#   Result: dict arcs (list of timing dicts in the order of arcs: related_pin timing_sense
-#           timing_type index_1_ps index_2_ff cell_rise cell_fall rise_transition
-#           fall_transition, ps), caps (dict pin -> capacitance_ff rise_capacitance_ff
-#           fall_capacitance_ff), max_caps (dict output pin -> max_capacitance_ff
-#           max_capacitance_at, as max_capacitance; empty without max_transition_ps). An
-#           arc whose output edges disagree (not unate) or do not flip with the input edge,
-#           in its tables or in its sweep, is {USFX CHAR} naming the cell, arc, point and
-#           deck.
-proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
-    set byarc [dict create]
-    set bysweep [dict create]
-    set bycap [dict create]
-    foreach p $points {
-        switch -- [dict get $p kind] {
-            arc    { dict lappend byarc [dict get $p item] $p }
-            maxcap { dict lappend bysweep [dict get $p item] $p }
-            default { dict set bycap [dict get $p item] [dict get $p in_edge] [dict get $p m] }
-        }
-    }
-    if {$max_transition_ps eq "" && [dict size $bysweep]} {
-        ::usfx::fail ARGS "charlib: cell $cell: max_capacitance sweep points without a max_transition"
-    }
-    set tout {}
-    set curves [dict create]
-    set k 0
-    foreach a $arcs {
-        set what "arc [dict get $a related_pin]->[dict get $a pin]"
-        set i1 [dict get $a index_1_ps]
-        set i2 [dict get $a index_2_ff]
-        set sense ""
-        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
-            set $tab [lrepeat [llength $i1] [lrepeat [llength $i2] {}]]
-        }
-        set sweep {}
-        if {[dict exists $bysweep $k]} { set sweep [dict get $bysweep $k] }
-        if {$max_transition_ps ne "" && ![llength $sweep]} {
-            ::usfx::fail CHAR "cell $cell $what: no max_capacitance sweep"
-        }
-        set sweep_edges [dict create]
-        foreach p [concat [dict get $byarc $k] $sweep] {
-            set m [dict get $p m]
-            set ie [dict get $p in_edge]
-            set oe [dict get $m out_edge]
-            set s [expr {$ie eq $oe ? "positive_unate" : "negative_unate"}]
-            if {$sense eq ""} {
-                set sense $s
-            } elseif {$s ne $sense} {
-                set pw [expr {[dict get $p kind] eq "maxcap" ? "$what max_capacitance sweep" : $what}]
-                set pw "$pw [::usfx::charlib::point_name $p]"
-                set deck [dict get $where [dict get $p pt]]
-                ::usfx::ngspice::fail_point CHAR [dict create cell $cell arc $what point $pw deck $deck] \
-                    "cell $cell $pw: output [dict get $m out_edge]s, so the arc is not $sense (deck $deck)"
-            }
-            if {[dict get $p kind] eq "maxcap"} {
-                dict set sweep_edges $oe [dict get $p j] [list [dict get $p load_ff] [dict get $m transition_ps] [dict get $p slew_ps]]
-                continue
-            }
-            lset cell_$oe [dict get $p i] [dict get $p j] [dict get $m delay_ps]
-            lset ${oe}_transition [dict get $p i] [dict get $p j] [dict get $m transition_ps]
-        }
-        foreach c [::usfx::charlib::Curves $a $sweep_edges] { dict lappend curves [dict get $a pin] $c }
-        lappend tout [dict create related_pin [dict get $a related_pin] \
-            timing_sense $sense timing_type combinational \
-            index_1_ps $i1 index_2_ff $i2 \
-            cell_rise $cell_rise cell_fall $cell_fall \
-            rise_transition $rise_transition fall_transition $fall_transition]
-        incr k
-    }
-    set cout [dict create]
-    dict for {pin -} $caps {
-        set r [dict get $bycap $pin rise]
-        set f [dict get $bycap $pin fall]
-        dict set cout $pin [dict create capacitance_ff [expr {($r + $f) / 2.0}] \
-            rise_capacitance_ff $r fall_capacitance_ff $f]
-    }
-    set mout [dict create]
-    dict for {pin cs} $curves {
-        dict set mout $pin [::usfx::charlib::output_limit $cell $pin $cs \
-            [lmap a $arcs t $tout {if {[dict get $a pin] ne $pin} continue; set t}] $max_transition_ps]
-    }
-    return [dict create arcs $tout caps $cout sweeps $curves max_caps $mout]
-}
-
-# usfx::charlib::Curves (internal) --
-#   Purpose: an arc's max_capacitance sweep as curves, one per output edge. Pure.
-#   Arguments: a (the arc), sweep_edges (dict out edge -> j -> {load_ff transition_ps
-#              slew_ps}).
-#   Result: list of dicts related_pin edge slew_ps loads_ff transition_ps (loads in j order).
-proc ::usfx::charlib::Curves {a sweep_edges} {
-    set out {}
-    dict for {oe byj} $sweep_edges {
-        set loads {}
-        set trans {}
-        foreach j [lsort -integer [dict keys $byj]] {
-            lassign [dict get $byj $j] c t slew
-            lappend loads $c
-            lappend trans $t
-        }
-        lappend out [dict create related_pin [dict get $a related_pin] \
-            edge $oe slew_ps $slew loads_ff $loads transition_ps $trans]
-    }
-    return $out
-}
-
-# usfx::charlib::output_limit --
-#   Purpose: max_capacitance of one output from its sweep curves and the transition
-#            tables of its delay arcs (max_capacitance's rule; the top is the largest
-#            index_2 load of those arcs). Pure.
-#   Arguments: cell, pin, sweeps (curve dicts of the max_capacitance sweep), timings (the
-#              output's delay timing dicts), max_transition_ps.
-#   Result: as max_capacitance.
-proc ::usfx::charlib::output_limit {cell pin sweeps timings max_transition_ps} {
-    set top {}
-    foreach t $timings {
-        set m [tcl::mathfunc::max {*}[dict get $t index_2_ff]]
-        if {$top eq "" || $m > $top} { set top $m }
-    }
-    if {$top eq ""} {
-        ::usfx::fail ARGS "charlib: cell $cell output $pin: max_capacitance needs the output's tables"
-    }
-    return [::usfx::charlib::max_capacitance $cell $pin $sweeps $max_transition_ps $top $timings]
-}
-
-# usfx::charlib::round_down --
-#   Purpose: x rounded down to a multiple of step, where step is 1/q for a whole q (0.001:
-#            q = 1000), without the float error of x * q (82.407 stays 82.407). Pure.
-#   Result: the multiple (n / q), as a double; {USFX ARGS} for another step.
-proc ::usfx::charlib::round_down {x step} {
-    set q [expr {round(1.0 / $step)}]
-    if {$q < 1 || abs($q * $step - 1.0) > 1e-12} {
-        ::usfx::fail ARGS "charlib::round_down: step $step is not 1/n for a whole n"
-    }
-    set n [expr {entier(floor($x * $q))}]
-    while {($n + 1) / double($q) <= $x} { incr n }
-    while {$n / double($q) > $x} { incr n -1 }
-    return [expr {$n / double($q)}]
-}
-
-# usfx::charlib::max_capacitance --
-#   Purpose: THE max_capacitance rule of Usfx (the one place it is written and applied).
-#            Pure. For an output with timing arcs, max_capacitance is the smallest load at
-#            which any output transition of that output (rise_transition or
-#            fall_transition, of any arc) at the largest index_1 slew reaches the library's
-#            max_transition, over the max_capacitance sweep (curves). It never exceeds
-#            index_2's top: the tables hold nothing above it, and a limit there would be
-#            extrapolated (max_capacitance_at then says limit index_2). And no table point
-#            inside the limits may have a transition above max_transition: where one does
-#            (a smaller slew whose transition is the larger), max_capacitance is lowered
-#            to just below that point's load (max_capacitance_at says limit table). Each
-#            curve (transition against load, one arc, one output edge) is linear between
-#            its points: its load is interpolated linearly in the first bracketing pair
-#            (below the limit at one load, at or above it at the next; a point exactly at
-#            the limit is that load). The result is rounded down to maxcap_round_ff (0.001
-#            fF). A curve already at or over the limit at its lowest load is an error
-#            (max_capacitance below the sweep), never a default.
-#   Arguments: cell, pin (output, for messages), curves (list of dicts related_pin, edge
-#              (rise|fall: the output transition), slew_ps, loads_ff (increasing),
-#              transition_ps (one per load, ps)), max_transition_ps (ps), top_ff (index_2's
-#              top, fF), optional timings (the output's delay timing dicts: their table
-#              points are checked as above).
-#   Result: dict max_capacitance_ff (fF) max_capacitance_at (dict limit max_transition
-#           slew_ps edge related_pin: the transition that reached it; limit index_2
-#           load_ff: the table's top; limit table slew_ps edge related_pin load_ff: a table
-#           point over max_transition). {USFX CHAR} naming the cell, the output and the
-#           curve when a curve starts over the limit; {USFX ARGS} for malformed curves.
-proc ::usfx::charlib::max_capacitance {cell pin curves max_transition_ps top_ff {timings {}}} {
-    variable maxcap_round_ff
-    set where "cell $cell output $pin"
-    set lim [::usfx::number "$where: max_transition (ps)" $max_transition_ps {0 {}}]
-    ::usfx::number "$where: index_2 top (fF)" $top_ff {0 {}}
-    if {![llength $curves]} {
-        ::usfx::fail ARGS "$where: max_capacitance: no transition sweep"
-    }
-    foreach c $curves {
-        foreach key {related_pin edge slew_ps loads_ff transition_ps} {
-            if {![dict exists $c $key]} { ::usfx::fail ARGS "$where: max_capacitance: a curve has no $key" }
-        }
-        set loads [dict get $c loads_ff]
-        set trans [dict get $c transition_ps]
-        if {[llength $loads] < 2 || [llength $loads] != [llength $trans]} {
-            ::usfx::fail ARGS "$where: max_capacitance: a curve needs as many transitions as loads, at least 2"
-        }
-        set prev {}
-        foreach x $loads t $trans {
-            ::usfx::number "$where: max_capacitance: load (fF)" $x
-            ::usfx::number "$where: max_capacitance: transition (ps)" $t
-            if {$prev ne "" && $x <= $prev} {
-                ::usfx::fail ARGS "$where: max_capacitance: loads do not increase at $x fF"
-            }
-            set prev $x
-        }
-    }
-    foreach t $timings {
-        ::usfx::charlib::Check_transitions $where $t
-    }
-    set best [list $top_ff [dict create limit index_2 load_ff $top_ff]]
-    foreach c $curves {
-        dict with c {}
-        set name "$edge transition (arc $related_pin->$pin, slew [::usfx::fmt 1 $slew_ps] ps)"
-        if {[lindex $transition_ps 0] >= $lim} {
-            ::usfx::fail CHAR "$where: max_capacitance is below the sweep: the $name is already [::usfx::fmt 1 [lindex $transition_ps 0]] ps at the lowest load [::usfx::fmt 3 [lindex $loads_ff 0]] fF, at or over max_transition [::usfx::fmt 1 $lim] ps"
-        }
-        for {set j 1} {$j < [llength $loads_ff]} {incr j} {
-            set t1 [lindex $transition_ps $j]
-            if {$t1 < $lim} continue
-            set c1 [lindex $loads_ff $j]
-            if {$t1 == $lim} {
-                set x $c1
-            } else {
-                set c0 [lindex $loads_ff $j-1]
-                set t0 [lindex $transition_ps $j-1]
-                set x [expr {$c0 + ($lim - $t0) / ($t1 - $t0) * ($c1 - $c0)}]
-            }
-            if {$x < [lindex $best 0]} {
-                set best [list $x [dict create limit max_transition slew_ps $slew_ps edge $edge related_pin $related_pin]]
-            }
-            break
-        }
-    }
-    set mc [::usfx::charlib::round_down [lindex $best 0] $maxcap_round_ff]
-    set at [lindex $best 1]
-    foreach t $timings {
-        foreach edge {rise fall} {
-            foreach s [dict get $t index_1_ps] row [dict get $t ${edge}_transition] {
-                if {$s > $lim} continue
-                foreach y [dict get $t index_2_ff] v $row {
-                    if {$v > $lim && $y <= $mc} {
-                        set mc [::usfx::charlib::round_down [expr {$y - $maxcap_round_ff}] $maxcap_round_ff]
-                        set at [dict create limit table slew_ps $s edge $edge \
-                            related_pin [dict get $t related_pin] load_ff $y]
-                    }
-                }
-            }
-        }
-    }
-    return [dict create max_capacitance_ff $mc max_capacitance_at $at]
-}
-
-# usfx::charlib::Check_transitions (internal) --
-#   Purpose: a delay arc's transition tables as max_capacitance reads them, checked
-#            before it does: a garbled table (a missing index, row or value, one that is
-#            no finite number, a shape other than index_1 x index_2) is never read as a
-#            table within the limits. Pure.
-#   Arguments: where (cell and output, for messages), t (timing dict related_pin
-#              index_1_ps index_2_ff rise_transition fall_transition).
-#   Result: empty; {USFX ARGS} naming the arc, the table and the point.
-proc ::usfx::charlib::Check_transitions {where t} {
-    foreach key {related_pin index_1_ps index_2_ff rise_transition fall_transition} {
-        if {![dict exists $t $key]} { ::usfx::fail ARGS "$where: max_capacitance: a delay arc has no $key" }
-    }
-    set arc "arc [dict get $t related_pin]"
-    set i1 [dict get $t index_1_ps]
-    set i2 [dict get $t index_2_ff]
-    if {![llength $i1] || ![llength $i2]} {
-        ::usfx::fail ARGS "$where: max_capacitance: $arc has an empty index"
-    }
-    foreach s $i1 { ::usfx::number "$where: max_capacitance: $arc index_1 (ps)" $s }
-    foreach y $i2 { ::usfx::number "$where: max_capacitance: $arc index_2 (fF)" $y }
-    foreach edge {rise fall} {
-        set rows [dict get $t ${edge}_transition]
-        if {[llength $rows] != [llength $i1]} {
-            ::usfx::fail ARGS "$where: max_capacitance: $arc ${edge}_transition has [llength $rows] rows, index_1 [llength $i1] points"
-        }
-        foreach s $i1 row $rows {
-            if {[llength $row] != [llength $i2]} {
-                ::usfx::fail ARGS "$where: max_capacitance: $arc ${edge}_transition at $s ps has [llength $row] values, index_2 [llength $i2] points"
-            }
-            foreach y $i2 v $row {
-                ::usfx::number "$where: max_capacitance: $arc ${edge}_transition at $s ps, $y fF" $v
-            }
-        }
-    }
-    return
 }
 
 # usfx::charlib::cell_dict --
@@ -888,80 +364,6 @@ proc ::usfx::charlib::cell_dict {args} {
         dict set cd latch [dict get $o latch]
     }
     return $cd
-}
-
-# usfx::charlib::median_rel_error_pct --
-#   Purpose: median of the absolute relative errors of a table against a reference
-#            table of the same shape. Pure.
-#   Arguments: ref, got (lists of rows, or flat lists; same shape).
-#   Result: percent (>= 0). A shape mismatch or a zero reference value is {USFX ARGS}.
-proc ::usfx::charlib::median_rel_error_pct {ref got} {
-    set r [join $ref]
-    set g [join $got]
-    if {[llength $r] != [llength $g] || [llength $r] == 0
-        || [llength $ref] != [llength $got]} {
-        ::usfx::fail ARGS "charlib::median_rel_error_pct: tables differ in shape"
-    }
-    set errs {}
-    foreach a $r b $g {
-        ::usfx::number "charlib::median_rel_error_pct: reference" $a
-        ::usfx::number "charlib::median_rel_error_pct: value" $b
-        if {$a == 0} {
-            ::usfx::fail ARGS "charlib::median_rel_error_pct: reference value 0"
-        }
-        lappend errs [expr {abs([::usfx::error_pct $b $a "charlib::median_rel_error_pct"])}]
-    }
-    return [::usfx::median $errs]
-}
-
-# usfx::charlib::kit_compare --
-#   Purpose: the Liberty gate of one cell (the job's limit is the spec's
-#            gate.liberty_median_extracted_pct): its delay arcs (combinational,
-#            rising_edge, falling_edge) must be the kit's, and every delay and transition
-#            table of them is held to the kit's table of the same arc at the same index
-#            points by the median of the absolute relative errors (median_rel_error_pct).
-#            Pure but for lookup. Constraint tables (setup, hold, min_pulse_width) are not
-#            compared: Usfx's criteria for them are its own (usfx::seqchar), not the kit's.
-#   Arguments: cell (cell dict, as cell_dict), lookup (command prefix; called with pin
-#              related_pin timing_type table index_1_ps index_2_ff, it gives the kit's
-#              rows at those points; a table it cannot give is an error, never a pass),
-#              kit_arcs (the kit's delay arcs of the cell, "RELATED->PIN TYPE",
-#              usfx::kit::arcs), limit_pct.
-#   Result: dict tables (list of dicts arc table median_pct, in the cell's order),
-#           worst_pct and worst (arc and table; 0 and "" for a cell with no delay table),
-#           unmatched (the arcs only one side has, each "RELATED->PIN TYPE: only in
-#           Usfx|the kit"), pass (1 when nothing is unmatched and worst_pct <= limit_pct).
-proc ::usfx::charlib::kit_compare {cell lookup kit_arcs limit_pct} {
-    set types {combinational rising_edge falling_edge}
-    set tables {}
-    set ours {}
-    set worst 0.0
-    set wname ""
-    foreach p [dict get $cell pins] {
-        if {[dict get $p direction] ne "output" || ![dict exists $p timing]} continue
-        foreach t [dict get $p timing] {
-            set type [dict get $t timing_type]
-            if {$type ni $types} continue
-            set arc "[dict get $t related_pin]->[dict get $p name] $type"
-            lappend ours $arc
-            if {$arc ni $kit_arcs} continue
-            foreach tab {cell_rise cell_fall rise_transition fall_transition} {
-                set ref [{*}$lookup [dict get $p name] [dict get $t related_pin] $type $tab \
-                    [dict get $t index_1_ps] [dict get $t index_2_ff]]
-                set e [::usfx::charlib::median_rel_error_pct $ref [dict get $t $tab]]
-                lappend tables [dict create arc $arc table $tab median_pct $e]
-                if {$e > $worst || $wname eq ""} {
-                    set worst $e
-                    set wname "$arc $tab"
-                }
-            }
-        }
-    }
-    set unmatched {}
-    foreach a $ours { if {$a ni $kit_arcs} { lappend unmatched "$a: only in Usfx" } }
-    foreach a $kit_arcs { if {$a ni $ours} { lappend unmatched "$a: only in the kit" } }
-    return [dict create tables $tables worst_pct $worst worst $wname unmatched $unmatched \
-        pass [expr {![llength $unmatched] && $worst <= $limit_pct}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -1175,6 +577,7 @@ proc ::usfx::charlib::Common {} {
         dir required workers required vdd_v required temp_c required
         thresholds required corner required}
 }
+
 # usfx::charlib::CommonArgs (internal) --
 #   Purpose: the run_cell arguments of the shared keys, from a parsed key dict. Pure.
 #   Arguments: o (parsed keys), optional keys (the keys to pass; default all shared ones),

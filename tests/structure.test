@@ -1,6 +1,7 @@
 # structure.test -- rules of the code's shape that the issues set, checked on the source:
 # the job dict is the only way to the configuration, the view rule lives in one place,
-# `usfx point` goes through the study's stages, and a point has one vocabulary.
+# `usfx point` goes through the study's stages, a point has one vocabulary, every lib file
+# sits in its domain's folder, and char/ holds one characterisation procedure a file.
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::study
 package require usfx::report
@@ -185,7 +186,8 @@ proc ::layout_check {root} {
 # A copy of the project's lib/ in a folder of its own under the tests' scratch folder, with
 # change (a script run in that copy's lib/usfx) applied; layout_check's verdict on it, or
 # its error.
-proc ::layout_planted {name change} {
+#   check: the verdict run on the copy (default ::layout_check; ::char_check for char/).
+proc ::layout_planted {name change {check ::layout_check}} {
     set root [file join [::tcltest::temporaryDirectory] structure-$name]
     file delete -force $root
     file mkdir $root
@@ -194,7 +196,7 @@ proc ::layout_planted {name change} {
     cd [file join $root lib usfx]
     set rc [catch {
         eval $change
-        ::layout_check $root
+        $check $root
     } out]
     cd $here
     file delete -force $root
@@ -266,5 +268,175 @@ test structure-layout-4 {every path a lib file finds relative to itself ([info s
         [expr {$refs eq [file normalize [file join $::usfx_shared references]]}] [file isdirectory $refs] \
         [expr {$root eq $::usfx_root}] [file isdirectory [file join $root designs]]
 } -result {{deck.tcl flow.tcl layout.tcl refs.tcl} 1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------- char/: one file per procedure
+
+# The characterisation procedures of char/ (issue 26, step 1, in the manner of CharLib's
+# procedures/) and the file each lives in. A proc belongs to a procedure by its namespace
+# (ns): the modules of their own (seqchar, leakage, receiver, latchkit) are one procedure
+# each; in usfx::charlib by the names of procs, and every other usfx::charlib proc is the
+# cell entry's (cell: the entry, its runner and what the procedures share).
+set ::char_procedures {
+    cell          {file charlib.tcl       ns ::usfx::charlib}
+    combinational {file combinational.tcl ns ::usfx::charlib procs {Items points out_edge measure_arc assemble Curves}}
+    pincap        {file pincap.tcl        ns ::usfx::charlib procs {clip measure_cap}}
+    maxcap        {file maxcap.tcl        ns ::usfx::charlib procs {maxcap_loads maxcap_settle_ps output_limit round_down max_capacitance Check_transitions}}
+    kitgate       {file kitgate.tcl       ns ::usfx::charlib procs {median_rel_error_pct kit_compare}}
+    sequential    {file seqchar.tcl       ns ::usfx::seqchar}
+    leakage       {file leakage.tcl       ns ::usfx::leakage}
+    receiver      {file receiver.tcl      ns ::usfx::receiver}
+    latchkit      {file latchkit.tcl      ns ::usfx::latchkit}
+}
+
+# ::char_procedure --
+#   Purpose: the procedure of ::char_procedures a proc belongs to. Pure.
+#   Arguments: name (fully qualified proc name).
+#   Result: the procedure's name; empty for a proc of no procedure's namespace.
+proc ::char_procedure {name} {
+    set ns [namespace qualifiers $name]
+    set tail [namespace tail $name]
+    set home ""
+    dict for {proc d} $::char_procedures {
+        if {[dict get $d ns] ne $ns} continue
+        if {[dict exists $d procs]} {
+            if {$tail in [dict get $d procs]} { return $proc }
+        } elseif {$home eq ""} {
+            set home $proc
+        }
+    }
+    return $home
+}
+
+# ::char_procs --
+#   Purpose: the procs a source text defines, fully qualified: every line that starts with
+#            `proc NAME` (indented or not), a relative NAME taken in the namespace of the
+#            text's first `namespace eval`. Pure.
+#   Arguments: text.
+#   Result: list of names, in text order.
+proc ::char_procs {text} {
+    set ns ::
+    regexp -line {^\s*namespace eval\s+(::\S+)} $text -> ns
+    set out {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*proc\s+(\S+)} $line -> n]} continue
+        if {![string match ::* $n]} { set n [string trimright $ns :]::$n }
+        lappend out $n
+    }
+    return $out
+}
+
+# ::char_check --
+#   Purpose: one procedure a file under lib/usfx/char: every .tcl file there holds the
+#            procs of one procedure of ::char_procedures and is that procedure's file, no
+#            proc belongs to no procedure, and every proc the table names is defined in its
+#            procedure's file.
+#   Arguments: root (the tree's root: the project's, or a planted copy).
+#   Result: list of the problems, each naming its file ("char/maxcap.tcl: ...") and its
+#           procs; empty when the tree holds. A char/ folder that is missing or holds no
+#           .tcl file is an error, never a pass.
+proc ::char_check {root} {
+    set dir [file join $root lib usfx char]
+    if {![file isdirectory $dir]} { error "lib/usfx/char: not there" }
+    set files [lsort [glob -nocomplain -directory $dir -types f *.tcl]]
+    if {![llength $files]} { error "lib/usfx/char: no .tcl file" }
+    set bad {}
+    set defined [dict create]
+    foreach path $files {
+        set f [file tail $path]
+        set by [dict create]
+        foreach name [::char_procs [readfile $path]] {
+            dict set defined $name $f
+            set p [::char_procedure $name]
+            if {$p eq ""} {
+                lappend bad "char/$f: $name belongs to no procedure"
+                continue
+            }
+            dict lappend by $p [namespace tail $name]
+        }
+        if {[dict size $by] > 1} {
+            set parts {}
+            foreach p [lsort [dict keys $by]] { lappend parts "$p ([dict get $by $p])" }
+            lappend bad "char/$f: procs of [dict size $by] procedures: [join $parts {, }]"
+        } elseif {[dict size $by] == 1} {
+            set p [lindex [dict keys $by] 0]
+            if {[dict get $::char_procedures $p file] ne $f} {
+                lappend bad "char/$f: procs of $p, whose file is [dict get $::char_procedures $p file]"
+            }
+        }
+    }
+    dict for {p d} $::char_procedures {
+        if {![dict exists $d procs]} continue
+        foreach tail [dict get $d procs] {
+            set name [dict get $d ns]::$tail
+            if {![dict exists $defined $name]} {
+                lappend bad "$p: $name is not defined"
+            } elseif {[dict get $defined $name] ne [dict get $d file]} {
+                lappend bad "$p: $name is defined in char/[dict get $defined $name], not in [dict get $d file]"
+            }
+        }
+    }
+    return $bad
+}
+
+# ::char_move --
+#   Purpose: in a planted copy, a multi-line proc's text (its header comments aside) moved
+#            from one file to the end of another (made when it is not there).
+#   Arguments: name (as the proc line writes it), from, to (paths from lib/usfx).
+#   Result: empty; an error when from defines no such proc.
+proc ::char_move {name from to} {
+    set lines [split [readfile $from] \n]
+    set i [lsearch -glob $lines "proc $name *"]
+    if {$i < 0} { error "$from: no proc $name" }
+    set j [lsearch -exact -start $i $lines "\}"]
+    set fh [open $from w]
+    puts -nonewline $fh [join [lreplace $lines $i $j] \n]
+    close $fh
+    set fh [open $to a]
+    puts $fh \n[join [lrange $lines $i $j] \n]
+    close $fh
+}
+
+test structure-char-1 {char/ holds one procedure a file: each file the procs of its procedure only (the cell entry, combinational, pincap, maxcap, kitgate, sequential, leakage, receiver, latchkit), every proc the table names in its file} -body {
+    list [::char_check $::usfx_root] \
+        [lsort [lmap f [glob -directory [file join $::usfx_root lib usfx char] *.tcl] {file tail $f}]] \
+        [lsort [lmap {p d} $::char_procedures {dict get $d file}]]
+} -result {{} {charlib.tcl combinational.tcl kitgate.tcl latchkit.tcl leakage.tcl maxcap.tcl pincap.tcl receiver.tcl seqchar.tcl} {charlib.tcl combinational.tcl kitgate.tcl latchkit.tcl leakage.tcl maxcap.tcl pincap.tcl receiver.tcl seqchar.tcl}}
+
+test structure-char-2 {a file holding procs of two procedures is named with both, the other files pass: measure_cap moved into maxcap.tcl; an entry proc (cell_dict) into kitgate.tcl; a proc of usfx::seqchar into charlib.tcl} -body {
+    list [::layout_planted char_maxcap_pincap {
+        ::char_move ::usfx::charlib::measure_cap char/pincap.tcl char/maxcap.tcl
+    } ::char_check] [::layout_planted char_entry_kitgate {
+        ::char_move ::usfx::charlib::cell_dict char/charlib.tcl char/kitgate.tcl
+    } ::char_check] [::layout_planted char_seq_entry {
+        set fh [open char/charlib.tcl a]
+        puts $fh "proc ::usfx::seqchar::Extra {} { return }"
+        close $fh
+    } ::char_check]
+} -result {{{char/maxcap.tcl: procs of 2 procedures: maxcap (maxcap_loads maxcap_settle_ps output_limit round_down max_capacitance Check_transitions), pincap (measure_cap)} {pincap: ::usfx::charlib::measure_cap is defined in char/maxcap.tcl, not in pincap.tcl}} {{char/kitgate.tcl: procs of 2 procedures: cell (cell_dict), kitgate (median_rel_error_pct kit_compare)}} {{char/charlib.tcl: procs of 2 procedures: cell (plan has_plan start_ps rail_tol_v min_steps pg_pins roles node cur_node full_per_ps deck_values params window point_name cell_dict run_cell Plan Simulate Measure measured coarse resolved refine Common CommonArgs arc pin_caps cell), sequential (Extra)}}}
+
+test structure-char-3 {a procedure's file under another name, a procedure folded whole into the entry's file, a proc of the table gone, a proc in no procedure's namespace, a proc defined inside namespace eval: each named; a missing char/ folder or one without a .tcl file is an error, never a pass} -body {
+    list [::layout_planted char_renamed {
+        file rename char/kitgate.tcl char/gate.tcl
+    } ::char_check] [::layout_planted char_folded {
+        ::char_move ::usfx::charlib::clip char/pincap.tcl char/charlib.tcl
+        ::char_move ::usfx::charlib::measure_cap char/pincap.tcl char/charlib.tcl
+        file delete char/pincap.tcl
+    } ::char_check] [::layout_planted char_gone {
+        ::layout_edit char/maxcap.tcl {{proc ::usfx::charlib::round_down } {proc ::usfx::charlib::round_down_ff }}
+    } ::char_check] [::layout_planted char_stranger {
+        set fh [open char/leakage.tcl a]
+        puts $fh "proc ::usfx::flow::Extra {} { return }"
+        close $fh
+    } ::char_check] [::layout_planted char_inside {
+        set fh [open char/kitgate.tcl a]
+        puts $fh "namespace eval ::usfx::charlib {\n    proc window {} { return }\n}"
+        close $fh
+    } ::char_check] [::layout_planted char_missing {
+        file delete -force char
+    } ::char_check] [::layout_planted char_empty {
+        foreach f [glob char/*.tcl] { file delete $f }
+    } ::char_check]
+} -result {{{char/gate.tcl: procs of kitgate, whose file is kitgate.tcl} {kitgate: ::usfx::charlib::median_rel_error_pct is defined in char/gate.tcl, not in kitgate.tcl} {kitgate: ::usfx::charlib::kit_compare is defined in char/gate.tcl, not in kitgate.tcl}} {{char/charlib.tcl: procs of 2 procedures: cell (plan has_plan start_ps rail_tol_v min_steps pg_pins roles node cur_node full_per_ps deck_values params window point_name cell_dict run_cell Plan Simulate Measure measured coarse resolved refine Common CommonArgs arc pin_caps cell), pincap (clip measure_cap)} {pincap: ::usfx::charlib::clip is defined in char/charlib.tcl, not in pincap.tcl} {pincap: ::usfx::charlib::measure_cap is defined in char/charlib.tcl, not in pincap.tcl}} {{char/maxcap.tcl: procs of 2 procedures: cell (round_down_ff), maxcap (maxcap_loads maxcap_settle_ps output_limit max_capacitance Check_transitions)} {maxcap: ::usfx::charlib::round_down is not defined}} {{char/leakage.tcl: ::usfx::flow::Extra belongs to no procedure}} {{char/kitgate.tcl: procs of 2 procedures: cell (window), kitgate (median_rel_error_pct kit_compare)}} {error: lib/usfx/char: not there} {error: lib/usfx/char: no .tcl file}}
+
 
 cleanupTests

@@ -308,8 +308,10 @@ The code is lib/usfx, a folder per domain (tests/structure.test holds each file 
 folder and lib/usfx/pkgIndex.tcl naming each once; the packages are usfx::NAME for NAME.tcl):
 core/ (errors, key-argument parsing, units, number formats, file I/O: util.tcl), kit/ (the
 kit, its reference documents, layout, stress, wire), spice/ (deck templates, the ngspice
-runner, measurements, the ramp theory), char/ (cell characterisation: charlib, seqchar,
-leakage, receiver, latchkit), study/ (the switch-factor study and its methods: study, fit,
+runner, measurements, the ramp theory), char/ (cell characterisation, one file per
+procedure: charlib (the cell entry, its runner and what the procedures share),
+combinational, pincap, maxcap, kitgate (the Liberty gate), seqchar (sequential arcs and
+their search), leakage, receiver, latchkit), study/ (the switch-factor study and its methods: study, fit,
 lengths, glitch, paper, point, modelset), models/ (the Liberty, SPEF, SDF, Verilog and SDC
 writers), sta/ (OpenSTA and Yosys), report/ (report, hist, plot); the job (flow.tcl, which
 calls the stages) and its configuration (config.tcl) at the top.
@@ -329,7 +331,7 @@ calls the stages) and its configuration (config.tcl) at the top.
 | receiver | lib/usfx/char/receiver.tcl, decks/receiver.sp.tpl | the receiver latch as a noise receiver: its switching threshold from its own DC transfer (D where Q crosses VDD/2, transparent), and its noise immunity curve (the smallest glitch on D that flips Q, per width and quiet level, bisected), which its D pin carries in the Liberty (noise_immunity_low, noise_immunity_high) |
 | paper | lib/usfx/study/paper.tcl, decks/paper.sp.tpl | the paper's Tables 2 and 3 re-run: its Table 1 lines read from the document, driven by sky130_fd_sc_hd__inv_16 and loaded by its C_L, one aggressor or two, same or opposite sides, coupled (worst offset, the study's search) and folded at SF = 1, 2, 3; compared, not gated (report section 12, paper_tables.csv) |
 | noise | lib/usfx/study/glitch.tcl | quiet victims: each net held still by its driver (at 0 and 1) and by the weak hold (the bleeder) while the aggressor switches, the peak at the receiver pin and the worst wire node, the time past the receiver's threshold, what Q does; each holder's effective resistance from reference nets; the glitch model (the seeds' RC hold with the wire's half resistance) held to every run within 25 mV; the noise verdicts and the runs that repair a net that fails |
-| cells | lib/usfx/char/charlib.tcl, char/seqchar.tcl, char/leakage.tcl, char/latchkit.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own; the latch's constraints beside the kit's (char/latchkit.tcl, report section 13) |
+| cells | lib/usfx/char/charlib.tcl (the cell entry and runner), char/combinational.tcl, char/pincap.tcl, char/maxcap.tcl, char/kitgate.tcl, char/seqchar.tcl, char/leakage.tcl, char/latchkit.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own; the latch's constraints beside the kit's (char/latchkit.tcl, report section 13) |
 | writers | lib/usfx/models/liberty.tcl, models/spef.tcl, models/sdf.tcl, models/verilog.tcl, models/sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
 | job | lib/usfx/flow.tcl, config.tcl, study/point.tcl, study/modelset.tcl, report/report.tcl, report/hist.tcl, report/plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot), the model set's measured effect (study/modelset.tcl, report section 13) |

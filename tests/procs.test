@@ -6,29 +6,16 @@ source [file join [file dirname [info script]] common.tcl]
 # The limit the issue sets (issue 26, step 4; not a figure of ../shared/spec/usfx.spec).
 set ::proc_limit 80
 
-# Procs still over the limit, each split at the same time as this list is written (issue 26,
-# steps 2 and 4): file (under lib/usfx) -> proc -> reason. An entry names one proc in one
-# file: the same name over the limit in another file is not allowed. procs-length-2 fails
-# for an entry no longer over the limit, so the list only shrinks.
-set ::long_allowed {
-    char/charlib.tcl {
-        ::usfx::charlib::points {char/ goes plan -> simulate -> measure -> assemble (step 2)}
-        ::usfx::charlib::assemble {char/ goes plan -> simulate -> measure -> assemble (step 2)}
-    }
-    char/leakage.tcl {
-        ::usfx::leakage::cell {char/ goes plan -> simulate -> measure -> assemble (step 2)}
-    }
-    char/receiver.tcl {
-        ::usfx::receiver::characterise {char/ goes plan -> simulate -> measure -> assemble (step 2)}
-    }
+# Procs allowed over the limit: file (under lib/usfx) -> proc -> reason. It is empty: every
+# proc of issue 26's list was split (steps 2 and 4). An entry names one proc in one file:
+# the same name over the limit in another file is not allowed. procs-length-2 fails for an
+# entry no longer over the limit, so the list only shrinks.
+set ::long_allowed {}
+
+# A synthetic allow-list for the planted trees: one proc allowed in one file.
+set ::planted_allowed {
     char/seqchar.tcl {
-        ::usfx::seqchar::latch {char/ goes plan -> simulate -> measure -> assemble (step 2)}
-    }
-    spice/ngspice.tcl {
-        ::usfx::ngspice::run_decks {one runner call returning each point's result with its deck (step 2)}
-    }
-    flow.tcl {
-        ::usfx::flow::Job {flow.tcl only calls stages (step 1); its stages split (step 4)}
+        ::usfx::seqchar::latch {a synthetic entry: allowed in char/seqchar.tcl only}
     }
 }
 
@@ -154,7 +141,7 @@ test procs-length-3 {planted long procs in a copy of lib/usfx are named by file,
     set root [::planted_tree procs-planted [list \
         report/report.tcl "\nnamespace eval ::usfx::report {\n[::proc_text ::usfx::report::planted_nested 81 {    }]}\n" \
         models/deep/er/planted.tcl "[::proc_text ::usfx::planted_top 81]\n[::proc_text ::usfx::planted_inside 80]\n[::proc_text ::usfx::seqchar::latch 81]"]]
-    set bad [::long_procs $root $::proc_limit $::long_allowed]
+    set bad [::long_procs $root $::proc_limit $::planted_allowed]
     lmap b $bad {regsub {:[0-9]+ } $b {:N }}
 } -result {{models/deep/er/planted.tcl:N ::usfx::planted_top: 81 lines (limit 80)} {models/deep/er/planted.tcl:N ::usfx::seqchar::latch: 81 lines (limit 80)} {report/report.tcl:N ::usfx::report::planted_nested: 81 lines (limit 80)}}
 

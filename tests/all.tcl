@@ -4,7 +4,7 @@
 # patch, sta, yosys, gnuplot, ../shared) is something tests/run installs or names before it
 # starts, so a skip here can only hide a check that never ran. A test file that fails to
 # source counts as one failure. The scratch folder is build/tests-tmp, or USFX_TESTS_TMP
-# where it is set (tests/structure.test runs this file on planted test files there).
+# where it is set (tests/repo-structure.test runs this file on planted test files there).
 package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 if {[info exists ::env(USFX_TESTS_TMP)] && $::env(USFX_TESTS_TMP) ne ""} {

@@ -1,12 +1,12 @@
 # indep.tcl -- the independent checks' own derivations, decks, runner and readers of a
-# main job's outputs (sourced by independent.test and faults.test). See the head of
-# independent.test for what is checked, with which tolerances, and why.
+# main job's outputs (sourced by flow-independent.test and repo-faults.test). See the head of
+# flow-independent.test for what is checked, with which tolerances, and why.
 #
 # Everything here reads the job under test through ::job (tests/common.tcl): its result
 # dict and the files it wrote. The net models are read from the run folder's candidates
 # (run/candidates: every net in every file, before the accuracy gates leave any out);
-# flow.test (flow-written-2) shows that each written file carries those same nets' entries.
-# faults.test uses the decks and runner here on rows of its own (the study stage of a copy
+# flow-job.test (flow-written-2) shows that each written file carries those same nets' entries.
+# repo-faults.test uses the decks and runner here on rows of its own (the study stage of a copy
 # of the code with a planted fault) and sets ::indep::results to its runs.
 namespace eval ::indep {
     variable failed_before $::tcltest::numTests(Failed)
@@ -48,7 +48,7 @@ proc ::indep::read {path} {
 }
 
 # ------------------------------------------------------------------ the verdicts
-# The replay's verdicts on synthetic numbers are held by tests/tolerance.test: just past
+# The replay's verdicts on synthetic numbers are held by tests/repo-tolerance.test: just past
 # each side and each term of every tolerance fails, just inside passes, a garbled value
 # fails naming it, and one item of many fails naming that item.
 

@@ -67,12 +67,12 @@
 #     and related_ground_pin (VGND) on every signal pin; every arc, constraint and state
 #     a complete Liberty must hold.
 #  h) mutations (mutate, below): a read Liberty with one entry altered, for the tests of
-#     this check's reach (tests/libcheck.test: each is reported on its cell and entry and
+#     this check's reach (tests/flow-libcheck.test: each is reported on its cell and entry and
 #     nowhere else). The planted faults of Usfx's code are patches, not these
 #     (tests/faults/list.tcl).
 #
-# The procs here are sourced by tests/libcheck.test (the CI job's Liberty and the full
-# sample) and tests/faults.test (the Liberties of the planted faults); the caller sources
+# The procs here are sourced by tests/flow-libcheck.test (the CI job's Liberty and the full
+# sample) and tests/repo-faults.test (the Liberties of the planted faults); the caller sources
 # common.tcl first and may set ::scratch (the decks' folder) before sourcing this file.
 #
 # Which Liberty: the CI job's (`[dict get [::job] files liberty]`, every cell on the
@@ -1234,7 +1234,7 @@ proc leak_result {tag log cell thr state what} {
 # ---------------------------------------------------------------------------
 # Comparisons: each a list of records {cell entry ok words}
 # ---------------------------------------------------------------------------
-# The verdicts on synthetic numbers are held by tests/tolerance.test: just past each side
+# The verdicts on synthetic numbers are held by tests/repo-tolerance.test: just past each side
 # and each term of every tolerance fails, just inside passes, a garbled value fails
 # naming it, and one cell or pin of many fails naming that item.
 # rec --

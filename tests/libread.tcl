@@ -1,7 +1,7 @@
 # libread.tcl -- a reader of written Liberty text, and a lookup of its tables off their
-# grid, for tests only (tests/libcheck.test, samples.test, grid.test).
+# grid, for tests only (tests/flow-libcheck.test, flow-samples.test, repo-grid.test).
 #
-# Adapted from the reader of tests/charlib.test (lib_read, lib_pin), extended to the
+# Adapted from the reader of tests/char-charlib.test (lib_read, lib_pin), extended to the
 # entries of a complete cell: constraint tables (setup/hold: 2-D over the related and the
 # constrained pin's transitions; min_pulse_width: 1-D), pg_pin groups, voltage_map,
 # leakage_power per state and cell_leakage_power. It reads the TEXT a writer produced, in

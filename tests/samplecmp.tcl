@@ -1,7 +1,7 @@
-# samplecmp.tcl -- the samples comparison of tests/samples.test: what a fresh CI sample
+# samplecmp.tcl -- the samples comparison of tests/flow-samples.test: what a fresh CI sample
 # writes against samples/ci/, and its points, glitch runs and Liberty values against the
 # full matrix's in samples/. Pure procs on texts, rows and read Liberties, sourced by
-# samples.test and by tests/tolerance.test, which holds the verdicts at their edges (just
+# flow-samples.test and by tests/repo-tolerance.test, which holds the verdicts at their edges (just
 # past each side and each term fails, just inside passes; a garbled value fails naming
 # it; one row, point or cell of many fails naming that item).
 source [file join [file dirname [info script]] libread.tcl]

@@ -1,4 +1,4 @@
-/* tests/cases/libcheck_plain.lib: written once by an earlier tests/libcheck.test from its own
+/* tests/cases/libcheck_plain.lib: written once by an earlier tests/flow-libcheck.test from its own
    ngspice runs on the kit's plain netlist, tt, 25 C, 1.8 V. A reader fixture: not a characterisation. */
 library ("libcheck_plain_tt_025C_1v80") {
     define(violation_delay_degrade_pct, timing, string);

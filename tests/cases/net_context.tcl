@@ -1,5 +1,5 @@
-# net_context.tcl -- a study context built from small fake inputs, for deck.test and
-# study.test. No kit is read: the models file and the cell netlists are names only, the
+# net_context.tcl -- a study context built from small fake inputs, for spice-deck.test and
+# study-study.test. No kit is read: the models file and the cell netlists are names only, the
 # per-unit wire values are round numbers (Cc/Cg = 2.5, so -Cg/Cc = -0.4 and the folded
 # wire's floor is -0.38), the thresholds are the kit header's 20/50/80 %.
 package require usfx::config

@@ -1,4 +1,4 @@
-# wire_mini.lef -- a small tech LEF for tests/wire.test (written for the test).
+# wire_mini.lef -- a small tech LEF for tests/kit-wire.test (written for the test).
 LAYER met1
   TYPE ROUTING ;
   WIDTH 0.14 ;                     # Met1 1

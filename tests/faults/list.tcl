@@ -1,5 +1,5 @@
 # list.tcl -- the one fixed list of Usfx's planted faults: the study's four and CI's four.
-# tests/faults.test runs every one of them on every CI run, in this order, and prints each
+# tests/repo-faults.test runs every one of them on every CI run, in this order, and prints each
 # one's verdict; GAPS has a row fault.NAME for each one that is not caught, until it is.
 #
 # A fault in Usfx's code is a patch, tests/faults/NAME.patch, a unified diff against lib/

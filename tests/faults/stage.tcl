@@ -1,5 +1,5 @@
 # stage.tcl -- one stage of the CI sample's job run on a copy of Usfx's code, for the planted
-# faults (tests/faults.test starts it, one tclsh per run). The copy's lib/ is the only Usfx
+# faults (tests/repo-faults.test starts it, one tclsh per run). The copy's lib/ is the only Usfx
 # on auto_path, so every proc the stage calls is the copy's, with the fault's patch applied
 # or none.
 #

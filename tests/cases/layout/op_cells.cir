@@ -1,4 +1,4 @@
-* op_cells.cir -- DC operating point of three extracted cells (layout.test).
+* op_cells.cir -- DC operating point of three extracted cells (kit-layout.test).
 * @LIB@, @ISOBUF@, @LATCH@, @CLKINV@ are filled in by the test (quoted paths).
 * isobufsrc_1: A=1.8 SLEEP=0 -> X high. inputisolatch_1: SLEEP_B=1.8 (transparent),
 * D=1.8 -> Q high. clkinvkapwr_1: A=0 -> Y = KAPWR high.

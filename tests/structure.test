@@ -1,269 +1,0 @@
-# structure.test -- rules of the code's shape that the issues set, checked on the source:
-# the job dict is the only way to the configuration, the view rule lives in one place,
-# `usfx point` goes through the study's stages, and a point has one vocabulary.
-source [file join [file dirname [info script]] common.tcl]
-package require usfx::study
-package require usfx::report
-package require usfx::point
-
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
-# The procs of a source text: dict name -> body text (a proc runs to the next line that
-# starts with "proc " or the end).
-proc procs_of {text} {
-    set out [dict create]
-    set name ""
-    foreach line [split $text \n] {
-        if {[regexp {^proc (\S+)} $line -> n]} { set name $n }
-        if {$name ne ""} { dict append out $name "$line\n" }
-    }
-    return $out
-}
-set ::sources [::lib_sources]
-lappend ::sources [file join $::usfx_root bin usfx]
-
-test structure-config-1 {no module but config.tcl reads usfx::config's variables: they reach the stages in the job dict} -body {
-    set bad {}
-    foreach f $::sources {
-        if {[file tail $f] eq "config.tcl"} continue
-        set n 0
-        foreach line [split [readfile $f] \n] {
-            incr n
-            if {[regexp {^\s*#} $line]} continue
-            foreach {- name} [regexp -all -inline {::usfx::config::([A-Za-z_]+)} $line] {
-                if {$name in {job sample corner validate}} continue
-                lappend bad "[file tail $f]:$n $name"
-            }
-        }
-    }
-    set bad
-} -result {}
-
-test structure-view-1 {the view rule in one place: only classify picks a coupled point's crossing; delay_last_ps is only measured (the study's runs and the paper's)} -body {
-    set bad {}
-    foreach f $::sources {
-        dict for {name body} [procs_of [readfile $f]] {
-            set code [join [lmap l [split $body \n] {expr {[regexp {^\s*#} $l] ? [continue] : $l}}] \n]
-            if {[string match *delay_last_ps* $code] && $name ni {::usfx::study::measure_point ::usfx::paper::measure}} {
-                lappend bad "$name uses delay_last_ps"
-            }
-            if {[regexp {delay_\[rule} $code] && $name ne "::usfx::study::classify"} {
-                lappend bad "$name picks a crossing"
-            }
-            if {[regexp {extreme\]|rule \S+ \S+ extreme} $code]
-                && $name ni {::usfx::study::beyond ::usfx::study::fit}} {
-                lappend bad "$name picks an extreme"
-            }
-        }
-    }
-    set bad
-} -result {}
-
-test structure-view-2 {the rule is the spec's: max delay = last crossing, min delay = first} -body {
-    set j [usfx::config::job]
-    list [usfx::study::rule $j setup crossing] [usfx::study::rule $j setup extreme] \
-        [usfx::study::rule $j hold crossing] [usfx::study::rule $j hold extreme] \
-        [dict get $j measure max_delay_crossing] [dict get $j measure min_delay_crossing]
-} -result {last max first min last first}
-
-test structure-point-1 {usfx point goes through the study's stages, not its own copy of the exact factor} -body {
-    set body [dict get [procs_of [readfile [file join $::usfx_root lib usfx study point.tcl]]] ::usfx::point::run]
-    list [regexp {ramp::factor} $body] [regexp {study::simulate} $body] [regexp {study::reduce} $body] \
-        [regexp {study::exact_factor} $body]
-} -result {0 1 1 1}
-
-test structure-vocabulary-1 {one vocabulary: a point's keys are points.csv's columns and the net deck's swept parameters} -body {
-    set keys [lmap k $usfx::study::point_keys {expr {$k in {mode sf} ? [continue] : $k}}]
-    set cols [dict keys $usfx::report::columns]
-    list [lmap k $keys {expr {$k in $cols ? [continue] : $k}}] \
-        [lmap k $usfx::study::sweep_keys {expr {$k in $keys ? [continue] : $k}}] \
-        [lmap k $keys {expr {$k in [dict keys $usfx::point::columns] ? [continue] : $k}}]
-} -result {{} {} {}}
-
-# ---------------------------------------------------------------- the folders by domain
-
-# Each domain's folder under lib/usfx and the files it holds (issue 26, step 1); "." is
-# lib/usfx itself: the job (flow.tcl, which calls the stages) and its configuration.
-set ::domains {
-    core   {util.tcl}
-    kit    {kit.tcl refs.tcl layout.tcl stress.tcl wire.tcl}
-    spice  {deck.tcl ngspice.tcl measure.tcl ramp.tcl}
-    char   {charlib.tcl seqchar.tcl leakage.tcl receiver.tcl latchkit.tcl}
-    study  {study.tcl fit.tcl lengths.tcl glitch.tcl paper.tcl point.tcl modelset.tcl}
-    models {liberty.tcl spef.tcl sdf.tcl verilog.tcl sdc.tcl}
-    sta    {sta.tcl}
-    report {report.tcl hist.tcl plot.tcl}
-    .      {flow.tcl config.tcl}
-}
-
-# ::pkg_sources --
-#   Purpose: what lib/usfx/pkgIndex.tcl of a tree declares, read by evaluating it in an
-#            interpreter of its own whose `package` only records `package ifneeded`.
-#   Arguments: root (the tree's root).
-#   Result: list of {package path} pairs, path relative to lib/usfx ("core/util.tcl"), in
-#           the index's order. An index that is missing, fails, or declares a script that is
-#           not one `source` of a file under lib/usfx is an error naming it.
-proc ::pkg_sources {root} {
-    set base [file join $root lib usfx]
-    set index [file join $base pkgIndex.tcl]
-    if {![file exists $index]} { error "pkgIndex.tcl: not there" }
-    set i [interp create]
-    set ::pkg_seen {}
-    interp alias $i package {} apply {{args} {
-        if {[lindex $args 0] ne "ifneeded" || [llength $args] != 4} { error "package $args: not an ifneeded" }
-        lappend ::pkg_seen [lindex $args 1] [lindex $args 3]
-    }}
-    $i eval [list set dir $base]
-    set rc [catch {$i eval [list source $index]} msg]
-    interp delete $i
-    if {$rc} { error "pkgIndex.tcl: $msg" }
-    set out {}
-    set n0 [llength [file split $base]]
-    foreach {pkg script} $::pkg_seen {
-        if {[llength $script] != 2 || [lindex $script 0] ne "source"} {
-            error "pkgIndex.tcl: $pkg: not one source: $script"
-        }
-        set path [lindex $script 1]
-        set parts [file split [file normalize $path]]
-        if {[file join {*}[lrange $parts 0 $n0-1]] ne [file normalize $base]} {
-            if {[string first $base/ $path] == 0} { set path [string range $path [string length $base/] end] }
-            error "pkgIndex.tcl: $pkg: $path is not under lib/usfx"
-        }
-        lappend out [list $pkg [file join {*}[lrange $parts $n0 end]]]
-    }
-    return $out
-}
-
-# ::layout_check --
-#   Purpose: the folders by domain on a tree: every .tcl file under lib/usfx (pkgIndex.tcl
-#            aside) sits in its domain's folder of ::domains, every file of the table is
-#            there, and pkgIndex.tcl names every file exactly once, each as usfx::NAME for
-#            NAME.tcl, and no file that is not there.
-#   Arguments: root (the tree's root: the project's, or a planted copy).
-#   Result: list of the problems, each naming its file ("kit/extra.tcl: ..."); empty when
-#           the tree holds.
-proc ::layout_check {root} {
-    set base [file join $root lib usfx]
-    set n0 [llength [file split $base]]
-    set home [dict create]
-    dict for {d files} $::domains { foreach f $files { dict set home $f $d } }
-    set bad {}
-    set have {}
-    foreach path [::lib_sources $root] {
-        set rel [file join {*}[lrange [file split $path] $n0 end]]
-        if {$rel eq "pkgIndex.tcl"} continue
-        lappend have $rel
-        set tail [file tail $rel]
-        set dir [file dirname $rel]
-        if {![dict exists $home $tail]} {
-            lappend bad "$rel: no domain in the table"
-        } elseif {$dir ne [dict get $home $tail]} {
-            lappend bad "$rel: in [expr {$dir eq "." ? "lib/usfx itself" : "$dir/"}], its domain is [expr {[dict get $home $tail] eq "." ? "lib/usfx itself" : "[dict get $home $tail]/"}]"
-        }
-    }
-    dict for {tail d} $home {
-        set rel [expr {$d eq "." ? $tail : "$d/$tail"}]
-        if {$rel ni $have} { lappend bad "$rel: not there" }
-    }
-    set named {}
-    foreach pair [::pkg_sources $root] {
-        lassign $pair pkg rel
-        dict lappend named $rel $pkg
-        if {$pkg ne "usfx::[file rootname [file tail $rel]]"} { lappend bad "pkgIndex.tcl: $pkg sources $rel" }
-        if {$rel ni $have} { lappend bad "pkgIndex.tcl: $pkg: $rel is not there" }
-    }
-    foreach rel $have {
-        if {![dict exists $named $rel]} {
-            lappend bad "$rel: not in pkgIndex.tcl"
-        } elseif {[llength [dict get $named $rel]] != 1} {
-            lappend bad "$rel: named [llength [dict get $named $rel]] times in pkgIndex.tcl"
-        }
-    }
-    return $bad
-}
-
-# A copy of the project's lib/ in a folder of its own under the tests' scratch folder, with
-# change (a script run in that copy's lib/usfx) applied; layout_check's verdict on it, or
-# its error.
-proc ::layout_planted {name change} {
-    set root [file join [::tcltest::temporaryDirectory] structure-$name]
-    file delete -force $root
-    file mkdir $root
-    file copy [file join $::usfx_root lib] [file join $root lib]
-    set here [pwd]
-    cd [file join $root lib usfx]
-    set rc [catch {
-        eval $change
-        ::layout_check $root
-    } out]
-    cd $here
-    file delete -force $root
-    return [expr {$rc ? "error: $out" : $out}]
-}
-proc ::layout_edit {path map} {
-    set text [readfile $path]
-    set fh [open $path w]
-    puts -nonewline $fh [string map $map $text]
-    close $fh
-}
-
-test structure-layout-1 {every file of lib/usfx sits in its domain folder (the table of this file), every file of the table is there, and pkgIndex.tcl names each once as usfx::NAME} -body {
-    list [::layout_check $::usfx_root] [llength [::pkg_sources $::usfx_root]] \
-        [llength [concat {*}[dict values $::domains]]]
-} -result {{} 33 33}
-
-test structure-layout-2 {a file left loose in lib/usfx, or moved into a folder of another domain or one level deeper, is named} -body {
-    list [::layout_planted loose {
-        file rename core/util.tcl util.tcl
-    }] [::layout_planted other {
-        file rename sta/sta.tcl models/sta.tcl
-        ::layout_edit pkgIndex.tcl {sta/sta.tcl models/sta.tcl}
-    }] [::layout_planted top {
-        file rename flow.tcl study/flow.tcl
-        ::layout_edit pkgIndex.tcl {{ flow.tcl} { study/flow.tcl}}
-    }] [::layout_planted deeper {
-        file mkdir kit/wire
-        file rename kit/wire.tcl kit/wire/wire.tcl
-        ::layout_edit pkgIndex.tcl {kit/wire.tcl kit/wire/wire.tcl}
-    }] [::layout_planted unknown {
-        close [open spice/extra.tcl w]
-    }]
-} -result {{{util.tcl: in lib/usfx itself, its domain is core/} {core/util.tcl: not there} {pkgIndex.tcl: usfx::util: core/util.tcl is not there} {util.tcl: not in pkgIndex.tcl}} {{models/sta.tcl: in models/, its domain is sta/} {sta/sta.tcl: not there}} {{study/flow.tcl: in study/, its domain is lib/usfx itself} {flow.tcl: not there}} {{kit/wire/wire.tcl: in kit/wire/, its domain is kit/} {kit/wire.tcl: not there}} {{spice/extra.tcl: no domain in the table} {spice/extra.tcl: not in pkgIndex.tcl}}}
-
-test structure-layout-3 {pkgIndex.tcl naming a file twice, leaving one out, naming one that is not there or under another package's name is named; a missing or garbled index is an error, never a pass} -body {
-    list [::layout_planted twice {
-        set fh [open pkgIndex.tcl a]
-        puts $fh {package ifneeded usfx::util 0.2 [list source [file join $dir core/util.tcl]]}
-        close $fh
-    }] [::layout_planted left_out {
-        ::layout_edit pkgIndex.tcl {{usfx::hist     report/hist.tcl} {}}
-    }] [::layout_planted renamed {
-        ::layout_edit pkgIndex.tcl {{usfx::hist     report/hist.tcl} {usfx::histo    report/hist.tcl}}
-    }] [::layout_planted stale {
-        ::layout_edit pkgIndex.tcl {report/hist.tcl hist.tcl}
-    }] [::layout_planted missing {
-        file delete pkgIndex.tcl
-    }] [::layout_planted garbled {
-        ::layout_edit pkgIndex.tcl {foreach for}
-    }] [::layout_planted outside {
-        ::layout_edit pkgIndex.tcl {report/hist.tcl ../hist.tcl}
-    }]
-} -result {{{core/util.tcl: named 2 times in pkgIndex.tcl}} {{report/hist.tcl: not in pkgIndex.tcl}} {{pkgIndex.tcl: usfx::histo sources report/hist.tcl}} {{pkgIndex.tcl: usfx::hist: hist.tcl is not there} {report/hist.tcl: not in pkgIndex.tcl}} {error: pkgIndex.tcl: not there} {error: pkgIndex.tcl: wrong # args: should be "for start test next command"} {error: pkgIndex.tcl: usfx::hist: ../hist.tcl is not under lib/usfx}}
-
-test structure-layout-4 {every path a lib file finds relative to itself ([info script]) lands in the project's tree: the decks, the Magic script, ../shared/references, the root (with designs/)} -body {
-    set users {}
-    foreach f [::lib_sources] {
-        if {[string match {*\[info script\]*} [readfile $f]]} { lappend users [file tail $f] }
-    }
-    set r [exec [info nameofexecutable] << [string map [list @LIB@ [list [file join $::usfx_root lib]]] {
-        set auto_path [linsert $auto_path 0 @LIB@]
-        foreach p {deck layout refs flow} { package require usfx::$p }
-        puts [list $usfx::deck::dir $usfx::layout::magic_template $usfx::refs::home $usfx::flow::root]
-    }]]
-    lassign $r decks magic refs root
-    list [lsort $users] [expr {$decks eq [file join $::usfx_root decks]}] [file exists [file join $decks net.sp.tpl]] \
-        [expr {$magic eq [file join $::usfx_root decks layout extract.tcl]}] [file exists $magic] \
-        [expr {$refs eq [file normalize [file join $::usfx_shared references]]}] [file isdirectory $refs] \
-        [expr {$root eq $::usfx_root}] [file isdirectory [file join $root designs]]
-} -result {{deck.tcl flow.tcl layout.tcl refs.tcl} 1 1 1 1 1 1 1 1}
-
-cleanupTests

@@ -71,7 +71,7 @@ Both begin with bin/needs, the one install step: it checks every tool, tcllib's 
 and ../shared, installs a missing Debian package, and otherwise stops in one line naming what
 is missing and its package (OpenSTA and the kit have none), before anything simulates; the
 job then checks each tool on PATH and reads the reference values it uses
-(usfx::flow::preflight) before its first ngspice run (tests/runner.test takes each tool away
+(usfx::flow::preflight) before its first ngspice run (tests/repo-runner.test takes each tool away
 in turn).
 
 Values read from the reference documents (../shared/references) every time the job runs,
@@ -94,7 +94,7 @@ isobufsrc_1's net (its driver at 0 and 1) and on clkbufkapwr_4's 485 um net held
 the Liberty at a fixed subset of the kit's index points: 4 x 3
 delay tables (index_1 points 2, 4, 6, 7; index_2 points 3, 5, 7), setup and hold at 500/500 ps,
 the pulse width at 500 ps), so they also write the models; its points are points of the full
-matrix and its Liberty values the full Liberty's at the same points, and tests/samples.test
+matrix and its Liberty values the full Liberty's at the same points, and tests/flow-samples.test
 compares both with samples/. Measured here (2026-12-17, the kit's discrete models, cells
 with R, C and sa/sb, the accuracy gates in the job): the full matrix (`bin/usfx run`, 2589
 coupled points, the Liberty's eight cells on the kit's 7 x 7 points) takes 20.7 minutes on 6
@@ -135,7 +135,7 @@ finished. Each point that ends is kept in its sweep's folder (`points/KEY.log` a
 `KEY.wave`, KEY the sha1 of the deck with the contents of the files it includes and of the
 point's own control lines): the same command started again runs only the points not kept,
 and reads every point, run or kept, from the same text, so its results are those of an
-uninterrupted run (tests/resume.test).
+uninterrupted run (tests/flow-resume.test).
 
 Other commands:
 
@@ -154,14 +154,14 @@ results_combined/ by default: its files are written only where they meet the sam
 gates, and report section 13 gives the set's measured effect: each table's median ratio
 combined/discrete of every characterised cell, the fitted switch factors of the same nets
 under both sets, and the setup factor an integrator would be told to assume under each. The
-tests run it on the CI sample (tests/modelset.test).
+tests run it on the CI sample (tests/study-modelset.test).
 `point` simulates one point of any driver's net through the study's stages, coupled and
 folded at 0, 1, 2, 3 (and K), and prints a CSV row with its header; `ramp` prints the exact
 linear-ramp factor. Units: um, ps; slews are 20-80% (the kit's Liberty header thresholds);
 offset = aggressor input 50% time minus victim input 50% time. Errors are one line,
 `usfx: ...`, exit 1, never a Tcl trace (an unknown kit says `nokit`). Every input is checked
 before anything is made or simulated (`usfx run` before bin/needs), and a bad one is refused
-in that line with its value and the accepted range (tests/input.test): a slew not above 0 or
+in that line with its value and the accepted range (tests/flow-input.test): a slew not above 0 or
 past the least of max_transition, the driver's last slew in the kit's Liberty and the deck's
 start (1200 ps: the whole input ramp starts after 0 with its 50% at 1000 ps); a `point` length
 past the longest run whose load at factor 3 stays within its driver's tables' last load in
@@ -304,7 +304,7 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
 
 ## The tree, in the order of the flow
 
-The code is lib/usfx, a folder per domain (tests/structure.test holds each file in its
+The code is lib/usfx, a folder per domain (tests/repo-structure.test holds each file in its
 folder and lib/usfx/pkgIndex.tcl naming each once; the packages are usfx::NAME for NAME.tcl):
 core/ (errors, key-argument parsing, units, number formats, file I/O: util.tcl), kit/ (the
 kit, its reference documents, layout, stress, wire), spice/ (deck templates, the ngspice
@@ -317,7 +317,7 @@ calls the stages) and its configuration (config.tcl) at the top.
 | step | code | what |
 |---|---|---|
 | core | lib/usfx/core/util.tcl | errors (`usfx::fail`, `-errorcode {USFX CODE}`), key-argument parsing (`usfx::keys`), checked numbers and ranges, unit conversions, number formats, file writing |
-| kit | lib/usfx/kit/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit.test kit-section-5) |
+| kit | lib/usfx/kit/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit-kit.test kit-section-5) |
 | layout | lib/usfx/kit/layout.tcl, kit/stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/kit/wire.tcl, kit/refs.tcl | per-unit R, Cg (the kit's "Parasitic Layout Extraction" tables, read when the job runs), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, receiver.sp.tpl, lib/usfx/spice/deck.tcl | SPICE templates with {{NAMED}} placeholders |
@@ -336,20 +336,28 @@ calls the stages) and its configuration (config.tcl) at the top.
 
 Tests are in tests/ (tcltest; `tclsh tests/all.tcl -file NAME.test` runs one file; a skipped
 test, a test file that does not source or ends before its summary, a run of no test and a
-file left in the run's TMPDIR count as failures). Inputs the project writes itself are in
+file left in the run's TMPDIR count as failures). Each test file is named LAYER-MODULE.test
+by the layer it tests, in one flat folder: a lib/usfx domain and one of its files
+(char-charlib.test, kit-wire.test, models-liberty.test), config- for the job's
+configuration, flow- for the job end to end and its command line, repo- for the
+repository's own rules (words, structure, layering, the planted faults, the tests'
+checkers), so `tclsh tests/all.tcl -file 'char-*'` runs one layer. The constraints, file
+readers and kit helpers that more than one test file uses are declared once, in
+tests/common.tcl (tests/repo-structure.test holds both rules). Inputs the project writes itself are in
 tests/cases/; files taken from elsewhere (the kit's netlists with a planted LVS fault) are in
 tests/fixtures/, each saying on its first line where it was taken from. CI runs the CI
 sample's job afresh: .ci/run clears USFX_TEST_JOB, and a job that fails is run once in a
-session, every file that needs it failing at once with its error. tests/spec.test compares the values the code uses
-with ../shared/spec/usfx.spec. tests/libcheck.test compares every entry type of the written
+session, every file that needs it failing at once with its error. tests/config-spec.test
+compares the values the code uses with ../shared/spec/usfx.spec. tests/flow-libcheck.test
+compares every entry type of the written
 Liberty (the CI sample's, and the committed full one at points the CI sample does not hold)
 with independent ngspice runs of its own decks on the same extracted netlists;
-tests/independent.test replays, with its own derivations, decks and runner (tests/indep.tcl),
+tests/flow-independent.test replays, with its own derivations, decks and runner (tests/indep.tcl),
 chosen rows of the CI sample's base topology (one aggressor from the victim's side): per
 driver the setup and hold extremes of each edge, the held-out hold extreme and one
 opposite-direction noise row of points.csv, every row of switch_factors.csv, the SDF and
-both SPEFs of every net and the length rule (tests/topology.test replays the setup extremes of
-the other topologies' nets). tests/faults.test
+both SPEFs of every net and the length rule (tests/flow-topology.test replays the setup extremes of
+the other topologies' nets). tests/repo-faults.test
 runs the planted faults of tests/faults/list.tcl, the study's four and CI's four (the flow
 has no fault branch). A fault in Usfx's code is a patch in tests/faults/ (Cc in pF, the hold
 view given +3, same and opposite direction swapped, rise and fall swapped on one arc, a pin
@@ -400,19 +408,19 @@ does both), and `run/` with every simulation
 folder; `run/candidates/` holds every net's models and the whole characterisation as a
 Liberty, which the job's gates and the tests' checks read (not results: what is written is
 what passed). samples/ holds the small outputs of the full matrix, samples/ci/ those of the CI
-sample; tests/samples.test compares a fresh CI sample with both. After a change that moves the
+sample; tests/flow-samples.test compares a fresh CI sample with both. After a change that moves the
 numbers on purpose, refresh them with one command per sample (the way OpenSTA's regression
 saves a .ok):
 
     bin/usfx run && bin/usfx goldens --from results && git add -A -f samples
     bin/usfx run --sample ci --out build/ci && bin/usfx goldens --from build/ci && git add -A -f samples/ci
 
-`bin/usfx goldens` copies exactly the files tests/samples.test compares (one list,
+`bin/usfx goldens` copies exactly the files tests/flow-samples.test compares (one list,
 usfx::flow::golden_files: every file the run wrote, for the CI sample but its plots) into
 samples/ci/ or samples/ (the sample is the run's job; `--to DIR` for another folder), takes
 away a golden the run no longer writes, and refuses, copying nothing, a run that has not
 finished (OUT/INCOMPLETE), a run that is neither sample, or a run folder that lacks a file its
-run wrote (tests/goldens.test). `git add -A -f` records what it took away and the .spef files
+run wrote (tests/flow-goldens.test). `git add -A -f` records what it took away and the .spef files
 (.gitignore leaves them out).
 
 ## Conventions

@@ -5,30 +5,12 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::charlib
 
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint sim [expr {[testConstraint kit] && [testConstraint ngspice]}]
-
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-charlib-[pid]]
 set ::pvt tt_025C_1v80
 # The thresholds of the kit's header, as the code reads them (20/50/80 %, derate 1).
 set ::thr_sample {delay_pct_rise 50.0 delay_pct_fall 50.0 slew_lower_pct_rise 20.0
     slew_lower_pct_fall 20.0 slew_upper_pct_rise 80.0 slew_upper_pct_fall 80.0 slew_derate 1.0}
-
-# The spec's figure for one key (../shared/spec/usfx.spec), as a list of words.
-proc spec_value {key} {
-    set fh [open [file join $::usfx_shared spec usfx.spec]]
-    set text [read $fh]
-    close $fh
-    foreach line [split $text \n] {
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq ""} continue
-        if {[lindex $line 0] eq $key} { return [lrange $line 1 end] }
-    }
-    error "spec has no $key"
-}
 
 # ---------------------------------------------------------------------------
 # Pure procs
@@ -382,15 +364,10 @@ test charlib-celldict-4 {constraint arcs on a pin that is no input} -body {
 # checked against independent simulations in tests/flow-libcheck.test.
 # ---------------------------------------------------------------------------
 
-proc kit {} {
-    if {![info exists ::kit]} {
-        set ::kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
-        set ::thr [usfx::kit::thresholds $::kit $::pvt]
-        # The decks load the tt section on its own, as the flow's do.
-        set ::kit [usfx::kit::models_section $::kit tt [file join [tcltest::temporaryDirectory] charlib-models]]
-    }
-    return $::kit
-}
+# The kit (::kit, tests/common.tcl): its decks load the tt section on its own, as the flow's
+# do; ::thr, its header thresholds at ::pvt.
+set ::kit_models charlib-models
+set ::kit_pvt $::pvt
 # The ports of a cell in the kit's netlist, in order.
 proc kit_ports {cell} {
     set fh [open [dict get [kit] cell_spice]]

@@ -4,10 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::leakage
 
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-leakage-[pid]]
 
@@ -206,14 +202,8 @@ test leakage-deck-1 {the deck: one source per supply and input, currents in nA, 
 # Arguments of cell (the kit's netlist read, nothing simulated)
 # ---------------------------------------------------------------------------
 
-# The kit, its decks loading the tt section on its own as the flow's do.
-proc kit {} {
-    if {![info exists ::leak_kit]} {
-        set ::leak_kit [usfx::kit::models_section [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] \
-            tt [file join [tcltest::temporaryDirectory] leakage-models]]
-    }
-    return $::leak_kit
-}
+# The kit (::kit, tests/common.tcl), its decks loading the tt section on its own as the flow's do.
+set ::kit_models leakage-models
 test leakage-cell-args-1 {ports that are not the netlist's} -constraints kit -body {
     set k [kit]
     leak_error { usfx::leakage::cell -kit $k -netlist [dict get $k cell_spice] -cell lpflow_isobufsrc_1 \

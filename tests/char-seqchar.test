@@ -8,11 +8,6 @@ package require usfx::seqchar
 package require usfx::charlib
 package require usfx::kit
 
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint sim [expr {[testConstraint kit] && [testConstraint ngspice]}]
-
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-seqchar-[pid]]
 

@@ -183,3 +183,86 @@ proc ::lib_sources {{root ""}} {
     }
     return [lsort $out]
 }
+
+# ---------------------------------------------------------------------------------------
+# Declared once for every test file (tests/repo-structure.test, structure-tests-*, holds that
+# no constraint or proc is declared in two test files, or in a test file and here).
+
+# The constraints of the tools and inputs the tests use (tests/run installs or names each
+# before a test starts; tests/all.tcl counts a skip as a failure):
+#   kit      the sky130A kit under $PDK_ROOT
+#   ngspice, patch, sta, yosys, gnuplot   the program on PATH
+#   shared   ../shared beside the project, with the kit's extraction references
+#   sim      kit and ngspice: a characterisation or replay of the kit's cells
+testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
+    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+testConstraint patch [expr {[auto_execok patch] ne ""}]
+testConstraint sta [expr {[auto_execok sta] ne ""}]
+testConstraint yosys [expr {[auto_execok yosys] ne ""}]
+testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
+testConstraint shared [file isdirectory [file join $::usfx_shared references skywater-pdk-rcx]]
+testConstraint sim [expr {[testConstraint kit] && [testConstraint ngspice]}]
+
+# ::readfile --
+#   Purpose: a text file's contents, read in the system encoding (::sample_text reads the
+#            samples' files as UTF-8, and unzips a .gz).
+#   Arguments: path.
+#   Result: the text.
+proc ::readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+
+# ::write_text --
+#   Purpose: write text to a file as it is (no newline added); the file's folder must exist.
+#   Arguments: path, text.
+#   Result: path.
+proc ::write_text {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# ::spec_value --
+#   Purpose: one key's figure read straight from ../shared/spec/usfx.spec ('#' starts a
+#            comment), for the figures no code reads (the paper's examples, the cells'
+#            names); limits the code uses come through usfx::config.
+#   Arguments: key.
+#   Result: the key's value words as a list; an error for a key the spec lacks.
+proc ::spec_value {key} {
+    foreach line [split [::readfile [file join $::usfx_shared spec usfx.spec]] \n] {
+        set line [string trim [regsub {#.*$} $line {}]]
+        if {$line eq ""} continue
+        if {[lindex $line 0] eq $key} { return [lrange $line 1 end] }
+    }
+    error "spec has no $key"
+}
+
+# ::lib_case, ::two_inst --
+#   Purpose: the small synthetic Liberty case (tests/cases/lib_small.tcl) and the
+#            two-instance netlist case (tests/cases/two_inst.tcl), sourced inside the proc so
+#            their variables stay local.
+#   Arguments: none.
+#   Result: what the case file returns (its last command's value).
+proc ::lib_case {} { source [file join $::usfx_root tests cases lib_small.tcl] }
+proc ::two_inst {} { source [file join $::usfx_root tests cases two_inst.tcl] }
+
+# ::kit --
+#   Purpose: the kit sky130A under $PDK_ROOT (usfx::kit::locate), found once per test file.
+#            A file whose decks load the kit's tt section on its own, as the flow's do, names
+#            a folder for that section before its first call: ::kit_models (under the test's
+#            temporary folder; usfx::kit::models_section). A file that sets ::kit_pvt gets
+#            ::thr, the kit Liberty's header thresholds at that PVT (usfx::kit::thresholds).
+#   Arguments: none.
+#   Result: the kit dict.
+proc ::kit {} {
+    if {![info exists ::kit]} {
+        package require usfx::kit
+        set k [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
+        if {[info exists ::kit_pvt]} { set ::thr [usfx::kit::thresholds $k $::kit_pvt] }
+        if {[info exists ::kit_models]} {
+            set k [usfx::kit::models_section $k tt [file join [tcltest::temporaryDirectory] $::kit_models]]
+        }
+        set ::kit $k
+    }
+    return $::kit
+}

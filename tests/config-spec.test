@@ -42,21 +42,8 @@ proc spec_parse {text source} {
     return $out
 }
 
-proc read_text {path} {
-    set fh [open $path]
-    set t [read $fh]
-    close $fh
-    return $t
-}
-proc write_text {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
 set ::spec_file [file join $::usfx_shared spec usfx.spec]
-set ::spec [spec_parse [read_text $::spec_file] usfx.spec]
+set ::spec [spec_parse [readfile $::spec_file] usfx.spec]
 
 # spec_same --
 #   Purpose: 1 if two lists of words are equal: same length, numbers equal as doubles
@@ -310,7 +297,7 @@ test spec-garbled-1 {a garbled spec fails naming the key: a value that is not a 
         with_spec [dict replace $base derate.late $v] { lappend out [compare_keys {derate.*}] }
     }
     with_spec [dict remove $base derate.late] { lappend out [compare_keys {derate.*}] }
-    lappend out [catch {read_text [file join $::usfx_shared spec no_such.spec]} msg] [string match {*no_such.spec*no such file*} $msg]
+    lappend out [catch {readfile [file join $::usfx_shared spec no_such.spec]} msg] [string match {*no_such.spec*no such file*} $msg]
 } -result {{{derate.late: spec has {abc}, code has {1.00} (config derate late)}} {{derate.late: spec has {inf}, code has {1.00} (config derate late)}} {{derate.late: spec has {}, code has {1.00} (config derate late)}} {{spec has no key derate.late (config derate late)}} 1 1}
 
 # --- completeness ----------------------------------------------------------------------
@@ -337,7 +324,7 @@ test spec-complete-3 {each key covered elsewhere is in the spec and named in its
             lappend bad "$key: not in the spec"
         } elseif {![file exists $path]} {
             lappend bad "$key: no file $file"
-        } elseif {![regexp "(^|\[^A-Za-z0-9_.\])[string map {. \\.} $key](\$|\[^A-Za-z0-9_.\])" [read_text $path]]} {
+        } elseif {![regexp "(^|\[^A-Za-z0-9_.\])[string map {. \\.} $key](\$|\[^A-Za-z0-9_.\])" [readfile $path]]} {
             lappend bad "$key: $file does not name it"
         }
     }
@@ -394,11 +381,11 @@ dict for {name pats} $::groups {
 }
 
 # Thresholds of the kit's shipped Liberty header (tt PVT), read by usfx::kit::thresholds.
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && ![catch {
+testConstraint jobkit [expr {[info exists ::env(PDK_ROOT)] && ![catch {
     usfx::kit::locate -name [dict get [usfx::config::job] kit] -pdk_root $::env(PDK_ROOT)
 }]}]
 
-test spec-threshold-2 {the kit's tt Liberty header gives the spec's thresholds} -constraints kit -body {
+test spec-threshold-2 {the kit's tt Liberty header gives the spec's thresholds} -constraints jobkit -body {
     set kit [usfx::kit::locate -name [dict get [usfx::config::job] kit] -pdk_root $::env(PDK_ROOT)]
     set th [usfx::kit::thresholds $kit [dict get $::usfx::config::corners tt pvt]]
     set bad {}
@@ -584,7 +571,6 @@ test sdc-text-10 {a config without a key is refused, naming it} -body {
 
 # --- OpenSTA reads the SDC -------------------------------------------------------------
 
-testConstraint sta [expr {[auto_execok sta] ne ""}]
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-spec-test-[pid]]
 file delete -force $::scratch
@@ -603,7 +589,7 @@ proc read_sdc {name text} {
     set out [file join $dir out.sdc]
     set r [usfx::sta::read_check -dir $dir {*}$::sta_case -commands [join [list \
         [list read_sdc $sdc] [list write_sdc $out] {report_check_types -max_slew -verbose}] \n]]
-    dict set r written [read_text $out]
+    dict set r written [readfile $out]
     return $r
 }
 

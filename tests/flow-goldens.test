@@ -8,8 +8,6 @@ source [file join [file dirname [info script]] common.tcl]
 package require usfx::flow
 package require usfx::config
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
-
 # plant --
 #   Purpose: a synthetic finished run folder: run/result.tcldict with the job and files
 #            (key -> name, given as paths of another folder, as a moved run's are), and

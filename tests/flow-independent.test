@@ -51,10 +51,6 @@
 # checks that want the same point; about 2.5 CPU minutes, 1.5 minutes at two processes.
 source [file join [file dirname [info script]] common.tcl]
 
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint shared [file isdirectory [file join $::usfx_shared references skywater-pdk-rcx]]
 testConstraint indep [expr {[testConstraint kit] && [testConstraint ngspice] && [testConstraint shared]}]
 
 source [file join [file dirname [info script]] indep.tcl]

@@ -6,11 +6,6 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] libcheck.tcl]
 
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint sim [expr {[testConstraint kit] && [testConstraint ngspice]}]
-
 set ::case_lib [file join $::usfx_root tests cases libcheck_plain.lib]
 # ---------------------------------------------------------------------------
 # tests/cases/libcheck_plain.lib is a reader fixture: a small Liberty of four cells, written

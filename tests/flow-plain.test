@@ -9,7 +9,6 @@ package require usfx::flow
 source [file join [file dirname [info script]] libread.tcl]
 source [file join [file dirname [info script]] kitlib.tcl]
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 # The error code and message of a script that must fail ("no error" when it passes).
 proc pl_error {script} {
     if {![catch {uplevel 1 $script} m o]} { return [list "no error" $m] }

@@ -11,9 +11,6 @@ source [file join [file dirname [info script]] common.tcl]
 package require usfx::ngspice
 package require usfx::flow
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
 set ::rs [file join [tcltest::temporaryDirectory] resume]
 file delete -force $::rs
 file mkdir $::rs

@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] common.tcl]
 package require usfx::flow
 source [file join $::usfx_root tests cases net_context.tcl]
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 proc tp_error {script} {
     if {![catch {uplevel 1 $script} msg opts]} { return "no error" }
     list [dict get $opts -errorcode] $msg

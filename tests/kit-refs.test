@@ -26,11 +26,9 @@ proc refs_plant {name edit} {
     lappend ::refs_planted $root
     return $root
 }
-proc refs_read {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
-proc refs_write {path text} { set fh [open $path w]; puts -nonewline $fh $text; close $fh }
 # The table file a section names (as the document writes it), in the copy's folder.
 proc refs_table_file {doc section} {
-    foreach {t body} [usfx::refs::Sections [refs_read $doc]] {
+    foreach {t body} [usfx::refs::Sections [readfile $doc]] {
         if {$t ne $section} continue
         foreach line $body {
             if {[regexp {^\s+:file:\s*(\S+)} $line -> f]} {
@@ -73,7 +71,7 @@ test refs-value-2 {the reference values of every layer over every layer beneath 
     set bad {}
     set n 0
     foreach {what section} {sheet "Resistance Values" area "Basic Capacitance - Parallel" fringe "Basic Capacitance - Fringe Downward"} {
-        set lines [split [string trim [refs_read [refs_table_file $doc $section]]] \n]
+        set lines [split [string trim [readfile [refs_table_file $doc $section]]] \n]
         set cols [split [lindex $lines 0] \t]
         foreach l [lrange $lines 1 end] {
             set cells [split $l \t]
@@ -104,14 +102,14 @@ test refs-missing-1 {no references folder: the wire's reference values fail nami
 
 test refs-missing-2 {the document is not in the folder (its title changed)} -body {
     set d [refs_plant retitled {
-        refs_write $doc [string map {"Parasitic Layout Extraction" "Parasitic Extraction"} [refs_read $doc]]
+        write_text $doc [string map {"Parasitic Layout Extraction" "Parasitic Extraction"} [readfile $doc]]
     }]
     refs_with $d { usfx::wire::reference met2 poly }
 } -result {{USFX REF} {references: no document titled "Parasitic Layout Extraction" in ../shared/references}}
 
 test refs-missing-3 {a section renamed} -body {
     set d [refs_plant section {
-        refs_write $doc [string map {"Basic Capacitance - Parallel\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~" "Parallel\n~~~~~~~~"} [refs_read $doc]]
+        write_text $doc [string map {"Basic Capacitance - Parallel\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~" "Parallel\n~~~~~~~~"} [readfile $doc]]
     }]
     refs_with $d { usfx::wire::reference met2 poly }
 } -result {{USFX REF} {references: "Parasitic Layout Extraction", section "Basic Capacitance - Parallel": no such section}}
@@ -126,7 +124,7 @@ test refs-missing-4 {a section's table file removed} -body {
 test refs-missing-5 {a row removed: the layer it names fails, another layer still reads} -body {
     set d [refs_plant norow {
         set f [refs_table_file $doc "Resistance Values"]
-        refs_write $f [regsub -line {^Metal2\t.*\n} [refs_read $f] ""]
+        write_text $f [regsub -line {^Metal2\t.*\n} [readfile $f] ""]
     }]
     list [refs_with $d { usfx::wire::reference met2 poly }] \
         [lindex [refs_with $d { dict get [usfx::wire::reference met3 poly] sheet_mohm_sq }] 0]
@@ -135,9 +133,9 @@ test refs-missing-5 {a row removed: the layer it names fails, another layer stil
 test refs-missing-6 {a column renamed} -body {
     set d [refs_plant nocol {
         set f [refs_table_file $doc "Basic Capacitance - Parallel"]
-        set t [refs_read $f]
+        set t [readfile $f]
         set head [lindex [split $t \n] 0]
-        refs_write $f [string map [list $head [string map {Metal2 Metal-2} $head]] $t]
+        write_text $f [string map [list $head [string map {Metal2 Metal-2} $head]] $t]
     }]
     refs_with $d { usfx::wire::reference met2 poly }
 } -result {{USFX REF} {references: "Parasitic Layout Extraction", section "Basic Capacitance - Parallel", row "Poly", column "Metal2": no such column}}
@@ -145,9 +143,9 @@ test refs-missing-6 {a column renamed} -body {
 test refs-garbled-1 {a cell that is not a number, and an empty cell, fail naming row and column} -body {
     set d [refs_plant garbled {
         set f [refs_table_file $doc "Basic Capacitance - Fringe Downward"]
-        set t [refs_read $f]
+        set t [readfile $f]
         set t [regsub -line {^(Metal2\t)[0-9.]+} $t "\\1forty-one"]
-        refs_write $f [regsub -line {^(Metal3\t)[0-9.]+} $t "\\1"]
+        write_text $f [regsub -line {^(Metal3\t)[0-9.]+} $t "\\1"]
     }]
     list [refs_with $d { usfx::wire::reference met2 poly }] [refs_with $d { usfx::wire::reference met3 poly }]
 } -result {{{USFX REF} {references: "Parasitic Layout Extraction", section "Basic Capacitance - Fringe Downward", row "Metal2", column "Poly": "forty-one" is not a number (aF/um per edge)}} {{USFX REF} {references: "Parasitic Layout Extraction", section "Basic Capacitance - Fringe Downward", row "Metal3", column "Poly": "" is not a number (aF/um per edge)}}}

@@ -5,9 +5,6 @@ package require usfx::wire
 
 set ::wire_cases [file join $::usfx_root tests cases]
 set ::wire_rcx [file join $::usfx_shared references skywater-pdk-rcx]
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint shared [file isdirectory $::wire_rcx]
 
 proc wire_read {path} {
     set fh [open $path]

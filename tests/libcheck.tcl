@@ -214,12 +214,6 @@ set ::leak_options "gmin=1e-20 abstol=1e-16 reltol=1e-5 itl1=1000"
 # ---------------------------------------------------------------------------
 # Kit, netlists, thresholds
 # ---------------------------------------------------------------------------
-proc kit {} {
-    if {![info exists ::kit]} {
-        set ::kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
-    }
-    return $::kit
-}
 # The ports of a subckt in a netlist file, in order.
 proc netlist_ports {netlist subckt} {
     set fh [open $netlist]

@@ -6,15 +6,9 @@ package require usfx::liberty
 package require usfx::sta
 
 # The small libraries of tests/cases (sourced inside a proc: their variables stay local):
-# lib_small without power pins, lib_pg with pg_pins, leakage and min_pulse_width.
-proc lib_case {} { source [file join $::usfx_root tests cases lib_small.tcl] }
+# lib_small without power pins (::lib_case, tests/common.tcl), lib_pg with pg_pins, leakage
+# and min_pulse_width.
 proc pg_case {} { source [file join $::usfx_root tests cases lib_pg.tcl] }
-proc read_text {path} {
-    set fh [open $path]
-    set t [read $fh]
-    close $fh
-    return $t
-}
 # Replace the value at a path of cells / pins / timing inside a LIBDICT.
 #   ci pi ti: indexes of cell, pin, timing; key: timing key; value: new value.
 proc set_timing {lib ci pi ti key value} {
@@ -47,7 +41,7 @@ proc set_pin {lib ci pi key value} {
 }
 
 # Replace (or with -unset- remove) a key of cell ci.
-proc set_cell {lib ci key value} {
+proc set_lib_cell {lib ci key value} {
     set cells [dict get $lib cells]
     set cell [lindex $cells $ci]
     if {$value eq "-unset-"} { dict unset cell $key } else { dict set cell $key $value }
@@ -63,11 +57,9 @@ proc set_entry {lib ci lkey ei key value} {
     set e [lindex $entries $ei]
     if {$value eq "-unset-"} { dict unset e $key } else { dict set e $key $value }
     lset entries $ei $e
-    return [set_cell $lib $ci $lkey $entries]
+    return [set_lib_cell $lib $ci $lkey $entries]
 }
 
-testConstraint sta [expr {[auto_execok sta] ne ""}]
-testConstraint yosys [expr {[auto_execok yosys] ne ""}]
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-liberty-test-[pid]]
 file delete -force $::scratch
@@ -76,7 +68,7 @@ file mkdir $::scratch
 # Golden texts are compared as text: a failure prints both.
 test liberty-golden-1 {text of the small library equals the committed sample} -body {
     usfx::liberty::text [lib_case]
-} -result [read_text [file join $::usfx_root tests cases lib_small.lib]]
+} -result [readfile [file join $::usfx_root tests cases lib_small.lib]]
 
 test liberty-golden-2 {write_file writes the same text} -setup {
     # Scratch outside the repo.
@@ -84,7 +76,7 @@ test liberty-golden-2 {write_file writes the same text} -setup {
     set path [file join $tmp usfx-liberty-[pid].lib]
 } -body {
     usfx::liberty::write_file $path [lib_case]
-    string equal [read_text $path] [usfx::liberty::text [lib_case]]
+    string equal [readfile $path] [usfx::liberty::text [lib_case]]
 } -cleanup {
     file delete $path
 } -result 1
@@ -158,7 +150,7 @@ test liberty-bad-10 {errorcode is {USFX LIBERTY}} -body {
 
 test liberty-pg-golden-1 {text of the power-pin library equals the committed sample} -body {
     usfx::liberty::text [pg_case]
-} -result [read_text [file join $::usfx_root tests cases lib_pg.lib]]
+} -result [readfile [file join $::usfx_root tests cases lib_pg.lib]]
 
 test liberty-pg-order-1 {header: define once, voltage_map after the thresholds, a 1-D template} -body {
     set t [usfx::liberty::text [pg_case]]
@@ -211,7 +203,7 @@ test liberty-pg-compat-1 {cells without pg_pins beside a voltage_map are written
     set lib [lib_case]
     dict set lib voltage_map {{VPWR 1.8} {VGND 0}}
     set t [usfx::liberty::text $lib]
-    set old [read_text [file join $::usfx_root tests cases lib_small.lib]]
+    set old [readfile [file join $::usfx_root tests cases lib_small.lib]]
     list [regexp -all {voltage_map} $t] \
         [string equal [string map [list "    voltage_map (\"VPWR\", 1.8000000);\n    voltage_map (\"VGND\", 0.0000000);\n" ""] $t] $old]
 } -result {2 1}
@@ -245,7 +237,7 @@ test liberty-pg-bad-5 {a pg_pin voltage_name not in the voltage_map is refused} 
 } -returnCodes error -result {liberty: cell usfx_clkbufkapwr_1 pg_pin KAPWR: voltage_name "VDD" is not a name of the library's voltage_map}
 
 test liberty-pg-bad-6 {an empty pg_pins is refused} -body {
-    usfx::liberty::text [set_cell [pg_case] 2 pg_pins {}]
+    usfx::liberty::text [set_lib_cell [pg_case] 2 pg_pins {}]
 } -returnCodes error -result {liberty: cell usfx_bleeder_1: pg_pins is empty}
 
 test liberty-pg-bad-7 {an unknown pg_type is refused} -body {
@@ -271,16 +263,16 @@ test liberty-pg-bad-11 {a pg_pin with an unknown key is refused} -body {
 } -returnCodes error -result {liberty: cell usfx_inputisolatch_1 pg_pin VPWR: unknown key voltage_v (allowed: name, pg_type, voltage_name, related_bias_pin, physical_connection)}
 
 test liberty-pg-bad-12 {a pg_pin or leakage entry that is not a dict is refused} -body {
-    list [catch {usfx::liberty::text [set_cell [pg_case] 2 pg_pins {{name VGND pg_type}}]} m1] $m1 \
-        [catch {usfx::liberty::text [set_cell [pg_case] 2 leakage {SHORT 1.0 !SHORT}]} m2] $m2
+    list [catch {usfx::liberty::text [set_lib_cell [pg_case] 2 pg_pins {{name VGND pg_type}}]} m1] $m1 \
+        [catch {usfx::liberty::text [set_lib_cell [pg_case] 2 leakage {SHORT 1.0 !SHORT}]} m2] $m2
 } -result {1 {liberty: cell usfx_bleeder_1: pg_pin entry "name VGND pg_type" is not a dict} 1 {liberty: cell usfx_bleeder_1 leakage 1: "SHORT" is not a dict}}
 
 test liberty-pg-bad-13 {a cell with pg_pins needs leakage} -body {
-    usfx::liberty::text [set_cell [pg_case] 2 leakage -unset-]
+    usfx::liberty::text [set_lib_cell [pg_case] 2 leakage -unset-]
 } -returnCodes error -result {liberty: cell usfx_bleeder_1 has no leakage}
 
 test liberty-pg-bad-14 {leakage states need cell_leakage_power_nw} -body {
-    usfx::liberty::text [set_cell [pg_case] 2 cell_leakage_power_nw -unset-]
+    usfx::liberty::text [set_lib_cell [pg_case] 2 cell_leakage_power_nw -unset-]
 } -returnCodes error -result {liberty: cell usfx_bleeder_1 has no cell_leakage_power_nw}
 
 test liberty-pg-bad-15 {an empty when is refused} -body {
@@ -360,7 +352,7 @@ test liberty-pg-bad-26 {violation_delay_degrade_pct: constraint arcs only, a num
 } -result {1 {liberty: cell usfx_inputisolatch_1 pin Q arc D: violation_delay_degrade_pct is for constraint arcs only, not combinational} 1 {liberty: cell usfx_inputisolatch_1 pin D arc SLEEP_B violation_delay_degrade_pct: not a finite number: "ten"}}
 
 test liberty-pg-bad-27 {errorcode of a power-pin error is {USFX LIBERTY}} -body {
-    catch {usfx::liberty::text [set_cell [pg_case] 0 pg_pins {}]} msg opts
+    catch {usfx::liberty::text [set_lib_cell [pg_case] 0 pg_pins {}]} msg opts
     list [dict get $opts -errorcode] $msg
 } -result {{USFX LIBERTY} {liberty: cell usfx_clkbufkapwr_1: pg_pins is empty}}
 
@@ -402,7 +394,7 @@ test liberty-pg-yosys-1 {Yosys reads the power-pin library (read_liberty -lib) w
     set lib [usfx::liberty::write_file [file join $::scratch lib_pg_yosys.lib] [pg_case]]
     set log [file join $::scratch yosys_pg.log]
     set rc [catch {exec yosys -q -l $log -p "read_liberty -lib $lib" 2>@1} out]
-    list $rc $out [regexp -nocase {error|warning} [read_text $log]]
+    list $rc $out [regexp -nocase {error|warning} [readfile $log]]
 } -result {0 {} 0}
 
 # --- Noise immunity tables (usfx::receiver's curve) on an input pin ----------------------
@@ -515,7 +507,7 @@ test liberty-noise-yosys-1 {Yosys reads the library with noise immunity tables (
     set lib [usfx::liberty::write_file [file join $::scratch lib_noise_yosys.lib] [noise_case]]
     set log [file join $::scratch yosys_noise.log]
     set rc [catch {exec yosys -q -l $log -p "read_liberty -lib $lib" 2>@1} out]
-    list $rc $out [regexp -nocase {error|warning} [read_text $log]]
+    list $rc $out [regexp -nocase {error|warning} [readfile $log]]
 } -result {0 {} 0}
 
 file delete -force $::scratch

@@ -2,18 +2,9 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::sdf
 
-# The two-instance case of tests/cases (sourced inside a proc: its variables stay local).
-proc two_inst {} { source [file join $::usfx_root tests cases two_inst.tcl] }
-proc read_text {path} {
-    set fh [open $path]
-    set t [read $fh]
-    close $fh
-    return $t
-}
-
 test sdf-golden-1 {text of the two-instance delays equals the committed sample} -body {
     string equal [usfx::sdf::text [dict get [two_inst] sdf]] \
-        [read_text [file join $::usfx_root tests cases two_inst.sdf]]
+        [readfile [file join $::usfx_root tests cases two_inst.sdf]]
 } -result 1
 
 test sdf-triple-1 {triples are (min::max) with an empty typ, ps with 3 decimals} -body {

@@ -2,14 +2,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::spef
 
-# The two-instance case of tests/cases (sourced inside a proc: its variables stay local).
-proc two_inst {} { source [file join $::usfx_root tests cases two_inst.tcl] }
-proc read_text {path} {
-    set fh [open $path]
-    set t [read $fh]
-    close $fh
-    return $t
-}
 # The SPEFDICT of the case with one key of its only net replaced.
 proc spef_with {key value} {
     set s [dict get [two_inst] spef]
@@ -21,7 +13,7 @@ proc spef_with {key value} {
 
 test spef-golden-1 {text of the two-instance net equals the committed sample} -body {
     string equal [usfx::spef::text [dict get [two_inst] spef]] \
-        [read_text [file join $::usfx_root tests cases two_inst.spef]]
+        [readfile [file join $::usfx_root tests cases two_inst.spef]]
 } -result 1
 
 test spef-total-1 {the *D_NET total is the sum of the ground caps} -body {

@@ -37,14 +37,6 @@ source [file join [file dirname [info script]] common.tcl]
 package require usfx::flow
 source [file join $::usfx_root tests faults list.tcl]
 
-testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
-    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
-testConstraint shared [file isdirectory [file join $::usfx_shared references skywater-pdk-rcx]]
-testConstraint patch [expr {[auto_execok patch] ne ""}]
-testConstraint sim [expr {[testConstraint kit] && [testConstraint ngspice] && [testConstraint shared]
-    && [testConstraint patch]}]
-
 namespace eval ::faults {
     variable dir [file join [tcltest::temporaryDirectory] faults]
     variable victim lpflow_isobufsrc_1
@@ -528,7 +520,7 @@ test faults-stage-1 {a copy that crashes in its stage is an error naming the run
 
 # ---------------------------------------------------------------- the study's faults
 
-test faults-base-study {the unpatched copy's study stage gives the job's own values, and every one agrees with the independent replay} -constraints sim -body {
+test faults-base-study {the unpatched copy's study stage gives the job's own values, and every one agrees with the independent replay} -constraints {sim shared patch} -body {
     set ::faults::base_study [::faults::stage [::faults::copy_of unpatched] study base-study \
         [dict create rows [::faults::rows] netlists {}]]
     set ::faults::base_replay [::faults::replay_items [dict get $::faults::base_study rows]]
@@ -555,7 +547,7 @@ test faults-base-study {the unpatched copy's study stage gives the job's own val
 # X4) turns the pull-up X0 on, falls later. inputiso1p_1's net, run in the same stage on its
 # own netlist, is the control.
 foreach name {cc_pf directions_swapped pulldown_long} {
-    test faults-$name "the study's fault $name: [dict get $::faults_list $name caught] outside the replay's tolerance; [dict get $::faults_list $name control] within" -constraints sim -body {
+    test faults-$name "the study's fault $name: [dict get $::faults_list $name caught] outside the replay's tolerance; [dict get $::faults_list $name control] within" -constraints {sim shared patch} -body {
         set keys [dict create rows [::faults::rows] netlists {}]
         if {[dict get $::faults_list $name kind] eq "input"} {
             set n [::faults::netlist $name]
@@ -570,7 +562,7 @@ foreach name {cc_pf directions_swapped pulldown_long} {
     } $name]
 }
 
-test faults-hold_plus3 "the study's fault hold_plus3: [dict get $::faults_list hold_plus3 caught] outside the path gate, the stage stops with {USFX MODEL} naming exactly those; [dict get $::faults_list hold_plus3 control] within; the unpatched copy's models stage passes" -constraints sim -body {
+test faults-hold_plus3 "the study's fault hold_plus3: [dict get $::faults_list hold_plus3 caught] outside the path gate, the stage stops with {USFX MODEL} naming exactly those; [dict get $::faults_list hold_plus3 control] within; the unpatched copy's models stage passes" -constraints {sim shared patch} -body {
     set b [::faults::stage [::faults::copy_of unpatched] models base-models {}]
     set f [::faults::stage [::faults::copy_of hold_plus3] [dict get $::faults_list hold_plus3 stage] hold_plus3 {}]
     set v [::faults::judge hold_plus3 [::faults::carried_items hold_plus3] [::faults::carried_items base-models]]
@@ -581,7 +573,7 @@ test faults-hold_plus3 "the study's fault hold_plus3: [dict get $::faults_list h
 
 # ---------------------------------------------------------------- CI's faults (Liberty)
 
-test faults-base-liberty {the unpatched copy's Liberty (stage liberty) agrees with libcheck's runs on every entry checked} -constraints sim -body {
+test faults-base-liberty {the unpatched copy's Liberty (stage liberty) agrees with libcheck's runs on every entry checked} -constraints {sim shared patch} -body {
     set l [::faults::stage [::faults::copy_of unpatched] liberty base-liberty {}]
     set ::faults::base_lib [libread::read [dict get $l liberty]]
     set ::faults::targets [dict create base [::faults::lib_target base [dict get $l liberty]]]
@@ -611,7 +603,7 @@ test faults-base-liberty {the unpatched copy's Liberty (stage liberty) agrees wi
 # values, not required. isobufsrc_1, characterised in the same charlib run on its own
 # netlist, is the control.
 foreach name {rise_fall_swapped unit_1000 timing_sense one_long} {
-    test faults-$name "CI's fault $name: [dict get $::faults_list $name caught] outside libcheck's tolerance; [dict get $::faults_list $name control] within" -constraints sim -body {
+    test faults-$name "CI's fault $name: [dict get $::faults_list $name caught] outside libcheck's tolerance; [dict get $::faults_list $name control] within" -constraints {sim shared patch} -body {
         ::faults::brief [::faults::judge $name [::faults::libcheck_items [dict get $::faults::targets $name]] $::faults::base_items]
     } -result [dict get {
         rise_fall_swapped {caught 4 0 0 0 32 0}

@@ -65,7 +65,6 @@ proc layering_reads {name text} {
     return $bad
 }
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 
 test layering-1 {no file under lib/usfx (at any depth) nor bin/usfx reads or writes a variable of another module's namespace} -body {
     set files [layering_files [file join $::usfx_root lib usfx] [list [file join $::usfx_root bin usfx]]]

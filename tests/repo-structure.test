@@ -6,7 +6,6 @@ package require usfx::study
 package require usfx::report
 package require usfx::point
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 # The procs of a source text: dict name -> body text (a proc runs to the next line that
 # starts with "proc " or the end).
 proc procs_of {text} {

@@ -315,11 +315,11 @@ proc one_lib {{lscale 1.0}} {
     }
     return $lib
 }
-# plant --
+# plant_results --
 #   Purpose: runs for every probe of a target's delay, capacitance and leakage checks,
 #            each the Liberty's own value (the out edge from the arc's timing_sense), into
 #            ::res.
-proc plant {t} {
+proc plant_results {t} {
     set thr [thr_of [dict get $t lib]]
     foreach cell [dict get $t cells] {
         set cd [lib_cell [dict get $t lib] [dict get $t src] $cell]
@@ -356,7 +356,7 @@ proc plant {t} {
 #   Arguments: lib (the library checked), clean (the one the runs are planted from, and
 #              whose values choose the delay points).
 proc failing {lib clean} {
-    plant [dict merge [target one $clean plain $::one_cells] [dict create types {delay cap leak}]]
+    plant_results [dict merge [target one $clean plain $::one_cells] [dict create types {delay cap leak}]]
     set t [dict merge [target one $lib plain $::one_cells] [dict create points_from $clean types {delay cap leak}]]
     disagreements $t {delay cap leak}
 }
@@ -453,7 +453,7 @@ test tolerance-lib-7 {one of many: on a synthetic target of two cells (three arc
 
 test tolerance-lib-8 {an empty check is never a pass: a target with no cells, or no comparison of an entry type, is one line naming the type and target; one failing value among many is the one line of its type} -body {
     set clean [one_lib]
-    plant [dict merge [target one $clean plain $::one_cells] [dict create types {delay cap leak}]]
+    plant_results [dict merge [target one $clean plain $::one_cells] [dict create types {delay cap leak}]]
     lassign [checked_point $clean lpflow_clkinvkapwr_1 Y A] i j
     set path [list arc Y A rise_transition $i $j]
     set lib [moved $clean lpflow_clkinvkapwr_1 $path [expr {2.0 * [value_at $clean lpflow_clkinvkapwr_1 $path]}]]

@@ -4,7 +4,6 @@
 # samples, fixtures and cases are outputs and inputs, not prose).
 source [file join [file dirname [info script]] common.tcl]
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 # The tracked prose and source files: list of repo-relative paths.
 proc tracked {} {
     set out {}

@@ -6,8 +6,6 @@ package require usfx::config
 package require usfx::hist
 package require usfx::plot
 
-testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
-
 # The error code and message of a script that must fail.
 proc hi_error {script} {
     if {![catch {uplevel 1 $script} msg opts]} { return "no error" }

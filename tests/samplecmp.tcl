@@ -14,11 +14,6 @@ set ::sample_rel 1e-3
 set ::sample_abs 0.01
 set ::sample_glitch_abs 1e-4
 
-# readfile --
-#   Purpose: a file's text. Arguments: path. Result: the text; a missing file is an error
-#            naming its path.
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
-
 # sample_cmp --
 #   Purpose: the samples comparison's verdict on one value.
 #   Arguments: a (written afresh), b (committed), abs (the absolute term; sample_abs by

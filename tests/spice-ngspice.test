@@ -4,7 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::ngspice
 
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-ngspice-[pid]]
 

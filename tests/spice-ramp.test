@@ -2,19 +2,6 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::ramp
 
-# The spec's figure for one key (../shared/spec/usfx.spec), as a list of words.
-proc spec_value {key} {
-    set fh [open [file join $::usfx_shared spec usfx.spec]]
-    set text [read $fh]
-    close $fh
-    foreach line [split $text \n] {
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq ""} continue
-        if {[lindex $line 0] eq $key} { return [lrange $line 1 end] }
-    }
-    error "spec has no $key"
-}
-
 # Thresholds of the kit header (20/80): 2*T_R = slew / 0.6.
 set th {-slew_lower_pct 20 -slew_upper_pct 80}
 # Victim 1000 ps, aggressor 100 ps: T_R2 = 833.33 ps, T_R1 = 83.33 ps, K = 10.

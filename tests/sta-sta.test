@@ -7,21 +7,6 @@ package require usfx::sdf
 package require usfx::verilog
 package require usfx::sta
 
-proc lib_case {} { source [file join $::usfx_root tests cases lib_small.tcl] }
-proc two_inst {} { source [file join $::usfx_root tests cases two_inst.tcl] }
-proc read_text {path} {
-    set fh [open $path]
-    set t [read $fh]
-    close $fh
-    return $t
-}
-proc write_text {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-sta-test-[pid]]
 file delete -force $::scratch
@@ -38,7 +23,7 @@ set_input_delay 0 -clock vclk [get_ports a]
 set_case_analysis 0 [get_ports sleep]}
 
 test sta-verilog-1 {the two-instance netlist equals the committed sample} -body {
-    string equal [read_text $::v] [read_text [file join $::usfx_root tests cases two_inst.v]]
+    string equal [readfile $::v] [readfile [file join $::usfx_root tests cases two_inst.v]]
 } -result 1
 
 test sta-verilog-2 {a net that is neither port nor wire is refused} -body {
@@ -55,7 +40,7 @@ test sta-liberty-1 {OpenSTA reads the written Liberty with no error or warning} 
 } -result {1 1 1}
 
 test sta-liberty-2 {a broken Liberty (row with too few values) fails the log check} -body {
-    set text [read_text $::lib]
+    set text [readfile $::lib]
     set broken [string map {{values ("0.0612000, 0.0804000, 0.1409000"} {values ("0.0612000, 0.0804000"}} $text]
     if {$broken eq $text} { error "test Liberty did not change" }
     set path [write_text [file join $::scratch broken.lib] $broken]
@@ -78,7 +63,7 @@ report_parasitic_annotation -report_unannotated}]
 test sta-read-2 {read_spef -max/-min: both sides annotated} -body {
     set r [usfx::sta::read_check -dir [file join $::scratch read2] -liberty [list $::lib] \
                -verilog $::v -top two_inst -spef $::spef -spef_min $::spef_min]
-    set s [read_text [file join $::scratch read2 sta.tcl]]
+    set s [readfile [file join $::scratch read2 sta.tcl]]
     list [regexp {read_spef -max \S+two_inst.spef} $s] [regexp {read_spef -min \S+two_inst_min.spef} $s]
 } -result {1 1}
 
@@ -129,11 +114,11 @@ test sta-yosys-2 {a Yosys error fails {USFX YOSYS}} -body {
 test sta-yosys-read-1 {Yosys reads the written Liberty: every cell of it and no other, no error or warning} -body {
     set r [usfx::sta::yosys_read -dir [file join $::scratch yread] -liberty [list $::lib]]
     set names [lsort [lmap c [dict get [lib_case] cells] {dict get $c name}]]
-    list [expr {[dict get $r cells] eq $names}] [regexp -nocase {warning|error} [read_text [dict get $r log]]]
+    list [expr {[dict get $r cells] eq $names}] [regexp -nocase {warning|error} [readfile [dict get $r log]]]
 } -result {1 0}
 
 test sta-yosys-read-2 {Yosys reading a garbled Liberty fails {USFX YOSYS} naming the log's line: a function of a pin the cell does not have, a library with no cell, a missing file} -body {
-    set t [read_text $::lib]
+    set t [readfile $::lib]
     set bad [write_text [file join $::scratch bad_fn.lib] [string map {{"(A&!SLEEP)"} {"(A&!NOSUCH)"}} $t]]
     set none [write_text [file join $::scratch no_cell.lib] "library (empty) \{\n  delay_model : table_lookup;\n\}\n"]
     set out {}

@@ -6,8 +6,6 @@ source [file join [file dirname [info script]] common.tcl]
 package require usfx::glitch
 package require usfx::flow
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
-
 # ---------------------------------------------------------------- the seeds' passive case
 # The lesson "Crosstalk and signal integrity" (../shared/references/seeds), section "A
 # quiet victim can still move": its holds, its ngspice peaks and its table of the decaying
@@ -28,13 +26,6 @@ proc lesson {} {
     if {![dict size $rows]} { error "lesson: no table of the decaying victim" }
     dict create weak_ohm [expr {$weak * 1000.0}] strong_ohm [expr {$strong * 1000.0}] \
         peak_weak_v $pw peak_strong_v $ps rows $rows
-}
-# The example's values from the specification (glitch.example_*).
-proc spec_value {key} {
-    foreach line [split [readfile [file join $::usfx_shared spec usfx.spec]] \n] {
-        if {[lindex $line 0] eq $key} { return [lindex $line 1] }
-    }
-    error "spec: no $key"
 }
 # The lesson's aggressor: a 5 ps (0-100%) edge that begins at 200 ps (its table's victim
 # is 0 V at 200 ps and has decayed to its 300 ps value 100 ps after the edge began).

@@ -34,15 +34,6 @@ test modelset-config-2 {lengths per driver: every driver of the job needs its ow
             lengths {per_driver {lpflow_isobufsrc_1 {75} lpflow_isobufsrc_8 {-4}}}] }] 0]
 } -result {{per_driver {lpflow_isobufsrc_1 {75} lpflow_isobufsrc_8 {430 865}}} {{USFX ARGS} {job: lengths per_driver: no length for lpflow_isobufsrc_8}} {USFX ARGS}}
 
-# The specification's value of one key (its first word after the key).
-proc spec_value {key} {
-    set fh [open [file join $::usfx_shared spec usfx.spec]]
-    set t [read $fh]
-    close $fh
-    if {![regexp -line "^[string map {. \\.} $key]\\s+(\\S+)" $t -> v]} { error "spec: no $key" }
-    return $v
-}
-
 test modelset-kit-1 {the kit's alternative set is the specification's models_file.alternative, its section loaded whole; discrete is the kit as located} -body {
     set kit [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
     set spec [spec_value models_file.alternative]

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] common.tcl]
 package require usfx::paper
 package require usfx::config
 
-proc readfile {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
 proc pp_error {script} {
     if {![catch {uplevel 1 $script} msg opts]} { return "no error" }
     list [dict get $opts -errorcode] $msg

@@ -1,6 +1,8 @@
 # repo-structure.test -- rules of the code's shape that the issues set, checked on the source:
 # the job dict is the only way to the configuration, the view rule lives in one place,
-# `usfx point` goes through the study's stages, and a point has one vocabulary.
+# `usfx point` goes through the study's stages, a point has one vocabulary, the code sits in
+# its domain folders, and each test file is named by the layer it tests and declares no
+# constraint or proc another test file (or tests/common.tcl) declares.
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::study
 package require usfx::report
@@ -264,5 +266,132 @@ test structure-layout-4 {every path a lib file finds relative to itself ([info s
         [expr {$refs eq [file normalize [file join $::usfx_shared references]]}] [file isdirectory $refs] \
         [expr {$root eq $::usfx_root}] [file isdirectory [file join $root designs]]
 } -result {{deck.tcl flow.tcl layout.tcl refs.tcl} 1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------- the test files (issue 26, step 1)
+# Each test file is named LAYER-MODULE.test by the layer it tests: LAYER a folder of
+# lib/usfx (a domain; MODULE then names one of its files, MODULE.tcl) or one of the layers
+# that are no folder (::test_layers); and every constraint and proc is declared in one file
+# of tests/ only (what several test files use lives in tests/common.tcl).
+
+# The layers that are no folder of lib/usfx: the job's configuration (config.tcl), the job
+# end to end and its command line (flow.tcl, bin/usfx), the repository's own rules.
+set ::test_layers {config flow repo}
+
+# ::test_names_check --
+#   Purpose: the names of the test files of a folder against the layers of a tree.
+#   Arguments: dir (a folder of test files: tests/ or a planted copy), root (the tree whose
+#              lib/usfx gives the domains and their files).
+#   Result: list of the problems, each naming its file; empty when every name holds. A folder
+#           that is not there or holds no test file is an error, never a pass.
+proc ::test_names_check {dir root} {
+    if {![file isdirectory $dir]} { error "test files: $dir is not a folder" }
+    set files [lsort [glob -nocomplain -tails -types f -directory $dir *.test]]
+    if {![llength $files]} { error "test files: no *.test file in $dir" }
+    set base [file join $root lib usfx]
+    set domains [lsort [glob -nocomplain -tails -types d -directory $base *]]
+    if {![llength $domains]} { error "test files: no domain folder under $base" }
+    set layers [concat $domains $::test_layers]
+    set bad {}
+    foreach f $files {
+        if {![regexp {^([a-z]+)-([a-z0-9_]+)\.test$} $f -> layer module]} {
+            lappend bad "$f: not LAYER-MODULE.test, LAYER one of [join $layers {, }]"
+        } elseif {$layer ni $layers} {
+            lappend bad "$f: $layer is no layer ([join $layers {, }])"
+        } elseif {$layer in $domains && ![file isfile [file join $base $layer $module.tcl]]} {
+            lappend bad "$f: lib/usfx/$layer/ has no $module.tcl"
+        }
+    }
+    return $bad
+}
+
+# ::test_decls_check --
+#   Purpose: every constraint (testConstraint NAME VALUE at the start of a line: a
+#            declaration, not a query [testConstraint NAME]) and every proc (proc NAME at the
+#            start of a line, any depth, a leading :: dropped) declared in more than one file of
+#            a folder's *.test and *.tcl files (tests/common.tcl among them; a file may
+#            declare one name again, as the stand-ins inside its tests do).
+#   Arguments: dir (tests/ or a planted copy).
+#   Result: sorted list of "constraint NAME: FILE, FILE" and "proc NAME: FILE, FILE"; empty
+#           when each is declared in one file. A folder without common.tcl (every test file
+#           sources it) is an error, never a pass.
+proc ::test_decls_check {dir} {
+    if {![file isfile [file join $dir common.tcl]]} { error "test files: no common.tcl in $dir" }
+    set where [dict create]
+    foreach path [lsort [glob -nocomplain -types f -directory $dir *.test *.tcl]] {
+        set f [file tail $path]
+        foreach line [split [readfile $path] \n] {
+            if {[regexp {^\s*(?:::tcltest::)?testConstraint\s+(\S+)\s+\S} $line -> name]} {
+                set key "constraint $name"
+            } elseif {[regexp {^\s*proc\s+(\S+)} $line -> name]} {
+                set key "proc [regsub {^::} $name {}]"
+            } else continue
+            if {![dict exists $where $key] || $f ni [dict get $where $key]} { dict lappend where $key $f }
+        }
+    }
+    set bad {}
+    dict for {key files} $where {
+        if {[llength $files] > 1} { lappend bad "$key: [join $files {, }]" }
+    }
+    return [lsort $bad]
+}
+
+# A copy of tests/'s own files (no subfolder) in a folder of its own under the scratch
+# folder, with change (a script run in that copy) applied; check (a command prefix taking
+# the copy's folder) on it, or its error.
+proc ::tests_planted {name change check} {
+    set dir [file join [::tcltest::temporaryDirectory] tests-$name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach f [glob -types f -directory [file join $::usfx_root tests] *.test *.tcl] { file copy $f $dir }
+    set here [pwd]
+    cd $dir
+    set rc [catch {
+        eval $change
+        {*}$check $dir
+    } out]
+    cd $here
+    file delete -force $dir
+    return [expr {$rc ? "error: $out" : $out}]
+}
+proc ::tests_names {dir} { ::test_names_check $dir $::usfx_root }
+
+test structure-tests-1 {every test file is named LAYER-MODULE.test: a domain of lib/usfx and one of its files, or config, flow, repo} -body {
+    list [::test_names_check [file join $::usfx_root tests] $::usfx_root] \
+        [expr {[llength [glob -directory [file join $::usfx_root tests] *.test]] > 40}]
+} -result {{} 1}
+
+test structure-tests-2 {a test file copied under a bad name is named, alone: no layer prefix, a prefix that is no layer, a module that is no file of its domain (wire.tcl is kit's, not char's), a name of another shape; a file of a layer that is no folder passes} -body {
+    set layers [join [concat [lsort [glob -tails -types d -directory [file join $::usfx_root lib usfx] *]] $::test_layers] {, }]
+    set got [lmap {name} {wire.test sim-wire.test kit-cable.test char-wire.test Kit-wire.test kit-wire-2.test flow-wire.test repo-wire.test} {
+        ::tests_planted names [list file copy kit-wire.test $name] ::tests_names
+    }]
+    list [string map [list $layers LAYERS] $got] [expr {[lsearch -exact [split $layers ", "] kit] >= 0}]
+} -result {{{{wire.test: not LAYER-MODULE.test, LAYER one of LAYERS}} {{sim-wire.test: sim is no layer (LAYERS)}} {{kit-cable.test: lib/usfx/kit/ has no cable.tcl}} {{char-wire.test: lib/usfx/char/ has no wire.tcl}} {{Kit-wire.test: not LAYER-MODULE.test, LAYER one of LAYERS}} {{kit-wire-2.test: not LAYER-MODULE.test, LAYER one of LAYERS}} {} {}} 1}
+
+test structure-tests-3 {no test file, no folder, or a tree without lib/usfx's domains is an error, never a pass} -body {
+    list [::tests_planted empty {foreach f [glob *.test] { file delete $f }} ::tests_names] \
+        [catch {::test_names_check [file join [::tcltest::temporaryDirectory] no-such-tests] $::usfx_root} m1] $m1 \
+        [catch {::test_names_check [file join $::usfx_root tests] [file join [::tcltest::temporaryDirectory] no-such-root]} m2] \
+        [string match {test files: no domain folder under *} $m2]
+} -match glob -result {{error: test files: no \*.test file in *} 1 {test files: * is not a folder} 1 1}
+
+test structure-tests-4 {every constraint and proc of the test files is declared in one file: what several use is in common.tcl alone} -body {
+    set common [readfile [file join $::usfx_root tests common.tcl]]
+    list [::test_decls_check [file join $::usfx_root tests]] \
+        [lmap c {kit ngspice shared sim sta} {regexp -line "^testConstraint $c " $common}] \
+        [lmap p {readfile write_text spec_value kit} {regexp -line "^proc ::$p " $common}]
+} -result {{} {1 1 1 1 1} {1 1 1 1}}
+
+test structure-tests-5 {a constraint or a proc declared again in another file is named with both files, alone: a reader or a constraint of common.tcl in a test file, a helper of one test file in a second, a name given with ::; a query of a constraint and a second declaration inside one file are not} -body {
+    set plant {apply {{text} { set fh [open repo-planted.test w]; puts $fh $text; close $fh }}}
+    list [::tests_planted reader [list {*}$plant "proc readfile {path} { return {} }"] ::test_decls_check] \
+        [::tests_planted constraint [list {*}$plant "testConstraint kit 1"] ::test_decls_check] \
+        [::tests_planted helper [list {*}$plant "    proc ::refs_plant {name edit} { return {} }"] ::test_decls_check] \
+        [::tests_planted query [list {*}$plant "if {\[testConstraint kit\]} {}\nproc pl_once {} {}\nproc pl_once {} {}"] ::test_decls_check]
+} -result {{{proc readfile: common.tcl, repo-planted.test}} {{constraint kit: common.tcl, repo-planted.test}} {{proc refs_plant: kit-refs.test, repo-planted.test}} {}}
+
+test structure-tests-6 {a folder of test files without common.tcl is an error, never a pass} -body {
+    ::tests_planted nocommon {file delete common.tcl} ::test_decls_check
+} -match glob -result {error: test files: no common.tcl in *}
 
 cleanupTests

@@ -8,6 +8,10 @@ package require usfx::charlib
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-charlib-[pid]]
 set ::pvt tt_025C_1v80
+# The kit (::kit, tests/common.tcl): its decks load the tt section on its own, as the flow's
+# do; ::thr, its header thresholds at ::pvt.
+set ::kit_models charlib-models
+set ::kit_pvt $::pvt
 # The thresholds of the kit's header, as the code reads them (20/50/80 %, derate 1).
 set ::thr_sample {delay_pct_rise 50.0 delay_pct_fall 50.0 slew_lower_pct_rise 20.0
     slew_lower_pct_fall 20.0 slew_upper_pct_rise 80.0 slew_upper_pct_fall 80.0 slew_derate 1.0}
@@ -364,10 +368,6 @@ test charlib-celldict-4 {constraint arcs on a pin that is no input} -body {
 # checked against independent simulations in tests/flow-libcheck.test.
 # ---------------------------------------------------------------------------
 
-# The kit (::kit, tests/common.tcl): its decks load the tt section on its own, as the flow's
-# do; ::thr, its header thresholds at ::pvt.
-set ::kit_models charlib-models
-set ::kit_pvt $::pvt
 # The ports of a cell in the kit's netlist, in order.
 proc kit_ports {cell} {
     set fh [open [dict get [kit] cell_spice]]

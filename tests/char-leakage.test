@@ -4,6 +4,8 @@
 source [file join [file dirname [info script]] common.tcl]
 package require usfx::leakage
 
+# The kit (::kit, tests/common.tcl): its decks load the tt section on its own, as the flow's do.
+set ::kit_models leakage-models
 set ::scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                    usfx-leakage-[pid]]
 
@@ -202,8 +204,6 @@ test leakage-deck-1 {the deck: one source per supply and input, currents in nA, 
 # Arguments of cell (the kit's netlist read, nothing simulated)
 # ---------------------------------------------------------------------------
 
-# The kit (::kit, tests/common.tcl), its decks loading the tt section on its own as the flow's do.
-set ::kit_models leakage-models
 test leakage-cell-args-1 {ports that are not the netlist's} -constraints kit -body {
     set k [kit]
     leak_error { usfx::leakage::cell -kit $k -netlist [dict get $k cell_spice] -cell lpflow_isobufsrc_1 \

@@ -224,8 +224,8 @@ proc ::write_text {path text} {
 
 # ::spec_value --
 #   Purpose: one key's figure read straight from ../shared/spec/usfx.spec ('#' starts a
-#            comment), for the figures no code reads (the paper's examples, the cells'
-#            names); limits the code uses come through usfx::config.
+#            comment): a test's own expected value (the ramp and glitch examples, the cells'
+#            names); tests/config-spec.test holds the code's figures to the same file.
 #   Arguments: key.
 #   Result: the key's value words as a list; an error for a key the spec lacks.
 proc ::spec_value {key} {

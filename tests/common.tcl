@@ -252,17 +252,18 @@ proc ::two_inst {} { source [file join $::usfx_root tests cases two_inst.tcl] }
 #            a folder for that section before its first call: ::kit_models (under the test's
 #            temporary folder; usfx::kit::models_section). A file that sets ::kit_pvt gets
 #            ::thr, the kit Liberty's header thresholds at that PVT (usfx::kit::thresholds).
+#            Kept in ::usfx_kit (a test body's own variable kit is a global one).
 #   Arguments: none.
 #   Result: the kit dict.
 proc ::kit {} {
-    if {![info exists ::kit]} {
+    if {![info exists ::usfx_kit]} {
         package require usfx::kit
         set k [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)]
         if {[info exists ::kit_pvt]} { set ::thr [usfx::kit::thresholds $k $::kit_pvt] }
         if {[info exists ::kit_models]} {
             set k [usfx::kit::models_section $k tt [file join [tcltest::temporaryDirectory] $::kit_models]]
         }
-        set ::kit $k
+        set ::usfx_kit $k
     }
-    return $::kit
+    return $::usfx_kit
 }

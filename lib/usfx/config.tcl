@@ -1,6 +1,6 @@
 # config.tcl -- the embedded default job and the figures the code holds itself to.
 #
-# Nothing here is read from ../shared at run time. tests/spec.test proves that the values
+# Nothing here is read from ../shared at run time. tests/config-spec.test proves that the values
 # below agree with ../shared/spec/usfx.spec.
 
 namespace eval ::usfx::config {
@@ -65,7 +65,7 @@ namespace eval ::usfx::config {
     # sample takes a subset that keeps the largest slew and load, so its max_capacitance
     # is the full job's, and the slews and loads the study's nets run at (index_1 points
     # 2, 4, 6 and 7, index_2 points 3, 5 and 7: OpenSTA interpolates the CI sample's models
-    # there as closely as the full job's); tests/samples.test compares its values with the
+    # there as closely as the full job's); tests/flow-samples.test compares its values with the
     # committed full Liberty at those points.
     # The default job: the boundary matrix. Every driver of the study drives a victim pin
     # net (driver -> coupled met2 -> receiver) beside one aggressor driven from the same
@@ -171,7 +171,7 @@ namespace eval ::usfx::config {
     # The fixed sample CI runs (tests/common.tcl): every driver at one length (the first
     # fraction of the default job's rule, so its nets are nets of the full matrix) and one
     # training slew pair (both edges, both directions), with the held-out pair. Its points
-    # are points of the full matrix: tests/samples.test compares them with samples/.
+    # are points of the full matrix: tests/flow-samples.test compares them with samples/.
     # The CI sample's run on the alternative model set (bin/usfx run --sample ci --models
     # combined): these drivers only, each at its length in the discrete run.
     variable ci_alternative_drivers {lpflow_isobufsrc_1}

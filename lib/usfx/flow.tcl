@@ -1882,7 +1882,7 @@ proc ::usfx::flow::preflight {job} {
 
 # usfx::flow::golden_files --
 #   Purpose: the goldens of a sample among a run's written files, the one list both
-#            tests/samples.test (which compares a fresh CI sample with samples/ci/) and
+#            tests/flow-samples.test (which compares a fresh CI sample with samples/ci/) and
 #            `bin/usfx goldens` (usfx::flow::goldens, which refreshes them) read: for the
 #            CI sample every file but the plots (PNG: the tests compare no plot), for the
 #            full matrix every file but its error histograms, with points.csv as

@@ -7,7 +7,7 @@
 # usfx::cells::short). Every module reads the table through the procs below (plan,
 # has_plan, role, ties, pins, supplies, node, pg_pins, full_name, short, known), never
 # through its variables; no other module writes a cell's pins or names in a table of its
-# own (tests/cells.test, cells-onetable-*).
+# own (tests/kit-cells.test, cells-onetable-*).
 #
 # Keys of a cell's entry (a key the cell has not is named in its lacks):
 #   inputs     signal input pins (the kit netlist's port order)

@@ -11,7 +11,7 @@
 #   - OpenSTA 3.1.0 (read_sdf [-path] [-scene] [-cond_use] ...) annotates the min
 #     delay-calculation point with field 0 and the max point with field 2 with the
 #     default analysis type, so report_checks -path_delay min sees `min` and
-#     -path_delay max sees `max` (tests/sta.test proves it on a two-instance netlist);
+#     -path_delay max sees `max` (tests/sta-sta.test proves it on a two-instance netlist);
 #   - older OpenSTA (read_sdf -analysis_type/-type/-min_type/-max_type) reads field 2
 #     only in analysis type single; there, run `set_operating_conditions -analysis_type
 #     bc_wc` (or read_sdf -analysis_type bc_wc) before read_sdf so that the min

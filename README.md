@@ -306,8 +306,9 @@ tables' last load, 420 fF, where the tables end); with two aggressors the same l
 
 The code is lib/usfx, a folder per domain (tests/repo-structure.test holds each file in its
 folder and lib/usfx/pkgIndex.tcl naming each once; the packages are usfx::NAME for NAME.tcl):
-core/ (errors, key-argument parsing, units, number formats, file I/O: util.tcl), kit/ (the
-kit, its reference documents, layout, stress, wire), spice/ (deck templates, the ngspice
+core/ (errors, key-argument parsing, units, number formats, file I/O, the signed % error:
+util.tcl), kit/ (the kit, its reference documents, the one table of cell knowledge
+(cells.tcl), layout, stress, wire), spice/ (deck templates, the ngspice
 runner, measurements, the ramp theory), char/ (cell characterisation, one file per
 procedure: charlib (the cell entry, its runner and what the procedures share),
 combinational, pincap, maxcap, kitgate (the Liberty gate), seqchar (sequential arcs and
@@ -320,18 +321,19 @@ calls the stages) and its configuration (config.tcl) at the top.
 |---|---|---|
 | core | lib/usfx/core/util.tcl | errors (`usfx::fail`, `-errorcode {USFX CODE}`), key-argument parsing (`usfx::keys`), checked numbers and ranges, unit conversions, number formats, file writing |
 | kit | lib/usfx/kit/kit.tcl | find sky130A under PDK_ROOT (`nokit` otherwise); header thresholds and index breakpoints of the kit's Liberty, and the delay arcs and the delay and transition tables the Liberty gate compares with (no value of the kit's is written); the model set is the kit's discrete models (libs.tech/ngspice/sky130.lib.spice, as ../shared/spec/usfx.spec names it), the corner's section written as a library of its own into the run folder with only its MOSFET include (corners/tt.spice: ngspice reads every section of a library named in `.lib`: measured 2026-12-17 on an operating point of isobufsrc_8, 18 s a load for the kit's file, 2.4-2.6 s for its whole tt section, 0.75-1.2 s for the MOSFET include alone, with the same transients: tests/kit-kit.test kit-section-5) |
+| cell table | lib/usfx/kit/cells.tcl | the one table of cell knowledge, keyed by short name: each cell's inputs, outputs and Liberty functions, supply ports (their node and pg role from one table of rails), characterisation plan (arcs and their side pins, capacitance sides, the latch's pins), net-deck roles (signal input and output, tied pins), full and short names, and what a cell lacks; every other module reads it through its procs (usfx::cells::plan, role, ties, full_name, ...; tests/kit-cells.test holds it against the kit's netlist and Liberty and scans lib/ for a second table) |
 | layout | lib/usfx/kit/layout.tcl, kit/stress.tcl, decks/layout/ | Magic extraction with parasitic R and C (`extresist all`, tolerance 1; 1, 10 and 100 gave the same elements) and the BSIM4 stress distances sa/sb of every transistor, computed from the cell's layout (stress.tcl: through shared diffusion, width-weighted where the diffusion jogs) and written on its device line; Netgen LVS against the kit's netlists |
 | wire | lib/usfx/kit/wire.tcl, kit/refs.tcl | per-unit R, Cg (the kit's "Parasitic Layout Extraction" tables, read when the job runs), Cc (Magic tech sidewall); each topology's victim values (wire::topology: a wire's Cg counts only the edges that face no neighbour, Cc counts each aggressor); pi-segment netlists with one aggressor or two |
 | decks | decks/net.sp.tpl, cell.sp.tpl, latch.sp.tpl, leak.sp.tpl, receiver.sp.tpl, lib/usfx/spice/deck.tcl | SPICE templates with {{NAMED}} placeholders |
-| runner | lib/usfx/spice/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output |
+| runner | lib/usfx/spice/ngspice.tcl | one ngspice per worker (line-buffered through stdbuf, so each warning lands in its own point's section), nested foreach/alterparam, every point judged by its own output; run_decks for the study's decks and run_points, the one call of the cell side, which returns each point with the deck and folder that ran it, and raises a failing point's error with its cell, arc, point and deck as data as well as in the text |
 | measure | lib/usfx/spice/measure.tcl | crossings, delays, slews, non-monotonic victims (pure) |
 | lengths | lib/usfx/study/lengths.tcl | each driver's sample lengths from its max_capacitance and the receiver's max_transition |
 | study | lib/usfx/study/study.tcl | the stages plan -> simulate -> reduce (the view rule and noise classes, one place) -> search -> fit -> check, one job dict |
-| methods | lib/usfx/spice/ramp.tcl, study/fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates |
+| methods | lib/usfx/spice/ramp.tcl, study/fit.tcl | exact ramp factor, least-squares factor, extrapolated wanted factor, gates; one rule in one place each (tests/repo-rules.test scans lib/ for a second copy): the full-ramp factor (measure::full_ramp_per_ps), the fold Cg + SF*Cc and its floor (wire::fold, wire::floor_factor), the signed % error (usfx::error_pct) and the worse of two (fit::worse), a slew pair's extreme in a view (study::view_extreme, study::extreme_rows) |
 | receiver | lib/usfx/char/receiver.tcl, decks/receiver.sp.tpl | the receiver latch as a noise receiver: its switching threshold from its own DC transfer (D where Q crosses VDD/2, transparent), and its noise immunity curve (the smallest glitch on D that flips Q, per width and quiet level, bisected), which its D pin carries in the Liberty (noise_immunity_low, noise_immunity_high) |
 | paper | lib/usfx/study/paper.tcl, decks/paper.sp.tpl | the paper's Tables 2 and 3 re-run: its Table 1 lines read from the document, driven by sky130_fd_sc_hd__inv_16 and loaded by its C_L, one aggressor or two, same or opposite sides, coupled (worst offset, the study's search) and folded at SF = 1, 2, 3; compared, not gated (report section 12, paper_tables.csv) |
 | noise | lib/usfx/study/glitch.tcl | quiet victims: each net held still by its driver (at 0 and 1) and by the weak hold (the bleeder) while the aggressor switches, the peak at the receiver pin and the worst wire node, the time past the receiver's threshold, what Q does; each holder's effective resistance from reference nets; the glitch model (the seeds' RC hold with the wire's half resistance) held to every run within 25 mV; the noise verdicts and the runs that repair a net that fails |
-| cells | lib/usfx/char/charlib.tcl (the cell entry and runner), char/combinational.tcl, char/pincap.tcl, char/maxcap.tcl, char/kitgate.tcl, char/seqchar.tcl, char/leakage.tcl, char/latchkit.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own; the latch's constraints beside the kit's (char/latchkit.tcl, report section 13) |
+| cells | lib/usfx/char/charlib.tcl (the cell entry and runner), char/combinational.tcl, char/pincap.tcl, char/maxcap.tcl, char/kitgate.tcl, char/seqchar.tcl, char/leakage.tcl, char/latchkit.tcl, decks/cell.sp.tpl, latch.sp.tpl, leak.sp.tpl | the Liberty of every boundary cell from ngspice, on the kit's own index breakpoints (kit.tcl reads them, never a value), each procedure run as plan -> simulate (one ngspice::run_points call) -> measure -> assemble, where only a measurement failure becomes a characterisation failure ({USFX CHAR}) and any other error keeps its class (tests/repo-charrun.test): every combinational arc, pin capacitances, max_capacitance (from max_transition, never above the tables' last load); the latch's SLEEP_B->Q rising_edge, setup_falling/hold_falling of D and min_pulse_width of SLEEP_B (bisection, the kit header's 10% push-out criterion, written out in seqchar.tcl); leakage_power of every state from DC operating points (on the cell's transistors without their parasitic R and C, which carry no DC current); pg pins; the Liberty gate (charlib::kit_compare, flow::liberty_gate): every delay and transition table against the kit's at the same points, a cell past 10% median left out of the written Liberty whole; the plain library (flow::plain_liberty): the same cells on the kit's plain netlists (layout::plain), the same characterisation, each held at 25% median (gate.liberty_median_plain_pct), written as a file of its own; the latch's constraints beside the kit's (char/latchkit.tcl, report section 13) |
 | writers | lib/usfx/models/liberty.tcl, models/spef.tcl, models/sdf.tcl, models/verilog.tcl, models/sdc.tcl | formatting only, fixed order and number formats |
 | STA | lib/usfx/sta/sta.tcl | OpenSTA reads every model with no error or warning; Yosys maps designs/andnot_or_latch.v |
 | job | lib/usfx/flow.tcl, config.tcl, study/point.tcl, study/modelset.tcl, report/report.tcl, report/hist.tcl, report/plot.tcl, bin/usfx | the embedded default (config::job validates it once; no other module reads config), the stages (flow::run: cells, nets, study; flow::models: every net's models into run/candidates, OpenSTA on them, the accuracy gates (flow::judge) and the files with what passes, read again; flow::outputs: plots, tables and the report), the command line, report.txt, switch_factors.csv, points.csv, hold_delays.csv, the error histograms and the PNG plots (gnuplot), the model set's measured effect (study/modelset.tcl, report section 13) |

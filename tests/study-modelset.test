@@ -253,7 +253,9 @@ source [file join $::usfx_root tests libcheck.tcl]
 file mkdir $::scratch
 
 test modelset-indep-1 {the combined characterisation's delays and transitions of isobufsrc_1 agree with independent runs on the combined models (1%); the discrete run's do not (the check sees the model set)} -body {
-    set ::kit [usfx::kit::model_set [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] combined]
+    # The kit every independent deck of tests/libcheck.tcl loads ([::kit], common.tcl, kept
+    # in ::usfx_kit): the combined set from here on.
+    set ::usfx_kit [usfx::kit::model_set [usfx::kit::locate -name sky130A -pdk_root $::env(PDK_ROOT)] combined]
     set C [job_combined]
     set comb [target combined [libread::read [dict get $C candidates liberty]] extracted {lpflow_isobufsrc_1}]
     dict set comb types {delay}

@@ -119,8 +119,13 @@ clean clone with the machine's other six cores running the project's own jobs, 2
 (1330 s, 1139 tests) at 986e946 (every gate tested at its edges, the references read by
 title) and 27.9 minutes (1672 s, 1198 tests) at 30f693a (with the plain library, the latch
 beside the kit's and the CI sample's run on the combined models), and 27.1 minutes (1625 s,
-1249 tests) at 0383d5c (with progress, stop, resume and the refusals of bad input). This shared machine's speed varies: the same stages
-ran 50% slower in one hour than in the one before, so the 20-minute budget has little margin.
+1249 tests) at 0383d5c (with progress, stop, resume and the refusals of bad input), 23.6
+minutes (1417 s, 1269 tests) at 9439369 and 23.1 minutes (1385 s, 1269 tests) at b62612c
+(issue 26's folders by domain), and 26.7 minutes (1602 s, 1369 tests) at 7e498cd (issue 26:
+the cell table, the cells' runner, one rule one place, the long procs split, the tests named
+by layer). This shared machine's speed varies: the same stages ran 50% slower in one hour
+than in the one before. The budget is 40 minutes on 2 cores (the specification's hard limit
+is 60).
 
 Long runs: `bin/usfx run` says each stage on stderr as it starts (`usfx: stage K of N: ...`)
 and, for each sweep of ngspice points, how many of its points are done, counted as they end,

@@ -102,7 +102,9 @@ workers of an 8-core machine (70 CPU-minutes), and with the quiet victims (the r
 threshold and noise immunity, 90 glitch runs, 33 reference runs and the repairs) 20.9 minutes
 on 5 workers (67 CPU-minutes, at feb3f78), and in four topologies with the paper's 13 rows
 (10543 coupled points) 71.5 minutes on 7 workers (about 275 CPU-minutes, at 889d560; report
-section 7 prints the points per topology and the wall time); the CI sample's job 4.4 minutes on 7 workers
+section 7 prints the points per topology and the wall time) and, with the plain library and
+the latch beside the kit's, 130.5 minutes on 6 workers at b62612c while two CI samples and
+the tests ran beside it on the same cores (samples/report.txt); the CI sample's job 4.4 minutes on 7 workers
 (16 CPU-minutes), 4.3 minutes on 6 workers with the quiet victims (14 CPU-minutes, at
 714c7df; the receiver stage about 15 s of it, the glitch stage about 20 s), 9.4 minutes
 on 3 workers with the four topologies and the paper's two rows (at 889d560);
@@ -180,8 +182,9 @@ planned); a missing or unknown key, or an optional key given an empty value.
 ## What the default job answers (samples/report.txt, samples/switch_factors.csv)
 
 Every number below is from `bin/usfx run` (the full matrix, 10543 coupled points in four
-topologies, 2194 of them noise and left out) at the
-commit that committed samples/ with them, on the kit's discrete models (libs.tech/ngspice,
+topologies, 2194 of them noise and left out) at b62612c (`bin/usfx run --workers 6`; the
+same files, report.txt's wall time aside, were written again at f9230ad from that run's kept
+points), on the kit's discrete models (libs.tech/ngspice,
 section tt) and cells extracted by Magic with parasitic R and C and each transistor's sa/sb
 from its layout (report section 3); the outputs are samples/ (report.txt, switch_factors.csv,
 the Liberty, SPEF, SDF, Verilog, hold_delays.csv, points.csv, paper_tables.csv and the

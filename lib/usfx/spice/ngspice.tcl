@@ -31,6 +31,9 @@ package require sha1
 namespace eval ::usfx::ngspice {
     # Where progress lines go: a channel, or "" for none (usfx::ngspice::progress).
     variable progress ""
+    # Where the pool runs ngspice: "local" (this machine) or "slurm ?PARTITION?" (one Slurm
+    # job array per sweep; usfx::ngspice::backend).
+    variable backend local
     # Digests of included files: path -> {mtime size digest} (usfx::ngspice::deck_digest).
     variable file_digests [dict create]
     # The sweep under way: label total done shown (5% steps said) and the worker folders'
@@ -870,21 +873,26 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
 # usfx::ngspice::guard --
 #   Purpose: the guard of a pool: a bash that reads "+PID" (an ngspice started) and "-PID"
 #            (it ended) from a pipe this process writes, ignoring SIGINT, SIGTERM and
-#            SIGHUP; when the pipe closes (this process ends, by a signal or an error, or
-#            the pool closes it) it sends SIGTERM to every pid still listed, and SIGKILL
-#            to any still there 2 s later. Tcl's own pipes are closed on exec, so no
+#            SIGHUP, and "!JOBID" (a Slurm job submitted) and "~JOBID" (it ended); when
+#            the pipe closes (this process ends, by a signal or an error, or the pool
+#            closes it) it cancels every Slurm job still listed (scancel), sends SIGTERM to
+#            every pid still listed, and SIGKILL to any still there 2 s later. Tcl's own pipes are closed on exec, so no
 #            ngspice holds the guard's pipe open.
 #   Result: the pipe (a channel open for writing).
 proc ::usfx::ngspice::guard {} {
     set script {
 trap '' INT TERM HUP
 declare -A live
+declare -A jobs
 while read -r w; do
     case "$w" in
         +*) live[${w#+}]=1 ;;
         -*) unset "live[${w#-}]" ;;
+        !*) jobs[${w#!}]=1 ;;
+        ~*) unset "jobs[${w#~}]" ;;
     esac
 done
+[ ${#jobs[@]} -gt 0 ] && scancel "${!jobs[@]}" 2>/dev/null
 pids=("${!live[@]}")
 [ ${#pids[@]} -eq 0 ] && exit 0
 kill -TERM "${pids[@]}" 2>/dev/null
@@ -910,12 +918,18 @@ exit 0
 #            Returns when all have ended.
 #   Arguments: wdirs, workers, optional watch: a command called with the folder and each
 #              line of its output as it arrives (run_decks: progress and keeping points).
+#            Under the Slurm backend (usfx::ngspice::backend) the same folders run as one
+#            Slurm job array instead (usfx::ngspice::SlurmPool).
 #   Result: ""; {USFX SPICE} naming the tool when ngspice (or sh, stdbuf, bash) is not on
 #           PATH, before any run, and naming the folder if one cannot start (the ones
 #           started are ended by the guard).
 proc ::usfx::ngspice::pool {wdirs workers {watch {}}} {
     variable done
     variable running 0
+    variable backend
+    if {[lindex $backend 0] eq "slurm"} {
+        return [::usfx::ngspice::SlurmPool $wdirs $workers $watch [lindex $backend 1]]
+    }
     # Without the tool every worker's log would only say that no point ran.
     foreach exe {ngspice stdbuf sh bash} {
         if {[auto_execok $exe] eq ""} {
@@ -1032,6 +1046,187 @@ proc ::usfx::ngspice::_drain {pipe wdir log pid guard watch} {
         incr running -1
         dict set done $wdir 1
     }
+}
+
+# usfx::ngspice::backend --
+#   Purpose: where the pool (usfx::ngspice::pool) runs ngspice: "local" (this machine, at
+#            most `workers` ngspice at once) or "slurm ?PARTITION?" (each sweep one Slurm job
+#            array, at most `workers` tasks at once: usfx::ngspice::SlurmPool). The same
+#            decks, points and judgement either way: only where ngspice runs changes.
+#   Arguments: optional spec; without it, only the current setting is returned.
+#   Result: the setting; {USFX ARGS} for a spec that is neither.
+proc ::usfx::ngspice::backend {args} {
+    variable backend
+    if {[llength $args] > 1} { ::usfx::fail ARGS "ngspice::backend: one setting or none" }
+    if {[llength $args]} {
+        set spec [lindex $args 0]
+        if {[catch {llength $spec} n] || !(($spec eq "local")
+                || ([lindex $spec 0] eq "slurm" && $n <= 2 && [lindex $spec 1] ne "-"))} {
+            ::usfx::fail ARGS "ngspice::backend: \"$spec\" is neither local nor slurm ?PARTITION?"
+        }
+        set backend $spec
+    }
+    return $backend
+}
+
+# usfx::ngspice::SlurmPool (internal) --
+#   Purpose: the pool's Slurm backend: the worker folders run as ONE Slurm job array
+#            (sbatch --wait --array=0-(N-1)%WORKERS, usfx::ngspice::SlurmSubmit), task i
+#            running `ngspice -b deck.cir` in folder i and writing its ngspice.log there as
+#            the local pool does (usfx::ngspice::SlurmScript). When the array has ended,
+#            every task is checked (usfx::ngspice::SlurmCheck) and each folder's log is
+#            read line by line into the watcher: progress lines and keeping points come
+#            at the sweep's end, coarser than locally; collect then judges every point from
+#            the log as it does a local run's.
+#   Arguments: wdirs, workers, watch (as pool), partition ("" for the cluster's default).
+#   Result: ""; {USFX SPICE} as SlurmSubmit and SlurmCheck.
+proc ::usfx::ngspice::SlurmPool {wdirs workers watch partition} {
+    foreach exe {sbatch scancel stdbuf} {
+        if {[auto_execok $exe] eq ""} {
+            ::usfx::fail SPICE "ngspice: $exe not found on PATH (Slurm backend; [llength $wdirs] decks not run, first [file tail [lindex $wdirs 0]])"
+        }
+    }
+    set wdirs [lmap w $wdirs {file normalize $w}]
+    set jdir [file join [::usfx::ngspice::SlurmHome $wdirs] slurm]
+    file delete -force $jdir
+    file mkdir $jdir
+    set fh [open [file join $jdir job.sh] w]
+    puts -nonewline $fh [::usfx::ngspice::SlurmScript $wdirs]
+    close $fh
+    lassign [::usfx::ngspice::SlurmSubmit $jdir [llength $wdirs] $workers $partition] job rc said
+    ::usfx::ngspice::SlurmCheck $jdir $wdirs $job $rc $said
+    if {$watch ne ""} {
+        foreach wdir $wdirs {
+            set fh [open [file join $wdir ngspice.log]]
+            set log [::read $fh]
+            close $fh
+            if {[string index $log end] eq "\n"} { set log [string range $log 0 end-1] }
+            foreach line [split $log \n] { {*}$watch $wdir $line }
+        }
+    }
+    return ""
+}
+
+# usfx::ngspice::SlurmHome (internal) --
+#   Purpose: the folder a sweep's Slurm job lives in: the deepest folder holding every
+#            worker folder. Pure.
+#   Arguments: wdirs (absolute). Result: the folder.
+proc ::usfx::ngspice::SlurmHome {wdirs} {
+    set common [file split [file dirname [lindex $wdirs 0]]]
+    foreach w $wdirs {
+        set parts [file split [file dirname $w]]
+        set n 0
+        while {$n < [llength $common] && [lindex $common $n] eq [lindex $parts $n]} { incr n }
+        set common [lrange $common 0 [expr {$n - 1}]]
+    }
+    return [file join {*}$common]
+}
+
+# usfx::ngspice::SlurmScript --
+#   Purpose: the job script of a sweep's Slurm array: it lists the worker folders; task i
+#            enters folder i, checks that it holds deck.cir and that ngspice and stdbuf are
+#            on the job's PATH, writes its pid into ngspice.pid and runs `ngspice -b
+#            deck.cir` line-buffered, stdout and stderr in order into ngspice.log, as the
+#            local pool does; it ends its output with "usfx-task: ngspice ended" and exits
+#            0 whatever ngspice's status (each point is judged by the log, as locally). A
+#            task that cannot run says "usfx-task: ..." naming its folder and exits 2. Pure.
+#   Arguments: wdirs (absolute paths, in task order).
+#   Result: the script's text.
+proc ::usfx::ngspice::SlurmScript {wdirs} {
+    set list [join [lmap w $wdirs {string cat "    '" [string map {' '\\''} $w] "'"}] \n]
+    return "#!/bin/bash
+# Usfx: one Slurm array task per worker folder of this sweep (usfx::ngspice::SlurmScript).
+folders=(
+$list
+)
+i=\${SLURM_ARRAY_TASK_ID:-}
+case \"\$i\" in ''|*\[!0-9\]*) echo \"usfx-task: no array task id (\$i)\"; exit 2 ;; esac
+d=\${folders\[\$i\]:-}
+\[ -n \"\$d\" \] || { echo \"usfx-task: task \$i has no folder\"; exit 2; }
+cd \"\$d\" 2>/dev/null || { echo \"usfx-task: folder \$d cannot be entered\"; exit 2; }
+\[ -f deck.cir \] || { echo \"usfx-task: no deck.cir in \$d\"; exit 2; }
+for exe in ngspice stdbuf; do
+    command -v \$exe >/dev/null 2>&1 || { echo \"usfx-task: \$exe not on the job's PATH for \$d\"; exit 2; }
+done
+stdbuf -oL -eL ngspice -b deck.cir >ngspice.log 2>&1 &
+echo \$! >ngspice.pid
+wait \$!
+echo \"usfx-task: ngspice ended (\$?) in \$d\"
+exit 0
+"
+}
+
+# usfx::ngspice::SlurmSubmit (internal) --
+#   Purpose: submit a sweep's job array and wait for its end: sbatch --wait --parsable
+#            --array=0-(N-1)%WORKERS, one CPU a task, each task's output in
+#            JDIR/task-I.out, the job's id in JDIR/job.id; the id is told to the pool's guard
+#            (usfx::ngspice::guard), which cancels the job if this process ends first.
+#   Arguments: jdir (holds job.sh), n (tasks), workers, partition ("" for the default).
+#   Result: list {job rc said}: the job's id ("" when none was given), sbatch's exit (0 or
+#           1) and what it printed.
+proc ::usfx::ngspice::SlurmSubmit {jdir n workers partition} {
+    set cmd [list stdbuf -oL sbatch --parsable --wait --array=0-[expr {$n - 1}]%$workers \
+        --job-name=usfx --ntasks=1 --cpus-per-task=1 --chdir=$jdir \
+        --output=[file join $jdir task-%a.out]]
+    if {$partition ne ""} { lappend cmd --partition=$partition }
+    lappend cmd [file join $jdir job.sh]
+    set guard [::usfx::ngspice::guard]
+    set job ""
+    set said {}
+    try {
+        set fh [open |[concat $cmd [list 2>@1]] r]
+        while {[gets $fh line] >= 0} {
+            lappend said $line
+            if {$job eq "" && [regexp {^(\d+)(;\S*)?$} $line -> job]} {
+                puts $guard "!$job"
+                set jf [open [file join $jdir job.id] w]
+                puts $jf $job
+                close $jf
+            }
+        }
+        set rc [catch {close $fh}]
+        if {$job ne ""} { puts $guard "~$job" }
+    } finally {
+        catch {close $guard}
+    }
+    return [list $job $rc [join $said \n]]
+}
+
+# usfx::ngspice::SlurmCheck (internal) --
+#   Purpose: a sweep's Slurm array after it ended: submitted, every task ran ngspice (its
+#            output ends with "usfx-task: ngspice ended") and left ngspice.log in its
+#            folder, and sbatch ended well. Never a skip.
+#   Arguments: jdir, wdirs (in task order), job, rc, said (SlurmSubmit's result).
+#   Result: ""; {USFX SPICE} naming the folder of the first task that did not run ngspice
+#           (with the last line of its output) or left no log, or naming jdir when sbatch
+#           submitted nothing or exited non-zero.
+proc ::usfx::ngspice::SlurmCheck {jdir wdirs job rc said} {
+    set last [lindex [split [string trim $said] \n] end]
+    if {$job eq ""} {
+        ::usfx::fail SPICE "Slurm: sbatch submitted no job array for [llength $wdirs] decks in $jdir: $last"
+    }
+    set i 0
+    foreach wdir $wdirs {
+        set out [file join $jdir task-$i.out]
+        set text ""
+        if {![catch {open $out} fh]} {
+            set text [::read $fh]
+            close $fh
+        }
+        if {![regexp -line {^usfx-task: ngspice ended } $text]} {
+            set why [lindex [split [string trim $text] \n] end]
+            if {$why eq ""} { set why "no output" }
+            ::usfx::fail SPICE "deck in $wdir: Slurm task $i of job $job did not run ngspice: $why"
+        }
+        if {![file exists [file join $wdir ngspice.log]]} {
+            ::usfx::fail SPICE "deck in $wdir: Slurm task $i of job $job left no ngspice.log"
+        }
+        incr i
+    }
+    if {$rc} {
+        ::usfx::fail SPICE "Slurm: job $job in $jdir: sbatch exited non-zero: $last"
+    }
+    return ""
 }
 
 package provide usfx::ngspice 0.1

@@ -1088,17 +1088,21 @@ proc ::usfx::flow::nets {job pu libd cells ctxs dir workers} {
 #            into OUT/run/staged and moved into OUT at the end (usfx::flow::begin,
 #            usfx::flow::finish); OUT/INCOMPLETE says so until then.
 #   Arguments: -out DIR (results), -pdk_root DIR, -workers N, ?-job DICT? (keys of the
-#              default job to replace, e.g. the CI sample), ?-quiet? (no progress lines).
+#              default job to replace, e.g. the CI sample), ?-quiet? (no progress lines),
+#              ?-backend B? (where ngspice runs, usfx::ngspice::backend: local, the default,
+#              or "slurm ?PARTITION?"; the same results either way).
 #   Result: dict of everything written and measured (files, study, figures, ...).
 proc ::usfx::flow::run {args} {
     set o [::usfx::keys flow::run $args {out required pdk_root required workers required
-        job {default {}} against {default {}} quiet flag}]
-    set prev [::usfx::ngspice::progress]
+        job {default {}} against {default {}} quiet flag backend {default local}}]
+    set prev [list [::usfx::ngspice::progress] [::usfx::ngspice::backend]]
     ::usfx::ngspice::progress [expr {[dict get $o quiet] ? "" : "stderr"}]
     try {
-        return [::usfx::flow::Job $o]
+        ::usfx::ngspice::backend [dict get $o backend]
+        return [::usfx::flow::Job [dict remove $o backend]]
     } finally {
-        ::usfx::ngspice::progress $prev
+        ::usfx::ngspice::progress [lindex $prev 0]
+        ::usfx::ngspice::backend [lindex $prev 1]
     }
 }
 

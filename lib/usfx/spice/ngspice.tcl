@@ -873,7 +873,7 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
 # usfx::ngspice::guard --
 #   Purpose: the guard of a pool: a bash that reads "+PID" (an ngspice started) and "-PID"
 #            (it ended) from a pipe this process writes, ignoring SIGINT, SIGTERM and
-#            SIGHUP, and "!JOBID" (a Slurm job submitted) and "~JOBID" (it ended); when
+#            SIGHUP, and "j+JOBID" (a Slurm job submitted) and "j-JOBID" (it ended); when
 #            the pipe closes (this process ends, by a signal or an error, or the pool
 #            closes it) it cancels every Slurm job still listed (scancel), sends SIGTERM to
 #            every pid still listed, and SIGKILL to any still there 2 s later. Tcl's own pipes are closed on exec, so no
@@ -888,8 +888,8 @@ while read -r w; do
     case "$w" in
         +*) live[${w#+}]=1 ;;
         -*) unset "live[${w#-}]" ;;
-        !*) jobs[${w#!}]=1 ;;
-        ~*) unset "jobs[${w#~}]" ;;
+        j+*) jobs[${w#j+}]=1 ;;
+        j-*) unset "jobs[${w#j-}]" ;;
     esac
 done
 [ ${#jobs[@]} -gt 0 ] && scancel "${!jobs[@]}" 2>/dev/null
@@ -1178,14 +1178,14 @@ proc ::usfx::ngspice::SlurmSubmit {jdir n workers partition} {
         while {[gets $fh line] >= 0} {
             lappend said $line
             if {$job eq "" && [regexp {^(\d+)(;\S*)?$} $line -> job]} {
-                puts $guard "!$job"
+                puts $guard "j+$job"
                 set jf [open [file join $jdir job.id] w]
                 puts $jf $job
                 close $jf
             }
         }
         set rc [catch {close $fh}]
-        if {$job ne ""} { puts $guard "~$job" }
+        if {$job ne ""} { puts $guard "j-$job" }
     } finally {
         catch {close $guard}
     }

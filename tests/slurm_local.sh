@@ -2,16 +2,22 @@
 # tests/slurm_local.sh -- a one-node Slurm on this machine, for a test or one run only
 # (tests/repo-slurm.test; the CI sample run through `bin/usfx run --slurm`).
 #
-# Usage: tests/slurm_local.sh start DIR    write DIR/slurm.conf and DIR/slurm.key, start
-#                                          slurmctld and slurmd (their state, spool, logs and
-#                                          pid files in DIR), wait until sinfo shows the node
+# Usage: tests/slurm_local.sh start DIR    write DIR/slurm.conf and DIR/munge.key, start
+#                                          munged, slurmctld and slurmd (their key, socket,
+#                                          state, spool, logs and pid files in DIR), wait until
+#                                          sinfo shows the node
 #                                          idle, and print "SLURM_CONF=DIR/slurm.conf"
-#        tests/slurm_local.sh stop DIR     stop the two daemons by the pids in DIR
+#        tests/slurm_local.sh stop DIR     stop the daemons (slurmd, slurmctld, munged) by the
+#                                          pids in DIR
 #
 # The cluster: ClusterName usfxlocal, the controller on localhost, one node (this machine's
 # short hostname, at 127.0.0.1) with this machine's CPUs, one partition (usfx, the default),
 # no cgroups (proctrack/linuxproc, task/none, no job accounting), the daemons and jobs run
-# as the current user, authentication by auth/slurm with a key written here (no munge).
+# as the current user, authentication by munge with a key and a socket of its own here
+# (a munged started here). Not auth/slurm: its daemons serve tokens on one socket per
+# machine (/run/slurm/sack.socket), so a second Slurm on the machine (this file's test
+# while a run uses another) takes it over and the first one's commands fail to
+# authenticate (seen: "Protocol authentication error").
 # The two ports are the first pair from 16817 up with nothing listening on either on
 # localhost (a bounded number of pairs). Readiness is a count of tries of sinfo, 0.5 s apart,
 # each failing try named on stderr; never a time limit in seconds alone.
@@ -27,11 +33,11 @@ dir=$(mkdir -p "$dir" && cd "$dir" && pwd) || { echo "slurm_local: cannot make $
 export SLURM_CONF=$dir/slurm.conf
 tries=${SLURM_LOCAL_TRIES:-60}
 
-# stop_daemons -- end slurmd and slurmctld by their pid files (TERM, then KILL after a count
+# stop_daemons -- end slurmd, slurmctld and munged by their pid files (TERM, then KILL after a count
 # of 0.1 s waits); each pid file is taken away.
 stop_daemons() {
     local f p i
-    for f in "$dir/slurmd.pid" "$dir/slurmctld.pid"; do
+    for f in "$dir/slurmd.pid" "$dir/slurmctld.pid" "$dir/munged.pid"; do
         [ -s "$f" ] || continue
         p=$(cat "$f")
         case "$p" in ''|*[!0-9]*) rm -f "$f"; continue ;; esac
@@ -53,7 +59,7 @@ start) ;;
 *) echo "slurm_local: unknown command $cmd (start or stop)" >&2; exit 1 ;;
 esac
 
-for exe in slurmctld slurmd sinfo sbatch; do
+for exe in slurmctld slurmd sinfo sbatch munged mungekey; do
     command -v "$exe" >/dev/null 2>&1 || { echo "slurm_local: $exe not on PATH (Debian package slurm-wlm)" >&2; exit 1; }
 done
 stop_daemons
@@ -75,8 +81,9 @@ SlurmctldPort=$port
 SlurmdPort=$((port + 1))
 SlurmUser=$user
 SlurmdUser=$user
-AuthType=auth/slurm
-CredType=cred/slurm
+AuthType=auth/munge
+CredType=cred/munge
+AuthInfo=socket=$dir/munge.socket
 StateSaveLocation=$dir/state
 SlurmdSpoolDir=$dir/spool
 SlurmctldPidFile=$dir/slurmctld.pid
@@ -101,9 +108,13 @@ PartitionName=usfx Nodes=$node Default=YES MaxTime=INFINITE State=UP
 EOF
 # No cgroups: the node's processes are tracked by their parents (proctrack/linuxproc).
 echo CgroupPlugin=disabled > "$dir/cgroup.conf"
-# The key of auth/slurm, beside slurm.conf, readable by its user alone.
-head -c 64 /dev/urandom | od -An -tx1 | tr -d ' \n' > "$dir/slurm.key"
-chmod 600 "$dir/slurm.key"
+# munge's key, readable by its user alone, and its daemon on a socket of its own.
+rm -f "$dir/munge.key" "$dir/munge.socket"
+mungekey --create --keyfile="$dir/munge.key" ||
+    { echo "slurm_local: mungekey could not write $dir/munge.key" >&2; exit 1; }
+munged --socket="$dir/munge.socket" --key-file="$dir/munge.key" --pid-file="$dir/munged.pid" \
+    --log-file="$dir/munged.log" --seed-file="$dir/munged.seed" --force </dev/null >"$dir/munged.out" 2>&1 ||
+    { echo "slurm_local: munged did not start: $(tail -n 1 "$dir/munged.log" 2>/dev/null)" >&2; stop_daemons; exit 1; }
 
 slurmctld -i -f "$dir/slurm.conf" </dev/null >"$dir/slurmctld.out" 2>&1 ||
     { echo "slurm_local: slurmctld did not start: $(tail -n 1 "$dir/slurmctld.log" 2>/dev/null)" >&2; stop_daemons; exit 1; }

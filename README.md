@@ -137,6 +137,26 @@ point's own control lines): the same command started again runs only the points 
 and reads every point, run or kept, from the same text, so its results are those of an
 uninterrupted run (tests/flow-resume.test).
 
+Past one machine: `bin/usfx run --slurm [--partition P]` (with any of the options above) runs
+every sweep of ngspice points as one Slurm job array instead of on this machine: the runner
+writes the same worker folders (deck.cir and .spiceinit), submits `sbatch --wait
+--array=0-(N-1)%W` (W the run's --workers: at most that many tasks at once, one CPU each),
+task i runs `ngspice -b deck.cir` in folder i and writes its ngspice.log there as a local run
+does, and every point is then judged, kept and read from those logs as locally, so the
+written files are byte for byte those of a local run. On a real cluster, start it on a
+login node with the repo, ../shared and the kit under `$PDK_ROOT` at the same paths on every
+node, and with the run folder (`--out`) on a file system every node sees (the tasks write
+into it and the job reads their logs from it); ngspice and stdbuf must be on the tasks' PATH
+(the job passes on the submitting shell's environment); `--partition` picks the partition,
+otherwise the cluster's default. `usfx run --slurm` is refused in one line when sbatch is
+not on PATH, no cluster answers (`sinfo` fails) or the partition is not one of its own. A
+task that cannot run (its folder gone, no ngspice on its PATH) or an sbatch that fails is an
+error naming the folder, never a skip; stopping the run cancels its job (scancel). Progress
+is coarser under Slurm: a sweep's point lines come when its array has ended, and each sweep
+waits for sbatch's poll (2 s and more). tests/repo-slurm.test runs the runner on both
+backends on a one-node Slurm it starts on this machine (tests/slurm_local.sh: slurm-wlm's
+daemons and munge with their own configuration, key and socket in a temporary folder).
+
 Other commands:
 
     bin/usfx run --sample ci [--out DIR] [--workers N] [--corner tt] [--quiet]

@@ -89,16 +89,16 @@ proc sl_sweep {dir} {
 #   Purpose: run a script with a proc wrapped for its duration: before calls the original,
 #            the script `pre` runs with the call's arguments in `args` (a planted folder
 #            removal between writing the folders and the array's run).
-#   Arguments: name (proc), pre (script), script (caller's frame).
+#   Arguments: target (the proc), pre (script), script (caller's frame).
 #   Result: the script's result, or its error as it was raised.
-proc sl_with {name pre script} {
-    rename $name ${name}__kept
-    proc $name args "$pre\n    return \[${name}__kept {*}\$args\]"
+proc sl_with {target pre script} {
+    rename $target ${target}__kept
+    proc $target args "$pre\n    return \[${target}__kept {*}\$args\]"
     try {
         return [uplevel 1 $script]
     } finally {
-        rename $name {}
-        rename ${name}__kept $name
+        rename $target {}
+        rename ${target}__kept $target
     }
 }
 

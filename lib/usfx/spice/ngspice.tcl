@@ -876,8 +876,8 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
 #            SIGHUP, and "j+JOBID" (a Slurm job submitted) and "j-JOBID" (it ended); when
 #            the pipe closes (this process ends, by a signal or an error, or the pool
 #            closes it) it cancels every Slurm job still listed (scancel), sends SIGTERM to
-#            every pid still listed, and SIGKILL to any still there 2 s later. Tcl's own pipes are closed on exec, so no
-#            ngspice holds the guard's pipe open.
+#            every pid still listed, and SIGKILL to any still there 2 s later. Tcl's own
+#            pipes are closed on exec, so no ngspice holds the guard's pipe open.
 #   Result: the pipe (a channel open for writing).
 proc ::usfx::ngspice::guard {} {
     set script {

@@ -228,16 +228,17 @@ test slurm-flow-1 {usfx::flow::run passes its -backend down to the runner for th
     list $got $::sl_seen
 } -result {{ok local planted local {USFX ARGS} local ok} {{{slurm part1} 0} {slurm 0} {local 0}}}
 
-test slurm-cli-1 {bin/usfx run --slurm is refused in one line, before anything is made: sbatch not on PATH; no cluster answers (sinfo cannot read its configuration); --partition without --slurm; an empty --partition} -body {
+test slurm-cli-1 {bin/usfx run --slurm is refused in one line, before anything is made: sbatch not on PATH; no cluster answers (no SLURM_CONF and none installed: sinfo finds no configuration); --partition without --slurm; an empty --partition} -body {
     set out [file join $::sl_tmp cli-out]
     file delete -force $out
     file mkdir [file join $::sl_tmp emptybin]
+    set none [sl_usfx {-u SLURM_CONF} run --sample ci --slurm --out $out]
     list [sl_usfx [list PATH=[file join $::sl_tmp emptybin]] run --sample ci --slurm --out $out] \
-        [sl_usfx [list SLURM_CONF=[file join $::sl_tmp no-such.conf]] run --sample ci --slurm --out $out] \
+        [lindex $none 0] [string match {usfx: usfx run --slurm: no Slurm cluster answers (sinfo: *)} [lindex $none 1]] \
         [sl_usfx {} run --sample ci --partition usfx --out $out] \
-        [lindex [sl_usfx {} run --sample ci --slurm --partition "" --out $out] 0] \
+        [sl_usfx {} run --sample ci --slurm --partition " " --out $out] \
         [file exists $out]
-} -result {{1 {usfx: usfx run --slurm: sbatch is not on PATH (Slurm's client commands, Debian package slurm-wlm)}} {1 {usfx: usfx run --slurm: no Slurm cluster answers (sinfo: sinfo: fatal: Unable to process configuration file)}} {1 {usfx: usfx run: --partition goes with --slurm}} 1 0}
+} -result {{1 {usfx: usfx run --slurm: sbatch is not on PATH (Slurm's client commands, Debian package slurm-wlm)}} 1 1 {1 {usfx: usfx run: --partition goes with --slurm}} {1 {usfx: usfx run: --partition: empty value (a partition of the cluster, or leave --partition out for its default)}} 0}
 
 # ---------------------------------------------------------------- a one-node Slurm
 

@@ -156,6 +156,10 @@ is coarser under Slurm: a sweep's point lines come when its array has ended, and
 waits for sbatch's poll (2 s and more). tests/repo-slurm.test runs the runner on both
 backends on a one-node Slurm it starts on this machine (tests/slurm_local.sh: slurm-wlm's
 daemons and munge with their own configuration, key and socket in a temporary folder).
+Measured here (2026-12-18, at f2e3803): the CI sample through such a one-node Slurm
+(`bin/usfx run --sample ci --slurm`, 114 job arrays on 6 workers) wrote every file
+samples/ci/ holds byte for byte but the report's wall-time line: 14.7 minutes against 8.6
+locally, the difference sbatch's submission and poll per sweep.
 
 Other commands:
 

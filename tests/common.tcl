@@ -194,8 +194,8 @@ proc ::lib_sources {{root ""}} {
 #   ngspice, patch, sta, yosys, gnuplot   the program on PATH
 #   shared   ../shared beside the project, with the kit's extraction references
 #   sim      kit and ngspice: a characterisation or replay of the kit's cells
-#   slurm    Slurm's daemons and client commands (slurm-wlm) on PATH: a one-node Slurm the
-#            test starts itself (tests/slurm_local.sh)
+#   slurm    Slurm's daemons and client commands and munge's (slurm-wlm) on PATH: a one-node
+#            Slurm the test starts itself (tests/slurm_local.sh)
 testConstraint kit [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""
     && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
@@ -205,8 +205,8 @@ testConstraint yosys [expr {[auto_execok yosys] ne ""}]
 testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 testConstraint shared [file isdirectory [file join $::usfx_shared references skywater-pdk-rcx]]
 testConstraint sim [expr {[testConstraint kit] && [testConstraint ngspice]}]
-testConstraint slurm [expr {[llength [lmap e {slurmctld slurmd sbatch sinfo scancel} {
-    expr {[auto_execok $e] eq "" ? [continue] : $e}}]] == 5}]
+testConstraint slurm [expr {[llength [lmap e {slurmctld slurmd sbatch sinfo scancel munged mungekey} {
+    expr {[auto_execok $e] eq "" ? [continue] : $e}}]] == 7}]
 
 # ::readfile --
 #   Purpose: a text file's contents, read in the system encoding (::sample_text reads the

@@ -46,6 +46,8 @@ stop_daemons() {
         kill -0 "$p" 2>/dev/null && kill -KILL "$p" 2>/dev/null
         rm -f "$f"
     done
+    # The sockets' folder under /tmp, where DIR's path was too long for a socket's name.
+    if [ -s "$dir/short.dir" ]; then rm -rf "$(cat "$dir/short.dir")"; rm -f "$dir/short.dir"; fi
 }
 
 # port_free -- whether nothing listens on localhost at port $1 (bash's /dev/tcp).
@@ -63,6 +65,16 @@ for exe in slurmctld slurmd sinfo sbatch munged mungekey; do
     command -v "$exe" >/dev/null 2>&1 || { echo "slurm_local: $exe not on PATH (Debian package slurm-wlm)" >&2; exit 1; }
 done
 stop_daemons
+# The folder of the sockets (munge's, and slurmd's spool, where each job step has one): DIR,
+# or a folder of its own under /tmp where DIR's path is too long for a socket's name (108
+# bytes on Linux; a step's socket adds about 40 to the spool's path).
+short=$dir
+if [ ${#dir} -gt 60 ]; then
+    short=$(mktemp -d /tmp/usfx-slurm.XXXXXX) || { echo "slurm_local: cannot make a folder for the sockets" >&2; exit 1; }
+    echo "$short" > "$dir/short.dir"
+fi
+sock=$short/munge.socket
+spool=$short/spool
 port=""
 for base in $(seq 16817 2 16877); do
     if port_free "$base" && port_free $((base + 1)); then port=$base; break; fi
@@ -71,8 +83,8 @@ done
 node=$(hostname -s)
 user=$(id -un)
 cpus=$(nproc --all)
-mkdir -p "$dir/state" "$dir/spool"
-rm -rf "$dir/state/"* "$dir/spool/"*
+mkdir -p "$dir/state" "$spool"
+rm -rf "$dir/state/"* "$spool/"*
 cat > "$dir/slurm.conf" <<EOF
 # A one-node Slurm for Usfx's tests (tests/slurm_local.sh).
 ClusterName=usfxlocal
@@ -83,9 +95,9 @@ SlurmUser=$user
 SlurmdUser=$user
 AuthType=auth/munge
 CredType=cred/munge
-AuthInfo=socket=$dir/munge.socket
+AuthInfo=socket=$sock
 StateSaveLocation=$dir/state
-SlurmdSpoolDir=$dir/spool
+SlurmdSpoolDir=$spool
 SlurmctldPidFile=$dir/slurmctld.pid
 SlurmdPidFile=$dir/slurmd.pid
 SlurmctldLogFile=$dir/slurmctld.log
@@ -109,10 +121,10 @@ EOF
 # No cgroups: the node's processes are tracked by their parents (proctrack/linuxproc).
 echo CgroupPlugin=disabled > "$dir/cgroup.conf"
 # munge's key, readable by its user alone, and its daemon on a socket of its own.
-rm -f "$dir/munge.key" "$dir/munge.socket"
+rm -f "$dir/munge.key" "$sock"
 mungekey --create --keyfile="$dir/munge.key" ||
     { echo "slurm_local: mungekey could not write $dir/munge.key" >&2; exit 1; }
-munged --socket="$dir/munge.socket" --key-file="$dir/munge.key" --pid-file="$dir/munged.pid" \
+munged --socket="$sock" --key-file="$dir/munge.key" --pid-file="$dir/munged.pid" \
     --log-file="$dir/munged.log" --seed-file="$dir/munged.seed" --force </dev/null >"$dir/munged.out" 2>&1 ||
     { echo "slurm_local: munged did not start: $(tail -n 1 "$dir/munged.log" 2>/dev/null)" >&2; stop_daemons; exit 1; }
 

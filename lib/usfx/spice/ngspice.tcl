@@ -1158,15 +1158,17 @@ exit 0
 
 # usfx::ngspice::SlurmSubmit (internal) --
 #   Purpose: submit a sweep's job array and wait for its end: sbatch --wait --parsable
-#            --array=0-(N-1)%WORKERS, one CPU a task, each task's output in
-#            JDIR/task-I.out, the job's id in JDIR/job.id; the id is told to the pool's guard
-#            (usfx::ngspice::guard), which cancels the job if this process ends first.
+#            --array=0-(N-1)%WORKERS, one CPU a task, never requeued (a task whose launch
+#            fails ends failed, where Slurm would otherwise hold it and sbatch wait on it
+#            for ever), each task's output in JDIR/task-I.out, the job's id in JDIR/job.id;
+#            the id is told to the pool's guard (usfx::ngspice::guard), which cancels the
+#            job if this process ends first.
 #   Arguments: jdir (holds job.sh), n (tasks), workers, partition ("" for the default).
 #   Result: list {job rc said}: the job's id ("" when none was given), sbatch's exit (0 or
 #           1) and what it printed.
 proc ::usfx::ngspice::SlurmSubmit {jdir n workers partition} {
     set cmd [list stdbuf -oL sbatch --parsable --wait --array=0-[expr {$n - 1}]%$workers \
-        --job-name=usfx --ntasks=1 --cpus-per-task=1 --chdir=$jdir \
+        --job-name=usfx --ntasks=1 --cpus-per-task=1 --no-requeue --chdir=$jdir \
         --output=[file join $jdir task-%a.out]]
     if {$partition ne ""} { lappend cmd --partition=$partition }
     lappend cmd [file join $jdir job.sh]

@@ -34,4 +34,18 @@ test util-median-1 {the median of unequal values, odd and even counts, in either
     list [usfx::median {3 1 2}] [usfx::median {1 2 3}] [usfx::median {10 1 4 2}] [usfx::median {1 2 4 10}] \
         [catch {usfx::median {}} m] $m
 } -result {2 2 3.0 3.0 1 {usfx::median: no values}}
+test util-fail-data-1 {usfx::fail raises {USFX CODE}; with data its options carry it as -usfx, without data there is no -usfx} -body {
+    catch {usfx::fail SPICE "point pt=3: no waveform" [dict create cell c point 3 deck "d w0/deck.cir"]} m1 o1
+    catch {usfx::fail ARGS "bad"} m2 o2
+    list [dict get $o1 -errorcode] $m1 [dict get $o1 -usfx] [dict get $o2 -errorcode] [dict exists $o2 -usfx]
+} -result {{USFX SPICE} {point pt=3: no waveform} {cell c point 3 deck {d w0/deck.cir}} {USFX ARGS} 0}
+
+test util-with-data-1 {usfx::with_data: a Usfx error keeps its class, text and errorinfo and gains the data (replacing data it had); a Tcl error is raised as it was, with no data; a result passes through} -body {
+    proc ::wd_deep {} { usfx::fail MEAS "no crossing" {point old} }
+    catch {usfx::with_data {cell c arc A->X} { ::wd_deep }} m1 o1
+    catch {usfx::with_data {cell c} { expr {1 / 0} }} m2 o2
+    list [dict get $o1 -errorcode] $m1 [dict get $o1 -usfx] [string match "*::wd_deep*" [dict get $o1 -errorinfo]] \
+        [lindex [dict get $o2 -errorcode] 0] $m2 [dict exists $o2 -usfx] [usfx::with_data {cell c} { expr {6 * 7} }]
+} -cleanup { rename ::wd_deep {} } -result {{USFX MEAS} {no crossing} {cell c arc A->X} 1 ARITH {divide by zero} 0 42}
+
 cleanupTests

@@ -416,8 +416,7 @@ proc ::usfx::charlib::run_cell {args} {
     foreach ns [::usfx::charlib::coarse $pts] {
         set p [lindex $pts [lindex $ns 0]]
         set what "[dict get $p what] [::usfx::charlib::point_name $p]"
-        ::usfx::ngspice::fail_point CHAR [dict create cell $cell arc [dict get $p what] point $what deck [dict get $p deck]] \
-            "cell $cell $what: the output transition [::usfx::fmt 2 [dict get $p m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])"
+        ::usfx::fail CHAR "cell $cell $what: the output transition [::usfx::fmt 2 [dict get $p m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])" [dict create cell $cell arc [dict get $p what] point $what deck [dict get $p deck]]
     }
     set where [dict create]
     foreach p $pts { dict set where [dict get $p pt] [dict get $p deck] }
@@ -527,7 +526,7 @@ proc ::usfx::charlib::measured {data script} {
     try {
         return [uplevel 1 $script]
     } trap {USFX MEAS} {msg} {
-        return -code error -errorcode {USFX CHAR} -usfx $data "$msg (deck [dict get $data deck])"
+        ::usfx::fail CHAR "$msg (deck [dict get $data deck])" $data
     }
 }
 

@@ -237,8 +237,7 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
                 set pw [expr {[dict get $p kind] eq "maxcap" ? "$what max_capacitance sweep" : $what}]
                 set pw "$pw [::usfx::charlib::point_name $p]"
                 set deck [dict get $where [dict get $p pt]]
-                ::usfx::ngspice::fail_point CHAR [dict create cell $cell arc $what point $pw deck $deck] \
-                    "cell $cell $pw: output [dict get $m out_edge]s, so the arc is not $sense (deck $deck)"
+                ::usfx::fail CHAR "cell $cell $pw: output [dict get $m out_edge]s, so the arc is not $sense (deck $deck)" [dict create cell $cell arc $what point $pw deck $deck]
             }
             if {[dict get $p kind] eq "maxcap"} {
                 dict set sweep_edges $oe [dict get $p j] [list [dict get $p load_ff] [dict get $m transition_ps] [dict get $p slew_ps]]

@@ -543,14 +543,11 @@ proc ::usfx::leakage::Measure {plan sims} {
     set cell [dict get $plan cell]
     return [lmap p $sims {
         set deck [dict get $p deck]
-        try {
-            set rec [::usfx::leakage::judge $cell [dict get $p state] [dict get $p wave] \
+        set rec [::usfx::with_data [dict create cell $cell arc leakage point [dict get $p what] deck $deck] {
+            ::usfx::leakage::judge $cell [dict get $p state] [dict get $p wave] \
                 [dict get $plan supply_v] [dict get $plan outputs] [dict get $plan functions] \
-                [dict get $plan vdd_v] $deck]
-        } trap {USFX} {msg opts} {
-            dict set opts -usfx [dict create cell $cell arc leakage point [dict get $p what] deck $deck]
-            return -options $opts $msg
-        }
+                [dict get $plan vdd_v] $deck
+        }]
         dict merge [dict create state [dict get $p state]] $rec [dict create deck $deck]
     }]
 }

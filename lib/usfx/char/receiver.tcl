@@ -650,7 +650,8 @@ proc ::usfx::receiver::Measure {ctx sims} {
         set what "[dict get $p what] (deck $deck)"
         set t [dict get $p wave time_ps]
         set q [dict get $p wave $qn]
-        try {
+        ::usfx::with_data [dict create cell [dict get $ctx cell] arc [dict get $p arc] \
+                point [dict get $p what] deck $deck] {
             if {[dict get $p kind] eq "dc"} {
                 lappend grid [list [dict get $p d_v] [::usfx::receiver::dc_level $t $q $what]]
                 dict set tdecks [dict get $p d_v] $deck
@@ -658,10 +659,6 @@ proc ::usfx::receiver::Measure {ctx sims} {
                 dict set verdict [dict get $p search] \
                     [::usfx::receiver::judge [dict get $p level] $t $q [dict get $p start_ps] [dict get $ctx vdd_v] $what]
             }
-        } trap {USFX} {msg opts} {
-            dict set opts -usfx [dict create cell [dict get $ctx cell] arc [dict get $p arc] \
-                point [dict get $p what] deck $deck]
-            return -options $opts $msg
         }
     }
     return [list $grid $tdecks $verdict]

@@ -1101,7 +1101,7 @@ proc ::usfx::seqchar::References {ctx sims} {
             }
         }
         if {[dict get $p kind] eq "arc" && ![::usfx::charlib::resolved [dict get $p tstep_ps] [dict get $m transition_ps]]} {
-            ::usfx::ngspice::fail_point CHAR $data "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than [::usfx::charlib::min_steps] steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])"
+            ::usfx::fail CHAR "$what: Q's transition [::usfx::fmt 2 [dict get $m transition_ps]] ps is resolved by fewer than [::usfx::charlib::min_steps] steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])" $data
         }
     }
     return $out

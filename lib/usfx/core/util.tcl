@@ -11,10 +11,32 @@ namespace eval ::usfx {
 # usfx::fail --
 #   Purpose: raise a Usfx error with a machine-readable code.
 #   Arguments: code (one word, e.g. KIT, ARGS, SPICE, MEAS, LVS), message (names the
-#              cell, arc, net, point and deck where they apply).
-#   Result: never returns; error with -errorcode {USFX code}.
-proc ::usfx::fail {code message} {
+#              cell, arc, net, point and deck where they apply), optional data (a dict,
+#              e.g. cell arc point deck: the same as data, carried in the error's return
+#              option -usfx, which Tcl keeps in a catch's or try's options dict through
+#              every proc level the error passes unchanged).
+#   Result: never returns; error with -errorcode {USFX code} (and -usfx data when given).
+proc ::usfx::fail {code message {data {}}} {
+    if {[dict size $data]} {
+        return -code error -level 2 -errorcode [list USFX $code] -usfx $data $message
+    }
     return -code error -level 2 -errorcode [list USFX $code] $message
+}
+
+# usfx::with_data --
+#   Purpose: run a script in the caller's frame; a Usfx error it raises keeps its class,
+#            text and errorinfo and gains data (the -usfx return option, as usfx::fail
+#            gives it): how a stage names the cell, arc, point and deck of an error raised
+#            below it. Any other error is raised as it was.
+#   Arguments: data (dict, e.g. cell arc point deck), script.
+#   Result: the script's result.
+proc ::usfx::with_data {data script} {
+    try {
+        return [uplevel 1 $script]
+    } trap {USFX} {msg opts} {
+        dict set opts -usfx $data
+        return -options $opts $msg
+    }
 }
 
 # usfx::keys --

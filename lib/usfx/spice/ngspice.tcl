@@ -205,7 +205,7 @@ proc ::usfx::ngspice::assign {blocks workers} {
 #              meas (names expected per point).
 #   Result: dict "bINDEX KEY..." -> dict meas {name seconds}.
 #           Errors {USFX SPICE} name the point (its parameters) and the deck; a point's
-#           carry -usfx {point (its name) params deck} (usfx::ngspice::fail_point).
+#           carry -usfx {point (its name) params deck} (usfx::fail with its data).
 proc ::usfx::ngspice::parse_log {log where blocks meas} {
     variable bad_patterns
     set sections [dict create]
@@ -235,17 +235,17 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
             set name [::usfx::ngspice::point_name $p]
             set data [dict create point $name params [dict remove $p key] deck $where]
             if {![dict exists $sections $tag]} {
-                ::usfx::ngspice::fail_point SPICE $data "point $name: did not run (deck $where)"
+                ::usfx::fail SPICE "point $name: did not run (deck $where)" $data
             }
             set lines [dict get $sections $tag]
             if {[lindex $lines end] ne "USFX_END"} {
-                ::usfx::ngspice::fail_point SPICE $data "point $name: did not finish (deck $where)"
+                ::usfx::fail SPICE "point $name: did not finish (deck $where)" $data
             }
             set lines [::usfx::ngspice::end_artifact $lines [dict get $block tstop_ps]]
             foreach line $lines {
                 foreach pat $bad_patterns {
                     if {[regexp $pat $line]} {
-                        ::usfx::ngspice::fail_point SPICE $data "point $name: ngspice said \"[string trim $line]\" (deck $where)"
+                        ::usfx::fail SPICE "point $name: ngspice said \"[string trim $line]\" (deck $where)" $data
                     }
                 }
             }
@@ -255,7 +255,7 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
                 foreach line $lines {
                     if {[regexp "^${m}\\s+=\\s+(\\S+)" $line -> v]} {
                         if {![::usfx::finite $v]} {
-                            ::usfx::ngspice::fail_point SPICE $data "point $name: meas $m gave \"$v\" (deck $where)"
+                            ::usfx::fail SPICE "point $name: meas $m gave \"$v\" (deck $where)" $data
                         }
                         dict set values $m $v
                         set found 1
@@ -263,7 +263,7 @@ proc ::usfx::ngspice::parse_log {log where blocks meas} {
                     }
                 }
                 if {!$found} {
-                    ::usfx::ngspice::fail_point SPICE $data "point $name: meas $m did not appear (deck $where)"
+                    ::usfx::fail SPICE "point $name: meas $m did not appear (deck $where)" $data
                 }
             }
             dict set out $tag [dict create meas $values]
@@ -439,17 +439,6 @@ proc ::usfx::ngspice::run_points {args} {
         dict merge $p [dict create meas [dict get $r meas] wave [dict get $r wave] \
             deck [dict get $r deck] folder [dict get $r folder]]
     }]
-}
-
-# usfx::ngspice::fail_point --
-#   Purpose: raise an error that names a point in its text and carries it as data: the
-#            return option -usfx holds the data (Tcl keeps it in the options dict of a
-#            catch or try, through every proc level it passes unchanged).
-#   Arguments: code (USFX class word: SPICE, CHAR, ...), data (dict, e.g. cell arc point
-#              deck), text.
-#   Result: none; the error {USFX CODE} is raised from the caller.
-proc ::usfx::ngspice::fail_point {code data text} {
-    return -code error -level 2 -errorcode [list USFX $code] -usfx $data $text
 }
 
 # usfx::ngspice::run_decks --
@@ -755,12 +744,12 @@ proc ::usfx::ngspice::Read {cache key block p probes meas where} {
 #            tstop_ps and reaching it within a step.
 #   Result: dict params (the point's parameters) meas wave; {USFX SPICE} naming the
 #           point when the file is missing, unreadable or ends early, with -usfx {point
-#           params deck} (usfx::ngspice::fail_point).
+#           params deck} (usfx::fail with its data).
 proc ::usfx::ngspice::Point {file p block probes meas where} {
     set name [::usfx::ngspice::point_name $p]
     set data [dict create point $name params [dict remove $p key] deck $where]
     if {![file exists $file]} {
-        ::usfx::ngspice::fail_point SPICE $data "point $name: no waveform written (deck $where)"
+        ::usfx::fail SPICE "point $name: no waveform written (deck $where)" $data
     }
     set fh [open $file]
     set text [::read $fh]
@@ -768,11 +757,11 @@ proc ::usfx::ngspice::Point {file p block probes meas where} {
     try {
         set wave [::usfx::ngspice::parse_wave $text $probes "point $name (deck $where)" [dict get $block tstop_ps]]
     } trap {USFX SPICE} {msg} {
-        ::usfx::ngspice::fail_point SPICE $data $msg
+        ::usfx::fail SPICE $msg $data
     }
     set last [lindex [dict get $wave time_ps] end]
     if {$last < [dict get $block tstop_ps] - [dict get $block tstep_ps]} {
-        ::usfx::ngspice::fail_point SPICE $data "point $name: transient stopped at $last ps (deck $where)"
+        ::usfx::fail SPICE "point $name: transient stopped at $last ps (deck $where)" $data
     }
     return [dict create params [dict remove $p key] meas $meas wave $wave]
 }

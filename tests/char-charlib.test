@@ -89,16 +89,16 @@ test charlib-kitgate-5 {the median of a table, not its worst point, is gated: on
 
 test charlib-plan-1 {plans hold every arc that can switch an output, with its side values, and no index} -body {
     lmap c {lpflow_isobufsrc_1 lpflow_inputisolatch_1 lpflow_bleeder_1} {
-        set pl [usfx::charlib::plan $c]
+        set pl [usfx::cells::plan $c]
         list [dict get $pl arcs] [dict exists $pl slews_ps] [dict exists $pl loads_ff]
     }
 } -result {{{{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}} 0 0} {{{related_pin D pin Q side {SLEEP_B 1}}} 0 0} {{} 0 0}}
 test charlib-plan-2 {unknown cell} -body {
-    usfx::charlib::plan inv_1
-} -returnCodes error -result {charlib: no plan for cell inv_1 (plans: lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_inputiso0p_1, lpflow_inputiso1p_1, lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4, lpflow_inputisolatch_1, lpflow_bleeder_1)}
+    usfx::cells::plan inv_1
+} -returnCodes error -result {cells: no plan for cell inv_1 (plans: lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_inputiso0p_1, lpflow_inputiso1p_1, lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4, lpflow_inputisolatch_1, lpflow_bleeder_1)}
 test charlib-plan-3 {the three other driver plans: functions, both arcs, caps} -body {
     lmap c {lpflow_isobufsrc_8 lpflow_inputiso0p_1 lpflow_inputiso1p_1} {
-        set pl [usfx::charlib::plan $c]
+        set pl [usfx::cells::plan $c]
         list [dict get $pl outputs] [dict get $pl arcs] [dict get $pl caps]
     }
 } -result {{{X {(A&!SLEEP)}} {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}} {A {SLEEP 0} SLEEP {A 1}}} {{X {(A&!SLEEP)}} {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 1}}} {A {SLEEP 0} SLEEP {A 1}}} {{X {(A|SLEEP)}} {{related_pin A pin X side {SLEEP 0}} {related_pin SLEEP pin X side {A 0}}} {A {SLEEP 0} SLEEP {A 0}}}}
@@ -116,11 +116,11 @@ test charlib-plan-5 {a timing group the kit does not have is an error naming it}
     usfx::kit::breakpoints -kit $k -pvt $::pvt -cell lpflow_bleeder_1 -pin SHORT -timing_type combinational
 } -returnCodes error -result {kit sky130A Liberty tt_025C_1v80: cell lpflow_bleeder_1 pin SHORT combinational: no such timing group}
 test charlib-pg-1 {pg pins from the supply ports; the kapwr cells relate their pins to KAPWR} -body {
-    list [usfx::charlib::pg_pins c {A KAPWR VGND VNB VPB VPWR Y}] \
-        [dict get [usfx::charlib::pg_pins c {SHORT VGND VNB VPB VPWR}] related_power_pin]
+    list [usfx::cells::pg_pins c {A KAPWR VGND VNB VPB VPWR Y}] \
+        [dict get [usfx::cells::pg_pins c {SHORT VGND VNB VPB VPWR}] related_power_pin]
 } -result {{pg_pins {{name KAPWR pg_type backup_power voltage_name KAPWR} {name VGND pg_type primary_ground related_bias_pin VNB voltage_name VGND} {name VNB pg_type pwell physical_connection device_layer voltage_name VNB} {name VPB pg_type nwell physical_connection device_layer voltage_name VPB} {name VPWR pg_type primary_power related_bias_pin VPB voltage_name VPWR}} related_power_pin KAPWR related_ground_pin VGND} VPWR}
 test charlib-pg-2 {a cell without a ground rail} -body {
-    usfx::charlib::pg_pins c {A VPWR Y}
+    usfx::cells::pg_pins c {A VPWR Y}
 } -returnCodes error -result {cells: cell c: ports (A VPWR Y) lack a power (VPWR or KAPWR) or ground (VGND) rail}
 
 test charlib-roles-1 {supplies, inputs and outputs in port order} -body {
@@ -327,7 +327,7 @@ test charlib-maxcap-6 {rounding down to 0.001 fF keeps exact multiples} -body {
         [usfx::charlib::round_down 0.3 0.001] [usfx::charlib::round_down 221.1 0.001]
 } -result {82.407 82.407 0.3 221.1}
 
-set ::pg_c [usfx::charlib::pg_pins c {A VGND VNB VPB VPWR Y}]
+set ::pg_c [usfx::cells::pg_pins c {A VGND VNB VPB VPWR Y}]
 set ::leak_c {leakage {{when A value_nw 1.5} {when !A value_nw 0.5}} cell_leakage_power_nw 1.0}
 test charlib-celldict-1 {cell dict in the Liberty writer's shape: pg pins, leakage, rails on every signal pin} -body {
     set d [usfx::charlib::cell_dict -name lib__c -area_um2 3.75 \
@@ -379,7 +379,7 @@ proc kit_ports {cell} {
 # the first and last kit index points, run once per cell.
 proc corners {cell} {
     if {![info exists ::corners($cell)]} {
-        set pl [usfx::charlib::plan $cell]
+        set pl [usfx::cells::plan $cell]
         set arcs {}
         foreach a [dict get $pl arcs] {
             set bp [usfx::kit::breakpoints -kit [kit] -pvt $::pvt -cell $cell -pin [dict get $a pin] \

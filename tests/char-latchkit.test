@@ -20,7 +20,7 @@ set lk_kit [usfx::kit::locate -name sky130A -pdk_root $pdk]
 set lk_pvt tt_025C_1v80
 set lk_short lpflow_inputisolatch_1
 set lk_full sky130_fd_sc_hd__lpflow_inputisolatch_1
-set lk_seq [dict get [usfx::charlib::plan $lk_short] seq]
+set lk_seq [dict get [usfx::cells::plan $lk_short] seq]
 
 # lk_read -- a file's text.
 proc lk_read {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }

@@ -129,7 +129,7 @@ test libcheck-plan-1 {the side values here agree with usfx::charlib's plans wher
     package require usfx::charlib
     set bad {}
     dict for {cell f} $::facts {
-        if {[catch {usfx::charlib::plan $cell} pl]} continue
+        if {[catch {usfx::cells::plan $cell} pl]} continue
         if {[dict get $pl caps] ne [dict get $f caps]} { lappend bad "$cell caps {[dict get $pl caps]}" }
         foreach a [dict get $pl arcs] {
             set mine [lsearch -inline -index 0 [dict get $f arcs] [dict get $a related_pin]]

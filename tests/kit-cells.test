@@ -173,7 +173,7 @@ test cells-name-3 {the short name from the full name (full_name's inverse, every
     set back [lmap c [usfx::cells::known] {
         expr {[usfx::cells::short_name sky130_fd_sc_hd [usfx::cells::full_name sky130_fd_sc_hd $c]] eq $c ? [continue] : $c}
     }]
-    list $back [usfx::cells::short lpflow_isobufsrc_1] [usfx::cells::short inv_16] [usfx::study::short lpflow_bleeder_1] \
+    list $back [usfx::cells::short lpflow_isobufsrc_1] [usfx::cells::short inv_16] [usfx::cells::short lpflow_bleeder_1] \
         [cells_error {usfx::cells::short_name sky130_fd_sc_hd sky130_fd_sc_hs__inv_16}] \
         [cells_error {usfx::cells::short_name sky130_fd_sc_hd inv_16}]
 } -result {{} isobufsrc_1 inv_16 bleeder_1 {{USFX ARGS} {cell sky130_fd_sc_hs__inv_16: not a cell of library sky130_fd_sc_hd (no prefix sky130_fd_sc_hd__)}} {{USFX ARGS} {cell inv_16: not a cell of library sky130_fd_sc_hd (no prefix sky130_fd_sc_hd__)}}}
@@ -383,11 +383,11 @@ test cells-plan-1 {every plan is consistent with the cell's pins: its inputs and
     list [llength [usfx::cells::planned]] $bad
 } -result {8 {}}
 
-test cells-plan-2 {charlib's plan is the table's, cell by cell; the latch alone has latch and seq; a cell without a plan names the cells that have one} -body {
-    list [lsort -unique [lmap c [usfx::cells::planned] {expr {[usfx::charlib::plan $c] eq [usfx::cells::plan $c]}}]] \
+test cells-plan-2 {charlib keeps no plan of its own (the table is read through usfx::cells::plan); the latch alone has latch and seq; a cell without a plan names the cells that have one} -body {
+    list [lsort -unique [lmap c [usfx::cells::planned] {expr {[info commands ::usfx::charlib::plan] eq ""}}]] \
         [lmap c [usfx::cells::planned] {expr {[dict exists [usfx::cells::plan $c] seq] ? $c : [continue]}}] \
         [dict get [usfx::cells::plan lpflow_inputisolatch_1] latch] [dict get [usfx::cells::plan lpflow_inputisolatch_1] outputs] \
-        [cells_error {usfx::cells::plan inv_16}] [usfx::charlib::has_plan inv_16]
+        [cells_error {usfx::cells::plan inv_16}] [usfx::cells::has_plan inv_16]
 } -result {1 lpflow_inputisolatch_1 {enable SLEEP_B data_in D} {Q IQ} {{USFX ARGS} {cells: no plan for cell inv_16 (plans: lpflow_isobufsrc_1, lpflow_isobufsrc_8, lpflow_inputiso0p_1, lpflow_inputiso1p_1, lpflow_clkinvkapwr_1, lpflow_clkbufkapwr_4, lpflow_inputisolatch_1, lpflow_bleeder_1)}} 0}
 
 # ---------------------------------------------------------------- one table, one place

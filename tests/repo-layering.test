@@ -1,6 +1,6 @@
 # repo-layering.test -- no module reads or writes another module's variables (issue 26, step
 # 3): every file under lib/usfx (in its domain folder, at any depth) and bin/usfx reach
-# another module's knowledge through its procs (usfx::cells::role, usfx::charlib::plan,
+# another module's knowledge through its procs (usfx::cells::role, usfx::cells::plan,
 # usfx::charlib::rail_tol_v, ...), never through `$::usfx::NS::name`, `set ::usfx::NS::name`
 # or the like. usfx::config's own rule (the job dict is the only way to it) is
 # tests/repo-structure.test's structure-config-1. Pure: reads the source only.
@@ -132,7 +132,7 @@ package require usfx::lengths
 test layering-accessors-1 {the accessors give the owner's values: a cell's pin roles, a plan's presence, the ramp start, the rail tolerance, the step count, the long pulse, the paper's columns, the length step} -body {
     list [usfx::cells::role lpflow_inputisolatch_1 input] [usfx::cells::role lpflow_inputisolatch_1 output] \
         [usfx::cells::role lpflow_inputisolatch_1 ties] [usfx::cells::role lpflow_isobufsrc_8 output] \
-        [usfx::charlib::has_plan lpflow_isobufsrc_1] [usfx::charlib::has_plan inv_16] \
+        [usfx::cells::has_plan lpflow_isobufsrc_1] [usfx::cells::has_plan inv_16] \
         [expr {[usfx::charlib::start_ps] == $::usfx::charlib::t0_ps}] \
         [expr {[usfx::charlib::rail_tol_v 1.8] == $::usfx::charlib::rail_tol * 1.8}] \
         [expr {[usfx::charlib::min_steps] == $::usfx::charlib::min_steps_per_transition}] \

@@ -450,7 +450,7 @@ test structure-char-2 {a file holding procs of two procedures is named with both
         puts $fh "proc ::usfx::seqchar::Extra {} { return }"
         close $fh
     } ::char_check]
-} -result {{{char/maxcap.tcl: procs of 2 procedures: maxcap (maxcap_loads maxcap_settle_ps output_limit round_down max_capacitance Check_transitions), pincap (measure_cap)} {pincap: ::usfx::charlib::measure_cap is defined in char/maxcap.tcl, not in pincap.tcl}} {{char/kitgate.tcl: procs of 2 procedures: cell (cell_dict), kitgate (median_rel_error_pct kit_compare)}} {{char/charlib.tcl: procs of 2 procedures: cell (plan has_plan start_ps rail_tol_v min_steps pg_pins roles node cur_node full_per_ps deck_values params window point_name cell_dict run_cell Plan Simulate Measure measured coarse resolved refine Common CommonArgs arc pin_caps cell), sequential (Extra)}}}
+} -result {{{char/maxcap.tcl: procs of 2 procedures: maxcap (maxcap_loads maxcap_settle_ps output_limit round_down max_capacitance Check_transitions), pincap (measure_cap)} {pincap: ::usfx::charlib::measure_cap is defined in char/maxcap.tcl, not in pincap.tcl}} {{char/kitgate.tcl: procs of 2 procedures: cell (cell_dict), kitgate (median_rel_error_pct kit_compare)}} {{char/charlib.tcl: procs of 2 procedures: cell (start_ps rail_tol_v min_steps roles node cur_node full_per_ps deck_values params window point_name cell_dict run_cell Plan Simulate Measure measured coarse resolved refine Common CommonArgs arc pin_caps cell), sequential (Extra)}}}
 
 test structure-char-3 {a procedure's file under another name, a procedure folded whole into the entry's file, a proc of the table gone, a proc in no procedure's namespace, a proc defined inside namespace eval: each named; a missing char/ folder or one without a .tcl file is an error, never a pass} -body {
     list [::layout_planted char_renamed {
@@ -474,7 +474,7 @@ test structure-char-3 {a procedure's file under another name, a procedure folded
     } ::char_check] [::layout_planted char_empty {
         foreach f [glob char/*.tcl] { file delete $f }
     } ::char_check]
-} -result {{{char/gate.tcl: procs of kitgate, whose file is kitgate.tcl} {kitgate: ::usfx::charlib::median_rel_error_pct is defined in char/gate.tcl, not in kitgate.tcl} {kitgate: ::usfx::charlib::kit_compare is defined in char/gate.tcl, not in kitgate.tcl}} {{char/charlib.tcl: procs of 2 procedures: cell (plan has_plan start_ps rail_tol_v min_steps pg_pins roles node cur_node full_per_ps deck_values params window point_name cell_dict run_cell Plan Simulate Measure measured coarse resolved refine Common CommonArgs arc pin_caps cell), pincap (clip measure_cap)} {pincap: ::usfx::charlib::clip is defined in char/charlib.tcl, not in pincap.tcl} {pincap: ::usfx::charlib::measure_cap is defined in char/charlib.tcl, not in pincap.tcl}} {{char/maxcap.tcl: procs of 2 procedures: cell (round_down_ff), maxcap (maxcap_loads maxcap_settle_ps output_limit max_capacitance Check_transitions)} {maxcap: ::usfx::charlib::round_down is not defined}} {{char/leakage.tcl: ::usfx::flow::Extra belongs to no procedure}} {{char/kitgate.tcl: procs of 2 procedures: cell (window), kitgate (median_rel_error_pct kit_compare)}} {error: lib/usfx/char: not there} {error: lib/usfx/char: no .tcl file}}
+} -result {{{char/gate.tcl: procs of kitgate, whose file is kitgate.tcl} {kitgate: ::usfx::charlib::median_rel_error_pct is defined in char/gate.tcl, not in kitgate.tcl} {kitgate: ::usfx::charlib::kit_compare is defined in char/gate.tcl, not in kitgate.tcl}} {{char/charlib.tcl: procs of 2 procedures: cell (start_ps rail_tol_v min_steps roles node cur_node full_per_ps deck_values params window point_name cell_dict run_cell Plan Simulate Measure measured coarse resolved refine Common CommonArgs arc pin_caps cell), pincap (clip measure_cap)} {pincap: ::usfx::charlib::clip is defined in char/charlib.tcl, not in pincap.tcl} {pincap: ::usfx::charlib::measure_cap is defined in char/charlib.tcl, not in pincap.tcl}} {{char/maxcap.tcl: procs of 2 procedures: cell (round_down_ff), maxcap (maxcap_loads maxcap_settle_ps output_limit max_capacitance Check_transitions)} {maxcap: ::usfx::charlib::round_down is not defined}} {{char/leakage.tcl: ::usfx::flow::Extra belongs to no procedure}} {{char/kitgate.tcl: procs of 2 procedures: cell (window), kitgate (median_rel_error_pct kit_compare)}} {error: lib/usfx/char: not there} {error: lib/usfx/char: no .tcl file}}
 
 # ::test_decls_check --
 #   Purpose: every constraint (testConstraint NAME VALUE at the start of a line: a

@@ -112,7 +112,7 @@ test report-orders-1 {section 0: a net's worst glitch (glitch table) and the qui
         length_um [dict get $x length_um] holder [dict get $x driver] level $level verdict pass]]
     set lo [dict merge $base {aggressor_slew_ps 30 peak_v 0.2125}]
     set hi [dict merge $base {aggressor_slew_ps 70 peak_v 0.6375}]
-    set short [usfx::study::short [dict get $x driver]]
+    set short [usfx::cells::short [dict get $x driver]]
     set out {}
     foreach rows [list [list $lo $hi] [list $hi $lo]] {
         dict set R glitch rows $rows

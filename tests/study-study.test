@@ -358,7 +358,7 @@ test study-order-1 {report order: driver (the job's order), length, edge, direct
         [usfx::study::pt lpflow_inputiso0p_1 coupled 300 50 20 0 rise opposite 1]]
     lmap p [lsort -command [list usfx::study::order [dict get $::st_job drivers]] $ps] {
         dict with p {}
-        list [usfx::study::short $driver] $length_um $edge $direction $victim_slew_ps $offset_ps
+        list [usfx::cells::short $driver] $length_um $edge $direction $victim_slew_ps $offset_ps
     }
 } -result {{inputiso0p_1 300 rise opposite 50 0} {isobufsrc_1 100 fall opposite 50 0} {isobufsrc_1 100 fall opposite 400 0} {isobufsrc_1 100 fall same 50 0} {isobufsrc_1 100 rise opposite 50 -5} {isobufsrc_1 100 rise opposite 50 10} {isobufsrc_1 180 fall opposite 50 0}}
 

@@ -88,26 +88,6 @@ namespace eval ::usfx::charlib {
 # Pure procs
 # ---------------------------------------------------------------------------
 
-# usfx::charlib::plan --
-#   Purpose: the characterisation plan of a cell (short name), usfx::cells::plan's. Pure.
-#   Result: dict inputs (pin list), outputs (dict pin -> Liberty function), arcs (list of
-#           {related_pin pin side}), caps (dict pin -> side), optional latch {enable
-#           data_in} and seq {enable data output}. {USFX ARGS} for a cell without a plan.
-proc ::usfx::charlib::plan {cell} {
-    if {![::usfx::cells::has_plan $cell]} {
-        ::usfx::fail ARGS "charlib: no plan for cell $cell (plans: [join [::usfx::cells::planned] {, }])"
-    }
-    return [::usfx::cells::plan $cell]
-}
-
-# usfx::charlib::has_plan --
-#   Purpose: does Usfx characterise the cell (short name), i.e. has it a plan
-#            (usfx::cells::has_plan)? Pure.
-#   Result: 1 or 0.
-proc ::usfx::charlib::has_plan {cell} {
-    return [::usfx::cells::has_plan $cell]
-}
-
 # usfx::charlib::start_ps --
 #   Purpose: the start of every input ramp of a characterisation deck (ps, t0_ps): the
 #            operating point settles before it. Pure.
@@ -135,15 +115,6 @@ proc ::usfx::charlib::rail_tol_v {vdd_v} {
 proc ::usfx::charlib::min_steps {} {
     variable min_steps_per_transition
     return $min_steps_per_transition
-}
-
-# usfx::charlib::pg_pins --
-#   Purpose: the pg_pin groups of a cell from its supply ports and the rails its signal
-#            pins relate to: usfx::cells::pg_pins's. Pure.
-#   Arguments: cell (for messages), ports (subckt port order).
-#   Result: as usfx::cells::pg_pins.
-proc ::usfx::charlib::pg_pins {cell ports} {
-    return [::usfx::cells::pg_pins $cell $ports]
 }
 
 # usfx::charlib::roles --
@@ -717,7 +688,7 @@ proc ::usfx::charlib::cell {args} {
     set name [dict get $o name]
     if {$name eq ""} { set name $subckt }
     return [::usfx::charlib::cell_dict -name $name -area_um2 [dict get $o area_um2] \
-        -caps $caps -outputs $outs -latch $latch -pg [::usfx::charlib::pg_pins $cell [dict get $o ports]] \
+        -caps $caps -outputs $outs -latch $latch -pg [::usfx::cells::pg_pins $cell [dict get $o ports]] \
         -leakage $leak -input_timing $input_timing]
 }
 

@@ -8,6 +8,7 @@
 
 package require usfx::util
 package require usfx::study
+package require usfx::cells
 # usfx::report requires this package; usfx::hist::text requires it back when it runs
 # (for usfx::report::table), not here, so that neither load waits on the other.
 
@@ -142,7 +143,7 @@ proc ::usfx::hist::errors {job rows} {
 #   with its topology when it is not the base. Pure.
 proc ::usfx::hist::label {key} {
     lassign $key drv topo
-    return [string trim "[::usfx::study::short $drv] $topo"]
+    return [string trim "[::usfx::cells::short $drv] $topo"]
 }
 
 # usfx::hist::extremes --

@@ -4,6 +4,7 @@
 package require usfx::modelset
 package require usfx::util
 package require usfx::wire
+package require usfx::cells
 package require usfx::study
 package require usfx::lengths
 package require usfx::hist
@@ -686,8 +687,8 @@ proc ::usfx::report::topology_words {ts} {
 #   Result: the verdict as a wrapped paragraph.
 proc ::usfx::report::noise_fail_text {g k x} {
     lassign $k drv len holder level
-    set t "FAILS NOISE: the net of [::usfx::study::short $drv] at [::usfx::fmt 0 $len] um held at $level by\
-        [::usfx::study::short $holder]: [::usfx::fmt 3 [dict get $x peak_v]] V off its rail at the receiver pin\
+    set t "FAILS NOISE: the net of [::usfx::cells::short $drv] at [::usfx::fmt 0 $len] um held at $level by\
+        [::usfx::cells::short $holder]: [::usfx::fmt 3 [dict get $x peak_v]] V off its rail at the receiver pin\
         (aggressor slew [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] ps), past the threshold for\
         [::usfx::fmt 0 [dict get $x past_ps]] ps; the receiver's Q [expr {[dict get $x q_flips] ? "flips" : "does not flip (the glitch is under its immunity curve)"}]."
     foreach f [dict get $g fixes] {
@@ -699,8 +700,8 @@ proc ::usfx::report::noise_fail_text {g k x} {
         } else {
             append t " Measured repairs: no length down to [::usfx::fmt 0 [dict get $f unsafe_um]] um keeps it below with the same holder"
         }
-        set ok [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "pass" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
-        set no [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "fail" ? "[::usfx::study::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
+        set ok [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "pass" ? "[::usfx::cells::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
+        set no [lmap h [dict get $f holders] {expr {[lindex $h 2] eq "fail" ? "[::usfx::cells::short [lindex $h 0]] ([::usfx::fmt 3 [lindex $h 1]] V)" : [continue]}}]
         if {[llength $ok]} { append t "; at [::usfx::fmt 0 $len] um, held by [join $ok {, }] instead, it stays below" }
         if {[llength $no]} { append t "; [join $no {, }] would not" }
         if {![llength [dict get $f holders]]} { append t "; no other holder of level $level was characterised in this job" }
@@ -726,7 +727,7 @@ proc ::usfx::report::noise_glitch_text {job worst} {
     set t {}
     dict for {k x} $worst {
         lassign $k drv len holder level
-        lappend t [list [::usfx::study::short $drv] [::usfx::fmt 0 $len] [::usfx::study::short $holder] $level \
+        lappend t [list [::usfx::cells::short $drv] [::usfx::fmt 0 $len] [::usfx::cells::short $holder] $level \
             [::usfx::fmt 0 [dict get $x aggressor_slew_ps]] [::usfx::fmt 4 [dict get $x peak_v]] \
             "[dict get $x worst_node] [::usfx::fmt 4 [dict get $x worst_peak_v]]" [::usfx::fmt 3 [dict get $x bound_v]] \
             [::usfx::fmt 4 [dict get $x model_v]] [format %+.1f [dict get $x err_mv]] [::usfx::fmt 0 [dict get $x width_ps]] \
@@ -753,7 +754,7 @@ proc ::usfx::report::noise_holders_text {job g} {
     set t {}
     dict for {h byl} [dict get $g holders] {
         dict for {level rs} $byl {
-            lappend t [list [::usfx::study::short $h] $level [join [lmap x $rs {format "%s um: %.4f V / %.0f ohm" \
+            lappend t [list [::usfx::cells::short $h] $level [join [lmap x $rs {format "%s um: %.4f V / %.0f ohm" \
                 [::usfx::fmt 0 [dict get $x length_um]] [dict get $x peak_v] [dict get $x r_hold_ohm]}] {; }]]
         }
     }
@@ -800,7 +801,7 @@ proc ::usfx::report::noise_knock_text {r job rows} {
                 && [dict get $y holder] eq [dict get $x driver] && [dict get $y level] == $level
                 && ($q eq "" || [dict get $y peak_v] > [dict get $q peak_v])} { set q $y }
         }
-        lappend t [list [::usfx::study::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] [dict get $x edge] \
+        lappend t [list [::usfx::cells::short [dict get $x driver]] [::usfx::fmt 0 [dict get $x length_um]] [dict get $x edge] \
             "[dict get $x noise_points]/[dict get $x coupled_points]" $level \
             [expr {$q eq "" ? "not run" : [::usfx::fmt 4 [dict get $q peak_v]]}] [expr {$q eq "" ? "-" : [dict get $q verdict]}]]
     }
@@ -890,7 +891,7 @@ proc ::usfx::report::factors_text {r} {
     set t {}
     foreach x [dict get $study table] {
         set ee [dict get $x err_exact_pct]
-        lappend t [list [::usfx::study::short [dict get $x driver]] [dict get $x topology] [::usfx::fmt 0 [dict get $x length_um]] \
+        lappend t [list [::usfx::cells::short [dict get $x driver]] [dict get $x topology] [::usfx::fmt 0 [dict get $x length_um]] \
             [dict get $x edge] [dict get $x view] \
             [::usfx::report::cell 3 [dict get $x factor]] \
             [::usfx::fmt 3 [dict get $x wanted_factor]] [::usfx::fmt 2 [dict get $x fit_rms_pct]] \
@@ -1065,7 +1066,7 @@ proc ::usfx::report::methods_text {r} {
                 set mine [lmap x $ext {expr {[dict get $x driver] eq $drv && [dict get $x topology] eq $tp ? $x : [continue]}}]
                 if {![llength $mine]} continue
                 foreach m [::usfx::report::method_errors $mine $d] {
-                    lappend t [concat [list [::usfx::study::short $drv] $tp] $m]
+                    lappend t [concat [list [::usfx::cells::short $drv] $tp] $m]
                 }
             }
         }
@@ -1110,7 +1111,7 @@ proc ::usfx::report::heldout_text {r} {
     append out "8. Held-out check (fitted factors at slews and offsets the fit never saw)\n"
     set t {}
     foreach c [dict get $study heldout] {
-        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] [dict get $c view] \
+        lappend t [list [::usfx::cells::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] [dict get $c view] \
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 3 [dict get $c factor]] [::usfx::fmt 1 [dict get $c coupled_ps]] \
             [::usfx::fmt 1 [dict get $c model_ps]] \
@@ -1126,7 +1127,7 @@ proc ::usfx::report::heldout_text {r} {
         hold_delays.csv is not written):" "  "]
     set t {}
     foreach c [dict get $study hold_model checks] {
-        lappend t [list [::usfx::study::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] \
+        lappend t [list [::usfx::cells::short [dict get $c driver]] [dict get $c topology] [dict get $c length_um] [dict get $c edge] \
             [::usfx::fmt 1 [dict get $c victim_slew_ps]] [::usfx::fmt 1 [dict get $c aggressor_slew_ps]] \
             [::usfx::fmt 1 [dict get $c coupled_ps]] [::usfx::fmt 1 [dict get $c model_ps]] \
             [::usfx::fmt 1 [::usfx::error_pct [dict get $c model_ps] [dict get $c coupled_ps] "held-out check"]]]
@@ -1159,7 +1160,7 @@ proc ::usfx::report::paths_text {r} {
         set tp [dict get $p topology]
         set tri [dict get $p triple]
         set c [dict get $p coupled_ps]
-        set row [list [::usfx::study::short $drv] $tp $len [dict get $p edge] $tri [::usfx::fmt 1 $c] \
+        set row [list [::usfx::cells::short $drv] $tp $len [dict get $p edge] $tri [::usfx::fmt 1 $c] \
             [::usfx::fmt 1 [dict get $p sdf_ps]] [::usfx::fmt 1 [::usfx::error_pct [dict get $p sdf_ps] $c "path: SDF"]]]
         foreach kind {sta spef} {
             set a [dict get $r sta $kind $tri $drv $len $tp ${tri}_[dict get $p edge]]

@@ -137,13 +137,6 @@ proc ::usfx::study::pt {driver mode len vs as off edge dir sf} {
         aggressor_slew_ps $as offset_ps $off edge $edge direction $dir sf $sf]
 }
 
-# usfx::study::short --
-#   Purpose: a driver's short name in netlist names and tables (usfx::cells::short: the
-#            library's lpflow_ prefix dropped). Pure.
-proc ::usfx::study::short {driver} {
-    return [::usfx::cells::short $driver]
-}
-
 # usfx::study::instance --
 #   Purpose: one SPICE instance line: each port on the node of its role in the net deck
 #            (usfx::cells::role: the signal input and output, the tied pins) or of its

@@ -859,6 +859,16 @@ proc ::usfx::ngspice::write_worker {wdir name template values blocks params prob
     close $fh
 }
 
+# usfx::ngspice::command --
+#   Purpose: the command a worker runs in its folder, on either backend: ngspice in batch on
+#            deck.cir, line-buffered (coreutils' stdbuf), so that its echo markers (stdout)
+#            and its warnings (stderr) come through one stream line by line and a warning
+#            lands in the section of the point that printed it. Pure.
+#   Result: the command line (sh words).
+proc ::usfx::ngspice::command {} {
+    return "stdbuf -oL -eL ngspice -b deck.cir"
+}
+
 # usfx::ngspice::guard --
 #   Purpose: the guard of a pool: a bash that reads "+PID" (an ngspice started) and "-PID"
 #            (it ended) from a pipe this process writes, ignoring SIGINT, SIGTERM and
@@ -936,7 +946,7 @@ proc ::usfx::ngspice::pool {wdirs workers {watch {}}} {
                 # Line-buffered output (coreutils' stdbuf): ngspice writes its echo markers to
                 # stdout and its warnings to stderr; both come through one pipe, line by line,
                 # so a warning lands in the section of the point that printed it.
-                set cmd [list sh -c "cd [list $wdir] && exec stdbuf -oL -eL ngspice -b deck.cir 2>&1"]
+                set cmd [list sh -c "cd [list $wdir] && exec [::usfx::ngspice::command] 2>&1"]
                 if {[catch {open |$cmd r} pipe]} {
                     ::usfx::fail SPICE "deck in [file tail $wdir]: ngspice did not start: $pipe"
                 }
@@ -1137,7 +1147,7 @@ cd \"\$d\" 2>/dev/null || { echo \"usfx-task: folder \$d cannot be entered\"; ex
 for exe in ngspice stdbuf; do
     command -v \$exe >/dev/null 2>&1 || { echo \"usfx-task: \$exe not on the job's PATH for \$d\"; exit 2; }
 done
-stdbuf -oL -eL ngspice -b deck.cir >ngspice.log 2>&1 &
+[::usfx::ngspice::command] >ngspice.log 2>&1 &
 echo \$! >ngspice.pid
 wait \$!
 echo \"usfx-task: ngspice ended (\$?) in \$d\"

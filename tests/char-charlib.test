@@ -216,7 +216,7 @@ test charlib-assemble-1 {tables by output edge, sense from the simulation} -body
             m [dict create out_edge $oe delay_ps $d transition_ps [expr {$d / 2}]]]
         incr k
     }
-    set r [usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 1 index_2_ff 1}} {} $pts {0 d 1 d} {}]
+    set r [usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 1 index_2_ff 1}} {} [lmap p $pts {dict set p deck d}] {}]
     lindex [dict get $r arcs] 0
 } -result {related_pin A timing_sense negative_unate timing_type combinational index_1_ps 1 index_2_ff 1 cell_rise 20 cell_fall 10 rise_transition 10 fall_transition 5}
 test charlib-assemble-2 {an arc whose output edge does not follow its input is an error} -body {
@@ -227,8 +227,8 @@ test charlib-assemble-2 {an arc whose output edge does not follow its input is a
             m [dict create out_edge $oe delay_ps 1 transition_ps 1]]
         incr k
     }
-    usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 1 index_2_ff 1}} {} $pts \
-        {0 {cell.sp.tpl w0/deck.cir} 1 {cell.sp.tpl w1/deck.cir}} {}
+    usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 1 index_2_ff 1}} {} \
+        [lmap p $pts d {{cell.sp.tpl w0/deck.cir} {cell.sp.tpl w1/deck.cir}} {dict set p deck $d}] {}
 } -returnCodes error -result {cell c arc A->Y input fall slew_ps=1 load_ff=1: output falls, so the arc is not negative_unate (deck cell.sp.tpl w1/deck.cir)}
 
 test charlib-coarse-1 {the step rule: a transition spanning fewer than 10 steps runs again at a twentieth of it; capacitance points are left out} -body {
@@ -271,7 +271,7 @@ test charlib-assemble-3 {the sweep points give the output's max_capacitance, tab
         }
     }
     lappend pts {*}[sweep_points {50 100 150 200} 4]
-    set r [usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 100 index_2_ff {5 200}}} {} $pts {} 1500]
+    set r [usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 100 index_2_ff {5 200}}} {} $pts 1500]
     list [dict get $r max_caps] [dict get [lindex [dict get $r arcs] 0] rise_transition] \
         [llength [dict get $r sweeps Y]]
 } -result {{Y {max_capacitance_ff 100.0 max_capacitance_at {limit max_transition slew_ps 100 edge rise related_pin A}}} {{20 20}} 2}
@@ -284,7 +284,7 @@ test charlib-assemble-4 {a sweep point whose output edge breaks the arc's sense 
     set sw [sweep_points {50 100}]
     lset sw 3 [dict replace [lindex $sw 3] m {out_edge fall delay_ps 1 transition_ps 1}]
     usfx::charlib::assemble c {{related_pin A pin Y index_1_ps 100 index_2_ff 5}} {} \
-        [concat $pts $sw] {0 d 1 d 2 d 3 d 4 d 5 {cell.sp.tpl w1/deck.cir}} 1500
+        [lmap p [concat $pts $sw] d {d d d d d {cell.sp.tpl w1/deck.cir}} {dict set p deck $d}] 1500
 } -returnCodes error -result {cell c arc A->Y max_capacitance sweep input fall slew_ps=100 load_ff=100: output falls, so the arc is not negative_unate (deck cell.sp.tpl w1/deck.cir)}
 
 # The max_capacitance rule on synthetic curves: max_transition 1500 ps, index_2's top 100 fF.

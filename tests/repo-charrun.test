@@ -300,12 +300,12 @@ test charrun-class-9 {charlib assemble: an arc whose output edge does not follow
         incr k
     }
     set arcs {{related_pin A pin Y index_1_ps 1 index_2_ff 1}}
-    set decks {0 {cell.sp.tpl w0/deck.cir} 1 {cell.sp.tpl w1/deck.cir}}
-    lassign [cr_error {usfx::charlib::assemble c $arcs {} $pts $decks {}}] code msg opts
+    set pts [lmap p $pts d {{cell.sp.tpl w0/deck.cir} {cell.sp.tpl w1/deck.cir}} {dict set p deck $d}]
+    lassign [cr_error {usfx::charlib::assemble c $arcs {} $pts {}}] code msg opts
     set q [lindex $pts 1]
     dict set q m out_edge rise
     lset pts 1 $q
-    set ok [usfx::charlib::assemble c $arcs {} $pts $decks {}]
+    set ok [usfx::charlib::assemble c $arcs {} $pts {}]
     list $code [dict get $opts -usfx] [dict get [lindex [dict get $ok arcs] 0] timing_sense]
 } -result {{USFX CHAR} {cell c arc {arc A->Y} point {arc A->Y input fall slew_ps=1 load_ff=1} deck {cell.sp.tpl w1/deck.cir}} negative_unate}
 

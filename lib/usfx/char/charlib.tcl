@@ -389,9 +389,7 @@ proc ::usfx::charlib::run_cell {args} {
         set what "[dict get $p what] [::usfx::charlib::point_name $p]"
         ::usfx::fail CHAR "cell $cell $what: the output transition [::usfx::fmt 2 [dict get $p m transition_ps]] ps is resolved by fewer than $::usfx::charlib::min_steps_per_transition steps of [dict get $p tstep_ps] ps (deck [dict get $p deck])" [dict create cell $cell arc [dict get $p what] point $what deck [dict get $p deck]]
     }
-    set where [dict create]
-    foreach p $pts { dict set where [dict get $p pt] [dict get $p deck] }
-    return [::usfx::charlib::assemble $cell [dict get $o arcs] [dict get $o caps] $pts $where \
+    return [::usfx::charlib::assemble $cell [dict get $o arcs] [dict get $o caps] $pts \
         [dict get $o max_transition_ps]]
 }
 

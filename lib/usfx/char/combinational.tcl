@@ -184,8 +184,8 @@ proc ::usfx::charlib::measure_arc {wave in_node out_node in_edge vdd_v threshold
 # usfx::charlib::assemble --
 #   Purpose: tables, capacitances and max_capacitance from measured points. Pure.
 #   Arguments: cell, arcs (as for points), caps (dict pin -> side), points (from
-#              points, each with a key m: the dict measure_arc or measure_cap gave), where
-#              (dict pt -> deck name, for messages), max_transition_ps (ps; empty when
+#              points, each with a key m: the dict measure_arc or measure_cap gave, and
+#              deck: the deck that ran it, for messages), max_transition_ps (ps; empty when
 #              the points hold no max_capacitance sweep).
 #   Result: dict arcs (list of timing dicts in the order of arcs: related_pin timing_sense
 #           timing_type index_1_ps index_2_ff cell_rise cell_fall rise_transition
@@ -195,7 +195,7 @@ proc ::usfx::charlib::measure_arc {wave in_node out_node in_edge vdd_v threshold
 #           arc whose output edges disagree (not unate) or do not flip with the input edge,
 #           in its tables or in its sweep, is {USFX CHAR} naming the cell, arc, point and
 #           deck.
-proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
+proc ::usfx::charlib::assemble {cell arcs caps points max_transition_ps} {
     set byarc [dict create]
     set bysweep [dict create]
     set bycap [dict create]
@@ -236,7 +236,7 @@ proc ::usfx::charlib::assemble {cell arcs caps points where max_transition_ps} {
             } elseif {$s ne $sense} {
                 set pw [expr {[dict get $p kind] eq "maxcap" ? "$what max_capacitance sweep" : $what}]
                 set pw "$pw [::usfx::charlib::point_name $p]"
-                set deck [dict get $where [dict get $p pt]]
+                set deck [dict get $p deck]
                 ::usfx::fail CHAR "cell $cell $pw: output [dict get $m out_edge]s, so the arc is not $sense (deck $deck)" [dict create cell $cell arc $what point $pw deck $deck]
             }
             if {[dict get $p kind] eq "maxcap"} {

@@ -86,7 +86,7 @@ test structure-vocabulary-1 {one vocabulary: a point's keys are points.csv's col
 # Each domain's folder under lib/usfx and the files it holds (issue 26, step 1); "." is
 # lib/usfx itself: the job (flow.tcl, which calls the stages) and its configuration.
 set ::domains {
-    core   {util.tcl}
+    core   {util.tcl par.tcl}
     kit    {kit.tcl cells.tcl refs.tcl layout.tcl stress.tcl wire.tcl}
     spice  {deck.tcl ngspice.tcl measure.tcl ramp.tcl}
     char   {charlib.tcl combinational.tcl pincap.tcl maxcap.tcl kitgate.tcl seqchar.tcl
@@ -213,7 +213,7 @@ proc ::layout_edit {path map} {
 test structure-layout-1 {every file of lib/usfx sits in its domain folder (the table of this file), every file of the table is there, and pkgIndex.tcl names each once as usfx::NAME} -body {
     list [::layout_check $::usfx_root] [llength [::pkg_sources $::usfx_root]] \
         [llength [concat {*}[dict values $::domains]]]
-} -result {{} 38 38}
+} -result {{} 39 39}
 
 test structure-layout-2 {a file left loose in lib/usfx, or moved into a folder of another domain or one level deeper, is named} -body {
     list [::layout_planted loose {

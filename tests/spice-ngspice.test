@@ -393,12 +393,13 @@ proc ng_said {total kept} {
     file mkdir $::scratch
     set fh [open $f w]
     set prev [usfx::ngspice::progress $fh]
-    set ::usfx::ngspice::sweep [dict create label x total $total done $kept shown -1]
-    usfx::ngspice::Said $kept
+    dict set ::usfx::ngspice::sweeps said [dict create label x total $total done $kept shown -1]
+    usfx::ngspice::Said said $kept
     for {set i $kept} {$i < $total} {incr i} {
-        dict incr ::usfx::ngspice::sweep done
-        usfx::ngspice::Said
+        dict set ::usfx::ngspice::sweeps said done [expr {[dict get $::usfx::ngspice::sweeps said done] + 1}]
+        usfx::ngspice::Said said
     }
+    dict unset ::usfx::ngspice::sweeps said
     usfx::ngspice::progress $prev
     close $fh
     set fh [open $f]; set t [read $fh]; close $fh
@@ -417,8 +418,9 @@ test ngspice-progress-2 {a sweep of 3 points: each point is past a 5% step, so a
 
 test ngspice-progress-3 {no progress channel: nothing is said} -body {
     set prev [usfx::ngspice::progress ""]
-    set ::usfx::ngspice::sweep [dict create label x total 2 done 0 shown -1]
-    set r [usfx::ngspice::Said]
+    dict set ::usfx::ngspice::sweeps said [dict create label x total 2 done 0 shown -1]
+    set r [usfx::ngspice::Said said]
+    dict unset ::usfx::ngspice::sweeps said
     usfx::ngspice::progress $prev
     list $r [usfx::ngspice::progress]
 } -result {{} {}}
@@ -482,6 +484,190 @@ test ngspice-run-5 {what ngspice says while a point's parameters are set (an unk
         -blocks [list {fixed {c_ff 100 dr_ohm 0 bogus_ohm 5} sweep {{r_ohm {1000 2000}}} tstep_ps 10 tstop_ps 1000}] \
         -params {r_ohm dr_ohm c_ff bogus_ohm} -probes {a b} -meas {} -workers 1
 } -returnCodes error -match glob -result {point c_ff=100 dr_ohm=0 bogus_ohm=5 r_ohm=1000: ngspice said "*bogus_ohm*" (deck rc.sp.tpl w0/deck.cir)}
+
+# ---------------------------------------------------------------- the pool under tasks
+# The runner's pool when the job's pieces run side by side (issue 27, step 1;
+# usfx::ngspice::pool under usfx::par tasks): the pools of several tasks share one cap on
+# the ngspice running, a task's runs start while another task's still run (the overlap), a
+# waiting folder of a lower priority number goes first, and a task that fails stops the
+# others' ngspice at once. A stand-in `ngspice` on PATH logs its start and end in one
+# shared file and, where its folder holds a file `wait`, waits (at most a count of polls)
+# for the marker that file names; nothing is simulated.
+package require usfx::par
+
+set ::pool_top [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] usfx-pool-[pid]]
+file delete -force $::pool_top
+file mkdir [file join $::pool_top bin]
+set ::pool_log [file join $::pool_top events.log]
+::write_text [file join $::pool_top bin ngspice] [string map [list @LOG@ $::pool_log] {#!/bin/bash
+me=$(basename "$PWD")
+echo "start $me" >> @LOG@
+echo "stand-in ngspice in $me"
+touch "../started-$me"
+if [ -f wait ]; then
+    m=$(cat wait); n=0
+    while [ ! -e "../$m" ] && [ $n -lt 100 ]; do sleep 0.05; n=$((n+1)); done
+    if [ -e "../$m" ]; then echo "saw $m $me" >> @LOG@; else echo "waited in vain $me" >> @LOG@; fi
+fi
+[ -f nap ] && sleep "$(cat nap)"
+echo "end $me" >> @LOG@
+}]
+file attributes [file join $::pool_top bin ngspice] -permissions 0755
+
+# pool_folders --
+#   Purpose: fresh worker folders named NAMES under the test's folder, each with the
+#            settings given (dict name -> dict wait MARKER nap SECONDS), and an empty log.
+#   Result: the folders' paths.
+proc pool_folders {names {settings {}}} {
+    set out {}
+    foreach n $names {
+        set d [file join $::pool_top $n]
+        file delete -force $d [file join $::pool_top started-$n]
+        file mkdir $d
+        ::write_text [file join $d deck.cir] "* stand-in\n"
+        if {[dict exists $settings $n]} {
+            dict for {k v} [dict get $settings $n] { ::write_text [file join $d $k] "$v\n" }
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# pool_run --
+#   Purpose: run a script with the stand-in first on PATH and a fresh event log.
+#   Result: {script's result, the log's lines}.
+proc pool_run {script} {
+    file delete -force $::pool_log
+    set path $::env(PATH)
+    set ::env(PATH) [file join $::pool_top bin]:$path
+    try {
+        set r [uplevel 1 $script]
+    } finally {
+        set ::env(PATH) $path
+    }
+    set lines {}
+    if {[file exists $::pool_log]} { set lines [split [string trim [readfile $::pool_log]] \n] }
+    return [list $r $lines]
+}
+
+# pool_most -- the most stand-ins running at once in an event log.
+proc pool_most {lines} {
+    set n 0
+    set most 0
+    foreach l $lines {
+        switch -- [lindex $l 0] { start { incr n } end { incr n -1 } }
+        set most [expr {max($most, $n)}]
+    }
+    return $most
+}
+
+test pool-overlap-1 {two tasks' pools at 2 workers: task b's folder starts while task a's first still runs (a0 waits for b0 and sees it)} -body {
+    set a [pool_folders {a0 a1} {a0 {wait started-b0}}]
+    set b [pool_folders {b0 b1}]
+    lassign [pool_run {
+        usfx::par::all [list [usfx::par::start usfx::ngspice::pool $a 2] [usfx::par::start usfx::ngspice::pool $b 2]]
+    }] r lines
+    list $r [lsearch -inline -all $lines saw*] [pool_most $lines]
+} -result {{{} {}} {{saw started-b0 a0}} 2}
+
+test pool-overlap-2 {control: the same folders in one task, one pool after the other: a0 waits for b0 in vain (no overlap without tasks)} -body {
+    set a [pool_folders {a0 a1} {a0 {wait started-b0}}]
+    set b [pool_folders {b0 b1}]
+    # a0 waits its whole count of polls (about 5 s) for a folder that starts only after it.
+    lassign [pool_run {
+        usfx::ngspice::pool $a 2
+        usfx::ngspice::pool $b 2
+    }] r lines
+    lsearch -inline -all $lines waited*
+} -result {{waited in vain a0}}
+
+test pool-cap-1 {three tasks of three folders each at 2 workers: never more than 2 stand-ins at once, all 9 run} -body {
+    set ids {}
+    foreach t {p q r} {
+        set fs [pool_folders [list ${t}0 ${t}1 ${t}2] [dict create ${t}0 {nap 0.2} ${t}1 {nap 0.2} ${t}2 {nap 0.2}]]
+        lappend ids $fs
+    }
+    lassign [pool_run {
+        usfx::par::all [lmap fs $ids {usfx::par::start usfx::ngspice::pool $fs 2}]
+    }] r lines
+    list [pool_most $lines] [llength [lsearch -all $lines start*]] [llength [lsearch -all $lines end*]]
+} -result {2 9 9}
+
+test pool-cap-2 {a pool's own cap holds against the others: a pool at 1 worker never starts while another task's stand-in runs} -body {
+    set wide [pool_folders {w0 w1} {w0 {nap 0.3} w1 {nap 0.3}}]
+    set one [pool_folders {n0}]
+    lassign [pool_run {
+        usfx::par::all [list [usfx::par::start usfx::ngspice::pool $wide 2] [usfx::par::start usfx::ngspice::pool $one 1]]
+    }] r lines
+    # n0 starts only once w0 and w1 have both ended.
+    set i [lsearch $lines {start n0}]
+    list [expr {$i > [lsearch $lines {end w0}] && $i > [lsearch $lines {end w1}]}] [pool_most $lines]
+} -result {1 2}
+
+test pool-priority-1 {at 1 worker a task of priority 1 started after one of priority 4 runs before the latter's second folder; in the other order, arrival decides} -body {
+    set out {}
+    foreach {plo phi} {4 1 1 4} {
+        set lo [pool_folders {lo0 lo1} {lo0 {nap 0.2}}]
+        set hi [pool_folders {hi0}]
+        lassign [pool_run {
+            usfx::par::all [list [usfx::par::start -priority $plo usfx::ngspice::pool $lo 1] \
+                [usfx::par::start -priority $phi usfx::ngspice::pool $hi 1]]
+        }] r lines
+        lappend out [lmap l [lsearch -all -inline $lines start*] {lindex $l 1}]
+    }
+    set out
+} -result {{lo0 hi0 lo1} {lo0 lo1 hi0}}
+
+test pool-stop-1 {a task that fails stops another task's ngspice at once (its stand-in never ends), and the job raises the failure, not the stop} -body {
+    set a [pool_folders {s0} {s0 {wait never-made}}]
+    lassign [pool_run {
+        set ids [list [usfx::par::start usfx::ngspice::pool $a 2] \
+            [usfx::par::start apply {{} { after 300 [list usfx::par::wake [usfx::par::me]]; usfx::par::pause; usfx::fail MEAS "planted: a piece failed" }}]]
+        catch {usfx::par::all $ids} m o
+        list $m [dict get $o -errorcode]
+    }] r lines
+    list $r $lines [dict size $::usfx::ngspice::pools] $::usfx::ngspice::queue
+} -result {{{planted: a piece failed} {USFX MEAS}} {{start s0}} 0 {}}
+
+test pool-stop-2 {outside every task a pool that is stopped (usfx::ngspice::stop_all) raises {USFX STOPPED} with the reason and ends its ngspice} -body {
+    set a [pool_folders {t0} {t0 {wait never-made}}]
+    lassign [pool_run {
+        after 300 {usfx::ngspice::stop_all "planted: stop"}
+        list [catch {usfx::ngspice::pool $a 2} m o] $m [dict get $o -errorcode]
+    }] r lines
+    list $r $lines
+} -result {{1 {planted: stop} {USFX STOPPED}} {{start t0}}}
+
+test pool-watch-1 {a watcher that fails stops its pool with an error naming the folder (never a pool that waits on)} -body {
+    set a [pool_folders {v0}]
+    lassign [pool_run {
+        list [catch {usfx::ngspice::pool $a 2 {apply {{w l} { error "planted watcher bug" }}}} m o] $m [dict get $o -errorcode]
+    }] r lines
+    set r
+} -result {1 {deck in v0: watching its output: planted watcher bug} {USFX SPICE}}
+
+test pool-workers-1 {the same RC sweep (six points in blocks of unequal size) at 1, 2 and 3 workers, each in two tasks at once with another sweep: every point's meas and waves are the same, bit for bit (results do not depend on the number of workers nor on which worker ran a point)} -constraints ngspice -body {
+    set got {}
+    foreach w {1 2 3} {
+        set dir [file join $::pool_top rc$w]
+        set other [file join $::pool_top rcx$w]
+        file delete -force $dir $other
+        set ids [list [usfx::par::start usfx::ngspice::run -dir $dir -name rc.sp.tpl \
+            -template [ng_rc_template] -values {TITLE {workers} VHI_V 1} \
+            -blocks [ng_rc_blocks 2000] -params {r_ohm dr_ohm c_ff} -probes {a b} \
+            -meas {{tb {WHEN v(b)=0.5 RISE=1}}} -workers $w] \
+            [usfx::par::start usfx::ngspice::run -dir $other -name rc.sp.tpl \
+            -template [ng_rc_template] -values {TITLE {other} VHI_V 1} \
+            -blocks [ng_rc_blocks 3000] -params {r_ohm dr_ohm c_ff} -probes {a b} \
+            -meas {{tb {WHEN v(b)=0.5 RISE=1}}} -workers $w]]
+        lappend got [lindex [usfx::par::all $ids] 0]
+        lappend folders [llength [glob -directory $dir w*]]
+    }
+    list [llength [lindex $got 0]] [expr {[lindex $got 0] eq [lindex $got 1]}] \
+        [expr {[lindex $got 0] eq [lindex $got 2]}] $folders
+} -result {6 1 1 {1 2 2}}
+
+file delete -force $::pool_top
 
 file delete -force $::scratch
 cleanupTests

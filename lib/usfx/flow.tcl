@@ -7,6 +7,7 @@
 # for its header thresholds only.
 
 package require usfx::util
+package require usfx::par
 package require usfx::cells
 package require usfx::kit
 package require usfx::config
@@ -268,16 +269,19 @@ proc ::usfx::flow::liberty_dict {kit job th cells dir workers {names {}} {kind e
     foreach c $names {
         if {$c ni $all} { ::usfx::fail ARGS "liberty_dict: $c is not a cell of the Liberty ([join $all {, }])" }
     }
-    set out {}
+    # Each cell is a task of its own (usfx::par): the cells' runs share the cores, and the
+    # library lists them in its order whichever ends first.
+    set ids {}
     foreach c [expr {[llength $names] ? [lmap c $all {expr {$c in $names ? $c : [continue]}}] : $all}] {
         set e [dict get $cells $c]
-        lappend out [::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] \
+        lappend ids [::usfx::par::start ::usfx::charlib::cell -kit $kit -netlist [dict get $e netlist] \
             -dc_netlist [dict get $e lvs_netlist] -cell $c \
             -subckt [dict get $e subckt] -ports [dict get $e ports] -dir [file join $dir $c] \
             -workers $workers -vdd_v [dict get $corner vdd_v] -temp_c [dict get $corner temp_c] \
             -thresholds $th -corner [dict get $corner models] -area_um2 [dict get $e area_um2] \
             -name [dict get $e subckt] -max_transition_ps $maxtr {*}[::usfx::flow::Dashed [::usfx::flow::grid $kit $job $c]]]
     }
+    set out [::usfx::par::all $ids]
     return [dict create name [::usfx::flow::library_name $kit $job $kind] pvt [dict get $corner pvt] \
         vdd_v [dict get $corner vdd_v] temp_c [dict get $corner temp_c] thresholds $th \
         max_transition_ps $maxtr voltage_map [::usfx::flow::voltage_map $out [dict get $corner vdd_v]] \
@@ -333,28 +337,38 @@ proc ::usfx::flow::write_liberty {libd out run tag} {
     return [dict create file $libfile yosys $ymap yosys_read $read unmapped ""]
 }
 
-# usfx::flow::plain_liberty --
-#   Purpose: the plain library: the Liberty's cells characterised on the kit's plain
-#            netlists (usfx::flow::plain_cells) as the extracted ones are (the same index
-#            points, the same characterisation, into RUN/charlib_plain), held to the kit
-#            at gates.liberty_median_plain_pct (usfx::flow::liberty_gate, kind plain), and
-#            the cells that pass written as their own file (usfx::flow::write_liberty,
-#            usfx::flow::library_name plain) and read by OpenSTA and Yosys. A cell that
-#            misses is left out of the file whole (usfx::flow::left_out names it).
-#   Arguments: kit, job, th (thresholds), cells (usfx::flow::cells), out, run, workers.
-#   Result: dict characterised (the whole characterisation) gate (liberty_gate's dict)
-#           liberty (the gated library dict) file (empty when no cell passed) yosys
-#           (write_liberty's yosys, yosys_read and unmapped) wall_s (the stage's wall
-#           time, for the report).
-proc ::usfx::flow::plain_liberty {kit job th cells out run workers} {
+# usfx::flow::plain_char --
+#   Purpose: the plain library's characterisation: the Liberty's cells on the kit's plain
+#            netlists (usfx::flow::plain_cells) characterised as the extracted ones are (the
+#            same index points, the same characterisation, into RUN/charlib_plain).
+#   Arguments: kit, job, th (thresholds), cells (usfx::flow::cells), run, workers.
+#   Result: dict characterised (the library dict) wall_s (the piece's wall time, for the
+#           report: it runs beside the others).
+proc ::usfx::flow::plain_char {kit job th cells run workers} {
     set t0 [clock milliseconds]
     set plain [::usfx::flow::plain_cells $kit $job $cells]
     set chard [::usfx::flow::liberty_dict $kit $job $th $plain [file join $run charlib_plain] $workers {} plain]
+    return [dict create characterised $chard wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# usfx::flow::plain_liberty --
+#   Purpose: the plain library from its characterisation (usfx::flow::plain_char): held to
+#            the kit at gates.liberty_median_plain_pct (usfx::flow::liberty_gate, kind
+#            plain), and the cells that pass written as their own file
+#            (usfx::flow::write_liberty, usfx::flow::library_name plain) and read by
+#            OpenSTA and Yosys. A cell that misses is left out of the file whole
+#            (usfx::flow::left_out names it).
+#   Arguments: kit, job, pc (plain_char's dict), out, run.
+#   Result: dict characterised (the whole characterisation) gate (liberty_gate's dict)
+#           liberty (the gated library dict) file (empty when no cell passed) yosys
+#           (write_liberty's yosys, yosys_read and unmapped) wall_s (plain_char's).
+proc ::usfx::flow::plain_liberty {kit job pc out run} {
+    set chard [dict get $pc characterised]
     set gate [::usfx::flow::liberty_gate $kit $job $chard plain]
     set libd [::usfx::flow::gated $chard $gate [dict get $kit library]]
     set w [::usfx::flow::write_liberty $libd $out $run _plain]
     return [dict create characterised $chard gate $gate liberty $libd file [dict get $w file] \
-        yosys [dict remove $w file] wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        yosys [dict remove $w file] wall_s [dict get $pc wall_s]]
 }
 
 # usfx::flow::Dashed (internal) -- a dict as key arguments (-key value ...). Pure.
@@ -1101,16 +1115,19 @@ proc ::usfx::flow::run {args} {
         ::usfx::ngspice::backend [dict get $o backend]
         return [::usfx::flow::Job [dict remove $o backend]]
     } finally {
+        ::usfx::par::forget
         ::usfx::ngspice::progress [lindex $prev 0]
         ::usfx::ngspice::backend [lindex $prev 1]
     }
 }
 
 # usfx::flow::Job (internal) --
-#   Purpose: the main job's stages, in order (usfx::flow::run): set-up (the job, the kit,
-#            its thresholds, the run folders), layout, cell models, the switch-factor
-#            studies, quiet victims, the paper's rows; then the result dict R, the models
-#            and the outputs.
+#   Purpose: the main job's stages (usfx::flow::run): set-up (the job, the kit, its
+#            thresholds, the run folders), layout; then the pieces that simulate, each a
+#            task (usfx::flow::Pieces, usfx::par) running side by side with the others as
+#            far as what it needs allows: the cell models, the switch-factor studies,
+#            quiet victims, the paper's rows; then the result dict R, the models and the
+#            outputs.
 #   Arguments: o (run's keys).
 #   Result: as usfx::flow::run. R, made here and only here, holds: out kit (its name)
 #           corner models_file thresholds perunit topology_perunit cells liberty
@@ -1139,36 +1156,23 @@ proc ::usfx::flow::Job {o} {
     # against the kit's netlists.
     ::usfx::flow::stage "layout: extraction and LVS of the cells"
     set cells [::usfx::flow::cells $kit $job [file join $run layout] $workers]
-    set cm [::usfx::flow::CellModels $kit $job $th $cells $stage $run $workers]
-    set sw [::usfx::flow::Studies $kit $job $th $cells [dict get $cm characterised] $run $workers]
+    set T [::usfx::flow::Pieces $kit $job $th $cells $run $workers]
+    set cm [::usfx::flow::CellModels $kit $job $th $cells $stage $run $T]
+    set sw [::usfx::flow::Studies $job $T]
     dict with sw {}
     set base [dict get $job base_topology]
-    set rx [dict get $cm receiver]
-    # Quiet victims (usfx::glitch): the base topology's nets held still by their drivers
-    # and by the weak hold while the aggressor switches, the glitch model held to every
-    # run, and the noise verdicts at the receiver's own threshold; the switch-factor table
-    # gains each net's worst quiet glitch and its verdict.
-    ::usfx::flow::stage "quiet victims: glitches"
-    set glitch [::usfx::glitch::run -kit $kit -job $job \
-        -nets [lmap n $nets {expr {[lindex $n 2] eq $base ? [lrange $n 0 1] : [continue]}}] \
-        -cells $cells -thresholds $th -perunit [dict get $tpu $base] -pin_cap_ff $pincap \
-        -threshold_v [dict get $rx threshold_v] -dir [file join $run glitch] -workers $workers]
+    set glitch [::usfx::par::await [dict get $T glitch]]
     set study [::usfx::flow::merge $studies]
     dict set study table [::usfx::flow::with_noise [dict get $study table] $glitch $base]
-
-    # The paper's Tables 2 and 3 re-run on its own lines with sky130 drivers (compared,
-    # not gated).
-    ::usfx::flow::stage "the paper's rows re-run"
-    set paper [::usfx::paper::run -kit $kit -job $job -cells $cells -thresholds $th \
-        -dir [file join $run paper] -workers $workers]
+    set paper [::usfx::par::await [dict get $T paper]]
 
     set R [dict create out $out kit [dict get $kit name] corner [dict get $job corner] \
         models_file [::usfx::kit::relative $kit [dict get $kit kit_models_file]] \
         thresholds $th perunit $pu topology_perunit $tpu cells $cells \
         {*}[dict filter $cm key liberty liberty_gate characterised yosys yosys_unmapped] nets $nets \
         {*}[dict filter $cm key liberty_plain liberty_gate_plain characterised_plain yosys_plain plain_wall_s] \
-        limits $limits study $study studies $studies receiver $rx glitch $glitch paper $paper \
-        pin_cap_ff $pincap job $job workers $workers files [dict get $cm files]]
+        limits $limits study $study studies $studies receiver [dict get $cm receiver] glitch $glitch \
+        paper $paper pin_cap_ff $pincap job $job workers $workers files [dict get $cm files]]
     # On the alternative model set against a discrete run: the set's measured effect
     # (usfx::modelset; compared, not gated).
     if {[dict size [dict get $o against]]} {
@@ -1184,30 +1188,121 @@ proc ::usfx::flow::Job {o} {
     return [::usfx::flow::outputs $R]
 }
 
+# usfx::flow::Pieces (internal) --
+#   Purpose: start the job's pieces that simulate, each a task (usfx::par), so that their
+#            ngspice runs share the cores (at most `workers` at once, every piece's
+#            together: usfx::ngspice::pool) and none waits for a piece it does not need:
+#             - chard: the extracted cells' characterisation (a task per cell inside);
+#             - receiver: the receiver's threshold and noise immunity;
+#             - plain: the same cells on the kit's plain netlists;
+#             - paper: the paper's Tables 2 and 3 re-run on its own lines;
+#             - nets TOPOLOGY: the topology's per-unit values, contexts and sample nets
+#               (after chard: the drivers' max_capacitance);
+#             - study TOPOLOGY: its switch-factor study (after its nets);
+#             - glitch: quiet victims on the base topology's nets (after its nets and the
+#               receiver's threshold).
+#            Each piece's result is its own; what awaits it reads it (usfx::par::await).
+#            Where runs wait for a core, the pieces the others need go first (priority 1:
+#            the extracted cells; 2: the studies; 3: the receiver and quiet victims; 4: the
+#            plain library and the paper's rows, which nothing else needs).
+#   Arguments: kit, job, th, cells, run, workers.
+#   Result: dict piece -> task id (nets and study: dict topology -> id) and pu tpu (the
+#           per-unit values: usfx::wire::perunit, topology -> usfx::wire::topology).
+proc ::usfx::flow::Pieces {kit job th cells run workers} {
+    ::usfx::flow::stage "cell models: characterisation of the extracted cells"
+    set T [dict create]
+    dict set T chard [::usfx::par::start -priority 1 ::usfx::flow::liberty_dict $kit $job $th $cells \
+        [file join $run charlib] $workers]
+    ::usfx::flow::stage "receiver: switching threshold and noise immunity"
+    dict set T receiver [::usfx::par::start -priority 3 ::usfx::receiver::characterise -kit $kit -job $job \
+        -cells $cells -thresholds $th -dir [file join $run receiver] -workers $workers]
+    ::usfx::flow::stage "the plain library: the same cells on the kit's plain netlists"
+    dict set T plain [::usfx::par::start -priority 4 ::usfx::flow::plain_char $kit $job $th $cells $run $workers]
+    ::usfx::flow::stage "the paper's rows re-run"
+    dict set T paper [::usfx::par::start -priority 4 ::usfx::paper::run -kit $kit -job $job -cells $cells \
+        -thresholds $th -dir [file join $run paper] -workers $workers]
+    set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
+    set tpu [dict map {t ts} [dict get $job topology_settings] {
+        ::usfx::wire::topology $pu $t [dict get $ts aggressors] [dict get $ts end]
+    }]
+    dict set T pu $pu
+    dict set T tpu $tpu
+    dict for {t sel} [dict get $job topologies] {
+        set drvs [lmap d [dict get $job drivers] {expr {$sel eq "all" || $d in $sel ? $d : [continue]}}]
+        ::usfx::flow::stage "switch-factor study, topology $t: [llength $drvs] drivers"
+        dict set T nets $t [::usfx::par::start -priority 2 ::usfx::flow::TopologyNets $kit $job $th \
+            [dict get $tpu $t] $cells [dict get $T chard] $drvs [file join $run study $t] $workers]
+        dict set T study $t [::usfx::par::start -priority 2 ::usfx::flow::TopologyStudy $job [dict get $tpu $t] \
+            [dict get $T nets $t] [file join $run study $t] $workers]
+    }
+    ::usfx::flow::stage "quiet victims: glitches"
+    set base [dict get $job base_topology]
+    dict set T glitch [::usfx::par::start -priority 3 ::usfx::flow::Glitches $kit $job $th [dict get $tpu $base] \
+        $cells [dict get $T nets $base] [dict get $T receiver] [file join $run glitch] $workers]
+    return $T
+}
+
+# usfx::flow::TopologyNets (internal) --
+#   Purpose: a topology's piece before its study (a task of usfx::flow::Pieces): once the
+#            extracted cells are characterised (task chard), the contexts of its drivers
+#            and its sample nets (usfx::flow::nets).
+#   Result: dict ctxs and nets' dict (nets limits pin_cap_ff max_cap_ff).
+proc ::usfx::flow::TopologyNets {kit job th pu cells chard drvs dir workers} {
+    set chard [::usfx::par::await $chard]
+    set ctxs [::usfx::flow::contexts $kit $job $th $pu $cells $chard $drvs]
+    set nl [::usfx::flow::nets $job $pu $chard $cells $ctxs $dir $workers]
+    return [dict merge $nl [dict create ctxs $ctxs]]
+}
+
+# usfx::flow::TopologyStudy (internal) --
+#   Purpose: a topology's switch-factor study (a task of usfx::flow::Pieces): once its
+#            nets are known (task nets), the study of every net, checked against its
+#            limits (usfx::flow::check_limits).
+#   Result: usfx::study::run's S.
+proc ::usfx::flow::TopologyStudy {job pu nets dir workers} {
+    set nl [::usfx::par::await $nets]
+    set st [::usfx::study::run $job [lmap n [dict get $nl nets] {lrange $n 0 1}] [dict get $nl ctxs] $dir $workers]
+    ::usfx::flow::check_limits $job $pu $nl $st
+    return $st
+}
+
+# usfx::flow::Glitches (internal) --
+#   Purpose: quiet victims (usfx::glitch; a task of usfx::flow::Pieces): once the base
+#            topology's nets and the receiver's threshold are known, its nets held still by
+#            their drivers and by the weak hold while the aggressor switches, the glitch
+#            model held to every run, and the noise verdicts at the receiver's own
+#            threshold.
+#   Result: usfx::glitch::run's dict.
+proc ::usfx::flow::Glitches {kit job th pu cells nets receiver dir workers} {
+    set nl [::usfx::par::await $nets]
+    set rx [::usfx::par::await $receiver]
+    return [::usfx::glitch::run -kit $kit -job $job -nets [lmap n [dict get $nl nets] {lrange $n 0 1}] \
+        -cells $cells -thresholds $th -perunit $pu -pin_cap_ff [dict get $nl pin_cap_ff] \
+        -threshold_v [dict get $rx threshold_v] -dir $dir -workers $workers]
+}
+
 # usfx::flow::CellModels (internal) --
-#   Purpose: Job's cell-model stages: the extracted cells characterised, the receiver's
-#            threshold and noise immunity on its D pin, the Liberty gate, the gated library
-#            written and read by OpenSTA and Yosys; then the plain library.
+#   Purpose: Job's cell models from their pieces (usfx::flow::Pieces): the extracted cells
+#            characterised, the receiver's threshold and noise immunity on its D pin, the
+#            Liberty gate, the gated library written and read by OpenSTA and Yosys; then
+#            the plain library, gated and written likewise.
 #   Arguments: kit, job, th, cells (usfx::flow::cells), stage (the staged results
-#              folder), run, workers.
+#              folder), run, T (Pieces' tasks).
 #   Result: dict liberty (the gated library dict) liberty_gate characterised
 #           (the whole characterisation, with the receiver's immunity) yosys
 #           yosys_unmapped liberty_plain liberty_gate_plain characterised_plain yosys_plain
 #           plain_wall_s, and receiver (usfx::receiver::characterise's dict) files (dict
 #           liberty, liberty_plain -> path, for the libraries written).
-proc ::usfx::flow::CellModels {kit job th cells stage run workers} {
+proc ::usfx::flow::CellModels {kit job th cells stage run T} {
     # Cell models: Liberty from this run's characterisation, each cell held to the kit's
     # arcs and tables (a cell that misses is left out of the file whole: a cell with one
     # arc removed would let OpenSTA time a path through it as unconstrained); OpenSTA and
     # Yosys read what is written. The study and the models' checks use the whole
     # characterisation (chard), which the models stage writes into the run folder.
-    ::usfx::flow::stage "cell models: characterisation of the extracted cells"
-    set chard [::usfx::flow::liberty_dict $kit $job $th $cells [file join $run charlib] $workers]
+    set chard [::usfx::par::await [dict get $T chard]]
     # The receiver as a noise receiver (usfx::receiver): its switching threshold from its
     # own DC transfer and its noise immunity curve, which its D pin carries in the Liberty.
-    ::usfx::flow::stage "receiver: switching threshold and noise immunity"
-    set rx [::usfx::receiver::characterise -kit $kit -job $job -cells $cells -thresholds $th \
-        -dir [file join $run receiver] -workers $workers]
+    set rx [::usfx::par::await [dict get $T receiver]]
     set chard [::usfx::flow::with_immunity $chard [dict get $cells [dict get $job receiver] subckt] \
         [::usfx::cells::role [dict get $job receiver] input] $rx]
     set lgate [::usfx::flow::liberty_gate $kit $job $chard]
@@ -1220,8 +1315,7 @@ proc ::usfx::flow::CellModels {kit job th cells stage run workers} {
     if {[dict get $w file] ne ""} { dict set files liberty [dict get $w file] }
     # The plain library: the same cells on the kit's plain netlists, held to the
     # specification's gate for plain netlists and written as a file of its own.
-    ::usfx::flow::stage "the plain library: the same cells on the kit's plain netlists"
-    set plain [::usfx::flow::plain_liberty $kit $job $th $cells $stage $run $workers]
+    set plain [::usfx::flow::plain_liberty $kit $job [::usfx::par::await [dict get $T plain]] $stage $run]
     if {[dict get $plain file] ne ""} { dict set files liberty_plain [dict get $plain file] }
     return [dict create liberty $libd liberty_gate $lgate characterised $chard yosys $ymap \
         yosys_unmapped [dict get $w unmapped] liberty_plain [dict get $plain liberty] \
@@ -1231,38 +1325,30 @@ proc ::usfx::flow::CellModels {kit job th cells stage run workers} {
 }
 
 # usfx::flow::Studies (internal) --
-#   Purpose: Job's wire and switch-factor stages: the per-unit values of a wire with one
-#            neighbour (the derivation), then of the victim in each topology of the job; in
-#            each topology, each of its drivers' sample lengths from its limits and the
-#            switch-factor study of its nets, checked against its limits.
-#   Arguments: kit, job, th, cells, chard (the whole characterisation), run, workers.
+#   Purpose: Job's wire and switch-factor results from their pieces (usfx::flow::Pieces):
+#            the per-unit values of a wire with one neighbour (the derivation), then of the
+#            victim in each topology of the job; in each topology, each of its drivers'
+#            sample lengths from its limits and the switch-factor study of its nets,
+#            checked against its limits.
+#   Arguments: job, T (Pieces' tasks).
 #   Result: dict pu (usfx::wire::perunit) tpu (topology -> usfx::wire::topology) studies
 #           (topology -> usfx::study::run's S) nets (every net: {driver length_um
 #           topology}) limits (topology -> the nets' limits) pincap (the receiver's pin
 #           capacitance, fF, from the base topology).
-proc ::usfx::flow::Studies {kit job th cells chard run workers} {
-    set pu [::usfx::wire::perunit -kit $kit -layer [dict get $job layer] -under [dict get $job under]]
-    set tpu [dict map {t ts} [dict get $job topology_settings] {
-        ::usfx::wire::topology $pu $t [dict get $ts aggressors] [dict get $ts end]
-    }]
+proc ::usfx::flow::Studies {job T} {
     set base [dict get $job base_topology]
     set studies [dict create]
     set nets {}
     set limits [dict create]
-    dict for {t sel} [dict get $job topologies] {
-        set drvs [lmap d [dict get $job drivers] {expr {$sel eq "all" || $d in $sel ? $d : [continue]}}]
-        ::usfx::flow::stage "switch-factor study, topology $t: [llength $drvs] drivers"
-        set ctxs [::usfx::flow::contexts $kit $job $th [dict get $tpu $t] $cells $chard $drvs]
-        set dir [file join $run study $t]
-        set nl [::usfx::flow::nets $job [dict get $tpu $t] $chard $cells $ctxs $dir $workers]
-        set st [::usfx::study::run $job [lmap n [dict get $nl nets] {lrange $n 0 1}] $ctxs $dir $workers]
-        ::usfx::flow::check_limits $job [dict get $tpu $t] $nl $st
-        dict set studies $t $st
+    dict for {t -} [dict get $job topologies] {
+        set nl [::usfx::par::await [dict get $T nets $t]]
+        dict set studies $t [::usfx::par::await [dict get $T study $t]]
         lappend nets {*}[dict get $nl nets]
         dict set limits $t [dict get $nl limits]
         if {$t eq $base} { set pincap [dict get $nl pin_cap_ff] }
     }
-    return [dict create pu $pu tpu $tpu studies $studies nets $nets limits $limits pincap $pincap]
+    return [dict create pu [dict get $T pu] tpu [dict get $T tpu] studies $studies nets $nets \
+        limits $limits pincap $pincap]
 }
 
 # usfx::flow::merge --

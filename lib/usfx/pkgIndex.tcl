@@ -7,6 +7,7 @@
 # plots); the job (flow.tcl) and its configuration (config.tcl) at the top.
 foreach {pkg file} {
     usfx::util     core/util.tcl
+    usfx::par      core/par.tcl
     usfx::cells    kit/cells.tcl
     usfx::kit      kit/kit.tcl
     usfx::stress   kit/stress.tcl

@@ -25,6 +25,7 @@
 #   and judged from the same text, so a resumed sweep returns exactly what a whole one does.
 
 package require usfx::util
+package require usfx::par
 package require usfx::deck
 package require sha1
 
@@ -36,9 +37,22 @@ namespace eval ::usfx::ngspice {
     variable backend local
     # Digests of included files: path -> {mtime size digest} (usfx::ngspice::deck_digest).
     variable file_digests [dict create]
-    # The sweep under way: label total done shown (5% steps said) and the worker folders'
-    # open sections and points (usfx::ngspice::Watch).
-    variable sweep [dict create]
+    # The sweeps under way (several at once when the job's tasks overlap, usfx::par): id ->
+    # dict label total done shown (5% steps said) cache params probes meas tasks and the
+    # worker folders' open sections and points (usfx::ngspice::Watch).
+    variable sweeps [dict create]
+    variable sweep_seq 0
+    # The pools under way, every task's together (usfx::ngspice::pool): id -> dict workers
+    # guard watch left (folders not ended yet) error (why it stopped; "" while well) owner
+    # (the coroutine waiting on it; "" outside every task); the folders waiting to start,
+    # {priority pool wdir} by priority, then in the order given; the ngspice processes
+    # running now, every pool's.
+    variable pools [dict create]
+    variable pool_seq 0
+    variable queue {}
+    variable running 0
+    # Set when a pool outside every task has something new (vwait).
+    variable tick 0
     # Lines that condemn a point when they appear in its part of the log.
     variable bad_patterns {
         {(?i)\merror\M}
@@ -472,7 +486,8 @@ proc ::usfx::ngspice::run_decks {args} {
 #              a folder above it), decks, params, probes, meas, workers.
 #   Result: as run_decks, each point dict with deck and folder too (usfx::ngspice::Gather).
 proc ::usfx::ngspice::Run {dir base decks params probes meas workers} {
-    variable sweep
+    variable sweeps
+    variable sweep_seq
     set workers [expr {max(1, int($workers))}]
     set cache [file join $dir points]
     set plan [::usfx::ngspice::Plan $decks $params $probes $meas $cache]
@@ -483,17 +498,23 @@ proc ::usfx::ngspice::Run {dir base decks params probes meas workers} {
             [dict get $d values] [dict get $t blocks] $params $probes $meas
     }
     set names [lsort -unique [lmap d $decks {dict get $d name}]]
-    set sweep [dict create label "[join [lrange [file split $dir] end-1 end] /] ([join $names {, }])" \
+    set label "[join [lrange [file split $dir] end-1 end] /] ([join $names {, }])"
+    set id [incr sweep_seq]
+    dict set sweeps $id [dict create label $label \
         total [dict get $plan npoints] done [dict get $plan nkept] shown -1 cache $cache \
         params $params probes $probes meas $meas tasks [dict create] open [dict create]]
     foreach t $tasks {
-        dict set sweep tasks [dict get $t wdir] [dict create tags [dict get $t tags] stops [dict get $t stops]]
+        dict set sweeps $id tasks [dict get $t wdir] [dict create tags [dict get $t tags] stops [dict get $t stops]]
     }
-    ::usfx::ngspice::Said [dict get $plan nkept]
-    if {[llength $tasks]} {
-        ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers ::usfx::ngspice::Watch
+    try {
+        ::usfx::ngspice::Said $id [dict get $plan nkept]
+        if {[llength $tasks]} {
+            ::usfx::ngspice::pool [lmap t $tasks {dict get $t wdir}] $workers [list ::usfx::ngspice::Watch $id]
+        }
+    } finally {
+        dict unset sweeps $id
     }
-    return [::usfx::ngspice::Gather $tasks $plan $cache $probes $meas [dict get $sweep label]]
+    return [::usfx::ngspice::Gather $tasks $plan $cache $probes $meas $label]
 }
 
 # usfx::ngspice::Plan (internal) --
@@ -791,18 +812,19 @@ proc ::usfx::ngspice::say {text} {
 #   Purpose: the sweep's progress line when its points done reach a new 5% step (and the
 #            first line, step -1 -> the start): "sweep LABEL: N of M points (P%)", with
 #            how many were kept from an earlier run on the first line.
-#   Arguments: kept (points kept, for the first line).
-proc ::usfx::ngspice::Said {{kept 0}} {
-    variable sweep
-    set total [dict get $sweep total]
-    set done [dict get $sweep done]
+#   Arguments: id (the sweep's, in sweeps), kept (points kept, for the first line).
+proc ::usfx::ngspice::Said {id {kept 0}} {
+    variable sweeps
+    if {![dict exists $sweeps $id]} return
+    set total [dict get $sweeps $id total]
+    set done [dict get $sweeps $id done]
     set step [expr {$total > 0 ? $done * 20 / $total : 20}]
-    set shown [dict get $sweep shown]
+    set shown [dict get $sweeps $id shown]
     if {$shown >= 0 && $step <= $shown} return
     set pct [expr {$total > 0 ? $done * 100 / $total : 100}]
-    set text "sweep [dict get $sweep label]: $done of $total points ($pct%)"
+    set text "sweep [dict get $sweeps $id label]: $done of $total points ($pct%)"
     if {$shown < 0 && $kept > 0} { append text ", $kept kept from an earlier run" }
-    dict set sweep shown $step
+    dict set sweeps $id shown $step
     ::usfx::ngspice::say $text
 }
 
@@ -812,35 +834,37 @@ proc ::usfx::ngspice::Said {{kept 0}} {
 #            progress and, when its part of the log holds nothing that condemns it
 #            (parse_log), kept (usfx::ngspice::Keep). A point that cannot be kept is left
 #            for collect to judge.
-#   Arguments: wdir (the worker folder), line.
-proc ::usfx::ngspice::Watch {wdir line} {
-    variable sweep
+#   Arguments: id (the sweep's), wdir (the worker folder), line.
+proc ::usfx::ngspice::Watch {id wdir line} {
+    variable sweeps
+    if {![dict exists $sweeps $id]} return
     if {[regexp {^USFX_BEGIN (.*)$} $line -> tag]} {
-        dict set sweep open $wdir [list [string trim $tag]]
+        dict set sweeps $id open $wdir [list [string trim $tag]]
         return
     }
-    if {![dict exists $sweep open $wdir]} return
-    set cur [dict get $sweep open $wdir]
+    if {![dict exists $sweeps $id open $wdir]} return
+    set cur [dict get $sweeps $id open $wdir]
     if {![regexp {^USFX_END (.*)$} $line -> tag]} {
-        dict set sweep open $wdir [lappend cur $line]
+        dict set sweeps $id open $wdir [lappend cur $line]
         return
     }
-    dict unset sweep open $wdir
+    dict unset sweeps $id open $wdir
     set tag [string trim $tag]
     if {$tag ne [lindex $cur 0]} return
-    dict incr sweep done
-    ::usfx::ngspice::Said
-    if {![dict exists $sweep tasks $wdir tags $tag]} return
-    set key [dict get $sweep tasks $wdir tags $tag]
+    dict set sweeps $id done [expr {[dict get $sweeps $id done] + 1}]
+    ::usfx::ngspice::Said $id
+    set sw [dict get $sweeps $id]
+    if {![dict exists $sw tasks $wdir tags $tag]} return
+    set key [dict get $sw tasks $wdir tags $tag]
     set lines [lrange $cur 1 end]
     # The point's own judgement of its log lines (a block of one point with no parameter:
     # only its meas names and tstop_ps matter to parse_log).
     catch {
-        set one [dict create fixed {} sweep {} tstop_ps [dict get $sweep tasks $wdir stops $tag] tstep_ps 1]
-        set m [lmap x [dict get $sweep meas] {lindex $x 0}]
+        set one [dict create fixed {} sweep {} tstop_ps [dict get $sw tasks $wdir stops $tag] tstep_ps 1]
+        set m [lmap x [dict get $sw meas] {lindex $x 0}]
         ::usfx::ngspice::parse_log "USFX_BEGIN b0\n[join $lines \n]\nUSFX_END b0\n" $wdir [list [list 0 $one]] $m
         set file [file join $wdir wave+[join [split $tag " "] +]]
-        ::usfx::ngspice::Keep [dict get $sweep cache] $key $file $lines
+        ::usfx::ngspice::Keep [dict get $sw cache] $key $file $lines
     }
 }
 
@@ -910,22 +934,29 @@ exit 0
 }
 
 # usfx::ngspice::pool --
-#   Purpose: run `ngspice -b deck.cir` (line-buffered) in each folder, at most `workers` at
-#            once; each writes ngspice.log (its output and errors, in order) and ngspice.pid
-#            in its folder, and its pid is told to the pool's guard (usfx::ngspice::guard),
-#            which ends every ngspice still running if this process ends before they do.
-#            Returns when all have ended.
+#   Purpose: run `ngspice -b deck.cir` (line-buffered) in each folder; each writes
+#            ngspice.log (its output and errors, in order) and ngspice.pid in its folder,
+#            and its pid is told to the pool's guard (usfx::ngspice::guard), which ends
+#            every ngspice of the pool still running if this process ends before they do.
+#            Returns when all have ended. Pools of the job's tasks (usfx::par) run side by
+#            side: their folders wait in one queue, by their task's priority
+#            (usfx::par::priority, lower first) and then in the order given, and a folder starts
+#            while fewer ngspice than its pool's `workers` run, counting every pool's
+#            (usfx::ngspice::Fill); inside a task the pool gives way while it waits
+#            (usfx::par::pause), outside every task it waits in the event loop.
 #   Arguments: wdirs, workers, optional watch: a command called with the folder and each
 #              line of its output as it arrives (run_decks: progress and keeping points).
 #            Under the Slurm backend (usfx::ngspice::backend) the same folders run as one
 #            Slurm job array instead (usfx::ngspice::SlurmPool).
 #   Result: ""; {USFX SPICE} naming the tool when ngspice (or sh, stdbuf, bash) is not on
 #           PATH, before any run, and naming the folder if one cannot start (the ones
-#           started are ended by the guard).
+#           started are ended by the guard); {USFX STOPPED} when another task of the job
+#           failed meanwhile (usfx::ngspice::stop_all).
 proc ::usfx::ngspice::pool {wdirs workers {watch {}}} {
-    variable done
-    variable running 0
     variable backend
+    variable pools
+    variable pool_seq
+    variable queue
     if {[lindex $backend 0] eq "slurm"} {
         return [::usfx::ngspice::SlurmPool $wdirs $workers $watch [lindex $backend 1]]
     }
@@ -935,39 +966,109 @@ proc ::usfx::ngspice::pool {wdirs workers {watch {}}} {
             ::usfx::fail SPICE "ngspice: $exe not found on PATH ([llength $wdirs] decks not run, first [file tail [lindex $wdirs 0]])"
         }
     }
-    set done [dict create]
-    set queue $wdirs
-    set guard [::usfx::ngspice::guard]
+    set id [incr pool_seq]
+    dict set pools $id [dict create workers $workers guard [::usfx::ngspice::guard] watch $watch \
+        left [llength $wdirs] error {} owner [::usfx::par::me]]
+    # Waiting folders in order of their task's priority (lower first), then of arrival.
+    set prio [::usfx::par::priority]
+    foreach w $wdirs { lappend queue [list $prio $id $w] }
+    set queue [lsort -integer -index 0 $queue]
     try {
-        while {[llength $queue] || $running > 0} {
-            while {[llength $queue] && $running < $workers} {
-                set wdir [lindex $queue 0]
-                set queue [lrange $queue 1 end]
-                # Line-buffered output (coreutils' stdbuf): ngspice writes its echo markers to
-                # stdout and its warnings to stderr; both come through one pipe, line by line,
-                # so a warning lands in the section of the point that printed it.
-                set cmd [list sh -c "cd [list $wdir] && exec [::usfx::ngspice::command] 2>&1"]
-                if {[catch {open |$cmd r} pipe]} {
-                    ::usfx::fail SPICE "deck in [file tail $wdir]: ngspice did not start: $pipe"
-                }
-                # sh and stdbuf exec ngspice: the pipe's one pid is ngspice's.
-                set pid [pid $pipe]
-                puts $guard "+$pid"
-                set fh [open [file join $wdir ngspice.pid] w]
-                puts $fh $pid
-                close $fh
-                set log [open [file join $wdir ngspice.log] w]
-                fconfigure $pipe -blocking 0
-                fileevent $pipe readable [list ::usfx::ngspice::_drain $pipe $wdir $log $pid $guard $watch]
-                incr running
-            }
-            vwait ::usfx::ngspice::done
+        ::usfx::ngspice::Fill
+        while {[dict get $pools $id left] > 0 && [dict get $pools $id error] eq ""} {
+            ::usfx::par::pause ::usfx::ngspice::tick
         }
+        set why [dict get $pools $id error]
+        if {$why ne ""} { return -code error -errorcode [lindex $why 0] [lindex $why 1] }
     } finally {
         # On an error the guard ends what still runs; otherwise nothing is listed.
-        catch {close $guard}
+        set queue [lmap e $queue {expr {[lindex $e 1] == $id ? [continue] : $e}}]
+        catch {close [dict get $pools $id guard]}
+        dict unset pools $id
     }
     return ""
+}
+
+# usfx::ngspice::Fill (internal) --
+#   Purpose: start the waiting folders, in queue order, while fewer ngspice run (every
+#            pool's) than the folder's pool allows; a folder that cannot start stops its
+#            pool (its error, told to its owner).
+proc ::usfx::ngspice::Fill {} {
+    variable queue
+    variable pools
+    variable running
+    set rest {}
+    foreach e $queue {
+        lassign $e prio id wdir
+        if {![dict exists $pools $id] || [dict get $pools $id error] ne ""} continue
+        if {$running >= [dict get $pools $id workers]} {
+            lappend rest $e
+            continue
+        }
+        if {[catch {::usfx::ngspice::Start $id $wdir} msg]} {
+            ::usfx::ngspice::Stop $id [list {USFX SPICE} $msg]
+        }
+    }
+    set queue $rest
+}
+
+# usfx::ngspice::Start (internal) --
+#   Purpose: start ngspice in one folder of pool id: its pid to the pool's guard and into
+#            ngspice.pid, its output drained into ngspice.log (usfx::ngspice::_drain).
+#   Result: ""; an error naming the folder when it cannot start.
+proc ::usfx::ngspice::Start {id wdir} {
+    variable pools
+    variable running
+    # Line-buffered output (coreutils' stdbuf): ngspice writes its echo markers to stdout
+    # and its warnings to stderr; both come through one pipe, line by line, so a warning
+    # lands in the section of the point that printed it.
+    set cmd [list sh -c "cd [list $wdir] && exec [::usfx::ngspice::command] 2>&1"]
+    if {[catch {open |$cmd r} pipe]} {
+        error "deck in [file tail $wdir]: ngspice did not start: $pipe"
+    }
+    # sh and stdbuf exec ngspice: the pipe's one pid is ngspice's.
+    set pid [pid $pipe]
+    puts [dict get $pools $id guard] "+$pid"
+    set fh [open [file join $wdir ngspice.pid] w]
+    puts $fh $pid
+    close $fh
+    set log [open [file join $wdir ngspice.log] w]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::usfx::ngspice::_drain $id $pipe $wdir $log $pid]
+    incr running
+    return ""
+}
+
+# usfx::ngspice::Stop (internal) --
+#   Purpose: stop pool id with a reason ({errorcode message}): its waiting folders are
+#            dropped, its guard closed (which ends its ngspice still running) and its
+#            owner woken to raise the reason. The first reason stays.
+proc ::usfx::ngspice::Stop {id why} {
+    variable pools
+    if {![dict exists $pools $id] || [dict get $pools $id error] ne ""} return
+    dict set pools $id error $why
+    catch {close [dict get $pools $id guard]}
+    ::usfx::ngspice::Woken $id
+}
+
+# usfx::ngspice::stop_all --
+#   Purpose: stop every pool under way (a task of the job failed: usfx::par::on_stop),
+#            each raising {USFX STOPPED} with the reason.
+proc ::usfx::ngspice::stop_all {reason} {
+    variable pools
+    foreach id [dict keys $pools] { ::usfx::ngspice::Stop $id [list {USFX STOPPED} $reason] }
+}
+
+# usfx::ngspice::Woken (internal) -- wake the owner of pool id (or a pool waiting
+#   outside every task).
+proc ::usfx::ngspice::Woken {id} {
+    variable pools
+    variable tick
+    if {[dict exists $pools $id] && [dict get $pools $id owner] ne ""} {
+        ::usfx::par::wake [dict get $pools $id owner]
+    } else {
+        incr tick
+    }
 }
 
 # usfx::ngspice::collect --
@@ -1027,23 +1128,32 @@ proc ::usfx::ngspice::Sections {log} {
 }
 
 # usfx::ngspice::_drain --
-#   Purpose: a worker's output as it arrives: each line into its ngspice.log and to the
-#            watcher; at its end the pipe and log are closed, the guard told the pid has
-#            ended, and the pool woken.
-proc ::usfx::ngspice::_drain {pipe wdir log pid guard watch} {
-    variable done
+#   Purpose: a worker's output as it arrives: each line into its ngspice.log and to its
+#            pool's watcher; at its end the pipe and log are closed, the guard told the pid
+#            has ended, the pool's count of folders left lowered, its owner woken and the
+#            next waiting folders started (usfx::ngspice::Fill).
+proc ::usfx::ngspice::_drain {id pipe wdir log pid} {
+    variable pools
     variable running
+    set watch [expr {[dict exists $pools $id] ? [dict get $pools $id watch] : ""}]
     while {[gets $pipe line] >= 0} {
         puts $log $line
-        if {$watch ne ""} { {*}$watch $wdir $line }
+        # A watcher that fails stops its pool with the error (never a pool that waits on).
+        if {$watch ne "" && [catch {{*}$watch $wdir $line} msg]} {
+            ::usfx::ngspice::Stop $id [list {USFX SPICE} "deck in [file tail $wdir]: watching its output: $msg"]
+        }
     }
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
         catch {close $pipe}
         close $log
-        catch {puts $guard "-$pid"}
         incr running -1
-        dict set done $wdir 1
+        if {[dict exists $pools $id]} {
+            catch {puts [dict get $pools $id guard] "-$pid"}
+            dict set pools $id left [expr {[dict get $pools $id left] - 1}]
+            ::usfx::ngspice::Woken $id
+        }
+        ::usfx::ngspice::Fill
     }
 }
 
@@ -1161,7 +1271,8 @@ exit 0
 #            fails ends failed, where Slurm would otherwise hold it and sbatch wait on it
 #            for ever), each task's output in JDIR/task-I.out, the job's id in JDIR/job.id;
 #            the id is told to the pool's guard (usfx::ngspice::guard), which cancels the
-#            job if this process ends first.
+#            job if this process ends first. Inside a task (usfx::par) the wait gives way to
+#            the other tasks.
 #   Arguments: jdir (holds job.sh), n (tasks), workers, partition ("" for the default).
 #   Result: list {job rc said}: the job's id ("" when none was given), sbatch's exit (0 or
 #           1) and what it printed.
@@ -1176,15 +1287,26 @@ proc ::usfx::ngspice::SlurmSubmit {jdir n workers partition} {
     set said {}
     try {
         set fh [open |[concat $cmd [list 2>@1]] r]
-        while {[gets $fh line] >= 0} {
-            lappend said $line
-            if {$job eq "" && [regexp {^(\d+)(;\S*)?$} $line -> job]} {
-                puts $guard "j+$job"
-                set jf [open [file join $jdir job.id] w]
-                puts $jf $job
-                close $jf
-            }
+        # Inside a task (usfx::par) the wait gives way, so other tasks' arrays run too.
+        set me [::usfx::par::me]
+        if {$me ne ""} {
+            fconfigure $fh -blocking 0
+            fileevent $fh readable [list ::usfx::par::wake $me]
         }
+        while {1} {
+            while {[gets $fh line] >= 0} {
+                lappend said $line
+                if {$job eq "" && [regexp {^(\d+)(;\S*)?$} $line -> job]} {
+                    puts $guard "j+$job"
+                    set jf [open [file join $jdir job.id] w]
+                    puts $jf $job
+                    close $jf
+                }
+            }
+            if {[eof $fh] || $me eq ""} break
+            ::usfx::par::pause
+        }
+        fconfigure $fh -blocking 1
         set rc [catch {close $fh}]
         if {$job ne ""} { puts $guard "j-$job" }
     } finally {
@@ -1229,5 +1351,7 @@ proc ::usfx::ngspice::SlurmCheck {jdir wdirs job rc said} {
     }
     return ""
 }
+
+::usfx::par::on_stop ::usfx::ngspice::stop_all
 
 package provide usfx::ngspice 0.1

@@ -129,6 +129,19 @@ by layer). This shared machine's speed varies: the same stages ran 50% slower in
 than in the one before. The budget is 40 minutes on 2 cores (the specification's hard limit
 is 60).
 
+Pieces side by side (issue 27, step 1): the job's pieces that simulate run as tasks in the one
+Usfx process (lib/usfx/core/par.tcl: Tcl coroutines), each as soon as what it needs is
+there: each extracted cell's characterisation, the receiver, the plain library and the
+paper's rows at once; each topology's nets and study once the cells' max_capacitance is
+known; the quiet victims once the base topology's nets and the receiver's threshold are.
+Their ngspice runs share one queue and one cap, at most `--workers` ngspice at once over
+every piece (usfx::ngspice::pool); where runs wait for a core, the pieces others need go
+first (the extracted cells, then the studies, then the receiver and the quiet victims, then
+the plain library and the paper's rows). Each piece's result is its own, so what the job
+writes depends neither on the order in which its pieces end nor on the number of workers
+(tests/core-par.test; tests/spice-ngspice.test, pool-*). When a piece fails, the others'
+ngspice are ended at once and the job reports the first failure.
+
 Long runs: `bin/usfx run` says each stage on stderr as it starts (`usfx: stage K of N: ...`)
 and, for each sweep of ngspice points, how many of its points are done, counted as they end,
 at most one line per 5% (`usfx: sweep DIR (DECK): N of M points (P%)`); `--quiet` says

@@ -259,7 +259,7 @@ proc rs_finish {ch} {
     list $code [split [string trim $text] \n]
 }
 
-test resume-job-1 {bin/usfx run says each stage and each sweep's points on stderr before its first ngspice fails; with --quiet only the error; either way OUT is marked INCOMPLETE and holds no Liberty, SPEF, SDF or result} -constraints {kit ngspice} -body {
+test resume-job-1 {bin/usfx run says each stage and each sweep's points on stderr before its first ngspice fails (the layout, then the nine pieces that start side by side, the eight extracted cells' first sweeps among theirs); with --quiet only the error; either way OUT is marked INCOMPLETE and holds no Liberty, SPEF, SDF or result} -constraints {kit ngspice} -body {
     set out {}
     foreach q {{} --quiet} {
         lassign [rs_job dead[llength $q] [rs_dead] {*}$q] ch dir
@@ -271,7 +271,7 @@ test resume-job-1 {bin/usfx run says each stage and each sweep's points on stder
             [file exists [file join $dir run result.tcldict]]]
     }
     set out
-} -result {{1 2 1 1 0 1 {} 0} {1 0 0 1 1 1 {} 0}}
+} -result {{1 10 8 1 0 1 {} 0} {1 0 0 1 1 1 {} 0}}
 
 test resume-job-2 {SIGTERM to bin/usfx run while its ngspice runs: within 1 s of its end no ngspice it started runs (by the pids in its worker folders), and OUT is marked INCOMPLETE with no Liberty, SPEF, SDF or result} -constraints {kit ngspice} -body {
     lassign [rs_job term $::env(PATH) --quiet] ch dir

@@ -1,10 +1,13 @@
 # flow.tcl -- the main job: kit -> layout -> cell models -> wire -> switch-factor study ->
 # models for integrators (Liberty, SPEF max/min, SDF, Verilog) -> OpenSTA and Yosys
 # checks -> gates -> report. Three stages a caller (or a test, with an input it built)
-# can run in turn: run (cells, Liberty, nets, study), models, outputs.
+# can run in turn: run (cells, Liberty, nets, study), models, outputs. Inside run, the
+# pieces that simulate (the cells, the receiver, the plain library, the paper's rows, each
+# topology's nets and study, the quiet victims) run side by side as tasks (usfx::par;
+# usfx::flow::Pieces), each as soon as what it needs is there.
 #
 # Every number comes from this run's own ngspice simulations. The kit's Liberty is read
-# for its header thresholds only.
+# for its header thresholds, its index breakpoints and the tables the gates compare with.
 
 package require usfx::util
 package require usfx::par

@@ -84,7 +84,8 @@ test structure-vocabulary-1 {one vocabulary: a point's keys are points.csv's col
 # ---------------------------------------------------------------- the folders by domain
 
 # Each domain's folder under lib/usfx and the files it holds (issue 26, step 1); "." is
-# lib/usfx itself: the job (flow.tcl, which calls the stages) and its configuration.
+# lib/usfx itself: the job (flow.tcl, which calls the stages), its configuration and its
+# benchmark (bench.tcl, issue 27: it runs the job and times it).
 set ::domains {
     core   {util.tcl}
     kit    {kit.tcl cells.tcl refs.tcl layout.tcl stress.tcl wire.tcl}
@@ -95,7 +96,7 @@ set ::domains {
     models {liberty.tcl spef.tcl sdf.tcl verilog.tcl sdc.tcl}
     sta    {sta.tcl}
     report {report.tcl hist.tcl plot.tcl}
-    .      {flow.tcl config.tcl}
+    .      {flow.tcl config.tcl bench.tcl}
 }
 
 # ::pkg_sources --
@@ -213,7 +214,7 @@ proc ::layout_edit {path map} {
 test structure-layout-1 {every file of lib/usfx sits in its domain folder (the table of this file), every file of the table is there, and pkgIndex.tcl names each once as usfx::NAME} -body {
     list [::layout_check $::usfx_root] [llength [::pkg_sources $::usfx_root]] \
         [llength [concat {*}[dict values $::domains]]]
-} -result {{} 38 38}
+} -result {{} 39 39}
 
 test structure-layout-2 {a file left loose in lib/usfx, or moved into a folder of another domain or one level deeper, is named} -body {
     list [::layout_planted loose {

@@ -4,7 +4,8 @@
 # measurements, the ramp theory), char/ (cell characterisation, one file per procedure),
 # study/ (the switch-factor study and its methods), models/ (the Liberty, SPEF, SDF,
 # Verilog and SDC writers), sta/ (OpenSTA and Yosys), report/ (report, histograms,
-# plots); the job (flow.tcl) and its configuration (config.tcl) at the top.
+# plots); the job (flow.tcl), its configuration (config.tcl) and its benchmark (bench.tcl)
+# at the top.
 foreach {pkg file} {
     usfx::util     core/util.tcl
     usfx::cells    kit/cells.tcl
@@ -44,6 +45,7 @@ foreach {pkg file} {
     usfx::plot     report/plot.tcl
     usfx::config   config.tcl
     usfx::flow     flow.tcl
+    usfx::bench    bench.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }

@@ -459,6 +459,46 @@ finished (OUT/INCOMPLETE), a run that is neither sample, or a run folder that la
 run wrote (tests/flow-goldens.test). `git add -A -f` records what it took away and the .spef files
 (.gitignore leaves them out).
 
+## Benchmark: `bin/usfx bench`
+
+    taskset -c 2-7 bin/usfx bench --sample full --workers 1,2,4,8 --out build/bench
+
+prints one short text and writes it to `--out`/bench.txt (default build/bench; lib/usfx/bench.tcl,
+tests/flow-bench.test): the goals of issue 27 first, each met, unmet or n/a with its reason,
+then the three measurements it judges them on, the commit, the machine's cores and those open
+to the run (the runs inherit its cores):
+1. core-seconds per point against the one-session bound, measured in the same run (goal: at
+   most 1.1 times): `--points` (default 20) points spread over one study net deck of the
+   first run, as the job wrote it, run in two ngspice processes side by side: the job's own
+   control lines (alterparam + reset per point) and the bound (the deck loaded once, each
+   point set by `alter` on the PWL sources and the wire's resistors and capacitors, no
+   reset, at exactly the doubles ngspice gives them the job's way: a values run before
+   prints them, and each is written back as an integer times a power of two, since ngspice
+   reads some decimal numbers in an alter vector an ulp off and a transient moves with it).
+   Core time is each ngspice's own user + system time (/proc), read before the first point
+   and after the last, never wall time. Both must print the same meas results on every
+   point (each probe's integral, the last 50% crossing of the victim's wire ends) to the
+   printed digits, or the benchmark stops: the bound would be no bound.
+2. the job's speed-up wall(1)/wall(N) at each worker count of `--workers` (goal: at least 6
+   times at 8 workers, for the full job; the CI sample's, `--sample ci`, is shown, not
+   judged; n/a without a 1-worker run): each a `bin/usfx run --quiet` into a fresh
+   `--out`/SAMPLE-wN (a folder that is there is refused, so no point is resumed), its wall time
+   the job's own wall_s (run/result.tcldict: the time report.txt gives). `--from DIR,...`
+   reads earlier runs of the same job instead of running them (the text says which). The
+   runs' outputs must be byte-identical, report.txt's wall-time line aside; the text names
+   each file that differs.
+3. the offsets the search ran per slew pair (each run's points.csv): mean, min and max, and
+   the mean as a fraction of a 25-point grid (goal: at most 1/4).
+
+A run that fails, or a file without what is read from it (a points.csv without its header, a
+result without its wall time), stops the benchmark with one line naming it, never a zero or a
+blank.
+
+samples/bench.txt was made by `COMMAND` at COMMIT (to fill in: the command as it was run and
+the commit the text names); its goals:
+
+    GOAL LINES OF samples/bench.txt
+
 ## Conventions
 
 Units inside: ps, fF, ohm, um, V, nW; conversions only in lib/usfx/core/util.tcl. Errors carry

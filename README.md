@@ -461,12 +461,12 @@ run wrote (tests/flow-goldens.test). `git add -A -f` records what it took away a
 
 ## Benchmark: `bin/usfx bench`
 
-    taskset -c 2-7 bin/usfx bench --sample full --workers 1,2,4,8 --out build/bench
+    bin/usfx bench --sample full --workers 1,2,4,8 --out build/bench
 
 prints one short text and writes it to `--out`/bench.txt (default build/bench; lib/usfx/bench.tcl,
 tests/flow-bench.test): the goals of issue 27 first, each met, unmet or n/a with its reason,
 then the three measurements it judges them on, the commit, the machine's cores and those open
-to the run (the runs inherit its cores):
+to the run (under taskset, the runs inherit its cores):
 1. core-seconds per point against the one-session bound, measured in the same run (goal: at
    most 1.1 times): `--points` (default 20) points spread over one study net deck of the
    first run, as the job wrote it, run in two ngspice processes side by side: the job's own

@@ -214,7 +214,7 @@ proc ::layout_edit {path map} {
 test structure-layout-1 {every file of lib/usfx sits in its domain folder (the table of this file), every file of the table is there, and pkgIndex.tcl names each once as usfx::NAME} -body {
     list [::layout_check $::usfx_root] [llength [::pkg_sources $::usfx_root]] \
         [llength [concat {*}[dict values $::domains]]]
-} -result {{} 39 39}
+} -result {{} 40 40}
 
 test structure-layout-2 {a file left loose in lib/usfx, or moved into a folder of another domain or one level deeper, is named} -body {
     list [::layout_planted loose {

@@ -36,7 +36,7 @@ test cli-ramp-7 {a bad direction is named} -body {
 } -result {1 {usfx: usfx ramp: --direction: "sideways" is not one of opposite, same}}
 test cli-cmd-1 {an unknown command} -body {
     usfx fly
-} -result {1 {usfx: usage: usfx run|point|ramp|goldens ... (unknown command "fly")}}
+} -result {1 {usfx: usage: usfx run|point|ramp|goldens|bench ... (unknown command "fly")}}
 test cli-point-1 {every driver of the study has a net deck: clkbufkapwr_4 (no SLEEP pin, KAPWR at VPWR), a falling victim} -body {
     lassign [usfx point --driver lpflow_clkbufkapwr_4 --length 300 --victim-slew 400 --aggressor-slew 20 \
         --offset 100 --direction opposite --edge fall --out [file join [tcltest::temporaryDirectory] cli_point_clkbuf]] rc out

@@ -516,7 +516,8 @@ the commit the text names); its goals:
 
 Units inside: ps, fF, ohm, um, V, nW; conversions only in lib/usfx/core/util.tcl. Errors carry
 `-errorcode {USFX CODE}` and name the cell, arc, net, point and deck. Measurement and fitting
-are pure procs; only ngspice.tcl, layout.tcl and sta.tcl run tools. Every number comes from
+are pure procs; only ngspice.tcl, layout.tcl and sta.tcl run the tools (bench.tcl runs the job
+itself as a command, and git and nproc for its text). Every number comes from
 this project's own ngspice runs: the kit's Liberty is read for its header thresholds, its
 index breakpoints and, by the Liberty gate and the tests, the tables they compare with (never
 written). Work is limited by counts (points, rounds), never by

@@ -507,10 +507,21 @@ A run that fails, or a file without what is read from it (a points.csv without i
 result without its wall time), stops the benchmark with one line naming it, never a zero or a
 blank.
 
-samples/bench.txt was made by `COMMAND` at COMMIT (to fill in: the command as it was run and
-the commit the text names); its goals:
+samples/bench.txt was made by `bin/usfx bench --sample ci --workers 1,4 --from
+build/bench/ci-w1,build/bench/ci-w4 --out build/benchB` at db98d9c (2026-12-18): ci-w1 a
+fresh `bin/usfx run --sample ci --workers 1` of db98d9c (46.0 minutes), ci-w4 one at 4 workers
+of c49e462 (the same job's code: the commits between them touch tests, comments, the command
+line and bench.tcl; 21.7 minutes); both ran while this 8-core machine's other cores ran CI and
+other runs (load average 6 to 15), so the speed-up of 2.1 at 4 workers shows that load more
+than the job. Its goals:
 
-    GOAL LINES OF samples/bench.txt
+    core-seconds per point <= 1.1 x the one-session bound        1.411  unmet
+    speed-up at 8 workers >= 6 (the full job)                      n/a  n/a (the goal is the full job's; this is the CI sample)
+    offsets per slew pair <= 1/4 of a 25-point grid              0.504  unmet
+
+The bound's ratio moves with the machine's load: 1.271 and 1.411 in two runs of the same
+command minutes apart, 1.349 and 1.281 at 190599f. The outputs of the 1- and 4-worker runs
+are byte-identical (report.txt's wall-time line aside). GAPS section 3 holds the three goals.
 
 ## Conventions
 

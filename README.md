@@ -511,7 +511,7 @@ samples/bench.txt was made by `bin/usfx bench --sample ci --workers 1,4 --from
 build/bench/ci-w1,build/bench/ci-w4 --out build/benchB` at db98d9c (2026-12-18): ci-w1 a
 fresh `bin/usfx run --sample ci --workers 1` of db98d9c (46.0 minutes), ci-w4 one at 4 workers
 of c49e462 (the same job's code: the commits between them touch tests, comments, the command
-line and bench.tcl; 21.7 minutes); both ran while this 8-core machine's other cores ran CI and
+line and bench.tcl; 21.7 minutes at c49e462); both ran while this 8-core machine's other cores ran CI and
 other runs (load average 6 to 15), so the speed-up of 2.1 at 4 workers shows that load more
 than the job. Its goals:
 

@@ -125,7 +125,9 @@ beside the kit's and the CI sample's run on the combined models), and 27.1 minut
 minutes (1417 s, 1269 tests) at 9439369 and 23.1 minutes (1385 s, 1269 tests) at b62612c
 (issue 26's folders by domain), and 26.7 minutes (1602 s, 1369 tests) at 7e498cd (issue 26:
 the cell table, the cells' runner, one rule one place, the long procs split, the tests named
-by layer). This shared machine's speed varies: the same stages ran 50% slower in one hour
+by layer), 31.5 minutes (1891 s, 1387 tests) at ecd6cc8 and 32.9 minutes (1972 s, 1389 tests)
+at 56b7403 (issue 26 closed), and the same 56b7403 again 58.6 minutes (3517 s) on a new machine
+whose other six cores ran the CI sample three times and the study's dense scans beside it. This shared machine's speed varies: the same stages ran 50% slower in one hour
 than in the one before. The budget is 40 minutes on 2 cores (the specification's hard limit
 is 60).
 
